@@ -1,0 +1,38 @@
+# Horvek: `make` runs the closed loop at tt, `make test` is what CI runs.
+
+PYTHON ?= python3
+CONFIG := signoff/horvek.toml
+
+.PHONY: all loop test pytest signoff pending plots delayline bias divider pump pfd behavioural clean
+
+all: loop
+
+loop:
+	signoff sim $(CONFIG) loop --corner tt
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# The whole sign-off run; its last line is the verdict. The pending list is printed either way.
+signoff:
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "== signoff/pending: rows, cells and faults not met or not built"; cat signoff/pending; \
+	exit $$status
+
+pending:
+	@cat signoff/pending
+
+delayline bias divider pump pfd:
+	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)
+
+behavioural:
+	cd $$(mktemp -d) && ngspice -b $(CURDIR)/benches/behavioural/loop_behavioural.sp
+	cd $$(mktemp -d) && ngspice -b $(CURDIR)/benches/behavioural/loop_behavioural_unarmed.sp
+
+plots:
+	$(PYTHON) -m horvek.plots
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,154 @@
+* Horvek delay line: range, band overlap and delay gain
+.param vdd=0.7 cwire=0.15f res_scale=1 cap_scale=1
+.param vc=0.6 b0=0 b1=0 b2=0 b3=0
+.include ../circuits/horvek_line.sp
+.option method=trap rshunt=1e10
+.csparam half={vdd/2}
+.csparam vsup={vdd}
+
+* supply, bias and controls
+vdd vdd 0 {vdd}
+Xbmr nbias vdd 0 horvek_bmr
+vc vctrl 0 {vc*vdd}
+vb0 band0 0 {b0*vdd}
+vb1 band1 0 {b1*vdd}
+vb2 band2 0 {b2*vdd}
+vb3 band3 0 {b3*vdd}
+
+* reference through 200 ohm with 15 ps edges; one rising edge a run
+vin ref_src 0 pulse(0 {vdd} 100p 15p 15p 5n 10n)
+Rin ref_src ref 200
+
+Xline ref vctrl nbias band0 band1 band2 band3 buf0 buf0s phase1 phase2 phase3 phase4
++ phase5 phase6 phase7 phase8 vdd 0 horvek_line
+
+* 20 fF receiver loads, and buf0s with the sense-clock load it sees in the macro
+Cl0 buf0 0 20f
+Cl0s buf0s 0 20f
+Cl1 phase1 0 20f
+Cl2 phase2 0 20f
+Cl3 phase3 0 20f
+Cl4 phase4 0 20f
+Cl5 phase5 0 20f
+Cl6 phase6 0 20f
+Cl7 phase7 0 20f
+Cl8 phase8 0 20f
+
+.control
+set noaskquit
+* vectors made before the first analysis live in the const plot and outlast every run
+let fast = vector(16)
+let slow = vector(16)
+let near = vector(4)
+let vpoints = vector(4)
+let vpoints[0] = 0.42
+let vpoints[1] = 0.49
+let vpoints[2] = 0.51
+let vpoints[3] = 0.58
+let overlap = vector(15)
+let pick = 0
+let vnow = 0
+let span_a = 0
+let span_b = 0
+let narrow = 0
+let q1 = 0
+let q2 = 0
+let q3 = 0
+let r0 = 0
+let r1 = 0
+let r2 = 0
+let tstop = 1.0e-9
+
+* every band at both edges of the window
+let k = 0
+while k lt 16
+  let q1 = floor(k/2)
+  let q2 = floor(k/4)
+  let q3 = floor(k/8)
+  let r0 = k - 2*q1
+  let r1 = q1 - 2*q2
+  let r2 = q2 - 2*q3
+  alterparam b0 = $&r0
+  alterparam b1 = $&r1
+  alterparam b2 = $&r2
+  alterparam b3 = $&q3
+  alterparam vc = 0.6
+  reset
+  tran 2p $&tstop 0 2p
+  meas tran dline trig v(buf0) val=$&half rise=1 targ v(phase8) val=$&half rise=1
+  let fast[k] = dline
+  let tstop = 0.3e-9 + 1.6*dline
+  alterparam vc = 0.4
+  reset
+  tran 2p $&tstop 0 2p
+  meas tran dline trig v(buf0) val=$&half rise=1 targ v(phase8) val=$&half rise=1
+  let slow[k] = dline
+  let tstop = 0.3e-9 + 1.3*dline
+  let k = k + 1
+end
+
+* overlap of adjacent bands, as a share of the narrower span
+let k = 0
+while k lt 15
+  let span_a = slow[k] - fast[k]
+  let span_b = slow[k+1] - fast[k+1]
+  let narrow = span_a
+  if span_b lt span_a
+    let narrow = span_b
+  end
+  let overlap[k] = 100*(slow[k] - fast[k+1])/narrow
+  let k = k + 1
+end
+
+* delay gain of the band that the search keeps at 2.0 GHz
+let pick = 0
+let k = 0
+while k lt 16
+  if fast[k] lt 500e-12
+    let pick = k
+  end
+  let k = k + 1
+end
+let q1 = floor(pick/2)
+let q2 = floor(pick/4)
+let q3 = floor(pick/8)
+let r0 = pick - 2*q1
+let r1 = q1 - 2*q2
+let r2 = q2 - 2*q3
+alterparam b0 = $&r0
+alterparam b1 = $&r1
+alterparam b2 = $&r2
+alterparam b3 = $&q3
+let tstop = 0.3e-9 + 1.3*slow[pick]
+let k = 0
+while k lt 4
+  let vnow = vpoints[k]
+  alterparam vc = $&vnow
+  reset
+  tran 2p $&tstop 0 2p
+  meas tran dline trig v(buf0) val=$&half rise=1 targ v(phase8) val=$&half rise=1
+  let near[k] = dline
+  let k = k + 1
+end
+let dv = 0.02*vsup*1000
+let kdl_lo = 1e12*(slow[pick] - near[0])/dv
+let kdl_mid = 1e12*(near[1] - near[2])/dv
+let kdl_hi = 1e12*(near[3] - fast[pick])/dv
+
+* figures
+let line_min_ps = 1e12*fast[0]
+let line_max_ps = 1e12*slow[15]
+let overlap_min_pct = vecmin(overlap)
+let band_2g0 = pick
+let fast_ps = 1e12*fast
+let slow_ps = 1e12*slow
+print fast_ps slow_ps overlap
+echo "line_min_ps = $&line_min_ps"
+echo "line_max_ps = $&line_max_ps"
+echo "overlap_min_pct = $&overlap_min_pct"
+echo "band_2g0 = $&band_2g0"
+echo "kdl_lo_ps_per_mv = $&kdl_lo"
+echo "kdl_mid_ps_per_mv = $&kdl_mid"
+echo "kdl_hi_ps_per_mv = $&kdl_hi"
+.endc
+.end

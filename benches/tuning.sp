@@ -1,0 +1,95 @@
+* Horvek tuning curves: line delay against vctrl in every band
+.param vdd=0.7 cwire=0.15f res_scale=1 cap_scale=1
+.param vc=0.6 b0=0 b1=0 b2=0 b3=0
+.include ../circuits/horvek_line.sp
+.option method=trap rshunt=1e10
+.csparam half={vdd/2}
+.csparam vsup={vdd}
+
+* supply, bias and controls
+vdd vdd 0 {vdd}
+Xbmr nbias vdd 0 horvek_bmr
+vc vctrl 0 {vc*vdd}
+vb0 band0 0 {b0*vdd}
+vb1 band1 0 {b1*vdd}
+vb2 band2 0 {b2*vdd}
+vb3 band3 0 {b3*vdd}
+
+* reference through 200 ohm with 15 ps edges; one rising edge a run
+vin ref_src 0 pulse(0 {vdd} 100p 15p 15p 5n 10n)
+Rin ref_src ref 200
+
+Xline ref vctrl nbias band0 band1 band2 band3 buf0 buf0s phase1 phase2 phase3 phase4
++ phase5 phase6 phase7 phase8 vdd 0 horvek_line
+
+* 20 fF receiver loads, and buf0s with the sense-clock load it sees in the macro
+Cl0 buf0 0 20f
+Cl0s buf0s 0 20f
+Cl1 phase1 0 20f
+Cl2 phase2 0 20f
+Cl3 phase3 0 20f
+Cl4 phase4 0 20f
+Cl5 phase5 0 20f
+Cl6 phase6 0 20f
+Cl7 phase7 0 20f
+Cl8 phase8 0 20f
+
+.control
+set noaskquit
+* vectors made before the first analysis live in the const plot and outlast every run
+let delay = vector(80)
+let vpoints = vector(5)
+let vpoints[0] = 0.40
+let vpoints[1] = 0.45
+let vpoints[2] = 0.50
+let vpoints[3] = 0.55
+let vpoints[4] = 0.60
+let vnow = 0
+let q1 = 0
+let q2 = 0
+let q3 = 0
+let r0 = 0
+let r1 = 0
+let r2 = 0
+let j = 0
+let tstop = 1.0e-9
+
+let k = 0
+while k lt 16
+  let q1 = floor(k/2)
+  let q2 = floor(k/4)
+  let q3 = floor(k/8)
+  let r0 = k - 2*q1
+  let r1 = q1 - 2*q2
+  let r2 = q2 - 2*q3
+  alterparam b0 = $&r0
+  alterparam b1 = $&r1
+  alterparam b2 = $&r2
+  alterparam b3 = $&q3
+  let j = 4
+  while j ge 0
+    let vnow = vpoints[j]
+    alterparam vc = $&vnow
+    reset
+    tran 2p $&tstop 0 2p
+    meas tran dline trig v(buf0) val=$&half rise=1 targ v(phase8) val=$&half rise=1
+    let delay[5*k + j] = dline
+    let tstop = 0.3e-9 + 1.3*dline
+    let j = j - 1
+  end
+  let k = k + 1
+end
+
+* one line a band: delays in ps at 0.40, 0.45, 0.50, 0.55 and 0.60 vdd
+let k = 0
+while k lt 16
+  let d0 = 1e12*delay[5*k]
+  let d1 = 1e12*delay[5*k+1]
+  let d2 = 1e12*delay[5*k+2]
+  let d3 = 1e12*delay[5*k+3]
+  let d4 = 1e12*delay[5*k+4]
+  echo "band $&k: $&d0 $&d1 $&d2 $&d3 $&d4"
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,84 @@
+* horvek_comp clocked comparator
+.subckt horvek_comp inp inn clk out vdd vss
+
+* clock inverter for the input switches
+* one fin, it drives two switch gates
+Npc clk_b clk vdd vdd pmos_lvt l=20n nfin=1
+* one fin
+Nnc clk_b clk vss vss nmos_lvt l=20n nfin=1
+Ccw_clk_b clk_b vss {cwire}
+
+* input track and hold
+* The latch kicks its input gates by tens of millivolts as it fires. The switches
+* open while clk is low, so the kick lands on two equal hold nodes as a common-mode
+* step instead of on a high-impedance ladder tap on one side and vctrl on the other.
+* switch, two fins settle a 48k source in the reset half
+Nsnp inp clk hold_p vss nmos_slvt l=20n nfin=2
+* switch, pairs the nmos for charge injection
+Nspp inp clk_b hold_p vdd pmos_slvt l=20n nfin=2
+* switch, as inp
+Nsnn inn clk hold_n vss nmos_slvt l=20n nfin=2
+* switch, as inp
+Nspn inn clk_b hold_n vdd pmos_slvt l=20n nfin=2
+* hold capacitors, 5 fF keeps the load on vctrl under 3% of the filter
+Chold_p hold_p vss {5f*cap_scale}
+Chold_n hold_n vss {5f*cap_scale}
+Ccw_hold_p hold_p vss {cwire}
+Ccw_hold_n hold_n vss {cwire}
+
+* strongARM latch, pmos input, evaluates while clk is low
+* tail switch, four fins
+Npt tail clk vdd vdd pmos_lvt l=20n nfin=4
+Ccw_tail tail vss {cwire}
+* input pair, slvt for headroom at 0.6 vdd and 0.665 V, eight fins against offset
+Npp left hold_p tail vdd pmos_slvt l=20n nfin=8
+* input pair
+Npn right hold_n tail vdd pmos_slvt l=20n nfin=8
+Ccw_left left vss {cwire}
+Ccw_right right vss {cwire}
+* cross-coupled pmos, two fins
+Npl on op left vdd pmos_lvt l=20n nfin=2
+* cross-coupled pmos
+Npr op on right vdd pmos_lvt l=20n nfin=2
+* cross-coupled nmos, two fins
+Nnl on op vss vss nmos_lvt l=20n nfin=2
+* cross-coupled nmos
+Nnr op on vss vss nmos_lvt l=20n nfin=2
+Ccw_on on vss {cwire}
+Ccw_op op vss {cwire}
+* reset, one fin each
+Nrl left clk vss vss nmos_lvt l=20n nfin=1
+* reset
+Nrr right clk vss vss nmos_lvt l=20n nfin=1
+* reset
+Nron on clk vss vss nmos_lvt l=20n nfin=1
+* reset
+Nrop op clk vss vss nmos_lvt l=20n nfin=1
+
+* NOR set-reset latch, holds the decision through the reset half
+* series pmos, two fins
+Nps1 s1 on vdd vdd pmos_lvt l=20n nfin=2
+* series pmos
+Nps2 decision qbar s1 vdd pmos_lvt l=20n nfin=2
+* one fin
+Nns1 decision on vss vss nmos_lvt l=20n nfin=1
+* one fin
+Nns2 decision qbar vss vss nmos_lvt l=20n nfin=1
+* series pmos, two fins
+Nps3 s2 op vdd vdd pmos_lvt l=20n nfin=2
+* series pmos
+Nps4 qbar decision s2 vdd pmos_lvt l=20n nfin=2
+* one fin
+Nns3 qbar op vss vss nmos_lvt l=20n nfin=1
+* one fin
+Nns4 qbar decision vss vss nmos_lvt l=20n nfin=1
+Ccw_s1 s1 vss {cwire}
+Ccw_s2 s2 vss {cwire}
+Ccw_decision decision vss {cwire}
+Ccw_qbar qbar vss {cwire}
+
+* output driver, two fins for the logic input and its wire
+Npo out qbar vdd vdd pmos_lvt l=20n nfin=2
+* output driver
+Nno out qbar vss vss nmos_lvt l=20n nfin=2
+.ends horvek_comp

@@ -1,0 +1,58 @@
+* horvek_dll the analog macro: line, detector, pump, sense and logic clock
+.subckt horvek_dll ref phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 clk_logic
++ band0 band1 band2 band3 preset level0 level1 arm s2 s3 s5 s8 early late range_lo range_hi vdd vss
+
+* reference current
+Xbmr nbias vdd vss horvek_bmr
+
+* delay line with its bias and buffers
+Xline ref vctrl nbias band0 band1 band2 band3 buf0 buf0s phase1 phase2 phase3 phase4
++ phase5 phase6 phase7 phase8 vdd vss horvek_line
+
+* loop: armed detector, pump, filter, ladder and preset
+Xpfd buf0 phase8 arm up dn vdd vss horvek_pfd
+Xpump up dn nbias preset level0 level1 vctrl ref_lo ref_hi vdd vss horvek_pump
+
+* range comparators: range_lo when vctrl is under 0.4 vdd, range_hi over 0.6 vdd
+Xcomp_lo ref_lo vctrl clk_logic range_lo vdd vss horvek_comp
+Xcomp_hi vctrl ref_hi clk_logic range_hi vdd vss horvek_comp
+
+* logic clock on the falling edge of buf0s
+Xdiv buf0s clk_logic vdd vss horvek_div4
+
+* coarse sense bits on buf0s; s2 reads 1 for a line of 2 T to 4 T, which marks a harmonic lock
+Xs2 phase2 buf0s clk_logic s2 vdd vss horvek_sampler
+Xs3 phase3 buf0s clk_logic s3 vdd vss horvek_sampler
+Xs5 phase5 buf0s clk_logic s5 vdd vss horvek_sampler
+Xs8 phase8 buf0s clk_logic s8 vdd vss horvek_sampler
+
+* lock window pair: early samples tap 8 delayed by w, late samples tap 8 at buf0s delayed by w
+Xwin_early phase8 phase8_w vdd vss horvek_window
+Xearly phase8_w buf0s clk_logic early vdd vss horvek_sampler
+Xwin_late buf0s buf0s_w vdd vss horvek_window
+Xlate phase8 buf0s_w clk_logic late_n vdd vss horvek_sampler
+* late is 1 when tap 8 had not risen by buf0s plus w
+Nplate late late_n vdd vdd pmos_lvt l=20n nfin=1
+Nnlate late late_n vss vss nmos_lvt l=20n nfin=1
+
+* buf0 carries the loads that phase8 carries: 20 fF, two sampler inputs and a window input
+Cload0 buf0 vss {20f*cap_scale}
+Xdummy_s1 buf0 buf0s clk_logic spare_q1 vdd vss horvek_sampler
+Xdummy_s2 buf0 buf0s clk_logic spare_q2 vdd vss horvek_sampler
+Xdummy_w buf0 spare_w vdd vss horvek_window
+
+Cw1 nbias vss {cwire}
+Cw2 vctrl vss {cwire}
+Cw3 buf0 vss {cwire}
+Cw4 buf0s vss {cwire}
+Cw5 up vss {cwire}
+Cw6 dn vss {cwire}
+Cw7 ref_lo vss {cwire}
+Cw8 ref_hi vss {cwire}
+Cw9 phase8_w vss {cwire}
+Cw10 buf0s_w vss {cwire}
+Cw11 late_n vss {cwire}
+Cw12 spare_q1 vss {cwire}
+Cw13 spare_q2 vss {cwire}
+Cw14 spare_w vss {cwire}
+.ends horvek_dll

@@ -1,0 +1,10 @@
+* horvek_inbuf reference input buffer, two inverters into stage 0
+.subckt horvek_inbuf ref ref_line vdd vss
+* small first inverter keeps the load on the clock input low
+Np1 mid ref vdd vdd pmos_lvt l=20n nfin=3
+Nn1 mid ref vss vss nmos_lvt l=20n nfin=3
+* second inverter drives stage 0's 3-fin switch gates with a sharp edge
+Np2 ref_line mid vdd vdd pmos_lvt l=20n nfin=6
+Nn2 ref_line mid vss vss nmos_lvt l=20n nfin=6
+Cw1 mid vss {cwire}
+.ends horvek_inbuf

@@ -1,0 +1,137 @@
+* horvek_pfd three-state phase-frequency detector with arming
+
+* Static rising-edge flop with D tied high. The master node a is set while clk is low unless rst or
+* gb is high, and holds while clk is high, so after a reset that lands while clk is high the next
+* output edge waits for clk to go low and rise again. The output q is set by clk rising while a is
+* high and cleared while rstb is low. Every gate output is driven in every state, so nothing leaks
+* away between edges when hot.
+.subckt horvek_pfd_flop clk gb rst rstb q qb vdd vss
+
+* master, a = not(clk.ab + rst + gb)
+* minimum, a has the low half period to settle
+Nnma1 a clk w vss nmos_lvt l=20n nfin=1
+* minimum
+Nnma2 w ab vss vss nmos_lvt l=20n nfin=1
+* minimum, clears within the reset pulse
+Nnma3 a rst vss vss nmos_lvt l=20n nfin=1
+* minimum, static input
+Nnma4 a gb vss vss nmos_lvt l=20n nfin=1
+* minimum
+Npma1 u clk vdd vdd pmos_lvt l=20n nfin=1
+* minimum
+Npma2 u ab vdd vdd pmos_lvt l=20n nfin=1
+* minimum
+Npma3 v rst u vdd pmos_lvt l=20n nfin=1
+* minimum, static input
+Npma4 a gb v vdd pmos_lvt l=20n nfin=1
+
+* master feedback
+* minimum
+Nnmi ab a vss vss nmos_lvt l=20n nfin=1
+* minimum
+Npmi ab a vdd vdd pmos_lvt l=20n nfin=1
+
+* slave, qb = not(rstb.(clk.a + q))
+* top of the stack, switches last and sets the clock-to-output delay
+Nnsl1 qb clk x vss nmos_lvt l=20n nfin=3
+* three-high stack, as the clk device
+Nnsl2 x a y vss nmos_lvt l=20n nfin=3
+* three-high stack, as the clk device
+Nnsl3 y rstb vss vss nmos_lvt l=20n nfin=3
+* hold only
+Nnsl4 qb q y vss nmos_lvt l=20n nfin=1
+* clears qb, sets the falling edge of the output pulse
+Npsl1 qb rstb vdd vdd pmos_lvt l=20n nfin=2
+* hold only
+Npsl2 z clk vdd vdd pmos_lvt l=20n nfin=1
+* hold only
+Npsl3 z a vdd vdd pmos_lvt l=20n nfin=1
+* hold only
+Npsl4 qb q z vdd pmos_lvt l=20n nfin=1
+
+* output inverter
+* drives the pump switch (4 fins), the reset gate and its own feedback
+Nnso q qb vss vss nmos_lvt l=20n nfin=3
+* as the NMOS, the kit's PMOS is about as strong a fin
+Npso q qb vdd vdd pmos_lvt l=20n nfin=3
+
+* wire load
+Cw1 a vss {cwire}
+Cw2 ab vss {cwire}
+Cw3 u vss {cwire}
+Cw4 v vss {cwire}
+Cw5 w vss {cwire}
+Cw6 x vss {cwire}
+Cw7 y vss {cwire}
+Cw8 z vss {cwire}
+.ends horvek_pfd_flop
+
+.subckt horvek_pfd ref fb arm up dn vdd vss
+
+* arm inverter
+* minimum, static between logic cycles
+Nnarm armb arm vss vss nmos_lvt l=20n nfin=1
+* minimum, static between logic cycles
+Nparm armb arm vdd vdd pmos_lvt l=20n nfin=1
+
+* arming flop on fb, cleared while arm is low
+Xen fb vss armb arm en enb vdd vss horvek_pfd_flop
+
+* The up master stays cleared until en is high, so a ref edge counts only once ref has been low
+* after the first fb edge. A rising en while ref is high therefore never makes an up edge.
+Xup ref enb rst rstb up upb vdd vss horvek_pfd_flop
+Xdn fb vss rst rstb dn dnb vdd vss horvek_pfd_flop
+
+* A copy of the arming flop on ref gives ref the same load as fb.
+Xdummy ref vss armb arm dummy dummyb vdd vss horvek_pfd_flop
+
+* reset gate, rstb0 = not(up.dn + armb)
+* two-high stack, two fins keep it near an inverter's delay
+Nnrs1 rstb0 up s vss nmos_lvt l=20n nfin=2
+* two-high stack, as above
+Nnrs2 s dn vss vss nmos_lvt l=20n nfin=2
+* minimum, static input
+Nnrs3 rstb0 armb vss vss nmos_lvt l=20n nfin=1
+* minimum, only the end of reset
+Nprs1 t up vdd vdd pmos_lvt l=20n nfin=1
+* minimum, only the end of reset
+Nprs2 t dn vdd vdd pmos_lvt l=20n nfin=1
+* minimum, static input
+Nprs3 rstb0 armb t vdd pmos_lvt l=20n nfin=1
+
+* Reset delay. Without it both outputs are cleared before the later one reaches full swing, and
+* small phase errors give no pump charge (dead zone). Three inverters and the gate above give
+* about 40 ps of overlap at tt.
+* minimum, slow on purpose
+Nnd1 d1 rstb0 vss vss nmos_lvt l=20n nfin=1
+* minimum, slow on purpose
+Npd1 d1 rstb0 vdd vdd pmos_lvt l=20n nfin=1
+* minimum, slow on purpose
+Nnd2 d2 d1 vss vss nmos_lvt l=20n nfin=1
+* minimum, slow on purpose
+Npd2 d2 d1 vdd vdd pmos_lvt l=20n nfin=1
+* drives both masters and the next inverter
+Nnd3 rst d2 vss vss nmos_lvt l=20n nfin=2
+* drives both masters and the next inverter
+Npd3 rst d2 vdd vdd pmos_lvt l=20n nfin=2
+* drives both slave stacks (10 fins)
+Nnd4 rstb rst vss vss nmos_lvt l=20n nfin=3
+* drives both slave stacks (10 fins)
+Npd4 rstb rst vdd vdd pmos_lvt l=20n nfin=3
+
+* wire load
+Cw1 armb vss {cwire}
+Cw2 en vss {cwire}
+Cw3 enb vss {cwire}
+Cw4 upb vss {cwire}
+Cw5 dnb vss {cwire}
+Cw6 dummy vss {cwire}
+Cw7 dummyb vss {cwire}
+Cw8 rstb0 vss {cwire}
+Cw9 s vss {cwire}
+Cw10 t vss {cwire}
+Cw11 d1 vss {cwire}
+Cw12 d2 vss {cwire}
+Cw13 rst vss {cwire}
+Cw14 rstb vss {cwire}
+.ends horvek_pfd

@@ -1,0 +1,67 @@
+* horvek_sampler sense flop and retiming flop, one bit
+
+* true single-phase clock flop, rising edge, output inverted (qn is not d)
+.subckt horvek_sampler_tspc d clk qn vdd vss
+
+* input stage, follows d while clk is low
+* two fins throughout, for a short aperture at 2.4 GHz
+Np1 x1 d vdd vdd pmos_lvt l=20n nfin=2
+* clocked pmos
+Np2 a clk x1 vdd pmos_lvt l=20n nfin=2
+* data nmos
+Nn1 a d vss vss nmos_lvt l=20n nfin=2
+Ccw_x1 x1 vss {cwire}
+Ccw_a a vss {cwire}
+
+* precharged stage, evaluates while clk is high
+* precharge
+Np3 b clk vdd vdd pmos_lvt l=20n nfin=2
+* evaluate
+Nn2 b a y vss nmos_lvt l=20n nfin=2
+* clocked foot
+Nn3 y clk vss vss nmos_lvt l=20n nfin=2
+Ccw_b b vss {cwire}
+Ccw_y y vss {cwire}
+
+* output stage, driven while clk is high
+* pull-up
+Np4 qn b vdd vdd pmos_lvt l=20n nfin=2
+* clocked nmos
+Nn4 qn clk z vss nmos_lvt l=20n nfin=2
+* pull-down
+Nn5 z b vss vss nmos_lvt l=20n nfin=2
+Ccw_z z vss {cwire}
+.ends horvek_sampler_tspc
+
+.subckt horvek_sampler d clk clk_logic q vdd vss
+
+* sense flop on buf0s
+Xsense d clk sense_n vdd vss horvek_sampler_tspc
+Ccw_sense_n sense_n vss {cwire}
+
+* sense buffer, so the retiming flop reads a driven node
+* one fin, a single flop input
+Nps sense sense_n vdd vdd pmos_lvt l=20n nfin=1
+* one fin
+Nns sense sense_n vss vss nmos_lvt l=20n nfin=1
+Ccw_sense sense vss {cwire}
+
+* retiming flop on clk_logic
+Xretime sense clk_logic retime_n vdd vss horvek_sampler_tspc
+Ccw_retime_n retime_n vss {cwire}
+
+* output driver
+* two fins for the logic input and its wire
+Npq q retime_n vdd vdd pmos_lvt l=20n nfin=2
+* two fins
+Nnq q retime_n vss vss nmos_lvt l=20n nfin=2
+
+* The retiming output node floats for the low half of clk_logic. Leakage moves it
+* by under 15 mV in 2 ns even at ff and 105 C, but a feedback inverter from q
+* still holds it, so q is static and a marginal sense bit (s8 at lock) settles to
+* a rail. Long one-fin rvt devices are weak enough for the flop to overdrive.
+* keeper pull-up
+Npk retime_n q vdd vdd pmos_rvt l=40n nfin=1
+* keeper pull-down
+Nnk retime_n q vss vss nmos_rvt l=40n nfin=1
+.ends horvek_sampler

@@ -1,0 +1,342 @@
+"""Waveform measurements for the Horvek benches (times in s, voltages in V)."""
+
+from __future__ import annotations
+
+from pathlib import Path
+from typing import Iterable, Sequence
+
+import numpy as np
+
+EDGES = ("rise", "fall", "both")
+
+
+# input checks
+
+def _samples(t, v) -> tuple[np.ndarray, np.ndarray]:
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.ndim != 1:
+        raise ValueError("a waveform must be one-dimensional")
+    if t.size == 0:
+        raise ValueError("empty waveform")
+    if t.size != v.size:
+        raise ValueError(f"time has {t.size} samples but the value has {v.size}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("waveform holds NaN or infinity")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time is not monotonic")
+    return t, v
+
+
+def _edges(edges, what: str = "edge times") -> np.ndarray:
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0:
+        raise ValueError(f"{what} must be a non-empty one-dimensional list")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError(f"{what} hold NaN or infinity")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{what} are not strictly increasing")
+    return edges
+
+
+def _values(values, what: str = "values") -> np.ndarray:
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError(f"{what} must be a non-empty one-dimensional list")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{what} hold NaN or infinity")
+    return values
+
+
+def _positive(value, name: str) -> float:
+    value = float(value)
+    if not np.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} must be positive, got {value}")
+    return value
+
+
+def _count(value, name: str) -> int:
+    if isinstance(value, bool) or int(value) != value or value < 1:
+        raise ValueError(f"{name} must be a whole number of at least 1, got {value}")
+    return int(value)
+
+
+def _nearest(targets: np.ndarray, edges: np.ndarray, period: float) -> tuple[np.ndarray, np.ndarray]:
+    """Index of the edge nearest each target, and whether the target lies within
+    half a period of the recorded edges."""
+    upper = np.clip(np.searchsorted(edges, targets), 0, edges.size - 1)
+    lower = np.clip(upper - 1, 0, edges.size - 1)
+    pick = np.where(np.abs(targets - edges[lower]) <= np.abs(edges[upper] - targets), lower, upper)
+    inside = (targets >= edges[0] - period / 2) & (targets <= edges[-1] + period / 2)
+    return pick, inside
+
+
+# edges
+
+def crossings(t, v, level: float, edge: str = "rise", minimum: int = 1) -> np.ndarray:
+    """Times at which v crosses level, interpolated linearly between samples.
+
+    A sample counts as high when v >= level, so a waveform that only touches the
+    level gives a rise and a fall at the same instant. Fewer than `minimum`
+    crossings raise ValueError (pass minimum=0 to accept none).
+    """
+    t, v = _samples(t, v)
+    if edge not in EDGES:
+        raise ValueError(f"edge must be one of {EDGES}, got {edge!r}")
+    level = float(level)
+    if not np.isfinite(level):
+        raise ValueError("level must be finite")
+
+    high = v >= level
+    index = np.flatnonzero(high[1:] != high[:-1])
+    if edge == "rise":
+        index = index[high[index + 1]]
+    elif edge == "fall":
+        index = index[~high[index + 1]]
+
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    times = t[index] + fraction * (t[index + 1] - t[index])
+    if times.size < minimum:
+        raise ValueError(f"found {times.size} {edge} crossings of {level:g} V, need at least {minimum}")
+    return times
+
+
+def edge_times(t, v, vdd: float, edge: str = "rise", minimum: int = 1) -> np.ndarray:
+    """Crossings at half swing."""
+    return crossings(t, v, _positive(vdd, "vdd") / 2, edge, minimum)
+
+
+# phase and spacing
+
+def phase_error(ref_edges, fb_edges, period: float) -> tuple[np.ndarray, np.ndarray]:
+    """Phase error of the feedback edges against the reference edges plus one period.
+
+    Each feedback edge f is paired with the reference edge r nearest to f - period,
+    and its error is f - (r + period). A feedback edge just after the next reference
+    edge therefore reads a small positive error (line too long), not minus a period.
+    The error is unambiguous within half a period. Feedback edges whose reference
+    edge lies outside the recorded list are dropped.
+
+    Returns the kept feedback edge times and their errors, both in s.
+    """
+    ref_edges = _edges(ref_edges, "reference edges")
+    fb_edges = _edges(fb_edges, "feedback edges")
+    period = _positive(period, "period")
+
+    targets = fb_edges - period
+    pick, inside = _nearest(targets, ref_edges, period)
+    if not np.any(inside):
+        raise ValueError("no feedback edge lies one period after a recorded reference edge")
+    return fb_edges[inside], (targets - ref_edges[pick])[inside]
+
+
+def spacing_errors(edge_lists: Sequence, period: float, phases: int = 8,
+                   wrap: bool = False) -> tuple[list[np.ndarray], float]:
+    """Adjacent-phase interval errors against period / phases.
+
+    edge_lists holds the edge times of consecutive taps in line order, for example
+    buffered taps 0 to 8. Interval k runs from list k to list k + 1. Each edge of
+    list k is paired with the edge of list k + 1 nearest to it plus period / phases,
+    so the lists may start and stop at different cycles. Edges whose partner lies
+    outside the record are dropped. With wrap set, the last list is also paired with
+    the next cycle of the first one.
+
+    Returns one error array per interval (s) and the largest absolute error (s).
+    """
+    lists = [_edges(edges, f"edges of tap {k}") for k, edges in enumerate(edge_lists)]
+    if len(lists) < 2:
+        raise ValueError("spacing needs at least two taps")
+    period = _positive(period, "period")
+    nominal = period / _count(phases, "phases")
+
+    pairs = list(zip(lists[:-1], lists[1:]))
+    if wrap:
+        pairs.append((lists[-1], lists[0]))
+
+    errors = []
+    for k, (early, late) in enumerate(pairs):
+        targets = early + nominal
+        pick, inside = _nearest(targets, late, period)
+        if not np.any(inside):
+            raise ValueError(f"interval {k} has no pair of edges inside the record")
+        errors.append((late[pick] - targets)[inside])
+
+    worst = max(float(np.max(np.abs(error))) for error in errors)
+    return errors, worst
+
+
+def time_interval_error(edges, period: float) -> np.ndarray:
+    """Edge times against an ideal clock of the given period, with the mean removed.
+
+    The edges must be consecutive, one period apart, so a missing or extra edge raises.
+    """
+    edges = _edges(edges)
+    period = _positive(period, "period")
+    if edges.size < 2:
+        raise ValueError("time interval error needs at least two edges")
+    gaps = np.diff(edges)
+    if np.any(gaps < period / 2) or np.any(gaps > 1.5 * period):
+        raise ValueError("edges are not one period apart")
+
+    error = edges - edges[0] - period * np.arange(edges.size)
+    return error - error.mean()
+
+
+# duty cycle
+
+def duty_cycle(t, v, vdd: float) -> np.ndarray:
+    """High time over period at half swing, in percent, for every full cycle from
+    one rising edge to the next."""
+    rises = edge_times(t, v, vdd, "rise", minimum=2)
+    falls = edge_times(t, v, vdd, "fall")
+
+    # rise and fall crossings alternate, so one fall lies between two rises
+    following = falls[np.searchsorted(falls, rises[:-1], side="right")]
+    return 100.0 * (following - rises[:-1]) / np.diff(rises)
+
+
+def duty_range(duties: Iterable) -> tuple[float, float]:
+    """Lowest and highest duty cycle over a set of phases."""
+    joined = [_values(values, "duty cycles") for values in duties]
+    if not joined:
+        raise ValueError("no phases given")
+    joined = np.concatenate(joined)
+    return float(joined.min()), float(joined.max())
+
+
+# statistics and lock
+
+def static_error(errors, cycles: int | None = None) -> float:
+    """Mean error over the last `cycles` values, or over all when cycles is None."""
+    errors = _values(errors, "errors")
+    if cycles is not None:
+        cycles = _count(cycles, "cycles")
+        if errors.size < cycles:
+            raise ValueError(f"need {cycles} cycles, have {errors.size}")
+        errors = errors[-cycles:]
+    return float(errors.mean())
+
+
+def peak_to_peak(values) -> float:
+    values = _values(values)
+    return float(values.max() - values.min())
+
+
+def lock_time(errors, tolerance: float, hold: int) -> int | None:
+    """First cycle from which |error| stays within tolerance to the end of the record.
+
+    The final run inside the tolerance must last at least `hold` cycles, else the
+    loop is not locked and None is returned. A loop that settles and then slips out
+    again counts from its last entry.
+    """
+    errors = _values(errors, "errors")
+    tolerance = _positive(tolerance, "tolerance")
+    hold = _count(hold, "hold")
+
+    outside = np.flatnonzero(np.abs(errors) > tolerance)
+    start = 0 if outside.size == 0 else int(outside[-1]) + 1
+    if errors.size - start < hold:
+        return None
+    return start
+
+
+def is_locked(errors, tolerance: float, hold: int) -> bool:
+    return lock_time(errors, tolerance, hold) is not None
+
+
+# supply
+
+def power_mw(t, current, vdd: float, start: float, stop: float) -> float:
+    """Mean power drawn from a supply between start and stop, in mW.
+
+    current is the ngspice branch current of the supply source, which is negative
+    while the source delivers power. The average uses the trapezoidal rule with
+    the window ends interpolated. A supply that absorbs power on average raises,
+    because that is almost always a sign slip and would pass any power limit.
+    """
+    t, current = _samples(t, current)
+    vdd = _positive(vdd, "vdd")
+    start, stop = float(start), float(stop)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise ValueError(f"window {start:g} to {stop:g} s is empty or outside {t[0]:g} to {t[-1]:g} s")
+
+    inner = (t > start) & (t < stop)
+    x = np.concatenate(([start], t[inner], [stop]))
+    y = np.concatenate(([np.interp(start, t, current)], current[inner], [np.interp(stop, t, current)]))
+    mean = np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(x)) / (stop - start)
+
+    power = -vdd * mean * 1e3
+    if power < 0:
+        raise ValueError(f"the supply absorbs {-power:.4g} mW on average; check the sign of its current")
+    return float(power)
+
+
+# ngspice files
+
+def _numeric(token: str) -> bool:
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
+
+
+def read_ngspice_wrdata(path, names) -> tuple[np.ndarray, dict[str, np.ndarray]]:
+    """Read vectors from an ngspice wrdata file written with wr_vecnames set.
+
+    Both layouts are accepted: a scale column before every vector (the default)
+    and a single scale column (wr_singlescale). Names match the header text
+    without regard to case, so ask for v1#branch, not i(v1), when the file holds
+    the former. Returns the scale (time for a transient) and a dict of the
+    requested vectors keyed by the names as given.
+    """
+    path = Path(path)
+    lines = path.read_text().splitlines()
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if isinstance(names, str):
+        names = [names]
+    names = list(names)
+    if not names:
+        raise ValueError("no vector names given")
+
+    # header
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+    header = [token.lower() for token in lines[0].split()]
+    if not header or any(_numeric(token) for token in header):
+        raise ValueError(f"{path}: no header line of vector names (set wr_vecnames before wrdata)")
+    paired = len(header) % 2 == 0 and all(token == header[0] for token in header[0::2])
+    vectors = header[1::2] if paired else header[1:]
+    if not vectors:
+        raise ValueError(f"{path}: header names no vector")
+    if len(set(vectors)) != len(vectors):
+        raise ValueError(f"{path}: header repeats a vector name")
+
+    # data
+    body = lines[1:]
+    if not body:
+        raise ValueError(f"{path}: header but no data")
+    for number, line in enumerate(body, start=2):
+        if not line.strip():
+            raise ValueError(f"{path}: blank line {number} inside the data (several sweeps in one file?)")
+    try:
+        data = np.loadtxt(body, comments=None, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from error
+    if data.shape[1] != len(header):
+        raise ValueError(f"{path}: {data.shape[1]} columns of data under {len(header)} names")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: data holds NaN or infinity")
+    scale = data[:, 0]
+    if paired and not np.all(data[:, 0::2] == scale[:, None]):
+        raise ValueError(f"{path}: the vectors do not share one scale")
+
+    columns = {}
+    for name in names:
+        key = name.lower()
+        if key not in vectors:
+            raise ValueError(f"{path}: no vector {name}; the file holds {', '.join(vectors)}")
+        position = vectors.index(key)
+        columns[name] = data[:, 2 * position + 1 if paired else position + 1].copy()
+    return scale, columns

@@ -1,0 +1,342 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from horvek import measure
+
+CASES = Path(__file__).parent / "cases"
+VDD = 0.7
+PERIOD = 500e-12
+PS = 1e-12
+EXACT = 1e-18
+
+
+def clock(delay, duty=0.5, rise=15e-12, fall=25e-12, cycles=6, period=PERIOD, step=0.7e-12):
+    """Trapezoid clock whose half-swing rises sit at delay + n period."""
+    corner_t, corner_v = [0.0], [0.0]
+    for n in range(cycles):
+        up = delay + n * period
+        down = up + duty * period
+        corner_t += [up - rise / 2, up + rise / 2, down - fall / 2, down + fall / 2]
+        corner_v += [0.0, VDD, VDD, 0.0]
+    t = np.arange(0.0, delay + cycles * period, step)
+    return t, np.interp(t, corner_t, corner_v)
+
+
+# crossings
+
+def test_crossings_find_rises_and_falls_apart():
+    t, v = clock(100 * PS, duty=0.4)
+    rises = 100 * PS + PERIOD * np.arange(6)
+    falls = rises + 200 * PS
+
+    np.testing.assert_allclose(measure.crossings(t, v, VDD / 2, "rise"), rises, rtol=0, atol=EXACT)
+    np.testing.assert_allclose(measure.crossings(t, v, VDD / 2, "fall"), falls, rtol=0, atol=EXACT)
+    np.testing.assert_allclose(measure.crossings(t, v, VDD / 2, "both"), np.sort(np.r_[rises, falls]),
+                               rtol=0, atol=EXACT)
+
+
+def test_crossings_interpolate_between_coarse_samples():
+    t = np.array([0.0, 37 * PS, 80 * PS, 130 * PS])
+    v = np.array([0.0, 0.259, 0.56, 0.21])
+
+    assert measure.crossings(t, v, 0.35, "rise") == pytest.approx([50 * PS], abs=EXACT)
+    assert measure.crossings(t, v, 0.35, "fall") == pytest.approx([110 * PS], abs=EXACT)
+
+
+def test_crossing_that_touches_the_level_gives_one_rise_and_one_fall():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 0.35, 0.0])
+
+    assert list(measure.crossings(t, v, 0.35, "rise")) == [1.0]
+    assert list(measure.crossings(t, v, 0.35, "fall")) == [1.0]
+
+
+@pytest.mark.parametrize("t, v", [
+    ([], []),
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 0.0]),
+    ([0.0, np.nan, 2.0], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0, 2.0], [0.1, 0.2, 0.3]),
+])
+def test_crossings_reject_bad_waveforms(t, v):
+    with pytest.raises(ValueError):
+        measure.crossings(t, v, 0.35)
+
+
+def test_crossings_reject_unknown_edge_and_honour_minimum():
+    t, v = clock(100 * PS)
+    with pytest.raises(ValueError):
+        measure.crossings(t, v, 0.35, "up")
+    with pytest.raises(ValueError):
+        measure.crossings(t, v, 0.35, minimum=7)
+    assert measure.crossings(t, v, 0.9, minimum=0).size == 0
+
+
+def test_edge_times_use_half_swing():
+    t, v = clock(80 * PS, rise=40e-12)
+
+    rises = measure.edge_times(t, v, VDD)
+    np.testing.assert_allclose(rises, 80 * PS + PERIOD * np.arange(6), rtol=0, atol=EXACT)
+    with pytest.raises(ValueError):
+        measure.edge_times(t, v, 0.0)
+
+
+# phase error
+
+def test_phase_error_pairs_across_the_next_reference_edge():
+    ref = 100 * PS + PERIOD * np.arange(10)
+    expected = np.array([3, -3, 40, -125, 0.5, -0.5, 7, -7, 2, 1]) * PS
+    fb = ref + PERIOD + expected
+
+    # this edge was launched before the record began, so it has no partner
+    early = ref[0] + 5 * PS
+    times, errors = measure.phase_error(ref, np.r_[early, fb], PERIOD)
+
+    np.testing.assert_array_equal(times, fb)
+    np.testing.assert_allclose(errors, expected, rtol=0, atol=EXACT)
+
+
+def test_phase_error_from_waveforms_is_positive_when_feedback_is_late():
+    ref = measure.edge_times(*clock(100 * PS), VDD)
+    late = measure.edge_times(*clock(606 * PS), VDD)
+    early = measure.edge_times(*clock(594 * PS), VDD)
+
+    assert measure.phase_error(ref, late, PERIOD)[1] == pytest.approx([6 * PS] * 6, abs=EXACT)
+    assert measure.phase_error(ref, early, PERIOD)[1] == pytest.approx([-6 * PS] * 6, abs=EXACT)
+
+
+@pytest.mark.parametrize("ref, fb, period", [
+    ([], [1e-9], PERIOD),
+    ([1e-9, 1.5e-9], [2e-9, 1.9e-9], PERIOD),
+    ([1e-9, 1.5e-9], [2e-9], 0.0),
+    ([1e-9, 1.5e-9], [5e-9, 5.5e-9], PERIOD),
+])
+def test_phase_error_rejects_bad_edges(ref, fb, period):
+    with pytest.raises(ValueError):
+        measure.phase_error(ref, fb, period)
+
+
+# spacing
+
+def tap_edges(deviations, cycles=8, period=PERIOD):
+    """Edges of taps 0 to len(deviations), each interval off nominal by its deviation."""
+    offsets = np.r_[0.0, np.cumsum(deviations)]
+    return [100 * PS + k * period / 8 + offset + period * np.arange(cycles)
+            for k, offset in enumerate(offsets)]
+
+
+@pytest.mark.parametrize("deviations, worst", [
+    ([4.5, -1, 0.5, 3, -2, 1, 0, -0.5], 4.5),
+    ([-0.5, 1, 0, 3, -2, 0.5, -1, 4.5], 4.5),
+    ([-4.5, 1, 0, 3, -2, 0.5, -1, 2], 4.5),
+    ([2, 1, 0, 3, -2, 0.5, -1, -4.5], 4.5),
+])
+def test_spacing_errors_find_the_worst_anywhere(deviations, worst):
+    errors, found = measure.spacing_errors(tap_edges(np.array(deviations) * PS), PERIOD)
+
+    assert len(errors) == 8
+    for error, deviation in zip(errors, deviations):
+        np.testing.assert_allclose(error, deviation * PS, rtol=0, atol=EXACT)
+    assert found == pytest.approx(worst * PS, abs=EXACT)
+
+
+def test_spacing_errors_match_edges_when_lists_start_at_different_cycles():
+    deviations = np.array([1, -2, 0.5, 3, -1, 0, 2, -0.5]) * PS
+    taps = tap_edges(deviations)
+    taps[3] = taps[3][2:]
+    taps[5] = taps[5][:-3]
+    taps[8] = np.r_[taps[8][0] - PERIOD, taps[8]]
+
+    errors, worst = measure.spacing_errors(taps, PERIOD)
+
+    assert [error.size for error in errors] == [8, 8, 6, 6, 5, 5, 8, 8]
+    for error, deviation in zip(errors, deviations):
+        np.testing.assert_allclose(error, deviation, rtol=0, atol=EXACT)
+    assert worst == pytest.approx(3 * PS, abs=EXACT)
+
+
+def test_spacing_errors_wrap_from_the_last_phase_to_the_next_cycle():
+    deviations = np.array([1, -2, 0.5, 3, -1, 0, 2]) * PS
+    phases = tap_edges(deviations)
+
+    errors, worst = measure.spacing_errors(phases, PERIOD, wrap=True)
+
+    assert len(errors) == 8
+    np.testing.assert_allclose(errors[-1], -deviations.sum(), rtol=0, atol=EXACT)
+    assert worst == pytest.approx(3.5 * PS, abs=EXACT)
+    assert len(measure.spacing_errors(phases, PERIOD)[0]) == 7
+
+
+@pytest.mark.parametrize("taps", [
+    [np.arange(4) * PERIOD],
+    [np.arange(4) * PERIOD, []],
+    [np.arange(4) * PERIOD, 10e-9 + np.arange(4) * PERIOD],
+    [np.arange(4) * PERIOD, np.array([0.1, np.nan]) * 1e-9],
+])
+def test_spacing_errors_reject_bad_lists(taps):
+    with pytest.raises(ValueError):
+        measure.spacing_errors(taps, PERIOD)
+
+
+# duty cycle
+
+@pytest.mark.parametrize("duty", [0.47, 0.53])
+def test_duty_cycle_of_a_known_clock(duty):
+    t, v = clock(60 * PS, duty=duty, rise=15e-12, fall=30e-12)
+
+    duties = measure.duty_cycle(t, v, VDD)
+
+    assert duties.size == 5
+    np.testing.assert_allclose(duties, 100 * duty, rtol=0, atol=1e-9)
+
+
+def test_duty_range_over_phases_in_both_orders():
+    low = measure.duty_cycle(*clock(60 * PS, duty=0.47), VDD)
+    high = measure.duty_cycle(*clock(60 * PS, duty=0.53), VDD)
+    mixed = np.array([49.0, 51.5, 48.2, 50.0])
+
+    for phases in ([low, mixed, high], [high, mixed, low], [mixed[::-1], high, low]):
+        assert measure.duty_range(phases) == pytest.approx((47.0, 53.0), abs=1e-9)
+    assert measure.duty_range([mixed]) == (48.2, 51.5)
+    assert measure.duty_range([mixed[::-1]]) == (48.2, 51.5)
+
+
+def test_duty_cycle_rejects_missing_cycles():
+    t, v = clock(60 * PS, cycles=1)
+    with pytest.raises(ValueError):
+        measure.duty_cycle(t, v, VDD)
+    with pytest.raises(ValueError):
+        measure.duty_cycle(t, np.zeros_like(t), VDD)
+    with pytest.raises(ValueError):
+        measure.duty_range([])
+    with pytest.raises(ValueError):
+        measure.duty_range([[50.0, np.nan]])
+
+
+# statistics and lock
+
+def test_static_error_and_peak_to_peak():
+    errors = [50.0, 20.0, 2.0, 4.0]
+
+    assert measure.static_error(errors, cycles=2) == 3.0
+    assert measure.static_error(errors) == 19.0
+    assert measure.peak_to_peak([3.0, -1.0, 2.0]) == 4.0
+    assert measure.peak_to_peak([2.0, -1.0, 3.0]) == 4.0
+
+
+@pytest.mark.parametrize("call", [
+    lambda: measure.static_error([1.0, 2.0], cycles=3),
+    lambda: measure.static_error([]),
+    lambda: measure.static_error([1.0, np.nan]),
+    lambda: measure.peak_to_peak([]),
+    lambda: measure.peak_to_peak([np.nan, 1.0]),
+])
+def test_statistics_reject_bad_input(call):
+    with pytest.raises(ValueError):
+        call()
+
+
+def test_lock_time_of_a_ringing_decay():
+    errors = 100 * PS * (-0.8) ** np.arange(40)
+
+    assert measure.lock_time(errors, 5 * PS, hold=8) == 14
+    assert measure.lock_time(errors, 5 * PS, hold=26) == 14
+    assert measure.lock_time(errors, 5 * PS, hold=27) is None
+    assert measure.is_locked(errors, 5 * PS, hold=8)
+
+
+def test_lock_time_counts_from_the_last_entry():
+    errors = np.r_[np.zeros(5), 9.0, np.zeros(15)]
+
+    assert measure.lock_time(errors, 1.0, hold=4) == 6
+    assert not measure.is_locked(np.r_[np.zeros(20), -9.0], 1.0, hold=4)
+    assert measure.lock_time(np.r_[np.zeros(20), -9.0], 1.0, hold=4) is None
+
+
+@pytest.mark.parametrize("errors, tolerance, hold", [
+    ([0.0, 0.0], 0.0, 1),
+    ([0.0, 0.0], 1.0, 0),
+    ([0.0, 0.0], 1.0, 1.5),
+    ([], 1.0, 1),
+    ([0.0, np.nan], 1.0, 1),
+])
+def test_lock_time_rejects_bad_input(errors, tolerance, hold):
+    with pytest.raises(ValueError):
+        measure.lock_time(errors, tolerance, hold)
+
+
+# jitter
+
+def test_time_interval_error_of_a_modulated_clock():
+    k = np.arange(17)
+    edges = 100 * PS + k * PERIOD + 3 * PS * np.sin(2 * np.pi * k / 8)
+
+    tie = measure.time_interval_error(edges, PERIOD)
+
+    assert measure.peak_to_peak(tie) == pytest.approx(6 * PS, abs=EXACT)
+    assert tie.mean() == pytest.approx(0.0, abs=EXACT)
+    with pytest.raises(ValueError):
+        measure.time_interval_error(np.delete(edges, 5), PERIOD)
+
+
+# power
+
+def test_power_from_supply_current():
+    t = np.linspace(0.0, 1e-9, 101)
+
+    assert measure.power_mw(t, np.full(t.size, -100e-6), VDD, 0.0, 1e-9) == pytest.approx(0.07, rel=1e-12)
+
+    # a ramp on an uneven grid, over a window off the grid, averages to its midpoint value
+    uneven = np.r_[np.linspace(0.0, 0.5e-9, 51), np.linspace(0.6e-9, 1e-9, 5)]
+    ramp = -200e-6 * uneven / 1e-9
+    assert measure.power_mw(uneven, ramp, VDD, 0.123e-9, 0.777e-9) == pytest.approx(0.7 * 90e-6 * 1e3, rel=1e-12)
+
+
+@pytest.mark.parametrize("current, start, stop", [
+    (100e-6, 0.0, 1e-9),
+    (-100e-6, 0.5e-9, 0.2e-9),
+    (-100e-6, 0.0, 2e-9),
+    (-100e-6, -1e-9, 0.5e-9),
+])
+def test_power_rejects_sign_slips_and_bad_windows(current, start, stop):
+    t = np.linspace(0.0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        measure.power_mw(t, np.full(t.size, current), VDD, start, stop)
+
+
+# ngspice files
+
+@pytest.mark.parametrize("name", ["wrdata_paired.txt", "wrdata_single.txt"])
+def test_read_wrdata_in_both_layouts(name):
+    time, columns = measure.read_ngspice_wrdata(CASES / name, ["V(TAP8)", "v(tap0)", "vdd#branch"])
+
+    np.testing.assert_array_equal(time, np.arange(5) * 10 * PS)
+    np.testing.assert_array_equal(columns["V(TAP8)"], [0.7, 0.7, 0.56, 0.28, 0.0])
+    assert measure.edge_times(time, columns["v(tap0)"], VDD) == pytest.approx([17.5 * PS], abs=EXACT)
+    assert measure.edge_times(time, columns["V(TAP8)"], VDD, "fall") == pytest.approx([27.5 * PS], abs=EXACT)
+    assert measure.power_mw(time, columns["vdd#branch"], VDD, 0.0, 40 * PS) == pytest.approx(0.07, rel=1e-12)
+
+
+@pytest.mark.parametrize("name", [
+    "wrdata_garbled.txt",
+    "wrdata_truncated.txt",
+    "wrdata_no_header.txt",
+    "wrdata_header_only.txt",
+    "wrdata_two_scales.txt",
+    "wrdata_nan.txt",
+])
+def test_read_wrdata_rejects_damaged_files(name):
+    with pytest.raises(ValueError):
+        measure.read_ngspice_wrdata(CASES / name, ["v(tap0)"])
+
+
+def test_read_wrdata_rejects_missing_file_and_column():
+    with pytest.raises(FileNotFoundError):
+        measure.read_ngspice_wrdata(CASES / "wrdata_absent.txt", ["v(tap0)"])
+    with pytest.raises(ValueError):
+        measure.read_ngspice_wrdata(CASES / "wrdata_single.txt", ["v(tap9)"])
+    with pytest.raises(ValueError):
+        measure.read_ngspice_wrdata(CASES / "wrdata_single.txt", [])
