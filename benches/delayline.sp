@@ -57,7 +57,9 @@ let q3 = 0
 let r0 = 0
 let r1 = 0
 let r2 = 0
-let tstop = 1.0e-9
+* each run ends once phase8 has risen, and 3 ns is far more than any band needs
+let tstop = 3e-9
+let rise8 = 0.8*vsup
 
 * every band at both edges of the window
 let k = 0
@@ -74,16 +76,18 @@ while k lt 16
   alterparam b3 = $&q3
   alterparam vc = 0.6
   reset
+  stop when v(phase8) > $&rise8
   tran 2p $&tstop 0 2p
+  delete all
   meas tran dline trig v(buf0) val=$&half rise=1 targ v(phase8) val=$&half rise=1
   let fast[k] = dline
-  let tstop = 0.3e-9 + 1.6*dline
   alterparam vc = 0.4
   reset
+  stop when v(phase8) > $&rise8
   tran 2p $&tstop 0 2p
+  delete all
   meas tran dline trig v(buf0) val=$&half rise=1 targ v(phase8) val=$&half rise=1
   let slow[k] = dline
-  let tstop = 0.3e-9 + 1.3*dline
   let k = k + 1
 end
 
@@ -119,13 +123,14 @@ alterparam b0 = $&r0
 alterparam b1 = $&r1
 alterparam b2 = $&r2
 alterparam b3 = $&q3
-let tstop = 0.3e-9 + 1.3*slow[pick]
 let k = 0
 while k lt 4
   let vnow = vpoints[k]
   alterparam vc = $&vnow
   reset
+  stop when v(phase8) > $&rise8
   tran 2p $&tstop 0 2p
+  delete all
   meas tran dline trig v(buf0) val=$&half rise=1 targ v(phase8) val=$&half rise=1
   let near[k] = dline
   let k = k + 1

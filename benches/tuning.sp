@@ -52,7 +52,9 @@ let r0 = 0
 let r1 = 0
 let r2 = 0
 let j = 0
-let tstop = 1.0e-9
+* each run ends once phase8 has risen, and 3 ns is far more than any band needs
+let tstop = 3e-9
+let rise8 = 0.8*vsup
 
 let k = 0
 while k lt 16
@@ -71,10 +73,11 @@ while k lt 16
     let vnow = vpoints[j]
     alterparam vc = $&vnow
     reset
+    stop when v(phase8) > $&rise8
     tran 2p $&tstop 0 2p
+    delete all
     meas tran dline trig v(buf0) val=$&half rise=1 targ v(phase8) val=$&half rise=1
     let delay[5*k + j] = dline
-    let tstop = 0.3e-9 + 1.3*dline
     let j = j - 1
   end
   let k = k + 1

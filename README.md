@@ -99,7 +99,7 @@ Each bench runs one ngspice thread a corner. CPU times of one corner, from the r
 | Bench | CPU a corner |
 |---|---|
 | loop | 19 min (tt) |
-| delayline | 4.3 min (tt) |
+| delayline | 3.0 min (tt) |
 | divider | DIV_CPU |
 | bias | 3 s |
 | pump (no row) | 1 min |
