@@ -172,6 +172,7 @@ alterparam lead=0
 
 * runs: line at 0.7 T (1.6 GHz), 1.15 T (2.0 GHz) and 1.5 T (2.4 GHz); each run
 * also checks the divider, the pattern sampler and the comparators
+* 0.7 T at 2.0 GHz is 350 ps, under band 0 at ss, so that point runs at 1.6 GHz.
 foreach point 07t 11t 15t
   let point_index = point_index + 1
   if point_index = 1

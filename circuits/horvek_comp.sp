@@ -56,6 +56,8 @@ Nron on clk vss vss nmos_lvt l=20n nfin=1
 Nrop op clk vss vss nmos_lvt l=20n nfin=1
 
 * NOR set-reset latch, holds the decision through the reset half
+* out changes 30 to 65 ps after clk falls, half a cycle before the logic's
+* rising edge reads it, and stays put until the next fall.
 * series pmos, two fins
 Nps1 s1 on vdd vdd pmos_lvt l=20n nfin=2
 * series pmos

@@ -42,7 +42,8 @@ run that made it: `signoff sim signoff/horvek.toml BENCH --corner C`.
 | Smallest overlap of adjacent bands | at least 10% | 51.2% | 12.9% | 57.1% | delayline |
 | Kdl at 0.4, 0.5, 0.6 vdd, band for 2.0 GHz | | 1.11, 0.93, 0.71 ps/mV | 0.60, 0.53, 0.41 ps/mV | 1.25, 1.01, 0.75 ps/mV | delayline |
 | Bias starts on 1 us and 100 us ramps | starts | yes | yes | yes | bias |
-| Divider and retiming at 1.6, 2.0, 2.4 GHz | works | DIV_TT | DIV_SS | DIV_FF | divider |
+| Divider, sense bits and retiming at 1.6, 2.0, 2.4 GHz | works | yes | yes | yes | divider |
+| Lock window delay w (buf0s to the window output) | 10 to 30 ps | 18.1 ps | 24.0 ps | 14.7 ps | divider |
 | Pump up/down mismatch over 0.4 to 0.6 vdd | | 2.0% | 2.8% | 2.1% | pump |
 | PFD reset pulse | | 40 ps | 53 ps | 32 ps | pfd |
 
@@ -100,7 +101,7 @@ Each bench runs one ngspice thread a corner. CPU times of one corner, from the r
 |---|---|
 | loop | 19 min (tt) |
 | delayline | 3.0 min (tt) |
-| divider | DIV_CPU |
+| divider | 7 to 10 min |
 | bias | 3 s |
 | pump (no row) | 1 min |
 | pfd (no row) | 1.7 min |

@@ -39,7 +39,7 @@ The output stacks kick the bias lines through their gate capacitance at every pu
 
 ## Ladders and preset
 
-The comparator ladder is 200k from vdd to vss (3.5 uA at tt) with taps ref_lo and ref_hi. It is always on, and its taps drive only comparator gates.
+The comparator ladder is 200k from vdd to vss (3.5 uA at tt) with taps ref_lo and ref_hi. It is always on. Its taps drive the two range comparators, each of which switches a 5 fF hold capacitor onto its input while clk_logic is high.
 
 The preset has its own ladder of 10k, because a tap must drive 200 fF quickly. A 200k tap has about 48k of source resistance, a time constant near 10 ns. The 10k ladder draws 70 uA, so a 64-fin pmos header and a 48-fin nmos footer switch it on only while preset is high. Their drops of 7 to 9 mV each pull the 0.4 and 0.6 vdd taps toward mid-rail by 1.5 to 3 mV. At 0.6 vdd the preset therefore sits just inside the ref_hi threshold. The 0.58 vdd tap is where the band search presets vctrl: a band that reads short there still reaches T with 0.02 vdd of control to spare, so the loop never locks on the 0.6 vdd edge where range_hi can trip. Each tap reaches vctrl through a transmission gate of 8 fins a side (about 1.5k at mid-rail at ss). From 0 V, vctrl comes within 1 mV of its final value at 0.6 vdd in 4.3 ns at tt and 5.2 ns at ss.
 
