@@ -124,8 +124,11 @@ signoff/pending; ``horvek:spec:ROW`` is a specification row that is not met yet.
      - serious
      - The macro samples tap 2 as well (s2). s2 reads 1 for a line of 2 T to 4 T; the search and
        the lock check treat it as long or harmonic.
-     - s2 is in the macro and the ``loop`` bench requires it to read 0 at lock. The forced-band
-       harmonic case is a rule for the logic and its bench: pending key ``harmonic-case``.
+     - s2 is in the macro and the ``loop`` bench requires it to read 0 at lock. The ``harmonic``
+       bench forces band 15 at 2.4 GHz on transistors: at ss the line did not settle at 3 T but
+       slowed past it, swallowed pulses and railed vctrl at 0.93 vdd, and s2, s3 and range_hi
+       all flagged it (locked = 0). The forced-band harmonic case of the logic is pending key
+       ``harmonic-case``.
    * - S3
      - The lock window can be narrower than the error the specification allows, and the model
        forms early and late without the flop's offset, so a part can meet every row and never
@@ -134,5 +137,8 @@ signoff/pending; ``horvek:spec:ROW`` is a specification row that is not met yet.
      - Keep w at least 20 ps after the measured sense-path offset at every corner, put that
        offset in the model, and require the transistor early, late and range bits in the loop's
        lock figure.
-     - The ``loop`` bench's locked figure requires the transistor bits. The offset
-       measurement and the model's use of it: pending keys ``sense-offset`` and ``model``.
+     - The ``loop`` bench's locked figure requires the transistor bits. The ``divider`` bench
+       gives w of 18.1, 24.0 and 14.7 ps (tt, ss, ff), and hand runs put the sense flop's offset
+       at 7, 9 and 5 ps, so tap 8 reads in lock from -12.8 to +24 ps of buf0s at tt: w less the
+       offset is under 20 ps on the early side. Widening w and measuring the offset in a bench,
+       and the model's use of it: pending keys ``sense-offset`` and ``model``.

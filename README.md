@@ -4,8 +4,8 @@ Horvek is an eight-phase delay-locked loop for the link receivers of a network-o
 ASAP7 predictive FinFET kit at 0.7 V. It takes the 2.0 GHz fabric clock (1.6 to 2.4 GHz) and gives
 eight buffered phases 62.5 ps apart for mesochronous sampling. The line is current-starved, with
 sixteen bands of switched loads for range and a split bias for the fine control: a fixed leg from
-a beta-multiplier carries most of the stage current and a source-degenerated leg on vctrl trims
-the rest, so the delay gain at lock stays nearly the same fraction of T in every band and corner,
+a beta-multiplier carries most of the stage current (82% at the slow edge of the control window,
+70% at mid-window) and a source-degenerated leg on vctrl trims the rest, so the delay gain at lock stays nearly the same fraction of T in every band and corner,
 and the line never stops. A 500 MHz logic block will calibrate it (not built yet).
 
 ```
@@ -26,17 +26,20 @@ and the line never stops. A 500 MHz logic block will calibrate it (not built yet
 ## Results
 
 Every figure below is from the schematic (transistors of the kit, plain R and C scaled by the
-corner, 0.15 fF on every local net); nothing is drawn and no model is fitted yet. Each names the
-run that made it: `signoff sim signoff/horvek.toml BENCH --corner C`.
+corner, 0.15 fF on every local net); nothing is drawn and no model is fitted yet. The loop, delay
+line, bias and divider figures are from the CI run of `make test` (`signoff run
+signoff/horvek.toml`) on the commit that added this table; the pump and PFD figures are from
+`signoff sim signoff/horvek.toml pump --corner C` and `... pfd --corner C`. The bench that made each
+figure is named in the last column.
 
 | Figure | Specification | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Loop locks from the fast edge, armed | locks | yes | yes | yes | loop |
-| Static phase error, phase 8 against the buffered reference | at most 8 ps | 0.03 ps | 0.82 ps | 0.52 ps | loop |
-| Jitter, 10 mV pk-pk 50 MHz supply ripple | at most 12 ps pk-pk | 7.3 ps | 11.6 ps | 5.8 ps | loop |
-| Power, analog blocks, divider and buffers into 20 fF | at most 1.2 mW at tt | 0.384 mW | 0.358 mW | 0.471 mW | loop |
-| Opening phase error at release | | -63 ps | -18 ps | -13 ps | loop |
-| Band kept by the search at 2.0 GHz | | 4 | 3 | 9 | loop |
+| Static phase error, phase 8 against the buffered reference | at most 8 ps | 0.17 ps | 0.82 ps | 0.53 ps | loop |
+| Jitter, 10 mV pk-pk 50 MHz supply ripple | at most 12 ps pk-pk | 8.3 ps | 11.6 ps | 5.8 ps | loop |
+| Power, analog blocks, divider and buffers into 20 fF | at most 1.2 mW at tt | 0.393 mW | 0.359 mW | 0.472 mW | loop |
+| Opening phase error at release | | -27 ps | -18 ps | -13 ps | loop |
+| Band kept by the search at 2.0 GHz | | 5 | 3 | 9 | loop |
 | Shortest line (band 0, 0.6 vdd) | at most 416.7 ps | 306.6 ps | 364.4 ps | 249.1 ps | delayline |
 | Longest line (band 15, 0.4 vdd) | at least 625 ps | 1198 ps | 1351 ps | 933 ps | delayline |
 | Smallest overlap of adjacent bands | at least 10% | 51.2% | 12.9% | 57.1% | delayline |
@@ -47,9 +50,9 @@ run that made it: `signoff sim signoff/horvek.toml BENCH --corner C`.
 | Pump up/down mismatch over 0.4 to 0.6 vdd | | 2.0% | 2.8% | 2.1% | pump |
 | PFD reset pulse | | 40 ps | 53 ps | 32 ps | pfd |
 
-The tt loop run at 2.0 GHz settles in about 16 cycles from an opening error of -63 ps, and every
+The tt loop run at 2.0 GHz settles in about 14 cycles from an opening error of -27 ps, and every
 transistor sense bit reads in lock (s2 s3 s5 = 0 0 1, early = late = 0, no range flag) with vctrl
-at 0.47 vdd; at ss and ff vctrl locks at 0.53 and 0.57 vdd. The ss ripple jitter (11.6 ps) meets
+at 0.54 vdd; at ss and ff vctrl locks at 0.53 and 0.57 vdd. The ss ripple jitter (11.6 ps) meets
 its row with little margin. The delay-line figures are single-edge delays with the line idle before the edge; a
 line running at 2 GHz is about 5% faster.
 
@@ -57,7 +60,7 @@ line running at 2 GHz is about 5% faster.
 ![Lock transient at tt](plots/lock_tt.png)
 
 Both plots come from tt runs of the schematic: the tuning curves from the `tuning` bench and the
-lock transient from the `loop` bench (ripple window shaded). `make plots` makes them again with
+lock transient from the `loop` bench of the same CI run (ripple window shaded). `make plots` makes them again with
 horvek/plots.py, from the runs in build/ or by running the two benches.
 
 Rows that are not met or not built yet are listed, with their reasons, in signoff/pending, which
@@ -99,12 +102,15 @@ Each bench runs one ngspice thread a corner. CPU times of one corner, from the r
 
 | Bench | CPU a corner |
 |---|---|
-| loop | 19 min (tt) |
+| loop | 13 to 14 min |
 | delayline | 3.0 min (tt) |
 | divider | 7 to 10 min |
 | bias | 3 s |
 | pump (no row) | 1 min |
 | pfd (no row) | 1.7 min |
-| tuning (no row, plots only) | 8 min |
+| tuning (no row, plots only) | under 8 min |
 
-CI_TIME
+`make test` took 18 minutes of wall time in CI on 8 cores (1093 s, of which 943 s for the
+sign-off run's specification rows and 143 s for its fault run). The loop bench stays within the
+15 CPU minutes a corner that the plan gives it; the divider bench runs the whole line and takes
+7 to 10 minutes against the plan's 1 minute.

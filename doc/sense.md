@@ -11,7 +11,7 @@ Four small blocks turn the line's timing and the control voltage into bits for t
 
 ## Divider
 
-The divider is a two-bit Johnson counter of TSPC flops behind one clock inverter, so it counts on the falling edge of clk (buf0s). clk_logic therefore rises about half a reference period after the sense flops have taken their bits, and the retiming flops see settled data. A Johnson counter of two bits has only four states and all of them are in the count, so the divider needs no reset. Hand runs forced the two counter nodes and the inner flop nodes into six different states, including mid-rail, and every one divided by exactly 4 from its second clk_logic edge on, at 1.6 and 2.4 GHz and at every corner. clk_logic has a 50% duty cycle and a 4-fin output inverter for seven samplers, two comparators and the logic's clock root.
+The divider is a two-bit Johnson counter of TSPC flops behind one clock inverter, so it counts on the falling edge of clk (buf0s). clk_logic therefore rises about half a reference period after the sense flops have taken their bits, and the retiming flops see settled data. A Johnson counter of two bits has only four states and all of them are in the count, so the divider needs no reset. Hand runs forced the two counter nodes and the inner flop nodes into six different states, including mid-rail, and every one divided by exactly 4 from its second clk_logic edge on, at 1.6 and 2.4 GHz and at every corner. clk_logic has a 50% duty cycle and a 4-fin output inverter for the eight samplers, two comparators and the logic's clock root.
 
 In hand runs the divider alone divides correctly from 0.15 GHz (ff, 105 C, 0.665 V) to at least 14 GHz (ss), where the run's 8 ps input edges end the sweep. At the low end the TSPC nodes leak away: at ff, 105 C and 0.665 V it miscounts at 0.1 GHz and works at 0.15 GHz.
 
