@@ -5,8 +5,9 @@ ASAP7 predictive FinFET kit at 0.7 V. It takes the 2.0 GHz fabric clock (1.6 to 
 eight buffered phases 62.5 ps apart for mesochronous sampling. The line is current-starved, with
 sixteen bands of switched loads for range and a split bias for the fine control: a fixed leg from
 a beta-multiplier carries most of the stage current (82% at the slow edge of the control window,
-70% at mid-window) and a source-degenerated leg on vctrl trims the rest, so the delay gain at lock stays nearly the same fraction of T in every band and corner,
-and the line never stops. A 500 MHz logic block will calibrate it (not built yet).
+70% at mid-window) and a source-degenerated leg on vctrl trims the rest. The fixed leg keeps the
+line running at any vctrl, and the degeneration holds the delay gain within about 22% of its
+mid-window value across the window at tt (0.71 to 1.11 ps/mV); at ss the gain is about half that. A 500 MHz logic block will calibrate it (not built yet).
 
 ```
  ref ─► inbuf ─► stage0 ─tap0─► stage1 ─tap1─► … ─► stage8 ─tap8─► stage9 (dummy load)
