@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/horvek.toml
 
-.PHONY: all loop test pytest signoff pending plots delayline bias divider pump pfd behavioural clean
+.PHONY: all loop test pytest signoff pending plots delayline bias divider pump pfd tuning harmonic behavioural clean
 
 all: loop
 
@@ -24,7 +24,7 @@ signoff:
 pending:
 	@cat signoff/pending
 
-delayline bias divider pump pfd:
+delayline bias divider pump pfd tuning harmonic:
 	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)
 
 behavioural:
