@@ -2,17 +2,21 @@
 .subckt horvek_bmr nbias vdd vss
 * core pair, 4:1 fins sets the multiplier
 Nn1 nbias nbias vss vss nmos_lvt l=20n nfin=2
+* 8 fins, four times Nn1
 Nn2 pg nbias src vss nmos_lvt l=20n nfin=8
 * 7.5k gives 10 uA at tt
 R1 src vss {7.5k*res_scale}
 * pmos mirror, equal fins
 Np1 nbias pg vdd vdd pmos_lvt l=20n nfin=4
+* 4 fins, equal to Np1
 Np2 pg pg vdd vdd pmos_lvt l=20n nfin=4
 
 * start-up: weak pull-up on st, which pulls pg low until nbias rises
 * three long rvt devices in series keep the pull-up near 1 uA
 Nps1 st vss sp1 vdd pmos_rvt l=80n nfin=1
+* second of the three series pull-ups
 Nps2 sp1 vss sp2 vdd pmos_rvt l=80n nfin=1
+* third of the three series pull-ups
 Nps3 sp2 vss vdd vdd pmos_rvt l=80n nfin=1
 * st released once nbias is up, strong enough to hold st near vss
 Nns1 st nbias vss vss nmos_lvt l=20n nfin=4

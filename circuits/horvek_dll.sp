@@ -33,6 +33,7 @@ Xwin_late buf0s buf0s_w vdd vss horvek_window
 Xlate phase8 buf0s_w clk_logic late_n vdd vss horvek_sampler
 * late is 1 when tap 8 had not risen by buf0s plus w
 Nplate late late_n vdd vdd pmos_lvt l=20n nfin=1
+* minimum, drives one logic input
 Nnlate late late_n vss vss nmos_lvt l=20n nfin=1
 
 * buf0 carries the loads that phase8 carries: 20 fF, two sampler inputs and a window input

@@ -2,9 +2,11 @@
 .subckt horvek_inbuf ref ref_line vdd vss
 * small first inverter keeps the load on the clock input low
 Np1 mid ref vdd vdd pmos_lvt l=20n nfin=3
+* 3 fins, same as its pmos
 Nn1 mid ref vss vss nmos_lvt l=20n nfin=3
 * second inverter drives stage 0's 3-fin switch gates with a sharp edge
 Np2 ref_line mid vdd vdd pmos_lvt l=20n nfin=6
+* 6 fins, same as its pmos
 Nn2 ref_line mid vss vss nmos_lvt l=20n nfin=6
 Cw1 mid vss {cwire}
 .ends horvek_inbuf

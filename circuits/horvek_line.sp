@@ -65,5 +65,6 @@ Cw20 spare8 vss {cwire}
 .subckt horvek_line_tapload in out vdd vss
 * same fins as the phase buffer's input
 Np1 out in vdd vdd pmos_lvt l=20n nfin=3
+* 3 fins, as the phase buffer's input nmos
 Nn1 out in vss vss nmos_lvt l=20n nfin=3
 .ends horvek_line_tapload

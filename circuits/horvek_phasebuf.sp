@@ -2,9 +2,11 @@
 .subckt horvek_phasebuf in out vdd vss
 * 3 fins, the same gate load as a stage's own switch pair, so the tap node stays light
 Np1 mid in vdd vdd pmos_lvt l=20n nfin=3
+* 3 fins, same as its pmos
 Nn1 mid in vss vss nmos_lvt l=20n nfin=3
 * 18 fins, fan-out of 6, drives 20 fF and a detector input
 Np2 out mid vdd vdd pmos_lvt l=20n nfin=18
+* 18 fins, same as its pmos
 Nn2 out mid vss vss nmos_lvt l=20n nfin=18
 Cw1 mid vss {cwire}
 .ends horvek_phasebuf

@@ -119,7 +119,9 @@ Cfilt vctrl vss {200f*cap_scale}
 
 * comparator reference ladder, 200k: 3.5 uA at tt
 Rref_top vdd ref_hi {80k*res_scale}
+* 40k between the 0.6 and 0.4 vdd taps
 Rref_mid ref_hi ref_lo {40k*res_scale}
+* 80k puts ref_lo at 0.4 vdd
 Rref_bot ref_lo vss {80k*res_scale}
 
 * Preset ladder, 10k so the selected tap drives 200 fF with about 2.5k. It draws
@@ -139,11 +141,15 @@ Nladder_en_p ladder_en ladder_en_b vdd vdd pmos_lvt l=20n nfin=1
 Nladder_en_n ladder_en ladder_en_b vss vss nmos_lvt l=20n nfin=1
 * header, 64 fins: under 10 mV drop at 70 uA
 Nladder_head ladder_top ladder_en_b vdd vdd pmos_lvt l=20n nfin=64
+* 4k of 10k puts tap_hi at 0.6 vdd
 Rpre_top ladder_top tap_hi {4k*res_scale}
 * search tap at 0.58 vdd, so a band kept by the search still reaches T with 0.02 vdd to spare
 Rpre_srch tap_hi tap_srch {0.2k*res_scale}
+* 0.8k down to the 0.5 vdd tap
 Rpre_hi tap_srch tap_mid {0.8k*res_scale}
+* 1k down to the 0.4 vdd tap
 Rpre_lo tap_mid tap_lo {1k*res_scale}
+* 4k, the bottom of the 10k ladder
 Rpre_bot tap_lo ladder_bot {4k*res_scale}
 * footer, 48 fins: under 10 mV drop
 Nladder_foot ladder_bot ladder_en vss vss nmos_lvt l=20n nfin=48

@@ -5,14 +5,20 @@
 Nps1 pa vbp vdd vdd pmos_lvt l=20n nfin=4
 * 3-fin switches so the starving devices, not the switches, set the edge
 Npi1 mid in pa vdd pmos_lvt l=20n nfin=3
+* 3 fins, as the pmos switch
 Nni1 mid in na vss nmos_lvt l=20n nfin=3
+* 4 fins, 1:1 with the bias diode
 Nns1 na vbn vss vss nmos_lvt l=20n nfin=4
 Xload1 mid band0 band1 band2 band3 vss horvek_stage_load
 
 * second inverter, a copy of the first, so each tap edge sees one nmos- and one pmos-starved transition
+* starving pmos, 4 fins as in the first inverter
 Nps2 pb vbp vdd vdd pmos_lvt l=20n nfin=4
+* 3 fins, as in the first inverter
 Npi2 out mid pb vdd pmos_lvt l=20n nfin=3
+* 3 fins
 Nni2 out mid nb vss nmos_lvt l=20n nfin=3
+* 4 fins, 1:1 with the bias diode
 Nns2 nb vbn vss vss nmos_lvt l=20n nfin=4
 Xload2 out band0 band1 band2 band3 vss horvek_stage_load
 

@@ -32,6 +32,8 @@ SEARCH_LEVEL = 0.58
 
 # a settled loop moves less than this over the static window
 SETTLED_PP_PS = 3.0
+PROBES = ["v(ref)", "v(xdut.buf0)", "v(phase8)", "v(xdut.vctrl)", "v(clk_logic)", "v(s2)", "v(s3)", "v(s5)", "v(s8)",
+          "v(early)", "v(late)", "v(range_lo)", "v(range_hi)", "i(vdd)"]
 LOCK_BITS = {"s2": 0, "s3": 0, "s5": 1, "early": 0, "late": 0, "range_lo": 0, "range_hi": 0}
 
 
@@ -129,8 +131,7 @@ def search(folder, header, netlist, vdd):
 
 def loop_deck(folder, header, netlist, vdd, band) -> Path:
     deck = folder / "loop.sp"
-    probes = "v(ref) v(xdut.buf0) v(phase8) v(xdut.vctrl) v(clk_logic) v(s2) v(s3) v(s5) v(s8) v(early) v(late) " \
-             "v(range_lo) v(range_hi) i(vdd)"
+    probes = " ".join(PROBES)
     loads = "\n".join(f"Cl{k} phase{k} 0 {{20f*cap_scale}}" for k in range(1, 9))
     deck.write_text(f"""* Horvek closed loop, band {band}, from the fast edge, armed
 {head(header, netlist)}
@@ -195,6 +196,8 @@ def main():
     parser.add_argument("--band", type=int, help="force this band and skip the search")
     parser.add_argument("--freq-ghz", type=float, help="reference frequency, with --band")
     args = parser.parse_args()
+    if args.freq_ghz is not None and args.band is None:
+        parser.error("--freq-ghz needs --band; the search runs at 2.0 GHz only")
     header, netlist, folder, vdd = environment()
     if args.band is not None:
         forced_run(args.band, (args.freq_ghz or 2.0) * 1e9)
@@ -206,9 +209,7 @@ def main():
     print(f"band = {band}")
 
     run_ngspice(loop_deck(folder, header, netlist, vdd, band))
-    names = ["v(ref)", "v(xdut.buf0)", "v(phase8)", "v(xdut.vctrl)", "v(clk_logic)", "v(s2)", "v(s3)", "v(s5)", "v(s8)",
-             "v(early)", "v(late)", "v(range_lo)", "v(range_hi)", "i(vdd)"]
-    t, waves = measure.read_ngspice_wrdata(folder / "loop.dat", names)
+    t, waves = measure.read_ngspice_wrdata(folder / "loop.dat", PROBES)
 
     ref_edges = measure.edge_times(t, waves["v(xdut.buf0)"], vdd, "rise")
     fb_edges = measure.edge_times(t, waves["v(phase8)"], vdd, "rise")

@@ -65,7 +65,7 @@ Both decks run with plain ngspice 45 and its XSPICE code models. They need no de
 | measure_failures | 0 | 0 |
 | cycles_measured | 116 | 56 |
 
-These figures are from `ngspice -b benches/behavioural/loop_behavioural.sp` and `ngspice -b benches/behavioural/loop_behavioural_unarmed.sp`, ngspice 45 with the behavioural blocks above.
+These figures are from the behavioural reference model, run as `ngspice -b benches/behavioural/loop_behavioural.sp` and `ngspice -b benches/behavioural/loop_behavioural_unarmed.sp`, ngspice 45 with the behavioural blocks above.
 
 The armed loop decays as designed. The first five errors after release are -64.98, -55.24, -46.88, -39.71 and -33.81 ps, a ratio of 0.847 to 0.851 per cycle, and the error enters 2 ps 21 cycles after release against the 21.4 predicted.
 

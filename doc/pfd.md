@@ -43,7 +43,7 @@ The same cell with its arming flop already set behaves as a plain detector, and 
 
 The pfd testbench (benches/pfd.sp) drives every input through its own inverter pair of kit devices from a 15 ps source edge, which gives ref and fb edges of 8 to 18 ps over the corners. Each output is loaded with an inverter of 4 fins, as at a pump switch. Cases a, b and e run with fb 20 ps late, 20 ps early and 2 ps late. Case c closes the loop at D = 430 ps and case d at D = 360 ps, each with one armed instance (arm rises at 700 ps, before the first ref edge at 1000 ps) and one plain instance (arming flop set by an fb pulse at 200 ps and both outputs cleared by a ref pulse at 400 ps). Widths are taken at vdd/2. The armed widths are means over the first three cycles, and the unarmed widths are the first cycle after closing. A pairing figure is 1 when every cycle's up minus dn time is within 10 ps of D - T (armed) or of D (plain, first cycle), and the wrong-cycle counts give how many of the first three cycles paired the plain detector wrongly.
 
-Each column is `signoff sim signoff/horvek.toml pfd --corner X` for the named corner. The run takes about 2 CPU-minutes at tt.
+Each column is `signoff sim signoff/horvek.toml pfd --corner X` on the schematic, for the named corner. The run takes about 2 CPU-minutes at tt.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

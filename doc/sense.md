@@ -67,7 +67,7 @@ In every run the bench checks, from cycle 5 on, that:
 - both comparators, whose inputs sit 5 mV inside or outside the ladder taps (the side changes from run to run), read right one and a half cycles after each clk_logic fall and still just before the next,
 - the retimed s3, s5 and s8 are the same at every clk_logic rise, the measured line delay lies where the decode is clear (0.55 to 0.78 T, 1.03 to 1.30 T and 1.36 to 2.6 T), and the bits match the decode (s8 is not judged at 1.5 T, where tap 8 falls on the buf0s edge).
 
-works is 1 only if the divider, sampler and decode checks pass in all three runs, and comp_works likewise for the comparators. The figures below are from `signoff sim signoff/horvek.toml divider --corner tt` (and ss, ff).
+works is 1 only if the divider, sampler and decode checks pass in all three runs, and comp_works likewise for the comparators. The figures below are from `signoff sim signoff/horvek.toml divider --corner tt` (and ss, ff), on the schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
