@@ -1,0 +1,321 @@
+`timescale 1ns / 1ps
+// horvek_ctrl: control logic of Horvek (top). Sequencer, band search (horvek_search), lock and
+// range supervision (horvek_lockdet) and registers (horvek_regs), all on clk_logic.
+//
+// Reset: rst_n asserts asynchronously; a two-flop synchroniser releases it on clk_logic.
+//
+// The sense inputs s2 .. range_hi are not synchronised here: they come from the macro's own
+// retiming flops on clk_logic (horvek_sampler, horvek_comp), so they are already synchronous.
+//
+// band, preset, level and arm come straight from flops of this module, so the macro's digital
+// inputs are static between logic cycles.
+//
+// Sequence (every count in clk_logic cycles; doc/registers.md gives it for the user):
+//   INIT   8 cycles: preset = 1, level = 1 (0.5 vdd), arm = 0, band = 8.
+//   SEARCH horvek_search: SAR at level 3 (0.58 vdd), 4 cycles wait + 8 samples a trial, then
+//          the band 0 or band 15 check (or the forced band's two checks). Fail -> FAIL.
+//   CLOSE  4 cycles: band = result, preset = 1, level = 2 (0.6 vdd, fast edge), arm = 0.
+//   ARM    1 cycle : arm = 1, preset still 1 (the PFD arms on the next tap 8 edge).
+//   RUN    preset = 0 (pump on), arm = 1; horvek_lockdet judges the samples.
+//          range step -> band +/- 1, back to CLOSE (the loop closes again from the fast edge).
+//          step past band 0 or 15: loss of lock when locked, search_fail before lock.
+//          more than MAX_STEPS steps without reaching lock in between -> search_fail.
+//          loss of lock or lock timeout -> lost_lock; auto_relock ? INIT : HOLD.
+//   HOLD   terminal: the loop stays closed at its band (preset 0, arm 1); locked stays 0.
+//   FAIL   terminal: preset = 1, level = 1, arm = 0; band left at the band that failed.
+// Only a soft reset (CTRL bit 0) or rst_n leaves HOLD or FAIL; auto_relock never retries a
+// search_fail.
+module horvek_ctrl (
+  input  logic        clk_logic,
+  input  logic        rst_n,            // asynchronous assert, synchronous release inside
+  input  logic        s2, s3, s5, s8, early, late, range_lo, range_hi,  // from the retiming flops
+  output logic [3:0]  band,
+  output logic        preset,           // 1: vctrl tied to the ladder tap, pump off
+  output logic [1:0]  level,            // 0: 0.4 vdd, 1: 0.5 vdd, 2: 0.6 vdd, 3: 0.58 vdd (search tap)
+  output logic        arm,              // 1: PFD armed (ignores ref until the first fb edge after arming)
+  input  logic        psel, penable, pwrite,
+  input  logic [7:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+  output logic        pready,
+  output logic        locked,           // = STATUS.locked, for the harness and the macro's pin
+  output logic        search_fail       // = STATUS.search_fail
+);
+
+  localparam int INIT_CYCLES  = 8;    // mid-rail hold after reset or restart
+  localparam int CLOSE_CYCLES = 4;    // preset at the fast edge before arming
+  localparam int MAX_STEPS    = 4;    // range steps allowed between two locks
+
+  localparam logic [1:0] LEVEL_MID  = 2'd1;   // 0.5 vdd
+  localparam logic [1:0] LEVEL_FAST = 2'd2;   // 0.6 vdd
+  localparam logic [3:0] BAND_RESET = 4'd8;
+
+  typedef enum logic [2:0] {
+    ST_INIT, ST_SEARCH, ST_CLOSE, ST_ARM, ST_RUN, ST_HOLD, ST_FAIL
+  } state_t;
+
+  // ---------------------------------------------------------------- reset synchroniser
+  logic [1:0] rst_sync_q;
+  logic       rst_n_s;
+
+  always_ff @(posedge clk_logic or negedge rst_n) begin
+    if (!rst_n) rst_sync_q <= 2'b00;
+    else        rst_sync_q <= {rst_sync_q[0], 1'b1};
+  end
+  assign rst_n_s = rst_sync_q[1];
+
+  // ---------------------------------------------------------------- sample decode
+  logic short_s;     // line shorter than T
+  logic in_lock_s;   // window pair in lock, coarse bits in range, no range flag, no harmonic
+
+  assign short_s   = ~s2 & ~s3 & (~s5 | s8);
+  assign in_lock_s = ~s2 & ~s3 & s5 & ~early & ~late & ~range_lo & ~range_hi;
+
+  // ---------------------------------------------------------------- state
+  // public_flat_rd lets the Verilated harness read the state and search_done (STATUS bit 1,
+  // not a port) without bus traffic; other tools read it as a comment.
+  state_t     state_q /*verilator public_flat_rd*/;
+  logic [2:0] cnt_q;
+  logic [3:0] band_q;
+  logic       preset_q;
+  logic [1:0] level_q;
+  logic       arm_q;
+  logic       search_done_q /*verilator public_flat_rd*/;
+  logic       search_fail_q;
+  logic [2:0] steps_q;      // range steps since the last lock (or since the search)
+
+  // register block
+  logic        soft_reset;
+  logic        auto_relock;
+  logic        force_band;
+  logic        track_enable;
+  logic [3:0]  forced_band;
+  logic [15:0] settle;
+  logic        lost_lock_set;
+  logic        harmonic_set;
+  logic        range_step_set;
+
+  // search
+  logic       srch_start;
+  logic       srch_band_we;
+  logic [3:0] srch_band_d;
+  logic       srch_level_we;
+  logic [1:0] srch_level_d;
+  logic       srch_busy;
+  logic       srch_done;
+  logic       srch_fail;
+  logic [3:0] srch_result;
+
+  // lock detector
+  logic ld_locked;
+  logic ld_lost;
+  logic ld_timeout;
+  logic ld_step_req;
+  logic ld_step_up;
+
+  logic at_edge;       // the requested step would leave bands 0..15
+  logic restart;       // back to INIT (auto_relock after a loss)
+
+  assign srch_start = (state_q == ST_INIT) && (cnt_q == 3'(INIT_CYCLES - 1)) && !soft_reset;
+  assign at_edge    = ld_step_up ? (band_q == 4'd15) : (band_q == 4'd0);
+
+  horvek_search u_search (
+    .clk_logic   (clk_logic),
+    .rst_n       (rst_n_s),
+    .clear       (soft_reset || (state_q != ST_SEARCH && state_q != ST_INIT)),
+    .start       (srch_start),
+    .force_en    (force_band),
+    .force_band  (forced_band),
+    .short_s     (short_s),
+    .band_we     (srch_band_we),
+    .band_d      (srch_band_d),
+    .level_we    (srch_level_we),
+    .level_d     (srch_level_d),
+    .busy        (srch_busy),
+    .done        (srch_done),
+    .fail        (srch_fail),
+    .result_band (srch_result)
+  );
+
+  horvek_lockdet u_lockdet (
+    .clk_logic    (clk_logic),
+    .rst_n        (rst_n_s),
+    .active       ((state_q == ST_RUN) && !soft_reset),
+    .settle       (settle),
+    .track_enable (track_enable),
+    .in_lock_s    (in_lock_s),
+    .range_lo     (range_lo),
+    .range_hi     (range_hi),
+    .locked       (ld_locked),
+    .lost         (ld_lost),
+    .timeout      (ld_timeout),
+    .step_req     (ld_step_req),
+    .step_up      (ld_step_up)
+  );
+
+  horvek_regs u_regs (
+    .clk_logic      (clk_logic),
+    .rst_n          (rst_n_s),
+    .psel           (psel),
+    .penable        (penable),
+    .pwrite         (pwrite),
+    .paddr          (paddr),
+    .pwdata         (pwdata),
+    .prdata         (prdata),
+    .pready         (pready),
+    .locked         (ld_locked),
+    .search_done    (search_done_q),
+    .search_fail    (search_fail_q),
+    .lost_lock_set  (lost_lock_set),
+    .harmonic_set   (harmonic_set),
+    .range_step_set (range_step_set),
+    .band           (band_q),
+    .samples        ({s2, range_hi, range_lo, late, early, s8, s5, s3}),
+    .soft_reset     (soft_reset),
+    .auto_relock    (auto_relock),
+    .force_band     (force_band),
+    .track_enable   (track_enable),
+    .forced_band    (forced_band),
+    .settle         (settle)
+  );
+
+  // ---------------------------------------------------------------- events for STATUS
+  // harmonic_seen: s2 = 1 while the loop is closing, closed or locked.
+  assign harmonic_set = s2 && !soft_reset &&
+                        (state_q == ST_CLOSE || state_q == ST_ARM ||
+                         state_q == ST_RUN   || state_q == ST_HOLD);
+
+  always_comb begin
+    lost_lock_set  = 1'b0;
+    range_step_set = 1'b0;
+    restart        = 1'b0;
+    if (!soft_reset && state_q == ST_RUN) begin
+      if (ld_step_req) begin
+        if (at_edge) begin
+          lost_lock_set = ld_locked;      // past band 0 or 15 while locked: loss of lock
+          restart       = ld_locked && auto_relock;
+        end else if (ld_locked || steps_q < 3'(MAX_STEPS)) begin
+          range_step_set = 1'b1;
+        end
+      end else if (ld_lost || ld_timeout) begin
+        lost_lock_set = 1'b1;
+        restart       = auto_relock;
+      end
+    end
+  end
+
+  // ---------------------------------------------------------------- sequencer
+  always_ff @(posedge clk_logic or negedge rst_n_s) begin
+    if (!rst_n_s) begin
+      state_q       <= ST_INIT;
+      cnt_q         <= 3'd0;
+      band_q        <= BAND_RESET;
+      preset_q      <= 1'b1;
+      level_q       <= LEVEL_MID;
+      arm_q         <= 1'b0;
+      search_done_q <= 1'b0;
+      search_fail_q <= 1'b0;
+      steps_q       <= 3'd0;
+    end else if (soft_reset || restart) begin
+      state_q       <= ST_INIT;
+      cnt_q         <= 3'd0;
+      band_q        <= BAND_RESET;
+      preset_q      <= 1'b1;
+      level_q       <= LEVEL_MID;
+      arm_q         <= 1'b0;
+      search_done_q <= 1'b0;
+      search_fail_q <= 1'b0;
+      steps_q       <= 3'd0;
+    end else begin
+      case (state_q)
+        ST_INIT: begin
+          if (cnt_q == 3'(INIT_CYCLES - 1)) begin
+            state_q <= ST_SEARCH;
+            cnt_q   <= 3'd0;
+          end else begin
+            cnt_q <= cnt_q + 3'd1;
+          end
+          // srch_start is high in the last INIT cycle: the search loads its first band now.
+          if (srch_band_we)  band_q  <= srch_band_d;
+          if (srch_level_we) level_q <= srch_level_d;
+        end
+
+        ST_SEARCH: begin
+          if (srch_band_we)  band_q  <= srch_band_d;
+          if (srch_level_we) level_q <= srch_level_d;
+          if (srch_done) begin
+            state_q       <= ST_CLOSE;
+            cnt_q         <= 3'd0;
+            band_q        <= srch_result;
+            level_q       <= LEVEL_FAST;
+            search_done_q <= 1'b1;
+            steps_q       <= 3'd0;
+          end else if (srch_fail || !srch_busy) begin
+            // !srch_busy cannot happen here (the search is busy from the start edge until
+            // done or fail); treated as a failure so the sequencer can never wait forever.
+            state_q       <= ST_FAIL;
+            level_q       <= LEVEL_MID;
+            search_fail_q <= 1'b1;
+          end
+        end
+
+        ST_CLOSE: begin
+          if (cnt_q == 3'(CLOSE_CYCLES - 1)) begin
+            state_q <= ST_ARM;
+            cnt_q   <= 3'd0;
+            arm_q   <= 1'b1;
+          end else begin
+            cnt_q <= cnt_q + 3'd1;
+          end
+        end
+
+        ST_ARM: begin
+          state_q  <= ST_RUN;
+          preset_q <= 1'b0;
+        end
+
+        ST_RUN: begin
+          if (ld_step_req) begin
+            if (range_step_set) begin
+              band_q   <= ld_step_up ? band_q + 4'd1 : band_q - 4'd1;
+              steps_q  <= ld_locked ? 3'd1 : steps_q + 3'd1;
+              state_q  <= ST_CLOSE;
+              cnt_q    <= 3'd0;
+              preset_q <= 1'b1;
+              level_q  <= LEVEL_FAST;
+              arm_q    <= 1'b0;
+            end else if (lost_lock_set) begin
+              state_q <= ST_HOLD;               // restart (auto_relock) is taken above
+            end else begin
+              state_q       <= ST_FAIL;         // past the band range or too many steps before lock
+              preset_q      <= 1'b1;
+              level_q       <= LEVEL_MID;
+              arm_q         <= 1'b0;
+              search_fail_q <= 1'b1;
+            end
+          end else if (ld_lost || ld_timeout) begin
+            state_q <= ST_HOLD;                 // restart (auto_relock) is taken above
+          end else if (ld_locked) begin
+            steps_q <= 3'd0;
+          end
+        end
+
+        ST_HOLD: ;                              // terminal until soft reset or rst_n
+
+        default: begin                          // ST_FAIL: terminal until soft reset or rst_n
+          preset_q <= 1'b1;
+          level_q  <= LEVEL_MID;
+          arm_q    <= 1'b0;
+        end
+      endcase
+    end
+  end
+
+  assign band        = band_q;
+  assign preset      = preset_q;
+  assign level       = level_q;
+  assign arm         = arm_q;
+  assign locked      = ld_locked;
+  assign search_fail = search_fail_q;
+
+endmodule

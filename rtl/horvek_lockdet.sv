@@ -1,0 +1,123 @@
+`timescale 1ns / 1ps
+// horvek_lockdet: lock detector and range supervisor for a closed Horvek loop.
+//
+// active is high while horvek_ctrl runs the closed loop (preset released, PFD armed). Each
+// logic cycle is one sample. From the cycle active rises:
+//   settle    : the first `settle` cycles (register SETTLE) are not judged.
+//   acquire   : locked is set after LOCK_COUNT in-lock samples in a row. If lock is not reached
+//               within WAIT_LIMIT cycles after the settle count, `timeout` pulses.
+//   locked    : LOSS_COUNT samples in a row that are not in lock clear locked and pulse `lost`.
+//   range     : a range flag (range_lo or range_hi) on RANGE_COUNT samples in a row, after the
+//               settle count, pulses `step_req` (step_up = 1 for range_lo: the line is too fast
+//               at the slow edge, so the band goes up). While locked this happens only with
+//               track_enable; before lock it always does (finding S1). A step request takes
+//               priority over `lost` in the same cycle (the range flag is then the reason).
+// Any of step_req, lost and timeout clears the detector on that edge (horvek_ctrl leaves the
+// closed-loop state on the same edge), so locked falls together with the band change.
+module horvek_lockdet (
+  input  logic        clk_logic,
+  input  logic        rst_n,          // synchronised reset: asynchronous assert, synchronous release
+  input  logic        active,         // loop closed and running (horvek_ctrl state RUN)
+  input  logic [15:0] settle,         // SETTLE register, logic cycles
+  input  logic        track_enable,   // CTRL.track_enable: range steps while locked
+  input  logic        in_lock_s,      // ~s2 & ~s3 & s5 & ~early & ~late & ~range_lo & ~range_hi
+  input  logic        range_lo,
+  input  logic        range_hi,
+  output logic        locked,
+  output logic        lost,           // one-cycle pulse: lock lost (LOSS_COUNT bad samples)
+  output logic        timeout,        // one-cycle pulse: no lock within WAIT_LIMIT after settle
+  output logic        step_req,       // one-cycle pulse: step the band
+  output logic        step_up         // direction of step_req: 1 up (range_lo), 0 down (range_hi)
+);
+
+  localparam int LOCK_COUNT  = 8;     // in-lock samples in a row to set locked
+  localparam int LOSS_COUNT  = 4;     // bad samples in a row to lose lock
+  localparam int RANGE_COUNT = 2;     // range-flag samples in a row to step the band
+  localparam int WAIT_LIMIT  = 512;   // cycles after the settle count to reach lock
+
+  logic [15:0] settle_cnt_q;
+  logic [3:0]  good_q;
+  logic [2:0]  bad_q;
+  logic [1:0]  rng_q;       // range-flag samples in a row (saturates at RANGE_COUNT - 1)
+  logic        rng_up_q;    // direction of that run
+  logic [9:0]  wait_q;
+  logic        locked_q;
+
+  logic settled;
+  logic rng_now;            // a range flag this sample
+  logic rng_up_now;
+  logic rng_run;            // this sample continues the run (same direction)
+  logic rng_fire;
+  logic good_fire;
+  logic bad_fire;
+  logic wait_fire;
+  logic exit_evt;
+
+  assign settled    = (settle_cnt_q >= settle);
+  assign rng_now    = range_lo | range_hi;
+  assign rng_up_now = range_lo;       // range_lo wins if both were ever set (cannot happen on a real vctrl)
+  assign rng_run    = rng_now && (rng_q != 2'd0) && (rng_up_q == rng_up_now);
+  assign rng_fire   = active && settled && rng_run && (rng_q == 2'(RANGE_COUNT - 1))
+                      && (!locked_q || track_enable);
+  assign good_fire  = active && settled && !locked_q && in_lock_s && (good_q == 4'(LOCK_COUNT - 1));
+  assign bad_fire   = active && settled && locked_q && !in_lock_s && (bad_q == 3'(LOSS_COUNT - 1));
+  assign wait_fire  = active && settled && !locked_q && !good_fire && (wait_q == 10'(WAIT_LIMIT - 1));
+
+  assign step_req = rng_fire;
+  assign step_up  = rng_up_now;
+  assign lost     = bad_fire && !rng_fire;
+  assign timeout  = wait_fire && !rng_fire;
+  assign exit_evt = rng_fire || bad_fire || wait_fire;
+  assign locked   = locked_q;
+
+  always_ff @(posedge clk_logic or negedge rst_n) begin
+    if (!rst_n) begin
+      settle_cnt_q <= 16'd0;
+      good_q       <= 4'd0;
+      bad_q        <= 3'd0;
+      rng_q        <= 2'd0;
+      rng_up_q     <= 1'b0;
+      wait_q       <= 10'd0;
+      locked_q     <= 1'b0;
+    end else if (!active || exit_evt) begin
+      settle_cnt_q <= 16'd0;
+      good_q       <= 4'd0;
+      bad_q        <= 3'd0;
+      rng_q        <= 2'd0;
+      rng_up_q     <= 1'b0;
+      wait_q       <= 10'd0;
+      locked_q     <= 1'b0;
+    end else if (!settled) begin
+      settle_cnt_q <= settle_cnt_q + 16'd1;
+    end else begin
+      // Range-flag run (both before and during lock).
+      if (!rng_now) begin
+        rng_q <= 2'd0;
+      end else if (rng_run) begin
+        if (rng_q != 2'(RANGE_COUNT - 1)) rng_q <= rng_q + 2'd1;
+      end else begin
+        rng_q    <= 2'd1;
+        rng_up_q <= rng_up_now;
+      end
+
+      if (!locked_q) begin
+        wait_q <= wait_q + 10'd1;
+        bad_q  <= 3'd0;
+        if (good_fire) begin
+          locked_q <= 1'b1;
+          good_q   <= 4'd0;
+        end else if (in_lock_s) begin
+          good_q <= good_q + 4'd1;
+        end else begin
+          good_q <= 4'd0;
+        end
+      end else begin
+        good_q <= 4'd0;
+        wait_q <= 10'd0;
+        if (in_lock_s) bad_q <= 3'd0;
+        else           bad_q <= bad_q + 3'd1;
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,126 @@
+# Horvek registers and control sequence
+
+The logic (rtl/horvek_ctrl.sv and the three blocks under it) runs on clk_logic, the reference divided by 4 (500 MHz at 2.0 GHz, 400 to 600 MHz over 1.6 to 2.4 GHz). It holds six 32-bit registers on an APB subset, searches the band, closes the loop, watches lock and steps the band when vctrl reaches a window edge. Every count below is in clk_logic cycles, and one sample is one clk_logic cycle.
+
+## Bus
+
+The register port is a 32-bit APB subset synchronous to clk_logic: psel, penable, pwrite, paddr[7:0], pwdata[31:0], prdata[31:0] and pready. There is no pslverr and no pstrb.
+
+- pready is tied high, so every access is two cycles: a setup phase (psel = 1, penable = 0) and an access phase (psel = 1, penable = 1) with no wait state.
+- A write takes effect on the rising clk_logic edge that ends the access phase. A register read in the next access already shows it.
+- prdata is combinational: it carries the addressed register whenever psel = 1 and pwrite = 0 (setup and access phase), and 0 otherwise. The master takes it at the end of the access phase as usual. Live bits (locked, SAMPLES) are as of that cycle.
+- paddr[1:0] are ignored (word registers); bits above each register's fields read 0 and ignore writes. Offsets other than the six below read 0 and ignore writes.
+- rst_n resets every register asynchronously; a two-flop synchroniser releases it on clk_logic, so the logic leaves reset on the second clk_logic edge after rst_n rises.
+
+## Register map
+
+| Offset | Name | Access | Reset value | Summary |
+|---|---|---|---|---|
+| 0x00 | CTRL | R/W | 0x0000_000A | soft reset, auto relock, forced band, tracking |
+| 0x04 | STATUS | R, W1C | 0x0000_0000 | lock, search and event flags |
+| 0x08 | BAND | R | 0x0000_0008 | band in use |
+| 0x0C | SETTLE | R/W | 0x0000_0020 | settle count after each loop closure |
+| 0x10 | SAMPLES | R | live | sense bits as last retimed |
+| 0x14 | ID | R | 0x4856_4B01 | fixed identifier ("HVK", version 01) |
+
+### CTRL (0x00)
+
+| Bits | Field | Access | Reset | Meaning |
+|---|---|---|---|---|
+| 0 | soft_reset | W, self-clearing | 0 | Writing 1 restarts the sequence from the top (the mid-rail hold, then the search) on the next clk_logic edge, and clears every STATUS bit. Reads 0. The other CTRL bits of the same write take effect first, so one write can set force_band and restart. CTRL and SETTLE keep their values. |
+| 1 | auto_relock | R/W | 1 | 1: a loss of lock (below) restarts the whole sequence (hold, search, close). 0: the logic stops in HOLD with lost_lock set. A search_fail is never retried. |
+| 2 | force_band | R/W | 0 | 1: the next sequence skips the search and uses forced_band, with both band checks (below) and every lock check kept. Taken when the search would start, so a change takes effect at the next soft reset or relock. |
+| 3 | track_enable | R/W | 1 | 1: while locked, a range flag steps the band by one and closes the loop again. 0: the band is held while locked, and a range flag counts as a sample out of lock. Steps before lock do not depend on this bit. |
+| 7:4 | forced_band | R/W | 0 | Band used when force_band = 1. |
+| 31:8 | - | - | 0 | Read 0. |
+
+auto_relock and track_enable are on at reset, as a user of clocking IP expects: the loop comes up, locks and follows temperature with no software.
+
+### STATUS (0x04)
+
+| Bits | Field | Access | Reset | Meaning |
+|---|---|---|---|---|
+| 0 | locked | R | 0 | The loop is in lock: after the settle count, 8 samples in a row read in lock; cleared by 4 samples in a row out of lock, by a band step and by any restart. Same as the locked pin. |
+| 1 | search_done | R | 0 | The band has been decided (search passed its checks, or the forced band passed them). Cleared at every restart. |
+| 2 | search_fail | R | 0 | The reference is out of reach (below); the logic has stopped in FAIL. Same as the search_fail pin. Cleared only by soft reset or rst_n. |
+| 3 | lost_lock | R, W1C | 0 | Sticky: lock was lost, or the wait for lock ran out, or a band step past band 0 or 15 was needed while locked. |
+| 4 | harmonic_seen | R, W1C | 0 | Sticky: s2 read 1 while the loop was closing, closed or locked (a line of 2 T or more). |
+| 5 | range_step_seen | R, W1C | 0 | Sticky: the band has been stepped by a range flag at least once. |
+| 31:6 | - | - | 0 | Read 0. |
+
+Writing 1 to bits 3, 4 or 5 clears them; writing 0 leaves them. An event in the same cycle as the clearing write wins, so no event is lost. Writes to bits 0 to 2 are ignored. A soft reset clears all six bits.
+
+### BAND (0x08)
+
+| Bits | Field | Access | Reset | Meaning |
+|---|---|---|---|---|
+| 3:0 | band | R | 8 | The band on the band[3:0] pins now: a search trial during the search, then the band in use. After a search_fail it is the band that failed (0: reference too fast, 15: too slow, or the forced band). |
+| 31:4 | - | - | 0 | Read 0. |
+
+### SETTLE (0x0C)
+
+| Bits | Field | Access | Reset | Meaning |
+|---|---|---|---|---|
+| 15:0 | settle | R/W | 32 | clk_logic cycles after each release of the preset during which samples are not judged (no lock count, no range step). 0 judges from the first cycle. Read live, so a write takes effect at once. |
+| 31:16 | - | - | 0 | Read 0. |
+
+### SAMPLES (0x10)
+
+| Bits | Field | Access | Meaning |
+|---|---|---|---|
+| 0 | s3 | R | tap 3 sense bit |
+| 1 | s5 | R | tap 5 sense bit |
+| 2 | s8 | R | tap 8 sense bit |
+| 3 | early | R | window pair: tap 8 early |
+| 4 | late | R | window pair: tap 8 late |
+| 5 | range_lo | R | vctrl below 0.4 vdd |
+| 6 | range_hi | R | vctrl above 0.6 vdd |
+| 7 | s2 | R | tap 2 sense bit (added after review finding S2; bits 6:0 are as the architecture's table) |
+| 31:8 | - | - | Read 0. |
+
+The bits are the macro's retiming flops as of the reading cycle (no extra register), so the reset value is whatever the macro presents. The decode, valid for a line delay D under 2.67 T: short = ~s2 & ~s3 & (~s5 | s8) (D under T); in lock = ~s2 & ~s3 & s5 & ~early & ~late & ~range_lo & ~range_hi.
+
+### ID (0x14)
+
+| Bits | Field | Access | Value |
+|---|---|---|---|
+| 31:0 | id | R | 0x4856_4B01: 0x48 0x56 0x4B is "HVK", 0x01 the version of this map |
+
+## Control sequence
+
+The outputs band[3:0], preset, level[1:0] and arm come straight from flops. level: 0 is 0.4 vdd, 1 is 0.5 vdd, 2 is 0.6 vdd (the fast edge), 3 is 0.58 vdd (the search tap). preset = 1 ties vctrl to that tap and holds the pump off.
+
+| Step | Cycles | band | preset | level | arm | What happens |
+|---|---|---|---|---|---|---|
+| Reset | while rst_n = 0, and 2 after | 8 | 1 | 1 | 0 | reset synchroniser |
+| INIT | 8 | 8 | 1 | 1 | 0 | vctrl held at mid-rail, pump off |
+| SEARCH | 4 trials of 12, plus 12 for an edge check | trial | 1 | 3 (0 for the slow check) | 0 | see below |
+| CLOSE | 4 | result | 1 | 2 | 0 | vctrl preset to the fast edge with the search band |
+| ARM | 1 | result | 1 | 2 | 1 | PFD armed; it waits for the next tap 8 edge |
+| RUN | until an event | result | 0 | 2 | 1 | pump on; settle count, then lock and range checks |
+| HOLD | terminal | kept | 0 | 2 | 1 | stopped after a loss of lock with auto_relock = 0; the loop stays closed, locked stays 0 |
+| FAIL | terminal | failing band | 1 | 1 | 0 | stopped after search_fail; vctrl parked at mid-rail, pump off |
+
+Search. Each trial loads a band, waits 4 cycles, takes 8 samples and reads short when at least 5 of the 8 read short (a 4 to 4 tie reads long). The SAR tries band 8, then sets or clears each lower bit: bit 3 is kept if band 8 reads short, and so on down to bit 0, so the result is the slowest band that still reads short at 0.58 vdd. Then:
+
+- Result 0: band 0 is tried once more at level 3 (the SAR never loads band 0 itself). If it reads long, search_fail: the reference is too fast for band 0. Level 3 is used, not 2, so that band 0 is kept only under the same rule as every other band (it reaches T with 0.02 vdd of control to spare, finding S1).
+- Result 15: band 15 is tried at level 0 (0.4 vdd). If it reads short, search_fail: the reference is too slow even for band 15 at the slow edge.
+- Forced band: no SAR. The forced band must read short at level 3 and long at level 0, else search_fail. The two checks cost 24 cycles.
+
+A search without edge check takes 48 cycles; with one, 60. From rst_n rising, a normal run at the reset value of SETTLE reaches locked in about 2 + 8 + 48 + 5 + 32 + 8 = 103 cycles (206 ns at 2.0 GHz) plus the loop's own settling.
+
+RUN. The first SETTLE cycles are not judged. After them:
+
+- locked is set after 8 in-lock samples in a row. If it is not set within 512 cycles after the settle count, that counts as a loss of lock.
+- While locked, 4 samples in a row out of lock clear locked: a loss of lock.
+- A range flag on 2 samples in a row steps the band: range_lo (vctrl at the slow edge, line too fast) steps it up by one, range_hi down by one. While locked this needs track_enable; before lock (after the settle count) it always happens. Each step clears locked, sets range_step_seen and goes back to CLOSE, so the loop closes again from the fast edge, armed, and SETTLE runs again. A step takes priority over a loss of lock in the same cycle.
+- A step past band 15 or below band 0 while locked is a loss of lock. Before lock it is a search_fail (the reference is beyond the last band).
+- At most 4 steps are taken between two locks (the count restarts at each lock and at each search). A fifth step request before lock is reached gives search_fail, so a band pair that can never lock cannot ping-pong forever.
+- A loss of lock sets lost_lock. With auto_relock = 1 the sequence restarts at INIT (search_done and locked cleared, sticky bits kept); with auto_relock = 0 it stops in HOLD.
+- harmonic_seen is set whenever s2 = 1 in CLOSE, ARM, RUN or HOLD. s2 = 1 is also out of lock, so a harmonic lock never sets locked.
+
+Nothing waits forever: every step of the sequence is a fixed count except RUN, which ends in lock, a step, or the 512-cycle limit, and the number of steps is bounded. With auto_relock = 1 a reference that never locks restarts the sequence about every 600 cycles, with lost_lock set.
+
+## Bringing it up
+
+After rst_n the logic runs by itself: poll STATUS until locked (bit 0) or search_fail (bit 2), or, with auto_relock = 0, lost_lock (bit 3). A few hundred clk_logic cycles are enough for a normal lock; a polling limit of 10 000 cycles leaves room for band steps and relocks. To use a fixed band, write CTRL = forced_band << 4 | 0x0E | 0x1 (force_band, auto_relock, track_enable and soft_reset in one write). To lengthen the settle time, write SETTLE first and then soft reset. Read SAMPLES for the raw bits when the loop will not lock: in lock they read s2 s3 s5 = 0 0 1 with early, late, range_lo and range_hi all 0.
