@@ -3,14 +3,18 @@
 PYTHON ?= python3
 CONFIG := signoff/horvek.toml
 
-.PHONY: all loop test pytest signoff pending plots delayline bias divider pump pfd tuning harmonic behavioural clean
+.PHONY: all build loop test pytest signoff pending plots delayline bias divider pump pfd tuning harmonic behavioural clean
 
-all: loop
+all: build loop
+
+# the C++ model and its harness with the Verilated logic, from source
+build:
+	$(MAKE) -C model
 
 loop:
 	signoff sim $(CONFIG) loop --corner tt
 
-test: pytest signoff
+test: build pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

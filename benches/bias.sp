@@ -1,8 +1,9 @@
 * Horvek bias start-up on slow supply ramps
-.param vdd=0.7 cwire=0.15f res_scale=1 cap_scale=1
 .param tramp=1u
 .option method=trap rshunt=1e10
 .csparam vsup={vdd}
+.csparam res_run={res_scale}
+.csparam cap_run={cap_scale}
 
 * supply ramps from zero over tramp
 vdd vdd 0 pwl(0 0 {tramp} {vdd} {1.2*tramp} {vdd})
@@ -14,10 +15,10 @@ Rbot vctrl 0 100k
 Xbias vctrl nbias vbn vbp vdd 0 horvek_bias
 
 * the stage current that the bias sets, read in a copy of a starving device
-Nprobe probe vbn 0 0 nmos_lvt l=20n nfin=4
+Nprobe probe vbn 0 0 nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
 vprobe vdd probe 0
 * the pump mirror's share, read the same way
-Nmirror mirror nbias 0 0 nmos_lvt l=20n nfin=2
+Nmirror mirror nbias 0 0 nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
 vmirror vdd mirror 0
 
 .control
@@ -43,5 +44,9 @@ let stage_ok = ($stage_fast gt 10e-6) and ($stage_slow gt 10e-6)
 let mirror_ok = ($mirror_fast gt 5e-6) and ($mirror_slow gt 5e-6)
 let started = stage_ok and mirror_ok
 echo "started = $&started"
+
+* passive spread that this run saw
+echo "res_scale_run = $&res_run"
+echo "cap_scale_run = $&cap_run"
 .endc
 .end

@@ -1,5 +1,4 @@
 * Horvek delay line: range, band overlap and delay gain
-.param vdd=0.7 cwire=0.15f res_scale=1 cap_scale=1
 .include line_fixture.inc
 
 .control
@@ -123,5 +122,9 @@ echo "band_2g0 = $&band_2g0"
 echo "kdl_lo_ps_per_mv = $&kdl_lo"
 echo "kdl_mid_ps_per_mv = $&kdl_mid"
 echo "kdl_hi_ps_per_mv = $&kdl_hi"
+
+* passive spread that this run saw
+echo "res_scale_run = $&res_run"
+echo "cap_scale_run = $&cap_run"
 .endc
 .end

@@ -1,9 +1,12 @@
-* Delay line with its bias, controls and receiver loads, for the delay-line and tuning benches
-.param vc=0.6 b0=0 b1=0 b2=0 b3=0
+* Delay line with its bias, controls, reference and receiver loads
+* Decks set vc, b0 to b3 and tref with .param after this include, or with alterparam.
+.param vc=0.6 b0=0 b1=0 b2=0 b3=0 tref=10n
 .include ../circuits/horvek_line.sp
 .option method=trap rshunt=1e10
 .csparam half={vdd/2}
 .csparam vsup={vdd}
+.csparam res_run={res_scale}
+.csparam cap_run={cap_scale}
 
 * supply, bias and controls
 vdd vdd 0 {vdd}
@@ -14,21 +17,25 @@ vb1 band1 0 {b1*vdd}
 vb2 band2 0 {b2*vdd}
 vb3 band3 0 {b3*vdd}
 
-* reference through 200 ohm with 15 ps edges; one rising edge a run
-vin ref_src 0 pulse(0 {vdd} 100p 15p 15p 5n 10n)
+* Reference through 200 ohm with 15 ps edges, a clock of period tref from 100 ps. The
+* default 10 ns gives a single-edge deck one edge, while a running-line deck sets tref
+* to the reference period and reads a later edge.
+vin ref_src 0 pulse(0 {vdd} 100p 15p 15p {tref/2-15p} {tref})
 Rin ref_src ref 200
 
 Xline ref vctrl nbias band0 band1 band2 band3 buf0 buf0s phase1 phase2 phase3 phase4
 + phase5 phase6 phase7 phase8 vdd 0 horvek_line
 
-* 20 fF receiver loads, and buf0s with the sense-clock load it sees in the macro
-Cl0 buf0 0 20f
-Cl0s buf0s 0 20f
-Cl1 phase1 0 20f
-Cl2 phase2 0 20f
-Cl3 phase3 0 20f
-Cl4 phase4 0 20f
-Cl5 phase5 0 20f
-Cl6 phase6 0 20f
-Cl7 phase7 0 20f
-Cl8 phase8 0 20f
+* Receiver loads. Every 20 fF load is scaled by cap_scale, as the macro's own load on buf0
+* is, so buf0 and phase8 stay matched at every corner. buf0s gets the same load in place of
+* the sense clock pins that it drives in the macro.
+Cl0 buf0 0 {20f*cap_scale}
+Cl0s buf0s 0 {20f*cap_scale}
+Cl1 phase1 0 {20f*cap_scale}
+Cl2 phase2 0 {20f*cap_scale}
+Cl3 phase3 0 {20f*cap_scale}
+Cl4 phase4 0 {20f*cap_scale}
+Cl5 phase5 0 {20f*cap_scale}
+Cl6 phase6 0 {20f*cap_scale}
+Cl7 phase7 0 {20f*cap_scale}
+Cl8 phase8 0 {20f*cap_scale}

@@ -2,18 +2,18 @@ horvek_pfd bench: pulse widths, reset pulse and arming at 2.0 GHz
 
 * input driver, an inverter pair as at a phase buffer output
 .subckt pfd_drive in out vdd vss
-Nn1 mid in vss vss nmos_lvt l=20n nfin=1
-Np1 mid in vdd vdd pmos_lvt l=20n nfin=1
-Nn2 out mid vss vss nmos_lvt l=20n nfin=2
-Np2 out mid vdd vdd pmos_lvt l=20n nfin=2
+Nn1 mid in vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
+Np1 mid in vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
+Nn2 out mid vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+Np2 out mid vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
 * wire to the detector, sets 10 to 90% edges near 12 ps at tt
 Cw out vss 0.5f
 .ends pfd_drive
 
 * pump switch input, 4 fins of gate
 .subckt pfd_load in vdd vss
-Nn1 out in vss vss nmos_lvt l=20n nfin=2
-Np1 out in vdd vdd pmos_lvt l=20n nfin=2
+Nn1 out in vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+Np1 out in vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
 Cw out vss {cwire}
 .ends pfd_load
 

@@ -9,10 +9,10 @@ Xbmr nbias vdd_b 0 horvek_bmr
 Xpump up dn nbias preset level0 level1 vctrl ref_lo ref_hi vdd_p 0 horvek_pump
 
 * next stages: comparator inputs on vctrl and the two taps, wire on every net
-Ncomp_lo_ref 0 ref_lo 0 0 nmos_lvt l=20n nfin=4
-Ncomp_lo_in 0 vctrl 0 0 nmos_lvt l=20n nfin=4
-Ncomp_hi_ref 0 ref_hi 0 0 nmos_lvt l=20n nfin=4
-Ncomp_hi_in 0 vctrl 0 0 nmos_lvt l=20n nfin=4
+Ncomp_lo_ref 0 ref_lo 0 0 nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
+Ncomp_lo_in 0 vctrl 0 0 nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
+Ncomp_hi_ref 0 ref_hi 0 0 nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
+Ncomp_hi_in 0 vctrl 0 0 nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
 Cw_nbias nbias 0 {cwire}
 Cw_vctrl vctrl 0 {cwire}
 Cw_ref_lo ref_lo 0 {cwire}

@@ -1,5 +1,4 @@
 * Horvek tuning curves: line delay against vctrl in every band
-.param vdd=0.7 cwire=0.15f res_scale=1 cap_scale=1
 .include line_fixture.inc
 
 .control
@@ -62,5 +61,9 @@ while k lt 16
   echo "band $&k: $&d0 $&d1 $&d2 $&d3 $&d4"
   let k = k + 1
 end
+
+* passive spread that this run saw
+echo "res_scale_run = $&res_run"
+echo "cap_scale_run = $&cap_run"
 .endc
 .end

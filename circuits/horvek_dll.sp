@@ -1,4 +1,5 @@
 * horvek_dll the analog macro: line, detector, pump, sense and logic clock
+.include horvek_dummies.sp
 .subckt horvek_dll ref phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 clk_logic
 + band0 band1 band2 band3 preset level0 level1 arm s2 s3 s5 s8 early late range_lo range_hi vdd vss
 
@@ -32,15 +33,34 @@ Xearly phase8_w buf0s clk_logic early vdd vss horvek_sampler
 Xwin_late buf0s buf0s_w vdd vss horvek_window
 Xlate phase8 buf0s_w clk_logic late_n vdd vss horvek_sampler
 * late is 1 when tap 8 had not risen by buf0s plus w
-Nplate late late_n vdd vdd pmos_lvt l=20n nfin=1
+Nplate late late_n vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 * minimum, drives one logic input
-Nnlate late late_n vss vss nmos_lvt l=20n nfin=1
+Nnlate late late_n vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 
-* buf0 carries the loads that phase8 carries: 20 fF, two sampler inputs and a window input
+* Detector loads. Every buffered phase and buf0 carries what phase8 carries besides its
+* receiver: two sampler inputs and a window input, real or dummy.
 Cload0 buf0 vss {20f*cap_scale}
-Xdummy_s1 buf0 buf0s clk_logic spare_q1 vdd vss horvek_sampler
-Xdummy_s2 buf0 buf0s clk_logic spare_q2 vdd vss horvek_sampler
-Xdummy_w buf0 spare_w vdd vss horvek_window
+Xdummy0_s1 buf0 vdd vss horvek_sampler_load
+Xdummy0_s2 buf0 vdd vss horvek_sampler_load
+Xdummy0_w buf0 vdd vss horvek_window_load
+Xdummy1_s1 phase1 vdd vss horvek_sampler_load
+Xdummy1_s2 phase1 vdd vss horvek_sampler_load
+Xdummy1_w phase1 vdd vss horvek_window_load
+Xdummy2_s phase2 vdd vss horvek_sampler_load
+Xdummy2_w phase2 vdd vss horvek_window_load
+Xdummy3_s phase3 vdd vss horvek_sampler_load
+Xdummy3_w phase3 vdd vss horvek_window_load
+Xdummy4_s1 phase4 vdd vss horvek_sampler_load
+Xdummy4_s2 phase4 vdd vss horvek_sampler_load
+Xdummy4_w phase4 vdd vss horvek_window_load
+Xdummy5_s phase5 vdd vss horvek_sampler_load
+Xdummy5_w phase5 vdd vss horvek_window_load
+Xdummy6_s1 phase6 vdd vss horvek_sampler_load
+Xdummy6_s2 phase6 vdd vss horvek_sampler_load
+Xdummy6_w phase6 vdd vss horvek_window_load
+Xdummy7_s1 phase7 vdd vss horvek_sampler_load
+Xdummy7_s2 phase7 vdd vss horvek_sampler_load
+Xdummy7_w phase7 vdd vss horvek_window_load
 
 Cw1 nbias vss {cwire}
 Cw2 vctrl vss {cwire}
@@ -53,7 +73,4 @@ Cw8 ref_hi vss {cwire}
 Cw9 phase8_w vss {cwire}
 Cw10 buf0s_w vss {cwire}
 Cw11 late_n vss {cwire}
-Cw12 spare_q1 vss {cwire}
-Cw13 spare_q2 vss {cwire}
-Cw14 spare_w vss {cwire}
 .ends horvek_dll

@@ -9,51 +9,51 @@
 
 * master, a = not(clk.ab + rst + gb)
 * minimum, a has the low half period to settle
-Nnma1 a clk w vss nmos_lvt l=20n nfin=1
+Nnma1 a clk w vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 * minimum
-Nnma2 w ab vss vss nmos_lvt l=20n nfin=1
+Nnma2 w ab vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 * minimum, clears within the reset pulse
-Nnma3 a rst vss vss nmos_lvt l=20n nfin=1
+Nnma3 a rst vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 * minimum, static input
-Nnma4 a gb vss vss nmos_lvt l=20n nfin=1
+Nnma4 a gb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 * minimum
-Npma1 u clk vdd vdd pmos_lvt l=20n nfin=1
+Npma1 u clk vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 * minimum
-Npma2 u ab vdd vdd pmos_lvt l=20n nfin=1
+Npma2 u ab vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 * minimum
-Npma3 v rst u vdd pmos_lvt l=20n nfin=1
+Npma3 v rst u vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 * minimum, static input
-Npma4 a gb v vdd pmos_lvt l=20n nfin=1
+Npma4 a gb v vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 
 * master feedback
 * minimum
-Nnmi ab a vss vss nmos_lvt l=20n nfin=1
+Nnmi ab a vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 * minimum
-Npmi ab a vdd vdd pmos_lvt l=20n nfin=1
+Npmi ab a vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 
 * slave, qb = not(rstb.(clk.a + q))
 * top of the stack, switches last and sets the clock-to-output delay
-Nnsl1 qb clk x vss nmos_lvt l=20n nfin=3
+Nnsl1 qb clk x vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n
 * three-high stack, as the clk device
-Nnsl2 x a y vss nmos_lvt l=20n nfin=3
+Nnsl2 x a y vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n
 * three-high stack, as the clk device
-Nnsl3 y rstb vss vss nmos_lvt l=20n nfin=3
+Nnsl3 y rstb vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n
 * hold only
-Nnsl4 qb q y vss nmos_lvt l=20n nfin=1
+Nnsl4 qb q y vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 * clears qb, sets the falling edge of the output pulse
-Npsl1 qb rstb vdd vdd pmos_lvt l=20n nfin=2
+Npsl1 qb rstb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
 * hold only
-Npsl2 z clk vdd vdd pmos_lvt l=20n nfin=1
+Npsl2 z clk vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 * hold only
-Npsl3 z a vdd vdd pmos_lvt l=20n nfin=1
+Npsl3 z a vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 * hold only
-Npsl4 qb q z vdd pmos_lvt l=20n nfin=1
+Npsl4 qb q z vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 
 * output inverter
 * drives the pump switch (4 fins), the reset gate and its own feedback
-Nnso q qb vss vss nmos_lvt l=20n nfin=3
+Nnso q qb vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n
 * as the NMOS, the kit's PMOS is about as strong a fin
-Npso q qb vdd vdd pmos_lvt l=20n nfin=3
+Npso q qb vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n
 
 * wire load
 Cw1 a vss {cwire}
@@ -70,9 +70,9 @@ Cw8 z vss {cwire}
 
 * arm inverter
 * minimum, static between logic cycles
-Nnarm armb arm vss vss nmos_lvt l=20n nfin=1
+Nnarm armb arm vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 * minimum, static between logic cycles
-Nparm armb arm vdd vdd pmos_lvt l=20n nfin=1
+Nparm armb arm vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 
 * arming flop on fb, cleared while arm is low
 Xen fb vss armb arm en enb vdd vss horvek_pfd_flop
@@ -87,37 +87,37 @@ Xdummy ref vss armb arm dummy dummyb vdd vss horvek_pfd_flop
 
 * reset gate, rstb0 = not(up.dn + armb)
 * two-high stack, two fins keep it near an inverter's delay
-Nnrs1 rstb0 up s vss nmos_lvt l=20n nfin=2
+Nnrs1 rstb0 up s vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
 * two-high stack, as above
-Nnrs2 s dn vss vss nmos_lvt l=20n nfin=2
+Nnrs2 s dn vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
 * minimum, static input
-Nnrs3 rstb0 armb vss vss nmos_lvt l=20n nfin=1
+Nnrs3 rstb0 armb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 * minimum, only the end of reset
-Nprs1 t up vdd vdd pmos_lvt l=20n nfin=1
+Nprs1 t up vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 * minimum, only the end of reset
-Nprs2 t dn vdd vdd pmos_lvt l=20n nfin=1
+Nprs2 t dn vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 * minimum, static input
-Nprs3 rstb0 armb t vdd pmos_lvt l=20n nfin=1
+Nprs3 rstb0 armb t vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 
 * Reset delay. Without it both outputs are cleared before the later one reaches full swing, and
 * small phase errors give no pump charge (dead zone). Three inverters and the gate above give
 * about 40 ps of overlap at tt.
 * minimum, slow on purpose
-Nnd1 d1 rstb0 vss vss nmos_lvt l=20n nfin=1
+Nnd1 d1 rstb0 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 * minimum, slow on purpose
-Npd1 d1 rstb0 vdd vdd pmos_lvt l=20n nfin=1
+Npd1 d1 rstb0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 * minimum, slow on purpose
-Nnd2 d2 d1 vss vss nmos_lvt l=20n nfin=1
+Nnd2 d2 d1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 * minimum, slow on purpose
-Npd2 d2 d1 vdd vdd pmos_lvt l=20n nfin=1
+Npd2 d2 d1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 * drives both masters and the next inverter
-Nnd3 rst d2 vss vss nmos_lvt l=20n nfin=2
+Nnd3 rst d2 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
 * drives both masters and the next inverter
-Npd3 rst d2 vdd vdd pmos_lvt l=20n nfin=2
+Npd3 rst d2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
 * drives both slave stacks (10 fins)
-Nnd4 rstb rst vss vss nmos_lvt l=20n nfin=3
+Nnd4 rstb rst vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n
 * drives both slave stacks (10 fins)
-Npd4 rstb rst vdd vdd pmos_lvt l=20n nfin=3
+Npd4 rstb rst vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n
 
 * wire load
 Cw1 armb vss {cwire}

@@ -18,14 +18,19 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 500e-12
 STEP = "2.5p"
 
-# timeline of the loop run, in seconds
+# timeline of the loop run, in seconds and reference cycles
 ARM_AT = 1.0e-9
 RELEASE_AT = 2.05e-9
-STATIC_FROM = 11e-9
-STATIC_TO = STATIC_FROM + 32 * PERIOD
-RIPPLE_FROM = STATIC_TO
-RIPPLE_TO = RIPPLE_FROM + 2 / 50e6
-STOP = RIPPLE_TO + 0.3e-9
+FIRST_EDGE = 200e-12
+STATIC_CYCLES = 32
+RIPPLE_TIME = 2 / 50e6
+RIPPLE = True
+
+# The loop has settled once its error has moved less than SETTLE_STEP_PS a cycle for
+# SETTLE_QUIET cycles in a row, read once a cycle. SETTLE_CAP bounds the run when it never does.
+SETTLE_STEP_PS = 0.25
+SETTLE_QUIET = 4
+SETTLE_CAP = 60
 
 # the search decides at 0.58 vdd so the kept band locks inside the window, not at its 0.6 vdd edge
 SEARCH_LEVEL = 0.58
@@ -73,6 +78,15 @@ def head(header: Path, netlist: Path) -> str:
     ])
 
 
+def line_head(header: Path, netlist: Path) -> str:
+    """Models, cells and the line fixture, for decks of the line alone."""
+    return "\n".join([
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{ROOT}/benches/line_fixture.inc"',
+    ])
+
+
 def line_delay(folder: Path, header: Path, netlist: Path, vdd: float, band: int) -> float:
     """Delay of the line from buf0 to phase8, running at the reference, vctrl held at the search tap (0.58 vdd).
 
@@ -80,27 +94,12 @@ def line_delay(folder: Path, header: Path, netlist: Path, vdd: float, band: int)
     trial reads the sixth edge, as the sense flops would.
     """
     deck = folder / f"search_band{band}.sp"
+    bits = " ".join(f"b{bit}={(band >> bit) & 1}" for bit in range(4))
     deck.write_text(f"""* Horvek band trial {band}
-{head(header, netlist)}
-vdd vdd 0 {vdd}
-Xbmr nbias vdd 0 horvek_bmr
-vc vctrl 0 {SEARCH_LEVEL * vdd:g}
-{band_levels(band, vdd)}
-vin ref_src 0 pulse(0 {vdd} 200p 15p 15p {PERIOD / 2 - 15e-12:g} {PERIOD:g})
-Rin ref_src ref 200
-Xline ref vctrl nbias band0 band1 band2 band3 buf0 buf0s p1 p2 p3 p4 p5 p6 p7 phase8 vdd 0 horvek_line
-Cl0 buf0 0 {{20f*cap_scale}}
-Cl0s buf0s 0 {{20f*cap_scale}}
-Cl1 p1 0 {{20f*cap_scale}}
-Cl2 p2 0 {{20f*cap_scale}}
-Cl3 p3 0 {{20f*cap_scale}}
-Cl4 p4 0 {{20f*cap_scale}}
-Cl5 p5 0 {{20f*cap_scale}}
-Cl6 p6 0 {{20f*cap_scale}}
-Cl7 p7 0 {{20f*cap_scale}}
-Cl8 phase8 0 {{20f*cap_scale}}
+{line_head(header, netlist)}
+.param vc={SEARCH_LEVEL} tref={PERIOD:g} {bits}
 .control
-tran {STEP} {0.2e-9 + 6 * PERIOD + 1.6e-9:g} 0 {STEP}
+tran {STEP} {0.1e-9 + 6 * PERIOD + 1.6e-9:g} 0 {STEP}
 meas tran dline trig v(buf0) val={vdd / 2:g} rise=6 targ v(phase8) val={vdd / 2:g} rise=6
 .endc
 .end
@@ -129,18 +128,30 @@ def search(folder, header, netlist, vdd):
     return band, trials
 
 
+def first_settle_check() -> float:
+    """Half a cycle after the first reference edge that follows the release."""
+    return FIRST_EDGE + PERIOD / 2 + PERIOD * float(np.ceil((RELEASE_AT - FIRST_EDGE) / PERIOD))
+
+
 def loop_deck(folder, header, netlist, vdd, band) -> Path:
     deck = folder / "loop.sp"
     probes = " ".join(PROBES)
     loads = "\n".join(f"Cl{k} phase{k} 0 {{20f*cap_scale}}" for k in range(1, 9))
+    first_check = first_settle_check()
+    ripple_time = RIPPLE_TIME if RIPPLE else 0.0
+    longest = first_check + (SETTLE_CAP + STATIC_CYCLES) * PERIOD + ripple_time + 1e-9
+    if RIPPLE:
+        ripple_start = f"alter @vdd[sin] = [ {vdd} 5m 50meg $&ripple_from 0 0 ]"
+    else:
+        ripple_start = "* no ripple in this run"
     deck.write_text(f"""* Horvek closed loop, band {band}, from the fast edge, armed
 {head(header, netlist)}
 
-* supply with 10 mV pk-pk 50 MHz ripple from {RIPPLE_FROM * 1e9:g} ns
-{f"vdd vdd 0 dc {vdd} sin({vdd} 5m 50meg {RIPPLE_FROM:g} 0 0)" if RIPPLE_TO > RIPPLE_FROM else f"vdd vdd 0 dc {vdd}"}
+* supply, its 10 mV pk-pk 50 MHz ripple started by the control block after the static window
+vdd vdd 0 dc {vdd} sin({vdd} 5m 50meg 1 0 0)
 
-* 2.0 GHz reference through 200 ohm, 15 ps edges
-vin ref_src 0 pulse(0 {vdd} 200p 15p 15p {PERIOD / 2 - 15e-12:g} {PERIOD:g})
+* reference through 200 ohm, 15 ps edges
+vin ref_src 0 pulse(0 {vdd} {FIRST_EDGE:g} 15p 15p {PERIOD / 2 - 15e-12:g} {PERIOD:g})
 Rin ref_src ref 200
 
 * the logic's flops: band held, vctrl preset to 0.6 vdd, armed, then released
@@ -152,13 +163,67 @@ vpre preset 0 pwl(0 {vdd} {RELEASE_AT:g} {vdd} {RELEASE_AT + 20e-12:g} 0)
 
 Xdut ref phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 clk_logic band0 band1 band2 band3
 + preset level0 level1 arm s2 s3 s5 s8 early late range_lo range_hi vdd 0 horvek_dll
+
+* receiver loads, scaled by cap_scale as in the line fixture
 {loads}
 
 .control
 set wr_vecnames
 set wr_singlescale
 save {probes}
-tran {STEP} {STOP:g} 0 {STEP}
+let period = {PERIOD:g}
+let half = {vdd / 2:g}
+let tolerance = {SETTLE_STEP_PS * 1e-12:g}
+let check = {first_check:g}
+let cycle = 0
+let quiet = 0
+let settled = 0
+let previous = 0
+
+* Settling. The run stops half a cycle after each reference edge, reads the error of the
+* last phase8 edge against the buffered reference one period earlier, and goes on.
+stop when time > $&check
+tran {STEP} {longest:g} 0 {STEP}
+while (settled = 0) & (cycle lt {SETTLE_CAP})
+  let fb_edge = -1
+  let ref_edge = -1
+  meas tran fb_edge when v(phase8)=$&half rise=LAST
+  let search_from = fb_edge - 1.5*period
+  meas tran ref_edge when v(xdut.buf0)=$&half rise=1 td=$&search_from
+  if (fb_edge lt 0) | (ref_edge lt 0)
+    echo "Error: no phase8 or buf0 edge read at settle cycle $&cycle"
+    quit
+  end
+  let error = fb_edge - ref_edge - period
+  echo "cycle_error $&cycle $&error"
+  if (cycle gt 0) & (abs(error - previous) lt tolerance)
+    let quiet = quiet + 1
+  else
+    let quiet = 0
+  end
+  if quiet ge {SETTLE_QUIET}
+    let settled = 1
+  else
+    let previous = error
+    let cycle = cycle + 1
+    let check = check + period
+    delete all
+    stop when time > $&check
+    resume
+  end
+end
+echo "settled_run = $&settled"
+echo "settle_cycle_run = $&cycle"
+echo "static_from_run = $&check"
+
+* static window, then the ripple
+let ripple_from = check + {STATIC_CYCLES}*period
+{ripple_start}
+let stop_at = ripple_from + {ripple_time:g} + 0.3e-9
+echo "ripple_from_run = $&ripple_from"
+delete all
+stop when time > $&stop_at
+resume
 wrdata loop.dat {probes}
 .endc
 .end
@@ -166,10 +231,21 @@ wrdata loop.dat {probes}
     return deck
 
 
-def bits_at_lock(t, waves, vdd):
-    """The retimed bits half a logic cycle after each clk_logic rise in the static window."""
+def run_marks(text: str) -> dict:
+    """The settling decision that the loop deck printed."""
+    marks = {}
+    for name in ("settled_run", "settle_cycle_run", "static_from_run", "ripple_from_run"):
+        found = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
+        if len(found) != 1:
+            raise ValueError(f"the loop run printed {name} {len(found)} times, once expected")
+        marks[name] = float(found[0])
+    return marks
+
+
+def bits_at_lock(t, waves, vdd, start, stop):
+    """The retimed bits half a logic cycle after each clk_logic rise between start and stop."""
     rises = measure.edge_times(t, waves["v(clk_logic)"], vdd, "rise")
-    picks = [edge + 1e-9 for edge in rises if STATIC_FROM <= edge + 1e-9 <= STATIC_TO]
+    picks = [edge + 1e-9 for edge in rises if start <= edge + 1e-9 <= stop]
     if len(picks) < 4:
         raise ValueError(f"clk_logic gave {len(picks)} samples in the static window, 4 needed")
     read = {}
@@ -183,12 +259,9 @@ def bits_at_lock(t, waves, vdd):
 
 def forced_run(band: int, frequency: float) -> None:
     """A forced band at another reference frequency, without the ripple part (a make target, not a row)."""
-    global PERIOD, STATIC_FROM, STATIC_TO, RIPPLE_FROM, RIPPLE_TO, STOP
+    global PERIOD, RIPPLE
     PERIOD = 1 / frequency
-    STATIC_FROM = 24e-9
-    STATIC_TO = STATIC_FROM + 32 * PERIOD
-    RIPPLE_FROM = RIPPLE_TO = STATIC_TO
-    STOP = STATIC_TO + 0.3e-9
+    RIPPLE = False
 
 
 def main():
@@ -208,7 +281,7 @@ def main():
             print(f"search_band{trial}_ps = {delay * 1e12:.2f}")
     print(f"band = {band}")
 
-    run_ngspice(loop_deck(folder, header, netlist, vdd, band))
+    marks = run_marks(run_ngspice(loop_deck(folder, header, netlist, vdd, band)))
     t, waves = measure.read_ngspice_wrdata(folder / "loop.dat", PROBES)
 
     ref_edges = measure.edge_times(t, waves["v(xdut.buf0)"], vdd, "rise")
@@ -219,25 +292,43 @@ def main():
         raise SystemExit("loopbench: no phase8 edge after the preset was released")
     opening = errors[after][0]
 
-    window = (fb_times >= STATIC_FROM) & (fb_times < STATIC_TO)
-    if np.count_nonzero(window) < 30:
-        raise SystemExit(f"loopbench: {np.count_nonzero(window)} phase8 edges in the static window, 32 expected")
+    # The record must agree with the settling decision taken during the run. One cycle either
+    # way is allowed, because a step right at the threshold can read differently in the two.
+    settled = bool(marks["settled_run"])
+    settle_cycle = int(marks["settle_cycle_run"])
+    checked = errors[fb_times > first_settle_check() - PERIOD]
+    found = measure.settle_cycle(checked, SETTLE_STEP_PS * 1e-12, SETTLE_QUIET)
+    if settled and (found is None or abs(found - settle_cycle) > 1):
+        raise SystemExit(f"loopbench: the run settled at cycle {settle_cycle}, the record at {found}")
+
+    static_from = marks["static_from_run"]
+    static_to = static_from + STATIC_CYCLES * PERIOD
+    window = (fb_times >= static_from) & (fb_times < static_to)
+    if np.count_nonzero(window) < STATIC_CYCLES - 2:
+        raise SystemExit(f"loopbench: {np.count_nonzero(window)} phase8 edges in the static window, "
+                         f"{STATIC_CYCLES} expected")
     static = measure.static_error(errors[window])
     wander = measure.peak_to_peak(errors[window])
 
-    bits = bits_at_lock(t, waves, vdd)
+    bits = bits_at_lock(t, waves, vdd, static_from, static_to)
     bits_ok = all(np.all(bits[name][-4:] == value) for name, value in LOCK_BITS.items())
-    locked = int(wander * 1e12 < SETTLED_PP_PS and bits_ok)
+    locked = int(settled and wander * 1e12 < SETTLED_PP_PS and bits_ok)
 
-    power = measure.power_mw(t, waves["i(vdd)"], vdd, STATIC_FROM, STATIC_TO)
+    power = measure.power_mw(t, waves["i(vdd)"], vdd, static_from, static_to)
 
-    ripple = fb_edges[(fb_edges >= RIPPLE_FROM) & (fb_edges < RIPPLE_TO)]
-    jitter = measure.peak_to_peak(measure.time_interval_error(ripple, PERIOD)) if RIPPLE_TO > RIPPLE_FROM else None
+    jitter = None
+    if RIPPLE:
+        ripple_from = marks["ripple_from_run"]
+        if abs(ripple_from - static_to) > PERIOD / 100:
+            raise SystemExit("loopbench: the ripple did not start at the end of the static window")
+        ripple = fb_edges[(fb_edges >= ripple_from) & (fb_edges < ripple_from + RIPPLE_TIME)]
+        jitter = measure.peak_to_peak(measure.time_interval_error(ripple, PERIOD))
 
-    vctrl = float(np.interp(STATIC_TO, t, waves["v(xdut.vctrl)"]))
+    vctrl = float(np.interp(static_to, t, waves["v(xdut.vctrl)"]))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
 
     print(f"opening_error_ps = {opening * 1e12:.2f}")
+    print(f"settle_cycles = {settle_cycle if settled else -1}")
     print(f"static_error_ps = {abs(static) * 1e12:.3f}")
     print(f"signed_error_ps = {static * 1e12:.3f}")
     print(f"wander_pp_ps = {wander * 1e12:.3f}")

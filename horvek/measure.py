@@ -130,6 +130,23 @@ def phase_error(ref_edges, fb_edges, period: float) -> tuple[np.ndarray, np.ndar
     return fb_edges[inside], (targets - ref_edges[pick])[inside]
 
 
+def settle_cycle(errors, step: float, quiet: int) -> int | None:
+    """First index k at which the last `quiet` changes of error, up to errors[k], are all under step.
+
+    errors holds one value a cycle. Returns None when the record never settles.
+    """
+    errors = _values(errors, "errors")
+    step = _positive(step, "step")
+    quiet = _count(quiet, "quiet")
+    moves = np.abs(np.diff(errors)) < step
+    run = 0
+    for index, still in enumerate(moves, start=1):
+        run = run + 1 if still else 0
+        if run >= quiet:
+            return index
+    return None
+
+
 def spacing_errors(edge_lists: Sequence, period: float, phases: int = 8,
                    wrap: bool = False) -> tuple[list[np.ndarray], float]:
     """Adjacent-phase interval errors against period / phases.
@@ -340,3 +357,135 @@ def read_ngspice_wrdata(path, names) -> tuple[np.ndarray, dict[str, np.ndarray]]
         position = vectors.index(key)
         columns[name] = data[:, 2 * position + 1 if paired else position + 1].copy()
     return scale, columns
+
+
+# model characterisation and comparison
+
+def follow_edges(chain: Sequence, reach: float) -> np.ndarray:
+    """Follows every edge of the first list through the lists after it.
+
+    An edge of list k + 1 belongs to an edge of list k when it is the first edge after it and
+    comes within `reach`. Returns one row an edge of the first list and one column a list, with
+    NaN from the list where an edge was lost (a pulse swallowed on the way, or the record's end).
+    """
+    lists = [_edges(edges, f"edges of list {k}") for k, edges in enumerate(chain)]
+    if len(lists) < 2:
+        raise ValueError("following edges needs at least two lists")
+    reach = _positive(reach, "reach")
+
+    times = np.full((lists[0].size, len(lists)), np.nan)
+    times[:, 0] = lists[0]
+    for k, later in enumerate(lists[1:], start=1):
+        before = times[:, k - 1]
+        known = np.isfinite(before)
+        index = np.searchsorted(later, before[known], side="right")
+        found = np.full(before.size, np.nan)
+        inside = index < later.size
+        candidate = np.where(inside, later[np.minimum(index, later.size - 1)], np.nan)
+        candidate[candidate - before[known] > reach] = np.nan
+        found[known] = candidate
+        times[:, k] = found
+    return times
+
+
+TRACE_COLUMNS = ("cycle", "time_s", "band", "vctrl", "delay_s", "error_s", "preset", "level", "arm", "s2", "s3", "s5",
+                 "s8", "early", "late", "range_lo", "range_hi", "locked", "search_done", "search_fail")
+
+
+def read_trace(path) -> dict[str, np.ndarray]:
+    """The model harness's trace, one row a reference cycle, checked column by column."""
+    path = Path(path)
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise ValueError(f"{path}: empty trace")
+    header = tuple(word.strip() for word in lines[0].split(","))
+    if header != TRACE_COLUMNS:
+        raise ValueError(f"{path}: header {','.join(header)} is not the trace header")
+    if len(lines) < 2:
+        raise ValueError(f"{path}: header but no rows")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split(",")
+        if len(words) != len(TRACE_COLUMNS) or not all(_numeric(word) for word in words):
+            raise ValueError(f"{path}: line {number} is not a trace row")
+        rows.append([float(word) for word in words])
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: trace holds NaN or infinity")
+    if not np.array_equal(data[:, 0], np.arange(data.shape[0])):
+        raise ValueError(f"{path}: cycles are not numbered 0, 1, 2 and so on")
+    return {name: data[:, index] for index, name in enumerate(TRACE_COLUMNS)}
+
+
+def lock_cycles(trace: dict) -> int:
+    """First cycle from which locked stays 1 to the end of the trace."""
+    locked = _values(trace["locked"], "locked")
+    if not np.all((locked == 0) | (locked == 1)):
+        raise ValueError("locked holds values other than 0 and 1")
+    if locked[-1] != 1:
+        raise ValueError("the trace ends unlocked")
+    unlocked = np.flatnonzero(locked == 0)
+    return 0 if unlocked.size == 0 else int(unlocked[-1]) + 1
+
+
+def settled_response(errors, tail: int, quiet: float = 0.02) -> np.ndarray:
+    """Errors less their final value, the mean of the last `tail` cycles.
+
+    The tail must be quiet: its peak-to-peak stays under `quiet` times the opening step.
+    """
+    errors = _values(errors, "errors")
+    tail = _count(tail, "tail")
+    if errors.size < 2 * tail:
+        raise ValueError(f"need at least {2 * tail} cycles, have {errors.size}")
+    response = errors - errors[-tail:].mean()
+    if response[0] == 0:
+        raise ValueError("the response has no step")
+    if peak_to_peak(errors[-tail:]) > quiet * abs(response[0]):
+        raise ValueError("the response has not settled by its last cycles")
+    return response
+
+
+def closed_loop_bandwidth(errors, reference: float, tail: int) -> float:
+    """-3 dB frequency of the closed loop, in Hz, from its error after a step inside the loop.
+
+    The error normalised to its opening value is the step response of the loop's error transfer
+    S, so its first difference is S's impulse response, and the closed loop is H = 1 - S.
+    """
+    reference = _positive(reference, "reference frequency")
+    response = settled_response(errors, tail)
+    step = response / response[0]
+    impulse = np.diff(np.r_[0.0, step])
+    points = 1 << 16
+    closed = np.abs(1 - np.fft.rfft(impulse, points))
+    frequency = np.fft.rfftfreq(points, 1 / reference)
+    if abs(closed[0] - 1) > 0.02:
+        raise ValueError(f"the closed loop has a gain of {closed[0]:.3f} at low frequency, not 1")
+    below = np.flatnonzero(closed < 1 / np.sqrt(2))
+    if below.size == 0:
+        raise ValueError("the closed loop never falls 3 dB below its low-frequency gain")
+    k = below[0]
+    if k == 0:
+        raise ValueError("the closed loop starts below -3 dB")
+    level = 1 / np.sqrt(2)
+    return float(frequency[k - 1] + (closed[k - 1] - level) / (closed[k - 1] - closed[k])
+                 * (frequency[k] - frequency[k - 1]))
+
+
+def decay_ratios(errors, tail: int, floor: float = 0.1) -> np.ndarray:
+    """Cycle-to-cycle ratios of the settled error while it is above `floor` of its opening value."""
+    response = settled_response(errors, tail)
+    large = np.abs(response) >= floor * abs(response[0])
+    last = np.flatnonzero(~large)
+    count = response.size if last.size == 0 else int(last[0])
+    if count < 2:
+        raise ValueError("the response falls under the floor at once")
+    return response[1:count] / response[:count - 1]
+
+
+def step_difference(model, transistors, step: float, tail: int) -> float:
+    """Largest cycle-by-cycle difference of two settled error responses, as a share of the step, in percent."""
+    step = _positive(step, "step")
+    model = settled_response(model, tail)
+    transistors = settled_response(transistors, tail)
+    count = min(model.size, transistors.size)
+    return float(100 * np.max(np.abs(model[:count] - transistors[:count])) / step)

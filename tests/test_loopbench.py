@@ -62,46 +62,70 @@ def logic_waves(levels, glitch=None):
     return t, waves
 
 
-def test_bits_read_in_lock(monkeypatch):
-    monkeypatch.setattr(loopbench, "STATIC_FROM", 11e-9)
-    monkeypatch.setattr(loopbench, "STATIC_TO", 27e-9)
+def test_bits_read_in_lock():
     t, waves = logic_waves({})
-    bits = loopbench.bits_at_lock(t, waves, VDD)
+    bits = loopbench.bits_at_lock(t, waves, VDD, 11e-9, 27e-9)
     for name, value in loopbench.LOCK_BITS.items():
         assert np.all(bits[name] == value)
     assert len(bits["s5"]) >= 4
 
 
-def test_bits_read_a_set_flag(monkeypatch):
-    monkeypatch.setattr(loopbench, "STATIC_FROM", 11e-9)
-    monkeypatch.setattr(loopbench, "STATIC_TO", 27e-9)
+def test_bits_read_a_set_flag():
     t, waves = logic_waves({"range_hi": 1, "s5": 0})
-    bits = loopbench.bits_at_lock(t, waves, VDD)
+    bits = loopbench.bits_at_lock(t, waves, VDD, 11e-9, 27e-9)
     assert np.all(bits["range_hi"] == 1)
     assert np.all(bits["s5"] == 0)
     assert np.all(bits["range_lo"] == 0)
 
 
-def test_bit_between_rails_fails(monkeypatch):
-    monkeypatch.setattr(loopbench, "STATIC_FROM", 11e-9)
-    monkeypatch.setattr(loopbench, "STATIC_TO", 27e-9)
+def test_bit_between_rails_fails():
     t, waves = logic_waves({}, glitch="early")
     with pytest.raises(ValueError):
-        loopbench.bits_at_lock(t, waves, VDD)
+        loopbench.bits_at_lock(t, waves, VDD, 11e-9, 27e-9)
 
 
-def test_too_few_logic_samples_fails(monkeypatch):
-    monkeypatch.setattr(loopbench, "STATIC_FROM", 11e-9)
-    monkeypatch.setattr(loopbench, "STATIC_TO", 14e-9)
+def test_too_few_logic_samples_fails():
     t, waves = logic_waves({})
     with pytest.raises(ValueError):
-        loopbench.bits_at_lock(t, waves, VDD)
+        loopbench.bits_at_lock(t, waves, VDD, 11e-9, 14e-9)
 
 
-def test_missing_bit_fails(monkeypatch):
-    monkeypatch.setattr(loopbench, "STATIC_FROM", 11e-9)
-    monkeypatch.setattr(loopbench, "STATIC_TO", 27e-9)
+def test_missing_bit_fails():
     t, waves = logic_waves({})
     del waves["v(late)"]
     with pytest.raises(KeyError):
-        loopbench.bits_at_lock(t, waves, VDD)
+        loopbench.bits_at_lock(t, waves, VDD, 11e-9, 27e-9)
+
+
+def loop_log(**overrides):
+    marks = {"settled_run": "1", "settle_cycle_run": "14", "static_from_run": "9.45E-09", "ripple_from_run": "2.545E-08"}
+    marks.update(overrides)
+    lines = ["cycle_error 0 -2.7E-11"] + [f"{name} = {value}" for name, value in marks.items() if value is not None]
+    return "\n".join(lines) + "\n"
+
+
+def test_run_marks_read_the_settling_decision():
+    marks = loopbench.run_marks(loop_log())
+    assert marks["settled_run"] == 1
+    assert marks["settle_cycle_run"] == 14
+    assert marks["static_from_run"] == pytest.approx(9.45e-9)
+    assert marks["ripple_from_run"] - marks["static_from_run"] == pytest.approx(32 * 500e-12)
+
+
+@pytest.mark.parametrize("overrides", [{"static_from_run": None}, {"settled_run": "yes"}])
+def test_run_marks_reject_a_missing_or_garbled_mark(overrides):
+    with pytest.raises(ValueError):
+        loopbench.run_marks(loop_log(**overrides))
+
+
+def test_run_marks_reject_a_repeated_mark():
+    with pytest.raises(ValueError):
+        loopbench.run_marks(loop_log() + "settle_cycle_run = 15\n")
+
+
+def test_first_settle_check_falls_between_reference_edges(monkeypatch):
+    # reference edges at 0.2 ns and every 500 ps; release at 2.05 ns, next edge 2.2 ns
+    monkeypatch.setattr(loopbench, "PERIOD", 500e-12)
+    assert loopbench.first_settle_check() == pytest.approx(2.45e-9)
+    monkeypatch.setattr(loopbench, "PERIOD", 1 / 2.4e9)
+    assert loopbench.first_settle_check() == pytest.approx(0.2e-9 + 5.5 / 2.4e9)

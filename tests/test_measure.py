@@ -119,6 +119,37 @@ def test_phase_error_rejects_bad_edges(ref, fb, period):
         measure.phase_error(ref, fb, period)
 
 
+def test_settle_cycle_of_a_geometric_decay():
+    # -32 ps shrinking by 0.87 a cycle: the step into cycle k is 4.16 ps times 0.87^(k-1), which is
+    # under 0.1 ps from k = 28 and under 0.2 ps from k = 23, so four quiet steps end at 31 and 26
+    errors = -32 * PS * 0.87 ** np.arange(60)
+    assert measure.settle_cycle(errors, 0.1 * PS, 4) == 31
+    assert measure.settle_cycle(errors, 0.2 * PS, 4) == 26
+
+
+def test_settle_cycle_restarts_after_a_jump():
+    errors = np.zeros(20)
+    errors[6] = 1 * PS
+    assert measure.settle_cycle(errors, 0.1 * PS, 4) == 4
+    assert measure.settle_cycle(errors[3:], 0.1 * PS, 4) == 8
+
+
+def test_settle_cycle_of_a_record_that_never_settles():
+    errors = 5 * PS * (-1.0) ** np.arange(30)
+    assert measure.settle_cycle(errors, 0.1 * PS, 4) is None
+
+
+@pytest.mark.parametrize("errors, step, quiet", [
+    ([], 0.1 * PS, 4),
+    ([0.0, np.nan, 0.0], 0.1 * PS, 1),
+    ([0.0, 0.0], -0.1 * PS, 1),
+    ([0.0, 0.0], 0.1 * PS, 0),
+])
+def test_settle_cycle_rejects_bad_input(errors, step, quiet):
+    with pytest.raises(ValueError):
+        measure.settle_cycle(errors, step, quiet)
+
+
 # spacing
 
 def tap_edges(deviations, cycles=8, period=PERIOD):
@@ -340,3 +371,107 @@ def test_read_wrdata_rejects_missing_file_and_column():
         measure.read_ngspice_wrdata(CASES / "wrdata_single.txt", ["v(tap9)"])
     with pytest.raises(ValueError):
         measure.read_ngspice_wrdata(CASES / "wrdata_single.txt", [])
+
+
+# model characterisation and comparison
+
+def test_follow_edges_tracks_each_edge_and_marks_a_swallowed_pulse():
+    taps = [[0.0, 10.0, 20.0], [3.0, 23.0], [6.0, 16.0, 26.0]]
+    times = measure.follow_edges(taps, 5.0)
+
+    np.testing.assert_array_equal(times[0], [0.0, 3.0, 6.0])
+    assert np.isnan(times[1, 1]) and np.isnan(times[1, 2])
+    np.testing.assert_array_equal(times[2], [20.0, 23.0, 26.0])
+
+
+def test_follow_edges_rejects_bad_input():
+    with pytest.raises(ValueError):
+        measure.follow_edges([[0.0, 10.0]], 5.0)
+    with pytest.raises(ValueError):
+        measure.follow_edges([[0.0, 10.0], [12.0, 3.0]], 5.0)
+    with pytest.raises(ValueError):
+        measure.follow_edges([[0.0, 10.0], [3.0, 13.0]], -5.0)
+
+
+def test_lock_cycles_counts_from_the_last_entry():
+    assert measure.lock_cycles(measure.read_trace(CASES / "trace_relocks.csv")) == 4
+    assert measure.lock_cycles({"locked": np.ones(5)}) == 0
+
+
+@pytest.mark.parametrize("name", [
+    "trace_ends_unlocked.csv",
+    "trace_garbled.csv",
+    "trace_skipped_cycle.csv",
+    "trace_no_locked.csv",
+    "trace_short_row.csv",
+])
+def test_lock_cycles_rejects_unlocked_and_damaged_traces(name):
+    with pytest.raises(ValueError):
+        measure.lock_cycles(measure.read_trace(CASES / name))
+
+
+def test_trace_must_exist_and_hold_only_zero_or_one_for_locked():
+    with pytest.raises(FileNotFoundError):
+        measure.read_trace(CASES / "trace_absent.csv")
+    with pytest.raises(ValueError):
+        measure.lock_cycles({"locked": np.array([0.0, 2.0, 1.0])})
+
+
+def decay(ratio, cycles=300, step=25 * PS, final=0.0):
+    return final + step * ratio ** np.arange(cycles)
+
+
+def exact_bandwidth(gain, reference):
+    ratio = 1 - gain
+    return np.arccos((1 + ratio ** 2 - 2 * gain ** 2) / (2 * ratio)) * reference / (2 * np.pi)
+
+
+@pytest.mark.parametrize("gain", [0.07, 0.15, 0.3])
+def test_bandwidth_of_a_first_order_decay(gain):
+    found = measure.closed_loop_bandwidth(decay(1 - gain), 2e9, 50)
+
+    assert found == pytest.approx(exact_bandwidth(gain, 2e9), rel=0.01)
+    # about 52 MHz for g = 0.15, against -ln(1 - g) Fref / 2 pi
+    assert found == pytest.approx(-np.log(1 - gain) * 2e9 / (2 * np.pi), rel=0.02)
+
+
+def test_bandwidth_ignores_sign_and_final_value_and_scales_with_reference():
+    reference = measure.closed_loop_bandwidth(decay(0.85), 2e9, 50)
+
+    assert measure.closed_loop_bandwidth(decay(0.85, step=-4 * PS, final=3 * PS), 2e9, 50) == pytest.approx(reference, rel=1e-6)
+    assert measure.closed_loop_bandwidth(decay(0.85), 1.6e9, 50) == pytest.approx(0.8 * reference, rel=1e-6)
+    assert measure.closed_loop_bandwidth(decay(0.85 ** 2), 2e9, 50) > 1.8 * reference
+
+
+def test_bandwidth_rejects_unsettled_and_short_records():
+    with pytest.raises(ValueError):
+        measure.closed_loop_bandwidth(25 * PS * 1.01 ** np.arange(300), 2e9, 50)
+    with pytest.raises(ValueError):
+        measure.closed_loop_bandwidth(decay(0.85, cycles=60), 2e9, 50)
+    with pytest.raises(ValueError):
+        measure.closed_loop_bandwidth(np.zeros(300), 2e9, 50)
+
+
+def test_decay_ratios_read_the_known_ratio():
+    ratios = measure.decay_ratios(decay(0.8, final=2 * PS), 50)
+
+    np.testing.assert_allclose(ratios, 0.8, rtol=1e-9)
+    assert ratios.size == 10
+
+
+def test_step_difference_is_the_largest_gap_in_either_order():
+    model = decay(0.85, cycles=120)
+    transistors = decay(0.8, cycles=120, final=1 * PS)
+    gaps = 25 * PS * np.abs(0.85 ** np.arange(120) - 0.8 ** np.arange(120))
+    expected = 100 * gaps.max() / (25 * PS)
+
+    assert measure.step_difference(model, transistors, 25 * PS, 8) == pytest.approx(expected, rel=0.01)
+    assert measure.step_difference(transistors, model, 25 * PS, 8) == pytest.approx(expected, rel=0.01)
+    assert measure.step_difference(model, model, 25 * PS, 8) == 0
+
+
+def test_step_difference_rejects_unsettled_responses():
+    with pytest.raises(ValueError):
+        measure.step_difference(decay(0.99, cycles=40), decay(0.8, cycles=40), 25 * PS, 8)
+    with pytest.raises(ValueError):
+        measure.step_difference(decay(0.8, cycles=40), decay(0.8, cycles=40), -25 * PS, 8)

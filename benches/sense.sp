@@ -1,0 +1,161 @@
+Horvek sense path: sampler offset and lock window delays at the macro's loads
+.include ../circuits/horvek_dummies.sp
+.param off_s=0 off_e=0 off_l=0
+.param tper=500p
+.option method=trap rshunt=1e10
+.csparam half={vdd/2}
+
+vdd vdd 0 {vdd}
+
+* Tap 0 and three copies of tap 8 from sources through 200 ohm with 15 ps edges, each into a
+* phase buffer as in the line. Each copy of phase8 carries the whole phase8 load, with the
+* instance under test real and the others as dummy loads, so the three searches below run
+* side by side.
+vtap0 tap0_src 0 pulse(0 {vdd} 200p 15p 15p {tper/2-15p} {tper})
+Rtap0 tap0_src tap0 200
+vtap8s tap8s_src 0 pulse(0 {vdd} {200p+off_s} 15p 15p {tper/2-15p} {tper})
+Rtap8s tap8s_src tap8s 200
+vtap8e tap8e_src 0 pulse(0 {vdd} {200p+off_e} 15p 15p {tper/2-15p} {tper})
+Rtap8e tap8e_src tap8e 200
+vtap8l tap8l_src 0 pulse(0 {vdd} {200p+off_l} 15p 15p {tper/2-15p} {tper})
+Rtap8l tap8l_src tap8l 200
+Xbuf0s tap0 buf0s vdd 0 horvek_phasebuf
+Xbuf8s tap8s p8s vdd 0 horvek_phasebuf
+Xbuf8e tap8e p8e vdd 0 horvek_phasebuf
+Xbuf8l tap8l p8l vdd 0 horvek_phasebuf
+
+* sense clock loads as in the macro: coarse samplers, early sampler, late window, divider
+Xs2 0 buf0s clk_logic q2 vdd 0 horvek_sampler
+Xs3 0 buf0s clk_logic q3 vdd 0 horvek_sampler
+Xs5 0 buf0s clk_logic q5 vdd 0 horvek_sampler
+Xs8 p8s buf0s clk_logic q8 vdd 0 horvek_sampler
+Xearly p8e_w buf0s clk_logic qe vdd 0 horvek_sampler
+Xwin_late buf0s buf0s_w vdd 0 horvek_window
+Xdiv buf0s clk_logic vdd 0 horvek_div4
+
+* phase8 for the offset: the s8 sampler real
+Cl8s p8s 0 {20f*cap_scale}
+Xdummy_s_w p8s vdd 0 horvek_window_load
+Xdummy_s_l p8s vdd 0 horvek_sampler_load
+
+* phase8 for the early side: the early window real
+Cl8e p8e 0 {20f*cap_scale}
+Xwin_early p8e p8e_w vdd 0 horvek_window
+Xdummy_e_s p8e vdd 0 horvek_sampler_load
+Xdummy_e_l p8e vdd 0 horvek_sampler_load
+
+* phase8 for the late side: the late sampler real, clocked by buf0s through the late window
+Cl8l p8l 0 {20f*cap_scale}
+Xlate p8l buf0s_w clk_logic ql vdd 0 horvek_sampler
+Xdummy_l_s p8l vdd 0 horvek_sampler_load
+Xdummy_l_w p8l vdd 0 horvek_window_load
+
+* The detector's fb input on phase8 is left out. In the macro it loads buf0 and phase8 alike.
+Cw_buf0s buf0s 0 {cwire}
+Cw_buf0s_w buf0s_w 0 {cwire}
+Cw_p8s p8s 0 {cwire}
+Cw_p8e p8e 0 {cwire}
+Cw_p8l p8l 0 {cwire}
+Cw_p8e_w p8e_w 0 {cwire}
+Cw_clk_logic clk_logic 0 {cwire}
+Cw_q2 q2 0 {cwire}
+Cw_q3 q3 0 {cwire}
+Cw_q5 q5 0 {cwire}
+Cw_q8 q8 0 {cwire}
+Cw_qe qe 0 {cwire}
+Cw_ql ql 0 {cwire}
+
+.control
+set noaskquit
+* Three bisections on the tap 8 copies, 9 runs of three cycles each. Each run reads the sense
+* flops just after the third buf0s edge, and the skews are measured, not taken from the sources.
+let lo_s = -80e-12
+let hi_s = 80e-12
+let lo_e = -80e-12
+let hi_e = 80e-12
+let lo_l = -80e-12
+let hi_l = 80e-12
+let skew_s = 1
+let skew_e = 1
+let skew_l = 1
+let moved = vector(6)
+let mid_s = 0
+let mid_e = 0
+let mid_l = 0
+let w_early = 0
+let w_late = 0
+let k = 0
+while k lt 9
+  let mid_s = (lo_s + hi_s)/2
+  let mid_e = (lo_e + hi_e)/2
+  let mid_l = (lo_l + hi_l)/2
+  alterparam off_s = $&mid_s
+  alterparam off_e = $&mid_e
+  alterparam off_l = $&mid_l
+  reset
+  tran 1p 1.45n 0 1p
+  meas tran clock_at when v(buf0s)=$&half rise=3
+  meas tran late_clock_at when v(buf0s_w)=$&half rise=3
+  meas tran data_s_at when v(p8s)=$&half rise=3
+  meas tran data_e_at when v(p8e)=$&half rise=3
+  meas tran data_l_at when v(p8l)=$&half rise=3
+  meas tran delay_e trig v(p8e) val=$&half rise=3 targ v(p8e_w) val=$&half rise=3
+  let read_at = clock_at + 120e-12
+  let late_read_at = late_clock_at + 120e-12
+  meas tran read_s find v(xs8.sense) at=$&read_at
+  meas tran read_e find v(xearly.sense) at=$&read_at
+  meas tran read_l find v(xlate.sense) at=$&late_read_at
+
+  * offset: data still read as 1
+  if read_s gt half
+    let lo_s = mid_s
+    let skew_s = data_s_at - clock_at
+    let moved[0] = 1
+  else
+    let hi_s = mid_s
+    let moved[1] = 1
+  end
+  * early edge: tap 8 still early
+  if read_e gt half
+    let lo_e = mid_e
+    let skew_e = data_e_at - clock_at
+    let moved[2] = 1
+  else
+    let hi_e = mid_e
+    let moved[3] = 1
+  end
+  * late edge: tap 8 still in time for buf0s plus w
+  if read_l gt half
+    let lo_l = mid_l
+    let skew_l = data_l_at - clock_at
+    let moved[4] = 1
+  else
+    let hi_l = mid_l
+    let moved[5] = 1
+  end
+  let w_early = delay_e
+  let w_late = late_clock_at - clock_at
+  let k = k + 1
+end
+
+* A search that never read both levels has not bracketed its edge, so it prints no figures.
+if vecmin(moved) gt 0
+  let sense_offset_ps = skew_s*1e12
+  let window_early_ps = w_early*1e12
+  let window_late_ps = w_late*1e12
+  let early_margin_ps = window_early_ps - sense_offset_ps
+  let late_margin_ps = window_late_ps + sense_offset_ps
+  let early_edge_ps = skew_e*1e12
+  let late_edge_ps = skew_l*1e12
+  echo "sense_offset_ps = $&sense_offset_ps"
+  echo "window_early_ps = $&window_early_ps"
+  echo "window_late_ps = $&window_late_ps"
+  echo "early_margin_ps = $&early_margin_ps"
+  echo "late_margin_ps = $&late_margin_ps"
+  echo "early_edge_ps = $&early_edge_ps"
+  echo "late_edge_ps = $&late_edge_ps"
+else
+  print moved
+end
+.endc
+.end

@@ -5,13 +5,13 @@ Four small blocks turn the line's timing and the control voltage into bits for t
 | Block | Ports | Transistors | Other |
 |---|---|---|---|
 | horvek_comp | inp, inn, clk, out, vdd, vss | 27 | two 5 fF hold capacitors |
-| horvek_window | in, out, vdd, vss | 8 | |
+| horvek_window | in, out, vdd, vss | 12 | |
 | horvek_div4 | clk, clk_logic, vdd, vss | 26 | |
 | horvek_sampler | d, clk, clk_logic, q, vdd, vss | 24 | |
 
 ## Divider
 
-The divider is a two-bit Johnson counter of TSPC flops behind one clock inverter, so it counts on the falling edge of clk (buf0s). clk_logic therefore rises about half a reference period after the sense flops have taken their bits, and the retiming flops see settled data. A Johnson counter of two bits has only four states and all of them are in the count, so the divider needs no reset. Hand runs forced the two counter nodes and the inner flop nodes into six different states, including mid-rail, and every one divided by exactly 4 from its second clk_logic edge on, at 1.6 and 2.4 GHz and at every corner. clk_logic has a 50% duty cycle and a 4-fin output inverter for the eight samplers, two comparators and the logic's clock root.
+The divider is a two-bit Johnson counter of TSPC flops behind one clock inverter, so it counts on the falling edge of clk (buf0s). clk_logic therefore rises about half a reference period after the sense flops have taken their bits, and the retiming flops see settled data. A Johnson counter of two bits has only four states and all of them are in the count, so the divider needs no reset. Hand runs forced the two counter nodes and the inner flop nodes into six different states, including mid-rail, and every one divided by exactly 4 from its second clk_logic edge on, at 1.6 and 2.4 GHz and at every corner. clk_logic has a 50% duty cycle and a 4-fin output inverter for the six samplers, two comparators and the logic's clock root.
 
 In hand runs the divider alone divides correctly from 0.15 GHz (ff, 105 C, 0.665 V) to at least 14 GHz (ss), where the run's 8 ps input edges end the sweep. At the low end the TSPC nodes leak away: at ff, 105 C and 0.665 V it miscounts at 0.1 GHz and works at 0.15 GHz.
 
@@ -23,19 +23,25 @@ The sense flop is a TSPC flop clocked by buf0s. Its inverted output goes through
 
 The retiming flop's output node floats for the whole low half of clk_logic. Leakage moves it by under 15 mV in 2 ns even at ff, 105 C and 0.665 V (hand run without the keeper), so it would hold by itself. A weak feedback inverter from q (rvt, 40 nm, one fin) still holds it, for two reasons: q is then static for the logic, and a sense bit taken right on an edge (s8 at lock) settles to a rail in the latch instead of sitting mid-rail in a dynamic node.
 
-A TSPC flop does not sample exactly at its clock edge. For a rising data edge its input node can still fall after clk has risen, so data that arrives up to 7 ps after buf0s at mid-swing is still read as 1 at tt (9 ps at ss, 5 ps at ff, hand run with a 500.5 ps data clock against 500 ps). This offset moves the coarse bits by a negligible share of T, but it moves the lock window. In the macro, early samples tap 8 delayed by w at buf0s, and late samples tap 8 at buf0s delayed by w. With the offset s and the two window delays, a tap 8 edge reads in lock between s - w(early) and s + w(late) of buf0s:
+A TSPC flop does not sample exactly at its clock edge. For a rising data edge its input node can still fall after clk has risen, so data that arrives a few picoseconds after buf0s at mid-swing is still read as 1. We call this the sense offset s. It moves the coarse bits by a negligible share of T, but it moves the lock window. In the macro, early samples tap 8 delayed by w at buf0s, and late samples tap 8 at buf0s delayed by w. A tap 8 edge therefore reads in lock from s - w(early) to w(late) + s around buf0s, and the margins on the two sides are w(early) - s and w(late) + s. Both must be at least 20 ps at every corner, so that a loop within the specification's static error always reads in lock.
 
-| Corner | s | w on phase8 (early) | w on buf0s (late) | In lock, tap 8 against buf0s |
-|---|---|---|---|---|
-| tt | +7 ps | 19.8 ps | 17.0 ps | -12.8 to +24.0 ps |
-| ss | +9 ps | 26.8 ps | 22.5 ps | -17.8 to +31.5 ps |
-| ff | +5 ps | 15.5 ps | 13.7 ps | -10.5 to +18.7 ps |
+The sense bench (benches/sense.sp) measures s and both window delays at the macro's loads, and the table below is from `signoff sim signoff/horvek.toml sense --corner tt` (and ss, ff), on the schematic. The bench also finds the two window edges directly, with the early and late samplers, and they agree with the margins within a picosecond.
 
-The window delays here are from a hand run with a phase buffer driving each window, 20 fF on phase8 and only sense loads on buf0s. The table leaves out any skew between buf0 and buf0s, which belongs to the line.
+| Corner | s | w on phase8 (early) | w on buf0s (late) | Early margin, w(early) - s | Late margin, w(late) + s |
+|---|---|---|---|---|---|
+| tt | 4.8 ps | 40.9 ps | 38.0 ps | 36.1 ps | 42.8 ps |
+| ss | 7.2 ps | 57.2 ps | 52.0 ps | 50.0 ps | 59.1 ps |
+| ff | 4.2 ps | 31.0 ps | 29.5 ps | 26.8 ps | 33.7 ps |
+
+The table leaves out any skew between buf0 and buf0s, which belongs to the line.
 
 ## Lock window delay
 
-Each window delay is two inverter pairs, one fin in the first inverter and two in the others. Rise and fall pass through the same devices in turn and match within about a picosecond. w depends on the input edge, so the early delay on phase8 (20 fF) is 2 to 4 ps longer than the late delay on buf0s. Over the corners w stays between 13.7 ps (ff, buf0s) and 26.8 ps (ss, phase8), inside the 10 to 30 ps that the window pair needs.
+Each window delay is three inverter pairs. The first four inverters have one fin, which keeps the load on phase8 and buf0s light and makes the delay long, and the last pair has two fins to drive a sampler input. Rise and fall pass through the same devices in turn and match within about a picosecond. w depends on the input edge, so the early delay on phase8 (20 fF) is 1.5 to 5 ps longer than the late delay on buf0s. The window is sized for the early margin at ff, the smallest of the six, and is therefore wide at ss.
+
+## Dummy detector loads
+
+Every buffered phase and buf0 carries what phase8 carries besides its receiver: two sampler inputs and a window input. Phases 2, 3 and 5 drive one sampler, so they get one dummy sampler input and one dummy window input, and buf0 and phases 1, 4, 6 and 7 get two and one. The dummies (circuits/horvek_dummies.sp, included by horvek_dll) are the input stages only. horvek_sampler_load is the sense flop's input stage with its clocked pmos held on, as it is while buf0s is low, and horvek_window_load is a window's first two inverters. They load the phase as the real inputs do but put no clock pins on buf0s or clk_logic, and they cost 4 devices each instead of 24 and 12.
 
 ## Comparator
 
@@ -53,11 +59,13 @@ The hand runs drive one input from a 48k, 1 fF source like the pump's comparator
 
 With equal 200 fF sources on both pins the offset is under 0.1 mV (tt at 0.4 vdd, ss at 0.6 vdd), so the offsets above come from the unequal source impedances. The sign is for the ladder on inn and flips for the ladder on inp. ASAP7 has no mismatch models, so the random offset is not simulated. With the kit's 15 mV/sqrt(nfin) for the threshold, the input pair alone gives a sigma of about 7.5 mV, which moves the range thresholds by a few millivolts either way and is larger than the 5 mV resolution.
 
-## Testbench
+## Testbenches
 
-The divider testbench (benches/divider.sp) runs the real line (horvek_line with its beta-multiplier, a forced band and vctrl, 20 fF on every phase) and clocks everything from the line's buf0s. On buf0s sit the divider, samplers on phases 3, 5 and 8, and a pattern sampler clocked through a window delay, with a 1 fF capacitor for the clock pins of the samplers left out. On clk_logic sit the four samplers, both comparators, 1 fF for the missing sampler pins and a 2-fin inverter for the logic's clock root, and every q and out drives a 1-fin inverter. The line runs from a steady supply and starts from its operating point. The sense blocks have their own supply, which ramps from zero over 500 ps, so the divider starts unpowered in every run. The deck uses trap with a 1 ps maximum step and `rshunt=1e10`.
+### Divider
 
-A calibration first sends one edge through band 0 and one through band 4 at 0.5 vdd. A straight line through the two delays picks the band for each of three runs: the line at 0.7 T at 1.6 GHz, at 1.15 T at 2.0 GHz, and at 1.5 T at 2.4 GHz. At 2.0 GHz, 0.7 T is 350 ps, below band 0 at mid-window at ss (386 ps), so that point runs at 1.6 GHz, and the 1.5 T point at 2.4 GHz keeps the run count at three. Each run is 18 reference cycles. The data source for the pattern sampler repeats 0 0 1 and changes halfway between buf0s edges.
+The divider testbench (benches/divider.sp) drives taps 0, 3, 5 and 8 of a line of delay D from sources through 200 ohm with 15 ps edges, each into a phase buffer (horvek_phasebuf) as in the line, so tap k trails tap 0 by kD/8. Phases 3, 5 and 8 carry 20 fF and their detector loads. On buf0s sit the divider, samplers on phases 3, 5 and 8, and a pattern sampler clocked through a window delay, with a 1 fF capacitor for the clock pins of s2 and early. On clk_logic sit the four samplers, both comparators, 1 fF for the missing sampler pins and a 2-fin inverter for the logic's clock root, and every q and out drives a 1-fin inverter. The sense blocks have their own supply, which ramps from zero over 500 ps, so the divider starts unpowered in every run. The deck uses gear with a 2.5 ps maximum step and `rshunt=1e10`, as the loop deck does.
+
+The line itself is left out, because it is half the devices and the divider row is about the divider, the samplers and the retiming. The loop bench reads the sense bits on the running line at lock at every corner. Three runs set D to 0.7 T at 1.6 GHz, 1.15 T at 2.0 GHz and 1.5 T at 2.4 GHz, 18 reference cycles each. The data source for the pattern sampler repeats 0 0 1 and changes halfway between buf0s edges.
 
 In every run the bench checks, from cycle 5 on, that:
 
@@ -65,23 +73,26 @@ In every run the bench checks, from cycle 5 on, that:
 - the pattern sense flop holds the right bit from the middle to the end of each cycle,
 - the retimed bit is right just after each clk_logic rise and still right just before the next,
 - both comparators, whose inputs sit 5 mV inside or outside the ladder taps (the side changes from run to run), read right one and a half cycles after each clk_logic fall and still just before the next,
-- the retimed s3, s5 and s8 are the same at every clk_logic rise, the measured line delay lies where the decode is clear (0.55 to 0.78 T, 1.03 to 1.30 T and 1.36 to 2.6 T), and the bits match the decode (s8 is not judged at 1.5 T, where tap 8 falls on the buf0s edge).
+- phase8 trails buf0s by the share of a period that D sets, within 0.05 T, the retimed s3, s5 and s8 are the same at every clk_logic rise, and they match the decode (s5 and s8 are not judged at 1.5 T, where taps 5 and 8 fall near a buf0s edge).
 
 works is 1 only if the divider, sampler and decode checks pass in all three runs, and comp_works likewise for the comparators. The figures below are from `signoff sim signoff/horvek.toml divider --corner tt` (and ss, ff), on the schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| line_band0_ps | 338.6 | 386.3 | 278.1 |
-| line_band4_ps | 506.1 | 587.4 | 404.6 |
-| line_07t (D/T at 1.6 GHz) | 0.659 | 0.690 | 0.707 |
+| tap8_lag_07t (phase8 after buf0s, share of T, at 1.6 GHz) | 0.718 | 0.729 | 0.712 |
 | s3, s5, s8 at 0.7 T | 0 0 1 | 0 0 1 | 0 0 1 |
-| line_11t (D/T at 2.0 GHz) | 1.193 | 1.175 | 1.186 |
+| tap8_lag_11t (at 2.0 GHz) | 0.173 | 0.186 | 0.165 |
 | s3, s5, s8 at 1.15 T | 0 1 0 | 0 1 0 | 0 1 0 |
-| line_15t (D/T at 2.4 GHz) | 1.544 | 1.536 | 1.590 |
+| tap8_lag_15t (at 2.4 GHz) | 0.527 | 0.543 | 0.518 |
 | s3, s5 at 1.5 T | 1 1 | 1 1 | 1 1 |
-| window_ps (buf0s to the window output) | 18.1 | 24.0 | 14.7 |
-| sense_power_uw at 2.0 GHz | 12.2 | 10.7 | 14.7 |
+| window_ps at 2.0 GHz (buf0s to the window output) | 39.0 | 52.6 | 30.6 |
+| sense_power_uw at 2.0 GHz | 18.1 | 17.3 | 21.5 |
 | comp_works | 1 | 1 | 1 |
 | works | 1 | 1 | 1 |
+| CPU time of the corner | 1.9 min | 2.1 min | 2.0 min |
 
-sense_power_uw is the supply of the divider, four samplers, one window delay and both comparators. The macro has eight samplers (two of them dummy loads on buf0) and three window delays (one a dummy), a few microwatts more. One corner of this bench takes about 9 CPU-minutes (about half of its 420 transistors are the line's), far over the 1 minute that the plan gives it.
+A corner takes about 2 CPU minutes, against 7 to 10 with the line in the bench, and is still over the 1 minute budgeted for it. sense_power_uw is the supply of the divider, four samplers, one window delay and both comparators at 2.0 GHz. The macro has six samplers and three window delays (one a dummy) and the input-stage dummies, a few microwatts more.
+
+### Sense path
+
+The sense bench (benches/sense.sp) drives tap 0 and three copies of tap 8 from sources through 200 ohm into phase buffers. buf0s carries the clock pins of the macro: the s2, s3, s5, s8 and early samplers, the late window and the divider. Each copy of phase8 carries 20 fF and the whole detector load of phase8, with one instance real and the others as dummy loads: the s8 sampler on the first copy, the early window and its sampler on the second, and the late sampler, clocked through the late window, on the third. The detector's fb input on phase8 is left out. Nine runs of three reference cycles bisect the three copies' timing side by side, and each run reads the sense flops just after the third buf0s edge. The skews are measured at mid-swing on the nodes, not taken from the sources, and each is resolved to about 0.3 ps. A search that never read both levels prints no figures. A corner takes 1.2 (ff) to 2.5 (ss) CPU minutes.
