@@ -1,9 +1,9 @@
-# Horvek: `make` runs the closed loop at tt, `make test` is what CI runs.
+# Horvek: `make` builds the model harness and runs the closed loop at tt, `make test` is what CI runs.
 
 PYTHON ?= python3
 CONFIG := signoff/horvek.toml
 
-.PHONY: all build loop test pytest signoff pending plots delayline bias divider pump pfd tuning harmonic behavioural clean
+.PHONY: all build loop test pytest signoff pending plots delayline bias divider sense pump pfd tuning harmonic model agreement rtl behavioural clean
 
 all: build loop
 
@@ -28,8 +28,14 @@ signoff:
 pending:
 	@cat signoff/pending
 
-delayline bias divider pump pfd tuning harmonic:
+delayline bias divider sense pump pfd tuning harmonic:
 	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)
+
+model agreement: build
+	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)
+
+rtl:
+	signoff sim $(CONFIG) rtl
 
 behavioural:
 	cd $$(mktemp -d) && ngspice -b $(CURDIR)/benches/behavioural/loop_behavioural.sp

@@ -141,10 +141,11 @@ Nladder_en_p ladder_en ladder_en_b vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 a
 Nladder_en_n ladder_en ladder_en_b vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 * header, 64 fins: under 10 mV drop at 70 uA
 Nladder_head ladder_top ladder_en_b vdd vdd pmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=3524n pdej=3524n
-* 4k of 10k puts tap_hi at 0.6 vdd
-Rpre_top ladder_top tap_hi {4k*res_scale}
+* 3.8k of 10k puts the closing tap at 0.62 vdd, above the range_hi threshold, so a dead pump
+* leaves range_hi set and the loop never reads locked
+Rpre_top ladder_top tap_hi {3.8k*res_scale}
 * search tap at 0.58 vdd, so a band kept by the search still reaches T with 0.02 vdd to spare
-Rpre_srch tap_hi tap_srch {0.2k*res_scale}
+Rpre_srch tap_hi tap_srch {0.4k*res_scale}
 * 0.8k down to the 0.5 vdd tap
 Rpre_hi tap_srch tap_mid {0.8k*res_scale}
 * 1k down to the 0.4 vdd tap
@@ -154,7 +155,7 @@ Rpre_bot tap_lo ladder_bot {4k*res_scale}
 * footer, 48 fins: under 10 mV drop
 Nladder_foot ladder_bot ladder_en vss vss nmos_lvt l=20n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n
 
-* Level decode: 0 selects 0.4 vdd, 1 selects 0.5 vdd, 2 selects 0.6 vdd and 3 the 0.58 vdd search tap.
+* Level decode: 0 selects 0.4 vdd, 1 selects 0.5 vdd, 2 selects the 0.62 vdd closing tap and 3 the 0.58 vdd search tap.
 * All decode gates are minimum size, as the inputs are static.
 * level0 inverter
 Nlev0_p level0_b level0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n

@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed by reading it against the specification before any circuit existed.
 Findings R1 to R12 come from that review and changed the plan. S1 to S3 come from a second
-reading of the plan, after the first transistor loop existed. Each line names the bench or run
-that covers the case now, or the pending row or key that will. A pending key is an entry of
-signoff/pending; ``horvek:spec:ROW`` is a specification row that is not met yet.
+reading of the plan, after the first transistor loop existed. F1 to F7 come from a review of
+the first transistor loop, run at the crossings and with doubled wire load. A1 to A7 come from a
+reading of the changed plan (the wider lock window and the larger stage current) against the
+specification alone. Each line names the bench or run that covers the case now, or the
+pending row or key that will. A pending key is an entry of signoff/pending; ``horvek:spec:ROW`` is a specification row that is not met yet.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +24,9 @@ signoff/pending; ``horvek:spec:ROW`` is a specification row that is not met yet.
      - serious
      - Sense flops clocked by buf0s, a copy of the tap 0 buffer, with the decode taken from tap
        k trailing tap 0 by kD/8 (valid for D under 2.67 T).
-     - ``divider`` bench prints s3, s5 and s8 on transistors with the line near 0.7 T, T and
-       1.5 T. The rtl decode cases wait under the pending key ``logic``.
+     - ``divider`` bench prints s3, s5 and s8 on transistors with the line near 0.7 T, T and 1.5
+       T. The model forms every sense bit from edge times, and the ``rtl`` bench's search,
+       overlap and search-tap cases read each decode region through it.
    * - R2
      - Closing the loop with the line shorter than T pairs each tap 0 edge with its own delayed
        copy, and vctrl runs to the rail.
@@ -31,17 +34,17 @@ signoff/pending; ``horvek:spec:ROW`` is a specification row that is not met yet.
      - Arming input on the PFD: tap 0 is ignored until the first tap 8 edge after arming. The
        loop always closes from the fast edge, armed.
      - ``loop`` bench closes from the fast edge, armed, and prints the opening phase error.
-       ``pfd`` bench case with arming off shows the wrong pairing. The behavioural reference
-       (benches/behavioural) shows vctrl railing without arming. Model case: pending key
-       ``model``.
+       ``pfd`` bench case with arming off shows the wrong pairing. The model pairs edges as the
+       armed detector does, and the ``rtl`` bench's lock cases close through it.
    * - R3
      - A search decided at mid-rail can keep a band that cannot reach T, leaving vctrl stuck at
        the slow edge with 40 ps of error.
      - serious
      - Search with vctrl preset near the fast edge, keeping the slowest band that still reads
        short, so T lies inside the kept band.
-     - ``loop`` bench picks its band this way on transistors. rtl cases with 10% and 20%
-       overlap: pending key ``logic``. Model lock-time rows: ``horvek:spec:lock_time*``.
+     - ``loop`` bench picks its band this way on transistors. ``rtl`` bench cases with every
+       overlap set to 10% and to 20%, T 1 ps inside either end of a band. Model rows lock_time,
+       lock_time_1g6 and lock_time_2g4 (``model`` bench).
    * - R4
      - Eight bands could not cover the current spread of the crossings, so 2.4 GHz was lost at
        the fast crossing.
@@ -63,23 +66,26 @@ signoff/pending; ``horvek:spec:ROW`` is a specification row that is not met yet.
      - serious
      - Lock needs the fine window pair, the coarse bits in range and no range flag for 8
        samples.
-     - ``loop`` bench sets locked only when the transistor window, coarse and range bits read
-       in lock. The dead-pump, reversed-pump and unreachable-band cases: pending key
-       ``logic``.
+     - ``loop`` bench sets locked only when the transistor window, coarse and range bits read in
+       lock. ``rtl`` bench cases pump_dead, pump_reversed and forced_band_unreachable never read
+       locked. See also A1 for the closing tap.
    * - R7
      - After lock, heating from 0 to 105 C moves the fixed leg by 26 to 38%, more than the
        control leg trims, and nothing is flagged.
      - serious
      - Range comparators on vctrl at 0.4 and 0.6 vdd; the logic steps the band while locked.
-     - Comparators are in the macro and their bits are read in the ``loop`` bench. The 0 to
-       105 C ramp cases: pending keys ``logic`` and ``model``.
+     - Comparators in the macro, read in the ``loop`` bench. ``rtl`` bench cases
+       temperature_ramp_up and _down (fitted 0 C and 105 C tables, lock held) and
+       temperature_ramp_spread_up and _down (line 25% faster when hot, lock held through a band
+       step).
    * - R8
      - A square-law control leg gives little gain on a band's slow side, so the bandwidth falls
        under 20 MHz.
      - serious
      - Source-degenerated control leg with nearly constant transconductance.
-     - ``delayline`` bench prints Kdl at the window's edges and middle (tt 1.11, 0.93 and
-       0.71 ps/mV). Bandwidth rows: ``horvek:spec:loop_bandwidth*``.
+     - ``delayline`` bench prints Kdl at the window's edges and middle. Rows loop_bandwidth,
+       loop_bandwidth_range_low and loop_bandwidth_range_high (``model`` bench, from the model's
+       step response).
    * - R9
      - Eight-fin starving devices give a stage sigma of 3 to 5 ps, and spacing misses 5 ps.
      - serious
@@ -97,14 +103,16 @@ signoff/pending; ``horvek:spec:ROW`` is a specification row that is not met yet.
        passes the agreement row.
      - minor
      - The agreement run steps the loop inside, from a vctrl offset worth 25 ps.
-     - ``horvek:spec:model_agreement``; the pump mirror fault waits under the pending key
-       ``fault-pump-mirror``.
+     - ``agreement`` bench: the transistor loop closed from the search tap at a period that puts
+       the model's line 25 ps short, against the model started the same way (row
+       model_agreement). The pump mirror fault moves loop_bandwidth out of its row.
    * - R12
      - A band-and-vctrl search per mismatch seed costs about 28 CPU minutes a corner.
      - minor
      - Seeds run by 4 workers, each set by two vctrl runs and a check; every bench budgeted in
        CPU minutes.
-     - README records the CI time on 8 cores and each bench's CPU time.
+     - README records the CI time on 8 cores and each bench's CPU time. The mismatch bench waits
+       under the pending key ``mismatch``.
    * - S1
      - A band whose fast-edge delay is just under T reads short and is kept. The loop then
        locks against the 0.6 vdd edge, inside the comparator's resolution, and range_hi can
@@ -115,8 +123,10 @@ signoff/pending; ``horvek:spec:ROW`` is a specification row that is not met yet.
        the loop still closes from 0.6 vdd, so the kept band reaches T with about 0.02 vdd of
        control to spare. A range flag must also be able to step the band before lock once the
        settle count has run out.
-     - The ``loop`` bench searches at 0.58 vdd on transistors. The range-flag step before lock
-       is a rule for the logic, pending key ``logic``.
+     - The ``loop`` bench searches at 0.58 vdd on transistors. ``rtl`` bench cases
+       search_tap_short and search_tap_long put T 0.01 ps either side of a band's delay at the
+       search tap. The logic steps the band on a range flag before lock once the settle count
+       has run out.
    * - S2
      - A forced slow band can settle at three periods: with band 12 forced at 2.4 GHz the line
        slows to 3 T, taps 3 and 5 read 0 1 and the window pair reads in lock, so locked is set
@@ -124,11 +134,10 @@ signoff/pending; ``horvek:spec:ROW`` is a specification row that is not met yet.
      - serious
      - The macro samples tap 2 as well (s2). s2 reads 1 for a line of 2 T to 4 T; the search and
        the lock check treat it as long or harmonic.
-     - s2 is in the macro and the ``loop`` bench requires it to read 0 at lock. The ``harmonic``
-       bench forces band 15 at 2.4 GHz on transistors: at ss the line did not settle at 3 T but
-       slowed past it, swallowed pulses and railed vctrl at 0.93 vdd, and s2, s3 and range_hi
-       all flagged it (locked = 0). The forced-band harmonic case of the logic is pending key
-       ``harmonic-case``.
+     - s2 is in the macro, in the logic's search and lock decode, and in the model. The ``loop``
+       bench requires s2 = 0 at lock. The ``harmonic`` bench forces band 15 at 2.4 GHz on
+       transistors (ss: locked = 0, s2 and s3 flag it). ``rtl`` bench cases force bands 12 and
+       15 at 2.4 GHz and must never read locked.
    * - S3
      - The lock window can be narrower than the error the specification allows, and the model
        forms early and late without the flop's offset, so a part can meet every row and never
@@ -137,8 +146,105 @@ signoff/pending; ``horvek:spec:ROW`` is a specification row that is not met yet.
      - Keep w at least 20 ps after the measured sense-path offset at every corner, put that
        offset in the model, and require the transistor early, late and range bits in the loop's
        lock figure.
-     - The ``loop`` bench's locked figure requires the transistor bits. The ``divider`` bench
-       gives w of 18.1, 24.0 and 14.7 ps (tt, ss, ff), and hand runs put the sense flop's offset
-       at 7, 9 and 5 ps, so tap 8 reads in lock from -12.8 to +24 ps of buf0s at tt: w less the
-       offset is under 20 ps on the early side. Widening w and measuring the offset in a bench,
-       and the model's use of it: pending keys ``sense-offset`` and ``model``.
+     - ``sense`` bench measures the sense flop's offset and both window delays at the macro's
+       loads, with rows lock_window_early and lock_window_late (at least 20 ps). The model forms
+       early and late with the fitted offset and window delays.
+   * - F1
+     - No device gave junction areas, so a 4-fin drain carried 0.045 fF where about 0.16 fF is
+       expected, and every delay was optimistic.
+     - serious
+     - ASEJ, ADEJ, PSEJ and PDEJ on every device from the fin and gate pitch. The stage current
+       went up 1.5 times and the stage switches became slvt to keep the rows.
+     - tests/test_junctions.py checks every device line and repeats the AC probe. Every bench
+       was rerun and every met row stayed met.
+   * - F2
+     - The loop bench measured over a fixed window, so at ss with the wire load doubled the loop
+       was still settling when the window opened and read unlocked.
+     - serious
+     - The loop bench stops once a cycle and starts the static window only after the error has
+       settled, with a cap of 60 cycles.
+     - ``loop`` bench prints settle_cycles. Row lock_transistors_wire2 runs it at ss with every
+       wire load doubled.
+   * - F3
+     - The vctrl leg's share of the stage current moves with resistor spread against the
+       transistors, so fast resistors with slow transistors shrink each band's span and adjacent
+       bands miss each other.
+     - serious
+     - A bias whose fine range does not depend on R against Vt.
+     - Pending key ``crossings``.
+   * - F4
+     - The band 0 load is the switch's own node and wire, so doubling the wire load breaks the
+       binary weighting.
+     - serious
+     - An explicit least significant capacitor well above its switch node and wire.
+     - Pending key ``crossings``.
+   * - F5
+     - At ss and 0 C the divider bench read s5 = 1 with the line at 0.74 T of a 1.6 GHz
+       reference.
+     - serious
+     - Find whether duty distortion or the sense aperture, and mend at the cause.
+     - Pending key ``crossings``.
+   * - F6
+     - Supply-ripple jitter at ss has little margin against 12 ps, because the line's delay
+       follows vdd.
+     - serious
+     - Supply-tracking bias, a regulated line supply or more loop gain where it is low.
+     - Row supply_ripple_jitter in the ``loop`` bench at every corner (11.09 ps at ss after the
+       slvt switches). Margin work waits under the pending key ``crossings``.
+   * - F7
+     - Phases 1, 4, 6 and 7 carried no detector load, so four buffered phases were loaded less
+       than the others.
+     - minor
+     - A dummy copy of the detector's input stage on every buffered phase that drives no
+       detector.
+     - circuits/horvek_dummies.sp in the macro. Spacing and duty: pending key ``mismatch``.
+   * - A1
+     - With the loop closing from 0.6 vdd, a dead pump holds vctrl on the range_hi threshold, so
+       only the comparator's offset decides whether the loop reads locked. With the wider
+       window, T 5 ps above the band's delay at the search tap and Kdl 0.6 ps/mV put the line
+       13.4 ps early and inside the window.
+     - serious
+     - The closing tap moved to 0.62 vdd, above the range_hi threshold. A working loop pulls
+       vctrl down through 0.6 vdd, and a dead pump leaves range_hi set.
+     - ``rtl`` bench case pump_dead on the tt fit (closing tap 0.617 vdd, range_hi at 0.597
+       vdd). ``loop`` bench closes from the new tap at every corner.
+   * - A2
+     - A forced band at 2.4 GHz that holds 3 T reads locked if the lock rule checks s3 s5 alone.
+     - serious
+     - Lock needs s2 s3 s5 = 0 0 1 (already so in the logic), and harmonic_seen is set whenever
+       s2 reads 1.
+     - ``rtl`` bench cases forced_band12 and forced_band15 at 2.4 GHz.
+   * - A3
+     - The plan's sampler row counted five instances and the model formed no tap 2 edge, so s2
+       could not be tested.
+     - minor
+     - Six samplers in the plan (taps 2, 3, 5, 8 and the window pair), and the model forms the
+       tap 2 edge.
+     - ``divider`` bench and the model's sense bits.
+   * - A4
+     - With Icp/C fixed, Kdl of 1.7 ps/mV gives g = 0.43 and a bandwidth of 176 MHz at 2.0 GHz,
+       over 150 MHz.
+     - serious
+     - Bring the Kdl spread back to the plan's budget, or bias the pump from the bias
+       generator's branch current.
+     - Rows loop_bandwidth, loop_bandwidth_range_low and _high (``model`` bench) at every
+       corner. The Kdl budget over the crossings waits under the pending key ``crossings``.
+   * - A5
+     - The bias generator's diodes carry the whole stage current, about 0.2 to 0.3 mW by hand,
+       where the plan budgets 60 uW.
+     - minor
+     - Count the bias at its real current in the budget.
+     - Row power in the ``loop`` bench (0.503 mW at tt).
+   * - A6
+     - A lock that cannot be reached after the settle count would never be reported.
+     - minor
+     - A 512-cycle limit after the settle count, which counts as a loss of lock (already in the
+       logic).
+     - ``rtl`` bench cases pump_dead and forced_band_unreachable end without lock and with
+       lost_lock or search_fail.
+   * - A7
+     - The plan gave the search two levels, 0.58 vdd in the loop section and 0.6 vdd in the
+       logic section.
+     - minor
+     - The search uses level 3 (0.58 vdd) for every trial and the closing tap only to close.
+     - ``rtl`` bench lock cases check the band kept at the search tap.

@@ -154,7 +154,7 @@ vdd vdd 0 dc {vdd} sin({vdd} 5m 50meg 1 0 0)
 vin ref_src 0 pulse(0 {vdd} {FIRST_EDGE:g} 15p 15p {PERIOD / 2 - 15e-12:g} {PERIOD:g})
 Rin ref_src ref 200
 
-* the logic's flops: band held, vctrl preset to 0.6 vdd, armed, then released
+* the logic's flops: band held, vctrl preset to the 0.62 vdd closing tap, armed, then released
 {band_levels(band, vdd)}
 vl0 level0 0 0
 vl1 level1 0 {vdd}

@@ -449,7 +449,9 @@ def closed_loop_bandwidth(errors, reference: float, tail: int) -> float:
     """-3 dB frequency of the closed loop, in Hz, from its error after a step inside the loop.
 
     The error normalised to its opening value is the step response of the loop's error transfer
-    S, so its first difference is S's impulse response, and the closed loop is H = 1 - S.
+    S, so its first difference is S's impulse response, and the closed loop is H = 1 - S. A loop
+    that corrects nearly all of a step in one cycle stays above -3 dB up to half the reference
+    frequency, and then half the reference frequency is returned as its least bandwidth.
     """
     reference = _positive(reference, "reference frequency")
     response = settled_response(errors, tail)
@@ -462,7 +464,7 @@ def closed_loop_bandwidth(errors, reference: float, tail: int) -> float:
         raise ValueError(f"the closed loop has a gain of {closed[0]:.3f} at low frequency, not 1")
     below = np.flatnonzero(closed < 1 / np.sqrt(2))
     if below.size == 0:
-        raise ValueError("the closed loop never falls 3 dB below its low-frequency gain")
+        return reference / 2
     k = below[0]
     if k == 0:
         raise ValueError("the closed loop starts below -3 dB")

@@ -1,4 +1,4 @@
-"""Makes the committed plots in plots/ from the tuning and loop runs at tt (schematic)."""
+"""Makes the committed plots in plots/ from the tuning, loop and agreement runs at tt."""
 
 from __future__ import annotations
 
@@ -63,6 +63,7 @@ def plot_lock(plt, folder: Path) -> None:
     ref = measure.edge_times(t, waves["v(xdut.buf0)"], vdd)
     fb = measure.edge_times(t, waves["v(phase8)"], vdd)
     times, errors = measure.phase_error(ref, fb, loopbench.PERIOD)
+    ripple_from = loopbench.run_marks((folder / "loop.log").read_text())["ripple_from_run"]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.2, 4.2), dpi=90, sharex=True)
     top.plot(times * 1e9, errors * 1e12, marker=".", linewidth=0.8)
     top.axhline(0, color="grey", linewidth=0.6)
@@ -73,9 +74,26 @@ def plot_lock(plt, folder: Path) -> None:
     bottom.set_xlabel("time (ns)")
     for axes in (top, bottom):
         axes.axvline(loopbench.RELEASE_AT * 1e9, color="grey", linewidth=0.6, linestyle="--")
-        axes.axvspan(loopbench.RIPPLE_FROM * 1e9, loopbench.RIPPLE_TO * 1e9, color="orange", alpha=0.12)
+        axes.axvspan(ripple_from * 1e9, (ripple_from + loopbench.RIPPLE_TIME) * 1e9, color="orange", alpha=0.12)
     figure.tight_layout()
     figure.savefig(OUT / "lock_tt.png")
+
+
+def plot_agreement(plt, folder: Path) -> None:
+    rows = np.loadtxt(folder / "agreement_errors.csv", delimiter=",", skiprows=1, ndmin=2)
+    if rows.shape[1] != 4 or rows.shape[0] < 10:
+        raise SystemExit(f"plots: {folder / 'agreement_errors.csv'} is not an agreement record")
+    cycle, model, transistors = rows[:, 0], rows[:, 1] * 1e12, rows[:, 2] * 1e12
+    figure, axes = plt.subplots(figsize=(5.2, 3.2), dpi=90)
+    axes.plot(cycle, transistors, marker="o", markersize=3, linewidth=0.8, label="transistors")
+    axes.plot(cycle, model, marker="x", markersize=3, linewidth=0.8, label="model")
+    axes.axhline(0, color="grey", linewidth=0.6)
+    axes.set_xlabel("reference cycle after the first pairing")
+    axes.set_ylabel("phase error (ps)")
+    axes.set_title("25 ps step inside the loop at tt: model against schematic", fontsize=9)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / "agreement_tt.png")
 
 
 def main() -> None:
@@ -90,6 +108,7 @@ def main() -> None:
     OUT.mkdir(exist_ok=True)
     plot_tuning(plt, tuning_table(run_bench("tuning", "run.log", rerun) / "run.log"))
     plot_lock(plt, run_bench("loop", "loop.dat", rerun))
+    plot_agreement(plt, run_bench("agreement", "agreement_errors.csv", rerun))
 
 
 if __name__ == "__main__":

@@ -1,37 +1,19 @@
 `timescale 1ns / 1ps
-// horvek_ctrl: control logic of Horvek (top). Sequencer, band search (horvek_search), lock and
-// range supervision (horvek_lockdet) and registers (horvek_regs), all on clk_logic.
+// horvek_ctrl: the DLL's control logic on clk_logic. After reset it holds vctrl at mid-rail,
+// runs the band search (horvek_search) at the 0.58 vdd tap, closes the loop from the 0.62 vdd tap
+// with the detector armed, and hands the samples to the lock and range supervision
+// (horvek_lockdet), stepping the band on a range flag. horvek_regs holds the registers, and
+// doc/registers.md gives the sequence with every count.
 //
-// Reset: rst_n asserts asynchronously; a two-flop synchroniser releases it on clk_logic.
-//
-// The sense inputs s2 .. range_hi are not synchronised here: they come from the macro's own
-// retiming flops on clk_logic (horvek_sampler, horvek_comp), so they are already synchronous.
-//
-// band, preset, level and arm come straight from flops of this module, so the macro's digital
-// inputs are static between logic cycles.
-//
-// Sequence (every count in clk_logic cycles; doc/registers.md gives it for the user):
-//   INIT   8 cycles: preset = 1, level = 1 (0.5 vdd), arm = 0, band = 8.
-//   SEARCH horvek_search: SAR at level 3 (0.58 vdd), 4 cycles wait + 8 samples a trial, then
-//          the band 0 or band 15 check (or the forced band's two checks). Fail -> FAIL.
-//   CLOSE  4 cycles: band = result, preset = 1, level = 2 (0.6 vdd, fast edge), arm = 0.
-//   ARM    1 cycle : arm = 1, preset still 1 (the PFD arms on the next tap 8 edge).
-//   RUN    preset = 0 (pump on), arm = 1; horvek_lockdet judges the samples.
-//          range step -> band +/- 1, back to CLOSE (the loop closes again from the fast edge).
-//          step past band 0 or 15: loss of lock when locked, search_fail before lock.
-//          more than MAX_STEPS steps without reaching lock in between -> search_fail.
-//          loss of lock or lock timeout -> lost_lock; auto_relock ? INIT : HOLD.
-//   HOLD   terminal: the loop stays closed at its band (preset 0, arm 1); locked stays 0.
-//   FAIL   terminal: preset = 1, level = 1, arm = 0; band left at the band that failed.
-// Only a soft reset (CTRL bit 0) or rst_n leaves HOLD or FAIL; auto_relock never retries a
-// search_fail.
+// The sense inputs s2 .. range_hi come from the macro's own retiming flops on clk_logic, so they
+// are not synchronised again here. band, preset, level and arm come straight from flops.
 module horvek_ctrl (
   input  logic        clk_logic,
   input  logic        rst_n,            // asynchronous assert, synchronous release inside
   input  logic        s2, s3, s5, s8, early, late, range_lo, range_hi,  // from the retiming flops
   output logic [3:0]  band,
   output logic        preset,           // 1: vctrl tied to the ladder tap, pump off
-  output logic [1:0]  level,            // 0: 0.4 vdd, 1: 0.5 vdd, 2: 0.6 vdd, 3: 0.58 vdd (search tap)
+  output logic [1:0]  level,            // 0: 0.4 vdd, 1: 0.5 vdd, 2: 0.62 vdd (closing tap), 3: 0.58 vdd (search tap)
   output logic        arm,              // 1: PFD armed (ignores ref until the first fb edge after arming)
   input  logic        psel, penable, pwrite,
   input  logic [7:0]  paddr,
@@ -43,11 +25,12 @@ module horvek_ctrl (
 );
 
   localparam int INIT_CYCLES  = 8;    // mid-rail hold after reset or restart
-  localparam int CLOSE_CYCLES = 4;    // preset at the fast edge before arming
+  localparam int CLOSE_CYCLES = 8;    // preset at the fast edge before arming
+  localparam int CLOSE_WAIT   = 4;    // then CLOSE_CYCLES - CLOSE_WAIT samples must read short
   localparam int MAX_STEPS    = 4;    // range steps allowed between two locks
 
   localparam logic [1:0] LEVEL_MID  = 2'd1;   // 0.5 vdd
-  localparam logic [1:0] LEVEL_FAST = 2'd2;   // 0.6 vdd
+  localparam logic [1:0] LEVEL_FAST = 2'd2;   // 0.62 vdd closing tap
   localparam logic [3:0] BAND_RESET = 4'd8;
 
   typedef enum logic [2:0] {
@@ -83,6 +66,7 @@ module horvek_ctrl (
   logic       search_done_q /*verilator public_flat_rd*/;
   logic       search_fail_q;
   logic [2:0] steps_q;      // range steps since the last lock (or since the search)
+  logic [2:0] close_short_q;  // short samples in the judged part of CLOSE
 
   // register block
   logic        soft_reset;
@@ -114,10 +98,17 @@ module horvek_ctrl (
   logic ld_step_up;
 
   logic at_edge;       // the requested step would leave bands 0..15
+  logic close_long;    // CLOSE ends with a line that does not read short
   logic restart;       // back to INIT (auto_relock after a loss)
 
   assign srch_start = (state_q == ST_INIT) && (cnt_q == 3'(INIT_CYCLES - 1)) && !soft_reset;
   assign at_edge    = ld_step_up ? (band_q == 4'd15) : (band_q == 4'd0);
+
+  // A line still longer than T at the closing tap (a band step after a large reference step) would
+  // let the armed detector pair tap 8 with the wrong edge and rail vctrl, so that close is a loss
+  // of lock and auto_relock searches again.
+  assign close_long = (state_q == ST_CLOSE) && (cnt_q == 3'(CLOSE_CYCLES - 1)) &&
+                      ((close_short_q + 3'(short_s)) != 3'(CLOSE_CYCLES - CLOSE_WAIT));
 
   horvek_search u_search (
     .clk_logic   (clk_logic),
@@ -189,6 +180,10 @@ module horvek_ctrl (
     lost_lock_set  = 1'b0;
     range_step_set = 1'b0;
     restart        = 1'b0;
+    if (!soft_reset && close_long) begin
+      lost_lock_set = 1'b1;
+      restart       = auto_relock;
+    end
     if (!soft_reset && state_q == ST_RUN) begin
       if (ld_step_req) begin
         if (at_edge) begin
@@ -216,6 +211,7 @@ module horvek_ctrl (
       search_done_q <= 1'b0;
       search_fail_q <= 1'b0;
       steps_q       <= 3'd0;
+      close_short_q <= 3'd0;
     end else if (soft_reset || restart) begin
       state_q       <= ST_INIT;
       cnt_q         <= 3'd0;
@@ -226,6 +222,7 @@ module horvek_ctrl (
       search_done_q <= 1'b0;
       search_fail_q <= 1'b0;
       steps_q       <= 3'd0;
+      close_short_q <= 3'd0;
     end else begin
       case (state_q)
         ST_INIT: begin
@@ -261,11 +258,17 @@ module horvek_ctrl (
 
         ST_CLOSE: begin
           if (cnt_q == 3'(CLOSE_CYCLES - 1)) begin
-            state_q <= ST_ARM;
-            cnt_q   <= 3'd0;
-            arm_q   <= 1'b1;
+            cnt_q         <= 3'd0;
+            close_short_q <= 3'd0;
+            if (close_long) begin
+              state_q <= ST_HOLD;               // restart (auto_relock) is taken above
+            end else begin
+              state_q <= ST_ARM;
+              arm_q   <= 1'b1;
+            end
           end else begin
             cnt_q <= cnt_q + 3'd1;
+            if (cnt_q >= 3'(CLOSE_WAIT) && short_s) close_short_q <= close_short_q + 3'd1;
           end
         end
 

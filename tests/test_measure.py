@@ -443,6 +443,12 @@ def test_bandwidth_ignores_sign_and_final_value_and_scales_with_reference():
     assert measure.closed_loop_bandwidth(decay(0.85 ** 2), 2e9, 50) > 1.8 * reference
 
 
+def test_bandwidth_of_a_loop_faster_than_half_the_reference():
+    assert measure.closed_loop_bandwidth(decay(0.0), 2e9, 50) == 1e9
+    assert measure.closed_loop_bandwidth(decay(0.1), 2e9, 50) == 1e9
+    assert measure.closed_loop_bandwidth(decay(0.3), 2e9, 50) < 1e9
+
+
 def test_bandwidth_rejects_unsettled_and_short_records():
     with pytest.raises(ValueError):
         measure.closed_loop_bandwidth(25 * PS * 1.01 ** np.arange(300), 2e9, 50)

@@ -1,0 +1,1154 @@
+"""Block characterisation, model fit and the model and agreement benches."""
+
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from horvek import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+HARNESS = ROOT / "build" / "model" / "horvek_harness"
+PERIOD = 500e-12
+WORKERS = 2
+
+# vctrl grid of every table, as a fraction of vdd; 0.58 is the search tap
+GRID = np.round(np.arange(0.34, 0.6601, 0.02), 4)
+SEARCH_TAP = 0.58
+WINDOW = (0.4, 0.6)
+TEMPERATURES = (0.0, 105.0)
+
+# Line ramps. Each run starts from the operating point near RAMP_FROM and drives vctrl up to
+# RAMP_TO, so the slow end is sampled first and the run ends on the shortest delay.
+RAMP_FROM = 0.32
+RAMP_TO = 0.72
+SAMPLES_OWN = 8
+SAMPLES_OTHER = 7
+# the stage-averaged bias of the last edges trails the drive by about this long
+RAMP_LAG = 0.6e-9
+# below this a slow band swallows pulses in mid-line
+RAMP_FLOOR = 0.28
+# a step that divides the reference period stalls trap at a reference edge
+LINE_STEP = 4.7e-12
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+    cap_scale: float
+
+    @property
+    def temperatures(self) -> list[float]:
+        return sorted({self.temp, *TEMPERATURES})
+
+
+def environment() -> Corner:
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+             "SIGNOFF_CORNER", "SIGNOFF_CAP_SCALE")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"characterise: {', '.join(missing)} not set; run it through 'signoff sim signoff/horvek.toml model'")
+    return Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                  Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                  Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_CAP_SCALE"]))
+
+
+# ngspice
+
+FATAL = re.compile(r"(?im)^(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*failed!|.*no such vector.*"
+                   r"|.*source stepping failed.*)$")
+
+
+def simulate(folder: Path, name: str, text: str) -> str:
+    """Runs one deck in its worker folder and returns the log; any abort raises."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    deck.with_suffix(".log").write_text(log)
+    # ngspice can abort a transient and still exit 0
+    fatal = FATAL.search(log)
+    if done.returncode != 0 or fatal:
+        reason = fatal.group(0) if fatal else f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice failed on {deck}: {reason}")
+    return log
+
+
+def figure(log: str, name: str, deck: str) -> float:
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", log)
+    if not found:
+        raise SimulationError(f"{deck}: no value for {name}")
+    try:
+        value = float(found[-1])
+    except ValueError as error:
+        raise SimulationError(f"{deck}: {name} = {found[-1]} is not a number") from error
+    if not np.isfinite(value):
+        raise SimulationError(f"{deck}: {name} is not finite")
+    return value
+
+
+def head(corner: Corner, title: str, temp: float | None = None) -> str:
+    lines = [f"* {title}", f'.include "{corner.header}"', f'.include "{corner.netlist}"']
+    if temp is not None:
+        # the last .temp wins, so this overrides the corner's own line in the header
+        lines.append(f".temp {temp:g}")
+    return "\n".join(lines)
+
+
+def band_params(band: int) -> str:
+    return " ".join(f"b{bit}={(band >> bit) & 1}" for bit in range(4))
+
+
+# line
+
+@dataclass
+class LineRun:
+    """Delays of one ramp, with the bias each edge saw as a static vctrl read from vbn and from vbp."""
+    band: int
+    temp: float
+    from_vbn: np.ndarray
+    from_vbp: np.ndarray
+    delay: np.ndarray
+    extended: int = 0
+
+    def vctrl(self, weight: float) -> np.ndarray:
+        return weight * self.from_vbn + (1 - weight) * self.from_vbp
+
+
+def bias_map(corner: Corner, folder: Path, temp: float) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """vbn and vbp of the line's bias against a static vctrl."""
+    name = f"bias_{temp:g}C"
+    text = f"""{head(corner, f"Horvek bias map at {temp:g} C", temp)}
+vdd vdd 0 {corner.vdd}
+Xbmr nbias vdd 0 horvek_bmr
+vc vctrl 0 0
+Xbias vctrl nbias vbn vbp vdd 0 horvek_bias
+.control
+set wr_vecnames
+set wr_singlescale
+dc vc {0.2 * corner.vdd:g} {0.85 * corner.vdd:g} {0.0025 * corner.vdd:g}
+wrdata {name}.dat v(vbn) v(vbp)
+.endc
+.end
+"""
+    simulate(folder, name, text)
+    sweep, columns = measure.read_ngspice_wrdata(folder / f"{name}.dat", ["v(vbn)", "v(vbp)"])
+    if np.any(np.diff(columns["v(vbn)"]) <= 0) or np.any(np.diff(columns["v(vbp)"]) >= 0):
+        raise SimulationError(f"{name}: vbn and vbp are not monotonic in vctrl")
+    return sweep / corner.vdd, columns["v(vbn)"], columns["v(vbp)"]
+
+
+def detector_loads() -> str:
+    """Two sampler inputs and a window input on buf0 and on phase8, as every phase has in the macro."""
+    return "\n".join(f"Xdet_{node}_{index} {node} vdd 0 horvek_{kind}_load" for node in ("buf0", "phase8")
+                     for index, kind in enumerate(("sampler", "sampler", "window")))
+
+
+def bias_settling(corner: Corner, folder: Path, bias, weight: float, fraction: float) -> float:
+    """Time for the line's bias to cover 63% of a 10 mV vctrl step, read as a static vctrl."""
+    vdd = corner.vdd
+    low, high = fraction * vdd - 5e-3, fraction * vdd + 5e-3
+    text = f"""{head(corner, "Horvek bias step")}
+vdd vdd 0 {vdd}
+Xbmr nbias vdd 0 horvek_bmr
+vc vctrl 0 pwl(0 {low:g} 1n {low:g} 1.001n {high:g})
+Xbias vctrl nbias vbn vbp vdd 0 horvek_bias
+.control
+set wr_vecnames
+set wr_singlescale
+tran 5p 11n 0 5p
+wrdata bias_step.dat v(vbn) v(vbp)
+.endc
+.end
+"""
+    simulate(folder, "bias_step", text)
+    t, waves = measure.read_ngspice_wrdata(folder / "bias_step.dat", ["v(vbn)", "v(vbp)"])
+    points, vbn, vbp = bias
+    seen = (weight * np.interp(waves["v(vbn)"], vbn, points)
+            + (1 - weight) * np.interp(waves["v(vbp)"], vbp[::-1], points[::-1]))
+    start, end = np.interp(0.99e-9, t, seen), seen[-1]
+    moved = (seen - start) / (end - start)
+    after = np.flatnonzero((t > 1e-9) & (moved >= 1 - np.exp(-1)))
+    if after.size == 0 or abs(end * vdd - high) > 1e-3:
+        raise SimulationError("bias_step: the bias does not settle to the new vctrl within 10 ns")
+    return float(t[after[0]] - 1.001e-9)
+
+
+def ramp_deck(corner: Corner, band: int, temp: float, samples: int, longest: float, name: str) -> str:
+    """The running line at the reference period with vctrl driven up a ramp.
+
+    The drive starts low enough that the first edges used, which see the ramp over their own
+    flight, still average under the grid's low end, and ends high enough for the last ones. A
+    slow band can lose its first edges to the idle line, so there the ramp starts two periods
+    later and the run is two periods longer.
+    """
+    vdd = corner.vdd
+    late = 2 * PERIOD if longest > 1.5 * PERIOD else 0.0
+    first = 100e-12 + PERIOD + late
+    ramp_end = first + (samples - 1.5) * PERIOD
+    # drive past RAMP_TO so that the last edges, trailing the drive, still reach it
+    trail = RAMP_LAG / (ramp_end - first)
+    drive = (RAMP_TO - trail * RAMP_FROM) / (1 - trail)
+    slope = (drive - RAMP_FROM) / (ramp_end - first)
+    start = max(RAMP_FROM - 0.5 * slope * longest, RAMP_FLOOR)
+    # the last edge runs at the fast end, about 0.7 of the slowest delay
+    stop = 100e-12 + late + (samples - 1) * PERIOD + 0.9 * longest + 200e-12
+    pwl = f"0 {start * vdd:g} {first:g} {start * vdd:g} {ramp_end:g} {drive * vdd:g} {stop + 1e-9:g} {drive * vdd:g}"
+    return f"""{head(corner, f"Horvek line ramp, band {band} at {temp:g} C", temp)}
+.include "{ROOT}/benches/line_fixture.inc"
+.param tref={PERIOD:g} vc={start:.4f} {band_params(band)}
+.include "{ROOT}/circuits/horvek_dummies.sp"
+
+* detector loads on buf0 and phase8, as the macro has them
+{detector_loads()}
+
+.control
+set wr_vecnames
+set wr_singlescale
+alter @vc[pwl] = [ {pwl} ]
+tran {LINE_STEP:g} {stop:g} 0 {LINE_STEP:g}
+wrdata {name}.dat v(buf0) v(phase8) {" ".join(TAPS)} v(xline.vbn) v(xline.vbp)
+.endc
+.end
+"""
+
+
+TAPS = [f"v(xline.tap{k})" for k in range(9)]
+
+
+def line_edges(t: np.ndarray, waves: dict, vdd: float) -> tuple[np.ndarray, np.ndarray]:
+    """Launch at buf0 and passing times at taps 0 to 8 and phase8 of the edges of a running line.
+
+    Every edge is followed tap by tap, because the idle line can swallow its first pulse in a slow
+    band. An edge counts only if the edge before it went through the whole line.
+    """
+    edges = {node: measure.edge_times(t, waves[node], vdd, "rise") for node in ["v(buf0)", "v(phase8)", *TAPS]}
+    passing = measure.follow_edges([edges[tap] for tap in TAPS] + [edges["v(phase8)"]], 0.6 * PERIOD)
+    launch = measure.follow_edges([edges["v(xline.tap0)"], edges["v(buf0)"]], 0.6 * PERIOD)[:, 1]
+    whole = np.all(np.isfinite(passing), axis=1) & np.isfinite(launch)
+    running = whole & np.r_[False, whole[:-1]]
+    return launch[running], passing[running].T
+
+
+def line_run(corner: Corner, folder: Path, band: int, temp: float, samples: int, longest: float,
+             bias: tuple[np.ndarray, np.ndarray, np.ndarray]) -> LineRun:
+    name = f"line_b{band}_{temp:g}C"
+    simulate(folder, name, ramp_deck(corner, band, temp, samples, longest, name))
+    t, waves = measure.read_ngspice_wrdata(folder / f"{name}.dat",
+                                           ["v(buf0)", "v(phase8)", *TAPS, "v(xline.vbn)", "v(xline.vbp)"])
+    launch, passing = line_edges(t, waves, corner.vdd)
+    delay = passing[9] - launch
+    # A slow band loses its first two edges to the idle line. Where it is over 1.4 periods long
+    # it can lose pulses on the way too, and three delays then have to do.
+    needed = 3 if delay.size and delay.max() > 1.4 * PERIOD else samples - 2
+    if delay.size < needed:
+        raise SimulationError(f"{name}: {delay.size} delays measured, {needed} needed")
+    count = delay.size
+
+    # Each edge sees the bias stage by stage, so average the static vctrl read at every stage's
+    # transit; a time average would weight the slow stages twice.
+    fraction, vbn, vbp = bias
+    read = {"vbn": np.interp(waves["v(xline.vbn)"], vbn, fraction),
+            "vbp": np.interp(waves["v(xline.vbp)"], vbp[::-1], fraction[::-1])}
+    seen = {}
+    for key, values in read.items():
+        stages = np.array([[values[(t >= passing[k, edge]) & (t <= passing[k + 1, edge])].mean() for k in range(8)]
+                           for edge in range(count)])
+        seen[key] = stages.mean(axis=1)
+    return LineRun(band, temp, seen["vbn"], seen["vbp"], delay)
+
+
+def spline(x: np.ndarray, y: np.ndarray, at: np.ndarray) -> np.ndarray:
+    """Natural cubic spline through the points, read at `at` (x ascending)."""
+    steps = np.diff(x)
+    size = x.size
+    matrix = np.zeros((size, size))
+    right = np.zeros(size)
+    matrix[0, 0] = matrix[-1, -1] = 1
+    for k in range(1, size - 1):
+        matrix[k, k - 1:k + 2] = steps[k - 1], 2 * (steps[k - 1] + steps[k]), steps[k]
+        right[k] = 3 * ((y[k + 1] - y[k]) / steps[k] - (y[k] - y[k - 1]) / steps[k - 1])
+    curve = np.linalg.solve(matrix, right)
+    k = np.clip(np.searchsorted(x, at) - 1, 0, size - 2)
+    offset = at - x[k]
+    slope = (y[k + 1] - y[k]) / steps[k] - steps[k] * (2 * curve[k] + curve[k + 1]) / 3
+    return y[k] + slope * offset + curve[k] * offset ** 2 + (curve[k + 1] - curve[k]) / (3 * steps[k]) * offset ** 3
+
+
+def delay_at(run: LineRun, weight: float, at) -> np.ndarray:
+    """Delay read from a ramp at static vctrl fractions, through a spline over its samples.
+
+    The samples are simulated delays, so the curve goes through them; a global polynomial missed
+    the flat ends of the curve by up to 4 ps.
+    """
+    vctrl = run.vctrl(weight)
+    order = np.argsort(vctrl)
+    points, delays = [], []
+    # edges that ran before the ramp started share a vctrl and are merged
+    for value, delay in zip(vctrl[order], run.delay[order]):
+        if points and value - points[-1][-1] < 0.005:
+            points[-1].append(value)
+            delays[-1].append(delay)
+        else:
+            points.append([value])
+            delays.append([delay])
+    merged = np.array([np.mean(group) for group in delays])
+    if len(points) < 3:
+        raise SimulationError(f"band {run.band} at {run.temp:g} C: the ramp gave {len(points)} distinct vctrl points")
+    if np.any(np.diff(merged) >= 0):
+        raise SimulationError(f"band {run.band} at {run.temp:g} C: delay does not fall as vctrl rises")
+    return spline(np.array([np.mean(group) for group in points]), merged, np.asarray(at, dtype=float))
+
+
+def fit_table(run: LineRun, weight: float) -> np.ndarray:
+    """Delay of one ramp at the grid points.
+
+    A slow band at a cold or slow corner can lose pulses at the bottom of the window, where its
+    line is over 1.4 periods long. Its table then continues the slope of its lowest 0.02 vdd
+    down to the grid's end, and the points so made are counted in run.extended.
+    """
+    vctrl = run.vctrl(weight)
+    low, high = vctrl.min(), vctrl.max()
+    slow = run.delay[np.argmin(vctrl)] > 1.4 * PERIOD
+    if (low > GRID[0] + 0.015 and not slow) or high < GRID[-1] - 0.015:
+        raise SimulationError(f"band {run.band} at {run.temp:g} C: the ramp covers {low:.3f} to {high:.3f} vdd, "
+                              f"not {GRID[0]} to {GRID[-1]}")
+    table = delay_at(run, weight, GRID)
+    below = GRID < low - 0.015
+    run.extended = int(np.count_nonzero(below))
+    if run.extended:
+        ends = np.array([low, low + 0.02])
+        start, next_ = delay_at(run, weight, ends)
+        table[below] = start + (next_ - start) / 0.02 * (GRID[below] - low)
+    return table
+
+
+def static_delay(corner: Corner, folder: Path, band: int, temp: float, fraction: float, tail: float) -> float:
+    """Delay of the running line with vctrl held, from its third edge on."""
+    name = f"static_b{band}_{temp:g}C_{fraction:.3f}"
+    edges = 4
+    stop = 100e-12 + edges * PERIOD + tail
+    text = f"""{head(corner, f"Horvek line at a held vctrl, band {band} at {temp:g} C", temp)}
+.include "{ROOT}/benches/line_fixture.inc"
+.param tref={PERIOD:g} vc={fraction} {band_params(band)}
+.include "{ROOT}/circuits/horvek_dummies.sp"
+
+* detector loads on buf0 and phase8, as the macro has them
+{detector_loads()}
+
+.control
+set wr_vecnames
+set wr_singlescale
+tran {LINE_STEP:g} {stop:g} 0 {LINE_STEP:g}
+wrdata {name}.dat v(buf0) v(phase8) {" ".join(TAPS)}
+.endc
+.end
+"""
+    simulate(folder, name, text)
+    t, waves = measure.read_ngspice_wrdata(folder / f"{name}.dat", ["v(buf0)", "v(phase8)", *TAPS])
+    launch, passing = line_edges(t, waves, corner.vdd)
+    if launch.size < 3:
+        raise SimulationError(f"{name}: {launch.size} whole edges, 3 needed")
+    return float(np.mean(passing[9, 1:] - launch[1:]))
+
+
+def bias_weight(run: LineRun, fraction: float, target: float) -> float:
+    """Share of vbn in the static vctrl that makes the ramp agree with a held-vctrl delay."""
+    def miss(weight):
+        return float(delay_at(run, weight, fraction)) - target
+
+    low, high = 0.0, 1.0
+    if miss(low) * miss(high) > 0:
+        raise SimulationError(f"band {run.band} at {run.temp:g} C: no bias weight between 0 and 1 meets "
+                              f"the held delay {target * 1e12:.2f} ps")
+    for _ in range(30):
+        middle = 0.5 * (low + high)
+        if miss(low) * miss(middle) <= 0:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+# pump, ladders and filter
+
+def pump_tables(corner: Corner, folder: Path) -> dict:
+    """Up and down currents over the grid with the pump's own switch drive held on, and the ladder taps."""
+    vdd = corner.vdd
+    sweep = f"{GRID[0] * vdd:g} {(GRID[-1] + 0.001) * vdd:g} {(GRID[1] - GRID[0]) * vdd:g}"
+    levels = []
+    for level in range(4):
+        levels.append(f"""alter vl0 dc = {vdd * (level & 1):g}
+alter vl1 dc = {vdd * (level >> 1):g}
+op
+let tap{level} = v(vctrl)
+echo tap{level} = $&tap{level}""")
+    text = f"""{head(corner, "Horvek pump currents and ladder taps")}
+vdd vdd 0 {vdd}
+Xbmr nbias vdd 0 horvek_bmr
+vup up 0 0
+vdn dn 0 0
+vpre preset 0 0
+vl0 level0 0 0
+vl1 level1 0 0
+* vhold holds vctrl for the current sweeps and is cut off for the ladder taps
+vhold hold 0 {0.5 * vdd:g}
+Rhold hold vctrl 1m
+Xpump up dn nbias preset level0 level1 vctrl ref_lo ref_hi vdd 0 horvek_pump
+Cw_nbias nbias 0 {{cwire}}
+Cw_vctrl vctrl 0 {{cwire}}
+.option rshunt=1e10
+
+.control
+set wr_vecnames
+set wr_singlescale
+op
+let ref_lo = v(ref_lo)
+let ref_hi = v(ref_hi)
+echo ref_lo = $&ref_lo
+echo ref_hi = $&ref_hi
+alter vup dc = {vdd:g}
+dc vhold {sweep}
+wrdata pump_up.dat i(vhold)
+alter vup dc = 0
+alter vdn dc = {vdd:g}
+dc vhold {sweep}
+wrdata pump_dn.dat i(vhold)
+alter vdn dc = 0
+alter rhold resistance = 1e15
+alter vpre dc = {vdd:g}
+{chr(10).join(levels)}
+.endc
+.end
+"""
+    log = simulate(folder, "pump", text)
+    points, up = measure.read_ngspice_wrdata(folder / "pump_up.dat", ["i(vhold)"])
+    _, down = measure.read_ngspice_wrdata(folder / "pump_dn.dat", ["i(vhold)"])
+    if points.size != GRID.size or not np.allclose(points / vdd, GRID, atol=1e-6):
+        raise SimulationError(f"pump: the sweep gave {points.size} points, not the grid's {GRID.size}")
+    result = {"iup": up["i(vhold)"], "idn": -down["i(vhold)"],
+              "ref_lo": figure(log, "ref_lo", "pump"), "ref_hi": figure(log, "ref_hi", "pump"),
+              "ladder": [figure(log, f"tap{level}", "pump") for level in range(4)]}
+    if np.any(result["iup"] <= 0) or np.any(result["idn"] <= 0):
+        raise SimulationError("pump: an up or down current is not positive")
+    return result
+
+
+def filter_capacitor(corner: Corner) -> float:
+    """The filter capacitor of horvek_pump as netlisted, with the corner's cap_scale."""
+    text = corner.netlist.read_text()
+    body = re.search(r"(?ims)^\.subckt\s+horvek_pump\b(.*?)^\.ends", text)
+    if not body:
+        raise SimulationError(f"{corner.netlist}: no horvek_pump")
+    found = re.findall(r"(?im)^C\w*\s+vctrl\s+vss\s+\{\s*([0-9.]+)\s*f\s*\*\s*cap_scale\s*\}\s*$", body.group(1))
+    if len(found) != 1:
+        raise SimulationError(f"{corner.netlist}: expected one filter capacitor from vctrl to vss in horvek_pump, "
+                              f"found {len(found)}")
+    return float(found[0]) * 1e-15 * corner.cap_scale
+
+
+# detector
+
+def reset_pulse(corner: Corner, folder: Path) -> float:
+    """Time both pump switches are driven on, with the real detector driving the real pump."""
+    vdd = corner.vdd
+    text = f"""{head(corner, "Horvek detector reset pulse")}
+.include "{ROOT}/circuits/horvek_dummies.sp"
+vdd vdd 0 {vdd}
+Xbmr nbias vdd 0 horvek_bmr
+
+* buffered tap 0 and tap 8 as in the macro, fb 20 ps behind ref
+vref ref_src 0 pulse(0 {vdd} 100p 15p 15p {PERIOD / 2 - 15e-12:g} {PERIOD:g})
+vfb fb_src 0 pulse(0 {vdd} 120p 15p 15p {PERIOD / 2 - 15e-12:g} {PERIOD:g})
+Xref_in ref_src ref_tap vdd 0 horvek_inbuf
+Xfb_in fb_src fb_tap vdd 0 horvek_inbuf
+Xref_buf ref_tap buf0 vdd 0 horvek_phasebuf
+Xfb_buf fb_tap phase8 vdd 0 horvek_phasebuf
+Cref buf0 0 {{20f*cap_scale}}
+Cfb phase8 0 {{20f*cap_scale}}
+{detector_loads()}
+Cw_ref_tap ref_tap 0 {{cwire}}
+Cw_fb_tap fb_tap 0 {{cwire}}
+Cw_up up 0 {{cwire}}
+Cw_dn dn 0 {{cwire}}
+Cw_nbias nbias 0 {{cwire}}
+
+varm arm 0 pwl(0 0 50p 0 65p {vdd})
+Xpfd buf0 phase8 arm up dn vdd 0 horvek_pfd
+vpre preset 0 0
+vl0 level0 0 0
+vl1 level1 0 0
+Xpump up dn nbias preset level0 level1 vctrl ref_lo ref_hi vdd 0 horvek_pump
+.ic v(vctrl)={0.5 * vdd:g}
+
+.control
+set wr_vecnames
+set wr_singlescale
+tran 1p {100e-12 + 4.5 * PERIOD:g} 0 1p
+wrdata pfd.dat v(up) v(dn)
+.endc
+.end
+"""
+    simulate(folder, "pfd", text)
+    t, waves = measure.read_ngspice_wrdata(folder / "pfd.dat", ["v(up)", "v(dn)"])
+    widths = []
+    for cycle in (2, 3):
+        start = 100e-12 + cycle * PERIOD - 50e-12
+        window = (t >= start) & (t <= start + PERIOD)
+        rises = [measure.edge_times(t[window], waves[name][window], vdd, "rise") for name in ("v(up)", "v(dn)")]
+        falls = [measure.edge_times(t[window], waves[name][window], vdd, "fall") for name in ("v(up)", "v(dn)")]
+        if any(edges.size != 1 for edges in rises + falls):
+            raise SimulationError("pfd: up and dn do not pulse once a cycle")
+        widths.append(min(falls[0][0], falls[1][0]) - max(rises[0][0], rises[1][0]))
+    if not 5e-12 < widths[-1] < 0.4 * PERIOD:
+        raise SimulationError(f"pfd: reset pulse of {widths[-1] * 1e12:.1f} ps")
+    return float(np.mean(widths))
+
+
+# sense path
+
+# phase8 carries more load than buf0s, so its edge comes 10 to 20 ps later from the same source
+SENSE_STEP = 2e-12
+SENSE_CYCLES = 26
+SENSE_FROM = -30e-12
+
+
+def sense_path(corner: Corner, folder: Path) -> dict:
+    """Sense-flop offset and both window delays, with the loads the macro puts on buf0s and phase8.
+
+    The data clock runs SENSE_STEP slower than the reference, so each cycle tries phase8 a little
+    later against buf0s, and the s8 flop's own output tells where it stops reading 1.
+    """
+    vdd = corner.vdd
+    data_period = PERIOD + SENSE_STEP
+    stop = 100e-12 + (SENSE_CYCLES + 0.5) * PERIOD
+    text = f"""{head(corner, "Horvek sense offset and window delays")}
+.include "{ROOT}/circuits/horvek_dummies.sp"
+.option rshunt=1e10
+vdd vdd 0 {vdd}
+
+* buffered tap 0 for the sense clock and buffered tap 8, from edges shaped as in the line
+vclk clk_src 0 pulse(0 {vdd} 100p 15p 15p {PERIOD / 2 - 15e-12:g} {PERIOD:g})
+vdata data_src 0 pulse(0 {vdd} {100e-12 + SENSE_FROM:g} 15p 15p {data_period / 2 - 15e-12:g} {data_period:g})
+Xclk_in clk_src tap0 vdd 0 horvek_inbuf
+Xdata_in data_src tap8 vdd 0 horvek_inbuf
+Xb0s tap0 buf0s vdd 0 horvek_phasebuf
+Xb8 tap8 phase8 vdd 0 horvek_phasebuf
+Cw_tap0 tap0 0 {{cwire}}
+Cw_tap8 tap8 0 {{cwire}}
+
+* phase8: receiver, s8, late and the early window, as in the macro
+Cl8 phase8 0 {{20f*cap_scale}}
+Xs8 phase8 buf0s clk_logic s8 vdd 0 horvek_sampler
+Xwin_early phase8 phase8_w vdd 0 horvek_window
+Xearly phase8_w buf0s clk_logic early vdd 0 horvek_sampler
+Xwin_late buf0s buf0s_w vdd 0 horvek_window
+Xlate phase8 buf0s_w clk_logic late_n vdd 0 horvek_sampler
+
+* the rest of the buf0s load: the other sense flops, the divider and the logic's clock
+Xs2 tie buf0s clk_logic s2 vdd 0 horvek_sampler
+Xs3 tie buf0s clk_logic s3 vdd 0 horvek_sampler
+Xs5 tie buf0s clk_logic s5 vdd 0 horvek_sampler
+vtie tie 0 0
+Xdiv buf0s clk_logic vdd 0 horvek_div4
+Cw_buf0s buf0s 0 {{cwire}}
+Cw_phase8_w phase8_w 0 {{cwire}}
+Cw_buf0s_w buf0s_w 0 {{cwire}}
+Cw_clk_logic clk_logic 0 {{cwire}}
+
+.control
+set wr_vecnames
+set wr_singlescale
+tran 1.5p {stop:g} 0 1.5p
+wrdata sense.dat v(buf0s) v(phase8) v(phase8_w) v(buf0s_w) v(xs8.sense)
+.endc
+.end
+"""
+    simulate(folder, "sense", text)
+    names = ["v(buf0s)", "v(phase8)", "v(phase8_w)", "v(buf0s_w)", "v(xs8.sense)"]
+    t, waves = measure.read_ngspice_wrdata(folder / "sense.dat", names)
+    clock = measure.edge_times(t, waves["v(buf0s)"], vdd, "rise")
+    data = measure.edge_times(t, waves["v(phase8)"], vdd, "rise")
+    clock = clock[clock < t[-1] - PERIOD / 2]
+    pairs = measure.follow_edges([clock - PERIOD / 4, data], PERIOD / 2)[:, 1]
+    offset = pairs - clock
+    # A data edge right at the flop's aperture resolves slowly, so the bit is read late in the
+    # cycle and an edge still between the rails then is left out.
+    bits = np.interp(clock + 0.45 * PERIOD, t, waves["v(xs8.sense)"])
+    clear = (bits < 0.2 * vdd) | (bits > 0.8 * vdd)
+    known = np.isfinite(offset) & clear
+    if np.count_nonzero(np.isfinite(offset) & ~clear) > 1:
+        raise SimulationError("sense: the s8 flop output sits between the rails in more than one cycle")
+    offset, read = offset[known], bits[known] > vdd / 2
+    if offset.size < 10 or np.any(np.diff(offset) <= 0):
+        raise SimulationError("sense: the data edges do not sweep across buf0s")
+    flips = np.flatnonzero(read[:-1] != read[1:])
+    if flips.size != 1 or not read[0] or read[-1]:
+        raise SimulationError(f"sense: s8 reads {read.astype(int)} over the sweep, not ones then zeros")
+    edge = flips[0]
+
+    def delay(source, target):
+        start = measure.edge_times(t, waves[source], vdd, "rise")
+        end = measure.follow_edges([start, measure.edge_times(t, waves[target], vdd, "rise")], PERIOD / 2)[:, 1]
+        return float(np.nanmean((end - start)[2:]))
+
+    return {"sense_offset": float(0.5 * (offset[edge] + offset[edge + 1])),
+            "window_early": delay("v(phase8)", "v(phase8_w)"),
+            "window_late": delay("v(buf0s)", "v(buf0s_w)")}
+
+
+# range comparators
+
+# Steps across each tap, with two cycles first in which the switched hold capacitors pull the
+# ladder taps to their running level.
+COMPARE_STEPS = np.r_[0.0, 0.0, np.arange(-9.0, 3.1, 1.5)] * 1e-3
+COMPARE_WARMUP = 2
+
+
+def comparators(corner: Corner, folder: Path) -> dict:
+    """vctrl at which each range comparator changes its decision.
+
+    Each comparator reads its own copy of vctrl, a 200 fF node driven through 1k, which steps
+    across the nominal tap (0.4 or 0.6 vdd) one step a logic cycle. The comparators load the
+    pump's own ladder as in the macro, which pulls its taps down by several millivolts.
+    """
+    vdd = corner.vdd
+    cycle = 4 * PERIOD
+    steps = COMPARE_STEPS.size
+
+    def staircase(centre):
+        points = [f"0 {centre + COMPARE_STEPS[0]:g}"]
+        for index in range(1, steps):
+            at = (index + 0.5) * cycle
+            points.append(f"{at - 10e-12:g} {centre + COMPARE_STEPS[index - 1]:g} {at:g} {centre + COMPARE_STEPS[index]:g}")
+        return " ".join(points)
+
+    ref_lo, ref_hi = WINDOW[0] * vdd, WINDOW[1] * vdd
+    stop = (steps + 0.75) * cycle
+    text = f"""{head(corner, "Horvek range comparator thresholds")}
+.option rshunt=1e10
+vdd vdd 0 {vdd}
+Xbmr nbias vdd 0 horvek_bmr
+vpre preset 0 0
+vl0 level0 0 0
+vl1 level1 0 0
+vup up 0 0
+vdn dn 0 0
+Xpump up dn nbias preset level0 level1 vpump ref_lo ref_hi vdd 0 horvek_pump
+
+* clk_logic, falling half a cycle after each step
+vclk clk_src 0 pulse(0 {vdd} {0.5 * cycle + 0.25 * cycle:g} 15p 15p {cycle / 2 - 15e-12:g} {cycle:g})
+Xclk clk_src clk_logic vdd 0 horvek_inbuf
+
+vlo lo_src 0 pwl({staircase(ref_lo)})
+Rlo lo_src vctrl_lo 1k
+Clo vctrl_lo 0 {{200f*cap_scale}}
+vhi hi_src 0 pwl({staircase(ref_hi)})
+Rhi hi_src vctrl_hi 1k
+Chi vctrl_hi 0 {{200f*cap_scale}}
+Xcomp_lo ref_lo vctrl_lo clk_logic range_lo vdd 0 horvek_comp
+Xcomp_hi vctrl_hi ref_hi clk_logic range_hi vdd 0 horvek_comp
+Cw_nbias nbias 0 {{cwire}}
+Cw_clk clk_logic 0 {{cwire}}
+Cw_lo range_lo 0 {{cwire}}
+Cw_hi range_hi 0 {{cwire}}
+
+.control
+set wr_vecnames
+set wr_singlescale
+tran 2p {stop:g} 0 5p
+wrdata comp.dat v(clk_logic) v(range_lo) v(range_hi) v(vctrl_lo) v(vctrl_hi)
+.endc
+.end
+"""
+    simulate(folder, "comp", text)
+    t, waves = measure.read_ngspice_wrdata(folder / "comp.dat",
+                                           ["v(clk_logic)", "v(range_lo)", "v(range_hi)", "v(vctrl_lo)", "v(vctrl_hi)"])
+    falls = measure.edge_times(t, waves["v(clk_logic)"], vdd, "fall")
+    if falls.size < steps:
+        raise SimulationError(f"comp: {falls.size} clock falls, {steps} needed")
+    falls = falls[COMPARE_WARMUP:steps]
+    result = {}
+    for name, node, low_reads in (("comp_lo", "lo", 1), ("comp_hi", "hi", 0)):
+        level = np.interp(falls, t, waves[f"v(vctrl_{node})"])
+        out = np.interp(falls + cycle / 2 - 20e-12, t, waves[f"v(range_{node})"])
+        if np.any((out > 0.2 * vdd) & (out < 0.8 * vdd)):
+            raise SimulationError(f"comp: range_{node} sits between the rails")
+        high = (out > vdd / 2).astype(int)
+        below = high if low_reads else 1 - high
+        flips = np.flatnonzero(below[:-1] != below[1:])
+        if flips.size != 1 or below[0] != 1 or below[-1] != 0:
+            raise SimulationError(f"comp: range_{node} reads {high} across its tap, not one change")
+        result[name] = float(0.5 * (level[flips[0]] + level[flips[0] + 1]))
+    return result
+
+
+# characterisation
+
+@dataclass
+class Blocks:
+    corner: Corner
+    runs: dict = field(default_factory=dict)
+    weights: dict = field(default_factory=dict)
+    tables: dict = field(default_factory=dict)
+    pump: dict = field(default_factory=dict)
+    sense: dict = field(default_factory=dict)
+    thresholds: dict = field(default_factory=dict)
+    reset: float = 0.0
+    filter_c: float = 0.0
+    check: float = 0.0
+    settle: float = 0.0
+
+
+class LineQueue:
+    """Line ramps in the order both workers take them: every band at the corner's own temperature
+    first, the other temperatures after. A run's length comes from the slowest delay known so far."""
+
+    GROWTH = 1.15
+
+    def __init__(self, corner: Corner):
+        self.corner = corner
+        self.jobs = [(band, corner.temp) for band in range(16)]
+        self.jobs += [(band, temp) for temp in corner.temperatures if temp != corner.temp for band in range(16)]
+        self.lock = threading.Lock()
+        self.longest: dict[tuple[int, float], float] = {}
+
+    def take(self):
+        with self.lock:
+            return self.jobs.pop(0) if self.jobs else None
+
+    def cancel(self):
+        with self.lock:
+            self.jobs.clear()
+
+    def estimate(self, band: int, temp: float) -> float:
+        with self.lock:
+            own = self.longest.get((band, self.corner.temp))
+            if own is not None:
+                return own * (1.0 if temp == self.corner.temp else 1.3)
+            lower = [(known, delay) for (known, at), delay in self.longest.items() if known < band and at == temp]
+            if not lower:
+                lower = [(known, delay) for (known, at), delay in self.longest.items()
+                         if known < band and at == self.corner.temp]
+            if not lower:
+                return 0.9 * PERIOD * self.GROWTH ** band
+            known, delay = max(lower)
+            return delay * self.GROWTH ** (band - known) * 1.1
+
+    def record(self, run: LineRun):
+        with self.lock:
+            self.longest[(run.band, run.temp)] = float(run.delay.max())
+
+
+def search_band(table: np.ndarray, period: float) -> int:
+    """The band the logic keeps: the slowest one that still reads short at the search tap."""
+    column = int(np.flatnonzero(np.isclose(GRID, SEARCH_TAP))[0])
+    short = [band for band in range(16) if table[band, column] < period]
+    if not short:
+        raise SimulationError(f"no band reads short at the search tap for a period of {period * 1e12:.1f} ps")
+    return max(short)
+
+
+def crossing(curve: np.ndarray, period: float) -> float:
+    """vctrl fraction at which a falling delay curve on the grid reaches the period."""
+    if not curve[-1] < period < curve[0]:
+        raise SimulationError(f"the band does not reach {period * 1e12:.1f} ps on the grid")
+    return float(np.interp(period, curve[::-1], GRID[::-1]))
+
+
+def characterise(corner: Corner) -> Blocks:
+    blocks = Blocks(corner, filter_c=filter_capacitor(corner))
+    queue = LineQueue(corner)
+    bias = {}
+    folders = [corner.folder / f"worker{index}" for index in range(WORKERS)]
+
+    def line_jobs(folder):
+        while (job := queue.take()) is not None:
+            band, temp = job
+            samples = SAMPLES_OWN if temp == corner.temp else SAMPLES_OTHER
+            try:
+                run = line_run(corner, folder, band, temp, samples, queue.estimate(band, temp), bias[temp])
+            except Exception:
+                queue.cancel()
+                raise
+            queue.record(run)
+            blocks.runs[job] = run
+
+    def first(folder):
+        blocks.pump = pump_tables(corner, folder)
+        blocks.reset = reset_pulse(corner, folder)
+        blocks.thresholds = comparators(corner, folder)
+        line_jobs(folder)
+
+    def second(folder):
+        blocks.sense = sense_path(corner, folder)
+        line_jobs(folder)
+
+    for temp in corner.temperatures:
+        bias[temp] = bias_map(corner, folders[1], temp)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = [pool.submit(first, folders[0]), pool.submit(second, folders[1])]
+        for job in jobs:
+            job.result()
+
+    # Calibrate the bias weight once a temperature, with vctrl held where the band the search
+    # keeps at 2.0 GHz reaches T at the corner's own temperature, and check the corner's table
+    # at the search tap.
+    provisional = np.array([fit_table(blocks.runs[(band, corner.temp)], 0.42) for band in range(16)])
+    band = search_band(provisional, PERIOD)
+    point = crossing(provisional[band], PERIOD)
+    holds = [(temp, point) for temp in corner.temperatures] + [(corner.temp, SEARCH_TAP)]
+
+    def held(job, folder):
+        temp, fraction = job
+        run = blocks.runs[(band, temp)]
+        return static_delay(corner, folder, band, temp, fraction, 1.1 * float(run.delay.max()))
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        delays = list(pool.map(held, holds, [folders[index % WORKERS] for index in range(len(holds))]))
+    for (temp, fraction), target in zip(holds[:-1], delays[:-1]):
+        weight = bias_weight(blocks.runs[(band, temp)], fraction, target)
+        blocks.weights[temp] = (weight, band, fraction, target)
+        blocks.tables[temp] = np.array([fit_table(blocks.runs[(line, temp)], weight) for line in range(16)])
+    column = int(np.flatnonzero(np.isclose(GRID, SEARCH_TAP))[0])
+    blocks.check = float(blocks.tables[corner.temp][band, column] - delays[-1])
+    blocks.settle = bias_settling(corner, folders[0], bias[corner.temp], blocks.weights[corner.temp][0], point)
+    return blocks
+
+
+# parameter file
+
+def parameter_text(blocks: Blocks, origin: str) -> str:
+    corner = blocks.corner
+    vdd = corner.vdd
+
+    def numbers(values):
+        return " ".join(f"{value:.6g}" for value in values)
+
+    lines = [f"# Generated by horvek/characterise.py ({origin}); do not edit",
+             f"corner {corner.name}",
+             f"vdd {vdd:g}",
+             f"temp {corner.temp:g}",
+             f"filter_c {blocks.filter_c:.6g}",
+             f"reset_pulse {blocks.reset:.6g}",
+             f"sense_offset {blocks.sense['sense_offset']:.6g}",
+             f"window_early {blocks.sense['window_early']:.6g}",
+             f"window_late {blocks.sense['window_late']:.6g}",
+             f"bias_tau {blocks.settle:.6g}",
+             f"comp_lo {blocks.thresholds['comp_lo']:.6g}",
+             f"comp_hi {blocks.thresholds['comp_hi']:.6g}",
+             f"ladder {numbers(blocks.pump['ladder'])}",
+             f"vgrid {numbers(GRID * vdd)}"]
+    for temp in sorted(blocks.tables):
+        for band in range(16):
+            lines.append(f"delay {temp:g} {band} {numbers(blocks.tables[temp][band])}")
+    lines += [f"pgrid {numbers(GRID * vdd)}",
+              f"iup {numbers(blocks.pump['iup'])}",
+              f"idn {numbers(blocks.pump['idn'])}",
+              f"period {PERIOD:g}"]
+    return "\n".join(lines) + "\n"
+
+
+# model harness
+
+def harness(params: Path, *arguments, trace: Path | None = None) -> dict:
+    if not HARNESS.is_file():
+        raise SimulationError(f"{HARNESS} is missing; build it with 'make -C model'")
+    command = [str(HARNESS), "--params", str(params), *[str(argument) for argument in arguments]]
+    if trace is not None:
+        command += ["--trace", str(trace)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SimulationError(f"{' '.join(command)} exited {done.returncode}: {done.stderr.strip()}")
+    values = {}
+    for line in done.stdout.splitlines():
+        found = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not found:
+            raise SimulationError(f"harness printed an unparsed line: {line!r}")
+        values[found.group(1)] = float(found.group(2))
+    return values
+
+
+def mode_args(frequency: float) -> list:
+    return ["--freq-ghz", f"{frequency / 1e9:g}"]
+
+
+# The step makes the line short, so the model's armed detector pairs the first edges as the
+# logic's closing would; a long line opens with one wrong pairing.
+BANDWIDTH_STEP = -4e-12
+BANDWIDTH_CYCLES = 400
+SETTLED_TAIL = 50
+FREQUENCIES = (1.6e9, 1.8e9, 2.0e9, 2.2e9, 2.4e9)
+
+
+def model_figures(params: Path, folder: Path) -> dict:
+    """Lock from reset and the closed-loop bandwidth at each reference frequency."""
+    figures = {}
+    for frequency in FREQUENCIES:
+        tag = f"{frequency / 1e6:.0f}"
+        trace = folder / f"reset_{tag}.csv"
+        printed = harness(params, *mode_args(frequency), "--cycles", 1500, "--from-reset", trace=trace)
+        rows = measure.read_trace(trace)
+        band = int(rows["band"][-1])
+        if int(printed.get("band", band)) != band or int(printed.get("search_fail", 0)) != int(rows["search_fail"][-1]):
+            raise SimulationError(f"model at {tag} MHz: the trace and stdout disagree on the band or search_fail")
+
+        # A reference the loop cannot lock to is a result, not a broken run: its lock figure is
+        # left unprinted, so its row reads as not met, and the bench says why.
+        if rows["search_fail"][-1] or rows["locked"][-1] != 1:
+            print(f"no_lock_{tag} = 1")
+            print(f"model at {tag} MHz: no lock, {'search_fail' if rows['search_fail'][-1] else 'unlocked'} in band "
+                  f"{band} after {rows['locked'].size} cycles")
+            continue
+        lock = measure.lock_cycles(rows)
+        if int(printed.get("lock_cycle", -1)) != lock:
+            raise SimulationError(f"model at {tag} MHz: the harness reports lock at cycle "
+                                  f"{printed.get('lock_cycle')}, the trace at {lock}")
+
+        period = 1 / frequency
+        start = harness(params, *mode_args(frequency), "--query-vctrl", band, f"{period + BANDWIDTH_STEP:.6e}")["vctrl"]
+        trace = folder / f"open_{tag}.csv"
+        harness(params, *mode_args(frequency), "--cycles", BANDWIDTH_CYCLES, "--open", band, f"{start:.6f}", trace=trace)
+        bandwidth = measure.closed_loop_bandwidth(measure.read_trace(trace)["error_s"], frequency, SETTLED_TAIL)
+        figures[frequency] = {"band": band, "lock": lock, "bandwidth": bandwidth}
+    return figures
+
+
+# figures
+
+def block_figures(blocks: Blocks, figures: dict) -> dict:
+    corner = blocks.corner
+    vdd = corner.vdd
+    band = figures[2.0e9]["band"]
+    table = blocks.tables[corner.temp][band]
+    lock = crossing(table, PERIOD)
+    slope = np.gradient(table, GRID * vdd)
+    kdl = -float(np.interp(lock, GRID, slope))
+    iup = float(np.interp(lock, GRID, blocks.pump["iup"]))
+    idn = float(np.interp(lock, GRID, blocks.pump["idn"]))
+    inside = (GRID >= WINDOW[0] - 1e-9) & (GRID <= WINDOW[1] + 1e-9)
+    mismatch = 200 * np.abs(blocks.pump["iup"] - blocks.pump["idn"]) / (blocks.pump["iup"] + blocks.pump["idn"])
+    weight = blocks.weights[corner.temp][0]
+    return {
+        "reset_pulse_ps": blocks.reset * 1e12,
+        "sense_offset_ps": blocks.sense["sense_offset"] * 1e12,
+        "window_early_ps": blocks.sense["window_early"] * 1e12,
+        "window_late_ps": blocks.sense["window_late"] * 1e12,
+        "comp_lo_frac": blocks.thresholds["comp_lo"] / vdd,
+        "comp_hi_frac": blocks.thresholds["comp_hi"] / vdd,
+        "ladder_search_frac": blocks.pump["ladder"][3] / vdd,
+        "filter_c_ff": blocks.filter_c * 1e15,
+        "vctrl_lock_frac": lock,
+        "kdl_ps_per_mv": kdl * 1e12 * 1e-3,
+        "pump_up_ua": iup * 1e6,
+        "pump_dn_ua": idn * 1e6,
+        "pump_mismatch_pct": float(mismatch[inside].max()),
+        "gain_per_cycle": iup * kdl / blocks.filter_c,
+        "bias_weight_vbn": weight,
+        "table_check_ps": blocks.check * 1e12,
+        "table_extended_points": sum(run.extended for run in blocks.runs.values()),
+        "bias_settle_ps": blocks.settle * 1e12,
+    }
+
+
+def report(values: dict) -> None:
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def cpu_seconds() -> float:
+    return sum(getattr(resource.getrusage(who), part) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+               for part in ("ru_utime", "ru_stime"))
+
+
+def model_bench(corner: Corner) -> tuple[Blocks, Path, dict]:
+    blocks = characterise(corner)
+    params = corner.folder / f"params_{corner.name}.txt"
+    params.write_text(parameter_text(blocks, f"model bench at {corner.name}; 'signoff sim signoff/horvek.toml model "
+                                              f"--corner {corner.name}' writes it into the run folder"))
+    figures = model_figures(params, corner.folder / "model")
+    if not figures:
+        raise SimulationError("the model locks at none of the reference frequencies")
+    for name, frequency in (("lock_cycles", 2.0e9), ("lock_cycles_1600", 1.6e9), ("lock_cycles_2400", 2.4e9)):
+        if frequency in figures:
+            report({name: figures[frequency]["lock"]})
+    if 2.0e9 in figures:
+        report({"bandwidth_mhz": figures[2.0e9]["bandwidth"] / 1e6})
+    report({"bandwidth_min_mhz": min(item["bandwidth"] for item in figures.values()) / 1e6,
+            "bandwidth_max_mhz": max(item["bandwidth"] for item in figures.values()) / 1e6,
+            "bandwidth_frequencies": len(figures)})
+    for frequency, item in figures.items():
+        report({f"band_{frequency / 1e6:.0f}": item["band"],
+                f"bandwidth_{frequency / 1e6:.0f}_mhz": item["bandwidth"] / 1e6})
+    if 2.0e9 not in figures:
+        raise SimulationError("the model does not lock at 2.0 GHz, so there is no lock point for the block figures")
+    report(block_figures(blocks, figures))
+    return blocks, params, figures
+
+
+# agreement run
+#
+# The armed detector takes the first reference edge after the enabling tap 8 edge only if that
+# edge leads it by more than about 40 ps (tt). From a line 25 ps off T it would skip it and pump a
+# whole period, so the run closes the loop as the logic does: the detector is armed while preset
+# holds the pump off and vctrl on the search tap, and preset is then released. The reference period
+# is chosen so that the model's line at the search tap is 25 ps short of it, which makes the tap
+# the model's lock voltage offset by 25 ps of delay.
+
+AGREEMENT_STEP = 25e-12
+AGREEMENT_CYCLES = 40
+AGREEMENT_TAIL = 8
+AGREEMENT_STEP_TIME = 2.5e-12
+RUN_IN = 4
+SEARCH_LEVEL = 3
+
+
+def agreement_deck(corner: Corner, band: int, period: float, name: str) -> tuple[str, float]:
+    """The whole macro, preset to the search tap and armed, then released with the pump on."""
+    vdd = corner.vdd
+    first = 200e-12
+    arm = first + 0.5 * period
+    release = first + (RUN_IN + 0.8) * period
+    stop = first + (RUN_IN + AGREEMENT_CYCLES + 4) * period
+    loads = "\n".join(f"Cl{k} phase{k} 0 {{20f*cap_scale}}" for k in range(1, 9))
+    taps = " ".join(f"v(xdut.xline.tap{k})" for k in range(9))
+    text = f"""{head(corner, f"Horvek agreement run, band {band}, period {period * 1e12:.2f} ps")}
+.include "{ROOT}/circuits/horvek_line.sp"
+.include "{ROOT}/circuits/horvek_dll.sp"
+* gear: trap can stall on a time step of 1e-24 s at a reference edge
+.option method=gear rshunt=1e10 klu
+
+vdd vdd 0 {vdd}
+
+* reference through 200 ohm, 15 ps edges
+vin ref_src 0 pulse(0 {vdd} {first:g} 15p 15p {period / 2 - 15e-12:g} {period:g})
+Rin ref_src ref 200
+
+* the logic's flops: band held, vctrl preset to the search tap, armed, then released
+vb0 band0 0 {vdd * (band & 1):g}
+vb1 band1 0 {vdd * (band >> 1 & 1):g}
+vb2 band2 0 {vdd * (band >> 2 & 1):g}
+vb3 band3 0 {vdd * (band >> 3 & 1):g}
+vl0 level0 0 {vdd * (SEARCH_LEVEL & 1):g}
+vl1 level1 0 {vdd * (SEARCH_LEVEL >> 1 & 1):g}
+varm arm 0 pwl(0 0 {arm:g} 0 {arm + 20e-12:g} {vdd})
+vpre preset 0 pwl(0 {vdd} {release:g} {vdd} {release + 20e-12:g} 0)
+
+Xdut ref phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 clk_logic band0 band1 band2 band3
++ preset level0 level1 arm s2 s3 s5 s8 early late range_lo range_hi vdd 0 horvek_dll
+{loads}
+
+.control
+set wr_vecnames
+set wr_singlescale
+tran {AGREEMENT_STEP_TIME:g} {stop:g} 0 {AGREEMENT_STEP_TIME:g}
+wrdata {name}.dat v(xdut.buf0) v(phase8) {taps} v(xdut.vctrl)
+.endc
+.end
+"""
+    return text, release
+
+
+def transistor_errors(corner: Corner, folder: Path, band: int, period: float) -> tuple[np.ndarray, np.ndarray]:
+    """Error of every pairing after the release, tap 8 of launch n against buffered tap 0 of launch n + 1."""
+    name = "agreement"
+    text, release = agreement_deck(corner, band, period, name)
+    simulate(folder, name, text)
+    taps = [f"v(xdut.xline.tap{k})" for k in range(9)]
+    t, waves = measure.read_ngspice_wrdata(folder / f"{name}.dat", ["v(xdut.buf0)", "v(phase8)", *taps, "v(xdut.vctrl)"])
+    edges = {node: measure.edge_times(t, waves[node], corner.vdd, "rise") for node in ["v(xdut.buf0)", "v(phase8)", *taps]}
+    passing = measure.follow_edges([edges[tap] for tap in taps] + [edges["v(phase8)"]], 0.6 * PERIOD)
+    launch = measure.follow_edges([edges["v(xdut.xline.tap0)"], edges["v(xdut.buf0)"]], 0.6 * PERIOD)[:, 1]
+
+    # cycle 0 is the first pairing that the released pump acts on, as row 0 of the model
+    after = np.flatnonzero(passing[:, 9] > release + 20e-12)
+    if after.size == 0:
+        raise SimulationError("agreement: no phase8 edge after the release")
+    span = slice(int(after[0]), int(after[0]) + AGREEMENT_CYCLES)
+    arrive, launched = passing[span, 9], launch[span]
+    if arrive.size < AGREEMENT_CYCLES or not np.all(np.isfinite(arrive)) or not np.all(np.isfinite(launched)):
+        raise SimulationError(f"agreement: fewer than {AGREEMENT_CYCLES} whole edges after the release")
+    vctrl = np.interp(launched, t, waves["v(xdut.vctrl)"])
+    return arrive - launched - period, vctrl
+
+
+def agreement_bench(corner: Corner) -> None:
+    blocks, params, figures = model_bench(corner)
+    band = figures[2.0e9]["band"]
+    tap = blocks.pump["ladder"][SEARCH_LEVEL]
+    probe = corner.folder / "model" / "search_tap.csv"
+    harness(params, "--cycles", 2, "--open", band, f"{tap:.6f}", trace=probe)
+    period = float(measure.read_trace(probe)["delay_s"][0]) + AGREEMENT_STEP
+    frequency = 1 / period
+
+    trace = corner.folder / "model" / "agreement.csv"
+    harness(params, *mode_args(frequency), "--cycles", AGREEMENT_CYCLES, "--open", band, f"{tap:.6f}", trace=trace)
+    model = measure.read_trace(trace)["error_s"]
+    if model.size != AGREEMENT_CYCLES:
+        raise SimulationError(f"agreement: the model trace has {model.size} rows, {AGREEMENT_CYCLES} expected")
+    transistors, vctrl = transistor_errors(corner, corner.folder / "worker0", band, period)
+    np.savetxt(corner.folder / "agreement_errors.csv", np.c_[np.arange(AGREEMENT_CYCLES), model, transistors, vctrl],
+               delimiter=",", header="cycle,model_error_s,transistor_error_s,transistor_vctrl_v", comments="")
+
+    report({"agreement_band": band,
+            "agreement_freq_ghz": frequency / 1e9,
+            "agreement_tap_v": tap,
+            "transistor_release_v": float(vctrl[0]),
+            "model_opening_ps": model[0] * 1e12,
+            "transistor_opening_ps": transistors[0] * 1e12,
+            "model_final_ps": model[-AGREEMENT_TAIL:].mean() * 1e12,
+            "transistor_final_ps": transistors[-AGREEMENT_TAIL:].mean() * 1e12})
+    for label, errors in (("model", model), ("transistor", transistors)):
+        ratios = measure.decay_ratios(errors, AGREEMENT_TAIL)
+        print(f"{label}_ratios: {' '.join(f'{ratio:.3f}' for ratio in ratios)}")
+        report({f"{label}_ratio_mean": float(np.mean(ratios))})
+    report({"step_error_pct": measure.step_difference(model, transistors, AGREEMENT_STEP, AGREEMENT_TAIL)})
+
+
+def main() -> None:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["model", "agreement", "fit"])
+    parser.add_argument("--out", type=Path, help="with fit: where the parameter file goes")
+    args = parser.parse_args()
+    if (args.bench == "fit") != (args.out is not None):
+        parser.error("--out goes with fit, and fit needs --out")
+    corner = environment()
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    (corner.folder / "model").mkdir(exist_ok=True)
+    try:
+        if args.bench == "fit":
+            blocks = characterise(corner)
+            origin = (f"at {corner.name}; make it again with 'python3 -m horvek.characterise fit --out {args.out}' "
+                      f"in the environment of a signoff run at {corner.name}")
+            args.out.write_text(parameter_text(blocks, origin))
+        elif args.bench == "model":
+            model_bench(corner)
+        else:
+            agreement_bench(corner)
+    except (SimulationError, ValueError) as error:
+        sys.exit(f"characterise: {error}")
+    report({"cpu_s": cpu_seconds()})
+
+
+if __name__ == "__main__":
+    main()

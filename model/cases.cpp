@@ -1,0 +1,408 @@
+// Self-checking cases of the rtl bench: the Verilated logic around the loop model
+#include <algorithm>
+#include <cmath>
+#include <cstdarg>
+#include <cstdio>
+#include <functional>
+#include <string>
+#include <tuple>
+#include <vector>
+
+#include "horvek_bench.h"
+#include "horvek_cases.h"
+
+namespace horvek {
+
+namespace {
+
+// limits of every case
+constexpr long kLockCycles = 800;
+constexpr long kRampCycles = 20000;
+constexpr double kErrorLimit = 8e-12;
+constexpr double kUnreachableMargin = 10e-12;
+
+struct Outcome {
+    bool pass;
+    std::string detail;
+};
+
+using Named = std::pair<const char*, double>;
+
+std::string format(const char* pattern, ...) __attribute__((format(printf, 1, 2)));
+std::string format(const char* pattern, ...) {
+    char text[512];
+    va_list arguments;
+    va_start(arguments, pattern);
+    std::vsnprintf(text, sizeof text, pattern, arguments);
+    va_end(arguments);
+    return text;
+}
+
+// The band the search must keep: the slowest that reads short with vctrl held at the search tap,
+// taken from the model's own sense flops (so the sense offset counts)
+int expected_band(const Params& params, double period, double temperature) {
+    int kept = -1;
+    for (int band = 0; band < kBands; ++band) {
+        Loop probe(params);
+        probe.temperature = temperature;
+        probe.period = period;
+        probe.controls = {band, true, 3, false};
+        probe.start(params.ladder[3], true);
+        probe.step();
+        const Sense& bits = probe.sense;
+        if (!bits.s2 && !bits.s3 && (!bits.s5 || bits.s8)) kept = band;
+    }
+    return kept;
+}
+
+// A bench run that remembers what the logic ever reported
+class Run {
+public:
+    Run(const Params& params, double frequency, double temperature = NAN) : bench(params, frequency, true) {
+        bench.loop.temperature = std::isnan(temperature) ? params.temp : temperature;
+    }
+
+    void reset_start() {
+        start_in_reset(bench);
+        advance(kResetCycles);
+        bench.set_reset(false);
+    }
+
+    // Forces a band once the logic is out of reset; the soft reset in the same write restarts the
+    // sequence with it.
+    void force(int band) {
+        advance(12);
+        bench.write(kCtrl, kSoftReset | kAutoRelock | kForceBand | kTrackEnable | forced_band(band));
+    }
+
+    void advance(long count, const std::function<bool()>& stop = nullptr) {
+        for (long i = 0; i < count; ++i) {
+            bench.cycle();
+            if (bench.locked) {
+                ever_locked = true;
+                if (lock_cycle < 0) lock_cycle = bench.loop.cycle;
+            } else {
+                lock_cycle = -1;
+            }
+            if (bench.loop.controls.arm && closed_band < 0) closed_band = bench.loop.controls.band;
+            if (bench.loop.controls.band != last_band) ++band_changes;
+            last_band = bench.loop.controls.band;
+            if (stop && stop()) return;
+        }
+    }
+
+    // T inside the band's delay over the comparator window
+    bool band_in_range() const {
+        const Loop& loop = bench.loop;
+        int band = loop.controls.band;
+        double fast = loop.delay(band, loop.params().comp_hi);
+        double slow = loop.delay(band, loop.params().comp_lo);
+        return fast <= loop.period && loop.period <= slow;
+    }
+
+    // locked now, band in range, small error
+    Outcome locked_well(const std::string& prefix) const {
+        const Loop& loop = bench.loop;
+        std::string detail = format("%slocked %d at cycle %ld, band %d, vctrl %.3f V, error %.2f ps", prefix.c_str(),
+                                    bench.locked, lock_cycle, loop.controls.band, loop.vctrl, loop.error * 1e12);
+        bool pass = bench.locked && band_in_range() && std::fabs(loop.error) < kErrorLimit && !bench.search_fail;
+        if (bench.locked && !band_in_range()) detail += ", band does not reach T in the window";
+        return {pass, detail};
+    }
+
+    // as locked_well, and the search closed the loop on the band it must keep
+    Outcome searched_well(const std::string& prefix) const {
+        const Loop& loop = bench.loop;
+        int expected = expected_band(loop.params(), loop.period, loop.temperature);
+        Outcome outcome = locked_well(prefix + format("search kept %d (expected %d), ", closed_band, expected));
+        outcome.pass = outcome.pass && closed_band == expected;
+        return outcome;
+    }
+
+    Bench bench;
+    bool ever_locked = false;
+    long lock_cycle = -1;
+    int closed_band = -1;
+    int last_band = -1;
+    int band_changes = 0;
+};
+
+// Lock from reset
+
+Outcome lock_from_reset(const Params& params, double frequency) {
+    Run run(params, frequency);
+    run.reset_start();
+    run.advance(kLockCycles - kResetCycles);
+    return run.searched_well("");
+}
+
+// Tables with every adjacent pair overlapping by `share` of the narrower span. Each band keeps its
+// own curve and is shifted as a whole, so the delay gain stays that of the fit.
+Params with_overlap(const Params& params, double share) {
+    Params derived = params;
+    Loop fitted(params);
+    for (auto& [temperature, table] : derived.delay) {
+        double fast_previous = fitted.delay_at(0, params.comp_hi, temperature);
+        double slow_previous = fitted.delay_at(0, params.comp_lo, temperature);
+        for (int band = 1; band < kBands; ++band) {
+            double fast = fitted.delay_at(band, params.comp_hi, temperature);
+            double slow = fitted.delay_at(band, params.comp_lo, temperature);
+            double narrow = std::min(slow - fast, slow_previous - fast_previous);
+            double shift = (slow_previous - share * narrow) - fast;
+            for (double& delay : table[band]) delay += shift;
+            fast_previous = fast + shift;
+            slow_previous = slow + shift;
+        }
+    }
+    return derived;
+}
+
+// Band whose window holds 500 ps, or the nearest to it
+int band_near(const Loop& loop, double delay) {
+    int best = 0;
+    double best_distance = 1;
+    for (int band = 0; band < kBands; ++band) {
+        double fast = loop.delay(band, loop.params().comp_hi);
+        double slow = loop.delay(band, loop.params().comp_lo);
+        double distance = delay < fast ? fast - delay : (delay > slow ? delay - slow : 0);
+        if (distance < best_distance) {
+            best_distance = distance;
+            best = band;
+        }
+    }
+    return best;
+}
+
+}  // namespace
+
+int run_suite(const Params& params) {
+    struct Result {
+        std::string name;
+        Outcome outcome;
+    };
+    std::vector<Result> results;
+    auto record = [&](const std::string& name, Outcome outcome) {
+        std::printf("case %s: %s (%s)\n", name.c_str(), outcome.pass ? "pass" : "FAIL", outcome.detail.c_str());
+        std::fflush(stdout);
+        results.push_back({name, outcome});
+    };
+    Loop fitted(params);
+
+    // 1. lock from reset over the reference range
+    for (double ghz : {1.6, 2.0, 2.4}) record(format("lock_%.1fghz", ghz), lock_from_reset(params, ghz * 1e9));
+
+    // 2. reference outside every band
+    {
+        double fastest = fitted.delay(0, params.ladder[2]);
+        double slowest = fitted.delay(kBands - 1, params.ladder[0]);
+        for (auto [name, period] : {Named{"too_fast", 0.85 * fastest}, Named{"too_slow", 1.15 * slowest}}) {
+            Run run(params, 1.0 / period);
+            run.reset_start();
+            run.advance(2 * kLockCycles, [&] { return run.bench.search_fail; });
+            bool pass = run.bench.search_fail && !run.ever_locked;
+            record(format("reference_%s", name),
+                   {pass, format("T %.1f ps, search_fail %d after %ld cycles, ever locked %d", period * 1e12,
+                                 run.bench.search_fail, run.bench.loop.cycle, run.ever_locked)});
+        }
+    }
+
+    // 3. slow band forced at 2.4 GHz, where the line runs at two or three periods (S2). It must be
+    //    rejected: by the forced band's own check at the search tap, or as a harmonic once closed.
+    for (int band : {12, 15}) {
+        Run run(params, 2.4e9);
+        run.reset_start();
+        run.force(band);
+        run.advance(2 * kLockCycles);
+        bool harmonic = run.bench.status_seen() & kHarmonicSeen;
+        double search_tap = run.bench.loop.delay(band, params.ladder[3]) / run.bench.loop.period;
+        bool pass = !run.ever_locked && !(run.bench.status_seen() & kLocked) && (harmonic || run.bench.search_fail);
+        record(format("forced_band%d_2.4ghz_harmonic", band),
+               {pass, format("line %.2f T at the search tap, ever locked %d, harmonic_seen %d, search_fail %d, "
+                             "line %.2f T at the end", search_tap, run.ever_locked, harmonic, run.bench.search_fail,
+                             run.bench.loop.line_delay / run.bench.loop.period)});
+    }
+
+    // 4. dead and reversed pump never read locked (R6). T sits halfway between two fast edges,
+    //    so a line left at the fast edge is well outside the lock window.
+    {
+        int band = std::clamp(band_near(fitted, 500e-12), 2, kBands - 2);
+        double period = 0.5 * (fitted.delay(band, params.ladder[3]) + fitted.delay(band + 1, params.ladder[3]));
+        for (auto [name, gain] : {Named{"dead", 0.0}, Named{"reversed", -1.0}}) {
+            Run run(params, 1.0 / period);
+            run.bench.loop.pump_gain = gain;
+            run.reset_start();
+            run.advance(3 * kLockCycles);
+            bool pass = !run.ever_locked && !(run.bench.status_seen() & kLocked);
+            record(format("pump_%s", name),
+                   {pass, format("T %.1f ps, ever locked %d, vctrl %.3f V, error %.1f ps", period * 1e12,
+                                 run.ever_locked, run.bench.loop.vctrl, run.bench.loop.error * 1e12)});
+        }
+
+        // a forced band too fast to reach T even at the slow edge
+        int fast_band = -1;
+        for (int trial = 0; trial < kBands; ++trial)
+            if (fitted.delay(trial, params.comp_lo) < period - kUnreachableMargin) fast_band = trial;
+        Run run(params, 1.0 / period);
+        run.reset_start();
+        run.force(std::max(fast_band, 0));
+        run.advance(3 * kLockCycles);
+        bool pass = fast_band >= 0 && !run.ever_locked && !(run.bench.status_seen() & kLocked);
+        record("forced_band_unreachable",
+               {pass, format("band %d, %.1f ps at the slow edge, at T %.1f ps, ever locked %d, search_fail %d",
+                             fast_band, fitted.delay(std::max(fast_band, 0), params.comp_lo) * 1e12, period * 1e12,
+                             run.ever_locked, run.bench.search_fail)});
+    }
+
+    // 5. narrow overlaps with T at a band boundary (R3), and a band just at T on the search tap (S1)
+    for (double share : {0.10, 0.20}) {
+        Params derived = with_overlap(params, share);
+        Loop loop(derived);
+        int band = std::min(band_near(loop, 500e-12), kBands - 2);
+        double top = loop.delay(band, derived.comp_lo) - 1e-12;
+        double bottom = loop.delay(band + 1, derived.comp_hi) + 1e-12;
+        std::string below_slow = format("overlap_%.0fpct_under_slow_edge_band%d", share * 100, band);
+        std::string above_fast = format("overlap_%.0fpct_over_fast_edge_band%d", share * 100, band + 1);
+        for (auto [name, period] : {std::pair{below_slow, top}, std::pair{above_fast, bottom}}) {
+            Run run(derived, 1.0 / period);
+            run.reset_start();
+            run.advance(kLockCycles - kResetCycles);
+            record(name, run.searched_well(format("T %.2f ps, ", period * 1e12)));
+        }
+    }
+    {
+        int band = band_near(fitted, 500e-12);
+        double search_delay = fitted.delay(band, params.ladder[3]);
+        for (auto [where, offset] : {Named{"short", 0.01e-12}, Named{"long", -0.01e-12}}) {
+            double period = search_delay + offset;
+            Run run(params, 1.0 / period);
+            run.reset_start();
+            run.advance(kLockCycles - kResetCycles);
+            record(format("search_tap_%s_band%d", where, band),
+                   run.searched_well(format("T %.2f ps, band %d reads %.2f ps at the search tap, ", period * 1e12, band,
+                                          search_delay * 1e12)));
+        }
+    }
+
+    // 6. temperature ramp while locked (R7), 0 to 105 C and back, on the fitted tables and on tables
+    //    whose line is 25% faster at 105 C than at 0 C, the spread of a beta-multiplier with a plain
+    //    resistor, so that the ramp must step the band
+    {
+        bool covered = params.delay.begin()->first <= 0 && params.delay.rbegin()->first >= 105;
+        Params spread = params;
+        spread.delay.clear();
+        if (covered) {
+            Loop fitted_cold(params);
+            fitted_cold.temperature = 0;
+            spread.delay[0] = params.delay.begin()->second;
+            for (int band = 0; band < kBands; ++band)
+                for (size_t i = 0; i < params.vgrid.size(); ++i)
+                    spread.delay[0][band][i] = fitted_cold.delay(band, params.vgrid[i]);
+            spread.delay[105] = spread.delay[0];
+            for (auto& curve : spread.delay[105])
+                for (double& delay : curve) delay *= 0.75;
+        }
+        struct Ramp {
+            const char* name;
+            const Params* table;
+            bool steps_needed;
+        };
+        for (auto [name, table, steps_needed] :
+             {Ramp{"temperature_ramp", &params, false}, Ramp{"temperature_ramp_spread", &spread, true}}) {
+            if (!covered) {
+                record(format("%s_up", name), {false, "the parameter file has no delay tables at 0 C and 105 C"});
+                record(format("%s_down", name), {false, "the parameter file has no delay tables at 0 C and 105 C"});
+                continue;
+            }
+            Run run(*table, 2.0e9, 0);
+            run.reset_start();
+            run.advance(kLockCycles);
+            for (auto [direction, from, to] : {std::tuple{"up", 0.0, 105.0}, std::tuple{"down", 105.0, 0.0}}) {
+                bool locked_before = run.bench.locked;
+                int band_before = run.bench.loop.controls.band;
+                run.bench.clear_status_seen();
+                run.band_changes = 0;
+                for (long n = 0; n < kRampCycles; ++n) {
+                    run.bench.loop.temperature = from + (to - from) * (n + 1) / kRampCycles;
+                    run.advance(1);
+                }
+                run.advance(kLockCycles);
+                uint32_t seen = run.bench.status_seen();
+                bool stepped = seen & kRangeStepSeen;
+                bool lost = seen & kLostLock;
+                Outcome outcome = run.locked_well(
+                    format("band %d at %.0f C (locked %d) to %d at %.0f C, %d band steps, range_step_seen %d, "
+                           "lost_lock %d, ", band_before, from, locked_before, run.bench.loop.controls.band, to,
+                           run.band_changes, stepped, lost));
+                outcome.pass = outcome.pass && locked_before && !lost && (stepped || !steps_needed);
+                record(format("%s_%s", name, direction), outcome);
+            }
+        }
+    }
+
+    // 7. reset in the middle of the search
+    {
+        Run run(params, 2.0e9);
+        run.reset_start();
+        int trials = 0;
+        int last_band = -1;
+        run.advance(kLockCycles, [&] {
+            const Controls& in = run.bench.loop.controls;
+            if (in.preset && in.level == 3 && in.band != last_band) {
+                last_band = in.band;
+                ++trials;
+            }
+            return trials == 3;
+        });
+        long reset_at = run.bench.loop.cycle;
+        bool in_search = trials == 3;
+        run.bench.set_reset(true);
+        run.closed_band = -1;
+        run.advance(8);
+        run.bench.set_reset(false);
+        run.advance(kLockCycles);
+        Outcome outcome = run.searched_well(format("reset at cycle %ld on trial 3, ", reset_at));
+        if (!in_search) outcome = {false, "the search never reached its third trial"};
+        record("reset_during_search", outcome);
+    }
+
+    // 8. reference steps while locked: 2.0 to 2.2 GHz followed by range steps with tracking on, and lost
+    //    and found again by auto_relock with tracking off; 1.6 to 2.0 GHz, too far for one band step,
+    //    must end in lock by either path
+    struct Step {
+        double from_ghz, to_ghz;
+        bool tracking;
+        int path;  // 1: range steps and no loss of lock, 2: a loss of lock, 0: either
+    };
+    for (auto [from_ghz, to_ghz, tracking, path] :
+         {Step{2.0, 2.2, true, 1}, Step{2.0, 2.2, false, 2}, Step{1.6, 2.0, true, 0}}) {
+        Run run(params, from_ghz * 1e9);
+        run.reset_start();
+        run.advance(kLockCycles);
+        run.bench.write(kCtrl, kAutoRelock | (tracking ? kTrackEnable : 0));
+        run.advance(8);
+        bool locked_before = run.bench.locked;
+        int band_before = run.bench.loop.controls.band;
+        run.bench.clear_status_seen();
+        run.lock_cycle = -1;
+        run.bench.loop.period = 1.0 / (to_ghz * 1e9);
+        run.advance(2 * kLockCycles);
+        uint32_t seen = run.bench.status_seen();
+        bool stepped = seen & kRangeStepSeen;
+        bool lost = seen & kLostLock;
+        Outcome outcome = run.locked_well(format("band %d at %.1f GHz (locked %d), lost_lock %d, range steps %d, "
+                                                 "search_fail %d, ", band_before, from_ghz, locked_before, lost,
+                                                 stepped, run.bench.search_fail));
+        bool path_taken = path == 1 ? stepped && !lost : (path == 2 ? lost : true);
+        outcome.pass = outcome.pass && locked_before && path_taken;
+        std::string name = format("step_%.1f_to_%.1fghz_%s", from_ghz, to_ghz, tracking ? "tracked" : "relock");
+        record(name, outcome);
+    }
+
+    int failures = 0;
+    for (const Result& result : results) failures += result.outcome.pass ? 0 : 1;
+    std::printf("cases = %zu\n", results.size());
+    std::printf("failures = %d\n", failures);
+    return failures;
+}
+
+}  // namespace horvek

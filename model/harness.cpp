@@ -1,0 +1,142 @@
+// Horvek harness: the loop model with the Verilated logic
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <cstring>
+#include <iostream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "horvek_bench.h"
+#include "horvek_cases.h"
+#include "horvek_params.h"
+#include "verilated.h"
+
+using namespace horvek;
+
+namespace {
+
+const char* kUsage =
+    "usage: horvek_harness --params FILE [--freq-ghz F] [--cycles N] [--trace OUT.csv] [--temp C] MODE\n"
+    "  MODE: --from-reset | --open BAND VCTRL | --query-vctrl BAND DELAY_S | --suite\n";
+
+[[noreturn]] void usage(const std::string& what) {
+    std::cerr << "horvek_harness: " << what << "\n" << kUsage;
+    std::exit(2);
+}
+
+double number(const std::string& flag, const char* text) {
+    char* end = nullptr;
+    double value = std::strtod(text, &end);
+    if (end == text || *end != '\0' || !std::isfinite(value)) usage(flag + " takes a number, not '" + text + "'");
+    return value;
+}
+
+int band_number(const char* text) {
+    double value = number("band", text);
+    if (value != std::floor(value) || value < 0 || value >= kBands)
+        usage(std::string("band must be 0 to 15, not ") + text);
+    return static_cast<int>(value);
+}
+
+void summary(const Bench& bench, long lock_cycle) {
+    std::printf("locked = %d\n", bench.locked ? 1 : 0);
+    std::printf("lock_cycle = %ld\n", lock_cycle);
+    std::printf("search_fail = %d\n", bench.search_fail ? 1 : 0);
+    std::printf("band = %d\n", bench.loop.controls.band);
+    std::printf("vctrl = %.6f\n", bench.loop.vctrl);
+    std::printf("error_ps = %.4f\n", bench.loop.error * 1e12);
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    std::string params_path, trace_path, mode;
+    double frequency_ghz = 0, temperature = NAN;
+    long cycles = -1;
+    std::vector<const char*> operands;
+
+    for (int i = 1; i < argc; ++i) {
+        std::string flag = argv[i];
+        auto value = [&](int count) {
+            if (i + count >= argc) usage(flag + " needs " + std::to_string(count) + " value(s)");
+        };
+        if (flag == "--params") {
+            value(1);
+            params_path = argv[++i];
+        } else if (flag == "--freq-ghz") {
+            value(1);
+            frequency_ghz = number(flag, argv[++i]);
+            if (frequency_ghz <= 0) usage("--freq-ghz must be positive");
+        } else if (flag == "--cycles") {
+            value(1);
+            double count = number(flag, argv[++i]);
+            if (count < 1 || count != std::floor(count)) usage("--cycles takes a positive whole number");
+            cycles = static_cast<long>(count);
+        } else if (flag == "--trace") {
+            value(1);
+            trace_path = argv[++i];
+        } else if (flag == "--temp") {
+            value(1);
+            temperature = number(flag, argv[++i]);
+        } else if (flag == "--from-reset" || flag == "--suite" || flag == "--open" || flag == "--query-vctrl") {
+            if (!mode.empty()) usage("one mode only");
+            mode = flag;
+            int count = (flag == "--open" || flag == "--query-vctrl") ? 2 : 0;
+            value(count);
+            for (int k = 0; k < count; ++k) operands.push_back(argv[++i]);
+        } else {
+            usage("unknown option '" + flag + "'");
+        }
+    }
+    if (params_path.empty()) usage("--params is required");
+    if (mode.empty()) usage("no mode given");
+
+    Verilated::commandArgs(1, argv);
+    try {
+        Params params = read_params(params_path);
+        double frequency = frequency_ghz > 0 ? frequency_ghz * 1e9 : 1.0 / params.period;
+        if (std::isnan(temperature)) temperature = params.temp;
+
+        if (mode == "--suite") return run_suite(params) == 0 ? 0 : 1;
+
+        if (mode == "--query-vctrl") {
+            Loop loop(params);
+            loop.temperature = temperature;
+            int band = band_number(operands[0]);
+            double target = number("delay", operands[1]);
+            double v = 0;
+            if (!loop.vctrl_for(band, target, v)) {
+                std::fprintf(stderr, "horvek_harness: band %d does not reach %.4g s over the vctrl table\n", band,
+                             target);
+                return 3;
+            }
+            std::printf("vctrl = %.6f\n", v);
+            return 0;
+        }
+
+        bool open = mode == "--open";
+        Bench bench(params, frequency, !open);
+        bench.loop.temperature = temperature;
+        if (!trace_path.empty()) bench.open_trace(trace_path);
+
+        if (open) {
+            bench.loop.controls = {band_number(operands[0]), false, 0, true};
+            double v = number("vctrl", operands[1]);
+            if (v < 0 || v > params.vdd) usage("VCTRL must lie between 0 and vdd");
+            bench.loop.start(v, false);
+            bench.run(cycles > 0 ? cycles : 200);
+            std::printf("vctrl = %.6f\n", bench.loop.vctrl);
+            std::printf("error_ps = %.4f\n", bench.loop.error * 1e12);
+            return 0;
+        }
+
+        long lock_cycle = from_reset(bench, cycles > 0 ? cycles : 1000);
+        summary(bench, lock_cycle);
+        return 0;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "horvek_harness: %s\n", error.what());
+        return 2;
+    }
+}

@@ -1,0 +1,116 @@
+"""Loop model through its harness: table look-up, loop gain, pump sign and the parameter reader."""
+
+import csv
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+LINEAR = CASES / "model_linear.txt"
+
+# model_linear.txt: 1 ps/mV, 50 uA, 200 fF, so g = 50e-6 * 1e-9 / 200e-15
+GAIN = 0.25
+
+
+@pytest.fixture(scope="session")
+def harness():
+    build = ROOT / "build" / "test_model"
+    done = subprocess.run(["make", "-C", str(ROOT / "model"), f"BUILD={build}"], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return build / "model" / "horvek_harness"
+
+
+def run(harness, *arguments):
+    return subprocess.run([str(harness), *map(str, arguments)], capture_output=True, text=True)
+
+
+def figures(text):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines())}
+
+
+def trace(harness, tmp_path, params, band, vctrl, cycles=40):
+    path = tmp_path / "trace.csv"
+    done = run(harness, "--params", params, "--open", band, vctrl, "--cycles", cycles, "--trace", path)
+    assert done.returncode == 0, done.stderr
+    with open(path) as handle:
+        return [{key: float(value) for key, value in row.items()} for row in csv.DictReader(handle)]
+
+
+@pytest.mark.parametrize("band, delay, expected", [(5, 500e-12, 0.35), (5, 490e-12, 0.36), (6, 560e-12, 0.34)])
+def test_query_vctrl(harness, band, delay, expected):
+    done = run(harness, "--params", LINEAR, "--query-vctrl", band, delay)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["vctrl"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_query_out_of_table_fails(harness):
+    assert run(harness, "--params", LINEAR, "--query-vctrl", 5, 700e-12).returncode != 0
+
+
+@pytest.mark.parametrize("start_ps", [-10, -30])
+def test_error_shrinks_by_the_loop_gain(harness, tmp_path, start_ps):
+    # a short line decays by 1 - g a cycle from the first pairing on
+    rows = trace(harness, tmp_path, LINEAR, 5, 0.35 - start_ps * 1e-3)
+    assert rows[0]["error_s"] == pytest.approx(start_ps * 1e-12, abs=1e-15)
+    for before, after in zip(rows[0:5], rows[1:6]):
+        assert after["error_s"] / before["error_s"] == pytest.approx(1 - GAIN, abs=1e-3)
+    assert abs(rows[-1]["error_s"]) < 0.01e-12
+
+
+def test_long_line_opens_on_the_wrong_edge(harness, tmp_path):
+    # armed on a line 10 ps long: the first fb edge pairs with the reference edge after next, so dn
+    # is on for T - 10 ps + t_rst against t_rst of up; the next fb edge falls in the reset and is lost
+    rows = trace(harness, tmp_path, LINEAR, 5, 0.34, cycles=100)
+    assert rows[2]["vctrl"] - rows[0]["vctrl"] == pytest.approx(-50e-6 * 490e-12 / 200e-15, rel=1e-3)
+    assert abs(rows[-1]["error_s"]) < 0.01e-12
+
+
+def test_bias_lag_slows_the_first_step(harness, tmp_path):
+    # the pump takes 2.5 mV off vctrl after the first pairing, and the line sees half of it
+    rows = trace(harness, tmp_path, CASES / "model_lag.txt", 5, 0.36, cycles=200)
+    assert rows[1]["vctrl"] == pytest.approx(0.3575, abs=1e-7)
+    assert rows[1]["error_s"] == pytest.approx(-8.75e-12, abs=1e-16)
+    assert abs(rows[-1]["error_s"]) < 0.01e-12
+
+
+def test_short_line_pumps_down(harness, tmp_path):
+    rows = trace(harness, tmp_path, LINEAR, 5, 0.37, cycles=3)
+    assert rows[1]["vctrl"] < rows[0]["vctrl"]
+    assert rows[1]["delay_s"] > rows[0]["delay_s"]
+
+
+def test_static_error_from_pump_mismatch(harness, tmp_path):
+    # up 49 uA against down 50 uA: the line settles long by t_rst (I_dn - I_up) / I_up
+    rows = trace(harness, tmp_path, CASES / "model_mismatch.txt", 5, 0.36, cycles=200)
+    assert rows[-1]["error_s"] == pytest.approx(40e-12 * 1 / 49, rel=1e-3)
+
+
+def test_locked_line_reads_in_lock(harness, tmp_path):
+    rows = trace(harness, tmp_path, LINEAR, 5, 0.355, cycles=60)
+    last = rows[-1]
+    assert [last[bit] for bit in ("s2", "s3", "s5", "s8", "early", "late", "range_lo", "range_hi")] == [0, 0, 1, 1, 0, 0, 0, 0]
+
+
+def test_temperature_moves_the_table(harness):
+    # band 5 is 40 ps faster at 105 C, so half of that at 65 C
+    done = run(harness, "--params", LINEAR, "--temp", 65, "--query-vctrl", 5, 480e-12)
+    assert figures(done.stdout)["vctrl"] == pytest.approx(0.35, abs=1e-6)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("model_missing_key.txt", "missing key 'window_late'"),
+    ("model_unknown_key.txt", "unknown key 'ladder_extra'"),
+    ("model_garbled.txt", "'2.0e-13F' is not a number"),
+    ("model_band_missing.txt", "no delay line for band 7 at 105 C"),
+    ("model_none.txt", "cannot open"),
+])
+def test_bad_parameter_file_fails(harness, name, message):
+    done = run(harness, "--params", CASES / name, "--open", 5, 0.35)
+    assert done.returncode != 0
+    assert message in done.stderr
+
+
+def test_unknown_option_fails(harness):
+    assert run(harness, "--params", LINEAR, "--from-rest").returncode != 0

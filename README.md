@@ -4,10 +4,11 @@ Horvek is an eight-phase delay-locked loop for the link receivers of a network-o
 ASAP7 predictive FinFET kit at 0.7 V. It takes the 2.0 GHz fabric clock (1.6 to 2.4 GHz) and gives
 eight buffered phases 62.5 ps apart for mesochronous sampling. The line is current-starved, with
 sixteen bands of switched loads for range and a split bias for the fine control: a fixed leg from
-a beta-multiplier carries most of the stage current (82% at the slow edge of the control window,
-70% at mid-window) and a source-degenerated leg on vctrl trims the rest. The fixed leg keeps the
-line running at any vctrl, and the degeneration holds the delay gain within about 22% of its
-mid-window value across the window at tt (0.71 to 1.11 ps/mV); at ss the gain is about half that. A 500 MHz logic block will calibrate it (not built yet).
+a beta-multiplier carries most of the stage current and a source-degenerated leg on vctrl trims
+the rest, so the line keeps running at any vctrl. At tt the delay gain runs from 1.50 ps/mV at
+0.4 vdd to 0.73 ps/mV at 0.6 vdd, and at ss it is about half that. A 500 MHz logic block (rtl/)
+searches the band, closes and watches the loop and holds the registers, and a phase-domain model
+in C++ (model/), fitted to the block benches at each corner, predicts lock time and bandwidth.
 
 ```
  ref ─► inbuf ─► stage0 ─tap0─► stage1 ─tap1─► … ─► stage8 ─tap8─► stage9 (dummy load)
@@ -16,102 +17,129 @@ mid-window value across the window at tt (0.71 to 1.11 ps/mV); at ss the gain is
                          buf0s ─► sense clock         buf1..7 ─► phase1..7
    BMR ─ nbias ─► bias gen ◄─ vctrl ─► vbn, vbp ─► every stage
        └─ nbias ─► pump (cascoded) ─► vctrl ─ filter C
-                   preset ladder 0.4 / 0.5 / 0.58 / 0.6 vdd ─► preset switch
+                   preset ladder 0.4 / 0.5 / 0.58 / 0.62 vdd ─► preset switch
                    comparator ladder 0.4 / 0.6 vdd ─► range comparators
    sense flops on buf0s: taps 2, 3, 5, 8 and the lock window pair; div4 on the falling edge
    retiming flops on clk_logic ─► s2 s3 s5 s8 early late range_lo range_hi ─► logic
-   logic (clk_logic): sequencer, search, lock and range tracking, registers (not built yet)
+   logic (clk_logic): sequencer, search, lock and range tracking, registers
         ─► band[3:0], preset, level[1:0], arm
 ```
 
+The logic presets vctrl to mid-rail, searches the band with vctrl at the 0.58 vdd tap (the slowest
+band that still reads short), closes the loop from the 0.62 vdd tap with the detector armed, and
+sets locked once the window pair, the coarse bits and the range comparators read in lock for 8
+samples. While locked, a range flag steps the band by one. doc/registers.md gives the register
+map and the sequence, and doc/model.md the model.
+
 ## Results
 
-Every figure below is from the schematic (transistors of the kit, plain R and C scaled by the
-corner, 0.15 fF on every local net); nothing is drawn and no model is fitted yet. The loop, delay
-line, bias and divider figures are from the CI run of `make test` (`signoff run
-signoff/horvek.toml`) on the commit that added this table; the pump and PFD figures are from
-`signoff sim signoff/horvek.toml pump --corner C` and `... pfd --corner C`. The bench that made each
-figure is named in the last column.
+Every transistor figure is from the schematic (transistors of the kit with junction areas, plain
+R and C scaled by the corner, 0.15 fF on every local net); nothing is drawn. Model figures are the
+C++ model fitted to that corner's block benches, and the logic figures are the Verilated logic
+around the model. Each figure names the bench that made it; the runs are `signoff sim signoff/horvek.toml BENCH --corner C` of this tree (schematic), with the loop closing from the 0.62 vdd tap.
 
-| Figure | Specification | tt | ss | ff | Run |
+| Figure | Specification | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| Loop locks from the fast edge, armed | locks | yes | yes | yes | loop |
-| Static phase error, phase 8 against the buffered reference | at most 8 ps | 0.17 ps | 0.82 ps | 0.53 ps | loop |
-| Jitter, 10 mV pk-pk 50 MHz supply ripple | at most 12 ps pk-pk | 8.3 ps | 11.6 ps | 5.8 ps | loop |
-| Power, analog blocks, divider and buffers into 20 fF | at most 1.2 mW at tt | 0.393 mW | 0.359 mW | 0.472 mW | loop |
-| Opening phase error at release | | -27 ps | -18 ps | -13 ps | loop |
-| Band kept by the search at 2.0 GHz | | 5 | 3 | 9 | loop |
-| Shortest line (band 0, 0.6 vdd) | at most 416.7 ps | 306.6 ps | 364.4 ps | 249.1 ps | delayline |
-| Longest line (band 15, 0.4 vdd) | at least 625 ps | 1198 ps | 1351 ps | 933 ps | delayline |
-| Smallest overlap of adjacent bands | at least 10% | 51.2% | 12.9% | 57.1% | delayline |
-| Kdl at 0.4, 0.5, 0.6 vdd, band for 2.0 GHz | | 1.11, 0.93, 0.71 ps/mV | 0.60, 0.53, 0.41 ps/mV | 1.25, 1.01, 0.75 ps/mV | delayline |
-| Bias starts on 1 us and 100 us ramps | starts | yes | yes | yes | bias |
-| Divider, sense bits and retiming at 1.6, 2.0, 2.4 GHz | works | yes | yes | yes | divider |
-| Lock window delay w (buf0s to the window output) | 10 to 30 ps | 18.1 ps | 24.0 ps | 14.7 ps | divider |
-| Pump up/down mismatch over 0.4 to 0.6 vdd | | 2.0% | 2.8% | 2.1% | pump |
-| PFD reset pulse | | 40 ps | 53 ps | 32 ps | pfd |
+| **Transistor loop** |  |  |  |  |  |
+| Loop locks from the fast edge, armed | locks | yes | yes | yes | schematic, loop |
+| Cycles to settle after release |  | 19 | 28 | 14 | schematic, loop |
+| Static phase error, phase 8 against the buffered reference | at most 8 ps | 0.018 ps | 0.83 ps | 0.064 ps | schematic, loop |
+| Jitter, 10 mV pk-pk 50 MHz supply ripple | at most 12 ps pk-pk | 8.04 ps | 11.08 ps | 5.35 ps | schematic, loop |
+| Power, analog blocks, divider and buffers into 20 fF | at most 1.2 mW at tt | 0.503 mW | 0.443 mW | 0.604 mW | schematic, loop |
+| Loop locks with every wire load doubled | locks | yes | yes | yes | schematic, loop with cwire 0.3 fF |
+| **Line and sense blocks** |  |  |  |  |  |
+| Shortest line (band 0, 0.6 vdd) | at most 416.7 ps | 257.2 ps | 327.3 ps | 203.2 ps | schematic, delayline |
+| Longest line (band 15, 0.4 vdd) | at least 625 ps | 876.5 ps | 1022.6 ps | 680.4 ps | schematic, delayline |
+| Smallest overlap of adjacent bands | at least 10% | 62.3% | 28.1% | 67.0% | schematic, delayline |
+| Kdl at 0.4, 0.5, 0.6 vdd |  | 1.50, 1.11, 0.73 ps/mV | 0.73, 0.59, 0.41 ps/mV | 1.74, 1.22, 0.79 ps/mV | schematic, delayline |
+| Bias starts on 1 us and 100 us ramps | starts | yes | yes | yes | schematic, bias |
+| Divider, sense bits and retiming at 1.6, 2.0, 2.4 GHz | works | yes | yes | yes | schematic, divider |
+| Lock window after the sense offset, early side | at least 20 ps (review S3) | 36.1 ps | 50.0 ps | 26.8 ps | schematic, sense |
+| Lock window after the sense offset, late side | at least 20 ps (review S3) | 42.8 ps | 59.1 ps | 33.7 ps | schematic, sense |
+| **Model** |  |  |  |  |  |
+| Lock from reset at 2.0 GHz, 90 degree error, search included | at most 800 cycles | 443 | 443 | 491 | model; tt, ff: model, ss: agreement |
+| Lock from reset at 1.6 GHz | at most 800 cycles | 491 | 443 | no lock: search_fail | model; tt, ff: model, ss: agreement |
+| Lock from reset at 2.4 GHz | at most 800 cycles | 443 | 443 | 443 | model; tt, ff: model, ss: agreement |
+| Loop bandwidth at 2.0 GHz | 20 to 150 MHz | 84.4 MHz | 35.3 MHz | 141.1 MHz | model; tt, ff: model, ss: agreement |
+| Loop bandwidth over 1.6 to 2.4 GHz (stretch) | 20 to 150 MHz | 68.1 to 86.7 MHz | 35.3 to 46.6 MHz | 113.1 to 193.9 MHz (1.8 to 2.4 GHz) | model; tt, ff: model, ss: agreement |
+| Model against transistors, 25 ps step inside the loop | at most 20% | 9.1% | 12.4% | not run before this table | model and schematic, agreement |
+| Pump up and down at the lock point |  | 49.1, 49.8 uA | 49.2, 50.4 uA | 61.8, 62.6 uA | schematic, model |
+| PFD reset pulse |  | 55.2 ps | 74.1 ps | 43.7 ps | schematic, model |
+| **Logic** |  |  |  |  |  |
+| Self-checking cases around the model | at least 6, none failing | 24 cases, 0 failures |  |  | model and Verilated logic, rtl |
+| Outputs unknown after reset in Icarus | none | 0 |  |  | RTL, rtl |
 
-The tt loop run at 2.0 GHz settles in about 14 cycles from an opening error of -27 ps, and every
-transistor sense bit reads in lock (s2 s3 s5 = 0 0 1, early = late = 0, no range flag) with vctrl
-at 0.54 vdd; at ss and ff vctrl locks at 0.53 and 0.57 vdd. The ss ripple jitter (11.6 ps) meets
-its row with little margin. The delay-line figures are single-edge delays with the line idle before the edge; a
-line running at 2 GHz is about 5% faster.
+At tt the loop searches to band 10, opens 32 ps short from the 0.62 vdd tap, settles in 19
+cycles and locks at vctrl 0.55 vdd with every transistor sense bit in lock (s2 s3 s5 = 0 0 1,
+early = late = 0, no range flag). At ff the 2.0 GHz reference already needs band 15, the slowest,
+and the model finds no band for 1.6 GHz there: band 15 on a running line reads about 613 ps at
+0.4 vdd against 625 ps, where the delayline bench's single edge through an idle line reads
+680.4 ps. That row stands in signoff/pending, and the stretch bandwidth row misses at ff (193.9 MHz
+at 1.8 GHz, over 150). The ss ripple jitter (11.08 ps) meets its row with under 8% of margin. The
+PFD reset pulse is longer than the 30 to 50 ps of the plan at tt and ss, which adds
+t_rst (I_dn - I_up) / I_up, under 2 ps, to the model's static error budget. Single-bench figures
+above are from runs of this tree; the CI run repeats every row at every corner.
 
 ![Tuning curves at tt](plots/tuning_tt.png)
 ![Lock transient at tt](plots/lock_tt.png)
+![Model against transistors at tt](plots/agreement_tt.png)
 
-Both plots come from tt runs of the schematic: the tuning curves from the `tuning` bench and the
-lock transient from the `loop` bench of the same CI run (ripple window shaded). `make plots` makes them again with
-horvek/plots.py, from the runs in build/ or by running the two benches.
+The tuning curves come from the `tuning` bench at tt, the lock transient from the `loop` bench at
+tt, and the agreement plot from the `agreement` bench at tt (all schematic, the last against the
+model). `make plots` makes them again with horvek/plots.py.
 
 Rows that are not met or not built yet are listed, with their reasons, in signoff/pending, which
-`make test` prints. The mismatch rows, the model rows, the noise estimate, the logic, the flow,
-the register map, the bring-up code and the datasheet are not built yet.
+`make test` prints. The mismatch rows, the flow rows, the noise estimate, the bring-up code and
+the datasheet are not built yet.
 
 ## Using it
 
-Two commands, from the project's root:
-
 | Command | What it does |
 |---|---|
-| `make` | the closed loop at tt: picks the band, locks the transistor macro and prints its figures |
-| `make test` | what CI runs: pytest, then `signoff run signoff/horvek.toml` whole, then signoff/pending |
-
-`make delayline CORNER=ss` (or bias, divider, pump, pfd, tuning, harmonic) runs one bench at one
-corner, and `make behavioural` runs the behavioural reference loop.
+| `make` | builds the model harness, then runs the closed transistor loop at tt |
+| `make test` | what CI runs: builds the harness, runs pytest, then `signoff run signoff/horvek.toml` whole, then prints signoff/pending |
+| `make build` | Verilates the logic and builds the model harness (build/model/horvek_harness) |
+| `make BENCH CORNER=ss` | one bench at one corner: delayline, bias, divider, sense, pump, pfd, tuning, harmonic, model, agreement |
+| `make rtl` | the logic's self-checking bench around the model and its reset test in Icarus |
+| `make behavioural` | the behavioural reference loop |
 
 The project needs `signoff`, the sign-off tool installed on this machine, with ngspice 45 and the
 ASAP7 kit under PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off; while
-rows stand in signoff/pending the verdict is SIGNOFF OPEN. Python 3.11 with numpy and pytest runs
-the measurement code and its tests, and matplotlib draws the plots.
+rows stand in signoff/pending the verdict is SIGNOFF OPEN. The logic needs Verilator 5 and Icarus
+Verilog 12 or later, and the model g++ with C++17. Python 3.11 with numpy and pytest runs the
+measurement code and its tests, and matplotlib draws the plots.
 
 ## Layout of the project
 
 | Folder | What it holds |
 |---|---|
 | circuits/ | one SPICE subcircuit a block; horvek_line and horvek_dll are the levels above |
-| benches/ | ngspice decks of the benches; benches/behavioural holds the behavioural reference loop |
-| horvek/ | Python: waveform measurements, the loop bench driver, the plots |
+| benches/ | ngspice decks of the benches and the logic's reset testbench; benches/behavioural holds the behavioural reference loop |
+| rtl/ | the logic: horvek_ctrl with horvek_search, horvek_lockdet and horvek_regs |
+| model/ | the phase-domain model, its harness with the Verilated logic, the rtl bench cases and the tt parameter file |
+| horvek/ | Python: measurements, the loop bench, characterisation with the model and agreement benches, the rtl bench driver, the plots |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest cases, their inputs in tests/cases and the planted faults in tests/faults |
-| doc/ | block notes, the design review table and the design failures met on the way |
+| doc/ | the plan as changed, block notes, the register map, the model, the design review table and the design failures met on the way |
 | plots/ | the committed plots |
 
 ## CPU time
 
-Each bench runs one ngspice thread a corner. CPU times of one corner, from the runs above:
+Each bench runs one ngspice thread a run; the model and agreement benches run two workers. CPU
+times of one corner, from the runs named above:
 
-| Bench | CPU a corner |
-|---|---|
-| loop | 13 to 14 min |
-| delayline | 3.0 min (tt) |
-| divider | 7 to 10 min |
-| bias | 3 s |
-| pump (no row) | 1 min |
-| pfd (no row) | 1.7 min |
-| tuning (no row, plots only) | under 8 min |
+| Bench | CPU a corner | Budget in the plan |
+|---|---|---|
+| loop (two runs at ss in CI: normal and doubled wire) | 19 to 21 min | 15 min |
+| agreement (characterisation, model, transistor run) | 18 to 22 min | 12 min |
+| model (characterisation and model) | 11 to 15 min | 6 min |
+| delayline | 2.6 to 3.4 min | 5 min |
+| sense | 1.2 to 2.5 min | |
+| divider | 1.9 to 2.1 min | 1 min |
+| rtl (build, 24 cases, Icarus reset test) | under 1 min | 2 min |
+| bias | 4 s for three corners | 1 min |
 
-`make test` took 18 minutes of wall time in CI on 8 cores (1093 s, of which 943 s for the
-sign-off run's specification rows and 143 s for its fault run). The loop bench stays within the
-15 CPU minutes a corner that the plan gives it; the divider bench runs the whole line and takes
-7 to 10 minutes against the plan's 1 minute.
+The model and agreement benches spend most of their time on the 48 line runs that build the
+delay tables (16 bands at three temperatures), and both are over the plan's budget, as are the
+loop and divider benches. The last CI run before the model, agreement and rtl benches took 18 minutes
+on 8 cores.

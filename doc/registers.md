@@ -88,14 +88,14 @@ The bits are the macro's retiming flops as of the reading cycle (no extra regist
 
 ## Control sequence
 
-The outputs band[3:0], preset, level[1:0] and arm come straight from flops. level: 0 is 0.4 vdd, 1 is 0.5 vdd, 2 is 0.6 vdd (the fast edge), 3 is 0.58 vdd (the search tap). preset = 1 ties vctrl to that tap and holds the pump off.
+The outputs band[3:0], preset, level[1:0] and arm come straight from flops. level: 0 is 0.4 vdd, 1 is 0.5 vdd, 2 is 0.62 vdd (the closing tap, just above the range_hi threshold), 3 is 0.58 vdd (the search tap). preset = 1 ties vctrl to that tap and holds the pump off.
 
 | Step | Cycles | band | preset | level | arm | What happens |
 |---|---|---|---|---|---|---|
 | Reset | while rst_n = 0, and 2 after | 8 | 1 | 1 | 0 | reset synchroniser |
 | INIT | 8 | 8 | 1 | 1 | 0 | vctrl held at mid-rail, pump off |
 | SEARCH | 4 trials of 12, plus 12 for an edge check | trial | 1 | 3 (0 for the slow check) | 0 | see below |
-| CLOSE | 4 | result | 1 | 2 | 0 | vctrl preset to the fast edge with the search band |
+| CLOSE | 8 | result | 1 | 2 | 0 | vctrl preset to the fast edge with the search band; the last 4 samples must read short |
 | ARM | 1 | result | 1 | 2 | 1 | PFD armed; it waits for the next tap 8 edge |
 | RUN | until an event | result | 0 | 2 | 1 | pump on; settle count, then lock and range checks |
 | HOLD | terminal | kept | 0 | 2 | 1 | stopped after a loss of lock with auto_relock = 0; the loop stays closed, locked stays 0 |
@@ -107,7 +107,9 @@ Search. Each trial loads a band, waits 4 cycles, takes 8 samples and reads short
 - Result 15: band 15 is tried at level 0 (0.4 vdd). If it reads short, search_fail: the reference is too slow even for band 15 at the slow edge.
 - Forced band: no SAR. The forced band must read short at level 3 and long at level 0, else search_fail. The two checks cost 24 cycles.
 
-A search without edge check takes 48 cycles; with one, 60. From rst_n rising, a normal run at the reset value of SETTLE reaches locked in about 2 + 8 + 48 + 5 + 32 + 8 = 103 cycles (206 ns at 2.0 GHz) plus the loop's own settling.
+A search without edge check takes 48 cycles; with one, 60. From rst_n rising, a normal run at the reset value of SETTLE reaches locked in about 2 + 8 + 48 + 9 + 32 + 8 = 107 cycles (214 ns at 2.0 GHz) plus the loop's own settling.
+
+CLOSE. If any of the last 4 samples of CLOSE reads long, the line is still longer than T at the closing tap and the armed detector would pair tap 8 with the wrong reference edge. That is a loss of lock: lost_lock is set, and with auto_relock the sequence restarts with a full search. This happens after a large reference step, where one band step is not enough.
 
 RUN. The first SETTLE cycles are not judged. After them:
 

@@ -1,0 +1,122 @@
+# Horvek architecture
+
+Horvek is an eight-phase delay-locked loop on ASAP7 at 0.7 V. It takes the 2.0 GHz fabric clock (1.6 to 2.4 GHz) and gives the link receivers eight buffered phases, 62.5 ps apart at 2.0 GHz, for mesochronous sampling. A 500 MHz logic block calibrates it, watches lock, tracks temperature, and holds the registers. This plan was changed after its design reviews, whose findings the design review table keeps, and the last section lists what changed since the first loop.
+
+```
+ ref ─► inbuf ─► stage0 ─tap0─► stage1 ─tap1─► … ─► stage8 ─tap8─► stage9 (dummy load)
+                 (dummy)   │                            │
+                         buf0 ─► PFD ref (armed)      buf8 ─► phase8, PFD fb
+                         buf0s ─► sense clock         buf1..7 ─► phase1..7
+   BMR ─ nbias ─► bias gen ◄─ vctrl ─► vbn, vbp ─► every stage
+       └─ nbias ─► pump (cascoded) ─► vctrl ─ filter C
+                   preset ladder 0.4 / 0.5 / 0.58 / 0.62 vdd ─► preset switch
+                   comparator ladder 0.4 / 0.6 vdd ─► range comparators
+   sense flops on buf0s: taps 2, 3, 5, 8 and the lock window pair; div4 on the falling edge
+   retiming flops on clk_logic ─► s2 s3 s5 s8 early late range_lo range_hi ─► logic
+   logic (clk_logic): sequencer, search, lock and range tracking, registers
+        ─► band[3:0], preset, level[1:0], arm
+```
+
+## The loop
+
+The reference enters through an input buffer and a dummy stage, so stage 1 sees the same edge as every other stage. Taps 0 to 8 each drive an identical inverter-chain buffer into 20 fF. The PFD compares buffered tap 8 with buffered tap 0, so the loop makes the line one period long between two identical buffer outputs. Phases 1 to 8 are buffered taps 1 to 8, and a dummy stage 9 loads tap 8 like every other tap. A second copy of the tap 0 buffer (buf0s) clocks the sense flops, and every buffered output carries the same detector load, real or dummy, so no tap is loaded differently.
+
+Each stage is two identical current-starved inverters, NMOS and PMOS starved, with switched MOS loads on both outputs. Four band bits switch binary-weighted loads, so band 0 is fastest and band 15 slowest. The bias generator makes vbn and vbp from two legs: a fixed leg mirrored from the beta-multiplier carries about 80% of the stage current, and a source-degenerated leg gated by vctrl adds up to 20% with nearly constant transconductance across the window. Higher vctrl means more current and less delay.
+
+This split is the technique that sets Horvek apart. The control voltage trims only about plus or minus 10% of the current, so the delay gain at lock is close to a fixed fraction of T, and the loop gain per cycle stays nearly the same in every band, corner and frequency. The line never stops, because the fixed leg keeps current flowing at any vctrl. vbn is decoupled to vss and vbp to vdd, so supply ripple leaves each starving device's gate-source voltage alone.
+
+The charge pump is cascoded on both sides and biased from the beta-multiplier. It drives a grounded filter capacitor, which stands for a metal finger capacitor since the kit has none. The control window is 0.4 vdd to 0.6 vdd, narrow enough that each pump stack keeps about 266 mV at 0.665 V. A switched resistor ladder gives 0.4 and 0.5 vdd, a search tap at 0.58 vdd (level 3) and a closing tap at 0.62 vdd (level 2). The closing tap sits just above the range_hi threshold, so the loop must pull vctrl down through 0.6 vdd before it can read locked, and a dead pump leaves range_hi set. The preset switch ties vctrl to the tap that level[1:0] selects while the pump is off, and two clocked comparators compare vctrl with 0.4 and 0.6 vdd from a second, always-on ladder.
+
+The PFD is armed by the logic and then ignores buffered tap 0 until the first buffered tap 8 edge has arrived. Without this, a loop closed with the line shorter than T pairs each reference edge with its own delayed copy and pumps to the rail.
+
+The sense flops sample buffered taps 2, 3, 5 and 8 on the rising edge of buf0s. s2 = 1 (D between 2 T and 4 T) marks a harmonic lock that the other bits can miss. Because tap k trails tap 0 by kD/8, the bits decode as follows for a line delay D under 2.67 T: s3 = 1 means long or harmonic (D over 1.33 T), s3 s5 = 0 0 means short (D under 0.8 T), and s3 s5 = 0 1 means in range, where s8 = 1 is short (D under T) and s8 = 0 is long. The lock window pair samples tap 8 against tap 0 shifted by plus and minus w (three matched inverter pairs). The sense flop still reads a rising edge that arrives up to s after its clock (4 to 7 ps over corners), which takes s off the early side of the window and adds it to the late side, so w is sized for w - s and w + s of at least 20 ps at every corner (w about 30 to 57 ps). The TSPC divide-by-4 runs on the falling edge of buf0s, so the TSPC retiming flops on clk_logic take every bit about half a period after it changes.
+
+## Blocks and budgets
+
+One block a file under circuits/, with benches/, rtl/, model/, sw/, horvek/ (Python), flow/, signoff/, tests/ and doc/ beside it. Leaf blocks are the signoff cells. horvek_line and horvek_dll are the levels above, and the decks include them.
+
+The macro horvek_dll has the ports ref, phase1 to phase8, clk_logic, band0 to band3, preset, level0, level1, arm, s2, s3, s5, s8, early, late, range_lo, range_hi, vdd and vss. Its digital inputs are static between logic cycles and come from the logic's flops. Its power row counts every block in it.
+
+| Block | File | Ports | Design targets at tt, 2.0 GHz |
+|---|---|---|---|
+| Input buffer | horvek_inbuf | ref, ref_line, vdd, vss | two inverters into stage 0 |
+| Beta-multiplier | horvek_bmr | nbias, vdd, vss | 10 uA, start-up leg, starts on 1 us and 100 us supply ramps at every corner and crossing |
+| Bias generator | horvek_bias | vctrl, nbias, vbn, vbp, vdd, vss | fixed leg 80%, degenerated control leg; vbp decap to vdd, vbn to vss |
+| Delay stage | horvek_stage | in, out, band0..band3, vbn, vbp, vdd, vss | in its band, 500 ps over eight stages inside the window; starving devices sized for sigma(dI/I) under 2.5% |
+| Phase buffer | horvek_phasebuf | in, out, vdd, vss | inverter chain, even count, into 20 fF plus one detector load, under 20 ps |
+| PFD | horvek_pfd | ref, fb, arm, up, dn, vdd, vss | three-state, NAND reset, reset pulse 30 to 50 ps, arming flop |
+| Charge pump | horvek_pump | up, dn, nbias, preset, level0, level1, vctrl, vdd, vss | 50 uA, up and down within 5% over 0.4 to 0.6 vdd, 200 fF filter, ladder and preset switch |
+| Comparator | horvek_comp | inp, inn, clk, out, vdd, vss | clocked, resolves 5 mV, two instances on vctrl |
+| Lock window | horvek_window | in, out, vdd, vss | matched inverter-pair delay w, w - s at least 20 ps at every corner; two instances |
+| Divider | horvek_div4 | clk, clk_logic, vdd, vss | TSPC, divides by 4 from 1.6 to 2.4 GHz |
+| Sampler | horvek_sampler | d, clk, clk_logic, q, vdd, vss | TSPC sense flop and retiming flop, one bit; six instances (taps 2, 3, 5 and 8 and the window pair) |
+
+| Budget | Figure | Specification |
+|---|---|---|
+| Loop gain per cycle | g = Icp Kdl / C = 0.15, within 0.072 to 0.27 at every lock point, band and corner | bandwidth 20 to 150 MHz (g 0.061 to 0.375) |
+| Delay gain at lock | Kdl about 0.6 ps/mV at 2.0 GHz, within plus or minus 30% over the window | |
+| Bands | 16; each spans at least 1.2 to 1 over the window; adjacent overlap at least 20% at every corner and crossing and with doubled wire load; the least significant load an explicit capacitor well above its switch's node and wire, so wire load keeps the binary weighting; 3.9 to 1 in all at tt | overlap at least 10% |
+| Line range | covers 417 to 625 ps at tt, ss, ff and the crossings; band 8 stays under 2.67 T at 2.4 GHz | 417 to 625 ps |
+| Static phase error | pump mismatch 2 ps, detector path mismatch 2 ps, feedthrough and leakage 1 ps | 8 ps |
+| Matching | sigma a starved inverter under 0.7 ps; spacing about 2.7 sigma of a stage | spacing within 5 ps |
+| Duty cycle | at tap 8, 6 sigma_inv / T = 0.84% sigma, worst of 20 seeds about 2% | 50 plus or minus 3% |
+| Ripple jitter | about 4 ps pk-pk open loop, 3 ps closed | 12 ps |
+| Power | line 180, buffers 290, bias 60, PFD and pump 60, divider, samplers and comparators 100, input 40 uW: 0.73 mW | 1.2 mW |
+
+Loop bandwidth is f_bw = -ln(1 - g) Fref / 2 pi, about 52 MHz for g = 0.15. Because Kdl scales with T, the bandwidth is nearly the same at 1.6 and 2.4 GHz.
+
+## Logic
+
+rtl/ holds horvek_ctrl (top), horvek_search, horvek_lockdet and horvek_regs, all on clk_logic with an asynchronous reset released synchronously. The analog macro takes band[3:0], preset, level[1:0] and arm, and returns s2, s3, s5, s8, early, late, range_lo and range_hi.
+
+After reset the sequencer holds vctrl at mid-rail (level 0.5 vdd) for 8 logic cycles with the pump off. The search then runs a four-step SAR with vctrl preset at the search tap (level 3, 0.58 vdd). At each trial it waits 4 logic cycles and takes a majority of 8 samples, and keeps the slowest band that still reads short. T then lies inside that band, between its fastest delay and the next band's fastest delay, for any positive overlap. If the result is band 0 and band 0 reads long, the reference is too fast. If it is band 15, vctrl is preset to the slow edge (0.4 vdd) and band 15 must read long, else the reference is too slow. Either failure sets search_fail and stops.
+
+The loop closes from the fast edge (the 0.62 vdd closing tap), where the line is short: arm is set, then preset is released with the pump on. After the settle count (32 logic cycles), locked is set once the window pair reads in-lock, s2 s3 s5 read 0 0 1 and neither range flag is set, for 8 samples in a row. Any of these failing for 4 logic cycles in a row clears locked and sets lost_lock.
+
+While locked, range_lo (vctrl at the slow edge, the line too fast) steps the band up by one, and range_hi steps it down by one. Each step closes the loop again from the fast edge. A step past band 0 or 15 is a loss of lock. With auto_relock, a loss of lock starts the whole sequence again. A forced band skips the search but keeps every check.
+
+| Offset | Register | Fields |
+|---|---|---|
+| 0x00 | CTRL | 0 soft_reset (self-clearing), 1 auto_relock, 2 force_band, 3 track_enable, 7:4 forced band |
+| 0x04 | STATUS | 0 locked, 1 search_done, 2 search_fail, 3 lost_lock (write 1 to clear), 4 harmonic_seen, 5 range_step_seen |
+| 0x08 | BAND | 3:0 band in use |
+| 0x0C | SETTLE | settle count in logic cycles |
+| 0x10 | SAMPLES | 7:0 s2, range_hi, range_lo, late, early, s8, s5, s3 as last retimed |
+| 0x14 | ID | fixed identifier |
+
+The register port is a 32-bit APB subset synchronous to clk_logic.
+
+## Model and software
+
+model/ is a C++ phase-domain loop stepped once a reference cycle. Per cycle it takes the line delay from the fitted table D(band, vctrl), forms the edge times of taps 0, 3, 5 and 8 and of the window pair, pairs the PFD's edges as the armed detector does, adds the pump charge (I_up and I_dn as fitted against vctrl, over the error plus the reset pulse), and updates vctrl by that charge over C. The sampled bits come from those edge times, and the Verilated logic steps every fourth cycle with the retiming latency. A temperature ramp moves the delay table between the corner's own 0 C and hot fits. The harness links the model, the logic and the C bring-up routine (sw/), which resets the loop, forces and releases a band, polls lock and returns the band or the failure. horvek/ is the Python package: block characterisation that fits the model, the measurements of spacing, duty cycle and lock time, the noise budget and the plots.
+
+## Verification
+
+signoff/horvek.toml is one configuration of kind models that includes the locked limits. CPU budgets are for one thread.
+
+| Bench | Kind | Figures | CPU a corner |
+|---|---|---|---|
+| delayline | deck | line_min_ps, line_max_ps, overlap_min_pct over 0.4 to 0.6 vdd | 5 min |
+| mismatch | command, 20 seeds, delvtrand sigma 15 mV/sqrt(nfin), 4 workers | spacing_error_ps, duty_min_pct, duty_max_pct; line set to 500 ps by two vctrl runs and a check | 10 min |
+| bias | deck | started, on 1 us and 100 us supply ramps | 1 min |
+| divider | deck | works: divider, sense and retiming at 1.6, 2.0, 2.4 GHz | 1 min |
+| loop | command: picks the band as the search would, then the whole transistor deck | locked, static_error_ps, power_mw, jitter_pp_ps | 15 min |
+| model | command, every block in cell | lock_cycles, lock_cycles_1600, lock_cycles_2400, bandwidth_mhz, bandwidth_min_mhz, bandwidth_max_mhz | 6 min |
+| agreement | command, as model, then a transistor run | step_error_pct | 12 min |
+| noise | command | rj_rms_ps (an estimate) | 3 min |
+| rtl | command, no corners | cases, failures, unknown_outputs | 2 min |
+| flow | command, no corners | drc_violations, unrouted_nets, setup and hold slack at slow and fast | 8 min |
+
+The loop deck starts at the chosen band from the fast edge, armed, as the logic closes it, and prints the opening phase error. It settles, measures static error and power over 32 cycles, then adds 10 mV pk-pk 50 MHz ripple and measures the last phase's time-interval error over two ripple periods. The phase error is buffered tap 8 against buffered tap 0 plus T, at half swing. The agreement run steps the loop inside, not at the reference: it starts the transistors from the model's lock voltage offset by 25 ps of delay, and compares the error's decay cycle by cycle with the model started the same way. CI runs signoff on 8 cores within 30 minutes.
+
+Outside CI, make targets run each block's shortest bench at ss and 0 C, at ff and 105 C at 0.665 V, and with the passives against the transistors (res_scale and cap_scale swapped), and rerun every bench with cwire doubled to report how each margin moves.
+
+Four faults come with the parts they test: a pump mirror slip that moves the model's bandwidth, a band-switch or detector slip caught by the delay-line or loop rows, a search decision slip caught by the rtl bench, and a flow constraint slip caught by the slack rows.
+
+## Changes since the first loop
+
+- The lock window is wider (above): the first window of 10 to 30 ps left under 20 ps on the early side once the sense flop's offset was measured.
+- The loop closes from a 0.62 vdd tap instead of 0.6 vdd. At 0.6 vdd a dead pump held vctrl on the range_hi threshold, where the comparator's offset alone decided whether the loop read locked.
+- SAMPLES carries s2 in bit 7, so software can see a harmonic read.
+- Every device carries its source and drain junction areas. To keep the line range with the added capacitance, the starving devices and bias diodes have 6 fins (4 before), the stage current is 1.5 times the first one, the control leg is 12 fins over 3.6k, and the stage's input switches are slvt so the starving devices stay saturated at ss.
+- Buffered phases that drive no detector carry a dummy copy of the detector's input stage, so every buffered output sees the same load.

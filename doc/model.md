@@ -1,0 +1,174 @@
+# Loop model
+
+The loop model is a phase-domain description of the Horvek DLL in C++ (model/), stepped once a reference cycle. It carries the line delay, the armed detector, the pump and filter, the preset ladder, the sense flops and the range comparators, and it runs the real logic: the harness links it with horvek_ctrl as Verilated from rtl/. The line and pump come from tables that the characterisation fits to the block benches at each corner, so the model is as good as its parameter file, and everything else in it is timing that the architecture fixes.
+
+We use it for three things: lock time and bandwidth at every corner, the comparison with the transistor loop, and the rtl bench, which runs the logic's self-checking cases around it.
+
+## Line
+
+The line delay D (buffered tap 0 to buffered tap 8 on a running line) is read from the fitted table at the band in use:
+
+D = D(band, vctrl, temperature)
+
+Each table is linear between its vctrl points. Below the first and above the last point we hold the end value, because the control leg only trims the stage current and the delay flattens out there. This is the one place the model is not physical, and it only matters once vctrl has left the window by a wide margin (a railed loop reads a flat line). Between two characterised temperatures the delay is linear in temperature. Outside them it holds the nearest table.
+
+Tap k (0 to 8) trails tap 0 by k D / 8. Every tap is a 50% duty square wave, since the reference is one and the line passes both edges through the same stages. The falling edge of launch n is at t_n + T_n / 2 + k D_n / 8. Buffered tap 0 and buf0s share the offset of every buffered tap, so we count time from buffered tap 0 and the buffers drop out.
+
+## Edges and phase error
+
+Reference edge n (buffered tap 0) is at t_n, and t_(n+1) = t_n + T_n, where T_n is the reference period in force at edge n. A case may change T or move the next edge to apply a frequency or phase step. The edge launched at t_n comes out of tap 8 at t_n + D_n, with D_n set by the control voltage as it stands just after the detector's reset that follows edge n. An edge already in the line keeps its delay when the band or vctrl changes.
+
+The line does not see vctrl at once. vbn and vbp are decoupled and follow the bias generator with a delay, so the line is set by
+
+v_line(n) = vctrl(n) + (v_line(n-1) - vctrl(n)) exp(-T / bias_tau)
+
+with bias_tau from the parameter file (the key is optional, and without it v_line = vctrl). D_n is read at v_line.
+
+The phase error of cycle n is
+
+e_n = (t_n + D_n) - t_(n+1) = D_n - T_n
+
+which is tap 8 against tap 0 plus T, as the transistor loop bench measures it. A negative error means the line is short.
+
+## Detector
+
+The detector is a three-state PFD with an arming input, modelled edge by edge:
+
+- A tap 8 edge (fb) sets dn and a tap 0 edge (ref) sets up. Once both are set they stay on together for the reset pulse t_rst and are then cleared.
+- An edge of either input that arrives while the reset pulse is on is lost, as in the flops, whose masters are held cleared through the reset.
+- With arm low the detector is cleared and the pump sees nothing. After arm rises, ref edges are ignored until the first fb edge has arrived.
+
+In normal operation the line is shorter than T when the loop closes. The first fb edge after arming then pairs with the next reference edge, and dn is on for T - D + t_rst while up is on for t_rst. Every later fb edge pairs the same way.
+
+The model does the physical thing when D is longer than T. Say D = T + 25 ps when the loop closes. The first fb edge comes 25 ps after a reference edge that the detector has ignored, so it pairs with the following reference edge, and dn is on for T - 25 ps + t_rst. At 2.0 GHz with 50 uA into 200 fF this takes over 100 mV off vctrl in one cycle and the line grows by tens of picoseconds. The next fb edge comes less than t_rst after its reference edge, lands inside the reset pulse and is lost, so the detector falls into the ref-then-fb pairing and up pulses bring the line back to T. With an excess over t_rst nothing is lost, every pairing stays on the wrong edge, and vctrl runs to the slow end. On the linear test tables of the model's pytest cases (tests/cases/model_linear.txt, 1 ps/mV, 40 ps reset pulse), `--open 5 0.325` (T + 25 ps at 2.0 GHz) locks after one wrong cycle, `--open 5 0.29` (T + 60 ps) rails vctrl at 0 V, and band 12 opened at 2 T with `--freq-ghz 2.4` stays at 2 T. These are model runs. A line shorter than T at the close never meets this, which is why the logic always closes from the fast edge.
+
+## Pump and filter
+
+The pump charge of one pairing is
+
+Q = I_up(vctrl) t_up - I_dn(vctrl) t_dn
+
+with t_up and t_dn the on times above, both including the reset pulse. The currents are read from the fitted pump tables (linear, held at the end points). The filter takes vctrl += Q / C_filter, and vctrl is held between 0 and vdd. A pulse still open at the end of a step delivers its charge so far and carries on into the next step, so a line that never sends an fb edge still pumps. Because up and dn overlap for t_rst in every cycle, the static phase error is t_rst (I_dn - I_up) / I_up, for example 0.8 ps for 40 ps and a 2% mismatch.
+
+With preset = 1 the pump switches are open and vctrl settles toward the ladder tap that level selects:
+
+vctrl -> ladder[level] + (vctrl - ladder[level]) exp(-T / 0.7 ns)
+
+each cycle. The 0.7 ns time constant is the pump bench's 4.3 ns settling to 1 mV from 0 V at tt, taken as first order.
+
+## Sense flops and comparators
+
+The sense flops sample on every buf0s edge, at t_n. A TSPC sense flop reads a rising data edge that comes up to s (sense_offset) after buf0s as 1, so each bit is the level of its tap at t_n + s:
+
+| Bit | Level read |
+|---|---|
+| s2, s3, s5, s8 | tap 2, 3, 5, 8 at t_n + s |
+| early | tap 8 at t_n + s - w_early (tap 8 delayed by the early window) |
+| late | the inverse of tap 8 at t_n + s + w_late (buf0s delayed by the late window) |
+
+For a steady line this gives the decode of the architecture: s2 = 1 for D between 2 T and 4 T, s3 = 1 for 4 T / 3 to 8 T / 3, s5 = 1 for 0.8 T to 1.6 T, and s8 = 1 for T / 2 to T (and again for 1.5 T to 2 T). Every boundary moves by the offset (s8 still reads 1, short, for a line up to s longer than T). The window pair reads in lock for a tap 8 edge between s - w_early and s + w_late of buf0s. With the figures of the tt parameter file behind the results below (s = 6.0 ps, w_early = 40.9 ps, w_late = 38.0 ps, from the sense bench on the schematic) that is -34.9 to +44.0 ps.
+
+The range comparators compare vctrl with comp_lo and comp_hi. They decide on the falling edge of clk_logic and hold the decision for the next rising edge.
+
+## Clocking and the logic
+
+clk_logic is buf0s divided by 4 on its falling edge, so the logic steps on every fourth reference cycle, half a period after that cycle's buf0s edge. In the model:
+
+| Reference cycle n | What happens |
+|---|---|
+| n mod 4 = 1 | the comparators take vctrl (clk_logic falls) |
+| n mod 4 = 3 | clk_logic rises; the logic reads the sense bits of edge n and the comparator bits of cycle n - 2 |
+| n + 1 | band, preset, level and arm from that edge apply from reference edge n + 1 on |
+
+The reset pin reaches the logic at once (asynchronous assertion), and the reset values of band, preset, level and arm apply to the macro from the next edge.
+
+## One step
+
+Each reference cycle runs in this order:
+
+1. The logic's outputs from the last clk_logic edge become the controls.
+2. The detector takes every fb edge and the reference edge up to t_n + t_rst, and the pump charge of each pulse goes onto vctrl.
+3. With preset = 1, vctrl settles toward the ladder tap.
+4. v_line follows vctrl through the bias lag, D_n is read from the table at v_line, edge n is launched, and e_n is formed.
+5. The sense flops sample at t_n.
+6. On the comparator and logic cycles above, the comparators decide and the logic is clocked (with one APB transfer phase).
+7. One trace row is written.
+
+## Harness
+
+build/model/horvek_harness is built by `make -C model` (or `make build`), which Verilates rtl/*.sv with horvek_ctrl as the top and links it with the model. It takes `--params FILE` and optionally `--freq-ghz`, `--cycles`, `--temp` and `--trace OUT.csv`, and one mode:
+
+| Mode | What it does |
+|---|---|
+| `--from-reset` | the logic in reset for 16 cycles with the line at its reset band and a 90 degree error (D = 1.25 T, or the nearest the band reaches), then released; prints locked, lock_cycle, search_fail, band, vctrl and error_ps |
+| `--open BAND VCTRL` | logic bypassed, band held, armed with the pump on from an idle line, vctrl starting at VCTRL; prints vctrl and error_ps at the end |
+| `--query-vctrl BAND DELAY_S` | prints the vctrl at which the band's delay equals DELAY_S, and fails if the table does not reach it |
+| `--suite` | the rtl bench cases below |
+
+The trace has one row a reference cycle: the controls in force, vctrl, D_n, e_n, the sense bits of edge n, the comparators on that cycle, and locked, search_done and search_fail. search_done is STATUS bit 1 as last read over the register port, which the harness polls whenever no other transfer is queued.
+
+## rtl bench cases
+
+The rtl bench (`python3 -m horvek.rtlbench`) builds the harness from source in its own folder, runs `--suite` on the committed tt parameter file and the Icarus reset test, and prints cases, failures and unknown_outputs. Each case prints one line with its outcome and what it saw. A lock is judged locked now, with the band reaching T inside the comparator window and |e| under 8 ps. Where the search runs, the band it closes on must also be the slowest band that reads short at the search tap, which we work out with the model's own sense flops.
+
+| Case | Set-up | Expected |
+|---|---|---|
+| lock_1.6ghz, lock_2.0ghz, lock_2.4ghz | from reset | locked within 800 cycles, search kept the expected band |
+| reference_too_fast, reference_too_slow | T at 0.85 of band 0 at the fast edge, or 1.15 of band 15 at the slow edge | search_fail within 1600 cycles, never locked |
+| forced_band12_2.4ghz_harmonic, forced_band15_2.4ghz_harmonic | forced slow band at 2.4 GHz, where the line is well over T | never locked; rejected by the forced band's check or as a harmonic |
+| pump_dead, pump_reversed | pump gain 0 or -1, T halfway between two bands' fast edges | never locked in 2400 cycles |
+| forced_band_unreachable | the slowest band that stays 10 ps under T at the slow edge, forced, same T | never locked |
+| overlap_10pct_*, overlap_20pct_* | tables with every adjacent overlap set to 10% or 20%, T 1 ps under one band's slow edge or 1 ps over the next band's fast edge | locked, search kept the expected band |
+| search_tap_short_*, search_tap_long_* | T 0.01 ps over or under a band's delay at the search tap | locked, search kept the expected band |
+| temperature_ramp_up, temperature_ramp_down | locked at 0 C, ramped to 105 C over 20000 cycles, then back | locked at the end, lost_lock never set |
+| temperature_ramp_spread_up, temperature_ramp_spread_down | as above on tables whose 105 C line is 0.75 of the 0 C line | locked at the end, at least one range step, lost_lock never set |
+| reset_during_search | rst_n for 8 cycles at the third search trial | locked, search kept the expected band |
+| step_2.0_to_2.2ghz_tracked, step_2.0_to_2.2ghz_relock | locked at 2.0 GHz, reference stepped to 2.2 GHz, tracking on or off | locked again, through a range step or through lost_lock and auto_relock |
+| step_1.6_to_2.0ghz_tracked | locked at 1.6 GHz, reference stepped to 2.0 GHz, CTRL at its reset value | locked again by either path |
+
+The overlap tables are derived from the fitted ones. Each band keeps its own curve and is shifted as a whole, band 0 in place, so that its slow edge (comp_lo) overlaps the next band's fast edge (comp_hi) by the given share of the narrower span, the measure of the delayline bench. Shifting keeps the delay gain of the fit. The temperature ramp is far faster than any real one (105 C in 10 us at 2.0 GHz), which only makes it harder for the logic to follow. On the fitted tables the line hardly moves with temperature near the fast edge, where the search puts the lock point, so the ramp may need no band step at all. The spread tables make the line 25% faster at 105 C than at 0 C at every band and vctrl, the move that the design review expected from a beta-multiplier with a plain resistor, so the logic must step the band to hold lock.
+
+A case whose check fails stays in the list with FAIL and its detail. With the deliberate search decision slip applied to a copy of the tree, the search keeps the wrong end of the bands, so every case that must lock fails, and so does reference_too_fast.
+
+## Results
+
+The figures below are from the rtl bench (`python3 -m horvek.rtlbench`) on model/params_tt.txt, which the model bench wrote at tt from the schematic of the current blocks. They are model runs around the Verilated logic.
+
+| Figure | Value |
+|---|---|
+| cases | 24 |
+| failures | 0 |
+| unknown_outputs (Icarus reset test) | 0 |
+| band kept at 1.6, 2.0 and 2.4 GHz | 15, 10, 7 |
+| locked from the start of reset at 1.6, 2.0 and 2.4 GHz | cycle 491, 443, 443 |
+| static phase error at lock, 1.6, 2.0 and 2.4 GHz | 0.83, 0.81, 0.97 ps |
+| failures with the search decision slip | 18 |
+| CPU time, harness build included | about 40 s |
+
+The case step_1.6_to_2.0ghz_tracked first failed and found a fault in the logic: after a large reference step one band step left the line longer than T at the closing tap. The logic now checks that the line reads short before it arms (see the failure note "Logic: a band step after a large reference step closed on the wrong edge").
+
+## Fitting the tables
+
+The characterisation (horvek/characterise.py) makes a parameter file for one corner from block runs of the schematic at that corner, through the same netlist that signoff simulates. Two ngspice workers share the runs, one thread each.
+
+| Parameter | Run |
+|---|---|
+| delay tables | the line fixture running at 2.0 GHz in each band, vctrl ramped over 0.34 to 0.66 vdd, one delay a cycle, at the corner's own temperature and at 0 C and 105 C (48 runs) |
+| bias_tau | a 10 mV vctrl step into the bias generator, time for the line's bias to cover 63% of it |
+| iup, idn, ladder | the pump with its own switch drive held on, currents over the same grid, and each preset tap read back |
+| reset_pulse | the real detector driving the real pump, time both switches are driven on |
+| sense_offset, window_early, window_late | a data clock slightly slower than buf0s walks tap 8 past the s8 flop, and the window pair, at the macro's loads |
+| comp_lo, comp_hi | each comparator on a 200 fF copy of vctrl, stepped across its tap one step a logic cycle |
+| filter_c | read from the netlist, with the corner's cap_scale |
+
+On a ramp the bias lines lag vctrl, so each delay is given the static vctrl that its edge saw, read back from vbn and vbp at each stage's transit (see the failure note "Model fit: delay against a ramped vctrl"). A natural cubic spline through the delays gives the table on the grid, and a second run with vctrl held at the search tap checks it (table_check_ps, under 0.1 ps at tt). Slow bands at 0 C can lose their first pulses low in the window at ss, and there the table is extended linearly and the bench prints how many points it extended (table_extended_points).
+
+The model bench then runs the harness: from reset with a 90 degree error at 1.6, 2.0 and 2.4 GHz for the lock time (horvek.measure.lock_cycles on the trace), and at 1.6, 1.8, 2.0, 2.2 and 2.4 GHz from a line 4 ps short in the band the search keeps there for the bandwidth. The bandwidth is the -3 dB frequency of the closed-loop transfer that horvek.measure forms from the error's step response by FFT, not the g formula. model/params_tt.txt is the tt file that the rtl bench uses, written by the model bench at tt.
+
+## Agreement with the transistors
+
+The agreement bench fits the model again (no result is shared with the model bench), then runs the corner's whole transistor macro in the band the model's search keeps at 2.0 GHz. A line that opens 25 ps long or short cannot be armed directly on transistors, because the first tap 8 edge after arming must lead the next reference edge by 35 to 45 ps before the detector takes it (see the failure note "Agreement run: a 25 ps start cannot be armed directly"). So the run closes the loop as the logic does, armed while preset holds vctrl on the search tap, and picks the reference period at which the model's line at that tap is 25 ps shorter than T. The search tap is then the model's lock voltage offset by 25 ps of delay. The model starts the same way at the same period, and the bench compares the two errors cycle by cycle over 40 cycles, each less its own final value, and prints the largest difference as a share of 25 ps (step_error_pct).
+
+At tt (`signoff sim signoff/horvek.toml agreement --corner tt`, schematic against the model) the search keeps band 10, the run is at 1.958 GHz, and both errors open at -25.0 ps. The largest difference is 9.1% of the step (row at most 20%), and at ss it is 12.4% (band 6). The transistor loop starts a little slower than the model (decay ratios 0.96 and 0.89 over the first two cycles, against 0.89 and 0.84) and then runs at about 0.78 a cycle in both. Without the bias lag (bias_tau) the model took 17.4% at tt, because the line's bias covers 63% of a vctrl step only after 0.56 ns (tt) and 0.88 ns (ss). The model settles 0.7 ps short of T where the transistors settle within 0.1 ps, since its pump carries no switch charge. The comparison takes each error less its own final value, so that offset does not count.
+
+![Model against transistors on the agreement step at tt](../plots/agreement_tt.png)
