@@ -36,7 +36,7 @@ map and the sequence, and doc/model.md the model.
 Every transistor figure is from the schematic (transistors of the kit with junction areas, plain
 R and C scaled by the corner, 0.15 fF on every local net); nothing is drawn. Model figures are the
 C++ model fitted to that corner's block benches, and the logic figures are the Verilated logic
-around the model. Each figure names the bench that made it; the runs are `signoff sim signoff/horvek.toml BENCH --corner C` of this tree (schematic), with the loop closing from the 0.62 vdd tap.
+around the model. Each figure names the bench that made it; the runs are `signoff sim signoff/horvek.toml BENCH --corner C` (schematic), with the loop closing from the 0.62 vdd tap.
 
 | Figure | Specification | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -62,7 +62,7 @@ around the model. Each figure names the bench that made it; the runs are `signof
 | Lock from reset at 2.4 GHz | at most 800 cycles | 443 | 443 | 443 | model; tt, ff: model, ss: agreement |
 | Loop bandwidth at 2.0 GHz | 20 to 150 MHz | 84.4 MHz | 35.3 MHz | 141.1 MHz | model; tt, ff: model, ss: agreement |
 | Loop bandwidth over 1.6 to 2.4 GHz (stretch) | 20 to 150 MHz | 68.1 to 86.7 MHz | 35.3 to 46.6 MHz | 113.1 to 193.9 MHz (1.8 to 2.4 GHz) | model; tt, ff: model, ss: agreement |
-| Model against transistors, 25 ps step inside the loop | at most 20% | 9.1% | 12.4% | not run before this table | model and schematic, agreement |
+| Model against transistors, 25 ps step inside the loop | at most 20% | 9.1% | 12.4% | 15.5% | model and schematic, agreement |
 | Pump up and down at the lock point |  | 49.1, 49.8 uA | 49.2, 50.4 uA | 61.8, 62.6 uA | schematic, model |
 | PFD reset pulse |  | 55.2 ps | 74.1 ps | 43.7 ps | schematic, model |
 | **Logic** |  |  |  |  |  |
@@ -77,8 +77,8 @@ and the model finds no band for 1.6 GHz there: band 15 on a running line reads a
 680.4 ps. That row stands in signoff/pending, and the stretch bandwidth row misses at ff (193.9 MHz
 at 1.8 GHz, over 150). The ss ripple jitter (11.08 ps) meets its row with under 8% of margin. The
 PFD reset pulse is longer than the 30 to 50 ps of the plan at tt and ss, which adds
-t_rst (I_dn - I_up) / I_up, under 2 ps, to the model's static error budget. Single-bench figures
-above are from runs of this tree; the CI run repeats every row at every corner.
+t_rst (I_dn - I_up) / I_up, under 2 ps, to the model's static error budget. The CI run of `make test` on
+commit 291f625 read every figure above again at every corner, and gave the ff agreement figure.
 
 ![Tuning curves at tt](plots/tuning_tt.png)
 ![Lock transient at tt](plots/lock_tt.png)
@@ -141,5 +141,7 @@ times of one corner, from the runs named above:
 
 The model and agreement benches spend most of their time on the 48 line runs that build the
 delay tables (16 bands at three temperatures), and both are over the plan's budget, as are the
-loop and divider benches. The last CI run before the model, agreement and rtl benches took 18 minutes
-on 8 cores.
+loop and divider benches. The CI run of `make test` on commit 291f625 took 51 minutes of wall time on
+8 cores (2192 s for the specification rows, 773 s for the three faults), over the 30 minutes that
+the plan aims at. The doubled-wire loop run at ss starts only after the other loop runs, and the
+pump fault reruns the model bench at every corner.
