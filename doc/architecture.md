@@ -29,7 +29,7 @@ The charge pump is cascoded on both sides and biased from the beta-multiplier. I
 
 The PFD is armed by the logic and then ignores buffered tap 0 until the first buffered tap 8 edge has arrived. Without this, a loop closed with the line shorter than T pairs each reference edge with its own delayed copy and pumps to the rail.
 
-The sense flops sample buffered taps 2, 3, 5 and 8 on the rising edge of buf0s. s2 = 1 (D between 2 T and 4 T) marks a harmonic lock that the other bits can miss. Because tap k trails tap 0 by kD/8, the bits decode as follows for a line delay D under 2.67 T: s3 = 1 means long or harmonic (D over 1.33 T), s3 s5 = 0 0 means short (D under 0.8 T), and s3 s5 = 0 1 means in range, where s8 = 1 is short (D under T) and s8 = 0 is long. The lock window pair samples tap 8 against tap 0 shifted by plus and minus w (three matched inverter pairs). The sense flop still reads a rising edge that arrives up to s after its clock (4 to 7 ps over corners), which takes s off the early side of the window and adds it to the late side, so w is sized for w - s and w + s of at least 20 ps at every corner (w about 30 to 57 ps). The TSPC divide-by-4 runs on the falling edge of buf0s, so the TSPC retiming flops on clk_logic take every bit about half a period after it changes.
+The sense flops sample buffered taps 2, 3, 5 and 8 on the rising edge of buf0s. s2 = 1 (D between 2 T and 4 T) marks a harmonic lock that the other bits can miss. Because tap k trails tap 0 by kD/8, the bits decode as follows for a line delay D under 2.67 T: s3 = 1 means long or harmonic (D over 1.33 T), s3 s5 = 0 0 means short (D under 0.8 T), and s3 s5 = 0 1 means in range, where s8 = 1 is short (D under T) and s8 = 0 is long. The lock window pair samples tap 8 against tap 0 shifted by plus and minus w (three matched inverter pairs). The sense flop still reads a rising edge that arrives up to s after its clock (4.2 to 7.2 ps over corners in the sense bench, schematic), which takes s off the early side of the window and adds it to the late side, so w is sized for w - s and w + s of at least 20 ps at every corner (w of 29.5 to 57.2 ps over corners in the sense bench, schematic). The TSPC divide-by-4 runs on the falling edge of buf0s, so the TSPC retiming flops on clk_logic take every bit about half a period after it changes.
 
 ## Blocks and budgets
 

@@ -66,7 +66,7 @@ The sense flops sample on every buf0s edge, at t_n. A TSPC sense flop reads a ri
 | early | tap 8 at t_n + s - w_early (tap 8 delayed by the early window) |
 | late | the inverse of tap 8 at t_n + s + w_late (buf0s delayed by the late window) |
 
-For a steady line this gives the decode of the architecture: s2 = 1 for D between 2 T and 4 T, s3 = 1 for 4 T / 3 to 8 T / 3, s5 = 1 for 0.8 T to 1.6 T, and s8 = 1 for T / 2 to T (and again for 1.5 T to 2 T). Every boundary moves by the offset (s8 still reads 1, short, for a line up to s longer than T). The window pair reads in lock for a tap 8 edge between s - w_early and s + w_late of buf0s. With the figures of the tt parameter file behind the results below (s = 6.0 ps, w_early = 40.9 ps, w_late = 38.0 ps, from the sense bench on the schematic) that is -34.9 to +44.0 ps.
+For a steady line this gives the decode of the architecture: s2 = 1 for D between 2 T and 4 T, s3 = 1 for 4 T / 3 to 8 T / 3, s5 = 1 for 0.8 T to 1.6 T, and s8 = 1 for T / 2 to T (and again for 1.5 T to 2 T). Every boundary moves by the offset (s8 still reads 1, short, for a line up to s longer than T). The window pair reads in lock for a tap 8 edge between s - w_early and s + w_late of buf0s. With the figures of model/params_tt.txt behind the results below (s = 5.3 ps, w_early = 41.0 ps, w_late = 37.9 ps, from the model bench's characterisation of the schematic at tt) that is -35.7 to +43.2 ps.
 
 The range comparators compare vctrl with comp_lo and comp_hi. They decide on the falling edge of clk_logic and hold the decision for the next rising edge.
 
