@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/horvek.toml
 
-.PHONY: all build loop test pytest signoff pending plots delayline bias divider sense pump pfd tuning harmonic model agreement rtl behavioural clean
+.PHONY: all build loop test pytest signoff pending plots delayline bias divider sense pump pfd tuning harmonic model agreement rtl behavioural clean crossings wire2
 
 all: build loop
 
@@ -40,6 +40,10 @@ rtl:
 behavioural:
 	cd $$(mktemp -d) && ngspice -b $(CURDIR)/benches/behavioural/loop_behavioural.sp
 	cd $$(mktemp -d) && ngspice -b $(CURDIR)/benches/behavioural/loop_behavioural_unarmed.sp
+
+# Crossings and doubled-wire reruns, each run in its own copy of the tree; JOBS runs at once
+crossings wire2:
+	$(PYTHON) -m horvek.sweeps $@ --jobs $(or $(JOBS),4)
 
 plots:
 	$(PYTHON) -m horvek.plots

@@ -86,6 +86,8 @@ Xup_splain up_splain vdd 0 pfd_load
 Xdn_splain dn_splain vdd 0 pfd_load
 
 .option method=trap
+.csparam res_run={res_scale}
+.csparam cap_run={cap_scale}
 .tran 1p 2.8n 0 1p
 
 .control
@@ -164,6 +166,10 @@ print lag_up_ps lag_dn_ps reset_ps lead_up_ps lead_dn_ps fine_net_ps
 print armed_up_ps armed_dn_ps unarmed_up_ps unarmed_dn_ps
 print right_pairing_armed wrong_pairing_unarmed unarmed_wrong_cycles
 print short_right_pairing_armed short_unarmed_wrong_cycles
+
+* passive spread that this run saw
+echo "res_scale_run = $&res_run"
+echo "cap_scale_run = $&cap_run"
 .endc
 
 .end

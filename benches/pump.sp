@@ -1,6 +1,8 @@
 Horvek charge pump: static currents, balanced-pulse drift and preset levels
 
 .option method=trap
+.csparam res_run={res_scale}
+.csparam cap_run={cap_scale}
 
 * separate supplies for the reference and the pump
 Vdd_b vdd_b 0 {vdd}
@@ -135,5 +137,9 @@ echo preset_release_mv = $&release_mv
 echo static_uA = $&iidle_ua
 echo preset_uA = $&ipre_ua
 echo pulsing_uA = $&ipulse_ua
+
+* passive spread that this run saw
+echo "res_scale_run = $&res_run"
+echo "cap_scale_run = $&cap_run"
 .endc
 .end

@@ -4,6 +4,8 @@ Horvek sense path: sampler offset and lock window delays at the macro's loads
 .param tper=500p
 .option method=trap rshunt=1e10
 .csparam half={vdd/2}
+.csparam res_run={res_scale}
+.csparam cap_run={cap_scale}
 
 vdd vdd 0 {vdd}
 
@@ -157,5 +159,9 @@ if vecmin(moved) gt 0
 else
   print moved
 end
+
+* passive spread that this run saw
+echo "res_scale_run = $&res_run"
+echo "cap_scale_run = $&cap_run"
 .endc
 .end
