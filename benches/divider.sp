@@ -1,5 +1,5 @@
 Horvek divider, samplers and sense bits at 1.6, 2.0 and 2.4 GHz
-.include ../circuits/horvek_dummies.sp
+.include ../circuits/horvek_dll.sp
 
 .param fclk=2.0e9
 .param tper={1/fclk}
@@ -63,8 +63,9 @@ Xdummy5_w phase5 vtaps 0 horvek_window_load
 Xdummy8_s phase8 vtaps 0 horvek_sampler_load
 Xdummy8_w phase8 vtaps 0 horvek_window_load
 
-* divider on buf0s
+* divider on buf0s, and the macro's trim that holds buf0s on buf0
 Xdiv buf0s clk_logic vsense 0 horvek_div4
+Xtrim0s buf0s 0 horvek_buf0s_trim
 Cclk_logic clk_logic 0 {cwire}
 
 * sense bits on taps 3, 5 and 8

@@ -1,5 +1,5 @@
 Horvek sense path: sampler offset and lock window delays at the macro's loads
-.include ../circuits/horvek_dummies.sp
+.include ../circuits/horvek_dll.sp
 .param off_s=0 off_e=0 off_l=0
 .param tper=500p
 .option method=trap rshunt=1e10
@@ -9,8 +9,9 @@ Horvek sense path: sampler offset and lock window delays at the macro's loads
 
 vdd vdd 0 {vdd}
 
-* Tap 0 and three copies of tap 8 from sources through 200 ohm with 15 ps edges, each into a
-* phase buffer as in the line. Each copy of phase8 carries the whole phase8 load, with the
+* Tap 0 and three copies of tap 8 from sources through 200 ohm with 15 ps edges. Tap 0 drives
+* buf0 and buf0s, and each tap 8 copy drives its phase buffer and a second buffer input, as
+* every tap does in the line. Each copy of phase8 carries the whole phase8 load, with the
 * instance under test real and the others as dummy loads, so the three searches below run
 * side by side.
 vtap0 tap0_src 0 pulse(0 {vdd} 200p 15p 15p {tper/2-15p} {tper})
@@ -21,10 +22,20 @@ vtap8e tap8e_src 0 pulse(0 {vdd} {200p+off_e} 15p 15p {tper/2-15p} {tper})
 Rtap8e tap8e_src tap8e 200
 vtap8l tap8l_src 0 pulse(0 {vdd} {200p+off_l} 15p 15p {tper/2-15p} {tper})
 Rtap8l tap8l_src tap8l 200
+Xbuf0 tap0 buf0 vdd 0 horvek_phasebuf
 Xbuf0s tap0 buf0s vdd 0 horvek_phasebuf
 Xbuf8s tap8s p8s vdd 0 horvek_phasebuf
 Xbuf8e tap8e p8e vdd 0 horvek_phasebuf
 Xbuf8l tap8l p8l vdd 0 horvek_phasebuf
+Xpair8s tap8s spare8s vdd 0 horvek_phasebuf
+Xpair8e tap8e spare8e vdd 0 horvek_phasebuf
+Xpair8l tap8l spare8l vdd 0 horvek_phasebuf
+
+* buf0, the lock reference, with its load in the macro
+Cl0 buf0 0 {20f*cap_scale}
+Xdummy0_s1 buf0 vdd 0 horvek_sampler_load
+Xdummy0_s2 buf0 vdd 0 horvek_sampler_load
+Xdummy0_w buf0 vdd 0 horvek_window_load
 
 * sense clock loads as in the macro: coarse samplers, early sampler, late window, divider
 Xs2 0 buf0s clk_logic q2 vdd 0 horvek_sampler
@@ -34,6 +45,7 @@ Xs8 p8s buf0s clk_logic q8 vdd 0 horvek_sampler
 Xearly p8e_w buf0s clk_logic qe vdd 0 horvek_sampler
 Xwin_late buf0s buf0s_w vdd 0 horvek_window
 Xdiv buf0s clk_logic vdd 0 horvek_div4
+Xtrim0s buf0s 0 horvek_buf0s_trim
 
 * phase8 for the offset: the s8 sampler real
 Cl8s p8s 0 {20f*cap_scale}
@@ -52,13 +64,17 @@ Xlate p8l buf0s_w clk_logic ql vdd 0 horvek_sampler
 Xdummy_l_s p8l vdd 0 horvek_sampler_load
 Xdummy_l_w p8l vdd 0 horvek_window_load
 
-* The detector's fb input on phase8 is left out. In the macro it loads buf0 and phase8 alike.
+* The detector's inputs are left out. In the macro they load buf0 and phase8 alike.
+Cw_buf0 buf0 0 {cwire}
 Cw_buf0s buf0s 0 {cwire}
 Cw_buf0s_w buf0s_w 0 {cwire}
 Cw_p8s p8s 0 {cwire}
 Cw_p8e p8e 0 {cwire}
 Cw_p8l p8l 0 {cwire}
 Cw_p8e_w p8e_w 0 {cwire}
+Cw_spare8s spare8s 0 {cwire}
+Cw_spare8e spare8e 0 {cwire}
+Cw_spare8l spare8l 0 {cwire}
 Cw_clk_logic clk_logic 0 {cwire}
 Cw_q2 q2 0 {cwire}
 Cw_q3 q3 0 {cwire}
@@ -71,6 +87,8 @@ Cw_ql ql 0 {cwire}
 set noaskquit
 * Three bisections on the tap 8 copies, 9 runs of three cycles each. Each run reads the sense
 * flops just after the third buf0s edge, and the skews are measured, not taken from the sources.
+* The offset is taken against buf0s, the edges and margins against buf0, where the detector
+* holds phase8 at lock.
 let lo_s = -80e-12
 let hi_s = 80e-12
 let lo_e = -80e-12
@@ -86,6 +104,7 @@ let mid_e = 0
 let mid_l = 0
 let w_early = 0
 let w_late = 0
+let clock_skew = 0
 let k = 0
 while k lt 9
   let mid_s = (lo_s + hi_s)/2
@@ -96,6 +115,7 @@ while k lt 9
   alterparam off_l = $&mid_l
   reset
   tran 1p 1.45n 0 1p
+  meas tran lock_at when v(buf0)=$&half rise=3
   meas tran clock_at when v(buf0s)=$&half rise=3
   meas tran late_clock_at when v(buf0s_w)=$&half rise=3
   meas tran data_s_at when v(p8s)=$&half rise=3
@@ -120,7 +140,7 @@ while k lt 9
   * early edge: tap 8 still early
   if read_e gt half
     let lo_e = mid_e
-    let skew_e = data_e_at - clock_at
+    let skew_e = data_e_at - lock_at
     let moved[2] = 1
   else
     let hi_e = mid_e
@@ -129,7 +149,7 @@ while k lt 9
   * late edge: tap 8 still in time for buf0s plus w
   if read_l gt half
     let lo_l = mid_l
-    let skew_l = data_l_at - clock_at
+    let skew_l = data_l_at - lock_at
     let moved[4] = 1
   else
     let hi_l = mid_l
@@ -137,6 +157,7 @@ while k lt 9
   end
   let w_early = delay_e
   let w_late = late_clock_at - clock_at
+  let clock_skew = clock_at - lock_at
   let k = k + 1
 end
 
@@ -145,17 +166,23 @@ if vecmin(moved) gt 0
   let sense_offset_ps = skew_s*1e12
   let window_early_ps = w_early*1e12
   let window_late_ps = w_late*1e12
-  let early_margin_ps = window_early_ps - sense_offset_ps
-  let late_margin_ps = window_late_ps + sense_offset_ps
-  let early_edge_ps = skew_e*1e12
-  let late_edge_ps = skew_l*1e12
+  let clock_skew_ps = clock_skew*1e12
+  let early_estimate_ps = window_early_ps - sense_offset_ps - clock_skew_ps
+  let late_estimate_ps = window_late_ps + sense_offset_ps + clock_skew_ps
+
+  * The margins are the edges the window samplers found. The late flop is clocked by the
+  * sharp window output, not by buf0s, so its offset is smaller than the s8 flop's and the
+  * estimate from s overstates the late side by a few picoseconds.
+  let early_margin_ps = -skew_e*1e12
+  let late_margin_ps = skew_l*1e12
   echo "sense_offset_ps = $&sense_offset_ps"
   echo "window_early_ps = $&window_early_ps"
   echo "window_late_ps = $&window_late_ps"
+  echo "clock_skew_ps = $&clock_skew_ps"
+  echo "early_estimate_ps = $&early_estimate_ps"
+  echo "late_estimate_ps = $&late_estimate_ps"
   echo "early_margin_ps = $&early_margin_ps"
   echo "late_margin_ps = $&late_margin_ps"
-  echo "early_edge_ps = $&early_edge_ps"
-  echo "late_edge_ps = $&late_edge_ps"
 else
   print moved
 end

@@ -62,6 +62,9 @@ Xdummy7_s1 phase7 vdd vss horvek_sampler_load
 Xdummy7_s2 phase7 vdd vss horvek_sampler_load
 Xdummy7_w phase7 vdd vss horvek_window_load
 
+* buf0s matched to buf0
+Xtrim0s buf0s vss horvek_buf0s_trim
+
 Cw1 nbias vss {cwire}
 Cw2 vctrl vss {cwire}
 Cw3 buf0 vss {cwire}
@@ -74,3 +77,11 @@ Cw9 phase8_w vss {cwire}
 Cw10 buf0s_w vss {cwire}
 Cw11 late_n vss {cwire}
 .ends horvek_dll
+
+* Trim load on buf0s. buf0 drives the 20 fF receiver and the detector, buf0s only clock pins,
+* and without this load buf0s led buf0 by 8 to 19 ps, which moved the lock window off centre.
+* Benches that stand in for the macro's buf0s use this subcircuit too.
+.subckt horvek_buf0s_trim clk vss
+* 19 fF, scaled as the receiver is: buf0s within 0.3 ps of buf0 at tt, ss and ff (open-loop probe at 2.0 GHz)
+Ctrim clk vss {19f*cap_scale}
+.ends horvek_buf0s_trim

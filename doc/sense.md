@@ -23,25 +23,39 @@ The sense flop is a TSPC flop clocked by buf0s. Its inverted output goes through
 
 The retiming flop's output node floats for the whole low half of clk_logic. Leakage moves it by under 15 mV in 2 ns even at ff, 105 C and 0.665 V (hand run without the keeper), so it would hold by itself. A weak feedback inverter from q (rvt, 40 nm, one fin) still holds it, for two reasons: q is then static for the logic, and a sense bit taken right on an edge (s8 at lock) settles to a rail in the latch instead of sitting mid-rail in a dynamic node.
 
-A TSPC flop does not sample exactly at its clock edge. For a rising data edge its input node can still fall after clk has risen, so data that arrives a few picoseconds after buf0s at mid-swing is still read as 1. We call this the sense offset s. It moves the coarse bits by a negligible share of T, but it moves the lock window. In the macro, early samples tap 8 delayed by w at buf0s, and late samples tap 8 at buf0s delayed by w. A tap 8 edge therefore reads in lock from s - w(early) to w(late) + s around buf0s, and the margins on the two sides are w(early) - s and w(late) + s. Both must be at least 20 ps at every corner, so that a loop within the specification's static error always reads in lock.
+A TSPC flop does not sample exactly at its clock edge. For a rising data edge its input node can still fall after clk has risen, so data that arrives a few picoseconds after buf0s at mid-swing is still read as 1. We call this the sense offset s. It moves the coarse bits by a negligible share of T, but it moves the lock window. In the macro, early samples tap 8 delayed by w at buf0s, and late samples tap 8 at buf0s delayed by w, while the detector holds phase8 on buf0. With k the skew of buf0s after buf0, a tap 8 edge reads in lock from s + k - w(early) to w(late) + s + k around buf0, and the margins on the two sides are about w(early) - s - k and w(late) + s + k. Both must be at least 20 ps at every corner, so that a loop within the specification's static error always reads in lock.
 
-The sense bench (benches/sense.sp) measures s and both window delays at the macro's loads, and the table below is from `signoff sim signoff/horvek.toml sense --corner tt` (and ss, ff), on the schematic. The bench also finds the two window edges directly, with the early and late samplers, and they agree with the margins within a picosecond.
+The sense bench (benches/sense.sp) measures s, k and both window delays at the macro's loads, and it finds the two window edges directly with the early and late samplers, against buf0. The margins in the table are those edges. The early one agrees with w(early) - s - k within a picosecond. The late flop is clocked by the sharp output of the late window instead of buf0s, so its own offset is smaller than s, and w(late) + s + k overstates the late margin by 1.6 to 4.3 ps. The table is from `signoff sim signoff/horvek.toml sense --corner tt` (and ss, ff), on the schematic, with the buf0s trim in place.
 
-| Corner | s | w on phase8 (early) | w on buf0s (late) | Early margin, w(early) - s | Late margin, w(late) + s |
-|---|---|---|---|---|---|
-| tt | 4.8 ps | 40.9 ps | 38.0 ps | 36.1 ps | 42.8 ps |
-| ss | 7.2 ps | 57.2 ps | 52.0 ps | 50.0 ps | 59.1 ps |
-| ff | 4.2 ps | 31.0 ps | 29.5 ps | 26.8 ps | 33.7 ps |
+| Corner | s | w on phase8 (early) | w on buf0s (late) | k | Early margin | Late margin |
+|---|---|---|---|---|---|---|
+| tt | 8.0 ps | 40.9 ps | 42.0 ps | 0.4 ps | 31.9 ps | 47.8 ps |
+| ss | 11.9 ps | 57.2 ps | 58.6 ps | 0.3 ps | 44.1 ps | 66.6 ps |
+| ff | 6.1 ps | 31.0 ps | 31.9 ps | 0.5 ps | 24.1 ps | 36.9 ps |
 
-The table leaves out any skew between buf0 and buf0s, which belongs to the line.
+The trim slows the buf0s edge, which raises s by 2 to 5 ps, and the late margin is now 13 to 23 ps larger than the early one. The smallest margin is the early one at ff. Without the trim the same bench read the late margin at ff as the smallest, 26.6 ps (see the failure note "Lock window: buf0s ahead of buf0"). A centred window would need an early delay a few picoseconds longer than the late one.
 
 ## Lock window delay
 
-Each window delay is three inverter pairs. The first four inverters have one fin, which keeps the load on phase8 and buf0s light and makes the delay long, and the last pair has two fins to drive a sampler input. Rise and fall pass through the same devices in turn and match within about a picosecond. w depends on the input edge, so the early delay on phase8 (20 fF) is 1.5 to 5 ps longer than the late delay on buf0s. The window is sized for the early margin at ff, the smallest of the six, and is therefore wide at ss.
+Each window delay is three inverter pairs. The first four inverters have one fin, which keeps the load on phase8 and buf0s light and makes the delay long, and the last pair has two fins to drive a sampler input. Rise and fall pass through the same devices in turn and match within about a picosecond. w depends on the input edge. buf0s with its trim has a slightly slower edge than phase8, so the late delay is 0.9 to 1.4 ps longer than the early delay. The window is sized for the early margin at ff, the smallest of the six, and is therefore wide at ss.
 
 ## Dummy detector loads
 
 Every buffered phase and buf0 carries what phase8 carries besides its receiver: two sampler inputs and a window input. Phases 2, 3 and 5 drive one sampler, so they get one dummy sampler input and one dummy window input, and buf0 and phases 1, 4, 6 and 7 get two and one. The dummies (circuits/horvek_dummies.sp, included by horvek_dll) are the input stages only. horvek_sampler_load is the sense flop's input stage with its clocked pmos held on, as it is while buf0s is low, and horvek_window_load is a window's first two inverters. They load the phase as the real inputs do but put no clock pins on buf0s or clk_logic, and they cost 4 devices each instead of 24 and 12.
+
+## Sense clock trim
+
+buf0 and buf0s are identical phase buffers on tap 0. buf0 drives the detector's ref input, a 20 fF receiver and the dummy detector loads, and buf0s drives only clock pins: the s2, s3, s5, s8 and early sense flops, the late window and the divider. Those pins come to about what the detector input and the dummies add on buf0, so buf0s is lighter by about the receiver and runs ahead. Because the detector locks phase8 to buf0, that lead moves the lock window earlier by the whole skew, which takes as much off the late margin and adds it to the early one.
+
+A 19 fF capacitor scaled by cap_scale (horvek_buf0s_trim, in horvek_dll) stands in for the receiver on buf0s. The sense and divider benches instantiate the same subcircuit, so the trim is retuned in one place when the phase buffer or the clock pins change. The skew below is buf0s rising after buf0 rising, from an open-loop deck of horvek_dll at 2.0 GHz with band 10, vctrl preset to 0.5 vdd and the detector not armed, on the schematic.
+
+| Corner | Skew without trim | Skew with 19 fF |
+|---|---|---|
+| tt | -11.9 ps | +0.09 ps |
+| ss | -19.3 ps | -0.24 ps |
+| ff | -7.9 ps | +0.15 ps |
+
+The falling edges match within 0.2 ps with the trim. Around 19 fF the skew moves by about 0.6 ps per femtofarad at tt. The trim costs about 18 uW, since the same deck's supply rose by 17.4 uW at ss and 17.5 uW at ff, and by 1.0 uW per femtofarad at tt.
 
 ## Comparator
 
@@ -63,7 +77,7 @@ With equal 200 fF sources on both pins the offset is under 0.1 mV (tt at 0.4 vdd
 
 ### Divider
 
-The divider testbench (benches/divider.sp) drives taps 0, 3, 5 and 8 of a line of delay D from sources through 200 ohm with 15 ps edges, each into a phase buffer (horvek_phasebuf) as in the line, so tap k trails tap 0 by kD/8. Phases 3, 5 and 8 carry 20 fF and their detector loads. On buf0s sit the divider, samplers on phases 3, 5 and 8, and a pattern sampler clocked through a window delay, with a 1 fF capacitor for the clock pins of s2 and early. On clk_logic sit the four samplers, both comparators, 1 fF for the missing sampler pins and a 2-fin inverter for the logic's clock root, and every q and out drives a 1-fin inverter. The sense blocks have their own supply, which ramps from zero over 500 ps, so the divider starts unpowered in every run. The deck uses gear with a 2.5 ps maximum step and `rshunt=1e10`, as the loop deck does.
+The divider testbench (benches/divider.sp) drives taps 0, 3, 5 and 8 of a line of delay D from sources through 200 ohm with 15 ps edges, each into a phase buffer (horvek_phasebuf) as in the line, so tap k trails tap 0 by kD/8. Phases 3, 5 and 8 carry 20 fF and their detector loads. On buf0s sit the divider, samplers on phases 3, 5 and 8, and a pattern sampler clocked through a window delay, with a 1 fF capacitor for the clock pins of s2 and early and the macro's buf0s trim. On clk_logic sit the four samplers, both comparators, 1 fF for the missing sampler pins and a 2-fin inverter for the logic's clock root, and every q and out drives a 1-fin inverter. The sense blocks have their own supply, which ramps from zero over 500 ps, so the divider starts unpowered in every run. The deck uses gear with a 2.5 ps maximum step and `rshunt=1e10`, as the loop deck does.
 
 The line itself is left out, because it is half the devices and the divider row is about the divider, the samplers and the retiming. The loop bench reads the sense bits on the running line at lock at every corner. Three runs set D to 0.7 T at 1.6 GHz, 1.15 T at 2.0 GHz and 1.5 T at 2.4 GHz, 18 reference cycles each. The data source for the pattern sampler repeats 0 0 1 and changes halfway between buf0s edges.
 
@@ -79,20 +93,22 @@ works is 1 only if the divider, sampler and decode checks pass in all three runs
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| tap8_lag_07t (phase8 after buf0s, share of T, at 1.6 GHz) | 0.718 | 0.729 | 0.712 |
+| tap8_lag_07t (phase8 after buf0s, share of T, at 1.6 GHz) | 0.699 | 0.699 | 0.699 |
 | s3, s5, s8 at 0.7 T | 0 0 1 | 0 0 1 | 0 0 1 |
-| tap8_lag_11t (at 2.0 GHz) | 0.173 | 0.186 | 0.165 |
+| tap8_lag_11t (at 2.0 GHz) | 0.149 | 0.149 | 0.149 |
 | s3, s5, s8 at 1.15 T | 0 1 0 | 0 1 0 | 0 1 0 |
-| tap8_lag_15t (at 2.4 GHz) | 0.527 | 0.543 | 0.518 |
+| tap8_lag_15t (at 2.4 GHz) | 0.499 | 0.499 | 0.499 |
 | s3, s5 at 1.5 T | 1 1 | 1 1 | 1 1 |
-| window_ps at 2.0 GHz (buf0s to the window output) | 39.0 | 52.6 | 30.6 |
-| sense_power_uw at 2.0 GHz | 18.1 | 17.3 | 21.5 |
+| window_ps at 2.0 GHz (buf0s to the window output) | 42.5 | 59.3 | 32.8 |
+| sense_power_uw at 2.0 GHz | 18.3 | 16.4 | 21.4 |
 | comp_works | 1 | 1 | 1 |
 | works | 1 | 1 | 1 |
-| CPU time of the corner | 1.9 min | 2.1 min | 2.0 min |
+| CPU time of the corner | 1.4 min | 1.9 min | 1.7 min |
+
+With the trim on buf0s the phases no longer trail it, and tap8_lag sits within 0.001 T of the line's share at every corner (it read 0.712 to 0.729 at 0.7 T without the trim). The crossing at ss and 0 C (`signoff sim signoff/horvek.toml divider --corner ss --at temp=0`, schematic, 2.4 CPU minutes) also reads works = 1, with s3, s5 and s8 of 0 0 1 at 0.7 T and tap8_lag_07t of 0.699.
 
 A corner takes about 2 CPU minutes, against 7 to 10 with the line in the bench, and is still over the 1 minute budgeted for it. sense_power_uw is the supply of the divider, four samplers, one window delay and both comparators at 2.0 GHz. The macro has six samplers and three window delays (one a dummy) and the input-stage dummies, a few microwatts more.
 
 ### Sense path
 
-The sense bench (benches/sense.sp) drives tap 0 and three copies of tap 8 from sources through 200 ohm into phase buffers. buf0s carries the clock pins of the macro: the s2, s3, s5, s8 and early samplers, the late window and the divider. Each copy of phase8 carries 20 fF and the whole detector load of phase8, with one instance real and the others as dummy loads: the s8 sampler on the first copy, the early window and its sampler on the second, and the late sampler, clocked through the late window, on the third. The detector's fb input on phase8 is left out. Nine runs of three reference cycles bisect the three copies' timing side by side, and each run reads the sense flops just after the third buf0s edge. The skews are measured at mid-swing on the nodes, not taken from the sources, and each is resolved to about 0.3 ps. A search that never read both levels prints no figures. A corner takes 1.2 (ff) to 2.5 (ss) CPU minutes.
+The sense bench (benches/sense.sp) drives tap 0 and three copies of tap 8 from sources through 200 ohm into phase buffers. Tap 0 drives buf0 and buf0s, and each copy of tap 8 drives its phase buffer and the input of a second one, as every tap does in the line. buf0 carries 20 fF and its dummy detector loads. buf0s carries the clock pins of the macro (the s2, s3, s5, s8 and early samplers, the late window and the divider) and the trim. Each copy of phase8 carries 20 fF and the whole detector load of phase8, with one instance real and the others as dummy loads: the s8 sampler on the first copy, the early window and its sampler on the second, and the late sampler, clocked through the late window, on the third. The detector's inputs are left out on buf0 and phase8 alike. Nine runs of three reference cycles bisect the three copies' timing side by side, and each run reads the sense flops just after the third buf0s edge. The skews are measured at mid-swing on the nodes, not taken from the sources, and each is resolved to about 0.3 ps. The bench prints s, both w, k, the estimates from them (early_estimate_ps, late_estimate_ps) and the margins, which are the sampler edges. A search that never read both levels prints no figures. A corner takes 2.2 (tt, ff) to 3.5 (ss) CPU minutes.

@@ -32,4 +32,4 @@ The logic does not depend on s5 near this boundary. s5 enters the decode only as
 
 No change to the sampler or the line. The divider bench places its 1.6 GHz point at 0.7 T, where phase5 falls 23.1 ps ahead of buf0s at ss and 0 C, and it passes there: works = 1 with s3 s5 s8 = 0 0 1 (`signoff sim signoff/horvek.toml divider --corner ss --at temp=0`, schematic, 131 CPU s). The bench keeps judging s5 at that point.
 
-The skew between the phases and buf0s is real in the macro too, because buf0s carries clock pins and no 20 fF receiver. In the divider bench it moves every sense edge by 7.5 to 18 ps (tap8_lag_07t of 0.718, 0.729 and 0.712 at tt, ss and ff, in the divider table of the Sense blocks document, section Testbenches), and it moves the lock window the same way. It belongs to the line and its buffers, and the sense bench leaves it out.
+The skew between the phases and buf0s is real in the macro too, because buf0s carries clock pins and no 20 fF receiver. In the divider bench it moves every sense edge by 7.5 to 18 ps (tap8_lag_07t of 0.718, 0.729 and 0.712 at tt, ss and ff, in the divider table of the Sense blocks document, section Testbenches), and it moves the lock window the same way. It was mended in the macro by a trim load on buf0s (see the note on the sense clock skew).
