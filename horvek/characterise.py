@@ -15,18 +15,22 @@ from pathlib import Path
 
 import numpy as np
 
-from horvek import measure
+from horvek import loopbench, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 HARNESS = ROOT / "build" / "model" / "horvek_harness"
 PERIOD = 500e-12
-WORKERS = 2
+# ngspice runs at once, one thread each
+WORKERS = int(os.environ.get("HORVEK_WORKERS", "2"))
 
 # vctrl grid of every table, as a fraction of vdd; 0.58 is the search tap
 GRID = np.round(np.arange(0.34, 0.6601, 0.02), 4)
 SEARCH_TAP = 0.58
 WINDOW = (0.4, 0.6)
 TEMPERATURES = (0.0, 105.0)
+# Bands run at the other temperatures. Every other band takes the ratio of its delay to the
+# corner's own table, interpolated in band between these (checked in "Loop model", Fitting the tables).
+TEMPERATURE_BANDS = (0, 7, 15)
 
 # Line ramps. Each run starts from the operating point near RAMP_FROM and drives vctrl up to
 # RAMP_TO, so the slow end is sampled first and the run ends on the shortest delay.
@@ -56,9 +60,8 @@ class Corner:
     folder: Path
     cap_scale: float
 
-    @property
-    def temperatures(self) -> list[float]:
-        return sorted({self.temp, *TEMPERATURES})
+    def temperatures(self, others: bool = True) -> list[float]:
+        return sorted({self.temp, *TEMPERATURES}) if others else [self.temp]
 
 
 def environment() -> Corner:
@@ -527,7 +530,7 @@ wrdata pfd.dat v(up) v(dn)
 
 # sense path
 
-# phase8 carries more load than buf0s, so its edge comes 10 to 20 ps later from the same source
+# buf0s carries the macro's trim load, so its edge lands with phase8's from the same source
 SENSE_STEP = 2e-12
 SENSE_CYCLES = 26
 SENSE_FROM = -30e-12
@@ -543,7 +546,7 @@ def sense_path(corner: Corner, folder: Path) -> dict:
     data_period = PERIOD + SENSE_STEP
     stop = 100e-12 + (SENSE_CYCLES + 0.5) * PERIOD
     text = f"""{head(corner, "Horvek sense offset and window delays")}
-.include "{ROOT}/circuits/horvek_dummies.sp"
+.include "{ROOT}/circuits/horvek_dll.sp"
 .option rshunt=1e10
 vdd vdd 0 {vdd}
 
@@ -571,6 +574,7 @@ Xs3 tie buf0s clk_logic s3 vdd 0 horvek_sampler
 Xs5 tie buf0s clk_logic s5 vdd 0 horvek_sampler
 vtie tie 0 0
 Xdiv buf0s clk_logic vdd 0 horvek_div4
+Xtrim0s buf0s 0 horvek_buf0s_trim
 Cw_buf0s buf0s 0 {{cwire}}
 Cw_phase8_w phase8_w 0 {{cwire}}
 Cw_buf0s_w buf0s_w 0 {{cwire}}
@@ -721,15 +725,15 @@ class Blocks:
 
 
 class LineQueue:
-    """Line ramps in the order both workers take them: every band at the corner's own temperature
+    """Line ramps in the order the workers take them: every band at the corner's own temperature
     first, the other temperatures after. A run's length comes from the slowest delay known so far."""
 
     GROWTH = 1.15
 
-    def __init__(self, corner: Corner):
+    def __init__(self, corner: Corner, temperatures: list[float]):
         self.corner = corner
         self.jobs = [(band, corner.temp) for band in range(16)]
-        self.jobs += [(band, temp) for temp in corner.temperatures if temp != corner.temp for band in range(16)]
+        self.jobs += [(band, temp) for temp in temperatures if temp != corner.temp for band in TEMPERATURE_BANDS]
         self.lock = threading.Lock()
         self.longest: dict[tuple[int, float], float] = {}
 
@@ -776,11 +780,34 @@ def crossing(curve: np.ndarray, period: float) -> float:
     return float(np.interp(period, curve[::-1], GRID[::-1]))
 
 
-def characterise(corner: Corner) -> Blocks:
+def scaled_table(own: np.ndarray, measured: dict) -> np.ndarray:
+    """Every band's table at another temperature, from the corner's own table and a few bands measured there.
+
+    The ratio of the two delays moves slowly with band and vctrl, so it is interpolated in band
+    between the measured bands, column by column.
+    """
+    bands = sorted(measured)
+    if len(bands) < 2 or bands[0] != 0 or bands[-1] != 15:
+        raise SimulationError(f"bands {bands} measured at another temperature; 0 and 15 are needed to span the rest")
+    if own.shape != (16, GRID.size) or any(np.shape(measured[band]) != (GRID.size,) for band in bands):
+        raise SimulationError("a delay table at another temperature does not have one value per grid point")
+    ratio = np.array([measured[band] / own[band] for band in bands])
+    if not np.all(np.isfinite(ratio)) or np.any(ratio <= 0):
+        raise SimulationError("a delay at another temperature is not a positive multiple of the corner's own")
+    table = np.array([own[band] * np.array([np.interp(band, bands, ratio[:, column]) for column in range(GRID.size)])
+                      for band in range(16)])
+    if np.any(np.diff(table, axis=1) >= 0):
+        raise SimulationError("a scaled delay table does not fall as vctrl rises")
+    return table
+
+
+def characterise(corner: Corner, others: bool = True) -> Blocks:
+    """Fits every block at the corner. Without others the delay tables are at the corner's own temperature only."""
     blocks = Blocks(corner, filter_c=filter_capacitor(corner))
-    queue = LineQueue(corner)
+    temperatures = corner.temperatures(others)
+    queue = LineQueue(corner, temperatures)
     bias = {}
-    folders = [corner.folder / f"worker{index}" for index in range(WORKERS)]
+    folders = [corner.folder / f"worker{index}" for index in range(2)]
 
     def line_jobs(folder):
         while (job := queue.take()) is not None:
@@ -804,7 +831,7 @@ def characterise(corner: Corner) -> Blocks:
         blocks.sense = sense_path(corner, folder)
         line_jobs(folder)
 
-    for temp in corner.temperatures:
+    for temp in temperatures:
         bias[temp] = bias_map(corner, folders[1], temp)
     with ThreadPoolExecutor(WORKERS) as pool:
         jobs = [pool.submit(first, folders[0]), pool.submit(second, folders[1])]
@@ -813,23 +840,31 @@ def characterise(corner: Corner) -> Blocks:
 
     # Calibrate the bias weight once a temperature, with vctrl held where the band the search
     # keeps at 2.0 GHz reaches T at the corner's own temperature, and check the corner's table
-    # at the search tap.
+    # at the search tap. At the other temperatures the nearest band that was run stands in.
     provisional = np.array([fit_table(blocks.runs[(band, corner.temp)], 0.42) for band in range(16)])
     band = search_band(provisional, PERIOD)
     point = crossing(provisional[band], PERIOD)
-    holds = [(temp, point) for temp in corner.temperatures] + [(corner.temp, SEARCH_TAP)]
+    nearest = min(TEMPERATURE_BANDS, key=lambda line: abs(line - band))
+    holds = [(temp, band if temp == corner.temp else nearest, point) for temp in temperatures]
+    holds.append((corner.temp, band, SEARCH_TAP))
 
     def held(job, folder):
-        temp, fraction = job
-        run = blocks.runs[(band, temp)]
-        return static_delay(corner, folder, band, temp, fraction, 1.1 * float(run.delay.max()))
+        temp, line, fraction = job
+        run = blocks.runs[(line, temp)]
+        return static_delay(corner, folder, line, temp, fraction, 1.1 * float(run.delay.max()))
 
     with ThreadPoolExecutor(WORKERS) as pool:
         delays = list(pool.map(held, holds, [folders[index % WORKERS] for index in range(len(holds))]))
-    for (temp, fraction), target in zip(holds[:-1], delays[:-1]):
-        weight = bias_weight(blocks.runs[(band, temp)], fraction, target)
-        blocks.weights[temp] = (weight, band, fraction, target)
-        blocks.tables[temp] = np.array([fit_table(blocks.runs[(line, temp)], weight) for line in range(16)])
+    for (temp, line, fraction), target in zip(holds[:-1], delays[:-1]):
+        weight = bias_weight(blocks.runs[(line, temp)], fraction, target)
+        blocks.weights[temp] = (weight, line, fraction, target)
+    own = np.array([fit_table(blocks.runs[(line, corner.temp)], blocks.weights[corner.temp][0]) for line in range(16)])
+    blocks.tables[corner.temp] = own
+    for temp in temperatures:
+        if temp != corner.temp:
+            weight = blocks.weights[temp][0]
+            measured = {line: fit_table(blocks.runs[(line, temp)], weight) for line in TEMPERATURE_BANDS}
+            blocks.tables[temp] = scaled_table(own, measured)
     column = int(np.flatnonzero(np.isclose(GRID, SEARCH_TAP))[0])
     blocks.check = float(blocks.tables[corner.temp][band, column] - delays[-1])
     blocks.settle = bias_settling(corner, folders[0], bias[corner.temp], blocks.weights[corner.temp][0], point)
@@ -981,8 +1016,8 @@ def cpu_seconds() -> float:
                for part in ("ru_utime", "ru_stime"))
 
 
-def model_bench(corner: Corner) -> tuple[Blocks, Path, dict]:
-    blocks = characterise(corner)
+def model_bench(corner: Corner, others: bool = True) -> tuple[Blocks, Path, dict]:
+    blocks = characterise(corner, others)
     params = corner.folder / f"params_{corner.name}.txt"
     params.write_text(parameter_text(blocks, f"model bench at {corner.name}; 'signoff sim signoff/horvek.toml model "
                                               f"--corner {corner.name}' writes it into the run folder"))
@@ -1016,7 +1051,7 @@ def model_bench(corner: Corner) -> tuple[Blocks, Path, dict]:
 # the model's lock voltage offset by 25 ps of delay.
 
 AGREEMENT_STEP = 25e-12
-AGREEMENT_CYCLES = 40
+AGREEMENT_CYCLES = 32
 AGREEMENT_TAIL = 8
 AGREEMENT_STEP_TIME = 2.5e-12
 RUN_IN = 4
@@ -1025,39 +1060,15 @@ SEARCH_LEVEL = 3
 
 def agreement_deck(corner: Corner, band: int, period: float, name: str) -> tuple[str, float]:
     """The whole macro, preset to the search tap and armed, then released with the pump on."""
-    vdd = corner.vdd
-    first = 200e-12
-    arm = first + 0.5 * period
-    release = first + (RUN_IN + 0.8) * period
-    stop = first + (RUN_IN + AGREEMENT_CYCLES + 4) * period
-    loads = "\n".join(f"Cl{k} phase{k} 0 {{20f*cap_scale}}" for k in range(1, 9))
+    arm = loopbench.FIRST_EDGE + 0.5 * period
+    release = loopbench.FIRST_EDGE + (RUN_IN + 0.8) * period
+    # the last compared edge leaves the line about a period after release plus AGREEMENT_CYCLES
+    stop = loopbench.FIRST_EDGE + (RUN_IN + AGREEMENT_CYCLES + 2) * period
     taps = " ".join(f"v(xdut.xline.tap{k})" for k in range(9))
-    text = f"""{head(corner, f"Horvek agreement run, band {band}, period {period * 1e12:.2f} ps")}
-.include "{ROOT}/circuits/horvek_line.sp"
-.include "{ROOT}/circuits/horvek_dll.sp"
-* gear: trap can stall on a time step of 1e-24 s at a reference edge
-.option method=gear rshunt=1e10 klu
-
-vdd vdd 0 {vdd}
-
-* reference through 200 ohm, 15 ps edges
-vin ref_src 0 pulse(0 {vdd} {first:g} 15p 15p {period / 2 - 15e-12:g} {period:g})
-Rin ref_src ref 200
-
-* the logic's flops: band held, vctrl preset to the search tap, armed, then released
-vb0 band0 0 {vdd * (band & 1):g}
-vb1 band1 0 {vdd * (band >> 1 & 1):g}
-vb2 band2 0 {vdd * (band >> 2 & 1):g}
-vb3 band3 0 {vdd * (band >> 3 & 1):g}
-vl0 level0 0 {vdd * (SEARCH_LEVEL & 1):g}
-vl1 level1 0 {vdd * (SEARCH_LEVEL >> 1 & 1):g}
-varm arm 0 pwl(0 0 {arm:g} 0 {arm + 20e-12:g} {vdd})
-vpre preset 0 pwl(0 {vdd} {release:g} {vdd} {release + 20e-12:g} 0)
-
-Xdut ref phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 clk_logic band0 band1 band2 band3
-+ preset level0 level1 arm s2 s3 s5 s8 early late range_lo range_hi vdd 0 horvek_dll
-{loads}
-
+    title = f"Horvek agreement run, band {band}, period {period * 1e12:.2f} ps"
+    netlist = loopbench.macro_netlist(title, corner.header, corner.netlist, corner.vdd, band, period, SEARCH_LEVEL,
+                                      arm, release)
+    text = f"""{netlist}
 .control
 set wr_vecnames
 set wr_singlescale
@@ -1093,7 +1104,8 @@ def transistor_errors(corner: Corner, folder: Path, band: int, period: float) ->
 
 
 def agreement_bench(corner: Corner) -> None:
-    blocks, params, figures = model_bench(corner)
+    # the agreement run and its model are at the corner's own temperature, so the other tables are left out
+    blocks, params, figures = model_bench(corner, others=False)
     band = figures[2.0e9]["band"]
     tap = blocks.pump["ladder"][SEARCH_LEVEL]
     probe = corner.folder / "model" / "search_tap.csv"

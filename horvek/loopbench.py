@@ -17,14 +17,23 @@ from horvek import measure
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 500e-12
 STEP = "2.5p"
+# The band trials only compare a delay with T. At 4.7 ps band 10 read 484.60 ps at tt against
+# 484.16 ps at 2.5 ps, in 13.0 CPU s against 19.4.
+SEARCH_STEP = "4.7p"
 
 # timeline of the loop run, in seconds and reference cycles
 ARM_AT = 1.0e-9
 RELEASE_AT = 2.05e-9
 FIRST_EDGE = 200e-12
 STATIC_CYCLES = 32
-RIPPLE_TIME = 2 / 50e6
 RIPPLE = True
+
+# Jitter is read over one ripple period after a lead-in, because the loop's answer to the
+# ripple's onset lifts the first trough of the time-interval error. In this bench's run at tt
+# (band 10) the first period from the onset read 7.06 ps pk-pk, the second 8.04 ps, and every
+# period starting 2.5 to 20 ns after the onset 8.04 ps.
+RIPPLE_LEAD = 10e-9
+RIPPLE_TIME = 1 / 50e6
 
 # The loop has settled once its error has moved less than SETTLE_STEP_PS a cycle for
 # SETTLE_QUIET cycles in a row, read once a cycle. SETTLE_CAP bounds the run when it never does.
@@ -34,6 +43,8 @@ SETTLE_CAP = 60
 
 # the search decides at 0.58 vdd so the kept band locks inside the window, not at its 0.6 vdd edge
 SEARCH_LEVEL = 0.58
+# ladder level of the 0.62 vdd closing tap
+CLOSING_LEVEL = 2
 
 # a settled loop moves less than this over the static window
 SETTLED_PP_PS = 3.0
@@ -99,7 +110,7 @@ def line_delay(folder: Path, header: Path, netlist: Path, vdd: float, band: int)
 {line_head(header, netlist)}
 .param vc={SEARCH_LEVEL} tref={PERIOD:g} {bits}
 .control
-tran {STEP} {0.1e-9 + 6 * PERIOD + 1.6e-9:g} 0 {STEP}
+tran {SEARCH_STEP} {0.1e-9 + 5 * PERIOD + 1.6e-9:g} 0 {SEARCH_STEP}
 meas tran dline trig v(buf0) val={vdd / 2:g} rise=6 targ v(phase8) val={vdd / 2:g} rise=6
 .endc
 .end
@@ -133,40 +144,51 @@ def first_settle_check() -> float:
     return FIRST_EDGE + PERIOD / 2 + PERIOD * float(np.ceil((RELEASE_AT - FIRST_EDGE) / PERIOD))
 
 
-def loop_deck(folder, header, netlist, vdd, band) -> Path:
-    deck = folder / "loop.sp"
-    probes = " ".join(PROBES)
-    loads = "\n".join(f"Cl{k} phase{k} 0 {{20f*cap_scale}}" for k in range(1, 9))
-    first_check = first_settle_check()
-    ripple_time = RIPPLE_TIME if RIPPLE else 0.0
-    longest = first_check + (SETTLE_CAP + STATIC_CYCLES) * PERIOD + ripple_time + 1e-9
-    if RIPPLE:
-        ripple_start = f"alter @vdd[sin] = [ {vdd} 5m 50meg $&ripple_from 0 0 ]"
+def macro_netlist(title, header, netlist, vdd, band, period, level, arm_at, release_at, ripple=False) -> str:
+    """The whole macro with the logic's flops as sources: band held, vctrl preset to a ladder tap, armed, then released."""
+    if ripple:
+        # the sine's 1 s delay keeps the ripple off until the control block moves it
+        supply = (f"* supply, its 10 mV pk-pk 50 MHz ripple started by the control block after the static window\n"
+                  f"vdd vdd 0 dc {vdd} sin({vdd} 5m 50meg 1 0 0)")
     else:
-        ripple_start = "* no ripple in this run"
-    deck.write_text(f"""* Horvek closed loop, band {band}, from the fast edge, armed
+        supply = f"vdd vdd 0 {vdd}"
+    loads = "\n".join(f"Cl{k} phase{k} 0 {{20f*cap_scale}}" for k in range(1, 9))
+    return f"""* {title}
 {head(header, netlist)}
 
-* supply, its 10 mV pk-pk 50 MHz ripple started by the control block after the static window
-vdd vdd 0 dc {vdd} sin({vdd} 5m 50meg 1 0 0)
+{supply}
 
 * reference through 200 ohm, 15 ps edges
-vin ref_src 0 pulse(0 {vdd} {FIRST_EDGE:g} 15p 15p {PERIOD / 2 - 15e-12:g} {PERIOD:g})
+vin ref_src 0 pulse(0 {vdd} {FIRST_EDGE:g} 15p 15p {period / 2 - 15e-12:g} {period:g})
 Rin ref_src ref 200
 
-* the logic's flops: band held, vctrl preset to the 0.62 vdd closing tap, armed, then released
+* the logic's flops
 {band_levels(band, vdd)}
-vl0 level0 0 0
-vl1 level1 0 {vdd}
-varm arm 0 pwl(0 0 {ARM_AT:g} 0 {ARM_AT + 20e-12:g} {vdd})
-vpre preset 0 pwl(0 {vdd} {RELEASE_AT:g} {vdd} {RELEASE_AT + 20e-12:g} 0)
+vl0 level0 0 {vdd * (level & 1):g}
+vl1 level1 0 {vdd * (level >> 1 & 1):g}
+varm arm 0 pwl(0 0 {arm_at:g} 0 {arm_at + 20e-12:g} {vdd})
+vpre preset 0 pwl(0 {vdd} {release_at:g} {vdd} {release_at + 20e-12:g} 0)
 
 Xdut ref phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 clk_logic band0 band1 band2 band3
 + preset level0 level1 arm s2 s3 s5 s8 early late range_lo range_hi vdd 0 horvek_dll
 
 * receiver loads, scaled by cap_scale as in the line fixture
 {loads}
+"""
 
+
+def loop_deck(folder, header, netlist, vdd, band) -> Path:
+    deck = folder / "loop.sp"
+    probes = " ".join(PROBES)
+    first_check = first_settle_check()
+    ripple_time = RIPPLE_LEAD + RIPPLE_TIME if RIPPLE else 0.0
+    longest = first_check + (SETTLE_CAP + STATIC_CYCLES) * PERIOD + ripple_time + 1e-9
+    if RIPPLE:
+        ripple_start = f"alter @vdd[sin] = [ {vdd} 5m 50meg $&ripple_from 0 0 ]"
+    else:
+        ripple_start = "* no ripple in this run"
+    title = f"Horvek closed loop, band {band}, from the fast edge, armed"
+    deck.write_text(f"""{macro_netlist(title, header, netlist, vdd, band, PERIOD, CLOSING_LEVEL, ARM_AT, RELEASE_AT, True)}
 .control
 set wr_vecnames
 set wr_singlescale
@@ -321,11 +343,13 @@ def main():
         ripple_from = marks["ripple_from_run"]
         if abs(ripple_from - static_to) > PERIOD / 100:
             raise SystemExit("loopbench: the ripple did not start at the end of the static window")
-        ripple = fb_edges[(fb_edges >= ripple_from) & (fb_edges < ripple_from + RIPPLE_TIME)]
+        start = ripple_from + RIPPLE_LEAD
+        ripple = fb_edges[(fb_edges >= start) & (fb_edges < start + RIPPLE_TIME)]
         jitter = measure.peak_to_peak(measure.time_interval_error(ripple, PERIOD))
 
     vctrl = float(np.interp(static_to, t, waves["v(xdut.vctrl)"]))
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
+    usage = sum(getattr(resource.getrusage(who), part) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+                for part in ("ru_utime", "ru_stime"))
 
     print(f"opening_error_ps = {opening * 1e12:.2f}")
     print(f"settle_cycles = {settle_cycle if settled else -1}")

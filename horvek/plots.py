@@ -74,7 +74,8 @@ def plot_lock(plt, folder: Path) -> None:
     bottom.set_xlabel("time (ns)")
     for axes in (top, bottom):
         axes.axvline(loopbench.RELEASE_AT * 1e9, color="grey", linewidth=0.6, linestyle="--")
-        axes.axvspan(ripple_from * 1e9, (ripple_from + loopbench.RIPPLE_TIME) * 1e9, color="orange", alpha=0.12)
+        axes.axvspan((ripple_from + loopbench.RIPPLE_LEAD) * 1e9,
+                     (ripple_from + loopbench.RIPPLE_LEAD + loopbench.RIPPLE_TIME) * 1e9, color="orange", alpha=0.12)
     figure.tight_layout()
     figure.savefig(OUT / "lock_tt.png")
 

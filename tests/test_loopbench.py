@@ -129,3 +129,45 @@ def test_first_settle_check_falls_between_reference_edges(monkeypatch):
     assert loopbench.first_settle_check() == pytest.approx(2.45e-9)
     monkeypatch.setattr(loopbench, "PERIOD", 1 / 2.4e9)
     assert loopbench.first_settle_check() == pytest.approx(0.2e-9 + 5.5 / 2.4e9)
+
+
+# the macro deck that the loop and agreement runs share
+
+def source_lines(text):
+    return {line.split()[0]: line for line in text.splitlines() if line[:1] in "vV" and len(line.split()) > 2}
+
+
+@pytest.mark.parametrize("band, level", [(10, 2), (5, 3), (0, 0), (15, 1)])
+def test_macro_netlist_sets_band_and_level(band, level):
+    text = loopbench.macro_netlist("test", "header.spice", "cells.spice", VDD, band, 500e-12, level, 1e-9, 2.05e-9)
+    sources = source_lines(text)
+    for bit in range(4):
+        assert float(sources[f"vb{bit}"].split()[3]) == pytest.approx(VDD * ((band >> bit) & 1))
+    assert float(sources["vl0"].split()[3]) == pytest.approx(VDD * (level & 1))
+    assert float(sources["vl1"].split()[3]) == pytest.approx(VDD * (level >> 1))
+
+
+def test_macro_netlist_arms_before_the_release():
+    text = loopbench.macro_netlist("test", "h", "n", VDD, 10, 500e-12, 2, 1e-9, 2.05e-9)
+    sources = source_lines(text)
+    assert "pwl(0 0 1e-09 0 1.02e-09 0.7)" in sources["varm"]
+    assert "pwl(0 0.7 2.05e-09 0.7 2.07e-09 0)" in sources["vpre"]
+    assert "pulse(0 0.7 2e-10 15p 15p 2.35e-10 5e-10)" in sources["vin"]
+
+
+def test_macro_netlist_ripple_only_when_asked():
+    plain = source_lines(loopbench.macro_netlist("test", "h", "n", VDD, 10, 500e-12, 2, 1e-9, 2.05e-9))
+    ripple = source_lines(loopbench.macro_netlist("test", "h", "n", VDD, 10, 500e-12, 2, 1e-9, 2.05e-9, ripple=True))
+    assert "sin" not in plain["vdd"]
+    assert "sin(0.7 5m 50meg 1 0 0)" in ripple["vdd"]
+
+
+def test_loop_and_agreement_decks_share_the_macro(tmp_path, monkeypatch):
+    from horvek import characterise
+    corner = characterise.Corner("tt", VDD, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.0)
+    agreement, _ = characterise.agreement_deck(corner, 10, 525e-12, "agreement")
+    loop = loopbench.loop_deck(tmp_path, corner.header, corner.netlist, VDD, 10).read_text()
+    shared = [line for line in agreement.splitlines() if line.startswith(("Xdut", "+ preset", "Cl", "vb", "Rin"))]
+    assert len(shared) == 15
+    for line in shared:
+        assert line in loop

@@ -4,6 +4,7 @@ import csv
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -114,3 +115,51 @@ def test_bad_parameter_file_fails(harness, name, message):
 
 def test_unknown_option_fails(harness):
     assert run(harness, "--params", LINEAR, "--from-rest").returncode != 0
+
+
+# tables at another temperature, scaled from the corner's own
+
+def own_table():
+    from horvek import characterise
+    grid = characterise.GRID
+    return np.array([(300 + 20 * band - 200 * (grid - 0.34)) * 1e-12 for band in range(16)])
+
+
+def test_scaled_table_follows_the_ratio_between_measured_bands():
+    from horvek import characterise
+    own = own_table()
+    # 10% slower in band 0, 2% faster in band 15, so 6% slower in band 5 and 0.8% in band 8
+    measured = {0: 1.10 * own[0], 15: 0.98 * own[15]}
+    table = characterise.scaled_table(own, measured)
+    assert table[0] == pytest.approx(measured[0], rel=1e-12)
+    assert table[15] == pytest.approx(measured[15], rel=1e-12)
+    assert table[5] == pytest.approx(1.06 * own[5], rel=1e-12)
+    assert table[8] == pytest.approx(1.036 * own[8], rel=1e-12)
+
+
+def test_scaled_table_keeps_a_measured_middle_band():
+    from horvek import characterise
+    own = own_table()
+    measured = {0: own[0], 5: 1.2 * own[5], 15: own[15]}
+    table = characterise.scaled_table(own, measured)
+    assert table[5] == pytest.approx(1.2 * own[5], rel=1e-12)
+    assert table[3] == pytest.approx(1.12 * own[3], rel=1e-12)
+    assert table[10] == pytest.approx(1.1 * own[10], rel=1e-12)
+
+
+@pytest.mark.parametrize("change", ["no_band_15", "short_row", "nan", "rising"])
+def test_scaled_table_rejects_bad_input(change):
+    from horvek import characterise
+    own = own_table()
+    measured = {0: 1.1 * own[0], 15: 1.1 * own[15]}
+    if change == "no_band_15":
+        del measured[15]
+    elif change == "short_row":
+        measured[15] = measured[15][:-1]
+    elif change == "nan":
+        measured[0] = measured[0].copy()
+        measured[0][3] = np.nan
+    else:
+        measured[0] = measured[0][::-1].copy()
+    with pytest.raises(characterise.SimulationError):
+        characterise.scaled_table(own, measured)

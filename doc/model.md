@@ -149,11 +149,11 @@ The case step_1.6_to_2.0ghz_tracked first failed and found a fault in the logic:
 
 ## Fitting the tables
 
-The characterisation (horvek/characterise.py) makes a parameter file for one corner from block runs of the schematic at that corner, through the same netlist that signoff simulates. Two ngspice workers share the runs, one thread each.
+The characterisation (horvek/characterise.py) makes a parameter file for one corner from block runs of the schematic at that corner, through the same netlist that signoff simulates. In CI two ngspice workers share the runs, one thread each, and the environment variable HORVEK_WORKERS sets another count (1 for a run on one core).
 
 | Parameter | Run |
 |---|---|
-| delay tables | the line fixture running at 2.0 GHz in each band, vctrl ramped over 0.34 to 0.66 vdd, one delay a cycle, at the corner's own temperature and at 0 C and 105 C (48 runs) |
+| delay tables | the line fixture running at 2.0 GHz, vctrl ramped over 0.34 to 0.66 vdd, one delay a cycle, in every band at the corner's own temperature (16 runs) and in bands 0, 7 and 15 at 0 C and 105 C (6 runs) |
 | bias_tau | a 10 mV vctrl step into the bias generator, time for the line's bias to cover 63% of it |
 | iup, idn, ladder | the pump with its own switch drive held on, currents over the same grid, and each preset tap read back |
 | reset_pulse | the real detector driving the real pump, time both switches are driven on |
@@ -163,12 +163,39 @@ The characterisation (horvek/characterise.py) makes a parameter file for one cor
 
 On a ramp the bias lines lag vctrl, so each delay is given the static vctrl that its edge saw, read back from vbn and vbp at each stage's transit (see the failure note "Model fit: delay against a ramped vctrl"). A natural cubic spline through the delays gives the table on the grid, and a second run with vctrl held at the search tap checks it (table_check_ps, under 0.1 ps at tt). Slow bands at 0 C can lose their first pulses low in the window at ss, and there the table is extended linearly and the bench prints how many points it extended (table_extended_points).
 
+The tables at 0 C and 105 C only serve the rtl bench's temperature ramps, so they are scaled from the corner's own table rather than run band by band. Bands 0, 7 and 15 are run at each of those temperatures, with the bias weight found in the one of them nearest the band the search keeps. In every band and at every grid point the ratio of the delay there to the delay at the corner's own temperature is interpolated linearly in band between the three, and the corner's table is multiplied by it. The ratio moves slowly (0.99 to 1.07 at 0 C and 0.86 to 1.04 at 105 C at tt), where the delay itself does not interpolate well in band, so every band is still run at the corner's own temperature. The checks below were made on the tables of model/params_tt.txt as the model bench wrote them at tt before this change, from all 48 runs (model fits of the schematic).
+
+| Shortcut tried on the tt tables | Largest error against the run band | Kept |
+|---|---|---|
+| 0 C and 105 C scaled from bands 0, 7 and 15 | 1.21 ps (0 C), 1.00 ps (105 C) | yes |
+| the same from bands 0 and 15 only | 2.05 ps, 3.00 ps | no |
+| the same from bands 0, 5, 10 and 15 | 0.82 ps, 0.90 ps | no, one run more a temperature for 0.4 ps |
+| corner table linear in band between bands 0, 1, 2, 4, 8 and 15 | 5.7 ps | no |
+| corner table as the sum of each bit's own step | 25.5 ps (band 15) | no |
+| corner table quadratic in the summed bit steps, fitted to band 15 | 5.3 ps | no |
+
+Adjacent bands are 14 to 27 ps apart at the search tap, so an error of 5 ps in the corner's table could move the band the search keeps. Two cheaper ramps were also tried on band 10 at tt against the ramp as it stands (maximum step 4.7 ps, eight samples). A 9.7 ps maximum step moved the table by 1.7 to 2.5 ps for 37% less CPU time, and six samples instead of eight moved it by up to 2.6 ps, so both were left out.
+
 The model bench then runs the harness: from reset with a 90 degree error at 1.6, 2.0 and 2.4 GHz for the lock time (horvek.measure.lock_cycles on the trace), and at 1.6, 1.8, 2.0, 2.2 and 2.4 GHz from a line 4 ps short in the band the search keeps there for the bandwidth. The bandwidth is the -3 dB frequency of the closed-loop transfer that horvek.measure forms from the error's step response by FFT, not the g formula. model/params_tt.txt is the tt file that the rtl bench uses, written by the model bench at tt.
 
 ## Agreement with the transistors
 
-The agreement bench fits the model again (no result is shared with the model bench), then runs the corner's whole transistor macro in the band the model's search keeps at 2.0 GHz. A line that opens 25 ps long or short cannot be armed directly on transistors, because the first tap 8 edge after arming must lead the next reference edge by 35 to 45 ps before the detector takes it (see the failure note "Agreement run: a 25 ps start cannot be armed directly"). So the run closes the loop as the logic does, armed while preset holds vctrl on the search tap, and picks the reference period at which the model's line at that tap is 25 ps shorter than T. The search tap is then the model's lock voltage offset by 25 ps of delay. The model starts the same way at the same period, and the bench compares the two errors cycle by cycle over 40 cycles, each less its own final value, and prints the largest difference as a share of 25 ps (step_error_pct).
+The agreement bench fits the model again (no result is shared with the model bench), at the corner's own temperature only since nothing in it runs at another, then runs the corner's whole transistor macro in the band the model's search keeps at 2.0 GHz. A line that opens 25 ps long or short cannot be armed directly on transistors, because the first tap 8 edge after arming must lead the next reference edge by 35 to 45 ps before the detector takes it (see the failure note "Agreement run: a 25 ps start cannot be armed directly"). So the run closes the loop as the logic does, armed while preset holds vctrl on the search tap, and picks the reference period at which the model's line at that tap is 25 ps shorter than T. The search tap is then the model's lock voltage offset by 25 ps of delay. The macro deck is the loop bench's own, with the search tap as the preset level. The model starts the same way at the same period, and the bench compares the two errors cycle by cycle over 32 cycles, each less its own final value (the mean of the last 8), and prints the largest difference as a share of 25 ps (step_error_pct). The comparison ran over 40 cycles before. The error is then under 0.1 ps, and on the 40-cycle record of an agreement run at tt on earlier blocks (17.54% over 40 cycles) the first 32 cycles give 17.68% and the first 36 give 17.58%.
 
-At tt (`signoff sim signoff/horvek.toml agreement --corner tt`, schematic against the model) the search keeps band 10, the run is at 1.958 GHz, and both errors open at -25.0 ps. The largest difference is 9.1% of the step (row at most 20%), and at ss it is 12.4% (band 6). The transistor loop starts a little slower than the model (decay ratios 0.96 and 0.89 over the first two cycles, against 0.89 and 0.84) and then runs at about 0.78 a cycle in both. Without the bias lag (bias_tau) the model took 17.4% at tt, because the line's bias covers 63% of a vctrl step only after 0.56 ns (tt) and 0.88 ns (ss). The model settles 0.7 ps short of T where the transistors settle within 0.1 ps, since its pump carries no switch charge. The comparison takes each error less its own final value, so that offset does not count.
+At tt (`signoff sim signoff/horvek.toml agreement --corner tt`, schematic against the model) the search keeps band 10, the run is at 1.958 GHz, and both errors open at -25.0 ps. The largest difference is 9.2% of the step over the 32 cycles compared now, and it was 9.1% over 40 cycles in the CI run of commit 291f625 (row at most 20%). At ss it was 12.4% over 40 cycles (band 6). The transistor loop starts a little slower than the model (decay ratios 0.96 and 0.89 over the first two cycles, against 0.89 and 0.84) and then runs at about 0.78 a cycle in both. Without the bias lag (bias_tau) the model took 17.4% at tt, because the line's bias covers 63% of a vctrl step only after 0.56 ns (tt) and 0.88 ns (ss). The model settles 0.7 ps short of T where the transistors settle within 0.1 ps, since its pump carries no switch charge. The comparison takes each error less its own final value, so that offset does not count.
 
 ![Model against transistors on the agreement step at tt](../plots/agreement_tt.png)
+
+## CPU time
+
+The line ramps set the time of both benches, about 17 CPU s each, and the sense walk (70 s), the comparator staircase (29 s), the detector run (25 s) and the held-vctrl runs (10 s each) come on top. The agreement bench adds its transistor run of 36 reference cycles, about 5 min. The figures below are CPU seconds at tt with one worker (`HORVEK_WORKERS=1 signoff sim -j 1 signoff/horvek.toml BENCH --corner tt`, schematic), against the CPU minutes a corner of the CI run of commit 291f625, which ran all 48 line ramps and compared 40 cycles.
+
+| Bench | Before | Now at tt | Line ramps now |
+|---|---|---|---|
+| model | 11 to 15 min | 487 s (8.1 min) | 16 at tt's 25 C, 6 at 0 C and 105 C |
+| agreement | 18 to 22 min | 650 s (10.8 min) | 16 at 25 C |
+
+At tt every model figure came out as before, with lock in 443, 491 and 443 cycles at 2.0, 1.6 and 2.4 GHz and a bandwidth of 84.5 MHz at 2.0 GHz and 68.2 to 86.7 MHz over the range (84.4 MHz and 68.1 to 86.7 MHz in the CI run). The agreement bench gave 9.19% against 9.1%. The table at 25 C moved by at most 0.2 ps against model/params_tt.txt, which the model bench wrote at tt from all 48 ramps and which stays as it is, because the length of each ramp follows the runs that finished before it and so depends on the worker count. The scaled tables at 0 C and 105 C are within 1.27 and 1.04 ps of the run ones, and the rtl cases, temperature ramps included, all pass on the new file (24 cases, no failure, `horvek_harness --suite`).
+
+The model bench stays over its plan of 6 min. Its 16 ramps at the corner's own temperature take about 4.5 min alone, and neither a coarser step nor fewer samples kept the table (see the checks above).
+
