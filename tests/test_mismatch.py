@@ -1,0 +1,336 @@
+"""The mismatch bench's flattening, draws, edge measurements and line setting."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from horvek import mismatch
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+VDD = 0.7
+T = 500e-12
+
+
+def flat(name):
+    subckts, top = {}, []
+    mismatch.read_netlist(CASES / name, subckts, top)
+    return mismatch.flatten(top, subckts)
+
+
+# flattening
+
+def test_flatten_names_nodes_and_fins():
+    others, devices = flat("mismatch_top.sp")
+    names = [device.name for device in devices]
+    assert names == sorted(names)
+    assert names == ["xa.cw", "xa.x1.nn", "xa.x1.np", "xa.x2.nn", "xa.x2.np",
+                     "xb.cw", "xb.x1.nn", "xb.x1.np", "xb.x2.nn", "xb.x2.np"]
+    lines = {device.name: device.line for device in devices}
+    assert lines["xa.x1.nn"].startswith("n.xa.x1.nn xa.mid in1 0 0 nmos_lvt")
+    assert lines["xb.x2.np"].startswith("n.xb.x2.np out2 xb.mid vdd vdd pmos_lvt")
+    assert lines["xa.cw"] == "c.xa.cw xa.mid 0 {cwire}"
+    fins = {device.name: device.nfin for device in devices}
+    assert fins["xa.x1.np"] == 4 and fins["xa.x1.nn"] == 4
+    assert fins["xa.x2.np"] == 1 and fins["xa.x2.nn"] == 1
+    assert fins["xa.cw"] == 0
+    assert "vdd vdd 0 0.7" in others and "cl out1 0 1f" in others
+
+
+def test_two_instances_get_their_own_shifts():
+    _, devices = flat("mismatch_top.sp")
+    shifts = mismatch.threshold_shifts(devices, 3)
+    assert set(shifts) == {device.name for device in devices if device.nfin > 0}
+    assert shifts["xa.x1.nn"] != shifts["xb.x1.nn"]
+    assert shifts["xa.x2.np"] != shifts["xb.x2.np"]
+    assert len(set(shifts.values())) == len(shifts)
+
+
+def test_same_seed_same_netlist():
+    others, devices = flat("mismatch_top.sp")
+    first = mismatch.flat_netlist(others, devices, mismatch.threshold_shifts(devices, 5))
+    again = mismatch.flat_netlist(*flat("mismatch_top.sp"), mismatch.threshold_shifts(devices, 5))
+    other = mismatch.flat_netlist(others, devices, mismatch.threshold_shifts(devices, 6))
+    assert first == again
+    assert first != other
+    assert first.count("delvtrand=") == 8
+
+
+def test_only_keeps_the_draw_of_the_group():
+    _, devices = flat("mismatch_top.sp")
+    every = mismatch.threshold_shifts(devices, 4)
+    some = mismatch.threshold_shifts(devices, 4, only=["xb.x1.*"])
+    assert some["xb.x1.nn"] == every["xb.x1.nn"] and some["xb.x1.np"] == every["xb.x1.np"]
+    assert all(value == 0 for name, value in some.items() if not name.startswith("xb.x1."))
+
+
+@pytest.mark.parametrize("fins, sigma", [(1, 15e-3), (4, 7.5e-3), (9, 5e-3)])
+def test_sigma_goes_as_one_over_root_fins(fins, sigma):
+    devices = [mismatch.Device(f"n{k:05d}", "", fins) for k in range(4000)]
+    values = np.array(list(mismatch.threshold_shifts(devices, 1).values()))
+    assert abs(values.std() / sigma - 1) < 0.05
+    assert abs(values.mean()) < 4 * sigma / np.sqrt(values.size)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("mismatch_no_ends.sp", "no .ends"),
+    ("mismatch_no_nfin.sp", "no nfin"),
+    ("mismatch_ports.sp", "3 nodes"),
+    ("mismatch_unknown_cell.sp", "unknown subcircuit"),
+    ("mismatch_source_inside.sp", "not supported"),
+    ("mismatch_has_shift.sp", "already sets delvtrand"),
+    ("mismatch_twice.sp", "defined twice"),
+    ("no_such_file.sp", "no netlist"),
+])
+def test_garbled_netlists_fail(name, words):
+    with pytest.raises(ValueError, match=words):
+        flat(name)
+
+
+def test_whole_line_flattens_with_every_stage_apart(tmp_path):
+    cells = "\n".join((ROOT / "circuits" / f"{cell}.sp").read_text()
+                      for cell in ("horvek_inbuf", "horvek_bmr", "horvek_bias", "horvek_stage", "horvek_phasebuf"))
+    path = tmp_path / "cells.sp"
+    path.write_text(cells)
+    others, devices = mismatch.line_circuit(path)
+    transistors = [device for device in devices if device.nfin > 0]
+    stages = {device.name.split(".")[1] for device in transistors if device.name.startswith("xline.xs")}
+    assert stages == {f"xs{k}" for k in range(10)}
+    per_stage = {stage: sum(device.name.startswith(f"xline.{stage}.") for device in transistors) for stage in stages}
+    assert len(set(per_stage.values())) == 1
+    assert any(device.name.startswith("xbmr.") for device in transistors)
+    assert len({device.name for device in devices}) == len(devices)
+
+
+def test_fin_expressions():
+    assert mismatch.evaluate("{(4)*2}") == 8
+    assert mismatch.evaluate("{-(3) + 1.5}") == -1.5
+    assert mismatch.evaluate("3") == 3
+    with pytest.raises(ValueError):
+        mismatch.evaluate("{cwire*2}")
+    with pytest.raises(ValueError):
+        mismatch.evaluate("{__import__('os')}")
+
+
+def test_spice_numbers():
+    assert mismatch.spice_number("20n") == pytest.approx(20e-9)
+    assert mismatch.spice_number("3.6k") == pytest.approx(3600)
+    assert mismatch.spice_number("2meg") == pytest.approx(2e6)
+    assert mismatch.spice_number("1e-15") == pytest.approx(1e-15)
+    with pytest.raises(ValueError):
+        mismatch.spice_number("fins")
+
+
+# edges, intervals and duty
+
+def clock(t, first_rise, high, period=T, edge=6e-12):
+    """A trapezoid clock whose half-swing crossings are first_rise + k period (rise) and that plus high (fall)."""
+    phase = (t - first_rise + edge / 2) % period
+    level = np.clip(phase / edge, 0, 1) - np.clip((phase - high) / edge, 0, 1)
+    return VDD * level
+
+
+def waves(offsets_ps, duties, line_ps=500.0):
+    t = np.arange(0, 2.6e-9, 0.5e-12)
+    start = 200e-12
+    rises = [start] + [start + offset * 1e-12 for offset in offsets_ps] + [start + line_ps * 1e-12]
+    duty = [0.5] + list(duties) + [0.5]
+    return t, {name: clock(t, rise, share * T) for name, rise, share in zip(mismatch.OUTPUTS, rises, duty)}
+
+
+OFFSETS = [60.0, 126.0, 187.5, 250.0, 310.0, 375.0, 441.0]
+DUTIES = [0.5, 0.5, 0.47, 0.5, 0.53, 0.5, 0.5]
+
+
+def test_cycle_edges_known_answer():
+    t, record = waves(OFFSETS, DUTIES, line_ps=503.0)
+    edges = mismatch.cycle_edges(t, record, VDD, T, 3)
+    assert edges[0, 0] == pytest.approx(200e-12 + 2 * T, abs=0.05e-12)
+    spacing = mismatch.intervals(edges) * 1e12
+    assert spacing == pytest.approx([60.0, 66.0, 61.5, 62.5, 60.0, 65.0, 66.0, 62.0], abs=0.05)
+    duty = mismatch.duty_cycles(edges)
+    assert duty == pytest.approx([50, 50, 47, 50, 53, 50, 50, 50], abs=0.02)
+    assert mismatch.line_delay(edges) == pytest.approx(503e-12, abs=0.05e-12)
+
+
+def test_phase8_pairs_with_its_own_reference_edge():
+    # phase8 rises just before the next buf0 rise; it still belongs to this cycle
+    t, record = waves(OFFSETS, DUTIES, line_ps=497.0)
+    edges = mismatch.cycle_edges(t, record, VDD, T, 2)
+    assert mismatch.line_delay(edges) == pytest.approx(497e-12, abs=0.05e-12)
+
+
+def test_cycle_edges_fail_on_bad_records():
+    t, record = waves(OFFSETS, DUTIES)
+    with pytest.raises(ValueError, match="before cycle"):
+        mismatch.cycle_edges(t, record, VDD, T, 4)
+    missing = dict(record)
+    del missing["phase5"]
+    with pytest.raises(ValueError, match="phase5"):
+        mismatch.cycle_edges(t, missing, VDD, T, 2)
+    stuck = dict(record, phase3=np.zeros_like(t))
+    with pytest.raises(ValueError, match="phase3"):
+        mismatch.cycle_edges(t, stuck, VDD, T, 2)
+    late = dict(record, phase2=clock(t, 200e-12 + 300e-12, T / 2))
+    with pytest.raises(ValueError, match="phase2"):
+        mismatch.cycle_edges(t, late, VDD, T, 2)
+    with pytest.raises(ValueError):
+        mismatch.cycle_edges(t, record, VDD, T, 0)
+    garbled = dict(record, phase1=np.full_like(t, np.nan))
+    with pytest.raises(ValueError):
+        mismatch.cycle_edges(t, garbled, VDD, T, 2)
+
+
+def test_edge_delay_known_answer():
+    t = np.arange(0, 2e-9, 0.5e-12)
+    start = clock(t, 200e-12, T / 2)
+    end = np.where(t > 600e-12, clock(t, 200e-12 + 512e-12, T / 2), 0.0)
+    assert mismatch.edge_delay(t, start, end, VDD, 2) == pytest.approx(512e-12, abs=0.05e-12)
+    with pytest.raises(ValueError):
+        mismatch.edge_delay(t, end, start, VDD, 2)
+    with pytest.raises(ValueError):
+        mismatch.edge_delay(t, start, np.zeros_like(t), VDD, 1)
+
+
+# worst over seeds
+
+def test_extreme_picks_value_seed_and_position_in_either_order():
+    assert mismatch.extreme({1: [1.0, 5.0], 2: [3.0, 2.0]}, largest=True) == (5.0, 1, 2)
+    assert mismatch.extreme({1: [3.0, 2.0], 2: [1.0, 5.0]}, largest=True) == (5.0, 2, 2)
+    assert mismatch.extreme({1: [1.0, 5.0], 2: [3.0, 2.0]}, largest=False) == (1.0, 1, 1)
+    assert mismatch.extreme({1: [3.0, 2.0], 2: [5.0, 1.0]}, largest=False) == (1.0, 2, 2)
+
+
+@pytest.mark.parametrize("table", [{}, {1: []}, {1: [1.0, np.nan]}, {1: [[1.0], [2.0]]}])
+def test_extreme_refuses_empty_or_garbled(table):
+    with pytest.raises(ValueError):
+        mismatch.extreme(table, largest=True)
+
+
+def test_figures_take_the_size_of_a_negative_spacing_error():
+    def setting(shift_ps, phase):
+        rises = 200e-12 + np.arange(9) * T / 8
+        rises[phase:] += shift_ps * 1e-12
+        edges = np.stack([rises, rises + 0.49 * T, rises + T], axis=1)
+        return mismatch.Setting(0.55, T, edges, 0.4, 1, first_line=T, band=10, trials=1)
+
+    nominal = setting(0.0, 1)
+    table = dict(mismatch.figures(nominal, {1: setting(3.0, 2), 2: setting(-7.0, 5)}))
+    assert table["spacing_error_ps"] == pytest.approx(7.0)
+    assert table["spacing_worst_seed"] == 2 and table["spacing_worst_phase"] == 5
+    assert table["duty_min_pct"] == pytest.approx(49.0)
+    assert table["nominal_spacing_error_ps"] == pytest.approx(0.0, abs=1e-9)
+
+
+# line setting and band search
+
+def test_slope_and_set_point_known_answer():
+    slope = mismatch.delay_slope((0.5, 540e-12), (0.6, 480e-12))
+    assert slope == pytest.approx(-600e-12)
+    assert mismatch.set_point((0.6, 480e-12), slope, 500e-12) == pytest.approx(0.6 - 20 / 600)
+    assert mismatch.set_point((0.5, 540e-12), slope, 500e-12) == pytest.approx(0.5 + 40 / 600)
+
+
+@pytest.mark.parametrize("first, second", [((0.5, 480e-12), (0.6, 540e-12)), ((0.5, 500e-12), (0.5, 510e-12)),
+                                           ((0.5, np.nan), (0.6, 480e-12))])
+def test_slope_refuses_bad_points(first, second):
+    with pytest.raises(ValueError):
+        mismatch.delay_slope(first, second)
+
+
+def linear_check(delay_at, calls):
+    def check(vctrl, number):
+        calls.append(vctrl)
+        line = delay_at(vctrl)
+        edges = np.stack([np.array([0.0] * 8 + [line]), np.full(9, 0.25e-9), np.full(9, 0.5e-9)], axis=1)
+        return edges, 0.4
+    return check
+
+
+def test_set_line_hits_a_straight_line_in_one_check():
+    calls = []
+    delay_at = lambda v: 800e-12 - 550e-12 * v
+    setting = mismatch.set_line(linear_check(delay_at, calls), (0.58, delay_at(0.58)), (0.53, delay_at(0.53)), "test")
+    assert calls == [pytest.approx(300 / 550)]
+    assert setting.checks == 1 and setting.line == pytest.approx(T)
+
+
+def test_set_line_takes_one_more_step_on_a_curve():
+    calls = []
+    delay_at = lambda v: 800e-12 - 550e-12 * v + 3000e-12 * (v - 0.55) ** 2
+    setting = mismatch.set_line(linear_check(delay_at, calls), (0.58, delay_at(0.58)), (0.50, delay_at(0.50)), "test")
+    assert len(calls) == 2 and setting.checks == 2
+    assert abs(setting.line - T) <= mismatch.LINE_TOLERANCE
+
+
+def test_set_line_steps_along_the_secant_to_the_check():
+    calls = []
+    # the gain grows toward low vctrl, so the far secant undershoots and the near one lands
+    delay_at = lambda v: 500e-12 + 600e-12 * (0.46 - v) + 2400e-12 * (0.46 - v) ** 2
+    first, second = (0.58, delay_at(0.58)), (0.47, delay_at(0.47))
+    setting = mismatch.set_line(linear_check(delay_at, calls), first, second, "test")
+    assert len(calls) == 2
+    assert calls[1] == pytest.approx(0.46, abs=0.001)
+    assert abs(setting.line - T) <= mismatch.LINE_TOLERANCE
+
+
+def test_set_line_fails_when_the_line_cannot_be_set():
+    calls = []
+    flat_top = lambda v: 800e-12 - 550e-12 * min(v, 0.5)
+    with pytest.raises(ValueError, match="after 2 checks"):
+        mismatch.set_line(linear_check(flat_top, calls), (0.4, flat_top(0.4)), (0.45, flat_top(0.45)), "test")
+    assert len(calls) == 2
+
+
+def test_nominal_search_keeps_the_slowest_short_band():
+    delays = {band: (300 + 40 * band) * 1e-12 for band in range(16)}
+    calls = []
+    band, trials = mismatch.search(lambda trial: calls.append(trial) or delays[trial], never)
+    assert band == 4 and calls == [8, 4, 6, 5]
+    with pytest.raises(ValueError, match="too fast"):
+        mismatch.search(lambda trial: (600 + 40 * trial) * 1e-12, never)
+
+
+def test_band_15_must_read_long_at_the_slow_edge():
+    fast = lambda trial: (200 + 10 * trial) * 1e-12
+    with pytest.raises(ValueError, match="too slow"):
+        mismatch.search(fast, lambda trial: 480e-12)
+    band, _ = mismatch.search(fast, lambda trial: 520e-12)
+    assert band == 15
+    nominal = {band: (300 + 10 * band) * 1e-12 for band in (8, 12, 14, 15)}
+    with pytest.raises(ValueError, match="too slow"):
+        mismatch.seed_band(fast, lambda trial: 480e-12, nominal, 15)
+
+
+def never(trial):
+    raise AssertionError(f"band {trial} tried at the slow edge")
+
+
+@pytest.mark.parametrize("scale, expected", [(1.0, 4), (0.8, 7), (1.3, 1), (2.0, 0)])
+def test_predict_band(scale, expected):
+    nominal = {band: (305 + 40 * band) * 1e-12 for band in (8, 4, 6, 5)}
+    assert mismatch.predict_band(nominal, scale) == expected
+
+
+def test_seed_band_follows_the_prediction():
+    nominal = {band: (300 + 40 * band) * 1e-12 for band in (8, 4, 6, 5)}
+    slower = lambda band: 1.2 * (300 + 40 * band) * 1e-12 + 30e-12
+    calls = []
+    band, trials = mismatch.seed_band(lambda trial: calls.append(trial) or slower(trial), never, nominal, 4)
+    assert calls == [4, 2] and band == 2
+
+
+def test_seed_band_steps_down_to_a_short_band():
+    nominal = {band: (300 + 40 * band) * 1e-12 for band in (8, 4, 6, 5)}
+    # bands twice as far apart as the fit says, so the prediction lands two bands too slow
+    steeper = lambda band: (100 + 80 * band) * 1e-12
+    calls = []
+    band, trials = mismatch.seed_band(lambda trial: calls.append(trial) or steeper(trial), never, nominal, 4)
+    assert calls == [4, 6, 5] and band == 4
+
+
+def test_seed_band_fails_when_no_band_reads_short():
+    nominal = {band: (300 + 40 * band) * 1e-12 for band in (8, 4, 6, 5)}
+    with pytest.raises(ValueError, match="too fast"):
+        mismatch.seed_band(lambda trial: 2 * T, never, nominal, 4)
