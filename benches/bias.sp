@@ -14,8 +14,9 @@ Rtop vdd vctrl 100k
 Rbot vctrl 0 100k
 Xbias vctrl nbias vbn vbp vdd 0 horvek_bias
 
-* the stage current that the bias sets, read in a copy of a starving device
-Nprobe probe vbn 0 0 nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
+* the stage current that the bias sets, read in a copy of a starving stack
+Nprobe probe vbn probe1 0 nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n
+Nprobe1 probe1 vbn 0 0 nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n
 vprobe vdd probe 0
 * the pump mirror's share, read the same way
 Nmirror mirror nbias 0 0 nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n

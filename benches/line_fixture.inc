@@ -1,15 +1,13 @@
 * Delay line with its bias, controls, reference and receiver loads
-* Decks set vc, b0 to b3 and tref with .param after this include, or with alterparam.
-.param vc=0.6 b0=0 b1=0 b2=0 b3=0 tref=10n
+* Decks set vc, b0 to b3, tref and dvdd (a supply offset) with .param after this include, or with alterparam.
+.param vc=0.6 b0=0 b1=0 b2=0 b3=0 tref=10n dvdd=0
 .include ../circuits/horvek_line.sp
 .option method=trap rshunt=1e10
 .csparam half={vdd/2}
 .csparam vsup={vdd}
-.csparam res_run={res_scale}
-.csparam cap_run={cap_scale}
 
 * supply, bias and controls
-vdd vdd 0 {vdd}
+vdd vdd 0 {vdd+dvdd}
 Xbmr nbias vdd 0 horvek_bmr
 vc vctrl 0 {vc*vdd}
 vb0 band0 0 {b0*vdd}

@@ -1,5 +1,7 @@
 * Horvek tuning curves: line delay against vctrl in every band
 .include line_fixture.inc
+.csparam res_run={res_scale}
+.csparam cap_run={cap_scale}
 
 .control
 set noaskquit

@@ -1,20 +1,61 @@
-* horvek_bias split bias: fixed leg from the beta-multiplier plus a degenerated vctrl leg
+* horvek_bias split bias: fixed leg from the beta-multiplier plus a degenerated pair on vctrl
 .subckt horvek_bias vctrl nbias vbn vbp vdd vss
-* Fixed leg, 6 fins on nbias, three times the beta-multiplier's 2-fin diode. The bias is
-* sized for band 0 to reach 416.7 ps at ss with the junction areas in.
-Nf vbp nbias vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
-* control leg, 12 fins over 3.6k: the resistor sets the gain, so it stays nearly flat over 0.4 to 0.6 vdd
-Nc vbp vctrl cs vss nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n
-* 3.6k sets the control transconductance near 1/R, wide enough that bands overlap at ss
-Rc cs vss {3.6k*res_scale}
-* pmos diode carries both legs and is vbp, 6 fins for the starving pmos current density
-Npd vbp vbp vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
-* copy into the nmos diode that is vbn
-Npm vbn vbp vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
-* 6 fins, 1:1 with the 6-fin starving nmos of each inverter
-Nnd vbn vbn vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
+* fixed leg, 6 fins on nbias: three times the beta-multiplier's 2-fin diode, 70 to 80% of the stage current
+Nf sum nbias vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
+
+* control pair
+* The vctrl side has an eighth of the reference side's fins, so the pair balances above 0.5 vdd.
+* That tilts its gain toward the fast edge, where the delay falls as 1/I^2 and the stacks
+* lose headroom, and keeps the delay gain within 30% over the window.
+Nc1 sum vctrl s1 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
+* 32 fins, eight times the vctrl side
+Nc2 vdd vref s2 vss nmos_slvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n
+* with the half tails, sets the pair's linear range near 1.5 times the control window
+Rdeg s1 s2 {2k*res_scale}
+* Half tails, 6 fins each on nbias, so the tail is twice the fixed leg. Most of it flows on the
+* reference side over the window, and a smaller tail leaves the tilt too strong for the range.
+Nt1 s1 nbias vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
+* 6 fins, as Nt1
+Nt2 s2 nbias vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
+
+* 0.5 vdd reference, filtered to 0.5 MHz so supply ripple does not steer the pair
+Rtop vdd vdiv {400k*res_scale}
+Rbot vdiv vss {400k*res_scale}
+Rf vdiv vref {100k*res_scale}
+Cf vref vss {1p*cap_scale}
+
+* Both legs sum in a low-density pmos diode and are copied to the stack diodes. The stack
+* diodes need about 0.5 V of gate drive at ss, which would leave the pair in triode on vbp.
+* 32 fins keep the diode's drop small, so the pair's drain sits well above vctrl less a threshold
+Np0 sum sum vdd vdd pmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n
+* copy into the vbn stack, 32 fins as Np0
+Np1 vbn sum vdd vdd pmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n
+* vbn diode, the stage's nmos stack at 1:1
+Nnd1 vbn vbn dn1 vss nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n
+* second device of the vbn stack
+Nnd2 dn1 vbn vss vss nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n
+
+* copy into a single nmos diode, which sinks the vbp stack's current with little headroom
+Np2 ns sum vdd vdd pmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n
+* 16 fins, low density so Nns2 stays saturated with vbp near 0.2 V at ss
+Nns ns ns vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+* 16 fins, as Nns
+Nns2 vbp ns vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+* vbp diode, the stage's pmos stack at 1:1
+Npd1 vbp vbp dp1 vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+* second device of the vbp stack
+Npd2 dp1 vbp vdd vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+
 * decaps: vbp to vdd and vbn to vss, so supply ripple leaves each starving vgs alone
 Cdp vbp vdd {200f*cap_scale}
 Cdn vbn vss {200f*cap_scale}
-Cw1 cs vss {cwire}
+
+Cw1 s1 vss {cwire}
+Cw2 s2 vss {cwire}
+Cw3 vdiv vss {cwire}
+Cw4 sum vss {cwire}
+Cw5 dn1 vss {cwire}
+Cw6 ns vss {cwire}
+Cw7 dp1 vss {cwire}
+Cw8 vref vss {cwire}
 .ends horvek_bias

@@ -1,26 +1,34 @@
 * horvek_stage delay stage: two current-starved inverters with switched band loads
 .subckt horvek_stage in out band0 band1 band2 band3 vbn vbp vdd vss
 * first inverter
-* starving pair, 6 fins mirror vbn and vbp at 1:1
-Nps1 pa vbp vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
-* 3-fin slvt switches. With lvt the switch took so much of the headroom that the starving
-* devices left saturation, and the delay followed the supply (jitter over 12 ps at ss).
-Npi1 mid in pa vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n
-* 3 fins slvt, as the pmos switch
-Nni1 mid in na vss nmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n
-* 6 fins, 1:1 with the bias diode
-Nns1 na vbn vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
+* Starving pmos, two 16-fin lvt devices in series, the stack of the vbp diode at 1:1. A third
+* device would leave the stack in triode at ss and halve each band's span there.
+Nps1a pa1 vbp vdd vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+* second device of the pmos stack
+Nps1b pa vbp pa1 vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+* 6-fin slvt switches, so the switch takes little of the stacks' headroom
+Npi1 mid in pa vdd pmos_slvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
+* 6 fins slvt, as the pmos switch
+Nni1 mid in na vss nmos_slvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
+* starving nmos, two 12-fin lvt devices in series, the stack of the vbn diode at 1:1
+Nns1a na vbn na1 vss nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n
+* second device of the nmos stack
+Nns1b na1 vbn vss vss nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n
 Xload1 mid band0 band1 band2 band3 vss horvek_stage_load
 
 * second inverter, a copy of the first, so each tap edge sees one nmos- and one pmos-starved transition
-* starving pmos, 6 fins as in the first inverter
-Nps2 pb vbp vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
-* 3 fins slvt, as in the first inverter
-Npi2 out mid pb vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n
-* 3 fins slvt
-Nni2 out mid nb vss nmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n
-* 6 fins, 1:1 with the bias diode
-Nns2 nb vbn vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
+* pmos stack as in the first inverter
+Nps2a pb1 vbp vdd vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+* second device of the pmos stack
+Nps2b pb vbp pb1 vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+* 6 fins slvt, as in the first inverter
+Npi2 out mid pb vdd pmos_slvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
+* 6 fins slvt
+Nni2 out mid nb vss nmos_slvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
+* nmos stack as in the first inverter
+Nns2a nb vbn nb1 vss nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n
+* second device of the nmos stack
+Nns2b nb1 vbn vss vss nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n
 Xload2 out band0 band1 band2 band3 vss horvek_stage_load
 
 Cw1 pa vss {cwire}
@@ -28,23 +36,29 @@ Cw2 na vss {cwire}
 Cw3 mid vss {cwire}
 Cw4 pb vss {cwire}
 Cw5 nb vss {cwire}
+Cw6 pa1 vss {cwire}
+Cw7 na1 vss {cwire}
+Cw8 pb1 vss {cwire}
+Cw9 nb1 vss {cwire}
 .ends horvek_stage
 
-* band loads of one node, binary weighted in units of about 0.2 fF
+* Band loads of one node, binary weighted in units of 0.22 fF. Bits 1 to 3 also carry the
+* nominal wire (0.15 fF) of each lower bit's switch node, so the steps are even at that load.
 .subckt horvek_stage_load node band0 band1 band2 band3 vss
-* fixed load; keeps the band 0 to 1 step near 1.1 so adjacent bands overlap
-Cfix node vss {0.35f*cap_scale}
-* bit 0: the switch and its own node are the unit
+* fixed load, sets the band 0 to 1 step against the span of a band
+Cfix node vss {0.6f*cap_scale}
+* bit 0: one unit, an explicit capacitor, so the switch node and its wire are not the whole step
 Nsw0 node band0 c0 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
-* bit 1: two units
+Ccap0 c0 vss {0.22f*cap_scale}
+* bit 1: two units and one wire
 Nsw1 node band1 c1 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
-Ccap1 c1 vss {0.2f*cap_scale}
-* bit 2: four units, wider switch keeps the rc short
+Ccap1 c1 vss {0.59f*cap_scale}
+* bit 2: four units and three wires, wider switch keeps the rc short
 Nsw2 node band2 c2 vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
-Ccap2 c2 vss {0.6f*cap_scale}
-* bit 3: eight units
+Ccap2 c2 vss {1.33f*cap_scale}
+* bit 3: eight units and seven wires
 Nsw3 node band3 c3 vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
-Ccap3 c3 vss {1.4f*cap_scale}
+Ccap3 c3 vss {2.81f*cap_scale}
 Cw0 c0 vss {cwire}
 Cw1 c1 vss {cwire}
 Cw2 c2 vss {cwire}
