@@ -37,7 +37,7 @@ Rup up_src up 500
 Vdn dn_src 0 dc 0 pulse(0 {vdd} 19n 15p 15p 25p 500p)
 Rdn dn_src dn 500
 
-* preset from 0 V to the 0.62 vdd closing tap, then 0.4 vdd at 6 ns, 0.5 vdd at 12 ns, released at 18 ns
+* preset from 0 V to the 0.64 vdd closing tap, then 0.4 vdd at 6 ns, 0.5 vdd at 12 ns, released at 18 ns
 Vpreset preset_src 0 dc 0 pwl(0 {vdd} 18n {vdd} 18.015n 0)
 Rpreset preset_src preset 500
 Vlevel1 level1_src 0 dc 0 pwl(0 {vdd} 6n {vdd} 6.015n 0)

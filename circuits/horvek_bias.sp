@@ -1,7 +1,7 @@
 * horvek_bias split bias: fixed leg from the beta-multiplier plus a degenerated pair on vctrl
 .subckt horvek_bias vctrl nbias vbn vbp vdd vss
-* fixed leg, 6 fins on nbias: three times the beta-multiplier's 2-fin diode, 70 to 80% of the stage current
-Nf sum nbias vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
+* fixed leg, 96 fins at 800 nm on nbias, 3/4 of the beta-multiplier's diode (32 uA), 70 to 80% of the stage current
+Nf sum nbias vss vss nmos_lvt l=800n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n
 
 * control pair
 * The vctrl side has an eighth of the reference side's fins, so the pair balances above 0.5 vdd.
@@ -12,11 +12,11 @@ Nc1 sum vctrl s1 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2
 Nc2 vdd vref s2 vss nmos_slvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n
 * with the half tails, sets the pair's linear range near 1.5 times the control window
 Rdeg s1 s2 {2k*res_scale}
-* Half tails, 6 fins each on nbias, so the tail is twice the fixed leg. Most of it flows on the
-* reference side over the window, and a smaller tail leaves the tilt too strong for the range.
-Nt1 s1 nbias vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
-* 6 fins, as Nt1
-Nt2 s2 nbias vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
+* Half tails, each a copy of the fixed leg, so the tail is twice the fixed leg. Most of it flows on
+* the reference side over the window, and a smaller tail leaves the tilt too strong for the range.
+Nt1 s1 nbias vss vss nmos_lvt l=800n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n
+* 96 fins at 800 nm, as Nt1
+Nt2 s2 nbias vss vss nmos_lvt l=800n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n
 
 * 0.5 vdd reference, filtered to 0.5 MHz so supply ripple does not steer the pair
 Rtop vdd vdiv {400k*res_scale}
@@ -28,23 +28,23 @@ Cf vref vss {1p*cap_scale}
 * diodes need about 0.5 V of gate drive at ss, which would leave the pair in triode on vbp.
 * 32 fins keep the diode's drop small, so the pair's drain sits well above vctrl less a threshold
 Np0 sum sum vdd vdd pmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n
-* copy into the vbn stack, 32 fins as Np0
-Np1 vbn sum vdd vdd pmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n
+* copy into the vbn stack at three times the sum, 96 fins, because the stage's stacks are three times as wide
+Np1 vbn sum vdd vdd pmos_lvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n
 * vbn diode, the stage's nmos stack at 1:1
-Nnd1 vbn vbn dn1 vss nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n
+Nnd1 vbn vbn dn1 vss nmos_lvt l=20n nfin=36 asej=3.305e-14 adej=3.305e-14 psej=2012n pdej=2012n
 * second device of the vbn stack
-Nnd2 dn1 vbn vss vss nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n
+Nnd2 dn1 vbn vss vss nmos_lvt l=20n nfin=36 asej=3.305e-14 adej=3.305e-14 psej=2012n pdej=2012n
 
 * copy into a single nmos diode, which sinks the vbp stack's current with little headroom
 Np2 ns sum vdd vdd pmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n
 * 16 fins, low density so Nns2 stays saturated with vbp near 0.2 V at ss
 Nns ns ns vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
-* 16 fins, as Nns
-Nns2 vbp ns vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+* 48 fins, three times Nns at its density, sinks three times the sum for the wider pmos stacks
+Nns2 vbp ns vss vss nmos_lvt l=20n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n
 * vbp diode, the stage's pmos stack at 1:1
-Npd1 vbp vbp dp1 vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+Npd1 vbp vbp dp1 vdd pmos_lvt l=20n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n
 * second device of the vbp stack
-Npd2 dp1 vbp vdd vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+Npd2 dp1 vbp vdd vdd pmos_lvt l=20n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n
 
 * decaps: vbp to vdd and vbn to vss, so supply ripple leaves each starving vgs alone
 Cdp vbp vdd {200f*cap_scale}

@@ -64,7 +64,7 @@ Cw20 spare8 vss {cwire}
 * the first inverter of a phase buffer, as a load
 .subckt horvek_line_tapload in out vdd vss
 * same fins as the phase buffer's input
-Np1 out in vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n
-* 3 fins, as the phase buffer's input nmos
-Nn1 out in vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n
+Np1 out in vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
+* 6 fins, as the phase buffer's input nmos
+Nn1 out in vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
 .ends horvek_line_tapload

@@ -6,8 +6,8 @@
 * stack at 8 to 38 scale, with an always-on dummy switch, so the mirrors see the same
 * drain-source voltages as the output devices.
 
-* reference sink, 2 fins on nbias as in the beta-multiplier: about 11 uA
-Nref vbp nbias vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+* reference sink, a quarter of the beta-multiplier's diode and its 800 nm gate: about 11 uA
+Nref vbp nbias vss vss nmos_lvt l=800n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n
 
 * pmos reference stack
 * source, 8 fins: 1.3 uA a fin, same density as the up source
@@ -114,8 +114,9 @@ Ndn_drv_p dn_gate dn_nand vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.67
 * 4:2
 Ndn_drv_n dn_gate dn_nand vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
 
-* filter capacitor, stands for a metal finger capacitor
-Cfilt vctrl vss {200f*cap_scale}
+* Filter capacitor, stands for a metal finger capacitor. 340 fF keeps the loop under 150 MHz
+* at ff, where the delay gain at lock is about 1.7 times that at ss.
+Cfilt vctrl vss {340f*cap_scale}
 
 * comparator reference ladder, 200k: 3.5 uA at tt
 Rref_top vdd ref_hi {80k*res_scale}
@@ -141,11 +142,11 @@ Nladder_en_p ladder_en ladder_en_b vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 a
 Nladder_en_n ladder_en ladder_en_b vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 * header, 64 fins: under 10 mV drop at 70 uA
 Nladder_head ladder_top ladder_en_b vdd vdd pmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=3524n pdej=3524n
-* 3.8k of 10k puts the closing tap at 0.62 vdd, above the range_hi threshold, so a dead pump
-* leaves range_hi set and the loop never reads locked
-Rpre_top ladder_top tap_hi {3.8k*res_scale}
+* 3.6k of 10k puts the closing tap at 0.64 vdd, 0.04 vdd above the range_hi threshold, so a
+* dead pump leaves range_hi set beyond the comparator's offset and the loop never reads locked
+Rpre_top ladder_top tap_hi {3.6k*res_scale}
 * search tap at 0.58 vdd, so a band kept by the search still reaches T with 0.02 vdd to spare
-Rpre_srch tap_hi tap_srch {0.4k*res_scale}
+Rpre_srch tap_hi tap_srch {0.6k*res_scale}
 * 0.8k down to the 0.5 vdd tap
 Rpre_hi tap_srch tap_mid {0.8k*res_scale}
 * 1k down to the 0.4 vdd tap
@@ -155,7 +156,7 @@ Rpre_bot tap_lo ladder_bot {4k*res_scale}
 * footer, 48 fins: under 10 mV drop
 Nladder_foot ladder_bot ladder_en vss vss nmos_lvt l=20n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n
 
-* Level decode: 0 selects 0.4 vdd, 1 selects 0.5 vdd, 2 selects the 0.62 vdd closing tap and 3 the 0.58 vdd search tap.
+* Level decode: 0 selects 0.4 vdd, 1 selects 0.5 vdd, 2 selects the 0.64 vdd closing tap and 3 the 0.58 vdd search tap.
 * All decode gates are minimum size, as the inputs are static.
 * level0 inverter
 Nlev0_p level0_b level0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n

@@ -1,34 +1,37 @@
 * horvek_stage delay stage: two current-starved inverters with switched band loads
 .subckt horvek_stage in out band0 band1 band2 band3 vbn vbp vdd vss
 * first inverter
-* Starving pmos, two 16-fin lvt devices in series, the stack of the vbp diode at 1:1. A third
-* device would leave the stack in triode at ss and halve each band's span there.
-Nps1a pa1 vbp vdd vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+* Starving pmos, two 48-fin lvt devices in series, the stack of the vbp diode at 1:1. A third
+* device would leave the stack in triode at ss and halve each band's span there. The stage has
+* three times the width and current of 16- and 12-fin stacks, which takes the delay sigma down
+* by the square root of 3. Its band loads grew 3.75 times, because the tap loads do not grow.
+Nps1a pa1 vbp vdd vdd pmos_lvt l=20n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n
 * second device of the pmos stack
-Nps1b pa vbp pa1 vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
-* 6-fin slvt switches, so the switch takes little of the stacks' headroom
-Npi1 mid in pa vdd pmos_slvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
-* 6 fins slvt, as the pmos switch
-Nni1 mid in na vss nmos_slvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
-* starving nmos, two 12-fin lvt devices in series, the stack of the vbn diode at 1:1
-Nns1a na vbn na1 vss nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n
+Nps1b pa vbp pa1 vdd pmos_lvt l=20n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n
+* 18-fin slvt switches, so the switch takes little of the stacks' headroom and its threshold
+* moves the edge less
+Npi1 mid in pa vdd pmos_slvt l=20n nfin=18 asej=1.652e-14 adej=1.652e-14 psej=1040n pdej=1040n
+* 18 fins slvt, as the pmos switch
+Nni1 mid in na vss nmos_slvt l=20n nfin=18 asej=1.652e-14 adej=1.652e-14 psej=1040n pdej=1040n
+* starving nmos, two 36-fin lvt devices in series, the stack of the vbn diode at 1:1
+Nns1a na vbn na1 vss nmos_lvt l=20n nfin=36 asej=3.305e-14 adej=3.305e-14 psej=2012n pdej=2012n
 * second device of the nmos stack
-Nns1b na1 vbn vss vss nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n
+Nns1b na1 vbn vss vss nmos_lvt l=20n nfin=36 asej=3.305e-14 adej=3.305e-14 psej=2012n pdej=2012n
 Xload1 mid band0 band1 band2 band3 vss horvek_stage_load
 
 * second inverter, a copy of the first, so each tap edge sees one nmos- and one pmos-starved transition
 * pmos stack as in the first inverter
-Nps2a pb1 vbp vdd vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+Nps2a pb1 vbp vdd vdd pmos_lvt l=20n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n
 * second device of the pmos stack
-Nps2b pb vbp pb1 vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
-* 6 fins slvt, as in the first inverter
-Npi2 out mid pb vdd pmos_slvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
-* 6 fins slvt
-Nni2 out mid nb vss nmos_slvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
+Nps2b pb vbp pb1 vdd pmos_lvt l=20n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n
+* 18 fins slvt, as in the first inverter
+Npi2 out mid pb vdd pmos_slvt l=20n nfin=18 asej=1.652e-14 adej=1.652e-14 psej=1040n pdej=1040n
+* 18 fins slvt
+Nni2 out mid nb vss nmos_slvt l=20n nfin=18 asej=1.652e-14 adej=1.652e-14 psej=1040n pdej=1040n
 * nmos stack as in the first inverter
-Nns2a nb vbn nb1 vss nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n
+Nns2a nb vbn nb1 vss nmos_lvt l=20n nfin=36 asej=3.305e-14 adej=3.305e-14 psej=2012n pdej=2012n
 * second device of the nmos stack
-Nns2b nb1 vbn vss vss nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n
+Nns2b nb1 vbn vss vss nmos_lvt l=20n nfin=36 asej=3.305e-14 adej=3.305e-14 psej=2012n pdej=2012n
 Xload2 out band0 band1 band2 band3 vss horvek_stage_load
 
 Cw1 pa vss {cwire}
@@ -42,23 +45,23 @@ Cw8 pb1 vss {cwire}
 Cw9 nb1 vss {cwire}
 .ends horvek_stage
 
-* Band loads of one node, binary weighted in units of 0.22 fF. Bits 1 to 3 also carry the
+* Band loads of one node, binary weighted in units of 0.825 fF. Bits 1 to 3 also carry the
 * nominal wire (0.15 fF) of each lower bit's switch node, so the steps are even at that load.
 .subckt horvek_stage_load node band0 band1 band2 band3 vss
 * fixed load, sets the band 0 to 1 step against the span of a band
-Cfix node vss {0.6f*cap_scale}
+Cfix node vss {2.25f*cap_scale}
 * bit 0: one unit, an explicit capacitor, so the switch node and its wire are not the whole step
-Nsw0 node band0 c0 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
-Ccap0 c0 vss {0.22f*cap_scale}
+Nsw0 node band0 c0 vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+Ccap0 c0 vss {0.83f*cap_scale}
 * bit 1: two units and one wire
-Nsw1 node band1 c1 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
-Ccap1 c1 vss {0.59f*cap_scale}
+Nsw1 node band1 c1 vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+Ccap1 c1 vss {1.8f*cap_scale}
 * bit 2: four units and three wires, wider switch keeps the rc short
-Nsw2 node band2 c2 vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
-Ccap2 c2 vss {1.33f*cap_scale}
+Nsw2 node band2 c2 vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
+Ccap2 c2 vss {3.75f*cap_scale}
 * bit 3: eight units and seven wires
-Nsw3 node band3 c3 vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
-Ccap3 c3 vss {2.81f*cap_scale}
+Nsw3 node band3 c3 vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
+Ccap3 c3 vss {7.65f*cap_scale}
 Cw0 c0 vss {cwire}
 Cw1 c1 vss {cwire}
 Cw2 c2 vss {cwire}

@@ -6,7 +6,10 @@ Findings R1 to R12 come from that review and changed the plan. S1 to S3 come fro
 reading of the plan, after the first transistor loop existed. F1 to F7 come from a review of
 the first transistor loop, run at the crossings and with doubled wire load. A1 to A7 come from a
 reading of the changed plan (the wider lock window and the larger stage current) against the
-specification alone. Each line names the bench or run that covers the case now, or the
+specification alone. C1 to C9 come from a reading of the plan changed for the corners (the
+differential control leg, the explicit band 0 load, stacked starving devices and the running-line
+bench) against the specification alone, and C10 to C19 from a second such reading of the plan as
+built for the corners. Each line names the bench or run that covers the case now, or the
 pending row or key that will. A pending key is an entry of signoff/pending; ``horvek:spec:ROW`` is a specification row that is not met yet.
 
 .. list-table::
@@ -248,3 +251,98 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
      - minor
      - The search uses level 3 (0.58 vdd) for every trial and the closing tap only to close.
      - ``rtl`` bench lock cases check the band kept at the search tap.
+   * - C1
+     - The band span is not a ratio of fins: the pair's range I R cancels the resistor only in weak inversion and is PTAT, so at ss 105 C a band was estimated to span 1.14 against a 1.15 step.
+     - serious
+     - Tail raised to about twice the fixed leg and the pair tilted (1 to 8 fins), so the span is wide at every corner; overlap measured at every corner and crossing.
+     - ``delayline`` bench rows at tt, ss, ff (overlap 67.9, 46.0, 72.3% in its run at tt, ss, ff). The ss crossing with fast passives read 6.9% and is kept as the project row band_overlap_fast_passives.
+   * - C2
+     - The control pair's tail had no headroom at the 0.4 vdd edge at ss and 0 C.
+     - serious
+     - One half tail under each source with the degeneration resistor between the sources.
+     - ``delayline`` and ``bias`` benches at ss and at the crossings (``make crossings``, doc/crossings.md).
+   * - C3
+     - A 3.9 to 1 band range sized at tt cannot cover the corner spread of vdd C over the beta-multiplier current.
+     - serious
+     - Range sized at the extreme cases on a running line.
+     - ``delayline`` rows at tt, ss, ff and the crossings target (line_min 399.9 ps at ss and 0 C, line_max 729.3 ps at ff, 105 C and 0.665 V in the line's own runs).
+   * - C4
+     - Bit 0's explicit capacitor can be only about twice its parasitics within the power, so doubled wire load shrinks the 0 to 1 overlap.
+     - serious
+     - Bits sized for even steps at the normal load; the doubled load measured rather than assumed. Unit cells were not built.
+     - ``make wire2`` (doc/wire_load.md) and the project row band_overlap_wire2 (delayline at ss with cwire 0.3 fF).
+   * - C5
+     - Sizing the stacks for 2.5% current mismatch leaves the switch term out, so a starved inverter comes to about 1 ps against 0.7 ps.
+     - serious
+     - Switch and stack terms both measured by the mismatch bench, switches at 6 fins.
+     - ``mismatch`` bench rows phase_spacing, duty_low and duty_high, and doc/failures on line matching (three attempts).
+   * - C6
+     - Stacked bias diodes pull vbp to about 0.2 V, leaving the pair's drain in triode at the closing tap.
+     - serious
+     - The two legs sum in a folded PMOS diode whose copies feed the stack diodes.
+     - ``delayline`` Kdl at the window edges; ``loop`` bench at every corner.
+   * - C7
+     - A running-line bench that pairs edges by nearness reports a line longer than T modulo T.
+     - serious
+     - Edges counted from a gated start, the second edge read, the reference run at a period near the delay.
+     - ``delayline`` bench (doc/failures on the idle edge).
+   * - C8
+     - The loop-gain budget row was understated.
+     - minor
+     - Budget restated for 1.6 to 2.4 GHz and both window edges.
+     - ``model`` bench rows loop_bandwidth, loop_bandwidth_range_low and _high.
+   * - C9
+     - The filtered 0.5 vdd reference settles far more slowly than the 16 ns preset hold.
+     - minor
+     - Reset held at least 2 us after the supply is up, stated as an operating condition.
+     - See C17.
+   * - C10
+     - At ss, 0.665 V and the 0.4 vdd point the vctrl-side half tail was estimated 7 to 34 mV into triode.
+     - minor
+     - Not changed. The slow-edge gain is measured where it matters.
+     - ``delayline`` Kdl at 0.4 vdd at ss and the crossings (doc/crossings.md).
+   * - C11
+     - Bias-chain and beta-multiplier mismatch move the whole line's delay by several percent, against a 5% range margin, and no bench saw it.
+     - serious
+     - Beta-multiplier core resized; the mismatch bench sets every seed's line with the beta-multiplier and bias mismatched, so a seed out of range fails the bench.
+     - ``mismatch`` bench at tt, ss, ff. The range at 1.6 and 2.4 GHz under mismatch is not measured: pending key ``mismatch-range``.
+   * - C12
+     - A delay gain of 0.6 ps/mV gives a band span under the band step at ss.
+     - serious
+     - Kdl raised (0.82 ps/mV at ss, 1.37 at tt at 2.0 GHz); the loop gain set by the pump current.
+     - ``delayline`` overlap rows; ``model`` bandwidth rows.
+   * - C13
+     - At doubled wire load bit 0's step is still about 30% wire.
+     - serious
+     - As C4.
+     - ``make wire2`` and the project row band_overlap_wire2.
+   * - C14
+     - Stage matching at ss and 0 C comes to about 1 ps an edge against 0.7 ps.
+     - serious
+     - As C5.
+     - ``mismatch`` rows at tt, ss, ff; the ss and 0 C crossing of the mismatch bench is not run (pending key ``mismatch-range``).
+   * - C15
+     - Loop gain scales with the period, so the budget must hold per frequency.
+     - minor
+     - Budget stated over 1.6 to 2.4 GHz.
+     - ``model`` bench bandwidth_min_mhz and bandwidth_max_mhz over 1.6 to 2.4 GHz.
+   * - C16
+     - The 10 ns lead-in before the ripple window leaves about 10% of the start-up transient at the lowest bandwidth.
+     - minor
+     - Lead-in of 20 ns.
+     - ``loop`` bench (doc/failures on the ripple onset).
+   * - C17
+     - Nothing enforces the 2 us reset hold; an early release leaves the reference low and the search picks a band too slow.
+     - minor
+     - The hold is an operating condition of the macro. A close that cannot lock ends after the 512-cycle limit (A6) and, with auto_relock, searches again.
+     - ``bias`` bench on the 1 us ramp. An rtl case with the reference settling is not built (pending key ``reference-settle``).
+   * - C18
+     - The stack diodes carry the starving current, so the bias draws more than its 60 uW budget.
+     - minor
+     - Bias counted at its real current.
+     - Row power in the ``loop`` bench.
+   * - C19
+     - The closing tap sat 13.3 mV above range_hi against about 10.6 mV comparator offset sigma, so a dead pump could read locked on some parts.
+     - minor
+     - Closing tap moved to 0.64 vdd.
+     - ``rtl`` bench case pump_dead; ``loop`` bench closes from the new tap at every corner.

@@ -43,7 +43,7 @@ SETTLE_CAP = 60
 
 # the search decides at 0.58 vdd so the kept band locks inside the window, not at its 0.6 vdd edge
 SEARCH_LEVEL = 0.58
-# ladder level of the 0.62 vdd closing tap
+# ladder level of the 0.64 vdd closing tap
 CLOSING_LEVEL = 2
 
 # a settled loop moves less than this over the static window

@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 // horvek_ctrl: the DLL's control logic on clk_logic. After reset it holds vctrl at mid-rail,
-// runs the band search (horvek_search) at the 0.58 vdd tap, closes the loop from the 0.62 vdd tap
+// runs the band search (horvek_search) at the 0.58 vdd tap, closes the loop from the 0.64 vdd tap
 // with the detector armed, and hands the samples to the lock and range supervision
 // (horvek_lockdet), stepping the band on a range flag. horvek_regs holds the registers, and
 // doc/registers.md gives the sequence with every count.
@@ -13,7 +13,7 @@ module horvek_ctrl (
   input  logic        s2, s3, s5, s8, early, late, range_lo, range_hi,  // from the retiming flops
   output logic [3:0]  band,
   output logic        preset,           // 1: vctrl tied to the ladder tap, pump off
-  output logic [1:0]  level,            // 0: 0.4 vdd, 1: 0.5 vdd, 2: 0.62 vdd (closing tap), 3: 0.58 vdd (search tap)
+  output logic [1:0]  level,            // 0: 0.4 vdd, 1: 0.5 vdd, 2: 0.64 vdd (closing tap), 3: 0.58 vdd (search tap)
   output logic        arm,              // 1: PFD armed (ignores ref until the first fb edge after arming)
   input  logic        psel, penable, pwrite,
   input  logic [7:0]  paddr,
@@ -30,7 +30,7 @@ module horvek_ctrl (
   localparam int MAX_STEPS    = 4;    // range steps allowed between two locks
 
   localparam logic [1:0] LEVEL_MID  = 2'd1;   // 0.5 vdd
-  localparam logic [1:0] LEVEL_FAST = 2'd2;   // 0.62 vdd closing tap
+  localparam logic [1:0] LEVEL_FAST = 2'd2;   // 0.64 vdd closing tap
   localparam logic [3:0] BAND_RESET = 4'd8;
 
   typedef enum logic [2:0] {

@@ -17,7 +17,7 @@ in C++ (model/), fitted to the block benches at each corner, predicts lock time 
                          buf0s ─► sense clock         buf1..7 ─► phase1..7
    BMR ─ nbias ─► bias gen ◄─ vctrl ─► vbn, vbp ─► every stage
        └─ nbias ─► pump (cascoded) ─► vctrl ─ filter C
-                   preset ladder 0.4 / 0.5 / 0.58 / 0.62 vdd ─► preset switch
+                   preset ladder 0.4 / 0.5 / 0.58 / 0.64 vdd ─► preset switch
                    comparator ladder 0.4 / 0.6 vdd ─► range comparators
    sense flops on buf0s: taps 2, 3, 5, 8 and the lock window pair; div4 on the falling edge
    retiming flops on clk_logic ─► s2 s3 s5 s8 early late range_lo range_hi ─► logic

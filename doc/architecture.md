@@ -9,7 +9,7 @@ Horvek is an eight-phase delay-locked loop on ASAP7 at 0.7 V. It takes the 2.0 G
                          buf0s ─► sense clock         buf1..7 ─► phase1..7
    BMR ─ nbias ─► bias gen ◄─ vctrl ─► vbn, vbp ─► every stage
        └─ nbias ─► pump (cascoded) ─► vctrl ─ filter C
-                   preset ladder 0.4 / 0.5 / 0.58 / 0.62 vdd ─► preset switch
+                   preset ladder 0.4 / 0.5 / 0.58 / 0.64 vdd ─► preset switch
                    comparator ladder 0.4 / 0.6 vdd ─► range comparators
    sense flops on buf0s: taps 2, 3, 5, 8 and the lock window pair; div4 on the falling edge
    retiming flops on clk_logic ─► s2 s3 s5 s8 early late range_lo range_hi ─► logic
@@ -21,11 +21,15 @@ Horvek is an eight-phase delay-locked loop on ASAP7 at 0.7 V. It takes the 2.0 G
 
 The reference enters through an input buffer and a dummy stage, so stage 1 sees the same edge as every other stage. Taps 0 to 8 each drive an identical inverter-chain buffer into 20 fF. The PFD compares buffered tap 8 with buffered tap 0, so the loop makes the line one period long between two identical buffer outputs. Phases 1 to 8 are buffered taps 1 to 8, and a dummy stage 9 loads tap 8 like every other tap. A second copy of the tap 0 buffer (buf0s) clocks the sense flops, and every buffered output carries the same detector load, real or dummy, so no tap is loaded differently.
 
-Each stage is two identical current-starved inverters, NMOS and PMOS starved, with switched MOS loads on both outputs. Four band bits switch binary-weighted loads, so band 0 is fastest and band 15 slowest. The bias generator makes vbn and vbp from two legs: a fixed leg mirrored from the beta-multiplier carries about 80% of the stage current, and a source-degenerated leg gated by vctrl adds up to 20% with nearly constant transconductance across the window. Higher vctrl means more current and less delay.
+Each stage is two identical current-starved inverters, NMOS and PMOS starved, with switched MOS loads on both outputs. Each starving device is a stack of two equal lvt devices in series, which runs nearer strong inversion than a single device at the stage current, so its threshold mismatch moves the current less. A third device in the stack left it in triode at ss. The stage's input switches are 6-fin slvt, so they take little of the stacks' headroom. Four band bits switch binary-weighted capacitors, so band 0 is fastest and band 15 slowest. Every bit's load is an explicit capacitor behind its own switch, including bit 0, whose capacitor is about as large as its switch's node and wire together. The bits are sized so the steps are even at the normal wire load.
 
-This split is the technique that sets Horvek apart. The control voltage trims only about plus or minus 10% of the current, so the delay gain at lock is close to a fixed fraction of T, and the loop gain per cycle stays nearly the same in every band, corner and frequency. The line never stops, because the fixed leg keeps current flowing at any vctrl. vbn is decoupled to vss and vbp to vdd, so supply ripple leaves each starving device's gate-source voltage alone.
+The bias generator sums two currents in a wide PMOS diode and copies the sum into the two stack diodes that are vbn and vbp. The fixed leg is a mirror of the beta-multiplier. The control leg is a differential pair of slvt devices with a resistor between their sources and a half tail, mirrored from the beta-multiplier, under each source. The tail is about twice the fixed leg. One gate is vctrl and the other a reference at 0.5 vdd, taken from a divider inside the bias generator and filtered at about 0.5 MHz. The vctrl side's drain feeds the sum, and the other side's drain goes to vdd. Higher vctrl means more current and less delay. The vctrl device has an eighth of the reference device's fins, so the pair balances above 0.5 vdd, and its gain leans toward the fast edge of the window, where the delay falls as the inverse square of the current and the stacks lose headroom. This keeps the delay gain within about 30% across the window.
 
-The charge pump is cascoded on both sides and biased from the beta-multiplier. It drives a grounded filter capacitor, which stands for a metal finger capacitor since the kit has none. The control window is 0.4 vdd to 0.6 vdd, narrow enough that each pump stack keeps about 266 mV at 0.665 V. A switched resistor ladder gives 0.4 and 0.5 vdd, a search tap at 0.58 vdd (level 3) and a closing tap at 0.62 vdd (level 2). The closing tap sits just above the range_hi threshold, so the loop must pull vctrl down through 0.6 vdd before it can read locked, and a dead pump leaves range_hi set. The preset switch ties vctrl to the tap that level[1:0] selects while the pump is off, and two clocked comparators compare vctrl with 0.4 and 0.6 vdd from a second, always-on ladder.
+The sum is folded because the stack diodes need about 0.5 V of gate drive at ss. With the pair's drain on vbp itself, the pair would sit in triode at the closing tap, where every lock starts.
+
+This split is the technique that sets Horvek apart. The control voltage trims a share of the current that is set by a ratio of fins and by the pair's linear range, which is the tail current times the degeneration resistor. The beta-multiplier sets its own current through a resistor of the same kind, so the resistor spread cancels in that product in weak inversion, and the threshold voltage cancels between the two gates. The range still grows with absolute temperature, so the delay gain is lower at ss (105 C) than at ff (0 C), about 2 to 1 over the corners and crossings in the delay-line bench. The loop bandwidth goes as that gain times the pump current over the filter capacitor. The line never stops, because the fixed leg keeps current flowing at any vctrl. vbn is decoupled to vss and vbp to vdd, so supply ripple leaves each starving device's gate-source voltage alone, and the filtered reference keeps ripple from steering the pair. What ripple still reaches the line, through its swing and the stacks' drain voltage, the loop takes out in proportion to its bandwidth.
+
+The charge pump is cascoded on both sides and biased from the beta-multiplier. It drives a grounded filter capacitor, which stands for a metal finger capacitor since the kit has none. The control window is 0.4 vdd to 0.6 vdd, narrow enough that each pump stack keeps about 266 mV at 0.665 V. A switched resistor ladder gives 0.4 and 0.5 vdd, a search tap at 0.58 vdd (level 3) and a closing tap at 0.64 vdd (level 2). The closing tap sits 0.04 vdd above the range_hi threshold, beyond the comparator's offset, so the loop must pull vctrl down through 0.6 vdd before it can read locked, and a dead pump leaves range_hi set. The preset switch ties vctrl to the tap that level[1:0] selects while the pump is off, and two clocked comparators compare vctrl with 0.4 and 0.6 vdd from a second, always-on ladder.
 
 The PFD is armed by the logic and then ignores buffered tap 0 until the first buffered tap 8 edge has arrived. Without this, a loop closed with the line shorter than T pairs each reference edge with its own delayed copy and pumps to the rail.
 
@@ -41,11 +45,11 @@ The macro horvek_dll has the ports ref, phase1 to phase8, clk_logic, band0 to ba
 |---|---|---|---|
 | Input buffer | horvek_inbuf | ref, ref_line, vdd, vss | two inverters into stage 0 |
 | Beta-multiplier | horvek_bmr | nbias, vdd, vss | 10 uA, start-up leg, starts on 1 us and 100 us supply ramps at every corner and crossing |
-| Bias generator | horvek_bias | vctrl, nbias, vbn, vbp, vdd, vss | fixed leg 80%, degenerated control leg; vbp decap to vdd, vbn to vss |
-| Delay stage | horvek_stage | in, out, band0..band3, vbn, vbp, vdd, vss | in its band, 500 ps over eight stages inside the window; starving devices sized for sigma(dI/I) under 2.5% |
+| Bias generator | horvek_bias | vctrl, nbias, vbn, vbp, vdd, vss | fixed leg from the beta-multiplier; control leg a degenerated slvt pair (1 to 8 fins) on two half tails from the beta-multiplier, together about twice the fixed leg, against a 0.5 vdd reference filtered at 0.5 MHz; the sum folded through a PMOS diode into the two stack diodes; vbp decap to vdd, vbn to vss |
+| Delay stage | horvek_stage | in, out, band0..band3, vbn, vbp, vdd, vss | in its band, 500 ps over eight stages inside the window; starving devices as two-device stacks, 6-fin slvt switches; line range measured on a running line |
 | Phase buffer | horvek_phasebuf | in, out, vdd, vss | inverter chain, even count, into 20 fF plus one detector load, under 20 ps |
 | PFD | horvek_pfd | ref, fb, arm, up, dn, vdd, vss | three-state, NAND reset, reset pulse 30 to 50 ps, arming flop |
-| Charge pump | horvek_pump | up, dn, nbias, preset, level0, level1, vctrl, vdd, vss | 50 uA, up and down within 5% over 0.4 to 0.6 vdd, 200 fF filter, ladder and preset switch |
+| Charge pump | horvek_pump | up, dn, nbias, preset, level0, level1, vctrl, vdd, vss | 50 uA, up and down within 5% over 0.4 to 0.6 vdd, 340 fF filter, ladder and preset switch |
 | Comparator | horvek_comp | inp, inn, clk, out, vdd, vss | clocked, resolves 5 mV, two instances on vctrl |
 | Lock window | horvek_window | in, out, vdd, vss | matched inverter-pair delay w, w - s at least 20 ps at every corner; two instances |
 | Divider | horvek_div4 | clk, clk_logic, vdd, vss | TSPC, divides by 4 from 1.6 to 2.4 GHz |
@@ -53,14 +57,14 @@ The macro horvek_dll has the ports ref, phase1 to phase8, clk_logic, band0 to ba
 
 | Budget | Figure | Specification |
 |---|---|---|
-| Loop gain per cycle | g = Icp Kdl / C = 0.15, within 0.072 to 0.27 at every lock point, band and corner | bandwidth 20 to 150 MHz (g 0.061 to 0.375) |
-| Delay gain at lock | Kdl about 0.6 ps/mV at 2.0 GHz, within plus or minus 30% over the window | |
-| Bands | 16; each spans at least 1.2 to 1 over the window; adjacent overlap at least 20% at every corner and crossing and with doubled wire load; the least significant load an explicit capacitor well above its switch's node and wire, so wire load keeps the binary weighting; 3.9 to 1 in all at tt | overlap at least 10% |
-| Line range | covers 417 to 625 ps at tt, ss, ff and the crossings; band 8 stays under 2.67 T at 2.4 GHz | 417 to 625 ps |
+| Loop gain per cycle | g = Icp Kdl / C, within 0.066 to 0.34 at every lock point, band and corner, both window edges and 1.6 to 2.4 GHz | bandwidth 20 to 150 MHz (g 0.061 to 0.375) |
+| Delay gain at lock | Kdl about 0.6 ps/mV at 2.0 GHz, within plus or minus 30% over the window; spread over corners and crossings within the passive RC spread, so the bandwidth stays within 20 to 150 MHz | |
+| Bands | 16; each spans at least 1.2 to 1 over the window; adjacent overlap at least 20% at every corner and crossing and with doubled wire load; every bit an explicit capacitor behind its own switch, bit 0's about equal to its switch node and wire; at least 3.8 to 1 in all at tt | overlap at least 10% |
+| Line range | on a running line, the shortest delay at least 5% under 416.7 ps and the longest at least 5% over 625 ps at tt, ss, ff, the crossings and with doubled wire load; band 8 stays under 2.67 T at 2.4 GHz | 417 to 625 ps |
 | Static phase error | pump mismatch 2 ps, detector path mismatch 2 ps, feedthrough and leakage 1 ps | 8 ps |
 | Matching | sigma a starved inverter under 0.7 ps; spacing about 2.7 sigma of a stage | spacing within 5 ps |
 | Duty cycle | at tap 8, 6 sigma_inv / T = 0.84% sigma, worst of 20 seeds about 2% | 50 plus or minus 3% |
-| Ripple jitter | about 4 ps pk-pk open loop, 3 ps closed | 12 ps |
+| Ripple jitter | open loop about 1.4% of the line for 10 mV (the swing), closed loop under 9 ps at every corner and with doubled wire load | 12 ps |
 | Power | line 180, buffers 290, bias 60, PFD and pump 60, divider, samplers and comparators 100, input 40 uW: 0.73 mW | 1.2 mW |
 
 Loop bandwidth is f_bw = -ln(1 - g) Fref / 2 pi, about 52 MHz for g = 0.15. Because Kdl scales with T, the bandwidth is nearly the same at 1.6 and 2.4 GHz.
@@ -71,7 +75,7 @@ rtl/ holds horvek_ctrl (top), horvek_search, horvek_lockdet and horvek_regs, all
 
 After reset the sequencer holds vctrl at mid-rail (level 0.5 vdd) for 8 logic cycles with the pump off. The search then runs a four-step SAR with vctrl preset at the search tap (level 3, 0.58 vdd). At each trial it waits 4 logic cycles and takes a majority of 8 samples, and keeps the slowest band that still reads short. T then lies inside that band, between its fastest delay and the next band's fastest delay, for any positive overlap. If the result is band 0 and band 0 reads long, the reference is too fast. If it is band 15, vctrl is preset to the slow edge (0.4 vdd) and band 15 must read long, else the reference is too slow. Either failure sets search_fail and stops.
 
-The loop closes from the fast edge (the 0.62 vdd closing tap), where the line is short: arm is set, then preset is released with the pump on. After the settle count (32 logic cycles), locked is set once the window pair reads in-lock, s2 s3 s5 read 0 0 1 and neither range flag is set, for 8 samples in a row. Any of these failing for 4 logic cycles in a row clears locked and sets lost_lock.
+The loop closes from the fast edge (the 0.64 vdd closing tap), where the line is short: arm is set, then preset is released with the pump on. After the settle count (32 logic cycles), locked is set once the window pair reads in-lock, s2 s3 s5 read 0 0 1 and neither range flag is set, for 8 samples in a row. Any of these failing for 4 logic cycles in a row clears locked and sets lost_lock.
 
 While locked, range_lo (vctrl at the slow edge, the line too fast) steps the band up by one, and range_hi steps it down by one. Each step closes the loop again from the fast edge. A step past band 0 or 15 is a loss of lock. With auto_relock, a loss of lock starts the whole sequence again. A forced band skips the search but keeps every check.
 
@@ -96,7 +100,7 @@ signoff/horvek.toml is one configuration of kind models that includes the locked
 
 | Bench | Kind | Figures | CPU a corner |
 |---|---|---|---|
-| delayline | deck | line_min_ps, line_max_ps, overlap_min_pct over 0.4 to 0.6 vdd | 5 min |
+| delayline | deck, running line | line_min_ps, line_max_ps, overlap_min_pct over 0.4 to 0.6 vdd | 5 min |
 | mismatch | command, 20 seeds, delvtrand sigma 15 mV/sqrt(nfin), 4 workers | spacing_error_ps, duty_min_pct, duty_max_pct; line set to 500 ps by two vctrl runs and a check | 10 min |
 | bias | deck | started, on 1 us and 100 us supply ramps | 1 min |
 | divider | deck | works: divider, sense and retiming at 1.6, 2.0, 2.4 GHz | 1 min |
@@ -107,7 +111,7 @@ signoff/horvek.toml is one configuration of kind models that includes the locked
 | rtl | command, no corners | cases, failures, unknown_outputs | 2 min |
 | flow | command, no corners | drc_violations, unrouted_nets, setup and hold slack at slow and fast | 8 min |
 
-The loop deck starts at the chosen band from the fast edge, armed, as the logic closes it, and prints the opening phase error. It settles, measures static error and power over 32 cycles, then adds 10 mV pk-pk 50 MHz ripple and measures the last phase's time-interval error over two ripple periods. The phase error is buffered tap 8 against buffered tap 0 plus T, at half swing. The agreement run steps the loop inside, not at the reference: it starts the transistors from the model's lock voltage offset by 25 ps of delay, and compares the error's decay cycle by cycle with the model started the same way. CI runs signoff on 8 cores within 30 minutes.
+The loop deck starts at the chosen band from the fast edge, armed, as the logic closes it, and prints the opening phase error. It settles, measures static error and power over 32 cycles, then adds 10 mV pk-pk 50 MHz ripple and, after a 10 ns lead-in, measures the last phase's time-interval error over one ripple period. The phase error is buffered tap 8 against buffered tap 0 plus T, at half swing. The agreement run steps the loop inside, not at the reference: it starts the transistors from the model's lock voltage offset by 25 ps of delay, and compares the error's decay cycle by cycle with the model started the same way. CI runs signoff on 8 cores within 30 minutes.
 
 Outside CI, make targets run each block's shortest bench at ss and 0 C, at ff and 105 C at 0.665 V, and with the passives against the transistors (res_scale and cap_scale swapped), and rerun every bench with cwire doubled to report how each margin moves.
 
@@ -120,3 +124,16 @@ Four faults come with the parts they test: a pump mirror slip that moves the mod
 - SAMPLES carries s2 in bit 7, so software can see a harmonic read.
 - Every device carries its source and drain junction areas. To keep the line range with the added capacitance, the starving devices and bias diodes have 6 fins (4 before), the stage current is 1.5 times the first one, the control leg is 12 fins over 3.6k, and the stage's input switches are slvt so the starving devices stay saturated at ss.
 - Buffered phases that drive no detector carry a dummy copy of the detector's input stage, so every buffered output sees the same load.
+
+## Changes for the corners
+
+- The closing tap is at 0.64 vdd. At 0.62 vdd it sat 13 mV above the range_hi threshold at 0.665 V, against a comparator offset sigma of about 10 mV, so a dead pump could still read locked on some parts.
+- The filter capacitor is 340 fF. The delay gain at lock is about 1.7 times higher at ff than at ss, and with 200 fF the model put the loop bandwidth at ff near 190 MHz.
+
+- The control leg is a degenerated differential pair on half tails from the beta-multiplier, against a filtered 0.5 vdd reference, and the two legs sum in a folded PMOS diode. The single degenerated leg it replaces lost its headroom to the threshold at ss, and its share of the current moved with the resistor spread against the transistors, so at ss with fast passives each band spanned only a few percent and adjacent bands missed each other.
+- The band 0 load is an explicit capacitor. Before, it was the switch's own node and its wire, so doubling the wire load broke the binary weighting at the least significant step.
+- The starving devices are two-device stacks and the stage's switches have 6 fins, sized with the mismatch bench for the spacing and duty rows.
+- The delay-line bench measures a running line, as the loop sees it: the reference runs at a period near the delay being measured and the second edge is read, counted from the start. The first edge of an idle line read about 10% longer at ff in band 15, because every band load had settled at its rail, so the row for 1.6 GHz passed while the loop could not reach it.
+- buf0s carries a trim load, so the sense clock lands with buf0 and the lock window is centred on the detector's lock point. Before, buf0s drove only clock pins and led buf0 by 8 to 19 ps.
+- The reference of the control pair settles with a time constant of about 0.3 us, so rst_n must be held for at least 2 us after the supply is up, before the search starts.
+- Outside CI, the `crossings` make target runs each block's shortest bench at ss and 0 C, at ff and 105 C at 0.665 V, and with the passives against the transistors, and the `wire2` make target reruns every bench with a row at cwire 0.3 fF. Their tables, failures included, are recorded in doc/crossings.md and doc/wire_load.md. A crossing or doubled-wire case that fails once is kept as a row of the project's own configuration.

@@ -88,7 +88,7 @@ The bits are the macro's retiming flops as of the reading cycle (no extra regist
 
 ## Control sequence
 
-The outputs band[3:0], preset, level[1:0] and arm come straight from flops. level: 0 is 0.4 vdd, 1 is 0.5 vdd, 2 is 0.62 vdd (the closing tap, just above the range_hi threshold), 3 is 0.58 vdd (the search tap). preset = 1 ties vctrl to that tap and holds the pump off.
+The outputs band[3:0], preset, level[1:0] and arm come straight from flops. level: 0 is 0.4 vdd, 1 is 0.5 vdd, 2 is 0.64 vdd (the closing tap, 0.04 vdd above the range_hi threshold), 3 is 0.58 vdd (the search tap). preset = 1 ties vctrl to that tap and holds the pump off.
 
 | Step | Cycles | band | preset | level | arm | What happens |
 |---|---|---|---|---|---|---|

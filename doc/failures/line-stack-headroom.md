@@ -10,4 +10,6 @@ With 0.665 V at ss, a pmos stack, its switch, the output at mid-swing, the nmos 
 
 ## Fix
 
-Each stack is two devices (16-fin pmos, 12-fin nmos) and the stage's switches are 6-fin slvt, so the switch drop is smaller. The two legs of the bias sum in a 32-fin pmos diode whose drain sits near 0.4 V, and copies of it feed the vbn stack diode and, through a 16-fin nmos diode, the vbp stack diode. Band 0 then spans 1.39 at tt and 1.23 at ss in a hand run of the running line (pair at 8 and 16 fins, before the tilt in "Delay line: delay gain falls toward the fast edge"). The price is matching: two-device stacks give sigma(dI/I) of 2.4 to 3.0% in a DC run over 150 seeds, over the 2.5% planned (see "Delay line: matching with two-device stacks").
+Each stack is two devices (16-fin pmos, 12-fin nmos) and the stage's switches are 6-fin slvt, so the switch drop is smaller. The two legs of the bias sum in a 32-fin pmos diode whose drain sits near 0.4 V, and copies of it feed the vbn stack diode and, through a 16-fin nmos diode, the vbp stack diode. Band 0 then spans 1.39 at tt and 1.23 at ss in a hand run of the running line (pair at 8 and 16 fins, before the tilt in "Delay line: delay gain falls toward the fast edge"). The price is matching: two-device stacks give sigma(dI/I) of 2.4 to 3.0% in a DC run over 150 seeds, over the 2.5% planned (see "Delay line: matching of the starved stage").
+
+The stage was later made three times as wide at three times the current for matching, which keeps the current density and so this headroom (see "Delay line: matching of the starved stage").

@@ -11,3 +11,5 @@ The line has too little range at its slow end at ff, the same shortfall that the
 ## Fix
 
 The bench now runs the search's own last test: a seed that ends in band 15 must read long in band 15 at 0.4 vdd, or the bench stops with "the reference is too slow for the line". The line itself needs more range at the slow end at ff, and the beta-multiplier's spread adds to what it must cover. This stays open with the line and bias rework.
+
+With the present stage and beta-multiplier the ff run gives figures. The seeds use bands 8 to 15, and the line reaches 826.2 ps at its slow end on the delayline bench at ff (see "Delay line: matching of the starved stage"). The fastest seed already needs band 15, the slowest, so little margin is left at this end.

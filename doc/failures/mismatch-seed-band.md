@@ -11,3 +11,5 @@ The threshold shifts of the beta-multiplier move its current, and with it every 
 ## Fix
 
 Each seed now runs its own band search at the search tap (0.58 vdd). Its first trial is the nominal band, the nominal line's trials predict the band from that trial's delay, and the seed steps down a band until its trial reads short. Over the 20 seeds at tt the bands run from 5 to 13. Every seed's line is then set near 0.51 to 0.58 vdd inside the control window. The spread of the beta-multiplier's current also reaches the pump current and the loop bandwidth, which the bias and pump sizing should take into account.
+
+With the beta-multiplier's core at 128 and 512 fins (see "Mismatch bench: the beta-multiplier of seed 3 at a quarter of its current") the seeds need bands 6 to 11 at tt and 5 to 8 at ss.

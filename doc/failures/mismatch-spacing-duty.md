@@ -12,4 +12,4 @@ Runs with shifts on one group only (see the mismatch bench's document) put the d
 
 ## Fix
 
-Open. The starving devices are being redesigned as series stacks, and the bench can rank each new stage by a run with shifts on the stages alone. A 6-fin input inverter in the phase buffer, with the line's tap loads changed to match, cuts the buffers' spacing sigma from 1.23 to 0.97 ps at tt, for a line about 12% slower and 3% more power. It waits for the new stage, because it moves the line's range.
+Both rows are met at tt, ss and ff with the stage at three times its width and current, the 6-fin buffer input and the resized beta-multiplier (4.12 ps and 47.32% to 51.74% at tt, 3.81 ps and 47.56% to 50.21% at ss, 3.87 ps and 47.87% to 52.13% at ff). The attempts and their figures are in "Delay line: matching of the starved stage".
