@@ -133,6 +133,7 @@ class LineRun:
     from_vbp: np.ndarray
     delay: np.ndarray
     extended: int = 0
+    held: int = 0
 
     def vctrl(self, weight: float) -> np.ndarray:
         return weight * self.from_vbn + (1 - weight) * self.from_vbp
@@ -197,6 +198,11 @@ wrdata bias_step.dat v(vbn) v(vbp)
     return float(t[after[0]] - 1.001e-9)
 
 
+def ramp_start(longest: float) -> float:
+    """When the drive starts to move: one period in, or three where a slow band may lose its first edges."""
+    return 100e-12 + PERIOD + (2 * PERIOD if longest > 1.5 * PERIOD else 0.0)
+
+
 def ramp_deck(corner: Corner, band: int, temp: float, samples: int, longest: float, name: str) -> str:
     """The running line at the reference period with vctrl driven up a ramp.
 
@@ -206,8 +212,8 @@ def ramp_deck(corner: Corner, band: int, temp: float, samples: int, longest: flo
     later and the run is two periods longer.
     """
     vdd = corner.vdd
-    late = 2 * PERIOD if longest > 1.5 * PERIOD else 0.0
-    first = 100e-12 + PERIOD + late
+    first = ramp_start(longest)
+    late = first - 100e-12 - PERIOD
     ramp_end = first + (samples - 1.5) * PERIOD
     # drive past RAMP_TO so that the last edges, trailing the drive, still reach it
     trail = RAMP_LAG / (ramp_end - first)
@@ -278,7 +284,8 @@ def line_run(corner: Corner, folder: Path, band: int, temp: float, samples: int,
         stages = np.array([[values[(t >= passing[k, edge]) & (t <= passing[k + 1, edge])].mean() for k in range(8)]
                            for edge in range(count)])
         seen[key] = stages.mean(axis=1)
-    return LineRun(band, temp, seen["vbn"], seen["vbp"], delay)
+    held = int(np.count_nonzero(launch < ramp_start(longest)))
+    return LineRun(band, temp, seen["vbn"], seen["vbp"], delay, held=held)
 
 
 def spline(x: np.ndarray, y: np.ndarray, at: np.ndarray) -> np.ndarray:
@@ -305,9 +312,15 @@ def delay_at(run: LineRun, weight: float, at) -> np.ndarray:
     the flat ends of the curve by up to 4 ps.
     """
     vctrl = run.vctrl(weight)
-    order = np.argsort(vctrl)
     points, delays = [], []
-    # edges that ran before the ramp started share a vctrl and are merged
+    # Edges launched before the drive moved share one vctrl and are merged. The first of them
+    # sees the bias before the running line has pulled it down, so it can read a higher vctrl
+    # than the next one although it is slower.
+    if run.held > 1:
+        points.append([float(np.mean(vctrl[:run.held]))])
+        delays.append([float(np.mean(run.delay[:run.held]))])
+    rest = np.arange(run.held if run.held > 1 else 0, vctrl.size)
+    order = rest[np.argsort(vctrl[rest])]
     for value, delay in zip(vctrl[order], run.delay[order]):
         if points and value - points[-1][-1] < 0.005:
             points[-1].append(value)
@@ -472,6 +485,11 @@ def filter_capacitor(corner: Corner) -> float:
 
 # detector
 
+# At 2 ps the reset pulse read 55.34 ps at tt against 55.17 ps at 1 ps, in 6.6 CPU s against 11.6.
+# Ending the run three quarters of a period earlier, after the later of the two cycles read, changes nothing.
+PFD_STEP = 2e-12
+
+
 def reset_pulse(corner: Corner, folder: Path) -> float:
     """Time both pump switches are driven on, with the real detector driving the real pump."""
     vdd = corner.vdd
@@ -507,7 +525,7 @@ Xpump up dn nbias preset level0 level1 vctrl ref_lo ref_hi vdd 0 horvek_pump
 .control
 set wr_vecnames
 set wr_singlescale
-tran 1p {100e-12 + 4.5 * PERIOD:g} 0 1p
+tran {PFD_STEP:g} {100e-12 + 3.75 * PERIOD:g} 0 {PFD_STEP:g}
 wrdata pfd.dat v(up) v(dn)
 .endc
 .end
@@ -534,6 +552,9 @@ wrdata pfd.dat v(up) v(dn)
 SENSE_STEP = 2e-12
 SENSE_CYCLES = 26
 SENSE_FROM = -30e-12
+# At 2.5 ps the offset read 8.52 ps at tt against 8.51 ps at 1.5 ps and both windows 0.3 ps
+# longer, in 23.8 CPU s against 34.7. A 3 ps walk over 18 cycles moved the offset by 1.5 ps.
+SENSE_TIME_STEP = 2.5e-12
 
 
 def sense_path(corner: Corner, folder: Path) -> dict:
@@ -583,7 +604,7 @@ Cw_clk_logic clk_logic 0 {{cwire}}
 .control
 set wr_vecnames
 set wr_singlescale
-tran 1.5p {stop:g} 0 1.5p
+tran {SENSE_TIME_STEP:g} {stop:g} 0 {SENSE_TIME_STEP:g}
 wrdata sense.dat v(buf0s) v(phase8) v(phase8_w) v(buf0s_w) v(xs8.sense)
 .endc
 .end
@@ -759,9 +780,14 @@ class LineQueue:
             known, delay = max(lower)
             return delay * self.GROWTH ** (band - known) * 1.1
 
-    def record(self, run: LineRun):
+    def record(self, run: LineRun, estimate: float, samples: int):
+        # A slow band that swallowed its first pulses measured only its faster edges, so its own
+        # maximum understates the line and the next band's run would end too early. Keep the estimate.
+        longest = float(run.delay.max())
+        if run.delay.size < samples - 2:
+            longest = max(longest, estimate)
         with self.lock:
-            self.longest[(run.band, run.temp)] = float(run.delay.max())
+            self.longest[(run.band, run.temp)] = longest
 
 
 def search_band(table: np.ndarray, period: float) -> int:
@@ -814,11 +840,12 @@ def characterise(corner: Corner, others: bool = True) -> Blocks:
             band, temp = job
             samples = SAMPLES_OWN if temp == corner.temp else SAMPLES_OTHER
             try:
-                run = line_run(corner, folder, band, temp, samples, queue.estimate(band, temp), bias[temp])
+                estimate = queue.estimate(band, temp)
+                run = line_run(corner, folder, band, temp, samples, estimate, bias[temp])
             except Exception:
                 queue.cancel()
                 raise
-            queue.record(run)
+            queue.record(run, estimate, samples)
             blocks.runs[job] = run
 
     def first(folder):
@@ -1051,6 +1078,8 @@ def model_bench(corner: Corner, others: bool = True) -> tuple[Blocks, Path, dict
 # the model's lock voltage offset by 25 ps of delay.
 
 AGREEMENT_STEP = 25e-12
+# 24 cycles read 16.88% against 16.92% at tt, but at ss the model still moved 0.48 ps over the
+# last 8 of them, against the 0.5 ps that settled_response allows.
 AGREEMENT_CYCLES = 32
 AGREEMENT_TAIL = 8
 AGREEMENT_STEP_TIME = 2.5e-12
@@ -1104,7 +1133,6 @@ def transistor_errors(corner: Corner, folder: Path, band: int, period: float) ->
 
 
 def agreement_bench(corner: Corner) -> None:
-    # the agreement run and its model are at the corner's own temperature, so the other tables are left out
     blocks, params, figures = model_bench(corner, others=False)
     band = figures[2.0e9]["band"]
     tap = blocks.pump["ladder"][SEARCH_LEVEL]
@@ -1154,7 +1182,8 @@ def main() -> None:
                       f"in the environment of a signoff run at {corner.name}")
             args.out.write_text(parameter_text(blocks, origin))
         elif args.bench == "model":
-            model_bench(corner)
+            # no figure of the bench reads the 0 C and 105 C tables, which only fit writes for the rtl bench
+            model_bench(corner, others=False)
         else:
             agreement_bench(corner)
     except (SimulationError, ValueError) as error:

@@ -25,14 +25,18 @@ SEARCH_STEP = "4.7p"
 ARM_AT = 1.0e-9
 RELEASE_AT = 2.05e-9
 FIRST_EDGE = 200e-12
-STATIC_CYCLES = 32
+# Four logic cycles, the fewest the lock bits need. In this bench's run at ss (band 4) the first
+# 16 cycles of the 32-cycle window read a static error of 0.302 ps against 0.306 ps and the same
+# power (0.5803 mW).
+STATIC_CYCLES = 16
 RIPPLE = True
 
 # Jitter is read over one ripple period after a lead-in, because the loop's answer to the
 # ripple's onset lifts the first trough of the time-interval error. In this bench's run at tt
 # (band 10) the first period from the onset read 7.06 ps pk-pk, the second 8.04 ps, and every
-# period starting 2.5 to 20 ns after the onset 8.04 ps.
-RIPPLE_LEAD = 10e-9
+# period starting 2.5 to 20 ns after the onset 8.04 ps. The lead is five time constants of the
+# slowest loop (ss, 35 to 40 MHz, about 4.5 ns), so under 1% of the onset transient is left.
+RIPPLE_LEAD = 20e-9
 RIPPLE_TIME = 1 / 50e6
 
 # The loop has settled once its error has moved less than SETTLE_STEP_PS a cycle for

@@ -98,7 +98,7 @@ def test_missing_bit_fails():
 
 
 def loop_log(**overrides):
-    marks = {"settled_run": "1", "settle_cycle_run": "14", "static_from_run": "9.45E-09", "ripple_from_run": "2.545E-08"}
+    marks = {"settled_run": "1", "settle_cycle_run": "14", "static_from_run": "9.45E-09", "ripple_from_run": "1.745E-08"}
     marks.update(overrides)
     lines = ["cycle_error 0 -2.7E-11"] + [f"{name} = {value}" for name, value in marks.items() if value is not None]
     return "\n".join(lines) + "\n"
@@ -109,7 +109,7 @@ def test_run_marks_read_the_settling_decision():
     assert marks["settled_run"] == 1
     assert marks["settle_cycle_run"] == 14
     assert marks["static_from_run"] == pytest.approx(9.45e-9)
-    assert marks["ripple_from_run"] - marks["static_from_run"] == pytest.approx(32 * 500e-12)
+    assert marks["ripple_from_run"] - marks["static_from_run"] == pytest.approx(16 * 500e-12)
 
 
 @pytest.mark.parametrize("overrides", [{"static_from_run": None}, {"settled_run": "yes"}])

@@ -163,3 +163,56 @@ def test_scaled_table_rejects_bad_input(change):
         measured[0] = measured[0][::-1].copy()
     with pytest.raises(characterise.SimulationError):
         characterise.scaled_table(own, measured)
+
+
+# run lengths of the line ramps
+
+def queue_with(records):
+    from horvek import characterise
+    corner = characterise.Corner("ss", 0.665, 105.0, Path("h"), Path("n"), Path("."), 1.1)
+    queue = characterise.LineQueue(corner, [105.0])
+    for band, delays, estimate in records:
+        run = characterise.LineRun(band, 105.0, np.zeros(len(delays)), np.zeros(len(delays)), np.array(delays) * 1e-12)
+        queue.record(run, estimate * 1e-12, characterise.SAMPLES_OWN)
+    return queue
+
+
+def test_ramp_length_follows_the_measured_line():
+    # six delays of eight samples: nothing was swallowed, so band 13 grows from band 12's own maximum
+    queue = queue_with([(12, [944, 900, 866, 823, 775, 731], 1100)])
+    assert queue.estimate(13, 105.0) == pytest.approx(944e-12 * 1.15 * 1.1, rel=1e-9)
+
+
+def test_ramp_length_keeps_the_estimate_of_a_swallowing_band():
+    # band 13 lost its slow edges and measured only 813 ps at most, against an estimate of 1194 ps
+    queue = queue_with([(12, [944, 900, 866, 823, 775, 731], 1100), (13, [813, 772, 741], 1194)])
+    assert queue.estimate(14, 105.0) == pytest.approx(1194e-12 * 1.15 * 1.1, rel=1e-9)
+
+
+def test_ramp_length_takes_a_longer_measured_line_over_the_estimate():
+    queue = queue_with([(13, [1250, 1200, 1150], 1194)])
+    assert queue.estimate(14, 105.0) == pytest.approx(1250e-12 * 1.15 * 1.1, rel=1e-9)
+
+
+# the edges launched before the ramp's drive moves
+
+def held_run(held):
+    from horvek import characterise
+    # the first edge reads a higher vctrl than the second although it is slower, as a slow band's does at ss
+    vctrl = np.array([0.303, 0.295, 0.318, 0.373, 0.440, 0.509, 0.581, 0.657, 0.732])
+    delay = np.array([785.4, 784.3, 776.8, 751.6, 708.8, 658.3, 609.9, 569.0, 538.7]) * 1e-12
+    return characterise.LineRun(7, 105.0, vctrl, vctrl, delay, held=held)
+
+
+def test_held_edges_merge_into_one_point():
+    from horvek import characterise
+    run = held_run(2)
+    # the merged point is the mean of both held edges, 784.85 ps at 0.299
+    assert characterise.delay_at(run, 0.5, 0.299) == pytest.approx(784.85e-12, abs=1e-16)
+    assert characterise.delay_at(run, 0.5, 0.440) == pytest.approx(708.8e-12, abs=1e-16)
+
+
+def test_unmerged_held_edges_fail_as_rising():
+    from horvek import characterise
+    with pytest.raises(characterise.SimulationError, match="does not fall"):
+        characterise.delay_at(held_run(0), 0.5, 0.4)

@@ -145,3 +145,42 @@ def test_run_logs_of_deck_and_command_benches(tmp_path):
     assert [log.name for log in sweeps.run_logs(tmp_path, "bias")] == ["run.log"]
     assert [log.parent.name for log in sweeps.run_logs(tmp_path, "model")] == ["ff"]
     assert sweeps.run_logs(tmp_path, "divider") == []
+
+
+# normal-load figures from a signoff run
+
+OVERLAP = sweeps.Row("band_overlap", "delayline", "overlap_min_pct", low=10, unit="%")
+REACH = sweeps.Row("line_reaches_2g4", "delayline", "line_min_ps", high=416.7, unit="ps")
+
+
+def test_normal_figures_come_from_values_by_row_and_corner():
+    config = sweeps.Config([OVERLAP, REACH], {"delayline": {"deck": "benches/delayline.sp"}})
+
+    tt, ss = sweeps.normal_results(config, ["delayline"], ["tt", "ss"], CASES / "sweeps_values.csv", "CI run")
+
+    assert tt.figures == {"overlap_min_pct": ["62.3"], "line_min_ps": ["257.2"]} and not tt.failure
+    assert ss.figures == {"overlap_min_pct": ["28.1"]}
+    assert tt.source.startswith("CI run")
+    doubled = sweeps.Result(sweeps.Job("delayline", "ss", (sweeps.DOUBLED_WIRE,), "doubled"),
+                            {"overlap_min_pct": ["20.0"], "line_min_ps": ["300"]})
+    text, failed = sweeps.wire_report([tt, ss, doubled], config, "abc1234", "make wire2")
+    row = next(line for line in text.splitlines() if line.startswith("| band_overlap") and "| ss |" in line)
+    assert "28.1 (r1)" in row and "20 (r2)" in row and failed
+    missing = next(line for line in text.splitlines() if line.startswith("| line_reaches_2g4") and "| ss |" in line)
+    assert "failed" in missing
+
+
+def test_a_corner_without_values_fails():
+    config = sweeps.Config([OVERLAP], {"delayline": {"deck": "benches/delayline.sp"}})
+
+    (ff,) = sweeps.normal_results(config, ["delayline"], ["ff"], CASES / "sweeps_values.csv", "CI run")
+
+    assert ff.failure and not ff.figures
+
+
+def test_garbled_or_missing_values_fail(tmp_path):
+    config = sweeps.Config([OVERLAP], {"delayline": {"deck": "benches/delayline.sp"}})
+    with pytest.raises(sweeps.FigureError):
+        sweeps.normal_results(config, ["delayline"], ["tt"], CASES / "sweeps_values_garbled.csv", "CI run")
+    with pytest.raises(sweeps.FigureError):
+        sweeps.normal_results(config, ["delayline"], ["tt"], tmp_path / "none.csv", "CI run")

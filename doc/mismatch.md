@@ -31,9 +31,21 @@ The runs use trap with a 4 ps largest step, 125 steps a reference cycle. A check
 
 ## Results
 
+### Matched stage
+
+The stage that is built now has 36-fin nmos and 48-fin pmos two-device stacks, 18-fin switches, band loads 3.75 times those of the stacked stage, and the phase buffer's input inverter and the tap loads at 6 fins. The beta-multiplier runs on 800 nm devices, so its current spreads about 6% over seeds instead of tens of percent. Every row is met at every corner (`signoff sim signoff/horvek.toml mismatch --corner C`, schematic, with two workers):
+
+| Corner | spacing_error_ps | duty_min_pct | duty_max_pct | spacing_sigma_ps | Worst spacing | Lowest duty | Highest duty | Bands | Fixture power | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4.12 | 47.32 | 51.74 | 1.40 | seed 15, phase5 | seed 11, phase8 | seed 14, phase7 | 6 to 11 | 0.950 mW | 318 s |
+| ss | 3.81 | 47.56 | 50.21 | 1.39 | seed 15, phase5 | seed 11, phase8 | seed 14, phase7 | 5 to 8 | 0.849 mW | 368 s |
+| ff | 3.87 | 47.87 | 52.13 | 1.38 | seed 17, phase7 | seed 11, phase8 | seed 14, phase7 | 8 to 15 | 1.215 mW | 456 s |
+
+The margins are small. The lowest duty cycle at tt is 0.32% inside its row, and the stretch row of 3 ps for the spacing is missed at every corner. At ff the fastest seed already needs band 15. Each further step of width and current together costs about 0.16 mW of fixture power at tt and cuts the sigma only as the square root of the step, so the stage stops here. The three attempts are in the failure note "Delay line: matching of the starved stage".
+
 ### Stacked stage
 
-On the stage with two-device starving stacks and the bias whose control leg's tail comes from the beta-multiplier, the full run (`signoff sim signoff/horvek.toml mismatch --corner tt`, schematic) stops at seed 3, whose beta-multiplier runs at about a quarter of its current (see "Mismatch bench: the beta-multiplier of seed 3 at a quarter of its current"). With shifts on every device of the line but none on the beta-multiplier (`--only 'xline.*'`, hand run with the tt corner's header and cells, schematic) the figures are:
+On the stage with the first two-device starving stacks (12 and 16 fins) and the bias whose control leg's tail comes from the beta-multiplier, the full run (`signoff sim signoff/horvek.toml mismatch --corner tt`, schematic) stops at seed 3, whose beta-multiplier runs at about a quarter of its current (see "Mismatch bench: the beta-multiplier of seed 3 at a quarter of its current"). With shifts on every device of the line but none on the beta-multiplier (`--only 'xline.*'`, hand run with the tt corner's header and cells, schematic) the figures are:
 
 | Corner | spacing_error_ps | duty_min_pct | duty_max_pct | spacing_sigma_ps | Worst spacing | Lowest duty | Highest duty | Bands | CPU |
 |---|---|---|---|---|---|---|---|---|---|

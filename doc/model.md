@@ -153,7 +153,7 @@ The characterisation (horvek/characterise.py) makes a parameter file for one cor
 
 | Parameter | Run |
 |---|---|
-| delay tables | the line fixture running at 2.0 GHz, vctrl ramped over 0.34 to 0.66 vdd, one delay a cycle, in every band at the corner's own temperature (16 runs) and in bands 0, 7 and 15 at 0 C and 105 C (6 runs) |
+| delay tables | the line fixture running at 2.0 GHz, vctrl ramped over 0.34 to 0.66 vdd, one delay a cycle, in every band at the corner's own temperature (16 runs), and for the parameter file of the rtl bench also in bands 0, 7 and 15 at 0 C and 105 C (6 runs) |
 | bias_tau | a 10 mV vctrl step into the bias generator, time for the line's bias to cover 63% of it |
 | iup, idn, ladder | the pump with its own switch drive held on, currents over the same grid, and each preset tap read back |
 | reset_pulse | the real detector driving the real pump, time both switches are driven on |
@@ -163,7 +163,7 @@ The characterisation (horvek/characterise.py) makes a parameter file for one cor
 
 On a ramp the bias lines lag vctrl, so each delay is given the static vctrl that its edge saw, read back from vbn and vbp at each stage's transit (see the failure note "Model fit: delay against a ramped vctrl"). A natural cubic spline through the delays gives the table on the grid, and a second run with vctrl held at the search tap checks it (table_check_ps, under 0.1 ps at tt). Slow bands at 0 C can lose their first pulses low in the window at ss, and there the table is extended linearly and the bench prints how many points it extended (table_extended_points).
 
-The tables at 0 C and 105 C only serve the rtl bench's temperature ramps, so they are scaled from the corner's own table rather than run band by band. Bands 0, 7 and 15 are run at each of those temperatures, with the bias weight found in the one of them nearest the band the search keeps. In every band and at every grid point the ratio of the delay there to the delay at the corner's own temperature is interpolated linearly in band between the three, and the corner's table is multiplied by it. The ratio moves slowly (0.99 to 1.07 at 0 C and 0.86 to 1.04 at 105 C at tt), where the delay itself does not interpolate well in band, so every band is still run at the corner's own temperature. The checks below were made on the tables of model/params_tt.txt as the model bench wrote them at tt before this change, from all 48 runs (model fits of the schematic).
+The tables at 0 C and 105 C only serve the rtl bench's temperature ramps, so they are scaled from the corner's own table rather than run band by band. Bands 0, 7 and 15 are run at each of those temperatures, with the bias weight found in the one of them nearest the band the search keeps. In every band and at every grid point the ratio of the delay there to the delay at the corner's own temperature is interpolated linearly in band between the three, and the corner's table is multiplied by it. The ratio moves slowly (0.99 to 1.07 at 0 C and 0.86 to 1.04 at 105 C at tt), where the delay itself does not interpolate well in band, so every band is still run at the corner's own temperature. The checks below were made on the tables of model/params_tt.txt as the model bench wrote them at tt before this change, from all 48 runs (model fits of the schematic). No figure of the model or agreement bench reads these tables, so both benches fit the corner's own temperature only, and the other tables are made by `python3 -m horvek.characterise fit --out FILE` in the environment of a signoff run at the corner.
 
 | Shortcut tried on the tt tables | Largest error against the run band | Kept |
 |---|---|---|
@@ -174,13 +174,13 @@ The tables at 0 C and 105 C only serve the rtl bench's temperature ramps, so the
 | corner table as the sum of each bit's own step | 25.5 ps (band 15) | no |
 | corner table quadratic in the summed bit steps, fitted to band 15 | 5.3 ps | no |
 
-Adjacent bands are 14 to 27 ps apart at the search tap, so an error of 5 ps in the corner's table could move the band the search keeps. Two cheaper ramps were also tried on band 10 at tt against the ramp as it stands (maximum step 4.7 ps, eight samples). A 9.7 ps maximum step moved the table by 1.7 to 2.5 ps for 37% less CPU time, and six samples instead of eight moved it by up to 2.6 ps, so both were left out.
+Adjacent bands are 14 to 27 ps apart at the search tap, so an error of 5 ps in the corner's table could move the band the search keeps. Two cheaper ramps were also tried on band 10 at tt against the ramp as it stands (maximum step 4.7 ps, eight samples). A 9.7 ps maximum step moved the table by 1.7 to 2.5 ps for 37% less CPU time, and six samples instead of eight moved it by up to 2.6 ps, so both were left out. On the two-device stacks, band 6 at tt was tried again against the same ramp. Seven samples moved its table by up to 4.2 ps at the ends of the grid, so the ramp keeps eight. A 5.9 ps step moved it by at most 0.29 ps for 15% less CPU time, and 6.9 ps by up to 0.76 ps for 26% less. In the agreement bench at tt the 5.9 ps step made the line at the search tap 0.35 ps longer, the run's period moved with it, and step_error_pct rose from 16.9% to 17.7%, so the step stays at 4.7 ps.
 
-The model bench then runs the harness: from reset with a 90 degree error at 1.6, 2.0 and 2.4 GHz for the lock time (horvek.measure.lock_cycles on the trace), and at 1.6, 1.8, 2.0, 2.2 and 2.4 GHz from a line 4 ps short in the band the search keeps there for the bandwidth. The bandwidth is the -3 dB frequency of the closed-loop transfer that horvek.measure forms from the error's step response by FFT, not the g formula. model/params_tt.txt is the tt file that the rtl bench uses, written by the model bench at tt.
+The model bench then runs the harness: from reset with a 90 degree error at 1.6, 2.0 and 2.4 GHz for the lock time (horvek.measure.lock_cycles on the trace), and at 1.6, 1.8, 2.0, 2.2 and 2.4 GHz from a line 4 ps short in the band the search keeps there for the bandwidth. The bandwidth is the -3 dB frequency of the closed-loop transfer that horvek.measure forms from the error's step response by FFT, not the g formula. model/params_tt.txt is the tt file that the rtl bench uses. The model bench wrote it at tt while it still ran the other temperatures, and `fit` at tt makes it again.
 
 ## Agreement with the transistors
 
-The agreement bench fits the model again (no result is shared with the model bench), at the corner's own temperature only since nothing in it runs at another, then runs the corner's whole transistor macro in the band the model's search keeps at 2.0 GHz. A line that opens 25 ps long or short cannot be armed directly on transistors, because the first tap 8 edge after arming must lead the next reference edge by 35 to 45 ps before the detector takes it (see the failure note "Agreement run: a 25 ps start cannot be armed directly"). So the run closes the loop as the logic does, armed while preset holds vctrl on the search tap, and picks the reference period at which the model's line at that tap is 25 ps shorter than T. The search tap is then the model's lock voltage offset by 25 ps of delay. The macro deck is the loop bench's own, with the search tap as the preset level. The model starts the same way at the same period, and the bench compares the two errors cycle by cycle over 32 cycles, each less its own final value (the mean of the last 8), and prints the largest difference as a share of 25 ps (step_error_pct). The comparison ran over 40 cycles before. The error is then under 0.1 ps, and on the 40-cycle record of an agreement run at tt on earlier blocks (17.54% over 40 cycles) the first 32 cycles give 17.68% and the first 36 give 17.58%.
+The agreement bench fits the model again (no result is shared with the model bench), at the corner's own temperature only since nothing in it runs at another, then runs the corner's whole transistor macro in the band the model's search keeps at 2.0 GHz. A line that opens 25 ps long or short cannot be armed directly on transistors, because the first tap 8 edge after arming must lead the next reference edge by 35 to 45 ps before the detector takes it (see the failure note "Agreement run: a 25 ps start cannot be armed directly"). So the run closes the loop as the logic does, armed while preset holds vctrl on the search tap, and picks the reference period at which the model's line at that tap is 25 ps shorter than T. The search tap is then the model's lock voltage offset by 25 ps of delay. The macro deck is the loop bench's own, with the search tap as the preset level. The model starts the same way at the same period, and the bench compares the two errors cycle by cycle over 32 cycles, each less its own final value (the mean of the last 8), and prints the largest difference as a share of 25 ps (step_error_pct). The comparison ran over 40 cycles before. On the 40-cycle record of an agreement run at tt on earlier blocks (17.54%) the first 32 cycles gave 17.68%. On the two-device stacks 24 cycles read 16.88% against 16.92% at tt (band 6), but at ss (band 4) the model's error still moved 0.48 ps over the last 8 of 24 cycles, just inside the 0.5 ps (2% of the step) that the comparison takes as settled, so the bench keeps 32 cycles.
 
 At tt (`signoff sim signoff/horvek.toml agreement --corner tt`, schematic against the model) the search keeps band 10, the run is at 1.958 GHz, and both errors open at -25.0 ps. The largest difference is 9.2% of the step over the 32 cycles compared now, and it was 9.1% over 40 cycles in the CI run of commit 291f625 (row at most 20%). At ss it was 12.4% over 40 cycles (band 6). The transistor loop starts a little slower than the model (decay ratios 0.96 and 0.89 over the first two cycles, against 0.89 and 0.84) and then runs at about 0.78 a cycle in both. Without the bias lag (bias_tau) the model took 17.4% at tt, because the line's bias covers 63% of a vctrl step only after 0.56 ns (tt) and 0.88 ns (ss). The model settles 0.7 ps short of T where the transistors settle within 0.1 ps, since its pump carries no switch charge. The comparison takes each error less its own final value, so that offset does not count.
 
@@ -188,14 +188,41 @@ At tt (`signoff sim signoff/horvek.toml agreement --corner tt`, schematic agains
 
 ## CPU time
 
-The line ramps set the time of both benches, about 17 CPU s each, and the sense walk (70 s), the comparator staircase (29 s), the detector run (25 s) and the held-vctrl runs (10 s each) come on top. The agreement bench adds its transistor run of 36 reference cycles, about 5 min. The figures below are CPU seconds at tt with one worker (`HORVEK_WORKERS=1 signoff sim -j 1 signoff/horvek.toml BENCH --corner tt`, schematic), against the CPU minutes a corner of the CI run of commit 291f625, which ran all 48 line ramps and compared 40 cycles.
+A first round of cuts (22 line ramps in place of 48, 32 compared cycles in place of 40) took the model bench from 11 to 15 CPU min a corner in the CI run of commit 291f625 to 487 s at tt, and the agreement bench from 18 to 22 min to 650 s, on the line before the two-device stacks.
 
-| Bench | Before | Now at tt | Line ramps now |
+The line ramps set the time of both benches, 12 to 17 CPU s each on the two-device stacks, and the sense walk, the comparator staircase, the detector run and the held-vctrl runs (about 7 s each) come on top. The agreement bench adds its transistor run, about 200 CPU s at tt over 32 compared cycles. CPU time on these machines grows by a third or more when every core is busy, so CPU figures are only compared between runs made at the same load, with one worker (`HORVEK_WORKERS=1`, schematic).
+
+The second round of cuts changed the benches as follows.
+
+| Change | Bench | Check | Kept |
 |---|---|---|---|
-| model | 11 to 15 min | 487 s (8.1 min) | 16 at tt's 25 C, 6 at 0 C and 105 C |
-| agreement | 18 to 22 min | 650 s (10.8 min) | 16 at 25 C |
+| 0 C and 105 C tables left to `fit` | model | no figure of the bench reads them | yes |
+| sense walk at a 2.5 ps step (1.5 ps before) | model, agreement | offset 8.52 against 8.51 ps, both windows 0.3 ps longer, 23.8 against 34.7 CPU s | yes |
+| detector run at a 2 ps step (1 ps before), ended after the last cycle it measures | model, agreement | reset pulse 55.34 against 55.17 ps and 6.6 against 11.6 CPU s for the step alone, the shorter run reads the same | yes |
+| 24 compared cycles (32 before) | agreement | 16.88% against 16.92% on the same record at tt, but the model's tail barely settled at ss | no |
+| sense walk in 3 ps steps over 18 cycles | model, agreement | offset moved by 1.5 ps | no |
+| seven ramp samples, a 5.9 ps ramp step | model, agreement | see the checks above | no |
+| transistor run of the agreement at a 4.3 ps step | agreement | opening error -23.68 against -24.54 ps, 12.4% against 16.9% | no |
 
-At tt every model figure came out as before, with lock in 443, 491 and 443 cycles at 2.0, 1.6 and 2.4 GHz and a bandwidth of 84.5 MHz at 2.0 GHz and 68.2 to 86.7 MHz over the range (84.4 MHz and 68.1 to 86.7 MHz in the CI run). The agreement bench gave 9.19% against 9.1%. The table at 25 C moved by at most 0.2 ps against model/params_tt.txt, which the model bench wrote at tt from all 48 ramps and which stays as it is, because the length of each ramp follows the runs that finished before it and so depends on the worker count. The scaled tables at 0 C and 105 C are within 1.27 and 1.04 ps of the run ones, and the rtl cases, temperature ramps included, all pass on the new file (24 cases, no failure, `horvek_harness --suite`).
+These checks were made at tt on block runs of the schematic (band 6 for the line). The figures that the model and agreement benches print came out as follows (model runs on tables fitted to the schematic, and for step_error_pct the schematic macro).
 
-The model bench stays over its plan of 6 min. Its 16 ramps at the corner's own temperature take about 4.5 min alone, and neither a coarser step nor fewer samples kept the table (see the checks above).
+| Figure | tt before | tt after | ss after |
+|---|---|---|---|
+| lock_cycles, lock_cycles_1600, lock_cycles_2400 | 443, 443, 443 | 443, 443, 443 | 443, 443, 443 |
+| bandwidth_mhz | 128.93 | 128.71 | 72.76 |
+| bandwidth_min_mhz, bandwidth_max_mhz | 119.04, 128.93 | 119.06, 128.71 | 64.86, 72.76 |
+| step_error_pct | 16.92 | 17.68 | 15.90 |
+
+The tt after figures are from the model bench as it stands. The two step_error_pct figures after are from agreement runs with a cut since taken back, the 5.9 ps ramp step at tt and 24 compared cycles at ss, and the ss figures from the second of them. At ss neither bench ran through before this round: one ramp ended too early and one band's held edges read out of order (see the failure notes "Model fit: a slow band's ramp ended too early at ss" and "Model fit: the first held edge of a slow band read a higher vctrl at ss").
+
+CPU seconds with one worker follow. The before figures at tt are from the block runs of an agreement run on a lightly loaded machine, with the six 0 C and 105 C ramps and their two held runs taken at about 14 and 7 s each as at ss, and the after figures take the same runs less the cuts above.
+
+| Bench | Before at tt | After at tt |
+|---|---|---|
+| model | about 440 s | about 325 s |
+| agreement | 546 s | about 530 s |
+
+The model bench now runs the same fit as the agreement bench. Its 16 ramps at the corner's own temperature take about 250 s of the 325 s, so a model bench of 5 min in CI needs a cheaper line table, which neither a coarser step nor fewer samples gave without moving the agreement figure or the table ends. The agreement bench keeps its transistor run of 200 s at tt.
+
+The loop bench (`python3 -m horvek.loopbench` in the environment of a signoff run, schematic) now reads its static figures over 16 cycles and leads the jitter window by 20 ns. Both versions were run side by side at tt (band 6) and gave the same settling (14 cycles), power (0.6408 mW) and jitter (6.493 ps), a static error of 0.275 ps against 0.271 ps, and 981 against 973 CPU s, so the shorter static window pays for the longer lead. At ss (band 4) it locks after 20 cycles with a static error of 0.302 ps against 0.306 ps, the same power (0.5803 mW), and a jitter of 8.95 ps against 9.22 ps, which the longer lead explains (see the failure note "Loop bench: the first ripple period reads low"). Of the 709 CPU s of the earlier version at ss on a lightly loaded machine, the band trials took 47 s, the run up to the static window 183 s (about 50 s of it the operating point and the first 2.45 ns), and the static window and the ripple 479 s, about 10.3 s a nanosecond.
 

@@ -9,8 +9,10 @@ to answer it. Its response to the onset lifts the first trough of the time-inter
 about 1 ps, so the first period misses the steady trough. From 2.5 ns after the onset on, every
 20 ns window reads 8.04 ps.
 
-**Fix.** The bench starts the jitter window 10 ns after the ripple and reads one period, 30 ns of
+**Fix.** The bench starts the jitter window 20 ns after the ripple and reads one period, 40 ns of
 ripple in all. A 2 ns lead already reads within 0.3% at tt (8.01 ps), and 5 ns reads 8.04 ps. The
-loop is 2.4 times slower at ss (model bandwidth 35.3 MHz against 84.4 MHz), which makes the 2 ns
-lead about 4.8 ns there, so the lead is set at twice that to cover the slowest loop and the doubled
-wire load.
+lead was 10 ns at first, but at the lowest loop bandwidth (ss, 35 to 40 MHz, a time constant of 4 to
+4.5 ns) that leaves about 10% of the start-up transient, so it is now 20 ns, under 1%. In the loop
+bench's run at ss on the two-device stacks (band 4, schematic) every window starting 5 to 12 ns after
+the onset read 9.19 ps and every one starting 15 to 20 ns read 8.95 ps, so the 10 ns lead read 0.24 ps
+high there.
