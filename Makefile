@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/horvek.toml
 
-.PHONY: all build loop test pytest signoff pending plots delayline bias divider sense pump pfd tuning harmonic model agreement rtl behavioural clean crossings wire2
+.PHONY: all build loop test pytest signoff pending plots delayline bias divider sense pump pfd tuning harmonic model agreement mismatch rtl behavioural clean crossings wire2
 
 all: build loop
 
@@ -28,7 +28,7 @@ signoff:
 pending:
 	@cat signoff/pending
 
-delayline bias divider sense pump pfd tuning harmonic:
+delayline bias divider sense pump pfd tuning harmonic mismatch:
 	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)
 
 model agreement: build

@@ -4,6 +4,7 @@
 .csparam vsup={vdd}
 .csparam res_run={res_scale}
 .csparam cap_run={cap_scale}
+.csparam cwire_run={cwire}
 
 * supply ramps from zero over tramp
 vdd vdd 0 pwl(0 0 {tramp} {vdd} {1.2*tramp} {vdd})
@@ -15,11 +16,11 @@ Rbot vctrl 0 100k
 Xbias vctrl nbias vbn vbp vdd 0 horvek_bias
 
 * the stage current that the bias sets, read in a copy of a starving stack
-Nprobe probe vbn probe1 0 nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n
-Nprobe1 probe1 vbn 0 0 nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n
+Nprobe probe vbn probe1 0 nmos_lvt l=20n nfin=36 asej=3.305e-14 adej=3.305e-14 psej=2012n pdej=2012n
+Nprobe1 probe1 vbn 0 0 nmos_lvt l=20n nfin=36 asej=3.305e-14 adej=3.305e-14 psej=2012n pdej=2012n
 vprobe vdd probe 0
 * the pump mirror's share, read the same way
-Nmirror mirror nbias 0 0 nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+Nmirror mirror nbias 0 0 nmos_lvt l=800n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n
 vmirror vdd mirror 0
 
 .control
@@ -49,5 +50,6 @@ echo "started = $&started"
 * passive spread that this run saw
 echo "res_scale_run = $&res_run"
 echo "cap_scale_run = $&cap_run"
+echo "cwire_run = $&cwire_run"
 .endc
 .end

@@ -53,8 +53,9 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
        the fast crossing.
      - serious
      - Sixteen bands, at least 20% overlap planned.
-     - ``delayline`` bench at tt, ss and ff in CI (rows line_reaches_2g4, line_reaches_1g6,
-       band_overlap). The crossing runs wait under the pending key ``crossings``.
+     - ``delayline`` bench at tt, ss and ff in CI on a running line (rows line_reaches_2g4,
+       line_reaches_1g6, band_overlap), the project rows band_overlap_fast_passives and
+       band_overlap_wire2, and ``make crossings`` (doc/crossings.md).
    * - R5
      - With a 0.3 to 0.7 vdd window the down stack has no headroom at ss, and pump mismatch
        breaks the static error.
@@ -92,15 +93,18 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
    * - R9
      - Eight-fin starving devices give a stage sigma of 3 to 5 ps, and spacing misses 5 ps.
      - serious
-     - Starving devices sized for sigma(dI/I) under 2.5%.
-     - ``horvek:spec:phase_spacing`` (mismatch bench not built yet). The first-cut stage uses
-       4-fin starving devices and is not sized for matching yet.
+     - Starving devices as two-device stacks (36-fin nmos, 48-fin pmos) with 18-fin switches,
+       scaled with the stage current; three attempts are kept in the failure note on matching.
+     - ``mismatch`` bench, row phase_spacing at tt, ss and ff (4.12, 3.81, 3.87 ps in its runs
+       at tt, ss, ff, schematic). The stretch row of 3 ps is missed.
    * - R10
      - Rising and falling edges use disjoint starving devices, so duty error at tap 8 reaches
        3% at 3 sigma.
      - serious
-     - Duty cycle budget sets the starving devices.
-     - ``horvek:spec:duty_low`` and ``horvek:spec:duty_high`` (mismatch bench not built yet).
+     - Duty cycle budget sets the starving devices and the switches; the phase buffer's input
+       inverter at 6 fins.
+     - ``mismatch`` bench, rows duty_low and duty_high at tt, ss and ff (47.32 to 51.74% at tt,
+       47.56 to 50.21% at ss, 47.87 to 52.13% at ff in its runs, schematic).
    * - R11
      - A phase step at the reference passes straight through a DLL, so a model with no loop
        passes the agreement row.
@@ -114,8 +118,9 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
      - minor
      - Seeds run by 4 workers, each set by two vctrl runs and a check; every bench budgeted in
        CPU minutes.
-     - README records the CI time on 8 cores and each bench's CPU time. The mismatch bench waits
-       under the pending key ``mismatch``.
+     - ``mismatch`` bench: 20 seeds on four workers, each set by two short runs and a check (318 to
+       456 CPU s a corner in its runs). README records the CI time on 8 cores and each bench's CPU
+       time.
    * - S1
      - A band whose fast-edge delay is just under T reads short and is kept. The loop then
        locks against the 0.6 vdd edge, inside the comparator's resolution, and range_hi can
@@ -174,26 +179,31 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
        bands miss each other.
      - serious
      - A bias whose fine range does not depend on R against Vt.
-     - Pending key ``crossings``.
+     - ``make crossings`` (doc/crossings.md) and the project row band_overlap_fast_passives. See
+       also C1.
    * - F4
      - The band 0 load is the switch's own node and wire, so doubling the wire load breaks the
        binary weighting.
      - serious
-     - An explicit least significant capacitor well above its switch node and wire.
-     - Pending key ``crossings``.
+     - An explicit least significant capacitor behind its own switch (C4).
+     - ``make wire2`` (doc/wire_load.md) and the project row band_overlap_wire2.
    * - F5
      - At ss and 0 C the divider bench read s5 = 1 with the line at 0.74 T of a 1.6 GHz
        reference.
      - serious
-     - Find whether duty distortion or the sense aperture, and mend at the cause.
-     - Pending key ``crossings``.
+     - Neither: the bench judged s5 at 0.74 T, close to its decode boundary, while buf0s led the
+       phases by 8 to 19 ps. The bench judges s5 at 0.7 T, and a trim load on buf0s matches it to
+       buf0 (failure notes on the divider decode boundary and the sense clock skew).
+     - Project row divider_cold (divider at ss and 0 C) and ``make crossings``.
    * - F6
      - Supply-ripple jitter at ss has little margin against 12 ps, because the line's delay
        follows vdd.
      - serious
      - Supply-tracking bias, a regulated line supply or more loop gain where it is low.
-     - Row supply_ripple_jitter in the ``loop`` bench at every corner (11.09 ps at ss after the
-       slvt switches). Margin work waits under the pending key ``crossings``.
+     - Row supply_ripple_jitter in the ``loop`` bench at every corner and ``make wire2``. The
+       differential control leg raised the delay gain at ss, so the loop's bandwidth there is
+       higher and the ripple jitter lower (8.83 ps at ss, 9.08 ps at ss with cwire doubled, in
+       runs of the loop bench on the matched stage before the 20 ns lead-in, schematic).
    * - F7
      - Phases 1, 4, 6 and 7 carried no detector load, so four buffered phases were loaded less
        than the others.
@@ -231,7 +241,8 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
      - Bring the Kdl spread back to the plan's budget, or bias the pump from the bias
        generator's branch current.
      - Rows loop_bandwidth, loop_bandwidth_range_low and _high (``model`` bench) at every
-       corner. The Kdl budget over the crossings waits under the pending key ``crossings``.
+       corner; the filter capacitor is 340 fF (97.9 MHz at ff, 95.3 to 110.1 MHz over 1.6 to
+       2.4 GHz, model bench at ff, model). Kdl at the crossings is in doc/crossings.md.
    * - A5
      - The bias generator's diodes carry the whole stage current, about 0.2 to 0.3 mW by hand,
        where the plan budgets 60 uW.

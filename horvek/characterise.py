@@ -881,7 +881,7 @@ def characterise(corner: Corner, others: bool = True) -> Blocks:
         return static_delay(corner, folder, line, temp, fraction, 1.1 * float(run.delay.max()))
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        delays = list(pool.map(held, holds, [folders[index % WORKERS] for index in range(len(holds))]))
+        delays = list(pool.map(held, holds, [folders[index % len(folders)] for index in range(len(holds))]))
     for (temp, line, fraction), target in zip(holds[:-1], delays[:-1]):
         weight = bias_weight(blocks.runs[(line, temp)], fraction, target)
         blocks.weights[temp] = (weight, line, fraction, target)
@@ -1080,7 +1080,7 @@ def model_bench(corner: Corner, others: bool = True) -> tuple[Blocks, Path, dict
 AGREEMENT_STEP = 25e-12
 # 24 cycles read 16.88% against 16.92% at tt, but at ss the model still moved 0.48 ps over the
 # last 8 of them, against the 0.5 ps that settled_response allows.
-AGREEMENT_CYCLES = 32
+AGREEMENT_CYCLES = 48
 AGREEMENT_TAIL = 8
 AGREEMENT_STEP_TIME = 2.5e-12
 RUN_IN = 4

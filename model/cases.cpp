@@ -158,6 +158,14 @@ Params with_overlap(const Params& params, double share) {
 }
 
 // Band whose window holds 500 ps, or the nearest to it
+// the band the search keeps for a line of this length: the slowest one still short at the search tap
+int search_band_for(const Loop& loop, double delay) {
+    int kept = 0;
+    for (int band = 0; band < kBands; ++band)
+        if (loop.delay(band, loop.params().ladder[3]) < delay) kept = band;
+    return kept;
+}
+
 int band_near(const Loop& loop, double delay) {
     int best = 0;
     double best_distance = 1;
@@ -225,7 +233,9 @@ int run_suite(const Params& params) {
     // 4. dead and reversed pump never read locked (R6). T sits halfway between two fast edges,
     //    so a line left at the fast edge is well outside the lock window.
     {
-        int band = std::clamp(band_near(fitted, 500e-12), 2, kBands - 2);
+        // Bands overlap widely, so the first band whose window holds 500 ps can be far faster than
+        // the one the search keeps, and T would land outside 1.6 to 2.4 GHz.
+        int band = std::clamp(search_band_for(fitted, 500e-12), 2, kBands - 2);
         double period = 0.5 * (fitted.delay(band, params.ladder[3]) + fitted.delay(band + 1, params.ladder[3]));
         for (auto [name, gain] : {Named{"dead", 0.0}, Named{"reversed", -1.0}}) {
             Run run(params, 1.0 / period);
@@ -284,8 +294,9 @@ int run_suite(const Params& params) {
     }
 
     // 6. temperature ramp while locked (R7), 0 to 105 C and back, on the fitted tables and on tables
-    //    whose line is 25% faster at 105 C than at 0 C, the spread of a beta-multiplier with a plain
-    //    resistor, so that the ramp must step the band
+    //    whose line is 40% faster at 105 C than at 0 C. A band spans about 1.4 to 1 over the window,
+    //    so a 25% move (the spread of a beta-multiplier with a plain resistor) stays inside one band
+    //    and the spread is set past a band's span, so that the ramp must step the band.
     {
         bool covered = params.delay.begin()->first <= 0 && params.delay.rbegin()->first >= 105;
         Params spread = params;
@@ -299,7 +310,7 @@ int run_suite(const Params& params) {
                     spread.delay[0][band][i] = fitted_cold.delay(band, params.vgrid[i]);
             spread.delay[105] = spread.delay[0];
             for (auto& curve : spread.delay[105])
-                for (double& delay : curve) delay *= 0.75;
+                for (double& delay : curve) delay *= 0.6;
         }
         struct Ramp {
             const char* name;

@@ -4,9 +4,10 @@ Horvek is an eight-phase delay-locked loop for the link receivers of a network-o
 ASAP7 predictive FinFET kit at 0.7 V. It takes the 2.0 GHz fabric clock (1.6 to 2.4 GHz) and gives
 eight buffered phases 62.5 ps apart for mesochronous sampling. The line is current-starved, with
 sixteen bands of switched loads for range and a split bias for the fine control: a fixed leg from
-a beta-multiplier carries most of the stage current and a source-degenerated leg on vctrl trims
-the rest, so the line keeps running at any vctrl. At tt the delay gain runs from 1.50 ps/mV at
-0.4 vdd to 0.73 ps/mV at 0.6 vdd, and at ss it is about half that. A 500 MHz logic block (rtl/)
+a beta-multiplier carries part of the stage current, and a degenerated differential pair, steered
+by vctrl against a filtered 0.5 vdd reference, adds a share set by its tail, so the line keeps
+running at any vctrl. The starving devices are two-device stacks sized with the mismatch bench for
+the spacing and duty rows. A 500 MHz logic block (rtl/)
 searches the band, closes and watches the loop and holds the registers, and a phase-domain model
 in C++ (model/), fitted to the block benches at each corner, predicts lock time and bandwidth.
 
@@ -26,7 +27,7 @@ in C++ (model/), fitted to the block benches at each corner, predicts lock time 
 ```
 
 The logic presets vctrl to mid-rail, searches the band with vctrl at the 0.58 vdd tap (the slowest
-band that still reads short), closes the loop from the 0.62 vdd tap with the detector armed, and
+band that still reads short), closes the loop from the 0.64 vdd tap with the detector armed, and
 sets locked once the window pair, the coarse bits and the range comparators read in lock for 8
 samples. While locked, a range flag steps the band by one. doc/registers.md gives the register
 map and the sequence, and doc/model.md the model.
@@ -36,7 +37,7 @@ map and the sequence, and doc/model.md the model.
 Every transistor figure is from the schematic (transistors of the kit with junction areas, plain
 R and C scaled by the corner, 0.15 fF on every local net); nothing is drawn. Model figures are the
 C++ model fitted to that corner's block benches, and the logic figures are the Verilated logic
-around the model. Each figure names the bench that made it; the runs are `signoff sim signoff/horvek.toml BENCH --corner C` (schematic), with the loop closing from the 0.62 vdd tap.
+around the model. Each figure names the bench that made it; the runs are `signoff sim signoff/horvek.toml BENCH --corner C` (schematic), with the loop closing from the 0.64 vdd tap.
 
 | Figure | Specification | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -99,7 +100,9 @@ the datasheet are not built yet.
 | `make` | builds the model harness, then runs the closed transistor loop at tt |
 | `make test` | what CI runs: builds the harness, runs pytest, then `signoff run signoff/horvek.toml` whole, then prints signoff/pending |
 | `make build` | Verilates the logic and builds the model harness (build/model/horvek_harness) |
-| `make BENCH CORNER=ss` | one bench at one corner: delayline, bias, divider, sense, pump, pfd, tuning, harmonic, model, agreement |
+| `make BENCH CORNER=ss` | one bench at one corner: delayline, bias, divider, sense, pump, pfd, tuning, harmonic, model, agreement, mismatch |
+| `make crossings` | each block's shortest bench at the four crossings, in copies of the tree (JOBS at once), into doc/crossings.md |
+| `make wire2` | every bench with a row at tt, ss and ff with cwire doubled, into doc/wire_load.md |
 | `make rtl` | the logic's self-checking bench around the model and its reset test in Icarus |
 | `make behavioural` | the behavioural reference loop |
 

@@ -111,7 +111,7 @@ signoff/horvek.toml is one configuration of kind models that includes the locked
 | rtl | command, no corners | cases, failures, unknown_outputs | 2 min |
 | flow | command, no corners | drc_violations, unrouted_nets, setup and hold slack at slow and fast | 8 min |
 
-The loop deck starts at the chosen band from the fast edge, armed, as the logic closes it, and prints the opening phase error. It settles, measures static error and power over 32 cycles, then adds 10 mV pk-pk 50 MHz ripple and, after a 10 ns lead-in, measures the last phase's time-interval error over one ripple period. The phase error is buffered tap 8 against buffered tap 0 plus T, at half swing. The agreement run steps the loop inside, not at the reference: it starts the transistors from the model's lock voltage offset by 25 ps of delay, and compares the error's decay cycle by cycle with the model started the same way. CI runs signoff on 8 cores within 30 minutes.
+The loop deck starts at the chosen band from the fast edge, armed, as the logic closes it, and prints the opening phase error. It settles, measures static error and power over 16 cycles, then adds 10 mV pk-pk 50 MHz ripple and, after a 20 ns lead-in, measures the last phase's time-interval error over one ripple period. The phase error is buffered tap 8 against buffered tap 0 plus T, at half swing. The agreement run steps the loop inside, not at the reference: it starts the transistors from the model's lock voltage offset by 25 ps of delay, and compares the error's decay cycle by cycle with the model started the same way. CI runs signoff on 8 cores within 30 minutes.
 
 Outside CI, make targets run each block's shortest bench at ss and 0 C, at ff and 105 C at 0.665 V, and with the passives against the transistors (res_scale and cap_scale swapped), and rerun every bench with cwire doubled to report how each margin moves.
 

@@ -180,7 +180,7 @@ The model bench then runs the harness: from reset with a 90 degree error at 1.6,
 
 ## Agreement with the transistors
 
-The agreement bench fits the model again (no result is shared with the model bench), at the corner's own temperature only since nothing in it runs at another, then runs the corner's whole transistor macro in the band the model's search keeps at 2.0 GHz. A line that opens 25 ps long or short cannot be armed directly on transistors, because the first tap 8 edge after arming must lead the next reference edge by 35 to 45 ps before the detector takes it (see the failure note "Agreement run: a 25 ps start cannot be armed directly"). So the run closes the loop as the logic does, armed while preset holds vctrl on the search tap, and picks the reference period at which the model's line at that tap is 25 ps shorter than T. The search tap is then the model's lock voltage offset by 25 ps of delay. The macro deck is the loop bench's own, with the search tap as the preset level. The model starts the same way at the same period, and the bench compares the two errors cycle by cycle over 32 cycles, each less its own final value (the mean of the last 8), and prints the largest difference as a share of 25 ps (step_error_pct). The comparison ran over 40 cycles before. On the 40-cycle record of an agreement run at tt on earlier blocks (17.54%) the first 32 cycles gave 17.68%. On the two-device stacks 24 cycles read 16.88% against 16.92% at tt (band 6), but at ss (band 4) the model's error still moved 0.48 ps over the last 8 of 24 cycles, just inside the 0.5 ps (2% of the step) that the comparison takes as settled, so the bench keeps 32 cycles.
+The agreement bench fits the model again (no result is shared with the model bench), at the corner's own temperature only since nothing in it runs at another, then runs the corner's whole transistor macro in the band the model's search keeps at 2.0 GHz. A line that opens 25 ps long or short cannot be armed directly on transistors, because the first tap 8 edge after arming must lead the next reference edge by 35 to 45 ps before the detector takes it (see the failure note "Agreement run: a 25 ps start cannot be armed directly"). So the run closes the loop as the logic does, armed while preset holds vctrl on the search tap, and picks the reference period at which the model's line at that tap is 25 ps shorter than T. The search tap is then the model's lock voltage offset by 25 ps of delay. The macro deck is the loop bench's own, with the search tap as the preset level. The model starts the same way at the same period, and the bench compares the two errors cycle by cycle over 48 cycles, each less its own final value (the mean of the last 8), and prints the largest difference as a share of 25 ps (step_error_pct). The comparison ran over 40 cycles before. On the 40-cycle record of an agreement run at tt on earlier blocks (17.54%) the first 32 cycles gave 17.68%. On the two-device stacks 24 cycles read 16.88% against 16.92% at tt (band 6), but at ss (band 4) the model's error still moved 0.48 ps over the last 8 of 24 cycles, just inside the 0.5 ps (2% of the step) that the comparison takes as settled. With the 340 fF filter the loop at ss is slower again, and 32 cycles failed that test there (agreement bench at ss, schematic), so the bench compares 48 cycles.
 
 At tt (`signoff sim signoff/horvek.toml agreement --corner tt`, schematic against the model) the search keeps band 10, the run is at 1.958 GHz, and both errors open at -25.0 ps. The largest difference is 9.2% of the step over the 32 cycles compared now, and it was 9.1% over 40 cycles in the CI run of commit 291f625 (row at most 20%). At ss it was 12.4% over 40 cycles (band 6). The transistor loop starts a little slower than the model (decay ratios 0.96 and 0.89 over the first two cycles, against 0.89 and 0.84) and then runs at about 0.78 a cycle in both. Without the bias lag (bias_tau) the model took 17.4% at tt, because the line's bias covers 63% of a vctrl step only after 0.56 ns (tt) and 0.88 ns (ss). The model settles 0.7 ps short of T where the transistors settle within 0.1 ps, since its pump carries no switch charge. The comparison takes each error less its own final value, so that offset does not count.
 
