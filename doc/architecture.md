@@ -58,14 +58,14 @@ The macro horvek_dll has the ports ref, phase1 to phase8, clk_logic, band0 to ba
 | Budget | Figure | Specification |
 |---|---|---|
 | Loop gain per cycle | g = Icp Kdl / C, within 0.066 to 0.34 at every lock point, band and corner, both window edges and 1.6 to 2.4 GHz | bandwidth 20 to 150 MHz (g 0.061 to 0.375) |
-| Delay gain at lock | Kdl about 0.6 ps/mV at 2.0 GHz, within plus or minus 30% over the window; spread over corners and crossings within the passive RC spread, so the bandwidth stays within 20 to 150 MHz | |
+| Delay gain at lock | Kdl about 1.3 ps/mV at 2.0 GHz at tt (0.86 at ss, 1.43 at ff in the delay-line bench), within plus or minus 30% over the window; with the 340 fF filter the bandwidth stays within 20 to 150 MHz | |
 | Bands | 16; each spans at least 1.2 to 1 over the window; adjacent overlap at least 20% at every corner and crossing and with doubled wire load; every bit an explicit capacitor behind its own switch, bit 0's about equal to its switch node and wire; at least 3.8 to 1 in all at tt | overlap at least 10% |
 | Line range | on a running line, the shortest delay at least 5% under 416.7 ps and the longest at least 5% over 625 ps at tt, ss, ff, the crossings and with doubled wire load; band 8 stays under 2.67 T at 2.4 GHz | 417 to 625 ps |
 | Static phase error | pump mismatch 2 ps, detector path mismatch 2 ps, feedthrough and leakage 1 ps | 8 ps |
-| Matching | sigma a starved inverter under 0.7 ps; spacing about 2.7 sigma of a stage | spacing within 5 ps |
-| Duty cycle | at tap 8, 6 sigma_inv / T = 0.84% sigma, worst of 20 seeds about 2% | 50 plus or minus 3% |
-| Ripple jitter | open loop about 1.4% of the line for 10 mV (the swing), closed loop under 9 ps at every corner and with doubled wire load | 12 ps |
-| Power | line 180, buffers 290, bias 60, PFD and pump 60, divider, samplers and comparators 100, input 40 uW: 0.73 mW | 1.2 mW |
+| Matching | stacks and switches both counted; the stage width and current scaled together until the mismatch bench meets the rows (spacing sigma about 1.4 ps) | spacing within 5 ps |
+| Duty cycle | measured over 20 seeds by the mismatch bench; worst phase about 2.7% from 50% at tt | 50 plus or minus 3% |
+| Ripple jitter | open loop about 0.7 to 1.3 ps/mV of the line at 500 ps (delay-line bench), closed loop under 10 ps at every corner and with doubled wire load | 12 ps |
+| Power | the line, its buffers and bias about 0.95 mW at tt (line fixture of the mismatch bench), the rest of the macro about 0.1 mW: 1.04 mW in the loop bench at tt | 1.2 mW |
 
 Loop bandwidth is f_bw = -ln(1 - g) Fref / 2 pi, about 52 MHz for g = 0.15. Because Kdl scales with T, the bandwidth is nearly the same at 1.6 and 2.4 GHz.
 
