@@ -37,61 +37,59 @@ map and the sequence, and doc/model.md the model.
 Every transistor figure is from the schematic (transistors of the kit with junction areas, plain
 R and C scaled by the corner, 0.15 fF on every local net); nothing is drawn. Model figures are the
 C++ model fitted to that corner's block benches, and the logic figures are the Verilated logic
-around the model. Each figure names the bench that made it; the runs are `signoff sim signoff/horvek.toml BENCH --corner C` (schematic), with the loop closing from the 0.64 vdd tap.
+around the model. Every figure below is from the CI run of `make test` on a clean clone of commit
+4445157, whose benches are `signoff sim signoff/horvek.toml BENCH --corner C` run by `signoff run`.
 
-| Figure | Specification | tt | ss | ff | Source and run |
+| Figure | Specification | tt | ss | ff | Source and bench |
 |---|---|---|---|---|---|
 | **Transistor loop** |  |  |  |  |  |
-| Loop locks from the fast edge, armed | locks | yes | yes | yes | schematic, loop |
-| Cycles to settle after release |  | 19 | 28 | 14 | schematic, loop |
-| Static phase error, phase 8 against the buffered reference | at most 8 ps | 0.018 ps | 0.83 ps | 0.064 ps | schematic, loop |
-| Jitter, 10 mV pk-pk 50 MHz supply ripple | at most 12 ps pk-pk | 8.04 ps | 11.08 ps | 5.35 ps | schematic, loop |
-| Power, analog blocks, divider and buffers into 20 fF | at most 1.2 mW at tt | 0.503 mW | 0.443 mW | 0.604 mW | schematic, loop |
-| Loop locks with every wire load doubled | locks | yes | yes | yes | schematic, loop with cwire 0.3 fF |
+| Loop locks from the fast edge (0.64 vdd tap), armed | locks | yes | yes | yes | schematic, loop |
+| Band, opening error, cycles to settle |  | 8, -74.2 ps, 24 | 6, -50.0 ps, 32 | 12, -62.0 ps, 19 | schematic, loop |
+| Static phase error, phase 8 against the buffered reference | at most 8 ps | 0.10 ps | 1.07 ps | 0.33 ps | schematic, loop |
+| Jitter, 10 mV pk-pk 50 MHz supply ripple | at most 12 ps pk-pk | 5.74 ps | 8.60 ps | 4.64 ps | schematic, loop |
+| Power, analog blocks, divider and buffers into 20 fF | at most 1.2 mW at tt | 1.044 mW | 0.935 mW | 1.327 mW | schematic, loop |
+| Loop locks with every wire load doubled (project row) | locks |  | yes |  | schematic, loop at cwire 0.3 fF |
 | **Line and sense blocks** |  |  |  |  |  |
-| Shortest line (band 0, 0.6 vdd) | at most 416.7 ps | 257.2 ps | 327.3 ps | 203.2 ps | schematic, delayline |
-| Longest line (band 15, 0.4 vdd) | at least 625 ps | 876.5 ps | 1022.6 ps | 680.4 ps | schematic, delayline |
-| Smallest overlap of adjacent bands | at least 10% | 62.3% | 28.1% | 67.0% | schematic, delayline |
-| Kdl at 0.4, 0.5, 0.6 vdd |  | 1.50, 1.11, 0.73 ps/mV | 0.73, 0.59, 0.41 ps/mV | 1.74, 1.22, 0.79 ps/mV | schematic, delayline |
+| Shortest line (band 0, 0.6 vdd, running line) | at most 416.7 ps | 273.9 ps | 315.8 ps | 234.0 ps | schematic, delayline |
+| Longest line (band 15, 0.4 vdd, running line) | at least 625 ps | 955.4 ps | 984.7 ps | 826.2 ps | schematic, delayline |
+| Smallest overlap of adjacent bands | at least 10% | 75.5% | 58.1% | 79.4% | schematic, delayline |
+| Kdl at 0.4, 0.5, 0.6 vdd |  | 1.44, 1.68, 1.27 ps/mV | 0.91, 0.92, 0.69 ps/mV | 1.61, 1.92, 1.44 ps/mV | schematic, delayline |
+| Line delay against a supply step, open loop |  | -0.71 ps/mV | -0.77 ps/mV | -0.75 ps/mV | schematic, delayline |
+| Adjacent-phase spacing over 20 seeds, untrimmed | within 5 ps (3 ps stretch) | 4.12 ps | 3.81 ps | 3.87 ps | schematic, mismatch |
+| Duty cycle of every phase over 20 seeds | 47 to 53% | 47.32 to 51.74% | 47.56 to 50.21% | 47.87 to 52.13% | schematic, mismatch |
 | Bias starts on 1 us and 100 us ramps | starts | yes | yes | yes | schematic, bias |
 | Divider, sense bits and retiming at 1.6, 2.0, 2.4 GHz | works | yes | yes | yes | schematic, divider |
-| Lock window after the sense offset, early side | at least 20 ps (review S3) | 36.1 ps | 50.0 ps | 26.8 ps | schematic, sense |
-| Lock window after the sense offset, late side | at least 20 ps (review S3) | 42.8 ps | 59.1 ps | 33.7 ps | schematic, sense |
+| Lock window after the sense offset, early side (project row) | at least 20 ps | 31.9 ps | 44.1 ps | 24.4 ps | schematic, sense |
+| Lock window after the sense offset, late side (project row) | at least 20 ps | 47.8 ps | 66.6 ps | 36.6 ps | schematic, sense |
 | **Model** |  |  |  |  |  |
-| Lock from reset at 2.0 GHz, 90 degree error, search included | at most 800 cycles | 443 | 443 | 491 | model; tt, ff: model, ss: agreement |
-| Lock from reset at 1.6 GHz | at most 800 cycles | 491 | 443 | no lock: search_fail | model; tt, ff: model, ss: agreement |
-| Lock from reset at 2.4 GHz | at most 800 cycles | 443 | 443 | 443 | model; tt, ff: model, ss: agreement |
-| Loop bandwidth at 2.0 GHz | 20 to 150 MHz | 84.4 MHz | 35.3 MHz | 141.1 MHz | model; tt, ff: model, ss: agreement |
-| Loop bandwidth over 1.6 to 2.4 GHz (stretch) | 20 to 150 MHz | 68.1 to 86.7 MHz | 35.3 to 46.6 MHz | 113.1 to 193.9 MHz (1.8 to 2.4 GHz) | model; tt, ff: model, ss: agreement |
-| Model against transistors, 25 ps step inside the loop | at most 20% | 9.1% | 12.4% | 15.5% | model and schematic, agreement |
-| Pump up and down at the lock point |  | 49.1, 49.8 uA | 49.2, 50.4 uA | 61.8, 62.6 uA | schematic, model |
-| PFD reset pulse |  | 55.2 ps | 74.1 ps | 43.7 ps | schematic, model |
+| Lock from reset at 2.0, 1.6, 2.4 GHz, 90 degree error, search included | at most 800 cycles | 443, 443, 443 | 443, 443, 443 | 443, 491, 443 | model, model |
+| Loop bandwidth at 2.0 GHz | 20 to 150 MHz | 61.0 MHz | 39.8 MHz | 97.9 MHz | model, model |
+| Loop bandwidth over 1.6 to 2.4 GHz (stretch) | 20 to 150 MHz | 60.6 to 65.2 MHz | 35.5 to 40.3 MHz | 95.3 to 110.0 MHz | model, model |
+| Model against transistors, 25 ps step inside the loop | at most 20% | 6.76% | 13.43% | 9.83% | model and schematic, agreement |
+| Pump up and down at the lock point |  | 48.8, 49.7 uA | 50.1, 50.8 uA | 57.0, 58.0 uA | schematic, model |
 | **Logic** |  |  |  |  |  |
 | Self-checking cases around the model | at least 6, none failing | 24 cases, 0 failures |  |  | model and Verilated logic, rtl |
 | Outputs unknown after reset in Icarus | none | 0 |  |  | RTL, rtl |
 
-At tt the loop searches to band 10, opens 32 ps short from the 0.62 vdd tap, settles in 19
-cycles and locks at vctrl 0.55 vdd with every transistor sense bit in lock (s2 s3 s5 = 0 0 1,
-early = late = 0, no range flag). At ff the 2.0 GHz reference already needs band 15, the slowest,
-and the model finds no band for 1.6 GHz there: band 15 on a running line reads about 613 ps at
-0.4 vdd against 625 ps, where the delayline bench's single edge through an idle line reads
-680.4 ps. That row stands in signoff/pending, and the stretch bandwidth row misses at ff (193.9 MHz
-at 1.8 GHz, over 150). The ss ripple jitter (11.08 ps) meets its row with under 8% of margin. The
-PFD reset pulse is longer than the 30 to 50 ps of the plan at tt and ss, which adds
-t_rst (I_dn - I_up) / I_up, under 2 ps, to the model's static error budget. The CI run of `make test` on
-commit 291f625 read every figure above again at every corner, and gave the ff agreement figure.
+The ss crossings that failed once are kept as project rows and run in CI: the band overlap at ss
+with fast passives and with doubled wire load, and the divider at ss and 0 C. Their figures and
+the other crossings are in doc/crossings.md and doc/wire_load.md. The power row is met at tt with
+13% of margin; the matched stage draws about twice the first one, and ff (not judged) reads
+1.33 mW. The duty row at tt has 0.32% of margin and the 3 ps spacing stretch row is missed at every
+corner (doc/mismatch.md).
 
 ![Tuning curves at tt](plots/tuning_tt.png)
 ![Lock transient at tt](plots/lock_tt.png)
 ![Model against transistors at tt](plots/agreement_tt.png)
 
-The tuning curves come from the `tuning` bench at tt, the lock transient from the `loop` bench at
-tt, and the agreement plot from the `agreement` bench at tt (all schematic, the last against the
-model). `make plots` makes them again with horvek/plots.py.
+The tuning curves come from the `tuning` bench at tt (schematic, commit 4445157's circuits), the
+lock transient from the `loop` bench at tt and the agreement plot from the `agreement` bench at tt
+of the CI run above (schematic, the last against the model). `make plots` makes them again with
+horvek/plots.py.
 
 Rows that are not met or not built yet are listed, with their reasons, in signoff/pending, which
-`make test` prints. The mismatch rows, the flow rows, the noise estimate, the bring-up code and
-the datasheet are not built yet.
+`make test` prints. The flow rows, the noise estimate, the bring-up code and the datasheet are not
+built yet.
 
 ## Using it
 
@@ -128,23 +126,23 @@ measurement code and its tests, and matplotlib draws the plots.
 
 ## CPU time
 
-Each bench runs one ngspice thread a run; the model and agreement benches run two workers. CPU
-times of one corner, from the runs named above:
+Each bench runs one ngspice thread a run; the model and agreement benches run two workers and
+the mismatch bench four. CPU times of one corner, as the benches print them (cpu_s) in the CI run
+of commit 4445157, where every core was busy:
 
 | Bench | CPU a corner | Budget in the plan |
 |---|---|---|
-| loop (two runs at ss in CI: normal and doubled wire) | 19 to 21 min | 15 min |
-| agreement (characterisation, model, transistor run) | 18 to 22 min | 12 min |
-| model (characterisation and model) | 11 to 15 min | 6 min |
-| delayline | 2.6 to 3.4 min | 5 min |
-| sense | 1.2 to 2.5 min | |
-| divider | 1.9 to 2.1 min | 1 min |
-| rtl (build, 24 cases, Icarus reset test) | under 1 min | 2 min |
-| bias | 4 s for three corners | 1 min |
+| loop (two runs at ss in CI: normal and doubled wire) | 19.0 to 19.6 min | 15 min |
+| agreement (characterisation, model, transistor run) | 15.0 to 15.8 min | 12 min |
+| mismatch (20 seeds) | 9.4 to 11.2 min | 10 min |
+| model (characterisation and model) | 7.4 to 7.6 min | 6 min |
+| delayline, sense, divider, bias | under 9, 5, 5 min and 3 s of wall time each | 5, -, 1, 1 min |
+| rtl (build, 24 cases, Icarus reset test) | about 1 min | 2 min |
 
-The model and agreement benches spend most of their time on the 48 line runs that build the
-delay tables (16 bands at three temperatures), and both are over the plan's budget, as are the
-loop and divider benches. The CI run of `make test` on commit 291f625 took 51 minutes of wall time on
-8 cores (2192 s for the specification rows, 773 s for the three faults), over the 30 minutes that
-the plan aims at. The doubled-wire loop run at ss starts only after the other loop runs, and the
-pump fault reruns the model bench at every corner.
+The same benches read 25 to 40% less CPU on a quiet machine (loop 16 to 18 min in single runs).
+The specification rows of that CI run took 2907 s of wall time on 8 cores, and the whole run about
+an hour, against the 30 minutes that the plan aims at. The loop bench is the long pole: it runs
+the whole transistor macro for about 120 reference cycles, and the doubled-wire loop run at ss,
+a project row, is queued after every specification row and starts about 21 minutes in. The
+crossing sweep shared the machine from minute 23 to 33 and both sweeps from minute 39 on, so the last part of the run's time is
+an upper bound.
