@@ -57,11 +57,11 @@ PROBES = ["v(ref)", "v(xdut.buf0)", "v(phase8)", "v(xdut.vctrl)", "v(clk_logic)"
 LOCK_BITS = {"s2": 0, "s3": 0, "s5": 1, "early": 0, "late": 0, "range_lo": 0, "range_hi": 0}
 
 
-def environment():
+def environment(bench: str = "loop"):
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
                if not os.environ.get(name)]
     if missing:
-        sys.exit(f"loopbench: {', '.join(missing)} not set; run it through 'signoff sim signoff/horvek.toml loop'")
+        sys.exit(f"{bench}: {', '.join(missing)} not set; run it through 'signoff sim signoff/horvek.toml {bench}'")
     return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
             Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
 

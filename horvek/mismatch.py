@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from horvek import measure
+from horvek import loopbench, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "line_fixture.inc"
@@ -686,12 +686,7 @@ def run_seeds(bench: Bench, others: list[str], devices: list[Device], nominal: d
 
 
 def environment():
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-               if not os.environ.get(name)]
-    if missing:
-        sys.exit(f"mismatch: {', '.join(missing)} not set; run it through 'signoff sim signoff/horvek.toml mismatch'")
-    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+    return loopbench.environment("mismatch")
 
 
 def cpu_seconds() -> float:
