@@ -39,6 +39,9 @@ R and C scaled by the corner, 0.15 fF on every local net); nothing is drawn. Mod
 C++ model fitted to that corner's block benches, and the logic figures are the Verilated logic
 around the model. Every figure below is from the CI run of `make test` on a clean clone of commit
 4445157, whose benches are `signoff sim signoff/horvek.toml BENCH --corner C` run by `signoff run`.
+That run caught all three planted faults and failed on one item only: signoff/pending still listed
+the row lock_time_1g6, which the run met at every corner. The list was mended in the next commit,
+and no CI run of that commit has been made yet.
 
 | Figure | Specification | tt | ss | ff | Source and bench |
 |---|---|---|---|---|---|
@@ -73,7 +76,8 @@ around the model. Every figure below is from the CI run of `make test` on a clea
 
 The ss crossings that failed once are kept as project rows and run in CI: the band overlap at ss
 with fast passives and with doubled wire load, and the divider at ss and 0 C. Their figures and
-the other crossings are in doc/crossings.md and doc/wire_load.md. The power row is met at tt with
+the other crossings are in doc/crossings.md and doc/wire_load.md; the doubled-wire reruns of the
+loop (tt, ff), model and agreement benches are not recorded yet (signoff/pending). The power row is met at tt with
 13% of margin; the matched stage draws about twice the first one, and ff (not judged) reads
 1.33 mW. The duty row at tt has 0.32% of margin and the 3 ps spacing stretch row is missed at every
 corner (doc/mismatch.md).
