@@ -266,7 +266,7 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
      - The band span is not a ratio of fins: the pair's range I R cancels the resistor only in weak inversion and is PTAT, so at ss 105 C a band was estimated to span 1.14 against a 1.15 step.
      - serious
      - Tail raised to about twice the fixed leg and the pair tilted (1 to 8 fins), so the span is wide at every corner; overlap measured at every corner and crossing.
-     - ``delayline`` bench rows at tt, ss, ff (overlap 67.9, 46.0, 72.3% in its run at tt, ss, ff). The ss crossing with fast passives read 6.9% and is kept as the project row band_overlap_fast_passives.
+     - ``delayline`` bench rows at tt, ss, ff (overlap 75.5, 58.1, 79.4% in the CI run of commit 4445157, schematic). The ss crossing with fast passives read 6.9% on the first stacked stage and is kept as the project row band_overlap_fast_passives (23.8% in ``make crossings``, schematic).
    * - C2
      - The control pair's tail had no headroom at the 0.4 vdd edge at ss and 0 C.
      - serious
@@ -276,7 +276,7 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
      - A 3.9 to 1 band range sized at tt cannot cover the corner spread of vdd C over the beta-multiplier current.
      - serious
      - Range sized at the extreme cases on a running line.
-     - ``delayline`` rows at tt, ss, ff and the crossings target (line_min 399.9 ps at ss and 0 C, line_max 729.3 ps at ff, 105 C and 0.665 V in the line's own runs).
+     - ``delayline`` rows at tt, ss, ff and ``make crossings`` (line_min 351.9 ps at ss and 0 C; line_max 623.8 ps at ff, 105 C and 0.665 V, which misses 625 ps and is listed under the pending key ``crossing-ff-hot-low``; schematic, doc/crossings.md).
    * - C4
      - Bit 0's explicit capacitor can be only about twice its parasitics within the power, so doubled wire load shrinks the 0 to 1 overlap.
      - serious
@@ -320,7 +320,7 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
    * - C12
      - A delay gain of 0.6 ps/mV gives a band span under the band step at ss.
      - serious
-     - Kdl raised (0.82 ps/mV at ss, 1.37 at tt at 2.0 GHz); the loop gain set by the pump current.
+     - Kdl raised (0.84 ps/mV at ss, 1.27 at tt at 2.0 GHz in the CI run of commit 4445157, schematic); the loop gain set by the 340 fF filter.
      - ``delayline`` overlap rows; ``model`` bandwidth rows.
    * - C13
      - At doubled wire load bit 0's step is still about 30% wire.

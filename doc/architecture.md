@@ -27,7 +27,7 @@ The bias generator sums two currents in a wide PMOS diode and copies the sum int
 
 The sum is folded because the stack diodes need about 0.5 V of gate drive at ss. With the pair's drain on vbp itself, the pair would sit in triode at the closing tap, where every lock starts.
 
-This split is the technique that sets Horvek apart. The control voltage trims a share of the current that is set by a ratio of fins and by the pair's linear range, which is the tail current times the degeneration resistor. The beta-multiplier sets its own current through a resistor of the same kind, so the resistor spread cancels in that product in weak inversion, and the threshold voltage cancels between the two gates. The range still grows with absolute temperature, so the delay gain is lower at ss (105 C) than at ff (0 C), about 2 to 1 over the corners and crossings in the delay-line bench. The loop bandwidth goes as that gain times the pump current over the filter capacitor. The line never stops, because the fixed leg keeps current flowing at any vctrl. vbn is decoupled to vss and vbp to vdd, so supply ripple leaves each starving device's gate-source voltage alone, and the filtered reference keeps ripple from steering the pair. What ripple still reaches the line, through its swing and the stacks' drain voltage, the loop takes out in proportion to its bandwidth.
+This split is the technique that sets Horvek apart. The control voltage trims a share of the current that is set by a ratio of fins and by the pair's linear range, which is the tail current times the degeneration resistor. The beta-multiplier sets its own current through a resistor of the same kind, so the resistor spread cancels in that product in weak inversion, and the threshold voltage cancels between the two gates. The range still grows with absolute temperature, so the delay gain is lower at ss (105 C) than at ff (0 C), about 2 to 1 over the corners and crossings in the delay-line bench (schematic, doc/crossings.md). The loop bandwidth goes as that gain times the pump current over the filter capacitor. The line never stops, because the fixed leg keeps current flowing at any vctrl. vbn is decoupled to vss and vbp to vdd, so supply ripple leaves each starving device's gate-source voltage alone, and the filtered reference keeps ripple from steering the pair. What ripple still reaches the line, through its swing and the stacks' drain voltage, the loop takes out in proportion to its bandwidth.
 
 The charge pump is cascoded on both sides and biased from the beta-multiplier. It drives a grounded filter capacitor, which stands for a metal finger capacitor since the kit has none. The control window is 0.4 vdd to 0.6 vdd, narrow enough that each pump stack keeps about 266 mV at 0.665 V. A switched resistor ladder gives 0.4 and 0.5 vdd, a search tap at 0.58 vdd (level 3) and a closing tap at 0.64 vdd (level 2). The closing tap sits 0.04 vdd above the range_hi threshold, beyond the comparator's offset, so the loop must pull vctrl down through 0.6 vdd before it can read locked, and a dead pump leaves range_hi set. The preset switch ties vctrl to the tap that level[1:0] selects while the pump is off, and two clocked comparators compare vctrl with 0.4 and 0.6 vdd from a second, always-on ladder.
 
@@ -58,14 +58,14 @@ The macro horvek_dll has the ports ref, phase1 to phase8, clk_logic, band0 to ba
 | Budget | Figure | Specification |
 |---|---|---|
 | Loop gain per cycle | g = Icp Kdl / C, within 0.066 to 0.34 at every lock point, band and corner, both window edges and 1.6 to 2.4 GHz | bandwidth 20 to 150 MHz (g 0.061 to 0.375) |
-| Delay gain at lock | Kdl about 1.3 ps/mV at 2.0 GHz at tt (0.86 at ss, 1.43 at ff in the delay-line bench), within plus or minus 30% over the window; with the 340 fF filter the bandwidth stays within 20 to 150 MHz | |
+| Delay gain at lock | Kdl about 1.3 ps/mV at 2.0 GHz at tt (0.84 at ss, 1.44 at ff in the delay-line bench of the CI run of commit 4445157, schematic), within plus or minus 30% over the window; with the 340 fF filter the bandwidth stays within 20 to 150 MHz | |
 | Bands | 16; each spans at least 1.2 to 1 over the window; adjacent overlap at least 20% at every corner and crossing and with doubled wire load; every bit an explicit capacitor behind its own switch, bit 0's about equal to its switch node and wire; at least 3.8 to 1 in all at tt | overlap at least 10% |
 | Line range | on a running line, the shortest delay at least 5% under 416.7 ps and the longest at least 5% over 625 ps at tt, ss, ff, the crossings and with doubled wire load; band 8 stays under 2.67 T at 2.4 GHz | 417 to 625 ps |
 | Static phase error | pump mismatch 2 ps, detector path mismatch 2 ps, feedthrough and leakage 1 ps | 8 ps |
-| Matching | stacks and switches both counted; the stage width and current scaled together until the mismatch bench meets the rows (spacing sigma about 1.4 ps) | spacing within 5 ps |
-| Duty cycle | measured over 20 seeds by the mismatch bench; worst phase about 2.7% from 50% at tt | 50 plus or minus 3% |
-| Ripple jitter | open loop about 0.7 to 1.3 ps/mV of the line at 500 ps (delay-line bench), closed loop under 10 ps at every corner and with doubled wire load | 12 ps |
-| Power | the line, its buffers and bias about 0.95 mW at tt (line fixture of the mismatch bench), the rest of the macro about 0.1 mW: 1.04 mW in the loop bench at tt | 1.2 mW |
+| Matching | stacks and switches both counted; the stage width and current scaled together until the mismatch bench meets the rows (spacing sigma 1.40 ps at tt, CI run of commit 4445157, schematic) | spacing within 5 ps |
+| Duty cycle | measured over 20 seeds by the mismatch bench; worst phase 2.68% from 50% at tt (CI run of commit 4445157, schematic) | 50 plus or minus 3% |
+| Ripple jitter | open loop 0.71 to 0.77 ps/mV of the line at tt, ss, ff (delay-line bench, CI run of commit 4445157, schematic), closed loop under 10 ps at every corner and with doubled wire load | 12 ps |
+| Power | the line, its buffers and bias about 0.95 mW at tt (line fixture of the mismatch bench, schematic), the rest of the macro about 0.1 mW: 1.04 mW in the loop bench at tt (CI run of commit 4445157, schematic) | 1.2 mW |
 
 Loop bandwidth is f_bw = -ln(1 - g) Fref / 2 pi, about 52 MHz for g = 0.15. Because Kdl scales with T, the bandwidth is nearly the same at 1.6 and 2.4 GHz.
 
@@ -127,8 +127,8 @@ Four faults come with the parts they test: a pump mirror slip that moves the mod
 
 ## Changes for the corners
 
-- The closing tap is at 0.64 vdd. At 0.62 vdd it sat 13 mV above the range_hi threshold at 0.665 V, against a comparator offset sigma of about 10 mV, so a dead pump could still read locked on some parts.
-- The filter capacitor is 340 fF. The delay gain at lock is about 1.7 times higher at ff than at ss, and with 200 fF the model put the loop bandwidth at ff near 190 MHz.
+- The closing tap is at 0.64 vdd. At 0.62 vdd it sat 13 mV above the range_hi threshold at 0.665 V, against a comparator offset sigma of about 10 mV (an estimate by hand from 4-fin inputs, not a run), so a dead pump could still read locked on some parts.
+- The filter capacitor is 340 fF. The delay gain at lock is about 1.7 times higher at ff than at ss, and with 200 fF the model put the loop bandwidth at ff at 189 MHz (model bench at ff, model).
 
 - The control leg is a degenerated differential pair on half tails from the beta-multiplier, against a filtered 0.5 vdd reference, and the two legs sum in a folded PMOS diode. The single degenerated leg it replaces lost its headroom to the threshold at ss, and its share of the current moved with the resistor spread against the transistors, so at ss with fast passives each band spanned only a few percent and adjacent bands missed each other.
 - The band 0 load is an explicit capacitor. Before, it was the switch's own node and its wire, so doubling the wire load broke the binary weighting at the least significant step.
