@@ -118,10 +118,6 @@ def head(corner: Corner, title: str, temp: float | None = None) -> str:
     return "\n".join(lines)
 
 
-def band_params(band: int) -> str:
-    return " ".join(f"b{bit}={(band >> bit) & 1}" for bit in range(4))
-
-
 # line
 
 @dataclass
@@ -225,7 +221,7 @@ def ramp_deck(corner: Corner, band: int, temp: float, samples: int, longest: flo
     pwl = f"0 {start * vdd:g} {first:g} {start * vdd:g} {ramp_end:g} {drive * vdd:g} {stop + 1e-9:g} {drive * vdd:g}"
     return f"""{head(corner, f"Horvek line ramp, band {band} at {temp:g} C", temp)}
 .include "{ROOT}/benches/line_fixture.inc"
-.param tref={PERIOD:g} vc={start:.4f} {band_params(band)}
+.param tref={PERIOD:g} vc={start:.4f} {loopbench.band_params(band)}
 .include "{ROOT}/circuits/horvek_dummies.sp"
 
 * detector loads on buf0 and phase8, as the macro has them
@@ -366,7 +362,7 @@ def static_delay(corner: Corner, folder: Path, band: int, temp: float, fraction:
     stop = 100e-12 + edges * PERIOD + tail
     text = f"""{head(corner, f"Horvek line at a held vctrl, band {band} at {temp:g} C", temp)}
 .include "{ROOT}/benches/line_fixture.inc"
-.param tref={PERIOD:g} vc={fraction} {band_params(band)}
+.param tref={PERIOD:g} vc={fraction} {loopbench.band_params(band)}
 .include "{ROOT}/circuits/horvek_dummies.sp"
 
 * detector loads on buf0 and phase8, as the macro has them

@@ -57,6 +57,11 @@ PROBES = ["v(ref)", "v(xdut.buf0)", "v(phase8)", "v(xdut.vctrl)", "v(clk_logic)"
 LOCK_BITS = {"s2": 0, "s3": 0, "s5": 1, "early": 0, "late": 0, "range_lo": 0, "range_hi": 0}
 
 
+def band_params(band: int) -> str:
+    """The line fixture's band parameters b0 to b3."""
+    return " ".join(f"b{bit}={(band >> bit) & 1}" for bit in range(4))
+
+
 def environment(bench: str = "loop"):
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
                if not os.environ.get(name)]
@@ -109,10 +114,9 @@ def line_delay(folder: Path, header: Path, netlist: Path, vdd: float, band: int)
     trial reads the sixth edge, as the sense flops would.
     """
     deck = folder / f"search_band{band}.sp"
-    bits = " ".join(f"b{bit}={(band >> bit) & 1}" for bit in range(4))
     deck.write_text(f"""* Horvek band trial {band}
 {line_head(header, netlist)}
-.param vc={SEARCH_LEVEL} tref={PERIOD:g} {bits}
+.param vc={SEARCH_LEVEL} tref={PERIOD:g} {band_params(band)}
 .control
 tran {SEARCH_STEP} {0.1e-9 + 5 * PERIOD + 1.6e-9:g} 0 {SEARCH_STEP}
 meas tran dline trig v(buf0) val={vdd / 2:g} rise=6 targ v(phase8) val={vdd / 2:g} rise=6

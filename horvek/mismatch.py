@@ -461,10 +461,6 @@ def run_ngspice(deck: Path) -> str:
     return text
 
 
-def band_params(band: int) -> str:
-    return " ".join(f"b{bit}={(band >> bit) & 1}" for bit in range(4))
-
-
 def write_deck(folder: Path, name: str, title: str, header: Path, circuit: Path, params: str, control: str) -> Path:
     deck = folder / f"{name}.sp"
     deck.write_text(f"""* {title}
@@ -503,7 +499,7 @@ stop when v(phase8) > {high:g}
 resume
 wrdata {name}.dat v(buf0) v(phase8)"""
         deck = write_deck(self.folder, name, f"Horvek line, band {band}, vctrl {vctrl:.4f} vdd, two edges",
-                          self.header, circuit, f"vc={vctrl:.6f} {band_params(band)} tref={PERIOD:g}", control)
+                          self.header, circuit, f"vc={vctrl:.6f} {loopbench.band_params(band)} tref={PERIOD:g}", control)
         run_ngspice(deck)
         t, waves = measure.read_ngspice_wrdata(self.folder / f"{name}.dat", ["v(buf0)", "v(phase8)"])
         try:
@@ -518,7 +514,7 @@ wrdata {name}.dat v(buf0) v(phase8)"""
         control = f"""tran {self.step:g} {tstop:g} 0 {self.step:g}
 wrdata {name}.dat {probes} i(vdd)"""
         deck = write_deck(self.folder, name, f"Horvek line, band {band}, vctrl {vctrl:.4f} vdd, running",
-                          self.header, circuit, f"vc={vctrl:.6f} {band_params(band)} tref={PERIOD:g}", control)
+                          self.header, circuit, f"vc={vctrl:.6f} {loopbench.band_params(band)} tref={PERIOD:g}", control)
         run_ngspice(deck)
         names = [f"v({output})" for output in OUTPUTS] + ["i(vdd)"]
         t, waves = measure.read_ngspice_wrdata(self.folder / f"{name}.dat", names)
