@@ -227,6 +227,29 @@ def run_logs(tree: Path, bench: str) -> list[Path]:
                    *runs.glob(f"*.sim.{bench}/spec/{bench}/*/command.log")])
 
 
+CONDITION = re.compile(r"_(cap_scale|res_scale|cwire|temp|vdd)_([-+0-9.eE]+)")
+
+
+def run_conditions(folder: str) -> tuple[str, dict[str, float]]:
+    """Corner and conditions of a signoff run folder, such as ss_cap_scale_0.9_res_scale_0.8."""
+    corner = folder.split("_", 1)[0]
+    rest = folder[len(corner):]
+    found = {name: float(value) for name, value in CONDITION.findall(rest)}
+    if CONDITION.sub("", rest):
+        raise FigureError(f"run folder {folder} has conditions that can't be read")
+    return corner, found
+
+
+def job_logs(logs: list[Path], job: Job) -> list[Path]:
+    """The logs of the job's own run.
+
+    signoff sim also runs every project row's own conditions on top of the job's, so a sweep
+    must not read those folders as the job.
+    """
+    wanted = {name: float(value) for name, value in (item.split("=", 1) for item in job.at)}
+    return [log for log in logs if run_conditions(log.parent.name) == (job.corner, wanted)]
+
+
 def run_failure(output: str, bench: str, returncode: int) -> str:
     """Why a signoff sim run gave no figures, or "" if it ran.
 
@@ -274,17 +297,19 @@ def run_job(job: Job, source: Path, folder: Path, command_bench: bool) -> Result
 
         sim_log = folder / "sim.log"
         result.returncode, result.cpu_s = _run(job.command(), tree, sim_log)
-        logs = run_logs(tree, job.bench)
+        logs = job_logs(run_logs(tree, job.bench), job)
         for log in logs:
             for name, values in parse_figures(log.read_text(errors="replace")).items():
                 result.figures.setdefault(name, []).extend(values)
         result.failure = run_failure(sim_log.read_text(errors="replace"), job.bench, result.returncode)
         if not result.failure and not logs:
-            result.failure = "signoff sim left no run log"
+            result.failure = "signoff sim left no run log of the job's own conditions"
         elif not result.failure and not numeric_names(result.figures):
             result.failure = "the run printed no figure"
     except OSError as error:
         result.failure = f"could not run: {error}"
+    except FigureError as error:
+        result.failure = str(error)
     return result
 
 

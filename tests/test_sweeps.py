@@ -147,6 +147,28 @@ def test_run_logs_of_deck_and_command_benches(tmp_path):
     assert sweeps.run_logs(tmp_path, "divider") == []
 
 
+def test_job_reads_only_its_own_run_folder(tmp_path):
+    folders = ["ss_temp_0.0", "ss_cap_scale_0.9_res_scale_0.8_temp_0.0", "ss_cwire_3e-16_temp_0.0", "ss"]
+    logs = [tmp_path / folder / "run.log" for folder in folders]
+
+    cold = sweeps.Job("delayline", "ss", ("temp=0",))
+    assert [log.parent.name for log in sweeps.job_logs(logs, cold)] == ["ss_temp_0.0"]
+    assert [log.parent.name for log in sweeps.job_logs(list(reversed(logs)), cold)] == ["ss_temp_0.0"]
+
+    passives = sweeps.Job("delayline", "ss", ("res_scale=0.8", "cap_scale=0.9"))
+    assert [log.parent.name for log in sweeps.job_logs(logs, passives)] == []
+    hot = sweeps.Job("delayline", "ff", ("temp=105", "vdd=0.665"))
+    assert sweeps.job_logs([tmp_path / "ff_temp_105.0_vdd_0.665" / "run.log",
+                            tmp_path / "ff_cap_scale_0.9_res_scale_0.8_temp_105.0_vdd_0.665" / "run.log"],
+                           hot) == [tmp_path / "ff_temp_105.0_vdd_0.665" / "run.log"]
+    assert sweeps.job_logs(logs, sweeps.Job("delayline", "tt", ("temp=0",))) == []
+
+
+def test_unreadable_run_folder_fails():
+    with pytest.raises(sweeps.FigureError, match="can't be read"):
+        sweeps.run_conditions("ss_temp_0.0_corner_fast")
+
+
 # normal-load figures from a signoff run
 
 OVERLAP = sweeps.Row("band_overlap", "delayline", "overlap_min_pct", low=10, unit="%")

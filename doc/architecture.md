@@ -21,7 +21,7 @@ Horvek is an eight-phase delay-locked loop on ASAP7 at 0.7 V. It takes the 2.0 G
 
 The reference enters through an input buffer and a dummy stage, so stage 1 sees the same edge as every other stage. Taps 0 to 8 each drive an identical inverter-chain buffer into 20 fF. The PFD compares buffered tap 8 with buffered tap 0, so the loop makes the line one period long between two identical buffer outputs. Phases 1 to 8 are buffered taps 1 to 8, and a dummy stage 9 loads tap 8 like every other tap. A second copy of the tap 0 buffer (buf0s) clocks the sense flops, and every buffered output carries the same detector load, real or dummy, so no tap is loaded differently.
 
-Each stage is two identical current-starved inverters, NMOS and PMOS starved, with switched MOS loads on both outputs. Each starving device is a stack of two equal lvt devices in series, which runs nearer strong inversion than a single device at the stage current, so its threshold mismatch moves the current less. A third device in the stack left it in triode at ss. The stage's input switches are 6-fin slvt, so they take little of the stacks' headroom. Four band bits switch binary-weighted capacitors, so band 0 is fastest and band 15 slowest. Every bit's load is an explicit capacitor behind its own switch, including bit 0, whose capacitor is about as large as its switch's node and wire together. The bits are sized so the steps are even at the normal wire load.
+Each stage is two identical current-starved inverters, NMOS and PMOS starved, with switched MOS loads on both outputs. Each starving device is a stack of two equal lvt devices in series, which runs nearer strong inversion than a single device at the stage current, so its threshold mismatch moves the current less. A third device in the stack left it in triode at ss. The stage's input switches are 18-fin slvt, so they take little of the stacks' headroom. Four band bits switch binary-weighted capacitors, so band 0 is fastest and band 15 slowest. Every bit's load is an explicit capacitor behind its own switch, including bit 0, whose capacitor is about as large as its switch's node and wire together. The bits are sized so the steps are even at the normal wire load.
 
 The bias generator sums two currents in a wide PMOS diode and copies the sum into the two stack diodes that are vbn and vbp. The fixed leg is a mirror of the beta-multiplier. The control leg is a differential pair of slvt devices with a resistor between their sources and a half tail, mirrored from the beta-multiplier, under each source. The tail is about twice the fixed leg. One gate is vctrl and the other a reference at 0.5 vdd, taken from a divider inside the bias generator and filtered at about 0.5 MHz. The vctrl side's drain feeds the sum, and the other side's drain goes to vdd. Higher vctrl means more current and less delay. The vctrl device has an eighth of the reference device's fins, so the pair balances above 0.5 vdd, and its gain leans toward the fast edge of the window, where the delay falls as the inverse square of the current and the stacks lose headroom. This keeps the delay gain within about 30% across the window.
 
@@ -46,7 +46,7 @@ The macro horvek_dll has the ports ref, phase1 to phase8, clk_logic, band0 to ba
 | Input buffer | horvek_inbuf | ref, ref_line, vdd, vss | two inverters into stage 0 |
 | Beta-multiplier | horvek_bmr | nbias, vdd, vss | 10 uA, start-up leg, starts on 1 us and 100 us supply ramps at every corner and crossing |
 | Bias generator | horvek_bias | vctrl, nbias, vbn, vbp, vdd, vss | fixed leg from the beta-multiplier; control leg a degenerated slvt pair (1 to 8 fins) on two half tails from the beta-multiplier, together about twice the fixed leg, against a 0.5 vdd reference filtered at 0.5 MHz; the sum folded through a PMOS diode into the two stack diodes; vbp decap to vdd, vbn to vss |
-| Delay stage | horvek_stage | in, out, band0..band3, vbn, vbp, vdd, vss | in its band, 500 ps over eight stages inside the window; starving devices as two-device stacks, 6-fin slvt switches; line range measured on a running line |
+| Delay stage | horvek_stage | in, out, band0..band3, vbn, vbp, vdd, vss | in its band, 500 ps over eight stages inside the window; starving devices as two-device stacks, 18-fin slvt switches; line range measured on a running line |
 | Phase buffer | horvek_phasebuf | in, out, vdd, vss | inverter chain, even count, into 20 fF plus one detector load, under 20 ps |
 | PFD | horvek_pfd | ref, fb, arm, up, dn, vdd, vss | three-state, NAND reset, reset pulse 30 to 50 ps, arming flop |
 | Charge pump | horvek_pump | up, dn, nbias, preset, level0, level1, vctrl, vdd, vss | 50 uA, up and down within 5% over 0.4 to 0.6 vdd, 340 fF filter, ladder and preset switch |
@@ -132,7 +132,7 @@ Four faults come with the parts they test: a pump mirror slip that moves the mod
 
 - The control leg is a degenerated differential pair on half tails from the beta-multiplier, against a filtered 0.5 vdd reference, and the two legs sum in a folded PMOS diode. The single degenerated leg it replaces lost its headroom to the threshold at ss, and its share of the current moved with the resistor spread against the transistors, so at ss with fast passives each band spanned only a few percent and adjacent bands missed each other.
 - The band 0 load is an explicit capacitor. Before, it was the switch's own node and its wire, so doubling the wire load broke the binary weighting at the least significant step.
-- The starving devices are two-device stacks and the stage's switches have 6 fins, sized with the mismatch bench for the spacing and duty rows.
+- The starving devices are two-device stacks (36-fin nmos, 48-fin pmos) and the stage's switches have 18 fins, sized with the mismatch bench for the spacing and duty rows.
 - The delay-line bench measures a running line, as the loop sees it: the reference runs at a period near the delay being measured and the second edge is read, counted from the start. The first edge of an idle line read about 10% longer at ff in band 15, because every band load had settled at its rail, so the row for 1.6 GHz passed while the loop could not reach it.
 - buf0s carries a trim load, so the sense clock lands with buf0 and the lock window is centred on the detector's lock point. Before, buf0s drove only clock pins and led buf0 by 8 to 19 ps.
 - The reference of the control pair settles with a time constant of about 0.3 us, so rst_n must be held for at least 2 us after the supply is up, before the search starts.
