@@ -346,7 +346,7 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
      - Nothing enforces the 2 us reset hold; an early release leaves the reference low and the search picks a band too slow.
      - minor
      - The hold is an operating condition of the macro. A close that cannot lock ends after the 512-cycle limit (A6) and, with auto_relock, searches again.
-     - ``bias`` bench on the 1 us ramp. An rtl case with the reference settling is not built (pending key ``reference-settle``).
+     - ``bias`` bench on the 1 us ramp; ``rtl`` bench cases reference_settle_1.6ghz, _2.0ghz and _2.4ghz (reset released with the reference at 0 V). The 1.6 GHz case ended in search_fail, which nothing retried; the logic now retries a failed search once (L1 below).
    * - C18
      - The stack diodes carry the starving current, so the bias draws more than its 60 uW budget.
      - minor

@@ -20,6 +20,9 @@ constexpr long kLockCycles = 800;
 constexpr long kRampCycles = 20000;
 constexpr double kErrorLimit = 8e-12;
 constexpr double kUnreachableMargin = 10e-12;
+constexpr double kResetHold = 2e-6;
+// the logic's wait before it retries a failed search (768 logic cycles), in reference cycles
+constexpr long kRetryCycles = 4 * 768;
 
 struct Outcome {
     bool pass;
@@ -206,7 +209,7 @@ int run_suite(const Params& params) {
         for (auto [name, period] : {Named{"too_fast", 0.85 * fastest}, Named{"too_slow", 1.15 * slowest}}) {
             Run run(params, 1.0 / period);
             run.reset_start();
-            run.advance(2 * kLockCycles, [&] { return run.bench.search_fail; });
+            run.advance(2 * kLockCycles + kRetryCycles, [&] { return run.bench.search_fail; });
             bool pass = run.bench.search_fail && !run.ever_locked;
             record(format("reference_%s", name),
                    {pass, format("T %.1f ps, search_fail %d after %ld cycles, ever locked %d", period * 1e12,
@@ -220,7 +223,7 @@ int run_suite(const Params& params) {
         Run run(params, 2.4e9);
         run.reset_start();
         run.force(band);
-        run.advance(2 * kLockCycles);
+        run.advance(2 * kLockCycles + kRetryCycles);
         bool harmonic = run.bench.status_seen() & kHarmonicSeen;
         double search_tap = run.bench.loop.delay(band, params.ladder[3]) / run.bench.loop.period;
         bool pass = !run.ever_locked && !(run.bench.status_seen() & kLocked) && (harmonic || run.bench.search_fail);
@@ -407,6 +410,27 @@ int run_suite(const Params& params) {
         outcome.pass = outcome.pass && locked_before && path_taken;
         std::string name = format("step_%.1f_to_%.1fghz_%s", from_ghz, to_ghz, tracking ? "tracked" : "relock");
         record(name, outcome);
+    }
+
+    // 9. reset released at power-up, while the bias reference still charges from 0 V (the macro asks
+    //    for a 2 us hold, C17). The early search sees a fast line and keeps too slow a band, and the
+    //    loop must still end locked in the band a settled start keeps, within the hold and the lock limit.
+    for (double ghz : {1.6, 2.0, 2.4}) {
+        double frequency = ghz * 1e9;
+        long bound = std::lround(kResetHold * frequency) + kLockCycles;
+        Run run(params, frequency);
+        run.bench.loop.reference_start = 0;
+        run.bench.loop.reference_tau = Loop::kReferenceTau;
+        run.reset_start();
+        run.advance(bound + kLockCycles - kResetCycles);
+        const Loop& loop = run.bench.loop;
+        int expected = expected_band(params, loop.period, loop.temperature);
+        Outcome outcome = run.locked_well(format("first close on band %d, settled search keeps %d, search_fail %d, "
+                                                 "bound %ld, ", run.closed_band, expected, run.bench.search_fail,
+                                                 bound));
+        outcome.pass = outcome.pass && loop.controls.band == expected && run.lock_cycle >= 0 &&
+                       run.lock_cycle <= bound;
+        record(format("reference_settle_%.1fghz", ghz), outcome);
     }
 
     int failures = 0;

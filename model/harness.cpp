@@ -8,9 +8,11 @@
 #include <string>
 #include <vector>
 
+#include "horvek.h"
 #include "horvek_bench.h"
 #include "horvek_cases.h"
 #include "horvek_params.h"
+#include "horvek_platform.h"
 #include "verilated.h"
 
 using namespace horvek;
@@ -18,8 +20,10 @@ using namespace horvek;
 namespace {
 
 const char* kUsage =
-    "usage: horvek_harness --params FILE [--freq-ghz F] [--cycles N] [--trace OUT.csv] [--temp C] MODE\n"
-    "  MODE: --from-reset | --open BAND VCTRL | --query-vctrl BAND DELAY_S | --suite\n";
+    "usage: horvek_harness --params FILE [--freq-ghz F] [--cycles N] [--trace OUT.csv] [--temp C]\n"
+    "                      [--reference-start FRACTION [--reference-tau S]] MODE\n"
+    "  MODE: --from-reset | --open BAND VCTRL | --query-vctrl BAND DELAY_S | --suite\n"
+    "        | --bringup [--force BAND] [--polls N] [--step-ghz F --step-cycle N]\n";
 
 [[noreturn]] void usage(const std::string& what) {
     std::cerr << "horvek_harness: " << what << "\n" << kUsage;
@@ -31,6 +35,12 @@ double number(const std::string& flag, const char* text) {
     double value = std::strtod(text, &end);
     if (end == text || *end != '\0' || !std::isfinite(value)) usage(flag + " takes a number, not '" + text + "'");
     return value;
+}
+
+long whole_number(const std::string& flag, const char* text) {
+    double value = number(flag, text);
+    if (value != std::floor(value) || std::fabs(value) > 1e9) usage(flag + " takes a whole number");
+    return static_cast<long>(value);
 }
 
 int band_number(const char* text) {
@@ -56,6 +66,11 @@ int main(int argc, char** argv) {
     double frequency_ghz = 0, temperature = NAN;
     long cycles = -1;
     std::vector<const char*> operands;
+    double reference_start = NAN, reference_tau = NAN;
+    int forced = HORVEK_BAND_SEARCH;
+    long poll_limit = HORVEK_POLL_LIMIT;
+    ReferenceStep step;
+    std::vector<std::string> bringup_flags;
 
     for (int i = 1; i < argc; ++i) {
         std::string flag = argv[i];
@@ -80,7 +95,35 @@ int main(int argc, char** argv) {
         } else if (flag == "--temp") {
             value(1);
             temperature = number(flag, argv[++i]);
-        } else if (flag == "--from-reset" || flag == "--suite" || flag == "--open" || flag == "--query-vctrl") {
+        } else if (flag == "--reference-start") {
+            value(1);
+            reference_start = number(flag, argv[++i]);
+            if (reference_start < 0 || reference_start > 1) usage("--reference-start takes a fraction from 0 to 1");
+        } else if (flag == "--reference-tau") {
+            value(1);
+            reference_tau = number(flag, argv[++i]);
+            if (reference_tau <= 0) usage("--reference-tau must be positive");
+        } else if (flag == "--force") {
+            value(1);
+            forced = static_cast<int>(whole_number(flag, argv[++i]));
+            bringup_flags.push_back(flag);
+        } else if (flag == "--polls") {
+            value(1);
+            poll_limit = whole_number(flag, argv[++i]);
+            if (poll_limit < 0) usage("--polls must not be negative");
+            bringup_flags.push_back(flag);
+        } else if (flag == "--step-ghz") {
+            value(1);
+            step.frequency = number(flag, argv[++i]) * 1e9;
+            if (step.frequency <= 0) usage("--step-ghz must be positive");
+            bringup_flags.push_back(flag);
+        } else if (flag == "--step-cycle") {
+            value(1);
+            step.cycle = whole_number(flag, argv[++i]);
+            if (step.cycle < 0) usage("--step-cycle must not be negative");
+            bringup_flags.push_back(flag);
+        } else if (flag == "--from-reset" || flag == "--suite" || flag == "--open" || flag == "--query-vctrl" ||
+                   flag == "--bringup") {
             if (!mode.empty()) usage("one mode only");
             mode = flag;
             int count = (flag == "--open" || flag == "--query-vctrl") ? 2 : 0;
@@ -92,6 +135,12 @@ int main(int argc, char** argv) {
     }
     if (params_path.empty()) usage("--params is required");
     if (mode.empty()) usage("no mode given");
+    if (mode != "--bringup" && !bringup_flags.empty()) usage(bringup_flags.front() + " needs --bringup");
+    if (mode == "--bringup" && cycles > 0) usage("--cycles does not apply to --bringup");
+    if ((step.cycle >= 0) != (step.frequency > 0)) usage("--step-ghz and --step-cycle go together");
+    if (!std::isnan(reference_tau) && std::isnan(reference_start)) usage("--reference-tau needs --reference-start");
+    if (!std::isnan(reference_start) && mode != "--from-reset" && mode != "--bringup")
+        usage("--reference-start applies to --from-reset and --bringup only");
 
     Verilated::commandArgs(1, argv);
     try {
@@ -120,6 +169,28 @@ int main(int argc, char** argv) {
         Bench bench(params, frequency, !open);
         bench.loop.temperature = temperature;
         if (!trace_path.empty()) bench.open_trace(trace_path);
+        if (!std::isnan(reference_start)) {
+            bench.loop.reference_start = reference_start;
+            bench.loop.reference_tau = std::isnan(reference_tau) ? Loop::kReferenceTau : reference_tau;
+        }
+
+        if (mode == "--bringup") {
+            start_in_reset(bench);
+            bench.run(kResetCycles);
+            bench.set_reset(false);
+
+            // The reset synchroniser holds the registers for two clk_logic edges after rst_n rises
+            // and a write in that time is lost, so the routine starts four clk_logic cycles later.
+            bench.run(16);
+            BringupRun run = run_bringup(bench, forced, static_cast<uint32_t>(poll_limit), step);
+            std::printf("result = %d\n", run.result);
+            std::printf("band = %d\n", bench.loop.controls.band);
+            std::printf("locked = %d\n", bench.locked ? 1 : 0);
+            std::printf("search_fail = %d\n", bench.search_fail ? 1 : 0);
+            std::printf("polls = %u\n", run.polls);
+            std::printf("cycles = %ld\n", run.cycles);
+            return 0;
+        }
 
         if (open) {
             bench.loop.controls = {band_number(operands[0]), false, 0, true};

@@ -52,6 +52,11 @@ bool Loop::vctrl_for(int band, double target_delay, double& v) const {
     return true;
 }
 
+double Loop::reference_shortfall(double time) const {
+    if (reference_tau <= 0) return 0;
+    return (1 - reference_start) * 0.5 * params_.vdd * std::exp(-std::max(time, 0.0) / reference_tau);
+}
+
 double Loop::vctrl_nearest(int band, double target_delay) const {
     double v = 0;
     if (vctrl_for(band, target_delay, v)) return v;
@@ -71,7 +76,7 @@ void Loop::start(double vctrl_start, bool running) {
     feedback_.clear();
     if (!running) return;
 
-    double line = delay(controls.band, line_vctrl);
+    double line = delay(controls.band, line_vctrl + reference_shortfall(0));
     for (size_t back = kHistory; back >= 1; --back) {
         double time = -static_cast<double>(back) * period;
         history_.push_back({time, 0.5 * period, line});
@@ -136,7 +141,7 @@ void Loop::step() {
         line_vctrl = vctrl;
 
     // launch this edge
-    line_delay = delay(controls.band, line_vctrl);
+    line_delay = delay(controls.band, line_vctrl + reference_shortfall(edge_time));
     history_.push_back({edge_time, 0.5 * period, line_delay});
     if (history_.size() > kHistory) history_.pop_front();
     feedback_.push_back(edge_time + line_delay);

@@ -55,6 +55,13 @@ public:
     double period;
     double pump_gain = 1.0;
 
+    // 0.5 vdd reference of the bias pair, settling from reference_start (a fraction of 0.5 vdd) at
+    // edge 0 with reference_tau; off while reference_tau is 0. The line sees vctrl raised by the
+    // shortfall, because the pair steers on vctrl against this reference.
+    double reference_start = 1.0;
+    double reference_tau = 0;
+    double reference_shortfall(double time) const;
+
     // state and results of the last step; the line follows line_vctrl, vctrl behind the bias lag
     double vctrl = 0;
     double line_vctrl = 0;
@@ -66,6 +73,9 @@ public:
 
     // preset ladder time constant (tap source resistance into the filter capacitor)
     static constexpr double kPresetTau = 0.7e-9;
+
+    // the bias reference's filter at tt: the 400 kohm divider (200 kohm) and 100 kohm into 1 pF
+    static constexpr double kReferenceTau = 0.3e-6;
 
 private:
     struct Launch {

@@ -2,7 +2,8 @@
 // horvek_ctrl: the DLL's control logic on clk_logic. After reset it holds vctrl at mid-rail,
 // runs the band search (horvek_search) at the 0.58 vdd tap, closes the loop from the 0.64 vdd tap
 // with the detector armed, and hands the samples to the lock and range supervision
-// (horvek_lockdet), stepping the band on a range flag. horvek_regs holds the registers, and
+// (horvek_lockdet), stepping the band on a range flag. With auto_relock a failed search is tried
+// once more after a wait at mid-rail. horvek_regs holds the registers, and
 // doc/registers.md gives the sequence with every count.
 //
 // The sense inputs s2 .. range_hi come from the macro's own retiming flops on clk_logic, so they
@@ -28,13 +29,16 @@ module horvek_ctrl (
   localparam int CLOSE_CYCLES = 8;    // preset at the fast edge before arming
   localparam int CLOSE_WAIT   = 4;    // then CLOSE_CYCLES - CLOSE_WAIT samples must read short
   localparam int MAX_STEPS    = 4;    // range steps allowed between two locks
+  // A search run while the control pair's filtered reference still settles reads every band too
+  // fast, so with auto_relock the first failure waits this long at mid-rail and tries again.
+  localparam int RETRY_CYCLES = 768;
 
   localparam logic [1:0] LEVEL_MID  = 2'd1;   // 0.5 vdd
   localparam logic [1:0] LEVEL_FAST = 2'd2;   // 0.64 vdd closing tap
   localparam logic [3:0] BAND_RESET = 4'd8;
 
   typedef enum logic [2:0] {
-    ST_INIT, ST_SEARCH, ST_CLOSE, ST_ARM, ST_RUN, ST_HOLD, ST_FAIL
+    ST_INIT, ST_SEARCH, ST_CLOSE, ST_ARM, ST_RUN, ST_HOLD, ST_FAIL, ST_RETRY
   } state_t;
 
   // ---------------------------------------------------------------- reset synchroniser
@@ -67,6 +71,8 @@ module horvek_ctrl (
   logic       search_fail_q;
   logic [2:0] steps_q;      // range steps since the last lock (or since the search)
   logic [2:0] close_short_q;  // short samples in the judged part of CLOSE
+  logic [9:0] retry_cnt_q;
+  logic       retried_q;      // the one retry since the last lock is used
 
   // register block
   logic        soft_reset;
@@ -100,9 +106,11 @@ module horvek_ctrl (
   logic at_edge;       // the requested step would leave bands 0..15
   logic close_long;    // CLOSE ends with a line that does not read short
   logic restart;       // back to INIT (auto_relock after a loss)
+  logic retry;         // a failure that auto_relock tries once more
 
   assign srch_start = (state_q == ST_INIT) && (cnt_q == 3'(INIT_CYCLES - 1)) && !soft_reset;
   assign at_edge    = ld_step_up ? (band_q == 4'd15) : (band_q == 4'd0);
+  assign retry      = auto_relock && !retried_q;
 
   // A line still longer than T at the closing tap (a band step after a large reference step) would
   // let the armed detector pair tap 8 with the wrong edge and rail vctrl, so that close is a loss
@@ -212,6 +220,8 @@ module horvek_ctrl (
       search_fail_q <= 1'b0;
       steps_q       <= 3'd0;
       close_short_q <= 3'd0;
+      retry_cnt_q   <= 10'd0;
+      retried_q     <= 1'b0;
     end else if (soft_reset || restart) begin
       state_q       <= ST_INIT;
       cnt_q         <= 3'd0;
@@ -223,7 +233,11 @@ module horvek_ctrl (
       search_fail_q <= 1'b0;
       steps_q       <= 3'd0;
       close_short_q <= 3'd0;
+      retry_cnt_q   <= 10'd0;
+      if (soft_reset) retried_q <= 1'b0;
     end else begin
+      if (ld_locked) retried_q <= 1'b0;
+
       case (state_q)
         ST_INIT: begin
           if (cnt_q == 3'(INIT_CYCLES - 1)) begin
@@ -250,9 +264,15 @@ module horvek_ctrl (
           end else if (srch_fail || !srch_busy) begin
             // !srch_busy cannot happen here (the search is busy from the start edge until
             // done or fail); treated as a failure so the sequencer can never wait forever.
-            state_q       <= ST_FAIL;
-            level_q       <= LEVEL_MID;
-            search_fail_q <= 1'b1;
+            level_q <= LEVEL_MID;
+            if (retry) begin
+              state_q     <= ST_RETRY;
+              retried_q   <= 1'b1;
+              retry_cnt_q <= 10'd0;
+            end else begin
+              state_q       <= ST_FAIL;
+              search_fail_q <= 1'b1;
+            end
           end
         end
 
@@ -290,11 +310,18 @@ module horvek_ctrl (
             end else if (lost_lock_set) begin
               state_q <= ST_HOLD;               // restart (auto_relock) is taken above
             end else begin
-              state_q       <= ST_FAIL;         // past the band range or too many steps before lock
-              preset_q      <= 1'b1;
-              level_q       <= LEVEL_MID;
-              arm_q         <= 1'b0;
-              search_fail_q <= 1'b1;
+              // past the band range or too many steps before lock
+              preset_q <= 1'b1;
+              level_q  <= LEVEL_MID;
+              arm_q    <= 1'b0;
+              if (retry) begin
+                state_q     <= ST_RETRY;
+                retried_q   <= 1'b1;
+                retry_cnt_q <= 10'd0;
+              end else begin
+                state_q       <= ST_FAIL;
+                search_fail_q <= 1'b1;
+              end
             end
           end else if (ld_lost || ld_timeout) begin
             state_q <= ST_HOLD;                 // restart (auto_relock) is taken above
@@ -304,6 +331,22 @@ module horvek_ctrl (
         end
 
         ST_HOLD: ;                              // terminal until soft reset or rst_n
+
+        ST_RETRY: begin
+          preset_q <= 1'b1;
+          level_q  <= LEVEL_MID;
+          arm_q    <= 1'b0;
+          if (retry_cnt_q == 10'(RETRY_CYCLES - 1)) begin
+            state_q       <= ST_INIT;
+            cnt_q         <= 3'd0;
+            band_q        <= BAND_RESET;
+            search_done_q <= 1'b0;
+            steps_q       <= 3'd0;
+            close_short_q <= 3'd0;
+          end else begin
+            retry_cnt_q <= retry_cnt_q + 10'd1;
+          end
+        end
 
         default: begin                          // ST_FAIL: terminal until soft reset or rst_n
           preset_q <= 1'b1;

@@ -1,0 +1,208 @@
+"""C bring-up routine against the loop model and the Verilated logic, through the harness."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMS = ROOT / "model" / "params_tt.txt"
+LINEAR = Path(__file__).parent / "cases" / "model_linear.txt"
+BRINGUP_KEYS = {"result", "band", "locked", "search_fail", "polls", "cycles"}
+
+# the routine starts 32 reference cycles after edge 0 (16 in reset, 16 for the reset synchroniser)
+CALL_CYCLE = 32
+
+
+def header_constants():
+    text = (ROOT / "sw" / "horvek.h").read_text()
+    # plain decimal values only, with an optional u suffix and a trailing comment
+    found = re.findall(r"^#define\s+(HORVEK_\w+)\s+\(?(-?\d+)u?\)?\s*(?:/\*.*\*/)?$", text, re.MULTILINE)
+    return {name: int(value) for name, value in found}
+
+
+CODES = header_constants()
+
+
+@pytest.fixture(scope="session")
+def harness():
+    # the model tests build into the same folder, so one pytest run builds the harness once
+    build = ROOT / "build" / "test_model"
+    done = subprocess.run(["make", "-C", str(ROOT / "model"), f"BUILD={build}"], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    path = build / "model" / "horvek_harness"
+    assert path.is_file()
+    return path
+
+
+def run(harness, *arguments):
+    return subprocess.run([str(harness), *map(str, arguments)], capture_output=True, text=True)
+
+
+def figures(text, keys):
+    values = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition("=")
+        assert equals, f"unparsed harness line {line!r}"
+        values[name.strip()] = float(value)
+    assert keys <= values.keys(), f"harness output lacks {keys - values.keys()}"
+    return values
+
+
+def bringup(harness, ghz, *options, params=PARAMS):
+    done = run(harness, "--params", params, "--freq-ghz", ghz, "--bringup", *options)
+    assert done.returncode == 0, done.stderr
+    return figures(done.stdout, BRINGUP_KEYS)
+
+
+def search_band(harness, ghz):
+    done = run(harness, "--params", PARAMS, "--freq-ghz", ghz, "--from-reset")
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout, {"locked", "band"})
+    assert result["locked"] == 1
+    return int(result["band"])
+
+
+def window():
+    keys = {}
+    for line in PARAMS.read_text().splitlines():
+        words = line.split("#")[0].split()
+        if len(words) == 2 and words[0] in ("comp_lo", "comp_hi"):
+            keys[words[0]] = float(words[1])
+    return keys["comp_lo"], keys["comp_hi"]
+
+
+def vctrl_at(harness, band, ghz):
+    done = run(harness, "--params", PARAMS, "--query-vctrl", band, 1e-9 / ghz)
+    if done.returncode == 3:
+        return None
+    assert done.returncode == 0, done.stderr
+    return figures(done.stdout, {"vctrl"})["vctrl"]
+
+
+def test_header_has_the_codes():
+    assert CODES["HORVEK_ERR_SEARCH_FAIL"] < 0 and CODES["HORVEK_ERR_LOST_LOCK"] < 0
+    assert CODES["HORVEK_ERR_TIMEOUT"] < 0 and CODES["HORVEK_ERR_ARGUMENT"] < 0
+    assert len({CODES[name] for name in CODES if name.startswith("HORVEK_ERR_")}) == 4
+    assert CODES["HORVEK_POLL_LIMIT"] > 0
+
+
+# normal bring-up
+
+@pytest.mark.parametrize("ghz", [1.6, 2.0, 2.4])
+def test_search_returns_the_band_a_start_from_reset_keeps(harness, ghz):
+    result = bringup(harness, ghz)
+    expected = search_band(harness, ghz)
+    assert result["result"] == expected == result["band"]
+    assert (result["locked"], result["search_fail"]) == (1, 0)
+    assert 0 < result["polls"] < CODES["HORVEK_POLL_LIMIT"]
+
+
+def test_bands_differ_over_the_range(harness):
+    # a slower reference needs a slower band, so a swapped search would show here
+    assert search_band(harness, 1.6) > search_band(harness, 2.0) > search_band(harness, 2.4)
+
+
+@pytest.mark.parametrize("offset", [-1, -2])
+def test_forced_band_is_returned(harness, offset):
+    # a faster band than the search keeps still reaches T inside the comparator window
+    band = search_band(harness, 2.0) + offset
+    lowest, highest = window()
+    vctrl = vctrl_at(harness, band, 2.0)
+    assert vctrl is not None and lowest < vctrl < highest
+    result = bringup(harness, 2.0, "--force", band)
+    assert result["result"] == band == result["band"]
+    assert (result["locked"], result["search_fail"]) == (1, 0)
+
+
+def test_forced_band_out_of_reach_fails(harness):
+    assert vctrl_at(harness, 0, 1.6) is None
+    result = bringup(harness, 1.6, "--force", 0)
+    assert result["result"] == CODES["HORVEK_ERR_SEARCH_FAIL"]
+    assert (result["locked"], result["search_fail"]) == (0, 1)
+
+
+# failures
+
+@pytest.mark.parametrize("ghz", [4.0, 1.0])
+def test_reference_outside_every_band_fails_the_search(harness, ghz):
+    assert all(vctrl_at(harness, band, ghz) is None for band in range(16))
+    result = bringup(harness, ghz)
+    assert result["result"] == CODES["HORVEK_ERR_SEARCH_FAIL"]
+    assert (result["locked"], result["search_fail"]) == (0, 1)
+    assert 0 < result["polls"] < CODES["HORVEK_POLL_LIMIT"]
+
+
+def test_poll_limit_is_exact(harness):
+    needed = int(bringup(harness, 2.0)["polls"])
+    enough = bringup(harness, 2.0, "--polls", needed)
+    assert enough["result"] == search_band(harness, 2.0) and enough["polls"] == needed
+    short = bringup(harness, 2.0, "--polls", needed - 1)
+    assert short["result"] == CODES["HORVEK_ERR_TIMEOUT"]
+    assert short["polls"] == needed - 1
+
+
+def test_no_polls_times_out_at_once(harness):
+    result = bringup(harness, 2.0, "--polls", 0)
+    assert result["result"] == CODES["HORVEK_ERR_TIMEOUT"]
+    assert result["polls"] == 0
+
+
+def test_lock_lost_during_the_hold(harness):
+    # 1.6 to 2.0 GHz is too far for one band step: the logic loses lock and searches again
+    normal = bringup(harness, 1.6)
+    end = CALL_CYCLE + int(normal["cycles"])
+    inside = bringup(harness, 1.6, "--step-ghz", 2.0, "--step-cycle", end - 4 * CODES["HORVEK_HOLD_CYCLES"] // 2)
+    assert inside["result"] == CODES["HORVEK_ERR_LOST_LOCK"]
+    after = bringup(harness, 1.6, "--step-ghz", 2.0, "--step-cycle", end + 8)
+    assert after["result"] == normal["result"] == search_band(harness, 1.6)
+
+
+@pytest.mark.parametrize("band", [16, -2])
+def test_bad_band_is_refused(harness, band):
+    result = bringup(harness, 2.0, "--force", band)
+    assert result["result"] == CODES["HORVEK_ERR_ARGUMENT"]
+    assert result["polls"] == 0 and result["cycles"] == 0
+
+
+# the bias reference settling after power-up
+
+def test_early_release_keeps_a_slower_band(harness):
+    # a low reference makes the line fast, so the search keeps a slower band than a settled start
+    early = bringup(harness, 2.0, "--reference-start", 0)
+    settled = bringup(harness, 2.0, "--reference-start", 1)
+    assert settled["result"] == search_band(harness, 2.0)
+    assert early["result"] > settled["result"]
+
+
+def reset_trace(harness, tmp_path, *options):
+    path = tmp_path / "trace.csv"
+    done = run(harness, "--params", LINEAR, "--from-reset", "--cycles", 8, "--trace", path, *options)
+    assert done.returncode == 0, done.stderr
+    rows = path.read_text().splitlines()
+    return [float(row.split(",")[4]) for row in rows[1:]]
+
+
+def test_reference_shortfall_shortens_the_line(harness, tmp_path):
+    # model_linear.txt: 1 ps/mV, vdd 0.7 V. A reference at 0.9 of 0.35 V is 35 mV short, which
+    # decays by e at 2 ns (four cycles at 2.0 GHz) and shortens the line by as many ps.
+    settled = reset_trace(harness, tmp_path)
+    early = reset_trace(harness, tmp_path, "--reference-start", 0.9, "--reference-tau", 2e-9)
+    assert settled[0] - early[0] == pytest.approx(35e-12, abs=1e-16)
+    assert settled[4] - early[4] == pytest.approx(35e-12 / 2.718281828459045, abs=1e-16)
+
+
+# bad input
+
+@pytest.mark.parametrize("arguments", [
+    ["--params", PARAMS, "--bringup", "--polls", "x"],
+    ["--params", PARAMS, "--from-reset", "--force", 3],
+    ["--params", PARAMS, "--bringup", "--cycles", 100],
+    ["--params", PARAMS, "--bringup", "--step-ghz", 2.0],
+    ["--params", PARAMS, "--open", 5, 0.35, "--reference-start", 0],
+    ["--params", Path(__file__).parent / "cases" / "model_garbled.txt", "--bringup"],
+    ["--params", Path(__file__).parent / "cases" / "model_none.txt", "--bringup"],
+])
+def test_bad_arguments_fail(harness, arguments):
+    assert run(harness, *arguments).returncode != 0

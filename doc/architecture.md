@@ -73,7 +73,7 @@ Loop bandwidth is f_bw = -ln(1 - g) Fref / 2 pi, about 52 MHz for g = 0.15. Beca
 
 rtl/ holds horvek_ctrl (top), horvek_search, horvek_lockdet and horvek_regs, all on clk_logic with an asynchronous reset released synchronously. The analog macro takes band[3:0], preset, level[1:0] and arm, and returns s2, s3, s5, s8, early, late, range_lo and range_hi.
 
-After reset the sequencer holds vctrl at mid-rail (level 0.5 vdd) for 8 logic cycles with the pump off. The search then runs a four-step SAR with vctrl preset at the search tap (level 3, 0.58 vdd). At each trial it waits 4 logic cycles and takes a majority of 8 samples, and keeps the slowest band that still reads short. T then lies inside that band, between its fastest delay and the next band's fastest delay, for any positive overlap. If the result is band 0 and band 0 reads long, the reference is too fast. If it is band 15, vctrl is preset to the slow edge (0.4 vdd) and band 15 must read long, else the reference is too slow. Either failure sets search_fail and stops.
+After reset the sequencer holds vctrl at mid-rail (level 0.5 vdd) for 8 logic cycles with the pump off. The search then runs a four-step SAR with vctrl preset at the search tap (level 3, 0.58 vdd). At each trial it waits 4 logic cycles and takes a majority of 8 samples, and keeps the slowest band that still reads short. T then lies inside that band, between its fastest delay and the next band's fastest delay, for any positive overlap. If the result is band 0 and band 0 reads long, the reference is too fast. If it is band 15, vctrl is preset to the slow edge (0.4 vdd) and band 15 must read long, else the reference is too slow. With auto_relock, the first such failure, or a range step past band 0 or 15 before lock, is not final: the logic holds vctrl at mid-rail with the pump off for 768 logic cycles (1.3 us at 2.4 GHz, 1.9 us at 1.6 GHz) and runs the whole sequence once more, because a search started while the control pair's filtered reference still settles reads every band too fast. A reset released 10 ns after the supply then starts the retried search 1.4 to 2.1 us after the supply, 3.5 or more time constants of that reference (0.3 to 0.4 us). During the wait STATUS reads neither search_done nor search_fail. A failure of the retried sequence, or any failure without auto_relock, sets search_fail and stops. A lock, a soft reset and rst_n clear the retry, so a later failure gets its own.
 
 The loop closes from the fast edge (the 0.64 vdd closing tap), where the line is short: arm is set, then preset is released with the pump on. After the settle count (32 logic cycles), locked is set once the window pair reads in-lock, s2 s3 s5 read 0 0 1 and neither range flag is set, for 8 samples in a row. Any of these failing for 4 logic cycles in a row clears locked and sets lost_lock.
 
@@ -92,7 +92,7 @@ The register port is a 32-bit APB subset synchronous to clk_logic.
 
 ## Model and software
 
-model/ is a C++ phase-domain loop stepped once a reference cycle. Per cycle it takes the line delay from the fitted table D(band, vctrl), forms the edge times of taps 0, 3, 5 and 8 and of the window pair, pairs the PFD's edges as the armed detector does, adds the pump charge (I_up and I_dn as fitted against vctrl, over the error plus the reset pulse), and updates vctrl by that charge over C. The sampled bits come from those edge times, and the Verilated logic steps every fourth cycle with the retiming latency. A temperature ramp moves the delay table between the corner's own 0 C and hot fits. The harness links the model, the logic and the C bring-up routine (sw/), which resets the loop, forces and releases a band, polls lock and returns the band or the failure. horvek/ is the Python package: block characterisation that fits the model, the measurements of spacing, duty cycle and lock time, the noise budget and the plots.
+model/ is a C++ phase-domain loop stepped once a reference cycle. Per cycle it takes the line delay from the fitted table D(band, vctrl), forms the edge times of taps 0, 3, 5 and 8 and of the window pair, pairs the PFD's edges as the armed detector does, adds the pump charge (I_up and I_dn as fitted against vctrl, over the error plus the reset pulse), and updates vctrl by that charge over C. The sampled bits come from those edge times, and the Verilated logic steps every fourth cycle with the retiming latency. A temperature ramp moves the delay table between the corner's own 0 C and hot fits. An optional start of the control pair's 0.5 vdd reference below its settled value, settling with its own time constant, shifts the vctrl that the line sees, for the case of a reset released before the reference has settled. The harness links the model, the logic and the C bring-up routine (sw/), which resets the loop, forces and releases a band, polls lock and returns the band or the failure. horvek/ is the Python package: block characterisation that fits the model, the measurements of spacing, duty cycle and lock time, the noise budget and the plots.
 
 ## Verification
 
@@ -104,16 +104,18 @@ signoff/horvek.toml is one configuration of kind models that includes the locked
 | mismatch | command, 20 seeds, delvtrand sigma 15 mV/sqrt(nfin), 4 workers | spacing_error_ps, duty_min_pct, duty_max_pct; line set to 500 ps by two vctrl runs and a check | 10 min |
 | bias | deck | started, on 1 us and 100 us supply ramps | 1 min |
 | divider | deck | works: divider, sense and retiming at 1.6, 2.0, 2.4 GHz | 1 min |
-| loop | command: picks the band as the search would, then the whole transistor deck | locked, static_error_ps, power_mw, jitter_pp_ps | 15 min |
+| loop | command: picks the band as the search would, then the whole transistor deck with the RTL in the loop (ngspice d_cosim, Icarus), forced to that band | locked, static_error_ps, power_mw, jitter_pp_ps | 15 min, at most 1.5 times the bench with the flops as sources |
 | model | command, every block in cell | lock_cycles, lock_cycles_1600, lock_cycles_2400, bandwidth_mhz, bandwidth_min_mhz, bandwidth_max_mhz | 6 min |
 | agreement | command, as model, then a transistor run | step_error_pct | 12 min |
 | noise | command | rj_rms_ps (an estimate) | 3 min |
 | rtl | command, no corners | cases, failures, unknown_outputs | 2 min |
 | flow | command, no corners | drc_violations, unrouted_nets, setup and hold slack at slow and fast | 8 min |
 
-The loop deck starts at the chosen band from the fast edge, armed, as the logic closes it, and prints the opening phase error. It settles, measures static error and power over 16 cycles, then adds 10 mV pk-pk 50 MHz ripple and, after a 20 ns lead-in, measures the last phase's time-interval error over one ripple period. The phase error is buffered tap 8 against buffered tap 0 plus T, at half swing. The agreement run steps the loop inside, not at the reference: it starts the transistors from the model's lock voltage offset by 25 ps of delay, and compares the error's decay cycle by cycle with the model started the same way. CI runs signoff on 8 cores within 30 minutes.
+The loop deck runs the RTL itself. A small wrapper around horvek_ctrl releases reset, writes CTRL with force_band and the band that the transistor trials picked, and writes a short settle count, over the register port. The logic then holds mid-rail, presets the closing tap, arms the detector and releases the preset, clocked by the macro's own clk_logic and reading the macro's retimed bits. Its outputs reach the macro through bridges with their delays set explicitly and a driver inverter pair on a supply of its own, so the power row still counts only the macro. loop.locked needs the logic's locked pin as well as a settled error. The loop deck starts at the chosen band from the fast edge, armed, as the logic closes it, and prints the opening phase error. It settles, measures static error and power over 16 cycles, then adds 10 mV pk-pk 50 MHz ripple and, after a 20 ns lead-in, measures the last phase's time-interval error over one ripple period. The phase error is buffered tap 8 against buffered tap 0 plus T, at half swing. The agreement run steps the loop inside, not at the reference: it starts the transistors from the model's lock voltage offset by 25 ps of delay, and compares the error's decay cycle by cycle with the model started the same way. CI runs signoff on 8 cores within 30 minutes.
 
 Outside CI, make targets run each block's shortest bench at ss and 0 C, at ff and 105 C at 0.665 V, and with the passives against the transistors (res_scale and cap_scale swapped), and rerun every bench with cwire doubled to report how each margin moves.
+
+The flow bench runs the kit's stock OpenROAD flow scripts on horvek_ctrl for asap7 by one short script: clk_logic at 500 MHz, the retimed inputs and the register port constrained as flops on clk_logic launch them, the outputs as the macro and the bus take them, slow and fast corners with a 5% derate. It prints routing violations, unrouted nets and the worst setup and hold slack at each corner of the routed block. The noise bench finds its own lock point, takes the device noise of a stage, the bias and the pump from .noise at the bias points of the locked cycle, the stages' impulse sensitivity from small charge kicks in one transient, and shapes both by the closed loop's transfer at the model's bandwidth. It prints rj_rms_ps from 1 MHz to 1 GHz, always named an estimate.
 
 Four faults come with the parts they test: a pump mirror slip that moves the model's bandwidth, a band-switch or detector slip caught by the delay-line or loop rows, a search decision slip caught by the rtl bench, and a flow constraint slip caught by the slack rows.
 
@@ -136,4 +138,5 @@ Four faults come with the parts they test: a pump mirror slip that moves the mod
 - The delay-line bench measures a running line, as the loop sees it: the reference runs at a period near the delay being measured and the second edge is read, counted from the start. The first edge of an idle line read about 10% longer at ff in band 15, because every band load had settled at its rail, so the row for 1.6 GHz passed while the loop could not reach it.
 - buf0s carries a trim load, so the sense clock lands with buf0 and the lock window is centred on the detector's lock point. Before, buf0s drove only clock pins and led buf0 by 8 to 19 ps.
 - The reference of the control pair settles with a time constant of about 0.3 us, so rst_n must be held for at least 2 us after the supply is up, before the search starts.
+- With auto_relock, a failed search is retried once after 768 logic cycles. The model, with the control pair's reference starting at 0 V, showed that a reset released early at 1.6 GHz ended in search_fail, which nothing retried: the search ran while the reference was still about 0.2 V low and read band 15 short.
 - Outside CI, the `crossings` make target runs each block's shortest bench at ss and 0 C, at ff and 105 C at 0.665 V, and with the passives against the transistors, and the `wire2` make target reruns every bench with a row at cwire 0.3 fF. Their tables, failures included, are recorded in doc/crossings.md and doc/wire_load.md. A crossing or doubled-wire case that fails once is kept as a row of the project's own configuration.

@@ -2,7 +2,7 @@
 
 The loop model is a phase-domain description of the Horvek DLL in C++ (model/), stepped once a reference cycle. It carries the line delay, the armed detector, the pump and filter, the preset ladder, the sense flops and the range comparators, and it runs the real logic: the harness links it with horvek_ctrl as Verilated from rtl/. The line and pump come from tables that the characterisation fits to the block benches at each corner, so the model is as good as its parameter file, and everything else in it is timing that the architecture fixes.
 
-We use it for three things: lock time and bandwidth at every corner, the comparison with the transistor loop, and the rtl bench, which runs the logic's self-checking cases around it.
+We use it for lock time and bandwidth at every corner, for the comparison with the transistor loop, for the rtl bench, which runs the logic's self-checking cases around it, and for the pytest cases of the C bring-up routine.
 
 ## Line
 
@@ -23,6 +23,12 @@ The line does not see vctrl at once. vbn and vbp are decoupled and follow the bi
 v_line(n) = vctrl(n) + (v_line(n-1) - vctrl(n)) exp(-T / bias_tau)
 
 with bias_tau from the parameter file (the key is optional, and without it v_line = vctrl). D_n is read at v_line.
+
+The bias pair steers on vctrl against a 0.5 vdd reference filtered to about 0.5 MHz (a divider of two 400 kohm resistors, then 100 kohm into 1 pF, so tau_ref = 0.3 us at tt). After power-up that reference is still charging, and while it is low the line runs as if vctrl were higher by the shortfall. The model carries this as an option that is off unless a run asks for it. The reference starts at a fraction r0 of 0.5 vdd at reference edge 0 and settles with tau_ref, and the line is then read at
+
+D_n = D(band, v_line(n) + (1 - r0) 0.5 vdd exp(-t_n / tau_ref))
+
+The comparators and the preset ladder have ladders of their own and do not see it. A shortfall that takes the line past the end of its table reads the end value, as any vctrl beyond the grid does. Only the harness options below and the reference_settle cases turn it on, so no figure of the model or agreement bench moves with it.
 
 The phase error of cycle n is
 
@@ -89,7 +95,7 @@ Each reference cycle runs in this order:
 1. The logic's outputs from the last clk_logic edge become the controls.
 2. The detector takes every fb edge and the reference edge up to t_n + t_rst, and the pump charge of each pulse goes onto vctrl.
 3. With preset = 1, vctrl settles toward the ladder tap.
-4. v_line follows vctrl through the bias lag, D_n is read from the table at v_line, edge n is launched, and e_n is formed.
+4. v_line follows vctrl through the bias lag, D_n is read from the table at v_line (plus the reference shortfall, when that option is on), edge n is launched, and e_n is formed.
 5. The sense flops sample at t_n.
 6. On the comparator and logic cycles above, the comparators decide and the logic is clocked (with one APB transfer phase).
 7. One trace row is written.
@@ -104,6 +110,9 @@ build/model/horvek_harness is built by `make -C model` (or `make build`), which 
 | `--open BAND VCTRL` | logic bypassed, band held, armed with the pump on from an idle line, vctrl starting at VCTRL; prints vctrl and error_ps at the end |
 | `--query-vctrl BAND DELAY_S` | prints the vctrl at which the band's delay equals DELAY_S, and fails if the table does not reach it |
 | `--suite` | the rtl bench cases below |
+| `--bringup [--force BAND] [--polls N]` | the C bring-up routine of sw/ against the model and the logic, called four clk_logic cycles after rst_n rises; prints result, band, locked, search_fail, polls and cycles (see "Bring-up routine") |
+
+With `--from-reset` or `--bringup`, `--reference-start R0` turns the reference option on with the reference at R0 times 0.5 vdd at edge 0, and `--reference-tau S` sets tau_ref (0.3 us if it is not given). With `--bringup`, `--step-ghz F --step-cycle N` moves the reference to F GHz from reference cycle N on.
 
 The trace has one row a reference cycle: the controls in force, vctrl, D_n, e_n, the sense bits of edge n, the comparators on that cycle, and locked, search_done and search_fail. search_done is STATUS bit 1 as last read over the register port, which the harness polls whenever no other transfer is queued.
 
@@ -125,6 +134,7 @@ The rtl bench (`python3 -m horvek.rtlbench`) builds the harness from source in i
 | reset_during_search | rst_n for 8 cycles at the third search trial | locked, search kept the expected band |
 | step_2.0_to_2.2ghz_tracked, step_2.0_to_2.2ghz_relock | locked at 2.0 GHz, reference stepped to 2.2 GHz, tracking on or off | locked again, through a range step or through lost_lock and auto_relock |
 | step_1.6_to_2.0ghz_tracked | locked at 1.6 GHz, reference stepped to 2.0 GHz, CTRL at its reset value | locked again by either path |
+| reference_settle_1.6ghz, reference_settle_2.0ghz, reference_settle_2.4ghz | the bias reference starts at 0 V at edge 0 and settles with tau_ref = 0.3 us, and reset is released after 16 cycles as usual | locked in the band a settled search keeps, from a cycle no later than 2 us plus 800 cycles (4000, 4800 and 5600 cycles), and still locked 800 cycles after that |
 
 The overlap tables are derived from the fitted ones. Each band keeps its own curve and is shifted as a whole, band 0 in place, so that its slow edge (comp_lo) overlaps the next band's fast edge (comp_hi) by the given share of the narrower span, the measure of the delayline bench. Shifting keeps the delay gain of the fit. The temperature ramp is far faster than any real one (105 C in 10 us at 2.0 GHz), which only makes it harder for the logic to follow. On the fitted tables the line hardly moves with temperature near the fast edge, where the search puts the lock point, so the ramp may need no band step at all. The spread tables make the line 25% faster at 105 C than at 0 C at every band and vctrl, the move that the design review expected from a beta-multiplier with a plain resistor, so the logic must step the band to hold lock.
 
@@ -132,18 +142,21 @@ A case whose check fails stays in the list with FAIL and its detail. With the de
 
 ## Results
 
-The figures below are from the rtl bench (`python3 -m horvek.rtlbench`) on model/params_tt.txt, which the model bench wrote at tt from the schematic of the current blocks. They are model runs around the Verilated logic.
+The figures below are from the rtl bench (`python3 -m horvek.rtlbench`) on model/params_tt.txt, which the model bench wrote at tt from the schematic of the current blocks, run on the working tree with the reference_settle cases in. They are model runs around the Verilated logic.
 
 | Figure | Value |
 |---|---|
-| cases | 24 |
-| failures | 0 |
+| cases | 27 |
+| failures | 1 (reference_settle_1.6ghz) |
 | unknown_outputs (Icarus reset test) | 0 |
-| band kept at 1.6, 2.0 and 2.4 GHz | 15, 10, 7 |
-| locked from the start of reset at 1.6, 2.0 and 2.4 GHz | cycle 491, 443, 443 |
-| static phase error at lock, 1.6, 2.0 and 2.4 GHz | 0.83, 0.81, 0.97 ps |
-| failures with the search decision slip | 18 |
+| band kept at 1.6, 2.0 and 2.4 GHz | 13, 9, 6 |
+| locked from the start of reset at 1.6, 2.0 and 2.4 GHz | cycle 443, 443, 443 |
+| static phase error at lock, 1.6, 2.0 and 2.4 GHz | 0.91, 0.99, 0.96 ps |
+| reference_settle at 2.0 and 2.4 GHz: first close, locked from cycle | band 11 and 8, cycle 2763 and 2287 |
+| failures with the search decision slip | 19 |
 | CPU time, harness build included | about 40 s |
+
+The case reference_settle_1.6ghz fails with the logic as it stands and stays in as a listed miss. The early search reads band 15 short at the slow-edge check while the reference is about 0.21 V low, sets search_fail, and auto_relock never retries a search_fail, so the 512-cycle limit and the new search that C17 of the design review counts on are never reached (see the failure note "Logic: a search during the bias reference's settling ends in search_fail at 1.6 GHz"). At 2.0 and 2.4 GHz the search keeps a band two steps too slow and the loop locks on it, and range_hi then steps the band down one at a time as the reference settles. Those cases pass through tracking, not through the 512-cycle limit.
 
 The case step_1.6_to_2.0ghz_tracked first failed and found a fault in the logic: after a large reference step one band step left the line longer than T at the closing tap. The logic now checks that the line reads short before it arms (see the failure note "Logic: a band step after a large reference step closed on the wrong edge").
 

@@ -28,7 +28,7 @@ The register port is a 32-bit APB subset synchronous to clk_logic: psel, penable
 | Bits | Field | Access | Reset | Meaning |
 |---|---|---|---|---|
 | 0 | soft_reset | W, self-clearing | 0 | Writing 1 restarts the sequence from the top (the mid-rail hold, then the search) on the next clk_logic edge, and clears every STATUS bit. Reads 0. The other CTRL bits of the same write take effect first, so one write can set force_band and restart. CTRL and SETTLE keep their values. |
-| 1 | auto_relock | R/W | 1 | 1: a loss of lock (below) restarts the whole sequence (hold, search, close). 0: the logic stops in HOLD with lost_lock set. A search_fail is never retried. |
+| 1 | auto_relock | R/W | 1 | 1: a loss of lock (below) restarts the whole sequence (hold, search, close). 0: the logic stops in HOLD with lost_lock set. With auto_relock, a failed search (or a range step past band 0 or 15 before lock) is tried once more after 768 cycles at mid-rail, and only a second failure sets search_fail. A lock, a soft reset and rst_n re-arm that one retry. |
 | 2 | force_band | R/W | 0 | 1: the next sequence skips the search and uses forced_band, with both band checks (below) and every lock check kept. Taken when the search would start, so a change takes effect at the next soft reset or relock. |
 | 3 | track_enable | R/W | 1 | 1: while locked, a range flag steps the band by one and closes the loop again. 0: the band is held while locked, and a range flag counts as a sample out of lock. Steps before lock do not depend on this bit. |
 | 7:4 | forced_band | R/W | 0 | Band used when force_band = 1. |
@@ -100,6 +100,7 @@ The outputs band[3:0], preset, level[1:0] and arm come straight from flops. leve
 | RUN | until an event | result | 0 | 2 | 1 | pump on; settle count, then lock and range checks |
 | HOLD | terminal | kept | 0 | 2 | 1 | stopped after a loss of lock with auto_relock = 0; the loop stays closed, locked stays 0 |
 | FAIL | terminal | failing band | 1 | 1 | 0 | stopped after search_fail; vctrl parked at mid-rail, pump off |
+| RETRY | 768 | failing band | 1 | 1 | 0 | first failure with auto_relock: vctrl at mid-rail, pump off, then INIT again |
 
 Search. Each trial loads a band, waits 4 cycles, takes 8 samples and reads short when at least 5 of the 8 read short (a 4 to 4 tie reads long). The SAR tries band 8, then sets or clears each lower bit: bit 3 is kept if band 8 reads short, and so on down to bit 0, so the result is the slowest band that still reads short at 0.58 vdd. Then:
 
@@ -116,8 +117,8 @@ RUN. The first SETTLE cycles are not judged. After them:
 - locked is set after 8 in-lock samples in a row. If it is not set within 512 cycles after the settle count, that counts as a loss of lock.
 - While locked, 4 samples in a row out of lock clear locked: a loss of lock.
 - A range flag on 2 samples in a row steps the band: range_lo (vctrl at the slow edge, line too fast) steps it up by one, range_hi down by one. While locked this needs track_enable; before lock (after the settle count) it always happens. Each step clears locked, sets range_step_seen and goes back to CLOSE, so the loop closes again from the fast edge, armed, and SETTLE runs again. A step takes priority over a loss of lock in the same cycle.
-- A step past band 15 or below band 0 while locked is a loss of lock. Before lock it is a search_fail (the reference is beyond the last band).
-- At most 4 steps are taken between two locks (the count restarts at each lock and at each search). A fifth step request before lock is reached gives search_fail, so a band pair that can never lock cannot ping-pong forever.
+- A step past band 15 or below band 0 while locked is a loss of lock. Before lock it is a search failure (the reference is beyond the last band), retried once as any failed search.
+- At most 4 steps are taken between two locks (the count restarts at each lock and at each search). A fifth step request before lock is reached is a search failure, so a band pair that can never lock cannot ping-pong forever.
 - A loss of lock sets lost_lock. With auto_relock = 1 the sequence restarts at INIT (search_done and locked cleared, sticky bits kept); with auto_relock = 0 it stops in HOLD.
 - harmonic_seen is set whenever s2 = 1 in CLOSE, ARM, RUN or HOLD. s2 = 1 is also out of lock, so a harmonic lock never sets locked.
 
