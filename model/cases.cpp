@@ -295,6 +295,27 @@ int run_suite(const Params& params) {
                                           search_delay * 1e12)));
         }
     }
+    // A band up to the sense offset long at the search tap still reads short, so the loop locks above
+    // the search tap, nearer the range_hi threshold, and a comparator offset of one sigma (10 mV, an
+    // estimate) can put the lock point past it. The loop must still lock within the limit, by a band
+    // step if it must (V1).
+    {
+        int band = band_near(fitted, 500e-12);
+        double search_delay = fitted.delay(band, params.ladder[3]);
+        double period = search_delay - 0.9 * params.sense_offset;
+        for (auto [name, shift] : {Named{"", 0.0}, Named{"_comparator_low", -0.010}}) {
+            Params shifted = params;
+            shifted.comp_hi += shift;
+            Run run(shifted, 1.0 / period);
+            run.reset_start();
+            run.advance(kLockCycles - kResetCycles);
+            Outcome outcome = run.locked_well(format("T %.2f ps, band %d reads %.2f ps at the search tap, range_hi at "
+                                                     "%.4f V, search kept %d, ", period * 1e12, band,
+                                                     search_delay * 1e12, shifted.comp_hi, run.closed_band));
+            outcome.pass = outcome.pass && run.lock_cycle >= 0 && run.lock_cycle <= kLockCycles;
+            record(format("search_tap_inside_offset_band%d%s", band, name), outcome);
+        }
+    }
 
     // 6. temperature ramp while locked (R7), 0 to 105 C and back, on the fitted tables and on tables
     //    whose line is 40% faster at 105 C than at 0 C. A band spans about 1.4 to 1 over the window,
