@@ -9,7 +9,9 @@ reading of the changed plan (the wider lock window and the larger stage current)
 specification alone. C1 to C9 come from a reading of the plan changed for the corners (the
 differential control leg, the explicit band 0 load, stacked starving devices and the running-line
 bench) against the specification alone, and C10 to C19 from a second such reading of the plan as
-built for the corners. Each line names the bench or run that covers the case now, or the
+built for the corners. V1 to V12 come from a reading of the plan changed for the release (the
+logic in the transistor loop, the flow and noise benches, the model's reference start), and L1 to
+L6 from a reading of the logic's retry of a failed search, both against the specification alone. Each line names the bench or run that covers the case now, or the
 pending row or key that will. A pending key is an entry of signoff/pending; ``horvek:spec:ROW`` is a specification row that is not met yet.
 
 .. list-table::
@@ -357,3 +359,93 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
      - minor
      - Closing tap moved to 0.64 vdd.
      - ``rtl`` bench case pump_dead; ``loop`` bench closes from the new tap at every corner.
+   * - V1
+     - A band up to the sense offset long at the search tap still reads short, so the loop locks up to 8.6 mV above the search tap at ss, a few millivolts under the range_hi threshold, and a comparator offset can put the lock point past it.
+     - serious
+     - Not changed. range_hi then steps the band down before lock (up to 4 steps are allowed), and the loop locks in the next faster band.
+     - ``rtl`` bench cases search_tap_inside_offset_band4 (locked at cycle 443) and search_tap_inside_offset_band4_comparator_low (range_hi 10 mV low: one band step, locked at cycle 615), model around the Verilated logic.
+   * - V2
+     - The flow constrained clk_logic at 500 MHz, but it runs at 600 MHz with a 2.4 GHz reference.
+     - serious
+     - @@V2@@
+     - ``flow`` bench rows setup_slow, hold_slow, setup_fast, hold_fast.
+   * - V3
+     - One input delay for both minimum and maximum hides hold misses between the macro's retiming flops and the logic's clock tree.
+     - minor
+     - @@V3@@
+     - ``flow`` bench rows hold_slow and hold_fast.
+   * - V4
+     - range_lo and range_hi may reach the logic without a retiming flop.
+     - minor
+     - Not changed. Both comparators are clocked on clk_logic and latch their decision for the cycle, so each acts as its own retiming flop.
+     - ``divider`` bench range_errors at 1.6, 2.0 and 2.4 GHz at every corner.
+   * - V5
+     - A short settle count in the loop bench can start the lock count before the loop has settled, and a false lost_lock then restarts the sequence.
+     - minor
+     - @@V5@@
+     - ``loop`` bench at tt, ss and ff.
+   * - V6
+     - A register write on the clk_logic edge where reset is released falls inside the reset synchroniser and is lost, so the search runs instead of the forced band.
+     - minor
+     - @@V6@@
+     - ``loop`` bench (band read back against the band forced); tests/test_bringup.py forces a band other than the one the search keeps.
+   * - V7
+     - The plan gives no hold time at the closing tap, which is 0.14 vdd from mid-rail with a forced band.
+     - minor
+     - Not changed. CLOSE holds the preset for 8 logic cycles (16 ns at 2.0 GHz), and the preset settles to the high tap in 5.1 to 5.8 ns at the crossings (``pump`` bench, doc/crossings.md, schematic).
+     - ``loop`` bench prints the opening error at every corner; ``pump`` bench preset_settle_ns.
+   * - V8
+     - The bridges at the logic's boundary can shift the logic's latency or double a clock edge, and the macro's outputs drive no load.
+     - minor
+     - @@V8@@
+     - ``loop`` bench at tt, ss and ff.
+   * - V9
+     - The driver gates on their own supply do not see the ripple, so any ripple through the band switches is not measured.
+     - minor
+     - Not changed. In the product the logic and its output drivers sit on the logic's supply, and the ripple row is stated for the macro's supply.
+     - ``loop`` bench jitter_pp_ps.
+   * - V10
+     - One transfer for every source misstates the random jitter: the line's noise is high-passed by the loop and the pump's low-passed, and the pump acts only during its pulses. The input buffer, the dummy stage, the phase buffers, the beta-multiplier and the detector are left out.
+     - minor
+     - @@V10@@
+     - ``noise`` bench at tt, ss and ff (an estimate).
+   * - V11
+     - The model's reference start shifts the line's control beyond its fitted table (66 mV at a 0.5 us release), and the reference's time constant is typed in.
+     - minor
+     - Not changed. Beyond the table the model holds the line at the table's top (0.66 vdd), where the pair is nearly fully steered. The time constant is that of the netlist's divider and filter at tt (0.3 us); with slow passives it is 0.40 us, and the retried search still starts 3.5 or more time constants after an early reset.
+     - ``rtl`` bench cases reference_settle_1.6ghz, _2.0ghz and _2.4ghz.
+   * - V12
+     - The loop-gain budget of 0.066 to 0.34 is right at 2.0 GHz only, since the bandwidth for one gain scales with the reference.
+     - minor
+     - The budget is stated at 2.0 GHz, and the bandwidth over 1.6 to 2.4 GHz is judged directly.
+     - ``model`` bench bandwidth_min_mhz and bandwidth_max_mhz.
+   * - L1
+     - An early reset at 2.0 or 2.4 GHz keeps a band two steps too slow, and without a lock timeout or steps before lock the loop would wait forever.
+     - serious
+     - Not changed. The logic steps the band before lock (up to 4 steps) and limits the wait for lock to 512 cycles.
+     - ``rtl`` bench cases reference_settle_2.0ghz (locked in band 9 at cycle 2763) and reference_settle_2.4ghz (band 6, cycle 2287), model around the Verilated logic.
+   * - L2
+     - With a reference just inside band 15's slow edge and a range_lo comparator offset, the band 15 check passes but the loop settles with range_lo set, so it relocks for ever without search_fail.
+     - minor
+     - Not changed. Band 15's slow edge lies far below 1.6 GHz (955 ps at tt against 625 ps), and lost_lock stays set for software to see.
+     - ``delayline`` line_max_ps; ``rtl`` bench case reference_too_slow.
+   * - L3
+     - If auto_relock were off at reset, the first pass after an early reset would end in search_fail before software could set it.
+     - serious
+     - Not changed. CTRL resets to 0x0A (auto_relock and track_enable on).
+     - ``rtl`` bench case reference_settle_1.6ghz writes no register.
+   * - L4
+     - Whether a soft reset re-arms the retry was not stated.
+     - minor
+     - A lock, a soft reset and rst_n re-arm it (doc/registers.md).
+     - ``rtl`` bench cases; tests/test_bringup.py.
+   * - L5
+     - During the 768-cycle wait STATUS looks like a search still running, and a routine that polls too briefly calls a reference out of reach wrongly.
+     - minor
+     - The wait is documented, and the bring-up routine polls up to 1000 times every 8 logic cycles.
+     - tests/test_bringup.py, reference at 4.0 and 1.0 GHz: failure after 91 polls.
+   * - L6
+     - The wait was said to be more than five time constants of the reference, which is false at 2.4 GHz.
+     - minor
+     - Text corrected: 768 cycles, so the retried search starts 3.5 or more time constants after an early reset.
+     - doc/architecture.md, section Logic.

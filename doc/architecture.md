@@ -57,7 +57,7 @@ The macro horvek_dll has the ports ref, phase1 to phase8, clk_logic, band0 to ba
 
 | Budget | Figure | Specification |
 |---|---|---|
-| Loop gain per cycle | g = Icp Kdl / C, within 0.066 to 0.34 at every lock point, band and corner, both window edges and 1.6 to 2.4 GHz | bandwidth 20 to 150 MHz (g 0.061 to 0.375) |
+| Loop gain per cycle | g = Icp Kdl / C, within 0.066 to 0.34 at every lock point, band and corner and both window edges at 2.0 GHz; over 1.6 to 2.4 GHz the model bench judges the bandwidth itself, because one g gives a bandwidth in proportion to the reference | bandwidth 20 to 150 MHz (g 0.061 to 0.375 at 2.0 GHz) |
 | Delay gain at lock | Kdl about 1.3 ps/mV at 2.0 GHz at tt (0.84 at ss, 1.44 at ff in the delay-line bench of the CI run of commit 4445157, schematic), within plus or minus 30% over the window; with the 340 fF filter the bandwidth stays within 20 to 150 MHz | |
 | Bands | 16; each spans at least 1.2 to 1 over the window; adjacent overlap at least 20% at every corner and crossing and with doubled wire load; every bit an explicit capacitor behind its own switch, bit 0's about equal to its switch node and wire; at least 3.8 to 1 in all at tt | overlap at least 10% |
 | Line range | on a running line, the shortest delay at least 5% under 416.7 ps and the longest at least 5% over 625 ps at tt, ss, ff, the crossings and with doubled wire load; band 8 stays under 2.67 T at 2.4 GHz | 417 to 625 ps |
@@ -107,7 +107,7 @@ signoff/horvek.toml is one configuration of kind models that includes the locked
 | loop | command: picks the band as the search would, then the whole transistor deck with the RTL in the loop (ngspice d_cosim, Icarus), forced to that band | locked, static_error_ps, power_mw, jitter_pp_ps | 15 min, at most 1.5 times the bench with the flops as sources |
 | model | command, every block in cell | lock_cycles, lock_cycles_1600, lock_cycles_2400, bandwidth_mhz, bandwidth_min_mhz, bandwidth_max_mhz | 6 min |
 | agreement | command, as model, then a transistor run | step_error_pct | 12 min |
-| noise | command | rj_rms_ps (an estimate) | 3 min |
+| noise | command | rj_rms_ps (an estimate) | 4 min |
 | rtl | command, no corners | cases, failures, unknown_outputs | 2 min |
 | flow | command, no corners | drc_violations, unrouted_nets, setup and hold slack at slow and fast | 8 min |
 
