@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/horvek.toml
 
-.PHONY: all build loop test pytest signoff pending plots delayline bias divider sense pump pfd tuning harmonic model agreement mismatch rtl behavioural clean crossings wire2
+.PHONY: all build loop test pytest signoff pending plots delayline bias divider sense pump pfd tuning harmonic model agreement mismatch mismatch-range rtl behavioural clean crossings wire2
 
 all: build loop
 
@@ -30,6 +30,12 @@ pending:
 
 delayline bias divider sense pump pfd tuning harmonic mismatch:
 	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)
+
+# The line's ends over the mismatch seeds. signoff judges no row in this mode and exits 1, so the
+# bench's own count of missed seeds decides.
+mismatch-range:
+	HORVEK_MISMATCH_RANGE=1 signoff sim $(CONFIG) mismatch --corner $(or $(CORNER),tt); \
+	grep -q '^range_rows_missed = 0$$' build/signoff/horvek.sim.mismatch/spec/mismatch/$(or $(CORNER),tt)/command.log
 
 model agreement: build
 	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)

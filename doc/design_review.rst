@@ -318,7 +318,7 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
      - Bias-chain and beta-multiplier mismatch move the whole line's delay by several percent, against a 5% range margin, and no bench saw it.
      - serious
      - Beta-multiplier core resized; the mismatch bench sets every seed's line with the beta-multiplier and bias mismatched, so a seed out of range fails the bench.
-     - ``mismatch`` bench at tt, ss, ff. The range at 1.6 and 2.4 GHz under mismatch is not measured: pending key ``mismatch-range``.
+     - ``mismatch`` bench at tt, ss, ff, and its range mode (HORVEK_MISMATCH_RANGE=1, "Mismatch bench", section "Range under mismatch", schematic of commit 01a2034). Every seed meets line_reaches_2g4 and line_reaches_1g6 at tt, ss, ff and at ss and 0 C (tightest: line_min 400.0 ps at ss and 0 C, seed 17; line_max 674.9 ps at ff, seed 16). At ff, 105 C and 0.665 V seven seeds miss line_reaches_1g6 (557.5 ps at seed 16), and at ss with fast passives two (609.9 ps at seed 16). Both stay open under the pending key ``mismatch-range`` (doc/failures on the range at two crossings).
    * - C12
      - A delay gain of 0.6 ps/mV gives a band span under the band step at ss.
      - serious
@@ -333,7 +333,7 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
      - Stage matching at ss and 0 C comes to about 1 ps an edge against 0.7 ps.
      - serious
      - As C5.
-     - ``mismatch`` rows at tt, ss, ff; the ss and 0 C crossing of the mismatch bench is not run (pending key ``mismatch-range``).
+     - ``mismatch`` rows at tt, ss, ff. At ss and 0 C (``signoff sim signoff/horvek.toml mismatch --corner ss --at temp=0``, schematic of commit 01a2034, "Mismatch bench", section "Matched stage") spacing_error_ps is 4.69 and duty_max_pct 51.62, but duty_low misses with 46.74% at seed 11, phase8 (doc/failures on the cold duty cycle). It stays open under the pending key ``mismatch-range``, with the spacing and duty cycle at 1.6 and 2.4 GHz, which the bench does not set.
    * - C15
      - Loop gain scales with the period, so the budget must hold per frequency.
      - minor
@@ -407,7 +407,7 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
    * - V10
      - One transfer for every source misstates the random jitter: the line's noise is high-passed by the loop and the pump's low-passed, and the pump acts only during its pulses. The input buffer, the dummy stage, the phase buffers, the beta-multiplier and the detector are left out.
      - minor
-     - @@V10@@
+     - The line's stages 1 to 8 are high-passed by the loop, stage 0 is left unshaped and the pump's noise is low-passed, weighted by its on time (the measured reset pulse). The input buffer, the phase buffers, the detector and the reference are left out, and doc/noise.md lists them. The beta-multiplier is in, through the bias lines.
      - ``noise`` bench at tt, ss and ff (an estimate).
    * - V11
      - The model's reference start shifts the line's control beyond its fitted table (66 mV at a 0.5 us release), and the reference's time constant is typed in.

@@ -1,4 +1,4 @@
-"""Mismatch bench: phase spacing and duty cycle of the line over 20 seeded threshold draws."""
+"""Mismatch bench: phase spacing and duty cycle of the line over 20 seeded threshold draws, or its range."""
 
 from __future__ import annotations
 
@@ -11,6 +11,7 @@ import re
 import resource
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -21,6 +22,7 @@ from horvek import loopbench, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "line_fixture.inc"
+LIMITS = ROOT / "signoff" / "horvek.limits.toml"
 
 PERIOD = 500e-12
 PHASES = 8
@@ -52,6 +54,14 @@ CHECK_CYCLE = 3
 STEP = 4e-12
 
 OUTPUTS = ["buf0"] + [f"phase{k}" for k in range(1, PHASES + 1)]
+
+# The range run reads the line's ends as the delay-line bench does: band 0 at 0.6 vdd and
+# band 15 at 0.4 vdd, the second edge, with the reference period within RANGE_SPREAD of the delay.
+FAST_END = (0, 0.6)
+SLOW_END = (15, 0.4)
+RANGE_SPREAD = 0.1
+RANGE_TRIES = 3
+RANGE_ROWS = {"line_min": "line_reaches_2g4", "line_max": "line_reaches_1g6"}
 
 
 # netlist parsing
@@ -523,6 +533,29 @@ wrdata {name}.dat {probes} i(vdd)"""
         power = measure.power_mw(t, waves["i(vdd)"], self.vdd, edges[0, 0], edges[0, 0] + PERIOD)
         return edges, power
 
+    def range_run(self, circuit: Path, name: str, band: int, vctrl: float, period: float) -> float | None:
+        """Line delay at the second edge with the reference at the given period, or None if
+        two edges did not pass the line in the delay-line bench's time."""
+        high, low = 0.8 * self.vdd, 0.2 * self.vdd
+        tstop = 200e-12 + 2.3 * period
+        control = f"""stop when v(phase8) > {high:g}
+tran {self.step:g} {tstop:g} 0 {self.step:g}
+delete all
+stop when v(phase8) < {low:g}
+resume
+delete all
+stop when v(phase8) > {high:g}
+resume
+wrdata {name}.dat v(buf0) v(phase8)"""
+        deck = write_deck(self.folder, name, f"Horvek line, band {band}, vctrl {vctrl:.4f} vdd, period {period * 1e12:.1f} ps",
+                          self.header, circuit, f"vc={vctrl:.6f} {loopbench.band_params(band)} tref={period:.6e}", control)
+        run_ngspice(deck)
+        t, waves = measure.read_ngspice_wrdata(self.folder / f"{name}.dat", ["v(buf0)", "v(phase8)"])
+        try:
+            return edge_delay(t, waves["v(buf0)"], waves["v(phase8)"], self.vdd, 2)
+        except ValueError:
+            return None
+
 
 
 @dataclass
@@ -725,6 +758,144 @@ def figures(nominal: Setting, settings: dict[int, Setting]) -> list[tuple[str, f
     ]
 
 
+# range under mismatch
+
+@dataclass
+class Reading:
+    delay: float
+    period: float
+    runs: int
+
+
+def line_reading(run, estimate: float, label: str) -> Reading:
+    """The line delay read with the reference period within RANGE_SPREAD of it.
+
+    run(period, number) returns the delay or None when no second edge came through. As in the
+    delay-line bench, a missing edge doubles the period and a delay off the period by more
+    than RANGE_SPREAD is run again at that delay, up to RANGE_TRIES runs in all.
+    """
+    if not (np.isfinite(estimate) and estimate > 0):
+        raise ValueError(f"{label}: period estimate must be positive, got {estimate}")
+    period = float(estimate)
+    for number in range(RANGE_TRIES):
+        delay = run(period, number)
+        if delay is None:
+            period *= 2
+            continue
+        if not (np.isfinite(delay) and delay > 0):
+            raise ValueError(f"{label}: the run read a delay of {delay}")
+        if abs(delay - period) <= RANGE_SPREAD * delay:
+            return Reading(float(delay), period, number + 1)
+        period = float(delay)
+    raise ValueError(f"{label}: no reading within {RANGE_SPREAD:.0%} of its reference period after {RANGE_TRIES} runs")
+
+
+def range_limits(path: Path = LIMITS) -> dict[str, tuple[str, float]]:
+    """The row name and limit of line_min (a max) and line_max (a min) from the limits file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no limits file {path}")
+    try:
+        rows = {row.get("name"): row for row in tomllib.loads(path.read_text()).get("spec", [])}
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: {error}") from None
+    limits = {}
+    for figure, bound in (("line_min", "max"), ("line_max", "min")):
+        row = rows.get(RANGE_ROWS[figure])
+        if row is None or not isinstance(row.get(bound), (int, float)) or isinstance(row.get(bound), bool):
+            raise ValueError(f"{path}: no row {RANGE_ROWS[figure]} with a numeric {bound}")
+        limits[figure] = (RANGE_ROWS[figure], float(row[bound]) * 1e-12)
+    return limits
+
+
+def range_figures(nominal: tuple[Reading, Reading], readings: dict[int, tuple[Reading, Reading]],
+                  limits: dict[str, tuple[str, float]]) -> list[tuple[str, float | int]]:
+    """Worst line_min (the longest) and worst line_max (the shortest) over seeds, with their
+    margins to the rows. A positive margin meets the row."""
+    fast = {seed: [pair[0].delay] for seed, pair in readings.items()}
+    slow = {seed: [pair[1].delay] for seed, pair in readings.items()}
+    line_min, min_seed, _ = extreme(fast, largest=True)
+    line_max, max_seed, _ = extreme(slow, largest=False)
+    min_row, min_limit = limits["line_min"]
+    max_row, max_limit = limits["line_max"]
+    return [
+        ("line_min_worst_ps", line_min * 1e12),
+        ("line_min_worst_seed", min_seed),
+        ("line_min_margin_ps", (min_limit - line_min) * 1e12),
+        ("line_max_worst_ps", line_max * 1e12),
+        ("line_max_worst_seed", max_seed),
+        ("line_max_margin_ps", (line_max - max_limit) * 1e12),
+        ("line_min_best_ps", min(pair[0].delay for pair in readings.values()) * 1e12),
+        ("line_max_best_ps", max(pair[1].delay for pair in readings.values()) * 1e12),
+        ("nominal_line_min_ps", nominal[0].delay * 1e12),
+        ("nominal_line_max_ps", nominal[1].delay * 1e12),
+        ("range_rows_missed", sum(pair[0].delay > min_limit or pair[1].delay < max_limit
+                                  for pair in readings.values())),
+        ("range_extra_runs", sum(pair[0].runs + pair[1].runs - 2 for pair in readings.values())),
+        (f"{min_row}_max_ps", min_limit * 1e12),
+        (f"{max_row}_min_ps", max_limit * 1e12),
+    ]
+
+
+def line_ends(bench: Bench, circuit: Path, label: str, estimates: tuple[float, float]) -> tuple[Reading, Reading]:
+    readings = []
+    for (band, vctrl), estimate, end in zip((FAST_END, SLOW_END), estimates, ("fast", "slow")):
+        def run(period, number):
+            return bench.range_run(circuit, f"{label}_{end}{number}", band, vctrl, period)
+        readings.append(line_reading(run, estimate, f"{label} band {band} at {vctrl} vdd"))
+    return readings[0], readings[1]
+
+
+def range_seeds(bench: Bench, others: list[str], devices: list[Device], estimates: tuple[float, float],
+                seeds: list[int]) -> dict[int, tuple[Reading, Reading]]:
+    """One worker of the range run: the same draw as the bench, every device shifted."""
+    bench.folder.mkdir(parents=True, exist_ok=True)
+    readings = {}
+    for seed in seeds:
+        label = f"seed{seed:02d}"
+        circuit = bench.folder / f"{label}.inc"
+        circuit.write_text(f"* seed {seed}, sigma {SIGMA_ONE_FIN * 1e3:g} mV/sqrt(nfin)\n"
+                           + flat_netlist(others, devices, threshold_shifts(devices, seed)))
+        readings[seed] = line_ends(bench, circuit, label, estimates)
+    return readings
+
+
+def range_main(args, header: Path, netlist: Path, folder: Path, vdd: float) -> None:
+    try:
+        limits = range_limits()
+        others, devices = line_circuit(netlist)
+
+        # nominal ends first, whose delays are every seed's first periods
+        home = folder / "nominal"
+        home.mkdir(parents=True, exist_ok=True)
+        circuit = home / "nominal.inc"
+        circuit.write_text("* no threshold shifts\n" + flat_netlist(others, devices, None))
+        nominal = line_ends(Bench(home, header, vdd, args.step), circuit, "nominal", (400e-12, 700e-12))
+
+        count = min(args.workers, len(args.seeds))
+        shares = [args.seeds[k::count] for k in range(count)]
+        with ProcessPoolExecutor(max_workers=count) as pool:
+            jobs = [pool.submit(range_seeds, Bench(folder / f"worker{k + 1}", header, vdd, args.step), others,
+                                devices, (nominal[0].delay, nominal[1].delay), share)
+                    for k, share in enumerate(shares)]
+            readings = {}
+            for job in jobs:
+                readings.update(job.result())
+        if sorted(readings) != sorted(args.seeds):
+            raise ValueError(f"seeds {sorted(set(args.seeds) - set(readings))} gave no result")
+        lines = range_figures(nominal, readings, limits)
+    except (RunFailed, ValueError) as error:
+        sys.exit(f"mismatch range: {error}")
+
+    for seed in sorted(readings):
+        low, high = readings[seed]
+        print(f"seed {seed:2d}: line_min {low.delay * 1e12:.2f} ps (period {low.period * 1e12:.1f} ps), "
+              f"line_max {high.delay * 1e12:.2f} ps (period {high.period * 1e12:.1f} ps)")
+    for name, value in lines:
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workers", type=int, default=int(os.environ.get("HORVEK_MISMATCH_WORKERS", WORKERS)),
@@ -734,10 +905,20 @@ def main():
                         help="keep the threshold shifts of the devices whose flat name matches, zero the rest")
     parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS), help="seeds to run (default 1 to 20)")
     parser.add_argument("--step", type=float, default=STEP, help="largest time step, s")
+    parser.add_argument("--range", action="store_true", default=os.environ.get("HORVEK_MISMATCH_RANGE", "0") == "1",
+                        help="read every seed's line_min and line_max instead of the phases "
+                             "(or HORVEK_MISMATCH_RANGE=1)")
     args = parser.parse_args()
     if args.workers < 1:
         parser.error("--workers must be at least 1")
+    if os.environ.get("HORVEK_MISMATCH_RANGE", "0") not in ("0", "1"):
+        parser.error("HORVEK_MISMATCH_RANGE must be 0 or 1")
+    if args.range and args.only:
+        parser.error("--range takes every device's shift, so --only does not apply")
     header, netlist, folder, vdd = environment()
+    if args.range:
+        range_main(args, header, netlist, folder, vdd)
+        return
 
     try:
         others, devices = line_circuit(netlist)

@@ -334,3 +334,123 @@ def test_seed_band_fails_when_no_band_reads_short():
     nominal = {band: (300 + 40 * band) * 1e-12 for band in (8, 4, 6, 5)}
     with pytest.raises(ValueError, match="too fast"):
         mismatch.seed_band(lambda trial: 2 * T, never, nominal, 4)
+
+
+# range under mismatch
+
+def settling_line(delay, pull=0.01):
+    """A line whose second edge reads `delay` plus a small pull toward the reference period."""
+    def run(period, number, calls):
+        calls.append(period)
+        return delay + pull * (period - delay)
+    return run
+
+
+def test_line_reading_keeps_a_period_within_ten_percent():
+    calls = []
+    run = settling_line(450e-12)
+    reading = mismatch.line_reading(lambda period, number: run(period, number, calls), 430e-12, "test")
+    assert calls == [pytest.approx(430e-12)]
+    assert reading.runs == 1 and reading.period == pytest.approx(430e-12)
+    assert reading.delay == pytest.approx(449.8e-12)
+
+
+def test_line_reading_runs_again_at_the_delay_it_read():
+    calls = []
+    run = settling_line(450e-12)
+    reading = mismatch.line_reading(lambda period, number: run(period, number, calls), 400e-12, "test")
+    assert calls == [pytest.approx(400e-12), pytest.approx(449.5e-12)]
+    assert reading.runs == 2 and reading.delay == pytest.approx(449.995e-12)
+
+
+def test_line_reading_doubles_the_period_when_no_edge_came():
+    calls = []
+
+    def run(period, number):
+        calls.append(period)
+        return None if period < 600e-12 else 760e-12
+
+    reading = mismatch.line_reading(run, 400e-12, "test")
+    assert calls == [pytest.approx(400e-12), pytest.approx(800e-12)]
+    assert reading.delay == pytest.approx(760e-12) and reading.runs == 2
+
+
+@pytest.mark.parametrize("run, estimate", [
+    (lambda period, number: None, 400e-12),
+    (lambda period, number: 2 * period, 400e-12),
+    (lambda period, number: float("nan"), 400e-12),
+    (lambda period, number: -500e-12, 400e-12),
+    (lambda period, number: 400e-12, 0.0),
+])
+def test_line_reading_fails_without_a_reading(run, estimate):
+    with pytest.raises(ValueError):
+        mismatch.line_reading(run, estimate, "test")
+
+
+def test_range_limits_from_the_file():
+    limits = mismatch.range_limits(CASES / "mismatch_limits.toml")
+    assert limits["line_min"] == ("line_reaches_2g4", pytest.approx(410e-12))
+    assert limits["line_max"] == ("line_reaches_1g6", pytest.approx(630e-12))
+    locked = mismatch.range_limits()
+    assert locked["line_min"][1] == pytest.approx(416.7e-12)
+    assert locked["line_max"][1] == pytest.approx(625e-12)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("mismatch_limits_no_row.toml", "line_reaches_2g4"),
+    ("mismatch_limits_text_bound.toml", "line_reaches_1g6"),
+    ("mismatch_limits_garbled.toml", "mismatch_limits_garbled"),
+    ("no_such_limits.toml", "no limits file"),
+])
+def test_range_limits_fail_on_bad_files(name, words):
+    with pytest.raises(ValueError, match=words):
+        mismatch.range_limits(CASES / name)
+
+
+def ends(fast_ps, slow_ps, runs=1):
+    return (mismatch.Reading(fast_ps * 1e-12, fast_ps * 1e-12, runs), mismatch.Reading(slow_ps * 1e-12, slow_ps * 1e-12, 1))
+
+
+LIMITS = {"line_min": ("line_reaches_2g4", 416.7e-12), "line_max": ("line_reaches_1g6", 625e-12)}
+
+
+@pytest.mark.parametrize("order", [(1, 2, 3), (3, 2, 1)])
+def test_range_figures_take_the_longest_fast_end_and_the_shortest_slow_end(order):
+    # seed 2 has the longest fast end, seed 3 the shortest slow end
+    values = {1: ends(400.0, 700.0), 2: ends(420.0, 690.0, runs=2), 3: ends(405.0, 620.0)}
+    readings = {seed: values[seed] for seed in order}
+    table = dict(mismatch.range_figures(ends(410.0, 680.0), readings, LIMITS))
+    assert table["line_min_worst_ps"] == pytest.approx(420.0)
+    assert table["line_min_worst_seed"] == 2
+    assert table["line_min_margin_ps"] == pytest.approx(-3.3)
+    assert table["line_max_worst_ps"] == pytest.approx(620.0)
+    assert table["line_max_worst_seed"] == 3
+    assert table["line_max_margin_ps"] == pytest.approx(-5.0)
+    assert table["line_min_best_ps"] == pytest.approx(400.0)
+    assert table["line_max_best_ps"] == pytest.approx(700.0)
+    assert table["nominal_line_min_ps"] == pytest.approx(410.0)
+    assert table["range_rows_missed"] == 2
+    assert table["range_extra_runs"] == 1
+    assert table["line_reaches_2g4_max_ps"] == pytest.approx(416.7)
+    assert table["line_reaches_1g6_min_ps"] == pytest.approx(625.0)
+
+
+def test_range_figures_margins_are_positive_when_met():
+    table = dict(mismatch.range_figures(ends(410.0, 680.0), {1: ends(400.0, 700.0), 2: ends(410.0, 650.0)}, LIMITS))
+    assert table["line_min_margin_ps"] == pytest.approx(6.7)
+    assert table["line_max_margin_ps"] == pytest.approx(25.0)
+    assert table["range_rows_missed"] == 0
+
+
+@pytest.mark.parametrize("readings", [{}, {1: ends(400.0, float("nan"))}, {1: ends(float("nan"), 700.0)}])
+def test_range_figures_refuse_empty_or_garbled(readings):
+    with pytest.raises(ValueError):
+        mismatch.range_figures(ends(410.0, 680.0), readings, LIMITS)
+
+
+def test_range_switch_must_be_zero_or_one(monkeypatch):
+    monkeypatch.setenv("HORVEK_MISMATCH_RANGE", "yes")
+    monkeypatch.setattr("sys.argv", ["mismatch"])
+    with pytest.raises(SystemExit) as stop:
+        mismatch.main()
+    assert stop.value.code == 2

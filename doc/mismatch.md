@@ -25,6 +25,29 @@ The figures come from the last full cycle of the check run, which starts at the 
 
 The bench also prints each seed's band, vctrl, line, intervals and duty cycles. `--workers N` (or HORVEK_MISMATCH_WORKERS) sets the number of workers, which is 4 by default. `--only GLOB` keeps the shifts of the devices whose flat name matches and sets the others to zero, with the same draws as the full run.
 
+## Range under mismatch
+
+The bench above sets every seed's line at 2.0 GHz only. A second mode of the same script reads how far each seed's line reaches at both ends, so that we know whether a die still covers 1.6 and 2.4 GHz. It flattens the line as above and draws exactly the bench's shifts for seeds 1 to 20, with the beta-multiplier and the bias generator mismatched too. Each seed's line_min (band 0 at 0.6 vdd) and line_max (band 15 at 0.4 vdd) are read as the delay-line bench reads them: the second edge from buf0 to phase8 at vdd/2, with the reference period within 10% of the delay. A seed's first run of each end uses the nominal line's delay as the period. A delay more than 10% off its period is run again at that delay, and a run in which the second edge never arrives is repeated at twice the period, up to three runs in all. A reading that is still off after three runs, a failed ngspice run or a garbled record stops the run with an error and no figures.
+
+The mode is set with HORVEK_MISMATCH_RANGE=1 (or `--range`) and started through signoff, which supplies the corner's models, cells and temperature:
+
+    HORVEK_MISMATCH_RANGE=1 HORVEK_MISMATCH_WORKERS=1 signoff sim signoff/horvek.toml mismatch --corner tt
+
+In this mode the script prints none of the bench's own figures, so signoff reports the mismatch rows as not measured and exits 1. The range figures are read from the run's command.log (under build/signoff/horvek.sim.mismatch/spec/mismatch/CORNER/):
+
+| Figure | Meaning |
+|---|---|
+| line_min_worst_ps, line_min_worst_seed | longest line_min over the seeds, and its seed |
+| line_max_worst_ps, line_max_worst_seed | shortest line_max over the seeds, and its seed |
+| line_min_margin_ps, line_max_margin_ps | distance of the worst seed from its row, positive where the row is met |
+| line_min_best_ps, line_max_best_ps | the other end of each spread |
+| nominal_line_min_ps, nominal_line_max_ps | the line without shifts |
+| range_rows_missed | seeds that miss either row |
+| range_extra_runs | runs beyond one for each end and seed |
+| line_reaches_2g4_max_ps, line_reaches_1g6_min_ps | the limits of the two rows (416.7 and 625 ps), read from the specification's limits file |
+
+The smallest overlap between adjacent bands is not read. It needs all 32 band ends of every seed, about 80 CPU minutes a corner against the 6.5 minutes of the two ends.
+
 ## Time step
 
 The runs use trap with a 4 ps largest step, 125 steps a reference cycle. A check run of seed 1 at band 8 and 0.55 vdd (hand run of the bench's check run, schematic, tt) moved the intervals by at most 0.11 ps and the duty cycles by at most 0.02% against a 1 ps step. A 2.5 ps step moved them by 0.04 ps and cost 20% more. The line itself reads 0.5 ps longer at 4 ps than at 1 ps, which only shifts the set point.
@@ -42,6 +65,43 @@ The stage that is built now has 36-fin nmos and 48-fin pmos two-device stacks, 1
 | ff | 3.87 | 47.87 | 52.13 | 1.38 | seed 17, phase7 | seed 11, phase8 | seed 14, phase7 | 8 to 15 | 1.215 mW | 456 s |
 
 The margins are small. The lowest duty cycle at tt is 0.32% inside its row, and the stretch row of 3 ps for the spacing is missed at every corner. At ff the fastest seed already needs band 15. Each further step of width and current together costs about 0.16 mW of fixture power at tt and cuts the sigma only as the square root of the step, so the stage stops here. The three attempts are in the failure note "Delay line: matching of the starved stage".
+
+At ss and 0 C the bench misses duty_low (run m1 in the table of runs below):
+
+| Corner | spacing_error_ps | duty_min_pct | duty_max_pct | spacing_sigma_ps | Worst spacing | Lowest duty | Highest duty | Bands | Fixture power | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 0 C | 4.69 | 46.74 | 51.62 | 1.55 | seed 17, phase7 | seed 11, phase8 | seed 14, phase7 | 2 to 7 | 0.702 mW | 605 s |
+
+Seed 8 is also below the row, with 46.93% at phase8. Without shifts the line reads 0.33 ps of spacing error and 49.61% to 49.79% duty cycle, so the miss is mismatch (see "Mismatch bench: duty_low missed at ss and 0 C"). Every seed was set with one check.
+
+### Range of the matched stage under mismatch
+
+The range mode gives these figures, in ps (runs r1 to r7 in the table of runs below):
+
+| Run | Corner | line_min, nominal | line_min over seeds | line_max, nominal | line_max over seeds | Seeds missing a row | CPU |
+|---|---|---|---|---|---|---|---|
+| r1 | tt | 273.7 | 248.0 to 313.0 (seed 17) | 956.8 | 799.5 (seed 16) to 1167.7 | 0 | 391 s |
+| r2 | ss | 316.0 | 298.3 to 339.3 (seed 17) | 986.3 | 883.4 (seed 16) to 1119.7 | 0 | 328 s |
+| r3 | ff | 234.0 | 208.0 to 275.3 (seed 17) | 826.5 | 674.9 (seed 16) to 1039.3 | 0 | 434 s |
+| r4 | ss, 0 C | 346.7 | 312.4 to 400.0 (seed 17) | 1239.1 | 1016.4 (seed 16) to 1540.8 | 0 | 561 s |
+| r5 | ff, 105 C, 0.665 V | 218.4 | 205.2 to 236.5 (seed 17) | 624.5 | 557.5 (seed 16) to 713.6 | 7 | 256 s |
+| r6 | ss, fast passives | 251.7 | 244.0 to 261.8 (seed 20) | 647.3 | 609.9 (seed 16) to 687.8 | 2 | 227 s |
+| r7 | ss, cwire 0.3 fF | 321.1 | 303.3 to 344.7 (seed 17) | 1013.2 | 907.5 (seed 16) to 1150.4 | 0 | 334 s |
+
+The seed in parentheses is the worst one for the row. Every seed reaches 2.4 GHz (line_min at most 416.7 ps) and 1.6 GHz (line_max at least 625 ps) at tt, ss and ff, and at ss and 0 C. The tightest margins there are line_min at ss and 0 C, 16.8 ps at seed 17, and line_max at ff, 49.9 ps at seed 16. The doubled wire load at ss (cwire 0.3 fF) makes the line slower and is met too. At ff, 105 C and 0.665 V, where the nominal line is already 0.5 ps short of 625 ps, seven seeds miss line_reaches_1g6 and seed 16 reads 557.5 ps. At ss with fast passives (resistors 0.8 and capacitors 0.9 times) seeds 16 and 4 miss with 609.9 and 624.9 ps (see "Mismatch bench: fast seeds short of 1.6 GHz at two crossings"). The nominal ends agree with the delay-line bench's figures at tt, ss and ff (in "Delay line: matching of the starved stage") within 1.7 ps.
+
+The spread is far wider than the 5% range margin named in finding C11 of the design review. Over the seeds the fast end moves by up to -11% and +18% and the slow end by up to -18% and +26% (ff, and ss at 0 C), by about half that at ss and 105 C and at ff, 105 C and 0.665 V, and by a third of it at ss with fast passives. The two ends of a seed move together. Seed 16 is the fastest line in every run and seed 17 the slowest in all but one, because the beta-multiplier and the bias generator set every stage's current. The slow end, where the stages run at a lower current, moves the most.
+
+| Run | Command |
+|---|---|
+| m1 | `HORVEK_MISMATCH_WORKERS=1 signoff sim signoff/horvek.toml mismatch --corner ss --at temp=0` |
+| r1 to r3 | `HORVEK_MISMATCH_RANGE=1 HORVEK_MISMATCH_WORKERS=1 signoff sim signoff/horvek.toml mismatch --corner C` |
+| r4 | `HORVEK_MISMATCH_RANGE=1 HORVEK_MISMATCH_WORKERS=1 signoff sim signoff/horvek.toml mismatch --corner ss --at temp=0` |
+| r5 | `HORVEK_MISMATCH_RANGE=1 HORVEK_MISMATCH_WORKERS=1 signoff sim signoff/horvek.toml mismatch --corner ff --at temp=105 --at vdd=0.665` |
+| r6 | `HORVEK_MISMATCH_RANGE=1 HORVEK_MISMATCH_WORKERS=1 signoff sim signoff/horvek.toml mismatch --corner ss --at res_scale=0.8 --at cap_scale=0.9` |
+| r7 | `HORVEK_MISMATCH_RANGE=1 HORVEK_MISMATCH_WORKERS=1 signoff sim signoff/horvek.toml mismatch --corner ss --at cwire=0.3e-15` |
+
+Every run is on the schematic of commit 01a2034, whose circuits were unchanged in the working tree used (circuits/horvek_stage.sp with md5 c4dee048e7497f4367d527593165c115). The CPU is the run's own figure cpu_s on one worker.
 
 ### Stacked stage
 
@@ -87,3 +147,5 @@ The phase buffer's delay from tap 4 to phase4, with 20 fF and one detector load 
 ## CPU
 
 A corner takes 430 to 560 CPU seconds in the runs above, against a budget of 600. A seed costs two or three short runs of 1.2 ns (about 5 s each) and one check run of 2.35 ns (about 8 s), and the nominal line about 40 s. A seed that needs a second check adds about 8 s, which is why the bench carries the nominal line's offset between short runs and checks (20 second checks and 764 s on the stacked stage without it).
+
+On the matched stage the bench at ss and 0 C took 605 CPU seconds (run m1). The range mode takes 227 to 561 CPU seconds a corner (runs r1 to r7). It makes one run for each end of each seed, and up to 17 more a corner for seeds whose line is over 10% from the nominal one, which is why it is not part of the bench.
