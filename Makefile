@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/horvek.toml
 
-.PHONY: all build loop test pytest signoff pending plots delayline bias divider sense pump pfd tuning harmonic model agreement mismatch mismatch-range rtl behavioural clean crossings wire2
+.PHONY: all build loop test pytest signoff pending plots delayline bias divider sense pump pfd tuning harmonic model agreement mismatch mismatch-range rtl flow plots-flow behavioural clean crossings wire2
 
 all: build loop
 
@@ -42,6 +42,13 @@ model agreement: build
 
 rtl:
 	signoff sim $(CONFIG) rtl
+
+flow:
+	signoff sim $(CONFIG) flow
+
+# the routed logic's picture, from the flow's own image step
+plots-flow:
+	bash flow/run.sh build/flow && cp build/flow/logic_routed.png plots/logic_routed.png
 
 behavioural:
 	cd $$(mktemp -d) && ngspice -b $(CURDIR)/benches/behavioural/loop_behavioural.sp
