@@ -367,12 +367,12 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
    * - V2
      - The flow constrained clk_logic at 500 MHz, but it runs at 600 MHz with a 2.4 GHz reference.
      - serious
-     - @@V2@@
+     - clk_logic is constrained at 600 MHz (1667 ps), its rate with a 2.4 GHz reference.
      - ``flow`` bench rows setup_slow, hold_slow, setup_fast, hold_fast.
    * - V3
      - One input delay for both minimum and maximum hides hold misses between the macro's retiming flops and the logic's clock tree.
      - minor
-     - @@V3@@
+     - The SDC gives separate maximum and minimum delays: 300 and 20 ps on the sense bits, 600 and 20 ps on the bus inputs, and 0 ps minimum on the macro controls, so hold is judged on every input path.
      - ``flow`` bench rows hold_slow and hold_fast.
    * - V4
      - range_lo and range_hi may reach the logic without a retiming flop.
