@@ -8,18 +8,20 @@ Each block's shortest bench at four crossings of process, temperature, supply an
 
 | Figure | Limit | ss, 0 C (r0) | ff, 105 C, 0.665 V (r1) | ss, fast passives (r2) | ff, slow passives (r3) |
 |---|---|---|---|---|---|
-| line_min_ps (row line_reaches_2g4) | at most 416.7 ps | 351.9 (+15.5%) | 221.5 (+46.8%) | 256.3 (+38.5%) | 366.7 (+12.0%) |
-| line_max_ps (row line_reaches_1g6) | at least 625 ps | 678.6 (+8.6%) | 623.8 (-0.2%) | 644.5 (+3.1%) | 1596 (+155.4%) |
-| overlap_min_pct (row band_overlap) | at least 10 % | 62.82 (+528.2%) | 58.95 (+489.5%) | 23.77 (+137.7%) | 81.24 (+712.4%) |
-| dline | | 2.492e-10 to 1.27e-09 | 2.184e-10 to 6.418e-10 | 2.517e-10 to 6.641e-10 | 3.611e-10 to 1.637e-09 |
-| band_2g0 | | 5 to 13 | 14 to 15 | 12 | 3 to 4 |
-| kdl_lo_ps_per_mv | | 0.763 to 1.342 | 0.9502 to 1.018 | 0.5119 to 0.5455 | 1.757 to 2.009 |
-| kdl_mid_ps_per_mv | | 1.047 to 1.807 | 1.022 to 1.053 | 0.5381 to 0.5464 | 2.452 to 2.568 |
-| kdl_hi_ps_per_mv | | 0.8543 to 1.385 | 0.7634 to 0.8677 | 0.4169 to 0.422 | 1.778 to 1.789 |
-| kdl_2g0_ps_per_mv | | 0.8543 to 1.385 | 0.8677 to 0.928 | 0.4169 to 0.5127 | 1.778 to 1.789 |
-| line_vdd_ps_per_mv | | -1.259 to -0.6441 | -0.9949 to -0.9469 | -1.426 to -1.389 | -0.2756 to -0.2198 |
-| res_scale_run | | 0.8 to 1.2 | 0.8 | 0.8 | 1.2 |
-| cap_scale_run | | 0.9 to 1.1 | 0.9 | 0.9 | 1.1 |
+| line_min_ps (row line_reaches_2g4) | at most 416.7 ps | 346.7 (+16.8%) | 218.4 (+47.6%) | 251.7 (+39.6%) | 362.5 (+13.0%) |
+| line_max_ps (row line_reaches_1g6) | at least 625 ps | 1266 (+102.6%) | 636.3 (+1.8%) | 657 (+5.1%) | 1635 (+161.6%) |
+| overlap_min_pct (row band_overlap) | at least 10 % | 76.19 (+661.9%) | 62.04 (+520.4%) | 29.32 (+193.2%) | 82.59 (+725.9%) |
+| dline | | 3.458e-10 to 1.266e-09 | 2.184e-10 to 6.363e-10 | 2.517e-10 to 6.57e-10 | 3.611e-10 to 1.635e-09 |
+| band_2g0 | | 5 | 14 | 12 | 4 |
+| kdl_lo_ps_per_mv | | 1.325 | 1.009 | 0.5251 | 2.009 |
+| kdl_mid_ps_per_mv | | 1.762 | 1.023 | 0.5561 | 2.568 |
+| kdl_hi_ps_per_mv | | 1.333 | 0.7856 | 0.4389 | 1.778 |
+| kdl_2g0_ps_per_mv | | 1.333 | 0.9262 | 0.5248 | 1.778 |
+| line_vdd_ps_per_mv | | -0.6441 | -0.9595 | -1.439 | -0.2756 |
+| res_scale_run | | 1.2 | 0.8 | 0.8 | 1.2 |
+| cap_scale_run | | 1.1 | 0.9 | 0.9 | 1.1 |
+
+The delayline runs r0 to r3 were made on edde855 with the stage's bit 3 load (Ccap3) at 8.3 fF, the stage that is committed with this table. Each figure is from the crossing's own run only, while the other sections, made on d03186d, also took the runs that signoff adds for the project rows' conditions.
 
 ## bias
 
@@ -188,10 +190,10 @@ Each block's shortest bench at four crossings of process, temperature, supply an
 
 | Run | Command | Commit | CPU | Status |
 |---|---|---|---|---|
-| r0 | `signoff sim signoff/horvek.toml delayline --corner ss --at temp=0` | d03186d | 807 s | ran |
-| r1 | `signoff sim signoff/horvek.toml delayline --corner ff --at temp=105 --at vdd=0.665` | d03186d | 616 s | ran |
-| r2 | `signoff sim signoff/horvek.toml delayline --corner ss --at res_scale=0.8 --at cap_scale=0.9` | d03186d | 429 s | ran |
-| r3 | `signoff sim signoff/horvek.toml delayline --corner ff --at res_scale=1.2 --at cap_scale=1.1` | d03186d | 683 s | ran |
+| r0 | `signoff sim signoff/horvek.toml delayline --corner ss --at temp=0` | edde855-dirty | 859 s | ran |
+| r1 | `signoff sim signoff/horvek.toml delayline --corner ff --at temp=105 --at vdd=0.665` | edde855-dirty | 649 s | ran |
+| r2 | `signoff sim signoff/horvek.toml delayline --corner ss --at res_scale=0.8 --at cap_scale=0.9` | edde855-dirty | 508 s | ran |
+| r3 | `signoff sim signoff/horvek.toml delayline --corner ff --at res_scale=1.2 --at cap_scale=1.1` | edde855-dirty | 733 s | ran |
 | r4 | `signoff sim signoff/horvek.toml bias --corner ss --at temp=0` | d03186d | 3 s | ran |
 | r5 | `signoff sim signoff/horvek.toml bias --corner ff --at temp=105 --at vdd=0.665` | d03186d | 3 s | ran |
 | r6 | `signoff sim signoff/horvek.toml bias --corner ss --at res_scale=0.8 --at cap_scale=0.9` | d03186d | 3 s | ran |
