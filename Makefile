@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/horvek.toml
 
-.PHONY: all build loop test pytest signoff pending plots delayline bias divider sense pump pfd tuning harmonic model agreement mismatch mismatch-range rtl flow plots-flow behavioural clean crossings wire2
+.PHONY: all build loop test pytest signoff pending plots delayline bias divider sense pump pfd tuning harmonic model agreement mismatch mismatch-range rtl flow plots-flow loop-logic behavioural clean crossings wire2
 
 all: build loop
 
@@ -13,6 +13,12 @@ build:
 
 loop:
 	signoff sim $(CONFIG) loop --corner tt
+
+# The transistor loop with the RTL in it through d_cosim, outside CI for its CPU time
+loop-logic:
+	cd $$(mktemp -d) && rsync -a --exclude build --exclude spec $(CURDIR)/ tree/ && cd tree && \
+	sed -i 's|command = "python3 -m horvek.loopbench"$$|command = "python3 -m horvek.loopbench --logic"|' $(CONFIG) && \
+	signoff sim $(CONFIG) loop --corner $(or $(CORNER),tt)
 
 test: build pytest signoff
 

@@ -6,6 +6,7 @@ import argparse
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -53,8 +54,24 @@ CLOSING_LEVEL = 2
 # a settled loop moves less than this over the static window
 SETTLED_PP_PS = 3.0
 PROBES = ["v(ref)", "v(xdut.buf0)", "v(phase8)", "v(xdut.vctrl)", "v(clk_logic)", "v(s2)", "v(s3)", "v(s5)", "v(s8)",
-          "v(early)", "v(late)", "v(range_lo)", "v(range_hi)", "i(vdd)"]
+          "v(early)", "v(late)", "v(range_lo)", "v(range_hi)", "v(preset)", "v(arm)", "i(vdd)"]
+LOGIC_PROBES = ["v(band0)", "v(band1)", "v(band2)", "v(band3)", "v(locked)", "v(search_fail)"]
 LOCK_BITS = {"s2": 0, "s3": 0, "s5": 1, "early": 0, "late": 0, "range_lo": 0, "range_hi": 0}
+
+# the logic in the loop: horvek_ctrl in Icarus under d_cosim, clocked by the macro's clk_logic
+LOGIC_WRAPPER = ROOT / "benches" / "loop_logic.sv"
+# Four logic cycles keep range_hi from stepping the band while vctrl leaves the 0.64 vdd closing
+# tap. In this bench's default run at tt (band 8) range_hi read 1 on the first two samples after
+# the release, and two in a row after the settle count are a step.
+LOGIC_SETTLE = 4
+# the logic releases the preset about 45 clk_logic rises (180 reference cycles) after time 0
+RELEASE_POLL_FROM = 150
+RELEASE_POLLS = 60
+# the run waits for the logic's lock too, which comes 12 logic cycles after the release at best
+LOGIC_SETTLE_CAP = 80
+LOGIC_OUTPUTS = ["band0", "band1", "band2", "band3", "preset", "level0", "level1", "arm", "locked", "search_fail"]
+LOGIC_INPUTS = ["clk_logic", "s2", "s3", "s5", "s8", "early", "late", "range_lo", "range_hi"]
+MACRO_INPUTS = ["band0", "band1", "band2", "band3", "preset", "level0", "level1", "arm"]
 
 
 def band_params(band: int) -> str:
@@ -147,6 +164,71 @@ def search(folder, header, netlist, vdd):
     return band, trials
 
 
+def compile_logic(folder: Path, band: int) -> Path:
+    """horvek_ctrl and its bench wrapper for d_cosim, with the band and settle count built in."""
+    if shutil.which("iverilog") is None:
+        sys.exit("loopbench: iverilog not found; the loop bench runs the logic in Icarus")
+    compiled = folder / "loop_logic.vvp"
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        sys.exit("loopbench: no logic sources under rtl/")
+    command = ["iverilog", "-g2012", "-o", str(compiled), f"-Phorvek_loop_logic.FORCED_BAND={band}",
+               f"-Phorvek_loop_logic.SETTLE={LOGIC_SETTLE}", "-s", "horvek_loop_logic",
+               str(LOGIC_WRAPPER), *map(str, sources)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    (folder / "loop_logic.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not compiled.exists():
+        sys.exit(f"loopbench: iverilog failed on the loop logic; see {folder / 'loop_logic.log'}")
+    return compiled
+
+
+def logic_core(vdd: float, compiled: Path) -> str:
+    """horvek_ctrl under d_cosim with its bridges; it reads clk_logic and the sense bits and drives logic_* nets."""
+    inputs = " ".join("digital_" + name for name in LOGIC_INPUTS)
+    outputs = " ".join("digital_" + name for name in LOGIC_OUTPUTS)
+    driven = " ".join("logic_" + name for name in MACRO_INPUTS)
+    return f"""* the logic: horvek_ctrl in Icarus, clocked by clk_logic
+.model loop_logic d_cosim simulation="ivlng" sim_args=["{compiled}"] delay=20p
+Alogic [{inputs}]
++ [{outputs}] loop_logic
+
+* Bridges at the logic boundary only. Every delay is set because XSPICE defaults to 1 ns.
+.model logic_in adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p
+.model logic_out dac_bridge out_low=0 out_high={vdd:g} t_rise=20p t_fall=20p
+Ain [{" ".join(LOGIC_INPUTS)}] [{inputs}] logic_in
+Aout [{outputs}]
++ [{driven} locked search_fail] logic_out
+Rprobe_locked locked 0 1e9
+Rprobe_search_fail search_fail 0 1e9
+"""
+
+
+def logic_block(vdd: float, compiled: Path) -> str:
+    """The logic, the drivers into the macro pins and the loads on what it reads."""
+    drivers = "\n".join(f"Xdrive_{name} logic_{name} {name} vlogic 0 horvek_bench_driver" for name in MACRO_INPUTS)
+    loads = "\n".join(f"Cflop_{name} {name} 0 0.6f\nCw_{name} {name} 0 {{cwire}}" for name in LOGIC_INPUTS)
+    return f"""{logic_core(vdd, compiled)}
+* logic supply, kept off vdd so power_mw counts the macro alone
+vlogic vlogic 0 {vdd}
+
+* every macro input seen through an inverter pair
+.subckt horvek_bench_driver in out vlogic vss
+* first stage small, the bridge's edge needs no gain
+Np1 mid in vlogic vlogic pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+Nn1 mid in vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+* four fins, a logic flop's output stage, for the band switch gates along the line
+Np2 out mid vlogic vlogic pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
+Nn2 out mid vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
+Cw1 mid vss {{cwire}}
+Cw2 out vss {{cwire}}
+.ends horvek_bench_driver
+{drivers}
+
+* a flop input on every macro output that the logic reads (0.6 fF, about an ASAP7 flop's D or clock pin)
+{loads}
+"""
+
+
 def first_settle_check() -> float:
     """Half a cycle after the first reference edge that follows the release."""
     return FIRST_EDGE + PERIOD / 2 + PERIOD * float(np.ceil((RELEASE_AT - FIRST_EDGE) / PERIOD))
@@ -154,6 +236,17 @@ def first_settle_check() -> float:
 
 def macro_netlist(title, header, netlist, vdd, band, period, level, arm_at, release_at, ripple=False) -> str:
     """The whole macro with the logic's flops as sources: band held, vctrl preset to a ladder tap, armed, then released."""
+    controls = f"""* the logic's flops
+{band_levels(band, vdd)}
+vl0 level0 0 {vdd * (level & 1):g}
+vl1 level1 0 {vdd * (level >> 1 & 1):g}
+varm arm 0 pwl(0 0 {arm_at:g} 0 {arm_at + 20e-12:g} {vdd})
+vpre preset 0 pwl(0 {vdd} {release_at:g} {vdd} {release_at + 20e-12:g} 0)"""
+    return macro_with(title, header, netlist, vdd, period, controls, ripple)
+
+
+def macro_with(title, header, netlist, vdd, period, controls, ripple=False) -> str:
+    """The whole macro with its reference, supply and receiver loads; controls drives band, level, arm and preset."""
     if ripple:
         # the sine's 1 s delay keeps the ripple off until the control block moves it
         supply = (f"* supply, its 10 mV pk-pk 50 MHz ripple started by the control block after the static window\n"
@@ -170,12 +263,7 @@ def macro_netlist(title, header, netlist, vdd, band, period, level, arm_at, rele
 vin ref_src 0 pulse(0 {vdd} {FIRST_EDGE:g} 15p 15p {period / 2 - 15e-12:g} {period:g})
 Rin ref_src ref 200
 
-* the logic's flops
-{band_levels(band, vdd)}
-vl0 level0 0 {vdd * (level & 1):g}
-vl1 level1 0 {vdd * (level >> 1 & 1):g}
-varm arm 0 pwl(0 0 {arm_at:g} 0 {arm_at + 20e-12:g} {vdd})
-vpre preset 0 pwl(0 {vdd} {release_at:g} {vdd} {release_at + 20e-12:g} 0)
+{controls}
 
 Xdut ref phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 clk_logic band0 band1 band2 band3
 + preset level0 level1 arm s2 s3 s5 s8 early late range_lo range_hi vdd 0 horvek_dll
@@ -185,18 +273,42 @@ Xdut ref phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 clk_logic band0
 """
 
 
-def loop_deck(folder, header, netlist, vdd, band) -> Path:
+def loop_deck(folder, header, netlist, vdd, band, logic=None) -> Path:
+    """The closed-loop deck. With logic (a compiled loop_logic.vvp) horvek_ctrl drives the macro, else sources do."""
     deck = folder / "loop.sp"
-    probes = " ".join(PROBES)
-    first_check = first_settle_check()
+    probes = " ".join(PROBES + (LOGIC_PROBES if logic else []))
+    if logic:
+        first_check = FIRST_EDGE + PERIOD / 2 + RELEASE_POLL_FROM * PERIOD
+        cap = LOGIC_SETTLE_CAP
+        title = f"Horvek closed loop, band {band}, run by the logic from reset"
+        controls = logic_block(vdd, logic)
+        lock_test = """  let locked_now = -1
+  meas tran locked_now find v(locked) at=$&check
+  if locked_now lt -0.5
+    echo "Error: locked not read at settle cycle $&cycle"
+    quit
+  end
+  let waiting = 0
+  if locked_now lt half
+    let waiting = 1
+  end"""
+    else:
+        first_check = first_settle_check()
+        cap = SETTLE_CAP
+        title = f"Horvek closed loop, band {band}, from the fast edge, armed"
+        controls = None
+        lock_test = "  let waiting = 0"
     ripple_time = RIPPLE_LEAD + RIPPLE_TIME if RIPPLE else 0.0
-    longest = first_check + (SETTLE_CAP + STATIC_CYCLES) * PERIOD + ripple_time + 1e-9
+    longest = first_check + (RELEASE_POLLS + cap + STATIC_CYCLES) * PERIOD + ripple_time + 1e-9
     if RIPPLE:
         ripple_start = f"alter @vdd[sin] = [ {vdd} 5m 50meg $&ripple_from 0 0 ]"
     else:
         ripple_start = "* no ripple in this run"
-    title = f"Horvek closed loop, band {band}, from the fast edge, armed"
-    deck.write_text(f"""{macro_netlist(title, header, netlist, vdd, band, PERIOD, CLOSING_LEVEL, ARM_AT, RELEASE_AT, True)}
+    if controls is None:
+        macro = macro_netlist(title, header, netlist, vdd, band, PERIOD, CLOSING_LEVEL, ARM_AT, RELEASE_AT, True)
+    else:
+        macro = macro_with(title, header, netlist, vdd, PERIOD, controls, True)
+    deck.write_text(f"""{macro}
 .control
 set wr_vecnames
 set wr_singlescale
@@ -205,16 +317,46 @@ let period = {PERIOD:g}
 let half = {vdd / 2:g}
 let tolerance = {SETTLE_STEP_PS * 1e-12:g}
 let check = {first_check:g}
+let polls = 0
+let closed = 0
 let cycle = 0
 let quiet = 0
 let settled = 0
 let previous = 0
 
-* Settling. The run stops half a cycle after each reference edge, reads the error of the
-* last phase8 edge against the buffered reference one period earlier, and goes on.
+* Release. The run stops half a cycle after each reference edge until the preset reads low at
+* that edge, so the first settle check follows the first reference edge of the closed loop.
+* A released preset can read a few uV below ground, so only the -1 left by a failed meas is an error.
 stop when time > $&check
 tran {STEP} {longest:g} 0 {STEP}
-while (settled = 0) & (cycle lt {SETTLE_CAP})
+while (closed = 0) & (polls lt {RELEASE_POLLS})
+  let preset_at = -1
+  let edge_at = check - 0.5*period
+  meas tran preset_at find v(preset) at=$&edge_at
+  if preset_at lt -0.5
+    echo "Error: preset not read at poll $&polls"
+    quit
+  end
+  if preset_at lt half
+    let closed = 1
+  else
+    let polls = polls + 1
+    let check = check + period
+    delete all
+    stop when time > $&check
+    resume
+  end
+end
+if closed = 0
+  echo "Error: the preset was still high after $&polls polls"
+  quit
+end
+echo "release_check_run = $&check"
+
+* Settling. The run stops half a cycle after each reference edge, reads the error of the
+* last phase8 edge against the buffered reference one period earlier, and goes on. A line that
+* stops passing edges repeats its last error, so a cycle without a new phase8 edge is not quiet.
+while (settled = 0) & (cycle lt {cap})
   let fb_edge = -1
   let ref_edge = -1
   meas tran fb_edge when v(phase8)=$&half rise=LAST
@@ -226,12 +368,17 @@ while (settled = 0) & (cycle lt {SETTLE_CAP})
   end
   let error = fb_edge - ref_edge - period
   echo "cycle_error $&cycle $&error"
-  if (cycle gt 0) & (abs(error - previous) lt tolerance)
+  let stalled = 0
+  if fb_edge lt check - 2*period
+    let stalled = 1
+  end
+  if (cycle gt 0) & (stalled = 0) & (abs(error - previous) lt tolerance)
     let quiet = quiet + 1
   else
     let quiet = 0
   end
-  if quiet ge {SETTLE_QUIET}
+{lock_test}
+  if (quiet ge {SETTLE_QUIET}) & (waiting = 0)
     let settled = 1
   else
     let previous = error
@@ -264,7 +411,7 @@ wrdata loop.dat {probes}
 def run_marks(text: str) -> dict:
     """The settling decision that the loop deck printed."""
     marks = {}
-    for name in ("settled_run", "settle_cycle_run", "static_from_run", "ripple_from_run"):
+    for name in ("release_check_run", "settled_run", "settle_cycle_run", "static_from_run", "ripple_from_run"):
         found = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
         if len(found) != 1:
             raise ValueError(f"the loop run printed {name} {len(found)} times, once expected")
@@ -287,6 +434,48 @@ def bits_at_lock(t, waves, vdd, start, stop):
     return read
 
 
+def logic_events(t, waves, vdd, probe_at):
+    """When the logic closed the loop and set locked, and what it drove at probe_at (the end of the static window)."""
+    falls = measure.crossings(t, waves["v(preset)"], vdd / 2, "fall", minimum=0)
+    if len(falls) == 0:
+        raise ValueError("preset never fell: the logic did not close the loop")
+    release = float(falls[0])
+    arms = measure.crossings(t, waves["v(arm)"], vdd / 2, "rise", minimum=0)
+    if len(arms) == 0 or arms[0] > release:
+        raise ValueError("arm did not rise before the preset was released")
+    read = {}
+    for name in ("locked", "search_fail", "band0", "band1", "band2", "band3"):
+        level = float(np.interp(probe_at, t, waves[f"v({name})"]))
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise ValueError(f"{name} sits between the rails at {probe_at:.4g} s: {level:.3f} V")
+        read[name] = int(level > vdd / 2)
+    rises = measure.crossings(t, waves["v(locked)"], vdd / 2, "rise", minimum=0)
+    rises = rises[rises > release]
+    return {
+        "release": release,
+        "arm": float(arms[0]),
+        "closes": len(falls),
+        "lock": float(rises[0]) if len(rises) else None,
+        "locked": read["locked"],
+        "search_fail": read["search_fail"],
+        "band": sum(read[f"band{bit}"] << bit for bit in range(4)),
+    }
+
+
+def record_agrees(record_time, run_check, period, waited=False) -> bool:
+    """Whether the record settled at the phase8 edge that the run's settling check read, a cycle either way.
+
+    The run reads the edge about half a period before its check. When the run also waited for
+    the logic's lock, the record may settle any time before.
+    """
+    if record_time is None:
+        return False
+    offset = record_time - (run_check - period / 2)
+    if waited:
+        return offset <= 1.5 * period
+    return abs(offset) <= 1.5 * period
+
+
 def forced_run(band: int, frequency: float) -> None:
     """A forced band at another reference frequency, without the ripple part (a make target, not a row)."""
     global PERIOD, RIPPLE
@@ -298,6 +487,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--band", type=int, help="force this band and skip the search")
     parser.add_argument("--freq-ghz", type=float, help="reference frequency, with --band")
+    parser.add_argument("--logic", action="store_true",
+                        help="run horvek_ctrl from reset in the loop (d_cosim), forced to the band, instead of sources")
     args = parser.parse_args()
     if args.freq_ghz is not None and args.band is None:
         parser.error("--freq-ghz needs --band; the search runs at 2.0 GHz only")
@@ -310,26 +501,32 @@ def main():
         for trial, delay in trials:
             print(f"search_band{trial}_ps = {delay * 1e12:.2f}")
     print(f"band = {band}")
+    logic = compile_logic(folder, band) if args.logic else None
 
-    marks = run_marks(run_ngspice(loop_deck(folder, header, netlist, vdd, band)))
-    t, waves = measure.read_ngspice_wrdata(folder / "loop.dat", PROBES)
+    marks = run_marks(run_ngspice(loop_deck(folder, header, netlist, vdd, band, logic)))
+    t, waves = measure.read_ngspice_wrdata(folder / "loop.dat", PROBES + (LOGIC_PROBES if logic else []))
 
     ref_edges = measure.edge_times(t, waves["v(xdut.buf0)"], vdd, "rise")
     fb_edges = measure.edge_times(t, waves["v(phase8)"], vdd, "rise")
     fb_times, errors = measure.phase_error(ref_edges, fb_edges, PERIOD)
-    after = fb_times > RELEASE_AT
+    releases = measure.crossings(t, waves["v(preset)"], vdd / 2, "fall", minimum=0)
+    if len(releases) == 0:
+        raise SystemExit("loopbench: the preset was never released")
+    after = fb_times > releases[0]
     if not np.any(after):
         raise SystemExit("loopbench: no phase8 edge after the preset was released")
     opening = errors[after][0]
 
     # The record must agree with the settling decision taken during the run. One cycle either
     # way is allowed, because a step right at the threshold can read differently in the two.
+    # They are compared in time, because a line that stalls leaves cycles without a phase8 edge.
     settled = bool(marks["settled_run"])
     settle_cycle = int(marks["settle_cycle_run"])
-    checked = errors[fb_times > first_settle_check() - PERIOD]
-    found = measure.settle_cycle(checked, SETTLE_STEP_PS * 1e-12, SETTLE_QUIET)
-    if settled and (found is None or abs(found - settle_cycle) > 1):
-        raise SystemExit(f"loopbench: the run settled at cycle {settle_cycle}, the record at {found}")
+    after_check = fb_times > marks["release_check_run"] - PERIOD
+    found = measure.settle_cycle(errors[after_check], SETTLE_STEP_PS * 1e-12, SETTLE_QUIET)
+    found_time = None if found is None else fb_times[after_check][found]
+    if settled and not record_agrees(found_time, marks["static_from_run"], PERIOD, waited=bool(logic)):
+        raise SystemExit(f"loopbench: the run settled at cycle {settle_cycle}, the record at edge {found}")
 
     static_from = marks["static_from_run"]
     static_to = static_from + STATIC_CYCLES * PERIOD
@@ -343,6 +540,11 @@ def main():
     bits = bits_at_lock(t, waves, vdd, static_from, static_to)
     bits_ok = all(np.all(bits[name][-4:] == value) for name, value in LOCK_BITS.items())
     locked = int(settled and wander * 1e12 < SETTLED_PP_PS and bits_ok)
+
+    events = None
+    if logic:
+        events = logic_events(t, waves, vdd, static_to)
+        locked = int(locked and events["locked"] and not events["search_fail"] and events["closes"] == 1)
 
     power = measure.power_mw(t, waves["i(vdd)"], vdd, static_from, static_to)
 
@@ -367,6 +569,13 @@ def main():
     for name in LOCK_BITS:
         print(f"{name}_at_lock = {int(bits[name][-1])}")
     print(f"vctrl_at_lock_frac = {vctrl / vdd:.4f}")
+    if events:
+        print(f"release_ns = {events['release'] * 1e9:.2f}")
+        print(f"logic_closes = {events['closes']}")
+        print(f"lock_time_ns = {(events['lock'] - events['release']) * 1e9 if events['lock'] else -1:.2f}")
+        print(f"rtl_locked = {events['locked']}")
+        print(f"rtl_search_fail = {events['search_fail']}")
+        print(f"rtl_band = {events['band']}")
     print(f"locked = {locked}")
     print(f"power_mw = {power:.4f}")
     if jitter is not None:

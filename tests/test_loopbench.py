@@ -1,9 +1,15 @@
-"""The loop bench's own decisions: the band search and the reading of the sense bits."""
+"""The loop bench's own decisions: the band search, the reading of the sense bits and of the logic."""
+
+import shutil
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from horvek import loopbench
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 VDD = 0.7
 
@@ -98,7 +104,7 @@ def test_missing_bit_fails():
 
 
 def loop_log(**overrides):
-    marks = {"settled_run": "1", "settle_cycle_run": "14", "static_from_run": "9.45E-09", "ripple_from_run": "1.745E-08"}
+    marks = {"release_check_run": "2.45E-09", "settled_run": "1", "settle_cycle_run": "14", "static_from_run": "9.45E-09", "ripple_from_run": "1.745E-08"}
     marks.update(overrides)
     lines = ["cycle_error 0 -2.7E-11"] + [f"{name} = {value}" for name, value in marks.items() if value is not None]
     return "\n".join(lines) + "\n"
@@ -106,13 +112,14 @@ def loop_log(**overrides):
 
 def test_run_marks_read_the_settling_decision():
     marks = loopbench.run_marks(loop_log())
+    assert marks["release_check_run"] == pytest.approx(2.45e-9)
     assert marks["settled_run"] == 1
     assert marks["settle_cycle_run"] == 14
     assert marks["static_from_run"] == pytest.approx(9.45e-9)
     assert marks["ripple_from_run"] - marks["static_from_run"] == pytest.approx(16 * 500e-12)
 
 
-@pytest.mark.parametrize("overrides", [{"static_from_run": None}, {"settled_run": "yes"}])
+@pytest.mark.parametrize("overrides", [{"static_from_run": None}, {"settled_run": "yes"}, {"release_check_run": None}])
 def test_run_marks_reject_a_missing_or_garbled_mark(overrides):
     with pytest.raises(ValueError):
         loopbench.run_marks(loop_log(**overrides))
@@ -171,3 +178,171 @@ def test_loop_and_agreement_decks_share_the_macro(tmp_path, monkeypatch):
     assert len(shared) == 15
     for line in shared:
         assert line in loop
+    logic = loopbench.loop_deck(tmp_path, corner.header, corner.netlist, VDD, 10, tmp_path / "logic.vvp").read_text()
+    for line in shared:
+        assert line in logic or line.startswith("vb")
+
+
+# the logic in the loop
+
+def test_logic_deck_drives_every_macro_input_through_a_driver(tmp_path):
+    deck = loopbench.loop_deck(tmp_path, tmp_path / "h", tmp_path / "n", VDD, 10, tmp_path / "logic.vvp").read_text()
+    assert not any(line.split()[0] in ("vb0", "vl0", "vl1", "varm", "vpre") for line in deck.splitlines() if line.strip())
+    for name in loopbench.MACRO_INPUTS:
+        assert f"Xdrive_{name} logic_{name} {name} vlogic 0 horvek_bench_driver" in deck
+    for name in loopbench.LOGIC_INPUTS:
+        assert f"Cflop_{name} {name} 0 0.6f" in deck
+    assert f'sim_args=["{tmp_path / "logic.vvp"}"] delay=20p' in deck
+    assert "rise_delay=1p fall_delay=1p" in deck and "t_rise=20p t_fall=20p" in deck
+    assert "vlogic vlogic 0 0.7" in deck
+    assert "find v(locked)" in deck
+    # a released preset reads a few uV below ground; only the -1 of a failed meas is an error
+    assert "if preset_at lt -0.5" in deck and "if locked_now lt -0.5" in deck
+
+
+def logic_record(preset_fall=90e-9, arm_rise=88e-9, lock_rise=114e-9, lock_fall=None, band=10, fail=0):
+    """Logic pins as the loop deck records them: preset from 2 ns, arm, locked, band bits and search_fail."""
+    t = np.arange(0, 140e-9, 10e-12)
+
+    def step(rise, fall=None):
+        wave = np.where(t >= rise, VDD, 0.0)
+        if fall is not None:
+            wave[t >= fall] = 0.0
+        return wave
+
+    waves = {"v(preset)": step(2e-9, preset_fall), "v(arm)": step(arm_rise),
+             "v(locked)": step(lock_rise, lock_fall) if lock_rise else np.zeros_like(t),
+             "v(search_fail)": np.full_like(t, VDD * fail)}
+    for bit in range(4):
+        waves[f"v(band{bit})"] = np.full_like(t, VDD * ((band >> bit) & 1))
+    return t, waves
+
+
+def test_logic_events_known_answer():
+    t, waves = logic_record()
+    events = loopbench.logic_events(t, waves, VDD, 130e-9)
+    assert events["release"] == pytest.approx(90e-9, abs=10e-12)
+    assert events["arm"] == pytest.approx(88e-9, abs=10e-12)
+    assert events["lock"] - events["release"] == pytest.approx(24e-9, abs=20e-12)
+    assert events["locked"] == 1 and events["search_fail"] == 0
+    assert events["band"] == 10
+    assert events["closes"] == 1
+
+
+def test_logic_events_lock_lost_before_the_probe():
+    t, waves = logic_record(lock_fall=120e-9, band=5)
+    events = loopbench.logic_events(t, waves, VDD, 130e-9)
+    assert events["locked"] == 0
+    assert events["lock"] == pytest.approx(114e-9, abs=10e-12)
+    assert events["band"] == 5
+
+
+def test_logic_events_never_locked():
+    t, waves = logic_record(lock_rise=None, fail=1)
+    events = loopbench.logic_events(t, waves, VDD, 130e-9)
+    assert events["lock"] is None and events["locked"] == 0 and events["search_fail"] == 1
+
+
+def test_logic_events_count_a_second_close():
+    t, waves = logic_record()
+    waves["v(preset)"][(t >= 100e-9) & (t < 104e-9)] = VDD
+    assert loopbench.logic_events(t, waves, VDD, 130e-9)["closes"] == 2
+
+
+@pytest.mark.parametrize("change", ["no_release", "late_arm", "mid_rail", "missing"])
+def test_logic_events_fail_on_a_bad_record(change):
+    t, waves = logic_record(arm_rise=92e-9 if change == "late_arm" else 88e-9)
+    if change == "no_release":
+        waves["v(preset)"] = np.where(t >= 2e-9, VDD, 0.0)
+    if change == "mid_rail":
+        waves["v(locked)"][t >= 125e-9] = VDD / 2
+    if change == "missing":
+        del waves["v(search_fail)"]
+    with pytest.raises((ValueError, KeyError)):
+        loopbench.logic_events(t, waves, VDD, 130e-9)
+
+
+def test_compile_logic_without_iverilog_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(loopbench.shutil, "which", lambda name: None)
+    with pytest.raises(SystemExit):
+        loopbench.compile_logic(tmp_path, 8)
+
+
+def test_compile_logic_garbled_wrapper_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(loopbench, "LOGIC_WRAPPER", CASES / "loop_logic_garbled.sv")
+    with pytest.raises(SystemExit):
+        loopbench.compile_logic(tmp_path, 8)
+
+
+needs_tools = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("ngspice") is None,
+                                 reason="iverilog and ngspice are needed")
+
+
+def run_logic_alone(folder, band, bits):
+    """The compiled logic under d_cosim with ideal bits, clk_logic rising at 1 ns and every 2 ns after."""
+    compiled = loopbench.compile_logic(folder, band)
+    sources = "\n".join(f"v{name} {name} 0 {VDD * bits.get(name, 0):g}" for name in loopbench.LOGIC_INPUTS[1:])
+    outputs = [f"logic_{name}" for name in loopbench.MACRO_INPUTS] + ["locked", "search_fail"]
+    (folder / "alone.sp").write_text(f"""* logic alone
+vclk clk_logic 0 pulse(0 {VDD} 1n 20p 20p 0.98n 2n)
+{sources}
+{loopbench.logic_core(VDD, compiled)}
+.control
+tran 10p 80n
+wrdata alone.dat {" ".join(f"v({name})" for name in outputs)}
+.endc
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", "alone.sp"], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    data = np.loadtxt(folder / "alone.dat")
+    return data[:, 0], {name: data[:, 2 * k + 1] for k, name in enumerate(outputs)}
+
+
+def first_time(t, wave, high=True):
+    hits = np.flatnonzero((wave > VDD / 2) == high)
+    return t[hits[0]] if len(hits) else None
+
+
+@needs_tools
+def test_logic_alone_long_band_fails_at_the_search_tap(tmp_path):
+    # s5 without s8 reads long, so the forced band fails its first check, 12 logic cycles after
+    # the search tap is set on the twelfth clk_logic rise (23 ns)
+    t, out = run_logic_alone(tmp_path, 10, {"s5": 1})
+    assert first_time(t, out["logic_band3"]) < 3e-9
+    assert first_time(t, out["logic_band1"]) == pytest.approx(23e-9, abs=0.1e-9)
+    assert first_time(t, out["logic_band0"]) is None and first_time(t, out["logic_band2"]) is None
+    assert first_time(t, out["logic_level1"]) == pytest.approx(23e-9, abs=0.1e-9)
+    assert first_time(t, out["search_fail"]) == pytest.approx(47e-9, abs=0.1e-9)
+    assert first_time(t, out["logic_arm"]) is None
+
+
+@needs_tools
+def test_logic_alone_short_band_fails_at_the_slow_edge(tmp_path):
+    # every bit low reads short at both taps: the slow-edge check fails 12 cycles later
+    t, out = run_logic_alone(tmp_path, 6, {})
+    assert first_time(t, out["search_fail"]) == pytest.approx(71e-9, abs=0.1e-9)
+    level0_low = first_time(t[t > 23.5e-9], out["logic_level0"][t > 23.5e-9], high=False)
+    assert level0_low is None or level0_low > 46e-9
+    # reset band 8, then the forced band 6 from the twelfth rise
+    assert first_time(t, out["logic_band0"]) is None
+    assert first_time(t, out["logic_band1"]) == pytest.approx(23e-9, abs=0.1e-9)
+    assert first_time(t, out["logic_band2"]) == pytest.approx(23e-9, abs=0.1e-9)
+    assert first_time(t[t > 3e-9], out["logic_band3"][t > 3e-9], high=False) == pytest.approx(23e-9, abs=0.1e-9)
+
+
+# the record against the run's settling decision
+
+@pytest.mark.parametrize("shift, waited, agrees", [
+    (0.0, False, True), (1.0, False, True), (-1.0, False, True), (2.0, False, False), (-2.0, False, False),
+    (-6.0, True, True), (2.0, True, False)])
+def test_record_agrees_within_a_cycle(shift, waited, agrees):
+    period = 500e-12
+    check = 20e-9
+    record = check - period / 2 + shift * period
+    assert loopbench.record_agrees(record, check, period, waited) is agrees
+
+
+def test_record_that_never_settled_disagrees():
+    assert not loopbench.record_agrees(None, 20e-9, 500e-12)
+    assert not loopbench.record_agrees(None, 20e-9, 500e-12, waited=True)
