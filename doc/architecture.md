@@ -23,7 +23,7 @@ The reference enters through an input buffer and a dummy stage, so stage 1 sees 
 
 Each stage is two identical current-starved inverters, NMOS and PMOS starved, with switched MOS loads on both outputs. Each starving device is a stack of two equal lvt devices in series, which runs nearer strong inversion than a single device at the stage current, so its threshold mismatch moves the current less. A third device in the stack left it in triode at ss. The stage's input switches are 18-fin slvt, so they take little of the stacks' headroom. Four band bits switch binary-weighted capacitors, so band 0 is fastest and band 15 slowest. Every bit's load is an explicit capacitor behind its own switch, including bit 0, whose capacitor is about as large as its switch's node and wire together. The bits are sized so the steps are even at the normal wire load.
 
-The bias generator sums two currents in a wide PMOS diode and copies the sum into the two stack diodes that are vbn and vbp. The fixed leg is a mirror of the beta-multiplier. The control leg is a differential pair of slvt devices with a resistor between their sources and a half tail, mirrored from the beta-multiplier, under each source. The tail is about twice the fixed leg. One gate is vctrl and the other a reference at 0.5 vdd, taken from a divider inside the bias generator and filtered at about 0.5 MHz. The vctrl side's drain feeds the sum, and the other side's drain goes to vdd. Higher vctrl means more current and less delay. The vctrl device has an eighth of the reference device's fins, so the pair balances above 0.5 vdd, and its gain leans toward the fast edge of the window, where the delay falls as the inverse square of the current and the stacks lose headroom. This keeps the delay gain within about 30% across the window.
+The bias generator sums two currents in a wide PMOS diode and copies the sum into the two stack diodes that are vbn and vbp. The fixed leg is a mirror of the beta-multiplier. nbias reaches the fixed leg and the tails through an RC low-pass with its pole near 1 MHz (about 80 kohm, and 2 pF to vss at the mirrors' sources), because nbias only sets currents and the beta-multiplier's thermal noise, common to every stage, was the largest share of the random-jitter estimate. The filter is outside the loop's path, so the loop gain does not change, and its time constant of about 0.16 us settles twelve times over in the 2 us reset hold. The resistor is small enough that gate leakage through it moves the mirrors' gate by under 0.4 mV. The control leg is a differential pair of slvt devices with a resistor between their sources and a half tail, mirrored from the beta-multiplier, under each source. The tail is about twice the fixed leg. One gate is vctrl and the other a reference at 0.5 vdd, taken from a divider inside the bias generator and filtered at about 0.5 MHz. The vctrl side's drain feeds the sum, and the other side's drain goes to vdd. Higher vctrl means more current and less delay. The vctrl device has an eighth of the reference device's fins, so the pair balances above 0.5 vdd, and its gain leans toward the fast edge of the window, where the delay falls as the inverse square of the current and the stacks lose headroom. This keeps the delay gain within about 30% across the window.
 
 The sum is folded because the stack diodes need about 0.5 V of gate drive at ss. With the pair's drain on vbp itself, the pair would sit in triode at the closing tap, where every lock starts.
 
@@ -45,7 +45,7 @@ The macro horvek_dll has the ports ref, phase1 to phase8, clk_logic, band0 to ba
 |---|---|---|---|
 | Input buffer | horvek_inbuf | ref, ref_line, vdd, vss | two inverters into stage 0 |
 | Beta-multiplier | horvek_bmr | nbias, vdd, vss | 10 uA, start-up leg, starts on 1 us and 100 us supply ramps at every corner and crossing |
-| Bias generator | horvek_bias | vctrl, nbias, vbn, vbp, vdd, vss | fixed leg from the beta-multiplier; control leg a degenerated slvt pair (1 to 8 fins) on two half tails from the beta-multiplier, together about twice the fixed leg, against a 0.5 vdd reference filtered at 0.5 MHz; the sum folded through a PMOS diode into the two stack diodes; vbp decap to vdd, vbn to vss |
+| Bias generator | horvek_bias | vctrl, nbias, vbn, vbp, vdd, vss | fixed leg from the beta-multiplier, nbias filtered at about 1 MHz inside the block; control leg a degenerated slvt pair (1 to 8 fins) on two half tails from the beta-multiplier, together about twice the fixed leg, against a 0.5 vdd reference filtered at 0.5 MHz; the sum folded through a PMOS diode into the two stack diodes; vbp decap to vdd, vbn to vss |
 | Delay stage | horvek_stage | in, out, band0..band3, vbn, vbp, vdd, vss | in its band, 500 ps over eight stages inside the window; starving devices as two-device stacks, 18-fin slvt switches; line range measured on a running line |
 | Phase buffer | horvek_phasebuf | in, out, vdd, vss | inverter chain, even count, into 20 fF plus one detector load, under 20 ps |
 | PFD | horvek_pfd | ref, fb, arm, up, dn, vdd, vss | three-state, NAND reset, reset pulse 30 to 50 ps, arming flop |
@@ -104,18 +104,18 @@ signoff/horvek.toml is one configuration of kind models that includes the locked
 | mismatch | command, 20 seeds, delvtrand sigma 15 mV/sqrt(nfin), 4 workers | spacing_error_ps, duty_min_pct, duty_max_pct; line set to 500 ps by two vctrl runs and a check | 10 min |
 | bias | deck | started, on 1 us and 100 us supply ramps | 1 min |
 | divider | deck | works: divider, sense and retiming at 1.6, 2.0, 2.4 GHz | 1 min |
-| loop | command: picks the band as the search would, then the whole transistor deck with the RTL in the loop (ngspice d_cosim, Icarus), forced to that band | locked, static_error_ps, power_mw, jitter_pp_ps | 15 min, at most 1.5 times the bench with the flops as sources |
+| loop | command: picks the band as the search would, then the whole transistor deck with the logic's flops as sources; with `--logic`, outside CI, the RTL in the loop (ngspice d_cosim, Icarus), forced to that band | locked, static_error_ps, power_mw, jitter_pp_ps | 15 min (about 2.5 times that with `--logic`) |
 | model | command, every block in cell | lock_cycles, lock_cycles_1600, lock_cycles_2400, bandwidth_mhz, bandwidth_min_mhz, bandwidth_max_mhz | 6 min |
 | agreement | command, as model, then a transistor run | step_error_pct | 12 min |
 | noise | command | rj_rms_ps (an estimate) | 4 min |
 | rtl | command, no corners | cases, failures, unknown_outputs | 2 min |
 | flow | command, no corners | drc_violations, unrouted_nets, setup and hold slack at slow and fast | 8 min |
 
-The loop deck runs the RTL itself. A small wrapper around horvek_ctrl releases reset, writes CTRL with force_band and the band that the transistor trials picked, and writes a short settle count, over the register port. The logic then holds mid-rail, presets the closing tap, arms the detector and releases the preset, clocked by the macro's own clk_logic and reading the macro's retimed bits. Its outputs reach the macro through bridges with their delays set explicitly and a driver inverter pair on a supply of its own, so the power row still counts only the macro. loop.locked needs the logic's locked pin as well as a settled error. The loop deck starts at the chosen band from the fast edge, armed, as the logic closes it, and prints the opening phase error. It settles, measures static error and power over 16 cycles, then adds 10 mV pk-pk 50 MHz ripple and, after a 20 ns lead-in, measures the last phase's time-interval error over one ripple period. The phase error is buffered tap 8 against buffered tap 0 plus T, at half swing. The agreement run steps the loop inside, not at the reference: it starts the transistors from the model's lock voltage offset by 25 ps of delay, and compares the error's decay cycle by cycle with the model started the same way. CI runs signoff on 8 cores within 30 minutes.
+With `--logic` the loop bench runs the RTL itself. A small wrapper around horvek_ctrl releases reset, writes CTRL with force_band and the band that the transistor trials picked, and writes a short settle count, over the register port. The logic then holds mid-rail, checks the forced band at both window edges, presets the closing tap, arms the detector and releases the preset, clocked by the macro's own clk_logic and reading the macro's retimed bits. Its outputs reach the macro through bridges with their delays set explicitly and a driver inverter pair on a supply of its own, so the power row still counts only the macro, and locked then needs the logic's locked pin as well as a settled error. That sequence adds about 88 ns of the whole macro before the release, which costs about 2.5 times the CPU of the run with the flops as sources, so the CI bench runs the latter and the `--logic` run is a make target whose results are recorded. The loop deck starts at the chosen band from the fast edge, armed, as the logic closes it, and prints the opening phase error. It settles, measures static error and power over 16 cycles, then adds 10 mV pk-pk 50 MHz ripple and, after a 20 ns lead-in, measures the last phase's time-interval error over one ripple period. The phase error is buffered tap 8 against buffered tap 0 plus T, at half swing. The agreement run steps the loop inside, not at the reference: it starts the transistors from the model's lock voltage offset by 25 ps of delay, and compares the error's decay cycle by cycle with the model started the same way. CI runs signoff on 8 cores within 30 minutes.
 
 Outside CI, make targets run each block's shortest bench at ss and 0 C, at ff and 105 C at 0.665 V, and with the passives against the transistors (res_scale and cap_scale swapped), and rerun every bench with cwire doubled to report how each margin moves.
 
-The flow bench runs the kit's stock OpenROAD flow scripts on horvek_ctrl for asap7 by one short script: clk_logic at 500 MHz, the retimed inputs and the register port constrained as flops on clk_logic launch them, the outputs as the macro and the bus take them, slow and fast corners with a 5% derate. It prints routing violations, unrouted nets and the worst setup and hold slack at each corner of the routed block. The noise bench finds its own lock point, takes the device noise of a stage, the bias and the pump from .noise at the bias points of the locked cycle, the stages' impulse sensitivity from small charge kicks in one transient, and shapes both by the closed loop's transfer at the model's bandwidth. It prints rj_rms_ps from 1 MHz to 1 GHz, always named an estimate.
+The flow bench runs the kit's stock OpenROAD flow scripts on horvek_ctrl for asap7 by one short script: clk_logic at 600 MHz, its rate with a 2.4 GHz reference, the retimed inputs and the register port constrained as flops on clk_logic launch them, the outputs as the macro and the bus take them, slow and fast corners with a 5% derate. It prints routing violations, unrouted nets and the worst setup and hold slack at each corner of the routed block. The noise bench finds its own lock point, takes the device noise of a stage, the bias and the pump from .noise at the bias points of the locked cycle, the stages' impulse sensitivity from small charge kicks in one transient, and shapes both by the closed loop's transfer at the model's bandwidth. It prints rj_rms_ps from 1 MHz to 1 GHz, always named an estimate.
 
 Four faults come with the parts they test: a pump mirror slip that moves the model's bandwidth, a band-switch or detector slip caught by the delay-line or loop rows, a search decision slip caught by the rtl bench, and a flow constraint slip caught by the slack rows.
 
@@ -138,5 +138,6 @@ Four faults come with the parts they test: a pump mirror slip that moves the mod
 - The delay-line bench measures a running line, as the loop sees it: the reference runs at a period near the delay being measured and the second edge is read, counted from the start. The first edge of an idle line read about 10% longer at ff in band 15, because every band load had settled at its rail, so the row for 1.6 GHz passed while the loop could not reach it.
 - buf0s carries a trim load, so the sense clock lands with buf0 and the lock window is centred on the detector's lock point. Before, buf0s drove only clock pins and led buf0 by 8 to 19 ps.
 - The reference of the control pair settles with a time constant of about 0.3 us, so rst_n must be held for at least 2 us after the supply is up, before the search starts.
+- nbias enters the bias generator through an RC low-pass. Without it the noise bench's estimate of random jitter read 1.34 to 1.69 ps over the corners (schematic, an estimate), three quarters of the bias lines' share from the beta-multiplier.
 - With auto_relock, a failed search is retried once after 768 logic cycles. The model, with the control pair's reference starting at 0 V, showed that a reset released early at 1.6 GHz ended in search_fail, which nothing retried: the search ran while the reference was still about 0.2 V low and read band 15 short.
 - Outside CI, the `crossings` make target runs each block's shortest bench at ss and 0 C, at ff and 105 C at 0.665 V, and with the passives against the transistors, and the `wire2` make target reruns every bench with a row at cwire 0.3 fF. Their tables, failures included, are recorded in doc/crossings.md and doc/wire_load.md. A crossing or doubled-wire case that fails once is kept as a row of the project's own configuration.
