@@ -278,7 +278,7 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
      - A 3.9 to 1 band range sized at tt cannot cover the corner spread of vdd C over the beta-multiplier current.
      - serious
      - Range sized at the extreme cases on a running line.
-     - ``delayline`` rows at tt, ss, ff and ``make crossings`` (line_min 351.9 ps at ss and 0 C; line_max 623.8 ps at ff, 105 C and 0.665 V, which misses 625 ps and is listed under the pending key ``crossing-ff-hot-low``; schematic, doc/crossings.md).
+     - ``delayline`` rows at tt, ss, ff and ``make crossings`` (line_min 351.9 ps at ss and 0 C; line_max at ff, 105 C and 0.665 V read 623.8 ps against 625 ps, and 636.3 ps once bit 3's capacitor grew to 8.3 fF; that crossing is kept as the project row line_reaches_1g6_hot_low; schematic, doc/crossings.md).
    * - C4
      - Bit 0's explicit capacitor can be only about twice its parasitics within the power, so doubled wire load shrinks the 0 to 1 overlap.
      - serious
