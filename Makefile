@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/horvek.toml
 
-.PHONY: all build loop test pytest signoff pending plots delayline bias divider sense pump pfd tuning harmonic model agreement mismatch mismatch-range rtl flow plots-flow loop-logic behavioural clean crossings wire2
+.PHONY: all build loop test pytest signoff pending plots delayline bias divider sense pump pfd tuning harmonic model agreement noise mismatch mismatch-range rtl flow plots-flow loop-logic behavioural clean crossings wire2
 
 all: build loop
 
@@ -43,7 +43,7 @@ mismatch-range:
 	HORVEK_MISMATCH_RANGE=1 signoff sim $(CONFIG) mismatch --corner $(or $(CORNER),tt); \
 	grep -q '^range_rows_missed = 0$$' build/signoff/horvek.sim.mismatch/spec/mismatch/$(or $(CORNER),tt)/command.log
 
-model agreement: build
+model agreement noise: build
 	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)
 
 rtl:

@@ -91,9 +91,9 @@ lock transient from the `loop` bench at tt and the agreement plot from the `agre
 of the CI run above (schematic, the last against the model). `make plots` makes them again with
 horvek/plots.py.
 
-Rows that are not met or not built yet are listed, with their reasons, in signoff/pending, which
-`make test` prints. The flow rows, the noise estimate, the bring-up code and the datasheet are not
-built yet.
+doc/datasheet.md collects every figure with its source and run, the ports, the register map, the
+operating conditions and what is not met. Rows and items that are not met are listed, with their
+reasons, in signoff/pending, which `make test` prints.
 
 ## Using it
 
@@ -102,17 +102,24 @@ built yet.
 | `make` | builds the model harness, then runs the closed transistor loop at tt |
 | `make test` | what CI runs: builds the harness, runs pytest, then `signoff run signoff/horvek.toml` whole, then prints signoff/pending |
 | `make build` | Verilates the logic and builds the model harness (build/model/horvek_harness) |
-| `make BENCH CORNER=ss` | one bench at one corner: delayline, bias, divider, sense, pump, pfd, tuning, harmonic, model, agreement, mismatch |
+| `make BENCH CORNER=ss` | one bench at one corner: delayline, bias, divider, sense, pump, pfd, tuning, harmonic, model, agreement, mismatch, noise |
 | `make crossings` | each block's shortest bench at the four crossings, in copies of the tree (JOBS at once), into doc/crossings.md |
 | `make wire2` | every bench with a row at tt, ss and ff with cwire doubled, into doc/wire_load.md |
 | `make rtl` | the logic's self-checking bench around the model and its reset test in Icarus |
+| `make flow` | the logic through the kit's stock OpenROAD flow, timed at the slow and fast corners (doc/flow.md) |
+| `make noise CORNER=ss` | the random-jitter estimate (doc/noise.md) |
+| `make loop-logic CORNER=ss` | the transistor loop with the RTL in it through d_cosim (doc/loop_cosim.md) |
+| `make mismatch-range CORNER=ss` | the line's shortest and longest delay over the mismatch seeds (doc/mismatch.md) |
+| `make plots-flow` | the picture of the routed logic |
 | `make behavioural` | the behavioural reference loop |
 
 The project needs `signoff`, the sign-off tool installed on this machine, with ngspice 45 and the
 ASAP7 kit under PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off; while
 rows stand in signoff/pending the verdict is SIGNOFF OPEN. The logic needs Verilator 5 and Icarus
-Verilog 12 or later, and the model g++ with C++17. Python 3.11 with numpy and pytest runs the
-measurement code and its tests, and matplotlib draws the plots.
+Verilog 12 or later (also through ngspice's d_cosim for `make loop-logic`), the model g++ with
+C++17 and the bring-up routine gcc. The flow needs Yosys, OpenROAD and the OpenROAD flow scripts
+in $FLOW_HOME, and KLayout. Python 3.11 with numpy and pytest runs the measurement code and its
+tests, and matplotlib draws the plots.
 
 ## Layout of the project
 
@@ -121,7 +128,9 @@ measurement code and its tests, and matplotlib draws the plots.
 | circuits/ | one SPICE subcircuit a block; horvek_line and horvek_dll are the levels above |
 | benches/ | ngspice decks of the benches and the logic's reset testbench; benches/behavioural holds the behavioural reference loop |
 | rtl/ | the logic: horvek_ctrl with horvek_search, horvek_lockdet and horvek_regs |
-| model/ | the phase-domain model, its harness with the Verilated logic, the rtl bench cases and the tt parameter file |
+| sw/ | the C bring-up routine and the register map as #defines (doc/bringup.md) |
+| flow/ | the script, configuration and constraints that take the logic through the stock OpenROAD flow |
+| model/ | the phase-domain model, its harness with the Verilated logic and the bring-up routine, the rtl bench cases and the tt parameter file |
 | horvek/ | Python: measurements, the loop bench, characterisation with the model and agreement benches, the rtl bench driver, the plots |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest cases, their inputs in tests/cases and the planted faults in tests/faults |

@@ -1,0 +1,164 @@
+# Horvek eight-phase DLL
+
+Horvek is a delay-locked loop for the link receivers of a network-on-chip. It takes the 2.0 GHz fabric clock, anywhere from 1.6 to 2.4 GHz, and gives eight buffered phases spaced one eighth of the period apart (62.5 ps at 2.0 GHz) for mesochronous sampling. It is a pre-layout design on the ASAP7 predictive FinFET kit at 0.7 V: the analog macro is hand-written SPICE, the control logic is SystemVerilog, and a C routine brings it up through a 32-bit register port.
+
+The line is eight current-starved stages between tap 0 and tap 8, with a matching stage before and after, each stage two identical inverters, and sixteen bands of switched capacitors set its coarse range. The fine control is a split bias: a fixed leg from a beta-multiplier keeps the line running at any control voltage, and a degenerated differential pair steered by vctrl against a filtered 0.5 vdd reference adds a share of current. A three-state phase-frequency detector with an arming flop compares buffered tap 8 with buffered tap 0, and a cascoded charge pump drives a 340 fF grounded filter capacitor. A 500 MHz logic block (the reference divided by four in the macro) searches the band, closes the loop, watches lock and follows temperature by stepping the band.
+
+## Block diagram
+
+```
+ ref ─► inbuf ─► stage0 ─tap0─► stage1 ─tap1─► … ─► stage8 ─tap8─► stage9 (dummy load)
+                 (dummy)   │                            │
+                         buf0 ─► PFD ref (armed)      buf8 ─► phase8, PFD fb
+                         buf0s ─► sense clock         buf1..7 ─► phase1..7
+   BMR ─ nbias ─► bias gen ◄─ vctrl ─► vbn, vbp ─► every stage
+       └─ nbias ─► pump (cascoded) ─► vctrl ─ filter C
+                   preset ladder 0.4 / 0.5 / 0.58 / 0.64 vdd ─► preset switch
+                   comparator ladder 0.4 / 0.6 vdd ─► range comparators
+   sense flops on buf0s: taps 2, 3, 5, 8 and the lock window pair; div4 on the falling edge
+   retiming flops on clk_logic ─► s2 s3 s5 s8 early late range_lo range_hi ─► logic
+   logic (clk_logic): sequencer, search, lock and range tracking, registers
+        ─► band[3:0], preset, level[1:0], arm
+```
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit | Note |
+|---|---|---|---|---|---|
+| Supply vdd | 0.665 | 0.7 | 0.735 | V | analog macro, divider and buffers |
+| Junction temperature | 0 | 25 | 105 | C | |
+| Reference frequency | 1.6 | 2.0 | 2.4 | GHz | square wave, rail to rail, about 15 ps edges through 200 ohm in the benches |
+| Load on each phase | | 20 | | fF | |
+| Logic clock clk_logic | 400 | 500 | 600 | MHz | the reference divided by 4, made in the macro |
+| Reset hold after the supply is up | 2 | | | us | the control pair's filtered reference settles with a time constant of about 0.3 us |
+
+## Ports
+
+The analog macro is horvek_dll (circuits/horvek_dll.sp). Its digital inputs come from the logic's flops and are static between logic cycles.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| ref | in | reference clock |
+| phase1 .. phase8 | out | buffered phases; phase k trails the reference by k/8 of the period, phase8 by one period |
+| clk_logic | out | reference divided by 4, clock of the logic |
+| band0 .. band3 | in | band code, 0 fastest, 15 slowest |
+| preset | in | 1: vctrl tied to the ladder tap that level selects, pump off |
+| level0, level1 | in | ladder tap: 0 is 0.4 vdd, 1 is 0.5 vdd, 2 is 0.64 vdd (closing tap), 3 is 0.58 vdd (search tap) |
+| arm | in | 1: the detector ignores the reference until the first feedback edge |
+| s2, s3, s5, s8 | out | taps 2, 3, 5 and 8 sampled on the reference, retimed on clk_logic |
+| early, late | out | lock window pair, retimed |
+| range_lo, range_hi | out | vctrl below 0.4 vdd or above 0.6 vdd, retimed |
+| vdd, vss | supply | |
+
+The logic is horvek_ctrl (rtl/horvek_ctrl.sv). It drives band[3:0], preset, level[1:0] and arm into the macro and takes its eight retimed bits, all on clk_logic.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk_logic | in | from the macro |
+| rst_n | in | asynchronous reset, released through a two-flop synchroniser |
+| s2 .. range_hi | in | the macro's retimed bits |
+| band[3:0], preset, level[1:0], arm | out | to the macro |
+| psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | APB subset, synchronous to clk_logic |
+| prdata[31:0], pready | out | pready is tied high |
+| locked, search_fail | out | STATUS bits 0 and 2 as pins |
+
+## Registers
+
+Six 32-bit registers sit on the APB port. doc/registers.md gives every field, its reset value and the control sequence with its counts.
+
+| Offset | Register | Fields |
+|---|---|---|
+| 0x00 | CTRL | 0 soft_reset (self-clearing), 1 auto_relock, 2 force_band, 3 track_enable, 7:4 forced band |
+| 0x04 | STATUS | 0 locked, 1 search_done, 2 search_fail, 3 lost_lock (write 1 to clear), 4 harmonic_seen, 5 range_step_seen |
+| 0x08 | BAND | 3:0 band in use |
+| 0x0C | SETTLE | settle count in logic cycles (32 at reset) |
+| 0x10 | SAMPLES | 7:0 s2, range_hi, range_lo, late, early, s8, s5, s3 as last retimed |
+| 0x14 | ID | 0x4856_4B01 |
+
+## Operation
+
+After reset the logic holds vctrl at 0.5 vdd for 8 logic cycles. It then searches the band by successive approximation with vctrl preset at the 0.58 vdd search tap, keeping the slowest band whose line still reads short, and closes the loop from the 0.64 vdd tap with the detector armed. Once the settle count has passed, locked is set after 8 samples in a row read in lock (window pair in lock, s2 s3 s5 = 0 0 1, no range flag). While locked, a range flag steps the band by one and closes the loop again. A reference faster than band 0 or slower than band 15 sets search_fail. With auto_relock (on at reset) a loss of lock restarts the sequence, so the loop comes up and follows temperature with no software.
+
+The C routine in sw/ (doc/bringup.md) does the same from software. `horvek_bringup(band, poll_limit, &polls)` writes CTRL once (soft reset, auto_relock and track_enable, and force_band with the band if one is given), polls STATUS every 8 logic cycles until locked or search_fail, checks that lock holds for 64 cycles and returns the band. It returns -1 when the search failed, -2 when lock was lost, -3 when the poll limit ran out and -4 for a bad argument. It must not be called within two logic cycles of rst_n rising, because the reset synchroniser still holds the registers then. In the model it returns band 13, 9 and 6 at 1.6, 2.0 and 2.4 GHz after 11 polls, and -1 after 91 polls for a reference at 1.0 or 4.0 GHz, outside every band (tests/test_bringup.py, model on the committed tt fit).
+
+Note that the register port runs on clk_logic, which the macro divides from the reference, so the registers can't be read while the reference is stopped.
+
+## Performance
+
+Every transistor figure is from the schematic: the kit's FinFET models with junction areas on every device, plain resistors and capacitors scaled by the corner, and 0.15 fF on every local net. Nothing is drawn, so no figure comes from an extracted layout. Model figures come from the C++ model fitted at that corner to the block benches of the same run, and the logic figures from the Verilated logic around the model. The corners are tt (0.7 V, 25 C), ss (0.665 V, 105 C) and ff (0.735 V, 0 C).
+
+Unless the row says otherwise, the figures come from the CI run of commit 4445157, whose benches are `signoff sim signoff/horvek.toml BENCH --corner C` run by `signoff run`. The line's figures are from the delay-line bench on the present stage (commit f00c026, schematic), the random-jitter estimate from the noise bench on commit dd77d9b, and the logic's from the rtl and flow benches on commit 610ef8c. The transistor loop in CI drives the macro from the logic's flops as sources. With the RTL itself in the loop (`make loop-logic`, doc/loop_cosim.md) it locks at tt and ss with the logic's own locked, and reads the same static error, power and ripple jitter within 0.4 ps and 0.1 uW.
+
+| Figure | Specification | tt | ss | ff | Source, bench |
+|---|---|---|---|---|---|
+| **Transistor loop** |  |  |  |  |  |
+| Loop reaches and holds lock from the closing tap | locks | yes | yes | yes | schematic, loop |
+| Band, opening error, cycles to settle |  | 8, -74.2 ps, 24 | 6, -50.0 ps, 32 | 12, -62.0 ps, 19 | schematic, loop |
+| Static phase error, phase 8 against the buffered reference | at most 8 ps | 0.10 ps | 1.07 ps | 0.33 ps | schematic, loop |
+| Jitter with 10 mV pk-pk 50 MHz supply ripple | at most 12 ps pk-pk | 5.74 ps | 8.60 ps | 4.64 ps | schematic, loop |
+| Power, analog blocks, divider and buffers | at most 1.2 mW at tt | 1.044 mW | 0.935 mW | 1.327 mW | schematic, loop |
+| Lock with every wire load doubled (project row) | locks |  | yes |  | schematic, loop at cwire 0.3 fF |
+| **Line and sense blocks** |  |  |  |  |  |
+| Shortest line (band 0, 0.6 vdd, running line) | at most 416.7 ps | 273.9 ps | 315.8 ps | 234.0 ps | schematic, delayline |
+| Longest line (band 15, 0.4 vdd, running line) | at least 625 ps | 976.7 ps | 1006.4 ps | 844.1 ps | schematic, delayline |
+| Smallest overlap of adjacent bands | at least 10% | 75.5% | 58.1% | 79.4% | schematic, delayline |
+| Delay gain at 2.0 GHz |  | 1.27 ps/mV | 0.84 ps/mV | 1.44 ps/mV | schematic, delayline |
+| Adjacent-phase spacing error over 20 seeds | within 5 ps (3 ps stretch) | 4.12 ps | 3.81 ps | 3.87 ps | schematic, mismatch |
+| Duty cycle of every phase over 20 seeds | 47 to 53% | 47.32 to 51.74% | 47.56 to 50.21% | 47.87 to 52.13% | schematic, mismatch |
+| Bias starts on 1 us and 100 us supply ramps | starts | yes | yes | yes | schematic, bias |
+| Divider, sense bits and retiming at 1.6, 2.0, 2.4 GHz | works | yes | yes | yes | schematic, divider |
+| Lock window after the sense offset, early and late (project rows) | at least 20 ps each | 31.9, 47.8 ps | 44.1, 66.6 ps | 24.4, 36.6 ps | schematic, sense |
+| **Model** |  |  |  |  |  |
+| Lock from reset at 2.0, 1.6, 2.4 GHz, 90 degree error, search included | at most 800 cycles | 443, 443, 443 | 443, 443, 443 | 443, 491, 443 | model, model |
+| Loop bandwidth at 2.0 GHz | 20 to 150 MHz | 61.0 MHz | 39.8 MHz | 97.9 MHz | model, model |
+| Loop bandwidth over 1.6 to 2.4 GHz | 20 to 150 MHz | 60.6 to 65.2 MHz | 35.5 to 40.3 MHz | 95.3 to 110.0 MHz | model, model |
+| Model against transistors, 25 ps step inside the loop | at most 20% | 6.76% | 13.43% | 9.83% | model and schematic, agreement |
+| Random jitter, 1 MHz to 1 GHz (stretch, an estimate) | at most 1.0 ps rms | 1.69 ps | 1.34 ps | 1.62 ps | schematic, noise |
+| **Logic** |  |  |  |  |  |
+| Self-checking cases around the model, failures | at least 6, none failing | 29 cases, 0 failures |  |  | model and Verilated logic, rtl |
+| Outputs unknown after reset in Icarus | none | 0 |  |  | RTL, rtl |
+| Routing violations, unrouted nets | none | 0, 0 |  |  | routed logic, flow |
+| Setup and hold slack, slow corner | at least 0 | 44 ps, 44 ps |  |  | routed logic, flow |
+| Setup and hold slack, fast corner | at least 0 | 243 ps, 23 ps |  |  | routed logic, flow |
+
+## Doubled wire load
+
+Since nothing is drawn, every bench with a row has been run again with the wire load doubled to 0.3 fF on every local net (doc/wire_load.md, `make wire2`, schematic). The line's slow end moves most: at ss the longest line falls from 984.7 to 664.1 ps, 6.3% over the 625 ps that 1.6 GHz needs, and at tt from 955.4 to 703.2 ps. The smallest band overlap at ss falls from 58.1% to 23.8%. The lock window grows by 7 to 14 ps a side, and spacing and duty move by under 0.2 ps and 0.4 points. The transistor loop at ss locks with the doubled load (project row lock_transistors_wire2). Those figures were taken on the stage before bit 3's capacitor grew by 0.65 fF, which lengthens the slow end by about 2%. The doubled-wire runs of the loop at tt and ff and of the model and agreement benches have not been made.
+
+## Crossings
+
+Each block's shortest bench was run at four crossings of the ranges: ss at 0 C, ff at 105 C and 0.665 V, and each process corner with the passives at the other extreme (doc/crossings.md, `make crossings`, schematic). Every row holds at every crossing on the present stage. The tightest are the longest line at ff, 105 C and 0.665 V (636.3 ps against 625 ps, kept as the project row line_reaches_1g6_hot_low), the shortest line at ss and 0 C (346.7 ps against 416.7 ps) and the band overlap at ss with fast passives (29.3% against 10%). Three crossings that failed once are kept as rows of the project's own configuration and run in CI: the band overlap at ss with fast passives and with doubled wire load, and the divider at ss and 0 C.
+
+Under mismatch the crossings are thinner. Over the 20 seeds the line's slow end spreads from -18% to +26% of its nominal value, so at ff, 105 C and 0.665 V seven seeds cannot reach 1.6 GHz (557.5 ps at the worst), and at ss with fast passives two cannot (609.9 ps). At ss and 0 C the lowest duty cycle over the seeds is 46.74% against 47%, which is kept as the project row duty_low_cold and listed as missed (doc/mismatch.md, `make mismatch-range`, schematic, on the stage before the bit 3 change).
+
+## Random jitter estimate
+
+The random jitter of phase8 from 1 MHz to 1 GHz is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench takes the device noise of one stage at the bias points of its transition, of the bias lines and of the pump from .noise, weights the stage's by its impulse sensitivity from 20 small charge kicks in one transient, and shapes the line's share by the loop's high-pass and the pump's by its low-pass (doc/noise.md). It reads 1.69 ps at tt, 1.34 ps at ss and 1.62 ps at ff (estimate, schematic, `signoff sim signoff/horvek.toml noise --corner C` on commit dd77d9b), against the stretch row of 1.0 ps. The bias lines give most of it, and three quarters of their noise comes from the beta-multiplier. The input buffer, the phase buffers, the detector and the reference's own jitter are not in the estimate.
+
+![Phase noise by source at tt, an estimate](../plots/phase_noise_tt.png)
+
+## Logic implementation
+
+The logic goes through the kit's stock OpenROAD flow scripts by flow/run.sh (doc/flow.md): clk_logic at 600 MHz, its rate with a 2.4 GHz reference, slow and fast corners timed one at a time with a 5% derate. The routed block has 1268 cells (without fill and tap cells) in 148 um2, no routing violation and no unrouted net. The worst setup slack is 44 ps at the slow corner and 243 ps at the fast one, and the worst hold slack 44 ps and 23 ps (routed layout of the logic, stock flow, `signoff sim signoff/horvek.toml flow` on commit 610ef8c).
+
+![Routed logic](../plots/logic_routed.png)
+
+## Plots
+
+![Tuning curves at tt](../plots/tuning_tt.png)
+![Lock transient at tt](../plots/lock_tt.png)
+![Model against transistors at tt](../plots/agreement_tt.png)
+
+The tuning curves come from the `tuning` bench at tt, the lock transient from the `loop` bench at tt and the agreement plot from the `agreement` bench at tt, all of the CI run of commit 4445157 (schematic, the last against the model). `make plots` makes them again with horvek/plots.py from a run's output.
+
+## Not met
+
+| Item | Figure | Reason |
+|---|---|---|
+| Stretch row random_jitter | 1.34 to 1.69 ps against 1.0 ps (estimate) | the beta-multiplier's thermal noise reaches every stage through the bias lines |
+| Stretch row phase_spacing_3ps | 3.8 to 4.1 ps against 3 ps | the stages' threshold mismatch; spacing falls only as the square root of the stage's width and current |
+| Duty cycle over the seeds at ss and 0 C (project row duty_low_cold) | 46.74% against 47% | the stages' duty error adds up along the line at the cold slow corner |
+| Line range under mismatch at two crossings | 7 of 20 seeds at ff, 105 C, 0.665 V and 2 at ss with fast passives short of 1.6 GHz | the slow end spreads -18% to +26% over seeds, more than its margin at those crossings |
+| Doubled-wire reruns of the loop at tt and ff and of the model and agreement benches | not run | listed in signoff/pending |
+
+signoff/pending lists every item with its reason, and `make test` prints it.
