@@ -1,7 +1,16 @@
 * horvek_bias split bias: fixed leg from the beta-multiplier plus a degenerated pair on vctrl
 .subckt horvek_bias vctrl nbias vbn vbp vdd vss
-* fixed leg, 96 fins at 800 nm on nbias, 3/4 of the beta-multiplier's diode (32 uA), 70 to 80% of the stage current
-Nf sum nbias vss vss nmos_lvt l=800n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n
+* nbias low-pass into the fixed leg and the tails
+* Thermal noise on nbias would move all nine stages together. nbias only sets currents, so we
+* filter it at 2 MHz, far under the loop bandwidth. A 0.2 MHz pole took as much noise out but
+* left the stages under 10% of their current 0.1 us after a 1 us supply ramp at ss.
+* 40k: about 20 uV of gate-leakage drop at ss, and its own noise is under 0.1 ps of jitter
+Rnb nbias nbf {40k*res_scale}
+* 1.75 pF and about 0.25 pF of mirror gate make 2 pF, a 2 MHz pole with Rnb
+Cnb nbf vss {1.75p*cap_scale}
+
+* fixed leg, 96 fins at 800 nm on the filtered nbias, 3/4 of the beta-multiplier's diode (32 uA), 70 to 80% of the stage current
+Nf sum nbf vss vss nmos_lvt l=800n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n
 
 * control pair
 * The vctrl side has an eighth of the reference side's fins, so the pair balances above 0.5 vdd.
@@ -14,9 +23,9 @@ Nc2 vdd vref s2 vss nmos_slvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1
 Rdeg s1 s2 {2k*res_scale}
 * Half tails, each a copy of the fixed leg, so the tail is twice the fixed leg. Most of it flows on
 * the reference side over the window, and a smaller tail leaves the tilt too strong for the range.
-Nt1 s1 nbias vss vss nmos_lvt l=800n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n
+Nt1 s1 nbf vss vss nmos_lvt l=800n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n
 * 96 fins at 800 nm, as Nt1
-Nt2 s2 nbias vss vss nmos_lvt l=800n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n
+Nt2 s2 nbf vss vss nmos_lvt l=800n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n
 
 * 0.5 vdd reference, filtered to 0.5 MHz so supply ripple does not steer the pair
 Rtop vdd vdiv {400k*res_scale}
@@ -58,4 +67,5 @@ Cw5 dn1 vss {cwire}
 Cw6 ns vss {cwire}
 Cw7 dp1 vss {cwire}
 Cw8 vref vss {cwire}
+Cw9 nbf vss {cwire}
 .ends horvek_bias

@@ -10,4 +10,4 @@ vbn and vbp drive the starving stacks of all nine stages in the edge's path, so 
 
 ## Fix
 
-None is made yet, because the row is a stretch row and the fix changes the bias blocks. For the row to be met, the noise of s_n vbn + s_p vbp must fall by about a factor of 2 in amplitude between 20 and 500 MHz (1.6 at ss, 1.9 at ff, 2.2 at tt). An RC filter on nbias where it enters the bias generator, with a pole well under the loop bandwidth, would remove the beta-multiplier's share, because nbias only sets currents and never has to move fast. That is a factor of about 2 in amplitude. If the split found at tt holds at the other corners, the estimate would fall to about 1.05 ps at tt, 0.90 ps at ss and 0.99 ps at ff. More decoupling on vbn and vbp would take the rest, but it also slows the line's answer to vctrl (bias_settle_ps of the model bench), so it must be checked against the agreement row.
+An RC low-pass on nbias inside the bias generator (40 kohm and 1.75 pF, a pole near 2 MHz) takes the beta-multiplier's noise off the fixed leg and the tails. The estimate then reads 1.48 ps at tt, 1.19 ps at ss and 1.41 ps at ff, still over the stretch row. Weighted by the loop as the bench weights it, the beta-multiplier was only 29% of the bias lines' power at tt. The "three quarters" above holds between 10 and 100 MHz unweighted, and most of the weighted power lies between 100 MHz and 1 GHz. The note "Random jitter: the nbias filter" gives the runs and what leads now.
