@@ -46,7 +46,7 @@ The estimate misses the stretch row at every corner. The bias lines give most of
 
 plots/phase_noise_tt.png shows the phase noise of phase8 by source at tt from the same run. The pump dominates below about 7 MHz and the bias lines from there up, with a peak near the loop bandwidth. The stages come level with the bias lines only at the top of the band.
 
-The bias generator now filters nbias at about 2 MHz. With that filter the same bench read 1.478 ps at tt, 1.191 ps at ss and 1.411 ps at ff, the bias lines 1.307, 0.973 and 1.265 ps of it, and the stages and pump as above (`signoff sim signoff/horvek.toml noise --corner C` on a copy of the tree with the filter, schematic, an estimate). The note "Random jitter: the nbias filter" in doc/failures gives the runs and what leads now.
+The bias generator now filters nbias at about 2 MHz. With that filter the same bench read 1.478 ps at tt, 1.191 ps at ss and 1.411 ps at ff, the bias lines 1.307, 0.973 and 1.265 ps of it, and the stages and pump as above (`signoff sim signoff/horvek.toml noise --corner C` on a copy of the tree with the filter, schematic, an estimate). The note "Random jitter: an RC filter on nbias in the bias generator" in doc/failures gives the runs and what leads now.
 
 ## Checks
 

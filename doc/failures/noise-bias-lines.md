@@ -10,4 +10,4 @@ vbn and vbp drive the starving stacks of all nine stages in the edge's path, so 
 
 ## Fix
 
-An RC low-pass on nbias inside the bias generator (40 kohm and 1.75 pF, a pole near 2 MHz) takes the beta-multiplier's noise off the fixed leg and the tails. The estimate then reads 1.48 ps at tt, 1.19 ps at ss and 1.41 ps at ff, still over the stretch row. Weighted by the loop as the bench weights it, the beta-multiplier was only 29% of the bias lines' power at tt. The "three quarters" above holds between 10 and 100 MHz unweighted, and most of the weighted power lies between 100 MHz and 1 GHz. The note "Random jitter: the nbias filter" gives the runs and what leads now.
+An RC low-pass on nbias inside the bias generator (40 kohm and 1.75 pF, a pole near 2 MHz) takes the beta-multiplier's noise off the fixed leg and the tails. The estimate then reads 1.48 ps at tt, 1.19 ps at ss and 1.41 ps at ff, still over the stretch row. Weighted by the loop as the bench weights it, the beta-multiplier was only 29% of the bias lines' power at tt. The "three quarters" above holds between 10 and 100 MHz unweighted, and most of the weighted power lies between 100 MHz and 1 GHz. The note "Random jitter: an RC filter on nbias in the bias generator" gives the runs and what leads now.
