@@ -10,8 +10,8 @@ specification alone. C1 to C9 come from a reading of the plan changed for the co
 differential control leg, the explicit band 0 load, stacked starving devices and the running-line
 bench) against the specification alone, and C10 to C19 from a second such reading of the plan as
 built for the corners. V1 to V12 come from a reading of the plan changed for the release (the
-logic in the transistor loop, the flow and noise benches, the model's reference start), and L1 to
-L6 from a reading of the logic's retry of a failed search, both against the specification alone. Each line names the bench or run that covers the case now, or the
+logic in the transistor loop, the flow and noise benches, the model's reference start), L1 to
+L6 from a reading of the logic's retry of a failed search, and B1 to B5 from a reading of the nbias filter, all against the specification alone. Each line names the bench or run that covers the case now, or the
 pending row or key that will. A pending key is an entry of signoff/pending; ``horvek:spec:ROW`` is a specification row that is not met yet.
 
 .. list-table::
@@ -449,3 +449,28 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
      - minor
      - Text corrected: 768 cycles, so the retried search starts 3.5 or more time constants after an early reset.
      - doc/architecture.md, section Logic.
+   * - B1
+     - With a 0.2 MHz pole (0.8 us) the filtered nbias is still low when rst_n is released 2 us after a 1 us supply ramp at ss and 105 C with slow passives, every band reads long and the retried search fails too.
+     - serious
+     - Pole at about 2 MHz (40 kohm, 1.75 pF and the mirrors' gates, 80 ns). A first build at 0.2 MHz failed the bias bench at ss (8.4 uA of stage current after the 1 us ramp against 130 uA settled).
+     - ``bias`` bench at tt, ss and ff on 1 us and 100 us ramps; doc/failures on the nbias filter.
+   * - B2
+     - The same lag reverses the retry's reasoning at 1.6 GHz: the retried search still sees too little current and reads every band too slow.
+     - serious
+     - As B1: the filter settles within 0.5 us, long before the retried search at 1.4 to 2.1 us.
+     - ``bias`` bench; ``rtl`` bench cases reference_settle_*.
+   * - B3
+     - No row sees the filter's lag at start-up.
+     - minor
+     - Not changed beyond B1. The bias bench's started figure is read after each ramp, when the filter has settled many times over.
+     - ``bias`` bench started at every corner.
+   * - B4
+     - The plan did not say where the filter capacitor returns; returned to vdd it would couple the whole supply ripple into the mirrors.
+     - minor
+     - The capacitor returns to vss, where the mirrors' sources are.
+     - ``loop`` bench jitter_pp_ps at every corner.
+   * - B5
+     - Leakage through a large resistor shifts the mirrors' gate, which only the line sees.
+     - minor
+     - 40 kohm: the drop is 18.7 uV at ss and 10 uV at ff and 105 C, 0.02% of the fixed leg's current (hand runs with .op, schematic).
+     - doc/failures on the nbias filter.
