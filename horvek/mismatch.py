@@ -495,10 +495,10 @@ class Bench:
     step: float = STEP
     check_cycle: int = CHECK_CYCLE
 
-    def short_run(self, circuit: Path, name: str, band: int, vctrl: float) -> float:
-        """Line delay at the second reference edge, because the first edge through an idle line is slow."""
+    def two_edges(self, circuit: Path, name: str, title: str, band: int, vctrl: float, period: float,
+                  tstop: float) -> tuple[np.ndarray, dict]:
+        """buf0 and phase8 until the second edge has passed the line (the first through an idle line is slow)."""
         high, low = 0.8 * self.vdd, 0.2 * self.vdd
-        tstop = 100e-12 + 4 * PERIOD
         control = f"""stop when v(phase8) > {high:g}
 tran {self.step:g} {tstop:g} 0 {self.step:g}
 delete all
@@ -508,10 +508,15 @@ delete all
 stop when v(phase8) > {high:g}
 resume
 wrdata {name}.dat v(buf0) v(phase8)"""
-        deck = write_deck(self.folder, name, f"Horvek line, band {band}, vctrl {vctrl:.4f} vdd, two edges",
-                          self.header, circuit, f"vc={vctrl:.6f} {loopbench.band_params(band)} tref={PERIOD:g}", control)
+        deck = write_deck(self.folder, name, title, self.header, circuit,
+                          f"vc={vctrl:.6f} {loopbench.band_params(band)} tref={period:.6e}", control)
         run_ngspice(deck)
-        t, waves = measure.read_ngspice_wrdata(self.folder / f"{name}.dat", ["v(buf0)", "v(phase8)"])
+        return measure.read_ngspice_wrdata(self.folder / f"{name}.dat", ["v(buf0)", "v(phase8)"])
+
+    def short_run(self, circuit: Path, name: str, band: int, vctrl: float) -> float:
+        tstop = 100e-12 + 4 * PERIOD
+        t, waves = self.two_edges(circuit, name, f"Horvek line, band {band}, vctrl {vctrl:.4f} vdd, two edges",
+                                  band, vctrl, PERIOD, tstop)
         try:
             return edge_delay(t, waves["v(buf0)"], waves["v(phase8)"], self.vdd, 2)
         except ValueError as error:
@@ -536,21 +541,8 @@ wrdata {name}.dat {probes} i(vdd)"""
     def range_run(self, circuit: Path, name: str, band: int, vctrl: float, period: float) -> float | None:
         """Line delay at the second edge with the reference at the given period, or None if
         two edges did not pass the line in the delay-line bench's time."""
-        high, low = 0.8 * self.vdd, 0.2 * self.vdd
-        tstop = 200e-12 + 2.3 * period
-        control = f"""stop when v(phase8) > {high:g}
-tran {self.step:g} {tstop:g} 0 {self.step:g}
-delete all
-stop when v(phase8) < {low:g}
-resume
-delete all
-stop when v(phase8) > {high:g}
-resume
-wrdata {name}.dat v(buf0) v(phase8)"""
-        deck = write_deck(self.folder, name, f"Horvek line, band {band}, vctrl {vctrl:.4f} vdd, period {period * 1e12:.1f} ps",
-                          self.header, circuit, f"vc={vctrl:.6f} {loopbench.band_params(band)} tref={period:.6e}", control)
-        run_ngspice(deck)
-        t, waves = measure.read_ngspice_wrdata(self.folder / f"{name}.dat", ["v(buf0)", "v(phase8)"])
+        t, waves = self.two_edges(circuit, name, f"Horvek line, band {band}, vctrl {vctrl:.4f} vdd, period {period * 1e12:.1f} ps",
+                                  band, vctrl, period, 200e-12 + 2.3 * period)
         try:
             return edge_delay(t, waves["v(buf0)"], waves["v(phase8)"], self.vdd, 2)
         except ValueError:

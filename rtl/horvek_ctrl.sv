@@ -107,10 +107,14 @@ module horvek_ctrl (
   logic close_long;    // CLOSE ends with a line that does not read short
   logic restart;       // back to INIT (auto_relock after a loss)
   logic retry;         // a failure that auto_relock tries once more
+  logic failed;        // the search failed, or a range step before lock left bands 0..15 or the step limit
 
   assign srch_start = (state_q == ST_INIT) && (cnt_q == 3'(INIT_CYCLES - 1)) && !soft_reset;
   assign at_edge    = ld_step_up ? (band_q == 4'd15) : (band_q == 4'd0);
   assign retry      = auto_relock && !retried_q;
+  assign failed     = !soft_reset && !restart &&
+                      ((state_q == ST_SEARCH && !srch_done && (srch_fail || !srch_busy)) ||
+                       (state_q == ST_RUN && ld_step_req && !range_step_set && !lost_lock_set));
 
   // A line still longer than T at the closing tap (a band step after a large reference step) would
   // let the armed detector pair tap 8 with the wrong edge and rail vctrl, so that close is a loss
@@ -261,19 +265,9 @@ module horvek_ctrl (
             level_q       <= LEVEL_FAST;
             search_done_q <= 1'b1;
             steps_q       <= 3'd0;
-          end else if (srch_fail || !srch_busy) begin
-            // !srch_busy cannot happen here (the search is busy from the start edge until
-            // done or fail); treated as a failure so the sequencer can never wait forever.
-            level_q <= LEVEL_MID;
-            if (retry) begin
-              state_q     <= ST_RETRY;
-              retried_q   <= 1'b1;
-              retry_cnt_q <= 10'd0;
-            end else begin
-              state_q       <= ST_FAIL;
-              search_fail_q <= 1'b1;
-            end
           end
+          // !srch_busy cannot happen here (the search is busy from the start edge until done or
+          // fail); it counts as a failure (below) so the sequencer can never wait forever.
         end
 
         ST_CLOSE: begin
@@ -309,20 +303,8 @@ module horvek_ctrl (
               arm_q    <= 1'b0;
             end else if (lost_lock_set) begin
               state_q <= ST_HOLD;               // restart (auto_relock) is taken above
-            end else begin
-              // past the band range or too many steps before lock
-              preset_q <= 1'b1;
-              level_q  <= LEVEL_MID;
-              arm_q    <= 1'b0;
-              if (retry) begin
-                state_q     <= ST_RETRY;
-                retried_q   <= 1'b1;
-                retry_cnt_q <= 10'd0;
-              end else begin
-                state_q       <= ST_FAIL;
-                search_fail_q <= 1'b1;
-              end
             end
+            // past the band range or too many steps before lock: a failure (below)
           end else if (ld_lost || ld_timeout) begin
             state_q <= ST_HOLD;                 // restart (auto_relock) is taken above
           end else if (ld_locked) begin
@@ -354,6 +336,20 @@ module horvek_ctrl (
           arm_q    <= 1'b0;
         end
       endcase
+
+      if (failed) begin
+        preset_q <= 1'b1;
+        level_q  <= LEVEL_MID;
+        arm_q    <= 1'b0;
+        if (retry) begin
+          state_q     <= ST_RETRY;
+          retried_q   <= 1'b1;
+          retry_cnt_q <= 10'd0;
+        end else begin
+          state_q       <= ST_FAIL;
+          search_fail_q <= 1'b1;
+        end
+      end
     end
   end
 
