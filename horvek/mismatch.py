@@ -671,6 +671,14 @@ def near_point(delay: float, slope: float) -> float:
     return min(vctrl, SEARCH_LEVEL - SHORT_SPAN)
 
 
+def seed_circuit(bench: Bench, others: list[str], devices: list[Device], seed: int, only=None) -> Path:
+    """The flattened line with this seed's threshold shifts, written into the worker's folder."""
+    circuit = bench.folder / f"seed{seed:02d}.inc"
+    circuit.write_text(f"* seed {seed}, sigma {SIGMA_ONE_FIN * 1e3:g} mV/sqrt(nfin)\n"
+                       + flat_netlist(others, devices, threshold_shifts(devices, seed, only)))
+    return circuit
+
+
 def run_seeds(bench: Bench, others: list[str], devices: list[Device], nominal: dict[int, float], first: int,
               slope: float, offset: float, seeds: list[int], only: list[str] | None) -> dict[int, Setting]:
     """One worker: every seed of its share, one after the other in its own folder.
@@ -682,9 +690,7 @@ def run_seeds(bench: Bench, others: list[str], devices: list[Device], nominal: d
     settings = {}
     for seed in seeds:
         label = f"seed{seed:02d}"
-        circuit = bench.folder / f"{label}.inc"
-        circuit.write_text(f"* seed {seed}, sigma {SIGMA_ONE_FIN * 1e3:g} mV/sqrt(nfin)\n"
-                           + flat_netlist(others, devices, threshold_shifts(devices, seed, only)))
+        circuit = seed_circuit(bench, others, devices, seed, only)
 
         try:
             band, trials = seed_band(
@@ -845,9 +851,7 @@ def range_seeds(bench: Bench, others: list[str], devices: list[Device], estimate
     readings = {}
     for seed in seeds:
         label = f"seed{seed:02d}"
-        circuit = bench.folder / f"{label}.inc"
-        circuit.write_text(f"* seed {seed}, sigma {SIGMA_ONE_FIN * 1e3:g} mV/sqrt(nfin)\n"
-                           + flat_netlist(others, devices, threshold_shifts(devices, seed)))
+        circuit = seed_circuit(bench, others, devices, seed)
         readings[seed] = line_ends(bench, circuit, label, estimates)
     return readings
 
