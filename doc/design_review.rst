@@ -383,7 +383,7 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
      - A short settle count in the loop bench can start the lock count before the loop has settled, and a false lost_lock then restarts the sequence.
      - minor
      - The ``--logic`` run writes SETTLE = 4 and clears auto_relock, so a loss of lock stops in HOLD and stays visible. The run counts as settled only once the error is quiet and the logic's locked is high, and locked needs the logic's locked at the end of the static window, no search_fail and exactly one close.
-     - ``make loop-logic`` at tt and ss (doc/loop_cosim.md), schematic; not in CI.
+     - ``make loop-logic`` at tt, ss and ff (doc/loop_cosim.md), schematic; not in CI.
    * - V6
      - A register write on the clk_logic edge where reset is released falls inside the reset synchroniser and is lost, so the search runs instead of the forced band.
      - minor
@@ -398,7 +398,7 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
      - The bridges at the logic's boundary can shift the logic's latency or double a clock edge, and the macro's outputs drive no load.
      - minor
      - Every adc_bridge, the clock's included, has one threshold at vdd/2 (no unknown band) and a 1 ps delay, and d_cosim a 20 ps delay. Each bit the logic reads carries 0.6 fF and the wire load, and each macro input is driven by an inverter pair of our own.
-     - ``make loop-logic`` at tt and ss (doc/loop_cosim.md), schematic; not in CI.
+     - ``make loop-logic`` at tt, ss and ff (doc/loop_cosim.md), schematic; not in CI.
    * - V9
      - The driver gates on their own supply do not see the ripple, so any ripple through the band switches is not measured.
      - minor

@@ -376,11 +376,29 @@ def kick_run(corner, folder: Path, band: int, fraction: float, previous: LineRec
     return sensitivity, record, base
 
 
-def stage_deck(corner, band: int, bias: tuple[float, float], points: list) -> str:
-    """One stage with its input and both switching nodes held at each bias point of the transition."""
+# At a few held points the model's operating point is not physical (26 MA through vmid at ss and
+# 105 C, with the input at 0.6147 V), so its noise would be meaningless. Moving the input by 1 mV,
+# a thousandth of the edge, finds the physical point; a point still over the limit fails the bench.
+HELD_LIMIT = 1e-2
+NUDGE = 1e-3
+
+
+def stage_deck(corner, band: int, bias: tuple[float, float], points: list, operating_points: bool = False) -> str:
+    """One stage with its input and both switching nodes held at each bias point of the transition.
+
+    With operating_points, the deck only solves each point and prints the current its sources hold.
+    """
     vdd = corner.vdd
     runs = []
     for index, (node, levels) in enumerate(points):
+        if operating_points:
+            runs.append(f"""alter vin dc = {levels[0]:.6f}
+alter vmid dc = {levels[1]:.6f}
+alter vout dc = {levels[2]:.6f}
+op
+let held = abs(i(vmid)) + abs(i(vout))
+echo held_{index} = $&held""")
+            continue
         probe = "vmid" if node == "mid" else "vout"
         runs.append(f"""alter vin dc = {levels[0]:.6f}
 alter vmid dc = {levels[1]:.6f}
@@ -423,6 +441,26 @@ set wr_singlescale
 """
 
 
+def held_currents(corner, folder: Path, name: str, band: int, bias, points: list) -> list[float]:
+    log = characterise.simulate(folder, name, stage_deck(corner, band, bias, points, operating_points=True))
+    return [characterise.figure(log, f"held_{index}", name) for index in range(len(points))]
+
+
+def physical_points(corner, folder: Path, band: int, bias, points: list) -> list:
+    """The bias points, each moved by NUDGE at its input where the first solution is not physical."""
+    held = held_currents(corner, folder, "stage_op", band, bias, points)
+    if all(current <= HELD_LIMIT for current in held):
+        return points
+    moved = [(node, [levels[0] + NUDGE, *levels[1:]]) if current > HELD_LIMIT else (node, levels)
+             for (node, levels), current in zip(points, held)]
+    for index, current in enumerate(held_currents(corner, folder, "stage_op_moved", band, bias, moved)):
+        if not current <= HELD_LIMIT:
+            raise SimulationError(f"stage_op_moved: bias point {index} holds {current:g} A in its sources, "
+                                  "not a physical operating point")
+    print(f"stage_points_moved = {sum(current > HELD_LIMIT for current in held)}")
+    return moved
+
+
 def stage_noise(corner, folder: Path, band: int, record: LineRecord, base: list, sensitivity: dict):
     """Node current noise and bias coupling at every kick's point of the transition."""
     t = record.t
@@ -437,6 +475,7 @@ def stage_noise(corner, folder: Path, band: int, record: LineRecord, base: list,
                 samples = [np.interp(100e-12 + cycle * PERIOD + crossing + tau, t, waves[probe]) for cycle in base]
                 levels.append(float(np.mean(samples)))
             points.append((node, levels))
+    points = physical_points(corner, folder, band, bias, points)
     log = characterise.simulate(folder, "stage_noise", stage_deck(corner, band, bias, points))
     result = {node: {"psd": [], "gn": [], "gp": []} for node in NODES}
     for index, (node, _) in enumerate(points):

@@ -349,3 +349,35 @@ def test_kick_sources_put_the_charge_at_each_offset_from_the_crossing():
             assert np.mean(t[corners]) == pytest.approx(100 * PS + cycle * 500 * PS + crossings[node] + offset,
                                                         abs=2e-15)
             assert centres[cycle] == pytest.approx(np.mean(t[corners]), abs=2e-15)
+
+
+# held bias points of the stage deck
+
+def test_an_unphysical_point_is_moved_by_the_nudge(monkeypatch):
+    points = [("mid", [0.61, 0.14, 0.25]), ("out", [0.30, 0.40, 0.20])]
+    answers = iter([[2.6e7, 9e-5], [9.0e-5, 9e-5]])
+    seen = []
+
+    def held(corner, folder, name, band, bias, given):
+        seen.append([levels[0] for _, levels in given])
+        return next(answers)
+
+    monkeypatch.setattr(noise, "held_currents", held)
+    moved = noise.physical_points(None, None, 6, (0.38, 0.28), points)
+    assert moved[0][1] == pytest.approx([0.61 + noise.NUDGE, 0.14, 0.25])
+    assert moved[1][1] == [0.30, 0.40, 0.20]
+    assert seen[1] == pytest.approx([0.611, 0.30])
+
+
+def test_physical_points_are_kept(monkeypatch):
+    points = [("mid", [0.2, 0.6, 0.0]), ("out", [0.4, 0.3, 0.1])]
+    monkeypatch.setattr(noise, "held_currents", lambda *args: [1e-4, 2e-4])
+    assert noise.physical_points(None, None, 6, (0.38, 0.28), points) is points
+
+
+@pytest.mark.parametrize("second", [[3e-2, 1e-4], [float("nan"), 1e-4]])
+def test_a_point_still_unphysical_fails(monkeypatch, second):
+    answers = iter([[5.0, 1e-4], second])
+    monkeypatch.setattr(noise, "held_currents", lambda *args: next(answers))
+    with pytest.raises(noise.SimulationError, match="not a physical operating point"):
+        noise.physical_points(None, None, 6, (0.38, 0.28), [("mid", [0.6, 0.1, 0.2]), ("out", [0.3, 0.4, 0.2])])

@@ -37,58 +37,55 @@ map and the sequence, and doc/model.md the model.
 Every transistor figure is from the schematic (transistors of the kit with junction areas, plain
 R and C scaled by the corner, 0.15 fF on every local net); nothing is drawn. Model figures are the
 C++ model fitted to that corner's block benches, and the logic figures are the Verilated logic
-around the model. Every figure below is from the CI run of `make test` on a clean clone of commit
-4445157, whose benches are `signoff sim signoff/horvek.toml BENCH --corner C` run by `signoff run`.
-That run caught all three planted faults and failed on one item only: signoff/pending still listed
-the row lock_time_1g6, which the run met at every corner. The list was mended in the next commit,
-and no CI run of that commit has been made yet.
+around the model and the routed logic from the stock flow. Every figure below is from the CI run of
+`make test` on a clean clone of commit 12e12de. doc/datasheet.md gives the same table with the
+ports, registers, operating conditions, margins and what is not met.
 
-| Figure | Specification | tt | ss | ff | Source and bench |
+| Figure | Specification | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
 | **Transistor loop** |  |  |  |  |  |
-| Loop locks from the fast edge (0.64 vdd tap), armed | locks | yes | yes | yes | schematic, loop |
-| Band, opening error, cycles to settle |  | 8, -74.2 ps, 24 | 6, -50.0 ps, 32 | 12, -62.0 ps, 19 | schematic, loop |
-| Static phase error, phase 8 against the buffered reference | at most 8 ps | 0.10 ps | 1.07 ps | 0.33 ps | schematic, loop |
-| Jitter, 10 mV pk-pk 50 MHz supply ripple | at most 12 ps pk-pk | 5.74 ps | 8.60 ps | 4.64 ps | schematic, loop |
-| Power, analog blocks, divider and buffers into 20 fF | at most 1.2 mW at tt | 1.044 mW | 0.935 mW | 1.327 mW | schematic, loop |
-| Loop locks with every wire load doubled (project row) | locks |  | yes |  | schematic, loop at cwire 0.3 fF |
+| Loop reaches and holds lock from the closing tap | locks | yes | yes | yes | schematic, loop |
+| Band, opening error, cycles to settle |  | 8, -64.4 ps, 24 | 6, -50.0 ps, 32 | 12, -53.0 ps, 18 | schematic, loop |
+| Static phase error, phase 8 against the buffered reference | at most 8 ps | 0.04 ps | 0.96 ps | 0.38 ps | schematic, loop |
+| Jitter with 10 mV pk-pk 50 MHz supply ripple | at most 12 ps pk-pk | 3.69 ps | 5.92 ps | 3.12 ps | schematic, loop |
+| Power, analog blocks, divider and buffers | at most 1.2 mW at tt | 1.059 mW | 0.935 mW | 1.344 mW | schematic, loop |
+| Lock with every wire load doubled (project row) | locks |  | yes |  | schematic, loop at cwire 0.3 fF |
 | **Line and sense blocks** |  |  |  |  |  |
 | Shortest line (band 0, 0.6 vdd, running line) | at most 416.7 ps | 273.9 ps | 315.8 ps | 234.0 ps | schematic, delayline |
-| Longest line (band 15, 0.4 vdd, running line) | at least 625 ps | 955.4 ps | 984.7 ps | 826.2 ps | schematic, delayline |
+| Longest line (band 15, 0.4 vdd, running line) | at least 625 ps | 976.8 ps | 1006.6 ps | 844.2 ps | schematic, delayline |
 | Smallest overlap of adjacent bands | at least 10% | 75.5% | 58.1% | 79.4% | schematic, delayline |
-| Kdl at 0.4, 0.5, 0.6 vdd |  | 1.44, 1.68, 1.27 ps/mV | 0.91, 0.92, 0.69 ps/mV | 1.61, 1.92, 1.44 ps/mV | schematic, delayline |
-| Line delay against a supply step, open loop |  | -0.71 ps/mV | -0.77 ps/mV | -0.75 ps/mV | schematic, delayline |
-| Adjacent-phase spacing over 20 seeds, untrimmed | within 5 ps (3 ps stretch) | 4.12 ps | 3.81 ps | 3.87 ps | schematic, mismatch |
-| Duty cycle of every phase over 20 seeds | 47 to 53% | 47.32 to 51.74% | 47.56 to 50.21% | 47.87 to 52.13% | schematic, mismatch |
-| Bias starts on 1 us and 100 us ramps | starts | yes | yes | yes | schematic, bias |
+| Delay gain at 2.0 GHz |  | 1.29 ps/mV | 0.84 ps/mV | 1.64 ps/mV | schematic, delayline |
+| Adjacent-phase spacing error over 20 seeds | within 5 ps (3 ps stretch) | 4.08 ps | 3.81 ps | 4.02 ps | schematic, mismatch |
+| Duty cycle of every phase over 20 seeds | 47 to 53% | 47.32 to 51.74% | 47.56 to 50.21% | 47.74 to 52.07% | schematic, mismatch |
+| Bias starts on 1 us and 100 us supply ramps | starts | yes | yes | yes | schematic, bias |
 | Divider, sense bits and retiming at 1.6, 2.0, 2.4 GHz | works | yes | yes | yes | schematic, divider |
-| Lock window after the sense offset, early side (project row) | at least 20 ps | 31.9 ps | 44.1 ps | 24.4 ps | schematic, sense |
-| Lock window after the sense offset, late side (project row) | at least 20 ps | 47.8 ps | 66.6 ps | 36.6 ps | schematic, sense |
+| Lock window after the sense offset, early and late (project rows) | at least 20 ps each | 31.9, 47.8 ps | 44.1, 66.6 ps | 24.4, 36.6 ps | schematic, sense |
 | **Model** |  |  |  |  |  |
 | Lock from reset at 2.0, 1.6, 2.4 GHz, 90 degree error, search included | at most 800 cycles | 443, 443, 443 | 443, 443, 443 | 443, 491, 443 | model, model |
-| Loop bandwidth at 2.0 GHz | 20 to 150 MHz | 61.0 MHz | 39.8 MHz | 97.9 MHz | model, model |
-| Loop bandwidth over 1.6 to 2.4 GHz (stretch) | 20 to 150 MHz | 60.6 to 65.2 MHz | 35.5 to 40.3 MHz | 95.3 to 110.0 MHz | model, model |
-| Model against transistors, 25 ps step inside the loop | at most 20% | 6.76% | 13.43% | 9.83% | model and schematic, agreement |
-| Pump up and down at the lock point |  | 48.8, 49.7 uA | 50.1, 50.8 uA | 57.0, 58.0 uA | schematic, model |
+| Loop bandwidth at 2.0 GHz | 20 to 150 MHz | 69.4 MHz | 39.7 MHz | 99.4 MHz | model, model |
+| Loop bandwidth over 1.6 to 2.4 GHz | 20 to 150 MHz | 62.0 to 70.5 MHz | 35.6 to 39.7 MHz | 96.5 to 111.1 MHz | model, model |
+| Model against transistors, 25 ps step inside the loop | at most 20% | 8.57% | 13.12% | 11.12% | model and schematic, agreement |
+| Random jitter, 1 MHz to 1 GHz (stretch, an estimate) | at most 1.0 ps rms | 1.46 ps | see below ps | 1.40 ps | schematic, noise |
 | **Logic** |  |  |  |  |  |
-| Self-checking cases around the model | at least 6, none failing | 24 cases, 0 failures |  |  | model and Verilated logic, rtl |
+| Self-checking cases around the model, failures | at least 6, none failing | 29 cases, 0 failures |  |  | model and Verilated logic, rtl |
 | Outputs unknown after reset in Icarus | none | 0 |  |  | RTL, rtl |
+| Routing violations, unrouted nets | none | 0, 0 |  |  | routed logic, flow |
+| Setup and hold slack, slow corner | at least 0 | 36 ps, 37 ps |  |  | routed logic, flow |
+| Setup and hold slack, fast corner | at least 0 | 237 ps, 19 ps |  |  | routed logic, flow |
 
-The ss crossings that failed once are kept as project rows and run in CI: the band overlap at ss
-with fast passives and with doubled wire load, and the divider at ss and 0 C. Their figures and
-the other crossings are in doc/crossings.md and doc/wire_load.md; the doubled-wire reruns of the
-loop (tt, ff), model and agreement benches are not recorded yet (signoff/pending). The power row is met at tt with
-13% of margin; the matched stage draws about twice the first one, and ff (not judged) reads
-1.33 mW. The duty row at tt has 0.32% of margin and the 3 ps spacing stretch row is missed at every
-corner (doc/mismatch.md).
+The random-jitter estimate at ss of that run is not a result: one held bias point of the noise
+bench solved to a non-physical operating point. The bench now checks every held point and moves
+such a point by 1 mV, and then reads 1.19 ps at ss (doc/datasheet.md). The crossings and doubled-wire cases that failed once are
+project rows in CI (doc/crossings.md, doc/wire_load.md). The duty cycle over the
+mismatch seeds at ss and 0 C reads 46.74% against 47% and is listed as missed.
 
 ![Tuning curves at tt](plots/tuning_tt.png)
 ![Lock transient at tt](plots/lock_tt.png)
 ![Model against transistors at tt](plots/agreement_tt.png)
 
-The tuning curves come from the `tuning` bench at tt (schematic, commit 4445157's circuits), the
-lock transient from the `loop` bench at tt and the agreement plot from the `agreement` bench at tt
-of the CI run above (schematic, the last against the model). `make plots` makes them again with
+The tuning curves come from the `tuning` bench at tt, the lock transient from the `loop` bench at
+tt and the agreement plot from the `agreement` bench at tt of the CI run of commit 4445157, before
+the bit 3 capacitor and the nbias filter changed (schematic, the last against the model). `make plots` makes them again with
 horvek/plots.py.
 
 doc/datasheet.md collects every figure with its source and run, the ports, the register map, the
@@ -141,21 +138,19 @@ tests, and matplotlib draws the plots.
 
 Each bench runs one ngspice thread a run; the model and agreement benches run two workers and
 the mismatch bench four. CPU times of one corner, as the benches print them (cpu_s) in the CI run
-of commit 4445157, where every core was busy:
+of commit 12e12de, where every core was busy:
 
 | Bench | CPU a corner | Budget in the plan |
 |---|---|---|
-| loop (two runs at ss in CI: normal and doubled wire) | 19.0 to 19.6 min | 15 min |
-| agreement (characterisation, model, transistor run) | 15.0 to 15.8 min | 12 min |
-| mismatch (20 seeds) | 9.4 to 11.2 min | 10 min |
-| model (characterisation and model) | 7.4 to 7.6 min | 6 min |
-| delayline, sense, divider, bias | under 9, 5, 5 min and 3 s of wall time each | 5, -, 1, 1 min |
-| rtl (build, 24 cases, Icarus reset test) | about 1 min | 2 min |
+| loop (two runs at ss in CI: normal and doubled wire) | 18.2 to 19.5 min | 15 min |
+| agreement (characterisation, model, transistor run) | 14.9 to 15.9 min | 12 min |
+| mismatch (20 seeds; a second run at ss and 0 C) | 9.5 to 11.3 min | 10 min |
+| model (characterisation and model) | 7.3 to 7.6 min | 6 min |
+| noise (operating point, kicks, .noise) | 3.3 to 3.6 min | 4 min |
+| flow (no corners) | 13.9 min | 8 min |
+| rtl (build, 29 cases, Icarus reset test) | about 1 min | 2 min |
 
-The same benches read 25 to 40% less CPU on a quiet machine (loop 16 to 18 min in single runs).
-The specification rows of that CI run took 2907 s of wall time on 8 cores, and the whole run about
-an hour, against the 30 minutes that the plan aims at. The loop bench is the long pole: it runs
-the whole transistor macro for about 120 reference cycles, and the doubled-wire loop run at ss,
-a project row, is queued after every specification row and starts about 21 minutes in. The
-crossing sweep shared the machine from minute 23 to 33 and both sweeps from minute 39 on, so the last part of the run's time is
-an upper bound.
+The loop bench with the RTL in the loop (`make loop-logic`) takes 2.5 to 2.9 times the CPU of the
+CI loop bench, which is why CI does not run it. The whole CI run took 63 minutes (the specification rows 2808 s, the faults 830 s) of wall time on 8
+cores, against the 30 minutes that the plan aims at; the loop bench and the flow with its planted
+slip are the long poles.

@@ -87,39 +87,41 @@ Note that the register port runs on clk_logic, which the macro divides from the 
 
 Every transistor figure is from the schematic: the kit's FinFET models with junction areas on every device, plain resistors and capacitors scaled by the corner, and 0.15 fF on every local net. Nothing is drawn, so no figure comes from an extracted layout. Model figures come from the C++ model fitted at that corner to the block benches of the same run, and the logic figures from the Verilated logic around the model. The corners are tt (0.7 V, 25 C), ss (0.665 V, 105 C) and ff (0.735 V, 0 C).
 
-Unless the row says otherwise, the figures come from the CI run of commit 4445157, whose benches are `signoff sim signoff/horvek.toml BENCH --corner C` run by `signoff run`. The line's figures are from the delay-line bench on the present stage (commit f00c026, schematic), the random-jitter estimate from the noise bench on commit dd77d9b, and the logic's from the rtl and flow benches on commit 610ef8c. The transistor loop in CI drives the macro from the logic's flops as sources. With the RTL itself in the loop (`make loop-logic`, doc/loop_cosim.md) it locks at tt and ss with the logic's own locked, and reads the same static error, power and ripple jitter within 0.4 ps and 0.1 uW.
+Every figure in the table comes from the CI run of `make test` on a clean clone of commit 12e12de, whose benches are `signoff sim signoff/horvek.toml BENCH --corner C` run by `signoff run`. The transistor loop in CI drives the macro from the logic's flops as sources. With the RTL itself in the loop (`make loop-logic`, doc/loop_cosim.md) it locks at tt, ss and ff with the logic's own locked, and reads the same static error, power and ripple jitter within 0.5 ps and 0.1 uW (runs on the circuits before the nbias filter).
 
 | Figure | Specification | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
 | **Transistor loop** |  |  |  |  |  |
 | Loop reaches and holds lock from the closing tap | locks | yes | yes | yes | schematic, loop |
-| Band, opening error, cycles to settle |  | 8, -74.2 ps, 24 | 6, -50.0 ps, 32 | 12, -62.0 ps, 19 | schematic, loop |
-| Static phase error, phase 8 against the buffered reference | at most 8 ps | 0.10 ps | 1.07 ps | 0.33 ps | schematic, loop |
-| Jitter with 10 mV pk-pk 50 MHz supply ripple | at most 12 ps pk-pk | 5.74 ps | 8.60 ps | 4.64 ps | schematic, loop |
-| Power, analog blocks, divider and buffers | at most 1.2 mW at tt | 1.044 mW | 0.935 mW | 1.327 mW | schematic, loop |
+| Band, opening error, cycles to settle |  | 8, -64.4 ps, 24 | 6, -50.0 ps, 32 | 12, -53.0 ps, 18 | schematic, loop |
+| Static phase error, phase 8 against the buffered reference | at most 8 ps | 0.04 ps | 0.96 ps | 0.38 ps | schematic, loop |
+| Jitter with 10 mV pk-pk 50 MHz supply ripple | at most 12 ps pk-pk | 3.69 ps | 5.92 ps | 3.12 ps | schematic, loop |
+| Power, analog blocks, divider and buffers | at most 1.2 mW at tt | 1.059 mW | 0.935 mW | 1.344 mW | schematic, loop |
 | Lock with every wire load doubled (project row) | locks |  | yes |  | schematic, loop at cwire 0.3 fF |
 | **Line and sense blocks** |  |  |  |  |  |
 | Shortest line (band 0, 0.6 vdd, running line) | at most 416.7 ps | 273.9 ps | 315.8 ps | 234.0 ps | schematic, delayline |
-| Longest line (band 15, 0.4 vdd, running line) | at least 625 ps | 976.7 ps | 1006.4 ps | 844.1 ps | schematic, delayline |
+| Longest line (band 15, 0.4 vdd, running line) | at least 625 ps | 976.8 ps | 1006.6 ps | 844.2 ps | schematic, delayline |
 | Smallest overlap of adjacent bands | at least 10% | 75.5% | 58.1% | 79.4% | schematic, delayline |
-| Delay gain at 2.0 GHz |  | 1.27 ps/mV | 0.84 ps/mV | 1.44 ps/mV | schematic, delayline |
-| Adjacent-phase spacing error over 20 seeds | within 5 ps (3 ps stretch) | 4.12 ps | 3.81 ps | 3.87 ps | schematic, mismatch |
-| Duty cycle of every phase over 20 seeds | 47 to 53% | 47.32 to 51.74% | 47.56 to 50.21% | 47.87 to 52.13% | schematic, mismatch |
+| Delay gain at 2.0 GHz |  | 1.29 ps/mV | 0.84 ps/mV | 1.64 ps/mV | schematic, delayline |
+| Adjacent-phase spacing error over 20 seeds | within 5 ps (3 ps stretch) | 4.08 ps | 3.81 ps | 4.02 ps | schematic, mismatch |
+| Duty cycle of every phase over 20 seeds | 47 to 53% | 47.32 to 51.74% | 47.56 to 50.21% | 47.74 to 52.07% | schematic, mismatch |
 | Bias starts on 1 us and 100 us supply ramps | starts | yes | yes | yes | schematic, bias |
 | Divider, sense bits and retiming at 1.6, 2.0, 2.4 GHz | works | yes | yes | yes | schematic, divider |
 | Lock window after the sense offset, early and late (project rows) | at least 20 ps each | 31.9, 47.8 ps | 44.1, 66.6 ps | 24.4, 36.6 ps | schematic, sense |
 | **Model** |  |  |  |  |  |
 | Lock from reset at 2.0, 1.6, 2.4 GHz, 90 degree error, search included | at most 800 cycles | 443, 443, 443 | 443, 443, 443 | 443, 491, 443 | model, model |
-| Loop bandwidth at 2.0 GHz | 20 to 150 MHz | 61.0 MHz | 39.8 MHz | 97.9 MHz | model, model |
-| Loop bandwidth over 1.6 to 2.4 GHz | 20 to 150 MHz | 60.6 to 65.2 MHz | 35.5 to 40.3 MHz | 95.3 to 110.0 MHz | model, model |
-| Model against transistors, 25 ps step inside the loop | at most 20% | 6.76% | 13.43% | 9.83% | model and schematic, agreement |
-| Random jitter, 1 MHz to 1 GHz (stretch, an estimate) | at most 1.0 ps rms | 1.69 ps | 1.34 ps | 1.62 ps | schematic, noise |
+| Loop bandwidth at 2.0 GHz | 20 to 150 MHz | 69.4 MHz | 39.7 MHz | 99.4 MHz | model, model |
+| Loop bandwidth over 1.6 to 2.4 GHz | 20 to 150 MHz | 62.0 to 70.5 MHz | 35.6 to 39.7 MHz | 96.5 to 111.1 MHz | model, model |
+| Model against transistors, 25 ps step inside the loop | at most 20% | 8.57% | 13.12% | 11.12% | model and schematic, agreement |
+| Random jitter, 1 MHz to 1 GHz (stretch, an estimate) | at most 1.0 ps rms | 1.46 ps | see below ps | 1.40 ps | schematic, noise |
 | **Logic** |  |  |  |  |  |
 | Self-checking cases around the model, failures | at least 6, none failing | 29 cases, 0 failures |  |  | model and Verilated logic, rtl |
 | Outputs unknown after reset in Icarus | none | 0 |  |  | RTL, rtl |
 | Routing violations, unrouted nets | none | 0, 0 |  |  | routed logic, flow |
-| Setup and hold slack, slow corner | at least 0 | 44 ps, 44 ps |  |  | routed logic, flow |
-| Setup and hold slack, fast corner | at least 0 | 243 ps, 23 ps |  |  | routed logic, flow |
+| Setup and hold slack, slow corner | at least 0 | 36 ps, 37 ps |  |  | routed logic, flow |
+| Setup and hold slack, fast corner | at least 0 | 237 ps, 19 ps |  |  | routed logic, flow |
+
+The random-jitter figure at ss of that run (104 ps) is not a result. One of the stage's held bias points solved to a non-physical operating point (26 MA through the source that holds the first inverter's output), and the bench took its noise. The bench now checks the current that each held point's sources carry, moves such a point's input by 1 mV, which gives the physical point, and fails if one is still over 10 mA. With that check it reads 1.19 ps at ss (`signoff sim signoff/horvek.toml noise --corner ss`, schematic, an estimate).
 
 ## Doubled wire load
 
@@ -127,19 +129,19 @@ Since nothing is drawn, every bench with a row has been run again with the wire 
 
 ## Crossings
 
-Each block's shortest bench was run at four crossings of the ranges: ss at 0 C, ff at 105 C and 0.665 V, and each process corner with the passives at the other extreme (doc/crossings.md, `make crossings`, schematic). Every row holds at every crossing on the present stage. The tightest are the longest line at ff, 105 C and 0.665 V (636.3 ps against 625 ps, kept as the project row line_reaches_1g6_hot_low), the shortest line at ss and 0 C (346.7 ps against 416.7 ps) and the band overlap at ss with fast passives (29.3% against 10%). Three crossings that failed once are kept as rows of the project's own configuration and run in CI: the band overlap at ss with fast passives and with doubled wire load, and the divider at ss and 0 C.
+Each block's shortest bench was run at four crossings of the ranges: ss at 0 C, ff at 105 C and 0.665 V, and each process corner with the passives at the other extreme (doc/crossings.md, `make crossings`, schematic). Every row holds at every crossing: the delay-line bench ran on the present stage and the other blocks' benches on commit d03186d, both before the nbias filter, which leaves every DC operating point as it was. The tightest are the longest line at ff, 105 C and 0.665 V (636.3 ps against 625 ps, kept as the project row line_reaches_1g6_hot_low), the shortest line at ss and 0 C (346.7 ps against 416.7 ps) and the band overlap at ss with fast passives (29.3% against 10%). Three crossings that failed once are kept as rows of the project's own configuration and run in CI: the band overlap at ss with fast passives and with doubled wire load, and the divider at ss and 0 C.
 
 Under mismatch the crossings are thinner. Over the 20 seeds the line's slow end spreads from -18% to +26% of its nominal value, so at ff, 105 C and 0.665 V seven seeds cannot reach 1.6 GHz (557.5 ps at the worst), and at ss with fast passives two cannot (609.9 ps). At ss and 0 C the lowest duty cycle over the seeds is 46.74% against 47%, which is kept as the project row duty_low_cold and listed as missed (doc/mismatch.md, `make mismatch-range`, schematic, on the stage before the bit 3 change).
 
 ## Random jitter estimate
 
-The random jitter of phase8 from 1 MHz to 1 GHz is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench takes the device noise of one stage at the bias points of its transition, of the bias lines and of the pump from .noise, weights the stage's by its impulse sensitivity from 20 small charge kicks in one transient, and shapes the line's share by the loop's high-pass and the pump's by its low-pass (doc/noise.md). It reads 1.69 ps at tt, 1.34 ps at ss and 1.62 ps at ff (estimate, schematic, `signoff sim signoff/horvek.toml noise --corner C` on commit dd77d9b), against the stretch row of 1.0 ps. The bias lines give most of it, and three quarters of their noise comes from the beta-multiplier. The input buffer, the phase buffers, the detector and the reference's own jitter are not in the estimate.
+The random jitter of phase8 from 1 MHz to 1 GHz is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench takes the device noise of one stage at the bias points of its transition, of the bias lines and of the pump from .noise, weights the stage's by its impulse sensitivity from 20 small charge kicks in one transient, and shapes the line's share by the loop's high-pass and the pump's by its low-pass (doc/noise.md). With the nbias filter it reads 1.46 ps at tt and 1.40 ps at ff in the CI run of commit 12e12de, and 1.19 ps at ss in the run named under Performance (schematic, an estimate), against the stretch row of 1.0 ps. The bias lines give most of it: the bias generator's summing diode, its fixed leg and the fold into vbp lead, and the beta-multiplier's share is filtered. The input buffer, the phase buffers, the detector and the reference's own jitter are not in the estimate.
 
 ![Phase noise by source at tt, an estimate](../plots/phase_noise_tt.png)
 
 ## Logic implementation
 
-The logic goes through the kit's stock OpenROAD flow scripts by flow/run.sh (doc/flow.md): clk_logic at 600 MHz, its rate with a 2.4 GHz reference, slow and fast corners timed one at a time with a 5% derate. The routed block has 1268 cells (without fill and tap cells) in 148 um2, no routing violation and no unrouted net. The worst setup slack is 44 ps at the slow corner and 243 ps at the fast one, and the worst hold slack 44 ps and 23 ps (routed layout of the logic, stock flow, `signoff sim signoff/horvek.toml flow` on commit 610ef8c).
+The logic goes through the kit's stock OpenROAD flow scripts by flow/run.sh (doc/flow.md): clk_logic at 600 MHz, its rate with a 2.4 GHz reference, slow and fast corners timed one at a time with a 5% derate. The routed block has 1278 cells (without fill and tap cells) in 148 um2, no routing violation and no unrouted net. The worst setup slack is 36 ps at the slow corner and 237 ps at the fast one, and the worst hold slack 37 ps and 19 ps (routed layout of the logic, stock flow, CI run of commit 12e12de).
 
 ![Routed logic](../plots/logic_routed.png)
 
@@ -149,13 +151,13 @@ The logic goes through the kit's stock OpenROAD flow scripts by flow/run.sh (doc
 ![Lock transient at tt](../plots/lock_tt.png)
 ![Model against transistors at tt](../plots/agreement_tt.png)
 
-The tuning curves come from the `tuning` bench at tt, the lock transient from the `loop` bench at tt and the agreement plot from the `agreement` bench at tt, all of the CI run of commit 4445157 (schematic, the last against the model). `make plots` makes them again with horvek/plots.py from a run's output.
+The tuning curves come from the `tuning` bench at tt, the lock transient from the `loop` bench at tt and the agreement plot from the `agreement` bench at tt, all of the CI run of commit 4445157, before the bit 3 capacitor and the nbias filter changed (schematic, the last against the model). `make plots` makes them again with horvek/plots.py from a run's output.
 
 ## Not met
 
 | Item | Figure | Reason |
 |---|---|---|
-| Stretch row random_jitter | 1.34 to 1.69 ps against 1.0 ps (estimate) | the beta-multiplier's thermal noise reaches every stage through the bias lines |
+| Stretch row random_jitter | 1.19 to 1.46 ps against 1.0 ps (estimate) | the bias generator's own devices reach every stage through the bias lines |
 | Stretch row phase_spacing_3ps | 3.8 to 4.1 ps against 3 ps | the stages' threshold mismatch; spacing falls only as the square root of the stage's width and current |
 | Duty cycle over the seeds at ss and 0 C (project row duty_low_cold) | 46.74% against 47% | the stages' duty error adds up along the line at the cold slow corner |
 | Line range under mismatch at two crossings | 7 of 20 seeds at ff, 105 C, 0.665 V and 2 at ss with fast passives short of 1.6 GHz | the slow end spreads -18% to +26% over seeds, more than its margin at those crossings |

@@ -68,27 +68,29 @@ Besides the default figures, the `--logic` run prints release_ns (preset release
 
 ## Results
 
-The tt and ss runs below are `signoff sim signoff/horvek.toml loop --corner C` on the working tree of 2026-12-21 (commit dd77d9b and the files of this bench) with `--logic` in the loop bench's command, schematic. They ran the deck that `--logic` writes, less the stall check of the failure note "Closed loop: a stalled line read as settled", which never acts on a running line, and their records read the same figures with the bench as it is now. At both corners the logic went through every step of the timeline at the rise given above: the forced band read short at the search tap and long at the slow edge, CLOSE read short, and locked rose 12 logic cycles after the release and stayed high. The logic closed the loop once and never stepped the band. At ff the search trials kept band 12 and the logic released the preset between the reference edges at 89.95 ns and 90.2 ns, but the run then stopped on a fault of the bench's release poll (failure note "Loop bench with the logic: the release read as a failed measure"). The fixed bench has not been run at ff, so ff has no `--logic` figures.
+The tt and ss runs below are `signoff sim signoff/horvek.toml loop --corner C` on the working tree of 2026-12-21 (commit dd77d9b and the files of this bench) with `--logic` in the loop bench's command, schematic. They ran the deck that `--logic` writes, less the stall check of the failure note "Closed loop: a stalled line read as settled", which never acts on a running line, and their records read the same figures with the bench as it is now. At both corners the logic went through every step of the timeline at the rise given above: the forced band read short at the search tap and long at the slow edge, CLOSE read short, and locked rose 12 logic cycles after the release and stayed high. The logic closed the loop once and never stepped the band. A first run at ff stopped on a fault of the bench's release poll (failure note "Loop bench with the logic: the release read as a failed measure"). The ff column is the run of the fixed bench, `signoff sim signoff/horvek.toml loop --corner ff` with `--logic` on a copy of the tree of commit 6485f36, before the nbias filter (schematic), where the logic went through the same steps.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band (search trials, then the logic's band pins) | 8 | 6 | 12, then no figures |
-| Opening error | -74.33 ps | -52.83 ps | |
-| Preset released (release_ns) | 90.15 ns | 88.68 ns | |
-| Lock after the release (lock_time_ns) | 24.00 ns | 23.99 ns | |
-| Settle checks until quiet and locked | 48 | 48 | |
-| Static error, 16 cycles | 0.063 ps | 0.657 ps | |
-| Wander in the static window | 0.039 ps pk-pk | 0.140 ps pk-pk | |
-| Power (vdd source only) | 1.0444 mW | 0.9353 mW | |
-| Jitter with 10 mV pk-pk 50 MHz ripple | 5.718 ps pk-pk | 8.606 ps pk-pk | |
-| rtl_locked, rtl_search_fail | 1, 0 | 1, 0 | |
-| locked | 1 | 1 | |
-| cpu_s | 3017.2 | 2896.2 | |
+| Band (search trials, then the logic's band pins) | 8 | 6 | 12 |
+| Opening error | -74.33 ps | -52.83 ps | -53.07 ps |
+| Preset released (release_ns) | 90.15 ns | 88.68 ns | 90.13 ns |
+| Lock after the release (lock_time_ns) | 24.00 ns | 23.99 ns | 24.00 ns |
+| Settle checks until quiet and locked | 48 | 48 | 48 |
+| Static error, 16 cycles | 0.063 ps | 0.657 ps | 0.501 ps |
+| Wander in the static window | 0.039 ps pk-pk | 0.140 ps pk-pk | 0.027 ps pk-pk |
+| Power (vdd source only) | 1.0444 mW | 0.9353 mW | 1.3437 mW |
+| Jitter with 10 mV pk-pk 50 MHz ripple | 5.718 ps pk-pk | 8.606 ps pk-pk | 4.728 ps pk-pk |
+| rtl_locked, rtl_search_fail | 1, 0 | 1, 0 | 1, 0 |
+| locked | 1 | 1 | 1 |
+| cpu_s | 3017.2 | 2896.2 | 3238.7 |
 
 The default run at tt on the same tree (`signoff sim signoff/horvek.toml loop --corner tt`, schematic) read band 8, static error 0.104 ps, power 1.0443 mW and jitter 5.738 ps. Power and jitter agree within 0.02 ps and 0.1 uW. The static error is lower with the logic because the static window starts after the logic's lock, 24 cycles later than in the default run, when the loop has moved on from 0.52 ps to 0.04 ps of wander.
 
 ## CPU
 
 The default run at tt on the same tree and the same loaded machine took 1183.5 CPU s, and the `--logic` run 3017.2 CPU s, 2.55 times as much. At ss the `--logic` run took 2896.2 CPU s, against 19.0 to 19.6 CPU min for the default loop run at ss in the CI run of commit 4445157 (the CPU time table of the project overview), about 2.5 times. Wall time under load was about 65 minutes at tt.
+
+At ff the `--logic` run took 3238.7 CPU s, against 1122.7 CPU s for the default loop run at ff in the CI run of commit 12e12de, 2.9 times as much.
 
 Both runs cost about 18 CPU s for each simulated nanosecond, and the `--logic` run simulates 163 ns against 63 ns. 88 ns of the difference come before the release. The two-flop reset synchroniser, the 8-cycle mid-rail hold, the forced band's two 12-cycle checks, the 8-cycle CLOSE and the arm cycle take 45 logic cycles of the whole transistor macro at the 2.5 ps step, where the default run releases the preset at 2.05 ns. The other 12 ns are the wait for the logic's lock (SETTLE = 4, then 8 samples) after the loop has settled. The register writes fit inside the mid-rail hold and cost nothing. None of these counts can be shortened without changing the logic, and ngspice cannot raise the maximum step part way through a transient run.

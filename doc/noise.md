@@ -48,6 +48,8 @@ plots/phase_noise_tt.png shows the phase noise of phase8 by source at tt from th
 
 The bias generator now filters nbias at about 2 MHz. With that filter the same bench read 1.478 ps at tt, 1.191 ps at ss and 1.411 ps at ff, the bias lines 1.307, 0.973 and 1.265 ps of it, and the stages and pump as above (`signoff sim signoff/horvek.toml noise --corner C` on a copy of the tree with the filter, schematic, an estimate). The note "Random jitter: an RC filter on nbias in the bias generator" in doc/failures gives the runs and what leads now.
 
+At ss the CI run of commit 12e12de read 104 ps, because one held bias point (the input at 0.6147 V) solved to an operating point with 26 MA through the source on the first inverter's output. The bench now solves every held point first and checks the current its sources carry. A point over 10 mA has its input moved by 1 mV, a thousandth of the edge, which gives the physical point (90 uA), and a point still over the limit fails the bench. With that check the ss run reads 1.191 ps, with one point moved (`signoff sim signoff/horvek.toml noise --corner ss`, schematic, an estimate).
+
 ## Checks
 
 Two hand runs at tt repeat the bench with its band and set point fixed (schematic, the tt run's own header and cells). With kicks of 0.2 fC instead of 0.4 fC, rj_rms_ps reads 1.687 ps against 1.693 ps and the peak of Γ for mid 6.99 ps/fC against 7.12 ps/fC, so the kicks are small enough to be linear. With a 1.2 ps step in the kicked run, rj_rms_ps reads 1.692 ps, stage_white_fs 199.6 fs (199.7 fs) and kdl_isf_ps_per_mv 1.497 (1.498), at about twice the CPU time of that run.
