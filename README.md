@@ -75,7 +75,8 @@ ports, registers, operating conditions, margins and what is not met.
 
 The random-jitter estimate at ss of that run is not a result: one held bias point of the noise
 bench solved to a non-physical operating point. The bench now checks every held point and moves
-such a point by 1 mV, and then reads 1.19 ps at ss (doc/datasheet.md). The crossings and doubled-wire cases that failed once are
+such a point by 1 mV, and then reads 1.19 ps at ss in the CI run of commit 042a879 (schematic, an
+estimate; doc/datasheet.md). The crossings and doubled-wire cases that failed once are
 project rows in CI (doc/crossings.md, doc/wire_load.md). The duty cycle over the
 mismatch seeds at ss and 0 C reads 46.74% against 47% and is listed as missed.
 

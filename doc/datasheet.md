@@ -121,7 +121,7 @@ Every figure in the table comes from the CI run of `make test` on a clean clone 
 | Setup and hold slack, slow corner | at least 0 | 36 ps, 37 ps |  |  | routed logic, flow |
 | Setup and hold slack, fast corner | at least 0 | 237 ps, 19 ps |  |  | routed logic, flow |
 
-The random-jitter figure at ss of that run (104 ps) is not a result. One of the stage's held bias points solved to a non-physical operating point (26 MA through the source that holds the first inverter's output), and the bench took its noise. The bench now checks the current that each held point's sources carry, moves such a point's input by 1 mV, which gives the physical point, and fails if one is still over 10 mA. With that check it reads 1.19 ps at ss (`signoff sim signoff/horvek.toml noise --corner ss`, schematic, an estimate).
+The random-jitter figure at ss of that run (104 ps) is not a result. One of the stage's held bias points solved to a non-physical operating point (26 MA through the source that holds the first inverter's output), and the bench took its noise. The bench now checks the current that each held point's sources carry, moves such a point's input by 1 mV, which gives the physical point, and fails if one is still over 10 mA. With that check it reads 1.19 ps at ss in the CI run of commit 042a879, whose other figures equal those of the table (schematic, an estimate).
 
 ## Doubled wire load
 

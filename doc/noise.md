@@ -34,7 +34,7 @@ The loop is taken as first-order in discrete time, with the loop gain per cycle 
 
 ## Results
 
-From `signoff sim signoff/horvek.toml noise --corner C` on the working tree of 2026-12-21 (schematic, an estimate):
+From `signoff sim signoff/horvek.toml noise --corner C` on the tree of commit dd77d9b, before the nbias filter (schematic, an estimate):
 
 | Corner | Band | vctrl | Kdl, line runs | Kdl, kicks | Loop gain g | Bandwidth | Line | Bias lines | Pump | Random jitter | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|
