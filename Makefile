@@ -16,9 +16,7 @@ loop:
 
 # The transistor loop with the RTL in it through d_cosim, outside CI for its CPU time
 loop-logic:
-	cd $$(mktemp -d) && rsync -a --exclude build --exclude spec $(CURDIR)/ tree/ && cd tree && \
-	sed -i 's|command = "python3 -m horvek.loopbench"$$|command = "python3 -m horvek.loopbench --logic"|' $(CONFIG) && \
-	signoff sim $(CONFIG) loop --corner $(or $(CORNER),tt)
+	signoff sim $(CONFIG) loop_logic --corner $(or $(CORNER),tt)
 
 test: build pytest signoff
 

@@ -6,7 +6,7 @@ With `--logic` the loop bench runs the logic itself inside the transistor loop. 
 python3 -m horvek.loopbench --logic
 ```
 
-The default command, and the `harmonic` bench, still drive the macro from sources (the logic's flops as PWL sources) and are unchanged. The `--logic` run costs about 2.5 times the CPU of the default run (see CPU below), so it is not the command of the CI `loop` bench. `make loop-logic CORNER=C` runs it through signoff in a copy of the tree whose loop bench carries `--logic`.
+The default command, and the `harmonic` bench, still drive the macro from sources (the logic's flops as PWL sources) and are unchanged. The `--logic` run costs about 2.5 times the CPU of the default run (see CPU below), so it is not the command of the CI `loop` bench. It is the bench loop_logic of signoff/horvek.toml, which no row uses, so `signoff run` leaves it out; `make loop-logic CORNER=C` runs it.
 
 ## Wrapper
 
