@@ -47,6 +47,8 @@ EXTRA_STEPS = 1
 # A seed's threshold shifts move the beta-multiplier's current by tens of percent, so each
 # seed runs its own band search, guided by the nominal line, as the logic would on that die.
 BAND_TRIALS = 4
+# a predicted delay within this of the period reads long
+PREDICT_MARGIN = 0.5e-12
 
 # The check run is measured on reference cycle CHECK_CYCLE, the last full one in its record.
 # Trap with a 4 ps largest step moves the intervals by about 0.1 ps against a 1 ps step.
@@ -631,7 +633,9 @@ def predict_band(nominal: dict[int, float], scale: float) -> int:
     """The band the search would keep on a line `scale` times as slow as the nominal one.
 
     The nominal line's delays at the search tap are fitted as a straight line in the band
-    code, which the binary-weighted loads make close to true.
+    code, which the binary-weighted loads make close to true. A band counts as short only when
+    its predicted delay is PREDICT_MARGIN under the period, so a prediction on the period itself
+    reads long whatever the rounding of the fit; the trials that follow decide such a band.
     """
     if len(nominal) < 2:
         raise ValueError("the band fit needs the delays of two bands")
@@ -641,7 +645,7 @@ def predict_band(nominal: dict[int, float], scale: float) -> int:
     fit = np.polyfit(bands, [nominal[band] for band in sorted(nominal)], 1)
     if fit[0] <= 0:
         raise ValueError(f"the nominal delays do not grow with the band: {nominal}")
-    short = [band for band in range(16) if scale * np.polyval(fit, band) < PERIOD]
+    short = [band for band in range(16) if scale * np.polyval(fit, band) < PERIOD - PREDICT_MARGIN]
     return max(short) if short else 0
 
 

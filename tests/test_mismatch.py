@@ -307,7 +307,8 @@ def never(trial):
     raise AssertionError(f"band {trial} tried at the slow edge")
 
 
-@pytest.mark.parametrize("scale, expected", [(1.0, 4), (0.8, 7), (1.3, 1), (2.0, 0)])
+# 0.8 x 625 ps is the period itself, and 0.7993 x 625 ps is 0.44 ps under it: both inside the margin
+@pytest.mark.parametrize("scale, expected", [(1.0, 4), (0.8, 7), (0.7993, 7), (0.7985, 8), (1.3, 1), (2.0, 0)])
 def test_predict_band(scale, expected):
     nominal = {band: (305 + 40 * band) * 1e-12 for band in (8, 4, 6, 5)}
     assert mismatch.predict_band(nominal, scale) == expected
