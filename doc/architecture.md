@@ -48,8 +48,8 @@ The macro horvek_dll has the ports ref, phase1 to phase8, clk_logic, band0 to ba
 | Bias generator | horvek_bias | vctrl, nbias, vbn, vbp, vdd, vss | fixed leg from the beta-multiplier, nbias filtered at about 2 MHz inside the block; control leg a degenerated slvt pair (1 to 8 fins) on two half tails from the beta-multiplier, together about twice the fixed leg, against a 0.5 vdd reference filtered at 0.5 MHz; the sum folded through a PMOS diode into the two stack diodes; vbp decap to vdd, vbn to vss |
 | Delay stage | horvek_stage | in, out, band0..band3, vbn, vbp, vdd, vss | in its band, 500 ps over eight stages inside the window; starving devices as two-device stacks, 18-fin slvt switches; line range measured on a running line |
 | Phase buffer | horvek_phasebuf | in, out, vdd, vss | inverter chain, even count, into 20 fF plus one detector load, under 20 ps |
-| PFD | horvek_pfd | ref, fb, arm, up, dn, vdd, vss | three-state, NAND reset, reset pulse 30 to 50 ps, arming flop |
-| Charge pump | horvek_pump | up, dn, nbias, preset, level0, level1, vctrl, vdd, vss | 50 uA, up and down within 5% over 0.4 to 0.6 vdd, 340 fF filter, ladder and preset switch |
+| PFD | horvek_pfd | ref, fb, arm, up, dn, vdd, vss | three-state, NAND reset, arming flop; reset pulse the shortest that leaves no dead zone at every corner and crossing (both pump switches fully on, net up time within 10% of a 2 ps error) |
+| Charge pump | horvek_pump | up, dn, nbias, preset, level0, level1, vctrl, vdd, vss | 50 uA, up and down within 5% over 0.4 to 0.6 vdd on nominal devices; reference stacks 1:1 with the output stacks or larger, so that overlap x dI/I over the seeds stays inside the static error budget; starts on the bias bench's supply ramps; 340 fF filter, ladder and preset switch |
 | Comparator | horvek_comp | inp, inn, clk, out, vdd, vss | clocked, resolves 5 mV, two instances on vctrl |
 | Lock window | horvek_window | in, out, vdd, vss | matched inverter-pair delay w, w - s at least 20 ps at every corner; two instances |
 | Divider | horvek_div4 | clk, clk_logic, vdd, vss | TSPC, divides by 4 from 1.6 to 2.4 GHz |
@@ -61,7 +61,7 @@ The macro horvek_dll has the ports ref, phase1 to phase8, clk_logic, band0 to ba
 | Delay gain at lock | Kdl about 1.3 ps/mV at 2.0 GHz at tt (0.84 at ss, 1.44 at ff in the delay-line bench of the CI run of commit 4445157, schematic), within plus or minus 30% over the window; with the 340 fF filter the bandwidth stays within 20 to 150 MHz | |
 | Bands | 16; each spans at least 1.2 to 1 over the window; adjacent overlap at least 20% at every corner and crossing and with doubled wire load; every bit an explicit capacitor behind its own switch, bit 0's about equal to its switch node and wire; at least 3.8 to 1 in all at tt | overlap at least 10% |
 | Line range | on a running line, the shortest delay at least 5% under 416.7 ps and the longest at least 5% over 625 ps at tt, ss, ff, the crossings and with doubled wire load; band 8 stays under 2.67 T at 2.4 GHz | 417 to 625 ps |
-| Static phase error | pump mismatch 2 ps, detector path mismatch 2 ps, feedthrough and leakage 1 ps | 8 ps |
+| Static phase error | on nominal devices: pump mismatch 2 ps, detector path mismatch 2 ps, feedthrough and leakage 1 ps; over the seeds: the worst of 20 seeds under 4 ps and mean plus 4 sigma under 8 ps at tt, ss and ff | 8 ps |
 | Matching | stacks and switches both counted; the stage width and current scaled together until the mismatch bench meets the rows (spacing sigma 1.40 ps at tt, CI run of commit 4445157, schematic) | spacing within 5 ps |
 | Duty cycle | measured over 20 seeds by the mismatch bench; worst phase 2.68% from 50% at tt (CI run of commit 4445157, schematic) | 50 plus or minus 3% |
 | Ripple jitter | open loop 0.71 to 0.77 ps/mV of the line at tt, ss, ff (delay-line bench, CI run of commit 4445157, schematic), closed loop under 10 ps at every corner and with doubled wire load | 12 ps |
@@ -101,9 +101,9 @@ signoff/horvek.toml is one configuration of kind models that includes the locked
 | Bench | Kind | Figures | CPU a corner |
 |---|---|---|---|
 | delayline | deck, running line | line_min_ps, line_max_ps, overlap_min_pct over 0.4 to 0.6 vdd | 5 min |
-| mismatch | command, 20 seeds, delvtrand sigma 15 mV/sqrt(nfin), 4 workers | spacing_error_ps, duty_min_pct, duty_max_pct; line set to 500 ps by two vctrl runs and a check | 10 min |
-| bias | deck | started, on 1 us and 100 us supply ramps | 1 min |
-| divider | deck | works: divider, sense and retiming at 1.6, 2.0, 2.4 GHz | 1 min |
+| mismatch | command, 20 seeds, delvtrand sigma 15 mV/sqrt(nfin) on every device of the macro, 4 workers | spacing_error_ps, duty_min_pct, duty_max_pct with their mean and sigma; line set to 500 ps by two vctrl runs and a check; static_error_ps worst, mean and sigma, composed from the seed's buffers, detector and pump; comparator offsets against the closing and lock margins | 20 min |
+| bias | deck | started, and the pump's output current, on 1 us and 100 us supply ramps | 1 min |
+| divider | deck | works: divider, sense and retiming at 1.6, 2.0, 2.4 GHz; comp_works with the comparator errors | 1 min |
 | loop | command: picks the band as the search would, then the whole transistor deck with the logic's flops as sources; with `--logic`, outside CI, the RTL in the loop (ngspice d_cosim, Icarus), forced to that band | locked, static_error_ps, power_mw, jitter_pp_ps | 15 min (about 2.5 times that with `--logic`) |
 | model | command, every block in cell | lock_cycles, lock_cycles_1600, lock_cycles_2400, bandwidth_mhz, bandwidth_min_mhz, bandwidth_max_mhz | 6 min |
 | agreement | command, as model, then a transistor run | step_error_pct | 12 min |
@@ -141,3 +141,15 @@ Four faults come with the parts they test: a pump mirror slip that moves the mod
 - nbias enters the bias generator through an RC low-pass. Without it the noise bench's estimate of random jitter read 1.34 to 1.69 ps over the corners, and with it 1.19 to 1.48 ps (schematic, an estimate, doc/failures on the nbias filter).
 - With auto_relock, a failed search is retried once after 768 logic cycles. The model, with the control pair's reference starting at 0 V, showed that a reset released early at 1.6 GHz ended in search_fail, which nothing retried: the search ran while the reference was still about 0.2 V low and read band 15 short.
 - Outside CI, the `crossings` make target runs each block's shortest bench at ss and 0 C, at ff and 105 C at 0.665 V, and with the passives against the transistors, and the `wire2` make target reruns every bench with a row at cwire 0.3 fF. Their tables, failures included, are recorded in doc/crossings.md and doc/wire_load.md. A crossing or doubled-wire case that fails once is kept as a row of the project's own configuration.
+
+## Changes for mismatch and the kit's gate
+
+- Every device has the kit's 20 nm gate. The kit's design rules allow no other length, and the model cards are fitted at 21 nm. Where a longer gate was meant, a series stack of 20 nm gates sharing diffusion stands in: the beta-multiplier's core pair and mirror, the bias generator's fixed leg and half tails and the pump's reference sink (800 nm before), the pump's cascodes and self-cascode gate stacks (40 nm), the beta-multiplier's start-up pull-ups (80 nm) and the sampler's keeper (40 nm). Every mirror of the beta-multiplier's diode gets the same stack depth as the diode, so the fin ratios still set the current ratios. The stack depth of the 800 nm devices is chosen with the bias bench for current and start-up, and kept short where it can be, because a 40-gate stack for each would add about 300 devices to the 560 of the macro and slow every transistor bench. The MOS decoupling capacitors (100 nm before) become single 20 nm devices of five times the fins, the same gate area. The junction areas of a stack's shared nodes follow the junction rule as for any other node.
+- The PFD's reset pulse is the shortest that keeps the detector free of a dead zone at every corner and crossing. The pump's up and down currents at lock differ by their mirrors' mismatch, and the loop cancels that charge with a phase offset of the reset pulse times dI/I, so the pulse (39.9 ps at tt and 52.7 ps at ss before) multiplies every pump mismatch. The floor is the time both pump switches need to turn fully on.
+- The pump's reference stacks are 1:1 with the output stacks or larger, with stacks of 20 nm gates for area where headroom allows. With the 8-fin references a 20-seed draw on the pump alone gave dI/I of 9.3% sigma at tt. The 1:1 references cost about 68 uW at tt against a power margin of about 141 uW.
+- The pump is in the bias bench's supply ramps (1 us and 100 us, every corner and ss at 0 C) with its output current as a figure and a row, because its bias is a self-biased cascode loop. If a corner stalls, the pump gets a start-up device, checked by the same bench.
+- The mismatch run draws delvtrand on every device of the macro, not on the line alone: the detector, the pump, the comparators, the bias generator, the beta-multiplier, the sense flops and the buffers. Each device's shift is drawn from its seed and its flat instance name, so a device added elsewhere leaves every other draw alone, and a stack of N gates draws N shifts.
+- The mismatch bench composes each seed's static phase error from short block runs at that seed, because 20 closed loops a corner would cost over 150 CPU-minutes. Once the seed's line is set near T, the seed's own phase buffers on tap 0 and tap 8, its detector and its pump run together with vctrl held at the seed's set point, for two input skews. The skew at which the pump's net charge per cycle is zero is the seed's static error, with the reset overlap times dI/I, the detector's and the buffers' path mismatch and the pump's charge injection in it. The bench prints the worst, mean and sigma over 20 seeds, and a project row static_error_mismatch holds the worst to 8 ps at tt, ss and ff. One closed loop on the worst seed of each corner (the loop bench with that seed's shifts on every device) checks the composition, outside CI, with its result recorded. The composition costs at most 10 CPU-minutes a corner.
+- The same bench measures each seed's comparator offsets, range_lo and range_hi against their ladder taps, and prints them against the closing tap's margin over range_hi (0.04 vdd) and the lock margin, the distance from the seed's lock vctrl to the nearer range threshold. A project row on the comparators comes from the divider bench, whose comp_works counts the comparator errors too.
+- The pump bench measures the preset's settling against the ladder's DC tap, not against vctrl's own end value, so a preset too slow or off its tap fails.
+
