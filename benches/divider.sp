@@ -144,6 +144,7 @@ let got5 = 0
 let got8 = 0
 let window_ps = 0
 let sense_power_uw = 0
+let run_short = 0
 
 * runs: line at 0.7 T (1.6 GHz), 1.15 T (2.0 GHz) and 1.5 T (2.4 GHz); each run
 * also checks the divider, the pattern sampler and the comparators
@@ -186,6 +187,10 @@ foreach point 07t 11t 15t
   reset
   let tstop = cycles*period
   tran 2.5p $&tstop 0 2.5p
+
+  * A run that aborts leaves the last plot current, so a short or stale time axis counts as a
+  * failure of every check
+  let run_short = abs(time[length(time) - 1] - tstop) gt dt
 
   * clock skew, tap 8 lag, window delay and sense power
   let half = v(vtaps)[0]/2
@@ -286,7 +291,7 @@ foreach point 07t 11t 15t
     let k = k + 1
   end
 
-  if (rises lt 2) | (falls lt 2)
+  if (rises lt 2) | (falls lt 2) | run_short
     let errors = errors + 1
     let comp_errors = comp_errors + 1
   end

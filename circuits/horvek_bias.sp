@@ -6,11 +6,19 @@
 * left the stages under 10% of their current 0.1 us after a 1 us supply ramp at ss.
 * 40k: about 20 uV of gate-leakage drop at ss, and its own noise is under 0.1 ps of jitter
 Rnb nbias nbf {40k*res_scale}
-* 1.75 pF and about 0.25 pF of mirror gate make 2 pF, a 2 MHz pole with Rnb
-Cnb nbf vss {1.75p*cap_scale}
+* 1.9 pF and about 0.08 pF of stack gate make 2 pF, a 2 MHz pole with Rnb
+Cnb nbf vss {1.9p*cap_scale}
 
-* fixed leg, 96 fins at 800 nm on the filtered nbias, 3/4 of the beta-multiplier's diode (32 uA), 70 to 80% of the stage current
-Nf sum nbf vss vss nmos_lvt l=800n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n
+* fixed leg on the filtered nbias, 70 to 80% of the stage current
+* a stack of eight as the beta-multiplier's diode, 90 of its 128 fins (29 uA at tt)
+Nf_1 sum nbf f_1 vss nmos_lvt l=20n nfin=90 asej=8.262e-14 adej=8.262e-14 psej=4928n pdej=4928n
+Nf_2 f_1 nbf f_2 vss nmos_lvt l=20n nfin=90 asej=8.262e-14 adej=8.262e-14 psej=4928n pdej=4928n
+Nf_3 f_2 nbf f_3 vss nmos_lvt l=20n nfin=90 asej=8.262e-14 adej=8.262e-14 psej=4928n pdej=4928n
+Nf_4 f_3 nbf f_4 vss nmos_lvt l=20n nfin=90 asej=8.262e-14 adej=8.262e-14 psej=4928n pdej=4928n
+Nf_5 f_4 nbf f_5 vss nmos_lvt l=20n nfin=90 asej=8.262e-14 adej=8.262e-14 psej=4928n pdej=4928n
+Nf_6 f_5 nbf f_6 vss nmos_lvt l=20n nfin=90 asej=8.262e-14 adej=8.262e-14 psej=4928n pdej=4928n
+Nf_7 f_6 nbf f_7 vss nmos_lvt l=20n nfin=90 asej=8.262e-14 adej=8.262e-14 psej=4928n pdej=4928n
+Nf_8 f_7 nbf vss vss nmos_lvt l=20n nfin=90 asej=8.262e-14 adej=8.262e-14 psej=4928n pdej=4928n
 
 * control pair
 * The vctrl side has an eighth of the reference side's fins, so the pair balances above 0.5 vdd.
@@ -23,9 +31,23 @@ Nc2 vdd vref s2 vss nmos_slvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1
 Rdeg s1 s2 {2k*res_scale}
 * Half tails, each a copy of the fixed leg, so the tail is twice the fixed leg. Most of it flows on
 * the reference side over the window, and a smaller tail leaves the tilt too strong for the range.
-Nt1 s1 nbf vss vss nmos_lvt l=800n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n
-* 96 fins at 800 nm, as Nt1
-Nt2 s2 nbf vss vss nmos_lvt l=800n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n
+Nt1_1 s1 nbf t1_1 vss nmos_lvt l=20n nfin=90 asej=8.262e-14 adej=8.262e-14 psej=4928n pdej=4928n
+Nt1_2 t1_1 nbf t1_2 vss nmos_lvt l=20n nfin=90 asej=8.262e-14 adej=8.262e-14 psej=4928n pdej=4928n
+Nt1_3 t1_2 nbf t1_3 vss nmos_lvt l=20n nfin=90 asej=8.262e-14 adej=8.262e-14 psej=4928n pdej=4928n
+Nt1_4 t1_3 nbf t1_4 vss nmos_lvt l=20n nfin=90 asej=8.262e-14 adej=8.262e-14 psej=4928n pdej=4928n
+Nt1_5 t1_4 nbf t1_5 vss nmos_lvt l=20n nfin=90 asej=8.262e-14 adej=8.262e-14 psej=4928n pdej=4928n
+Nt1_6 t1_5 nbf t1_6 vss nmos_lvt l=20n nfin=90 asej=8.262e-14 adej=8.262e-14 psej=4928n pdej=4928n
+Nt1_7 t1_6 nbf t1_7 vss nmos_lvt l=20n nfin=90 asej=8.262e-14 adej=8.262e-14 psej=4928n pdej=4928n
+Nt1_8 t1_7 nbf vss vss nmos_lvt l=20n nfin=90 asej=8.262e-14 adej=8.262e-14 psej=4928n pdej=4928n
+* second half tail, as Nt1
+Nt2_1 s2 nbf t2_1 vss nmos_lvt l=20n nfin=90 asej=8.262e-14 adej=8.262e-14 psej=4928n pdej=4928n
+Nt2_2 t2_1 nbf t2_2 vss nmos_lvt l=20n nfin=90 asej=8.262e-14 adej=8.262e-14 psej=4928n pdej=4928n
+Nt2_3 t2_2 nbf t2_3 vss nmos_lvt l=20n nfin=90 asej=8.262e-14 adej=8.262e-14 psej=4928n pdej=4928n
+Nt2_4 t2_3 nbf t2_4 vss nmos_lvt l=20n nfin=90 asej=8.262e-14 adej=8.262e-14 psej=4928n pdej=4928n
+Nt2_5 t2_4 nbf t2_5 vss nmos_lvt l=20n nfin=90 asej=8.262e-14 adej=8.262e-14 psej=4928n pdej=4928n
+Nt2_6 t2_5 nbf t2_6 vss nmos_lvt l=20n nfin=90 asej=8.262e-14 adej=8.262e-14 psej=4928n pdej=4928n
+Nt2_7 t2_6 nbf t2_7 vss nmos_lvt l=20n nfin=90 asej=8.262e-14 adej=8.262e-14 psej=4928n pdej=4928n
+Nt2_8 t2_7 nbf vss vss nmos_lvt l=20n nfin=90 asej=8.262e-14 adej=8.262e-14 psej=4928n pdej=4928n
 
 * 0.5 vdd reference, filtered to 0.5 MHz so supply ripple does not steer the pair
 Rtop vdd vdiv {400k*res_scale}
@@ -68,4 +90,25 @@ Cw6 ns vss {cwire}
 Cw7 dp1 vss {cwire}
 Cw8 vref vss {cwire}
 Cw9 nbf vss {cwire}
+Cw10 f_1 vss {cwire}
+Cw11 f_2 vss {cwire}
+Cw12 f_3 vss {cwire}
+Cw13 f_4 vss {cwire}
+Cw14 f_5 vss {cwire}
+Cw15 f_6 vss {cwire}
+Cw16 f_7 vss {cwire}
+Cw17 t1_1 vss {cwire}
+Cw18 t1_2 vss {cwire}
+Cw19 t1_3 vss {cwire}
+Cw20 t1_4 vss {cwire}
+Cw21 t1_5 vss {cwire}
+Cw22 t1_6 vss {cwire}
+Cw23 t1_7 vss {cwire}
+Cw24 t2_1 vss {cwire}
+Cw25 t2_2 vss {cwire}
+Cw26 t2_3 vss {cwire}
+Cw27 t2_4 vss {cwire}
+Cw28 t2_5 vss {cwire}
+Cw29 t2_6 vss {cwire}
+Cw30 t2_7 vss {cwire}
 .ends horvek_bias

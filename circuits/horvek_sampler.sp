@@ -59,9 +59,13 @@ Nnq q retime_n vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=
 * The retiming output node floats for the low half of clk_logic. Leakage moves it
 * by under 15 mV in 2 ns even at ff and 105 C, but a feedback inverter from q
 * still holds it, so q is static and a marginal sense bit (s8 at lock) settles to
-* a rail. Long one-fin rvt devices are weak enough for the flop to overdrive.
-* keeper pull-up
-Npk retime_n q vdd vdd pmos_rvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
-* keeper pull-down
-Nnk retime_n q vss vss nmos_rvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
+* a rail. One-fin rvt stacks of two are weak enough for the flop to overdrive.
+* keeper pull-up, two gates in series
+Npk1 retime_n q keep_p vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
+Npk2 keep_p q vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
+* keeper pull-down, two gates in series
+Nnk1 retime_n q keep_n vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
+Nnk2 keep_n q vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
+Ccw_keep_p keep_p vss {cwire}
+Ccw_keep_n keep_n vss {cwire}
 .ends horvek_sampler

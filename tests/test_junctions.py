@@ -1,4 +1,4 @@
-"""Junction areas and perimeters on every device line, by the rule in the junction note."""
+"""Junction areas and perimeters on every device line, by the rule in the junction note, and the kit's one gate length."""
 
 import os
 import re
@@ -73,9 +73,27 @@ def junction_errors(path: Path) -> list:
     return errors
 
 
+def gate_length_errors(path: Path) -> list:
+    errors = []
+    for line_number, line in device_lines(path):
+        where = f"{path.name}:{line_number}"
+        values = {key.lower(): value for key, value in re.findall(r"(?i)\b(\w+)=(\S+)", line)}
+        if "l" not in values:
+            errors.append(f"{where}: no l")
+            continue
+        try:
+            length = number(values["l"])
+        except ValueError as error:
+            errors.append(f"{where}: l: {error}")
+            continue
+        if abs(length - GATE_LENGTH) > 1e-3 * GATE_LENGTH:
+            errors.append(f"{where}: l={values['l']}, the kit draws only 20n")
+    return errors
+
+
 def decks():
-    files = sorted((ROOT / "circuits").glob("*.sp"))
-    files += sorted((ROOT / "benches").glob("*.sp")) + sorted((ROOT / "benches").glob("*.inc"))
+    files = sorted((ROOT / "circuits").rglob("*.sp"))
+    files += sorted((ROOT / "benches").rglob("*.sp")) + sorted((ROOT / "benches").rglob("*.inc"))
     return files
 
 
@@ -88,6 +106,22 @@ def test_rule_at_four_fins():
 @pytest.mark.parametrize("path", decks(), ids=lambda path: f"{path.parent.name}/{path.name}")
 def test_every_device_line_follows_the_rule(path):
     assert junction_errors(path) == []
+
+
+@pytest.mark.parametrize("path", decks(), ids=lambda path: f"{path.parent.name}/{path.name}")
+def test_every_gate_is_20n(path):
+    # the kit's design rules draw one gate length; a longer gate is a stack of 20 nm gates
+    assert gate_length_errors(path) == []
+
+
+def test_long_gates_are_caught():
+    errors = gate_length_errors(CASES / "junctions_gate_lengths.sp")
+    assert len(errors) == 5
+    assert any(":4: l=40n, the kit draws only 20n" in error for error in errors)
+    assert any(":6: l=0.8u, the kit draws only 20n" in error for error in errors)
+    assert any(":9: l=21n, the kit draws only 20n" in error for error in errors)
+    assert any(":11: no l" in error for error in errors)
+    assert any(":13: l: not a number" in error for error in errors)
 
 
 def test_circuits_hold_devices():
