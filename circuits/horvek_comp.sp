@@ -27,23 +27,25 @@ Ccw_hold_p hold_p vss {cwire}
 Ccw_hold_n hold_n vss {cwire}
 
 * strongARM latch, pmos input, evaluates while clk is low
-* tail switch, four fins
-Npt tail clk vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
+* tail switch, 16 fins, half the pair's so the pair's density stays as it was at 8 fins
+Npt tail clk vdd vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
 Ccw_tail tail vss {cwire}
-* input pair, slvt for headroom at 0.6 vdd and 0.665 V, eight fins against offset
-Npp left hold_p tail vdd pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
+* input pair, slvt for headroom at 0.6 vdd and 0.665 V
+* 32 fins for offset. The closing tap sits 0.04 vdd (26.6 mV at 0.665 V) above range_hi's tap, and
+* with 8 fins the offset's sigma over 20 seeds was 9.7 mV at ss, so 4 sigma crossed it.
+Npp left hold_p tail vdd pmos_slvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n
 * input pair
-Npn right hold_n tail vdd pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
+Npn right hold_n tail vdd pmos_slvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n
 Ccw_left left vss {cwire}
 Ccw_right right vss {cwire}
-* cross-coupled pmos, two fins
-Npl on op left vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+* cross-coupled pmos, eight fins, so the latch's own offset stays under the pair's
+Npl on op left vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
 * cross-coupled pmos
-Npr op on right vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
-* cross-coupled nmos, two fins
-Nnl on op vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+Npr op on right vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
+* cross-coupled nmos, eight fins
+Nnl on op vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
 * cross-coupled nmos
-Nnr op on vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+Nnr op on vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
 Ccw_on on vss {cwire}
 Ccw_op op vss {cwire}
 * reset, one fin each

@@ -23,7 +23,7 @@ The reference enters through an input buffer and a dummy stage, so stage 1 sees 
 
 Each stage is two identical current-starved inverters, NMOS and PMOS starved, with switched MOS loads on both outputs. Each starving device is a stack of two equal lvt devices in series, which runs nearer strong inversion than a single device at the stage current, so its threshold mismatch moves the current less. A third device in the stack left it in triode at ss. The stage's input switches are 18-fin slvt, so they take little of the stacks' headroom. Four band bits switch binary-weighted capacitors, so band 0 is fastest and band 15 slowest. Every bit's load is an explicit capacitor behind its own switch, including bit 0, whose capacitor is about as large as its switch's node and wire together. The bits are sized so the steps are even at the normal wire load.
 
-The bias generator sums two currents in a wide PMOS diode and copies the sum into the two stack diodes that are vbn and vbp. The fixed leg is a mirror of the beta-multiplier. nbias reaches the fixed leg and the tails through an RC low-pass with its pole near 2 MHz (40 kohm, and 1.75 pF to vss at the mirrors' sources besides their own gates), because nbias only sets currents and the beta-multiplier's thermal noise is common to every stage. The filter is outside the loop's path, so the loop gain does not change, and its time constant of about 80 ns settles within 0.5 us of the supply. A 0.2 MHz pole took the same noise out but held the stages under 10% of their current for 0.1 us after a 1 us supply ramp at ss. Gate leakage through the resistor moves the mirrors' gate by under 20 uV. The control leg is a differential pair of slvt devices with a resistor between their sources and a half tail, mirrored from the beta-multiplier, under each source. The tail is about twice the fixed leg. One gate is vctrl and the other a reference at 0.5 vdd, taken from a divider inside the bias generator and filtered at about 0.5 MHz. The vctrl side's drain feeds the sum, and the other side's drain goes to vdd. Higher vctrl means more current and less delay. The vctrl device has an eighth of the reference device's fins, so the pair balances above 0.5 vdd, and its gain leans toward the fast edge of the window, where the delay falls as the inverse square of the current and the stacks lose headroom. This keeps the delay gain within about 30% across the window.
+The bias generator sums two currents in a wide PMOS diode and copies the sum into the two stack diodes that are vbn and vbp. The fixed leg is a mirror of the beta-multiplier. nbias reaches the fixed leg and the tails through an RC low-pass with its pole near 2 MHz (40 kohm, and 1.9 pF to vss at the mirrors' sources besides their own gates), because nbias only sets currents and the beta-multiplier's thermal noise is common to every stage. The filter is outside the loop's path, so the loop gain does not change, and its time constant of about 80 ns settles within 0.5 us of the supply. A 0.2 MHz pole took the same noise out but held the stages under 10% of their current for 0.1 us after a 1 us supply ramp at ss. Gate leakage through the resistor moves the mirrors' gate by under 20 uV. The control leg is a differential pair of slvt devices with a resistor between their sources and a half tail, mirrored from the beta-multiplier, under each source. The tail is about twice the fixed leg. One gate is vctrl and the other a reference at 0.5 vdd, taken from a divider inside the bias generator and filtered at about 0.5 MHz. The vctrl side's drain feeds the sum, and the other side's drain goes to vdd. Higher vctrl means more current and less delay. The vctrl device has an eighth of the reference device's fins, so the pair balances above 0.5 vdd, and its gain leans toward the fast edge of the window, where the delay falls as the inverse square of the current and the stacks lose headroom. This keeps the delay gain within about 30% across the window.
 
 The sum is folded because the stack diodes need about 0.5 V of gate drive at ss. With the pair's drain on vbp itself, the pair would sit in triode at the closing tap, where every lock starts.
 
@@ -44,7 +44,7 @@ The macro horvek_dll has the ports ref, phase1 to phase8, clk_logic, band0 to ba
 | Block | File | Ports | Design targets at tt, 2.0 GHz |
 |---|---|---|---|
 | Input buffer | horvek_inbuf | ref, ref_line, vdd, vss | two inverters into stage 0 |
-| Beta-multiplier | horvek_bmr | nbias, vdd, vss | 10 uA, start-up leg, starts on 1 us and 100 us supply ramps at every corner and crossing |
+| Beta-multiplier | horvek_bmr | nbias, vdd, vss | about 42 uA, core and mirror as stacks of eight 20 nm gates, start-up leg, starts on 1 us and 100 us supply ramps at every corner and crossing |
 | Bias generator | horvek_bias | vctrl, nbias, vbn, vbp, vdd, vss | fixed leg from the beta-multiplier, nbias filtered at about 2 MHz inside the block; control leg a degenerated slvt pair (1 to 8 fins) on two half tails from the beta-multiplier, together about twice the fixed leg, against a 0.5 vdd reference filtered at 0.5 MHz; the sum folded through a PMOS diode into the two stack diodes; vbp decap to vdd, vbn to vss |
 | Delay stage | horvek_stage | in, out, band0..band3, vbn, vbp, vdd, vss | in its band, 500 ps over eight stages inside the window; starving devices as two-device stacks, 18-fin slvt switches; line range measured on a running line |
 | Phase buffer | horvek_phasebuf | in, out, vdd, vss | inverter chain, even count, into 20 fF plus one detector load, under 20 ps |

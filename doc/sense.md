@@ -21,17 +21,17 @@ Note that the DC operating point of any deck that holds the divider (or a sample
 
 The sense flop is a TSPC flop clocked by buf0s. Its inverted output goes through a small inverter to a second TSPC flop on clk_logic, whose output drives q through a 2-fin inverter. Both flops are inverting, so q equals d as sampled.
 
-The retiming flop's output node floats for the whole low half of clk_logic. Leakage moves it by under 15 mV in 2 ns even at ff, 105 C and 0.665 V (hand run without the keeper), so it would hold by itself. A weak feedback inverter from q (rvt, 40 nm, one fin) still holds it, for two reasons: q is then static for the logic, and a sense bit taken right on an edge (s8 at lock) settles to a rail in the latch instead of sitting mid-rail in a dynamic node.
+The retiming flop's output node floats for the whole low half of clk_logic. Leakage moves it by under 15 mV in 2 ns even at ff, 105 C and 0.665 V (hand run without the keeper), so it would hold by itself. A weak feedback inverter from q (rvt, one fin, each side two 20 nm gates in series) still holds it, for two reasons: q is then static for the logic, and a sense bit taken right on an edge (s8 at lock) settles to a rail in the latch instead of sitting mid-rail in a dynamic node.
 
 A TSPC flop does not sample exactly at its clock edge. For a rising data edge its input node can still fall after clk has risen, so data that arrives a few picoseconds after buf0s at mid-swing is still read as 1. We call this the sense offset s. It moves the coarse bits by a negligible share of T, but it moves the lock window. In the macro, early samples tap 8 delayed by w at buf0s, and late samples tap 8 at buf0s delayed by w, while the detector holds phase8 on buf0. With k the skew of buf0s after buf0, a tap 8 edge reads in lock from s + k - w(early) to w(late) + s + k around buf0, and the margins on the two sides are about w(early) - s - k and w(late) + s + k. Both must be at least 20 ps at every corner, so that a loop within the specification's static error always reads in lock.
 
-The sense bench (benches/sense.sp) measures s, k and both window delays at the macro's loads, and it finds the two window edges directly with the early and late samplers, against buf0. The margins in the table are those edges. The early one agrees with w(early) - s - k within a picosecond. The late flop is clocked by the sharp output of the late window instead of buf0s, so its own offset is smaller than s, and w(late) + s + k overstates the late margin by 1.6 to 4.3 ps. The table is from `signoff sim signoff/horvek.toml sense --corner tt` (and ss, ff), on the schematic, with the buf0s trim in place.
+The sense bench (benches/sense.sp) measures s, k and both window delays at the macro's loads, and it finds the two window edges directly with the early and late samplers, against buf0. The margins in the table are those edges. The early one agrees with w(early) - s - k within a picosecond. The late flop is clocked by the sharp output of the late window instead of buf0s, so its own offset is smaller than s, and w(late) + s + k overstates the late margin by 1.6 to 4.3 ps. The table is from `signoff sim signoff/horvek.toml sense --corner tt` (and ss, ff), on the schematic, with the buf0s trim in place, working tree on 1191a43. The keeper's change from 40 nm gates to stacks of two 20 nm gates moved the ff row by 0.3 ps, about the bench's resolution, and left tt and ss as they were.
 
 | Corner | s | w on phase8 (early) | w on buf0s (late) | k | Early margin | Late margin |
 |---|---|---|---|---|---|---|
 | tt | 8.0 ps | 40.9 ps | 42.0 ps | 0.4 ps | 31.9 ps | 47.8 ps |
 | ss | 11.9 ps | 57.2 ps | 58.6 ps | 0.3 ps | 44.1 ps | 66.6 ps |
-| ff | 6.1 ps | 31.0 ps | 31.9 ps | 0.5 ps | 24.1 ps | 36.9 ps |
+| ff | 5.8 ps | 30.9 ps | 31.9 ps | 0.5 ps | 24.4 ps | 36.6 ps |
 
 The trim slows the buf0s edge, which raises s by 2 to 5 ps, and the late margin is now 13 to 23 ps larger than the early one. The smallest margin is the early one at ff. Without the trim the same bench read the late margin at ff as the smallest, 26.6 ps (see the failure note "Lock window: buf0s ahead of buf0"). A centred window would need an early delay a few picoseconds longer than the late one.
 
@@ -59,9 +59,9 @@ The falling edges match within 0.2 ps with the trim. Around 19 fF the skew moves
 
 ## Comparator
 
-The comparator is a strongARM latch with a pmos input pair (slvt, 8 fins), followed by a NOR set-reset latch and an output inverter. The pmos pair suits the 0.28 V input at 0.4 vdd, and slvt devices keep it fast at 0.6 vdd and 0.665 V, where its source-gate voltage is only 0.27 V. The latch evaluates while clk is low and is reset while clk is high, and the set-reset latch holds the decision through the reset. So out changes 30 to 65 ps after clk_logic falls and is steady for the logic's next rising edge, half a cycle later.
+The comparator is a strongARM latch with a pmos input pair (slvt, 32 fins) and 8-fin cross-coupled pairs, followed by a NOR set-reset latch and an output inverter. The pmos pair suits the 0.28 V input at 0.4 vdd, and slvt devices keep it fast at 0.6 vdd and 0.665 V, where its source-gate voltage is only 0.27 V. The latch evaluates while clk is low and is reset while clk is high, and the set-reset latch holds the decision through the reset. So out changes 30 to 65 ps after clk_logic falls and is steady for the logic's next rising edge, half a cycle later.
 
-The inputs reach the latch through transmission gates (slvt, 2 fins a side) onto 5 fF hold capacitors. The gates conduct while clk is high and open as it falls, just before the tail switch turns on. The latch kicks its input gates by tens of millivolts as it fires, and without the gates that kick lands on a 48k ladder tap on one side and on 200 fF of vctrl on the other (see the failure note "Range comparator: kickback from the ladder tap"). Seen from vctrl, each comparator is a 5 fF capacitor switched in while clk_logic is high. It takes about 0.5 aC a cycle from vctrl (2 to 3 uV a cycle on 200 fF) and leaves 0.17 mV of ripple.
+The inputs reach the latch through transmission gates (slvt, 2 fins a side) onto 5 fF hold capacitors. The gates conduct while clk is high and open as it falls, just before the tail switch turns on. The latch kicks its input gates by tens of millivolts as it fires, and without the gates that kick lands on a 48k ladder tap on one side and on 200 fF of vctrl on the other (see the failure note "Range comparator: kickback from the ladder tap"). Seen from vctrl, each comparator is a 5 fF capacitor and about 1 fF of input gate switched in while clk_logic is high. On the first comparator, with 8-fin inputs, this took about 0.5 aC a cycle from vctrl (2 to 3 uV a cycle on 200 fF) and left 0.17 mV of ripple.
 
 The hand runs drive one input from a 48k, 1 fF source like the pump's comparator ladder and the other from 200 fF like vctrl. A slow ramp of 0.1 mV a cycle at 500 MHz gives the switching point and its hysteresis, and held steps of 5, 3, 2 and 1 mV at 600 MHz give the resolution.
 
@@ -71,7 +71,9 @@ The hand runs drive one input from a 48k, 1 fF source like the pump's comparator
 | ss | -0.76 mV | -0.76 mV | under 0.1 mV | 2 mV | 49 to 65 ps |
 | ff | -1.58 mV | -1.69 mV | under 0.1 mV | 3 mV at 0.6 vdd, 2 mV at 0.4 vdd | 28 to 45 ps |
 
-With equal 200 fF sources on both pins the offset is under 0.1 mV (tt at 0.4 vdd, ss at 0.6 vdd), so the offsets above come from the unequal source impedances. The sign is for the ladder on inn and flips for the ladder on inp. ASAP7 has no mismatch models, so the random offset is not simulated. With the kit's 15 mV/sqrt(nfin) for the threshold, the input pair alone gives a sigma of about 7.5 mV, which moves the range thresholds by a few millivolts either way and is larger than the 5 mV resolution.
+The table is from the first comparator, whose input pair had 8 fins and its cross-coupled pairs 2 fins. With equal 200 fF sources on both pins its offset was under 0.1 mV (tt at 0.4 vdd, ss at 0.6 vdd), so the offsets above come from the unequal source impedances. The sign is for the ladder on inn and flips for the ladder on inp. On the present sizes a hand run with held inputs, clk at 600 MHz and a bisection to 0.6 mV reads -2.2 mV at 0.6 vdd at tt, ss and ff, and -2.2 mV (tt, ss) to -2.8 mV (ff) at 0.4 vdd, in the same sign. The larger pair takes a larger kick from the latch, which adds about 1 mV to the offset that the unequal sources leave.
+
+ASAP7 has no mismatch models, so the random offset comes from our own draws of 15 mV/sqrt(nfin) on every device of the comparator, from the seed and the instance name. Over 20 seeds at ss and 0.6 vdd the offset's sigma is 5.1 mV (9.7 mV on the first comparator), so 4 sigma is 20 mV against the 26.6 mV between range_hi's tap and the closing tap at 0.665 V (see the failure note "Range comparator: random offset against the closing tap's margin").
 
 ## Testbenches
 
@@ -89,7 +91,7 @@ In every run the bench checks, from cycle 5 on, that:
 - both comparators, whose inputs sit 5 mV inside or outside the ladder taps (the side changes from run to run), read right one and a half cycles after each clk_logic fall and still just before the next,
 - phase8 trails buf0s by the share of a period that D sets, within 0.05 T, the retimed s3, s5 and s8 are the same at every clk_logic rise, and they match the decode (s5 and s8 are not judged at 1.5 T, where taps 5 and 8 fall near a buf0s edge).
 
-works is 1 only if the divider, sampler and decode checks pass in all three runs, and comp_works likewise for the comparators. The figures below are from `signoff sim signoff/horvek.toml divider --corner tt` (and ss, ff), on the schematic.
+works is 1 only if the divider, sampler and decode checks pass in all three runs, and comp_works likewise for the comparators. A run that aborts leaves a short time axis, and that counts as an error of both kinds. The project row comparators_decide holds comp_works at 1 at every corner. The figures below are from `signoff sim signoff/horvek.toml divider --corner tt` (and ss, ff), on the schematic, working tree on 1191a43 with the 32-fin comparator.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -99,15 +101,15 @@ works is 1 only if the divider, sampler and decode checks pass in all three runs
 | s3, s5, s8 at 1.15 T | 0 1 0 | 0 1 0 | 0 1 0 |
 | tap8_lag_15t (at 2.4 GHz) | 0.499 | 0.499 | 0.499 |
 | s3, s5 at 1.5 T | 1 1 | 1 1 | 1 1 |
-| window_ps at 2.0 GHz (buf0s to the window output) | 42.5 | 59.3 | 32.8 |
-| sense_power_uw at 2.0 GHz | 18.3 | 16.4 | 21.4 |
+| window_ps at 2.0 GHz (buf0s to the window output) | 42.7 | 59.0 | 32.7 |
+| sense_power_uw at 2.0 GHz | 20.8 | 18.9 | 24.3 |
 | comp_works | 1 | 1 | 1 |
 | works | 1 | 1 | 1 |
-| CPU time of the corner | 1.4 min | 1.9 min | 1.7 min |
+| CPU time of the corner | 1.2 min | 1.6 min | 1.6 min |
 
-With the trim on buf0s the phases no longer trail it, and tap8_lag sits within 0.001 T of the line's share at every corner (it read 0.712 to 0.729 at 0.7 T without the trim). The crossing at ss and 0 C (`signoff sim signoff/horvek.toml divider --corner ss --at temp=0`, schematic, 2.4 CPU minutes) also reads works = 1, with s3, s5 and s8 of 0 0 1 at 0.7 T and tap8_lag_07t of 0.699.
+With the trim on buf0s the phases no longer trail it, and tap8_lag sits within 0.001 T of the line's share at every corner (it read 0.712 to 0.729 at 0.7 T without the trim). The crossing at ss and 0 C (the run of the project row divider_cold within `signoff sim signoff/horvek.toml divider --corner ss`, schematic, 1.6 CPU minutes) also reads works = 1 and comp_works = 1, with s3, s5 and s8 of 0 0 1 at 0.7 T and tap8_lag_07t of 0.699.
 
-A corner takes about 2 CPU minutes, against 7 to 10 with the line in the bench, and is still over the 1 minute budgeted for it. sense_power_uw is the supply of the divider, four samplers, one window delay and both comparators at 2.0 GHz. The macro has six samplers and three window delays (one a dummy) and the input-stage dummies, a few microwatts more.
+A corner takes about 1.5 CPU minutes, against 7 to 10 with the line in the bench, and is still over the 1 minute budgeted for it. sense_power_uw is the supply of the divider, four samplers, one window delay and both comparators at 2.0 GHz. The macro has six samplers and three window delays (one a dummy) and the input-stage dummies, a few microwatts more.
 
 ### Sense path
 
