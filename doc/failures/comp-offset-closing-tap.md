@@ -10,7 +10,7 @@ The 8-fin slvt input pair alone gives a sigma of about 7.5 mV. The 2-fin cross-c
 
 ## Fix
 
-The input pair is 32 fins a side, the cross-coupled pmos and nmos pairs are 8 fins each and the tail switch is 16 fins, so the pair runs at the density it had before. Over the same 20 seeds the offset at ss and 0.6 vdd reads a mean of +2.8 mV, a sigma of 5.1 mV and a worst of +12.2 mV, so the mean's size plus 4 sigma is 23 mV against 26.6 mV. An intermediate step (24-fin pair, 4-fin latch, 12-fin tail) read a sigma of 6.0 mV, which put that sum at 26.5 mV.
+The input pair is 32 fins a side, the cross-coupled pmos and nmos pairs are 8 fins each and the tail switch is 16 fins, so the pair runs at the density it had before. Over the same 20 seeds the offset at ss and 0.6 vdd reads a mean of +2.8 mV, a sigma of 5.1 mV and a worst of +12.2 mV, so the mean's size plus 4 sigma is 23 mV against 26.6 mV. An intermediate step (24-fin pair, 4-fin latch, 12-fin tail) read a sigma of 6.0 mV, which put that sum at 26.5 mV. The present sizes read a sigma of 4.9 mV at ff and 0.6 vdd, and 6.0 mV at ss and 0.4 vdd, where range_lo decides.
 
 The offsets come from a hand run of the comparator alone with the ladder's 48k and 1 fF on inp and a 200 fF source on inn, clk at 600 MHz, and a bisection to 0.6 mV on held inputs, one seed at a time (schematic, working tree on 1191a43). The shifts are drawn per device from the seed and the instance name. The mismatch bench measures the comparators in the macro, and its figures replace these once it runs on this comparator.
 
