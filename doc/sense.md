@@ -7,7 +7,7 @@ Four small blocks turn the line's timing and the control voltage into bits for t
 | horvek_comp | inp, inn, clk, out, vdd, vss | 27 | two 5 fF hold capacitors |
 | horvek_window | in, out, vdd, vss | 12 | |
 | horvek_div4 | clk, clk_logic, vdd, vss | 26 | |
-| horvek_sampler | d, clk, clk_logic, q, vdd, vss | 24 | |
+| horvek_sampler | d, clk, clk_logic, q, vdd, vss | 26 | |
 
 ## Divider
 
@@ -41,7 +41,7 @@ Each window delay is three inverter pairs. The first four inverters have one fin
 
 ## Dummy detector loads
 
-Every buffered phase and buf0 carries what phase8 carries besides its receiver: two sampler inputs and a window input. Phases 2, 3 and 5 drive one sampler, so they get one dummy sampler input and one dummy window input, and buf0 and phases 1, 4, 6 and 7 get two and one. The dummies (circuits/horvek_dummies.sp, included by horvek_dll) are the input stages only. horvek_sampler_load is the sense flop's input stage with its clocked pmos held on, as it is while buf0s is low, and horvek_window_load is a window's first two inverters. They load the phase as the real inputs do but put no clock pins on buf0s or clk_logic, and they cost 4 devices each instead of 24 and 12.
+Every buffered phase and buf0 carries what phase8 carries besides its receiver: two sampler inputs and a window input. Phases 2, 3 and 5 drive one sampler, so they get one dummy sampler input and one dummy window input, and buf0 and phases 1, 4, 6 and 7 get two and one. The dummies (circuits/horvek_dummies.sp, included by horvek_dll) are the input stages only. horvek_sampler_load is the sense flop's input stage with its clocked pmos held on, as it is while buf0s is low, and horvek_window_load is a window's first two inverters. They load the phase as the real inputs do but put no clock pins on buf0s or clk_logic, and they cost 4 devices each instead of 26 and 12.
 
 ## Sense clock trim
 
