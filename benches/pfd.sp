@@ -44,6 +44,36 @@ Xfine ref_fine fb_fine arm up_fine dn_fine vdd 0 horvek_pfd
 Xup_fine up_fine vdd 0 pfd_load
 Xdn_fine dn_fine vdd 0 pfd_load
 
+* case f, the detector driving real pumps with vctrl held at 0.5 vdd, at 0 ps and with fb 2 ps
+* late and 2 ps early. Two more pumps with one switch held on give the full up and down currents.
+Xbmr nbias vdd 0 horvek_bmr
+Cw_nbias nbias 0 {cwire}
+Vlate2 late2 0 pulse(0 {vdd} 202p 15p 15p 235p 500p)
+Vearly2 early2 0 pulse(0 {vdd} 198p 15p 15p 235p 500p)
+
+Xref_zero early ref_zero vdd 0 pfd_drive
+Xfb_zero early fb_zero vdd 0 pfd_drive
+Xzero ref_zero fb_zero arm up_zero dn_zero vdd 0 horvek_pfd
+Xpump_zero up_zero dn_zero nbias 0 0 0 vctrl_zero lo_zero hi_zero vdd 0 horvek_pump
+Vhold_zero vctrl_zero 0 {0.5*vdd}
+
+Xref_plus early ref_plus vdd 0 pfd_drive
+Xfb_plus late2 fb_plus vdd 0 pfd_drive
+Xplus ref_plus fb_plus arm up_plus dn_plus vdd 0 horvek_pfd
+Xpump_plus up_plus dn_plus nbias 0 0 0 vctrl_plus lo_plus hi_plus vdd 0 horvek_pump
+Vhold_plus vctrl_plus 0 {0.5*vdd}
+
+Xref_minus early ref_minus vdd 0 pfd_drive
+Xfb_minus early2 fb_minus vdd 0 pfd_drive
+Xminus ref_minus fb_minus arm up_minus dn_minus vdd 0 horvek_pfd
+Xpump_minus up_minus dn_minus nbias 0 0 0 vctrl_minus lo_minus hi_minus vdd 0 horvek_pump
+Vhold_minus vctrl_minus 0 {0.5*vdd}
+
+Xpump_up_on vdd 0 nbias 0 0 0 vctrl_up_on lo_up_on hi_up_on vdd 0 horvek_pump
+Vhold_up_on vctrl_up_on 0 {0.5*vdd}
+Xpump_dn_on 0 vdd nbias 0 0 0 vctrl_dn_on lo_dn_on hi_dn_on vdd 0 horvek_pump
+Vhold_dn_on vctrl_dn_on 0 {0.5*vdd}
+
 * cases c and d, the loop closed with the line at 430 ps and at 360 ps against a 500 ps period
 * The reference runs from 1000 ps and each line output follows it. Before that, one fb pulse and
 * then one ref pulse go by while arming is still low on the armed instances.
@@ -111,6 +141,13 @@ meas tran lead_dn trig v(dn_lead) val=$&half rise=1 td=1650p targ v(dn_lead) val
 meas tran fine_up trig v(up_fine) val=$&half rise=1 td=1650p targ v(up_fine) val=$&half fall=1 td=1650p
 meas tran fine_dn trig v(dn_fine) val=$&half rise=1 td=1650p targ v(dn_fine) val=$&half fall=1 td=1650p
 
+* case f, net charge in one cycle, and the full currents
+meas tran up_full avg i(vhold_up_on) from=1650p to=2150p
+meas tran dn_full avg i(vhold_dn_on) from=1650p to=2150p
+meas tran charge_zero integ i(vhold_zero) from=1650p to=2150p
+meas tran charge_plus integ i(vhold_plus) from=1650p to=2150p
+meas tran charge_minus integ i(vhold_minus) from=1650p to=2150p
+
 * cases c and d, the first three reset cycles after the reference starts
 meas tran armed_up1 trig v(up_armed) val=$&half rise=1 td=1400p targ v(up_armed) val=$&half fall=1 td=1400p
 meas tran armed_up2 trig v(up_armed) val=$&half rise=2 td=1400p targ v(up_armed) val=$&half fall=2 td=1400p
@@ -153,6 +190,12 @@ let armed_dn_ps = (armed_dn1 + armed_dn2 + armed_dn3)/3*1e12
 let unarmed_up_ps = plain_up1*1e12
 let unarmed_dn_ps = plain_dn1*1e12
 
+* Charge for a 2 ps error against 2 ps of full current. A pump current that has not reached its
+* full value when the pulses end gives less, and a dead zone gives none.
+let up_gain_pct = 100*(charge_plus - charge_zero)/(2e-12*up_full)
+let dn_gain_pct = 100*(charge_zero - charge_minus)/(-2e-12*dn_full)
+let zero_charge_fc = charge_zero*1e15
+
 * Pairing, cycle by cycle. Each cycle's up minus dn time is compared, within 10 ps, with the line
 * delay D (ref paired with its own copy) or with D - T (fb paired with the next ref).
 let right_pairing_armed = (abs((armed_up1 - armed_dn1)*1e12 + 70) lt 10) * (abs((armed_up2 - armed_dn2)*1e12 + 70) lt 10) * (abs((armed_up3 - armed_dn3)*1e12 + 70) lt 10)
@@ -163,6 +206,7 @@ let short_unarmed_wrong_cycles = (abs((splain_up1 - splain_dn1)*1e12 - 360) lt 1
 
 print input_rise_ps input_fall_ps
 print lag_up_ps lag_dn_ps reset_ps lead_up_ps lead_dn_ps fine_net_ps
+print up_gain_pct dn_gain_pct zero_charge_fc
 print armed_up_ps armed_dn_ps unarmed_up_ps unarmed_dn_ps
 print right_pairing_armed wrong_pairing_unarmed unarmed_wrong_cycles
 print short_right_pairing_armed short_unarmed_wrong_cycles

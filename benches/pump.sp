@@ -26,7 +26,7 @@ Cw_level0 level0 0 {cwire}
 Cw_level1 level1 0 {cwire}
 
 * Rhold holds vctrl for the DC sweeps, where Vhold reads the pump current.
-* It is opened before the transient, so vctrl then sits on the pump's own 200 fF.
+* It is opened before the transient, so vctrl then sits on the pump's own 340 fF.
 Vhold hold 0 {0.5*vdd}
 Rhold hold vctrl 1m
 .ic v(vctrl)=0
@@ -97,10 +97,14 @@ let fhi = level_hi_v/vd[0]
 let flo = level_lo_v/vd[0]
 let fmid = level_mid_v/vd[0]
 
-* settling to 1 mV: 0 V to 0.6 vdd, 0.6 to 0.4 vdd, 0.4 to 0.5 vdd
-let th_hi = level_hi_v-1e-3
-let th_lo = level_lo_v+1e-3
-let th_mid = level_mid_v-1e-3
+* Settling to within 1 mV of the ladder tap that the level selects, read on the tap itself. A
+* preset that is slow or stops off its tap never crosses, and the failed measure voids the run.
+meas tran tap_hi_v find v(xpump.tap_hi) at=5.9n
+meas tran tap_lo_v find v(xpump.tap_lo) at=11.9n
+meas tran tap_mid_v find v(xpump.tap_mid) at=17.9n
+let th_hi = tap_hi_v-1e-3
+let th_lo = tap_lo_v+1e-3
+let th_mid = tap_mid_v-1e-3
 meas tran settled_hi_s when v(vctrl)=$&th_hi rise=1
 meas tran settled_lo_s when v(vctrl)=$&th_lo fall=1 td=6n
 meas tran settled_mid_s when v(vctrl)=$&th_mid rise=1 td=12n
@@ -112,6 +116,14 @@ if settled_mid_s-12n > settle
   let settle = settled_mid_s-12n
 end
 let settle_ns = settle*1e9
+let off = abs(level_hi_v-tap_hi_v)
+if abs(level_lo_v-tap_lo_v) > off
+  let off = abs(level_lo_v-tap_lo_v)
+end
+if abs(level_mid_v-tap_mid_v) > off
+  let off = abs(level_mid_v-tap_mid_v)
+end
+let off_mv = off*1e3
 
 * release step, then drift over 14 cycles read just before each pulse
 meas tran released_v find v(vctrl) at=18.95n
@@ -133,6 +145,7 @@ echo preset_lo_frac = $&flo
 echo preset_mid_frac = $&fmid
 echo preset_hi_frac = $&fhi
 echo preset_settle_ns = $&settle_ns
+echo preset_off_tap_mv = $&off_mv
 echo preset_release_mv = $&release_mv
 echo static_uA = $&iidle_ua
 echo preset_uA = $&ipre_ua

@@ -40,8 +40,8 @@ Nnsl2 x a y vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=230n pd
 Nnsl3 y rstb vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n
 * hold only
 Nnsl4 qb q y vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
-* clears qb, sets the falling edge of the output pulse
-Npsl1 qb rstb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+* clears qb and sets the falling edge of the output pulse, 4 fins for a short edge
+Npsl1 qb rstb vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
 * hold only
 Npsl2 z clk vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 * hold only
@@ -99,25 +99,17 @@ Nprs2 t dn vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n p
 * minimum, static input
 Nprs3 rstb0 armb t vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 
-* Reset delay. Without it both outputs are cleared before the later one reaches full swing, and
-* small phase errors give no pump charge (dead zone). Three inverters and the gate above give
-* about 40 ps of overlap at tt.
-* minimum, slow on purpose
-Nnd1 d1 rstb0 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
-* minimum, slow on purpose
-Npd1 d1 rstb0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
-* minimum, slow on purpose
-Nnd2 d2 d1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
-* minimum, slow on purpose
-Npd2 d2 d1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
+* Reset path. The overlap of up and down is the gate above, these two inverters, and the slave's
+* clear. It must stay long enough for both pump currents to reach their full values, which sets
+* its floor at ss (45 ps), and every picosecond of it multiplies the pump's dI/I at lock.
 * drives both masters and the next inverter
-Nnd3 rst d2 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+Nnd3 rst rstb0 vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n
 * drives both masters and the next inverter
-Npd3 rst d2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
-* drives both slave stacks (10 fins)
-Nnd4 rstb rst vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n
-* drives both slave stacks (10 fins)
-Npd4 rstb rst vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n
+Npd3 rst rstb0 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n
+* drives both slave stacks and both clear devices (14 fins)
+Nnd4 rstb rst vss vss nmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=338n pdej=338n
+* drives both slave stacks and both clear devices
+Npd4 rstb rst vdd vdd pmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=338n pdej=338n
 
 * wire load
 Cw1 armb vss {cwire}
@@ -130,8 +122,6 @@ Cw7 dummyb vss {cwire}
 Cw8 rstb0 vss {cwire}
 Cw9 s vss {cwire}
 Cw10 t vss {cwire}
-Cw11 d1 vss {cwire}
-Cw12 d2 vss {cwire}
 Cw13 rst vss {cwire}
 Cw14 rstb vss {cwire}
 .ends horvek_pfd

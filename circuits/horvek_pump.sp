@@ -1,84 +1,115 @@
 * horvek_pump cascoded charge pump, filter capacitor, reference ladder and preset switch
 .subckt horvek_pump up dn nbias preset level0 level1 vctrl ref_lo ref_hi vdd vss
 
-* Bias. One reference current from nbias sets vbp, a copy of it sets vbn, and two
-* self-cascode stacks set the cascode gates. Every reference stack is the output
-* stack at 8 to 38 scale, with an always-on dummy switch, so the mirrors see the same
-* drain-source voltages as the output devices.
+* Bias. The reference sink on nbias sets vbp through the pmos reference stack. The copy stack
+* and the nmos reference stack, both 1:1 with the output stacks, carry the full pump current and
+* set vbn. Self-cascode stacks set the cascode gates. Every reference stack has a dummy switch held
+* on, so it sees the drain voltages of the output stack.
 
-* reference sink, a quarter of the beta-multiplier's diode and its 800 nm gate: about 11 uA
-Nref vbp nbias vss vss nmos_lvt l=800n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n
+* reference sink, a quarter of the beta-multiplier's diode at its stack depth of eight gates
+Nref1 vbp nbias ref_s1 vss nmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n
+Nref2 ref_s1 nbias ref_s2 vss nmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n
+Nref3 ref_s2 nbias ref_s3 vss nmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n
+Nref4 ref_s3 nbias ref_s4 vss nmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n
+Nref5 ref_s4 nbias ref_s5 vss nmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n
+Nref6 ref_s5 nbias ref_s6 vss nmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n
+Nref7 ref_s6 nbias ref_s7 vss nmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n
+Nref8 ref_s7 nbias vss vss nmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n
 
-* pmos reference stack
-* source, 8 fins: 1.3 uA a fin, same density as the up source
-Npref_src pref_x vbp vdd vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
-* dummy switch, held on, 4 fins to match the 19-fin up switch
+* pmos reference stack, the up stack at 8 to 38 scale. Its mismatch moves both outputs alike.
+* source, three gates as the up source
+Npref_src1 pref_x vbp pref_s1 vdd pmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1364n pdej=1364n
+Npref_src2 pref_s1 vbp pref_s2 vdd pmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1364n pdej=1364n
+Npref_src3 pref_s2 vbp vdd vdd pmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1364n pdej=1364n
+* dummy switch, held on
 Npref_sw pref_y vss pref_x vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
-* cascode, 16 fins at 40n to match the up cascode
-Npref_cas vbp vcp pref_y vdd pmos_lvt l=40n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+* cascode, two gates as the up cascode
+Npref_cas1 vbp vcp pref_c1 vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+Npref_cas2 pref_c1 vcp pref_y vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
 
-* copy of the reference into the nmos stack, same sizes as the pmos reference stack
-Npcopy_src pcopy_x vbp vdd vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
+* Copy of vbp into the nmos reference stack. It must match the up stack device for device, since
+* up against copy is one of the two pairs whose mismatch sets dI/I.
+* source, as the up source
+Npcopy_src1 pcopy_x vbp pcopy_s1 vdd pmos_lvt l=20n nfin=114 asej=1.047e-13 adej=1.047e-13 psej=6224n pdej=6224n
+Npcopy_src2 pcopy_s1 vbp pcopy_s2 vdd pmos_lvt l=20n nfin=114 asej=1.047e-13 adej=1.047e-13 psej=6224n pdej=6224n
+Npcopy_src3 pcopy_s2 vbp vdd vdd pmos_lvt l=20n nfin=114 asej=1.047e-13 adej=1.047e-13 psej=6224n pdej=6224n
 * held on
-Npcopy_sw pcopy_y vss pcopy_x vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
-* cascode
-Npcopy_cas vbn vcp pcopy_y vdd pmos_lvt l=40n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+Npcopy_sw pcopy_y vss pcopy_x vdd pmos_lvt l=20n nfin=19 asej=1.744e-14 adej=1.744e-14 psej=1094n pdej=1094n
+* cascode, as the up cascode
+Npcopy_cas1 vbn vcp pcopy_c1 vdd pmos_lvt l=20n nfin=76 asej=6.977e-14 adej=6.977e-14 psej=4172n pdej=4172n
+Npcopy_cas2 pcopy_c1 vcp pcopy_y vdd pmos_lvt l=20n nfin=76 asej=6.977e-14 adej=6.977e-14 psej=4172n pdej=4172n
 
-* nmos reference stack
-* cascode, 16 fins at 40n to match the down cascode
-Nnref_cas vbn vcn nref_y vss nmos_lvt l=40n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
-* dummy switch, held on, 4 fins to match the 19-fin down switch
-Nnref_sw nref_y vdd nref_x vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
-* source, 8 fins, same density as the down source
-Nnref_src nref_x vbn vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
+* nmos reference stack, the down stack device for device
+* cascode, as the down cascode
+Nnref_cas1 vbn vcn nref_c1 vss nmos_lvt l=20n nfin=76 asej=6.977e-14 adej=6.977e-14 psej=4172n pdej=4172n
+Nnref_cas2 nref_c1 vcn nref_y vss nmos_lvt l=20n nfin=76 asej=6.977e-14 adej=6.977e-14 psej=4172n pdej=4172n
+* held on
+Nnref_sw nref_y vdd nref_x vss nmos_lvt l=20n nfin=19 asej=1.744e-14 adej=1.744e-14 psej=1094n pdej=1094n
+* source, as the down source
+Nnref_src1 nref_x vbn nref_s1 vss nmos_lvt l=20n nfin=114 asej=1.047e-13 adej=1.047e-13 psej=6224n pdej=6224n
+Nnref_src2 nref_s1 vbn nref_s2 vss nmos_lvt l=20n nfin=114 asej=1.047e-13 adej=1.047e-13 psej=6224n pdej=6224n
+Nnref_src3 nref_s2 vbn vss vss nmos_lvt l=20n nfin=114 asej=1.047e-13 adej=1.047e-13 psej=6224n pdej=6224n
 
 * nmos cascode gate
-* quarter of the reference current
-Npfeed vcn vbp vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
-* 4 fins at 40n: same current density as the down cascode, so its source sits at ncas_mid
-Nncas_top vcn vcn ncas_mid vss nmos_lvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
-* half the fins of the top device: about 60 mV across it at tt
-Nncas_bot ncas_mid vcn vss vss nmos_lvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+* a quarter of the pmos reference current
+Npfeed1 vcn vbp pfeed_s1 vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
+Npfeed2 pfeed_s1 vbp pfeed_s2 vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
+Npfeed3 pfeed_s2 vbp vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
+* same current density as the down cascode, so its source sits at ncas_mid
+Nncas_top1 vcn vcn ncas_t1 vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
+Nncas_top2 ncas_t1 vcn ncas_mid vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
+* half the fins of the top stack: about 60 mV across it at tt
+Nncas_bot1 ncas_mid vcn ncas_b1 vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+Nncas_bot2 ncas_b1 vcn vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
 
 * pmos cascode gate
-* quarter of the reference current
-Nnfeed vcp vbn vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
-* 4 fins at 40n: same current density as the up cascode
-Npcas_top vcp vcp pcas_mid vdd pmos_lvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
-* half the fins of the top device
-Npcas_bot pcas_mid vcp vdd vdd pmos_lvt l=40n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+* about 2.5 uA, a twentieth of the nmos reference
+Nnfeed1 vcp vbn nfeed_s1 vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
+Nnfeed2 nfeed_s1 vbn nfeed_s2 vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
+Nnfeed3 nfeed_s2 vbn vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
+* same current density as the up cascode
+Npcas_top1 vcp vcp pcas_t1 vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
+Npcas_top2 pcas_t1 vcp pcas_mid vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
+* half the fins of the top stack
+Npcas_bot1 pcas_mid vcp pcas_b1 vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+Npcas_bot2 pcas_b1 vcp vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
 
-* Bias decoupling. The output stacks kick the bias lines through their gate
-* capacitance on every pulse. About 33 fF a line holds the kick near 10 mV.
-* 200 fins at 100n
-Ndec_bn vss vbn vss vss nmos_lvt l=100n nfin=200 asej=1.836e-13 adej=1.836e-13 psej=1.087e+04n pdej=1.087e+04n
-* 200 fins at 100n
-Ndec_cn vss vcn vss vss nmos_lvt l=100n nfin=200 asej=1.836e-13 adej=1.836e-13 psej=1.087e+04n pdej=1.087e+04n
-* 200 fins at 100n
-Ndec_bp vdd vbp vdd vdd pmos_lvt l=100n nfin=200 asej=1.836e-13 adej=1.836e-13 psej=1.087e+04n pdej=1.087e+04n
-* 200 fins at 100n
-Ndec_cp vdd vcp vdd vdd pmos_lvt l=100n nfin=200 asej=1.836e-13 adej=1.836e-13 psej=1.087e+04n pdej=1.087e+04n
+* Bias decoupling. The output stacks kick the bias lines through their gate capacitance on every
+* pulse, and about 33 fF a line holds the kick near 10 mV.
+* 1000 fins
+Ndec_bn vss vbn vss vss nmos_lvt l=20n nfin=1000 asej=9.18e-13 adej=9.18e-13 psej=54068n pdej=54068n
+* 1000 fins
+Ndec_cn vss vcn vss vss nmos_lvt l=20n nfin=1000 asej=9.18e-13 adej=9.18e-13 psej=54068n pdej=54068n
+* 1000 fins
+Ndec_bp vdd vbp vdd vdd pmos_lvt l=20n nfin=1000 asej=9.18e-13 adej=9.18e-13 psej=54068n pdej=54068n
+* 1000 fins
+Ndec_cp vdd vcp vdd vdd pmos_lvt l=20n nfin=1000 asej=9.18e-13 adej=9.18e-13 psej=54068n pdej=54068n
 
-* Output stacks, switch between source and cascode. The source gets only 60 to 90 mV,
-* the knee of its curve at 1.3 uA a fin, so the reference stacks copy that drain voltage
-* and the cascode holds it there over the window.
-* up source, 4.75 times the reference: 50 uA
-Nup_src up_x vbp vdd vdd pmos_lvt l=20n nfin=38 asej=3.488e-14 adej=3.488e-14 psej=2120n pdej=2120n
+* Output stacks, switch between source and cascode. The source gets only 60 to 90 mV, the knee of
+* its curve, so the reference stacks copy that drain voltage and the cascode holds it over the window.
+* up source, three gates of 114 fins: the area that the matching needs at the knee's current density
+Nup_src1 up_x vbp up_s1 vdd pmos_lvt l=20n nfin=114 asej=1.047e-13 adej=1.047e-13 psej=6224n pdej=6224n
+Nup_src2 up_s1 vbp up_s2 vdd pmos_lvt l=20n nfin=114 asej=1.047e-13 adej=1.047e-13 psej=6224n pdej=6224n
+Nup_src3 up_s2 vbp vdd vdd pmos_lvt l=20n nfin=114 asej=1.047e-13 adej=1.047e-13 psej=6224n pdej=6224n
 * up switch, 19 fins: 20 to 35 mV drop
 Nup_sw up_y up_gate up_x vdd pmos_lvt l=20n nfin=19 asej=1.744e-14 adej=1.744e-14 psej=1094n pdej=1094n
-* up cascode, 76 fins at 40n: output resistance with about 150 mV across it at ss
-Nup_cas vctrl vcp up_y vdd pmos_lvt l=40n nfin=76 asej=6.977e-14 adej=6.977e-14 psej=4172n pdej=4172n
+* up cascode, two gates of 76 fins: output resistance with about 150 mV across it at ss
+Nup_cas1 vctrl vcp up_c1 vdd pmos_lvt l=20n nfin=76 asej=6.977e-14 adej=6.977e-14 psej=4172n pdej=4172n
+Nup_cas2 up_c1 vcp up_y vdd pmos_lvt l=20n nfin=76 asej=6.977e-14 adej=6.977e-14 psej=4172n pdej=4172n
 
-* down cascode, 76 fins at 40n
-Ndn_cas vctrl vcn dn_y vss nmos_lvt l=40n nfin=76 asej=6.977e-14 adej=6.977e-14 psej=4172n pdej=4172n
+* down cascode, two gates of 76 fins
+Ndn_cas1 vctrl vcn dn_c1 vss nmos_lvt l=20n nfin=76 asej=6.977e-14 adej=6.977e-14 psej=4172n pdej=4172n
+Ndn_cas2 dn_c1 vcn dn_y vss nmos_lvt l=20n nfin=76 asej=6.977e-14 adej=6.977e-14 psej=4172n pdej=4172n
 * down switch, 19 fins: 15 to 21 mV drop
 Ndn_sw dn_y dn_gate dn_x vss nmos_lvt l=20n nfin=19 asej=1.744e-14 adej=1.744e-14 psej=1094n pdej=1094n
-* down source, 4.75 times the reference: 50 uA
-Ndn_src dn_x vbn vss vss nmos_lvt l=20n nfin=38 asej=3.488e-14 adej=3.488e-14 psej=2120n pdej=2120n
+* down source, three gates of 114 fins
+Ndn_src1 dn_x vbn dn_s1 vss nmos_lvt l=20n nfin=114 asej=1.047e-13 adej=1.047e-13 psej=6224n pdej=6224n
+Ndn_src2 dn_s1 vbn dn_s2 vss nmos_lvt l=20n nfin=114 asej=1.047e-13 adej=1.047e-13 psej=6224n pdej=6224n
+Ndn_src3 dn_s2 vbn vss vss nmos_lvt l=20n nfin=114 asej=1.047e-13 adej=1.047e-13 psej=6224n pdej=6224n
 
-* Switch drive. The up path has one stage more than the down path. The last inverters
-* are sized so that equal up and down pulses give equal charge: the up switch is held on
-* about 1 ps longer, which makes up for the slower rise of the up current.
+* Switch drive. The up path has one stage more than the down path. The last inverters are
+* sized so that equal up and down pulses give equal charge. The three-gate sources hold more
+* charge on their internal nodes than the single gates before, so the up driver is 3:2 now.
 * preset inverter, minimum
 Npre_p preset_b preset vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 * minimum
@@ -96,10 +127,10 @@ Nup_nand_nb up_nand_s preset_b vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej
 Nup_inv_p up_inv up_nand vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
 * 2:1
 Nup_inv_n up_inv up_nand vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
-* drives the 19-fin switch, 4:4 for a fast falling (turn-on) edge
-Nup_drv_p up_gate up_inv vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
-* 4:4
-Nup_drv_n up_gate up_inv vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
+* drives the 19-fin switch, 3:2 trims the up charge to the down charge
+Nup_drv_p up_gate up_inv vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n
+* 3:2
+Nup_drv_n up_gate up_inv vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
 
 * down gate, nand with preset_b, 2 fins each
 Ndn_nand_pa dn_nand dn vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
@@ -125,8 +156,8 @@ Rref_mid ref_hi ref_lo {40k*res_scale}
 * 80k puts ref_lo at 0.4 vdd
 Rref_bot ref_lo vss {80k*res_scale}
 
-* Preset ladder, 10k so the selected tap drives 200 fF with about 2.5k. It draws
-* 70 uA, so it runs only while preset is high. Its enable comes one and two stages later
+* Preset ladder, 5k, so the selected tap drives the 340 fF filter with about 1.2k. It draws
+* 140 uA, so it runs only while preset is high. Its enable comes one and two stages later
 * than the preset switch gates, so the switch opens before the ladder collapses.
 * delay for the ladder enable, minimum
 Npre_d_p preset_d preset_b vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
@@ -140,21 +171,21 @@ Nladder_en_b_n ladder_en_b preset_d vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 
 Nladder_en_p ladder_en ladder_en_b vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 * minimum
 Nladder_en_n ladder_en ladder_en_b vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
-* header, 64 fins: under 10 mV drop at 70 uA
-Nladder_head ladder_top ladder_en_b vdd vdd pmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=3524n pdej=3524n
-* 3.6k of 10k puts the closing tap at 0.64 vdd, 0.04 vdd above the range_hi threshold, so a
+* header, 128 fins: under 10 mV drop at 140 uA
+Nladder_head ladder_top ladder_en_b vdd vdd pmos_lvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=6980n pdej=6980n
+* 1.8k of 5k puts the closing tap at 0.64 vdd, 0.04 vdd above the range_hi threshold, so a
 * dead pump leaves range_hi set beyond the comparator's offset and the loop never reads locked
-Rpre_top ladder_top tap_hi {3.6k*res_scale}
+Rpre_top ladder_top tap_hi {1.8k*res_scale}
 * search tap at 0.58 vdd, so a band kept by the search still reaches T with 0.02 vdd to spare
-Rpre_srch tap_hi tap_srch {0.6k*res_scale}
-* 0.8k down to the 0.5 vdd tap
-Rpre_hi tap_srch tap_mid {0.8k*res_scale}
-* 1k down to the 0.4 vdd tap
-Rpre_lo tap_mid tap_lo {1k*res_scale}
-* 4k, the bottom of the 10k ladder
-Rpre_bot tap_lo ladder_bot {4k*res_scale}
-* footer, 48 fins: under 10 mV drop
-Nladder_foot ladder_bot ladder_en vss vss nmos_lvt l=20n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n
+Rpre_srch tap_hi tap_srch {0.3k*res_scale}
+* 0.4k down to the 0.5 vdd tap
+Rpre_hi tap_srch tap_mid {0.4k*res_scale}
+* 0.5k down to the 0.4 vdd tap
+Rpre_lo tap_mid tap_lo {0.5k*res_scale}
+* 2k, the bottom of the 5k ladder
+Rpre_bot tap_lo ladder_bot {2k*res_scale}
+* footer, 96 fins: under 10 mV drop
+Nladder_foot ladder_bot ladder_en vss vss nmos_lvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n
 
 * Level decode: 0 selects 0.4 vdd, 1 selects 0.5 vdd, 2 selects the 0.64 vdd closing tap and 3 the 0.58 vdd search tap.
 * All decode gates are minimum size, as the inputs are static.
@@ -235,23 +266,36 @@ Nlo_inv_p sel_lo sel_lo_b vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e
 * minimum
 Nlo_inv_n sel_lo sel_lo_b vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 
-* Preset switches, transmission gates of 8 fins a side: about 1.5k at mid-rail at ss
-* 8 fins
-Nsw_hi_n vctrl sel_hi tap_hi vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
-* 8 fins
-Nsw_hi_p vctrl sel_hi_b tap_hi vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
-* 8 fins
-Nsw_srch_n vctrl sel_srch tap_srch vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
-* 8 fins
-Nsw_srch_p vctrl sel_srch_b tap_srch vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
-* 8 fins
-Nsw_mid_n vctrl sel_mid tap_mid vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
-* 8 fins
-Nsw_mid_p vctrl sel_mid_b tap_mid vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
-* 8 fins
-Nsw_lo_n vctrl sel_lo tap_lo vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
-* 8 fins
-Nsw_lo_p vctrl sel_lo_b tap_lo vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
+* Preset switches, transmission gates of 16 fins a side: about 0.75k at mid-rail at ss
+* 16 fins
+Nsw_hi_n vctrl sel_hi tap_hi vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+* 16 fins
+Nsw_hi_p vctrl sel_hi_b tap_hi vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+* 16 fins
+Nsw_srch_n vctrl sel_srch tap_srch vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+* 16 fins
+Nsw_srch_p vctrl sel_srch_b tap_srch vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+* 16 fins
+Nsw_mid_n vctrl sel_mid tap_mid vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+* 16 fins
+Nsw_mid_p vctrl sel_mid_b tap_mid vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+* 16 fins
+Nsw_lo_n vctrl sel_lo tap_lo vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+* 16 fins
+Nsw_lo_p vctrl sel_lo_b tap_lo vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+
+* Start-up. With no current anywhere vcp sits near vdd and holds every pmos cascode off, and on a
+* fast cold ramp the bias loop stayed dead. The sink then pulls vbp low, which turns the pull-up on
+* st fully on. Once the nmos reference carries current, vbn holds st low, and the pull-up is a
+* 1-fin mirror of the pmos reference (about 0.5 uA).
+* pull-up, three gates as the pmos reference source
+Nst_up1 st vbp st_u1 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
+Nst_up2 st_u1 vbp st_u2 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
+Nst_up3 st_u2 vbp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
+* releases st once vbn is up
+Nst_dn st vbn vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
+* kick device, off in normal operation
+Nkick vcp st vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
 
 * wire load
 Cw_tap_srch tap_srch vss {cwire}
@@ -305,4 +349,37 @@ Cw_sel_lo_b sel_lo_b vss {cwire}
 Cw_sel_lo_s1 sel_lo_s1 vss {cwire}
 Cw_sel_lo_s2 sel_lo_s2 vss {cwire}
 Cw_sel_lo sel_lo vss {cwire}
+Cw_ref_s1 ref_s1 vss {cwire}
+Cw_ref_s2 ref_s2 vss {cwire}
+Cw_ref_s3 ref_s3 vss {cwire}
+Cw_ref_s4 ref_s4 vss {cwire}
+Cw_ref_s5 ref_s5 vss {cwire}
+Cw_ref_s6 ref_s6 vss {cwire}
+Cw_ref_s7 ref_s7 vss {cwire}
+Cw_pref_s1 pref_s1 vss {cwire}
+Cw_pref_s2 pref_s2 vss {cwire}
+Cw_pref_c1 pref_c1 vss {cwire}
+Cw_pcopy_s1 pcopy_s1 vss {cwire}
+Cw_pcopy_s2 pcopy_s2 vss {cwire}
+Cw_pcopy_c1 pcopy_c1 vss {cwire}
+Cw_nref_c1 nref_c1 vss {cwire}
+Cw_nref_s1 nref_s1 vss {cwire}
+Cw_nref_s2 nref_s2 vss {cwire}
+Cw_pfeed_s1 pfeed_s1 vss {cwire}
+Cw_pfeed_s2 pfeed_s2 vss {cwire}
+Cw_ncas_t1 ncas_t1 vss {cwire}
+Cw_ncas_b1 ncas_b1 vss {cwire}
+Cw_nfeed_s1 nfeed_s1 vss {cwire}
+Cw_nfeed_s2 nfeed_s2 vss {cwire}
+Cw_pcas_t1 pcas_t1 vss {cwire}
+Cw_pcas_b1 pcas_b1 vss {cwire}
+Cw_up_s1 up_s1 vss {cwire}
+Cw_up_s2 up_s2 vss {cwire}
+Cw_up_c1 up_c1 vss {cwire}
+Cw_dn_c1 dn_c1 vss {cwire}
+Cw_dn_s1 dn_s1 vss {cwire}
+Cw_dn_s2 dn_s2 vss {cwire}
+Cw_st st vss {cwire}
+Cw_st_u1 st_u1 vss {cwire}
+Cw_st_u2 st_u2 vss {cwire}
 .ends horvek_pump
