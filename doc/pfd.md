@@ -47,7 +47,7 @@ The pfd testbench (benches/pfd.sp) drives every input through its own inverter p
 
 Case f drives real pumps, with their own beta-multiplier, from three more detectors at 0 ps, with fb 2 ps late and with fb 2 ps early. Each pump's vctrl is held at 0.5 vdd by a source, and the charge through that source over one cycle is the pump's net charge. Two more pumps, one with its up switch and one with its down switch held on, give the full currents. The charge for a 2 ps error, less the charge at 0 ps, over 2 ps of full current is up_gain_pct (fb late) and dn_gain_pct (fb early). A figure near 100% means the pump's current is at its full value when the pulses end, and a dead zone would read near 0. The net charge at 0 ps is the offset that the loop cancels with a phase error of that charge over the pump current (0.033 fC at tt, 0.7 ps).
 
-Each column is `signoff sim signoff/horvek.toml pfd --corner X` on the schematic, working tree on commit 06658f9, with the crossings as `--at temp=0` at ss and `--at temp=105 --at vdd=0.665` at ff. In these runs the pumps' sink is drawn as a single 800 nm gate, because the beta-multiplier's diode in that tree is still one 800 nm device and an eight-gate sink would carry 2.6 times the design current. The run takes about 3 CPU-minutes a corner.
+Each column is `signoff sim signoff/horvek.toml pfd --corner X` on the schematic, working tree on commit 06658f9, with the crossings as `--at temp=0` at ss and `--at temp=105 --at vdd=0.665` at ff. In these runs the pumps' sink is drawn as a single 800 nm gate, because the beta-multiplier's diode in that tree is still one 800 nm device and an eight-gate sink would carry 2.6 times the design current. The run takes about 3 CPU-minutes a corner. The columns other than tt were run before the pump's start-up branch was added, and the tt run repeated with it gives the same figures (zero_charge_fc 0.034).
 
 | Figure | tt | ss | ff | ss, 0 C | ff, 105 C, 0.665 V |
 |---|---|---|---|---|---|

@@ -80,7 +80,7 @@ While preset is high the NAND gates hold both pump switches open, whatever up an
 
 The pump testbench (benches/pump.sp) runs one pump with its own beta-multiplier on separate supplies, and loads vctrl and both taps with 4-fin gates for the comparator inputs. Every bench net carries {cwire}. Two DC sweeps hold vctrl at 0.4, 0.5 and 0.6 vdd through a 1 mOhm resistor and read the current in the holding source, one with up held high and one with dn held high, preset low. The resistor is then opened and a transient starts from vctrl at 0 V. The preset selects the 0.64 vdd closing tap for 6 ns, 0.4 vdd for 6 ns and 0.5 vdd for 6 ns, and is released at 18 ns. From 19 ns, up and dn get the same pulse at 2 GHz, 40 ps wide at half swing with 15 ps edges, through 500 Ohm. The drift is taken over 14 cycles, with vctrl read 50 ps before each pulse.
 
-Settling is measured against the ladder tap that the level selects, read on the tap node itself at the end of each interval, not against vctrl's own end value. A preset that never comes within 1 mV of its tap fails its measure and voids the run.
+Settling is measured against the ladder tap that the level selects, read on the tap node itself at the end of each interval, not against vctrl's own end value. A preset that never comes within 1 mV of its tap fails its measure and voids the run, and the project row preset_settles holds the settling time under the 6 ns interval. With the 10k ladder and 8-fin switches of the first design put back, the figure reads 6.02 ns at tt and the row fails.
 
 | Figure | Meaning |
 |---|---|
@@ -122,7 +122,7 @@ The pump bench's columns are `signoff sim signoff/horvek.toml pump --corner X` o
 | pulsing_uA | 82.7 | 83.4 | 97.0 |
 | preset_uA | 207.5 | 179.5 | 262.8 |
 
-The static current is about 38 uA above the first pump's at tt, nearly all of it the copy leg at the full pump current.
+The static current is about 38 uA above the first pump's at tt, nearly all of it the copy leg at the full pump current. On the tree as committed, where the eight-gate sink mirrors the 800 nm diode and carries 2.6 times the design current, the pump bench reads 124 to 145 uA, and the up stack loses headroom at ss (5.97% mismatch at 0.6 vdd), so the figures above hold only once the beta-multiplier's diode is an eight-gate stack too. preset_settle_ns reads 4.01, 5.17 and 3.03 ns there.
 
 The bias bench's figures are `signoff sim signoff/horvek.toml bias --corner X` (and `--at temp=0` at ss) on the schematic, working tree on commit 06658f9, with the same single 800 nm sink.
 
@@ -140,5 +140,7 @@ The bias bench's figures are `signoff sim signoff/horvek.toml bias --corner X` (
 The same bench on the tree as committed, with the eight-gate sink on the 800 nm diode, reads pump_started = 1 at the same four points with settled currents of 99 to 145 uA. A corner takes 36 to 51 CPU seconds.
 
 At the crossings, in runs made before the start-up branch was added (it moves only the static current, by about 0.6 uA), the pump bench reads 37.2 uA, 1.5% mismatch, 0.10 mV a cycle of drift and 5.25 ns of preset settling at ss and 0 C, and 73.9 uA, 3.0%, -0.02 mV and 2.97 ns at ff, 105 C and 0.665 V.
+
+With the same sink, the loop bench (`signoff sim signoff/horvek.toml loop --corner X --at cwire=1.5e-16`, schematic) locks at every corner with a static error of 0.40 ps at tt, 0.56 ps at ss and 0.16 ps at ff, ripple jitter of 3.69, 5.83 and 2.96 ps, and 1.085 mW at tt, 115 uW under the specification's 1.2 mW. The model bench (`signoff sim signoff/horvek.toml model --corner X`, model fitted to the schematic) gives a loop bandwidth of 69.5 MHz at tt (61.8 to 70.6 MHz over 1.6 to 2.4 GHz) and 99.7 MHz at ff (96.9 to 111.6 MHz). The planted fault tests/faults/pump_mirror_slip.patch, applied to the committed tree, puts the model bench's bandwidth at tt at 1000 MHz, so loop_bandwidth fails there.
 
 Each operating point in the run needs gmin stepping, and on the way ngspice warns of a singular matrix at the internal nodes of MOS capacitors, the decoupling devices and the bench's gate loads. The stepping completes every time and the log has no error.
