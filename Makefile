@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/horvek.toml
 
-.PHONY: all build loop test pytest signoff pending plots delayline bias divider sense pump pfd tuning harmonic model agreement noise mismatch mismatch-range rtl flow plots-flow loop-logic behavioural clean crossings wire2
+.PHONY: all build loop test pytest signoff pending plots delayline bias divider sense pump pfd tuning harmonic model agreement noise mismatch mismatch-range static-check rtl flow plots-flow loop-logic behavioural clean crossings wire2
 
 all: build loop
 
@@ -40,6 +40,16 @@ delayline bias divider sense pump pfd tuning harmonic mismatch:
 mismatch-range:
 	HORVEK_MISMATCH_RANGE=1 signoff sim $(CONFIG) mismatch --corner $(or $(CORNER),tt); \
 	grep -q '^range_rows_missed = 0$$' build/signoff/horvek.sim.mismatch/spec/mismatch/$(or $(CORNER),tt)/command.log
+
+# One closed loop with a mismatch seed's threshold shifts on every device of the macro, in the
+# seed's band (SEED and BAND from the mismatch bench's log), to check the static error that the
+# bench composes. The loop bench runs without its ripple part here, so signoff judges its rows
+# as not measured and exits 1; the run's own signed_error_ps is the result.
+static-check:
+	@test -n "$(SEED)" -a -n "$(BAND)" || { echo "static-check needs SEED=n and BAND=b"; exit 2; }
+	HORVEK_LOOP_SEED=$(SEED) HORVEK_LOOP_BAND=$(BAND) signoff sim $(CONFIG) loop --corner $(or $(CORNER),tt); \
+	grep -E '^(band|settle_cycles|signed_error_ps|wander_pp_ps|vctrl_at_lock_frac|locked|cpu_s) = ' \
+		build/signoff/horvek.sim.loop/spec/loop/$(or $(CORNER),tt)/command.log
 
 model agreement noise: build
 	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)

@@ -483,12 +483,41 @@ def forced_run(band: int, frequency: float) -> None:
     RIPPLE = False
 
 
+def with_seed(deck: Path, seed: int | None, netlist: Path) -> Path:
+    """The loop deck with the macro flattened and one mismatch seed's threshold shifts on every
+    device, drawn by the mismatch bench's rule from the device's name inside the macro."""
+    if seed is None:
+        return deck
+    from horvek import mismatch
+
+    lines = deck.read_text().splitlines()
+    starts = [number for number, line in enumerate(lines) if line.lower().startswith("xdut ")]
+    if len(starts) != 1:
+        sys.exit(f"loopbench: {len(starts)} instances of the macro in {deck.name}, one expected")
+    start = end = starts[0]
+    while end + 1 < len(lines) and lines[end + 1].startswith("+"):
+        end += 1
+    instance = " ".join([lines[start]] + [line[1:] for line in lines[start + 1:end + 1]]).lower()
+    try:
+        others, devices = mismatch.flatten([" ".join(instance.split())], mismatch.read_cells(netlist))
+        shifts = mismatch.threshold_shifts(devices, seed, prefix="xdut.")
+    except ValueError as error:
+        sys.exit(f"loopbench: seed {seed}: {error}")
+    flat = mismatch.flat_netlist(others, devices, shifts)
+    lines[start:end + 1] = [f"* horvek_dll flattened with the threshold shifts of mismatch seed {seed}", flat.rstrip()]
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--band", type=int, help="force this band and skip the search")
+    parser.add_argument("--band", type=int, default=os.environ.get("HORVEK_LOOP_BAND") or None,
+                        help="force this band and skip the search (or HORVEK_LOOP_BAND)")
     parser.add_argument("--freq-ghz", type=float, help="reference frequency, with --band")
     parser.add_argument("--logic", action="store_true",
                         help="run horvek_ctrl from reset in the loop (d_cosim), forced to the band, instead of sources")
+    parser.add_argument("--seed", type=int, default=os.environ.get("HORVEK_LOOP_SEED") or None,
+                        help="threshold shifts of this mismatch seed on every device of the macro (or HORVEK_LOOP_SEED)")
     args = parser.parse_args()
     if args.freq_ghz is not None and args.band is None:
         parser.error("--freq-ghz needs --band; the search runs at 2.0 GHz only")
@@ -503,7 +532,7 @@ def main():
     print(f"band = {band}")
     logic = compile_logic(folder, band) if args.logic else None
 
-    marks = run_marks(run_ngspice(loop_deck(folder, header, netlist, vdd, band, logic)))
+    marks = run_marks(run_ngspice(with_seed(loop_deck(folder, header, netlist, vdd, band, logic), args.seed, netlist)))
     t, waves = measure.read_ngspice_wrdata(folder / "loop.dat", PROBES + (LOGIC_PROBES if logic else []))
 
     ref_edges = measure.edge_times(t, waves["v(xdut.buf0)"], vdd, "rise")

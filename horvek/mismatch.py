@@ -18,10 +18,12 @@ from pathlib import Path
 
 import numpy as np
 
-from horvek import loopbench, measure
+from horvek import loopbench, measure, offsets
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "line_fixture.inc"
+CIRCUITS = ROOT / "circuits"
+MACRO = "horvek_dll"
 LIMITS = ROOT / "signoff" / "horvek.limits.toml"
 
 PERIOD = 500e-12
@@ -29,9 +31,7 @@ PHASES = 8
 SEEDS = range(1, 21)
 WORKERS = 4
 
-# Every transistor gets its own threshold shift, sigma 15 mV/sqrt(nfin), from a numpy
-# generator seeded with the seed number. ASAP7 has no mismatch models of its own.
-SIGMA_ONE_FIN = 15e-3
+SIGMA_ONE_FIN = offsets.SIGMA_ONE_FIN
 
 # band search at the search tap, as the logic runs it, and the nominal line's slope from there to mid-rail
 SEARCH_LEVEL = 0.58
@@ -44,6 +44,16 @@ SHORT_SPAN = 0.01
 LINE_TOLERANCE = 1e-12
 EXTRA_STEPS = 1
 
+# The static error's second run is aimed half this past the predicted zero charge, and a third
+# run is made only when the first two do not lie on both sides of it.
+STATIC_STEP = 4e-12
+STATIC_RUNS = 3
+# A pump whose bias has stalled hardly moves its charge with the error, and the third run would
+# be aimed far off the line's set point. Such a seed stops the bench instead.
+STATIC_REACH = 40e-12
+# the closing tap that the preset ladder gives, as a fraction of vdd
+CLOSING_TAP = 0.64
+
 # A seed's threshold shifts move the beta-multiplier's current by tens of percent, so each
 # seed runs its own band search, guided by the nominal line, as the logic would on that die.
 BAND_TRIALS = 4
@@ -54,6 +64,13 @@ PREDICT_MARGIN = 0.5e-12
 # Trap with a 4 ps largest step moves the intervals by about 0.1 ps against a 1 ps step.
 CHECK_CYCLE = 3
 STEP = 4e-12
+
+# The comparators' binary search: SAR_STEPS decisions over SAR_SPAN (of vdd) either side of each
+# tap, read COMPARATOR_READ after clk_logic falls, so the last bracket is under 0.3 mV wide.
+SAR_STEPS = 9
+SAR_SPAN = 0.1
+COMPARATOR_READ = 0.8e-9
+COMPARATOR_STEP = 4e-12
 
 OUTPUTS = ["buf0"] + [f"phase{k}" for k in range(1, PHASES + 1)]
 
@@ -307,17 +324,24 @@ def flatten(top: list[str], subckts: dict[str, Subckt]) -> tuple[list[str], list
     return others, devices
 
 
-def threshold_shifts(devices: list[Device], seed: int, only: list[str] | None = None) -> dict[str, float]:
-    """One delvtrand a transistor, drawn in name order; with only, devices that match no pattern get 0."""
-    generator = np.random.default_rng(seed)
+def threshold_shifts(devices: list[Device], seed: int, only: list[str] | None = None,
+                     prefix: str = "") -> dict[str, float]:
+    """One delvtrand a transistor, drawn from the seed and the device's name in the macro.
+
+    prefix is stripped from a flat name to give the macro's name (the loop deck's xdut.). A bench
+    load named with the bench prefix gets no shift. With only, devices that match no pattern get 0.
+    """
     shifts = {}
     for device in devices:
         if device.nfin <= 0:
             continue
-        shift = generator.normal(0.0, SIGMA_ONE_FIN / np.sqrt(device.nfin))
-        if only and not any(fnmatch.fnmatchcase(device.name, pattern) for pattern in only):
+        key = device.name[len(prefix):] if prefix and device.name.startswith(prefix) else device.name
+        if key.startswith(offsets.BENCH_PREFIX):
+            continue
+        shift = offsets.draw(seed, key, device.nfin)
+        if only and not any(fnmatch.fnmatchcase(key, pattern) for pattern in only):
             shift = 0.0
-        shifts[device.name] = float(shift)
+        shifts[device.name] = shift
     return shifts
 
 
@@ -331,16 +355,121 @@ def flat_netlist(others: list[str], devices: list[Device], shifts: dict[str, flo
     return "\n".join(lines) + "\n"
 
 
-def line_circuit(netlist: Path) -> tuple[list[str], list[Device]]:
-    """The line fixture on the cells of the run, flattened down to its devices."""
+def read_cells(netlist: Path) -> dict[str, Subckt]:
+    """The cells of the run, the levels above them and the macro's dummy loads."""
     subckts: dict[str, Subckt] = {}
     cells_top: list[str] = []
     read_netlist(netlist, subckts, cells_top)
     if any(not line.startswith(".") for line in cells_top):
         raise ValueError(f"{netlist}: elements outside a subcircuit")
+    for level in ("horvek_line.sp", "horvek_dll.sp"):
+        read_netlist(CIRCUITS / level, subckts, [], keep=True)
+    return subckts
+
+
+def macro_names(subckts: dict[str, Subckt]) -> set[str]:
+    """The flat names of every transistor of horvek_dll, as seen from inside the macro."""
+    macro = subckts.get(MACRO)
+    if macro is None:
+        raise ValueError(f"no subcircuit {MACRO}")
+    ports = ["0" if port == "vss" else port for port in macro.ports]
+    _, devices = flatten([f"xmacro {' '.join(ports)} {MACRO}"], subckts)
+    return {device.name[len("xmacro."):] for device in devices if device.nfin > 0}
+
+
+def fixture_circuit(netlist: Path, extra: str = "", fixture: Path | None = FIXTURE) -> tuple[list[str], list[Device]]:
+    """A fixture on the cells of the run, with extra lines after it, flattened down to its devices.
+
+    Every transistor must be a device of the macro under the same flat name, or a bench load
+    named with the bench prefix, so that a seed draws the same shift for it in every bench.
+    """
+    subckts = read_cells(netlist)
+    known = macro_names(subckts)
     top: list[str] = []
-    read_netlist(FIXTURE, subckts, top, keep=True)
-    return flatten(top, subckts)
+    if fixture is not None:
+        read_netlist(fixture, subckts, top, keep=True)
+    top += logical_lines(extra)
+    others, devices = flatten(top, subckts)
+    strays = [device.name for device in devices if device.nfin > 0 and device.name not in known
+              and not device.name.startswith(offsets.BENCH_PREFIX)]
+    if strays:
+        raise ValueError(f"devices not in {MACRO} under their flat names: {', '.join(strays[:5])}")
+    return others, devices
+
+
+# The line fixture with the macro's detector and pump on buf0 and phase8, and buf0's loads. vctrl
+# stays on the fixture's source, whose current is the pump's. phase8's samplers and window are
+# stood in for by their dummy loads, which carry no shifts.
+STATIC_EXTRA = """
+varm arm 0 pwl(0 0 50p 0 65p {vdd})
+vpre preset 0 0
+vl0 level0 0 0
+vl1 level1 0 0
+Xpfd buf0 phase8 arm up dn vdd 0 horvek_pfd
+Xpump up dn nbias preset level0 level1 vctrl ref_lo ref_hi vdd 0 horvek_pump
+Xdummy0_s1 buf0 vdd 0 horvek_sampler_load
+Xdummy0_s2 buf0 vdd 0 horvek_sampler_load
+Xdummy0_w buf0 vdd 0 horvek_window_load
+Xbench_s8 phase8 vdd 0 horvek_sampler_load
+Xbench_late phase8 vdd 0 horvek_sampler_load
+Xbench_window phase8 vdd 0 horvek_window_load
+Cw_buf0 buf0 0 {cwire}
+Cw_up up 0 {cwire}
+Cw_dn dn 0 {cwire}
+Cw_ref_lo ref_lo 0 {cwire}
+Cw_ref_hi ref_hi 0 {cwire}
+"""
+
+# Both comparators on the pump's always-on ladder, each with its own vctrl source, clocked by a
+# clk_logic of four reference periods that starts high (tracking). Each source steps while the
+# input switches are open, through 1k and 10 fF, because a bare step from alter stopped the
+# time step on ref_lo at the next decision.
+COMPARATOR_EXTRA = """
+.option method=trap rshunt=1e10
+vdd vdd 0 {{vdd}}
+vclk clk_logic 0 pulse({{vdd}} 0 {half:g} 20p 20p {low:g} {period:g})
+vin_lo source_lo 0 dc 0
+vin_hi source_hi 0 dc 0
+Rin_lo source_lo vctrl_lo 1k
+Rin_hi source_hi vctrl_hi 1k
+Cin_lo vctrl_lo 0 10f
+Cin_hi vctrl_hi 0 10f
+Xcomp_lo ref_lo vctrl_lo clk_logic range_lo vdd 0 horvek_comp
+Xcomp_hi vctrl_hi ref_hi clk_logic range_hi vdd 0 horvek_comp
+Cw_ref_lo ref_lo 0 {{cwire}}
+Cw_ref_hi ref_hi 0 {{cwire}}
+Cload_lo range_lo 0 0.6f
+Cload_hi range_hi 0 0.6f
+"""
+LADDER_NODES = {"vdd", "0", "ref_lo", "ref_hi"}
+
+
+def static_circuit(netlist: Path) -> tuple[list[str], list[Device]]:
+    return fixture_circuit(netlist, STATIC_EXTRA)
+
+
+def comparator_circuit(netlist: Path) -> tuple[list[str], list[Device]]:
+    """The two comparators and the resistors of the pump's ladder between vdd, ref_hi, ref_lo and ground."""
+    subckts = read_cells(netlist)
+    pump = subckts.get("horvek_pump")
+    if pump is None:
+        raise ValueError("no subcircuit horvek_pump")
+    _, devices = flatten([f"xpump {' '.join('0' if port == 'vss' else port for port in pump.ports)} horvek_pump"],
+                         subckts)
+    ladder = [device.line for device in devices
+              if device.line.startswith("r.") and set(device.line.split()[1:3]) <= LADDER_NODES]
+    reached = {node for line in ladder for node in line.split()[1:3]}
+    if not LADDER_NODES <= reached:
+        raise ValueError(f"the pump's ladder reaches {sorted(reached)}, not vdd, ref_hi, ref_lo and ground")
+    clock = 4 * PERIOD
+    extra = COMPARATOR_EXTRA.format(half=clock / 2, low=clock / 2 - 20e-12, period=clock)
+    others, devices = fixture_circuit(netlist, extra + "\n".join(ladder), fixture=None)
+    return others, devices
+
+
+def line_circuit(netlist: Path) -> tuple[list[str], list[Device]]:
+    """The line fixture on the cells of the run, flattened down to its devices."""
+    return fixture_circuit(netlist)
 
 
 # measurements
@@ -551,6 +680,82 @@ wrdata {name}.dat {probes} i(vdd)"""
             return None
 
 
+    def static_run(self, circuit: Path, name: str, band: int, vctrl: float) -> tuple[float, float]:
+        """Phase error and pump charge of one cycle, with the detector and pump on the line and vctrl held."""
+        tstop = 100e-12 + (offsets.PAIR + 0.5) * PERIOD + 200e-12
+        control = f"""tran {self.step:g} {tstop:g} 0 {self.step:g}
+wrdata {name}.dat v(buf0) v(phase8) i(vc)"""
+        deck = write_deck(self.folder, name, f"Horvek line, detector and pump, band {band}, vctrl {vctrl:.5f} vdd",
+                          self.header, circuit, f"vc={vctrl:.7f} {loopbench.band_params(band)} tref={PERIOD:g}",
+                          control)
+        run_ngspice(deck)
+        t, waves = measure.read_ngspice_wrdata(self.folder / f"{name}.dat", ["v(buf0)", "v(phase8)", "i(vc)"])
+        try:
+            return offsets.pair_charge(t, waves["v(buf0)"], waves["v(phase8)"], waves["i(vc)"], self.vdd, PERIOD)
+        except ValueError as error:
+            raise ValueError(f"{name}: {error}") from None
+
+    def comparator_run(self, circuit: Path, name: str) -> dict[str, float]:
+        """Trip points of both comparators by a binary search of their vctrl inputs, one decision a clk_logic cycle."""
+        clock = 4 * PERIOD
+        first = clock / 2 + COMPARATOR_READ
+        tstop = first + SAR_STEPS * clock
+        centre = {"lo": 0.4 * self.vdd, "hi": 0.6 * self.vdd}
+        span = SAR_SPAN * self.vdd
+        sides = []
+        for side in ("lo", "hi"):
+            high_means = "low" if side == "lo" else "high"
+            sides.append(f"""  let out_{side} = -1
+  meas tran out_{side} find v(range_{side}) at=$&at
+  if out_{side} lt -0.5
+    echo "Error: range_{side} not read at step $&k"
+    quit
+  end
+  echo "sar_{side} $&k $&in_{side} $&out_{side}"
+  if out_{side} gt half
+    let {side}_{high_means} = in_{side}
+  else
+    let {side}_{"high" if high_means == "low" else "low"} = in_{side}
+  end
+  let in_{side} = ({side}_low + {side}_high)/2
+  alter @vin_{side}[dc] = $&in_{side}""")
+        control = f"""let half = {self.vdd / 2:g}
+let lo_low = {centre['lo'] - span:.6f}
+let lo_high = {centre['lo'] + span:.6f}
+let hi_low = {centre['hi'] - span:.6f}
+let hi_high = {centre['hi'] + span:.6f}
+let in_lo = {centre['lo']:.6f}
+let in_hi = {centre['hi']:.6f}
+alter @vin_lo[dc] = $&in_lo
+alter @vin_hi[dc] = $&in_hi
+let k = 0
+let at = {first:g}
+stop when time > $&at
+tran {COMPARATOR_STEP:g} {tstop:g} 0 {COMPARATOR_STEP:g}
+let level_lo = -1
+let level_hi = -1
+meas tran level_lo find v(ref_lo) at=$&at
+meas tran level_hi find v(ref_hi) at=$&at
+echo "ladder_lo = $&level_lo"
+echo "ladder_hi = $&level_hi"
+while k lt {SAR_STEPS}
+{chr(10).join(sides)}
+  let k = k + 1
+  if k lt {SAR_STEPS}
+    let at = at + {clock:g}
+    delete all
+    stop when time > $&at
+    resume
+  end
+end"""
+        deck = write_deck(self.folder, name, "Horvek range comparators on the pump's ladder", self.header, circuit,
+                          "vc=0", control)
+        text = run_ngspice(deck)
+        try:
+            return offsets.comparator_offsets(text, self.vdd)
+        except ValueError as error:
+            raise ValueError(f"{name}: {error}") from None
+
 
 @dataclass
 class Setting:
@@ -562,6 +767,52 @@ class Setting:
     first_line: float = 0.0
     band: int = -1
     trials: int = 0
+    static: Static | None = None
+    comparators: dict[str, float] = field(default_factory=dict)
+    static_cpu: float = 0.0
+    comparator_cpu: float = 0.0
+
+
+@dataclass
+class Static:
+    """A seed's static phase error, from two runs with the detector and pump on the line."""
+    error: float
+    bracketed: bool
+    gain: float
+    points: list[tuple[float, float]]
+    vctrl: list[float]
+
+
+def compose_static(run, vctrl: float, slope: float, gain: float | None = None) -> Static:
+    """The phase error at which the pump's charge per cycle is zero, from two or three runs.
+
+    run(vctrl, number) returns the (error, charge) of one cycle with vctrl held. The first run
+    sits at the line's set point. The second is aimed STATIC_STEP/2 past the zero predicted with
+    gain (the nominal line's charge per second of error), or STATIC_STEP towards zero charge
+    when there is no gain yet, and moved there along slope, the line's delay per unit of vctrl.
+    When the two do not lie on both sides of zero charge, a third run is aimed past the zero of
+    the first two, because up and down charge at different rates on the two sides of zero error.
+    The zero is read between the last two runs.
+    """
+    if not (np.isfinite(slope) and slope < 0):
+        raise ValueError(f"the line's slope must be negative, got {slope}")
+    points, levels = [run(vctrl, 0)], [vctrl]
+    if gain is None:
+        target = points[0][0] - STATIC_STEP if points[0][1] > 0 else points[0][0] + STATIC_STEP
+    else:
+        target = offsets.next_skew(points[0][0], points[0][1], gain, STATIC_STEP)
+    while True:
+        levels.append(levels[-1] + (target - points[-1][0]) / slope)
+        points.append(run(levels[-1], len(points)))
+        error, bracketed = offsets.zero_skew(points[-2:])
+        (e1, q1), (e2, q2) = points[-2:]
+        measured = (q2 - q1) / (e2 - e1)
+        if bracketed or len(points) == STATIC_RUNS:
+            return Static(error, bracketed, measured, points, levels)
+        target = offsets.next_skew(e2, q2, measured, STATIC_STEP)
+        if abs(target - e2) > STATIC_REACH:
+            raise ValueError(f"zero charge lies {(target - e2) * 1e12:+.1f} ps away, beyond "
+                             f"{STATIC_REACH * 1e12:g} ps: the pump's charge rises by {measured * 1e6:.2f} uA")
 
 
 def set_line(check, first: tuple, second: tuple, label: str) -> Setting:
@@ -675,20 +926,44 @@ def near_point(delay: float, slope: float) -> float:
     return min(vctrl, SEARCH_LEVEL - SHORT_SPAN)
 
 
-def seed_circuit(bench: Bench, others: list[str], devices: list[Device], seed: int, only=None) -> Path:
-    """The flattened line with this seed's threshold shifts, written into the worker's folder."""
-    circuit = bench.folder / f"seed{seed:02d}.inc"
+def seed_circuit(bench: Bench, others: list[str], devices: list[Device], seed: int | None, only=None,
+                 kind: str = "") -> Path:
+    """A flattened fixture with this seed's threshold shifts (none for seed None), written into the worker's folder."""
+    if seed is None:
+        circuit = bench.folder / f"nominal{kind}.inc"
+        circuit.write_text("* no threshold shifts\n" + flat_netlist(others, devices, None))
+        return circuit
+    circuit = bench.folder / f"seed{seed:02d}{kind}.inc"
     circuit.write_text(f"* seed {seed}, sigma {SIGMA_ONE_FIN * 1e3:g} mV/sqrt(nfin)\n"
                        + flat_netlist(others, devices, threshold_shifts(devices, seed, only)))
     return circuit
 
 
+def finish_seed(bench: Bench, setting: Setting, label: str, static: Path, comparators: Path, slope: float,
+                gain: float | None) -> None:
+    """The static error and the comparators' trip points of a line that is set."""
+    def run(vctrl, number):
+        return bench.static_run(static, f"{label}_static{number}", setting.band, vctrl)
+
+    before = cpu_seconds()
+    try:
+        setting.static = compose_static(run, setting.vctrl, slope, gain)
+    except ValueError as error:
+        raise ValueError(f"{label}: {error}") from None
+    setting.static_cpu = cpu_seconds() - before
+    before = cpu_seconds()
+    setting.comparators = bench.comparator_run(comparators, f"{label}_comparators")
+    setting.comparator_cpu = cpu_seconds() - before
+
+
 def run_seeds(bench: Bench, others: list[str], devices: list[Device], nominal: dict[int, float], first: int,
-              slope: float, offset: float, seeds: list[int], only: list[str] | None) -> dict[int, Setting]:
+              slope: float, offset: float, seeds: list[int], only: list[str] | None, static: tuple,
+              comparators: tuple, gain: float) -> dict[int, Setting]:
     """One worker: every seed of its share, one after the other in its own folder.
 
     offset is what the nominal line's check read beyond its short runs, added to every short
-    run, because the line is still settling at the second edge.
+    run, because the line is still settling at the second edge. static and comparators are the
+    flattened fixtures of those runs, and gain the nominal line's charge per second of error.
     """
     bench.folder.mkdir(parents=True, exist_ok=True)
     settings = {}
@@ -712,6 +987,9 @@ def run_seeds(bench: Bench, others: list[str], devices: list[Device], nominal: d
         setting = set_line(check, (SEARCH_LEVEL, trials[band] + offset), (second[0], second[1] + offset), label)
         setting.band = band
         setting.trials = len(trials)
+        finish_seed(bench, setting, label, seed_circuit(bench, *static, seed, only, "_static"),
+                    seed_circuit(bench, *comparators, seed, only, "_comparators"),
+                    delay_slope((SEARCH_LEVEL, trials[band]), second), gain)
         settings[seed] = setting
     return settings
 
@@ -725,7 +1003,7 @@ def cpu_seconds() -> float:
                for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
 
 
-def figures(nominal: Setting, settings: dict[int, Setting]) -> list[tuple[str, float | int]]:
+def figures(nominal: Setting, settings: dict[int, Setting], vdd: float) -> list[tuple[str, float | int]]:
     nominal_spacing = np.abs(intervals(nominal.edges) - PERIOD / PHASES)
     spacing = {seed: np.abs(intervals(setting.edges) - PERIOD / PHASES) for seed, setting in settings.items()}
     duty = {seed: duty_cycles(setting.edges) for seed, setting in settings.items()}
@@ -757,7 +1035,72 @@ def figures(nominal: Setting, settings: dict[int, Setting]) -> list[tuple[str, f
         ("extra_checks", sum(setting.checks - 1 for setting in settings.values())),
         ("band_min", min(setting.band for setting in settings.values())),
         ("band_max", max(setting.band for setting in settings.values())),
+    ] + spread_figures(settings) + static_figures(nominal, settings) + comparator_figures(nominal, settings, vdd)
+
+
+def spread_figures(settings: dict[int, Setting]) -> list[tuple[str, float]]:
+    """Mean and sigma of the signed spacing error and of the duty cycle over every seed and phase."""
+    spacing = np.concatenate([intervals(setting.edges) - PERIOD / PHASES for setting in settings.values()])
+    duty = np.concatenate([duty_cycles(setting.edges) for setting in settings.values()])
+    return [
+        ("spacing_mean_ps", float(spacing.mean()) * 1e12),
+        ("duty_mean_pct", float(duty.mean())),
+        ("duty_sigma_pct", float(duty.std(ddof=1))),
     ]
+
+
+def static_figures(nominal: Setting, settings: dict[int, Setting]) -> list[tuple[str, float | int]]:
+    if nominal.static is None or any(setting.static is None for setting in settings.values()):
+        raise ValueError("a seed has no static error")
+    mean, sigma, worst, seed = offsets.spread({seed: setting.static.error for seed, setting in settings.items()})
+    return [
+        ("static_error_ps", abs(worst) * 1e12),
+        ("static_error_signed_ps", worst * 1e12),
+        ("static_error_worst_seed", seed),
+        ("static_error_mean_ps", mean * 1e12),
+        ("static_error_sigma_ps", sigma * 1e12),
+        ("static_unbracketed", sum(not setting.static.bracketed for setting in settings.values())),
+        ("nominal_static_error_ps", nominal.static.error * 1e12),
+        ("nominal_pump_gain_ua", nominal.static.gain * 1e6),
+        ("pump_gain_min_ua", min(setting.static.gain for setting in settings.values()) * 1e6),
+        ("pump_gain_min_seed", min(settings, key=lambda seed: (settings[seed].static.gain, seed))),
+        ("static_cpu_s", nominal.static_cpu + sum(setting.static_cpu for setting in settings.values())),
+        ("comparator_cpu_s", nominal.comparator_cpu + sum(setting.comparator_cpu for setting in settings.values())),
+    ]
+
+
+def comparator_figures(nominal: Setting, settings: dict[int, Setting], vdd: float) -> list[tuple[str, float | int]]:
+    """Offsets of both comparators over the seeds, in mV, and the margins they leave."""
+    lines: list[tuple[str, float | int]] = []
+    for side in ("lo", "hi"):
+        mean, sigma, worst, seed = offsets.spread({seed: setting.comparators[f"offset_{side}"]
+                                                   for seed, setting in settings.items()})
+        lines += [
+            (f"comp_{side}_offset_worst_mv", worst * 1e3),
+            (f"comp_{side}_offset_worst_seed", seed),
+            (f"comp_{side}_offset_mean_mv", mean * 1e3),
+            (f"comp_{side}_offset_sigma_mv", sigma * 1e3),
+            (f"nominal_comp_{side}_offset_mv", nominal.comparators[f"offset_{side}"] * 1e3),
+        ]
+    seeds = sorted(settings)
+    table = {seed: offsets.margins(settings[seed].vctrl, settings[seed].comparators, vdd, CLOSING_TAP)
+             for seed in seeds}
+    for name in ("closing", "lock", "lock_trip"):
+        values = np.array([table[seed][name] for seed in seeds])
+        index = int(np.argmin(values))
+        lines += [(f"{name}_margin_min_mv", float(values[index]) * 1e3), (f"{name}_margin_seed", seeds[index])]
+        if name != "lock":
+            sigma = float(values.std(ddof=1))
+            lines.append((f"{name}_margin_sigmas", float(values.mean()) / sigma if sigma > 0 else float("inf")))
+    return lines
+
+
+def seed_summary(setting: Setting, vdd: float) -> str:
+    static, trips = setting.static, setting.comparators
+    points = ", ".join(f"{error * 1e12:+.2f} ps {charge * 1e15:+.3f} fC" for error, charge in static.points)
+    return (f"static error {static.error * 1e12:+.3f} ps ({points}), "
+            f"range_lo trip {trips['trip_lo'] * 1e3:.1f} mV offset {trips['offset_lo'] * 1e3:+.2f} mV, "
+            f"range_hi trip {trips['trip_hi'] * 1e3:.1f} mV offset {trips['offset_hi'] * 1e3:+.2f} mV")
 
 
 # range under mismatch
@@ -922,6 +1265,8 @@ def main():
 
     try:
         others, devices = line_circuit(netlist)
+        static = static_circuit(netlist)
+        comparators = comparator_circuit(netlist)
 
         # band and nominal set point on the line without mismatch
         home = folder / "nominal"
@@ -938,20 +1283,24 @@ def main():
         nominal = set_line(lambda vctrl, number: bench.check_run(circuit, f"nominal_check{number}", band, vctrl),
                            first, second, "nominal")
         offset = nominal.first_line - PERIOD
+        nominal.band = band
+        finish_seed(bench, nominal, "nominal", seed_circuit(bench, *static, None, kind="_static"),
+                    seed_circuit(bench, *comparators, None, kind="_comparators"), slope, None)
 
         # seeds, shared out among the workers in a fixed order
         count = min(args.workers, len(args.seeds))
         shares = [args.seeds[k::count] for k in range(count)]
         with ProcessPoolExecutor(max_workers=count) as pool:
             jobs = [pool.submit(run_seeds, Bench(folder / f"worker{k + 1}", header, vdd, args.step), others, devices,
-                                trials, band, slope, offset, share, args.only)
+                                trials, band, slope, offset, share, args.only, static, comparators,
+                                nominal.static.gain)
                     for k, share in enumerate(shares)]
             settings = {}
             for job in jobs:
                 settings.update(job.result())
         if sorted(settings) != sorted(args.seeds):
             raise ValueError(f"seeds {sorted(set(args.seeds) - set(settings))} gave no result")
-        lines = figures(nominal, settings) + [("short_offset_ps", offset * 1e12)]
+        lines = figures(nominal, settings, vdd) + [("short_offset_ps", offset * 1e12)]
     except (RunFailed, ValueError) as error:
         sys.exit(f"mismatch: {error}")
 
@@ -964,7 +1313,9 @@ def main():
         duty = duty_cycles(setting.edges)
         print(f"seed {seed:2d}: band {setting.band}, trials {setting.trials}, vctrl {setting.vctrl:.4f} vdd, line {setting.line * 1e12:.2f} ps, checks {setting.checks}, "
               f"spacing error ps {' '.join(f'{value:+.2f}' for value in spacing)}, "
-              f"duty % {' '.join(f'{value:.2f}' for value in duty)}")
+              f"duty % {' '.join(f'{value:.2f}' for value in duty)}, "
+              f"{seed_summary(setting, vdd)}")
+    print(f"nominal: vctrl {nominal.vctrl:.4f} vdd, {seed_summary(nominal, vdd)}")
     for name, value in lines:
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_s = {cpu_seconds():.1f}")

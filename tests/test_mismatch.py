@@ -88,12 +88,19 @@ def test_garbled_netlists_fail(name, words):
         flat(name)
 
 
-def test_whole_line_flattens_with_every_stage_apart(tmp_path):
-    cells = "\n".join((ROOT / "circuits" / f"{cell}.sp").read_text()
-                      for cell in ("horvek_inbuf", "horvek_bmr", "horvek_bias", "horvek_stage", "horvek_phasebuf"))
+CELLS = ("horvek_inbuf", "horvek_bmr", "horvek_bias", "horvek_stage", "horvek_phasebuf", "horvek_pfd",
+         "horvek_pump", "horvek_comp", "horvek_window", "horvek_div4", "horvek_sampler")
+
+
+@pytest.fixture
+def cells(tmp_path):
     path = tmp_path / "cells.sp"
-    path.write_text(cells)
-    others, devices = mismatch.line_circuit(path)
+    path.write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS))
+    return path
+
+
+def test_whole_line_flattens_with_every_stage_apart(cells):
+    others, devices = mismatch.line_circuit(cells)
     transistors = [device for device in devices if device.nfin > 0]
     stages = {device.name.split(".")[1] for device in transistors if device.name.startswith("xline.xs")}
     assert stages == {f"xs{k}" for k in range(10)}
@@ -101,6 +108,41 @@ def test_whole_line_flattens_with_every_stage_apart(tmp_path):
     assert len(set(per_stage.values())) == 1
     assert any(device.name.startswith("xbmr.") for device in transistors)
     assert len({device.name for device in devices}) == len(devices)
+
+
+def test_fixtures_draw_as_the_macro_does(cells):
+    known = mismatch.macro_names(mismatch.read_cells(cells))
+    for build in (mismatch.line_circuit, mismatch.static_circuit, mismatch.comparator_circuit):
+        _, devices = build(cells)
+        shifts = mismatch.threshold_shifts(devices, 7)
+        assert shifts and set(shifts) <= known
+    _, devices = mismatch.static_circuit(cells)
+    names = {device.name for device in devices if device.nfin > 0}
+    assert {name for name in names if name.startswith("xbench_")}
+    assert not {name for name in mismatch.threshold_shifts(devices, 7) if name.startswith("xbench_")}
+    assert any(name.startswith("xpfd.") for name in names) and any(name.startswith("xpump.") for name in names)
+
+
+def test_loop_deck_takes_the_same_shifts(cells, tmp_path):
+    from horvek import loopbench
+    deck = tmp_path / "loop.sp"
+    deck.write_text("* loop\nvdd vdd 0 0.7\nXdut ref phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 clk_logic\n"
+                    "+ band0 band1 band2 band3 preset level0 level1 arm s2 s3 s5 s8 early late range_lo range_hi"
+                    " vdd 0 horvek_dll\n.end\n")
+    text = loopbench.with_seed(deck, 7, cells).read_text()
+    _, devices = mismatch.line_circuit(cells)
+    line = mismatch.threshold_shifts(devices, 7)
+    known = mismatch.macro_names(mismatch.read_cells(cells))
+    assert text.count("delvtrand=") == len(known)
+    for name in ("xline.xs3.nns1a", "xbmr.nn1", "xline.xb8.nn1"):
+        assert name in line
+        assert f"delvtrand={line[name]:.6e}" in text.split(f"n.xdut.{name} ")[1].splitlines()[0]
+    assert "xdut ref" not in text.lower()
+
+
+def test_stray_device_fails(cells, tmp_path):
+    with pytest.raises(ValueError, match="not in horvek_dll"):
+        mismatch.fixture_circuit(cells, "Xodd in out vdd 0 horvek_phasebuf", fixture=None)
 
 
 def test_fin_expressions():
@@ -208,19 +250,77 @@ def test_extreme_refuses_empty_or_garbled(table):
         mismatch.extreme(table, largest=True)
 
 
-def test_figures_take_the_size_of_a_negative_spacing_error():
-    def setting(shift_ps, phase):
-        rises = 200e-12 + np.arange(9) * T / 8
-        rises[phase:] += shift_ps * 1e-12
-        edges = np.stack([rises, rises + 0.49 * T, rises + T], axis=1)
-        return mismatch.Setting(0.55, T, edges, 0.4, 1, first_line=T, band=10, trials=1)
+def seed_setting(shift_ps, phase, static_ps=0.0, offset_lo=0.0, offset_hi=0.0, vctrl=0.55, duty=0.49):
+    rises = 200e-12 + np.arange(9) * T / 8
+    rises[phase:] += shift_ps * 1e-12
+    edges = np.stack([rises, rises + duty * T, rises + T], axis=1)
+    static = mismatch.Static(static_ps * 1e-12, True, 50e-6, [(0.0, 0.0), (1e-12, 5e-17)], [vctrl, vctrl])
+    trips = {"trip_lo": 0.28 + offset_lo, "trip_hi": 0.42 + offset_hi, "tap_lo": 0.28, "tap_hi": 0.42,
+             "offset_lo": offset_lo, "offset_hi": offset_hi}
+    return mismatch.Setting(vctrl, T, edges, 0.4, 1, first_line=T, band=10, trials=1, static=static, comparators=trips)
 
-    nominal = setting(0.0, 1)
-    table = dict(mismatch.figures(nominal, {1: setting(3.0, 2), 2: setting(-7.0, 5)}))
+
+def test_figures_take_the_size_of_a_negative_spacing_error():
+    nominal = seed_setting(0.0, 1)
+    table = dict(mismatch.figures(nominal, {1: seed_setting(3.0, 2), 2: seed_setting(-7.0, 5)}, VDD))
     assert table["spacing_error_ps"] == pytest.approx(7.0)
     assert table["spacing_worst_seed"] == 2 and table["spacing_worst_phase"] == 5
     assert table["duty_min_pct"] == pytest.approx(49.0)
     assert table["nominal_spacing_error_ps"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_spread_figures_known_answer():
+    # seed 1 moves interval 2 by +3 ps and interval 1 is left at -3 ps by the move; seed 2 moves nothing
+    table = dict(mismatch.spread_figures({1: seed_setting(3.0, 2, duty=0.47), 2: seed_setting(0.0, 1, duty=0.51)}))
+    assert table["spacing_mean_ps"] == pytest.approx(3.0 / 16, abs=1e-6)
+    assert table["duty_mean_pct"] == pytest.approx(49.0, abs=1e-6)
+    assert table["duty_sigma_pct"] == pytest.approx(np.std([47.0] * 8 + [51.0] * 8, ddof=1), abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_static_figures_take_the_largest_magnitude_in_either_order(order):
+    values = {1: 2.5, 2: -6.0}
+    settings = {seed: seed_setting(0.0, 1, static_ps=values[seed]) for seed in order}
+    table = dict(mismatch.static_figures(seed_setting(0.0, 1, static_ps=0.3), settings))
+    assert table["static_error_ps"] == pytest.approx(6.0)
+    assert table["static_error_signed_ps"] == pytest.approx(-6.0)
+    assert table["static_error_worst_seed"] == 2
+    assert table["static_error_mean_ps"] == pytest.approx(-1.75)
+    assert table["static_error_sigma_ps"] == pytest.approx(np.std([2.5, -6.0], ddof=1))
+    assert table["nominal_static_error_ps"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_static_figures_pick_the_weakest_pump(order):
+    settings = {seed: seed_setting(0.0, 1, static_ps=1.0) for seed in order}
+    settings[2].static.gain = 8e-6
+    table = dict(mismatch.static_figures(seed_setting(0.0, 1), settings))
+    assert table["pump_gain_min_ua"] == pytest.approx(8.0) and table["pump_gain_min_seed"] == 2
+
+
+def test_static_figures_refuse_a_seed_without_a_value():
+    settings = {1: seed_setting(0.0, 1, static_ps=1.0), 2: seed_setting(0.0, 1)}
+    settings[2].static = None
+    with pytest.raises(ValueError, match="no static error"):
+        mismatch.static_figures(seed_setting(0.0, 1), settings)
+
+
+@pytest.mark.parametrize("order", [(1, 2, 3), (3, 2, 1)])
+def test_comparator_figures_known_answer(order):
+    # vctrl 0.5 vdd is 70 mV from both thresholds; seed 3's vctrl sits 7 mV above 0.4 vdd
+    parts = {1: dict(offset_lo=0.004, offset_hi=-0.002), 2: dict(offset_lo=-0.010, offset_hi=0.012),
+             3: dict(offset_lo=0.001, offset_hi=0.003, vctrl=0.41)}
+    settings = {seed: seed_setting(0.0, 1, **parts[seed]) for seed in order}
+    table = dict(mismatch.comparator_figures(seed_setting(0.0, 1, offset_lo=0.0005), settings, VDD))
+    assert table["comp_lo_offset_worst_mv"] == pytest.approx(-10.0) and table["comp_lo_offset_worst_seed"] == 2
+    assert table["comp_hi_offset_worst_mv"] == pytest.approx(12.0) and table["comp_hi_offset_worst_seed"] == 2
+    assert table["comp_hi_offset_mean_mv"] == pytest.approx(13.0 / 3)
+    assert table["nominal_comp_lo_offset_mv"] == pytest.approx(0.5)
+    # closing tap 0.64 vdd = 448 mV against a trip of 420 + 12 mV
+    assert table["closing_margin_min_mv"] == pytest.approx(16.0) and table["closing_margin_seed"] == 2
+    assert table["lock_margin_min_mv"] == pytest.approx(7.0) and table["lock_margin_seed"] == 3
+    # seed 3: 287 mV against a trip of 281 mV
+    assert table["lock_trip_margin_min_mv"] == pytest.approx(6.0) and table["lock_trip_margin_seed"] == 3
 
 
 # line setting and band search
