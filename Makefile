@@ -44,12 +44,14 @@ mismatch-range:
 # One closed loop with a mismatch seed's threshold shifts on every device of the macro, in the
 # seed's band (SEED and BAND from the mismatch bench's log), to check the static error that the
 # bench composes. The loop bench runs without its ripple part here, so signoff judges its rows
-# as not measured and exits 1; the run's own signed_error_ps is the result.
+# as not measured and exits 1; the run's own signed_error_ps is the result. The corners' own wire
+# load is named so that signoff runs this one case and not the doubled-wire row's as well.
 static-check:
 	@test -n "$(SEED)" -a -n "$(BAND)" || { echo "static-check needs SEED=n and BAND=b"; exit 2; }
-	HORVEK_LOOP_SEED=$(SEED) HORVEK_LOOP_BAND=$(BAND) signoff sim $(CONFIG) loop --corner $(or $(CORNER),tt); \
+	HORVEK_LOOP_SEED=$(SEED) HORVEK_LOOP_BAND=$(BAND) signoff sim $(CONFIG) loop --corner $(or $(CORNER),tt) \
+		--at cwire=0.15e-15; \
 	grep -E '^(band|settle_cycles|signed_error_ps|wander_pp_ps|vctrl_at_lock_frac|locked|cpu_s) = ' \
-		build/signoff/horvek.sim.loop/spec/loop/$(or $(CORNER),tt)/command.log
+		build/signoff/horvek.sim.loop/spec/loop/$(or $(CORNER),tt)_cwire_*/command.log
 
 model agreement noise: build
 	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)

@@ -771,6 +771,11 @@ class Setting:
     comparators: dict[str, float] = field(default_factory=dict)
     static_cpu: float = 0.0
     comparator_cpu: float = 0.0
+    stalled: str = ""
+
+
+class Stalled(ValueError):
+    """A pump whose charge does not follow the error, so the seed has no static error."""
 
 
 @dataclass
@@ -804,15 +809,19 @@ def compose_static(run, vctrl: float, slope: float, gain: float | None = None) -
     while True:
         levels.append(levels[-1] + (target - points[-1][0]) / slope)
         points.append(run(levels[-1], len(points)))
-        error, bracketed = offsets.zero_skew(points[-2:])
         (e1, q1), (e2, q2) = points[-2:]
+        if e1 == e2:
+            raise ValueError(f"two runs read an error of {e1 * 1e12:.3f} ps")
         measured = (q2 - q1) / (e2 - e1)
+        if measured <= 0:
+            raise Stalled(f"the pump's charge does not rise as phase8 lags: {points[-2:]}")
+        error, bracketed = offsets.zero_skew(points[-2:])
         if bracketed or len(points) == STATIC_RUNS:
             return Static(error, bracketed, measured, points, levels)
         target = offsets.next_skew(e2, q2, measured, STATIC_STEP)
         if abs(target - e2) > STATIC_REACH:
-            raise ValueError(f"zero charge lies {(target - e2) * 1e12:+.1f} ps away, beyond "
-                             f"{STATIC_REACH * 1e12:g} ps: the pump's charge rises by {measured * 1e6:.2f} uA")
+            raise Stalled(f"zero charge lies {(target - e2) * 1e12:+.1f} ps away, beyond "
+                          f"{STATIC_REACH * 1e12:g} ps: the pump's charge rises by {measured * 1e6:.2f} uA")
 
 
 def set_line(check, first: tuple, second: tuple, label: str) -> Setting:
@@ -948,6 +957,10 @@ def finish_seed(bench: Bench, setting: Setting, label: str, static: Path, compar
     before = cpu_seconds()
     try:
         setting.static = compose_static(run, setting.vctrl, slope, gain)
+    except Stalled as error:
+        if gain is None:
+            raise ValueError(f"{label}: {error}") from None
+        setting.stalled = str(error)
     except ValueError as error:
         raise ValueError(f"{label}: {error}") from None
     setting.static_cpu = cpu_seconds() - before
@@ -1050,20 +1063,32 @@ def spread_figures(settings: dict[int, Setting]) -> list[tuple[str, float]]:
 
 
 def static_figures(nominal: Setting, settings: dict[int, Setting]) -> list[tuple[str, float | int]]:
-    if nominal.static is None or any(setting.static is None for setting in settings.values()):
+    """The static error over the seeds. A seed whose pump has stalled has no static error, and
+    then the bench prints how many stalled in place of the worst, so the row reads no figure."""
+    stalled = sorted(seed for seed, setting in settings.items() if setting.stalled)
+    if nominal.static is None or any(setting.static is None for seed, setting in settings.items()
+                                     if seed not in stalled):
         raise ValueError("a seed has no static error")
-    mean, sigma, worst, seed = offsets.spread({seed: setting.static.error for seed, setting in settings.items()})
-    return [
-        ("static_error_ps", abs(worst) * 1e12),
-        ("static_error_signed_ps", worst * 1e12),
-        ("static_error_worst_seed", seed),
-        ("static_error_mean_ps", mean * 1e12),
-        ("static_error_sigma_ps", sigma * 1e12),
-        ("static_unbracketed", sum(not setting.static.bracketed for setting in settings.values())),
-        ("nominal_static_error_ps", nominal.static.error * 1e12),
-        ("nominal_pump_gain_ua", nominal.static.gain * 1e6),
-        ("pump_gain_min_ua", min(setting.static.gain for setting in settings.values()) * 1e6),
-        ("pump_gain_min_seed", min(settings, key=lambda seed: (settings[seed].static.gain, seed))),
+    lines: list[tuple[str, float | int]] = [("static_stalled", len(stalled))]
+    if stalled:
+        lines.append(("static_stalled_seed", stalled[0]))
+    else:
+        mean, sigma, worst, seed = offsets.spread({seed: setting.static.error for seed, setting in settings.items()})
+        lines += [
+            ("static_error_ps", abs(worst) * 1e12),
+            ("static_error_signed_ps", worst * 1e12),
+            ("static_error_worst_seed", seed),
+            ("static_error_mean_ps", mean * 1e12),
+            ("static_error_sigma_ps", sigma * 1e12),
+        ]
+    working = {seed: setting for seed, setting in settings.items() if seed not in stalled}
+    lines += [("static_unbracketed", sum(not setting.static.bracketed for setting in working.values())),
+              ("nominal_static_error_ps", nominal.static.error * 1e12),
+              ("nominal_pump_gain_ua", nominal.static.gain * 1e6)]
+    if working:
+        weakest = min(working, key=lambda seed: (working[seed].static.gain, seed))
+        lines += [("pump_gain_min_ua", working[weakest].static.gain * 1e6), ("pump_gain_min_seed", weakest)]
+    return lines + [
         ("static_cpu_s", nominal.static_cpu + sum(setting.static_cpu for setting in settings.values())),
         ("comparator_cpu_s", nominal.comparator_cpu + sum(setting.comparator_cpu for setting in settings.values())),
     ]
@@ -1097,8 +1122,12 @@ def comparator_figures(nominal: Setting, settings: dict[int, Setting], vdd: floa
 
 def seed_summary(setting: Setting, vdd: float) -> str:
     static, trips = setting.static, setting.comparators
-    points = ", ".join(f"{error * 1e12:+.2f} ps {charge * 1e15:+.3f} fC" for error, charge in static.points)
-    return (f"static error {static.error * 1e12:+.3f} ps ({points}), "
+    if static is None:
+        text = f"no static error, pump stalled ({setting.stalled})"
+    else:
+        points = ", ".join(f"{error * 1e12:+.2f} ps {charge * 1e15:+.3f} fC" for error, charge in static.points)
+        text = f"static error {static.error * 1e12:+.3f} ps ({points})"
+    return (f"{text}, "
             f"range_lo trip {trips['trip_lo'] * 1e3:.1f} mV offset {trips['offset_lo'] * 1e3:+.2f} mV, "
             f"range_hi trip {trips['trip_hi'] * 1e3:.1f} mV offset {trips['offset_hi'] * 1e3:+.2f} mV")
 

@@ -298,6 +298,17 @@ def test_static_figures_pick_the_weakest_pump(order):
     assert table["pump_gain_min_ua"] == pytest.approx(8.0) and table["pump_gain_min_seed"] == 2
 
 
+def test_static_figures_give_no_worst_with_a_stalled_pump():
+    settings = {seed: seed_setting(0.0, 1, static_ps=1.0) for seed in (1, 2, 3)}
+    for seed in (3, 2):
+        settings[seed].static = None
+        settings[seed].stalled = "the pump's charge does not rise as phase8 lags"
+    table = dict(mismatch.static_figures(seed_setting(0.0, 1), settings))
+    assert table["static_stalled"] == 2 and table["static_stalled_seed"] == 2
+    assert "static_error_ps" not in table and "static_error_sigma_ps" not in table
+    assert table["pump_gain_min_seed"] == 1
+
+
 def test_static_figures_refuse_a_seed_without_a_value():
     settings = {1: seed_setting(0.0, 1, static_ps=1.0), 2: seed_setting(0.0, 1)}
     settings[2].static = None

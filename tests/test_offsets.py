@@ -192,9 +192,17 @@ def test_compose_static_stops_on_a_stalled_pump():
         error = (0.5 - vctrl) * 1e-9
         return error, -0.17e-15 + 1e-6 * error
 
-    with pytest.raises(ValueError, match="beyond"):
+    with pytest.raises(mismatch.Stalled, match="beyond"):
         mismatch.compose_static(run, 0.5, -1e-9, gain=50e-6)
     assert calls == [0, 1]
+
+
+def test_compose_static_stops_on_a_charge_that_does_not_follow():
+    def run(vctrl, number):
+        return (0.5 - vctrl) * 1e-9, -0.21e-15 - 1e-9 * (0.5 - vctrl) * 1e-6
+
+    with pytest.raises(mismatch.Stalled, match="does not rise"):
+        mismatch.compose_static(run, 0.5, -1e-9, gain=50e-6)
 
 
 def test_compose_static_refuses_a_rising_line():
