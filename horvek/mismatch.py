@@ -48,8 +48,12 @@ EXTRA_STEPS = 1
 # run is made only when the first two do not lie on both sides of it.
 STATIC_STEP = 4e-12
 STATIC_RUNS = 3
+# The nominal gain is read across zero error, where up and down both charge. Far from zero one
+# side charges more slowly, so the second run aims as if the gain were this much lower. At ff
+# without it 7 of 20 seeds needed the third run.
+STATIC_STRETCH = 1.5
 # A pump whose bias has stalled hardly moves its charge with the error, and the third run would
-# be aimed far off the line's set point. Such a seed stops the bench instead.
+# be aimed far off the line's set point. Such a seed gets no static error instead.
 STATIC_REACH = 40e-12
 # the closing tap that the preset ladder gives, as a fraction of vdd
 CLOSING_TAP = 0.64
@@ -70,6 +74,8 @@ STEP = 4e-12
 SAR_STEPS = 9
 SAR_SPAN = 0.1
 COMPARATOR_READ = 0.8e-9
+# With a 10 ps largest step the solver entered the clock edge after an alter too coarsely and
+# stopped on ref_lo while the latch fired.
 COMPARATOR_STEP = 4e-12
 
 OUTPUTS = ["buf0"] + [f"phase{k}" for k in range(1, PHASES + 1)]
@@ -420,10 +426,9 @@ Cw_ref_lo ref_lo 0 {cwire}
 Cw_ref_hi ref_hi 0 {cwire}
 """
 
-# Both comparators on the pump's always-on ladder, each with its own vctrl source, clocked by a
-# clk_logic of four reference periods that starts high (tracking). Each source steps while the
-# input switches are open, through 1k and 10 fF, because a bare step from alter stopped the
-# time step on ref_lo at the next decision.
+# Both comparators on the pump's always-on ladder, each with its own vctrl source through 1k and
+# 10 fF, clocked by a clk_logic of four reference periods that starts high (tracking). The sources
+# step while the input switches are open.
 COMPARATOR_EXTRA = """
 .option method=trap rshunt=1e10
 vdd vdd 0 {{vdd}}
@@ -805,7 +810,7 @@ def compose_static(run, vctrl: float, slope: float, gain: float | None = None) -
     if gain is None:
         target = points[0][0] - STATIC_STEP if points[0][1] > 0 else points[0][0] + STATIC_STEP
     else:
-        target = offsets.next_skew(points[0][0], points[0][1], gain, STATIC_STEP)
+        target = offsets.next_skew(points[0][0], points[0][1], gain / STATIC_STRETCH, STATIC_STEP)
     while True:
         levels.append(levels[-1] + (target - points[-1][0]) / slope)
         points.append(run(levels[-1], len(points)))

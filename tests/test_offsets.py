@@ -164,23 +164,23 @@ def line_pump(charge_fc, up_ua, down_ua):
 
 
 def test_compose_static_brackets_in_two_runs():
-    # zero at +1 ps; the second run lands at +3 ps
+    # zero at +1 ps; 50 uA read as 33.3 uA predicts +1.5 ps, so the second run lands at +3.5 ps
     run, calls = line_pump(-0.05, 50.0, 50.0)
     static = mismatch.compose_static(run, 0.5, -1e-9, gain=50e-6)
     assert static.error == pytest.approx(1e-12, abs=1e-17)
     assert static.bracketed and calls == [0, 1]
-    assert static.vctrl[1] == pytest.approx(0.497)
+    assert static.vctrl[1] == pytest.approx(0.4965)
 
 
 def test_compose_static_takes_a_third_run_across_a_kink():
-    # 1 fC at zero error with down at 40 uA puts the zero at -25 ps; the nominal 50 uA aims the
-    # second run at -22 ps, still short of it, and the third at -27 ps
-    run, calls = line_pump(1.0, 50.0, 40.0)
+    # 1 fC at zero error with down at 20 uA puts the zero at -50 ps; the nominal 50 uA, read as
+    # 33.3 uA, aims the second run at -32 ps, still short of it, and the third at -52 ps
+    run, calls = line_pump(1.0, 50.0, 20.0)
     static = mismatch.compose_static(run, 0.5, -1e-9, gain=50e-6)
     assert calls == [0, 1, 2]
     assert static.bracketed
-    assert static.error == pytest.approx(-25e-12, abs=1e-17)
-    assert [point[0] for point in static.points] == pytest.approx([0.0, -22e-12, -27e-12], abs=1e-17)
+    assert static.error == pytest.approx(-50e-12, abs=1e-17)
+    assert [point[0] for point in static.points] == pytest.approx([0.0, -32e-12, -52e-12], abs=1e-17)
 
 
 def test_compose_static_stops_on_a_stalled_pump():
