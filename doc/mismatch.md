@@ -1,29 +1,71 @@
 # Mismatch bench
 
-ASAP7 has no mismatch models, so the mismatch bench (horvek/mismatch.py) draws its own. It reads the cells that signoff hands it, takes the line fixture (supply, beta-multiplier, vctrl and band sources, the reference through 200 ohm and the 20 fF receiver loads) and expands every subcircuit into one flat netlist. Each transistor is then named by its instance path, for example `xline.xs3.nns1`. The devices are sorted by that name and each one gets its own `delvtrand`, drawn from a numpy generator seeded with the seed number, with a sigma of 15 mV/sqrt(nfin). Seeds 1 to 20 are fixed in the bench. Every device of the line carries a draw: the beta-multiplier, the bias generator, the input buffer, the ten stages (the dummies 0 and 9 too), the ten phase buffers and the tap loads. Because the netlist is flattened, the ten copies of the stage get ten different sets of shifts. The bench does not depend on device names or counts, so a redesigned stage or bias is picked up as it is.
+ASAP7 has no mismatch models, so the mismatch bench (horvek/mismatch.py and horvek/offsets.py) draws its own. Every transistor of the macro carries a threshold shift (`delvtrand`) with a sigma of 15 mV/sqrt(nfin): the line, its bias and buffers, the beta-multiplier, the detector, the pump, the comparators, the sense flops, the windows, the divider and the dummy loads. A stack of N gates gets N shifts, one a gate.
+
+Each shift is drawn from the seed and the device's flat instance name inside horvek_dll, for example `xline.xs3.nns1a` or `xpump.nup_src`. The name's SHA-256 (its first eight bytes) and the seed go into numpy's SeedSequence, which seeds a generator for that device alone. A device added in one block therefore leaves every other draw alone, and a device keeps its shift in every bench that contains it. Seeds 1 to 20 are fixed in the bench.
+
+The bench reads the cells that signoff hands it and expands every subcircuit of a fixture into one flat netlist. The fixtures name their instances as the macro does (xbmr, xline, xpfd, xpump, xcomp_lo, xcomp_hi, xdummy0_s1 and so on), so a device's flat name is its name in the macro. Before any run the bench flattens horvek_dll itself and checks that every transistor of every fixture is a device of the macro under that name. Loads that a fixture adds in place of a macro block are named `xbench_*` and get no shift. The bench does not depend on device names or counts, so a redesigned block is picked up as it is.
 
 ## How a corner runs
 
 The bench first works on the line without shifts. It runs the search as the logic does, a four-step binary search at the search tap (0.58 vdd) that keeps the slowest band whose line is shorter than 500 ps. Every trial is a short run of two reference edges, and it reads the second edge from buf0 to phase8, because the first edge through an idle line is about 37 ps slower (tt). One more short run at 0.5 vdd gives the slope, a short run near the predicted set point gives the second point, and the nominal line is set by interpolation and checked.
 
-Each seed then runs on one of four workers, each in its own folder under $SIGNOFF_DIR and with one ngspice thread. The threshold shifts of the beta-multiplier move every stage's current by -38% to +29% over the 20 seeds, so most seeds need another band (see the failure note "Mismatch bench: a seed's line out of reach of the nominal band"). A seed's first trial is the nominal band at the search tap. The nominal trials, scaled by that delay, predict the band, and the seed steps down until its trial reads short. The chosen band's trial and a short run near the predicted set point give two points, vctrl is interpolated between them, and a check run with the reference at 2.0 GHz (50% duty) for three cycles reads the line. If the line is off 500 ps by more than 1 ps, one more step is taken along the secant from the check to the nearest earlier point on the other side of 500 ps, and checked again. A seed that ends in band 15 must read long in band 15 at the slow edge (0.4 vdd), as the search requires. A seed whose line is still off, a band 15 that reads short at the slow edge, a failed ngspice run or a missing edge stops the bench with an error and no figures.
+The line fixture holds the supply, the beta-multiplier, the vctrl and band sources, the reference through 200 ohm, the line and the 20 fF receiver loads. Each seed then runs on one of four workers, each in its own folder under $SIGNOFF_DIR and with one ngspice thread. The threshold shifts of the beta-multiplier and the bias move every stage's current, so most seeds need another band (see the failure note "Mismatch bench: a seed's line out of reach of the nominal band"). A seed's first trial is the nominal band at the search tap. The nominal trials, scaled by that delay, predict the band, and the seed steps down until its trial reads short. The chosen band's trial and a short run near the predicted set point give two points, vctrl is interpolated between them, and a check run with the reference at 2.0 GHz (50% duty) for three cycles reads the line. If the line is off 500 ps by more than 1 ps, one more step is taken along the secant from the check to the nearest earlier point on the other side of 500 ps, and checked again. A seed that ends in band 15 must read long in band 15 at the slow edge (0.4 vdd), as the search requires.
 
-The figures come from the last full cycle of the check run, which starts at the third rising edge of buf0. All edges are taken at vdd/2. The intervals run from buf0 to phase1, phase1 to phase2, and so on to phase8, and each phase's duty cycle is its high time over its period.
+Once a seed's line is set, the same worker composes its static phase error and measures its comparators, as described below. A seed whose line is still off, a band 15 that reads short at the slow edge, a failed ngspice run or a missing edge stops the bench with an error and no figures.
+
+The spacing and duty figures come from the last full cycle of the check run, which starts at the third rising edge of buf0. All edges are taken at vdd/2. The intervals run from buf0 to phase1, phase1 to phase2, and so on to phase8, and each phase's duty cycle is its high time over its period.
+
+## Static phase error over the seeds
+
+Twenty closed loops a corner would cost over 150 CPU-minutes, so the bench composes each seed's static error from short runs instead. It adds the macro's detector (armed 50 ps into the run) and pump to the seed's line fixture, on buf0 and phase8, with buf0's sampler and window dummies and its wire. phase8's two samplers and window are stood in for by their dummy loads. vctrl stays on the fixture's source, which holds it and takes the pump's current. Every device carries the seed's shifts, so the run contains the reset overlap times the pump's dI/I, the detector's own path mismatch, the mismatch of the buffers on tap 0 and tap 8 and the pump's charge injection, all driven by the seed's real tap edges.
+
+A run reads one edge pair: phase8's rise that follows buf0's third rise, against buf0's fourth rise. The error of that pair is phase8 against buf0 plus T, with the sign of the loop bench's signed_error_ps. The charge is the source's current integrated over the period centred on buf0's fourth rise, positive when the pump charges vctrl. The detector only counts a buf0 edge after the first phase8 edge, so the third pair is the second that the detector compares.
+
+The first run holds vctrl at the seed's set point. The second run moves vctrl along the seed's own delay slope so that the error lands 2 ps past the zero predicted from the first run and two thirds of the nominal line's charge gain. The nominal gain is read across zero error, where both currents switch, and far from zero one side charges more slowly, so the lower gain aims past the zero more often. The error at zero charge is read on the straight line through the two runs. When the two runs lie on the same side of zero charge, a third run is aimed 2 ps past the zero of the first two, and the zero is read between the last two. The up and down currents charge at different rates on either side of zero error, so a zero read across that point is slightly off, and the third run avoids that. A pump whose charge falls as phase8 lags, or whose zero lies more than 40 ps beyond the last run, has stalled, and the seed gets no static error. The bench then prints the number of such seeds (static_stalled) and the first of them in place of static_error_ps and its spread, so the row static_error_mismatch reads no figure and fails, while the spacing, duty and comparator figures stand. The nominal line's pump must not stall, or the bench stops.
+
+For example, seed 15 at tt read +0.826 fC at +0.07 ps and -0.131 fC at -26.05 ps, so its static error is -22.47 ps: phase8 settles 22.5 ps ahead of buf0 plus T. Seed 16, whose pump is weak, read -0.116 fC at -0.20 ps and -0.067 fC at +5.34 ps, and a third run read +0.006 fC at +15.65 ps, which gives +14.75 ps (run w1 below).
+
+## Comparator offsets
+
+Each seed's comparators run on the pump's always-on ladder. The bench takes the ladder's resistors between vdd, ref_hi, ref_lo and ground from the pump's netlist as they are, adds the two comparators (range_lo's with ref_lo on its plus input, range_hi's with ref_hi on its minus input) and a clk_logic of four reference periods. Each comparator's vctrl input has its own source, through 1k and 10 fF. One run makes nine decisions a comparator, a binary search 0.1 vdd either side of the comparator's nominal tap, one decision a clock cycle. The output is read 0.8 ns after clk_logic falls, and the source is moved while the input switches are open. The trip point lies midway between the highest input read on the low side and the lowest read on the high side, within 0.14 mV. The offset is the trip point less the tap's own level in the same run.
+
+The offsets are set against two margins. The closing tap (0.64 vdd) must stay above range_hi's trip point, so a dead pump leaves range_hi set and the loop never reads locked. Its margin is 0.64 vdd less the trip point. The lock margin is the distance from each seed's set vctrl to the nearer of 0.4 and 0.6 vdd, and the lock margin after offsets is the distance to the nearer trip point.
+
+## Figures
 
 | Figure | Meaning |
 |---|---|
 | spacing_error_ps | largest abs(interval - 62.5 ps) over all seeds and intervals (row phase_spacing, max 5 ps, stretch 3 ps) |
 | duty_min_pct, duty_max_pct | lowest and highest duty cycle of phase1 to phase8 over all seeds (rows duty_low and duty_high, 47% to 53%) |
-| spacing_sigma_ps | standard deviation of all 160 intervals, for information |
+| spacing_mean_ps, spacing_sigma_ps | mean and standard deviation of all 160 signed interval errors |
+| duty_mean_pct, duty_sigma_pct | mean and standard deviation of all 160 duty cycles |
 | spacing_worst_seed, spacing_worst_phase | where the worst interval is, as the seed and the phase at its end |
 | duty_min_seed, duty_min_phase, duty_max_seed, duty_max_phase | where the duty extremes are |
 | nominal_spacing_error_ps, nominal_duty_min_pct, nominal_duty_max_pct | the same figures on the line without shifts |
+| static_error_ps, static_error_signed_ps, static_error_worst_seed | largest magnitude of the static error over the seeds (row static_error_mismatch, max 8 ps), its sign and its seed |
+| static_error_mean_ps, static_error_sigma_ps | mean and standard deviation of the seeds' static errors |
+| static_unbracketed | seeds whose last two runs lie on one side of zero charge |
+| static_stalled, static_stalled_seed | seeds whose pump stalled, and the first of them; with any, no static_error_ps is printed |
+| nominal_static_error_ps, nominal_pump_gain_ua | the static error without shifts, and its charge gain in uA (fC a ps) |
+| pump_gain_min_ua, pump_gain_min_seed | the lowest charge gain over the seeds, and its seed |
+| comp_lo_offset_worst_mv, comp_hi_offset_worst_mv | offset of the largest magnitude over the seeds, with its seed in comp_*_offset_worst_seed |
+| comp_lo_offset_mean_mv, comp_lo_offset_sigma_mv, comp_hi_offset_mean_mv, comp_hi_offset_sigma_mv | mean and standard deviation of the offsets |
+| nominal_comp_lo_offset_mv, nominal_comp_hi_offset_mv | the offsets without shifts |
+| closing_margin_min_mv, closing_margin_seed, closing_margin_sigmas | smallest margin of the closing tap over range_hi's trip point, its seed, and the margins' mean over their sigma |
+| lock_margin_min_mv, lock_margin_seed | smallest distance from a seed's set vctrl to 0.4 or 0.6 vdd |
+| lock_trip_margin_min_mv, lock_trip_margin_seed, lock_trip_margin_sigmas | the same to the seed's own trip points |
 | vctrl_min_frac, vctrl_max_frac, band_min, band_max | where the seeds' lines were set |
-| nominal_power_mw, power_max_mw | supply power of the fixture over the measured cycle |
+| nominal_power_mw, power_max_mw | supply power of the line fixture over the measured cycle |
 | extra_checks | how many seeds needed a second check |
+| static_cpu_s, comparator_cpu_s | CPU seconds of the static-error and comparator runs, the nominal ones included |
 | cpu_s | CPU seconds of the bench and all its ngspice runs |
 
-The bench also prints each seed's band, vctrl, line, intervals and duty cycles. `--workers N` (or HORVEK_MISMATCH_WORKERS) sets the number of workers, which is 4 by default. `--only GLOB` keeps the shifts of the devices whose flat name matches and sets the others to zero, with the same draws as the full run.
+The bench also prints each seed's band, vctrl, line, intervals, duty cycles, static error with its runs, and trip points. `--workers N` (or HORVEK_MISMATCH_WORKERS) sets the number of workers, which is 4 by default. `--only GLOB` keeps the shifts of the devices whose flat name matches and sets the others to zero, with the same draws as the full run.
+
+## Check of the composition
+
+The loop bench can run with one seed's shifts on every device of the macro. With `--seed N` (or HORVEK_LOOP_SEED) it flattens its instance of horvek_dll and draws each device's shift by the same rule, under the device's name inside the macro. `make static-check SEED=N BAND=B CORNER=C` runs it through signoff in the seed's band (from the mismatch bench's log), without the ripple part, and prints the loop's figures. signoff then reports the loop's rows as not measured, which is expected. The target names the corners' own wire load, so that signoff does not also run the doubled-wire case of row lock_transistors_wire2. A check costs 5 to 8 CPU-minutes (runs c1 and c2 in the results), so it is not part of CI.
 
 ## Range under mismatch
 
@@ -52,9 +94,59 @@ The smallest overlap between adjacent bands is not read. It needs all 32 band en
 
 The runs use trap with a 4 ps largest step, 125 steps a reference cycle. A check run of seed 1 at band 8 and 0.55 vdd (hand run of the bench's check run, schematic, tt) moved the intervals by at most 0.11 ps and the duty cycles by at most 0.02% against a 1 ps step. A 2.5 ps step moved them by 0.04 ps and cost 20% more. The line itself reads 0.5 ps longer at 4 ps than at 1 ps, which only shifts the set point.
 
+The static-error runs use the same 4 ps step, and the comparator runs trap with a 4 ps largest step (see "Mismatch bench: time step too small in the comparators' search"). The static error composed without shifts agrees with the loop bench, which runs gear at 2.5 ps, within 0.2 ps (see the results below).
+
 ## Results
 
+### Whole macro mismatched
+
+These runs draw every device of the macro by its name, on the circuits of commit 06658f9 with the bench of commit 1f3ff0c (schematic, three workers):
+
+| Run | Command |
+|---|---|
+| w1 | `HORVEK_MISMATCH_WORKERS=3 signoff sim signoff/horvek.toml mismatch --corner tt --at temp=25` |
+| w2 | `HORVEK_MISMATCH_WORKERS=3 signoff sim signoff/horvek.toml mismatch --corner ss --at temp=105` |
+| w3 | `HORVEK_MISMATCH_WORKERS=3 signoff sim signoff/horvek.toml mismatch --corner ff --at temp=0` |
+| w4 | `HORVEK_MISMATCH_WORKERS=3 signoff sim signoff/horvek.toml mismatch --corner ss --at temp=0` |
+
+Each `--at temp` names the corner's own temperature (or 0 C for w4), so signoff runs that one case. Without it, signoff also runs the corner at 0 C for the crossing of row duty_low_cold.
+
+| Run | Corner | spacing_error_ps | Worst spacing | Spacing mean, sigma (ps) | duty_min_pct | duty_max_pct | Duty mean, sigma (%) | Bands | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| w1 | tt | 3.18 | seed 1, phase4 | -0.01, 1.21 | 47.75 (seed 8, phase4) | 52.89 (seed 16, phase8) | 49.84, 0.97 | 6 to 11 | 844 s |
+| w2 | ss | 2.82 | seed 20, phase8 | -0.01, 1.13 | 47.35 (seed 12, phase7) | 51.40 (seed 16, phase8) | 49.12, 0.74 | 5 to 8 | 863 s |
+| w3 | ff | 3.21 | seed 1, phase4 | 0.05, 1.21 | 48.09 (seed 6, phase8) | 53.75 (seed 16, phase8) | 50.22, 0.99 | 8 to 15 | 807 s |
+| w4 | ss, 0 C | 3.29 | seed 20, phase2 | -0.02, 1.29 | 46.86 (seed 6, phase8) | 52.75 (seed 16, phase8) | 49.64, 0.98 | 2 to 7 | 892 s |
+
+| Run | Corner | static_error_ps | Mean, sigma (ps) | Without shifts (ps) | Stalled pumps | Lowest pump gain | Static CPU |
+|---|---|---|---|---|---|---|---|
+| w1 | tt | -22.47 (seed 15) | -0.84, 11.11 | 0.01 | 0 | 7.1 uA (seed 16), nominal 51.2 uA | 425 s |
+| w2 | ss | -19.81 (seed 2) | -1.98, 9.26 | -0.79 | 0 | 32.1 uA (seed 16), nominal 52.8 uA | 441 s |
+| w3 | ff | no figure | - | 0.09 | 1 (seed 16) | 29.6 uA (seed 13), nominal 74.1 uA | 406 s |
+| w4 | ss, 0 C | no figure | - | -0.92 | 1 (seed 16) | 26.0 uA (seed 15), nominal 37.9 uA | 453 s |
+
+| Run | Corner | range_lo offset: worst, mean, sigma (mV) | range_hi offset: worst, mean, sigma (mV) | Closing margin, least (mV) | Lock margin, least (mV) | Lock margin after offsets, least (mV) | Comparator CPU |
+|---|---|---|---|---|---|---|---|
+| w1 | tt | -18.4 (seed 17), -5.9, 9.4 | 14.6 (seed 19), -1.3, 8.0 | 13.4 (seed 19), 3.7 sigma | 14.1 (seed 11) | 3.3 (seed 17), 2.1 sigma | 86 s |
+| w2 | ss | -18.6 (seed 15), -5.3, 10.0 | 14.7 (seed 19), -1.5, 8.1 | 11.9 (seed 19), 3.5 sigma | 15.9 (seed 12) | 13.1 (seed 13), 2.1 sigma | 85 s |
+| w3 | ff | -19.4 (seed 17), -6.7, 9.3 | 14.5 (seed 19), -1.4, 8.0 | 14.9 (seed 19), 3.9 sigma | 15.6 (seed 4) | 3.7 (seed 4), 1.9 sigma | 66 s |
+| w4 | ss, 0 C | -17.8 (seed 17), -5.5, 9.4 | 14.7 (seed 19), -1.2, 8.0 | 11.9 (seed 19), 3.5 sigma | 13.4 (seed 18) | 11.9 (seed 18), 2.6 sigma | 81 s |
+
+Rows phase_spacing, duty_low and duty_high are met at tt and ss. At ff duty_high is missed with 53.75% (see "Mismatch bench: duty_high missed at ff with the whole macro drawn"), and at ss and 0 C duty_low_cold stays missed with 46.86% at seed 6, phase8 (see "Mismatch bench: duty_low missed at ss and 0 C"). The stretch row phase_spacing_3ps is met at ss only. The line's figures moved against the earlier draw because the seeds are new dice. Taken at 4 sigma of the spread, the spacing (sigma 1.13 to 1.21 ps) reaches 4.8 ps, inside the 5 ps row, while the duty cycle (sigma 0.74 to 0.99%) reaches 46 to 54%, beyond the 47% to 53% rows.
+
+The static error comes from the pump (see "Mismatch bench: static phase error over the seeds"). Its sigma of 9 to 11 ps puts the 8 ps row inside one sigma, and the worst seed reads 2.5 to 3.8 times the limit. At ff and at ss and 0 C seed 16's pump stalls, so the row reads no figure there. The worst of the other seeds is -19.90 ps at ff and -30.19 ps at ss and 0 C, both on seed 15. Every other seed's last two runs lay on both sides of zero charge.
+
+The comparators' offsets have a sigma of 8 to 10 mV. range_lo's comparator sits 5 to 7 mV low on average, and both comparators read 2 to 4 mV low without shifts. The closing tap stays above range_hi's trip point on every seed, by 11.9 mV at the least (ss, seed 19), 3.5 sigma of the margins' spread. The lock margin is thinner. The seeds set their lines at 0.51 to 0.58 vdd, 13 to 16 mV from a threshold at the closest, and with its own offsets seed 17 at tt sits 3.3 mV under its range_hi trip point, 2.1 sigma of that margin's spread. These are the set points of a line one period long, and the static error moves a locked loop's vctrl further: seed 15's closed loop (run c1 below) locked at 0.5859 vdd (410.1 mV), 3.7 mV under its range_hi trip point of 413.8 mV.
+
+### Check of the composition at tt
+
+The composed static error was checked against one closed loop with seed 15's shifts on every device, the worst seed at tt (run c1, `HORVEK_LOOP_SEED=15 HORVEK_LOOP_BAND=6 signoff sim signoff/horvek.toml loop --corner tt` on the bench of commit 01c99c9, which is what `make static-check SEED=15 BAND=6` ran then, schematic). The loop settled after 27 cycles and locked at -22.12 ps, with 0.59 ps of wander over the static window and vctrl at 0.5859 vdd, in 316 CPU seconds. The bench composes -22.47 ps for that seed (run w1), 0.35 ps from the loop, and -21.70 ps with the earlier aim of its second run, which needed a third run (bench of commit 01c99c9). Without shifts the bench composes +0.01 ps at tt and -0.79 ps at ss, against magnitudes of 0.04 and 0.96 ps from the loop bench in the datasheet (CI run of commit 12e12de, whose circuits are those of these runs).
+
+A second closed loop with seed 16's shifts (run c2, `HORVEK_LOOP_SEED=16 HORVEK_LOOP_BAND=8 signoff sim signoff/horvek.toml loop --corner tt`, same bench, schematic, 477 CPU seconds) shows the seed whose pump is weakest. Its error moved from -50.1 ps to +3.1 ps in 60 cycles, still rising by 0.3 ps a cycle, and the loop never read settled, on its way to the bench's +14.75 ps (see "Mismatch bench: the pump's bias stalls on seed 16").
+
 ### Matched stage
+
+The results from here on were made with the earlier draw, which went through the line fixture's devices in name order from one generator a seed and left the detector, pump and comparators without shifts. Their seed numbers therefore name other dice than the runs above.
 
 The stage that is built now has 36-fin nmos and 48-fin pmos two-device stacks, 18-fin switches, band loads 3.75 times those of the stacked stage, and the phase buffer's input inverter and the tap loads at 6 fins. The beta-multiplier runs on 800 nm devices, so its current spreads about 6% over seeds instead of tens of percent. Every row is met at every corner (`signoff sim signoff/horvek.toml mismatch --corner C`, schematic, with two workers):
 
@@ -146,6 +238,6 @@ The phase buffer's delay from tap 4 to phase4, with 20 fF and one detector load 
 
 ## CPU
 
-A corner takes 430 to 560 CPU seconds in the runs above, against a budget of 600. A seed costs two or three short runs of 1.2 ns (about 5 s each) and one check run of 2.35 ns (about 8 s), and the nominal line about 40 s. A seed that needs a second check adds about 8 s, which is why the bench carries the nominal line's offset between short runs and checks (20 second checks and 764 s on the stacked stage without it).
+With every device mismatched, a corner takes 807 to 892 CPU seconds (runs w1 to w4). The line runs take 330 to 360 s of it, as before: a seed costs two or three short runs of 1.2 ns (about 5 s each) and one check run of 2.35 ns (about 8 s), and the nominal line about 40 s. A seed that needs a second check adds about 8 s, which is why the bench carries the nominal line's offset between short runs and checks (20 second checks and 764 s on the stacked stage without it). The static error takes two or three runs of 1.95 ns a seed with the detector and pump on the line (about 8 s each), 406 to 453 s a corner for the 20 seeds and the nominal line, and the comparators one run of 17.8 ns a seed (about 4 s), 66 to 86 s. With the second run aimed at the nominal gain itself, 7 of the 20 seeds at ff needed a third run and the static part took 629 s (bench of commit ecb6f73). The bench prints both parts as static_cpu_s and comparator_cpu_s.
 
-On the matched stage the bench at ss and 0 C took 605 CPU seconds (run m1). The range mode takes 227 to 561 CPU seconds a corner (runs r1 to r7). It makes one run for each end of each seed, and up to 17 more a corner for seeds whose line is over 10% from the nominal one, which is why it is not part of the bench.
+The older runs above, with shifts on the line alone, took 430 to 560 CPU seconds a corner. On the matched stage the bench at ss and 0 C took 605 CPU seconds (run m1). The range mode takes 227 to 561 CPU seconds a corner (runs r1 to r7). It makes one run for each end of each seed, and up to 17 more a corner for seeds whose line is over 10% from the nominal one, which is why it is not part of the bench.
