@@ -12,5 +12,5 @@ with a 10 ps step, too coarse for the latch's regeneration on the 48k ladder tap
 10 fF between each source and its comparator did not help on its own.
 
 **Fix.** The comparator runs use trap with a 4 ps largest step, and the sources keep their 1k and
-10 fF. All 20 seeds at tt then ran in 2.6 to 5.0 s each (hand run of the bench's comparator run,
-schematic, tt). A run that stops still fails the bench with no figures.
+10 fF. All 20 seeds at tt then ran in 2.6 to 5.0 s each (hand run of the bench's comparator run on
+the working tree of commit 06658f9, schematic, tt). A run that stops still fails the bench with no figures.
