@@ -1074,21 +1074,41 @@ def model_bench(corner: Corner, others: bool = True) -> tuple[Blocks, Path, dict
 # the model's lock voltage offset by 25 ps of delay.
 
 AGREEMENT_STEP = 25e-12
-# 24 cycles read 16.88% against 16.92% at tt, but at ss the model still moved 0.48 ps over the
-# last 8 of them, against the 0.5 ps that settled_response allows.
+# The transistor run is as long as the model needs to settle with twice the margin that the
+# comparison asks for (its last 8 cycles within 1% of the step), in steps of 8 cycles. The slow
+# loop at ss needs all 48, tt 32 and ff 24.
 AGREEMENT_CYCLES = 48
+AGREEMENT_FEWEST = 24
 AGREEMENT_TAIL = 8
+AGREEMENT_MARGIN = 0.01
 AGREEMENT_STEP_TIME = 2.5e-12
 RUN_IN = 4
 SEARCH_LEVEL = 3
 
 
-def agreement_deck(corner: Corner, band: int, period: float, name: str) -> tuple[str, float]:
+def compared_cycles(model) -> int:
+    """Fewest cycles, AGREEMENT_FEWEST to AGREEMENT_CYCLES in steps of the tail, over which the model has settled."""
+    model = np.asarray(model, dtype=float)
+    if model.size < AGREEMENT_CYCLES:
+        raise SimulationError(f"agreement: the model trace has {model.size} rows, {AGREEMENT_CYCLES} expected")
+    if not np.all(np.isfinite(model)) or model[0] == 0:
+        raise SimulationError("agreement: the model trace has no step or a value that is not a number")
+    for count in range(AGREEMENT_FEWEST, AGREEMENT_CYCLES + 1, AGREEMENT_TAIL):
+        try:
+            measure.settled_response(model[:count], AGREEMENT_TAIL, quiet=AGREEMENT_MARGIN)
+        except ValueError:
+            continue
+        return count
+    return AGREEMENT_CYCLES
+
+
+def agreement_deck(corner: Corner, band: int, period: float, name: str,
+                   cycles: int = AGREEMENT_CYCLES) -> tuple[str, float]:
     """The whole macro, preset to the search tap and armed, then released with the pump on."""
     arm = loopbench.FIRST_EDGE + 0.5 * period
     release = loopbench.FIRST_EDGE + (RUN_IN + 0.8) * period
-    # the last compared edge leaves the line about a period after release plus AGREEMENT_CYCLES
-    stop = loopbench.FIRST_EDGE + (RUN_IN + AGREEMENT_CYCLES + 2) * period
+    # the last compared edge leaves the line about a period after release plus the compared cycles
+    stop = loopbench.FIRST_EDGE + (RUN_IN + cycles + 2) * period
     taps = " ".join(f"v(xdut.xline.tap{k})" for k in range(9))
     title = f"Horvek agreement run, band {band}, period {period * 1e12:.2f} ps"
     netlist = loopbench.macro_netlist(title, corner.header, corner.netlist, corner.vdd, band, period, SEARCH_LEVEL,
@@ -1105,10 +1125,11 @@ wrdata {name}.dat v(xdut.buf0) v(phase8) {taps} v(xdut.vctrl)
     return text, release
 
 
-def transistor_errors(corner: Corner, folder: Path, band: int, period: float) -> tuple[np.ndarray, np.ndarray]:
+def transistor_errors(corner: Corner, folder: Path, band: int, period: float,
+                      cycles: int = AGREEMENT_CYCLES) -> tuple[np.ndarray, np.ndarray]:
     """Error of every pairing after the release, tap 8 of launch n against buffered tap 0 of launch n + 1."""
     name = "agreement"
-    text, release = agreement_deck(corner, band, period, name)
+    text, release = agreement_deck(corner, band, period, name, cycles)
     simulate(folder, name, text)
     taps = [f"v(xdut.xline.tap{k})" for k in range(9)]
     t, waves = measure.read_ngspice_wrdata(folder / f"{name}.dat", ["v(xdut.buf0)", "v(phase8)", *taps, "v(xdut.vctrl)"])
@@ -1120,10 +1141,10 @@ def transistor_errors(corner: Corner, folder: Path, band: int, period: float) ->
     after = np.flatnonzero(passing[:, 9] > release + 20e-12)
     if after.size == 0:
         raise SimulationError("agreement: no phase8 edge after the release")
-    span = slice(int(after[0]), int(after[0]) + AGREEMENT_CYCLES)
+    span = slice(int(after[0]), int(after[0]) + cycles)
     arrive, launched = passing[span, 9], launch[span]
-    if arrive.size < AGREEMENT_CYCLES or not np.all(np.isfinite(arrive)) or not np.all(np.isfinite(launched)):
-        raise SimulationError(f"agreement: fewer than {AGREEMENT_CYCLES} whole edges after the release")
+    if arrive.size < cycles or not np.all(np.isfinite(arrive)) or not np.all(np.isfinite(launched)):
+        raise SimulationError(f"agreement: fewer than {cycles} whole edges after the release")
     vctrl = np.interp(launched, t, waves["v(xdut.vctrl)"])
     return arrive - launched - period, vctrl
 
@@ -1142,11 +1163,14 @@ def agreement_bench(corner: Corner) -> None:
     model = measure.read_trace(trace)["error_s"]
     if model.size != AGREEMENT_CYCLES:
         raise SimulationError(f"agreement: the model trace has {model.size} rows, {AGREEMENT_CYCLES} expected")
-    transistors, vctrl = transistor_errors(corner, corner.folder / "worker0", band, period)
-    np.savetxt(corner.folder / "agreement_errors.csv", np.c_[np.arange(AGREEMENT_CYCLES), model, transistors, vctrl],
+    cycles = compared_cycles(model)
+    model = model[:cycles]
+    transistors, vctrl = transistor_errors(corner, corner.folder / "worker0", band, period, cycles)
+    np.savetxt(corner.folder / "agreement_errors.csv", np.c_[np.arange(cycles), model, transistors, vctrl],
                delimiter=",", header="cycle,model_error_s,transistor_error_s,transistor_vctrl_v", comments="")
 
     report({"agreement_band": band,
+            "agreement_cycles": cycles,
             "agreement_freq_ghz": frequency / 1e9,
             "agreement_tap_v": tap,
             "transistor_release_v": float(vctrl[0]),

@@ -33,11 +33,11 @@ STATIC_CYCLES = 16
 RIPPLE = True
 
 # Jitter is read over one ripple period after a lead-in, because the loop's answer to the
-# ripple's onset lifts the first trough of the time-interval error. In this bench's run at tt
-# (band 10) the first period from the onset read 7.06 ps pk-pk, the second 8.04 ps, and every
-# period starting 2.5 to 20 ns after the onset 8.04 ps. The lead is five time constants of the
-# slowest loop (ss, 35 to 40 MHz, about 4.5 ns), so under 1% of the onset transient is left.
-RIPPLE_LEAD = 20e-9
+# ripple's onset lifts the first trough of the time-interval error. In this bench's run at ss
+# (band 6, the slowest loop) a period starting 0 to 2 ns after the onset read 5.41 to 5.75 ps
+# pk-pk, one starting 3.5 to 13.5 ns 6.16 ps and one starting 15 to 20 ns 5.92 ps. The 6 ns lead
+# is clear of the low readings, and the rest of the onset makes it read up to 4% high at ss.
+RIPPLE_LEAD = 6e-9
 RIPPLE_TIME = 1 / 50e6
 
 # The loop has settled once its error has moved less than SETTLE_STEP_PS a cycle for
@@ -476,6 +476,17 @@ def record_agrees(record_time, run_check, period, waited=False) -> bool:
     return abs(offset) <= 1.5 * period
 
 
+def ripple_jitter(fb_edges, ripple_from: float, lead: float | None = None) -> float:
+    """Peak-to-peak time-interval error of phase8 over one ripple period that starts `lead` after the ripple."""
+    start = ripple_from + (RIPPLE_LEAD if lead is None else lead)
+    edges = np.asarray(fb_edges, dtype=float)
+    edges = edges[(edges >= start) & (edges < start + RIPPLE_TIME)]
+    expected = int(round(RIPPLE_TIME / PERIOD))
+    if edges.size < expected - 1:
+        raise ValueError(f"{edges.size} phase8 edges in the ripple window, {expected} expected")
+    return measure.peak_to_peak(measure.time_interval_error(edges, PERIOD))
+
+
 def forced_run(band: int, frequency: float) -> None:
     """A forced band at another reference frequency, without the ripple part (a make target, not a row)."""
     global PERIOD, RIPPLE
@@ -553,9 +564,10 @@ def main():
         ripple_from = marks["ripple_from_run"]
         if abs(ripple_from - static_to) > PERIOD / 100:
             raise SystemExit("loopbench: the ripple did not start at the end of the static window")
-        start = ripple_from + RIPPLE_LEAD
-        ripple = fb_edges[(fb_edges >= start) & (fb_edges < start + RIPPLE_TIME)]
-        jitter = measure.peak_to_peak(measure.time_interval_error(ripple, PERIOD))
+        try:
+            jitter = ripple_jitter(fb_edges, ripple_from)
+        except ValueError as error:
+            raise SystemExit(f"loopbench: {error}") from None
 
     vctrl = float(np.interp(static_to, t, waves["v(xdut.vctrl)"]))
     usage = sum(getattr(resource.getrusage(who), part) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)

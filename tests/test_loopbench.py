@@ -346,3 +346,57 @@ def test_record_agrees_within_a_cycle(shift, waited, agrees):
 def test_record_that_never_settled_disagrees():
     assert not loopbench.record_agrees(None, 20e-9, 500e-12)
     assert not loopbench.record_agrees(None, 20e-9, 500e-12, waited=True)
+
+
+# jitter under the supply ripple
+
+def ripple_edges(amplitude_ps, onset_ps=0.0, tau_ns=4.5, cycles=90):
+    """phase8 edges with a 50 MHz time-interval error and a decaying onset term, the ripple from 10 ns."""
+    start = 10e-9
+    times = start + 0.25e-9 + 500e-12 * np.arange(cycles)
+    after = times - start
+    error = amplitude_ps * np.sin(2 * np.pi * 50e6 * after) + onset_ps * np.exp(-after / (tau_ns * 1e-9))
+    return times + error * 1e-12, start
+
+
+def test_ripple_jitter_reads_a_full_period():
+    edges, start = ripple_edges(3.0)
+    assert loopbench.ripple_jitter(edges, start) == pytest.approx(6.0e-12, abs=0.05e-12)
+    assert loopbench.ripple_jitter(edges, start, lead=0.0) == pytest.approx(6.0e-12, abs=0.05e-12)
+
+
+def test_ripple_jitter_lead_outlasts_the_onset():
+    # an onset term twice the ripple, decaying five times over the lead
+    edges, start = ripple_edges(3.0, onset_ps=6.0, tau_ns=loopbench.RIPPLE_LEAD * 1e9 / 5)
+    assert loopbench.ripple_jitter(edges, start, lead=0.0) > 8e-12
+    assert loopbench.ripple_jitter(edges, start) == pytest.approx(6.0e-12, abs=0.2e-12)
+
+
+def test_ripple_jitter_short_record_fails():
+    edges, start = ripple_edges(3.0, cycles=40)
+    with pytest.raises(ValueError):
+        loopbench.ripple_jitter(edges, start)
+
+
+def test_ripple_jitter_missing_edge_fails():
+    edges, start = ripple_edges(3.0)
+    middle = int((loopbench.RIPPLE_LEAD + loopbench.RIPPLE_TIME / 2) / 500e-12)
+    with pytest.raises(ValueError):
+        loopbench.ripple_jitter(np.delete(edges, middle), start)
+
+
+def recorded_ripple(name):
+    lines = (CASES / name).read_text().splitlines()
+    label, value = lines[1].split()
+    assert label == "ripple_from"
+    return np.array([float(line) for line in lines[2:]]), float(value)
+
+
+def test_ripple_lead_against_the_long_lead_at_ss():
+    # the bench's own record at ss, where the loop is slowest: the 20 ns lead read 5.921 ps
+    edges, start = recorded_ripple("loop_ripple_edges_ss.txt")
+    long = loopbench.ripple_jitter(edges, start, lead=20e-9)
+    assert long == pytest.approx(5.921e-12, abs=0.001e-12)
+    short = loopbench.ripple_jitter(edges, start)
+    assert long <= short <= 1.05 * long
+    assert loopbench.ripple_jitter(edges, start, lead=0.0) < 0.95 * long

@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from horvek import characterise, measure
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 LINEAR = CASES / "model_linear.txt"
@@ -216,3 +218,38 @@ def test_unmerged_held_edges_fail_as_rising():
     from horvek import characterise
     with pytest.raises(characterise.SimulationError, match="does not fall"):
         characterise.delay_at(held_run(0), 0.5, 0.4)
+
+
+# length of the agreement run
+
+def decay(ratio, cycles=48):
+    return -25e-12 * ratio ** np.arange(cycles)
+
+
+@pytest.mark.parametrize("ratio, expected", [(0.6, 24), (0.78, 32), (0.9, 48), (0.97, 48)])
+def test_compared_cycles_follow_the_model_settling(ratio, expected):
+    assert characterise.compared_cycles(decay(ratio)) == expected
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "flat"])
+def test_compared_cycles_reject_a_bad_trace(change):
+    model = decay(0.78)
+    if change == "short":
+        model = model[:40]
+    elif change == "nan":
+        model[10] = np.nan
+    else:
+        model[:] = 0.0
+    with pytest.raises(characterise.SimulationError):
+        characterise.compared_cycles(model)
+
+
+def test_shorter_agreement_run_against_the_full_one_at_tt():
+    # the bench's own 48-cycle record at tt read 8.572%
+    rows = np.loadtxt(CASES / "agreement_errors_tt.csv", delimiter=",", skiprows=2)
+    model, transistors = rows[:, 1], rows[:, 2]
+    full = measure.step_difference(model, transistors, 25e-12, 8)
+    assert full == pytest.approx(8.572, abs=0.002)
+    cycles = characterise.compared_cycles(model)
+    assert cycles == 32
+    assert measure.step_difference(model[:cycles], transistors[:cycles], 25e-12, 8) == pytest.approx(full, abs=0.25)

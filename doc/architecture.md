@@ -111,7 +111,7 @@ signoff/horvek.toml is one configuration of kind models that includes the locked
 | rtl | command, no corners | cases, failures, unknown_outputs | 2 min |
 | flow | command, no corners | drc_violations, unrouted_nets, setup and hold slack at slow and fast | 8 min |
 
-With `--logic` the loop bench runs the RTL itself. A small wrapper around horvek_ctrl releases reset, writes CTRL with force_band and the band that the transistor trials picked, and writes a short settle count, over the register port. The logic then holds mid-rail, checks the forced band at both window edges, presets the closing tap, arms the detector and releases the preset, clocked by the macro's own clk_logic and reading the macro's retimed bits. Its outputs reach the macro through bridges with their delays set explicitly and a driver inverter pair on a supply of its own, so the power row still counts only the macro, and locked then needs the logic's locked pin as well as a settled error. That sequence adds about 88 ns of the whole macro before the release, which costs about 2.5 times the CPU of the run with the flops as sources, so the CI bench runs the latter and the `--logic` run is a make target whose results are recorded. The loop deck starts at the chosen band from the fast edge, armed, as the logic closes it, and prints the opening phase error. It settles, measures static error and power over 16 cycles, then adds 10 mV pk-pk 50 MHz ripple and, after a 20 ns lead-in, measures the last phase's time-interval error over one ripple period. The phase error is buffered tap 8 against buffered tap 0 plus T, at half swing. The agreement run steps the loop inside, not at the reference: it starts the transistors from the model's lock voltage offset by 25 ps of delay, and compares the error's decay cycle by cycle with the model started the same way. CI runs signoff on 8 cores within 30 minutes.
+With `--logic` the loop bench runs the RTL itself. A small wrapper around horvek_ctrl releases reset, writes CTRL with force_band and the band that the transistor trials picked, and writes a short settle count, over the register port. The logic then holds mid-rail, checks the forced band at both window edges, presets the closing tap, arms the detector and releases the preset, clocked by the macro's own clk_logic and reading the macro's retimed bits. Its outputs reach the macro through bridges with their delays set explicitly and a driver inverter pair on a supply of its own, so the power row still counts only the macro, and locked then needs the logic's locked pin as well as a settled error. That sequence adds about 88 ns of the whole macro before the release, which costs about 2.5 times the CPU of the run with the flops as sources, so the CI bench runs the latter and the `--logic` run is a make target whose results are recorded. The loop deck starts at the chosen band from the fast edge, armed, as the logic closes it, and prints the opening phase error. It settles, measures static error and power over 16 cycles, then adds 10 mV pk-pk 50 MHz ripple and, after a 6 ns lead-in, measures the last phase's time-interval error over one ripple period. The phase error is buffered tap 8 against buffered tap 0 plus T, at half swing. The agreement run steps the loop inside, not at the reference: it starts the transistors from the model's lock voltage offset by 25 ps of delay, and compares the error's decay cycle by cycle with the model started the same way. CI runs signoff on 8 cores within 30 minutes.
 
 Outside CI, make targets run each block's shortest bench at ss and 0 C, at ff and 105 C at 0.665 V, and with the passives against the transistors (res_scale and cap_scale swapped), and rerun every bench with cwire doubled to report how each margin moves.
 

@@ -193,7 +193,7 @@ The model bench then runs the harness: from reset with a 90 degree error at 1.6,
 
 ## Agreement with the transistors
 
-The agreement bench fits the model again (no result is shared with the model bench), at the corner's own temperature only since nothing in it runs at another, then runs the corner's whole transistor macro in the band the model's search keeps at 2.0 GHz. A line that opens 25 ps long or short cannot be armed directly on transistors, because the first tap 8 edge after arming must lead the next reference edge by 35 to 45 ps before the detector takes it (see the failure note "Agreement run: a 25 ps start cannot be armed directly"). So the run closes the loop as the logic does, armed while preset holds vctrl on the search tap, and picks the reference period at which the model's line at that tap is 25 ps shorter than T. The search tap is then the model's lock voltage offset by 25 ps of delay. The macro deck is the loop bench's own, with the search tap as the preset level. The model starts the same way at the same period, and the bench compares the two errors cycle by cycle over 48 cycles, each less its own final value (the mean of the last 8), and prints the largest difference as a share of 25 ps (step_error_pct). The comparison ran over 40 cycles before. On the 40-cycle record of an agreement run at tt on earlier blocks (17.54%) the first 32 cycles gave 17.68%. On the two-device stacks 24 cycles read 16.88% against 16.92% at tt (band 6), but at ss (band 4) the model's error still moved 0.48 ps over the last 8 of 24 cycles, just inside the 0.5 ps (2% of the step) that the comparison takes as settled. With the 340 fF filter the loop at ss is slower again, and 32 cycles failed that test there (agreement bench at ss, schematic), so the bench compares 48 cycles.
+The agreement bench fits the model again (no result is shared with the model bench), at the corner's own temperature only since nothing in it runs at another, then runs the corner's whole transistor macro in the band the model's search keeps at 2.0 GHz. A line that opens 25 ps long or short cannot be armed directly on transistors, because the first tap 8 edge after arming must lead the next reference edge by 35 to 45 ps before the detector takes it (see the failure note "Agreement run: a 25 ps start cannot be armed directly"). So the run closes the loop as the logic does, armed while preset holds vctrl on the search tap, and picks the reference period at which the model's line at that tap is 25 ps shorter than T. The search tap is then the model's lock voltage offset by 25 ps of delay. The macro deck is the loop bench's own, with the search tap as the preset level. The model starts the same way at the same period, and the bench compares the two errors cycle by cycle, each less its own final value (the mean of the last 8), and prints the largest difference as a share of 25 ps (step_error_pct). The model runs first, and the transistor run is made as long as the model needs to settle with twice the margin that the comparison asks for (its last 8 cycles within 1% of the step), 24 to 48 cycles in steps of 8. The bench prints that count (agreement_cycles). The comparison ran over 40 cycles before. On the 40-cycle record of an agreement run at tt on earlier blocks (17.54%) the first 32 cycles gave 17.68%. On the two-device stacks 24 cycles read 16.88% against 16.92% at tt (band 6), but at ss (band 4) the model's error still moved 0.48 ps over the last 8 of 24 cycles, just inside the 0.5 ps (2% of the step) that the comparison takes as settled. With the 340 fF filter the loop at ss is slower again, and 32 cycles failed that test there (agreement bench at ss, schematic), so the bench compared 48 cycles at every corner until the run length followed the model.
 
 At tt (`signoff sim signoff/horvek.toml agreement --corner tt`, schematic against the model) the search keeps band 10, the run is at 1.958 GHz, and both errors open at -25.0 ps. The largest difference is 9.2% of the step over the 32 cycles compared now, and it was 9.1% over 40 cycles in the CI run of commit 291f625 (row at most 20%). At ss it was 12.4% over 40 cycles (band 6). The transistor loop starts a little slower than the model (decay ratios 0.96 and 0.89 over the first two cycles, against 0.89 and 0.84) and then runs at about 0.78 a cycle in both. Without the bias lag (bias_tau) the model took 17.4% at tt, because the line's bias covers 63% of a vctrl step only after 0.56 ns (tt) and 0.88 ns (ss). The model settles 0.7 ps short of T where the transistors settle within 0.1 ps, since its pump carries no switch charge. The comparison takes each error less its own final value, so that offset does not count.
 
@@ -237,5 +237,43 @@ CPU seconds with one worker follow. The before figures at tt are from the block 
 
 The model bench now runs the same fit as the agreement bench. Its 16 ramps at the corner's own temperature take about 250 s of the 325 s, so a model bench of 5 min in CI needs a cheaper line table, which neither a coarser step nor fewer samples gave without moving the agreement figure or the table ends. The agreement bench keeps its transistor run of 200 s at tt.
 
-The loop bench (`python3 -m horvek.loopbench` in the environment of a signoff run, schematic) now reads its static figures over 16 cycles and leads the jitter window by 20 ns. Both versions were run side by side at tt (band 6) and gave the same settling (14 cycles), power (0.6408 mW) and jitter (6.493 ps), a static error of 0.275 ps against 0.271 ps, and 981 against 973 CPU s, so the shorter static window pays for the longer lead. At ss (band 4) it locks after 20 cycles with a static error of 0.302 ps against 0.306 ps, the same power (0.5803 mW), and a jitter of 8.95 ps against 9.22 ps, which the longer lead explains (see the failure note "Loop bench: the first ripple period reads low"). Of the 709 CPU s of the earlier version at ss on a lightly loaded machine, the band trials took 47 s, the run up to the static window 183 s (about 50 s of it the operating point and the first 2.45 ns), and the static window and the ripple 479 s, about 10.3 s a nanosecond.
+The loop bench (`python3 -m horvek.loopbench` in the environment of a signoff run, schematic) then read its static figures over 16 cycles and led the jitter window by 20 ns. Both versions were run side by side at tt (band 6) and gave the same settling (14 cycles), power (0.6408 mW) and jitter (6.493 ps), a static error of 0.275 ps against 0.271 ps, and 981 against 973 CPU s, so the shorter static window pays for the longer lead. At ss (band 4) it locks after 20 cycles with a static error of 0.302 ps against 0.306 ps, the same power (0.5803 mW), and a jitter of 8.95 ps against 9.22 ps, which the longer lead explains (see the failure note "Loop bench: the first ripple period reads low"). Of the 709 CPU s of the earlier version at ss on a lightly loaded machine, the band trials took 47 s, the run up to the static window 183 s (about 50 s of it the operating point and the first 2.45 ns), and the static window and the ripple 479 s, about 10.3 s a nanosecond.
 
+### Shorter whole-macro runs
+
+The whole-macro runs set most of the CPU of the loop and agreement benches, so the third round shortened them and left the block fit alone. At ss the loop bench spent 770 of its 795 CPU s in 66.75 ns of the macro, and at tt the agreement bench spent 337 of its 580 CPU s in its 48-cycle run (`signoff sim signoff/horvek.toml BENCH --corner C` on commit 06658f9, the agreement bench with HORVEK_WORKERS=1, schematic, with 4 to 9 of the machine's 8 cores busy). The runs with the cuts were made on the working tree on that commit.
+
+The loop bench now starts its jitter window 6 ns after the ripple instead of 20 ns. We read the jitter for every lead from the record of the 20 ns run at ss, where the loop is slowest (band 6, schematic). That record is kept as a test case (tests/cases/loop_ripple_edges_ss.txt).
+
+| Lead after the ripple's onset | jitter_pp_ps at ss |
+|---|---|
+| 0 to 1 ns | 5.413 |
+| 2 ns | 5.752 |
+| 3.5 to 13.5 ns | 6.164 |
+| 15 to 20 ns | 5.921 |
+
+A window that starts early misses the first trough, and one that starts inside the next 10 ns still holds some of the loop's answer to the onset. The 6 ns lead is clear of the low readings and reads 4.1% high at ss, which errs on the side of the limit. The test on that record requires the lead to read no lower than the 20 ns lead and at most 5% higher. At tt the 6 ns run reads the same figures as the 20 ns run of the CI run of commit 12e12de.
+
+| Figure | tt, 20 ns lead (CI, 12e12de) | tt, 6 ns lead | ss, 20 ns lead | ss, 6 ns lead |
+|---|---|---|---|---|
+| band, settle_cycles | 8, 24 | 8, 24 | 6, 32 | 6, 32 |
+| static_error_ps | 0.04 | 0.041 | 0.959 | 0.959 |
+| power_mw | 1.059 | 1.0589 | 0.9352 | 0.9352 |
+| jitter_pp_ps | 3.69 | 3.689 | 5.921 | 6.164 |
+| macro run, simulated and CPU | 62.75 ns | 48.75 ns, 600 s | 66.75 ns, 770 s | 52.75 ns, 690 s |
+| bench cpu_s |  | 644 | 795 | 734 |
+
+The ss run with the 6 ns lead ran `python3 -m horvek.loopbench` in the environment of the signoff run at ss, because `signoff sim` of the loop bench at ss also runs the doubled-wire row. It is the same run as the one with 20 ns up to where it stops, so every figure but the jitter is the same. Its CPU seconds a simulated nanosecond rose from 11.5 to 13.1 with the machine's load, so the 14 ns saved are worth about 160 CPU s a loop run at the rate of the 20 ns run.
+
+The agreement bench runs the model first and makes the transistor run only as long as the model needs to settle with twice the margin of the comparison, 24 to 48 cycles in steps of 8. On the 48-cycle record of the agreement bench at tt (band 8, kept as tests/cases/agreement_errors_tt.csv) the model qualifies at 32 cycles, and the first 32 cycles read 8.71% against 8.57% over all 48. The test on that record allows 0.25 points. At ss the model needs all 48 cycles, so that run is the one the bench made before.
+
+| Figure | tt, 48 cycles | tt, 32 cycles | ss | ff |
+|---|---|---|---|---|
+| agreement_cycles | 48 | 32 | 48 | 24 |
+| step_error_pct | 8.572 | 8.713 | 12.989 | 10.986 |
+| macro run, CPU s | 337 | 181 | 308 | 180 |
+| bench cpu_s | 580 | 460 | 563 | 426 |
+
+The 32-cycle run at tt read the same 8.713% as the first 32 cycles of the 48-cycle record. At ff the model settles in 24 cycles, and the run read 10.99% where the CI run of commit 12e12de read 11.12% over 48 cycles.
+
+KLU on the line ramps was also tried, on the band 8 ramp at tt. Five interleaved pairs of runs took 9.0 to 15.3 CPU s with KLU and 9.5 to 13.4 s without, so no saving could be told from the machine's load, and the ramps keep the default solver.

@@ -11,3 +11,5 @@ Pin access costs about 60 CPU s on asap7 at both routing steps, even for this bl
 ## Fix
 
 None yet. The flow keeps CORE_UTILIZATION 40 and PLACE_DENSITY 0.60, and the bench's time-out (30 minutes) is set well above its run time. The bench prints cpu_s, so the overrun stays visible in every run.
+
+On commit 06658f9 the bench (`signoff sim signoff/horvek.toml flow`) took 387 CPU s with 2 threads and 382 CPU s with one, with the same routed block and figures. Detailed routing took 190 to 204 CPU s in four iterations (220, 19, 9 and 0 violations), global routing 45 to 47 s, 33 s of it pin access, and each of the other 18 steps about 5 s, most of it reading the libraries. A denser floorplan (CORE_UTILIZATION 55, PLACE_DENSITY 0.70) with SKIP_REPORT_METRICS set also routed in four iterations (228 violations after the first) and met every row, but took 457 CPU s on a busier machine, so it was not kept. The flow keeps 2 threads.
