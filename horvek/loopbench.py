@@ -494,16 +494,25 @@ def forced_run(band: int, frequency: float) -> None:
     RIPPLE = False
 
 
+def lock_only() -> None:
+    """Lock, static error and power without the ripple part, for a row that reads only those."""
+    global RIPPLE
+    RIPPLE = False
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--band", type=int, help="force this band and skip the search")
     parser.add_argument("--freq-ghz", type=float, help="reference frequency, with --band")
     parser.add_argument("--logic", action="store_true",
                         help="run horvek_ctrl from reset in the loop (d_cosim), forced to the band, instead of sources")
+    parser.add_argument("--no-ripple", action="store_true", help="stop after the static window, with no jitter figure")
     args = parser.parse_args()
     if args.freq_ghz is not None and args.band is None:
         parser.error("--freq-ghz needs --band; the search runs at 2.0 GHz only")
     header, netlist, folder, vdd = environment()
+    if args.no_ripple:
+        lock_only()
     if args.band is not None:
         forced_run(args.band, (args.freq_ghz or 2.0) * 1e9)
         band = args.band

@@ -400,3 +400,14 @@ def test_ripple_lead_against_the_long_lead_at_ss():
     short = loopbench.ripple_jitter(edges, start)
     assert long <= short <= 1.05 * long
     assert loopbench.ripple_jitter(edges, start, lead=0.0) < 0.95 * long
+
+
+def test_lock_only_run_stops_after_the_static_window(tmp_path, monkeypatch):
+    monkeypatch.setattr(loopbench, "RIPPLE", True)
+    full = loopbench.loop_deck(tmp_path, tmp_path / "h", tmp_path / "n", VDD, 10).read_text()
+    assert "alter @vdd[sin]" in full
+    loopbench.lock_only()
+    short = loopbench.loop_deck(tmp_path, tmp_path / "h", tmp_path / "n", VDD, 10).read_text()
+    assert "alter @vdd[sin]" not in short
+    stop = [line for line in short.splitlines() if line.startswith("let stop_at")]
+    assert stop == ["let stop_at = ripple_from + 0 + 0.3e-9"]

@@ -263,7 +263,9 @@ A window that starts early misses the first trough, and one that starts inside t
 | macro run, simulated and CPU | 62.75 ns | 48.75 ns, 600 s | 66.75 ns, 770 s | 52.75 ns, 690 s |
 | bench cpu_s |  | 644 | 795 | 734 |
 
-The ss run with the 6 ns lead ran `python3 -m horvek.loopbench` in the environment of the signoff run at ss, because `signoff sim` of the loop bench at ss also runs the doubled-wire row. It is the same run as the one with 20 ns up to where it stops, so every figure but the jitter is the same. Its CPU seconds a simulated nanosecond rose from 11.5 to 13.1 with the machine's load, so the 14 ns saved are worth about 160 CPU s a loop run at the rate of the 20 ns run.
+The ss run with the 6 ns lead ran `python3 -m horvek.loopbench` in the environment of the signoff run at ss, because `signoff sim` of the loop bench at ss also runs the doubled-wire row. It is the same run as the one with 20 ns up to where it stops, so every figure but the jitter is the same. At ff the 6 ns run (band 12, 18 settle cycles, the same way outside signoff) read a static error of 0.383 ps, 1.3435 mW and 3.118 ps, where the CI run of commit 12e12de read 0.38 ps, 1.344 mW and 3.12 ps, in 45.75 ns of the macro and 492 CPU s. Its CPU seconds a simulated nanosecond rose from 11.5 to 13.1 with the machine's load, so the 14 ns saved are worth about 160 CPU s a loop run at the rate of the 20 ns run.
+
+With `--no-ripple` the loop bench stops after the static window and prints no jitter figure, for a row that reads only lock, static error or power, such as the lock with every wire load doubled at ss. Run that way at ss with cwire at 0.3 fF (outside signoff, in the environment of its ss run with the header's cwire doubled) it kept band 6, settled in 30 cycles and read locked = 1, a static error of 0.463 ps and 0.9660 mW, in 280 CPU s, where the run with the ripple part goes on for another 26 ns of the macro.
 
 The agreement bench runs the model first and makes the transistor run only as long as the model needs to settle with twice the margin of the comparison, 24 to 48 cycles in steps of 8. On the 48-cycle record of the agreement bench at tt (band 8, kept as tests/cases/agreement_errors_tt.csv) the model qualifies at 32 cycles, and the first 32 cycles read 8.71% against 8.57% over all 48. The test on that record allows 0.25 points. At ss the model needs all 48 cycles, so that run is the one the bench made before.
 
