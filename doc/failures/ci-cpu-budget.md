@@ -23,4 +23,4 @@ The loop bench reads its jitter window 6 ns after the ripple starts instead of 2
 
 Two other cuts were tried and not kept. KLU on the line ramps gave no saving that could be told from the machine's load, and a denser floorplan for the flow routed in the same number of iterations (see the failure note "Flow: detailed routing takes most of the CPU budget").
 
-These cuts take 56 ns of the whole macro off the four loop runs and 20 ns off the agreement runs, about 15 CPU minutes a CI run at 12 to 13 CPU s a nanosecond, the rate of these runs. That is short of the 60 CPU minutes that are needed. The larger savings need changes outside these benches. The agreement bench compares one band, but the model harness refuses a parameter file without all 16 bands, so the agreement fit still ramps every band.
+These cuts take 56 ns of the whole macro off the four loop runs and 20 ns off the agreement runs, about 15 CPU minutes a CI run at 12 to 13 CPU s a nanosecond, the rate of these runs. That is short of the 60 CPU minutes that are needed. The larger savings need changes outside these benches. The row on lock with every wire load doubled reads only locked, and the loop bench can now stop after its static window (`--no-ripple`), which at ss takes 26 ns more off that run (280 CPU s in all) if the row is given a bench that runs it so. The agreement bench compares one band, but the model harness refuses a parameter file without all 16 bands, so the agreement fit still ramps every band.
