@@ -134,7 +134,7 @@ def test_loop_deck_takes_the_same_shifts(cells, tmp_path):
     line = mismatch.threshold_shifts(devices, 7)
     known = mismatch.macro_names(mismatch.read_cells(cells))
     assert text.count("delvtrand=") == len(known)
-    for name in ("xline.xs3.nns1a", "xbmr.nn1", "xline.xb8.nn1"):
+    for name in ("xline.xs3.nns1a", "xbmr.nn1_1", "xline.xb8.nn1"):
         assert name in line
         assert f"delvtrand={line[name]:.6e}" in text.split(f"n.xdut.{name} ")[1].splitlines()[0]
     assert "xdut ref" not in text.lower()
