@@ -47,7 +47,7 @@ The spread is measured by a short script, run outside the tree on the working tr
 | ss | +0.27% / 2.14% | -0.94% / 2.14% | -2.55% / 2.17% | 7.94% |
 | ff | -0.40% / 2.87% | -1.49% / 2.86% | -2.58% / 2.83% | 9.79% |
 
-With the detector's reset overlap (34.2 ps at tt, 45.0 ps at ss, 27.7 ps at ff in the pfd bench), four sigma of dI/I at 0.5 vdd gives 3.8 ps at tt, 3.9 ps at ss and 3.2 ps at ff, and 4.3, 4.3 and 3.6 ps with the mean added. That is above the 3 ps we aim for, so the pump alone uses most of the 4 ps that the worst seed may reach.
+With the detector's reset overlap (34.2 ps at tt, 45.0 ps at ss, 27.7 ps at ff in the pfd bench), four sigma of dI/I at 0.5 vdd gives 3.8 ps at tt, 3.9 ps at ss and 3.2 ps at ff, and 4.3, 4.3 and 3.6 ps with the mean added. That is above the 3 ps we aim for, so the pump alone uses most of the 4 ps that the worst seed may reach. Four-gate sources and three-gate cascodes would bring it to 1.9 to 2.3 ps (see the failure note "Pump: up and down currents over the seeds").
 
 ### Switching
 

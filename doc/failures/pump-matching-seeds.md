@@ -12,4 +12,4 @@ The references were 8-fin stacks against 38-fin outputs, and the sources sit at 
 
 The copy and the nmos reference are 1:1 with the outputs, stack for stack, and every source is three 20 nm gates of 114 fins. Single gates of 38 fins at 1:1 still gave 7.5% sigma at tt, and two gates of 76 fins 3.5%. Three gates give 2.8% at tt, 2.1% at ss and 2.9% at ff at 0.5 vdd, with the worst of 20 seeds at 9.8% (the nominal mismatch of 1 to 2.5% included). The copy leg costs about 38 uA more at tt than before, and the pmos reference stays small, since its mismatch cancels.
 
-Four sigma of dI/I times the reset overlap is still 3.2 to 3.9 ps over the corners, above the 3 ps we aim for. The sources give about two thirds of the remaining spread and the cascodes the rest, so four-gate sources and three-gate cascodes would be the next step, at the price of more capacitance on the switch nodes.
+Four sigma of dI/I times the reset overlap is still 3.2 to 3.9 ps over the corners, above the 3 ps we aim for. The sources give about two thirds of the remaining spread and the cascodes the rest, so four-gate sources and three-gate cascodes would be the next step, at the price of more capacitance on the switch nodes. A trial of that step (four gates of 152 fins, three gates of 114 fins, up driver 4:2) gave 1.65% sigma at tt, 1.20% at ss and 1.70% at ff, or 1.9 to 2.3 ps at four sigma, with a drift of 0.09 mV a cycle at tt. Through the real pump, though, a 2 ps error then gave 110.8% of 2 ps of full up current at tt, against 103.8% now, so it was not taken before its loop runs were complete.
