@@ -1085,6 +1085,7 @@ def static_figures(nominal: Setting, settings: dict[int, Setting]) -> list[tuple
             ("static_error_worst_seed", seed),
             ("static_error_mean_ps", mean * 1e12),
             ("static_error_sigma_ps", sigma * 1e12),
+            ("static_error_4sigma_ps", (abs(mean) + 4 * sigma) * 1e12),
         ]
     working = {seed: setting for seed, setting in settings.items() if seed not in stalled}
     lines += [("static_unbracketed", sum(not setting.static.bracketed for setting in working.values())),

@@ -290,6 +290,16 @@ def test_static_figures_take_the_largest_magnitude_in_either_order(order):
     assert table["nominal_static_error_ps"] == pytest.approx(0.3)
 
 
+def test_static_figures_give_the_mean_plus_four_sigma_with_a_negative_mean():
+    settings = {1: seed_setting(0.0, 1, static_ps=-1.0), 2: seed_setting(0.0, 1, static_ps=-3.0),
+                3: seed_setting(0.0, 1, static_ps=-5.0)}
+    table = dict(mismatch.static_figures(seed_setting(0.0, 1), settings))
+    # mean -3 ps, sample sigma 2 ps
+    assert table["static_error_mean_ps"] == pytest.approx(-3.0)
+    assert table["static_error_sigma_ps"] == pytest.approx(2.0)
+    assert table["static_error_4sigma_ps"] == pytest.approx(11.0)
+
+
 @pytest.mark.parametrize("order", [(1, 2), (2, 1)])
 def test_static_figures_pick_the_weakest_pump(order):
     settings = {seed: seed_setting(0.0, 1, static_ps=1.0) for seed in order}
