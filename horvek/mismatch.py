@@ -75,8 +75,9 @@ SAR_STEPS = 9
 SAR_SPAN = 0.1
 COMPARATOR_READ = 0.8e-9
 # With a 10 ps largest step the solver entered the clock edge after an alter too coarsely and
-# stopped on ref_lo while the latch fired.
-COMPARATOR_STEP = 4e-12
+# stopped on ref_lo while the latch fired. With the 32-fin input pair, 4 ps still stopped on
+# vctrl_lo once (seed 2 at ff), and 2 ps and 3 ps ran that deck through.
+COMPARATOR_STEP = 2e-12
 
 OUTPUTS = ["buf0"] + [f"phase{k}" for k in range(1, PHASES + 1)]
 

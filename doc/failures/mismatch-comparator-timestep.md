@@ -14,3 +14,5 @@ with a 10 ps step, too coarse for the latch's regeneration on the 48k ladder tap
 **Fix.** The comparator runs use trap with a 4 ps largest step, and the sources keep their 1k and
 10 fF. All 20 seeds at tt then ran in 2.6 to 5.0 s each (hand run of the bench's comparator run on
 the working tree of commit 06658f9, schematic, tt). A run that stops still fails the bench with no figures.
+
+With the comparator's input pair at 32 fins, the 4 ps step stopped once more, at ff and 0 C on seed 2, with "timestep too small" on vctrl_lo 1.2 ns after an alter (`HORVEK_MISMATCH_WORKERS=4 signoff sim signoff/horvek.toml mismatch --corner ff --at temp=0`, schematic). The same deck ran through at 3 ps and at 2 ps, so the comparator runs now take 2 ps.
