@@ -50,29 +50,76 @@ Nnref_src1 nref_x vbn nref_s1 vss nmos_lvt l=20n nfin=114 asej=1.047e-13 adej=1.
 Nnref_src2 nref_s1 vbn nref_s2 vss nmos_lvt l=20n nfin=114 asej=1.047e-13 adej=1.047e-13 psej=6224n pdej=6224n
 Nnref_src3 nref_s2 vbn vss vss nmos_lvt l=20n nfin=114 asej=1.047e-13 adej=1.047e-13 psej=6224n pdej=6224n
 
+* Cascode gates. A shift of vcn or vcp moves the output source's drain voltage and with it the
+* charge that the source's nodes give up at every pulse, which the reference stacks do not see.
+* These stacks are therefore drawn at four times the gates and fins of the first design, the same
+* currents and voltages at a sixteenth of the threshold variance.
+
 * nmos cascode gate
-* a quarter of the pmos reference current
-Npfeed1 vcn vbp pfeed_s1 vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
-Npfeed2 pfeed_s1 vbp pfeed_s2 vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
-Npfeed3 pfeed_s2 vbp vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
-* same current density as the down cascode, so its source sits at ncas_mid
-Nncas_top1 vcn vcn ncas_t1 vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
-Nncas_top2 ncas_t1 vcn ncas_mid vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
-* half the fins of the top stack: about 60 mV across it at tt
-Nncas_bot1 ncas_mid vcn ncas_b1 vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
-Nncas_bot2 ncas_b1 vcn vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+* a quarter of the pmos reference current, twelve gates of 24 fins
+Npfeed1 vcn vbp pfeed_s1 vdd pmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1364n pdej=1364n
+Npfeed2 pfeed_s1 vbp pfeed_s2 vdd pmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1364n pdej=1364n
+Npfeed3 pfeed_s2 vbp pfeed_s3 vdd pmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1364n pdej=1364n
+Npfeed4 pfeed_s3 vbp pfeed_s4 vdd pmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1364n pdej=1364n
+Npfeed5 pfeed_s4 vbp pfeed_s5 vdd pmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1364n pdej=1364n
+Npfeed6 pfeed_s5 vbp pfeed_s6 vdd pmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1364n pdej=1364n
+Npfeed7 pfeed_s6 vbp pfeed_s7 vdd pmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1364n pdej=1364n
+Npfeed8 pfeed_s7 vbp pfeed_s8 vdd pmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1364n pdej=1364n
+Npfeed9 pfeed_s8 vbp pfeed_s9 vdd pmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1364n pdej=1364n
+Npfeed10 pfeed_s9 vbp pfeed_s10 vdd pmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1364n pdej=1364n
+Npfeed11 pfeed_s10 vbp pfeed_s11 vdd pmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1364n pdej=1364n
+Npfeed12 pfeed_s11 vbp vdd vdd pmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1364n pdej=1364n
+* same current density as the down cascode, so its source sits at ncas_mid, eight gates of 16 fins
+Nncas_top1 vcn vcn ncas_t1 vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+Nncas_top2 ncas_t1 vcn ncas_t2 vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+Nncas_top3 ncas_t2 vcn ncas_t3 vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+Nncas_top4 ncas_t3 vcn ncas_t4 vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+Nncas_top5 ncas_t4 vcn ncas_t5 vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+Nncas_top6 ncas_t5 vcn ncas_t6 vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+Nncas_top7 ncas_t6 vcn ncas_t7 vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+Nncas_top8 ncas_t7 vcn ncas_mid vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+* half the fins of the top stack, eight gates: about 60 mV across it at tt
+Nncas_bot1 ncas_mid vcn ncas_b1 vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
+Nncas_bot2 ncas_b1 vcn ncas_b2 vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
+Nncas_bot3 ncas_b2 vcn ncas_b3 vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
+Nncas_bot4 ncas_b3 vcn ncas_b4 vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
+Nncas_bot5 ncas_b4 vcn ncas_b5 vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
+Nncas_bot6 ncas_b5 vcn ncas_b6 vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
+Nncas_bot7 ncas_b6 vcn ncas_b7 vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
+Nncas_bot8 ncas_b7 vcn vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
 
 * pmos cascode gate
-* about 2.5 uA, a twentieth of the nmos reference
-Nnfeed1 vcp vbn nfeed_s1 vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
-Nnfeed2 nfeed_s1 vbn nfeed_s2 vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
-Nnfeed3 nfeed_s2 vbn vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
-* same current density as the up cascode
-Npcas_top1 vcp vcp pcas_t1 vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
-Npcas_top2 pcas_t1 vcp pcas_mid vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
-* half the fins of the top stack
-Npcas_bot1 pcas_mid vcp pcas_b1 vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
-Npcas_bot2 pcas_b1 vcp vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+* about 2.5 uA, a twentieth of the nmos reference, twelve gates of 24 fins
+Nnfeed1 vcp vbn nfeed_s1 vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1364n pdej=1364n
+Nnfeed2 nfeed_s1 vbn nfeed_s2 vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1364n pdej=1364n
+Nnfeed3 nfeed_s2 vbn nfeed_s3 vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1364n pdej=1364n
+Nnfeed4 nfeed_s3 vbn nfeed_s4 vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1364n pdej=1364n
+Nnfeed5 nfeed_s4 vbn nfeed_s5 vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1364n pdej=1364n
+Nnfeed6 nfeed_s5 vbn nfeed_s6 vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1364n pdej=1364n
+Nnfeed7 nfeed_s6 vbn nfeed_s7 vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1364n pdej=1364n
+Nnfeed8 nfeed_s7 vbn nfeed_s8 vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1364n pdej=1364n
+Nnfeed9 nfeed_s8 vbn nfeed_s9 vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1364n pdej=1364n
+Nnfeed10 nfeed_s9 vbn nfeed_s10 vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1364n pdej=1364n
+Nnfeed11 nfeed_s10 vbn nfeed_s11 vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1364n pdej=1364n
+Nnfeed12 nfeed_s11 vbn vss vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1364n pdej=1364n
+* same current density as the up cascode, eight gates of 16 fins
+Npcas_top1 vcp vcp pcas_t1 vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+Npcas_top2 pcas_t1 vcp pcas_t2 vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+Npcas_top3 pcas_t2 vcp pcas_t3 vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+Npcas_top4 pcas_t3 vcp pcas_t4 vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+Npcas_top5 pcas_t4 vcp pcas_t5 vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+Npcas_top6 pcas_t5 vcp pcas_t6 vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+Npcas_top7 pcas_t6 vcp pcas_t7 vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+Npcas_top8 pcas_t7 vcp pcas_mid vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+* half the fins of the top stack, eight gates
+Npcas_bot1 pcas_mid vcp pcas_b1 vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
+Npcas_bot2 pcas_b1 vcp pcas_b2 vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
+Npcas_bot3 pcas_b2 vcp pcas_b3 vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
+Npcas_bot4 pcas_b3 vcp pcas_b4 vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
+Npcas_bot5 pcas_b4 vcp pcas_b5 vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
+Npcas_bot6 pcas_b5 vcp pcas_b6 vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
+Npcas_bot7 pcas_b6 vcp pcas_b7 vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
+Npcas_bot8 pcas_b7 vcp vdd vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
 
 * Bias decoupling. The output stacks kick the bias lines through their gate capacitance on every
 * pulse, and about 33 fF a line holds the kick near 10 mV.
@@ -365,14 +412,6 @@ Cw_pcopy_c1 pcopy_c1 vss {cwire}
 Cw_nref_c1 nref_c1 vss {cwire}
 Cw_nref_s1 nref_s1 vss {cwire}
 Cw_nref_s2 nref_s2 vss {cwire}
-Cw_pfeed_s1 pfeed_s1 vss {cwire}
-Cw_pfeed_s2 pfeed_s2 vss {cwire}
-Cw_ncas_t1 ncas_t1 vss {cwire}
-Cw_ncas_b1 ncas_b1 vss {cwire}
-Cw_nfeed_s1 nfeed_s1 vss {cwire}
-Cw_nfeed_s2 nfeed_s2 vss {cwire}
-Cw_pcas_t1 pcas_t1 vss {cwire}
-Cw_pcas_b1 pcas_b1 vss {cwire}
 Cw_up_s1 up_s1 vss {cwire}
 Cw_up_s2 up_s2 vss {cwire}
 Cw_up_c1 up_c1 vss {cwire}
@@ -382,4 +421,54 @@ Cw_dn_s2 dn_s2 vss {cwire}
 Cw_st st vss {cwire}
 Cw_st_u1 st_u1 vss {cwire}
 Cw_st_u2 st_u2 vss {cwire}
+Cw_pfeed_s1 pfeed_s1 vss {cwire}
+Cw_pfeed_s2 pfeed_s2 vss {cwire}
+Cw_pfeed_s3 pfeed_s3 vss {cwire}
+Cw_pfeed_s4 pfeed_s4 vss {cwire}
+Cw_pfeed_s5 pfeed_s5 vss {cwire}
+Cw_pfeed_s6 pfeed_s6 vss {cwire}
+Cw_pfeed_s7 pfeed_s7 vss {cwire}
+Cw_pfeed_s8 pfeed_s8 vss {cwire}
+Cw_pfeed_s9 pfeed_s9 vss {cwire}
+Cw_pfeed_s10 pfeed_s10 vss {cwire}
+Cw_pfeed_s11 pfeed_s11 vss {cwire}
+Cw_ncas_t1 ncas_t1 vss {cwire}
+Cw_ncas_t2 ncas_t2 vss {cwire}
+Cw_ncas_t3 ncas_t3 vss {cwire}
+Cw_ncas_t4 ncas_t4 vss {cwire}
+Cw_ncas_t5 ncas_t5 vss {cwire}
+Cw_ncas_t6 ncas_t6 vss {cwire}
+Cw_ncas_t7 ncas_t7 vss {cwire}
+Cw_ncas_b1 ncas_b1 vss {cwire}
+Cw_ncas_b2 ncas_b2 vss {cwire}
+Cw_ncas_b3 ncas_b3 vss {cwire}
+Cw_ncas_b4 ncas_b4 vss {cwire}
+Cw_ncas_b5 ncas_b5 vss {cwire}
+Cw_ncas_b6 ncas_b6 vss {cwire}
+Cw_ncas_b7 ncas_b7 vss {cwire}
+Cw_nfeed_s1 nfeed_s1 vss {cwire}
+Cw_nfeed_s2 nfeed_s2 vss {cwire}
+Cw_nfeed_s3 nfeed_s3 vss {cwire}
+Cw_nfeed_s4 nfeed_s4 vss {cwire}
+Cw_nfeed_s5 nfeed_s5 vss {cwire}
+Cw_nfeed_s6 nfeed_s6 vss {cwire}
+Cw_nfeed_s7 nfeed_s7 vss {cwire}
+Cw_nfeed_s8 nfeed_s8 vss {cwire}
+Cw_nfeed_s9 nfeed_s9 vss {cwire}
+Cw_nfeed_s10 nfeed_s10 vss {cwire}
+Cw_nfeed_s11 nfeed_s11 vss {cwire}
+Cw_pcas_t1 pcas_t1 vss {cwire}
+Cw_pcas_t2 pcas_t2 vss {cwire}
+Cw_pcas_t3 pcas_t3 vss {cwire}
+Cw_pcas_t4 pcas_t4 vss {cwire}
+Cw_pcas_t5 pcas_t5 vss {cwire}
+Cw_pcas_t6 pcas_t6 vss {cwire}
+Cw_pcas_t7 pcas_t7 vss {cwire}
+Cw_pcas_b1 pcas_b1 vss {cwire}
+Cw_pcas_b2 pcas_b2 vss {cwire}
+Cw_pcas_b3 pcas_b3 vss {cwire}
+Cw_pcas_b4 pcas_b4 vss {cwire}
+Cw_pcas_b5 pcas_b5 vss {cwire}
+Cw_pcas_b6 pcas_b6 vss {cwire}
+Cw_pcas_b7 pcas_b7 vss {cwire}
 .ends horvek_pump

@@ -31,7 +31,7 @@ The pump block (horvek_pump) holds the loop's charge pump, the 340 fF filter cap
 
 Each output stack is a source of three 20 nm gates of 114 fins, a switch of 19 fins and a cascode of two gates of 76 fins, and carries about 50 uA. At ss the control window leaves 266 mV a stack. We give the source 60 to 90 mV, the switch 15 to 35 mV and the cascode the rest. The source then sits at the knee of its curve, so its mirrors must see the same drain voltage as the output devices, and every reference stack carries a dummy switch held on.
 
-The sink on nbias is a stack of eight 20 nm gates of 32 fins, a quarter of the beta-multiplier's diode at the diode's own stack depth, so the fin ratio sets its current. It sets vbp through the pmos reference stack, which is the up stack at 8 to 38 scale. A copy stack on vbp, device for device the same as the up stack, carries the full pump current into the nmos reference stack, which is device for device the down stack and sets vbn. The cascode gates come from self-cascode stacks, two stacks that share a gate with the lower one half the fins, run at the output devices' current density.
+The sink on nbias is a stack of eight 20 nm gates of 32 fins, a quarter of the beta-multiplier's diode at the diode's own stack depth, so the fin ratio sets its current. It sets vbp through the pmos reference stack, which is the up stack at 8 to 38 scale. A copy stack on vbp, device for device the same as the up stack, carries the full pump current into the nmos reference stack, which is device for device the down stack and sets vbn. The cascode gates come from self-cascode stacks, two stacks that share a gate with the lower one half the fins, run at the output devices' current density. Each is fed from vbp or vbn by a stack of twelve 20 nm gates of 24 fins, and the self-cascode stacks are eight gates of 16 fins over eight gates of 8 fins.
 
 ### Matching
 
@@ -48,6 +48,14 @@ The spread is measured by a short script, run outside the tree on the working tr
 | ff | -0.40% / 2.87% | -1.49% / 2.86% | -2.58% / 2.83% | 9.79% |
 
 With the detector's reset overlap (34.2 ps at tt, 45.0 ps at ss, 27.7 ps at ff in the pfd bench), four sigma of dI/I at 0.5 vdd gives 3.8 ps at tt, 3.9 ps at ss and 3.2 ps at ff, and 4.3, 4.3 and 3.6 ps with the mean added. That is above the 3 ps we aim for, so the pump alone uses most of the 4 ps that the worst seed may reach. Four-gate sources and three-gate cascodes would bring it to 1.9 to 2.3 ps (see the failure note "Pump: up and down currents over the seeds").
+
+### Pulsed charge
+
+The DC spread above is not the whole story, because in the loop the switches open every cycle. At each pulse the output source's drain and its stack's inner nodes give up the charge they gained while the switch was open, and that charge depends on the source's drain voltage, which the cascode gate sets. A shift of vcn or vcp cancels in DC, since the reference stacks share the cascode gates, but the reference stacks never switch, so in the loop it moves the up or down charge alone. With feeds of three 6-fin gates and self-cascode stacks of 4 and 2 fins, the mismatch bench with shifts on the pump alone gave 2.17 ps sigma of static error at tt, about twice what the DC spread predicts, and the feeds and self-cascode stacks alone gave most of it (see the failure note "Pump: static error over the seeds twice the DC prediction").
+
+The feeds and self-cascode stacks therefore have four times the gates and fins of that design, at the same currents and voltages. With shifts on the pump's devices alone (`--only xpump.*` on the mismatch bench's command, `HORVEK_MISMATCH_WORKERS=2 signoff sim signoff/horvek.toml mismatch --corner tt --at temp=25`, working tree on commit 6c83dd0, schematic, 1237 CPU seconds) the static error over seeds 1 to 20 is now -0.46 ps mean and 0.88 ps sigma, worst -2.00 ps at seed 2. The rest is shared by the output stacks and the switch drive.
+
+With every device of the macro drawn (the bench's own command, `HORVEK_MISMATCH_WORKERS=2 signoff sim signoff/horvek.toml mismatch --corner tt --at temp=25`, working tree on commit 6c83dd0, schematic, 1325 CPU seconds), the static error at tt is -0.49 ps mean and 1.19 ps sigma, worst -3.23 ps at seed 2, so the mean plus four sigma is 5.26 ps against the specification's 8 ps. Before the change these read -0.59 ps, 2.38 ps and 10.1 ps.
 
 ### Switching
 
@@ -138,6 +146,22 @@ The bias bench's figures are `signoff sim signoff/horvek.toml bias --corner X` (
 | started | 1 | 1 | 1 | 1 |
 
 The same bench on the tree as committed, with the eight-gate sink on the 800 nm diode, reads pump_started = 1 at the same four points with settled currents of 99 to 145 uA. A corner takes 36 to 51 CPU seconds.
+
+With the larger feeds and self-cascode stacks, on the tree as it stands (working tree on commit 6c83dd0, schematic), the pump bench and the detector bench read as follows. The pump bench took 109, 111 and 86 CPU seconds and the detector bench 213, 195 and 175.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| i_up_uA_050 | 50.58 | 50.60 | 60.39 |
+| i_dn_uA_050 | 51.09 | 50.99 | 61.19 |
+| mismatch_max_pct | 2.12 | 2.55 | 2.50 |
+| drift_mv_per_cycle | 0.046 | 0.058 | -0.053 |
+| preset_settle_ns | 4.10 | 5.16 | 2.70 |
+| static_uA | 72.4 | 72.1 | 86.9 |
+| pfd reset_ps | 34.2 | 45.0 | 27.7 |
+| pfd up_gain_pct | 103.7 | 104.6 | 104.9 |
+| pfd dn_gain_pct | 101.0 | 103.0 | 101.1 |
+
+The bias bench reads pump_started = 1 at tt, ss and ff, with both fast-ramp currents at 99.95% or more of their settled values (67, 74 and 80 CPU seconds). The loop bench at tt (`signoff sim signoff/horvek.toml loop --corner tt --at cwire=1.5e-16`, 732 CPU seconds) locks with a static error of 0.14 ps, ripple jitter of 3.44 ps and 1.090 mW.
 
 At the crossings, in runs made before the start-up branch was added (it moves only the static current, by about 0.6 uA), the pump bench reads 37.2 uA, 1.5% mismatch, 0.10 mV a cycle of drift and 5.25 ns of preset settling at ss and 0 C, and 73.9 uA, 3.0%, -0.02 mV and 2.97 ns at ff, 105 C and 0.665 V.
 
