@@ -53,17 +53,18 @@ Np2_8 p2_7 pg vdd vdd pmos_lvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=1
 
 * start-up
 * weak pull-up on st, which pulls pg low until nbias rises
-* eight 1-fin rvt gates in series keep the pull-up at about 4 uA at tt, as the three 80 nm devices did
-Nps1 st vss sp1 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
-Nps2 sp1 vss sp2 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
-Nps3 sp2 vss sp3 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
-Nps4 sp3 vss sp4 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
-Nps5 sp4 vss sp5 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
-Nps6 sp5 vss sp6 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
-Nps7 sp6 vss sp7 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
-Nps8 sp7 vss vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
-* st released once nbias is up, strong enough to hold st near vss
-Nns1 st nbias vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
+* Eight 2-fin rvt gates in series. With 1-fin gates one mismatch seed's operating point solved
+* to a non-physical state of this stack (megaamperes from vdd), and 2 fins solve on every seed.
+Nps1 st vss sp1 vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+Nps2 sp1 vss sp2 vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+Nps3 sp2 vss sp3 vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+Nps4 sp3 vss sp4 vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+Nps5 sp4 vss sp5 vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+Nps6 sp5 vss sp6 vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+Nps7 sp6 vss sp7 vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+Nps8 sp7 vss vdd vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+* st released once nbias is up, 8 fins against the doubled pull-up hold st within 50 mV of vss
+Nns1 st nbias vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
 * kick device, off in normal operation
 Nns2 pg st vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 
