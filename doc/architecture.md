@@ -146,10 +146,12 @@ Four faults come with the parts they test: a pump mirror slip that moves the mod
 
 - Every device has the kit's 20 nm gate. The kit's design rules allow no other length, and the model cards are fitted at 21 nm. Where a longer gate was meant, a series stack of 20 nm gates sharing diffusion stands in: the beta-multiplier's core pair and mirror, the bias generator's fixed leg and half tails and the pump's reference sink (800 nm before), the pump's cascodes and self-cascode gate stacks (40 nm), the beta-multiplier's start-up pull-ups (80 nm) and the sampler's keeper (40 nm). Every mirror of the beta-multiplier's diode gets the same stack depth as the diode, so the fin ratios still set the current ratios. The stack depth of the 800 nm devices is chosen with the bias bench for current and start-up, and kept short where it can be, because a 40-gate stack for each would add about 300 devices to the 560 of the macro and slow every transistor bench. The MOS decoupling capacitors (100 nm before) become single 20 nm devices of five times the fins, the same gate area. The junction areas of a stack's shared nodes follow the junction rule as for any other node.
 - The PFD's reset pulse is the shortest that keeps the detector free of a dead zone at every corner and crossing. The pump's up and down currents at lock differ by their mirrors' mismatch, and the loop cancels that charge with a phase offset of the reset pulse times dI/I, so the pulse (39.9 ps at tt and 52.7 ps at ss before) multiplies every pump mismatch. The floor is the time both pump switches need to turn fully on.
-- The pump's reference stacks are 1:1 with the output stacks or larger, with stacks of 20 nm gates for area where headroom allows. With the 8-fin references a 20-seed draw on the pump alone gave dI/I of 9.3% sigma at tt. The 1:1 references cost about 68 uW at tt against a power margin of about 141 uW.
+- The pump's reference stacks are 1:1 with the output stacks or larger, with stacks of 20 nm gates for area where headroom allows. With the 8-fin references a 20-seed draw on the pump alone gave dI/I of 9.3% sigma at tt. The 1:1 references were estimated at about 68 uW at tt against a power margin of about 141 uW.
 - The pump is in the bias bench's supply ramps (1 us and 100 us, every corner and ss at 0 C) with its output current as a figure and a row, because its bias is a self-biased cascode loop. If a corner stalls, the pump gets a start-up device, checked by the same bench.
 - The mismatch run draws delvtrand on every device of the macro, not on the line alone: the detector, the pump, the comparators, the bias generator, the beta-multiplier, the sense flops and the buffers. Each device's shift is drawn from its seed and its flat instance name, so a device added elsewhere leaves every other draw alone, and a stack of N gates draws N shifts.
 - The mismatch bench composes each seed's static phase error from short block runs at that seed, because 20 closed loops a corner would cost over 150 CPU-minutes. Once the seed's line is set near T, the seed's own phase buffers on tap 0 and tap 8, its detector and its pump run together with vctrl held at the seed's set point, for two input skews. The skew at which the pump's net charge per cycle is zero is the seed's static error, with the reset overlap times dI/I, the detector's and the buffers' path mismatch and the pump's charge injection in it. The bench prints the worst, mean and sigma over 20 seeds, and a project row static_error_mismatch holds the worst to 8 ps at tt, ss and ff. One closed loop on the worst seed of each corner (the loop bench with that seed's shifts on every device) checks the composition, outside CI, with its result recorded. The composition costs at most 10 CPU-minutes a corner.
 - The same bench measures each seed's comparator offsets, range_lo and range_hi against their ladder taps, and prints them against the closing tap's margin over range_hi (0.04 vdd) and the lock margin, the distance from the seed's lock vctrl to the nearer range threshold. A project row on the comparators comes from the divider bench, whose comp_works counts the comparator errors too.
 - The pump bench measures the preset's settling against the ladder's DC tap, not against vctrl's own end value, so a preset too slow or off its tap fails.
+
+As built, the pump's copy stack and nmos reference are 1:1 with the output stacks, its sources are stacks of three 20 nm gates of 114 fins and its cascodes stacks of two of 76 fins, and the feeds and self-cascode stacks that set the cascode gates are eight to twelve gates deep at four times their first fins. Those cascode gates set the charge that the output stacks' inner nodes give up at every pulse, which the DC mirror match does not see, and with the small feeds they doubled the pump's share of the static error's spread. The detector's reset path lost two inverters (overlap 34.2 ps at tt, 45.0 ps at ss, 27.7 ps at ff), and a pump start-up branch pulls vcp down while the bias loop is dead, because the loop stayed off after a 1 us ramp at ff and at ss and 0 C. The comparator's input pair is 32 fins and its latch 8. The loop bench reads 1.090 mW at tt with the new pump, 110 uW of margin to the power row (`signoff sim signoff/horvek.toml loop --corner tt --at cwire=1.5e-16`, schematic, commit 324582a). The mismatch bench then reads the worst seed's static error, its mean and sigma as given in doc/mismatch.md, and where the mean plus 4 sigma is still over 8 ps it is listed on the pending list.
 
