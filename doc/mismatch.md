@@ -98,7 +98,40 @@ The static-error runs use the same 4 ps step, and the comparator runs trap with 
 
 ## Results
 
-### Whole macro mismatched
+### Whole macro mismatched, pump with matched cascode gates
+
+These runs are on the design as it stands: every gate at 20 nm, the pump with 1:1 copy and nmos reference stacks, three-gate sources and the enlarged cascode-gate feeds and self-cascode stacks, the shorter detector reset and the 32-fin comparator inputs. Each is `HORVEK_MISMATCH_WORKERS=2 signoff sim signoff/horvek.toml mismatch --corner C --at temp=T` on the schematic of commit a6e2291, and the CPU is the bench's own cpu_s.
+
+| Run | Corner | spacing_error_ps (seed, phase) | spacing mean, sigma ps | duty_min_pct (seed, phase) | duty_max_pct (seed, phase) | duty mean, sigma % | Bands | CPU |
+|---|---|---|---|---|---|---|---|---|
+| x1 | tt | 2.86 (seed 6, phase8) | 0.00, 1.19 | 47.75 (seed 6, phase8) | 52.89 (seed 16, phase8) | 49.81, 0.92 | 6 to 12 | 1081 s |
+| x2 | ss | 2.80 (seed 20, phase8) | -0.00, 1.14 | 47.50 (seed 8, phase4) | 51.40 (seed 16, phase8) | 49.17, 0.72 | 4 to 8 | 964 s |
+| x3 | ff | 3.30 (seed 1, phase4) | 0.03, 1.21 | 48.01 (seed 6, phase8) | 53.52 (seed 16, phase8) | 50.19, 0.97 | 8 to 15 | 1094 s |
+| x4 | ss, 0 C | 3.45 (seed 20, phase2) | -0.03, 1.28 | 46.95 (seed 6, phase8) | 52.75 (seed 16, phase8) | 49.65, 0.95 | 2 to 7 | 1132 s |
+
+| Run | Corner | static_error_ps (seed) | mean, sigma ps | mean's size plus 4 sigma | nominal | Weakest pump gain | Static CPU |
+|---|---|---|---|---|---|---|---|
+| x1 | tt | -3.23 (seed 2) | -0.49, 1.19 | 5.26 | -0.47 | 40.5 uA (seed 7), nominal 56.7 uA | 552 s |
+| x2 | ss | -3.91 (seed 2) | -0.52, 1.65 | 7.10 | -0.12 | 51.7 uA (seed 11), nominal 54.0 uA | 488 s |
+| x3 | ff | 2.35 (seed 8) | 0.20, 1.16 | 4.82 | 0.53 | 40.0 uA (seed 4), nominal 61.3 uA | 562 s |
+| x4 | ss, 0 C | -4.24 (seed 2) | -0.77, 1.75 | 7.77 | -0.24 | 35.7 uA (seed 11), nominal 37.3 uA | 572 s |
+
+| Run | Corner | range_lo offset: worst (seed), mean, sigma mV | range_hi offset: worst (seed), mean, sigma mV | Closing margin, least (seed), spread | Lock margin, least (seed) | Lock margin after offsets, least (seed), spread | Comparator CPU |
+|---|---|---|---|---|---|---|---|
+| x1 | tt | -11.9 (seed 17), -5.2, 4.8 | -7.8 (seed 4), -2.4, 4.1 | 22.4 (seed 19), 7.4 sigma | 13.2 (seed 5) | 9.5 (seed 5), 2.6 sigma | 131 s |
+| x2 | ss | -12.1 (seed 17), -4.9, 5.1 | -8.7 (seed 17), -2.8, 4.3 | 21.3 (seed 19), 6.9 sigma | 15.4 (seed 10) | 8.0 (seed 10), 2.8 sigma | 138 s |
+| x3 | ff | -12.2 (seed 17), -5.7, 4.6 | -7.3 (seed 4), -1.9, 4.1 | 22.9 (seed 19), 7.6 sigma | 17.4 (seed 11) | 11.5 (seed 11), 3.3 sigma | 134 s |
+| x4 | ss, 0 C | -11.3 (seed 17), -4.8, 4.7 | -7.9 (seed 4), -2.5, 4.1 | 21.3 (seed 19), 7.1 sigma | 12.9 (seed 6) | 7.8 (seed 6), 2.6 sigma | 132 s |
+
+The static error's worst seed is under 4 ps at tt, ss and ff and 4.24 ps at ss and 0 C, and the mean's size plus 4 sigma is under 8 ps everywhere, 7.77 ps at ss and 0 C at the most. Against the first pump (runs w1 to w4 below) the spread fell from 11 ps of sigma to 1.2 to 1.8 ps. The pump with 1:1 stacks but the first cascode-gate feeds read 5.73 ps at tt, 5.98 ps at ss, 3.81 ps at ff and 8.45 ps at ss and 0 C (sigma 2.38, 2.68, 1.90 and 3.54 ps, same command on commit 1b248ee), which is why the project row static_error_mismatch_cold exists (see the failure note "Pump: static error over the seeds twice the DC prediction").
+
+A closed loop with seed 9's shifts at ss (`make static-check SEED=9 BAND=6 CORNER=ss`, schematic, commit 1b248ee, 296 CPU s) locked at -6.115 ps against -5.977 ps composed on the same circuits, within 0.14 ps.
+
+Duty and spacing do not depend on the pump, so they read the same on both pumps. duty_high misses at ff (53.52% at seed 16, phase8) and duty_low at ss and 0 C (46.95% at seed 6, phase8, project row duty_low_cold). With sigmas of 0.7 to 1.0 points the 3% limits sit at about 3 sigma from the mean, short of the 4 sigma we design for (see the failure note "Mismatch bench: duty_high missed at ff with the whole macro drawn").
+
+The closing tap stays at least 21.3 mV above range_hi's trip point on every seed, 6.9 sigma or more of that margin's spread. The lock margin after the offsets is thinner, 7.8 to 11.5 mV at 2.6 to 3.3 sigma, at the seeds' set points for a 500 ps period.
+
+### Whole macro mismatched, first pump
 
 These runs draw every device of the macro by its name, on the circuits of commit 06658f9 with the bench of commit 1f3ff0c (schematic, three workers):
 

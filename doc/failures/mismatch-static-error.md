@@ -24,3 +24,5 @@ their share has not been measured apart.
 stacks do, and the reset overlap, which multiplies every current difference, needs to be as short
 as the switches allow ("Horvek architecture", section "Changes for mismatch and the kit's gate"). The
 bench now holds the worst seed to 8 ps at tt, ss and ff through the row static_error_mismatch.
+
+On the pump with 1:1 copy and nmos reference stacks, three-gate sources and the shorter detector reset, the worst seed read 5.73 ps at tt and 8.45 ps at ss and 0 C, and the mean's size plus 4 sigma 10.1 ps at tt. The cascode-gate feeds and self-cascode stacks then set most of the spread in pulsed operation (failure note "Pump: static error over the seeds twice the DC prediction"), and with them enlarged the worst seed reads 3.23 ps at tt, 3.91 ps at ss, 2.35 ps at ff and 4.24 ps at ss and 0 C, with mean plus 4 sigma at most 7.77 ps (doc/mismatch.md, runs x1 to x4).
