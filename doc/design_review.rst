@@ -11,7 +11,7 @@ differential control leg, the explicit band 0 load, stacked starving devices and
 bench) against the specification alone, and C10 to C19 from a second such reading of the plan as
 built for the corners. V1 to V12 come from a reading of the plan changed for the release (the
 logic in the transistor loop, the flow and noise benches, the model's reference start), L1 to
-L6 from a reading of the logic's retry of a failed search, and B1 to B5 from a reading of the nbias filter, all against the specification alone. Each line names the bench or run that covers the case now, or the
+L6 from a reading of the logic's retry of a failed search, and B1 to B5 from a reading of the nbias filter, all against the specification alone. G1 to G13 come from a review of the release candidate, which read the netlists, decks, logic and model and ran the pump over seeds, a fresh draw of the mismatch seeds and loops at crossings. G1, G2, G4, G6 and G10 are fixed below, and the others stay on the pending list. M1 to M9 come from a reading of the plan changed for mismatch and the kit's gate against the specification alone. Each line names the bench or run that covers the case now, or the
 pending row or key that will. A pending key is an entry of signoff/pending; ``horvek:spec:ROW`` is a specification row that is not met yet.
 
 .. list-table::
@@ -474,3 +474,113 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
      - minor
      - 40 kohm: the drop is 18.7 uV at ss and 10 uV at ff and 105 C, 0.02% of the fixed leg's current (hand runs with .op, schematic).
      - doc/failures on the nbias filter.
+   * - G1
+     - ``.ci/run`` on a clean clone with an empty HOME stopped at pytest: test_predict_band[0.8-7] sat on an exact tie (0.8 x 625 ps is the 500 ps period), and numpy 2.4.6 rounded the fitted line to 499.9999999999999 ps, so band 8 came back where 7 was expected.
+     - serious
+     - predict_band reads a prediction within 0.5 ps of the period as long, so a tie falls on one side whatever the rounding, and the seed's trials decide such a band. The case stays, with two more cases 0.44 ps and 0.94 ps under the period. .ci/run installs exact versions of its apt and pip packages (.ci/requirements.txt, dependencies pinned too).
+     - tests/test_mismatch.py::test_predict_band; ``.ci/run`` on a clean clone with an empty HOME.
+   * - G2
+     - The static phase error, an untrimmed row, was judged on nominal devices only. The pump's up and down currents differed by 9.3% sigma at tt over 20 seeds, and with a reset overlap of 40 to 55 ps the pump alone gave about 8 ps at the worst seed.
+     - serious
+     - The pump's copy stack and nmos reference are 1:1 with the output stacks, the sources are stacks of three 20 nm gates of 114 fins and the cascodes of two, the cascode-gate feeds and self-cascode stacks are eight to twelve gates at four times their fins, and the detector's reset path lost two inverters (overlap 34.2 ps at tt, 45.0 at ss, 27.7 at ff, from 54.5 at tt). The mismatch run draws delvtrand on every device of the macro, by seed and flat name, and composes each seed's static error from its line, detector, buffers and pump with vctrl held (doc/mismatch.md). The project row static_error_mismatch holds the worst seed to 8 ps at tt, ss and ff, and the bench prints mean, sigma and the mean's size plus 4 sigma. Over 20 seeds with every device of the macro drawn, the worst seed reads 3.23 ps at tt, 3.91 ps at ss, 2.35 ps at ff and 4.24 ps at ss and 0 C, and the mean's size plus 4 sigma 5.26, 7.10, 4.82 and 7.77 ps (doc/mismatch.md, runs x1 to x4, schematic, commit a6e2291). The first pump read -22.5 ps at tt, and the 1:1 pump with its first cascode-gate feeds 5.73 ps at tt and 8.45 ps at ss and 0 C (doc/failures on the pump's matching and on the pulsed spread). A closed loop with seed 9's shifts at ss locked at -6.12 ps against -5.98 ps composed on that pump.
+     - ``mismatch`` bench at tt, ss and ff, rows static_error_mismatch and (ss at 0 C) static_error_mismatch_cold; `make static-check` (one closed loop on a seed's shifts, outside CI).
+   * - G3
+     - The duty cycle over a fresh draw of 20 seeds missed duty_high at every corner, and the project's own seeds read 46.74% at ss and 0 C: the duty error adds up over the 18 starved inverters before tap 8.
+     - serious
+     - Not changed yet. With every device of the macro drawn by seed and name the mismatch bench prints the duty cycle's mean and sigma, and reads 53.52% at ff and 46.95% at ss and 0 C.
+     - ``mismatch`` bench; pending rows ``horvek:spec:duty_high`` and ``horvek:spec:duty_low_cold``.
+   * - G4
+     - 26 device lines had gates of 40, 80, 100 or 800 nm, which the kit's GATE design rules do not allow.
+     - serious
+     - Every gate is 20 nm. The beta-multiplier's core pair and mirror, the bias generator's fixed leg and half tails and the pump's reference sink are stacks of eight 20 nm gates (every mirror of nbias at the diode's depth), the pump's cascodes and self-cascode stacks and the sampler's keeper stacks of two, the start-up pull-ups stacks of one-fin gates, and the MOS decaps single 20 nm devices of five times the fins. Each stack node carries its junction areas and {cwire} (doc/junctions.md). Six slvt gates at the source of the beta-multiplier's 1:4 device bring its temperature and resistor dependence back to the 800 nm pair's (doc/failures on the stacked beta-multiplier).
+     - tests/test_junctions.py::test_every_gate_is_20n fails on any other length (tests/cases/junctions_gate_lengths.sp); every bench rerun on the stacks, rows met as before (delayline line_min 276.7, 320.3, 233.2 ps and line_max 998.4, 1042.6, 845.7 ps at tt, ss, ff, line_reaches_1g6_hot_low 642.3 ps, in the stacks' own runs recorded in doc/failures on the stacked beta-multiplier; every row again in the CI run).
+   * - G5
+     - The line's slow end over the seeds missed 625 ps on 7 of 20 seeds at ff, 105 C and 0.665 V and on 2 at ss with fast passives.
+     - serious
+     - Not changed yet. The 800 nm devices whose single draw overstated the bias's share are stacks of 20 nm gates now, each gate with its own draw.
+     - Pending key ``mismatch-range``.
+   * - G6
+     - The range comparators were never judged, no comparator offset was simulated, and the closing tap's 0.04 vdd margin over range_hi rested on a hand estimate. The pump bench measured preset settling against vctrl's own end value, so it could not fail.
+     - serious
+     - The comparator's input pair is 32 fins and its latch 8 (offset sigma about 5 mV at ss, 9.7 mV before). The divider bench's comp_works counts the comparator errors, read by the project row comparators_decide. The mismatch bench runs both comparators of every seed on the pump's ladder and prints their trip offsets, the closing tap's margin over range_hi's trip and the lock margin under it. The pump bench reads settling against the selected ladder tap itself, and the project row preset_settles holds it under the 6 ns interval (with the first 10k ladder and 8-fin switches put back it reads 6.02 ns at tt and fails). Over 20 seeds range_hi's offset sigma is 4.1 to 4.3 mV, and the closing tap stays at least 21.3 mV above range_hi's trip on every seed, 6.9 sigma or more of that margin's spread (doc/mismatch.md, runs x1 to x4).
+     - ``divider`` bench, row comparators_decide at tt, ss, ff and ss at 0 C; ``mismatch`` bench comparator figures; ``pump`` bench, row preset_settles. The lock margin at the worst reference stays open under ``comparator-lock-margin`` (M6).
+   * - G7
+     - SETTLE written while locked gates the lock detector, and restarts without a lock are never counted.
+     - serious
+     - Not changed yet.
+     - Pending key ``logic-cases``.
+   * - G8
+     - The rtl bench's negative cases pass on never-locked alone, the harmonic cases are refused before the loop closes, reset values are printed but not counted, a bring-up test asserts the slower band of an early release, and the tt fit is of an earlier line.
+     - moderate
+     - Not changed yet.
+     - Pending keys ``logic-cases`` and ``model-fit-tt``.
+   * - G9
+     - A range step while locked moves every phase by the opening error, and nothing measures or states it.
+     - moderate
+     - Not changed yet.
+     - Pending key ``range-step-excursion``.
+   * - G10
+     - The pump's bias is a self-biased cascode loop with no start-up device, and no bench ramped the supply with the pump in it.
+     - moderate
+     - Two pumps ride the bias bench's 1 us and 100 us supply ramps. The loop stayed dead after a 1 us ramp at ff and at ss and 0 C (0.02 to 0.1% of its current), so a start-up branch pulls vcp down while vbp says the loop is dead and lets go once the nmos reference conducts (doc/failures on the dead pump after a fast cold ramp).
+     - ``bias`` bench, row pump_starts at tt, ss, ff and ss at 0 C (up and down currents at 99.5 to 100% of their settled values by the end of each ramp).
+   * - G11
+     - The lock-time figure counts the sequencer, so a bandwidth five times lower would read the same.
+     - minor
+     - Not changed yet.
+     - Pending key ``lock-time-loop``.
+   * - G12
+     - The tuning plot reads the idle line's first edge, the loop deck drives its control inputs from zero-impedance sources, range_lo and range_hi are constrained on the wrong clock edge, and some notes are stale.
+     - minor
+     - Not changed yet. The stale pump and detector notes were rewritten with the new pump and detector.
+     - Pending key ``bench-fidelity``.
+   * - G13
+     - At ss with fast passives and cwire doubled the loop bench exits with no figure, because its settling cross-check compares the index of the first quiet cycle.
+     - moderate
+     - Not changed yet.
+     - Pending key ``bench-fidelity``.
+   * - M1
+     - The static error budget did not close at ss: a 52.7 ps overlap and the pump row's 5% nominal mismatch give 2.6 ps before any mismatch, and mean plus 4 sigma under 8 ps then needs dI/I sigma near 1%.
+     - serious
+     - The overlap is shorter (45.0 ps at ss) and the nominal static error is -0.47 ps at tt, -0.12 ps at ss and 0.53 ps at ff in the composition. The budget is held on the total over the seeds, printed as static_error_4sigma_ps. Over the seeds the mean's size plus 4 sigma reads 5.26 ps at tt, 7.10 ps at ss, 4.82 ps at ff and 7.77 ps at ss and 0 C (doc/mismatch.md, runs x1 to x4), so the total closes, with the least room at ss and 0 C.
+     - ``mismatch`` bench at tt, ss, ff and ss at 0 C, static_error_4sigma_ps.
+   * - M2
+     - A row on the worst of 20 seeds passes designs whose mean plus 4 sigma is far over 8 ps, and ignores the sign of the mean.
+     - moderate
+     - The bench prints the signed worst, the mean, the sample sigma and the mean's size plus 4 sigma (tests on a set with a negative mean and on both orders). The row stays on the worst seed, as the specification's figure is a largest error, and the 4-sigma figure is printed beside it.
+     - tests/test_mismatch.py static figure cases; ``mismatch`` bench.
+   * - M3
+     - The composition could count the buffers' delay mismatch that the loop cancels, and with vctrl held it leaves out any DC load on vctrl.
+     - moderate
+     - The composition reads the skew at buf0 and phase8, the detector's own inputs, as the loop bench does. The pump with its preset switches is in the run, so their leakage is in the charge. The comparators' hold switches and the control pair's gate are not. A closed loop with seed 9's shifts at ss locked at -6.115 ps against -5.977 ps composed, and with seed 15's at tt on the first pump at -22.12 ps against -22.47 ps (doc/mismatch.md).
+     - `make static-check` (closed loop with a seed's shifts on every device, outside CI) against the composed figure.
+   * - M4
+     - A shorter reset pulse can leave the pump short of its full current, and a detector bench that reads only pulse widths would not see the dead zone.
+     - moderate
+     - The pfd bench's case f drives real pumps at 0 and plus and minus 2 ps and reads the net charge over 2 ps of full current: 101 to 106% at every corner and at ss and 0 C and ff at 105 C and 0.665 V.
+     - ``pfd`` bench, project rows pfd_charge_gain_up and pfd_charge_gain_dn (90 to 110%) and pfd_reset_overlap (at most 50 ps).
+   * - M5
+     - With 8-fin inputs the comparator's offset sigma left the closing tap's 26.6 mV at 0.665 V at about 2.5 sigma, so a dead pump could read locked on some parts.
+     - serious
+     - Input pair 32 fins, latch 8, tail 16. range_hi's offset sigma over the seeds is 4.1 to 4.3 mV (mean -1.9 to -2.8 mV), so the mean's size plus 4 sigma is at most 20 mV against 26.6 mV, and the least margin on any seed is 21.3 mV.
+     - ``mismatch`` bench closing_margin figures at tt, ss, ff; doc/failures on the comparator offset.
+   * - M6
+     - The search can lock a band at 0.58 vdd plus the sense offset over the delay gain, which leaves a few mV to range_hi's trip once the comparator offset is counted, and the model has no comparator offset.
+     - moderate
+     - Not changed yet. With the 32-fin comparator the lock margin after the offsets is 7.8 to 11.5 mV at the seeds' set points, 2.6 to 3.3 sigma of its spread (doc/mismatch.md, runs x1 to x4).
+     - Pending key ``comparator-lock-margin``.
+   * - M7
+     - CI was near its CPU budget before the new benches, and 40-gate stacks would have added about 300 devices.
+     - serious
+     - Stacks of eight, not forty. The loop bench's jitter lead is 6 ns (20 before), the agreement run as long as the model needs to settle, and the doubled-wire lock row runs the loop without its ripple part. The mismatch bench over the whole macro costs 16 to 19 CPU-minutes a corner and runs four times in CI, so the run stays over 200 CPU-minutes; see the README's CPU table.
+     - CPU of the CI run, README section "CPU time"; pending key ``ci-cpu``.
+   * - M8
+     - The stack depth was chosen for current and start-up only, and the beta-multiplier's matching sets every stage's and the pump's current.
+     - moderate
+     - Depth eight at 128 fins for the diode gives 1024 fin-gates, above the 185 needed. The reference current's sigma over 20 seeds is 1.21% at tt, 1.01% at ss and 1.29% at ff (worst -2.8%), from a script run outside the tree on the beta-multiplier alone. With the bias generator drawn too the stage current's sigma is 6.0% at tt, most of it from the control pair and the fold.
+     - ``mismatch`` bench vctrl_min_frac and vctrl_max_frac (the seeds' set points); the line's ends over the seeds stay open under ``mismatch-range``.
+   * - M9
+     - The power margin was quoted from a stale figure.
+     - minor
+     - Measured after the change: 1.090 mW at tt with the final pump, 110 uW of margin (loop bench at tt, schematic, commit 324582a).
+     - ``loop`` bench power_mw at tt.
