@@ -195,8 +195,8 @@ wrdata bias_step.dat v(vbn) v(vbp)
 
 
 def ramp_start(longest: float) -> float:
-    """When the drive starts to move: one period in, or three where a slow band may lose its first edges."""
-    return 100e-12 + PERIOD + (2 * PERIOD if longest > 1.5 * PERIOD else 0.0)
+    """When the drive starts to move: one period in, or five where a slow band may lose its first edges."""
+    return 100e-12 + PERIOD + (4 * PERIOD if longest > 1.5 * PERIOD else 0.0)
 
 
 def ramp_deck(corner: Corner, band: int, temp: float, samples: int, longest: float, name: str) -> str:
@@ -204,8 +204,9 @@ def ramp_deck(corner: Corner, band: int, temp: float, samples: int, longest: flo
 
     The drive starts low enough that the first edges used, which see the ramp over their own
     flight, still average under the grid's low end, and ends high enough for the last ones. A
-    slow band can lose its first edges to the idle line, so there the ramp starts two periods
-    later and the run is two periods longer.
+    slow band can lose its first edges to the idle line, and its next ones still run on band loads
+    settling from the idle state, so there the ramp starts four periods later and the run is four
+    periods longer.
     """
     vdd = corner.vdd
     first = ramp_start(longest)
@@ -697,7 +698,7 @@ Cw_hi range_hi 0 {{cwire}}
 .control
 set wr_vecnames
 set wr_singlescale
-tran 2p {stop:g} 0 5p
+tran 0.5p {stop:g} 0 1p
 wrdata comp.dat v(clk_logic) v(range_lo) v(range_hi) v(vctrl_lo) v(vctrl_hi)
 .endc
 .end
