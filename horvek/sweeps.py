@@ -24,6 +24,10 @@ CONFIG = "signoff/horvek.toml"
 # the shortest bench of each block
 SHORT_BENCHES = ("delayline", "bias", "divider", "sense", "pump", "pfd")
 
+# Whole loops at the crossings where a margin is thinnest: with fast passives the delay gain is
+# lowest and the ripple jitter highest of any case run.
+LOOP_CROSSINGS = ("ss_fast_passives",)
+
 
 @dataclass(frozen=True)
 class Crossing:
@@ -490,8 +494,12 @@ def wire_report(results: list[Result], config: Config, commit: str, remake: str)
 
 # job lists
 
-def crossing_jobs(benches, crossings) -> list[Job]:
-    return [Job(bench, crossing.corner, crossing.at, crossing.name) for bench in benches for crossing in crossings]
+def crossing_jobs(benches, crossings, loops: bool = False) -> list[Job]:
+    jobs = [Job(bench, crossing.corner, crossing.at, crossing.name) for bench in benches for crossing in crossings]
+    if loops:
+        jobs += [Job("loop", crossing.corner, crossing.at, crossing.name)
+                 for crossing in crossings if crossing.name in LOOP_CROSSINGS]
+    return jobs
 
 
 def wire_benches(config: Config) -> list[str]:
@@ -566,7 +574,7 @@ def main(argv=None) -> int:
     if args.sweep == "crossings":
         benches = args.bench or list(SHORT_BENCHES)
         crossings = [crossing for crossing in CROSSINGS if not args.crossing or crossing.name in args.crossing]
-        jobs = crossing_jobs(benches, crossings)
+        jobs = crossing_jobs(benches, crossings, loops=not args.bench)
         out = args.out or args.root / "doc" / "crossings.md"
     else:
         benches = args.bench or wire_benches(config)

@@ -206,3 +206,11 @@ def test_garbled_or_missing_values_fail(tmp_path):
         sweeps.normal_results(config, ["delayline"], ["tt"], CASES / "sweeps_values_garbled.csv", "CI run")
     with pytest.raises(sweeps.FigureError):
         sweeps.normal_results(config, ["delayline"], ["tt"], tmp_path / "none.csv", "CI run")
+
+
+def test_crossings_add_the_loop_only_where_named():
+    jobs = sweeps.crossing_jobs(["delayline"], sweeps.CROSSINGS, loops=True)
+    loops = [job for job in jobs if job.bench == "loop"]
+    assert [(job.corner, job.at) for job in loops] == [("ss", ("res_scale=0.8", "cap_scale=0.9"))]
+    assert len(jobs) == len(sweeps.CROSSINGS) + 1
+    assert not [job for job in sweeps.crossing_jobs(["delayline"], sweeps.CROSSINGS) if job.bench == "loop"]

@@ -101,7 +101,7 @@ reasons, in signoff/pending, which `make test` prints.
 | `make test` | what CI runs: builds the harness, runs pytest, then `signoff run signoff/horvek.toml` whole, then prints signoff/pending |
 | `make build` | Verilates the logic and builds the model harness (build/model/horvek_harness) |
 | `make BENCH CORNER=ss` | one bench at one corner: delayline, bias, divider, sense, pump, pfd, tuning, harmonic, model, agreement, mismatch, noise |
-| `make crossings` | each block's shortest bench at the four crossings, in copies of the tree (JOBS at once), into doc/crossings.md |
+| `make crossings` | each block's shortest bench at the four crossings and the whole loop at ss with fast passives, in copies of the tree (JOBS at once), into doc/crossings.md |
 | `make wire2` | every bench with a row at tt, ss and ff with cwire doubled, into doc/wire_load.md |
 | `make rtl` | the logic's self-checking bench around the model and its reset test in Icarus |
 | `make flow` | the logic through the kit's stock OpenROAD flow, timed at the slow and fast corners (doc/flow.md) |
