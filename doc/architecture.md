@@ -160,12 +160,12 @@ As built, the pump's copy stack and nmos reference are 1:1 with the output stack
 
 - Every output phase, and buf0 for the detector, comes out of a set-reset latch in a new block, horvek_duty. Phase k is set by the rising edge of tap k and reset by the rising edge of the tap half a period later, so both of its edges come from rising tap edges and the rise and fall mismatch that adds up over the 18 starved inverters before tap 8 no longer reaches the duty cycle. What is left is the mismatch of four stages' rising delays and of the latch itself.
 - Taps 9 to 12 do not exist, so phases 5 to 8 are reset by taps 1 to 4 of the next reference cycle, which arrive half a period after taps 5 to 8 once the line is locked. The resets are: buf0 by tap 4, phase1 to phase3 by taps 5 to 7, phase4 by tap 8, phase5 to phase7 by taps 1 to 3 and phase8 by tap 4. Tap 0 sets buf0 only.
-- Each tap k (0 to 8) drives one edge detector, a NAND2 of tap k and the inverted tap k+1, taken from the first inverter of tap k+1's buffer. Its output pulses low from tap k's rise to tap k+1's rise, about D/8 wide for a line of delay D (62.5 ps locked at 2.0 GHz). The pulse of tap k goes to the set input of latch k and the reset input of the latch four taps back, so tap 4's pulse drives three latch inputs (latch 4's set, buf0's and phase8's resets), tap 0's one and the others two. Dummy latch inputs bring every pulse to three. A buffer input (real or dummy) is added on tap 9 for tap 8's edge detector, and stage 9 then drives the same load as every other stage.
-- The latch is two cross-coupled NAND2s and drives the existing phase buffer into 20 fF. Its set edge passes one NAND and its reset edge two, because a rising output from a rising tap needs an even number of inversions and a falling one an odd number. That skew, about one gate delay (1 to 2% of T at 2.0 GHz), is sized out in the latch and the phase buffer's first inverter at tt, and the residual is measured at every corner and at 1.6 and 2.4 GHz.
-- Before lock, with a line of delay D between T and 2 T, buf0 and phases 1 to 4 are high for D/2 and phases 5 to 8 for T - D/2 (D/2T and 1 - D/2T of the period). Each output's rising edge follows its tap's for every D except a multiple of 2 T, where a set and a reset pulse overlap. Both latch inputs low holds the output high, and the later release decides the state, so at a line of exactly 2 T a phase can lose edges. The harmonic read (s2, s3) does not depend on the latches.
-- The sense flops, the lock window pair and the divider stay on 50%-duty copies of the taps, so the decode of s2, s3, s5 and s8 over the search's 0.7 T to 2 T and the divider are unchanged: buf0s on tap 0 as before, and new phase-buffer copies sense2, sense3, sense5 and sense8 on taps 2, 3, 5 and 8. Taps 1, 4, 6, 7 and 9 carry a dummy buffer input. Every tap then drives one edge detector input and one buffer input. The edge detector's tap input is sized to present the same gate load as a buffer input, so each tap's load equals today's two buffer inputs and the line's range and gain do not move.
+- Each tap k (0 to 8) drives one edge detector, a NAND2 of tap k and the inverted tap k+1, taken from the first inverter of tap k+1's buffer. Its output pulses low from tap k's rise to tap k+1's rise, about D/8 wide for a line of delay D (62.5 ps locked at 2.0 GHz). The pulse of tap k sets latch k, which sits beside it, and drives the reset of the latch four taps back through a one-inverter reset driver, which drives the long reset wire (about four stage pitches, modelled as a multiple of the local wire load). Tap 4's pulse drives two reset drivers (buf0 and phase8), tap 0's none and the others one, and dummy driver inputs bring every pulse node to one set input and two driver inputs. A buffer input (real or dummy) is added on tap 9 for tap 8's edge detector, and stage 9 then drives the same load as every other stage.
+- The latch is an AOI21 with an inverter in its feedback (the output is low while the reset input is high or while the set input is high and the latch was low). Its set edge passes the detector NAND and the AOI's pmos, its reset edge the detector NAND, the reset driver, the wire and the AOI's nmos, one inversion more, because a rising output from a rising tap needs an even number of inversions and a falling one an odd number. That skew, about one gate delay and the wire (1 to 2% of T at 2.0 GHz), is sized out in the latch and the phase buffer's first inverter at tt, and the residual is measured at every corner and at 1.6 and 2.4 GHz. The latch drives the existing phase buffer into 20 fF.
+- Before lock the duty cycles differ. With a line of delay D between T and 1.6 T, buf0 and phases 1 to 4 are high for D/2 and phases 5 to 8 for T - D/2. Above 1.6 T the reset pulses of phases 5 to 8 (from the next cycle's taps 1 to 4) start before their own set pulses end, the latch is reset-dominant, and those phases are high for only T - D/2, a runt near 2 T that the buffer can swallow. Every output's rising edge still follows its tap's up to 2 T, and the detector, not yet armed during the search, and the sense copies do not depend on the latches. The phases are valid only while the logic reads locked, and the datasheet says so. In benches that start with the detector armed every latch starts reset, so that the first feedback edge is tap 8's.
+- The sense flops, the lock window pair and the divider stay on 50%-duty copies of the taps, so the decode of s2, s3, s5 and s8 over the search's 0.7 T to 2 T and the divider are unchanged: buf0s on tap 0 as before, and new phase-buffer copies sense2, sense3, sense5 and sense8 on taps 2, 3, 5 and 8. Taps 1, 4, 6, 7 and 9 carry a dummy buffer input. Every tap then drives one edge detector input and one buffer input. Today every tap already drives two buffer inputs (tap 0 buf0 and buf0s, taps 1 to 8 a phase buffer and a dummy buffer input), and the edge detector's tap input is sized to present the same gate load as the buffer input it replaces, so the tap load stays as it is and the line's range and gain do not move.
 - The detector still compares buf0 with phase8, both latch outputs now, so the loop aligns exactly the edges that the receivers get, and the static error contains the edge detectors and latches of taps 0 and 8. The sampler and window dummies leave buf0 and phases 1 to 7. sense8 carries the s8 flop, the early window and the late flop's data. buf0s carries the clock pins as before, and its 19 fF trim goes. A trim load on the lighter of sense8 and buf0s, sized by an open-loop probe at tt, ss and ff, keeps the lock window centred on the detector's lock point.
 - horvek_line gains the ports sense2, sense3, sense5 and sense8. The macro's ports do not change.
-- Budgets. Power: the nine edge detectors and latches, the four sense copies and the extra dummy add about 50 uW at tt and the removed trim saves about 20 uW, so the loop bench should read about 1.12 mW at tt (limit 1.2 mW). Static error: the latches' and edge detectors' mismatch adds well under 1 ps sigma, because their inputs see sharp edges. Duty: the spread over the seeds, printed with mean and sigma, must put 47% and 53% at 4 sigma or more from the mean at tt, ss, ff and ss at 0 C. CPU: about 110 devices more in every bench that holds the line, about 15% more CPU in the delay-line, mismatch, loop and agreement benches.
+- Budgets. Power: the nine edge detectors and latches, the four sense copies and the extra dummy add about 50 uW at tt and the removed trim saves about 20 uW, so the loop bench should read about 1.12 mW at tt (limit 1.2 mW). Static error: the latches' and edge detectors' mismatch adds well under 1 ps sigma, because their inputs see sharp edges. Duty: the spread over the seeds, printed with mean and sigma, must put 47% and 53% at 4 sigma or more from the mean at tt, ss, ff and ss at 0 C. A line that locks e off T moves phases 1 to 4 by +e/2T and phases 5 to 8 by -e/2T, 0.4 points for 4 ps at 2.0 GHz, so the mismatch bench reads each seed's duty at its own lock point, its set-point error plus its composed static error. CPU: about 110 devices more in every bench that holds the line, about 15% more CPU in the delay-line, mismatch, loop and agreement benches.
 - The mismatch bench and its static-error composition draw delvtrand on every new device by flat name, as on every other device of the macro.
 - The line's slow end is measured again over the 20 seeds at ff, 105 C, 0.665 V and at ss with fast passives (resistors 0.8, capacitors 0.9 times), on the stacked bias (`make mismatch-range`). The first run drew 15 mV/sqrt(nfin) on each 800 nm device as on a 20 nm one. If a seed still misses 625 ps, band 3's load grows until the worst seed meets it with margin, and the delay-line bench checks that the fast end stays under 416.7 ps at ss. Each crossing at which a seed missed becomes a project row in CI on the range mode's worst seed.
