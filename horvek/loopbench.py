@@ -35,9 +35,10 @@ RIPPLE = True
 # Jitter is read over one ripple period after a lead-in, because the loop's answer to the
 # ripple's onset lifts the first trough of the time-interval error. In this bench's run at ss
 # (band 6, the slowest loop) a period starting 0 to 2 ns after the onset read 5.41 to 5.75 ps
-# pk-pk, one starting 3.5 to 13.5 ns 6.16 ps and one starting 15 to 20 ns 5.92 ps. The 6 ns lead
-# is clear of the low readings, and the rest of the onset makes it read up to 4% high at ss.
-RIPPLE_LEAD = 6e-9
+# pk-pk, one starting 3.5 to 13.5 ns 6.16 ps and one starting 15 to 20 ns 5.92 ps. On the runs
+# with a 6 ns lead every lead from 3.5 ns on read the same at tt, ss and ff, so 4 ns keeps half a
+# nanosecond clear of the low readings. The rest of the onset makes it read up to 4% high at ss.
+RIPPLE_LEAD = 4e-9
 RIPPLE_TIME = 1 / 50e6
 
 # The loop has settled once its error has moved less than SETTLE_STEP_PS a cycle for
