@@ -740,6 +740,9 @@ class Blocks:
     filter_c: float = 0.0
     check: float = 0.0
     settle: float = 0.0
+    # bands with tables at the corner's own temperature, and a way to ramp one more into them
+    bands: list = field(default_factory=lambda: list(range(16)))
+    ramp_more: object = None
 
 
 class LineQueue:
@@ -788,12 +791,29 @@ class LineQueue:
 
 
 def search_band(table: np.ndarray, period: float) -> int:
-    """The band the logic keeps: the slowest one that still reads short at the search tap."""
+    """The band the logic keeps: the slowest one that still reads short at the search tap, of the bands with a table."""
     column = int(np.flatnonzero(np.isclose(GRID, SEARCH_TAP))[0])
     short = [band for band in range(16) if table[band, column] < period]
     if not short:
         raise SimulationError(f"no band reads short at the search tap for a period of {period * 1e12:.1f} ps")
     return max(short)
+
+
+def searched_bands(reads_short) -> list[int]:
+    """The bands a four-step search tries, in order; reads_short(band) runs one and says if it is shorter than T.
+
+    Band 0 is run last when every trial reads long, so the band the search keeps always has a run.
+    """
+    band, tried = 0, []
+    for bit in (3, 2, 1, 0):
+        trial = band | 1 << bit
+        tried.append(trial)
+        if reads_short(trial):
+            band = trial
+    if band == 0:
+        tried.append(0)
+        reads_short(0)
+    return tried
 
 
 def crossing(curve: np.ndarray, period: float) -> float:
@@ -824,26 +844,38 @@ def scaled_table(own: np.ndarray, measured: dict) -> np.ndarray:
     return table
 
 
-def characterise(corner: Corner, others: bool = True) -> Blocks:
-    """Fits every block at the corner. Without others the delay tables are at the corner's own temperature only."""
+def characterise(corner: Corner, others: bool = True, search_only: bool = False) -> Blocks:
+    """Fits every block at the corner. Without others the delay tables are at the corner's own temperature only.
+
+    With search_only the line is ramped only in the bands that the search tries at 2.0 GHz, in the
+    order it tries them, for a run of the model at 2.0 GHz alone.
+    """
     blocks = Blocks(corner, filter_c=filter_capacitor(corner))
-    temperatures = corner.temperatures(others)
+    temperatures = corner.temperatures(others and not search_only)
     queue = LineQueue(corner, temperatures)
     bias = {}
     folders = [corner.folder / f"worker{index}" for index in range(2)]
+    column = int(np.flatnonzero(np.isclose(GRID, SEARCH_TAP))[0])
+
+    def line_job(folder, band, temp):
+        samples = SAMPLES_OWN if temp == corner.temp else SAMPLES_OTHER
+        estimate = queue.estimate(band, temp)
+        run = line_run(corner, folder, band, temp, samples, estimate, bias[temp])
+        queue.record(run, estimate, samples)
+        blocks.runs[(band, temp)] = run
+        return run
 
     def line_jobs(folder):
         while (job := queue.take()) is not None:
-            band, temp = job
-            samples = SAMPLES_OWN if temp == corner.temp else SAMPLES_OTHER
             try:
-                estimate = queue.estimate(band, temp)
-                run = line_run(corner, folder, band, temp, samples, estimate, bias[temp])
+                line_job(folder, *job)
             except Exception:
                 queue.cancel()
                 raise
-            queue.record(run, estimate, samples)
-            blocks.runs[job] = run
+
+    def search_jobs(folder):
+        # each trial is read at the provisional bias weight, as the full fit picks its band below
+        searched_bands(lambda band: fit_table(line_job(folder, band, corner.temp), 0.42)[column] < PERIOD)
 
     def first(folder):
         blocks.pump = pump_tables(corner, folder)
@@ -855,17 +887,29 @@ def characterise(corner: Corner, others: bool = True) -> Blocks:
         blocks.sense = sense_path(corner, folder)
         line_jobs(folder)
 
+    def other_blocks(folder):
+        first(folder)
+        second(folder)
+
     for temp in temperatures:
         bias[temp] = bias_map(corner, folders[1], temp)
+    if search_only:
+        queue.cancel()
+        work = [(search_jobs, folders[0]), (other_blocks, folders[1])]
+    else:
+        work = [(first, folders[0]), (second, folders[1])]
     with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = [pool.submit(first, folders[0]), pool.submit(second, folders[1])]
+        jobs = [pool.submit(task, folder) for task, folder in work]
         for job in jobs:
             job.result()
+    blocks.bands = sorted(band for band, temp in blocks.runs if temp == corner.temp)
 
     # Calibrate the bias weight once a temperature, with vctrl held where the band the search
     # keeps at 2.0 GHz reaches T at the corner's own temperature, and check the corner's table
     # at the search tap. At the other temperatures the nearest band that was run stands in.
-    provisional = np.array([fit_table(blocks.runs[(band, corner.temp)], 0.42) for band in range(16)])
+    provisional = np.full((16, GRID.size), np.nan)
+    for line in blocks.bands:
+        provisional[line] = fit_table(blocks.runs[(line, corner.temp)], 0.42)
     band = search_band(provisional, PERIOD)
     point = crossing(provisional[band], PERIOD)
     nearest = min(TEMPERATURE_BANDS, key=lambda line: abs(line - band))
@@ -882,16 +926,28 @@ def characterise(corner: Corner, others: bool = True) -> Blocks:
     for (temp, line, fraction), target in zip(holds[:-1], delays[:-1]):
         weight = bias_weight(blocks.runs[(line, temp)], fraction, target)
         blocks.weights[temp] = (weight, line, fraction, target)
-    own = np.array([fit_table(blocks.runs[(line, corner.temp)], blocks.weights[corner.temp][0]) for line in range(16)])
+    own = np.full((16, GRID.size), np.nan)
+    for line in blocks.bands:
+        own[line] = fit_table(blocks.runs[(line, corner.temp)], blocks.weights[corner.temp][0])
     blocks.tables[corner.temp] = own
     for temp in temperatures:
         if temp != corner.temp:
             weight = blocks.weights[temp][0]
             measured = {line: fit_table(blocks.runs[(line, temp)], weight) for line in TEMPERATURE_BANDS}
             blocks.tables[temp] = scaled_table(own, measured)
-    column = int(np.flatnonzero(np.isclose(GRID, SEARCH_TAP))[0])
     blocks.check = float(blocks.tables[corner.temp][band, column] - delays[-1])
     blocks.settle = bias_settling(corner, folders[0], bias[corner.temp], blocks.weights[corner.temp][0], point)
+
+    def ramp_more(line):
+        """Ramps one band more at the corner's own temperature, for a model that reads a band the search skipped."""
+        if line in blocks.bands:
+            raise SimulationError(f"band {line} already has a table")
+        run = line_job(folders[0], line, corner.temp)
+        blocks.tables[corner.temp][line] = fit_table(run, blocks.weights[corner.temp][0])
+        blocks.bands = sorted(blocks.bands + [line])
+
+    if search_only:
+        blocks.ramp_more = ramp_more
     return blocks
 
 
@@ -918,8 +974,10 @@ def parameter_text(blocks: Blocks, origin: str) -> str:
              f"comp_hi {blocks.thresholds['comp_hi']:.6g}",
              f"ladder {numbers(blocks.pump['ladder'])}",
              f"vgrid {numbers(GRID * vdd)}"]
+    if len(blocks.bands) < 16:
+        lines.append(f"bands {' '.join(str(band) for band in blocks.bands)}")
     for temp in sorted(blocks.tables):
-        for band in range(16):
+        for band in blocks.bands:
             lines.append(f"delay {temp:g} {band} {numbers(blocks.tables[temp][band])}")
     lines += [f"pgrid {numbers(GRID * vdd)}",
               f"iup {numbers(blocks.pump['iup'])}",
@@ -960,10 +1018,10 @@ SETTLED_TAIL = 50
 FREQUENCIES = (1.6e9, 1.8e9, 2.0e9, 2.2e9, 2.4e9)
 
 
-def model_figures(params: Path, folder: Path) -> dict:
+def model_figures(params: Path, folder: Path, frequencies=FREQUENCIES) -> dict:
     """Lock from reset and the closed-loop bandwidth at each reference frequency."""
     figures = {}
-    for frequency in FREQUENCIES:
+    for frequency in frequencies:
         tag = f"{frequency / 1e6:.0f}"
         trace = folder / f"reset_{tag}.csv"
         printed = harness(params, *mode_args(frequency), "--cycles", 1500, "--from-reset", trace=trace)
@@ -1040,12 +1098,27 @@ def cpu_seconds() -> float:
                for part in ("ru_utime", "ru_stime"))
 
 
-def model_bench(corner: Corner, others: bool = True) -> tuple[Blocks, Path, dict]:
-    blocks = characterise(corner, others)
+def model_bench(corner: Corner, others: bool = True, search_only: bool = False) -> tuple[Blocks, Path, dict]:
+    """The model bench's fit and figures. With search_only the fit has the searched bands alone and the model runs at 2.0 GHz."""
+    blocks = characterise(corner, others, search_only)
     params = corner.folder / f"params_{corner.name}.txt"
-    params.write_text(parameter_text(blocks, f"model bench at {corner.name}; 'signoff sim signoff/horvek.toml model "
-                                              f"--corner {corner.name}' writes it into the run folder"))
-    figures = model_figures(params, corner.folder / "model")
+    bench = "agreement" if search_only else "model"
+    origin = (f"{bench} bench at {corner.name}; 'signoff sim signoff/horvek.toml {bench} --corner {corner.name}' "
+              f"writes it into the run folder")
+
+    # A model that reads a band the search did not try gets that band ramped, and runs again
+    while True:
+        params.write_text(parameter_text(blocks, origin))
+        try:
+            figures = model_figures(params, corner.folder / "model", (2.0e9,) if search_only else FREQUENCIES)
+            break
+        except SimulationError as error:
+            wanted = re.search(r"no delay table for band (\d+)", str(error))
+            if wanted is None or blocks.ramp_more is None:
+                raise
+            blocks.ramp_more(int(wanted.group(1)))
+    if search_only:
+        report({"fit_bands": len(blocks.bands)})
     if not figures:
         raise SimulationError("the model locks at none of the reference frequencies")
     for name, frequency in (("lock_cycles", 2.0e9), ("lock_cycles_1600", 1.6e9), ("lock_cycles_2400", 2.4e9)):
@@ -1053,9 +1126,10 @@ def model_bench(corner: Corner, others: bool = True) -> tuple[Blocks, Path, dict
             report({name: figures[frequency]["lock"]})
     if 2.0e9 in figures:
         report({"bandwidth_mhz": figures[2.0e9]["bandwidth"] / 1e6})
-    report({"bandwidth_min_mhz": min(item["bandwidth"] for item in figures.values()) / 1e6,
-            "bandwidth_max_mhz": max(item["bandwidth"] for item in figures.values()) / 1e6,
-            "bandwidth_frequencies": len(figures)})
+    if not search_only:
+        report({"bandwidth_min_mhz": min(item["bandwidth"] for item in figures.values()) / 1e6,
+                "bandwidth_max_mhz": max(item["bandwidth"] for item in figures.values()) / 1e6,
+                "bandwidth_frequencies": len(figures)})
     for frequency, item in figures.items():
         report({f"band_{frequency / 1e6:.0f}": item["band"],
                 f"bandwidth_{frequency / 1e6:.0f}_mhz": item["bandwidth"] / 1e6})
@@ -1151,7 +1225,7 @@ def transistor_errors(corner: Corner, folder: Path, band: int, period: float,
 
 
 def agreement_bench(corner: Corner) -> None:
-    blocks, params, figures = model_bench(corner, others=False)
+    blocks, params, figures = model_bench(corner, others=False, search_only=True)
     band = figures[2.0e9]["band"]
     tap = blocks.pump["ladder"][SEARCH_LEVEL]
     probe = corner.folder / "model" / "search_tap.csv"

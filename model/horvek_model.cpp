@@ -4,6 +4,8 @@
 #include <algorithm>
 #include <cmath>
 #include <limits>
+#include <stdexcept>
+#include <string>
 
 namespace horvek {
 
@@ -17,6 +19,8 @@ Loop::Loop(const Params& params) : temperature(params.temp), period(params.perio
 
 double Loop::delay_at(int band, double v, double temp) const {
     const auto& tables = params_.delay;
+    if (band < 0 || band >= kBands || tables.begin()->second[band].empty())
+        throw std::runtime_error("no delay table for band " + std::to_string(band));
     auto above = tables.lower_bound(temp);
     if (above == tables.end()) return interpolate(params_.vgrid, std::prev(above)->second[band], v);
     if (above == tables.begin() || above->first == temp) return interpolate(params_.vgrid, above->second[band], v);

@@ -98,6 +98,7 @@ Params read_params(const std::string& path) {
     std::vector<const Line*> delay_lines;
     const Line* iup_line = nullptr;
     const Line* idn_line = nullptr;
+    const Line* bands_line = nullptr;
     const std::set<std::string> scalars = {"vdd", "temp", "filter_c", "reset_pulse", "sense_offset", "window_early",
                                            "window_late", "comp_lo", "comp_hi", "period", "bias_tau"};
 
@@ -138,6 +139,8 @@ Params read_params(const std::string& path) {
             idn_line = &line;
         } else if (line.key == "delay") {
             delay_lines.push_back(&line);
+        } else if (line.key == "bands") {
+            bands_line = &line;
         } else {
             reader.fail(line.number, "unknown key '" + line.key + "'");
         }
@@ -158,7 +161,23 @@ Params read_params(const std::string& path) {
     for (double current : params.idn)
         if (current <= 0) reader.fail(idn_line->number, "idn must be positive");
 
-    // delay tables, every band at every temperature
+    // bands with tables
+    std::vector<bool> listed(kBands, bands_line == nullptr);
+    if (bands_line) {
+        for (double value : reader.numbers(*bands_line, 0)) {
+            int band = static_cast<int>(value);
+            if (band != value || band < 0 || band >= kBands) reader.fail(bands_line->number, "band must be 0 to 15");
+            if (!params.bands.empty() && band <= params.bands.back())
+                reader.fail(bands_line->number, "bands must be listed once each, in ascending order");
+            params.bands.push_back(band);
+            listed[band] = true;
+        }
+        if (params.bands.empty()) reader.fail(bands_line->number, "bands needs at least one band");
+    } else {
+        for (int band = 0; band < kBands; ++band) params.bands.push_back(band);
+    }
+
+    // delay tables, every listed band at every temperature
     std::map<double, std::vector<bool>> filled;
     for (const Line* line : delay_lines) {
         if (line->words.size() != params.vgrid.size() + 2)
@@ -173,6 +192,7 @@ Params read_params(const std::string& path) {
             table.assign(kBands, {});
             done.assign(kBands, false);
         }
+        if (!listed[band]) reader.fail(line->number, "delay line for a band that the bands line leaves out");
         if (done[band]) reader.fail(line->number, "second delay line for this temperature and band");
         table[band] = reader.numbers(*line, 2);
         for (double delay : table[band])
@@ -181,7 +201,7 @@ Params read_params(const std::string& path) {
     }
     for (const auto& [temperature, done] : filled)
         for (int band = 0; band < kBands; ++band)
-            if (!done[band]) {
+            if (listed[band] && !done[band]) {
                 std::ostringstream what;
                 what << "no delay line for band " << band << " at " << temperature << " C";
                 reader.fail(0, what.str());

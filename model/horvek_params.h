@@ -23,8 +23,10 @@ struct Params {
     double comp_hi = 0;
     std::array<double, 4> ladder{};
     std::vector<double> vgrid;
-    // delay[temperature][band][vgrid index], seconds
+    // delay[temperature][band][vgrid index], seconds; a band left out of a partial file is empty
     std::map<double, std::vector<std::vector<double>>> delay;
+    // bands with delay tables: all of them, unless the file's 'bands' line names fewer
+    std::vector<int> bands;
     std::vector<double> pgrid;
     std::vector<double> iup;
     std::vector<double> idn;

@@ -115,8 +115,147 @@ def test_bad_parameter_file_fails(harness, name, message):
     assert message in done.stderr
 
 
+@pytest.mark.parametrize("name, message", [
+    ("model_partial_extra.txt", "delay line for a band that the bands line leaves out"),
+    ("model_partial_missing.txt", "no delay line for band 6 at 25 C"),
+    ("model_partial_order.txt", "bands must be listed once each, in ascending order"),
+])
+def test_bad_partial_parameter_file_fails(harness, name, message):
+    done = run(harness, "--params", CASES / name, "--open", 5, 0.35)
+    assert done.returncode != 0
+    assert message in done.stderr
+
+
+def test_partial_file_runs_its_own_bands(harness, tmp_path):
+    partial = CASES / "model_partial.txt"
+    done = run(harness, "--params", partial, "--query-vctrl", 6, 560e-12)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["vctrl"] == pytest.approx(0.34, abs=1e-6)
+    assert trace(harness, tmp_path, partial, 5, 0.36) == trace(harness, tmp_path, LINEAR, 5, 0.36)
+
+
+def test_partial_file_refuses_a_band_it_leaves_out(harness):
+    done = run(harness, "--params", CASES / "model_partial.txt", "--open", 7, 0.35)
+    assert done.returncode != 0
+    assert "no delay table for band 7" in done.stderr
+
+
 def test_unknown_option_fails(harness):
     assert run(harness, "--params", LINEAR, "--from-rest").returncode != 0
+
+
+# the agreement bench's fit: the bands the search tries, and the one it keeps
+
+# band b is 300 + 40 b ps at the search tap, so band 5 reads exactly T at 500 ps, which is not short
+@pytest.mark.parametrize("period_ps, tried, kept", [(500, [8, 4, 6, 5], 4), (501, [8, 4, 6, 5], 5),
+                                                    (2000, [8, 12, 14, 15], 15), (320, [8, 4, 2, 1, 0], 0)])
+def test_searched_bands_follow_the_search(period_ps, tried, kept):
+    delays = (300 + 40 * np.arange(16)) * 1e-12
+    run = []
+
+    def reads_short(band):
+        run.append(band)
+        return delays[band] < period_ps * 1e-12
+
+    assert characterise.searched_bands(reads_short) == tried
+    assert run == tried
+    column = int(np.flatnonzero(np.isclose(characterise.GRID, characterise.SEARCH_TAP))[0])
+    table = np.full((16, characterise.GRID.size), np.nan)
+    table[tried, column] = delays[tried]
+    if kept == 0 and delays[0] >= period_ps * 1e-12:
+        with pytest.raises(characterise.SimulationError):
+            characterise.search_band(table, period_ps * 1e-12)
+    else:
+        assert characterise.search_band(table, period_ps * 1e-12) == kept
+
+
+def test_partial_fit_writes_only_its_bands(harness, tmp_path):
+    grid = characterise.GRID
+    corner = characterise.Corner("tt", 0.7, 25.0, tmp_path / "h", tmp_path / "n", tmp_path, 1.0)
+    table = np.full((16, grid.size), np.nan)
+    bands = [8, 9, 10, 12]
+    for band in bands:
+        table[band] = (300 + 40 * band - 500 * (grid - 0.5)) * 1e-12
+    blocks = characterise.Blocks(corner, tables={25.0: table}, bands=bands, reset=40e-12, filter_c=340e-15,
+                                 settle=0.5e-9, pump={"iup": np.full(grid.size, 50e-6), "idn": np.full(grid.size, 50e-6),
+                                                      "ladder": [0.28, 0.35, 0.448, 0.406]},
+                                 sense={"sense_offset": 8e-12, "window_early": 40e-12, "window_late": 40e-12},
+                                 thresholds={"comp_lo": 0.28, "comp_hi": 0.42})
+    params = tmp_path / "params.txt"
+    params.write_text(characterise.parameter_text(blocks, "test"))
+    lines = params.read_text().splitlines()
+    assert "bands 8 9 10 12" in lines
+    assert [int(line.split()[2]) for line in lines if line.startswith("delay ")] == bands
+    # band 8 is 620 ps at 0.5 vdd and falls 0.5 ps/mV
+    done = run(harness, "--params", params, "--query-vctrl", 8, 620e-12)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["vctrl"] == pytest.approx(0.35, abs=1e-4)
+    assert run(harness, "--params", params, "--query-vctrl", 11, 620e-12).returncode != 0
+
+
+def test_agreement_fit_ramps_a_band_the_model_asks_for(tmp_path, monkeypatch):
+    corner = characterise.Corner("tt", 0.7, 25.0, tmp_path / "h", tmp_path / "n", tmp_path, 1.0)
+    blocks = characterise.Blocks(corner, bands=[8, 9, 10, 12])
+    ramped, runs = [], []
+
+    def ramp_more(band):
+        ramped.append(band)
+        blocks.bands = sorted(blocks.bands + [band])
+
+    blocks.ramp_more = ramp_more
+
+    def figures(params, folder, frequencies):
+        runs.append(list(blocks.bands))
+        if 11 not in blocks.bands:
+            raise characterise.SimulationError("horvek_harness exited 2: horvek_harness: no delay table for band 11")
+        return {}
+
+    monkeypatch.setattr(characterise, "characterise", lambda *arguments: blocks)
+    monkeypatch.setattr(characterise, "parameter_text", lambda *arguments: "")
+    monkeypatch.setattr(characterise, "model_figures", figures)
+    with pytest.raises(characterise.SimulationError, match="locks at none"):
+        characterise.model_bench(corner, others=False, search_only=True)
+    assert ramped == [11]
+    assert runs == [[8, 9, 10, 12], [8, 9, 10, 11, 12]]
+
+
+def test_full_fit_does_not_ramp_more(tmp_path, monkeypatch):
+    corner = characterise.Corner("tt", 0.7, 25.0, tmp_path / "h", tmp_path / "n", tmp_path, 1.0)
+    blocks = characterise.Blocks(corner)
+
+    def figures(params, folder, frequencies):
+        raise characterise.SimulationError("horvek_harness: no delay table for band 11")
+
+    monkeypatch.setattr(characterise, "characterise", lambda *arguments: blocks)
+    monkeypatch.setattr(characterise, "parameter_text", lambda *arguments: "")
+    monkeypatch.setattr(characterise, "model_figures", figures)
+    with pytest.raises(characterise.SimulationError, match="band 11"):
+        characterise.model_bench(corner)
+
+
+def delay_tables(path):
+    return {int(line.split()[2]): np.array([float(word) for word in line.split()[3:]])
+            for line in path.read_text().splitlines() if line.startswith("delay ")}
+
+
+def test_agreement_with_the_searched_bands_against_the_full_fit_at_tt(harness, tmp_path):
+    # both agreement runs at tt read 16.383%; the search fit must stay within 0.25 points
+    rows = np.loadtxt(CASES / "agreement_fit_pair_tt.csv", delimiter=",", skiprows=2)
+    full = measure.step_difference(rows[:, 1], rows[:, 2], 25e-12, 8)
+    search = measure.step_difference(rows[:, 3], rows[:, 4], 25e-12, 8)
+    assert full == pytest.approx(16.383, abs=0.002)
+    assert search == pytest.approx(full, abs=0.25)
+
+    # the searched bands' tables are the full fit's, and the model at 2.0 GHz needs no other band
+    partial = CASES / "agreement_params_search_tt.txt"
+    whole = delay_tables(CASES / "agreement_params_full_tt.txt")
+    tables = delay_tables(partial)
+    assert sorted(tables) == [8, 9, 10, 12]
+    for band, table in tables.items():
+        assert np.max(np.abs(table - whole[band])) < 0.1e-12
+    done = run(harness, "--params", partial, "--freq-ghz", 2.0, "--cycles", 1500, "--from-reset")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["band"] == 8
 
 
 # tables at another temperature, scaled from the corner's own
