@@ -366,8 +366,8 @@ def test_ripple_jitter_reads_a_full_period():
 
 
 def test_ripple_jitter_lead_outlasts_the_onset():
-    # an onset term twice the ripple, decaying five times over the lead
-    edges, start = ripple_edges(3.0, onset_ps=6.0, tau_ns=loopbench.RIPPLE_LEAD * 1e9 / 5)
+    # an onset term three times the ripple's amplitude, decaying five times over the lead
+    edges, start = ripple_edges(3.0, onset_ps=9.0, tau_ns=loopbench.RIPPLE_LEAD * 1e9 / 5)
     assert loopbench.ripple_jitter(edges, start, lead=0.0) > 8e-12
     assert loopbench.ripple_jitter(edges, start) == pytest.approx(6.0e-12, abs=0.2e-12)
 
@@ -400,6 +400,21 @@ def test_ripple_lead_against_the_long_lead_at_ss():
     short = loopbench.ripple_jitter(edges, start)
     assert long <= short <= 1.05 * long
     assert loopbench.ripple_jitter(edges, start, lead=0.0) < 0.95 * long
+
+
+# the 4 ns lead against the runs with a 6 ns lead; the short run at tt read 3.438 ps
+@pytest.mark.parametrize("corner, long_ps", [("tt", 3.438), ("ss", 6.055), ("ff", 2.778)])
+def test_ripple_lead_against_the_6ns_runs(corner, long_ps):
+    edges, start = recorded_ripple(f"loop_ripple_edges_6ns_{corner}.txt")
+    long = loopbench.ripple_jitter(edges, start, lead=6e-9)
+    assert long == pytest.approx(long_ps * 1e-12, abs=0.001e-12)
+    short = loopbench.ripple_jitter(edges, start)
+    assert short == pytest.approx(long, rel=0.01)
+    if corner == "tt":
+        assert short == pytest.approx(3.438e-12, abs=0.001e-12)
+    # a lead of 2 ns still reads the onset low at ss
+    if corner == "ss":
+        assert loopbench.ripple_jitter(edges, start, lead=2e-9) < 0.95 * long
 
 
 def test_lock_only_run_stops_after_the_static_window(tmp_path, monkeypatch):
