@@ -238,14 +238,17 @@ def delay_tables(path):
             for line in path.read_text().splitlines() if line.startswith("delay ")}
 
 
-def test_agreement_with_the_searched_bands_against_the_full_fit_at_tt(harness, tmp_path):
-    # both agreement runs at tt read 16.383%; the search fit must stay within 0.25 points
-    rows = np.loadtxt(CASES / "agreement_fit_pair_tt.csv", delimiter=",", skiprows=2)
+# both agreement runs read 16.383% at tt and 9.136% at ss; the search fit must stay within 0.25 points
+@pytest.mark.parametrize("corner, expected", [("tt", 16.383), ("ss", 9.136)])
+def test_agreement_with_the_searched_bands_against_the_full_fit(corner, expected):
+    rows = np.loadtxt(CASES / f"agreement_fit_pair_{corner}.csv", delimiter=",", skiprows=2)
     full = measure.step_difference(rows[:, 1], rows[:, 2], 25e-12, 8)
     search = measure.step_difference(rows[:, 3], rows[:, 4], 25e-12, 8)
-    assert full == pytest.approx(16.383, abs=0.002)
+    assert full == pytest.approx(expected, abs=0.002)
     assert search == pytest.approx(full, abs=0.25)
 
+
+def test_searched_bands_at_tt_against_the_full_fit(harness):
     # the searched bands' tables are the full fit's, and the model at 2.0 GHz needs no other band
     partial = CASES / "agreement_params_search_tt.txt"
     whole = delay_tables(CASES / "agreement_params_full_tt.txt")

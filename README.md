@@ -140,19 +140,20 @@ tests, and matplotlib draws the plots. .ci/run installs exact versions of the pa
 
 Each bench runs one ngspice thread a run; the model and agreement benches run two workers and
 the mismatch bench four. CPU times of one corner, as the benches print them (cpu_s) in the CI run
-of commit 12e12de, where every core was busy:
+of commit c670a91, where every core was busy:
 
 | Bench | CPU a corner | Budget in the plan |
 |---|---|---|
-| loop (two runs at ss in CI: normal and doubled wire) | 18.2 to 19.5 min | 15 min |
-| agreement (characterisation, model, transistor run) | 14.9 to 15.9 min | 12 min |
-| mismatch (20 seeds; a second run at ss and 0 C) | 9.5 to 11.3 min | 10 min |
-| model (characterisation and model) | 7.3 to 7.6 min | 6 min |
-| noise (operating point, kicks, .noise) | 3.3 to 3.6 min | 4 min |
-| flow (no corners) | 13.9 min | 8 min |
-| rtl (build, 29 cases, Icarus reset test) | about 1 min | 2 min |
+| mismatch (20 seeds; a second run at ss and 0 C) | 17.9 to 21.5 min | 20 min |
+| loop (and loop_lock at ss with doubled wire, 5.2 min) | 10.6 to 11.4 min | 15 min |
+| agreement (fit, model, transistor run) | 9.7 min at tt | 12 min |
+| model (fit and model) | 5.7 min at tt | 6 min |
+| noise (operating point, kicks, .noise) | 2.6 to 2.8 min | 4 min |
+| flow (no corners) | 6.8 min | 8 min |
 
-The loop bench with the RTL in the loop (`make loop-logic`) takes 2.5 to 2.9 times the CPU of the
-CI loop bench, which is why CI does not run it. The whole CI run took 63 minutes (the specification rows 2808 s, the faults 830 s) of wall time on 8
-cores, against the 30 minutes that the plan aims at; the loop bench and the flow with its planted
-slip are the long poles.
+The deck benches print no CPU. Run alone at tt on commit 21c4f92 (`signoff sim -j 1`), the
+delayline and pfd benches take 2 min each and the others under 1 min. The whole run took 245 CPU minutes and 37 minutes of wall time on 8 cores, against 200 CPU
+minutes so that a 2-core machine finishes within CI's two hours. The failure note "CI: the whole
+run over its CPU budget" splits that time by bench, corner and fault, and lists the cuts made since
+and those still open. The loop bench with the RTL in the loop (`make loop-logic`) takes 2.5 to 2.9
+times the CPU of the CI loop bench, which is why CI does not run it.

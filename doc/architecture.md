@@ -101,23 +101,26 @@ signoff/horvek.toml is one configuration of kind models that includes the locked
 | Bench | Kind | Figures | CPU a corner |
 |---|---|---|---|
 | delayline | deck, running line | line_min_ps, line_max_ps, overlap_min_pct over 0.4 to 0.6 vdd | 5 min |
+| line_slow_end | deck, running line, band 15 at 0.4 vdd by the delayline bench's rule | line_max_ps, for the row at ff, 105 C and 0.665 V | 10 s |
 | mismatch | command, 20 seeds, delvtrand sigma 15 mV/sqrt(nfin) on every device of the macro, 4 workers | spacing_error_ps, duty_min_pct, duty_max_pct with their mean and sigma; line set to 500 ps by two vctrl runs and a check; static_error_ps worst, mean and sigma, composed from the seed's buffers, detector and pump; comparator offsets against the closing and lock margins | 20 min |
 | bias | deck | started, and the pump's output current, on 1 us and 100 us supply ramps | 1 min |
 | divider | deck | works: divider, sense and retiming at 1.6, 2.0, 2.4 GHz; comp_works with the comparator errors | 1 min |
 | loop | command: picks the band as the search would, then the whole transistor deck with the logic's flops as sources; with `--logic`, outside CI, the RTL in the loop (ngspice d_cosim, Icarus), forced to that band | locked, static_error_ps, power_mw, jitter_pp_ps | 15 min (about 2.5 times that with `--logic`) |
 | model | command, every block in cell | lock_cycles, lock_cycles_1600, lock_cycles_2400, bandwidth_mhz, bandwidth_min_mhz, bandwidth_max_mhz | 6 min |
-| agreement | command, as model, then a transistor run | step_error_pct | 12 min |
+| agreement | command, the model fitted in the bands that the search tries at 2.0 GHz, then a transistor run | step_error_pct | 12 min |
 | noise | command | rj_rms_ps (an estimate) | 4 min |
 | rtl | command, no corners | cases, failures, unknown_outputs | 2 min |
 | flow | command, no corners | drc_violations, unrouted_nets, setup and hold slack at slow and fast | 8 min |
 
-With `--logic` the loop bench runs the RTL itself. A small wrapper around horvek_ctrl releases reset, writes CTRL with force_band and the band that the transistor trials picked, and writes a short settle count, over the register port. The logic then holds mid-rail, checks the forced band at both window edges, presets the closing tap, arms the detector and releases the preset, clocked by the macro's own clk_logic and reading the macro's retimed bits. Its outputs reach the macro through bridges with their delays set explicitly and a driver inverter pair on a supply of its own, so the power row still counts only the macro, and locked then needs the logic's locked pin as well as a settled error. That sequence adds about 88 ns of the whole macro before the release, which costs about 2.5 times the CPU of the run with the flops as sources, so the CI bench runs the latter and the `--logic` run is a make target whose results are recorded. The loop deck starts at the chosen band from the fast edge, armed, as the logic closes it, and prints the opening phase error. It settles, measures static error and power over 16 cycles, then adds 10 mV pk-pk 50 MHz ripple and, after a 6 ns lead-in, measures the last phase's time-interval error over one ripple period. The phase error is buffered tap 8 against buffered tap 0 plus T, at half swing. The agreement run steps the loop inside, not at the reference: it starts the transistors from the model's lock voltage offset by 25 ps of delay, and compares the error's decay cycle by cycle with the model started the same way. CI runs signoff on 8 cores within 30 minutes.
+With `--logic` the loop bench runs the RTL itself. A small wrapper around horvek_ctrl releases reset, writes CTRL with force_band and the band that the transistor trials picked, and writes a short settle count, over the register port. The logic then holds mid-rail, checks the forced band at both window edges, presets the closing tap, arms the detector and releases the preset, clocked by the macro's own clk_logic and reading the macro's retimed bits. Its outputs reach the macro through bridges with their delays set explicitly and a driver inverter pair on a supply of its own, so the power row still counts only the macro, and locked then needs the logic's locked pin as well as a settled error. That sequence adds about 88 ns of the whole macro before the release, which costs about 2.5 times the CPU of the run with the flops as sources, so the CI bench runs the latter and the `--logic` run is a make target whose results are recorded. The loop deck starts at the chosen band from the fast edge, armed, as the logic closes it, and prints the opening phase error. It settles, measures static error and power over 16 cycles, then adds 10 mV pk-pk 50 MHz ripple and, after a 4 ns lead-in, measures the last phase's time-interval error over one ripple period. The phase error is buffered tap 8 against buffered tap 0 plus T, at half swing. The agreement run steps the loop inside, not at the reference: it starts the transistors from the model's lock voltage offset by 25 ps of delay, and compares the error's decay cycle by cycle with the model started the same way. CI runs signoff on 8 cores within 30 minutes.
 
 Outside CI, make targets run each block's shortest bench at ss and 0 C, at ff and 105 C at 0.665 V, and with the passives against the transistors (res_scale and cap_scale swapped), and rerun every bench with cwire doubled to report how each margin moves.
 
 The flow bench runs the kit's stock OpenROAD flow scripts on horvek_ctrl for asap7 by one short script: clk_logic at 600 MHz, its rate with a 2.4 GHz reference, the retimed inputs and the register port constrained as flops on clk_logic launch them, the outputs as the macro and the bus take them, slow and fast corners with a 5% derate. It prints routing violations, unrouted nets and the worst setup and hold slack at each corner of the routed block. The noise bench finds its own lock point, takes the device noise of a stage, the bias and the pump from .noise at the bias points of the locked cycle, the stages' impulse sensitivity from small charge kicks in one transient, and shapes both by the closed loop's transfer at the model's bandwidth. It prints rj_rms_ps from 1 MHz to 1 GHz, always named an estimate.
 
-Four faults come with the parts they test: a pump mirror slip that moves the model's bandwidth, a band-switch or detector slip caught by the delay-line or loop rows, a search decision slip caught by the rtl bench, and a flow constraint slip caught by the slack rows.
+The line_slow_end bench measures band 15 at 0.4 vdd alone, by the delay-line bench's rule for one band end, for the project row at ff, 105 C and 0.665 V, which reads only the slow end. Its period starts at 650 ps and the run is repeated at the measured delay when that is more than 10% off, where the delay-line bench takes the period from bands 13 and 14, so the two read slightly different periods. The slow-end bench must read within 1 ps of the delay-line bench. At that crossing it read 643.14 ps against 642.29 ps, in 4.0 against 98.4 CPU s (`signoff sim signoff/horvek.toml line_slow_end --corner ff --at temp=105 --at vdd=0.665`, and the delayline bench the same way with the corner's own parameters, schematic, commit 9e54a1c).
+
+Four faults come with the parts they test: a pump mirror slip that moves the model's bandwidth, a band-switch or detector slip caught by the delay-line or loop rows, a search decision slip caught by the rtl bench, and a flow constraint slip caught by the slack rows. A fault reruns its row at every corner of the row, so the pump and band-switch faults are aimed at project rows that copy the bandwidth and band overlap rows at tt alone (loop_bandwidth_tt, band_overlap_tt).
 
 ## Changes since the first loop
 

@@ -166,7 +166,7 @@ The characterisation (horvek/characterise.py) makes a parameter file for one cor
 
 | Parameter | Run |
 |---|---|
-| delay tables | the line fixture running at 2.0 GHz, vctrl ramped over 0.34 to 0.66 vdd, one delay a cycle, in every band at the corner's own temperature (16 runs), and for the parameter file of the rtl bench also in bands 0, 7 and 15 at 0 C and 105 C (6 runs) |
+| delay tables | the line fixture running at 2.0 GHz, vctrl ramped over 0.34 to 0.66 vdd, one delay a cycle, in every band at the corner's own temperature (16 runs, in the agreement bench only the bands the search tries), and for the parameter file of the rtl bench also in bands 0, 7 and 15 at 0 C and 105 C (6 runs) |
 | bias_tau | a 10 mV vctrl step into the bias generator, time for the line's bias to cover 63% of it |
 | iup, idn, ladder | the pump with its own switch drive held on, currents over the same grid, and each preset tap read back |
 | reset_pulse | the real detector driving the real pump, time both switches are driven on |
@@ -193,7 +193,7 @@ The model bench then runs the harness: from reset with a 90 degree error at 1.6,
 
 ## Agreement with the transistors
 
-The agreement bench fits the model again (no result is shared with the model bench), at the corner's own temperature only since nothing in it runs at another, then runs the corner's whole transistor macro in the band the model's search keeps at 2.0 GHz. A line that opens 25 ps long or short cannot be armed directly on transistors, because the first tap 8 edge after arming must lead the next reference edge by 35 to 45 ps before the detector takes it (see the failure note "Agreement run: a 25 ps start cannot be armed directly"). So the run closes the loop as the logic does, armed while preset holds vctrl on the search tap, and picks the reference period at which the model's line at that tap is 25 ps shorter than T. The search tap is then the model's lock voltage offset by 25 ps of delay. The macro deck is the loop bench's own, with the search tap as the preset level. The model starts the same way at the same period, and the bench compares the two errors cycle by cycle, each less its own final value (the mean of the last 8), and prints the largest difference as a share of 25 ps (step_error_pct). The model runs first, and the transistor run is made as long as the model needs to settle with twice the margin that the comparison asks for (its last 8 cycles within 1% of the step), 24 to 48 cycles in steps of 8. The bench prints that count (agreement_cycles). The comparison ran over 40 cycles before. On the 40-cycle record of an agreement run at tt on earlier blocks (17.54%) the first 32 cycles gave 17.68%. On the two-device stacks 24 cycles read 16.88% against 16.92% at tt (band 6), but at ss (band 4) the model's error still moved 0.48 ps over the last 8 of 24 cycles, just inside the 0.5 ps (2% of the step) that the comparison takes as settled. With the 340 fF filter the loop at ss is slower again, and 32 cycles failed that test there (agreement bench at ss, schematic), so the bench compared 48 cycles at every corner until the run length followed the model.
+The agreement bench fits the model again (no result is shared with the model bench), at the corner's own temperature only since nothing in it runs at another, and only in the bands that the search tries at 2.0 GHz (see "Shorter fits and ripple lead" below). It then runs the corner's whole transistor macro in the band the model's search keeps at 2.0 GHz. A line that opens 25 ps long or short cannot be armed directly on transistors, because the first tap 8 edge after arming must lead the next reference edge by 35 to 45 ps before the detector takes it (see the failure note "Agreement run: a 25 ps start cannot be armed directly"). So the run closes the loop as the logic does, armed while preset holds vctrl on the search tap, and picks the reference period at which the model's line at that tap is 25 ps shorter than T. The search tap is then the model's lock voltage offset by 25 ps of delay. The macro deck is the loop bench's own, with the search tap as the preset level. The model starts the same way at the same period, and the bench compares the two errors cycle by cycle, each less its own final value (the mean of the last 8), and prints the largest difference as a share of 25 ps (step_error_pct). The model runs first, and the transistor run is made as long as the model needs to settle with twice the margin that the comparison asks for (its last 8 cycles within 1% of the step), 24 to 48 cycles in steps of 8. The bench prints that count (agreement_cycles). The comparison ran over 40 cycles before. On the 40-cycle record of an agreement run at tt on earlier blocks (17.54%) the first 32 cycles gave 17.68%. On the two-device stacks 24 cycles read 16.88% against 16.92% at tt (band 6), but at ss (band 4) the model's error still moved 0.48 ps over the last 8 of 24 cycles, just inside the 0.5 ps (2% of the step) that the comparison takes as settled. With the 340 fF filter the loop at ss is slower again, and 32 cycles failed that test there (agreement bench at ss, schematic), so the bench compared 48 cycles at every corner until the run length followed the model.
 
 At tt (`signoff sim signoff/horvek.toml agreement --corner tt`, schematic against the model) the search keeps band 10, the run is at 1.958 GHz, and both errors open at -25.0 ps. The largest difference is 9.2% of the step over the 32 cycles compared now, and it was 9.1% over 40 cycles in the CI run of commit 291f625 (row at most 20%). At ss it was 12.4% over 40 cycles (band 6). The transistor loop starts a little slower than the model (decay ratios 0.96 and 0.89 over the first two cycles, against 0.89 and 0.84) and then runs at about 0.78 a cycle in both. Without the bias lag (bias_tau) the model took 17.4% at tt, because the line's bias covers 63% of a vctrl step only after 0.56 ns (tt) and 0.88 ns (ss). The model settles 0.7 ps short of T where the transistors settle within 0.1 ps, since its pump carries no switch charge. The comparison takes each error less its own final value, so that offset does not count.
 
@@ -279,3 +279,31 @@ The agreement bench runs the model first and makes the transistor run only as lo
 The 32-cycle run at tt read the same 8.713% as the first 32 cycles of the 48-cycle record. At ff the model settles in 24 cycles, and the run read 10.99% where the CI run of commit 12e12de read 11.12% over 48 cycles.
 
 KLU on the line ramps was also tried, on the band 8 ramp at tt. Five interleaved pairs of runs took 9.0 to 15.3 CPU s with KLU and 9.5 to 13.4 s without, so no saving could be told from the machine's load, and the ramps keep the default solver.
+
+### Shorter fits and ripple lead
+
+The agreement bench compares one band, so its fit no longer ramps the line in all 16. It ramps the bands that the four-step search tries at 2.0 GHz, one after another on one worker, and reads each against T at the search tap on its provisional table, as the full fit picks its band. The other worker runs the pump, detector, comparator and sense runs meanwhile. The parameter file then lists the bands it holds (`bands 8 9 10 12` at tt), the harness stops with "no delay table for band N" on any other, and the model runs at 2.0 GHz alone. If the model asks for a band that the search skipped, such as a range step while it locks, the bench ramps that band and runs the model again. The model bench keeps the full fit.
+
+Each ramp is the same deck as in the full fit except where it stops, because a ramp's length follows the slowest delay known when it starts, and the extra edges at the held top of the ramp do not move the table. The pairs at tt and ss (`signoff sim signoff/horvek.toml agreement --corner C`, schematic against the model, commit 9e54a1c and the same commit with the searched bands) read as follows.
+
+| Figure | tt, all 16 bands | tt, bands 8, 9, 10, 12 | ss, all 16 bands | ss, bands 4, 6, 7, 8 |
+|---|---|---|---|---|
+| band, agreement_cycles | 8, 32 | 8, 32 | 6, 40 | 6, 40 |
+| bandwidth_mhz, lock_cycles at 2.0 GHz | 67.318, 443 | 67.318, 443 | 40.226, 443 | 40.226, 443 |
+| table_check_ps, bias_weight_vbn | -0.1615, 0.64135 | -0.1615, 0.64135 | 0.1187, 0.66236 | 0.1187, 0.66236 |
+| step_error_pct | 16.383 | 16.383 | 9.136 | 9.136 |
+| bench cpu_s | 388.6 | 295.0 | 388.1 | 309.3 |
+
+The searched bands' tables agree with the full fit's to the printed digit. table_extended_points reads 0 at ss with the searched bands against 15 with all 16, because the extended points belong to the slow bands that the search does not try. The agreement bench's step_error_pct with the searched bands must stay within 0.25 points of the full fit's, as for the shorter transistor run, and the test on these pairs (tests/cases/agreement_fit_pair_tt.csv and _ss.csv) checks that, and that the model at 2.0 GHz at tt needs no other band. The model bench on the same commit read the same figures as the full fit above, in 266.2 CPU s at tt, of which the comparator staircase at its 1 ps step took about 60 s.
+
+The loop bench's jitter window now starts 4 ns after the ripple. We read the jitter for every lead from the records of the 6 ns runs, at tt on commit 21c4f92 (`signoff sim signoff/horvek.toml loop --corner tt --at cwire=1.5e-16`) and at ss and ff in the CI run of commit c670a91, kept as tests/cases/loop_ripple_edges_6ns_*.txt.
+
+| Lead after the ripple's onset | tt | ss | ff |
+|---|---|---|---|
+| 0 to 1.25 ns | 3.154 | 5.083 | 2.554 to 2.740 |
+| 2 ns | 3.329 | 5.570 | 2.778 |
+| 3 ns | 3.403 | 5.910 | 2.778 |
+| 3.5 to 6.25 ns | 3.438 | 6.055 | 2.778 |
+
+Every lead from 3.5 ns on reads the 6 ns figure at all three corners, and 4 ns keeps half a nanosecond clear of the low readings. The 4 ns lead must read within 1% of the 6 ns lead, which the test on those records checks. The run at tt with the 4 ns lead (commit 9e54a1c) read every figure as before (band 8, 26 settle cycles, 0.142 ps, 1.0924 mW, 3.438 ps) in 352.4 CPU s against 357.8 s. The 2 ns it saves are 4% of the macro run, within the spread that the machine's load gives CPU time.
+

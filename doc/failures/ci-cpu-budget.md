@@ -4,6 +4,53 @@
 
 A CI run of `make test` on a clean clone took 216 CPU minutes in all and 40.6 minutes of wall time on 8 cores. CI must stay under 200 CPU minutes, so that a machine with only 2 cores still finishes within CI's 120-minute limit, and new benches are still being added.
 
+The CI run of commit c670a91 (`make test` through .ci/run on a clean clone, 8 cores) then took 245 CPU minutes of user time and 37 minutes of wall time. The set-reset latches of the duty change add about 15% to every bench that holds the line, so about 70 CPU minutes have to go.
+
+## Where the time goes
+
+The command benches print their own CPU (cpu_s). In the CI run of commit c670a91 they read as follows.
+
+| Bench | Runs in CI | cpu_s of each run | CPU min |
+|---|---|---|---|
+| mismatch | tt, ss, ff, ss at 0 C | 1233, 1077, 1289, 1176 | 79.6 |
+| loop | tt, ss, ff | 661, 682, 635 | 33.0 |
+| loop_lock | ss with cwire 0.3 fF | 313 | 5.2 |
+| agreement | tt; ss and ff stopped in the fit | 582 | 9.7 |
+| model | tt; ss and ff stopped in the fit | 341 | 5.7 |
+| noise | tt, ss, ff | 157, 165, 171 | 8.2 |
+| flow | no corners | 405 | 6.8 |
+| flow_constraint_slip | flow | 414 | 6.9 |
+| pump_mirror_slip | model at tt, ss, ff (ss stopped in the fit) | 322, 303 | 10.4 |
+
+Inside the mismatch runs the static-error composition took 566 to 687 s a corner and the comparator offsets 144 to 153 s (static_cpu_s and comparator_cpu_s), and the line runs the rest.
+
+The printed figures add up to 165 CPU minutes. The other 80 minutes are the deck benches, which print no CPU, the five fits that stopped early, the builds and pytest (20 s). The deck benches were run again at tt, one at a time, on commit 21c4f92 (`signoff sim -j 1 signoff/horvek.toml BENCH --corner tt --at temp=25`, the delay-line bench with every corner parameter given so that it runs once, user and system time of the whole command).
+
+| Bench | CPU s at tt, lightly loaded | Runs in CI |
+|---|---|---|
+| delayline | 120 | tt, ss, ff, three project rows, and the band switch fault at tt, ss and ff |
+| pfd | 116 | tt, ss, ff |
+| pump | 57 | tt, ss, ff |
+| divider | 45 | tt, ss, ff, ss at 0 C |
+| sense | 45 | tt, ss, ff |
+| bias | 33 | tt, ss, ff |
+| rtl | 18 | once, and the search decision fault |
+
+CPU time grows with the machine's load. The loop bench at tt took 661 CPU s in CI and 358 s run alone on commit 21c4f92 with the same figures, and the agreement bench 582 against 389 s, so CI's figures are 1.5 to 1.85 times those of a quiet machine. At that rate the deck benches take 50 to 60 CPU minutes of a CI run, 9 to 11 of them in the band switch fault.
+
+The faults rerun their row at every corner of the row, after the specification's rows.
+
+| Fault | Row | Reruns | Wall time in CI |
+|---|---|---|---|
+| band_switch_miswired | band_overlap | delayline at tt, ss, ff | 9.3 min, the last of the four |
+| pump_mirror_slip | loop_bandwidth | model at tt, ss, ff | 5.1 min |
+| flow_constraint_slip | hold_slow | flow | 5.0 min |
+| search_decision_slip | logic_failures | rtl | 0.4 min |
+
+The critical path of the 37 minutes ran through the delay-line bench at tt (5.4 min), the loop bench at tt (16.0 min), the mismatch bench at ss and 0 C (6.3 min), which signoff started late, and the band switch fault (9.3 min). On a 2-core machine the wall time is close to the total CPU over two, so only the total counts there.
+
+The fits at ss and ff stopped early in that run (see "Model bench: line ramp and comparator runs on the stacked bias and the larger comparator"). With them running through, and with the comparator staircase at a 1 ps step, which alone takes about 60 CPU s of a fit at every corner, the next CI run will carry about 20 CPU minutes more than the 245.
+
 ## Cause
 
 Nearly all of the CPU goes into a few long transistor runs that CI repeats. The loop bench runs at tt, ss and ff and again at ss with doubled wire load, so its whole-macro run counts four times. The model fit runs nine times, at every corner in the model bench, again in the agreement bench and again in the planted pump mirror slip, which reruns the model bench at every corner. The flow runs twice, once for its own rows and once for the planted constraint slip.
@@ -23,4 +70,31 @@ The loop bench reads its jitter window 6 ns after the ripple starts instead of 2
 
 Two other cuts were tried and not kept. KLU on the line ramps gave no saving that could be told from the machine's load, and a denser floorplan for the flow routed in the same number of iterations (see the failure note "Flow: detailed routing takes most of the CPU budget").
 
-These cuts take 56 ns of the whole macro off the four loop runs and 20 ns off the agreement runs, about 15 CPU minutes a CI run at 12 to 13 CPU s a nanosecond, the rate of these runs. That is short of the 60 CPU minutes that are needed. The larger savings need changes outside these benches. The row on lock with every wire load doubled reads only locked, and the loop bench can now stop after its static window (`--no-ripple`), which at ss takes 26 ns more off that run (280 CPU s in all) if the row is given a bench that runs it so. The agreement bench compares one band, but the model harness refuses a parameter file without all 16 bands, so the agreement fit still ramps every band.
+These cuts take 56 ns of the whole macro off the four loop runs and 20 ns off the agreement runs, about 15 CPU minutes a CI run at 12 to 13 CPU s a nanosecond, the rate of these runs. The row on lock with every wire load doubled now reads the loop bench without its ripple part (`loop_lock`).
+
+### Second round
+
+Every cut below keeps each row and its limit. A cut bench was run at tt before and after on the same commit, one run at a time on a lightly loaded machine, so its CPU is lower than in CI. The saving in CI is that CPU scaled by the bench's own ratio between CI and the quiet machine above.
+
+| Cut | Check (schematic) | CPU before, after | Saving in CI |
+|---|---|---|---|
+| The pump mirror fault reruns loop_bandwidth_tt, a copy of loop_bandwidth at tt alone | the fault read 666 MHz at tt against at most 150 MHz in the CI run of commit c670a91 | 3 model runs, 1 model run | the runs at ss and ff, about 10 min |
+| The band switch fault reruns band_overlap_tt, a copy of band_overlap at tt alone | the fault read -66.7% at tt against at least 10% in the same run | 3 delay-line runs, 1 | 240 s on the quiet machine, about 6 min |
+| The row at ff, 105 C and 0.665 V reads the new line_slow_end bench, band 15 at 0.4 vdd alone, in place of the whole delay-line bench | 643.14 ps against 642.29 ps (limit at least 625) | 98.4 s, 4.0 s | about 2.5 min |
+| The agreement bench ramps only the bands that the search tries at 2.0 GHz (8, 12, 10 and 9 at tt) | step_error_pct 16.383% with both fits at tt and 9.136% at ss, the bandwidth the same | 388.6 s, 295.0 s at tt; 388.1 s, 309.3 s at ss | about 6 min over three corners |
+| The loop bench's jitter window starts 4 ns after the ripple, not 6 ns | every figure the same at tt, jitter_pp_ps 3.438 ps | 357.8 s, 352.4 s at tt | 2 ns of the macro a corner, about 1.3 min |
+
+Together these save about 26 CPU minutes of a CI run. The runs were `signoff sim -j 1 signoff/horvek.toml BENCH --corner C` with the loop bench at `--at cwire=1.5e-16`, the delay-line benches at ff with `--at temp=105 --at vdd=0.665` (the whole bench also with its corner parameters), on commit 21c4f92 for the loop bench before and 9e54a1c for the rest, and on those commits with each cut for the after runs. Each pair is kept as a test case with its tolerance: the ripple lead within 1% of the 6 ns lead at tt, ss and ff ("Loop model", section "CPU time"), the agreement fit within 0.25 points of step_error_pct (same section), and the slow end within 1 ps of the delay-line bench ("Horvek architecture", section "Verification"). The fault rows are checked against the rows they copy, figure and limits alike.
+
+The pump mirror fault's bandwidth and the band switch fault's overlap come from the CI run of commit c670a91, where they were read at tt as part of the three-corner reruns. With the copies at tt alone, the band switch fault no longer sets the end of the CI run, and the flow fault, at 5 minutes, does.
+
+### Cuts not made
+
+These are left for the benches' owners, in order of the time they would save.
+
+- In the mismatch bench the first static run holds vctrl at the seed's set point, where the line's check run has just run. If the check run carried the detector and pump in place of their dummy loads, that first static run would go, about a third of the 566 to 687 CPU s a corner that the composition took in CI, so about 13 minutes over the four runs.
+- No row reads the mismatch bench's comparator offsets (the divider bench's comparators_decide row judges the comparators), and they take 144 to 153 CPU s a corner. Measured at tt only, or in a make target, they would save 7 to 10 minutes.
+- The comparator staircase of the model and agreement fits runs at a 1 ps step with a 0.5 ps first step. At a 1.5 ps step it ran through at tt, ss and ff (the decks of this fit on the CI run's netlists, trap) in 39 to 46 CPU s against 58 to 61 s, with the same thresholds at tt and ss and range_lo one staircase step (1.5 mV) lower at ff. Gear at 2 ps stopped with a time step too small at 16.5 ns at every corner. The 1.5 ps step would save about 3 minutes over seven fits.
+- Two of the detector bench's five pumps only give the full up and down currents, which are DC, and run through the whole 2.8 ns transient at 1 ps. The bench takes 116 CPU s at tt on a quiet machine.
+- The two project rows at ss that rerun the delay-line bench read only overlap_min_pct, but run its delay-gain pass too, 6 of its 38 runs.
+- Each flow run spends about 10 CPU s in the final report and 1 s in the picture, which no row reads.
