@@ -101,7 +101,7 @@ signoff/horvek.toml is one configuration of kind models that includes the locked
 | Bench | Kind | Figures | CPU a corner |
 |---|---|---|---|
 | delayline | deck, running line | line_min_ps, line_max_ps, overlap_min_pct over 0.4 to 0.6 vdd | 5 min |
-| line_slow_end | deck, running line, band 15 at 0.4 vdd by the delayline bench's rule | line_max_ps, for the row at ff, 105 C and 0.665 V | 10 s |
+| line_slow_end | deck, running line, the delayline bench's runs for band 0's fast end and every slow end | line_max_ps, for the row at ff, 105 C and 0.665 V | 1 min |
 | mismatch | command, 20 seeds, delvtrand sigma 15 mV/sqrt(nfin) on every device of the macro, 4 workers | spacing_error_ps, duty_min_pct, duty_max_pct with their mean and sigma; line set to 500 ps by two vctrl runs and a check; static_error_ps worst, mean and sigma, composed from the seed's buffers, detector and pump; comparator offsets against the closing and lock margins | 20 min |
 | bias | deck | started, and the pump's output current, on 1 us and 100 us supply ramps | 1 min |
 | divider | deck | works: divider, sense and retiming at 1.6, 2.0, 2.4 GHz; comp_works with the comparator errors | 1 min |
@@ -118,7 +118,7 @@ Outside CI, make targets run each block's shortest bench at ss and 0 C, at ff an
 
 The flow bench runs the kit's stock OpenROAD flow scripts on horvek_ctrl for asap7 by one short script: clk_logic at 600 MHz, its rate with a 2.4 GHz reference, the retimed inputs and the register port constrained as flops on clk_logic launch them, the outputs as the macro and the bus take them, slow and fast corners with a 5% derate. It prints routing violations, unrouted nets and the worst setup and hold slack at each corner of the routed block. The noise bench finds its own lock point, takes the device noise of a stage, the bias and the pump from .noise at the bias points of the locked cycle, the stages' impulse sensitivity from small charge kicks in one transient, and shapes both by the closed loop's transfer at the model's bandwidth. It prints rj_rms_ps from 1 MHz to 1 GHz, always named an estimate.
 
-The line_slow_end bench measures band 15 at 0.4 vdd alone, by the delay-line bench's rule for one band end, for the project row at ff, 105 C and 0.665 V, which reads only the slow end. Its period starts at 650 ps and the run is repeated at the measured delay when that is more than 10% off, where the delay-line bench takes the period from bands 13 and 14, so the two read slightly different periods. The slow-end bench must read within 1 ps of the delay-line bench. At that crossing it read 643.14 ps against 642.29 ps, in 4.0 against 98.4 CPU s (`signoff sim signoff/horvek.toml line_slow_end --corner ff --at temp=105 --at vdd=0.665`, and the delayline bench the same way with the corner's own parameters, schematic, commit 9e54a1c).
+The line_slow_end bench reads the line's slow end (band 15 at 0.4 vdd) for the project row at ff, 105 C and 0.665 V, which reads nothing else. The delay-line bench clocks each run at a period estimated from the bands below it, and the slow end's delay moves with that period by up to a few percent, so the slow-end bench runs the same chain: band 0's fast end, whose delay sets the first slow period, then the slow end of every band, each run line for line as in the delay-line bench. It reads exactly the delay-line bench's line_max_ps with 17 of its 38 runs, 642.289 ps at that crossing in 48.2 against 98.4 CPU s, and 998.427 ps at tt in 58.8 against 120.0 s (`signoff sim -j 1 signoff/horvek.toml BENCH` at the corner, schematic, commits 9e54a1c and 21c4f92 for the delay-line bench and a236bc1 with this bench for the slow end). The two benches must read the same figure to 0.001 ps.
 
 Four faults come with the parts they test: a pump mirror slip that moves the model's bandwidth, a band-switch or detector slip caught by the delay-line or loop rows, a search decision slip caught by the rtl bench, and a flow constraint slip caught by the slack rows. A fault reruns its row at every corner of the row, so the pump and band-switch faults are aimed at project rows that copy the bandwidth and band overlap rows at tt alone (loop_bandwidth_tt, band_overlap_tt).
 

@@ -80,11 +80,11 @@ Every cut below keeps each row and its limit. A cut bench was run at tt before a
 |---|---|---|---|
 | The pump mirror fault reruns loop_bandwidth_tt, a copy of loop_bandwidth at tt alone | the fault read 666 MHz at tt against at most 150 MHz in the CI run of commit c670a91 | 3 model runs, 1 model run | the runs at ss and ff, about 10 min |
 | The band switch fault reruns band_overlap_tt, a copy of band_overlap at tt alone | the fault read -66.7% at tt against at least 10% in the same run | 3 delay-line runs, 1 | 240 s on the quiet machine, about 6 min |
-| The row at ff, 105 C and 0.665 V reads the new line_slow_end bench, band 15 at 0.4 vdd alone, in place of the whole delay-line bench | 643.14 ps against 642.29 ps (limit at least 625) | 98.4 s, 4.0 s | about 2.5 min |
+| The row at ff, 105 C and 0.665 V reads the new line_slow_end bench, the delay-line bench's runs for the slow ends alone, in place of the whole bench | 642.289 ps with both (limit at least 625), 998.427 ps with both at tt | 98.4 s, 48.2 s | about 1.3 min |
 | The agreement bench ramps only the bands that the search tries at 2.0 GHz (8, 12, 10 and 9 at tt) | step_error_pct 16.383% with both fits at tt and 9.136% at ss, the bandwidth the same | 388.6 s, 295.0 s at tt; 388.1 s, 309.3 s at ss | about 6 min over three corners |
 | The loop bench's jitter window starts 4 ns after the ripple, not 6 ns | every figure the same at tt, jitter_pp_ps 3.438 ps | 357.8 s, 352.4 s at tt | 2 ns of the macro a corner, about 1.3 min |
 
-Together these save about 26 CPU minutes of a CI run. The runs were `signoff sim -j 1 signoff/horvek.toml BENCH --corner C` with the loop bench at `--at cwire=1.5e-16`, the delay-line benches at ff with `--at temp=105 --at vdd=0.665` (the whole bench also with its corner parameters), on commit 21c4f92 for the loop bench before and 9e54a1c for the rest, and on those commits with each cut for the after runs. Each pair is kept as a test case with its tolerance: the ripple lead within 1% of the 6 ns lead at tt, ss and ff ("Loop model", section "CPU time"), the agreement fit within 0.25 points of step_error_pct (same section), and the slow end within 1 ps of the delay-line bench ("Horvek architecture", section "Verification"). The fault rows are checked against the rows they copy, figure and limits alike.
+Together these save about 25 CPU minutes of a CI run. The runs were `signoff sim -j 1 signoff/horvek.toml BENCH --corner C` with the loop bench at `--at cwire=1.5e-16`, the delay-line benches at ff with `--at temp=105 --at vdd=0.665` and at tt with `--at temp=25 --at vdd=0.7` (the whole bench also with every corner parameter), on commit 21c4f92 for the loop bench before and 9e54a1c for the rest, and on those commits with each cut for the after runs. Each pair is kept as a test case with its tolerance: the ripple lead within 1% of the 6 ns lead at tt, ss and ff ("Loop model", section "CPU time"), the agreement fit within 0.25 points of step_error_pct (same section), and the slow end equal to the delay-line bench's to 0.001 ps ("Horvek architecture", section "Verification"). The fault rows are checked against the rows they copy, figure and limits alike.
 
 The pump mirror fault's bandwidth and the band switch fault's overlap come from the CI run of commit c670a91, where they were read at tt as part of the three-corner reruns. With the copies at tt alone, the band switch fault no longer sets the end of the CI run, and the flow fault, at 5 minutes, does.
 
