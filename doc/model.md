@@ -284,7 +284,7 @@ KLU on the line ramps was also tried, on the band 8 ramp at tt. Five interleaved
 
 The agreement bench compares one band, so its fit no longer ramps the line in all 16. It ramps the bands that the four-step search tries at 2.0 GHz, one after another on one worker, and reads each against T at the search tap on its provisional table, as the full fit picks its band. The other worker runs the pump, detector, comparator and sense runs meanwhile. The parameter file then lists the bands it holds (`bands 8 9 10 12` at tt), the harness stops with "no delay table for band N" on any other, and the model runs at 2.0 GHz alone. If the model asks for a band that the search skipped, such as a range step while it locks, the bench ramps that band and runs the model again. The model bench keeps the full fit.
 
-Each ramp is the same deck as in the full fit except where it stops, because a ramp's length follows the slowest delay known when it starts, and the extra edges at the held top of the ramp do not move the table. The pairs at tt and ss (`signoff sim signoff/horvek.toml agreement --corner C`, schematic against the model, commit 9e54a1c and the same commit with the searched bands) read as follows.
+Each ramp is the same deck as in the full fit except where it stops, because a ramp's length follows the slowest delay known when it starts, and the extra edges at the held top of the ramp do not move the table. The pairs at tt and ss (`signoff sim signoff/horvek.toml agreement --corner C`, schematic against the model) read as follows. At tt the full fit ran on commit 9e54a1c and the searched bands on that commit with the change of d447cf2, and at ss the searched bands on commit 4413f3b and the full fit on it with 9e54a1c's horvek/characterise.py. The circuits and benches are the same in all four.
 
 | Figure | tt, all 16 bands | tt, bands 8, 9, 10, 12 | ss, all 16 bands | ss, bands 4, 6, 7, 8 |
 |---|---|---|---|---|
@@ -294,7 +294,7 @@ Each ramp is the same deck as in the full fit except where it stops, because a r
 | step_error_pct | 16.383 | 16.383 | 9.136 | 9.136 |
 | bench cpu_s | 388.6 | 295.0 | 388.1 | 309.3 |
 
-The searched bands' tables agree with the full fit's to the printed digit. table_extended_points reads 0 at ss with the searched bands against 15 with all 16, because the extended points belong to the slow bands that the search does not try. The agreement bench's step_error_pct with the searched bands must stay within 0.25 points of the full fit's, as for the shorter transistor run, and the test on these pairs (tests/cases/agreement_fit_pair_tt.csv and _ss.csv) checks that, and that the model at 2.0 GHz at tt needs no other band. The model bench on the same commit read the same figures as the full fit above, in 266.2 CPU s at tt, of which the comparator staircase at its 1 ps step took about 60 s.
+The searched bands' tables agree with the full fit's to the printed digit. table_extended_points reads 0 at ss with the searched bands against 15 with all 16, because the extended points belong to the slow bands that the search does not try. The agreement bench's step_error_pct with the searched bands must stay within 0.25 points of the full fit's, as for the shorter transistor run, and the test on these pairs (tests/cases/agreement_fit_pair_tt.csv and _ss.csv) checks that, and that the model at 2.0 GHz at tt needs no other band. The model bench with the change of d447cf2, which reorganises the full fit around the searched one, read the same figures at tt as the full fit above, in 266.2 CPU s, of which the comparator staircase at its 1 ps step took about 60 s.
 
 The loop bench's jitter window now starts 4 ns after the ripple. We read the jitter for every lead from the records of the 6 ns runs, at tt on commit 21c4f92 (`signoff sim signoff/horvek.toml loop --corner tt --at cwire=1.5e-16`) and at ss and ff in the CI run of commit c670a91, kept as tests/cases/loop_ripple_edges_6ns_*.txt.
 

@@ -24,7 +24,7 @@ The command benches print their own CPU (cpu_s). In the CI run of commit c670a91
 
 Inside the mismatch runs the static-error composition took 566 to 687 s a corner and the comparator offsets 144 to 153 s (static_cpu_s and comparator_cpu_s), and the line runs the rest.
 
-The printed figures add up to 165 CPU minutes. The other 80 minutes are the deck benches, which print no CPU, the five fits that stopped early, the builds and pytest (20 s). The deck benches were run again at tt, one at a time, on commit 21c4f92 (`signoff sim -j 1 signoff/horvek.toml BENCH --corner tt --at temp=25`, the delay-line bench with every corner parameter given so that it runs once, user and system time of the whole command).
+The printed figures add up to 165 CPU minutes. The other 80 minutes are the deck benches, which print no CPU, the five fits that stopped early, the builds and pytest (20 s). The deck benches were run again at tt, one at a time, on commits 21c4f92 and 9e54a1c, which differ only in the loop bench (`signoff sim -j 1 signoff/horvek.toml BENCH --corner tt --at temp=25`, the delay-line bench with every corner parameter given so that it runs once, user and system time of the whole command).
 
 | Bench | CPU s at tt, lightly loaded | Runs in CI |
 |---|---|---|
@@ -74,7 +74,7 @@ These cuts take 56 ns of the whole macro off the four loop runs and 20 ns off th
 
 ### Second round
 
-Every cut below keeps each row and its limit. A cut bench was run at tt before and after on the same commit, one run at a time on a lightly loaded machine, so its CPU is lower than in CI. The saving in CI is that CPU scaled by the bench's own ratio between CI and the quiet machine above.
+Every cut below keeps each row and its limit. A cut bench was run before and after at tt, and where noted at another corner, one run at a time on a lightly loaded machine, so its CPU is lower than in CI. The saving in CI is that CPU scaled by the bench's own ratio between CI and the quiet machine above.
 
 | Cut | Check (schematic) | CPU before, after | Saving in CI |
 |---|---|---|---|
@@ -84,13 +84,13 @@ Every cut below keeps each row and its limit. A cut bench was run at tt before a
 | The agreement bench ramps only the bands that the search tries at 2.0 GHz (8, 12, 10 and 9 at tt) | step_error_pct 16.383% with both fits at tt and 9.136% at ss, the bandwidth the same | 388.6 s, 295.0 s at tt; 388.1 s, 309.3 s at ss | about 6 min over three corners |
 | The loop bench's jitter window starts 4 ns after the ripple, not 6 ns | every figure the same at tt, jitter_pp_ps 3.438 ps | 357.8 s, 352.4 s at tt | 2 ns of the macro a corner, about 1.3 min |
 
-Together these save about 25 CPU minutes of a CI run. The runs were `signoff sim -j 1 signoff/horvek.toml BENCH --corner C` with the loop bench at `--at cwire=1.5e-16`, the delay-line benches at ff with `--at temp=105 --at vdd=0.665` and at tt with `--at temp=25 --at vdd=0.7` (the whole bench also with every corner parameter), on commit 21c4f92 for the loop bench before and 9e54a1c for the rest, and on those commits with each cut for the after runs. Each pair is kept as a test case with its tolerance: the ripple lead within 1% of the 6 ns lead at tt, ss and ff ("Loop model", section "CPU time"), the agreement fit within 0.25 points of step_error_pct (same section), and the slow end equal to the delay-line bench's to 0.001 ps ("Horvek architecture", section "Verification"). The fault rows are checked against the rows they copy, figure and limits alike.
+Together these save about 25 CPU minutes of a CI run. The runs were `signoff sim -j 1 signoff/horvek.toml BENCH --corner C` with the loop bench at `--at cwire=1.5e-16`, the delay-line benches at ff with `--at temp=105 --at vdd=0.665` and at tt with `--at temp=25 --at vdd=0.7` (the whole bench also with every corner parameter), on commit 21c4f92 for the loop bench before and 9e54a1c for the rest, and on those commits with each cut for the after runs (the agreement pair at ss on 4413f3b, with and without the cut, as given in "Loop model", section "CPU time"). Each pair is kept as a test case with its tolerance: the ripple lead within 1% of the 6 ns lead at tt, ss and ff ("Loop model", section "CPU time"), the agreement fit within 0.25 points of step_error_pct (same section), and the slow end equal to the delay-line bench's to 0.001 ps ("Horvek architecture", section "Verification"). The fault rows are checked against the rows they copy, figure and limits alike.
 
 The pump mirror fault's bandwidth and the band switch fault's overlap come from the CI run of commit c670a91, where they were read at tt as part of the three-corner reruns. With the copies at tt alone, the band switch fault no longer sets the end of the CI run, and the flow fault, at 5 minutes, does.
 
 ### Cuts not made
 
-These are left for the benches' owners, in order of the time they would save.
+These are left open, in order of the time they would save.
 
 - In the mismatch bench the first static run holds vctrl at the seed's set point, where the line's check run has just run. If the check run carried the detector and pump in place of their dummy loads, that first static run would go, about a third of the 566 to 687 CPU s a corner that the composition took in CI, so about 13 minutes over the four runs.
 - No row reads the mismatch bench's comparator offsets (the divider bench's comparators_decide row judges the comparators), and they take 144 to 153 CPU s a corner. Measured at tt only, or in a make target, they would save 7 to 10 minutes.
