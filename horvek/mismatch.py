@@ -1189,16 +1189,26 @@ def range_limits(path: Path = LIMITS) -> dict[str, tuple[str, float]]:
     return limits
 
 
+def sigmas(margin: float, sigma: float) -> float:
+    """A margin over the spread's sigma, infinite (signed) when every seed reads the same."""
+    if sigma > 0:
+        return margin / sigma
+    return float("inf") if margin >= 0 else float("-inf")
+
+
 def range_figures(nominal: tuple[Reading, Reading], readings: dict[int, tuple[Reading, Reading]],
                   limits: dict[str, tuple[str, float]]) -> list[tuple[str, float | int]]:
     """Worst line_min (the longest) and worst line_max (the shortest) over seeds, with their
-    margins to the rows. A positive margin meets the row."""
+    margins to the rows, and each end's mean and sigma with the limit's distance in sigmas.
+    A positive margin meets the row."""
     fast = {seed: [pair[0].delay] for seed, pair in readings.items()}
     slow = {seed: [pair[1].delay] for seed, pair in readings.items()}
     line_min, min_seed, _ = extreme(fast, largest=True)
     line_max, max_seed, _ = extreme(slow, largest=False)
     min_row, min_limit = limits["line_min"]
     max_row, max_limit = limits["line_max"]
+    min_mean, min_sigma, _, _ = offsets.spread({seed: pair[0].delay for seed, pair in readings.items()})
+    max_mean, max_sigma, _, _ = offsets.spread({seed: pair[1].delay for seed, pair in readings.items()})
     return [
         ("line_min_worst_ps", line_min * 1e12),
         ("line_min_worst_seed", min_seed),
@@ -1208,6 +1218,14 @@ def range_figures(nominal: tuple[Reading, Reading], readings: dict[int, tuple[Re
         ("line_max_margin_ps", (line_max - max_limit) * 1e12),
         ("line_min_best_ps", min(pair[0].delay for pair in readings.values()) * 1e12),
         ("line_max_best_ps", max(pair[1].delay for pair in readings.values()) * 1e12),
+        ("line_min_mean_ps", min_mean * 1e12),
+        ("line_min_sigma_ps", min_sigma * 1e12),
+        ("line_min_4sigma_ps", (min_mean + 4 * min_sigma) * 1e12),
+        ("line_min_limit_sigmas", sigmas(min_limit - min_mean, min_sigma)),
+        ("line_max_mean_ps", max_mean * 1e12),
+        ("line_max_sigma_ps", max_sigma * 1e12),
+        ("line_max_4sigma_ps", (max_mean - 4 * max_sigma) * 1e12),
+        ("line_max_limit_sigmas", sigmas(max_mean - max_limit, max_sigma)),
         ("nominal_line_min_ps", nominal[0].delay * 1e12),
         ("nominal_line_max_ps", nominal[1].delay * 1e12),
         ("range_rows_missed", sum(pair[0].delay > min_limit or pair[1].delay < max_limit

@@ -564,7 +564,36 @@ def test_range_figures_margins_are_positive_when_met():
     assert table["range_rows_missed"] == 0
 
 
-@pytest.mark.parametrize("readings", [{}, {1: ends(400.0, float("nan"))}, {1: ends(float("nan"), 700.0)}])
+@pytest.mark.parametrize("order", [(1, 2, 3), (3, 2, 1)])
+def test_range_figures_mean_and_sigma_known_answer(order):
+    values = {1: ends(400.0, 680.0), 2: ends(410.0, 660.0), 3: ends(420.0, 640.0)}
+    table = dict(mismatch.range_figures(ends(410.0, 660.0), {seed: values[seed] for seed in order}, LIMITS))
+    assert table["line_min_mean_ps"] == pytest.approx(410.0)
+    assert table["line_min_sigma_ps"] == pytest.approx(10.0)
+    assert table["line_min_4sigma_ps"] == pytest.approx(450.0)
+    assert table["line_min_limit_sigmas"] == pytest.approx(0.67)
+    assert table["line_max_mean_ps"] == pytest.approx(660.0)
+    assert table["line_max_sigma_ps"] == pytest.approx(20.0)
+    assert table["line_max_4sigma_ps"] == pytest.approx(580.0)
+    assert table["line_max_limit_sigmas"] == pytest.approx(1.75)
+
+
+def test_range_figures_limit_sigmas_are_negative_past_the_limit():
+    readings = {1: ends(420.0, 600.0), 2: ends(430.0, 620.0)}
+    table = dict(mismatch.range_figures(ends(425.0, 610.0), readings, LIMITS))
+    assert table["line_min_limit_sigmas"] == pytest.approx((416.7 - 425.0) / np.sqrt(50.0))
+    assert table["line_max_limit_sigmas"] == pytest.approx((610.0 - 625.0) / np.sqrt(200.0))
+
+
+def test_range_figures_limit_sigmas_without_spread():
+    table = dict(mismatch.range_figures(ends(410.0, 660.0), {1: ends(410.0, 660.0), 2: ends(410.0, 660.0)}, LIMITS))
+    assert table["line_min_sigma_ps"] == 0.0
+    assert table["line_min_limit_sigmas"] == float("inf")
+    assert table["line_max_limit_sigmas"] == float("inf")
+
+
+@pytest.mark.parametrize("readings", [{}, {1: ends(400.0, float("nan"))}, {1: ends(float("nan"), 700.0)},
+                                      {1: ends(400.0, 700.0)}, {1: ends(400.0, 700.0), 2: ends(410.0, float("inf"))}])
 def test_range_figures_refuse_empty_or_garbled(readings):
     with pytest.raises(ValueError):
         mismatch.range_figures(ends(410.0, 680.0), readings, LIMITS)
