@@ -59,10 +59,11 @@ Ccap1 c1 vss {1.8f*cap_scale}
 * bit 2: four units and three wires, wider switch keeps the rc short
 Nsw2 node band2 c2 vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
 Ccap2 c2 vss {3.75f*cap_scale}
-* bit 3: eight units, seven wires and 0.65 fF more. The extra keeps band 15 above 625 ps at the
-* slow edge at ff, 105 C and 0.665 V, where the stage current is highest and the line shortest.
+* bit 3: eight units, seven wires and 2.35 fF more. The extra lengthens bands 8 to 15 for the fast
+* mismatch seeds at ff, 105 C, 0.665 V and at ss with fast passives. It stops here because the band 7
+* to 8 overlap at ss with fast passives falls to about a quarter of band 7's span.
 Nsw3 node band3 c3 vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
-Ccap3 c3 vss {8.3f*cap_scale}
+Ccap3 c3 vss {10f*cap_scale}
 Cw0 c0 vss {cwire}
 Cw1 c1 vss {cwire}
 Cw2 c2 vss {cwire}
