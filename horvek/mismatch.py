@@ -1246,13 +1246,13 @@ def line_ends(bench: Bench, circuit: Path, label: str, estimates: tuple[float, f
 
 
 def range_seeds(bench: Bench, others: list[str], devices: list[Device], estimates: tuple[float, float],
-                seeds: list[int]) -> dict[int, tuple[Reading, Reading]]:
-    """One worker of the range run: the same draw as the bench, every device shifted."""
+                seeds: list[int], only=None) -> dict[int, tuple[Reading, Reading]]:
+    """One worker of the range run: the same draw as the bench."""
     bench.folder.mkdir(parents=True, exist_ok=True)
     readings = {}
     for seed in seeds:
         label = f"seed{seed:02d}"
-        circuit = seed_circuit(bench, others, devices, seed)
+        circuit = seed_circuit(bench, others, devices, seed, only)
         readings[seed] = line_ends(bench, circuit, label, estimates)
     return readings
 
@@ -1273,7 +1273,7 @@ def range_main(args, header: Path, netlist: Path, folder: Path, vdd: float) -> N
         shares = [args.seeds[k::count] for k in range(count)]
         with ProcessPoolExecutor(max_workers=count) as pool:
             jobs = [pool.submit(range_seeds, Bench(folder / f"worker{k + 1}", header, vdd, args.step), others,
-                                devices, (nominal[0].delay, nominal[1].delay), share)
+                                devices, (nominal[0].delay, nominal[1].delay), share, args.only)
                     for k, share in enumerate(shares)]
             readings = {}
             for job in jobs:
@@ -1310,8 +1310,6 @@ def main():
         parser.error("--workers must be at least 1")
     if os.environ.get("HORVEK_MISMATCH_RANGE", "0") not in ("0", "1"):
         parser.error("HORVEK_MISMATCH_RANGE must be 0 or 1")
-    if args.range and args.only:
-        parser.error("--range takes every device's shift, so --only does not apply")
     header, netlist, folder, vdd = environment()
     if args.range:
         range_main(args, header, netlist, folder, vdd)
