@@ -497,8 +497,8 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
    * - G5
      - The line's slow end over the seeds missed 625 ps on 7 of 20 seeds at ff, 105 C and 0.665 V and on 2 at ss with fast passives.
      - serious
-     - Not changed yet. The 800 nm devices whose single draw overstated the bias's share are stacks of 20 nm gates now, each gate with its own draw.
-     - Pending key ``mismatch-range``.
+     - Measured again with the bias on stacks of 20 nm gates and every device drawn by name, the spread is as wide as before (sigma 6.9% of the slow end at ff, 105 C and 0.665 V), and the bias generator's PMOS summing fold sets about 65% of its variance. Bit 3's capacitor is 10 fF, as far as the band 7 to 8 overlap at ss with fast passives allows (25.3%). Every seed then reaches 625 ps at ss with fast passives (630.4 ps at 105 C, 636.3 ps at 0 C), while at ff, 105 C and 0.665 V seeds 7 and 12 still miss (573.4 ps at the worst), and no case has its limit at 4 sigma (Mismatch bench, Results, runs q1 to q6, schematic, commit 38b5a88; failure note "Delay line: slow end short of 1.6 GHz over the seeds on the stacked bias").
+     - ``mismatch_range`` bench, rows line_reaches_1g6_mismatch_hot_low, line_reaches_2g4_mismatch_hot_low, line_reaches_1g6_mismatch_fast_passives and line_reaches_2g4_mismatch_fast_passives; pending keys ``mismatch-range`` and ``horvek:spec:line_reaches_1g6_mismatch_hot_low``.
    * - G6
      - The range comparators were never judged, no comparator offset was simulated, and the closing tap's 0.04 vdd margin over range_hi rested on a hand estimate. The pump bench measured preset settling against vctrl's own end value, so it could not fail.
      - serious

@@ -21,7 +21,7 @@ Horvek is an eight-phase delay-locked loop on ASAP7 at 0.7 V. It takes the 2.0 G
 
 The reference enters through an input buffer and a dummy stage, so stage 1 sees the same edge as every other stage. Taps 0 to 8 each drive an identical inverter-chain buffer into 20 fF. The PFD compares buffered tap 8 with buffered tap 0, so the loop makes the line one period long between two identical buffer outputs. Phases 1 to 8 are buffered taps 1 to 8, and a dummy stage 9 loads tap 8 like every other tap. A second copy of the tap 0 buffer (buf0s) clocks the sense flops, and every buffered output carries the same detector load, real or dummy, so no tap is loaded differently.
 
-Each stage is two identical current-starved inverters, NMOS and PMOS starved, with switched MOS loads on both outputs. Each starving device is a stack of two equal lvt devices in series, which runs nearer strong inversion than a single device at the stage current, so its threshold mismatch moves the current less. A third device in the stack left it in triode at ss. The stage's input switches are 18-fin slvt, so they take little of the stacks' headroom. Four band bits switch binary-weighted capacitors, so band 0 is fastest and band 15 slowest. Every bit's load is an explicit capacitor behind its own switch, including bit 0, whose capacitor is about as large as its switch's node and wire together. The bits are sized so the steps are even at the normal wire load.
+Each stage is two identical current-starved inverters, NMOS and PMOS starved, with switched MOS loads on both outputs. Each starving device is a stack of two equal lvt devices in series, which runs nearer strong inversion than a single device at the stage current, so its threshold mismatch moves the current less. A third device in the stack left it in triode at ss. The stage's input switches are 18-fin slvt, so they take little of the stacks' headroom. Four band bits switch binary-weighted capacitors, so band 0 is fastest and band 15 slowest. Every bit's load is an explicit capacitor behind its own switch, including bit 0, whose capacitor is about as large as its switch's node and wire together. The bits are sized so the steps are even at the normal wire load, except that bit 3 carries 2.35 fF more for the slow end, so the step from band 7 to band 8 is the largest.
 
 The bias generator sums two currents in a wide PMOS diode and copies the sum into the two stack diodes that are vbn and vbp. The fixed leg is a mirror of the beta-multiplier. nbias reaches the fixed leg and the tails through an RC low-pass with its pole near 2 MHz (40 kohm, and 1.9 pF to vss at the mirrors' sources besides their own gates), because nbias only sets currents and the beta-multiplier's thermal noise is common to every stage. The filter is outside the loop's path, so the loop gain does not change, and its time constant of about 80 ns settles within 0.5 us of the supply. A 0.2 MHz pole took the same noise out but held the stages under 10% of their current for 0.1 us after a 1 us supply ramp at ss. Gate leakage through the resistor moves the mirrors' gate by under 20 uV. The control leg is a differential pair of slvt devices with a resistor between their sources and a half tail, mirrored from the beta-multiplier, under each source. The tail is about twice the fixed leg. One gate is vctrl and the other a reference at 0.5 vdd, taken from a divider inside the bias generator and filtered at about 0.5 MHz. The vctrl side's drain feeds the sum, and the other side's drain goes to vdd. Higher vctrl means more current and less delay. The vctrl device has an eighth of the reference device's fins, so the pair balances above 0.5 vdd, and its gain leans toward the fast edge of the window, where the delay falls as the inverse square of the current and the stacks lose headroom. This keeps the delay gain within about 30% across the window.
 
@@ -102,6 +102,7 @@ signoff/horvek.toml is one configuration of kind models that includes the locked
 |---|---|---|---|
 | delayline | deck, running line | line_min_ps, line_max_ps, overlap_min_pct over 0.4 to 0.6 vdd | 5 min |
 | mismatch | command, 20 seeds, delvtrand sigma 15 mV/sqrt(nfin) on every device of the macro, 4 workers | spacing_error_ps, duty_min_pct, duty_max_pct with their mean and sigma; line set to 500 ps by two vctrl runs and a check; static_error_ps worst, mean and sigma, composed from the seed's buffers, detector and pump; comparator offsets against the closing and lock margins | 20 min |
+| mismatch_range | command, the mismatch bench's range mode, 20 seeds, 4 workers; run only for its rows at ff, 105 C, 0.665 V and at ss with fast passives at 0 C and 105 C | line_max_worst_ps and line_min_worst_ps with their means and sigmas | 2 to 3 min a case, three cases |
 | bias | deck | started, and the pump's output current, on 1 us and 100 us supply ramps | 1 min |
 | divider | deck | works: divider, sense and retiming at 1.6, 2.0, 2.4 GHz; comp_works with the comparator errors | 1 min |
 | loop | command: picks the band as the search would, then the whole transistor deck with the logic's flops as sources; with `--logic`, outside CI, the RTL in the loop (ngspice d_cosim, Icarus), forced to that band | locked, static_error_ps, power_mw, jitter_pp_ps | 15 min (about 2.5 times that with `--logic`) |

@@ -21,7 +21,7 @@ Each block's shortest bench at four crossings of process, temperature, supply an
 | res_scale_run | | 1.2 | 0.8 | 0.8 | 1.2 |
 | cap_scale_run | | 1.1 | 0.9 | 0.9 | 1.1 |
 
-The delayline runs r0 to r3 were made on edde855 with the stage's bit 3 load (Ccap3) at 8.3 fF, the stage that is committed with this table. Each figure is from the crossing's own run only, while the other sections, made on d03186d, also took the runs that signoff adds for the project rows' conditions.
+The delayline runs r0 to r3 were made on edde855 with the stage's bit 3 load (Ccap3) at 8.3 fF. With 10 fF (commit 0c81a02) line_max_ps reads 674.0 ps at ff, 105 C and 0.665 V and 690.8 ps at ss with fast passives, where the smallest overlap falls to 25.3%, and line_min_ps does not move (figures in the failure note "Delay line: slow end short of 1.6 GHz over the seeds on the stacked bias"). Each figure is from the crossing's own run only, while the other sections, made on d03186d, also took the runs that signoff adds for the project rows' conditions.
 
 ## bias
 

@@ -71,11 +71,15 @@ The loop bench can run with one seed's shifts on every device of the macro. With
 
 The bench above sets every seed's line at 2.0 GHz only. A second mode of the same script reads how far each seed's line reaches at both ends, so that we know whether a die still covers 1.6 and 2.4 GHz. It flattens the line as above and draws exactly the bench's shifts for seeds 1 to 20, with the beta-multiplier and the bias generator mismatched too. Each seed's line_min (band 0 at 0.6 vdd) and line_max (band 15 at 0.4 vdd) are read as the delay-line bench reads them: the second edge from buf0 to phase8 at vdd/2, with the reference period within 10% of the delay. A seed's first run of each end uses the nominal line's delay as the period. A delay more than 10% off its period is run again at that delay, and a run in which the second edge never arrives is repeated at twice the period, up to three runs in all. A reading that is still off after three runs, a failed ngspice run or a garbled record stops the run with an error and no figures.
 
-The mode is set with HORVEK_MISMATCH_RANGE=1 (or `--range`) and started through signoff, which supplies the corner's models, cells and temperature:
+The mode is set with `--range` (or HORVEK_MISMATCH_RANGE=1) and started through signoff, which supplies the corner's models, cells and temperature. The bench entry mismatch_range runs it with `--range`, and signoff judges its rows:
 
-    HORVEK_MISMATCH_RANGE=1 HORVEK_MISMATCH_WORKERS=1 signoff sim signoff/horvek.toml mismatch --corner tt
+    HORVEK_MISMATCH_WORKERS=2 signoff sim -j 1 signoff/horvek.toml mismatch_range
 
-In this mode the script prints none of the bench's own figures, so signoff reports the mismatch rows as not measured and exits 1. The range figures are read from the run's command.log (under build/signoff/horvek.sim.mismatch/spec/mismatch/CORNER/):
+Without `--corner` this runs the rows' own three cases, ff at 105 C and 0.665 V and ss with fast passives (resistors 0.8 and capacitors 0.9 times) at 0 C and 105 C. Rows line_reaches_1g6_mismatch_hot_low and line_reaches_1g6_mismatch_fast_passives hold the worst seed's line_max to 625 ps there, and line_reaches_2g4_mismatch_hot_low and line_reaches_2g4_mismatch_fast_passives its line_min to 416.7 ps. `-j 1` keeps signoff from running the cases side by side, each with its own workers. At any other corner the mode can also be started through the mismatch bench, as before:
+
+    HORVEK_MISMATCH_RANGE=1 HORVEK_MISMATCH_WORKERS=2 signoff sim -j 1 signoff/horvek.toml mismatch --corner tt --at temp=25
+
+There the script prints none of the bench's own figures, so signoff reports the mismatch rows as not measured and exits 1, and the range figures are read from the run's command.log (under build/signoff/horvek.sim.mismatch/spec/mismatch/CORNER/). `--only GLOB` keeps the shifts of a group of devices, as in the bench, to show which group sets the spread.
 
 | Figure | Meaning |
 |---|---|
@@ -83,12 +87,17 @@ In this mode the script prints none of the bench's own figures, so signoff repor
 | line_max_worst_ps, line_max_worst_seed | shortest line_max over the seeds, and its seed |
 | line_min_margin_ps, line_max_margin_ps | distance of the worst seed from its row, positive where the row is met |
 | line_min_best_ps, line_max_best_ps | the other end of each spread |
+| line_min_mean_ps, line_min_sigma_ps, line_max_mean_ps, line_max_sigma_ps | mean and sample standard deviation of each end over the seeds |
+| line_min_4sigma_ps, line_max_4sigma_ps | the mean plus 4 sigma of line_min and the mean less 4 sigma of line_max |
+| line_min_limit_sigmas, line_max_limit_sigmas | distance of each row's limit from the mean, in sigmas, positive on the side that meets the row |
 | nominal_line_min_ps, nominal_line_max_ps | the line without shifts |
 | range_rows_missed | seeds that miss either row |
 | range_extra_runs | runs beyond one for each end and seed |
 | line_reaches_2g4_max_ps, line_reaches_1g6_min_ps | the limits of the two rows (416.7 and 625 ps), read from the specification's limits file |
 
-The smallest overlap between adjacent bands is not read. It needs all 32 band ends of every seed, about 80 CPU minutes a corner against the 6.5 minutes of the two ends.
+A spread needs two seeds or more, so a run of one seed stops with an error. We design for the limit at 4 sigma from the mean or more.
+
+The smallest overlap between adjacent bands is not read. It needs all 32 band ends of every seed, about 16 times the CPU of the two ends.
 
 ## Time step
 
@@ -130,6 +139,27 @@ A closed loop with seed 9's shifts at ss (`make static-check SEED=9 BAND=6 CORNE
 Duty and spacing do not depend on the pump, so they read the same on both pumps. duty_high misses at ff (53.52% at seed 16, phase8) and duty_low at ss and 0 C (46.95% at seed 6, phase8, project row duty_low_cold). With sigmas of 0.7 to 1.0 points the 3% limits sit at about 3 sigma from the mean, short of the 4 sigma we design for (see the failure note "Mismatch bench: duty_high missed at ff with the whole macro drawn").
 
 The closing tap stays at least 21.3 mV above range_hi's trip point on every seed, 6.9 sigma or more of that margin's spread. The lock margin after the offsets is thinner, 7.8 to 11.5 mV at 2.6 to 3.3 sigma, at the seeds' set points for a 500 ps period.
+
+### Range over the seeds with the whole macro drawn
+
+These runs of the range mode draw every device of the macro by its flat name, with the bias generator and the beta-multiplier on stacks of 20 nm gates. Runs q1 to q3 are on the stage with bit 3's capacitor at 8.3 fF (commit bb778b9), and q4 to q6 with 10 fF (commit 38b5a88, whose circuits are those of commit 0c81a02). All are schematic, with two workers, and the CPU is the run's own cpu_s. Figures are in ps.
+
+| Run | Case | Bit 3 | line_max nominal | line_max mean, sigma | Worst line_max (seed) | Best | Limit from the mean | Seeds under 625 ps | Worst line_min (seed) | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| q1 | ff, 105 C, 0.665 V | 8.3 fF | 645.5 | 649.0, 44.4 | 547.7 (seed 7) | 733.3 | 0.54 sigma | 4 | 235.1 (seed 19) | 116 s |
+| q2 | ss, fast passives, 105 C | 8.3 fF | 661.7 | 663.7, 26.7 | 602.7 (seed 7) | 715.3 | 1.45 sigma | 1 | 261.6 (seed 19) | 98 s |
+| q3 | ss, fast passives, 0 C | 8.3 fF | 728.1 | 742.2, 61.9 | 608.9 (seed 7) | 861.1 | 1.89 sigma | 1 | 273.6 (seed 19) | 138 s |
+| q4 | ff, 105 C, 0.665 V | 10 fF | 675.7 | 681.1, 47.2 | 573.4 (seed 7) | 770.8 | 1.19 sigma | 2 | 235.1 (seed 19) | 128 s |
+| q5 | ss, fast passives, 105 C | 10 fF | 691.8 | 695.3, 28.3 | 630.4 (seed 7) | 749.8 | 2.49 sigma | 0 | 261.6 (seed 19) | 97 s |
+| q6 | ss, fast passives, 0 C | 10 fF | 761.4 | 778.1, 65.8 | 636.3 (seed 7) | 904.6 | 2.33 sigma | 0 | 273.6 (seed 19) | 159 s |
+
+| Run | Command |
+|---|---|
+| q1 | `HORVEK_MISMATCH_RANGE=1 HORVEK_MISMATCH_WORKERS=2 signoff sim signoff/horvek.toml mismatch --corner ff --at temp=105 --at vdd=0.665` |
+| q2, q3 | `HORVEK_MISMATCH_RANGE=1 HORVEK_MISMATCH_WORKERS=2 signoff sim signoff/horvek.toml mismatch --corner ss --at res_scale=0.8 --at cap_scale=0.9`, which also runs the case at 0 C for row duty_low_cold |
+| q4 to q6 | `HORVEK_MISMATCH_WORKERS=2 signoff sim -j 1 signoff/horvek.toml mismatch_range` |
+
+The fast end does not move with bit 3 and meets line_reaches_2g4 on every seed, 273.6 ps at the worst, with a mean of 219.9, 251.3 and 255.2 ps and a sigma of 8.7, 5.5 and 10.6 ps in the three cases. At the slow end the sigma is 6.9% of the mean at ff, 105 C and 0.665 V, 4.1% at ss with fast passives and 8.5% with fast passives at 0 C, so no case has its limit at 4 sigma. At ff, 105 C and 0.665 V the seeds run from -15% to +14% of the nominal line, against -10.7% to +14.3% in the first run of the range mode (run r5 below), so the first run's single draw on each 800 nm device was not what set the spread. The draws are new, so seed 7 is now the fastest line and seed 19 the slowest. With 10 fF every seed meets 1.6 GHz at ss with fast passives, and seeds 7 and 12 still miss at ff, 105 C and 0.665 V (616.9 ps at seed 12). The bias generator's PMOS summing fold gives about 65% of the variance (hand runs with `--only`, see the failure note "Delay line: slow end short of 1.6 GHz over the seeds on the stacked bias").
 
 ### Whole macro mismatched, first pump
 
@@ -273,4 +303,4 @@ The phase buffer's delay from tap 4 to phase4, with 20 fF and one detector load 
 
 With every device mismatched, a corner takes 807 to 892 CPU seconds (runs w1 to w4). The line runs take 330 to 360 s of it, as before: a seed costs two or three short runs of 1.2 ns (about 5 s each) and one check run of 2.35 ns (about 8 s), and the nominal line about 40 s. A seed that needs a second check adds about 8 s, which is why the bench carries the nominal line's offset between short runs and checks (20 second checks and 764 s on the stacked stage without it). The static error takes two or three runs of 1.95 ns a seed with the detector and pump on the line (about 8 s each), 406 to 453 s a corner for the 20 seeds and the nominal line, and the comparators one run of 17.8 ns a seed (about 4 s), 66 to 86 s. With the second run aimed at the nominal gain itself, 7 of the 20 seeds at ff needed a third run and the static part took 629 s (bench of commit ecb6f73). The bench prints both parts as static_cpu_s and comparator_cpu_s.
 
-The older runs above, with shifts on the line alone, took 430 to 560 CPU seconds a corner. On the matched stage the bench at ss and 0 C took 605 CPU seconds (run m1). The range mode takes 227 to 561 CPU seconds a corner (runs r1 to r7). It makes one run for each end of each seed, and up to 17 more a corner for seeds whose line is over 10% from the nominal one, which is why it is not part of the bench.
+The older runs above, with shifts on the line alone, took 430 to 560 CPU seconds a corner. On the matched stage the bench at ss and 0 C took 605 CPU seconds (run m1). The range mode took 227 to 561 CPU seconds a corner on one worker then (runs r1 to r7), and takes 97 to 159 CPU seconds a case now on two (runs q1 to q6), two to four seconds for a run of one end. It makes one run for each end of each seed, and up to 17 more a corner for seeds whose line is over 10% from the nominal one. It is a bench entry of its own (mismatch_range), so CI runs it only for the rows at the two crossings.
