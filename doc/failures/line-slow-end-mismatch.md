@@ -44,7 +44,14 @@ Bit 3's capacitor Ccap3 goes from 8.3 fF to 10 fF (times cap_scale), which lengt
 | ss, 0 C (after) | 346.2 | 1348.6 | 72.3 | 5 | 1.304 |
 | ff, slow passives (after) | 344.8 | 1635.9 | 77.4 | 4 | 2.027 |
 
-The shortest line does not move, so the fast end keeps 17% of margin at its worst corner (ss and 0 C). The smallest overlap is now the band 7 to 8 step at ss with fast passives, 25.3%. The delay gain at 2.0 GHz falls by 5% at tt and by 12% to 13% at ff and at ff, 105 C and 0.665 V, because 500 ps now lies nearer the fast edge of the band that the search keeps, where the gain is lower. At ss and with fast passives it moves by under 1%. That lowers the loop bandwidth where it is highest and leaves ss, where it is lowest, alone. The model, loop and mismatch benches have not been run on the new stage.
+The shortest line does not move, so the fast end keeps 17% of margin at its worst corner (ss and 0 C). The smallest overlap is now the band 7 to 8 step at ss with fast passives, 25.3%. The delay gain at 2.0 GHz falls by 5% at tt and by 12% to 13% at ff and at ff, 105 C and 0.665 V, because 500 ps now lies nearer the fast edge of the band that the search keeps, where the gain is lower. At ss and with fast passives it moves by under 1%. That lowers the loop bandwidth where it is highest and leaves ss, where it is lowest, alone. The model bench on the new stage meets every row it feeds (`signoff sim signoff/horvek.toml model --corner C --at temp=T`, model, circuits of commit 0c81a02):
+
+| Corner | Bandwidth at 2.0 GHz | Bandwidth over 1.6 to 2.4 GHz | Lock at 2.0, 1.6, 2.4 GHz | Band at 1.6 GHz | CPU |
+|---|---|---|---|---|---|
+| tt, 25 C | 72.7 MHz | 61.2 to 72.7 MHz | 443, 443, 443 cycles | 12 | 259 s |
+| ff, 0 C | 100.1 MHz | 99.2 to 115.6 MHz | 443, 491, 443 cycles | 15 | 254 s |
+
+The loop, mismatch (at 2.0 GHz) and agreement benches have not been run on the new stage.
 
 Over the seeds (runs q4 to q6, `HORVEK_MISMATCH_WORKERS=2 signoff sim -j 1 signoff/horvek.toml mismatch_range`, schematic, commit 38b5a88):
 
