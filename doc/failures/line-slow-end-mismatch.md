@@ -26,7 +26,7 @@ Runs with the shifts of one group of devices kept and the rest zeroed (`python3 
 | beta-multiplier (`xbmr.*`) | 676.3 ps | 9.4 ps | 645.1 ps (7) |
 | control pair (`xline.xbias.nc*`) | 675.5 ps | 7.3 ps | 665.5 ps (3) |
 
-The stages, buffers and loads add nothing that shows. The fold's three single 20 nm devices (Np0, Np1 and Np2, 32, 96 and 32 fins) carry about 65% of the variance, because they copy the summed current at a low gate drive, where a few millivolts of threshold move it by several percent. The beta-multiplier gives about 4%, the control pair about 2%, and the bias generator's diodes and tail stacks most of the remaining 29%.
+The stages, buffers and loads add nothing that shows. The fold's three single 20 nm devices (Np0, Np1 and Np2, 32, 96 and 32 fins) carry about 65% of the variance. They copy the summed current at a low gate drive, where the 2.7 mV threshold sigma of a 32-fin device moves the current by several percent. The beta-multiplier gives about 4%, the control pair about 2%, and the bias generator's diodes and tail stacks the remaining 29%, by difference.
 
 To put 625 ps at 4 sigma from the mean at ff, 105 C and 0.665 V, the slow end would need a sigma of about 14 ps with today's mean, or a mean near 860 ps with today's sigma. The band loads cannot give the second. At ss with fast passives a band spans only 12% from 0.6 to 0.4 vdd, so bit 3's capacitor closes the overlap between band 7 and band 8 before it adds much: 60.3% at 8.3 fF, 35.3% at 9.5 fF, 23.3% at 10.1 fF (delay-line bench at that crossing, schematic, the circuits of commit bb778b9 with only Ccap3 changed). A larger fixed load would lengthen band 0 as well, whose fast end already reads 346 ps at ss and 0 C and 345 ps at ff with slow passives.
 
