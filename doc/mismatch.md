@@ -142,7 +142,7 @@ The closing tap stays at least 21.3 mV above range_hi's trip point on every seed
 
 ### Range over the seeds with the whole macro drawn
 
-These runs of the range mode draw every device of the macro by its flat name, with the bias generator and the beta-multiplier on stacks of 20 nm gates. Runs q1 to q3 are on the stage with bit 3's capacitor at 8.3 fF (commit bb778b9), and q4 to q6 with 10 fF (commit 38b5a88, whose circuits are those of commit 0c81a02). All are schematic, with two workers, and the CPU is the run's own cpu_s. Figures are in ps.
+These runs of the range mode draw every device of the macro by its flat name, with the bias generator and the beta-multiplier on stacks of 20 nm gates. Runs q1 to q3 are on the stage with bit 3's capacitor at 8.3 fF (commit bb778b9), and q4 to q6 with 10 fF (commit 38b5a88, whose circuits are those of commit 0c81a02). Runs q7 to q9 add the first step of the bias generator's matching, its fold and vbp mirror as stacks of four 20 nm gates and its control pair as stacks of two (commit f3c2118), and q10 to q12 the bias as built, with stacks of six and four (commit c90be08). All are schematic, with two workers, and the CPU is the run's own cpu_s. Figures are in ps.
 
 | Run | Case | Bit 3 | line_max nominal | line_max mean, sigma | Worst line_max (seed) | Best | Limit from the mean | Seeds under 625 ps | Worst line_min (seed) | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -152,14 +152,22 @@ These runs of the range mode draw every device of the macro by its flat name, wi
 | q4 | ff, 105 C, 0.665 V | 10 fF | 675.7 | 681.1, 47.2 | 573.4 (seed 7) | 770.8 | 1.19 sigma | 2 | 235.1 (seed 19) | 128 s |
 | q5 | ss, fast passives, 105 C | 10 fF | 691.8 | 695.3, 28.3 | 630.4 (seed 7) | 749.8 | 2.49 sigma | 0 | 261.6 (seed 19) | 97 s |
 | q6 | ss, fast passives, 0 C | 10 fF | 761.4 | 778.1, 65.8 | 636.3 (seed 7) | 904.6 | 2.33 sigma | 0 | 273.6 (seed 19) | 159 s |
+| q7 | ff, 105 C, 0.665 V | 10 fF | 715.2 | 714.9, 25.0 | 652.9 (seed 7) | 765.3 | 3.60 sigma | 0 | 230.2 (seed 9) | 111 s |
+| q8 | ss, fast passives, 105 C | 10 fF | 694.4 | 693.4, 15.1 | 657.4 (seed 7) | 723.5 | 4.53 sigma | 0 | 252.6 (seed 9) | 103 s |
+| q9 | ss, fast passives, 0 C | 10 fF | 759.7 | 763.0, 29.6 | 693.3 (seed 7) | 823.6 | 4.66 sigma | 0 | 257.0 (seed 9) | 129 s |
+| q10 | ff, 105 C, 0.665 V | 10 fF | 720.0 | 721.5, 22.0 | 667.0 (seed 7) | 764.2 | 4.39 sigma | 0 | 229.0 (seed 9) | 110 s |
+| q11 | ss, fast passives, 105 C | 10 fF | 694.5 | 694.3, 13.1 | 662.6 (seed 7) | 719.8 | 5.28 sigma | 0 | 251.1 (seed 9) | 127 s |
+| q12 | ss, fast passives, 0 C | 10 fF | 759.0 | 763.6, 24.8 | 703.4 (seed 7) | 813.0 | 5.60 sigma | 0 | 254.6 (seed 9) | 146 s |
 
 | Run | Command |
 |---|---|
 | q1 | `HORVEK_MISMATCH_RANGE=1 HORVEK_MISMATCH_WORKERS=2 signoff sim signoff/horvek.toml mismatch --corner ff --at temp=105 --at vdd=0.665` |
 | q2, q3 | `HORVEK_MISMATCH_RANGE=1 HORVEK_MISMATCH_WORKERS=2 signoff sim signoff/horvek.toml mismatch --corner ss --at res_scale=0.8 --at cap_scale=0.9`, which also runs the case at 0 C for row duty_low_cold |
-| q4 to q6 | `HORVEK_MISMATCH_WORKERS=2 signoff sim -j 1 signoff/horvek.toml mismatch_range` |
+| q4 to q12 | `HORVEK_MISMATCH_WORKERS=2 signoff sim -j 1 signoff/horvek.toml mismatch_range` |
 
 The fast end does not move with bit 3 and meets line_reaches_2g4 on every seed, 273.6 ps at the worst, with a mean of 219.9, 251.3 and 255.2 ps and a sigma of 8.7, 5.5 and 10.6 ps in the three cases. At the slow end the sigma is 6.9% of the mean at ff, 105 C and 0.665 V, 4.1% at ss with fast passives and 8.5% with fast passives at 0 C, so no case has its limit at 4 sigma. At ff, 105 C and 0.665 V the seeds run from -15% to +14% of the nominal line, against -10.7% to +14.3% in the first run of the range mode (run r5 below), so the first run's single draw on each 800 nm device was not what set the spread. The draws are new, so seed 7 is now the fastest line and seed 19 the slowest. With 10 fF every seed meets 1.6 GHz at ss with fast passives, and seeds 7 and 12 still miss at ff, 105 C and 0.665 V (616.9 ps at seed 12). The bias generator's PMOS summing fold gives about 65% of the variance (hand runs with `--only`, see the failure note "Delay line: slow end short of 1.6 GHz over the seeds on the stacked bias").
+
+With the bias generator's copies stacked (runs q10 to q12) every seed meets both rows at both crossings, and the slow end's limit lies 4.39 sigma from the mean at ff, 105 C and 0.665 V, 5.28 sigma at ss with fast passives and 5.60 sigma there at 0 C. The slow end's sigma is 3.0%, 1.9% and 3.2% of the mean. Part of the margin at ff, 105 C and 0.665 V comes from a nominal line 44 ps slower, because the stacked copies no longer run above their fin ratio. The rest of the spread is led by the beta-multiplier and by the stack diodes that the stages copy, as the failure note gives.
 
 ### Whole macro mismatched, first pump
 
