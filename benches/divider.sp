@@ -37,8 +37,9 @@ Vtaps vtaps 0 {vdd}
 Vsense vsense 0 pwl(0 0 500p {vdd})
 
 * Taps 0, 3, 5 and 8 of a line of delay dline, from sources through 200 ohm with 15 ps edges,
-* each into a phase buffer as in the line. Tap k trails tap 0 by k dline / 8. The line itself
-* is left out: the loop bench reads these bits on the running line at lock.
+* each into its sense copy (horvek_phasebuf) and an edge detector as in the line. Tap k trails
+* tap 0 by k dline / 8. The copies' first inverters drive the edge detectors of taps 2, 4 and 7.
+* The line itself is left out: the loop bench reads these bits on the running line at lock.
 Vtap0 tap0_src 0 pulse(0 {vdd} {tper} 15p 15p {tper/2-15p} {tper})
 Rtap0 tap0_src tap0 200
 Vtap3 tap3_src 0 pulse(0 {vdd} {tper+3*dline/8} 15p 15p {tper/2-15p} {tper})
@@ -47,21 +48,44 @@ Vtap5 tap5_src 0 pulse(0 {vdd} {tper+5*dline/8} 15p 15p {tper/2-15p} {tper})
 Rtap5 tap5_src tap5 200
 Vtap8 tap8_src 0 pulse(0 {vdd} {tper+dline} 15p 15p {tper/2-15p} {tper})
 Rtap8 tap8_src tap8 200
-Xbuf0s tap0 buf0s vtaps 0 horvek_phasebuf
-Xbuf3 tap3 phase3 vtaps 0 horvek_phasebuf
-Xbuf5 tap5 phase5 vtaps 0 horvek_phasebuf
-Xbuf8 tap8 phase8 vtaps 0 horvek_phasebuf
+Xbuf0s tap0 buf0s mid0s vtaps 0 horvek_phasebuf
+Xbuf3 tap3 sense3 tap3_n vtaps 0 horvek_phasebuf
+Xbuf5 tap5 sense5 tap5_n vtaps 0 horvek_phasebuf
+Xbuf8 tap8 sense8 tap8_n vtaps 0 horvek_phasebuf
 
-* receivers and detector loads on the phases
-Cphase3 phase3 0 {20f*cap_scale}
-Cphase5 phase5 0 {20f*cap_scale}
-Cphase8 phase8 0 {20f*cap_scale}
-Xdummy3_s phase3 vtaps 0 horvek_sampler_load
-Xdummy3_w phase3 vtaps 0 horvek_window_load
-Xdummy5_s phase5 vtaps 0 horvek_sampler_load
-Xdummy5_w phase5 vtaps 0 horvek_window_load
-Xdummy8_s phase8 vtaps 0 horvek_sampler_load
-Xdummy8_w phase8 vtaps 0 horvek_window_load
+* edge detectors, their latches never reset
+Xedge0 tap0 vtaps vtaps pulse0 q0 vtaps 0 horvek_duty
+Xedge3 tap3 vtaps vtaps pulse3 q3 vtaps 0 horvek_duty
+Xedge5 tap5 vtaps vtaps pulse5 q5 vtaps 0 horvek_duty
+Xedge8 tap8 vtaps vtaps pulse8 q8 vtaps 0 horvek_duty
+Xedge2 vtaps tap3_n vtaps pulse2 q2 vtaps 0 horvek_duty
+Xedge4 vtaps tap5_n vtaps pulse4 q4 vtaps 0 horvek_duty
+Xedge7 vtaps tap8_n vtaps pulse7 q7 vtaps 0 horvek_duty
+Ctap0 tap0 0 {cwire}
+Ctap3 tap3 0 {cwire}
+Ctap5 tap5 0 {cwire}
+Ctap8 tap8 0 {cwire}
+Cpulse0 pulse0 0 {cwire}
+Cpulse2 pulse2 0 {cwire}
+Cpulse3 pulse3 0 {cwire}
+Cpulse4 pulse4 0 {cwire}
+Cpulse5 pulse5 0 {cwire}
+Cpulse7 pulse7 0 {cwire}
+Cpulse8 pulse8 0 {cwire}
+Cq0 q0 0 {cwire}
+Cq2 q2 0 {cwire}
+Cq3 q3 0 {cwire}
+Cq4 q4 0 {cwire}
+Cq5 q5 0 {cwire}
+Cq7 q7 0 {cwire}
+Cq8 q8 0 {cwire}
+
+* the early window and late sampler inputs on sense8, as dummies
+Xdummy8_s sense8 vtaps 0 horvek_sampler_load
+Xdummy8_w sense8 vtaps 0 horvek_window_load
+Csense3 sense3 0 {cwire}
+Csense5 sense5 0 {cwire}
+Csense8 sense8 0 {cwire}
 
 * divider on buf0s, and the macro's trim that holds buf0s on buf0
 Xdiv buf0s clk_logic vsense 0 horvek_div4
@@ -69,9 +93,9 @@ Xtrim0s buf0s 0 horvek_buf0s_trim
 Cclk_logic clk_logic 0 {cwire}
 
 * sense bits on taps 3, 5 and 8
-Xs3 phase3 buf0s clk_logic s3 vsense 0 horvek_sampler
-Xs5 phase5 buf0s clk_logic s5 vsense 0 horvek_sampler
-Xs8 phase8 buf0s clk_logic s8 vsense 0 horvek_sampler
+Xs3 sense3 buf0s clk_logic s3 vsense 0 horvek_sampler
+Xs5 sense5 buf0s clk_logic s5 vsense 0 horvek_sampler
+Xs8 sense8 buf0s clk_logic s8 vsense 0 horvek_sampler
 
 * data pattern 0 0 1, changing halfway between buf0s edges, into a sampler
 * clocked through a window delay as the late bit is
@@ -196,12 +220,12 @@ foreach point 07t 11t 15t
   let half = v(vtaps)[0]/2
   let edge = 3*period
   meas tran buf0s_s when v(buf0s)=$&half rise=3
-  meas tran phase8_s when v(phase8)=$&half rise=1 td=$&buf0s_s
+  meas tran sense8_s when v(sense8)=$&half rise=1 td=$&buf0s_s
   meas tran window_s trig v(buf0s) val=$&half rise=4 targ v(late_clk) val=$&half rise=4
   let from = 4*period
   meas tran sense_a avg i(vsense) from=$&from to=$&tstop
   let skew_run = buf0s_s - edge
-  let lag = (phase8_s - buf0s_s)/period
+  let lag = (sense8_s - buf0s_s)/period
   let lag_want = target - floor(target)
   let window_ps = window_s*1e12
   let sense_power_uw = -sense_a*2*half*1e6

@@ -9,11 +9,12 @@ Horvek sense path: sampler offset and lock window delays at the macro's loads
 
 vdd vdd 0 {vdd}
 
-* Tap 0 and three copies of tap 8 from sources through 200 ohm with 15 ps edges. Tap 0 drives
-* buf0 and buf0s, and each tap 8 copy drives its phase buffer and a second buffer input, as
-* every tap does in the line. Each copy of phase8 carries the whole phase8 load, with the
-* instance under test real and the others as dummy loads, so the three searches below run
-* side by side.
+* Tap 0 and three copies of tap 8 from sources through 200 ohm with 15 ps edges. Each tap drives
+* its sense copy and an edge detector, as every tap does in the line, and each copy's first
+* inverter drives the edge detector of tap 7. Each copy of sense8 carries the whole sense8 load,
+* with the instance under test real and the others as dummy loads, so the three searches below
+* run side by side. The detector holds phase8 on buf0 at lock, and both come through matched
+* latches from tap 8 and tap 0, so the lock point is tap 8 on tap 0 plus T.
 vtap0 tap0_src 0 pulse(0 {vdd} 200p 15p 15p {tper/2-15p} {tper})
 Rtap0 tap0_src tap0 200
 vtap8s tap8s_src 0 pulse(0 {vdd} {200p+off_s} 15p 15p {tper/2-15p} {tper})
@@ -22,20 +23,19 @@ vtap8e tap8e_src 0 pulse(0 {vdd} {200p+off_e} 15p 15p {tper/2-15p} {tper})
 Rtap8e tap8e_src tap8e 200
 vtap8l tap8l_src 0 pulse(0 {vdd} {200p+off_l} 15p 15p {tper/2-15p} {tper})
 Rtap8l tap8l_src tap8l 200
-Xbuf0 tap0 buf0 vdd 0 horvek_phasebuf
-Xbuf0s tap0 buf0s vdd 0 horvek_phasebuf
-Xbuf8s tap8s p8s vdd 0 horvek_phasebuf
-Xbuf8e tap8e p8e vdd 0 horvek_phasebuf
-Xbuf8l tap8l p8l vdd 0 horvek_phasebuf
-Xpair8s tap8s spare8s vdd 0 horvek_phasebuf
-Xpair8e tap8e spare8e vdd 0 horvek_phasebuf
-Xpair8l tap8l spare8l vdd 0 horvek_phasebuf
+Xbuf0s tap0 buf0s mid0s vdd 0 horvek_phasebuf
+Xbuf8s tap8s p8s tap8s_n vdd 0 horvek_phasebuf
+Xbuf8e tap8e p8e tap8e_n vdd 0 horvek_phasebuf
+Xbuf8l tap8l p8l tap8l_n vdd 0 horvek_phasebuf
 
-* buf0, the lock reference, with its load in the macro
-Cl0 buf0 0 {20f*cap_scale}
-Xdummy0_s1 buf0 vdd 0 horvek_sampler_load
-Xdummy0_s2 buf0 vdd 0 horvek_sampler_load
-Xdummy0_w buf0 vdd 0 horvek_window_load
+* edge detectors on the taps and on the copies' first inverters, their latches never reset
+Xedge0 tap0 vdd vdd pulse0 q0 vdd 0 horvek_duty
+Xedge8s tap8s vdd vdd pulse8s q8s vdd 0 horvek_duty
+Xedge8e tap8e vdd vdd pulse8e q8e vdd 0 horvek_duty
+Xedge8l tap8l vdd vdd pulse8l q8l vdd 0 horvek_duty
+Xedge7s vdd tap8s_n vdd pulse7s q7s vdd 0 horvek_duty
+Xedge7e vdd tap8e_n vdd pulse7e q7e vdd 0 horvek_duty
+Xedge7l vdd tap8l_n vdd pulse7l q7l vdd 0 horvek_duty
 
 * sense clock loads as in the macro: coarse samplers, early sampler, late window, divider
 Xs2 0 buf0s clk_logic q2 vdd 0 horvek_sampler
@@ -47,34 +47,44 @@ Xwin_late buf0s buf0s_w vdd 0 horvek_window
 Xdiv buf0s clk_logic vdd 0 horvek_div4
 Xtrim0s buf0s 0 horvek_buf0s_trim
 
-* phase8 for the offset: the s8 sampler real
-Cl8s p8s 0 {20f*cap_scale}
+* sense8 for the offset: the s8 sampler real
 Xdummy_s_w p8s vdd 0 horvek_window_load
 Xdummy_s_l p8s vdd 0 horvek_sampler_load
 
-* phase8 for the early side: the early window real
-Cl8e p8e 0 {20f*cap_scale}
+* sense8 for the early side: the early window real
 Xwin_early p8e p8e_w vdd 0 horvek_window
 Xdummy_e_s p8e vdd 0 horvek_sampler_load
 Xdummy_e_l p8e vdd 0 horvek_sampler_load
 
-* phase8 for the late side: the late sampler real, clocked by buf0s through the late window
-Cl8l p8l 0 {20f*cap_scale}
+* sense8 for the late side: the late sampler real, clocked by buf0s through the late window
 Xlate p8l buf0s_w clk_logic ql vdd 0 horvek_sampler
 Xdummy_l_s p8l vdd 0 horvek_sampler_load
 Xdummy_l_w p8l vdd 0 horvek_window_load
 
-* The detector's inputs are left out. In the macro they load buf0 and phase8 alike.
-Cw_buf0 buf0 0 {cwire}
+Cw_tap0 tap0 0 {cwire}
+Cw_tap8s tap8s 0 {cwire}
+Cw_tap8e tap8e 0 {cwire}
+Cw_tap8l tap8l 0 {cwire}
 Cw_buf0s buf0s 0 {cwire}
 Cw_buf0s_w buf0s_w 0 {cwire}
 Cw_p8s p8s 0 {cwire}
 Cw_p8e p8e 0 {cwire}
 Cw_p8l p8l 0 {cwire}
 Cw_p8e_w p8e_w 0 {cwire}
-Cw_spare8s spare8s 0 {cwire}
-Cw_spare8e spare8e 0 {cwire}
-Cw_spare8l spare8l 0 {cwire}
+Cw_pulse0 pulse0 0 {cwire}
+Cw_pulse8s pulse8s 0 {cwire}
+Cw_pulse8e pulse8e 0 {cwire}
+Cw_pulse8l pulse8l 0 {cwire}
+Cw_pulse7s pulse7s 0 {cwire}
+Cw_pulse7e pulse7e 0 {cwire}
+Cw_pulse7l pulse7l 0 {cwire}
+Cw_q0 q0 0 {cwire}
+Cw_q8s q8s 0 {cwire}
+Cw_q8e q8e 0 {cwire}
+Cw_q8l q8l 0 {cwire}
+Cw_q7s q7s 0 {cwire}
+Cw_q7e q7e 0 {cwire}
+Cw_q7l q7l 0 {cwire}
 Cw_clk_logic clk_logic 0 {cwire}
 Cw_q2 q2 0 {cwire}
 Cw_q3 q3 0 {cwire}
@@ -87,8 +97,8 @@ Cw_ql ql 0 {cwire}
 set noaskquit
 * Three bisections on the tap 8 copies, 9 runs of three cycles each. Each run reads the sense
 * flops just after the third buf0s edge, and the skews are measured, not taken from the sources.
-* The offset is taken against buf0s, the edges and margins against buf0, where the detector
-* holds phase8 at lock.
+* The offset is sense8 against buf0s, and the edges and margins are tap 8 against tap 0, where
+* the detector holds it at lock.
 let lo_s = -80e-12
 let hi_s = 80e-12
 let lo_e = -80e-12
@@ -115,12 +125,13 @@ while k lt 9
   alterparam off_l = $&mid_l
   reset
   tran 1p 1.45n 0 1p
-  meas tran lock_at when v(buf0)=$&half rise=3
+  meas tran lock_at when v(tap0)=$&half rise=3
   meas tran clock_at when v(buf0s)=$&half rise=3
   meas tran late_clock_at when v(buf0s_w)=$&half rise=3
   meas tran data_s_at when v(p8s)=$&half rise=3
-  meas tran data_e_at when v(p8e)=$&half rise=3
-  meas tran data_l_at when v(p8l)=$&half rise=3
+  meas tran tap_s_at when v(tap8s)=$&half rise=3
+  meas tran tap_e_at when v(tap8e)=$&half rise=3
+  meas tran tap_l_at when v(tap8l)=$&half rise=3
   meas tran delay_e trig v(p8e) val=$&half rise=3 targ v(p8e_w) val=$&half rise=3
   let read_at = clock_at + 120e-12
   let late_read_at = late_clock_at + 120e-12
@@ -140,7 +151,7 @@ while k lt 9
   * early edge: tap 8 still early
   if read_e gt half
     let lo_e = mid_e
-    let skew_e = data_e_at - lock_at
+    let skew_e = tap_e_at - lock_at
     let moved[2] = 1
   else
     let hi_e = mid_e
@@ -149,7 +160,7 @@ while k lt 9
   * late edge: tap 8 still in time for buf0s plus w
   if read_l gt half
     let lo_l = mid_l
-    let skew_l = data_l_at - lock_at
+    let skew_l = tap_l_at - lock_at
     let moved[4] = 1
   else
     let hi_l = mid_l
@@ -157,7 +168,8 @@ while k lt 9
   end
   let w_early = delay_e
   let w_late = late_clock_at - clock_at
-  let clock_skew = clock_at - lock_at
+  * buf0s's delay from tap 0 less sense8's from tap 8
+  let clock_skew = (clock_at - lock_at) - (data_s_at - tap_s_at)
   let k = k + 1
 end
 

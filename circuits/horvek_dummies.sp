@@ -29,3 +29,18 @@ Np2 n2 n1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pd
 Nn2 n2 n1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 Ccw_n2 n2 vss {cwire}
 .ends horvek_window_load
+
+* Dummy detector input: the clock devices of the two flops that the detector's ref or fb input
+* drives, each pair as an inverter so its drains swing as the flops' do
+.subckt horvek_pfd_load in vdd vss
+* the two masters' clock pmos
+Np1 n1 in vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+* the two masters' clock nmos
+Nn1 n1 in vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+* the two slaves' clock pmos
+Np2 n2 in vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+* the two slaves' 3-fin clock nmos
+Nn2 n2 in vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
+Ccw_n1 n1 vss {cwire}
+Ccw_n2 n2 vss {cwire}
+.ends horvek_pfd_load

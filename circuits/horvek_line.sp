@@ -1,8 +1,8 @@
-* horvek_line input buffer, bias, ten stages and the phase buffers
-* Stage 0 is the input dummy and stage 9 loads tap 8. Tap 0 drives buf0 and buf0s, so every
-* other tap carries the input of a second buffer to keep the tap loads equal.
+* horvek_line input buffer, bias, ten stages, the duty stage and the phase buffers
+* Stage 0 is the input dummy and stage 9 loads tap 8. Every tap from 0 to 8 drives one edge
+* detector and one buffer input, real or dummy, so the taps are loaded alike.
 .subckt horvek_line ref vctrl nbias band0 band1 band2 band3 buf0 buf0s phase1 phase2 phase3 phase4
-+ phase5 phase6 phase7 phase8 vdd vss
++ phase5 phase6 phase7 phase8 sense2 sense3 sense5 sense8 vdd vss
 Xin ref ref_line vdd vss horvek_inbuf
 Xbias vctrl nbias vbn vbp vdd vss horvek_bias
 
@@ -17,26 +17,54 @@ Xs7 tap6 tap7 band0 band1 band2 band3 vbn vbp vdd vss horvek_stage
 Xs8 tap7 tap8 band0 band1 band2 band3 vbn vbp vdd vss horvek_stage
 Xs9 tap8 tap9 band0 band1 band2 band3 vbn vbp vdd vss horvek_stage
 
-Xb0 tap0 buf0 vdd vss horvek_phasebuf
-Xb0s tap0 buf0s vdd vss horvek_phasebuf
-Xb1 tap1 phase1 vdd vss horvek_phasebuf
-Xb2 tap2 phase2 vdd vss horvek_phasebuf
-Xb3 tap3 phase3 vdd vss horvek_phasebuf
-Xb4 tap4 phase4 vdd vss horvek_phasebuf
-Xb5 tap5 phase5 vdd vss horvek_phasebuf
-Xb6 tap6 phase6 vdd vss horvek_phasebuf
-Xb7 tap7 phase7 vdd vss horvek_phasebuf
-Xb8 tap8 phase8 vdd vss horvek_phasebuf
+* Phase k is set by the pulse of tap k and reset by the pulse of the tap half a period later.
+* Phases 5 to 8 take theirs from taps 1 to 4 of the next reference cycle.
+Xduty0 tap0 tap1_n pulse4_n pulse0_n q0 vdd vss horvek_duty
+Xduty1 tap1 tap2_n pulse5_n pulse1_n q1 vdd vss horvek_duty
+Xduty2 tap2 tap3_n pulse6_n pulse2_n q2 vdd vss horvek_duty
+Xduty3 tap3 tap4_n pulse7_n pulse3_n q3 vdd vss horvek_duty
+Xduty4 tap4 tap5_n pulse8_n pulse4_n q4 vdd vss horvek_duty
+Xduty5 tap5 tap6_n pulse1_n pulse5_n q5 vdd vss horvek_duty
+Xduty6 tap6 tap7_n pulse2_n pulse6_n q6 vdd vss horvek_duty
+Xduty7 tap7 tap8_n pulse3_n pulse7_n q7 vdd vss horvek_duty
+Xduty8 tap8 tap9_n pulse4_n pulse8_n q8 vdd vss horvek_duty
 
-* buffer-input copies on taps 1 to 8, matching tap 0
-Xd1 tap1 spare1 vdd vss horvek_line_tapload
-Xd2 tap2 spare2 vdd vss horvek_line_tapload
-Xd3 tap3 spare3 vdd vss horvek_line_tapload
-Xd4 tap4 spare4 vdd vss horvek_line_tapload
-Xd5 tap5 spare5 vdd vss horvek_line_tapload
-Xd6 tap6 spare6 vdd vss horvek_line_tapload
-Xd7 tap7 spare7 vdd vss horvek_line_tapload
-Xd8 tap8 spare8 vdd vss horvek_line_tapload
+* Dummy reset inputs, so every pulse drives three latch inputs as pulse 4 does
+Xreset0a pulse0_n vdd vss horvek_line_resetload
+Xreset0b pulse0_n vdd vss horvek_line_resetload
+Xreset1 pulse1_n vdd vss horvek_line_resetload
+Xreset2 pulse2_n vdd vss horvek_line_resetload
+Xreset3 pulse3_n vdd vss horvek_line_resetload
+Xreset5 pulse5_n vdd vss horvek_line_resetload
+Xreset6 pulse6_n vdd vss horvek_line_resetload
+Xreset7 pulse7_n vdd vss horvek_line_resetload
+Xreset8 pulse8_n vdd vss horvek_line_resetload
+
+* output phases
+Xb0 q0 buf0 mid0 vdd vss horvek_phasebuf
+Xb1 q1 phase1 mid1 vdd vss horvek_phasebuf
+Xb2 q2 phase2 mid2 vdd vss horvek_phasebuf
+Xb3 q3 phase3 mid3 vdd vss horvek_phasebuf
+Xb4 q4 phase4 mid4 vdd vss horvek_phasebuf
+Xb5 q5 phase5 mid5 vdd vss horvek_phasebuf
+Xb6 q6 phase6 mid6 vdd vss horvek_phasebuf
+Xb7 q7 phase7 mid7 vdd vss horvek_phasebuf
+Xb8 q8 phase8 mid8 vdd vss horvek_phasebuf
+
+* Copies of the taps at their own duty cycle for the sense flops, the lock window and the
+* divider. Their first inverters give the inverted taps to the edge detectors.
+Xb0s tap0 buf0s mid0s vdd vss horvek_phasebuf
+Xb2s tap2 sense2 tap2_n vdd vss horvek_phasebuf
+Xb3s tap3 sense3 tap3_n vdd vss horvek_phasebuf
+Xb5s tap5 sense5 tap5_n vdd vss horvek_phasebuf
+Xb8s tap8 sense8 tap8_n vdd vss horvek_phasebuf
+
+* buffer inputs on the other taps, which invert them for the edge detectors
+Xd1 tap1 tap1_n vdd vss horvek_line_tapload
+Xd4 tap4 tap4_n vdd vss horvek_line_tapload
+Xd6 tap6 tap6_n vdd vss horvek_line_tapload
+Xd7 tap7 tap7_n vdd vss horvek_line_tapload
+Xd9 tap9 tap9_n vdd vss horvek_line_tapload
 
 Cw0 ref_line vss {cwire}
 Cw1 vbn vss {cwire}
@@ -51,14 +79,29 @@ Cw9 tap6 vss {cwire}
 Cw10 tap7 vss {cwire}
 Cw11 tap8 vss {cwire}
 Cw12 tap9 vss {cwire}
-Cw13 spare1 vss {cwire}
-Cw14 spare2 vss {cwire}
-Cw15 spare3 vss {cwire}
-Cw16 spare4 vss {cwire}
-Cw17 spare5 vss {cwire}
-Cw18 spare6 vss {cwire}
-Cw19 spare7 vss {cwire}
-Cw20 spare8 vss {cwire}
+Cw13 tap1_n vss {cwire}
+Cw14 tap4_n vss {cwire}
+Cw15 tap6_n vss {cwire}
+Cw16 tap7_n vss {cwire}
+Cw17 tap9_n vss {cwire}
+Cw18 pulse0_n vss {cwire}
+Cw19 pulse1_n vss {cwire}
+Cw20 pulse2_n vss {cwire}
+Cw21 pulse3_n vss {cwire}
+Cw22 pulse4_n vss {cwire}
+Cw23 pulse5_n vss {cwire}
+Cw24 pulse6_n vss {cwire}
+Cw25 pulse7_n vss {cwire}
+Cw26 pulse8_n vss {cwire}
+Cw27 q0 vss {cwire}
+Cw28 q1 vss {cwire}
+Cw29 q2 vss {cwire}
+Cw30 q3 vss {cwire}
+Cw31 q4 vss {cwire}
+Cw32 q5 vss {cwire}
+Cw33 q6 vss {cwire}
+Cw34 q7 vss {cwire}
+Cw35 q8 vss {cwire}
 .ends horvek_line
 
 * the first inverter of a phase buffer, as a load
@@ -68,3 +111,18 @@ Np1 out in vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n
 * 6 fins, as the phase buffer's input nmos
 Nn1 out in vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
 .ends horvek_line_tapload
+
+* The reset gate of a horvek_duty latch as a load, with its q input held high so its output
+* swings as a real reset gate's does. A change to that gate must come here too.
+.subckt horvek_line_resetload reset_n vdd vss
+* as the reset pmos
+Npr_reset qb reset_n vdd vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
+* as the hold pmos, held off
+Npr_hold qb vdd vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+* as the top of the stack, held on
+Nnr_hold qb vdd reset vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
+* as the bottom of the stack
+Nnr_reset reset reset_n vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
+Cw1 qb vss {cwire}
+Cw2 reset vss {cwire}
+.ends horvek_line_resetload

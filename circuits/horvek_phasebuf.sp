@@ -1,5 +1,5 @@
 * horvek_phasebuf two-inverter phase buffer, 20 fF plus one detector load
-.subckt horvek_phasebuf in out vdd vss
+.subckt horvek_phasebuf in out mid vdd vss
 * 6 fins, so the trip point on the slow tap edge, which sets nearly all of the buffer's mismatch,
 * moves less. The line's tap loads copy this pair, and a change here must go to them too, or
 * tap 0 is loaded differently from the other taps.

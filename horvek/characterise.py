@@ -159,9 +159,8 @@ wrdata {name}.dat v(vbn) v(vbp)
 
 
 def detector_loads() -> str:
-    """Two sampler inputs and a window input on buf0 and on phase8, as every phase has in the macro."""
-    return "\n".join(f"Xdet_{node}_{index} {node} vdd 0 horvek_{kind}_load" for node in ("buf0", "phase8")
-                     for index, kind in enumerate(("sampler", "sampler", "window")))
+    """A copy of the detector's input on buf0 and on phase8, which drive the detector in the macro."""
+    return "\n".join(f"Xdet_{node} {node} vdd 0 horvek_pfd_load" for node in ("buf0", "phase8"))
 
 
 def bias_settling(corner: Corner, folder: Path, bias, weight: float, fraction: float) -> float:
@@ -495,16 +494,15 @@ def reset_pulse(corner: Corner, folder: Path) -> float:
 vdd vdd 0 {vdd}
 Xbmr nbias vdd 0 horvek_bmr
 
-* buffered tap 0 and tap 8 as in the macro, fb 20 ps behind ref
+* buf0 and phase8 from sharp edges, as the latches give them in the macro, fb 20 ps behind ref
 vref ref_src 0 pulse(0 {vdd} 100p 15p 15p {PERIOD / 2 - 15e-12:g} {PERIOD:g})
 vfb fb_src 0 pulse(0 {vdd} 120p 15p 15p {PERIOD / 2 - 15e-12:g} {PERIOD:g})
 Xref_in ref_src ref_tap vdd 0 horvek_inbuf
 Xfb_in fb_src fb_tap vdd 0 horvek_inbuf
-Xref_buf ref_tap buf0 vdd 0 horvek_phasebuf
-Xfb_buf fb_tap phase8 vdd 0 horvek_phasebuf
+Xref_buf ref_tap buf0 ref_mid vdd 0 horvek_phasebuf
+Xfb_buf fb_tap phase8 fb_mid vdd 0 horvek_phasebuf
 Cref buf0 0 {{20f*cap_scale}}
 Cfb phase8 0 {{20f*cap_scale}}
-{detector_loads()}
 Cw_ref_tap ref_tap 0 {{cwire}}
 Cw_fb_tap fb_tap 0 {{cwire}}
 Cw_up up 0 {{cwire}}
@@ -545,7 +543,7 @@ wrdata pfd.dat v(up) v(dn)
 
 # sense path
 
-# buf0s carries the macro's trim load, so its edge lands with phase8's from the same source
+# buf0s carries the macro's trim load, so its edge lands with sense8's from the same source
 SENSE_STEP = 2e-12
 SENSE_CYCLES = 26
 SENSE_FROM = -30e-12
@@ -555,9 +553,9 @@ SENSE_TIME_STEP = 2.5e-12
 
 
 def sense_path(corner: Corner, folder: Path) -> dict:
-    """Sense-flop offset and both window delays, with the loads the macro puts on buf0s and phase8.
+    """Sense-flop offset and both window delays, with the loads the macro puts on buf0s and sense8.
 
-    The data clock runs SENSE_STEP slower than the reference, so each cycle tries phase8 a little
+    The data clock runs SENSE_STEP slower than the reference, so each cycle tries sense8 a little
     later against buf0s, and the s8 flop's own output tells where it stops reading 1.
     """
     vdd = corner.vdd
@@ -568,23 +566,33 @@ def sense_path(corner: Corner, folder: Path) -> dict:
 .option rshunt=1e10
 vdd vdd 0 {vdd}
 
-* buffered tap 0 for the sense clock and buffered tap 8, from edges shaped as in the line
+* buf0s for the sense clock and sense8 for the data, from edges shaped as in the line. Each tap
+* also drives an edge detector, and sense8's first inverter drives tap 7's edge detector.
 vclk clk_src 0 pulse(0 {vdd} 100p 15p 15p {PERIOD / 2 - 15e-12:g} {PERIOD:g})
 vdata data_src 0 pulse(0 {vdd} {100e-12 + SENSE_FROM:g} 15p 15p {data_period / 2 - 15e-12:g} {data_period:g})
 Xclk_in clk_src tap0 vdd 0 horvek_inbuf
 Xdata_in data_src tap8 vdd 0 horvek_inbuf
-Xb0s tap0 buf0s vdd 0 horvek_phasebuf
-Xb8 tap8 phase8 vdd 0 horvek_phasebuf
+Xb0s tap0 buf0s mid0s vdd 0 horvek_phasebuf
+Xb8s tap8 sense8 tap8_n vdd 0 horvek_phasebuf
+Xedge0 tap0 vdd vdd pulse0_n q0 vdd 0 horvek_duty
+Xedge8 tap8 vdd vdd pulse8_n q8 vdd 0 horvek_duty
+Xedge7 vdd tap8_n vdd pulse7_n q7 vdd 0 horvek_duty
 Cw_tap0 tap0 0 {{cwire}}
 Cw_tap8 tap8 0 {{cwire}}
+Cw_pulse0_n pulse0_n 0 {{cwire}}
+Cw_pulse8_n pulse8_n 0 {{cwire}}
+Cw_pulse7_n pulse7_n 0 {{cwire}}
+Cw_q0 q0 0 {{cwire}}
+Cw_q8 q8 0 {{cwire}}
+Cw_q7 q7 0 {{cwire}}
 
-* phase8: receiver, s8, late and the early window, as in the macro
-Cl8 phase8 0 {{20f*cap_scale}}
-Xs8 phase8 buf0s clk_logic s8 vdd 0 horvek_sampler
-Xwin_early phase8 phase8_w vdd 0 horvek_window
-Xearly phase8_w buf0s clk_logic early vdd 0 horvek_sampler
+* sense8: s8, late and the early window, as in the macro
+Xs8 sense8 buf0s clk_logic s8 vdd 0 horvek_sampler
+Xwin_early sense8 sense8_w vdd 0 horvek_window
+Xearly sense8_w buf0s clk_logic early vdd 0 horvek_sampler
 Xwin_late buf0s buf0s_w vdd 0 horvek_window
-Xlate phase8 buf0s_w clk_logic late_n vdd 0 horvek_sampler
+Xlate sense8 buf0s_w clk_logic late_n vdd 0 horvek_sampler
+Cw_sense8 sense8 0 {{cwire}}
 
 * the rest of the buf0s load: the other sense flops, the divider and the logic's clock
 Xs2 tie buf0s clk_logic s2 vdd 0 horvek_sampler
@@ -594,7 +602,7 @@ vtie tie 0 0
 Xdiv buf0s clk_logic vdd 0 horvek_div4
 Xtrim0s buf0s 0 horvek_buf0s_trim
 Cw_buf0s buf0s 0 {{cwire}}
-Cw_phase8_w phase8_w 0 {{cwire}}
+Cw_sense8_w sense8_w 0 {{cwire}}
 Cw_buf0s_w buf0s_w 0 {{cwire}}
 Cw_clk_logic clk_logic 0 {{cwire}}
 
@@ -602,15 +610,15 @@ Cw_clk_logic clk_logic 0 {{cwire}}
 set wr_vecnames
 set wr_singlescale
 tran {SENSE_TIME_STEP:g} {stop:g} 0 {SENSE_TIME_STEP:g}
-wrdata sense.dat v(buf0s) v(phase8) v(phase8_w) v(buf0s_w) v(xs8.sense)
+wrdata sense.dat v(buf0s) v(sense8) v(sense8_w) v(buf0s_w) v(xs8.sense)
 .endc
 .end
 """
     simulate(folder, "sense", text)
-    names = ["v(buf0s)", "v(phase8)", "v(phase8_w)", "v(buf0s_w)", "v(xs8.sense)"]
+    names = ["v(buf0s)", "v(sense8)", "v(sense8_w)", "v(buf0s_w)", "v(xs8.sense)"]
     t, waves = measure.read_ngspice_wrdata(folder / "sense.dat", names)
     clock = measure.edge_times(t, waves["v(buf0s)"], vdd, "rise")
-    data = measure.edge_times(t, waves["v(phase8)"], vdd, "rise")
+    data = measure.edge_times(t, waves["v(sense8)"], vdd, "rise")
     clock = clock[clock < t[-1] - PERIOD / 2]
     pairs = measure.follow_edges([clock - PERIOD / 4, data], PERIOD / 2)[:, 1]
     offset = pairs - clock
@@ -635,7 +643,7 @@ wrdata sense.dat v(buf0s) v(phase8) v(phase8_w) v(buf0s_w) v(xs8.sense)
         return float(np.nanmean((end - start)[2:]))
 
     return {"sense_offset": float(0.5 * (offset[edge] + offset[edge + 1])),
-            "window_early": delay("v(phase8)", "v(phase8_w)"),
+            "window_early": delay("v(sense8)", "v(sense8_w)"),
             "window_late": delay("v(buf0s)", "v(buf0s_w)")}
 
 

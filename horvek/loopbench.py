@@ -254,6 +254,7 @@ def macro_with(title, header, netlist, vdd, period, controls, ripple=False) -> s
     else:
         supply = f"vdd vdd 0 {vdd}"
     loads = "\n".join(f"Cl{k} phase{k} 0 {{20f*cap_scale}}" for k in range(1, 9))
+    latches = " ".join(f"v(xdut.xline.q{k})=0" for k in range(9))
     return f"""* {title}
 {head(header, netlist)}
 
@@ -270,6 +271,9 @@ Xdut ref phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 clk_logic band0
 
 * receiver loads, scaled by cap_scale as in the line fixture
 {loads}
+
+* the duty stage's latches start cleared, as in the line fixture
+.ic {latches}
 """
 
 

@@ -404,9 +404,9 @@ def fixture_circuit(netlist: Path, extra: str = "", fixture: Path | None = FIXTU
     return others, devices
 
 
-# The line fixture with the macro's detector and pump on buf0 and phase8, and buf0's loads. vctrl
-# stays on the fixture's source, whose current is the pump's. phase8's samplers and window are
-# stood in for by their dummy loads, which carry no shifts.
+# The line fixture with the macro's detector and pump on buf0 and phase8, which carry nothing
+# else in the macro besides their receivers. vctrl stays on the fixture's source, whose current
+# is the pump's.
 STATIC_EXTRA = """
 varm arm 0 pwl(0 0 50p 0 65p {vdd})
 vpre preset 0 0
@@ -414,12 +414,6 @@ vl0 level0 0 0
 vl1 level1 0 0
 Xpfd buf0 phase8 arm up dn vdd 0 horvek_pfd
 Xpump up dn nbias preset level0 level1 vctrl ref_lo ref_hi vdd 0 horvek_pump
-Xdummy0_s1 buf0 vdd 0 horvek_sampler_load
-Xdummy0_s2 buf0 vdd 0 horvek_sampler_load
-Xdummy0_w buf0 vdd 0 horvek_window_load
-Xbench_s8 phase8 vdd 0 horvek_sampler_load
-Xbench_late phase8 vdd 0 horvek_sampler_load
-Xbench_window phase8 vdd 0 horvek_window_load
 Cw_buf0 buf0 0 {cwire}
 Cw_up up 0 {cwire}
 Cw_dn dn 0 {cwire}

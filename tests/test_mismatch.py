@@ -88,7 +88,7 @@ def test_garbled_netlists_fail(name, words):
         flat(name)
 
 
-CELLS = ("horvek_inbuf", "horvek_bmr", "horvek_bias", "horvek_stage", "horvek_phasebuf", "horvek_pfd",
+CELLS = ("horvek_inbuf", "horvek_bmr", "horvek_bias", "horvek_stage", "horvek_phasebuf", "horvek_duty", "horvek_pfd",
          "horvek_pump", "horvek_comp", "horvek_window", "horvek_div4", "horvek_sampler")
 
 
@@ -118,9 +118,15 @@ def test_fixtures_draw_as_the_macro_does(cells):
         assert shifts and set(shifts) <= known
     _, devices = mismatch.static_circuit(cells)
     names = {device.name for device in devices if device.nfin > 0}
+    assert any(name.startswith("xpfd.") for name in names) and any(name.startswith("xpump.") for name in names)
+    assert any(name.startswith("xline.xduty8.") for name in names)
+
+
+def test_bench_loads_draw_no_shift(cells):
+    _, devices = mismatch.fixture_circuit(cells, "Xbench_detector phase8 vdd 0 horvek_pfd_load")
+    names = {device.name for device in devices if device.nfin > 0}
     assert {name for name in names if name.startswith("xbench_")}
     assert not {name for name in mismatch.threshold_shifts(devices, 7) if name.startswith("xbench_")}
-    assert any(name.startswith("xpfd.") for name in names) and any(name.startswith("xpump.") for name in names)
 
 
 def test_loop_deck_takes_the_same_shifts(cells, tmp_path):
@@ -142,7 +148,7 @@ def test_loop_deck_takes_the_same_shifts(cells, tmp_path):
 
 def test_stray_device_fails(cells, tmp_path):
     with pytest.raises(ValueError, match="not in horvek_dll"):
-        mismatch.fixture_circuit(cells, "Xodd in out vdd 0 horvek_phasebuf", fixture=None)
+        mismatch.fixture_circuit(cells, "Xodd in out mid vdd 0 horvek_phasebuf", fixture=None)
 
 
 def test_fin_expressions():
