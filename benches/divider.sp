@@ -54,31 +54,39 @@ Xbuf5 tap5 sense5 tap5_n vtaps 0 horvek_phasebuf
 Xbuf8 tap8 sense8 tap8_n vtaps 0 horvek_phasebuf
 
 * edge detectors, their latches never reset
-Xedge0 tap0 vtaps vtaps pulse0 q0 vtaps 0 horvek_duty
-Xedge3 tap3 vtaps vtaps pulse3 q3 vtaps 0 horvek_duty
-Xedge5 tap5 vtaps vtaps pulse5 q5 vtaps 0 horvek_duty
-Xedge8 tap8 vtaps vtaps pulse8 q8 vtaps 0 horvek_duty
-Xedge2 vtaps tap3_n vtaps pulse2 q2 vtaps 0 horvek_duty
-Xedge4 vtaps tap5_n vtaps pulse4 q4 vtaps 0 horvek_duty
-Xedge7 vtaps tap8_n vtaps pulse7 q7 vtaps 0 horvek_duty
+Xedge0 tap0 vtaps 0 drive0a drive0b q0 vtaps 0 horvek_duty
+Xedge3 tap3 vtaps 0 drive3a drive3b q3 vtaps 0 horvek_duty
+Xedge5 tap5 vtaps 0 drive5a drive5b q5 vtaps 0 horvek_duty
+Xedge8 tap8 vtaps 0 drive8a drive8b q8 vtaps 0 horvek_duty
+Xedge2 vtaps tap3_n 0 drive2a drive2b q2 vtaps 0 horvek_duty
+Xedge4 vtaps tap5_n 0 drive4a drive4b q4 vtaps 0 horvek_duty
+Xedge7 vtaps tap8_n 0 drive7a drive7b q7 vtaps 0 horvek_duty
 Ctap0 tap0 0 {cwire}
 Ctap3 tap3 0 {cwire}
 Ctap5 tap5 0 {cwire}
 Ctap8 tap8 0 {cwire}
-Cpulse0 pulse0 0 {cwire}
-Cpulse2 pulse2 0 {cwire}
-Cpulse3 pulse3 0 {cwire}
-Cpulse4 pulse4 0 {cwire}
-Cpulse5 pulse5 0 {cwire}
-Cpulse7 pulse7 0 {cwire}
-Cpulse8 pulse8 0 {cwire}
 Cq0 q0 0 {cwire}
-Cq2 q2 0 {cwire}
 Cq3 q3 0 {cwire}
-Cq4 q4 0 {cwire}
 Cq5 q5 0 {cwire}
-Cq7 q7 0 {cwire}
 Cq8 q8 0 {cwire}
+Cq2 q2 0 {cwire}
+Cq4 q4 0 {cwire}
+Cq7 q7 0 {cwire}
+* the reset drivers' wires, as in the line
+Cdrive0a drive0a 0 {10*cwire}
+Cdrive0b drive0b 0 {10*cwire}
+Cdrive3a drive3a 0 {10*cwire}
+Cdrive3b drive3b 0 {10*cwire}
+Cdrive5a drive5a 0 {10*cwire}
+Cdrive5b drive5b 0 {10*cwire}
+Cdrive8a drive8a 0 {10*cwire}
+Cdrive8b drive8b 0 {10*cwire}
+Cdrive2a drive2a 0 {10*cwire}
+Cdrive2b drive2b 0 {10*cwire}
+Cdrive4a drive4a 0 {10*cwire}
+Cdrive4b drive4b 0 {10*cwire}
+Cdrive7a drive7a 0 {10*cwire}
+Cdrive7b drive7b 0 {10*cwire}
 
 * the early window and late sampler inputs on sense8, as dummies
 Xdummy8_s sense8 vtaps 0 horvek_sampler_load

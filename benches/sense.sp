@@ -29,13 +29,28 @@ Xbuf8e tap8e p8e tap8e_n vdd 0 horvek_phasebuf
 Xbuf8l tap8l p8l tap8l_n vdd 0 horvek_phasebuf
 
 * edge detectors on the taps and on the copies' first inverters, their latches never reset
-Xedge0 tap0 vdd vdd pulse0 q0 vdd 0 horvek_duty
-Xedge8s tap8s vdd vdd pulse8s q8s vdd 0 horvek_duty
-Xedge8e tap8e vdd vdd pulse8e q8e vdd 0 horvek_duty
-Xedge8l tap8l vdd vdd pulse8l q8l vdd 0 horvek_duty
-Xedge7s vdd tap8s_n vdd pulse7s q7s vdd 0 horvek_duty
-Xedge7e vdd tap8e_n vdd pulse7e q7e vdd 0 horvek_duty
-Xedge7l vdd tap8l_n vdd pulse7l q7l vdd 0 horvek_duty
+Xedge0 tap0 vdd 0 drive0a drive0b q0 vdd 0 horvek_duty
+Xedge8s tap8s vdd 0 drive8sa drive8sb q8s vdd 0 horvek_duty
+Xedge8e tap8e vdd 0 drive8ea drive8eb q8e vdd 0 horvek_duty
+Xedge8l tap8l vdd 0 drive8la drive8lb q8l vdd 0 horvek_duty
+Xedge7s vdd tap8s_n 0 drive7sa drive7sb q7s vdd 0 horvek_duty
+Xedge7e vdd tap8e_n 0 drive7ea drive7eb q7e vdd 0 horvek_duty
+Xedge7l vdd tap8l_n 0 drive7la drive7lb q7l vdd 0 horvek_duty
+* the reset drivers' wires, as in the line
+Cw_drive0a drive0a 0 {10*cwire}
+Cw_drive0b drive0b 0 {10*cwire}
+Cw_drive8sa drive8sa 0 {10*cwire}
+Cw_drive8sb drive8sb 0 {10*cwire}
+Cw_drive8ea drive8ea 0 {10*cwire}
+Cw_drive8eb drive8eb 0 {10*cwire}
+Cw_drive8la drive8la 0 {10*cwire}
+Cw_drive8lb drive8lb 0 {10*cwire}
+Cw_drive7sa drive7sa 0 {10*cwire}
+Cw_drive7sb drive7sb 0 {10*cwire}
+Cw_drive7ea drive7ea 0 {10*cwire}
+Cw_drive7eb drive7eb 0 {10*cwire}
+Cw_drive7la drive7la 0 {10*cwire}
+Cw_drive7lb drive7lb 0 {10*cwire}
 
 * sense clock loads as in the macro: coarse samplers, early sampler, late window, divider
 Xs2 0 buf0s clk_logic q2 vdd 0 horvek_sampler
@@ -71,13 +86,6 @@ Cw_p8s p8s 0 {cwire}
 Cw_p8e p8e 0 {cwire}
 Cw_p8l p8l 0 {cwire}
 Cw_p8e_w p8e_w 0 {cwire}
-Cw_pulse0 pulse0 0 {cwire}
-Cw_pulse8s pulse8s 0 {cwire}
-Cw_pulse8e pulse8e 0 {cwire}
-Cw_pulse8l pulse8l 0 {cwire}
-Cw_pulse7s pulse7s 0 {cwire}
-Cw_pulse7e pulse7e 0 {cwire}
-Cw_pulse7l pulse7l 0 {cwire}
 Cw_q0 q0 0 {cwire}
 Cw_q8s q8s 0 {cwire}
 Cw_q8e q8e 0 {cwire}

@@ -17,28 +17,18 @@ Xs7 tap6 tap7 band0 band1 band2 band3 vbn vbp vdd vss horvek_stage
 Xs8 tap7 tap8 band0 band1 band2 band3 vbn vbp vdd vss horvek_stage
 Xs9 tap8 tap9 band0 band1 band2 band3 vbn vbp vdd vss horvek_stage
 
-* Phase k is set by the pulse of tap k and reset by the pulse of the tap half a period later.
-* Phases 5 to 8 take theirs from taps 1 to 4 of the next reference cycle.
-Xduty0 tap0 tap1_n pulse4_n pulse0_n q0 vdd vss horvek_duty
-Xduty1 tap1 tap2_n pulse5_n pulse1_n q1 vdd vss horvek_duty
-Xduty2 tap2 tap3_n pulse6_n pulse2_n q2 vdd vss horvek_duty
-Xduty3 tap3 tap4_n pulse7_n pulse3_n q3 vdd vss horvek_duty
-Xduty4 tap4 tap5_n pulse8_n pulse4_n q4 vdd vss horvek_duty
-Xduty5 tap5 tap6_n pulse1_n pulse5_n q5 vdd vss horvek_duty
-Xduty6 tap6 tap7_n pulse2_n pulse6_n q6 vdd vss horvek_duty
-Xduty7 tap7 tap8_n pulse3_n pulse7_n q7 vdd vss horvek_duty
-Xduty8 tap8 tap9_n pulse4_n pulse8_n q8 vdd vss horvek_duty
-
-* Dummy reset inputs, so every pulse drives three latch inputs as pulse 4 does
-Xreset0a pulse0_n vdd vss horvek_line_resetload
-Xreset0b pulse0_n vdd vss horvek_line_resetload
-Xreset1 pulse1_n vdd vss horvek_line_resetload
-Xreset2 pulse2_n vdd vss horvek_line_resetload
-Xreset3 pulse3_n vdd vss horvek_line_resetload
-Xreset5 pulse5_n vdd vss horvek_line_resetload
-Xreset6 pulse6_n vdd vss horvek_line_resetload
-Xreset7 pulse7_n vdd vss horvek_line_resetload
-Xreset8 pulse8_n vdd vss horvek_line_resetload
+* Phase k is set by the pulse of tap k and reset by the pulse of the tap half a period later,
+* through a reset driver beside that tap. Phases 5 to 8 take theirs from taps 1 to 4 of the next
+* reference cycle. Every detector has two drivers, real or dummy, and tap 4's drive buf0 and phase8.
+Xduty0 tap0 tap1_n reset0 spare0a spare0b q0 vdd vss horvek_duty
+Xduty1 tap1 tap2_n reset1 reset5 spare1 q1 vdd vss horvek_duty
+Xduty2 tap2 tap3_n reset2 reset6 spare2 q2 vdd vss horvek_duty
+Xduty3 tap3 tap4_n reset3 reset7 spare3 q3 vdd vss horvek_duty
+Xduty4 tap4 tap5_n reset4 reset0 reset8 q4 vdd vss horvek_duty
+Xduty5 tap5 tap6_n reset5 reset1 spare5 q5 vdd vss horvek_duty
+Xduty6 tap6 tap7_n reset6 reset2 spare6 q6 vdd vss horvek_duty
+Xduty7 tap7 tap8_n reset7 reset3 spare7 q7 vdd vss horvek_duty
+Xduty8 tap8 tap9_n reset8 reset4 spare8 q8 vdd vss horvek_duty
 
 * output phases
 Xb0 q0 buf0 mid0 vdd vss horvek_phasebuf
@@ -84,24 +74,37 @@ Cw14 tap4_n vss {cwire}
 Cw15 tap6_n vss {cwire}
 Cw16 tap7_n vss {cwire}
 Cw17 tap9_n vss {cwire}
-Cw18 pulse0_n vss {cwire}
-Cw19 pulse1_n vss {cwire}
-Cw20 pulse2_n vss {cwire}
-Cw21 pulse3_n vss {cwire}
-Cw22 pulse4_n vss {cwire}
-Cw23 pulse5_n vss {cwire}
-Cw24 pulse6_n vss {cwire}
-Cw25 pulse7_n vss {cwire}
-Cw26 pulse8_n vss {cwire}
-Cw27 q0 vss {cwire}
-Cw28 q1 vss {cwire}
-Cw29 q2 vss {cwire}
-Cw30 q3 vss {cwire}
-Cw31 q4 vss {cwire}
-Cw32 q5 vss {cwire}
-Cw33 q6 vss {cwire}
-Cw34 q7 vss {cwire}
-Cw35 q8 vss {cwire}
+Cw18 q0 vss {cwire}
+Cw19 q1 vss {cwire}
+Cw20 q2 vss {cwire}
+Cw21 q3 vss {cwire}
+Cw22 q4 vss {cwire}
+Cw23 q5 vss {cwire}
+Cw24 q6 vss {cwire}
+Cw25 q7 vss {cwire}
+Cw26 q8 vss {cwire}
+
+* Every latch sits beside its own edge detector, so each reset wire runs four stages along the
+* line: about 8 um at 0.2 fF/um, ten local wires, an estimate. The spare drivers carry the
+* same load, so every pulse sees its drivers switch alike.
+Cr0 reset0 vss {10*cwire}
+Cr1 reset1 vss {10*cwire}
+Cr2 reset2 vss {10*cwire}
+Cr3 reset3 vss {10*cwire}
+Cr4 reset4 vss {10*cwire}
+Cr5 reset5 vss {10*cwire}
+Cr6 reset6 vss {10*cwire}
+Cr7 reset7 vss {10*cwire}
+Cr8 reset8 vss {10*cwire}
+Cs0a spare0a vss {10*cwire}
+Cs0b spare0b vss {10*cwire}
+Cs1 spare1 vss {10*cwire}
+Cs2 spare2 vss {10*cwire}
+Cs3 spare3 vss {10*cwire}
+Cs5 spare5 vss {10*cwire}
+Cs6 spare6 vss {10*cwire}
+Cs7 spare7 vss {10*cwire}
+Cs8 spare8 vss {10*cwire}
 .ends horvek_line
 
 * the first inverter of a phase buffer, as a load
@@ -111,18 +114,3 @@ Np1 out in vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n
 * 6 fins, as the phase buffer's input nmos
 Nn1 out in vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
 .ends horvek_line_tapload
-
-* The reset gate of a horvek_duty latch as a load, with its q input held high so its output
-* swings as a real reset gate's does. A change to that gate must come here too.
-.subckt horvek_line_resetload reset_n vdd vss
-* as the reset pmos
-Npr_reset qb reset_n vdd vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
-* as the hold pmos, held off
-Npr_hold qb vdd vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
-* as the top of the stack, held on
-Nnr_hold qb vdd reset vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
-* as the bottom of the stack
-Nnr_reset reset reset_n vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
-Cw1 qb vss {cwire}
-Cw2 reset vss {cwire}
-.ends horvek_line_resetload

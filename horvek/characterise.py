@@ -574,17 +574,20 @@ Xclk_in clk_src tap0 vdd 0 horvek_inbuf
 Xdata_in data_src tap8 vdd 0 horvek_inbuf
 Xb0s tap0 buf0s mid0s vdd 0 horvek_phasebuf
 Xb8s tap8 sense8 tap8_n vdd 0 horvek_phasebuf
-Xedge0 tap0 vdd vdd pulse0_n q0 vdd 0 horvek_duty
-Xedge8 tap8 vdd vdd pulse8_n q8 vdd 0 horvek_duty
-Xedge7 vdd tap8_n vdd pulse7_n q7 vdd 0 horvek_duty
+Xedge0 tap0 vdd 0 drive0a drive0b q0 vdd 0 horvek_duty
+Xedge8 tap8 vdd 0 drive8a drive8b q8 vdd 0 horvek_duty
+Xedge7 vdd tap8_n 0 drive7a drive7b q7 vdd 0 horvek_duty
 Cw_tap0 tap0 0 {{cwire}}
 Cw_tap8 tap8 0 {{cwire}}
-Cw_pulse0_n pulse0_n 0 {{cwire}}
-Cw_pulse8_n pulse8_n 0 {{cwire}}
-Cw_pulse7_n pulse7_n 0 {{cwire}}
 Cw_q0 q0 0 {{cwire}}
 Cw_q8 q8 0 {{cwire}}
 Cw_q7 q7 0 {{cwire}}
+Cw_drive0a drive0a 0 {{10*cwire}}
+Cw_drive0b drive0b 0 {{10*cwire}}
+Cw_drive8a drive8a 0 {{10*cwire}}
+Cw_drive8b drive8b 0 {{10*cwire}}
+Cw_drive7a drive7a 0 {{10*cwire}}
+Cw_drive7b drive7b 0 {{10*cwire}}
 
 * sense8: s8, late and the early window, as in the macro
 Xs8 sense8 buf0s clk_logic s8 vdd 0 horvek_sampler

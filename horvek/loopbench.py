@@ -53,7 +53,7 @@ CLOSING_LEVEL = 2
 
 # a settled loop moves less than this over the static window
 SETTLED_PP_PS = 3.0
-PROBES = ["v(ref)", "v(xdut.buf0)", "v(phase8)", "v(xdut.vctrl)", "v(clk_logic)", "v(s2)", "v(s3)", "v(s5)", "v(s8)",
+PROBES = ["v(ref)", "v(xdut.buf0)", "v(phase8)", "v(xdut.xline.tap8)", "v(xdut.vctrl)", "v(clk_logic)", "v(s2)", "v(s3)", "v(s5)", "v(s8)",
           "v(early)", "v(late)", "v(range_lo)", "v(range_hi)", "v(preset)", "v(arm)", "i(vdd)"]
 LOGIC_PROBES = ["v(band0)", "v(band1)", "v(band2)", "v(band3)", "v(locked)", "v(search_fail)"]
 LOCK_BITS = {"s2": 0, "s3": 0, "s5": 1, "early": 0, "late": 0, "range_lo": 0, "range_hi": 0}
@@ -561,6 +561,14 @@ def main():
 
     ref_edges = measure.edge_times(t, waves["v(xdut.buf0)"], vdd, "rise")
     fb_edges = measure.edge_times(t, waves["v(phase8)"], vdd, "rise")
+
+    # The armed detector takes phase8's first edge as feedback, so it must be tap 8's first edge
+    # through its latch and not a latch that started set.
+    try:
+        first_lag = measure.opening_lag(measure.edge_times(t, waves["v(xdut.xline.tap8)"], vdd, "rise"), fb_edges,
+                                        PERIOD / 4)
+    except ValueError as error:
+        raise SystemExit(f"loopbench: phase8's first edge is not tap 8's: {error}") from None
     fb_times, errors = measure.phase_error(ref_edges, fb_edges, PERIOD)
     releases = measure.crossings(t, waves["v(preset)"], vdd / 2, "fall", minimum=0)
     if len(releases) == 0:
@@ -615,6 +623,7 @@ def main():
     usage = sum(getattr(resource.getrusage(who), part) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
                 for part in ("ru_utime", "ru_stime"))
 
+    print(f"first_feedback_lag_ps = {first_lag * 1e12:.2f}")
     print(f"opening_error_ps = {opening * 1e12:.2f}")
     print(f"settle_cycles = {settle_cycle if settled else -1}")
     print(f"static_error_ps = {abs(static) * 1e12:.3f}")

@@ -130,6 +130,24 @@ def phase_error(ref_edges, fb_edges, period: float) -> tuple[np.ndarray, np.ndar
     return fb_edges[inside], (targets - ref_edges[pick])[inside]
 
 
+def opening_lag(source_edges, output_edges, reach: float) -> float:
+    """Time from the first source edge to the first output edge.
+
+    The output must not rise before its source has, and must follow it within reach, so an
+    output that starts out of step with its source (a latch that woke up set) fails here.
+    """
+    source = _edges(source_edges, "source edges")
+    output = _edges(output_edges, "output edges")
+    reach = _positive(reach, "reach")
+    lag = float(output[0] - source[0])
+    if lag <= 0:
+        raise ValueError(f"the output rises {-lag * 1e12:.1f} ps before its source's first edge")
+    if lag > reach:
+        raise ValueError(f"the output's first edge comes {lag * 1e12:.1f} ps after its source's, beyond "
+                         f"{reach * 1e12:.1f} ps")
+    return lag
+
+
 def settle_cycle(errors, step: float, quiet: int) -> int | None:
     """First index k at which the last `quiet` changes of error, up to errors[k], are all under step.
 

@@ -528,6 +528,23 @@ def duty_cycles(edges: np.ndarray) -> np.ndarray:
     return 100.0 * (phases[:, 1] - phases[:, 0]) / (phases[:, 2] - phases[:, 0])
 
 
+def lock_point_duty(duty, line: float, static_error: float, period: float = PERIOD) -> np.ndarray:
+    """Duty cycles of phase1 to phase8 moved from a run whose line read `line` to the lock point.
+
+    The detector holds the line at a period plus the static error. Phases 1 to 4 are high for
+    half the line and phases 5 to 8 for the period less half the line, so a line longer by e
+    moves the first four by +e/2T and the last four by -e/2T.
+    """
+    duty = np.asarray(duty, dtype=float)
+    if duty.shape != (PHASES,) or not np.all(np.isfinite(duty)):
+        raise ValueError(f"expected {PHASES} finite duty cycles, got {duty!r}")
+    if not np.all(np.isfinite([line, static_error, period])) or period <= 0 or line <= 0:
+        raise ValueError("line, static error and period must be finite, the line and period positive")
+    shift = 100.0 * (period + static_error - line) / (2 * period)
+    half = PHASES // 2
+    return duty + np.r_[np.full(half, shift), np.full(PHASES - half, -shift)]
+
+
 def line_delay(edges: np.ndarray) -> float:
     """buf0 rising to phase8 rising."""
     return float(edges[-1, 0] - edges[0, 0])
@@ -1016,10 +1033,19 @@ def cpu_seconds() -> float:
                for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
 
 
+def locked_duty(setting: Setting) -> np.ndarray:
+    """A seed's duty cycles at its lock point, or at its set point when its pump stalled."""
+    duty = duty_cycles(setting.edges)
+    if setting.static is None:
+        return duty
+    return lock_point_duty(duty, setting.line, setting.static.error)
+
+
 def figures(nominal: Setting, settings: dict[int, Setting], vdd: float) -> list[tuple[str, float | int]]:
     nominal_spacing = np.abs(intervals(nominal.edges) - PERIOD / PHASES)
     spacing = {seed: np.abs(intervals(setting.edges) - PERIOD / PHASES) for seed, setting in settings.items()}
-    duty = {seed: duty_cycles(setting.edges) for seed, setting in settings.items()}
+    duty = {seed: locked_duty(setting) for seed, setting in settings.items()}
+    duty_set = {seed: duty_cycles(setting.edges) for seed, setting in settings.items()}
     every = np.concatenate([intervals(setting.edges) for setting in settings.values()])
 
     spacing_error, spacing_seed, spacing_phase = extreme(spacing, largest=True)
@@ -1037,9 +1063,12 @@ def figures(nominal: Setting, settings: dict[int, Setting], vdd: float) -> list[
         ("duty_max_pct", duty_max),
         ("duty_max_seed", duty_max_seed),
         ("duty_max_phase", duty_max_phase),
+        ("duty_set_min_pct", extreme(duty_set, largest=False)[0]),
+        ("duty_set_max_pct", extreme(duty_set, largest=True)[0]),
+        ("duty_lock_missing", sum(setting.static is None for setting in settings.values())),
         ("nominal_spacing_error_ps", float(nominal_spacing.max()) * 1e12),
-        ("nominal_duty_min_pct", float(duty_cycles(nominal.edges).min())),
-        ("nominal_duty_max_pct", float(duty_cycles(nominal.edges).max())),
+        ("nominal_duty_min_pct", float(locked_duty(nominal).min())),
+        ("nominal_duty_max_pct", float(locked_duty(nominal).max())),
         ("nominal_vctrl_frac", nominal.vctrl),
         ("vctrl_min_frac", min(vctrl)),
         ("vctrl_max_frac", max(vctrl)),
@@ -1052,13 +1081,19 @@ def figures(nominal: Setting, settings: dict[int, Setting], vdd: float) -> list[
 
 
 def spread_figures(settings: dict[int, Setting]) -> list[tuple[str, float]]:
-    """Mean and sigma of the signed spacing error and of the duty cycle over every seed and phase."""
+    """Mean and sigma of the signed spacing error over every seed and interval, and of the duty cycle
+    over every seed and phase, at the lock point and at the set point."""
     spacing = np.concatenate([intervals(setting.edges) - PERIOD / PHASES for setting in settings.values()])
-    duty = np.concatenate([duty_cycles(setting.edges) for setting in settings.values()])
+    duty = np.concatenate([locked_duty(setting) for setting in settings.values()])
+    duty_set = np.concatenate([duty_cycles(setting.edges) for setting in settings.values()])
     return [
         ("spacing_mean_ps", float(spacing.mean()) * 1e12),
         ("duty_mean_pct", float(duty.mean())),
         ("duty_sigma_pct", float(duty.std(ddof=1))),
+        ("duty_4sigma_low_pct", float(duty.mean() - 4 * duty.std(ddof=1))),
+        ("duty_4sigma_high_pct", float(duty.mean() + 4 * duty.std(ddof=1))),
+        ("duty_set_mean_pct", float(duty_set.mean())),
+        ("duty_set_sigma_pct", float(duty_set.std(ddof=1))),
     ]
 
 
@@ -1344,6 +1379,7 @@ def main():
         print(f"seed {seed:2d}: band {setting.band}, trials {setting.trials}, vctrl {setting.vctrl:.4f} vdd, line {setting.line * 1e12:.2f} ps, checks {setting.checks}, "
               f"spacing error ps {' '.join(f'{value:+.2f}' for value in spacing)}, "
               f"duty % {' '.join(f'{value:.2f}' for value in duty)}, "
+              f"at lock {' '.join(f'{value:.2f}' for value in locked_duty(setting))}, "
               f"{seed_summary(setting, vdd)}")
     print(f"nominal: vctrl {nominal.vctrl:.4f} vdd, {seed_summary(nominal, vdd)}")
     for name, value in lines:

@@ -481,3 +481,23 @@ def test_step_difference_rejects_unsettled_responses():
         measure.step_difference(decay(0.99, cycles=40), decay(0.8, cycles=40), 25 * PS, 8)
     with pytest.raises(ValueError):
         measure.step_difference(decay(0.8, cycles=40), decay(0.8, cycles=40), -25 * PS, 8)
+
+
+# first feedback edge
+
+def test_opening_lag_known_answer():
+    assert measure.opening_lag([200 * PS, 700 * PS], [249 * PS, 749 * PS], 125 * PS) == pytest.approx(49 * PS, abs=EXACT)
+
+
+def test_opening_lag_fails_on_an_early_or_late_output():
+    with pytest.raises(ValueError, match="before its source"):
+        measure.opening_lag([200 * PS, 700 * PS], [150 * PS, 249 * PS, 749 * PS], 125 * PS)
+    with pytest.raises(ValueError, match="beyond"):
+        measure.opening_lag([200 * PS, 700 * PS], [749 * PS], 125 * PS)
+
+
+def test_opening_lag_fails_without_edges():
+    with pytest.raises(ValueError):
+        measure.opening_lag([], [249 * PS], 125 * PS)
+    with pytest.raises(ValueError):
+        measure.opening_lag([200 * PS], [np.nan], 125 * PS)

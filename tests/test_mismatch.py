@@ -582,3 +582,20 @@ def test_range_switch_must_be_zero_or_one(monkeypatch):
     with pytest.raises(SystemExit) as stop:
         mismatch.main()
     assert stop.value.code == 2
+
+
+# duty at the lock point
+
+def test_lock_point_duty_known_answer():
+    duty = np.full(8, 50.0)
+    moved = mismatch.lock_point_duty(duty, 501e-12, 3e-12)
+    assert moved == pytest.approx([50.2] * 4 + [49.8] * 4, abs=1e-9)
+    moved = mismatch.lock_point_duty(duty, 499e-12, -3e-12)
+    assert moved == pytest.approx([49.8] * 4 + [50.2] * 4, abs=1e-9)
+
+
+def test_lock_point_duty_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        mismatch.lock_point_duty(np.full(7, 50.0), 500e-12, 0.0)
+    with pytest.raises(ValueError):
+        mismatch.lock_point_duty(np.full(8, 50.0), float("nan"), 0.0)
