@@ -26,9 +26,13 @@ Xline ref vctrl nbias band0 band1 band2 band3 buf0 buf0s phase1 phase2 phase3 ph
 
 * The latches start cleared, so every output's first rise follows its tap's first rise. An
 * operating point of a bare latch sits at its metastable point, and the first edges that come
-* out of it are not counted alike.
+* out of it are not counted alike. Both latch nodes are set, because with q alone the macro's
+* operating point failed to converge at ss.
 .ic v(xline.q0)=0 v(xline.q1)=0 v(xline.q2)=0 v(xline.q3)=0 v(xline.q4)=0 v(xline.q5)=0
 + v(xline.q6)=0 v(xline.q7)=0 v(xline.q8)=0
+.ic v(xline.xduty0.qn)={vdd} v(xline.xduty1.qn)={vdd} v(xline.xduty2.qn)={vdd}
++ v(xline.xduty3.qn)={vdd} v(xline.xduty4.qn)={vdd} v(xline.xduty5.qn)={vdd}
++ v(xline.xduty6.qn)={vdd} v(xline.xduty7.qn)={vdd} v(xline.xduty8.qn)={vdd}
 
 * Receiver loads. Every 20 fF load is scaled by cap_scale, as the macro's own load on buf0
 * is, so buf0 and phase8 stay matched at every corner. The detector inputs, real or dummy, are

@@ -254,7 +254,7 @@ def macro_with(title, header, netlist, vdd, period, controls, ripple=False) -> s
     else:
         supply = f"vdd vdd 0 {vdd}"
     loads = "\n".join(f"Cl{k} phase{k} 0 {{20f*cap_scale}}" for k in range(1, 9))
-    latches = " ".join(f"v(xdut.xline.q{k})=0" for k in range(9))
+    latches = " ".join(f"v(xdut.xline.q{k})=0 v(xdut.xline.xduty{k}.qn)={vdd:g}" for k in range(9))
     return f"""* {title}
 {head(header, netlist)}
 

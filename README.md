@@ -7,20 +7,24 @@ sixteen bands of switched loads for range and a split bias for the fine control:
 a beta-multiplier carries part of the stage current, and a degenerated differential pair, steered
 by vctrl against a filtered 0.5 vdd reference, adds a share set by its tail, so the line keeps
 running at any vctrl. The starving devices are two-device stacks sized with the mismatch bench for
-the spacing and duty rows. A 500 MHz logic block (rtl/)
+the spacing rows, and each phase comes out of a set-reset latch that the rising edges of its tap and
+of the tap half a period later set and reset, so the stages' rise and fall mismatch never reaches
+the duty cycle. A 500 MHz logic block (rtl/)
 searches the band, closes and watches the loop and holds the registers, and a phase-domain model
 in C++ (model/), fitted to the block benches at each corner, predicts lock time and bandwidth.
 
 ```
- ref ─► inbuf ─► stage0 ─tap0─► stage1 ─tap1─► … ─► stage8 ─tap8─► stage9 (dummy load)
+ ref ─► inbuf ─► stage0 ─tap0─► stage1 ─tap1─► … ─► stage8 ─tap8─► stage9 ─tap9─► (buffer input)
                  (dummy)   │                            │
-                         buf0 ─► PFD ref (armed)      buf8 ─► phase8, PFD fb
-                         buf0s ─► sense clock         buf1..7 ─► phase1..7
+           edge detector k (tap k, inverted tap k+1) ─► latch k, set by tap k, reset by tap k+4
+                         latch 0 ─► buf0 ─► PFD ref (armed)    latch 8 ─► phase8, PFD fb
+                         latches 1..7 ─► phase1..7
+                         buf0s (tap 0) ─► sense clock    sense2, 3, 5, 8 (taps 2, 3, 5, 8) ─► sense flops
    BMR ─ nbias ─► bias gen ◄─ vctrl ─► vbn, vbp ─► every stage
        └─ nbias ─► pump (cascoded) ─► vctrl ─ filter C
                    preset ladder 0.4 / 0.5 / 0.58 / 0.64 vdd ─► preset switch
                    comparator ladder 0.4 / 0.6 vdd ─► range comparators
-   sense flops on buf0s: taps 2, 3, 5, 8 and the lock window pair; div4 on the falling edge
+   sense flops on buf0s: sense2, 3, 5, 8 and the lock window pair on sense8; div4 on the falling edge
    retiming flops on clk_logic ─► s2 s3 s5 s8 early late range_lo range_hi ─► logic
    logic (clk_logic): sequencer, search, lock and range tracking, registers
         ─► band[3:0], preset, level[1:0], arm

@@ -3,15 +3,17 @@
 Horvek is an eight-phase delay-locked loop on ASAP7 at 0.7 V. It takes the 2.0 GHz fabric clock (1.6 to 2.4 GHz) and gives the link receivers eight buffered phases, 62.5 ps apart at 2.0 GHz, for mesochronous sampling. A 500 MHz logic block calibrates it, watches lock, tracks temperature, and holds the registers. This plan was changed after its design reviews, whose findings the design review table keeps, and the last section lists what changed since the first loop.
 
 ```
- ref ─► inbuf ─► stage0 ─tap0─► stage1 ─tap1─► … ─► stage8 ─tap8─► stage9 (dummy load)
+ ref ─► inbuf ─► stage0 ─tap0─► stage1 ─tap1─► … ─► stage8 ─tap8─► stage9 ─tap9─► (buffer input)
                  (dummy)   │                            │
-                         buf0 ─► PFD ref (armed)      buf8 ─► phase8, PFD fb
-                         buf0s ─► sense clock         buf1..7 ─► phase1..7
+           edge detector k (tap k, inverted tap k+1) ─► latch k, set by tap k, reset by tap k+4
+                         latch 0 ─► buf0 ─► PFD ref (armed)    latch 8 ─► phase8, PFD fb
+                         latches 1..7 ─► phase1..7
+                         buf0s (tap 0) ─► sense clock    sense2, 3, 5, 8 (taps 2, 3, 5, 8) ─► sense flops
    BMR ─ nbias ─► bias gen ◄─ vctrl ─► vbn, vbp ─► every stage
        └─ nbias ─► pump (cascoded) ─► vctrl ─ filter C
                    preset ladder 0.4 / 0.5 / 0.58 / 0.64 vdd ─► preset switch
                    comparator ladder 0.4 / 0.6 vdd ─► range comparators
-   sense flops on buf0s: taps 2, 3, 5, 8 and the lock window pair; div4 on the falling edge
+   sense flops on buf0s: sense2, 3, 5, 8 and the lock window pair on sense8; div4 on the falling edge
    retiming flops on clk_logic ─► s2 s3 s5 s8 early late range_lo range_hi ─► logic
    logic (clk_logic): sequencer, search, lock and range tracking, registers
         ─► band[3:0], preset, level[1:0], arm
@@ -19,7 +21,7 @@ Horvek is an eight-phase delay-locked loop on ASAP7 at 0.7 V. It takes the 2.0 G
 
 ## The loop
 
-The reference enters through an input buffer and a dummy stage, so stage 1 sees the same edge as every other stage. Taps 0 to 8 each drive an identical inverter-chain buffer into 20 fF. The PFD compares buffered tap 8 with buffered tap 0, so the loop makes the line one period long between two identical buffer outputs. Phases 1 to 8 are buffered taps 1 to 8, and a dummy stage 9 loads tap 8 like every other tap. A second copy of the tap 0 buffer (buf0s) clocks the sense flops, and every buffered output carries the same detector load, real or dummy, so no tap is loaded differently.
+The reference enters through an input buffer and a dummy stage, so stage 1 sees the same edge as every other stage. Each output comes out of a set-reset latch (horvek_duty) through an inverter-chain buffer into 20 fF. Latch k is set by the rising edge of tap k and reset by the rising edge of the tap half a period later, so both edges of every phase come from rising tap edges and the rise and fall mismatch of the starved inverters never reaches the duty cycle. The PFD compares latched tap 8 (phase8) with latched tap 0 (buf0), so the loop makes the line one period long between two identical latch and buffer paths. Phases 1 to 8 are latched taps 1 to 8, and a dummy stage 9 loads tap 8 like every other tap. Copies of taps 0, 2, 3, 5 and 8 at their own duty cycle (buf0s, sense2, sense3, sense5 and sense8) clock and feed the sense flops. Every tap from 0 to 8 drives one edge detector and one buffer input, real or dummy, and every output carries a 20 fF receiver and one detector input, real or dummy, so no tap or phase is loaded differently.
 
 Each stage is two identical current-starved inverters, NMOS and PMOS starved, with switched MOS loads on both outputs. Each starving device is a stack of two equal lvt devices in series, which runs nearer strong inversion than a single device at the stage current, so its threshold mismatch moves the current less. A third device in the stack left it in triode at ss. The stage's input switches are 18-fin slvt, so they take little of the stacks' headroom. Four band bits switch binary-weighted capacitors, so band 0 is fastest and band 15 slowest. Every bit's load is an explicit capacitor behind its own switch, including bit 0, whose capacitor is about as large as its switch's node and wire together. The bits are sized so the steps are even at the normal wire load.
 
@@ -33,7 +35,7 @@ The charge pump is cascoded on both sides and biased from the beta-multiplier. I
 
 The PFD is armed by the logic and then ignores buffered tap 0 until the first buffered tap 8 edge has arrived. Without this, a loop closed with the line shorter than T pairs each reference edge with its own delayed copy and pumps to the rail.
 
-The sense flops sample buffered taps 2, 3, 5 and 8 on the rising edge of buf0s. s2 = 1 (D between 2 T and 4 T) marks a harmonic lock that the other bits can miss. Because tap k trails tap 0 by kD/8, the bits decode as follows for a line delay D under 2.67 T: s3 = 1 means long or harmonic (D over 1.33 T), s3 s5 = 0 0 means short (D under 0.8 T), and s3 s5 = 0 1 means in range, where s8 = 1 is short (D under T) and s8 = 0 is long. The lock window pair samples tap 8 against tap 0 shifted by plus and minus w (three matched inverter pairs). The sense flop still reads a rising edge that arrives up to s after its clock (4.2 to 7.2 ps over corners in the sense bench, schematic), which takes s off the early side of the window and adds it to the late side, so w is sized for w - s and w + s of at least 20 ps at every corner (w of 29.5 to 57.2 ps over corners in the sense bench, schematic). The TSPC divide-by-4 runs on the falling edge of buf0s, so the TSPC retiming flops on clk_logic take every bit about half a period after it changes.
+The sense flops sample sense2, sense3, sense5 and sense8, the copies of taps 2, 3, 5 and 8, on the rising edge of buf0s. s2 = 1 (D between 2 T and 4 T) marks a harmonic lock that the other bits can miss. Because tap k trails tap 0 by kD/8, the bits decode as follows for a line delay D under 2.67 T: s3 = 1 means long or harmonic (D over 1.33 T), s3 s5 = 0 0 means short (D under 0.8 T), and s3 s5 = 0 1 means in range, where s8 = 1 is short (D under T) and s8 = 0 is long. The lock window pair samples tap 8 against tap 0 shifted by plus and minus w (three matched inverter pairs). The sense flop still reads a rising edge that arrives up to s after its clock (4.2 to 7.2 ps over corners in the sense bench, schematic), which takes s off the early side of the window and adds it to the late side, so w is sized for w - s and w + s of at least 20 ps at every corner (w of 29.5 to 57.2 ps over corners in the sense bench, schematic). The TSPC divide-by-4 runs on the falling edge of buf0s, so the TSPC retiming flops on clk_logic take every bit about half a period after it changes.
 
 ## Blocks and budgets
 
@@ -47,13 +49,14 @@ The macro horvek_dll has the ports ref, phase1 to phase8, clk_logic, band0 to ba
 | Beta-multiplier | horvek_bmr | nbias, vdd, vss | about 42 uA, core and mirror as stacks of eight 20 nm gates, start-up leg, starts on 1 us and 100 us supply ramps at every corner and crossing |
 | Bias generator | horvek_bias | vctrl, nbias, vbn, vbp, vdd, vss | fixed leg from the beta-multiplier, nbias filtered at about 2 MHz inside the block; control leg a degenerated slvt pair (1 to 8 fins) on two half tails from the beta-multiplier, together about twice the fixed leg, against a 0.5 vdd reference filtered at 0.5 MHz; the sum folded through a PMOS diode into the two stack diodes; vbp decap to vdd, vbn to vss |
 | Delay stage | horvek_stage | in, out, band0..band3, vbn, vbp, vdd, vss | in its band, 500 ps over eight stages inside the window; starving devices as two-device stacks, 18-fin slvt switches; line range measured on a running line |
-| Phase buffer | horvek_phasebuf | in, out, vdd, vss | inverter chain, even count, into 20 fF plus one detector load, under 20 ps |
+| Duty stage | horvek_duty | tap, next_n, reset, reset_a, reset_b, q, vdd, vss | edge detector (NAND2 of tap k and inverted tap k+1) whose tap input loads the tap as a buffer input does, reset-dominant latch beside it, two reset drivers for the latch four taps back; nominal duty cycle within 0.3 points of 50% at every corner from 1.6 to 2.4 GHz; nine instances |
+| Phase buffer | horvek_phasebuf | in, out, mid, vdd, vss | two inverters into 20 fF plus one detector input, 24 ps from a latch output at tt; mid, the first inverter's output, is the inverted tap for an edge detector on the sense copies; fourteen instances (buf0, phase1 to phase8 on latches, buf0s and sense2, 3, 5, 8 on taps) |
 | PFD | horvek_pfd | ref, fb, arm, up, dn, vdd, vss | three-state, NAND reset, arming flop; reset pulse the shortest that leaves no dead zone at every corner and crossing (both pump switches fully on, net up time within 10% of a 2 ps error) |
 | Charge pump | horvek_pump | up, dn, nbias, preset, level0, level1, vctrl, vdd, vss | 50 uA, up and down within 5% over 0.4 to 0.6 vdd on nominal devices; reference stacks 1:1 with the output stacks or larger, so that overlap x dI/I over the seeds stays inside the static error budget; starts on the bias bench's supply ramps; 340 fF filter, ladder and preset switch |
 | Comparator | horvek_comp | inp, inn, clk, out, vdd, vss | clocked, resolves 5 mV, two instances on vctrl |
 | Lock window | horvek_window | in, out, vdd, vss | matched inverter-pair delay w, w - s at least 20 ps at every corner; two instances |
 | Divider | horvek_div4 | clk, clk_logic, vdd, vss | TSPC, divides by 4 from 1.6 to 2.4 GHz |
-| Sampler | horvek_sampler | d, clk, clk_logic, q, vdd, vss | TSPC sense flop and retiming flop, one bit; six instances (taps 2, 3, 5 and 8 and the window pair) |
+| Sampler | horvek_sampler | d, clk, clk_logic, q, vdd, vss | TSPC sense flop and retiming flop, one bit; six instances (sense2, 3, 5 and 8 and the window pair) |
 
 | Budget | Figure | Specification |
 |---|---|---|
@@ -160,12 +163,13 @@ As built, the pump's copy stack and nmos reference are 1:1 with the output stack
 
 - Every output phase, and buf0 for the detector, comes out of a set-reset latch in a new block, horvek_duty. Phase k is set by the rising edge of tap k and reset by the rising edge of the tap half a period later, so both of its edges come from rising tap edges and the rise and fall mismatch that adds up over the 18 starved inverters before tap 8 no longer reaches the duty cycle. What is left is the mismatch of four stages' rising delays and of the latch itself.
 - Taps 9 to 12 do not exist, so phases 5 to 8 are reset by taps 1 to 4 of the next reference cycle, which arrive half a period after taps 5 to 8 once the line is locked. The resets are: buf0 by tap 4, phase1 to phase3 by taps 5 to 7, phase4 by tap 8, phase5 to phase7 by taps 1 to 3 and phase8 by tap 4. Tap 0 sets buf0 only.
-- Each tap k (0 to 8) drives one edge detector, a NAND2 of tap k and the inverted tap k+1, taken from the first inverter of tap k+1's buffer. Its output pulses low from tap k's rise to tap k+1's rise, about D/8 wide for a line of delay D (62.5 ps locked at 2.0 GHz). The pulse of tap k goes to the set input of latch k and the reset input of the latch four taps back, so tap 4's pulse drives three latch inputs (latch 4's set, buf0's and phase8's resets), tap 0's one and the others two. Dummy latch inputs bring every pulse to three. A buffer input (real or dummy) is added on tap 9 for tap 8's edge detector, and stage 9 then drives the same load as every other stage.
-- The latch is two cross-coupled NAND2s and drives the existing phase buffer into 20 fF. Its set edge passes one NAND and its reset edge two, because a rising output from a rising tap needs an even number of inversions and a falling one an odd number. That skew, about one gate delay (1 to 2% of T at 2.0 GHz), is sized out in the latch and the phase buffer's first inverter at tt, and the residual is measured at every corner and at 1.6 and 2.4 GHz.
-- Before lock, with a line of delay D between T and 2 T, buf0 and phases 1 to 4 are high for D/2 and phases 5 to 8 for T - D/2 (D/2T and 1 - D/2T of the period). Each output's rising edge follows its tap's for every D except a multiple of 2 T, where a set and a reset pulse overlap. Both latch inputs low holds the output high, and the later release decides the state, so at a line of exactly 2 T a phase can lose edges. The harmonic read (s2, s3) does not depend on the latches.
-- The sense flops, the lock window pair and the divider stay on 50%-duty copies of the taps, so the decode of s2, s3, s5 and s8 over the search's 0.7 T to 2 T and the divider are unchanged: buf0s on tap 0 as before, and new phase-buffer copies sense2, sense3, sense5 and sense8 on taps 2, 3, 5 and 8. Taps 1, 4, 6, 7 and 9 carry a dummy buffer input. Every tap then drives one edge detector input and one buffer input. The edge detector's tap input is sized to present the same gate load as a buffer input, so each tap's load equals today's two buffer inputs and the line's range and gain do not move.
-- The detector still compares buf0 with phase8, both latch outputs now, so the loop aligns exactly the edges that the receivers get, and the static error contains the edge detectors and latches of taps 0 and 8. The sampler and window dummies leave buf0 and phases 1 to 7. sense8 carries the s8 flop, the early window and the late flop's data. buf0s carries the clock pins as before, and its 19 fF trim goes. A trim load on the lighter of sense8 and buf0s, sized by an open-loop probe at tt, ss and ff, keeps the lock window centred on the detector's lock point.
+- Each tap k (0 to 8) drives one edge detector, a NAND2 of tap k and the inverted tap k+1, taken from the first inverter of tap k+1's buffer. Its output pulses low from tap k's rise to tap k+1's rise, about D/8 wide for a line of delay D (62.5 ps locked at 2.0 GHz). The latch of tap k sits beside its edge detector and takes the pulse as its set input there. Beside every edge detector there are also two reset drivers, inverters on the pulse, whose outputs run four stages back along the line to the reset inputs of the latches there, so the far wires carry the sharp output of a driver and not the pulse. Tap 4's two drivers reset buf0 and phase8, every other tap's one driver resets its latch and the other is a spare with the same wire, and tap 0's are both spares. Every pulse then drives one set input and two driver inputs, and every reset wire is four stages long, about 8 um at 0.2 fF/um, which the line carries as ten local wire loads (an estimate, so the doubled-wire runs double it too). A buffer input is added on tap 9 for tap 8's edge detector. Stage 9 then drives one buffer input where the other stages drive a buffer and an edge detector, which moves only the end of tap 8's pulse.
+- The latch is reset-dominant, q = not(pulse.qn + reset) with an inverter for qn, and drives the existing phase buffer into 20 fF. Its set edge passes the edge detector and the latch's pull-up pair, and its reset edge the edge detector, a driver, its wire and the latch's reset nmos, one gate more, because a rising output from a rising tap needs an even number of inversions and a falling one an odd number. That skew, about one gate delay (1 to 2% of T at 2.0 GHz), is sized out in the latch and the driver at tt, and the residual is measured at every corner and at 1.6 and 2.4 GHz.
+- Before lock the outputs' rising edges still follow their taps, because a set pulse raises the output whatever the reset does, but the high time follows the line. For a line of delay D under 1.6 T, buf0 and phases 1 to 4 are high for D/2 and phases 5 to 8 for T - D/2. Above 1.6 T the reset pulse of phases 5 to 8 begins before their own set pulse ends, so they fall at the end of the set pulse and are high for about D/8. Close to 2 T the low time of buf0 to phase4 (T - D/2) becomes a runt that the buffer swallows, just above 2 T phases 5 to 8 get a runt low of D/2 - T, and within a few picoseconds of 2 T a latch stays set and its phase stops toggling. No function depends on this, because the detector is not armed during the search and the search reads the sense copies, so the phases are specified only while locked is set. The harmonic read (s2, s3) does not depend on the latches.
+- The sense flops, the lock window pair and the divider stay on 50%-duty copies of the taps, so the decode of s2, s3, s5 and s8 over the search's 0.7 T to 2 T and the divider are unchanged: buf0s on tap 0 as before, and new phase-buffer copies sense2, sense3, sense5 and sense8 on taps 2, 3, 5 and 8. Taps 1, 4, 6, 7 and 9 carry a dummy buffer input. Every tap then drives one edge detector input and one buffer input. Each tap already drove two buffer inputs (the phase buffer and a tap load, or buf0 and buf0s on tap 0), and the edge detector's tap input takes the place of one of them at the same load, so the line's range and gain do not move. The phase buffer gains a port, mid, so the sense copies' first inverters can give the inverted taps.
+- The detector still compares buf0 with phase8, both latch outputs now, so the loop aligns exactly the edges that the receivers get, and the static error contains the edge detectors and latches of taps 0 and 8. The sampler and window dummies leave buf0 and phases 1 to 7, and phases 1 to 7 carry a copy of the detector's input instead (horvek_pfd_load), so every output carries a 20 fF receiver and one detector input. sense8 carries the s8 flop, the early window and the late flop's data. buf0s carries the clock pins as before, and its 19 fF trim goes. A trim load on the lighter of sense8 and buf0s, sized by an open-loop probe at tt, ss and ff, keeps the lock window centred on the detector's lock point.
 - horvek_line gains the ports sense2, sense3, sense5 and sense8. The macro's ports do not change.
 - Budgets. Power: the nine edge detectors and latches, the four sense copies and the extra dummy add about 50 uW at tt and the removed trim saves about 20 uW, so the loop bench should read about 1.12 mW at tt (limit 1.2 mW). Static error: the latches' and edge detectors' mismatch adds well under 1 ps sigma, because their inputs see sharp edges. Duty: the spread over the seeds, printed with mean and sigma, must put 47% and 53% at 4 sigma or more from the mean at tt, ss, ff and ss at 0 C. CPU: about 110 devices more in every bench that holds the line, about 15% more CPU in the delay-line, mismatch, loop and agreement benches.
-- The mismatch bench and its static-error composition draw delvtrand on every new device by flat name, as on every other device of the macro.
+- The mismatch bench and its static-error composition draw delvtrand on every new device by flat name, as on every other device of the macro. The duty cycle now follows the lock point: a line e longer than T raises phases 1 to 4 by e/2T and lowers phases 5 to 8 as much, which is 0.8% at the 8 ps static-error limit at 2.0 GHz. The bench therefore reads each seed's duty cycles at its own lock point, a period plus its composed static error, and the duty rows read those.
+- Every deck that holds the line starts the latches cleared, because the operating point of an idle line leaves them at their metastable point (see the failure note "Duty stage: latches start at their metastable point"). The loop bench checks that the first phase8 edge is tap 8's.
 - The line's slow end is measured again over the 20 seeds at ff, 105 C, 0.665 V and at ss with fast passives (resistors 0.8, capacitors 0.9 times), on the stacked bias (`make mismatch-range`). The first run drew 15 mV/sqrt(nfin) on each 800 nm device as on a 20 nm one. If a seed still misses 625 ps, band 3's load grows until the worst seed meets it with margin, and the delay-line bench checks that the fast end stays under 416.7 ps at ss. Each crossing at which a seed missed becomes a project row in CI on the range mode's worst seed.

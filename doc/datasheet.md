@@ -2,20 +2,22 @@
 
 Horvek is a delay-locked loop for the link receivers of a network-on-chip. It takes the 2.0 GHz fabric clock, anywhere from 1.6 to 2.4 GHz, and gives eight buffered phases spaced one eighth of the period apart (62.5 ps at 2.0 GHz) for mesochronous sampling. It is a pre-layout design on the ASAP7 predictive FinFET kit at 0.7 V: the analog macro is hand-written SPICE, the control logic is SystemVerilog, and a C routine brings it up through a 32-bit register port.
 
-The line is eight current-starved stages between tap 0 and tap 8, with a matching stage before and after, each stage two identical inverters, and sixteen bands of switched capacitors set its coarse range. The fine control is a split bias: a fixed leg from a beta-multiplier keeps the line running at any control voltage, and a degenerated differential pair steered by vctrl against a filtered 0.5 vdd reference adds a share of current. A three-state phase-frequency detector with an arming flop compares buffered tap 8 with buffered tap 0, and a cascoded charge pump drives a 340 fF grounded filter capacitor. A 500 MHz logic block (the reference divided by four in the macro) searches the band, closes the loop, watches lock and follows temperature by stepping the band.
+The line is eight current-starved stages between tap 0 and tap 8, with a matching stage before and after, each stage two identical inverters, and sixteen bands of switched capacitors set its coarse range. The fine control is a split bias: a fixed leg from a beta-multiplier keeps the line running at any control voltage, and a degenerated differential pair steered by vctrl against a filtered 0.5 vdd reference adds a share of current. Each phase comes out of a set-reset latch that the rising edges of its tap and of the tap half a period later set and reset, so its duty cycle does not depend on the line's rise and fall mismatch. A three-state phase-frequency detector with an arming flop compares latched tap 8 with latched tap 0, and a cascoded charge pump drives a 340 fF grounded filter capacitor. A 500 MHz logic block (the reference divided by four in the macro) searches the band, closes the loop, watches lock and follows temperature by stepping the band.
 
 ## Block diagram
 
 ```
- ref ─► inbuf ─► stage0 ─tap0─► stage1 ─tap1─► … ─► stage8 ─tap8─► stage9 (dummy load)
+ ref ─► inbuf ─► stage0 ─tap0─► stage1 ─tap1─► … ─► stage8 ─tap8─► stage9 ─tap9─► (buffer input)
                  (dummy)   │                            │
-                         buf0 ─► PFD ref (armed)      buf8 ─► phase8, PFD fb
-                         buf0s ─► sense clock         buf1..7 ─► phase1..7
+           edge detector k (tap k, inverted tap k+1) ─► latch k, set by tap k, reset by tap k+4
+                         latch 0 ─► buf0 ─► PFD ref (armed)    latch 8 ─► phase8, PFD fb
+                         latches 1..7 ─► phase1..7
+                         buf0s (tap 0) ─► sense clock    sense2, 3, 5, 8 (taps 2, 3, 5, 8) ─► sense flops
    BMR ─ nbias ─► bias gen ◄─ vctrl ─► vbn, vbp ─► every stage
        └─ nbias ─► pump (cascoded) ─► vctrl ─ filter C
                    preset ladder 0.4 / 0.5 / 0.58 / 0.64 vdd ─► preset switch
                    comparator ladder 0.4 / 0.6 vdd ─► range comparators
-   sense flops on buf0s: taps 2, 3, 5, 8 and the lock window pair; div4 on the falling edge
+   sense flops on buf0s: sense2, 3, 5, 8 and the lock window pair on sense8; div4 on the falling edge
    retiming flops on clk_logic ─► s2 s3 s5 s8 early late range_lo range_hi ─► logic
    logic (clk_logic): sequencer, search, lock and range tracking, registers
         ─► band[3:0], preset, level[1:0], arm
@@ -39,7 +41,7 @@ The analog macro is horvek_dll (circuits/horvek_dll.sp). Its digital inputs come
 | Port | Direction | Meaning |
 |---|---|---|
 | ref | in | reference clock |
-| phase1 .. phase8 | out | buffered phases; phase k trails the reference by k/8 of the period, phase8 by one period |
+| phase1 .. phase8 | out | buffered phases; phase k trails the reference by k/8 of the period, phase8 by one period; valid only while locked is set |
 | clk_logic | out | reference divided by 4, clock of the logic |
 | band0 .. band3 | in | band code, 0 fastest, 15 slowest |
 | preset | in | 1: vctrl tied to the ladder tap that level selects, pump off |
@@ -77,7 +79,7 @@ Six 32-bit registers sit on the APB port. doc/registers.md gives every field, it
 
 ## Operation
 
-After reset the logic holds vctrl at 0.5 vdd for 8 logic cycles. It then searches the band by successive approximation with vctrl preset at the 0.58 vdd search tap, keeping the slowest band whose line still reads short, and closes the loop from the 0.64 vdd tap with the detector armed. Once the settle count has passed, locked is set after 8 samples in a row read in lock (window pair in lock, s2 s3 s5 = 0 0 1, no range flag). While locked, a range flag steps the band by one and closes the loop again. A reference faster than band 0 or slower than band 15 sets search_fail. With auto_relock (on at reset) a loss of lock restarts the sequence, so the loop comes up and follows temperature with no software.
+After reset the logic holds vctrl at 0.5 vdd for 8 logic cycles. It then searches the band by successive approximation with vctrl preset at the 0.58 vdd search tap, keeping the slowest band whose line still reads short, and closes the loop from the 0.64 vdd tap with the detector armed. Once the settle count has passed, locked is set after 8 samples in a row read in lock (window pair in lock, s2 s3 s5 = 0 0 1, no range flag). While locked, a range flag steps the band by one and closes the loop again. A reference faster than band 0 or slower than band 15 sets search_fail. With auto_relock (on at reset) a loss of lock restarts the sequence, so the loop comes up and follows temperature with no software. Before lock the phases still rise with their taps, but their high time follows the line instead of half the period, and with a line within a few picoseconds of twice the period a phase can stop toggling, so the receivers must use the phases only while locked is set.
 
 The C routine in sw/ (doc/bringup.md) does the same from software. `horvek_bringup(band, poll_limit, &polls)` writes CTRL once (soft reset, auto_relock and track_enable, and force_band with the band if one is given), polls STATUS every 8 logic cycles until locked or search_fail, checks that lock holds for 64 cycles and returns the band. It returns -1 when the search failed, -2 when lock was lost, -3 when the poll limit ran out and -4 for a bad argument. It must not be called within two logic cycles of rst_n rising, because the reset synchroniser still holds the registers then. In the model it returns band 13, 9 and 6 at 1.6, 2.0 and 2.4 GHz after 11 polls, and -1 after 91 polls for a reference at 1.0 or 4.0 GHz, outside every band (tests/test_bringup.py, model on the committed tt fit).
 

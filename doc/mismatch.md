@@ -10,15 +10,17 @@ The bench reads the cells that signoff hands it and expands every subcircuit of 
 
 The bench first works on the line without shifts. It runs the search as the logic does, a four-step binary search at the search tap (0.58 vdd) that keeps the slowest band whose line is shorter than 500 ps. Every trial is a short run of two reference edges, and it reads the second edge from buf0 to phase8, because the first edge through an idle line is about 37 ps slower (tt). One more short run at 0.5 vdd gives the slope, a short run near the predicted set point gives the second point, and the nominal line is set by interpolation and checked.
 
-The line fixture holds the supply, the beta-multiplier, the vctrl and band sources, the reference through 200 ohm, the line and the 20 fF receiver loads. Each seed then runs on one of four workers, each in its own folder under $SIGNOFF_DIR and with one ngspice thread. The threshold shifts of the beta-multiplier and the bias move every stage's current, so most seeds need another band (see the failure note "Mismatch bench: a seed's line out of reach of the nominal band"). A seed's first trial is the nominal band at the search tap. The nominal trials, scaled by that delay, predict the band, and the seed steps down until its trial reads short. The chosen band's trial and a short run near the predicted set point give two points, vctrl is interpolated between them, and a check run with the reference at 2.0 GHz (50% duty) for three cycles reads the line. If the line is off 500 ps by more than 1 ps, one more step is taken along the secant from the check to the nearest earlier point on the other side of 500 ps, and checked again. A seed that ends in band 15 must read long in band 15 at the slow edge (0.4 vdd), as the search requires.
+The line fixture holds the supply, the beta-multiplier, the vctrl and band sources, the reference through 200 ohm, the line with its duty stage and the 20 fF receiver loads, and it starts every latch of the duty stage cleared (see the failure note "Duty stage: latches start at their metastable point"). Each seed then runs on one of four workers, each in its own folder under $SIGNOFF_DIR and with one ngspice thread. The threshold shifts of the beta-multiplier and the bias move every stage's current, so most seeds need another band (see the failure note "Mismatch bench: a seed's line out of reach of the nominal band"). A seed's first trial is the nominal band at the search tap. The nominal trials, scaled by that delay, predict the band, and the seed steps down until its trial reads short. The chosen band's trial and a short run near the predicted set point give two points, vctrl is interpolated between them, and a check run with the reference at 2.0 GHz (50% duty) for three cycles reads the line. If the line is off 500 ps by more than 1 ps, one more step is taken along the secant from the check to the nearest earlier point on the other side of 500 ps, and checked again. A seed that ends in band 15 must read long in band 15 at the slow edge (0.4 vdd), as the search requires.
 
 Once a seed's line is set, the same worker composes its static phase error and measures its comparators, as described below. A seed whose line is still off, a band 15 that reads short at the slow edge, a failed ngspice run or a missing edge stops the bench with an error and no figures.
 
 The spacing and duty figures come from the last full cycle of the check run, which starts at the third rising edge of buf0. All edges are taken at vdd/2. The intervals run from buf0 to phase1, phase1 to phase2, and so on to phase8, and each phase's duty cycle is its high time over its period.
 
+The duty cycles are then moved to the seed's lock point. The check run holds the line within 1 ps of 500 ps, while the seed's own detector and pump hold it at 500 ps plus the seed's static error. Phases 1 to 4 are high for half the line and phases 5 to 8 for the period less half the line, so a line longer by e raises the first four by e/2T and lowers the last four as much. The bench adds this for e equal to the static error less the check run's own error, so each seed's duty cycles are those of its closed loop. A seed whose pump stalled keeps the duty cycles of its check run, and the bench counts such seeds as duty_lock_missing.
+
 ## Static phase error over the seeds
 
-Twenty closed loops a corner would cost over 150 CPU-minutes, so the bench composes each seed's static error from short runs instead. It adds the macro's detector (armed 50 ps into the run) and pump to the seed's line fixture, on buf0 and phase8, with buf0's sampler and window dummies and its wire. phase8's two samplers and window are stood in for by their dummy loads. vctrl stays on the fixture's source, which holds it and takes the pump's current. Every device carries the seed's shifts, so the run contains the reset overlap times the pump's dI/I, the detector's own path mismatch, the mismatch of the buffers on tap 0 and tap 8 and the pump's charge injection, all driven by the seed's real tap edges.
+Twenty closed loops a corner would cost over 150 CPU-minutes, so the bench composes each seed's static error from short runs instead. It adds the macro's detector (armed 50 ps into the run) and pump to the seed's line fixture, on buf0 and phase8, with buf0's wire. In the macro buf0 and phase8 carry nothing else besides their receivers. vctrl stays on the fixture's source, which holds it and takes the pump's current. Every device carries the seed's shifts, so the run contains the reset overlap times the pump's dI/I, the detector's own path mismatch, the mismatch of the edge detectors, latches and buffers of tap 0 and tap 8 and the pump's charge injection, all driven by the seed's real tap edges.
 
 A run reads one edge pair: phase8's rise that follows buf0's third rise, against buf0's fourth rise. The error of that pair is phase8 against buf0 plus T, with the sign of the loop bench's signed_error_ps. The charge is the source's current integrated over the period centred on buf0's fourth rise, positive when the pump charges vctrl. The detector only counts a buf0 edge after the first phase8 edge, so the third pair is the second that the detector compares.
 
@@ -37,12 +39,16 @@ The offsets are set against two margins. The closing tap (0.64 vdd) must stay ab
 | Figure | Meaning |
 |---|---|
 | spacing_error_ps | largest abs(interval - 62.5 ps) over all seeds and intervals (row phase_spacing, max 5 ps, stretch 3 ps) |
-| duty_min_pct, duty_max_pct | lowest and highest duty cycle of phase1 to phase8 over all seeds (rows duty_low and duty_high, 47% to 53%) |
+| duty_min_pct, duty_max_pct | lowest and highest duty cycle of phase1 to phase8 over all seeds at their lock points (rows duty_low and duty_high, 47% to 53%) |
+| duty_set_min_pct, duty_set_max_pct | the same at the check runs' set points |
+| duty_lock_missing | seeds whose duty cycles stay at the set point, because their pump stalled |
 | spacing_mean_ps, spacing_sigma_ps | mean and standard deviation of all 160 signed interval errors |
-| duty_mean_pct, duty_sigma_pct | mean and standard deviation of all 160 duty cycles |
+| duty_mean_pct, duty_sigma_pct | mean and standard deviation of all 160 duty cycles at the lock points |
+| duty_4sigma_low_pct, duty_4sigma_high_pct | the mean less and plus 4 sigma, which the design holds inside 47% to 53% |
+| duty_set_mean_pct, duty_set_sigma_pct | mean and standard deviation at the set points |
 | spacing_worst_seed, spacing_worst_phase | where the worst interval is, as the seed and the phase at its end |
 | duty_min_seed, duty_min_phase, duty_max_seed, duty_max_phase | where the duty extremes are |
-| nominal_spacing_error_ps, nominal_duty_min_pct, nominal_duty_max_pct | the same figures on the line without shifts |
+| nominal_spacing_error_ps, nominal_duty_min_pct, nominal_duty_max_pct | the same figures on the line without shifts, the duty cycles at its lock point |
 | static_error_ps, static_error_signed_ps, static_error_worst_seed | largest magnitude of the static error over the seeds (row static_error_mismatch, max 8 ps), its sign and its seed |
 | static_error_mean_ps, static_error_sigma_ps | mean and standard deviation of the seeds' static errors |
 | static_unbracketed | seeds whose last two runs lie on one side of zero charge |
@@ -61,7 +67,7 @@ The offsets are set against two margins. The closing tap (0.64 vdd) must stay ab
 | static_cpu_s, comparator_cpu_s | CPU seconds of the static-error and comparator runs, the nominal ones included |
 | cpu_s | CPU seconds of the bench and all its ngspice runs |
 
-The bench also prints each seed's band, vctrl, line, intervals, duty cycles, static error with its runs, and trip points. `--workers N` (or HORVEK_MISMATCH_WORKERS) sets the number of workers, which is 4 by default. `--only GLOB` keeps the shifts of the devices whose flat name matches and sets the others to zero, with the same draws as the full run.
+The bench also prints each seed's band, vctrl, line, intervals, duty cycles at the set and at the lock point, static error with its runs, and trip points. `--workers N` (or HORVEK_MISMATCH_WORKERS) sets the number of workers, which is 4 by default. `--only GLOB` keeps the shifts of the devices whose flat name matches and sets the others to zero, with the same draws as the full run.
 
 ## Check of the composition
 

@@ -1,6 +1,6 @@
 # Sense blocks
 
-Four small blocks turn the line's timing and the control voltage into bits for the logic. The divide-by-4 (horvek_div4) makes clk_logic from buf0s. Six samplers (horvek_sampler) take taps 2, 3, 5 and 8 and the lock window pair on the rising edge of buf0s and retime them on clk_logic. Two window delays (horvek_window) shift tap 8 and buf0s by w for the window pair, and two clocked comparators (horvek_comp) flag vctrl outside 0.4 to 0.6 vdd. All four run from the macro's vdd and use lvt devices except where noted.
+Four small blocks turn the line's timing and the control voltage into bits for the logic. The divide-by-4 (horvek_div4) makes clk_logic from buf0s. Six samplers (horvek_sampler) take taps 2, 3, 5 and 8 and the lock window pair on the rising edge of buf0s and retime them on clk_logic. The taps reach them through sense2, sense3, sense5 and sense8, phase buffers on the taps that keep the taps' own duty cycle, because the output phases come out of the duty stage's latches. Two window delays (horvek_window) shift sense8 and buf0s by w for the window pair, and two clocked comparators (horvek_comp) flag vctrl outside 0.4 to 0.6 vdd. All four run from the macro's vdd and use lvt devices except where noted.
 
 | Block | Ports | Transistors | Other |
 |---|---|---|---|
@@ -23,9 +23,9 @@ The sense flop is a TSPC flop clocked by buf0s. Its inverted output goes through
 
 The retiming flop's output node floats for the whole low half of clk_logic. Leakage moves it by under 15 mV in 2 ns even at ff, 105 C and 0.665 V (hand run without the keeper), so it would hold by itself. A weak feedback inverter from q (rvt, one fin, each side two 20 nm gates in series) still holds it, for two reasons: q is then static for the logic, and a sense bit taken right on an edge (s8 at lock) settles to a rail in the latch instead of sitting mid-rail in a dynamic node.
 
-A TSPC flop does not sample exactly at its clock edge. For a rising data edge its input node can still fall after clk has risen, so data that arrives a few picoseconds after buf0s at mid-swing is still read as 1. We call this the sense offset s. It moves the coarse bits by a negligible share of T, but it moves the lock window. In the macro, early samples tap 8 delayed by w at buf0s, and late samples tap 8 at buf0s delayed by w, while the detector holds phase8 on buf0. With k the skew of buf0s after buf0, a tap 8 edge reads in lock from s + k - w(early) to w(late) + s + k around buf0, and the margins on the two sides are about w(early) - s - k and w(late) + s + k. Both must be at least 20 ps at every corner, so that a loop within the specification's static error always reads in lock.
+A TSPC flop does not sample exactly at its clock edge. For a rising data edge its input node can still fall after clk has risen, so data that arrives a few picoseconds after buf0s at mid-swing is still read as 1. We call this the sense offset s. It moves the coarse bits by a negligible share of T, but it moves the lock window. In the macro, early samples sense8 delayed by w at buf0s, and late samples sense8 at buf0s delayed by w, while the detector holds phase8 on buf0. phase8 and buf0 come from tap 8 and tap 0 through matched edge detectors, latches and buffers, so at lock tap 8 sits on tap 0 plus T. With k the delay of buf0s from tap 0 less that of sense8 from tap 8, a tap 8 edge reads in lock from s + k - w(early) to w(late) + s + k around that point, and the margins on the two sides are about w(early) - s - k and w(late) + s + k. Both must be at least 20 ps at every corner, so that a loop within the specification's static error always reads in lock.
 
-The sense bench (benches/sense.sp) measures s, k and both window delays at the macro's loads, and it finds the two window edges directly with the early and late samplers, against buf0. The margins in the table are those edges. The early one agrees with w(early) - s - k within a picosecond. The late flop is clocked by the sharp output of the late window instead of buf0s, so its own offset is smaller than s, and w(late) + s + k overstates the late margin by 1.6 to 4.3 ps. The table is from `signoff sim signoff/horvek.toml sense --corner tt` (and ss, ff), on the schematic, with the buf0s trim in place, working tree on 1191a43. The keeper's change from 40 nm gates to stacks of two 20 nm gates moved the ff row by 0.3 ps, about the bench's resolution, and left tt and ss as they were.
+The sense bench (benches/sense.sp) measures s, k and both window delays at the macro's loads, and it finds the two window edges directly with the early and late samplers, as tap 8 against tap 0. The margins in the table are those edges. The early one agrees with w(early) - s - k within a picosecond. The late flop is clocked by the sharp output of the late window instead of buf0s, so its own offset is smaller than s, and w(late) + s + k overstates the late margin by 1.6 to 4.3 ps. The table below is from the design before the duty stage, with phase8 and buf0 buffered taps and the 19 fF buf0s trim: `signoff sim signoff/horvek.toml sense --corner tt` (and ss, ff), on the schematic, working tree on 1191a43. The keeper's change from 40 nm gates to stacks of two 20 nm gates moved the ff row by 0.3 ps, about the bench's resolution, and left tt and ss as they were.
 
 | Corner | s | w on phase8 (early) | w on buf0s (late) | k | Early margin | Late margin |
 |---|---|---|---|---|---|---|
@@ -37,25 +37,25 @@ The trim slows the buf0s edge, which raises s by 2 to 5 ps, and the late margin 
 
 ## Lock window delay
 
-Each window delay is three inverter pairs. The first four inverters have one fin, which keeps the load on phase8 and buf0s light and makes the delay long, and the last pair has two fins to drive a sampler input. Rise and fall pass through the same devices in turn and match within about a picosecond. w depends on the input edge. buf0s with its trim has a slightly slower edge than phase8, so the late delay is 0.9 to 1.4 ps longer than the early delay. The window is sized for the early margin at ff, the smallest of the six, and is therefore wide at ss.
+Each window delay is three inverter pairs. The first four inverters have one fin, which keeps the load on sense8 and buf0s light and makes the delay long, and the last pair has two fins to drive a sampler input. Rise and fall pass through the same devices in turn and match within about a picosecond. w depends on the input edge. buf0s with its trim has a slightly slower edge than phase8, so the late delay is 0.9 to 1.4 ps longer than the early delay. The window is sized for the early margin at ff, the smallest of the six, and is therefore wide at ss.
 
-## Dummy detector loads
+## Detector loads
 
-Every buffered phase and buf0 carries what phase8 carries besides its receiver: two sampler inputs and a window input. Phases 2, 3 and 5 drive one sampler, so they get one dummy sampler input and one dummy window input, and buf0 and phases 1, 4, 6 and 7 get two and one. The dummies (circuits/horvek_dummies.sp, included by horvek_dll) are the input stages only. horvek_sampler_load is the sense flop's input stage with its clocked pmos held on, as it is while buf0s is low, and horvek_window_load is a window's first two inverters. They load the phase as the real inputs do but put no clock pins on buf0s or clk_logic, and they cost 4 devices each instead of 26 and 12.
+buf0 and every phase carry a 20 fF receiver and one detector input, real or dummy. buf0 drives the detector's ref input and phase8 its fb input, and phases 1 to 7 each carry horvek_pfd_load (circuits/horvek_dummies.sp, included by horvek_dll), a copy of the clock devices of the two detector flops that each input drives. Each pair of copies is an inverter, so its drains swing as the flops' do. The sense flops and windows no longer load the phases, since they read the sense copies. horvek_sampler_load and horvek_window_load, the input stages of a sampler and of a window, stay in the sense and divider benches, where they stand for the inputs on sense8 that a bench leaves out.
 
 ## Sense clock trim
 
-buf0 and buf0s are identical phase buffers on tap 0. buf0 drives the detector's ref input, a 20 fF receiver and the dummy detector loads, and buf0s drives only clock pins: the s2, s3, s5, s8 and early sense flops, the late window and the divider. Those pins come to about what the detector input and the dummies add on buf0, so buf0s is lighter by about the receiver and runs ahead. Because the detector locks phase8 to buf0, that lead moves the lock window earlier by the whole skew, which takes as much off the late margin and adds it to the early one.
+buf0s drives the clock pins of the s2, s3, s5, s8 and early sense flops, the late window and the divider. sense8 drives the data inputs of s8 and the late flop and the early window, and its first inverter drives the edge detector of tap 7 as well. At lock the detector holds phase8 on buf0 plus T, so the window is centred when sense8 trails buf0s by what phase8 trails buf0. The two copies come out nearly balanced, and a 0.5 fF capacitor on buf0s, scaled by cap_scale (horvek_buf0s_trim, in horvek_dll), takes the rest out. The sense and divider benches instantiate the same subcircuit, so the trim is retuned in one place.
 
-A 19 fF capacitor scaled by cap_scale (horvek_buf0s_trim, in horvek_dll) stands in for the receiver on buf0s. The sense and divider benches instantiate the same subcircuit, so the trim is retuned in one place when the phase buffer or the clock pins change. The skew below is buf0s rising after buf0 rising, from an open-loop deck of horvek_dll at 2.0 GHz with band 10, vctrl preset to 0.5 vdd and the detector not armed, on the schematic.
+The skew below is sense8 against buf0s less phase8 against buf0, rising edges, from an open-loop deck of horvek_dll at 2.0 GHz (vctrl held at 0.5 vdd, detector not armed, bands 8, 6 and 11 at tt, ss and ff, hand runs on the schematic of commit 027e7b0). Positive means the window sits late.
 
-| Corner | Skew without trim | Skew with 19 fF |
-|---|---|---|
-| tt | -11.9 ps | +0.09 ps |
-| ss | -19.3 ps | -0.24 ps |
-| ff | -7.9 ps | +0.15 ps |
+| Corner | Skew without trim | Skew with 0.5 fF | buf0 from tap 0 | buf0s from tap 0 |
+|---|---|---|---|---|
+| tt | +0.46 ps | +0.08 ps | 53.4 ps | 19.6 ps |
+| ss | +0.35 ps | -0.26 ps | 73.0 ps | 23.9 ps |
+| ff | +0.46 ps | +0.20 ps | 41.5 ps | 16.1 ps |
 
-The falling edges match within 0.2 ps with the trim. Around 19 fF the skew moves by about 0.6 ps per femtofarad at tt. The trim costs about 18 uW, since the same deck's supply rose by 17.4 uW at ss and 17.5 uW at ff, and by 1.0 uW per femtofarad at tt.
+The trim of the design before the duty stage was 19 fF, because buf0s then stood against buf0 with its 20 fF receiver (see the failure note "Lock window: buf0s ahead of buf0").
 
 ## Comparator
 
@@ -79,7 +79,7 @@ ASAP7 has no mismatch models, so the random offset comes from our own draws of 1
 
 ### Divider
 
-The divider testbench (benches/divider.sp) drives taps 0, 3, 5 and 8 of a line of delay D from sources through 200 ohm with 15 ps edges, each into a phase buffer (horvek_phasebuf) as in the line, so tap k trails tap 0 by kD/8. Phases 3, 5 and 8 carry 20 fF and their detector loads. On buf0s sit the divider, samplers on phases 3, 5 and 8, and a pattern sampler clocked through a window delay, with a 1 fF capacitor for the clock pins of s2 and early and the macro's buf0s trim. On clk_logic sit the four samplers, both comparators, 1 fF for the missing sampler pins and a 2-fin inverter for the logic's clock root, and every q and out drives a 1-fin inverter. The sense blocks have their own supply, which ramps from zero over 500 ps, so the divider starts unpowered in every run. The deck uses gear with a 2.5 ps maximum step and `rshunt=1e10`, as the loop deck does.
+The divider testbench (benches/divider.sp) drives taps 0, 3, 5 and 8 of a line of delay D from sources through 200 ohm with 15 ps edges, each into its copy (buf0s, sense3, sense5, sense8) and an edge detector as in the line, so tap k trails tap 0 by kD/8. The first inverters of sense3, sense5 and sense8 drive the edge detectors of taps 2, 4 and 7, and sense8 carries dummies for the early window and the late sampler. On buf0s sit the divider, samplers on sense3, sense5 and sense8, and a pattern sampler clocked through a window delay, with a 1 fF capacitor for the clock pins of s2 and early and the macro's buf0s trim. On clk_logic sit the four samplers, both comparators, 1 fF for the missing sampler pins and a 2-fin inverter for the logic's clock root, and every q and out drives a 1-fin inverter. The sense blocks have their own supply, which ramps from zero over 500 ps, so the divider starts unpowered in every run. The deck uses gear with a 2.5 ps maximum step and `rshunt=1e10`, as the loop deck does.
 
 The line itself is left out, because it is half the devices and the divider row is about the divider, the samplers and the retiming. The loop bench reads the sense bits on the running line at lock at every corner. Three runs set D to 0.7 T at 1.6 GHz, 1.15 T at 2.0 GHz and 1.5 T at 2.4 GHz, 18 reference cycles each. The data source for the pattern sampler repeats 0 0 1 and changes halfway between buf0s edges.
 
@@ -89,9 +89,9 @@ In every run the bench checks, from cycle 5 on, that:
 - the pattern sense flop holds the right bit from the middle to the end of each cycle,
 - the retimed bit is right just after each clk_logic rise and still right just before the next,
 - both comparators, whose inputs sit 5 mV inside or outside the ladder taps (the side changes from run to run), read right one and a half cycles after each clk_logic fall and still just before the next,
-- phase8 trails buf0s by the share of a period that D sets, within 0.05 T, the retimed s3, s5 and s8 are the same at every clk_logic rise, and they match the decode (s5 and s8 are not judged at 1.5 T, where taps 5 and 8 fall near a buf0s edge).
+- sense8 trails buf0s by the share of a period that D sets, within 0.05 T, the retimed s3, s5 and s8 are the same at every clk_logic rise, and they match the decode (s5 and s8 are not judged at 1.5 T, where taps 5 and 8 fall near a buf0s edge).
 
-works is 1 only if the divider, sampler and decode checks pass in all three runs, and comp_works likewise for the comparators. A run that aborts leaves a short time axis, and that counts as an error of both kinds. The project row comparators_decide holds comp_works at 1 at every corner. The figures below are from `signoff sim signoff/horvek.toml divider --corner tt` (and ss, ff), on the schematic, working tree on 1191a43 with the 32-fin comparator.
+works is 1 only if the divider, sampler and decode checks pass in all three runs, and comp_works likewise for the comparators. A run that aborts leaves a short time axis, and that counts as an error of both kinds. The project row comparators_decide holds comp_works at 1 at every corner. The figures below are from `signoff sim signoff/horvek.toml divider --corner tt` (and ss, ff), on the schematic, working tree on 1191a43 with the 32-fin comparator, before the duty stage, when the bench drove phase buffers with 20 fF and the 19 fF trim.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -113,4 +113,4 @@ A corner takes about 1.5 CPU minutes, against 7 to 10 with the line in the bench
 
 ### Sense path
 
-The sense bench (benches/sense.sp) drives tap 0 and three copies of tap 8 from sources through 200 ohm into phase buffers. Tap 0 drives buf0 and buf0s, and each copy of tap 8 drives its phase buffer and the input of a second one, as every tap does in the line. buf0 carries 20 fF and its dummy detector loads. buf0s carries the clock pins of the macro (the s2, s3, s5, s8 and early samplers, the late window and the divider) and the trim. Each copy of phase8 carries 20 fF and the whole detector load of phase8, with one instance real and the others as dummy loads: the s8 sampler on the first copy, the early window and its sampler on the second, and the late sampler, clocked through the late window, on the third. The detector's inputs are left out on buf0 and phase8 alike. Nine runs of three reference cycles bisect the three copies' timing side by side, and each run reads the sense flops just after the third buf0s edge. The skews are measured at mid-swing on the nodes, not taken from the sources, and each is resolved to about 0.3 ps. The bench prints s, both w, k, the estimates from them (early_estimate_ps, late_estimate_ps) and the margins, which are the sampler edges. A search that never read both levels prints no figures. A corner takes 2.2 (tt, ff) to 3.5 (ss) CPU minutes.
+The sense bench (benches/sense.sp) drives tap 0 and three copies of tap 8 from sources through 200 ohm into phase buffers. Tap 0 drives buf0s and an edge detector, and each copy of tap 8 drives its copy of sense8 and an edge detector, as every tap does in the line, while each copy's first inverter drives the edge detector of tap 7. buf0s carries the clock pins of the macro (the s2, s3, s5, s8 and early samplers, the late window and the divider) and the trim. Each copy of sense8 carries the whole load of sense8, with one instance real and the others as dummy loads: the s8 sampler on the first copy, the early window and its sampler on the second, and the late sampler, clocked through the late window, on the third. The lock point is tap 8 on tap 0 plus T, where the detector holds the matched latched outputs, so the margins are read as tap 8 against tap 0 and the bench needs no latch. Nine runs of three reference cycles bisect the three copies' timing side by side, and each run reads the sense flops just after the third buf0s edge. The skews are measured at mid-swing on the nodes, not taken from the sources, and each is resolved to about 0.3 ps. The bench prints s, both w, k, the estimates from them (early_estimate_ps, late_estimate_ps) and the margins, which are the sampler edges. A search that never read both levels prints no figures. A corner takes 2.2 (tt, ff) to 3.5 (ss) CPU minutes.
