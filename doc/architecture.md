@@ -66,9 +66,9 @@ The macro horvek_dll has the ports ref, phase1 to phase8, clk_logic, band0 to ba
 | Line range | on a running line, the shortest delay at least 5% under 416.7 ps and the longest at least 5% over 625 ps at tt, ss, ff, the crossings and with doubled wire load; band 8 stays under 2.67 T at 2.4 GHz | 417 to 625 ps |
 | Static phase error | on nominal devices: pump mismatch 2 ps, detector path mismatch 2 ps, feedthrough and leakage 1 ps; over the seeds: the worst of 20 seeds under 4 ps and mean plus 4 sigma under 8 ps at tt, ss and ff | 8 ps |
 | Matching | stacks and switches both counted; the stage width and current scaled together until the mismatch bench meets the rows (spacing sigma 1.40 ps at tt, CI run of commit 4445157, schematic) | spacing within 5 ps |
-| Duty cycle | measured over 20 seeds by the mismatch bench; worst phase 2.68% from 50% at tt (CI run of commit 4445157, schematic) | 50 plus or minus 3% |
+| Duty cycle | set by the duty stage from rising tap edges; nominal within 0.3 points of 50% at tt, ss, ff and ss at 0 C and at 1.6 and 2.4 GHz; over 20 seeds at each seed's lock point, 47% and 53% at least 4 sigma from the mean (8.3 sigma or more, mismatch bench on the schematic of commit 027e7b0) | 50 plus or minus 3% |
 | Ripple jitter | open loop 0.71 to 0.77 ps/mV of the line at tt, ss, ff (delay-line bench, CI run of commit 4445157, schematic), closed loop under 10 ps at every corner and with doubled wire load | 12 ps |
-| Power | the line, its buffers and bias about 0.95 mW at tt (line fixture of the mismatch bench, schematic), the rest of the macro about 0.1 mW: 1.04 mW in the loop bench at tt (CI run of commit 4445157, schematic) | 1.2 mW |
+| Power | the line, its duty stage, buffers and bias about 1.06 mW at tt (line fixture of the mismatch bench, schematic), the rest of the macro about 0.11 mW: 1.174 mW in the loop bench at tt (schematic of commit 2be313f) | 1.2 mW |
 
 Loop bandwidth is f_bw = -ln(1 - g) Fref / 2 pi, about 52 MHz for g = 0.15. Because Kdl scales with T, the bandwidth is nearly the same at 1.6 and 2.4 GHz.
 
@@ -173,3 +173,17 @@ As built, the pump's copy stack and nmos reference are 1:1 with the output stack
 - The mismatch bench and its static-error composition draw delvtrand on every new device by flat name, as on every other device of the macro. The duty cycle now follows the lock point: a line e longer than T raises phases 1 to 4 by e/2T and lowers phases 5 to 8 as much, which is 0.8% at the 8 ps static-error limit at 2.0 GHz. The bench therefore reads each seed's duty cycles at its own lock point, a period plus its composed static error, and the duty rows read those.
 - Every deck that holds the line starts the latches cleared, because the operating point of an idle line leaves them at their metastable point (see the failure note "Duty stage: latches start at their metastable point"). The loop bench checks that the first phase8 edge is tap 8's.
 - The line's slow end is measured again over the 20 seeds at ff, 105 C, 0.665 V and at ss with fast passives (resistors 0.8, capacitors 0.9 times), on the stacked bias (`make mismatch-range`). The first run drew 15 mV/sqrt(nfin) on each 800 nm device as on a 20 nm one. If a seed still misses 625 ps, band 3's load grows until the worst seed meets it with margin, and the delay-line bench checks that the fast end stays under 416.7 ps at ss. Each crossing at which a seed missed becomes a project row in CI on the range mode's worst seed.
+
+As built, horvek_duty is an edge detector, a reset-dominant latch and two reset drivers, nine instances, each beside its tap. The edge detector's tap input is a 7-fin pmos and a 6-fin nmos, one pmos fin over a phase buffer's input, because the NAND's output falls later than an inverter's on the tap's rise, so it draws less charge from the tap. With 6 fins every band read 0.2 to 0.7% faster than before, and with 7 every band's two ends read within 0.3% of the line before the duty stage at tt (hand runs of band 0 and band 15 on the line fixture). The latch's set path is a 4-fin pmos in series with a 5-fin pmos that the reset turns off, its reset nmos has 6 fins, and each driver is a 3-fin pmos over a 2-fin nmos. Those four sizes set the one-gate skew. A 6-fin reset nmos and a 3-fin driver put the nominal duty cycle closest to 50% at tt with the least change over the corners, which weaker set devices or a stronger driver did not, because then ss fell 0.26 to 0.35 points under tt (hand runs of the line fixture at tt, ss and ff). The delay-line bench then reads, against the design before the duty stage (`signoff sim signoff/horvek.toml delayline --corner C --at temp=T`, schematic of commit 027e7b0 against that of commit 21c4f92):
+
+| Corner | line_min_ps | line_max_ps | overlap_min_pct | kdl_2g0_ps_per_mv (band) |
+|---|---|---|---|---|
+| tt | 275.94 against 276.69 (-0.27%) | 998.62 against 998.43 (+0.02%) | 75.96 against 76.25 | 1.311 (band 9) against 1.437 (band 8) |
+| ss | 319.93 against 320.31 (-0.12%) | 1042.6 against 1042.6 | 61.02 against 60.82 | 0.895 against 0.895 (band 6) |
+| ff | 232.61 against 233.18 (-0.24%) | 846.00 against 845.71 (+0.03%) | 80.04 against 80.03 | 1.623 against 1.624 (band 12) |
+
+Every band of the tt run lies within 0.27% of its value before. At tt band 9's fast end moved from 500.46 to 499.90 ps, just under the 500 ps that the bench's band_2g0 asks for, so the bench reads the gain of band 9 there, and band 8's ends moved by -0.15% and -0.08%. The loop's own search at the 0.58 vdd tap still keeps band 8 at tt.
+
+The nominal duty cycle of buf0 and phase1 to phase8, with the line fixture set within 0.6 ps of a period and read in the fourth cycle (hand runs, schematic of commit 027e7b0), is 50.06 to 50.18% at tt, 49.86 to 50.00% at ss, 50.06 to 50.22% at ff and 50.03 to 50.27% at ss and 0 C at 2.0 GHz, and 50.01 to 50.18% at 1.6 GHz and 50.04 to 50.24% at 2.4 GHz at tt. The mismatch bench's nominal line, read at its lock point, agrees within 0.1 point at each corner. The residual is under 0.3 points everywhere and is about 0.6 ps at tt at every frequency, because the set and reset paths do not scale with the period. The buffer after the latch accounts for most of the change over the corners, since its rising output is 3 ps slower than its falling one at tt and 6 ps at ss.
+
+The trim on buf0s is 0.5 fF, scaled by cap_scale, and it holds the window's skew against the detector's lock point within 0.3 ps at tt, ss and ff (open-loop probe, "Sense blocks", section "Sense clock trim"). Without it sense8 trailed by 0.35 to 0.46 ps. The loop bench locks at tt, ss and ff with static errors of 0.18, 0.14 and 0.51 ps, ripple jitter of 3.74, 6.58 and 3.15 ps and power of 1.174 mW at tt, 27 uW under the row (`signoff sim signoff/horvek.toml loop --corner C --at cwire=1.5e-16`, schematic of commit 2be313f). The same bench read 1.092 mW, 0.14 ps and 3.44 ps at tt on the design before (commit 21c4f92), so the duty stage, the sense copies, the detector copies and the reset wires cost 82 uW net, against the 30 uW planned (50 uW added less 20 uW of trim). The spare drivers' wire loads take 13 uW of it. Those loads keep every pulse's two drivers alike. Without them buf0, whose drivers are both spares, came 0.26 ps later against phase8 (hand run of the line fixture at tt). The mismatch bench reads the duty cycle within 49.26 to 51.23% at every corner and ss at 0 C, with a sigma of 0.32 to 0.34 points, and the static error's mean plus 4 sigma at 7.77 ps at ss and 0 C as before (mismatch bench results, section "Duty stage"). The spacing sigma rose to 1.20 to 1.35 ps, because every rising edge now passes the edge detector and latch too, and 4 sigma of it reaches 5.4 ps at ss and 0 C against the 5 ps row, which the 20 seeds still meet with 4.05 ps. The line fixture went from 337 to 491 transistors and the macro from 946 to 1044, which takes the delay-line bench from 7.6 to 12.3 CPU-minutes at tt and the loop bench at tt from 378 to 431 and 478 CPU s in two runs, while the mismatch bench stayed at 884 to 1037 CPU s a corner.

@@ -104,6 +104,46 @@ The static-error runs use the same 4 ps step, and the comparator runs trap with 
 
 ## Results
 
+### Duty stage
+
+These runs are on the design with the duty stage: every phase and buf0 out of a reset-dominant latch set by its own tap's edge detector and reset through a driver by the tap half a period later, the sense copies of taps 0, 2, 3, 5 and 8, and a copy of the detector's input on phases 1 to 7. The pump, detector and comparators are those of runs x1 to x4 below. Each run is `HORVEK_MISMATCH_WORKERS=3 signoff sim signoff/horvek.toml mismatch --corner C --at temp=T` on the schematic of commit 027e7b0, and the CPU is the bench's own cpu_s. The duty cycles are read at each seed's lock point.
+
+| Run | Command's corner and temperature |
+|---|---|
+| d1 | `--corner tt --at temp=25` |
+| d2 | `--corner ss --at temp=105` |
+| d3 | `--corner ff --at temp=0` |
+| d4 | `--corner ss --at temp=0` |
+
+| Run | Corner | duty_min_pct (seed, phase) | duty_max_pct (seed, phase) | duty mean, sigma % | mean less and plus 4 sigma | At the set point: min, max, sigma % | Nominal line |
+|---|---|---|---|---|---|---|---|
+| d1 | tt | 49.26 (seed 11, phase1) | 51.23 (seed 17, phase8) | 50.16, 0.34 | 48.78, 51.53 | 49.27, 51.24, 0.35 | 50.07 to 50.24 |
+| d2 | ss | 49.26 (seed 17, phase4) | 51.00 (seed 17, phase8) | 49.95, 0.32 | 48.68, 51.22 | 49.25, 50.97, 0.32 | 49.89 to 50.01 |
+| d3 | ff | 49.41 (seed 11, phase2) | 51.08 (seed 17, phase8) | 50.18, 0.32 | 48.90, 51.47 | 49.42, 51.11, 0.33 | 50.08 to 50.26 |
+| d4 | ss, 0 C | 49.43 (seed 11, phase1) | 51.11 (seed 17, phase8) | 50.18, 0.34 | 48.80, 51.55 | 49.34, 51.08, 0.36 | 50.09 to 50.25 |
+
+| Run | Corner | spacing_error_ps (seed, phase) | spacing mean, sigma ps | Bands | Fixture power, nominal | CPU (static part, comparators) |
+|---|---|---|---|---|---|---|
+| d1 | tt | 3.91 (seed 9, phase6) | -0.00, 1.28 | 6 to 12 | 1.062 mW | 1000 s (485 s, 97 s) |
+| d2 | ss | 3.51 (seed 14, phase3) | -0.00, 1.26 | 4 to 8 | 0.930 mW | 884 s (434 s, 95 s) |
+| d3 | ff | 3.67 (seed 9, phase6) | 0.03, 1.20 | 8 to 15 | 1.352 mW | 1034 s (504 s, 95 s) |
+| d4 | ss, 0 C | 4.05 (seed 14, phase3) | 0.04, 1.35 | 2 to 7 | 0.814 mW | 1037 s (499 s, 102 s) |
+
+| Run | Corner | static_error_ps (seed) | mean, sigma ps | mean's size plus 4 sigma | nominal | Weakest pump gain |
+|---|---|---|---|---|---|---|
+| d1 | tt | -3.24 (seed 2) | -0.33, 1.26 | 5.37 | -0.01 | 45.1 uA (seed 9), nominal 56.9 uA |
+| d2 | ss | -3.84 (seed 2) | -0.48, 1.66 | 7.12 | -0.11 | 50.6 uA (seed 3), nominal 54.1 uA |
+| d3 | ff | 2.23 (seed 18) | 0.13, 1.04 | 4.27 | 0.14 | 52.5 uA (seed 16), nominal 71.9 uA |
+| d4 | ss, 0 C | -3.98 (seed 2) | -0.62, 1.79 | 7.77 | -0.08 | 32.0 uA (seed 13), nominal 35.0 uA |
+
+The duty rows are met at every corner with room. The duty cycle's sigma over the seeds fell from 0.72 to 0.97 points to 0.32 to 0.34, and 47% and 53% now lie 8.3 to 9.9 sigma from the mean, where they lay about 3 sigma away before (runs x1 to x4). Moving a seed to its lock point moves its phases by up to 0.20 (ff) to 0.42 points (ss and 0 C), up for phases 1 to 4 and down for phases 5 to 8 or the other way round, and the extremes over the seeds moved by under 0.1 point. What is left is the mismatch of the four stages' rising delays between a phase's set and reset taps, and of the edge detectors, latches and buffers, which see the slow tap edge only at the edge detector's input. Every phase's highest duty cycle at every corner is seed 17's phase8, whose high time runs from tap 8 to tap 4 of the next cycle.
+
+The spacing moved the other way. Every rising edge now passes the edge detector and the latch as well as the phase buffer, and the spacing sigma is now 1.28, 1.26, 1.20 and 1.35 ps at tt, ss, ff and ss at 0 C, against 1.19, 1.14, 1.21 and 1.28 ps in runs x1 to x4. The row phase_spacing is met with 0.95 ps to spare at the worst (ss and 0 C), but 4 sigma of the spread is now 4.8 to 5.4 ps against the 5 ps row, over it at tt, ss and ss at 0 C, where before it was over only at ss and 0 C. The edge detector's nmos on the slow tap edge gives most of an edge's mismatch (0.49 ps a sigma of its threshold, hand runs of the line fixture at tt with one device shifted at a time), as the phase buffer's input inverter did before. The latch's pull-up pair adds 0.29 ps and the phase buffer after it 0.24 ps. The tap input's size is fixed by the tap load, so a smaller spread needs wider latch devices and a faster latch output, which would cost much of the 27 uW left under the power row (see "Horvek architecture", section "Changes for the duty cycle and the line's range"). The stretch row phase_spacing_3ps is missed at every corner.
+
+The static error is as before: the mean's size plus 4 sigma is 5.37, 7.12, 4.27 and 7.77 ps against 5.26, 7.10, 4.82 and 7.77 ps in runs x1 to x4, still under 8 ps and closest at ss and 0 C. The comparator figures are those of the unchanged comparators, within 0.3 mV of runs x1 to x4.
+
+The bench's CPU did not grow with the duty stage, although the line fixture went from 337 to 491 transistors and the macro from 946 to 1044: 884 to 1037 s a corner against 964 to 1132 s, on a machine shared with other work.
+
 ### Whole macro mismatched, pump with matched cascode gates
 
 These runs are on the design as it stands: every gate at 20 nm, the pump with 1:1 copy and nmos reference stacks, three-gate sources and the enlarged cascode-gate feeds and self-cascode stacks, the shorter detector reset and the 32-fin comparator inputs. Each is `HORVEK_MISMATCH_WORKERS=2 signoff sim signoff/horvek.toml mismatch --corner C --at temp=T` on the schematic of commit a6e2291, and the CPU is the bench's own cpu_s.
@@ -277,6 +317,6 @@ The phase buffer's delay from tap 4 to phase4, with 20 fF and one detector load 
 
 ## CPU
 
-With every device mismatched, a corner takes 807 to 892 CPU seconds (runs w1 to w4). The line runs take 330 to 360 s of it, as before: a seed costs two or three short runs of 1.2 ns (about 5 s each) and one check run of 2.35 ns (about 8 s), and the nominal line about 40 s. A seed that needs a second check adds about 8 s, which is why the bench carries the nominal line's offset between short runs and checks (20 second checks and 764 s on the stacked stage without it). The static error takes two or three runs of 1.95 ns a seed with the detector and pump on the line (about 8 s each), 406 to 453 s a corner for the 20 seeds and the nominal line, and the comparators one run of 17.8 ns a seed (about 4 s), 66 to 86 s. With the second run aimed at the nominal gain itself, 7 of the 20 seeds at ff needed a third run and the static part took 629 s (bench of commit ecb6f73). The bench prints both parts as static_cpu_s and comparator_cpu_s.
+With the duty stage a corner takes 884 to 1037 CPU seconds (runs d1 to d4). With every device mismatched on the first pump, a corner took 807 to 892 CPU seconds (runs w1 to w4). The line runs take 330 to 360 s of it, as before: a seed costs two or three short runs of 1.2 ns (about 5 s each) and one check run of 2.35 ns (about 8 s), and the nominal line about 40 s. A seed that needs a second check adds about 8 s, which is why the bench carries the nominal line's offset between short runs and checks (20 second checks and 764 s on the stacked stage without it). The static error takes two or three runs of 1.95 ns a seed with the detector and pump on the line (about 8 s each), 406 to 453 s a corner for the 20 seeds and the nominal line, and the comparators one run of 17.8 ns a seed (about 4 s), 66 to 86 s. With the second run aimed at the nominal gain itself, 7 of the 20 seeds at ff needed a third run and the static part took 629 s (bench of commit ecb6f73). The bench prints both parts as static_cpu_s and comparator_cpu_s.
 
 The older runs above, with shifts on the line alone, took 430 to 560 CPU seconds a corner. On the matched stage the bench at ss and 0 C took 605 CPU seconds (run m1). The range mode takes 227 to 561 CPU seconds a corner (runs r1 to r7). It makes one run for each end of each seed, and up to 17 more a corner for seeds whose line is over 10% from the nominal one, which is why it is not part of the bench.

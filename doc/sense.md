@@ -33,7 +33,9 @@ The sense bench (benches/sense.sp) measures s, k and both window delays at the m
 | ss | 11.9 ps | 57.2 ps | 58.6 ps | 0.3 ps | 44.1 ps | 66.6 ps |
 | ff | 5.8 ps | 30.9 ps | 31.9 ps | 0.5 ps | 24.4 ps | 36.6 ps |
 
-The trim slows the buf0s edge, which raises s by 2 to 5 ps, and the late margin is now 13 to 23 ps larger than the early one. The smallest margin is the early one at ff. Without the trim the same bench read the late margin at ff as the smallest, 26.6 ps (see the failure note "Lock window: buf0s ahead of buf0"). A centred window would need an early delay a few picoseconds longer than the late one.
+With the duty stage the same bench at tt reads s of 5.6 ps, w of 36.2 ps (early, on sense8) and 37.9 ps (late, on buf0s), k of 0.6 ps, and margins of 30.3 ps early and 44.7 ps late (`signoff sim signoff/horvek.toml sense --corner tt --at temp=25`, schematic of commit 2be313f, 1.0 CPU minute). sense8 carries no receiver, so its edge and the early window are faster and s is smaller than phase8's was. Both margins lose 1.6 and 3.1 ps and stay over 20 ps. The bench has not been run at ss and ff on this design.
+
+Before the duty stage, the trim slows the buf0s edge, which raises s by 2 to 5 ps, and the late margin is now 13 to 23 ps larger than the early one. The smallest margin is the early one at ff. Without the trim the same bench read the late margin at ff as the smallest, 26.6 ps (see the failure note "Lock window: buf0s ahead of buf0"). A centred window would need an early delay a few picoseconds longer than the late one.
 
 ## Lock window delay
 
@@ -107,7 +109,9 @@ works is 1 only if the divider, sampler and decode checks pass in all three runs
 | works | 1 | 1 | 1 |
 | CPU time of the corner | 1.2 min | 1.6 min | 1.6 min |
 
-With the trim on buf0s the phases no longer trail it, and tap8_lag sits within 0.001 T of the line's share at every corner (it read 0.712 to 0.729 at 0.7 T without the trim). The crossing at ss and 0 C (the run of the project row divider_cold within `signoff sim signoff/horvek.toml divider --corner ss`, schematic, 1.6 CPU minutes) also reads works = 1 and comp_works = 1, with s3, s5 and s8 of 0 0 1 at 0.7 T and tap8_lag_07t of 0.699.
+With the duty stage the bench at tt reads works = 1 and comp_works = 1, with tap8_lag of 0.699, 0.148 and 0.498 at 0.7 T, 1.15 T and 1.5 T, the bits of the table above, window_ps of 38.6 to 38.9 and sense_power_uw of 16.9 to 20.9 (`signoff sim signoff/horvek.toml divider --corner tt --at temp=25`, schematic of commit 2be313f, 1.1 CPU minutes). The bench has not been run at ss and ff on this design.
+
+Before the duty stage, with the trim on buf0s the phases no longer trail it, and tap8_lag sits within 0.001 T of the line's share at every corner (it read 0.712 to 0.729 at 0.7 T without the trim). The crossing at ss and 0 C (the run of the project row divider_cold within `signoff sim signoff/horvek.toml divider --corner ss`, schematic, 1.6 CPU minutes) also reads works = 1 and comp_works = 1, with s3, s5 and s8 of 0 0 1 at 0.7 T and tap8_lag_07t of 0.699.
 
 A corner takes about 1.5 CPU minutes, against 7 to 10 with the line in the bench, and is still over the 1 minute budgeted for it. sense_power_uw is the supply of the divider, four samplers, one window delay and both comparators at 2.0 GHz. The macro has six samplers and three window delays (one a dummy) and the input-stage dummies, a few microwatts more.
 

@@ -12,4 +12,6 @@ With the line idle every edge detector's output is high, so no latch input is ac
 
 Every deck that contains the line starts its latches cleared with `.ic` on the latch outputs (the line fixture, and the loop deck through horvek/loopbench.py for the loop, agreement and static-check runs). A cleared latch is one of its two stable states, so the `.ic` only picks the state, and each output's first rise is then its own tap's first rise through the latch. The loop bench checks it: the first phase8 edge of the record must follow tap 8's first edge within a quarter period, or the bench stops, and it prints the lag as first_feedback_lag_ps.
 
+The loop bench with the reset-dominant latch then gave no figure at ss, though it ran at tt: the loop deck's operating point did not converge (gmin and source stepping failed, trouble at the beta-multiplier's nbias, `signoff sim signoff/horvek.toml loop --corner ss --at cwire=1.5e-16`, schematic of commit 027e7b0), while the same deck without the `.ic` converged. Why q alone upset the solver there was not found. Setting both nodes of each latch, q to 0 and qn to vdd, converged at ss, and the loop bench then locked at tt, ss and ff (commit 2be313f). The line fixture sets both nodes too.
+
 In silicon the state at power-up is random, but the first set or reset pulse decides it, and the logic arms the detector only after the search, many cycles later.

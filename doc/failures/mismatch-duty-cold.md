@@ -11,3 +11,5 @@ It is the duty error of the stages adding up along the line, as described in "De
 ## Fix
 
 Not fixed. The stage and bias are unchanged, and the row stays missed at this crossing. The earlier attempts show that the duty error only falls as the square root of the stage's width and current, so the next step (four times the stage of attempt 2 instead of three) costs about 0.16 mW of fixture power at tt for about 13% of sigma. By that rule seed 11 would read about 47.2%, which is an estimate and not a run.
+
+The duty stage later removed the cause: every phase is now set and reset by rising tap edges through an edge detector and a set-reset latch, so the stages' rise and fall mismatch no longer adds up in the duty cycle (see "Horvek architecture", section "Changes for the duty cycle and the line's range"). At ss and 0 C the bench then reads 49.43% to 51.11% with a sigma of 0.34 points, and the row duty_low_cold is met with 47% at 9.3 sigma under the mean (run d4 in the mismatch bench's results, `HORVEK_MISMATCH_WORKERS=3 signoff sim signoff/horvek.toml mismatch --corner ss --at temp=0`, schematic of commit 027e7b0).

@@ -11,3 +11,5 @@ The new draw gives every seed other shifts, so these 20 seeds are another sample
 ## Fix
 
 Not fixed here. The bench's draws are not tuned to meet the row. A duty cycle set by construction, or a duty corrector, is the remedy that the design review names, and the limit should then sit at 4 sigma of the spread or more.
+
+The duty stage later took both edges of every phase from rising tap edges, through an edge detector and a set-reset latch (see "Horvek architecture", section "Changes for the duty cycle and the line's range"). The same bench at ff then reads 49.41% to 51.08% with a sigma of 0.32 points, and 53% lies 8.8 sigma above the mean (run d3 in the mismatch bench's results, `HORVEK_MISMATCH_WORKERS=3 signoff sim signoff/horvek.toml mismatch --corner ff --at temp=0`, schematic of commit 027e7b0).
