@@ -11,7 +11,7 @@ differential control leg, the explicit band 0 load, stacked starving devices and
 bench) against the specification alone, and C10 to C19 from a second such reading of the plan as
 built for the corners. V1 to V12 come from a reading of the plan changed for the release (the
 logic in the transistor loop, the flow and noise benches, the model's reference start), L1 to
-L6 from a reading of the logic's retry of a failed search, and B1 to B5 from a reading of the nbias filter, all against the specification alone. G1 to G13 come from a review of the release candidate, which read the netlists, decks, logic and model and ran the pump over seeds, a fresh draw of the mismatch seeds and loops at crossings. G1, G2, G4, G6 and G10 are fixed below, and the others stay on the pending list. M1 to M9 come from a reading of the plan changed for mismatch and the kit's gate against the specification alone. Each line names the bench or run that covers the case now, or the
+L6 from a reading of the logic's retry of a failed search, and B1 to B5 from a reading of the nbias filter, all against the specification alone. G1 to G13 come from a review of the release candidate, which read the netlists, decks, logic and model and ran the pump over seeds, a fresh draw of the mismatch seeds and loops at crossings. G1, G2, G4, G6 and G10 are fixed below, and the others stay on the pending list. M1 to M9 come from a reading of the plan changed for mismatch and the kit's gate against the specification alone, and D1 to D8 from a reading of the plan changed for the duty cycle and the line's range, also against the specification alone. Each line names the bench or run that covers the case now, or the
 pending row or key that will. A pending key is an entry of signoff/pending; ``horvek:spec:ROW`` is a specification row that is not met yet.
 
 .. list-table::
@@ -487,8 +487,8 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
    * - G3
      - The duty cycle over a fresh draw of 20 seeds missed duty_high at every corner, and the project's own seeds read 46.74% at ss and 0 C: the duty error adds up over the 18 starved inverters before tap 8.
      - serious
-     - Not changed yet. With every device of the macro drawn by seed and name the mismatch bench prints the duty cycle's mean and sigma, and reads 53.52% at ff and 46.95% at ss and 0 C.
-     - ``mismatch`` bench; pending rows ``horvek:spec:duty_high`` and ``horvek:spec:duty_low_cold``.
+     - Every phase and buf0 come out of a set-reset latch (horvek_duty) set by the rising edge of its own tap and reset by the rising edge of the tap half a period later, so no falling tap edge reaches an output. The sense flops, the lock window and the divider stay on plain buffer copies of taps 0, 2, 3, 5 and 8. Over 20 seeds with every device drawn, the duty cycle reads 49.26 to 51.23% at tt, ss, ff and ss at 0 C with a sigma of 0.32 to 0.34 points, so 47% and 53% lie more than 8 sigma from the mean (mismatch bench results, section "Duty stage", runs d1 to d4, schematic, commit 027e7b0). The nominal duty cycle stays within 0.3 points of 50% at 1.6, 2.0 and 2.4 GHz.
+     - ``mismatch`` bench at tt, ss, ff and ss at 0 C, rows duty_low, duty_high and duty_low_cold.
    * - G4
      - 26 device lines had gates of 40, 80, 100 or 800 nm, which the kit's GATE design rules do not allow.
      - serious
@@ -497,8 +497,8 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
    * - G5
      - The line's slow end over the seeds missed 625 ps on 7 of 20 seeds at ff, 105 C and 0.665 V and on 2 at ss with fast passives.
      - serious
-     - Measured again with the bias on stacks of 20 nm gates and every device drawn by name, the spread is as wide as before (sigma 6.9% of the slow end at ff, 105 C and 0.665 V), and the bias generator's PMOS summing fold sets about 65% of its variance. Bit 3's capacitor is 10 fF, as far as the band 7 to 8 overlap at ss with fast passives allows (25.3%). Every seed then reaches 625 ps at ss with fast passives (630.4 ps at 105 C, 636.3 ps at 0 C), while at ff, 105 C and 0.665 V seeds 7 and 12 still miss (573.4 ps at the worst), and no case has its limit at 4 sigma (Mismatch bench, Results, runs q1 to q6, schematic, commit 38b5a88; failure note "Delay line: slow end short of 1.6 GHz over the seeds on the stacked bias").
-     - ``mismatch_range`` bench, rows line_reaches_1g6_mismatch_hot_low, line_reaches_2g4_mismatch_hot_low, line_reaches_1g6_mismatch_fast_passives and line_reaches_2g4_mismatch_fast_passives; pending keys ``mismatch-range`` and ``horvek:spec:line_reaches_1g6_mismatch_hot_low``.
+     - Measured again with the bias on stacks of 20 nm gates and every device drawn by name, the spread is as wide as before (sigma 6.9% of the slow end at ff, 105 C and 0.665 V), and the bias generator's PMOS summing fold sets about 65% of its variance. Bit 3's capacitor is 10 fF, as far as the band 7 to 8 overlap at ss with fast passives allows (25.3%). Every seed then reaches 625 ps at ss with fast passives (630.4 ps at 105 C, 636.3 ps at 0 C), while at ff, 105 C and 0.665 V seeds 7 and 12 still miss (573.4 ps at the worst), and no case has its limit at 4 sigma (Mismatch bench, Results, runs q1 to q6, schematic, commit 38b5a88; failure note "Delay line: slow end short of 1.6 GHz over the seeds on the stacked bias"). The fold and vbp mirror were then rebuilt as stacks of six 20 nm gates at six times the fins and the control pair as stacks of four, so the bias generator's share of the spread fell about three times: the slow end over the seeds reads mean 721.5 ps, sigma 22.0 ps, worst 667.0 ps at ff, 105 C and 0.665 V (limit 4.39 sigma from the mean) and mean 694.3 ps, sigma 13.1 ps at ss with fast passives (5.28 sigma), every seed meeting 625 ps and 416.7 ps (mismatch bench results, runs q7 to q12, schematic, commit c90be08).
+     - ``mismatch_range`` bench, rows line_reaches_1g6_mismatch_hot_low, line_reaches_2g4_mismatch_hot_low, line_reaches_1g6_mismatch_fast_passives and line_reaches_2g4_mismatch_fast_passives.
    * - G6
      - The range comparators were never judged, no comparator offset was simulated, and the closing tap's 0.04 vdd margin over range_hi rested on a hand estimate. The pump bench measured preset settling against vctrl's own end value, so it could not fail.
      - serious
@@ -584,3 +584,43 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
      - minor
      - Measured after the change: 1.090 mW at tt with the final pump, 110 uW of margin (loop bench at tt, schematic, commit 324582a).
      - ``loop`` bench power_mw at tt.
+   * - D1
+     - The plan said that taps 1 to 8 drive one buffer each, so an edge detector on every tap would add a buffer input's load and slow the line's fast end by 5 to 10%.
+     - serious
+     - No change. Every tap already drove two buffer inputs (the phase buffer and a dummy tap load, or buf0 and buf0s), and the edge detector's input takes the place of one at the same load. The delay-line bench reads line_min, line_max and the overlap within 0.3% of the design before at tt, ss and ff (architecture, section "Changes for the duty cycle and the line's range").
+     - ``delayline`` bench at tt, ss and ff, rows line_reaches_2g4, line_reaches_1g6 and band_overlap.
+   * - D2
+     - The reset pulses run four stages along the line, and tap 4's pulse to both ends, so their wire would delay phase4 and the reset edges by a few picoseconds that the schematic's local wire load does not show.
+     - serious
+     - Each latch sits beside its set detector. Two reset drivers beside every detector carry the reset four stages back on wires of ten local wire loads each (an estimate of 8 um), tap 4's two drivers for buf0 and phase8 and spares elsewhere, so every pulse drives one set input and two drivers and every reset wire is alike.
+     - ``mismatch`` bench (spacing and duty), ``loop`` bench; the doubled-wire runs double the wire estimate.
+   * - D3
+     - Growing band 3 alone for the slow end closes the band 7 to band 8 overlap and moves band 8 toward its limit at 2.4 GHz.
+     - serious
+     - Bit 3's capacitor grew only to 10 fF (band 7 to 8 overlap at ss with fast passives 25.3%, then 38.0% on the stacked fold), and the rest of the slow end's margin came from the bias generator's matching: its summing fold and vbp mirror are stacks of six 20 nm gates and the control pair stacks of four, which cut the slow end's sigma over the seeds from 47.2 to 22.0 ps at ff, 105 C and 0.665 V (failure note "Delay line: slow end short of 1.6 GHz over the seeds on the stacked bias").
+     - ``delayline`` bench, row band_overlap; ``mismatch_range`` bench rows at ff, 105 C, 0.665 V and at ss with fast passives.
+   * - D4
+     - The duty cycle of a latched phase follows the lock point, by plus or minus e/2T for a line e off T, 0.8% at the 8 ps static-error limit, and the mismatch bench set each seed's line only within 1 ps of 500 ps.
+     - moderate
+     - The mismatch bench reads each seed's duty cycles at its own lock point, a period plus its composed static error, and the duty rows read those.
+     - ``mismatch`` bench duty figures at the set point and at the lock point (mismatch bench results, section "Duty stage").
+   * - D5
+     - The static-error composition would drive the buffers of taps 0 and 8 alone, which no longer reset their latches.
+     - moderate
+     - No change. The composition runs the seed's whole line fixture with the macro's detector and pump on buf0 and phase8, so every tap, edge detector, driver and latch is in it.
+     - ``mismatch`` bench, rows static_error_mismatch and static_error_mismatch_cold.
+   * - D6
+     - With the line idle every latch has a metastable operating point, so an armed deck could pair a spurious phase8 edge.
+     - moderate
+     - Every deck that holds the line starts the latches cleared, and the loop bench checks that the first phase8 edge is tap 8's (failure note "Duty stage: latches start at their metastable point").
+     - ``loop`` bench, its check of the first feedback edge.
+   * - D7
+     - The duty stage adds about 15% to the line benches, and the range rows add runs, on a CI already over its CPU budget.
+     - moderate
+     - The duty row at ss and 0 C is a specification row and stays. Cuts elsewhere (faults on typical-corner copies of their rows, the slow-end bench, the agreement fit in the searched bands) pay for part of it.
+     - CPU of the CI run; pending key ``ci-cpu``.
+   * - D8
+     - The plan's account of the phases before lock was wrong for a line over 1.6 T, where the reset pulse of phases 5 to 8 starts inside their own set pulse.
+     - minor
+     - The plan states the behaviour for every line delay, and the datasheet specifies the phases only while locked is set.
+     - None beyond the rows, because the receivers use the phases only after lock.
