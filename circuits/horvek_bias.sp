@@ -20,19 +20,13 @@ Nf_6 f_5 nbf f_6 vss nmos_lvt l=20n nfin=90 asej=8.262e-14 adej=8.262e-14 psej=4
 Nf_7 f_6 nbf f_7 vss nmos_lvt l=20n nfin=90 asej=8.262e-14 adej=8.262e-14 psej=4928n pdej=4928n
 Nf_8 f_7 nbf vss vss nmos_lvt l=20n nfin=90 asej=8.262e-14 adej=8.262e-14 psej=4928n pdej=4928n
 
-* control pair, each side a stack of four at four times the fins, which quarters its offset
+* control pair
 * The vctrl side has an eighth of the reference side's fins, so the pair balances above 0.5 vdd.
 * That tilts its gain toward the fast edge, where the delay falls as 1/I^2 and the stacks
 * lose headroom, and keeps the delay gain within 30% over the window.
-Nc1_1 sum vctrl c1_1 vss nmos_slvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
-Nc1_2 c1_1 vctrl c1_2 vss nmos_slvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
-Nc1_3 c1_2 vctrl c1_3 vss nmos_slvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
-Nc1_4 c1_3 vctrl s1 vss nmos_slvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
-* 128 fins a gate, eight times the vctrl side
-Nc2_1 vdd vref c2_1 vss nmos_slvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=6980n pdej=6980n
-Nc2_2 c2_1 vref c2_2 vss nmos_slvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=6980n pdej=6980n
-Nc2_3 c2_2 vref c2_3 vss nmos_slvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=6980n pdej=6980n
-Nc2_4 c2_3 vref s2 vss nmos_slvt l=20n nfin=128 asej=1.175e-13 adej=1.175e-13 psej=6980n pdej=6980n
+Nc1 sum vctrl s1 vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
+* 32 fins, eight times the vctrl side
+Nc2 vdd vref s2 vss nmos_slvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n
 * with the half tails, sets the pair's linear range near 1.5 times the control window
 Rdeg s1 s2 {2k*res_scale}
 * Half tails, each a copy of the fixed leg, so the tail is twice the fixed leg. Most of it flows on
@@ -63,51 +57,21 @@ Cf vref vss {1p*cap_scale}
 
 * Both legs sum in a low-density pmos diode and are copied to the stack diodes. The stack
 * diodes need about 0.5 V of gate drive at ss, which would leave the pair in triode on vbp.
-* The fold copies near threshold, where one gate's shift moves the copy most, so the diode and
-* its copies are stacks of six at six times the fins. That keeps the drop of the former single
-* 32-fin diode and cuts the copy error by six. The added gate puts the pole from vctrl to the
-* stage current near 0.3 GHz at ss and 0.5 GHz at ff, so the stacks go no deeper.
-* 192 fins a gate keep the drop small, so the pair's drain sits well above vctrl less a threshold
-Np0_1 sum sum p0_1 vdd pmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=10436n pdej=10436n
-Np0_2 p0_1 sum p0_2 vdd pmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=10436n pdej=10436n
-Np0_3 p0_2 sum p0_3 vdd pmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=10436n pdej=10436n
-Np0_4 p0_3 sum p0_4 vdd pmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=10436n pdej=10436n
-Np0_5 p0_4 sum p0_5 vdd pmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=10436n pdej=10436n
-Np0_6 p0_5 sum vdd vdd pmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=10436n pdej=10436n
-* copy into the vbn stack at three times the sum, 576 fins, because the stage's stacks are three times as wide
-Np1_1 vbn sum p1_1 vdd pmos_lvt l=20n nfin=576 asej=5.288e-13 adej=5.288e-13 psej=31172n pdej=31172n
-Np1_2 p1_1 sum p1_2 vdd pmos_lvt l=20n nfin=576 asej=5.288e-13 adej=5.288e-13 psej=31172n pdej=31172n
-Np1_3 p1_2 sum p1_3 vdd pmos_lvt l=20n nfin=576 asej=5.288e-13 adej=5.288e-13 psej=31172n pdej=31172n
-Np1_4 p1_3 sum p1_4 vdd pmos_lvt l=20n nfin=576 asej=5.288e-13 adej=5.288e-13 psej=31172n pdej=31172n
-Np1_5 p1_4 sum p1_5 vdd pmos_lvt l=20n nfin=576 asej=5.288e-13 adej=5.288e-13 psej=31172n pdej=31172n
-Np1_6 p1_5 sum vdd vdd pmos_lvt l=20n nfin=576 asej=5.288e-13 adej=5.288e-13 psej=31172n pdej=31172n
+* 32 fins keep the diode's drop small, so the pair's drain sits well above vctrl less a threshold
+Np0 sum sum vdd vdd pmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n
+* copy into the vbn stack at three times the sum, 96 fins, because the stage's stacks are three times as wide
+Np1 vbn sum vdd vdd pmos_lvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n
 * vbn diode, the stage's nmos stack at 1:1
 Nnd1 vbn vbn dn1 vss nmos_lvt l=20n nfin=36 asej=3.305e-14 adej=3.305e-14 psej=2012n pdej=2012n
 * second device of the vbn stack
 Nnd2 dn1 vbn vss vss nmos_lvt l=20n nfin=36 asej=3.305e-14 adej=3.305e-14 psej=2012n pdej=2012n
 
-* copy into an nmos diode, which sinks the vbp stack's current with little headroom
-Np2_1 ns sum p2_1 vdd pmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=10436n pdej=10436n
-Np2_2 p2_1 sum p2_2 vdd pmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=10436n pdej=10436n
-Np2_3 p2_2 sum p2_3 vdd pmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=10436n pdej=10436n
-Np2_4 p2_3 sum p2_4 vdd pmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=10436n pdej=10436n
-Np2_5 p2_4 sum p2_5 vdd pmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=10436n pdej=10436n
-Np2_6 p2_5 sum vdd vdd pmos_lvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=10436n pdej=10436n
-* Stack of six at 96 fins, the density of the former 16-fin diode, so Nns2 stays saturated with
-* vbp near 0.2 V at ss. The stack cuts the offset of this mirror, the vbp path's own, by six.
-Nns_1 ns ns ns_1 vss nmos_lvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n
-Nns_2 ns_1 ns ns_2 vss nmos_lvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n
-Nns_3 ns_2 ns ns_3 vss nmos_lvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n
-Nns_4 ns_3 ns ns_4 vss nmos_lvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n
-Nns_5 ns_4 ns ns_5 vss nmos_lvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n
-Nns_6 ns_5 ns vss vss nmos_lvt l=20n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n
-* 288 fins, three times Nns at its depth and density, sinks three times the sum for the wider pmos stacks
-Nns2_1 vbp ns ns2_1 vss nmos_lvt l=20n nfin=288 asej=2.644e-13 adej=2.644e-13 psej=15620n pdej=15620n
-Nns2_2 ns2_1 ns ns2_2 vss nmos_lvt l=20n nfin=288 asej=2.644e-13 adej=2.644e-13 psej=15620n pdej=15620n
-Nns2_3 ns2_2 ns ns2_3 vss nmos_lvt l=20n nfin=288 asej=2.644e-13 adej=2.644e-13 psej=15620n pdej=15620n
-Nns2_4 ns2_3 ns ns2_4 vss nmos_lvt l=20n nfin=288 asej=2.644e-13 adej=2.644e-13 psej=15620n pdej=15620n
-Nns2_5 ns2_4 ns ns2_5 vss nmos_lvt l=20n nfin=288 asej=2.644e-13 adej=2.644e-13 psej=15620n pdej=15620n
-Nns2_6 ns2_5 ns vss vss nmos_lvt l=20n nfin=288 asej=2.644e-13 adej=2.644e-13 psej=15620n pdej=15620n
+* copy into a single nmos diode, which sinks the vbp stack's current with little headroom
+Np2 ns sum vdd vdd pmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n
+* 16 fins, low density so Nns2 stays saturated with vbp near 0.2 V at ss
+Nns ns ns vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+* 48 fins, three times Nns at its density, sinks three times the sum for the wider pmos stacks
+Nns2 vbp ns vss vss nmos_lvt l=20n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n
 * vbp diode, the stage's pmos stack at 1:1
 Npd1 vbp vbp dp1 vdd pmos_lvt l=20n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n
 * second device of the vbp stack
@@ -147,35 +111,4 @@ Cw27 t2_4 vss {cwire}
 Cw28 t2_5 vss {cwire}
 Cw29 t2_6 vss {cwire}
 Cw30 t2_7 vss {cwire}
-Cw31 c1_1 vss {cwire}
-Cw32 c1_2 vss {cwire}
-Cw33 c1_3 vss {cwire}
-Cw34 c2_1 vss {cwire}
-Cw35 c2_2 vss {cwire}
-Cw36 c2_3 vss {cwire}
-Cw37 p0_1 vss {cwire}
-Cw38 p0_2 vss {cwire}
-Cw39 p0_3 vss {cwire}
-Cw40 p0_4 vss {cwire}
-Cw41 p0_5 vss {cwire}
-Cw42 p1_1 vss {cwire}
-Cw43 p1_2 vss {cwire}
-Cw44 p1_3 vss {cwire}
-Cw45 p1_4 vss {cwire}
-Cw46 p1_5 vss {cwire}
-Cw47 p2_1 vss {cwire}
-Cw48 p2_2 vss {cwire}
-Cw49 p2_3 vss {cwire}
-Cw50 p2_4 vss {cwire}
-Cw51 p2_5 vss {cwire}
-Cw52 ns_1 vss {cwire}
-Cw53 ns_2 vss {cwire}
-Cw54 ns_3 vss {cwire}
-Cw55 ns_4 vss {cwire}
-Cw56 ns_5 vss {cwire}
-Cw57 ns2_1 vss {cwire}
-Cw58 ns2_2 vss {cwire}
-Cw59 ns2_3 vss {cwire}
-Cw60 ns2_4 vss {cwire}
-Cw61 ns2_5 vss {cwire}
 .ends horvek_bias

@@ -11,7 +11,7 @@ differential control leg, the explicit band 0 load, stacked starving devices and
 bench) against the specification alone, and C10 to C19 from a second such reading of the plan as
 built for the corners. V1 to V12 come from a reading of the plan changed for the release (the
 logic in the transistor loop, the flow and noise benches, the model's reference start), L1 to
-L6 from a reading of the logic's retry of a failed search, and B1 to B5 from a reading of the nbias filter, all against the specification alone. G1 to G13 come from a review of the release candidate, which read the netlists, decks, logic and model and ran the pump over seeds, a fresh draw of the mismatch seeds and loops at crossings. G1 to G6 and G10 are fixed below, and the others stay on the pending list. M1 to M9 come from a reading of the plan changed for mismatch and the kit's gate against the specification alone, and D1 to D8 from a reading of the plan changed for the duty cycle and the line's range, also against the specification alone. Each line names the bench or run that covers the case now, or the
+L6 from a reading of the logic's retry of a failed search, and B1 to B5 from a reading of the nbias filter, all against the specification alone. G1 to G13 come from a review of the release candidate, which read the netlists, decks, logic and model and ran the pump over seeds, a fresh draw of the mismatch seeds and loops at crossings. G1 to G4, G6 and G10 are fixed below, and the others stay on the pending list. M1 to M9 come from a reading of the plan changed for mismatch and the kit's gate against the specification alone, and D1 to D8 from a reading of the plan changed for the duty cycle and the line's range, also against the specification alone. Each line names the bench or run that covers the case now, or the
 pending row or key that will. A pending key is an entry of signoff/pending; ``horvek:spec:ROW`` is a specification row that is not met yet.
 
 .. list-table::
@@ -497,8 +497,8 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
    * - G5
      - The line's slow end over the seeds missed 625 ps on 7 of 20 seeds at ff, 105 C and 0.665 V and on 2 at ss with fast passives.
      - serious
-     - Measured again with the bias on stacks of 20 nm gates and every device drawn by name, the spread is as wide as before (sigma 6.9% of the slow end at ff, 105 C and 0.665 V), and the bias generator's PMOS summing fold sets about 65% of its variance. Bit 3's capacitor is 10 fF, as far as the band 7 to 8 overlap at ss with fast passives allows (25.3%). Every seed then reaches 625 ps at ss with fast passives (630.4 ps at 105 C, 636.3 ps at 0 C), while at ff, 105 C and 0.665 V seeds 7 and 12 still miss (573.4 ps at the worst), and no case has its limit at 4 sigma (Mismatch bench, Results, runs q1 to q6, schematic, commit 38b5a88; failure note "Delay line: slow end short of 1.6 GHz over the seeds on the stacked bias"). The fold and vbp mirror were then rebuilt as stacks of six 20 nm gates at six times the fins and the control pair as stacks of four, so the bias generator's share of the spread fell about three times: the slow end over the seeds reads mean 721.5 ps, sigma 22.0 ps, worst 667.0 ps at ff, 105 C and 0.665 V (limit 4.39 sigma from the mean) and mean 694.3 ps, sigma 13.1 ps at ss with fast passives (5.28 sigma), every seed meeting 625 ps and 416.7 ps (mismatch bench results, runs q7 to q12, schematic, commit c90be08).
-     - ``mismatch_range`` bench, rows line_reaches_1g6_mismatch_hot_low, line_reaches_2g4_mismatch_hot_low, line_reaches_1g6_mismatch_fast_passives and line_reaches_2g4_mismatch_fast_passives.
+     - Measured again with the bias on stacks of 20 nm gates and every device drawn by name, the spread is as wide as before (sigma 6.9% of the slow end at ff, 105 C and 0.665 V), and the bias generator's PMOS summing fold sets about 65% of its variance. Bit 3's capacitor is 10 fF, as far as the band 7 to 8 overlap at ss with fast passives allows (25.3%). Every seed then reaches 625 ps at ss with fast passives (630.4 ps at 105 C, 636.3 ps at 0 C), while at ff, 105 C and 0.665 V seeds 7 and 12 still miss (573.4 ps at the worst), and no case has its limit at 4 sigma (Mismatch bench, Results, runs q1 to q6, schematic, commit 38b5a88; failure note "Delay line: slow end short of 1.6 GHz over the seeds on the stacked bias"). The fold and vbp mirror rebuilt as stacks of six 20 nm gates and the control pair as stacks of four brought every seed over 625 ps at both crossings (worst 667.0 ps, limit 4.39 sigma from the mean at ff, 105 C and 0.665 V; runs q10 to q12, schematic, commit c90be08), but that bias was not kept: its copies no longer ran above their fin ratio, the delay gain at ff rose 40% and the model put the bandwidth at ff at up to 153.8 MHz. The slow end at ff, 105 C and 0.665 V therefore stays short on two seeds.
+     - ``mismatch_range`` bench, rows line_reaches_1g6_mismatch_hot_low, line_reaches_2g4_mismatch_hot_low, line_reaches_1g6_mismatch_fast_passives and line_reaches_2g4_mismatch_fast_passives; pending keys ``mismatch-range`` and ``horvek:spec:line_reaches_1g6_mismatch_hot_low``.
    * - G6
      - The range comparators were never judged, no comparator offset was simulated, and the closing tap's 0.04 vdd margin over range_hi rested on a hand estimate. The pump bench measured preset settling against vctrl's own end value, so it could not fail.
      - serious
@@ -597,8 +597,8 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
    * - D3
      - Growing band 3 alone for the slow end closes the band 7 to band 8 overlap and moves band 8 toward its limit at 2.4 GHz.
      - serious
-     - Bit 3's capacitor grew only to 10 fF (band 7 to 8 overlap at ss with fast passives 25.3%, then 38.0% on the stacked fold), and the rest of the slow end's margin came from the bias generator's matching: its summing fold and vbp mirror are stacks of six 20 nm gates and the control pair stacks of four, which cut the slow end's sigma over the seeds from 47.2 to 22.0 ps at ff, 105 C and 0.665 V (failure note "Delay line: slow end short of 1.6 GHz over the seeds on the stacked bias").
-     - ``delayline`` bench, row band_overlap; ``mismatch_range`` bench rows at ff, 105 C, 0.665 V and at ss with fast passives.
+     - Bit 3's capacitor grew only to 10 fF (band 7 to 8 overlap at ss with fast passives 25.3%). The rest of the slow end's margin has to come from the bias generator's matching. Stacking its fold cut the slow end's sigma over the seeds from 47.2 to 22.0 ps at ff, 105 C and 0.665 V but raised the delay gain at ff by 40%, so it was not kept (failure note "Delay line: slow end short of 1.6 GHz over the seeds on the stacked bias").
+     - ``delayline`` bench, row band_overlap; ``mismatch_range`` bench rows at ff, 105 C, 0.665 V and at ss with fast passives; pending key ``mismatch-range``.
    * - D4
      - The duty cycle of a latched phase follows the lock point, by plus or minus e/2T for a line e off T, 0.8% at the 8 ps static-error limit, and the mismatch bench set each seed's line only within 1 ps of 500 ps.
      - moderate

@@ -29,7 +29,7 @@ The bias generator sums two currents in a wide PMOS diode and copies the sum int
 
 The sum is folded because the stack diodes need about 0.5 V of gate drive at ss. With the pair's drain on vbp itself, the pair would sit in triode at the closing tap, where every lock starts.
 
-As built, the summing diode and its two copies are stacks of six 20 nm gates (192, 576 and 192 fins a gate), the nmos mirror of the vbp path is a pair of stacks of six (96 and 288 fins), and each side of the control pair is a stack of four (16 and 128 fins). The fold copies close to threshold, where a copy's error is its threshold shift times a gm/I near the weak-inversion limit, so a wider device alone does not help. A stack of N gates with N times the fins keeps the density and the drop of the former single device and divides the offset by N. Every copy has its diode's depth, so the fin ratios set the current ratios. The stack diodes stay at the stages' own depth of two, and the fixed leg and the half tails at the beta-multiplier's depth of eight. Over the mismatch seeds the bias generator's own share of the stage current's spread is about a third of what it was with single devices, and the gate area moves the pole from vctrl to the stage current to 0.32 GHz at ss and 0.52 GHz at ff (see the failure note "Delay line: slow end short of 1.6 GHz over the seeds on the stacked bias").
+A matching fix of the summing fold, the vbp mirror and the control pair as stacks of six and four 20 nm gates at six and four times the fins was built and measured, and not kept. It cut the slow end's sigma over the seeds at ff, 105 C and 0.665 V from 47.2 to 22.0 ps, but the stacked copies no longer ran above their fin ratio, so the line became 5 to 12% slower at its slow end and its delay gain at ff rose from 1.41 to 1.97 ps/mV. The model then put the loop bandwidth at ff at up to 153.8 MHz over 1.6 to 2.4 GHz, and the slow bands could no longer be characterised at 2.0 GHz (failure note "Delay line: slow end short of 1.6 GHz over the seeds on the stacked bias").
 
 This split is the technique that sets Horvek apart. The control voltage trims a share of the current that is set by a ratio of fins and by the pair's linear range, which is the tail current times the degeneration resistor. The beta-multiplier sets its own current through a resistor of the same kind, so the resistor spread cancels in that product in weak inversion, and the threshold voltage cancels between the two gates. The range still grows with absolute temperature, so the delay gain is lower at ss (105 C) than at ff (0 C), about 2 to 1 over the corners and crossings in the delay-line bench (schematic, doc/crossings.md). The loop bandwidth goes as that gain times the pump current over the filter capacitor. The line never stops, because the fixed leg keeps current flowing at any vctrl. vbn is decoupled to vss and vbp to vdd, so supply ripple leaves each starving device's gate-source voltage alone, and the filtered reference keeps ripple from steering the pair. What ripple still reaches the line, through its swing and the stacks' drain voltage, the loop takes out in proportion to its bandwidth.
 
@@ -153,7 +153,7 @@ Four faults come with the parts they test: a pump mirror slip that moves the mod
 
 ## Changes for mismatch and the kit's gate
 
-- Every device has the kit's 20 nm gate. The kit's design rules allow no other length, and the model cards are fitted at 21 nm. Where a longer gate was meant, a series stack of 20 nm gates sharing diffusion stands in: the beta-multiplier's core pair and mirror, the bias generator's fixed leg and half tails and the pump's reference sink (800 nm before), the bias generator's summing fold, vbp mirror and control pair (single 20 nm devices before, stacked for matching), the pump's cascodes and self-cascode gate stacks (40 nm), the beta-multiplier's start-up pull-ups (80 nm) and the sampler's keeper (40 nm). Every mirror of the beta-multiplier's diode gets the same stack depth as the diode, so the fin ratios still set the current ratios. The stack depth of the 800 nm devices is chosen with the bias bench for current and start-up, and kept short where it can be, because a 40-gate stack for each would add about 300 devices to the 560 of the macro and slow every transistor bench. The MOS decoupling capacitors (100 nm before) become single 20 nm devices of five times the fins, the same gate area. The junction areas of a stack's shared nodes follow the junction rule as for any other node.
+- Every device has the kit's 20 nm gate. The kit's design rules allow no other length, and the model cards are fitted at 21 nm. Where a longer gate was meant, a series stack of 20 nm gates sharing diffusion stands in: the beta-multiplier's core pair and mirror, the bias generator's fixed leg and half tails and the pump's reference sink (800 nm before), the pump's cascodes and self-cascode gate stacks (40 nm), the beta-multiplier's start-up pull-ups (80 nm) and the sampler's keeper (40 nm). Every mirror of the beta-multiplier's diode gets the same stack depth as the diode, so the fin ratios still set the current ratios. The stack depth of the 800 nm devices is chosen with the bias bench for current and start-up, and kept short where it can be, because a 40-gate stack for each would add about 300 devices to the 560 of the macro and slow every transistor bench. The MOS decoupling capacitors (100 nm before) become single 20 nm devices of five times the fins, the same gate area. The junction areas of a stack's shared nodes follow the junction rule as for any other node.
 - The PFD's reset pulse is the shortest that keeps the detector free of a dead zone at every corner and crossing. The pump's up and down currents at lock differ by their mirrors' mismatch, and the loop cancels that charge with a phase offset of the reset pulse times dI/I, so the pulse (39.9 ps at tt and 52.7 ps at ss before) multiplies every pump mismatch. The floor is the time both pump switches need to turn fully on.
 - The pump's reference stacks are 1:1 with the output stacks or larger, with stacks of 20 nm gates for area where headroom allows. With the 8-fin references a 20-seed draw on the pump alone gave dI/I of 9.3% sigma at tt. The 1:1 references were estimated at about 68 uW at tt against a power margin of about 141 uW.
 - The pump is in the bias bench's supply ramps (1 us and 100 us, every corner and ss at 0 C) with its output current as a figure and a row, because its bias is a self-biased cascode loop. If a corner stalls, the pump gets a start-up device, checked by the same bench.

@@ -133,7 +133,7 @@ Since nothing is drawn, every bench with a row has been run again with the wire 
 
 Each block's shortest bench was run at four crossings of the ranges: ss at 0 C, ff at 105 C and 0.665 V, and each process corner with the passives at the other extreme (doc/crossings.md, `make crossings`, schematic). Every row holds at every crossing: the delay-line bench ran on the present stage and the other blocks' benches on commit d03186d, both before the nbias filter, which leaves every DC operating point as it was. The tightest are the longest line at ff, 105 C and 0.665 V (636.3 ps against 625 ps, kept as the project row line_reaches_1g6_hot_low), the shortest line at ss and 0 C (346.7 ps against 416.7 ps) and the band overlap at ss with fast passives (29.3% against 10%). Three crossings that failed once are kept as rows of the project's own configuration and run in CI: the band overlap at ss with fast passives and with doubled wire load, and the divider at ss and 0 C.
 
-Under mismatch the crossings are thinner. Over the 20 seeds the line's slow end has a sigma of 3.0% of its mean at ff, 105 C and 0.665 V, led by the beta-multiplier and the bias generator. Every seed reaches 1.6 GHz at both crossings, 667.0 ps at the worst at ff, 105 C and 0.665 V and 662.6 ps at ss with fast passives, with 625 ps 4.39 sigma or more from the mean (project rows line_reaches_1g6_mismatch_hot_low and line_reaches_1g6_mismatch_fast_passives; Mismatch bench, Results, runs q10 to q12, schematic, commit c90be08). At ss and 0 C the lowest duty cycle over the seeds is 46.74% against 47%, which is kept as the project row duty_low_cold and listed as missed (doc/mismatch.md, schematic, on the stage before the bit 3 change).
+Under mismatch the crossings are thinner. Over the 20 seeds the line's slow end has a sigma of 6.9% of its mean at ff, 105 C and 0.665 V, set mostly by the bias generator. With bit 3's capacitor at 10 fF, two seeds there cannot reach 1.6 GHz (573.4 ps at the worst), and at ss with fast passives every seed can, with 5.4 ps to spare at the worst (project rows line_reaches_1g6_mismatch_hot_low, listed as missed, and line_reaches_1g6_mismatch_fast_passives; Mismatch bench, Results, runs q4 to q6, schematic, commit 38b5a88). At ss and 0 C the lowest duty cycle over the seeds is 46.74% against 47%, which is kept as the project row duty_low_cold and listed as missed (doc/mismatch.md, schematic, on the stage before the bit 3 change).
 
 ## Random jitter estimate
 

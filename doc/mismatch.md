@@ -188,7 +188,7 @@ The closing tap stays at least 21.3 mV above range_hi's trip point on every seed
 
 ### Range over the seeds with the whole macro drawn
 
-These runs of the range mode draw every device of the macro by its flat name, with the bias generator and the beta-multiplier on stacks of 20 nm gates. Runs q1 to q3 are on the stage with bit 3's capacitor at 8.3 fF (commit bb778b9), and q4 to q6 with 10 fF (commit 38b5a88, whose circuits are those of commit 0c81a02). Runs q7 to q9 add the first step of the bias generator's matching, its fold and vbp mirror as stacks of four 20 nm gates and its control pair as stacks of two (commit f3c2118), and q10 to q12 the bias as built, with stacks of six and four (commit c90be08). All are schematic, with two workers, and the CPU is the run's own cpu_s. Figures are in ps.
+These runs of the range mode draw every device of the macro by its flat name, with the bias generator and the beta-multiplier on stacks of 20 nm gates. Runs q1 to q3 are on the stage with bit 3's capacitor at 8.3 fF (commit bb778b9), and q4 to q6 with 10 fF (commit 38b5a88, whose circuits are those of commit 0c81a02). Runs q7 to q9 add the first step of the bias generator's matching, its fold and vbp mirror as stacks of four 20 nm gates and its control pair as stacks of two (commit f3c2118), and q10 to q12 stacks of six and four (commit c90be08). That bias was not kept, because it slowed the line's slow end and raised the delay gain at ff beyond what the loop's bandwidth row allows, so the design runs on the bias of runs q4 to q6. All are schematic, with two workers, and the CPU is the run's own cpu_s. Figures are in ps.
 
 | Run | Case | Bit 3 | line_max nominal | line_max mean, sigma | Worst line_max (seed) | Best | Limit from the mean | Seeds under 625 ps | Worst line_min (seed) | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -213,7 +213,7 @@ These runs of the range mode draw every device of the macro by its flat name, wi
 
 The fast end does not move with bit 3 and meets line_reaches_2g4 on every seed, 273.6 ps at the worst, with a mean of 219.9, 251.3 and 255.2 ps and a sigma of 8.7, 5.5 and 10.6 ps in the three cases. At the slow end the sigma is 6.9% of the mean at ff, 105 C and 0.665 V, 4.1% at ss with fast passives and 8.5% with fast passives at 0 C, so no case has its limit at 4 sigma. At ff, 105 C and 0.665 V the seeds run from -15% to +14% of the nominal line, against -10.7% to +14.3% in the first run of the range mode (run r5 below), so the first run's single draw on each 800 nm device was not what set the spread. The draws are new, so seed 7 is now the fastest line and seed 19 the slowest. With 10 fF every seed meets 1.6 GHz at ss with fast passives, and seeds 7 and 12 still miss at ff, 105 C and 0.665 V (616.9 ps at seed 12). The bias generator's PMOS summing fold gives about 65% of the variance (hand runs with `--only`, see the failure note "Delay line: slow end short of 1.6 GHz over the seeds on the stacked bias").
 
-With the bias generator's copies stacked (runs q10 to q12) every seed meets both rows at both crossings, and the slow end's limit lies 4.39 sigma from the mean at ff, 105 C and 0.665 V, 5.28 sigma at ss with fast passives and 5.60 sigma there at 0 C. The slow end's sigma is 3.0%, 1.9% and 3.2% of the mean. Part of the margin at ff, 105 C and 0.665 V comes from a nominal line 44 ps slower, because the stacked copies no longer run above their fin ratio. The rest of the spread is led by the beta-multiplier and by the stack diodes that the stages copy, as the failure note gives.
+With the bias generator's copies stacked (runs q10 to q12, not kept) every seed met both rows at both crossings, and the slow end's limit lies 4.39 sigma from the mean at ff, 105 C and 0.665 V, 5.28 sigma at ss with fast passives and 5.60 sigma there at 0 C. The slow end's sigma is 3.0%, 1.9% and 3.2% of the mean. Part of the margin at ff, 105 C and 0.665 V comes from a nominal line 44 ps slower, because the stacked copies no longer run above their fin ratio. The rest of the spread is led by the beta-multiplier and by the stack diodes that the stages copy, as the failure note gives.
 
 ### Whole macro mismatched, first pump
 

@@ -131,3 +131,9 @@ The loop bench at tt locks in band 7 after 19 cycles with a static error of 0.18
 The model bench at ff meets every row it feeds (`signoff sim signoff/horvek.toml model --corner ff`, model, commit c90be08, 271 CPU seconds). Lock takes 443, 491 and 443 cycles at 2.0, 1.6 and 2.4 GHz as before, and the band at 1.6 GHz is still 15. The bandwidth at 2.0 GHz rises from 100.1 to 136.8 MHz, and over 1.6 to 2.4 GHz from 99.2 to 115.6 MHz to 131.8 to 146.3 MHz, 3.7 MHz under the 150 MHz row. The pole of the bias path at ff (0.52 GHz) is 3.5 times that.
 
 The model bench no longer runs at tt and ss. Its characterisation ramps vctrl through every band with the reference at 2.0 GHz, and a band over about 1.3 to 1.5 periods long there loses pulses in the line. With the slower line, bands 13 to 15 lose them over most of the window: band 14 at tt keeps only the edges above 0.605 vdd, so the bench stops with "the ramp covers 0.605 to 0.801 vdd, not 0.34 to 0.66" (tt) and "line_b13_105C: 3 delays measured, 6 needed" (ss). The bench extends a slow band's table only where its lowest kept delay is over 1.4 periods, and here the kept delays are all shorter. The bench needs to ramp a band that long at a longer reference period, which has not been done. Until then the model rows at tt and ss are listed as not measured.
+
+## Not kept
+
+The stacked fold was taken out again, and the bias generator is the one of runs q4 to q6. The model bench's characterisation was then changed to ramp a slow band at a longer reference period (`signoff sim signoff/horvek.toml model --corner C`, model, on the circuits of commit c90be08). It ran through at tt, ss and ff, but a middle band ramped at 650 ps read 1.8 to 6.5 ps longer than at 500 ps and at 1275 ps 5.2 to 17.2 ps longer, so tables taken that way do not hold at the periods where the loop runs. On those tables the bandwidth at ff over 1.6 to 2.4 GHz read up to 153.8 MHz against 150 MHz, and the agreement at tt 19.56% against 20%. Both point the same way: the stacked copies raised the delay gain at ff by 40%, and the loop gain with it.
+
+So the slow end at ff, 105 C and 0.665 V still misses on two seeds (573.4 ps at the worst, runs q4 to q6), and stays on the pending list. Three changes were made and measured: bit 3's capacitor from 8.3 to 10 fF (kept), the fold stacked four deep (q7 to q9) and six deep (q10 to q12). The next step is a matched fold whose copies keep the old ratio, so that the nominal line and the delay gain stay where they are, with the filter capacitor resized if the gain still moves, and the model's tables taken at the periods the loop uses.

@@ -19,4 +19,4 @@ The line has little range to spare at its slow end at these two crossings, and m
 
 The bias's 800 nm devices are stacks of 20 nm gates now, and every device of the macro is drawn by its flat name. Measured again on that bias with bit 3 at 8.3 fF, the spread is as wide as before, and the fastest seed is seed 7 (547.7 ps at ff, 105 C and 0.665 V, 602.7 ps at ss with fast passives and 608.9 ps with fast passives at 0 C). The bias generator's PMOS summing fold sets most of it (see "Delay line: slow end short of 1.6 GHz over the seeds on the stacked bias").
 
-Bit 3's capacitor is 10 fF now, as far as the band 7 to 8 overlap at ss with fast passives allows. Every seed then reaches 1.6 GHz at ss with fast passives (630.4 ps at 105 C and 636.3 ps at 0 C at the worst), while at ff, 105 C and 0.665 V two seeds still miss (573.4 ps at seed 7), schematic, commit 38b5a88. Both crossings are project rows on the range mode's worst seed (line_reaches_1g6_mismatch_hot_low and line_reaches_1g6_mismatch_fast_passives, with their fast-end rows), and the first was listed as missed until the bias spread less. With the bias generator's copies stacked every seed meets both (see the failure note "Delay line: slow end short of 1.6 GHz over the seeds on the stacked bias").
+Bit 3's capacitor is 10 fF now, as far as the band 7 to 8 overlap at ss with fast passives allows. Every seed then reaches 1.6 GHz at ss with fast passives (630.4 ps at 105 C and 636.3 ps at 0 C at the worst), while at ff, 105 C and 0.665 V two seeds still miss (573.4 ps at seed 7), schematic, commit 38b5a88. Both crossings are project rows on the range mode's worst seed (line_reaches_1g6_mismatch_hot_low and line_reaches_1g6_mismatch_fast_passives, with their fast-end rows), and the first is listed as missed until the bias spreads less.
