@@ -232,7 +232,7 @@ set wr_vecnames
 set wr_singlescale
 alter @vc[pwl] = [ {pwl} ]
 tran {LINE_STEP:g} {stop:g} 0 {LINE_STEP:g}
-wrdata {name}.dat v(buf0) v(phase8) {" ".join(TAPS)} v(xline.vbn) v(xline.vbp)
+wrdata {name}.dat {" ".join(TAPS)} v(xline.vbn) v(xline.vbp)
 .endc
 .end
 """
@@ -242,27 +242,28 @@ TAPS = [f"v(xline.tap{k})" for k in range(9)]
 
 
 def line_edges(t: np.ndarray, waves: dict, vdd: float) -> tuple[np.ndarray, np.ndarray]:
-    """Launch at buf0 and passing times at taps 0 to 8 and phase8 of the edges of a running line.
+    """Launch at tap 0 and passing times at taps 0 to 8 of the edges of a running line.
 
-    Every edge is followed tap by tap, because the idle line can swallow its first pulse in a slow
-    band. An edge counts only if the edge before it went through the whole line.
+    The line is read from tap 0 to tap 8, not from buf0 to phase8. Those come out of matched
+    latches on the two taps, so the delay is the same, but a latch drops its edges on a line near
+    twice the period, which the slow ends of the ramps reach. Every edge is followed tap by tap,
+    because the idle line can swallow its first pulse in a slow band. An edge counts only if the
+    edge before it went through the whole line.
     """
-    edges = {node: measure.edge_times(t, waves[node], vdd, "rise") for node in ["v(buf0)", "v(phase8)", *TAPS]}
-    passing = measure.follow_edges([edges[tap] for tap in TAPS] + [edges["v(phase8)"]], 0.6 * PERIOD)
-    launch = measure.follow_edges([edges["v(xline.tap0)"], edges["v(buf0)"]], 0.6 * PERIOD)[:, 1]
-    whole = np.all(np.isfinite(passing), axis=1) & np.isfinite(launch)
+    edges = [measure.edge_times(t, waves[tap], vdd, "rise") for tap in TAPS]
+    passing = measure.follow_edges(edges, 0.6 * PERIOD)
+    whole = np.all(np.isfinite(passing), axis=1)
     running = whole & np.r_[False, whole[:-1]]
-    return launch[running], passing[running].T
+    return passing[running, 0], passing[running].T
 
 
 def line_run(corner: Corner, folder: Path, band: int, temp: float, samples: int, longest: float,
              bias: tuple[np.ndarray, np.ndarray, np.ndarray]) -> LineRun:
     name = f"line_b{band}_{temp:g}C"
     simulate(folder, name, ramp_deck(corner, band, temp, samples, longest, name))
-    t, waves = measure.read_ngspice_wrdata(folder / f"{name}.dat",
-                                           ["v(buf0)", "v(phase8)", *TAPS, "v(xline.vbn)", "v(xline.vbp)"])
+    t, waves = measure.read_ngspice_wrdata(folder / f"{name}.dat", [*TAPS, "v(xline.vbn)", "v(xline.vbp)"])
     launch, passing = line_edges(t, waves, corner.vdd)
-    delay = passing[9] - launch
+    delay = passing[8] - launch
     # A slow band loses its first two edges to the idle line. Where it is over 1.4 periods long
     # it can lose pulses on the way too, and three delays then have to do.
     needed = 3 if delay.size and delay.max() > 1.4 * PERIOD else samples - 2
@@ -372,16 +373,16 @@ def static_delay(corner: Corner, folder: Path, band: int, temp: float, fraction:
 set wr_vecnames
 set wr_singlescale
 tran {LINE_STEP:g} {stop:g} 0 {LINE_STEP:g}
-wrdata {name}.dat v(buf0) v(phase8) {" ".join(TAPS)}
+wrdata {name}.dat {" ".join(TAPS)}
 .endc
 .end
 """
     simulate(folder, name, text)
-    t, waves = measure.read_ngspice_wrdata(folder / f"{name}.dat", ["v(buf0)", "v(phase8)", *TAPS])
+    t, waves = measure.read_ngspice_wrdata(folder / f"{name}.dat", TAPS)
     launch, passing = line_edges(t, waves, corner.vdd)
     if launch.size < 3:
         raise SimulationError(f"{name}: {launch.size} whole edges, 3 needed")
-    return float(np.mean(passing[9, 1:] - launch[1:]))
+    return float(np.mean(passing[8, 1:] - launch[1:]))
 
 
 def bias_weight(run: LineRun, fraction: float, target: float) -> float:

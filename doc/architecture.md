@@ -33,7 +33,7 @@ This split is the technique that sets Horvek apart. The control voltage trims a 
 
 The charge pump is cascoded on both sides and biased from the beta-multiplier. It drives a grounded filter capacitor, which stands for a metal finger capacitor since the kit has none. The control window is 0.4 vdd to 0.6 vdd, narrow enough that each pump stack keeps about 266 mV at 0.665 V. A switched resistor ladder gives 0.4 and 0.5 vdd, a search tap at 0.58 vdd (level 3) and a closing tap at 0.64 vdd (level 2). The closing tap sits 0.04 vdd above the range_hi threshold, beyond the comparator's offset, so the loop must pull vctrl down through 0.6 vdd before it can read locked, and a dead pump leaves range_hi set. The preset switch ties vctrl to the tap that level[1:0] selects while the pump is off, and two clocked comparators compare vctrl with 0.4 and 0.6 vdd from a second, always-on ladder.
 
-The PFD is armed by the logic and then ignores buffered tap 0 until the first buffered tap 8 edge has arrived. Without this, a loop closed with the line shorter than T pairs each reference edge with its own delayed copy and pumps to the rail.
+The PFD is armed by the logic and then ignores buf0 until the first phase8 edge has arrived. Without this, a loop closed with the line shorter than T pairs each reference edge with its own delayed copy and pumps to the rail.
 
 The sense flops sample sense2, sense3, sense5 and sense8, the copies of taps 2, 3, 5 and 8, on the rising edge of buf0s. s2 = 1 (D between 2 T and 4 T) marks a harmonic lock that the other bits can miss. Because tap k trails tap 0 by kD/8, the bits decode as follows for a line delay D under 2.67 T: s3 = 1 means long or harmonic (D over 1.33 T), s3 s5 = 0 0 means short (D under 0.8 T), and s3 s5 = 0 1 means in range, where s8 = 1 is short (D under T) and s8 = 0 is long. The lock window pair samples tap 8 against tap 0 shifted by plus and minus w (three matched inverter pairs). The sense flop still reads a rising edge that arrives up to s after its clock (4.2 to 7.2 ps over corners in the sense bench, schematic), which takes s off the early side of the window and adds it to the late side, so w is sized for w - s and w + s of at least 20 ps at every corner (w of 29.5 to 57.2 ps over corners in the sense bench, schematic). The TSPC divide-by-4 runs on the falling edge of buf0s, so the TSPC retiming flops on clk_logic take every bit about half a period after it changes.
 
@@ -114,7 +114,7 @@ signoff/horvek.toml is one configuration of kind models that includes the locked
 | rtl | command, no corners | cases, failures, unknown_outputs | 2 min |
 | flow | command, no corners | drc_violations, unrouted_nets, setup and hold slack at slow and fast | 8 min |
 
-With `--logic` the loop bench runs the RTL itself. A small wrapper around horvek_ctrl releases reset, writes CTRL with force_band and the band that the transistor trials picked, and writes a short settle count, over the register port. The logic then holds mid-rail, checks the forced band at both window edges, presets the closing tap, arms the detector and releases the preset, clocked by the macro's own clk_logic and reading the macro's retimed bits. Its outputs reach the macro through bridges with their delays set explicitly and a driver inverter pair on a supply of its own, so the power row still counts only the macro, and locked then needs the logic's locked pin as well as a settled error. That sequence adds about 88 ns of the whole macro before the release, which costs about 2.5 times the CPU of the run with the flops as sources, so the CI bench runs the latter and the `--logic` run is a make target whose results are recorded. The loop deck starts at the chosen band from the fast edge, armed, as the logic closes it, and prints the opening phase error. It settles, measures static error and power over 16 cycles, then adds 10 mV pk-pk 50 MHz ripple and, after a 6 ns lead-in, measures the last phase's time-interval error over one ripple period. The phase error is buffered tap 8 against buffered tap 0 plus T, at half swing. The agreement run steps the loop inside, not at the reference: it starts the transistors from the model's lock voltage offset by 25 ps of delay, and compares the error's decay cycle by cycle with the model started the same way. CI runs signoff on 8 cores within 30 minutes.
+With `--logic` the loop bench runs the RTL itself. A small wrapper around horvek_ctrl releases reset, writes CTRL with force_band and the band that the transistor trials picked, and writes a short settle count, over the register port. The logic then holds mid-rail, checks the forced band at both window edges, presets the closing tap, arms the detector and releases the preset, clocked by the macro's own clk_logic and reading the macro's retimed bits. Its outputs reach the macro through bridges with their delays set explicitly and a driver inverter pair on a supply of its own, so the power row still counts only the macro, and locked then needs the logic's locked pin as well as a settled error. That sequence adds about 88 ns of the whole macro before the release, which costs about 2.5 times the CPU of the run with the flops as sources, so the CI bench runs the latter and the `--logic` run is a make target whose results are recorded. The loop deck starts at the chosen band from the fast edge, armed, as the logic closes it, and prints the opening phase error. It settles, measures static error and power over 16 cycles, then adds 10 mV pk-pk 50 MHz ripple and, after a 6 ns lead-in, measures the last phase's time-interval error over one ripple period. The phase error is phase8 against buf0 plus T, at half swing. The agreement run steps the loop inside, not at the reference: it starts the transistors from the model's lock voltage offset by 25 ps of delay, and compares the error's decay cycle by cycle with the model started the same way. CI runs signoff on 8 cores within 30 minutes.
 
 Outside CI, make targets run each block's shortest bench at ss and 0 C, at ff and 105 C at 0.665 V, and with the passives against the transistors (res_scale and cap_scale swapped), and rerun every bench with cwire doubled to report how each margin moves.
 

@@ -6,17 +6,17 @@ We use it for lock time and bandwidth at every corner, for the comparison with t
 
 ## Line
 
-The line delay D (buffered tap 0 to buffered tap 8 on a running line) is read from the fitted table at the band in use:
+The line delay D (tap 0 to tap 8 on a running line, the same as buf0 to phase8, which come from those taps through matched latches and buffers) is read from the fitted table at the band in use:
 
 D = D(band, vctrl, temperature)
 
 Each table is linear between its vctrl points. Below the first and above the last point we hold the end value, because the control leg only trims the stage current and the delay flattens out there. This is the one place the model is not physical, and it only matters once vctrl has left the window by a wide margin (a railed loop reads a flat line). Between two characterised temperatures the delay is linear in temperature. Outside them it holds the nearest table.
 
-Tap k (0 to 8) trails tap 0 by k D / 8. Every tap is a 50% duty square wave, since the reference is one and the line passes both edges through the same stages. The falling edge of launch n is at t_n + T_n / 2 + k D_n / 8. Buffered tap 0 and buf0s share the offset of every buffered tap, so we count time from buffered tap 0 and the buffers drop out.
+Tap k (0 to 8) trails tap 0 by k D / 8. Every tap is a 50% duty square wave, since the reference is one and the line passes both edges through the same stages. The falling edge of launch n is at t_n + T_n / 2 + k D_n / 8. buf0 and the phases share one offset from their taps through the duty stage, and buf0s and the sense copies share another, with the trim holding sense8 against buf0s as phase8 stands against buf0, so we count time from buf0 for the detector and from buf0s for the sense bits, and the buffers drop out.
 
 ## Edges and phase error
 
-Reference edge n (buffered tap 0) is at t_n, and t_(n+1) = t_n + T_n, where T_n is the reference period in force at edge n. A case may change T or move the next edge to apply a frequency or phase step. The edge launched at t_n comes out of tap 8 at t_n + D_n, with D_n set by the control voltage as it stands just after the detector's reset that follows edge n. An edge already in the line keeps its delay when the band or vctrl changes.
+Reference edge n (buf0) is at t_n, and t_(n+1) = t_n + T_n, where T_n is the reference period in force at edge n. A case may change T or move the next edge to apply a frequency or phase step. The edge launched at t_n comes out of tap 8 at t_n + D_n, with D_n set by the control voltage as it stands just after the detector's reset that follows edge n. An edge already in the line keeps its delay when the band or vctrl changes.
 
 The line does not see vctrl at once. vbn and vbp are decoupled and follow the bias generator with a delay, so the line is set by
 

@@ -1,6 +1,6 @@
 # Phase-frequency detector
 
-The detector (horvek_pfd) compares buffered tap 0 (ref) with buffered tap 8 (fb) and drives the charge pump's up and dn switches. It is a three-state detector built from two static flip-flops with D tied high, one clocked by ref and one by fb, and a reset gate that clears both once both outputs are high. A third flop of the same kind, clocked by fb, arms the detector, and a fourth copy on ref only balances the input load. The block has 92 transistors, all LVT at the kit's 20 nm gate.
+The detector (horvek_pfd) compares buf0 (ref) with phase8 (fb), the latched and buffered taps 0 and 8, and drives the charge pump's up and dn switches. It is a three-state detector built from two static flip-flops with D tied high, one clocked by ref and one by fb, and a reset gate that clears both once both outputs are high. A third flop of the same kind, clocked by fb, arms the detector, and a fourth copy on ref only balances the input load. The block has 92 transistors, all LVT at the kit's 20 nm gate.
 
 ```
    arm ──► inv ──► armb ──► clears Xen and Xdummy, holds the reset on
@@ -18,8 +18,8 @@ The detector (horvek_pfd) compares buffered tap 0 (ref) with buffered tap 8 (fb)
 
 | Port | Direction | Meaning |
 |---|---|---|
-| ref | in | buffered tap 0 |
-| fb | in | buffered tap 8 |
+| ref | in | buf0, latched tap 0 |
+| fb | in | phase8, latched tap 8 |
 | arm | in | from the logic, high to let the detector run |
 | up | out | high pumps vctrl up (ref leads fb) |
 | dn | out | high pumps vctrl down (fb leads ref) |
