@@ -71,7 +71,7 @@ Cw15 sense8 vss {cwire}
 * Trim load on buf0s. buf0s drives the clock pins of five sense flops, the late window and the
 * divider, and sense8 drives two flop inputs and the early window, with an edge detector on its
 * first inverter. The window is centred on the detector's lock point when sense8 trails buf0s by
-* what phase8 trails buf0. Without the trim sense8 trailed by 0.5 ps more at tt, ss and ff.
+* what phase8 trails buf0. Without the trim sense8 trailed by 0.35 to 0.46 ps more at tt, ss and ff.
 * Benches that stand in for the macro's buf0s use this subcircuit too.
 .subckt horvek_buf0s_trim clk vss
 * 0.5 fF, scaled as the receivers are: within 0.3 ps at tt, ss and ff (open-loop probe at 2.0 GHz)

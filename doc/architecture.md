@@ -165,7 +165,7 @@ As built, the pump's copy stack and nmos reference are 1:1 with the output stack
 - Taps 9 to 12 do not exist, so phases 5 to 8 are reset by taps 1 to 4 of the next reference cycle, which arrive half a period after taps 5 to 8 once the line is locked. The resets are: buf0 by tap 4, phase1 to phase3 by taps 5 to 7, phase4 by tap 8, phase5 to phase7 by taps 1 to 3 and phase8 by tap 4. Tap 0 sets buf0 only.
 - Each tap k (0 to 8) drives one edge detector, a NAND2 of tap k and the inverted tap k+1, taken from the first inverter of tap k+1's buffer. Its output pulses low from tap k's rise to tap k+1's rise, about D/8 wide for a line of delay D (62.5 ps locked at 2.0 GHz). The latch of tap k sits beside its edge detector and takes the pulse as its set input there. Beside every edge detector there are also two reset drivers, inverters on the pulse, whose outputs run four stages back along the line to the reset inputs of the latches there, so the far wires carry the sharp output of a driver and not the pulse. Tap 4's two drivers reset buf0 and phase8, every other tap's one driver resets its latch and the other is a spare with the same wire, and tap 0's are both spares. Every pulse then drives one set input and two driver inputs, and every reset wire is four stages long, about 8 um at 0.2 fF/um, which the line carries as ten local wire loads (an estimate, so the doubled-wire runs double it too). A buffer input is added on tap 9 for tap 8's edge detector. Stage 9 then drives one buffer input where the other stages drive a buffer and an edge detector, which moves only the end of tap 8's pulse.
 - The latch is reset-dominant, q = not(pulse.qn + reset) with an inverter for qn, and drives the existing phase buffer into 20 fF. Its set edge passes the edge detector and the latch's pull-up pair, and its reset edge the edge detector, a driver, its wire and the latch's reset nmos, one gate more, because a rising output from a rising tap needs an even number of inversions and a falling one an odd number. That skew, about one gate delay (1 to 2% of T at 2.0 GHz), is sized out in the latch and the driver at tt, and the residual is measured at every corner and at 1.6 and 2.4 GHz.
-- Before lock the outputs' rising edges still follow their taps, because a set pulse raises the output whatever the reset does, but the high time follows the line. For a line of delay D under 1.6 T, buf0 and phases 1 to 4 are high for D/2 and phases 5 to 8 for T - D/2. Above 1.6 T the reset pulse of phases 5 to 8 begins before their own set pulse ends, so they fall at the end of the set pulse and are high for about D/8. Close to 2 T the low time of buf0 to phase4 (T - D/2) becomes a runt that the buffer swallows, just above 2 T phases 5 to 8 get a runt low of D/2 - T, and within a few picoseconds of 2 T a latch stays set and its phase stops toggling. No function depends on this, because the detector is not armed during the search and the search reads the sense copies, so the phases are specified only while locked is set. The harmonic read (s2, s3) does not depend on the latches.
+- Before lock the latches follow the line. For a line of delay D under 2 T every output still rises with its own tap, buf0 and phases 1 to 4 are high for D/2 and phases 5 to 8 for T - D/2. Above 1.6 T the reset pulse of phases 5 to 8 begins before their own set pulse ends, and the reset-dominant latch falls at the reset all the same. Near 2 T that high time becomes a runt that the buffer swallows (phase8 is high for about 24 ps at 1.9 T at 2.0 GHz), and above 2 T a reset that overlaps a set holds the output low until it ends, so phases 5 to 8 lose or move their rising edges, and buf0 to phase4 stay high across their next set. No function depends on this, because the detector is not armed during the search and the search reads the sense copies, so the phases are specified only while locked is set. The harmonic read (s2, s3) does not depend on the latches. Benches that read the line far from lock read it between the taps.
 - The sense flops, the lock window pair and the divider stay on 50%-duty copies of the taps, so the decode of s2, s3, s5 and s8 over the search's 0.7 T to 2 T and the divider are unchanged: buf0s on tap 0 as before, and new phase-buffer copies sense2, sense3, sense5 and sense8 on taps 2, 3, 5 and 8. Taps 1, 4, 6, 7 and 9 carry a dummy buffer input. Every tap then drives one edge detector input and one buffer input. Each tap already drove two buffer inputs (the phase buffer and a tap load, or buf0 and buf0s on tap 0), and the edge detector's tap input takes the place of one of them at the same load, so the line's range and gain do not move. The phase buffer gains a port, mid, so the sense copies' first inverters can give the inverted taps.
 - The detector still compares buf0 with phase8, both latch outputs now, so the loop aligns exactly the edges that the receivers get, and the static error contains the edge detectors and latches of taps 0 and 8. The sampler and window dummies leave buf0 and phases 1 to 7, and phases 1 to 7 carry a copy of the detector's input instead (horvek_pfd_load), so every output carries a 20 fF receiver and one detector input. sense8 carries the s8 flop, the early window and the late flop's data. buf0s carries the clock pins as before, and its 19 fF trim goes. A trim load on the lighter of sense8 and buf0s, sized by an open-loop probe at tt, ss and ff, keeps the lock window centred on the detector's lock point.
 - horvek_line gains the ports sense2, sense3, sense5 and sense8. The macro's ports do not change.
@@ -186,4 +186,4 @@ Every band of the tt run lies within 0.27% of its value before. At tt band 9's f
 
 The nominal duty cycle of buf0 and phase1 to phase8, with the line fixture set within 0.6 ps of a period and read in the fourth cycle (hand runs, schematic of commit 027e7b0), is 50.06 to 50.18% at tt, 49.86 to 50.00% at ss, 50.06 to 50.22% at ff and 50.03 to 50.27% at ss and 0 C at 2.0 GHz, and 50.01 to 50.18% at 1.6 GHz and 50.04 to 50.24% at 2.4 GHz at tt. The mismatch bench's nominal line, read at its lock point, agrees within 0.1 point at each corner. The residual is under 0.3 points everywhere and is about 0.6 ps at tt at every frequency, because the set and reset paths do not scale with the period. The buffer after the latch accounts for most of the change over the corners, since its rising output is 3 ps slower than its falling one at tt and 6 ps at ss.
 
-The trim on buf0s is 0.5 fF, scaled by cap_scale, and it holds the window's skew against the detector's lock point within 0.3 ps at tt, ss and ff (open-loop probe, "Sense blocks", section "Sense clock trim"). Without it sense8 trailed by 0.35 to 0.46 ps. The loop bench locks at tt, ss and ff with static errors of 0.18, 0.14 and 0.51 ps, ripple jitter of 3.74, 6.58 and 3.15 ps and power of 1.174 mW at tt, 27 uW under the row (`signoff sim signoff/horvek.toml loop --corner C --at cwire=1.5e-16`, schematic of commit 2be313f). The same bench read 1.092 mW, 0.14 ps and 3.44 ps at tt on the design before (commit 21c4f92), so the duty stage, the sense copies, the detector copies and the reset wires cost 82 uW net, against the 30 uW planned (50 uW added less 20 uW of trim). The spare drivers' wire loads take 13 uW of it. Those loads keep every pulse's two drivers alike. Without them buf0, whose drivers are both spares, came 0.26 ps later against phase8 (hand run of the line fixture at tt). The mismatch bench reads the duty cycle within 49.26 to 51.23% at every corner and ss at 0 C, with a sigma of 0.32 to 0.34 points, and the static error's mean plus 4 sigma at 7.77 ps at ss and 0 C as before (mismatch bench results, section "Duty stage"). The spacing sigma rose to 1.20 to 1.35 ps, because every rising edge now passes the edge detector and latch too, and 4 sigma of it reaches 5.4 ps at ss and 0 C against the 5 ps row, which the 20 seeds still meet with 4.05 ps. The line fixture went from 337 to 491 transistors and the macro from 946 to 1044, which takes the delay-line bench from 7.6 to 12.3 CPU-minutes at tt and the loop bench at tt from 378 to 431 and 478 CPU s in two runs, while the mismatch bench stayed at 884 to 1037 CPU s a corner.
+The trim on buf0s is 0.5 fF, scaled by cap_scale, and it holds the window's skew against the detector's lock point within 0.3 ps at tt, ss and ff (open-loop probe, "Sense blocks", section "Sense clock trim"). Without it sense8 trailed by 0.35 to 0.46 ps. The loop bench locks at tt, ss and ff with static errors of 0.18, 0.14 and 0.51 ps, ripple jitter of 3.74, 6.58 and 3.15 ps and power of 1.174 mW at tt, 27 uW under the row (`signoff sim signoff/horvek.toml loop --corner C --at cwire=1.5e-16`, schematic of commit 2be313f). The same bench read 1.092 mW, 0.14 ps and 3.44 ps at tt on the design before (commit 21c4f92), so the duty stage, the sense copies, the detector copies and the reset wires cost 82 uW net, against the 30 uW planned (50 uW added less 20 uW of trim). The spare drivers' wire loads take 13 uW of it. Those loads keep every pulse's two drivers alike. Without them buf0, whose drivers are both spares, came 0.26 ps later against phase8 (hand run of the line fixture at tt). The mismatch bench reads the duty cycle within 49.26 to 51.23% at every corner and ss at 0 C, with a sigma of 0.32 to 0.34 points, and the static error's mean plus 4 sigma at 7.77 ps at ss and 0 C as before ("Mismatch bench", section "Duty stage"). The spacing sigma rose to 1.20 to 1.35 ps, because every rising edge now passes the edge detector and latch too, and 4 sigma of it reaches 5.4 ps at ss and 0 C against the 5 ps row, which the 20 seeds still meet with 4.05 ps. The line fixture went from 337 to 491 transistors and the macro from 946 to 1044, which takes the delay-line bench from 7.6 to 12.3 CPU-minutes at tt and the loop bench at tt from 378 to 431 and 478 CPU s in two runs, while the mismatch bench stayed at 884 to 1037 CPU s a corner.
