@@ -139,13 +139,25 @@ void Loop::step() {
     }
 
     // bias lines
-    if (params_.bias_tau > 0)
+    // line_vctrl is where the bias stands at this reset. The edge crosses stage k about
+    // (k - 1/2) D / 8 after its launch, so it sees the step toward vctrl only in part, averaged
+    // over its eight stages, and the bias goes on settling through the period.
+    double seen_vctrl = vctrl;
+    if (params_.bias_tau > 0) {
+        double flight = line_delay > 0 ? line_delay : period;
+        double held = 0;
+        for (int stage = 1; stage <= 8; ++stage) {
+            double after = std::max(0.0, (stage - 0.5) * flight / 8 - params_.reset_pulse);
+            held += std::exp(-after / params_.bias_tau) / 8;
+        }
+        seen_vctrl = vctrl + (line_vctrl - vctrl) * held;
         line_vctrl = vctrl + (line_vctrl - vctrl) * std::exp(-period / params_.bias_tau);
-    else
+    } else {
         line_vctrl = vctrl;
+    }
 
     // launch this edge
-    line_delay = delay(controls.band, line_vctrl + reference_shortfall(edge_time));
+    line_delay = delay(controls.band, seen_vctrl + reference_shortfall(edge_time));
     history_.push_back({edge_time, 0.5 * period, line_delay});
     if (history_.size() > kHistory) history_.pop_front();
     feedback_.push_back(edge_time + line_delay);

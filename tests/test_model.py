@@ -71,10 +71,12 @@ def test_long_line_opens_on_the_wrong_edge(harness, tmp_path):
 
 
 def test_bias_lag_slows_the_first_step(harness, tmp_path):
-    # the pump takes 2.5 mV off vctrl after the first pairing, and the line sees half of it
+    # The pump takes 2.5 mV off vctrl after the first pairing. The bias has half of that step a
+    # period later, and the next edge, whose stage k sees it (k - 1/2) 490 ps / 8 - 40 ps after
+    # the reset, sees 23.47% of it: 0.587 mV, 0.587 ps of a 1 ps/mV line.
     rows = trace(harness, tmp_path, CASES / "model_lag.txt", 5, 0.36, cycles=200)
     assert rows[1]["vctrl"] == pytest.approx(0.3575, abs=1e-7)
-    assert rows[1]["error_s"] == pytest.approx(-8.75e-12, abs=1e-16)
+    assert rows[1]["error_s"] == pytest.approx(-9.413279e-12, abs=1e-16)
     assert abs(rows[-1]["error_s"]) < 0.01e-12
 
 

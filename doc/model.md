@@ -18,11 +18,11 @@ Tap k (0 to 8) trails tap 0 by k D / 8. Every tap is a 50% duty square wave, sin
 
 Reference edge n (buf0) is at t_n, and t_(n+1) = t_n + T_n, where T_n is the reference period in force at edge n. A case may change T or move the next edge to apply a frequency or phase step. The edge launched at t_n comes out of tap 8 at t_n + D_n, with D_n set by the control voltage as it stands just after the detector's reset that follows edge n. An edge already in the line keeps its delay when the band or vctrl changes.
 
-The line does not see vctrl at once. vbn and vbp are decoupled and follow the bias generator with a delay, so the line is set by
+The line does not see vctrl at once. vbn and vbp are decoupled and follow the bias generator with a time constant bias_tau from the parameter file (the key is optional, and without it the line reads vctrl itself). The pump's charge lands at the reset that ends the pairing, t_rst after the reference edge, and the edge launched at that reference edge is then already on its way. Its stage k (1 to 8) is crossed about (k - 1/2) D / 8 after the launch, so it sees only part of the step. With b_n the bias where it stands at the reset of cycle n, the edge of cycle n is read at
 
-v_line(n) = vctrl(n) + (v_line(n-1) - vctrl(n)) exp(-T / bias_tau)
+v_seen(n) = vctrl(n) + (b_n - vctrl(n)) h,  h = (1/8) sum over k of exp(-max(0, (k - 1/2) D_(n-1) / 8 - t_rst) / bias_tau)
 
-with bias_tau from the parameter file (the key is optional, and without it v_line = vctrl). D_n is read at v_line.
+and the bias goes on settling through the period, b_(n+1) = vctrl(n) + (b_n - vctrl(n)) exp(-T / bias_tau). D_n is read at v_seen. For example, at ff with bias_tau of 95 ps, t_rst of 28 ps and a 475 ps line, h is 0.26, so the edge right after a step sees 74% of it and the next edge nearly all. Taking the whole step at once made the model's first cycle after a step about 30% too fast against the transistor loop (see the failure note "Agreement: the model's first cycle after the step").
 
 The bias pair steers on vctrl against a 0.5 vdd reference filtered to about 0.5 MHz (a divider of two 400 kohm resistors, then 100 kohm into 1 pF, so tau_ref = 0.3 us at tt). After power-up that reference is still charging, and while it is low the line runs as if vctrl were higher by the shortfall. The model carries this as an option that is off unless a run asks for it. The reference starts at a fraction r0 of 0.5 vdd at reference edge 0 and settles with tau_ref, and the line is then read at
 
