@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -194,8 +195,18 @@ wrdata bias_step.dat v(vbn) v(vbp)
 
 
 def ramp_start(longest: float) -> float:
-    """When the drive starts to move: one period in, or five where a slow band may lose its first edges."""
-    return 100e-12 + PERIOD + (4 * PERIOD if longest > 1.5 * PERIOD else 0.0)
+    """When the drive starts to move: one period in, five where a slow band may lose its first edges.
+
+    A line over two periods long holds more than two edges, and its first transits still run on
+    band loads settling from the idle state, so there the drive waits for two of its line delays.
+    """
+    if longest <= 1.5 * PERIOD:
+        wait = 0
+    elif longest <= 2 * PERIOD:
+        wait = 4
+    else:
+        wait = max(4, math.ceil(2 * longest / PERIOD))
+    return 100e-12 + PERIOD + wait * PERIOD
 
 
 def ramp_deck(corner: Corner, band: int, temp: float, samples: int, longest: float, name: str) -> str:

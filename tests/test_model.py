@@ -397,3 +397,11 @@ def test_shorter_agreement_run_against_the_full_one_at_tt():
     cycles = characterise.compared_cycles(model)
     assert cycles == 32
     assert measure.step_difference(model[:cycles], transistors[:cycles], 25e-12, 8) == pytest.approx(full, abs=0.25)
+
+
+def test_ramp_waits_for_a_slow_line_to_settle():
+    period = characterise.PERIOD
+    assert characterise.ramp_start(1.2 * period) == pytest.approx(100e-12 + period)
+    assert characterise.ramp_start(1.8 * period) == pytest.approx(100e-12 + 5 * period)
+    # 3.6 periods of line: two transits are 7.2 periods, so the drive waits 8
+    assert characterise.ramp_start(3.6 * period) == pytest.approx(100e-12 + 9 * period)
