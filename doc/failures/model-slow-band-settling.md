@@ -10,4 +10,4 @@ A line over two periods long holds more than two edges, and its first transits r
 
 ## Fix
 
-For a line over two periods long the drive now waits two of its predicted line delays (at least four periods) before it moves, so the edges it is read from run on settled loads. The model bench then runs through at ss and meets every row (lock 443 cycles, bandwidth 42.5 MHz at 2.0 GHz and 37.5 to 44.7 MHz over 1.6 to 2.4 GHz; `signoff sim -j 1 signoff/horvek.toml model --corner ss --at temp=105`, model, working tree of commit 2f0c6f6 with the change). Bands of up to two periods keep their ramp as before.
+For a line over two periods long the drive now waits two of its predicted line delays (at least four periods) before it moves, so the edges it is read from run on settled loads. The model bench then runs through at ss and meets every row (lock 443 cycles, bandwidth 42.5 MHz at 2.0 GHz and 37.5 to 44.7 MHz over 1.6 to 2.4 GHz; `signoff sim -j 1 signoff/horvek.toml model --corner ss --at temp=105`, model, working tree of commit fac4a7d). Bands of up to two periods keep their ramp as before.
