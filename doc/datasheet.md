@@ -133,7 +133,7 @@ Since nothing is drawn, every bench with a row has been run again with the wire 
 
 Each block's shortest bench was run at four crossings of the ranges: ss at 0 C, ff at 105 C and 0.665 V, and each process corner with the passives at the other extreme (doc/crossings.md, `make crossings`, schematic). Every row holds at every crossing: the delay-line bench ran on the present stage and the other blocks' benches on commit d03186d, both before the nbias filter, which leaves every DC operating point as it was. The tightest are the longest line at ff, 105 C and 0.665 V (636.3 ps against 625 ps, kept as the project row line_reaches_1g6_hot_low), the shortest line at ss and 0 C (346.7 ps against 416.7 ps) and the band overlap at ss with fast passives (29.3% against 10%). Three crossings that failed once are kept as rows of the project's own configuration and run in CI: the band overlap at ss with fast passives and with doubled wire load, and the divider at ss and 0 C.
 
-Under mismatch the crossings are thinner. Over the 20 seeds the line's slow end has a sigma of 6.9% of its mean at ff, 105 C and 0.665 V, set mostly by the bias generator. With bit 3's capacitor at 10 fF, two seeds there cannot reach 1.6 GHz (573.4 ps at the worst), and at ss with fast passives every seed can, with 5.4 ps to spare at the worst (project rows line_reaches_1g6_mismatch_hot_low, listed as missed, and line_reaches_1g6_mismatch_fast_passives; Mismatch bench, Results, runs q4 to q6, schematic, commit 38b5a88). At ss and 0 C the lowest duty cycle over the seeds is 46.74% against 47%, which is kept as the project row duty_low_cold and listed as missed (doc/mismatch.md, schematic, on the stage before the bit 3 change).
+Under mismatch the crossings are thinner. Over the 20 seeds the line's slow end has a sigma of 6.9% of its mean at ff, 105 C and 0.665 V, set mostly by the bias generator's summing fold. With bit 3's capacitor at 10 fF, two seeds there cannot reach 1.6 GHz (573.4 ps at the worst), and at ss with fast passives every seed can, with 5.4 ps to spare at the worst (project rows line_reaches_1g6_mismatch_hot_low, listed as missed, and line_reaches_1g6_mismatch_fast_passives; Mismatch bench, Results, runs q4 to q6, schematic, commit 38b5a88). The whole loop at ss with fast passives, where the delay gain is lowest, locks with a static error of 3.38 ps and ripple jitter of 9.45 ps against 12 ps (`python3 -m horvek.sweeps crossings --bench loop --crossing ss_fast_passives`, schematic, commit b818702). With the duty stage the duty cycle over the seeds stays within 49.26 to 51.23% at tt, ss, ff and ss at 0 C, so the project row duty_low_cold is met (mismatch bench results, section "Duty stage").
 
 ## Random jitter estimate
 
@@ -160,9 +160,9 @@ The tuning curves come from the `tuning` bench at tt, the lock transient from th
 | Item | Figure | Reason |
 |---|---|---|
 | Stretch row random_jitter | 1.19 to 1.46 ps against 1.0 ps (estimate) | the bias generator's own devices reach every stage through the bias lines |
-| Stretch row phase_spacing_3ps | 3.8 to 4.1 ps against 3 ps | the stages' threshold mismatch; spacing falls only as the square root of the stage's width and current |
-| Duty cycle over the seeds at ss and 0 C (project row duty_low_cold) | 46.74% against 47% | the stages' duty error adds up along the line at the cold slow corner |
-| Line range under mismatch at two crossings | 7 of 20 seeds at ff, 105 C, 0.665 V and 2 at ss with fast passives short of 1.6 GHz | the slow end spreads -18% to +26% over seeds, more than its margin at those crossings |
+| Stretch row phase_spacing_3ps | 3.4 to 4.1 ps against 3 ps | the stages' threshold mismatch; spacing falls only as the square root of the stage's width and current |
+| Line range under mismatch at ff, 105 C, 0.665 V (project row line_reaches_1g6_mismatch_hot_low) | 2 of 20 seeds short of 1.6 GHz, 573.4 ps at the worst against 625 ps | the bias generator's summing fold spreads the stage current; a stacked fold met the row but slowed the line and raised the loop's gain at ff, so it was not kept |
+| Spacing spread at 4 sigma | 4.8 to 5.4 ps against 5 ps, while every seed meets 5 ps | the duty stage's edge detectors and latches add to every rising edge's mismatch |
 | Doubled-wire reruns of the loop at tt and ff and of the model and agreement benches | not run | listed in signoff/pending |
 
 signoff/pending lists every item with its reason, and `make test` prints it.
