@@ -42,34 +42,47 @@ Every transistor figure is from the schematic (transistors of the kit with junct
 R and C scaled by the corner, 0.15 fF on every local net); nothing is drawn. Model figures are the
 C++ model fitted to that corner's block benches, and the logic figures are the Verilated logic
 around the model and the routed logic from the stock flow. Every figure below is from the CI run of
-`make test` on a clean clone of commit 12e12de. doc/datasheet.md gives the same table with the
+`make test` on a clean clone of commit b818702. doc/datasheet.md gives the same table with the
 ports, registers, operating conditions, margins and what is not met.
 
 | Figure | Specification | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
 | **Transistor loop** |  |  |  |  |  |
 | Loop reaches and holds lock from the closing tap | locks | yes | yes | yes | schematic, loop |
-| Band, opening error, cycles to settle |  | 8, -64.4 ps, 24 | 6, -50.0 ps, 32 | 12, -53.0 ps, 18 | schematic, loop |
-| Static phase error, phase 8 against the buffered reference | at most 8 ps | 0.04 ps | 0.96 ps | 0.38 ps | schematic, loop |
-| Jitter with 10 mV pk-pk 50 MHz supply ripple | at most 12 ps pk-pk | 3.69 ps | 5.92 ps | 3.12 ps | schematic, loop |
-| Power, analog blocks, divider and buffers | at most 1.2 mW at tt | 1.059 mW | 0.935 mW | 1.344 mW | schematic, loop |
-| Lock with every wire load doubled (project row) | locks |  | yes |  | schematic, loop at cwire 0.3 fF |
+| Band, opening error, cycles to settle |  | 7, -86.5 ps, 26 | 6, -44.6 ps, 31 | 10, -75.4 ps, 18 | schematic, loop |
+| Static phase error, phase 8 against the buffered reference | at most 8 ps | 0.28 ps | 0.14 ps | 0.46 ps | schematic, loop |
+| Jitter with 10 mV pk-pk 50 MHz supply ripple | at most 12 ps pk-pk | 3.02 ps | 6.58 ps | 2.79 ps | schematic, loop |
+| Power, analog blocks, divider and buffers | at most 1.2 mW at tt | 1.136 mW | 1.033 mW | 1.466 mW | schematic, loop |
+| Lock with every wire load doubled (project row) | locks |  | yes |  | schematic, loop_lock at cwire 0.3 fF |
+| **Static phase error over the mismatch seeds** |  |  |  |  |  |
+| Worst of 20 seeds (project row static_error_mismatch) | at most 8 ps | 3.19 ps | 3.84 ps | 2.15 ps | schematic, mismatch |
+| Mean and sigma over the seeds |  | -0.40, 1.27 ps | -0.60, 1.73 ps | 0.11, 1.00 ps | schematic, mismatch |
+| Mean's size plus 4 sigma | at most 8 ps (design aim) | 5.48 ps | 7.53 ps | 4.09 ps | schematic, mismatch |
+| Detector reset overlap (project row) | at most 50 ps | 34.2 ps | 45.0 ps | 27.7 ps | schematic, pfd |
+| Pump charge for a 2 ps error, up and down (project rows) | 90 to 110% | 103.7, 101.0% | 104.6, 103.0% | 104.9, 101.1% | schematic, pfd |
 | **Line and sense blocks** |  |  |  |  |  |
-| Shortest line (band 0, 0.6 vdd, running line) | at most 416.7 ps | 273.9 ps | 315.8 ps | 234.0 ps | schematic, delayline |
-| Longest line (band 15, 0.4 vdd, running line) | at least 625 ps | 976.8 ps | 1006.6 ps | 844.2 ps | schematic, delayline |
-| Smallest overlap of adjacent bands | at least 10% | 75.5% | 58.1% | 79.4% | schematic, delayline |
-| Delay gain at 2.0 GHz |  | 1.29 ps/mV | 0.84 ps/mV | 1.64 ps/mV | schematic, delayline |
-| Adjacent-phase spacing error over 20 seeds | within 5 ps (3 ps stretch) | 4.08 ps | 3.81 ps | 4.02 ps | schematic, mismatch |
-| Duty cycle of every phase over 20 seeds | 47 to 53% | 47.32 to 51.74% | 47.56 to 50.21% | 47.74 to 52.07% | schematic, mismatch |
-| Bias starts on 1 us and 100 us supply ramps | starts | yes | yes | yes | schematic, bias |
+| Shortest line (band 0, 0.6 vdd, running line) | at most 416.7 ps | 275.9 ps | 319.9 ps | 232.6 ps | schematic, delayline |
+| Longest line (band 15, 0.4 vdd, running line) | at least 625 ps | 1054.1 ps | 1099.5 ps | 891.5 ps | schematic, delayline |
+| Smallest overlap of adjacent bands | at least 10% | 72.2% | 53.4% | 76.9% | schematic, delayline |
+| Adjacent-phase spacing error over 20 seeds | within 5 ps (3 ps stretch) | 3.38 ps | 3.51 ps | 3.80 ps | schematic, mismatch |
+| Duty cycle of every phase over 20 seeds | 47 to 53% | 49.45 to 51.01% | 49.26 to 51.00% | 49.36 to 51.15% | schematic, mismatch |
+| Duty cycle mean and sigma over the seeds | 47 to 53% at 4 sigma (design aim) | 50.16, 0.32% | 49.95, 0.33% | 50.18, 0.33% | schematic, mismatch |
+| Duty cycle at ss and 0 C over 20 seeds (row duty_low_cold) | at least 47% |  | 49.43 to 51.11% |  | schematic, mismatch |
+| Spacing sigma over the seeds |  | 1.22 ps | 1.25 ps | 1.24 ps | schematic, mismatch |
+| Longest line over 20 seeds, ff, 105 C, 0.665 V (project row) | at least 625 ps |  |  | 574.2 ps (mean 681.1, sigma 47.1) | schematic, mismatch_range |
+| Longest line over 20 seeds, ss with fast passives, 105 C (project row) | at least 625 ps |  | 631.1 ps (mean 695.0, sigma 28.2) |  | schematic, mismatch_range |
+| Bias and pump start on 1 us and 100 us supply ramps | start | yes, yes | yes, yes | yes, yes | schematic, bias |
+| Preset settles to its ladder tap (project row) | within 6 ns | 4.10 ns | 5.16 ns | 2.70 ns | schematic, pump |
 | Divider, sense bits and retiming at 1.6, 2.0, 2.4 GHz | works | yes | yes | yes | schematic, divider |
-| Lock window after the sense offset, early and late (project rows) | at least 20 ps each | 31.9, 47.8 ps | 44.1, 66.6 ps | 24.4, 36.6 ps | schematic, sense |
+| Range comparators decide 5 mV either side of their taps (project row) | yes | yes | yes | yes | schematic, divider |
+| Closing tap over range_hi's trip, worst seed |  | 22.4 mV | 21.3 mV | 22.9 mV | schematic, mismatch |
+| Lock window after the sense offset, early and late (project rows) | at least 20 ps each | 30.3, 44.7 ps | 41.3, 61.6 ps | 23.4, 34.7 ps | schematic, sense |
 | **Model** |  |  |  |  |  |
 | Lock from reset at 2.0, 1.6, 2.4 GHz, 90 degree error, search included | at most 800 cycles | 443, 443, 443 | 443, 443, 443 | 443, 491, 443 | model, model |
-| Loop bandwidth at 2.0 GHz | 20 to 150 MHz | 69.4 MHz | 39.7 MHz | 99.4 MHz | model, model |
-| Loop bandwidth over 1.6 to 2.4 GHz | 20 to 150 MHz | 62.0 to 70.5 MHz | 35.6 to 39.7 MHz | 96.5 to 111.1 MHz | model, model |
-| Model against transistors, 25 ps step inside the loop | at most 20% | 8.57% | 13.12% | 11.12% | model and schematic, agreement |
-| Random jitter, 1 MHz to 1 GHz (stretch, an estimate) | at most 1.0 ps rms | 1.46 ps | see below ps | 1.40 ps | schematic, noise |
+| Loop bandwidth at 2.0 GHz | 20 to 150 MHz | 79.2 MHz | 42.5 MHz | 126.0 MHz | model, model |
+| Loop bandwidth over 1.6 to 2.4 GHz | 20 to 150 MHz | 65.4 to 79.2 MHz | 37.5 to 44.7 MHz | 106.6 to 128.2 MHz | model, model |
+| Model against transistors, 25 ps step inside the loop | at most 20% | 14.11% | 6.53% | 16.44% | model and schematic, agreement |
+| Random jitter, 1 MHz to 1 GHz (stretch, an estimate) | at most 1.0 ps rms | 1.54 ps | 1.20 ps | 1.51 ps | schematic, noise |
 | **Logic** |  |  |  |  |  |
 | Self-checking cases around the model, failures | at least 6, none failing | 29 cases, 0 failures |  |  | model and Verilated logic, rtl |
 | Outputs unknown after reset in Icarus | none | 0 |  |  | RTL, rtl |
@@ -77,12 +90,9 @@ ports, registers, operating conditions, margins and what is not met.
 | Setup and hold slack, slow corner | at least 0 | 36 ps, 37 ps |  |  | routed logic, flow |
 | Setup and hold slack, fast corner | at least 0 | 237 ps, 19 ps |  |  | routed logic, flow |
 
-The random-jitter estimate at ss of that run is not a result: one held bias point of the noise
-bench solved to a non-physical operating point. The bench now checks every held point and moves
-such a point by 1 mV, and then reads 1.19 ps at ss in the CI run of commit 042a879 (schematic, an
-estimate; doc/datasheet.md). The crossings and doubled-wire cases that failed once are
-project rows in CI (doc/crossings.md, doc/wire_load.md). The duty cycle over the
-mismatch seeds at ss and 0 C reads 46.74% against 47% and is listed as missed.
+The crossings and doubled-wire cases that failed once are project rows in CI (doc/crossings.md,
+doc/wire_load.md). The line's slow end over the mismatch seeds at ff, 105 C and 0.665 V misses
+625 ps on two seeds and is listed as missed in signoff/pending, with every other open item.
 
 ![Tuning curves at tt](plots/tuning_tt.png)
 ![Lock transient at tt](plots/lock_tt.png)
@@ -144,20 +154,22 @@ tests, and matplotlib draws the plots. .ci/run installs exact versions of the pa
 
 Each bench runs one ngspice thread a run; the model and agreement benches run two workers and
 the mismatch bench four. CPU times of one corner, as the benches print them (cpu_s) in the CI run
-of commit c670a91, where every core was busy:
+of commit b818702, where every core was busy:
 
 | Bench | CPU a corner | Budget in the plan |
 |---|---|---|
-| mismatch (20 seeds; a second run at ss and 0 C) | 17.9 to 21.5 min | 20 min |
-| loop (and loop_lock at ss with doubled wire, 5.2 min) | 10.6 to 11.4 min | 15 min |
-| agreement (fit, model, transistor run) | 9.7 min at tt | 12 min |
-| model (fit and model) | 5.7 min at tt | 6 min |
-| noise (operating point, kicks, .noise) | 2.6 to 2.8 min | 4 min |
-| flow (no corners) | 6.8 min | 8 min |
+| mismatch (20 seeds; a second run at ss and 0 C) | 20.2 to 25.5 min | 20 min |
+| mismatch_range (20 seeds, range mode; three cases) | 4.5 to 6.4 min | 2 to 3 min |
+| loop (and loop_lock at ss with doubled wire, 5.6 min) | 9.1 to 9.7 min | 15 min |
+| agreement (fit, model, transistor run) | 6.5 to 7.5 min | 12 min |
+| model (fit and model) | 7.3 to 8.0 min | 6 min |
+| noise (operating point, kicks, .noise) | 2.3 to 2.9 min | 4 min |
+| flow (no corners) | 5.5 min | 8 min |
 
 The deck benches print no CPU. Run alone at tt on commit 21c4f92 (`signoff sim -j 1`), the
-delayline and pfd benches take 2 min each and the others under 1 min. The whole run took 245 CPU minutes and 37 minutes of wall time on 8 cores, against 200 CPU
-minutes so that a 2-core machine finishes within CI's two hours. The failure note "CI: the whole
-run over its CPU budget" splits that time by bench, corner and fault, and lists the cuts made since
-and those still open. The loop bench with the RTL in the loop (`make loop-logic`) takes 2.5 to 2.9
+delayline and pfd benches take 2 min each and the others under 1 min, and the duty stage added
+about 60% to the delay-line bench. The whole run took 267 CPU minutes and 42 minutes of wall time
+on 8 cores, against 200 CPU minutes so that a 2-core machine finishes within CI's two hours, and
+is listed as open. The failure note "CI: the whole run over its CPU budget" splits the time of an
+earlier run by bench, corner and fault, and lists the cuts made since and those still open. The loop bench with the RTL in the loop (`make loop-logic`) takes 2.5 to 2.9
 times the CPU of the CI loop bench, which is why CI does not run it.

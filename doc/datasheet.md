@@ -89,41 +89,52 @@ Note that the register port runs on clk_logic, which the macro divides from the 
 
 Every transistor figure is from the schematic: the kit's FinFET models with junction areas on every device, plain resistors and capacitors scaled by the corner, and 0.15 fF on every local net. Nothing is drawn, so no figure comes from an extracted layout. Model figures come from the C++ model fitted at that corner to the block benches of the same run, and the logic figures from the Verilated logic around the model. The corners are tt (0.7 V, 25 C), ss (0.665 V, 105 C) and ff (0.735 V, 0 C).
 
-Every figure in the table comes from the CI run of `make test` on a clean clone of commit 12e12de, whose benches are `signoff sim signoff/horvek.toml BENCH --corner C` run by `signoff run`. The transistor loop in CI drives the macro from the logic's flops as sources. With the RTL itself in the loop (`make loop-logic`, doc/loop_cosim.md) it locks at tt, ss and ff with the logic's own locked, and reads the same static error, power and ripple jitter within 0.5 ps and 0.1 uW (runs on the circuits before the nbias filter).
+Every figure in the table comes from the CI run of `make test` on a clean clone of commit b818702, whose benches are `signoff sim signoff/horvek.toml BENCH --corner C` run by `signoff run`. The transistor loop in CI drives the macro from the logic's flops as sources. With the RTL itself in the loop (`make loop-logic`, doc/loop_cosim.md) it locks at tt, ss and ff with the logic's own locked, and reads the same static error, power and ripple jitter within 0.5 ps and 0.1 uW (runs on the circuits before the nbias filter).
 
 | Figure | Specification | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
 | **Transistor loop** |  |  |  |  |  |
 | Loop reaches and holds lock from the closing tap | locks | yes | yes | yes | schematic, loop |
-| Band, opening error, cycles to settle |  | 8, -64.4 ps, 24 | 6, -50.0 ps, 32 | 12, -53.0 ps, 18 | schematic, loop |
-| Static phase error, phase 8 against the buffered reference | at most 8 ps | 0.04 ps | 0.96 ps | 0.38 ps | schematic, loop |
-| Jitter with 10 mV pk-pk 50 MHz supply ripple | at most 12 ps pk-pk | 3.69 ps | 5.92 ps | 3.12 ps | schematic, loop |
-| Power, analog blocks, divider and buffers | at most 1.2 mW at tt | 1.059 mW | 0.935 mW | 1.344 mW | schematic, loop |
-| Lock with every wire load doubled (project row) | locks |  | yes |  | schematic, loop at cwire 0.3 fF |
+| Band, opening error, cycles to settle |  | 7, -86.5 ps, 26 | 6, -44.6 ps, 31 | 10, -75.4 ps, 18 | schematic, loop |
+| Static phase error, phase 8 against the buffered reference | at most 8 ps | 0.28 ps | 0.14 ps | 0.46 ps | schematic, loop |
+| Jitter with 10 mV pk-pk 50 MHz supply ripple | at most 12 ps pk-pk | 3.02 ps | 6.58 ps | 2.79 ps | schematic, loop |
+| Power, analog blocks, divider and buffers | at most 1.2 mW at tt | 1.136 mW | 1.033 mW | 1.466 mW | schematic, loop |
+| Lock with every wire load doubled (project row) | locks |  | yes |  | schematic, loop_lock at cwire 0.3 fF |
+| **Static phase error over the mismatch seeds** |  |  |  |  |  |
+| Worst of 20 seeds (project row static_error_mismatch) | at most 8 ps | 3.19 ps | 3.84 ps | 2.15 ps | schematic, mismatch |
+| Mean and sigma over the seeds |  | -0.40, 1.27 ps | -0.60, 1.73 ps | 0.11, 1.00 ps | schematic, mismatch |
+| Mean's size plus 4 sigma | at most 8 ps (design aim) | 5.48 ps | 7.53 ps | 4.09 ps | schematic, mismatch |
+| Detector reset overlap (project row) | at most 50 ps | 34.2 ps | 45.0 ps | 27.7 ps | schematic, pfd |
+| Pump charge for a 2 ps error, up and down (project rows) | 90 to 110% | 103.7, 101.0% | 104.6, 103.0% | 104.9, 101.1% | schematic, pfd |
 | **Line and sense blocks** |  |  |  |  |  |
-| Shortest line (band 0, 0.6 vdd, running line) | at most 416.7 ps | 273.9 ps | 315.8 ps | 234.0 ps | schematic, delayline |
-| Longest line (band 15, 0.4 vdd, running line) | at least 625 ps | 976.8 ps | 1006.6 ps | 844.2 ps | schematic, delayline |
-| Smallest overlap of adjacent bands | at least 10% | 75.5% | 58.1% | 79.4% | schematic, delayline |
-| Delay gain at 2.0 GHz |  | 1.29 ps/mV | 0.84 ps/mV | 1.64 ps/mV | schematic, delayline |
-| Adjacent-phase spacing error over 20 seeds | within 5 ps (3 ps stretch) | 4.08 ps | 3.81 ps | 4.02 ps | schematic, mismatch |
-| Duty cycle of every phase over 20 seeds | 47 to 53% | 47.32 to 51.74% | 47.56 to 50.21% | 47.74 to 52.07% | schematic, mismatch |
-| Bias starts on 1 us and 100 us supply ramps | starts | yes | yes | yes | schematic, bias |
+| Shortest line (band 0, 0.6 vdd, running line) | at most 416.7 ps | 275.9 ps | 319.9 ps | 232.6 ps | schematic, delayline |
+| Longest line (band 15, 0.4 vdd, running line) | at least 625 ps | 1054.1 ps | 1099.5 ps | 891.5 ps | schematic, delayline |
+| Smallest overlap of adjacent bands | at least 10% | 72.2% | 53.4% | 76.9% | schematic, delayline |
+| Adjacent-phase spacing error over 20 seeds | within 5 ps (3 ps stretch) | 3.38 ps | 3.51 ps | 3.80 ps | schematic, mismatch |
+| Duty cycle of every phase over 20 seeds | 47 to 53% | 49.45 to 51.01% | 49.26 to 51.00% | 49.36 to 51.15% | schematic, mismatch |
+| Duty cycle mean and sigma over the seeds | 47 to 53% at 4 sigma (design aim) | 50.16, 0.32% | 49.95, 0.33% | 50.18, 0.33% | schematic, mismatch |
+| Duty cycle at ss and 0 C over 20 seeds (row duty_low_cold) | at least 47% |  | 49.43 to 51.11% |  | schematic, mismatch |
+| Spacing sigma over the seeds |  | 1.22 ps | 1.25 ps | 1.24 ps | schematic, mismatch |
+| Longest line over 20 seeds, ff, 105 C, 0.665 V (project row) | at least 625 ps |  |  | 574.2 ps (mean 681.1, sigma 47.1) | schematic, mismatch_range |
+| Longest line over 20 seeds, ss with fast passives, 105 C (project row) | at least 625 ps |  | 631.1 ps (mean 695.0, sigma 28.2) |  | schematic, mismatch_range |
+| Bias and pump start on 1 us and 100 us supply ramps | start | yes, yes | yes, yes | yes, yes | schematic, bias |
+| Preset settles to its ladder tap (project row) | within 6 ns | 4.10 ns | 5.16 ns | 2.70 ns | schematic, pump |
 | Divider, sense bits and retiming at 1.6, 2.0, 2.4 GHz | works | yes | yes | yes | schematic, divider |
-| Lock window after the sense offset, early and late (project rows) | at least 20 ps each | 31.9, 47.8 ps | 44.1, 66.6 ps | 24.4, 36.6 ps | schematic, sense |
+| Range comparators decide 5 mV either side of their taps (project row) | yes | yes | yes | yes | schematic, divider |
+| Closing tap over range_hi's trip, worst seed |  | 22.4 mV | 21.3 mV | 22.9 mV | schematic, mismatch |
+| Lock window after the sense offset, early and late (project rows) | at least 20 ps each | 30.3, 44.7 ps | 41.3, 61.6 ps | 23.4, 34.7 ps | schematic, sense |
 | **Model** |  |  |  |  |  |
 | Lock from reset at 2.0, 1.6, 2.4 GHz, 90 degree error, search included | at most 800 cycles | 443, 443, 443 | 443, 443, 443 | 443, 491, 443 | model, model |
-| Loop bandwidth at 2.0 GHz | 20 to 150 MHz | 69.4 MHz | 39.7 MHz | 99.4 MHz | model, model |
-| Loop bandwidth over 1.6 to 2.4 GHz | 20 to 150 MHz | 62.0 to 70.5 MHz | 35.6 to 39.7 MHz | 96.5 to 111.1 MHz | model, model |
-| Model against transistors, 25 ps step inside the loop | at most 20% | 8.57% | 13.12% | 11.12% | model and schematic, agreement |
-| Random jitter, 1 MHz to 1 GHz (stretch, an estimate) | at most 1.0 ps rms | 1.46 ps | see below ps | 1.40 ps | schematic, noise |
+| Loop bandwidth at 2.0 GHz | 20 to 150 MHz | 79.2 MHz | 42.5 MHz | 126.0 MHz | model, model |
+| Loop bandwidth over 1.6 to 2.4 GHz | 20 to 150 MHz | 65.4 to 79.2 MHz | 37.5 to 44.7 MHz | 106.6 to 128.2 MHz | model, model |
+| Model against transistors, 25 ps step inside the loop | at most 20% | 14.11% | 6.53% | 16.44% | model and schematic, agreement |
+| Random jitter, 1 MHz to 1 GHz (stretch, an estimate) | at most 1.0 ps rms | 1.54 ps | 1.20 ps | 1.51 ps | schematic, noise |
 | **Logic** |  |  |  |  |  |
 | Self-checking cases around the model, failures | at least 6, none failing | 29 cases, 0 failures |  |  | model and Verilated logic, rtl |
 | Outputs unknown after reset in Icarus | none | 0 |  |  | RTL, rtl |
 | Routing violations, unrouted nets | none | 0, 0 |  |  | routed logic, flow |
 | Setup and hold slack, slow corner | at least 0 | 36 ps, 37 ps |  |  | routed logic, flow |
 | Setup and hold slack, fast corner | at least 0 | 237 ps, 19 ps |  |  | routed logic, flow |
-
-The random-jitter figure at ss of that run (104 ps) is not a result. One of the stage's held bias points solved to a non-physical operating point (26 MA through the source that holds the first inverter's output), and the bench took its noise. The bench now checks the current that each held point's sources carry, moves such a point's input by 1 mV, which gives the physical point, and fails if one is still over 10 mA. With that check it reads 1.19 ps at ss in the CI run of commit 042a879, whose other figures equal those of the table (schematic, an estimate).
 
 ## Doubled wire load
 
@@ -137,13 +148,13 @@ Under mismatch the crossings are thinner. Over the 20 seeds the line's slow end 
 
 ## Random jitter estimate
 
-The random jitter of phase8 from 1 MHz to 1 GHz is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench takes the device noise of one stage at the bias points of its transition, of the bias lines and of the pump from .noise, weights the stage's by its impulse sensitivity from 20 small charge kicks in one transient, and shapes the line's share by the loop's high-pass and the pump's by its low-pass (doc/noise.md). With the nbias filter it reads 1.46 ps at tt and 1.40 ps at ff in the CI run of commit 12e12de, and 1.19 ps at ss in the run named under Performance (schematic, an estimate), against the stretch row of 1.0 ps. The bias lines give most of it: the bias generator's summing diode, its fixed leg and the fold into vbp lead, and the beta-multiplier's share is filtered. The input buffer, the phase buffers, the detector and the reference's own jitter are not in the estimate.
+The random jitter of phase8 from 1 MHz to 1 GHz is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench takes the device noise of one stage at the bias points of its transition, of the bias lines and of the pump from .noise, weights the stage's by its impulse sensitivity from 20 small charge kicks in one transient, and shapes the line's share by the loop's high-pass and the pump's by its low-pass (doc/noise.md). With the nbias filter and the duty stage it reads 1.54 ps at tt, 1.20 ps at ss and 1.51 ps at ff in the CI run of commit b818702 (schematic, an estimate), against the stretch row of 1.0 ps. The bias lines give most of it: the bias generator's summing diode, its fixed leg and the fold into vbp lead, and the beta-multiplier's share is filtered. The input buffer, the phase buffers, the detector and the reference's own jitter are not in the estimate.
 
 ![Phase noise by source at tt, an estimate](../plots/phase_noise_tt.png)
 
 ## Logic implementation
 
-The logic goes through the kit's stock OpenROAD flow scripts by flow/run.sh (doc/flow.md): clk_logic at 600 MHz, its rate with a 2.4 GHz reference, slow and fast corners timed one at a time with a 5% derate. The routed block has 1278 cells (without fill and tap cells) in 148 um2, no routing violation and no unrouted net. The worst setup slack is 36 ps at the slow corner and 237 ps at the fast one, and the worst hold slack 37 ps and 19 ps (routed layout of the logic, stock flow, CI run of commit 12e12de).
+The logic goes through the kit's stock OpenROAD flow scripts by flow/run.sh (doc/flow.md): clk_logic at 600 MHz, its rate with a 2.4 GHz reference, slow and fast corners timed one at a time with a 5% derate. The routed block has 1278 cells (without fill and tap cells) in 148 um2, no routing violation and no unrouted net. The worst setup slack is 36 ps at the slow corner and 237 ps at the fast one, and the worst hold slack 37 ps and 19 ps (routed layout of the logic, stock flow, CI run of commit b818702).
 
 ![Routed logic](../plots/logic_routed.png)
 
