@@ -16,7 +16,7 @@ Nne_next edge next_n vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15
 * Latch, q = not(pulse_n.qn + reset), reset-dominant. The set edge passes the pull-up pair and
 * the reset edge a far tap's driver, its wire and the reset nmos, one gate more. The pull-up
 * pair, the driver and the reset nmos are sized together so the nominal duty cycle is within
-* 0.3 points of 50% at every corner from 1.6 to 2.4 GHz.
+* 0.3 points of 50% at tt, ss and ff at 2.0 GHz and at 1.6 and 2.4 GHz at tt.
 * sets q through the series pmos
 Npl_set pull pulse_n vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
 * holds q high between pulses
