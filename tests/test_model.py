@@ -110,19 +110,11 @@ def test_temperature_moves_the_table(harness):
     ("model_garbled.txt", "'2.0e-13F' is not a number"),
     ("model_band_missing.txt", "no delay line for band 7 at 105 C"),
     ("model_none.txt", "cannot open"),
-])
-def test_bad_parameter_file_fails(harness, name, message):
-    done = run(harness, "--params", CASES / name, "--open", 5, 0.35)
-    assert done.returncode != 0
-    assert message in done.stderr
-
-
-@pytest.mark.parametrize("name, message", [
     ("model_partial_extra.txt", "delay line for a band that the bands line leaves out"),
     ("model_partial_missing.txt", "no delay line for band 6 at 25 C"),
     ("model_partial_order.txt", "bands must be listed once each, in ascending order"),
 ])
-def test_bad_partial_parameter_file_fails(harness, name, message):
+def test_bad_parameter_file_fails(harness, name, message):
     done = run(harness, "--params", CASES / name, "--open", 5, 0.35)
     assert done.returncode != 0
     assert message in done.stderr
