@@ -193,3 +193,11 @@ Every band of the tt run lies within 0.27% of its value before. At tt band 9's f
 The nominal duty cycle of buf0 and phase1 to phase8, with the line fixture set within 0.6 ps of a period and read in the fourth cycle (hand runs, schematic of commit 027e7b0), is 50.06 to 50.18% at tt, 49.86 to 50.00% at ss, 50.06 to 50.22% at ff and 50.03 to 50.27% at ss and 0 C at 2.0 GHz, and 50.01 to 50.18% at 1.6 GHz and 50.04 to 50.24% at 2.4 GHz at tt. The mismatch bench's nominal line, read at its lock point, agrees within 0.1 point at each corner. The residual is under 0.3 points everywhere and is about 0.6 ps at tt at every frequency, because the set and reset paths do not scale with the period. The buffer after the latch accounts for most of the change over the corners, since its rising output is 3 ps slower than its falling one at tt and 6 ps at ss.
 
 The trim on buf0s is 0.5 fF, scaled by cap_scale, and it holds the window's skew against the detector's lock point within 0.3 ps at tt, ss and ff (open-loop probe, "Sense blocks", section "Sense clock trim"). Without it sense8 trailed by 0.35 to 0.46 ps. The loop bench locks at tt, ss and ff with static errors of 0.18, 0.14 and 0.51 ps, ripple jitter of 3.74, 6.58 and 3.15 ps and power of 1.174 mW at tt, 27 uW under the row (`signoff sim signoff/horvek.toml loop --corner C --at cwire=1.5e-16`, schematic of commit 2be313f). The same bench read 1.092 mW, 0.14 ps and 3.44 ps at tt on the design before (commit 21c4f92), so the duty stage, the sense copies, the detector copies and the reset wires cost 82 uW net, against the 30 uW planned (50 uW added less 20 uW of trim). The spare drivers' wire loads take 13 uW of it. With bit 3's capacitor at 10 fF as well, the loop at tt locks in band 7 and reads 1.136 mW, 64 uW under the row, with a static error of 0.28 ps and ripple jitter of 3.02 ps (CI run of commit 387f48c, schematic). Those loads keep every pulse's two drivers alike. Without them buf0, whose drivers are both spares, came 0.26 ps later against phase8 (hand run of the line fixture at tt). The mismatch bench reads the duty cycle within 49.26 to 51.23% at every corner and ss at 0 C, with a sigma of 0.32 to 0.34 points, and the static error's mean plus 4 sigma at 7.77 ps at ss and 0 C as before ("Mismatch bench", section "Duty stage"). The spacing sigma rose to 1.20 to 1.35 ps, because every rising edge now passes the edge detector and latch too, and 4 sigma of it reaches 5.4 ps at ss and 0 C against the 5 ps row, which the 20 seeds still meet with 4.05 ps. The line fixture went from 337 to 491 transistors and the macro from 946 to 1044, which takes the delay-line bench from 7.6 to 12.3 CPU-minutes at tt and the loop bench at tt from 378 to 431 and 478 CPU s in two runs, while the mismatch bench stayed at 884 to 1037 CPU s a corner. The model bench at tt, which now reads its line ramps between the taps (see the failure note "Model bench: the latched phases drop edges at the slow end of a line ramp"), gives a loop bandwidth of 61.2 to 73.6 MHz and a lock in 443 cycles, the agreement bench 17.8% against 16.4% on the design before, with the transistors' decay ratios within 0.006 of theirs, and the noise bench's estimate 1.48 ps (`signoff sim signoff/horvek.toml BENCH --corner tt --at temp=25`, schematic of commit ffa823a against commit 21c4f92 for the agreement). The agreement bench took 9.8 CPU-minutes against 6.7.
+
+## Changes for the logic's lock detector and restarts
+
+- The lock detector takes its own copy of SETTLE at each release of the preset (entry to RUN), and judges against that copy until the next release. Before, it compared its count with the live register, so a larger SETTLE written while locked stopped every lock decision, with locked held at 1, until the new count was reached (about 8 us for 4096). A write to SETTLE now takes effect at the next release of the preset, that is at the next band step, relock or soft reset.
+- The logic counts restarts that come without a lock in between: a wait for lock that runs out, a CLOSE whose last samples read long, and a loss of lock with auto_relock. The count clears when locked is set, at a soft reset and at rst_n. The fourth restart without a lock stops the sequence in FAIL, with vctrl parked at mid-rail and the pump off, and sets a new status bit, relock_fail (STATUS bit 6). relock_fail is cleared only by soft reset or rst_n, as search_fail is, and has no pin. With auto_relock = 0 nothing changes, because the first loss of lock already stops in HOLD. The retry of a failed search (768 cycles at mid-rail) keeps its own count of one.
+- Bound. A restart without lock takes at most 8 + 60 + 9 + SETTLE + 512 cycles, 621 at the reset value of SETTLE, so a fault that passes the search but never reads in lock (a stuck window bit) reaches relock_fail about 4 x 621 = 2 484 cycles (5.0 us at 2.0 GHz, 4.1 us at 2.4 GHz) after the first release. A lock that is lost and found again clears the count, so a part that relocks after each temperature or reference step never reaches it.
+- The bring-up routine returns its own code when relock_fail is set, beside the codes for search_fail and for a polling limit that runs out. The polling limit of 10 000 cycles stays above the bound.
+- The reset hold of 2 us after the supply is up stays a requirement on the system (datasheet). A release that breaks it is covered by the retry of a failed search and by the range steps, and what the logic promises for it is that it locks and holds lock on a band that reaches T, with vctrl inside the window.
