@@ -11,7 +11,7 @@ differential control leg, the explicit band 0 load, stacked starving devices and
 bench) against the specification alone, and C10 to C19 from a second such reading of the plan as
 built for the corners. V1 to V12 come from a reading of the plan changed for the release (the
 logic in the transistor loop, the flow and noise benches, the model's reference start), L1 to
-L6 from a reading of the logic's retry of a failed search, and B1 to B5 from a reading of the nbias filter, all against the specification alone. G1 to G13 come from a review of the release candidate, which read the netlists, decks, logic and model and ran the pump over seeds, a fresh draw of the mismatch seeds and loops at crossings. G1 to G4, G6 and G10 are fixed below, and the others stay on the pending list. M1 to M9 come from a reading of the plan changed for mismatch and the kit's gate against the specification alone, and D1 to D8 from a reading of the plan changed for the duty cycle and the line's range, also against the specification alone. Each line names the bench or run that covers the case now, or the
+L6 from a reading of the logic's retry of a failed search, and B1 to B5 from a reading of the nbias filter, all against the specification alone. G1 to G13 come from a review of the release candidate, which read the netlists, decks, logic and model and ran the pump over seeds, a fresh draw of the mismatch seeds and loops at crossings. G1 to G4, G6 and G10 are fixed below, and the others stay on the pending list. M1 to M9 come from a reading of the plan changed for mismatch and the kit's gate against the specification alone, D1 to D8 from a reading of the plan changed for the duty cycle and the line's range, and K1 to K8 from a reading of the plan changed for the lock detector's settle count and a bound on restarts, both also against the specification alone. Each line names the bench or run that covers the case now, or the
 pending row or key that will. A pending key is an entry of signoff/pending; ``horvek:spec:ROW`` is a specification row that is not met yet.
 
 .. list-table::
@@ -624,3 +624,43 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
      - minor
      - The plan states the behaviour for every line delay, and the datasheet specifies the phases only while locked is set.
      - None beyond the rows, because the receivers use the phases only after lock.
+   * - K1
+     - A SETTLE of 4096 copied at a band step while locked would leave locked at 1 for about 8 us while the loop closes again, unless a band step clears locked; the plan did not say which acts first on a range flag, the step or the loss rule.
+     - serious
+     - Every band step clears locked (range_step_seen, not lost_lock) and the loop qualifies again after the new settle count. With track_enable = 1 a range flag steps the band before the loss rule acts.
+     - rtl bench case of SETTLE raised while locked with a reference step; registers, section "RUN".
+   * - K2
+     - The bound of four restarts is 2356 + 4 SETTLE cycles, so a fixed polling limit of 10 000 cycles holds only up to SETTLE = 1911, and a search retry adds 836.
+     - serious
+     - The bring-up routine reads SETTLE back and polls for 4 (589 + SETTLE) + 836 cycles and a margin. The plan names the length of each step in the bound.
+     - bring-up tests; rtl bench case of a stuck window bit.
+   * - K3
+     - The plan did not say whether band steps before lock are restarts, nor state the limit of four steps between two locks.
+     - moderate
+     - Band steps before lock are not restarts; a fifth request before lock is a search failure, retried once.
+     - rtl bench cases of a dead and a reversed pump run past the retry.
+   * - K4
+     - With auto_relock = 0 the plan did not say what follows a wait for lock that runs out.
+     - moderate
+     - No change to the logic. It stops in HOLD with lost_lock set, and the restart count is not used.
+     - rtl bench cases with auto_relock = 0.
+   * - K5
+     - A part whose lock comes and goes (an intermittent sense bit) would clear the count at every brief lock and never reach the limit.
+     - moderate
+     - The count clears once locked has held for 1024 cycles, not at the first lock.
+     - rtl bench case of a stuck window bit.
+   * - K6
+     - The retry of a failed search is renewed only by a lock, so a stuck window bit followed by a later search failure ends in search_fail, which names the wrong cause; the promise for an early release should be limited to the release times that the cases run.
+     - minor
+     - No change to the logic. The register map states which failure each path ends in, and the datasheet's promise for an early release names the release times of the model's cases.
+     - bring-up test of an early release.
+   * - K7
+     - The plan left open a SETTLE write in the same cycle as the release, the register's width and reset value, the meaning of 0, the copy flop's reset, and the order of the loop bench wrapper's writes.
+     - minor
+     - A write in the same cycle is taken at the next release; SETTLE is 16 bits, resets to 32, and 0 judges from the first cycle; the copy resets to 32; the wrapper writes SETTLE before CTRL.
+     - Icarus reset test; ``loop_logic`` wrapper.
+   * - K8
+     - relock_fail was missing from the status table, with its access, its clearing and what the pins show in FAIL.
+     - minor
+     - relock_fail is STATUS bit 6, read-only, cleared by soft reset or rst_n; it has no pin, and the register map and datasheet say so.
+     - Icarus reset test's count of reset values; registers.

@@ -196,8 +196,11 @@ The trim on buf0s is 0.5 fF, scaled by cap_scale, and it holds the window's skew
 
 ## Changes for the logic's lock detector and restarts
 
-- The lock detector takes its own copy of SETTLE at each release of the preset (entry to RUN), and judges against that copy until the next release. Before, it compared its count with the live register, so a larger SETTLE written while locked stopped every lock decision, with locked held at 1, until the new count was reached (about 8 us for 4096). A write to SETTLE now takes effect at the next release of the preset, that is at the next band step, relock or soft reset.
-- The logic counts restarts that come without a lock in between: a wait for lock that runs out, a CLOSE whose last samples read long, and a loss of lock with auto_relock. The count clears when locked is set, at a soft reset and at rst_n. The fourth restart without a lock stops the sequence in FAIL, with vctrl parked at mid-rail and the pump off, and sets a new status bit, relock_fail (STATUS bit 6). relock_fail is cleared only by soft reset or rst_n, as search_fail is, and has no pin. With auto_relock = 0 nothing changes, because the first loss of lock already stops in HOLD. The retry of a failed search (768 cycles at mid-rail) keeps its own count of one.
-- Bound. A restart without lock takes at most 8 + 60 + 9 + SETTLE + 512 cycles, 621 at the reset value of SETTLE, so a fault that passes the search but never reads in lock (a stuck window bit) reaches relock_fail about 4 x 621 = 2 484 cycles (5.0 us at 2.0 GHz, 4.1 us at 2.4 GHz) after the first release. A lock that is lost and found again clears the count, so a part that relocks after each temperature or reference step never reaches it.
-- The bring-up routine returns its own code when relock_fail is set, beside the codes for search_fail and for a polling limit that runs out. The polling limit of 10 000 cycles stays above the bound.
-- The reset hold of 2 us after the supply is up stays a requirement on the system (datasheet). A release that breaks it is covered by the retry of a failed search and by the range steps, and what the logic promises for it is that it locks and holds lock on a band that reaches T, with vctrl inside the window.
+- The lock detector takes its own copy of SETTLE at each release of the preset (entry to RUN), and judges against that copy until the next release. Before, it compared its count with the live register, so a larger SETTLE written while locked stopped every lock decision, with locked held at 1, until the new count was reached (about 8 us for 4096). A write to SETTLE now takes effect at the next release of the preset, that is at the next band step, relock or soft reset. A write in the same cycle as the release is taken at the following one. The copy resets to 32, the register's reset value. SETTLE is 16 bits, and 0 judges from the first cycle.
+- Every band step clears locked, as before, so a loop that steps its band while locked reads unlocked until it qualifies again after the new settle count. With track_enable = 1 a range flag steps the band before the loss rule can act on it.
+- The logic counts restarts that come without a held lock in between: a wait for lock that runs out, a CLOSE whose last samples read long, and a loss of lock with auto_relock. The count clears once locked has held for 1024 cycles, at a soft reset and at rst_n, so a part whose lock comes and goes (an intermittent sense bit) still reaches the limit. The fourth restart without a held lock stops the sequence in FAIL, with vctrl parked at mid-rail and the pump off, and sets a new status bit, relock_fail (STATUS bit 6). relock_fail is read-only (writes are ignored) and cleared only by soft reset or rst_n, as search_fail is. It has no pin, so software reads STATUS to tell FAIL from a slow relock.
+- Band steps before lock are not restarts. At most four of them are taken between two locks, and a fifth request before lock is a search failure, which is retried once as any failed search. The retry of a failed search (768 cycles at mid-rail) keeps its own count of one, renewed only by a lock, a soft reset or rst_n.
+- With auto_relock = 0 nothing changes. The first loss of lock or wait that runs out stops the sequence in HOLD with lost_lock set, and the count is not used.
+- Bound. One restart without lock takes at most INIT (8), the search with its edge check (60), CLOSE and ARM (9), the settle count and the wait for lock (512), that is 589 + SETTLE cycles of clk_logic. Four take 2356 + 4 SETTLE cycles, 2484 at the reset value of SETTLE (5.0 us at 2.0 GHz, 6.2 us at 1.6 GHz), and one search retry on the way adds 836. For SETTLE = 4096 the bound is near 19 000 cycles.
+- The bring-up routine returns its own code when relock_fail is set, beside the codes for search_fail and for a polling limit that runs out. It reads SETTLE back and sets its polling limit from it, 4 (589 + SETTLE) + 836 clk_logic cycles and a margin, instead of a fixed 10 000.
+- The reset hold of 2 us after the supply is up stays a requirement on the system (datasheet). A release that breaks it is covered by the retry of a failed search and by the range steps, and what the logic promises for it, for the release times the model's cases run, is that it locks and holds lock on a band that reaches T, with vctrl inside the window.
