@@ -204,3 +204,10 @@ The trim on buf0s is 0.5 fF, scaled by cap_scale, and it holds the window's skew
 - Bound. One restart without lock takes at most INIT (8), the search with its edge check (60), CLOSE and ARM (9), the settle count and the wait for lock (512), that is 589 + SETTLE cycles of clk_logic. Four take 2356 + 4 SETTLE cycles, 2484 at the reset value of SETTLE (5.0 us at 2.0 GHz, 6.2 us at 1.6 GHz), and one search retry on the way adds 836. For SETTLE = 4096 the bound is near 19 000 cycles.
 - The bring-up routine returns its own code when relock_fail is set, beside the codes for search_fail and for a polling limit that runs out. It reads SETTLE back and sets its polling limit from it, 4 (589 + SETTLE) + 836 clk_logic cycles and a margin, instead of a fixed 10 000.
 - The reset hold of 2 us after the supply is up stays a requirement on the system (datasheet). A release that breaks it is covered by the retry of a failed search and by the range steps, and what the logic promises for it, for the release times the model's cases run, is that it locks and holds lock on a band that reaches T, with vctrl inside the window.
+
+## Changes for the line's slow end over the seeds
+
+- The summing fold (the PMOS diode and its two copies) and the nmos mirror of the vbp path are rebuilt as stacks of six 20 nm gates at six times the fins, as in the stacked fold that was measured and not kept, and the control pair stays a single gate. The stacked copies no longer run above their fin ratio as the single-gate copies did, which is what slowed the line and raised the delay gain before. So the copies' fins are set so that each copy delivers the current ratio of today's single-gate fold at tt, 0.5 vdd (the vbn copy about 3 times the diode's current and the vbp copy about 1 times, as measured on today's bias generator), and the nominal line's ends, band overlap and delay gain stay within 2% of today's at tt, ss and ff.
+- The fold carries about 65% of the slow end's variance over the seeds at ff, 105 C and 0.665 V, the beta-multiplier about 4%, the control pair about 2% and the stack diodes and half tails the rest. Stacking the fold alone divides its share by about six, so the slow end's sigma there should fall from 47 ps to about 27 ps, near the floor that the remaining 35% sets. The target is every seed of the mismatch range bench over 625 ps at ff, 105 C, 0.665 V and at ss with fast passives, with 625 ps as far from the mean in sigmas as the bench shows; if the floor leaves it under 4 sigma, the stack diodes follow in a second step on the same rule.
+- The filter capacitor stays at 340 fF unless the delay gain moves by more than 5% at any corner, in which case it is resized so that the model's bandwidth over 1.6 to 2.4 GHz keeps its margin inside 20 to 150 MHz at tt, ss and ff.
+- Power. The fold's currents do not change. Its gate area grows about 36 times, which adds capacitance to sum and ns and lowers the fold's pole. The bias bench's supply ramps and the noise bench's bias-line noise check it.
