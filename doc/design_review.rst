@@ -11,7 +11,7 @@ differential control leg, the explicit band 0 load, stacked starving devices and
 bench) against the specification alone, and C10 to C19 from a second such reading of the plan as
 built for the corners. V1 to V12 come from a reading of the plan changed for the release (the
 logic in the transistor loop, the flow and noise benches, the model's reference start), L1 to
-L6 from a reading of the logic's retry of a failed search, and B1 to B5 from a reading of the nbias filter, all against the specification alone. G1 to G13 come from a review of the release candidate, which read the netlists, decks, logic and model and ran the pump over seeds, a fresh draw of the mismatch seeds and loops at crossings. G1 to G4, G6 and G10 are fixed below, and the others stay on the pending list. M1 to M9 come from a reading of the plan changed for mismatch and the kit's gate against the specification alone, D1 to D8 from a reading of the plan changed for the duty cycle and the line's range, and K1 to K8 from a reading of the plan changed for the lock detector's settle count and a bound on restarts, both also against the specification alone. Each line names the bench or run that covers the case now, or the
+L6 from a reading of the logic's retry of a failed search, and B1 to B5 from a reading of the nbias filter, all against the specification alone. G1 to G13 come from a review of the release candidate, which read the netlists, decks, logic and model and ran the pump over seeds, a fresh draw of the mismatch seeds and loops at crossings. G1 to G4, G6 and G10 are fixed below, and the others stay on the pending list. M1 to M9 come from a reading of the plan changed for mismatch and the kit's gate against the specification alone, D1 to D8 from a reading of the plan changed for the duty cycle and the line's range, K1 to K8 from a reading of the plan changed for the lock detector's settle count and a bound on restarts, and P1 to P12 from a reading of a plan to stack the bias generator's fold at its old copy ratio, which was then not built, all also against the specification alone. Each line names the bench or run that covers the case now, or the
 pending row or key that will. A pending key is an entry of signoff/pending; ``horvek:spec:ROW`` is a specification row that is not met yet.
 
 .. list-table::
@@ -664,3 +664,63 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
      - minor
      - relock_fail is STATUS bit 6, read-only, cleared by soft reset or rst_n; it has no pin, and the register map and datasheet say so.
      - Icarus reset test's count of reset values; registers.
+   * - P1
+     - Fins set at tt and 0.5 vdd to repeat the single-gate copy ratio cannot hold it at the other corners, because the single gates run above their fin ratio by an amount that moves with corner, supply and vctrl (the stacked build was 5 to 12% slower).
+     - serious
+     - Not built (P3 to P5).
+     - ``mismatch_range`` bench, project row line_reaches_1g6_mismatch_hot_low; document "Rows not met".
+   * - P2
+     - The earlier stacked build also stacked the control pair, and a uniform 5 to 12% current change cannot move the delay gain by 40%, so what raised the gain is not shown.
+     - serious
+     - Not built (P3 to P5).
+     - ``mismatch_range`` bench, project row line_reaches_1g6_mismatch_hot_low; document "Rows not met".
+   * - P3
+     - The plan's sigma after stacking is wrong: with the fold's 65% divided by six the slow end's sigma is about 32 ps, not 27 ps, and the other 35% alone set a floor of 27.9 ps, so 625 ps sits about 1.75 sigma under the mean; the split also does not add up against the 22.0 ps that the earlier build measured.
+     - serious
+     - Not built. The findings show that the row cannot reach 4 sigma on this bias generator by stacking the fold (P3, P4) and that the change would add a pole in the loop (P5); the row stays unmet with its best figure.
+     - ``mismatch_range`` bench, project row line_reaches_1g6_mismatch_hot_low; document "Rows not met".
+   * - P4
+     - Stacking the diodes as a second step cannot reach 4 sigma, because the beta-multiplier, the pair and the fold's remainder leave about 19 ps, and deeper diodes stop tracking the stages' own stacks.
+     - serious
+     - Not built. The findings show that the row cannot reach 4 sigma on this bias generator by stacking the fold (P3, P4) and that the change would add a pole in the loop (P5); the row stays unmet with its best figure.
+     - ``mismatch_range`` bench, project row line_reaches_1g6_mismatch_hot_low; document "Rows not met".
+   * - P5
+     - 36 times the gate area on the fold puts a pole on the path from vctrl to vbn and vbp that the model's static table does not see; at 2.4 GHz with a pole near 300 MHz the loop would ring.
+     - serious
+     - Not built. The findings show that the row cannot reach 4 sigma on this bias generator by stacking the fold (P3, P4) and that the change would add a pole in the loop (P5); the row stays unmet with its best figure.
+     - ``mismatch_range`` bench, project row line_reaches_1g6_mismatch_hot_low; document "Rows not met".
+   * - P6
+     - The bias bench's start-up check does not see the fold's settling after a supply ramp.
+     - moderate
+     - Not built (P3 to P5).
+     - ``mismatch_range`` bench, project row line_reaches_1g6_mismatch_hot_low; document "Rows not met".
+   * - P7
+     - A six-gate copy needs more drain voltage than the vbn copy's 0.17 V of headroom at ss and 0.665 V may leave.
+     - moderate
+     - Not built (P3 to P5).
+     - ``mismatch_range`` bench, project row line_reaches_1g6_mismatch_hot_low; document "Rows not met".
+   * - P8
+     - A stack of six at six times the fins divides the offset by up to six, less in saturation, and the mismatch draw must use each gate's own fins.
+     - moderate
+     - Not built (P3 to P5).
+     - ``mismatch_range`` bench, project row line_reaches_1g6_mismatch_hot_low; document "Rows not met".
+   * - P9
+     - The 5% rule for resizing the filter capacitor names no band or baseline.
+     - moderate
+     - Not built (P3 to P5).
+     - ``mismatch_range`` bench, project row line_reaches_1g6_mismatch_hot_low; document "Rows not met".
+   * - P10
+     - The target in sigmas is not stated.
+     - minor
+     - Not built (P3 to P5).
+     - ``mismatch_range`` bench, project row line_reaches_1g6_mismatch_hot_low; document "Rows not met".
+   * - P11
+     - No order of measurement is given for a change that moves every bench.
+     - minor
+     - Not built (P3 to P5).
+     - ``mismatch_range`` bench, project row line_reaches_1g6_mismatch_hot_low; document "Rows not met".
+   * - P12
+     - Six times the fins conflicts with fins set for a ratio.
+     - minor
+     - Not built (P3 to P5).
+     - ``mismatch_range`` bench, project row line_reaches_1g6_mismatch_hot_low; document "Rows not met".

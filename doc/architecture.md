@@ -205,9 +205,6 @@ The trim on buf0s is 0.5 fF, scaled by cap_scale, and it holds the window's skew
 - The bring-up routine returns its own code when relock_fail is set, beside the codes for search_fail and for a polling limit that runs out. It reads SETTLE back and sets its polling limit from it, 4 (589 + SETTLE) + 836 clk_logic cycles and a margin, instead of a fixed 10 000.
 - The reset hold of 2 us after the supply is up stays a requirement on the system (datasheet). A release that breaks it is covered by the retry of a failed search and by the range steps, and what the logic promises for it, for the release times the model's cases run, is that it locks and holds lock on a band that reaches T, with vctrl inside the window.
 
-## Changes for the line's slow end over the seeds
+## The line's slow end over the seeds, a plan not built
 
-- The summing fold (the PMOS diode and its two copies) and the nmos mirror of the vbp path are rebuilt as stacks of six 20 nm gates at six times the fins, as in the stacked fold that was measured and not kept, and the control pair stays a single gate. The stacked copies no longer run above their fin ratio as the single-gate copies did, which is what slowed the line and raised the delay gain before. So the copies' fins are set so that each copy delivers the current ratio of today's single-gate fold at tt, 0.5 vdd (the vbn copy about 3 times the diode's current and the vbp copy about 1 times, as measured on today's bias generator), and the nominal line's ends, band overlap and delay gain stay within 2% of today's at tt, ss and ff.
-- The fold carries about 65% of the slow end's variance over the seeds at ff, 105 C and 0.665 V, the beta-multiplier about 4%, the control pair about 2% and the stack diodes and half tails the rest. Stacking the fold alone divides its share by about six, so the slow end's sigma there should fall from 47 ps to about 27 ps, near the floor that the remaining 35% sets. The target is every seed of the mismatch range bench over 625 ps at ff, 105 C, 0.665 V and at ss with fast passives, with 625 ps as far from the mean in sigmas as the bench shows; if the floor leaves it under 4 sigma, the stack diodes follow in a second step on the same rule.
-- The filter capacitor stays at 340 fF unless the delay gain moves by more than 5% at any corner, in which case it is resized so that the model's bandwidth over 1.6 to 2.4 GHz keeps its margin inside 20 to 150 MHz at tt, ss and ff.
-- Power. The fold's currents do not change. Its gate area grows about 36 times, which adds capacitance to sum and ns and lowers the fold's pole. The bias bench's supply ramps and the noise bench's bias-line noise check it.
+A fold stacked six deep at its old copy ratio, with the control pair left single, was planned for the slow end over the seeds at ff, 105 C and 0.665 V and read against the specification (findings P1 to P12 in the design review table). It was not built. With the split of the slow end's variance over the bias generator's parts (fold 65%, beta-multiplier 4%, control pair 2%, stack diodes and half tails the rest), a fold divided by six leaves a sigma of about 32 ps, and the other parts alone leave 27.9 ps, so 625 ps would sit about 1.75 sigma under a mean of 681 ps. Four sigma needs a sigma of 14 ps at that mean, and even with the stack diodes and half tails matched perfectly the beta-multiplier, the pair and the fold's remainder leave about 19 ps. Raising the mean instead needs about 11% more slow end, which bit 3's load cannot give without closing the band 7 to 8 overlap at ss with fast passives (23.3% at 10.1 fF). A fold stacked 36 times in gate area would also put a pole on the path from vctrl to the stages that the model does not carry, near the loop's bandwidth at 2.4 GHz. The row therefore stays unmet at this release with its best figure (document "Rows not met").
