@@ -1039,6 +1039,10 @@ BANDWIDTH_STEP = -4e-12
 BANDWIDTH_CYCLES = 400
 SETTLED_TAIL = 50
 FREQUENCIES = (1.6e9, 1.8e9, 2.0e9, 2.2e9, 2.4e9)
+# Lock is the later of the logic's locked and the error staying within 1% of T, and the record must
+# go on this many cycles after it.
+LOCK_RUN = 1500
+LOCK_HOLD = 256
 
 
 def model_figures(params: Path, folder: Path, frequencies=FREQUENCIES) -> dict:
@@ -1047,7 +1051,7 @@ def model_figures(params: Path, folder: Path, frequencies=FREQUENCIES) -> dict:
     for frequency in frequencies:
         tag = f"{frequency / 1e6:.0f}"
         trace = folder / f"reset_{tag}.csv"
-        printed = harness(params, *mode_args(frequency), "--cycles", 1500, "--from-reset", trace=trace)
+        printed = harness(params, *mode_args(frequency), "--cycles", LOCK_RUN, "--from-reset", trace=trace)
         rows = measure.read_trace(trace)
         band = int(rows["band"][-1])
         if int(printed.get("band", band)) != band or int(printed.get("search_fail", 0)) != int(rows["search_fail"][-1]):
@@ -1060,18 +1064,180 @@ def model_figures(params: Path, folder: Path, frequencies=FREQUENCIES) -> dict:
             print(f"model at {tag} MHz: no lock, {'search_fail' if rows['search_fail'][-1] else 'unlocked'} in band "
                   f"{band} after {rows['locked'].size} cycles")
             continue
-        lock = measure.lock_cycles(rows)
-        if int(printed.get("lock_cycle", -1)) != lock:
+        try:
+            logic, settled, lock = measure.loop_lock(rows, 1 / frequency, LOCK_HOLD)
+        except ValueError as error:
+            print(f"no_lock_{tag} = 1")
+            print(f"model at {tag} MHz: locked, but the lock cannot be judged: {error}")
+            continue
+        if int(printed.get("lock_cycle", -1)) != logic:
             raise SimulationError(f"model at {tag} MHz: the harness reports lock at cycle "
-                                  f"{printed.get('lock_cycle')}, the trace at {lock}")
+                                  f"{printed.get('lock_cycle')}, the trace at {logic}")
 
         period = 1 / frequency
         start = harness(params, *mode_args(frequency), "--query-vctrl", band, f"{period + BANDWIDTH_STEP:.6e}")["vctrl"]
         trace = folder / f"open_{tag}.csv"
         harness(params, *mode_args(frequency), "--cycles", BANDWIDTH_CYCLES, "--open", band, f"{start:.6f}", trace=trace)
         bandwidth = measure.closed_loop_bandwidth(measure.read_trace(trace)["error_s"], frequency, SETTLED_TAIL)
-        figures[frequency] = {"band": band, "lock": lock, "bandwidth": bandwidth}
+        figures[frequency] = {"band": band, "lock": lock, "lock_logic": logic, "lock_settled": settled,
+                              "bandwidth": bandwidth}
     return figures
+
+
+# range step while locked
+#
+# The bench fits the corner's own temperature only, so it has no delay coefficient, and the drift is
+# an assumption: 10 ppm of the line's delay a reference cycle, 2% a microsecond at 2.0 GHz. That is
+# far faster than a die heats, and still slow enough that the loop follows it within 0.1 ps.
+RANGE_DRIFT = 10e-6
+RANGE_STEP_AFTER = 1000
+
+
+def range_step_figures(params: Path, folder: Path, frequency: float = 2.0e9) -> dict:
+    """A locked loop whose line drifts until a range flag steps the band: the line slowing (range_hi,
+    a band down) and quickening (range_lo, a band up)."""
+    period = 1 / frequency
+    results = {}
+    for flag, rate, direction in (("hi", RANGE_DRIFT, -1), ("lo", -RANGE_DRIFT, 1)):
+        trace = folder / f"range_step_{flag}.csv"
+        try:
+            printed = harness(params, *mode_args(frequency), "--cycles", RANGE_STEP_AFTER, "--range-step",
+                              f"{rate * 1e6:g}", trace=trace)
+            step = measure.range_step(measure.read_trace(trace), period, LOCK_HOLD)
+        except (SimulationError, ValueError) as error:
+            print(f"range step on range_{flag}: no figure, {error}")
+            continue
+        if step["band_after"] - step["band_before"] != direction or printed["lost_lock"] or \
+                int(printed["step_cycle"]) != step["step"]:
+            raise SimulationError(f"range step on range_{flag}: band {step['band_before']} to {step['band_after']} "
+                                  f"at cycle {step['step']}, lost_lock {printed['lost_lock']:g}, where the harness "
+                                  f"stepped at cycle {printed['step_cycle']:g}")
+        results[flag] = {**step, "drift": printed["drift_at_step"]}
+    return results
+
+
+def range_step_report(results: dict) -> None:
+    for flag, item in results.items():
+        report({f"range_step_{flag}_band": item["band_after"],
+                f"range_step_{flag}_drift_pct": 100 * item["drift"],
+                f"range_step_{flag}_excursion_ps": float(np.max(np.abs(item["excursion"]))) * 1e12,
+                f"range_step_{flag}_relock_cycles": item["relock"]})
+    if not results:
+        return
+    worst = max(results.values(), key=lambda item: np.max(np.abs(item["excursion"])))
+    print(f"range_step_phases_ps: {' '.join(f'{move * 1e12:.2f}' for move in worst['excursion'])}")
+    report({"range_step_excursion_ps": float(np.max(np.abs(worst["excursion"]))) * 1e12,
+            "range_step_relock_cycles": max(item["relock"] for item in results.values())})
+
+
+# comparator offsets
+#
+# Mean and sigma of each comparator's offset (trip point less its tap) over the mismatch seeds, in V,
+# from "Mismatch bench", section "Whole macro mismatched, pump with matched cascode gates" (runs x1 to x3)
+COMPARATOR_OFFSETS = {"tt": {"lo": (-5.2e-3, 4.8e-3), "hi": (-2.4e-3, 4.1e-3)},
+                      "ss": {"lo": (-4.9e-3, 5.1e-3), "hi": (-2.8e-3, 4.3e-3)},
+                      "ff": {"lo": (-5.7e-3, 4.6e-3), "hi": (-1.9e-3, 4.1e-3)}}
+OFFSET_SIGMAS = 4
+OFFSET_REFERENCES = 9
+# bisection of the band's ends, to about 0.01 ps
+EDGE_STEPS = 10
+EDGE_REACH = 5e-12
+
+
+@dataclass
+class ReferenceRun:
+    period: float
+    searched: int
+    band: int
+    steps: int
+    vctrl: float
+    lock: int | None
+
+
+def reference_run(params: Path, folder: Path, period: float, offsets: tuple[float, float] | None = None) -> ReferenceRun:
+    """From reset at one reference: the band the search keeps, the band and vctrl at the end, the band
+    steps after the search, and the lock as loop_lock judges it (None without one)."""
+    extra = [] if offsets is None else ["--range-lo-offset", f"{offsets[0]:.6e}", "--range-hi-offset", f"{offsets[1]:.6e}"]
+    trace = folder / "reference.csv"
+    harness(params, "--freq-ghz", f"{1e-9 / period:.12g}", "--cycles", LOCK_RUN, *extra, "--from-reset", trace=trace)
+    rows = measure.read_trace(trace)
+    closing = np.flatnonzero(rows["level"] == 2)
+    if closing.size == 0:
+        return ReferenceRun(period, -1, int(rows["band"][-1]), 0, float(rows["vctrl"][-1]), None)
+    bands = rows["band"][closing[0]:]
+    try:
+        lock = measure.loop_lock(rows, period, LOCK_HOLD)[2]
+    except ValueError:
+        lock = None
+    return ReferenceRun(period, int(bands[0]), int(bands[-1]), int(np.count_nonzero(np.diff(bands))),
+                        float(rows["vctrl"][-1]), lock)
+
+
+def band_edge(params: Path, folder: Path, band: int, inside: float, outside: float) -> float:
+    """The reference nearest `outside` at which the search still keeps the band."""
+    if reference_run(params, folder, inside).searched != band:
+        raise SimulationError(f"comparator offsets: the search does not keep band {band} at {inside * 1e12:.2f} ps")
+    if reference_run(params, folder, outside).searched == band:
+        raise SimulationError(f"comparator offsets: the search keeps band {band} as far out as {outside * 1e12:.2f} ps")
+    for _ in range(EDGE_STEPS):
+        middle = 0.5 * (inside + outside)
+        if reference_run(params, folder, middle).searched == band:
+            inside = middle
+        else:
+            outside = middle
+    return inside
+
+
+def comparator_offset_figures(blocks: Blocks, params: Path, folder: Path, band: int) -> None:
+    """Comparators at 4 sigma of their offsets toward the lock point, over the references that the
+    search keeps in the 2.0 GHz band."""
+    corner = blocks.corner
+    if band + 1 >= 16:
+        print(f"comparator offsets: band {band} has no slower neighbour to bound its references")
+        return
+    if corner.name not in COMPARATOR_OFFSETS:
+        print(f"comparator offsets: no mismatch figures for corner {corner.name}")
+        return
+    vdd = corner.vdd
+    (lo_mean, lo_sigma), (hi_mean, hi_sigma) = COMPARATOR_OFFSETS[corner.name]["lo"], COMPARATOR_OFFSETS[corner.name]["hi"]
+    trip_lo = WINDOW[0] * vdd + lo_mean + OFFSET_SIGMAS * lo_sigma
+    trip_hi = WINDOW[1] * vdd + hi_mean - OFFSET_SIGMAS * hi_sigma
+    offsets = (trip_lo - blocks.thresholds["comp_lo"], trip_hi - blocks.thresholds["comp_hi"])
+
+    # the band's references run from its own delay at the search tap to the next band's, less the sense offset
+    column = int(np.flatnonzero(np.isclose(GRID, SEARCH_TAP))[0])
+    table = blocks.tables[corner.temp]
+    fast, slow = (table[band][column] - blocks.sense["sense_offset"],
+                  table[band + 1][column] - blocks.sense["sense_offset"])
+    middle = 0.5 * (fast + slow)
+    fastest = band_edge(params, folder, band, middle, fast - EDGE_REACH)
+    slowest = band_edge(params, folder, band, middle, slow + EDGE_REACH)
+
+    runs = []
+    for period in np.linspace(fastest, slowest, OFFSET_REFERENCES):
+        nominal = reference_run(params, folder, period)
+        shifted = reference_run(params, folder, period, offsets)
+        runs.append((nominal, shifted))
+        print(f"comparator offsets: T {period * 1e12:.3f} ps, search band {shifted.searched}, lock vctrl "
+              f"{nominal.vctrl:.4f} V without offsets, with them band {shifted.band} after {shifted.steps} steps, "
+              f"lock {'none' if shifted.lock is None else shifted.lock}")
+    locked = [shifted for _, shifted in runs if shifted.lock is not None]
+    report({"comp_offset_band": band,
+            "comp_offset_trip_lo_v": trip_lo,
+            "comp_offset_trip_hi_v": trip_hi,
+            "comp_offset_fastest_ps": fastest * 1e12,
+            "comp_offset_slowest_ps": slowest * 1e12,
+            "comp_offset_margin_hi_nominal_mv": (blocks.thresholds["comp_hi"] - runs[0][0].vctrl) * 1e3,
+            "comp_offset_margin_hi_mv": (trip_hi - runs[0][0].vctrl) * 1e3,
+            "comp_offset_margin_lo_mv": (runs[-1][0].vctrl - trip_lo) * 1e3,
+            "comp_offset_references": len(runs),
+            "comp_offset_locked": len(locked),
+            "comp_offset_stepped": sum(shifted.steps > 0 for _, shifted in runs),
+            "comp_offset_steps_max": max(shifted.steps for _, shifted in runs)})
+    if len(locked) == len(runs):
+        report({"comp_offset_lock_cycles_max": max(shifted.lock for shifted in locked)})
+    else:
+        print(f"comparator offsets: {len(runs) - len(locked)} of {len(runs)} references do not lock")
 
 
 # figures
@@ -1146,7 +1312,9 @@ def model_bench(corner: Corner, others: bool = True, search_only: bool = False) 
         raise SimulationError("the model locks at none of the reference frequencies")
     for name, frequency in (("lock_cycles", 2.0e9), ("lock_cycles_1600", 1.6e9), ("lock_cycles_2400", 2.4e9)):
         if frequency in figures:
-            report({name: figures[frequency]["lock"]})
+            report({name: figures[frequency]["lock"],
+                    f"{name}_logic": figures[frequency]["lock_logic"],
+                    f"{name}_settled": figures[frequency]["lock_settled"]})
     if 2.0e9 in figures:
         report({"bandwidth_mhz": figures[2.0e9]["bandwidth"] / 1e6})
     if not search_only:
@@ -1159,6 +1327,9 @@ def model_bench(corner: Corner, others: bool = True, search_only: bool = False) 
     if 2.0e9 not in figures:
         raise SimulationError("the model does not lock at 2.0 GHz, so there is no lock point for the block figures")
     report(block_figures(blocks, figures))
+    if not search_only:
+        range_step_report(range_step_figures(params, corner.folder / "model"))
+        comparator_offset_figures(blocks, params, corner.folder / "model", figures[2.0e9]["band"])
     return blocks, params, figures
 
 

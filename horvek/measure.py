@@ -446,6 +446,84 @@ def lock_cycles(trace: dict) -> int:
     return 0 if unlocked.size == 0 else int(unlocked[-1]) + 1
 
 
+def loop_lock(trace: dict, period: float, hold: int, share: float = 0.01) -> tuple[int, int, int]:
+    """Lock by the logic and by the loop: the first cycle from which locked stays 1, the first cycle
+    from which |error| stays within share x period, and the later of the two.
+
+    At least `hold` cycles must follow the later one, so a record that ends sooner fails instead of
+    passing on its last few cycles.
+    """
+    for name in ("locked", "error_s"):
+        if name not in trace:
+            raise ValueError(f"the trace has no {name} column")
+    period = _positive(period, "period")
+    share = _positive(share, "share")
+    hold = _count(hold, "hold")
+    errors = _values(trace["error_s"], "errors")
+    if errors.size != np.size(trace["locked"]):
+        raise ValueError("locked and error_s differ in length")
+
+    logic = lock_cycles(trace)
+    settled = lock_time(errors, share * period, 1)
+    if settled is None:
+        raise ValueError(f"the error ends outside {100 * share:g}% of the period")
+    later = max(logic, settled)
+    if errors.size - later < hold:
+        raise ValueError(f"the record ends {errors.size - later} cycles after lock, and {hold} are needed to judge it")
+    return logic, settled, later
+
+
+# reference cycles a clk_logic cycle
+LOGIC_CYCLE = 4
+
+
+def range_step(trace: dict, period: float, hold: int, reference: int = 8, share: float = 0.01) -> dict:
+    """The first band step after lock: every phase's largest move from its locked position, and the
+    cycles from the step back to lock.
+
+    Phase k (1 to 8) leaves k D_n / 8 after reference edge n, so it moves by k (D_n - D_lock) / 8,
+    where D_lock is the mean line delay over the `reference` cycles before locked fell, all of which
+    must read locked. The step is the first cycle with the new band in force. From there on the record
+    is judged as loop_lock judges a lock from reset, and a second band change fails.
+
+    Returns the step's cycle, the bands before and after, the excursion (phase 1 to 8, in s, each the
+    signed move of the largest size) and relock, the cycles from the step to lock.
+    """
+    for name in ("band", "delay_s", "locked", "error_s"):
+        if name not in trace:
+            raise ValueError(f"the trace has no {name} column")
+    band = _values(trace["band"], "bands")
+    delay = _values(trace["delay_s"], "delays")
+    locked = _values(trace["locked"], "locked")
+    if not band.size == delay.size == locked.size:
+        raise ValueError("the trace's columns differ in length")
+    reference = _count(reference, "reference")
+
+    first = np.flatnonzero(locked == 1)
+    if first.size == 0:
+        raise ValueError("the loop never locks")
+    changes = np.flatnonzero(np.diff(band[first[0]:]) != 0) + first[0] + 1
+    if changes.size == 0:
+        raise ValueError("the band never steps after lock")
+    if changes.size > 1:
+        raise ValueError(f"the band changes {changes.size} times after lock")
+    step = int(changes[0])
+
+    last = int(np.flatnonzero(locked[:step] == 1)[-1])
+    if step - last > LOGIC_CYCLE:
+        raise ValueError(f"the band steps {step - last} cycles after locked fell, not as a step while locked")
+    span = slice(last + 1 - reference, last + 1)
+    if last + 1 < reference or not np.all(locked[span] == 1):
+        raise ValueError(f"the loop is not locked for {reference} cycles before the step")
+    moves = np.arange(1, 9)[:, None] * (delay[step:] - delay[span].mean())[None, :] / 8
+    excursion = moves[np.arange(8), np.argmax(np.abs(moves), axis=1)]
+
+    after = {name: np.asarray(trace[name])[step:] for name in ("locked", "error_s")}
+    _, _, relock = loop_lock(after, period, hold, share)
+    return {"step": step, "band_before": int(band[step - 1]), "band_after": int(band[step]),
+            "excursion": excursion, "relock": relock}
+
+
 def settled_response(errors, tail: int, quiet: float = 0.02) -> np.ndarray:
     """Errors less their final value, the mean of the last `tail` cycles.
 

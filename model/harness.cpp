@@ -21,9 +21,11 @@ namespace {
 
 const char* kUsage =
     "usage: horvek_harness --params FILE [--freq-ghz F] [--cycles N] [--trace OUT.csv] [--temp C]\n"
-    "                      [--reference-start FRACTION [--reference-tau S]] MODE\n"
+    "                      [--reference-start FRACTION [--reference-tau S]] [--pump-scale F]\n"
+    "                      [--range-lo-offset V] [--range-hi-offset V] MODE\n"
     "  MODE: --from-reset | --open BAND VCTRL | --query-vctrl BAND DELAY_S | --suite\n"
-    "        | --bringup [--force BAND] [--polls N] [--step-ghz F --step-cycle N]\n";
+    "        | --bringup [--force BAND] [--polls N] [--step-ghz F --step-cycle N]\n"
+    "        | --range-step PPM\n";
 
 [[noreturn]] void usage(const std::string& what) {
     std::cerr << "horvek_harness: " << what << "\n" << kUsage;
@@ -50,13 +52,44 @@ int band_number(const char* text) {
     return static_cast<int>(value);
 }
 
-void summary(const Bench& bench, long lock_cycle) {
+void summary(const Bench& bench) {
     std::printf("locked = %d\n", bench.locked ? 1 : 0);
-    std::printf("lock_cycle = %ld\n", lock_cycle);
     std::printf("search_fail = %d\n", bench.search_fail ? 1 : 0);
     std::printf("band = %d\n", bench.loop.controls.band);
     std::printf("vctrl = %.6f\n", bench.loop.vctrl);
     std::printf("error_ps = %.4f\n", bench.loop.error * 1e12);
+}
+
+// Locked from reset, then the line's delay drifts by `rate` a reference cycle until the band steps,
+// and the drift goes on for `after` cycles more
+void range_step(Bench& bench, double rate, long after) {
+    constexpr long kLockRun = 1500;
+    constexpr double kLargestDrift = 0.5;
+
+    long lock_cycle = from_reset(bench, kLockRun);
+    if (lock_cycle < 0) throw std::runtime_error("no lock before the drift");
+    int band = bench.loop.controls.band;
+    bench.clear_status_seen();
+
+    long drift = 0;
+    auto advance = [&] {
+        ++drift;
+        bench.loop.delay_scale = 1 + rate * static_cast<double>(drift);
+        if (std::fabs(rate) * static_cast<double>(drift) > kLargestDrift)
+            throw std::runtime_error("the line drifted by half its delay and the band never stepped");
+        bench.cycle();
+    };
+    while (bench.loop.controls.band == band) advance();
+    long step_cycle = bench.loop.cycle;
+    double at_step = rate * static_cast<double>(drift);
+    for (long n = 0; n < after; ++n) advance();
+
+    std::printf("band_locked = %d\n", band);
+    std::printf("lock_cycle_before = %ld\n", lock_cycle);
+    std::printf("step_cycle = %ld\n", step_cycle);
+    std::printf("drift_at_step = %.6g\n", at_step);
+    std::printf("range_step_seen = %d\n", (bench.status_seen() & kRangeStepSeen) != 0);
+    std::printf("lost_lock = %d\n", (bench.status_seen() & kLostLock) != 0);
 }
 
 }  // namespace
@@ -71,6 +104,8 @@ int main(int argc, char** argv) {
     long poll_limit = HORVEK_POLL_LIMIT;
     ReferenceStep step;
     std::vector<std::string> bringup_flags;
+    double pump_scale = 1.0, range_lo_offset = 0, range_hi_offset = 0;
+    bool offsets_given = false;
 
     for (int i = 1; i < argc; ++i) {
         std::string flag = argv[i];
@@ -103,6 +138,13 @@ int main(int argc, char** argv) {
             value(1);
             reference_tau = number(flag, argv[++i]);
             if (reference_tau <= 0) usage("--reference-tau must be positive");
+        } else if (flag == "--pump-scale") {
+            value(1);
+            pump_scale = number(flag, argv[++i]);
+        } else if (flag == "--range-lo-offset" || flag == "--range-hi-offset") {
+            value(1);
+            (flag == "--range-lo-offset" ? range_lo_offset : range_hi_offset) = number(flag, argv[++i]);
+            offsets_given = true;
         } else if (flag == "--force") {
             value(1);
             forced = static_cast<int>(whole_number(flag, argv[++i]));
@@ -123,10 +165,10 @@ int main(int argc, char** argv) {
             if (step.cycle < 0) usage("--step-cycle must not be negative");
             bringup_flags.push_back(flag);
         } else if (flag == "--from-reset" || flag == "--suite" || flag == "--open" || flag == "--query-vctrl" ||
-                   flag == "--bringup") {
+                   flag == "--bringup" || flag == "--range-step") {
             if (!mode.empty()) usage("one mode only");
             mode = flag;
-            int count = (flag == "--open" || flag == "--query-vctrl") ? 2 : 0;
+            int count = (flag == "--open" || flag == "--query-vctrl") ? 2 : flag == "--range-step" ? 1 : 0;
             value(count);
             for (int k = 0; k < count; ++k) operands.push_back(argv[++i]);
         } else {
@@ -141,10 +183,18 @@ int main(int argc, char** argv) {
     if (!std::isnan(reference_tau) && std::isnan(reference_start)) usage("--reference-tau needs --reference-start");
     if (!std::isnan(reference_start) && mode != "--from-reset" && mode != "--bringup")
         usage("--reference-start applies to --from-reset and --bringup only");
+    if (mode == "--suite" && (pump_scale != 1.0 || offsets_given))
+        usage("--pump-scale and the comparator offsets do not apply to --suite");
 
     Verilated::commandArgs(1, argv);
     try {
         Params params = read_params(params_path);
+        if (offsets_given) {
+            params.comp_lo_offset = range_lo_offset;
+            params.comp_hi_offset = range_hi_offset;
+            if (!(params.comp_lo + range_lo_offset < params.comp_hi + range_hi_offset))
+                usage("range_lo's trip must lie below range_hi's after the offsets");
+        }
         double frequency = frequency_ghz > 0 ? frequency_ghz * 1e9 : 1.0 / params.period;
         if (std::isnan(temperature)) temperature = params.temp;
 
@@ -168,6 +218,7 @@ int main(int argc, char** argv) {
         bool open = mode == "--open";
         Bench bench(params, frequency, !open);
         bench.loop.temperature = temperature;
+        bench.loop.pump_gain = pump_scale;
         if (!trace_path.empty()) bench.open_trace(trace_path);
         if (!std::isnan(reference_start)) {
             bench.loop.reference_start = reference_start;
@@ -203,8 +254,17 @@ int main(int argc, char** argv) {
             return 0;
         }
 
+        if (mode == "--range-step") {
+            double rate = number("ppm", operands[0]) * 1e-6;
+            if (rate == 0) usage("--range-step needs a drift other than 0");
+            range_step(bench, rate, cycles > 0 ? cycles : 2000);
+            summary(bench);
+            return 0;
+        }
+
         long lock_cycle = from_reset(bench, cycles > 0 ? cycles : 1000);
-        summary(bench, lock_cycle);
+        std::printf("lock_cycle = %ld\n", lock_cycle);
+        summary(bench);
         return 0;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "horvek_harness: %s\n", error.what());

@@ -80,7 +80,7 @@ void Loop::start(double vctrl_start, bool running) {
     feedback_.clear();
     if (!running) return;
 
-    double line = delay(controls.band, line_vctrl + reference_shortfall(0));
+    double line = delay(controls.band, line_vctrl + reference_shortfall(0)) * delay_scale;
     for (size_t back = kHistory; back >= 1; --back) {
         double time = -static_cast<double>(back) * period;
         history_.push_back({time, 0.5 * period, line});
@@ -157,7 +157,7 @@ void Loop::step() {
     }
 
     // launch this edge
-    line_delay = delay(controls.band, seen_vctrl + reference_shortfall(edge_time));
+    line_delay = delay(controls.band, seen_vctrl + reference_shortfall(edge_time)) * delay_scale;
     history_.push_back({edge_time, 0.5 * period, line_delay});
     if (history_.size() > kHistory) history_.pop_front();
     feedback_.push_back(edge_time + line_delay);

@@ -45,8 +45,10 @@ public:
     // launch of this edge into the line and the sense flops on its buf0s edge.
     void step();
 
-    bool range_lo() const { return vctrl < params_.comp_lo; }
-    bool range_hi() const { return vctrl > params_.comp_hi; }
+    bool range_lo() const { return vctrl < trip_lo(); }
+    bool range_hi() const { return vctrl > trip_hi(); }
+    double trip_lo() const { return params_.comp_lo + params_.comp_lo_offset; }
+    double trip_hi() const { return params_.comp_hi + params_.comp_hi_offset; }
     const Params& params() const { return params_; }
 
     // inputs, may change between steps
@@ -54,6 +56,8 @@ public:
     double temperature;
     double period;
     double pump_gain = 1.0;
+    // every delay read from the tables is multiplied by this (a slow drift of the line)
+    double delay_scale = 1.0;
 
     // 0.5 vdd reference of the bias pair, settling from reference_start (a fraction of 0.5 vdd) at
     // edge 0 with reference_tau; off while reference_tau is 0. The line sees vctrl raised by the

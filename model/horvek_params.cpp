@@ -100,7 +100,8 @@ Params read_params(const std::string& path) {
     const Line* idn_line = nullptr;
     const Line* bands_line = nullptr;
     const std::set<std::string> scalars = {"vdd", "temp", "filter_c", "reset_pulse", "sense_offset", "window_early",
-                                           "window_late", "comp_lo", "comp_hi", "period", "bias_tau"};
+                                           "window_late", "comp_lo", "comp_hi", "period", "bias_tau",
+                                           "comp_lo_offset", "comp_hi_offset"};
 
     for (const Line& line : lines) {
         if (line.key != "delay") {
@@ -123,6 +124,8 @@ Params read_params(const std::string& path) {
             if (line.key == "comp_hi") params.comp_hi = value;
             if (line.key == "period") params.period = value;
             if (line.key == "bias_tau") params.bias_tau = value;
+            if (line.key == "comp_lo_offset") params.comp_lo_offset = value;
+            if (line.key == "comp_hi_offset") params.comp_hi_offset = value;
         } else if (line.key == "ladder") {
             std::vector<double> taps = reader.numbers(line, 0);
             if (taps.size() != 4) reader.fail(line.number, "ladder takes four taps (levels 0 to 3)");
@@ -214,6 +217,8 @@ Params read_params(const std::string& path) {
     if (params.window_early <= 0 || params.window_late <= 0) reader.fail(0, "window delays must be positive");
     if (params.bias_tau < 0) reader.fail(0, "bias_tau must not be negative");
     if (!(params.comp_lo < params.comp_hi)) reader.fail(0, "comp_lo must lie below comp_hi");
+    if (!(params.comp_lo + params.comp_lo_offset < params.comp_hi + params.comp_hi_offset))
+        reader.fail(0, "comp_lo's trip must lie below comp_hi's after the offsets");
     return params;
 }
 

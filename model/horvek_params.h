@@ -21,6 +21,9 @@ struct Params {
     double window_late = 0;
     double comp_lo = 0;
     double comp_hi = 0;
+    // optional: offsets added to the comparators' fitted trip points, as a mismatch draw would move them
+    double comp_lo_offset = 0;
+    double comp_hi_offset = 0;
     std::array<double, 4> ladder{};
     std::vector<double> vgrid;
     // delay[temperature][band][vgrid index], seconds; a band left out of a partial file is empty

@@ -417,6 +417,141 @@ def test_trace_must_exist_and_hold_only_zero_or_one_for_locked():
         measure.lock_cycles({"locked": np.array([0.0, 2.0, 1.0])})
 
 
+# lock by the logic and by the loop's error
+
+def lock_trace(errors_ps, locked_from, tail=0):
+    errors = np.r_[errors_ps, np.full(tail, 0.5)] * PS
+    return {"error_s": errors, "locked": (np.arange(errors.size) >= locked_from).astype(float)}
+
+
+# at 500 ps the band is 5 ps: -6 ps is outside and -4 ps inside
+OPENING = [-40, -20, -12, -6, -4, -2, -1]
+
+
+@pytest.mark.parametrize("locked_from, expected", [(10, 10), (2, 4)])
+def test_loop_lock_takes_the_later_of_logic_and_error(locked_from, expected):
+    logic, settled, later = measure.loop_lock(lock_trace(OPENING, locked_from, tail=30), PERIOD, 16)
+    assert (logic, settled, later) == (locked_from, 4, expected)
+
+
+@pytest.mark.parametrize("period, settled", [(1000 * PS, 3), (250 * PS, 5)])
+def test_loop_lock_band_follows_the_period(period, settled):
+    assert measure.loop_lock(lock_trace(OPENING, 0, tail=30), period, 16)[1] == settled
+
+
+def test_loop_lock_counts_from_the_last_entry_into_the_band():
+    errors = [-20, -8, -3, -1, 0, 1, 2, 8, 4, 2, 1]
+    assert measure.loop_lock(lock_trace(errors, 0, tail=30), PERIOD, 16)[1:] == (8, 8)
+    assert measure.loop_lock(lock_trace([-1, -2, 6, -9, 1], 0, tail=30), PERIOD, 16)[1] == 4
+
+
+@pytest.mark.parametrize("errors, tail, hold", [
+    ([-40, -20, -10, -6, -7, -6], 0, 1),
+    (OPENING, 30, 40),
+    (OPENING, 24, 28),
+])
+def test_loop_lock_fails_where_it_cannot_be_judged(errors, tail, hold):
+    with pytest.raises(ValueError):
+        measure.loop_lock(lock_trace(errors, 0, tail=tail), PERIOD, hold)
+
+
+def test_loop_lock_holds_the_run_after_the_later_lock():
+    # settled at 4, but the logic locks at 30, and 37 rows leave 7 after it
+    trace = lock_trace(OPENING, 30, tail=30)
+    assert measure.loop_lock(trace, PERIOD, 7)[2] == 30
+    with pytest.raises(ValueError):
+        measure.loop_lock(trace, PERIOD, 8)
+
+
+@pytest.mark.parametrize("change", ["no_error", "no_locked", "period", "nan", "lengths", "hold"])
+def test_loop_lock_rejects_bad_input(change):
+    trace = lock_trace(OPENING, 0, tail=30)
+    period, hold = PERIOD, 16
+    if change == "no_error":
+        del trace["error_s"]
+    elif change == "no_locked":
+        del trace["locked"]
+    elif change == "period":
+        period = 0.0
+    elif change == "nan":
+        trace["error_s"][3] = np.nan
+    elif change == "lengths":
+        trace["locked"] = trace["locked"][:-1]
+    else:
+        hold = 0
+    with pytest.raises(ValueError):
+        measure.loop_lock(trace, period, hold)
+
+
+# a range step while locked
+
+def step_trace(jump_ps=-60.0, overshoot_ps=0.0, relock=28, settle=40, cycles=400):
+    """Locked in band 5 from cycle 10; locked falls at 30 and band 4 applies from 32, where the line
+    opens jump_ps off 500 ps, swings overshoot_ps on the next cycle and is back within 1 ps at 32 + settle."""
+    delay = np.full(cycles, 500.0)
+    delay[32] += jump_ps
+    delay[33] += overshoot_ps
+    delay[34:32 + settle] += jump_ps / 4
+    delay[32 + settle:] += 0.5
+    locked = np.zeros(cycles)
+    locked[10:30] = 1
+    locked[32 + relock:] = 1
+    band = np.where(np.arange(cycles) < 32, 5.0, 4.0)
+    band[:5] = 8
+    return {"band": band, "delay_s": delay * PS, "error_s": (delay - 500.0) * PS, "locked": locked}
+
+
+def test_range_step_moves_each_phase_by_its_share():
+    found = measure.range_step(step_trace(), PERIOD, 64)
+    assert (found["step"], found["band_before"], found["band_after"]) == (32, 5, 4)
+    np.testing.assert_allclose(found["excursion"], -7.5 * PS * np.arange(1, 9), rtol=0, atol=EXACT)
+    assert found["relock"] == 40
+
+
+@pytest.mark.parametrize("jump, overshoot, worst", [(-60.0, 70.0, 70.0), (30.0, -20.0, 30.0), (-25.0, 20.0, -25.0)])
+def test_range_step_keeps_the_largest_move_with_its_sign(jump, overshoot, worst):
+    found = measure.range_step(step_trace(jump, overshoot), PERIOD, 64)
+    assert found["excursion"][7] == pytest.approx(worst * PS, abs=EXACT)
+    assert found["excursion"][0] == pytest.approx(worst / 8 * PS, abs=EXACT)
+
+
+@pytest.mark.parametrize("relock, settle, expected", [(28, 40, 40), (60, 20, 60)])
+def test_range_step_relock_is_the_later_of_logic_and_error(relock, settle, expected):
+    assert measure.range_step(step_trace(relock=relock, settle=settle), PERIOD, 64)["relock"] == expected
+
+
+def test_range_step_reads_the_locked_line_before_the_step():
+    trace = step_trace()
+    trace["delay_s"][22:30] += 2 * PS
+    found = measure.range_step(trace, PERIOD, 64)
+    assert found["excursion"][7] == pytest.approx(-62 * PS, abs=EXACT)
+
+
+@pytest.mark.parametrize("change", ["no_step", "second_step", "unlocked_before", "late_step", "short_lock",
+                                    "never_relocks", "short_record", "no_delay"])
+def test_range_step_rejects_what_is_not_a_step_while_locked(change):
+    trace = step_trace()
+    hold = 64
+    if change == "no_step":
+        trace["band"][32:] = 5
+    elif change == "second_step":
+        trace["band"][200:] = 5
+    elif change == "unlocked_before":
+        trace["locked"][10:30] = 0
+    elif change == "late_step":
+        trace["locked"][24:30] = 0
+    elif change == "short_lock":
+        trace["locked"][10:25] = 0
+    elif change == "never_relocks":
+        trace["locked"][-1] = 0
+    elif change == "short_record":
+        hold = 400
+    else:
+        del trace["delay_s"]
+    with pytest.raises(ValueError):
+        measure.range_step(trace, PERIOD, hold)
+
+
 def decay(ratio, cycles=300, step=25 * PS, final=0.0):
     return final + step * ratio ** np.arange(cycles)
 

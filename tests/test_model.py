@@ -397,3 +397,141 @@ def test_ramp_waits_for_a_slow_line_to_settle():
     assert characterise.ramp_start(1.8 * period) == pytest.approx(100e-12 + 5 * period)
     # 3.6 periods of line: two transits are 7.2 periods, so the drive waits 8
     assert characterise.ramp_start(3.6 * period) == pytest.approx(100e-12 + 9 * period)
+
+
+# lock time of the loop against the logic's locked, on the committed tt fit
+
+TT = ROOT / "model" / "params_tt.txt"
+
+
+def from_reset(harness, tmp_path, *options, freq=2.0):
+    path = tmp_path / "reset.csv"
+    done = run(harness, "--params", TT, "--freq-ghz", freq, "--cycles", 1500, *options, "--from-reset", "--trace", path)
+    assert done.returncode == 0, done.stderr
+    return measure.read_trace(path)
+
+
+def release(rows):
+    return int(np.flatnonzero((rows["preset"] == 0) & (rows["arm"] == 1))[0])
+
+
+def test_weaker_pump_moves_the_settled_lock(harness, tmp_path):
+    # the error's settling from the release takes about five times as long with a fifth of the current
+    nominal = from_reset(harness, tmp_path)
+    weak = from_reset(harness, tmp_path, "--pump-scale", 0.2)
+    logic, settled, lock = measure.loop_lock(nominal, 500e-12, 256)
+    weak_logic, weak_settled, weak_lock = measure.loop_lock(weak, 500e-12, 256)
+    assert weak_logic == logic
+    ratio = (weak_settled - release(weak)) / (settled - release(nominal))
+    assert 3.5 < ratio < 8
+    assert (lock, weak_lock) == (max(logic, settled), max(weak_logic, weak_settled))
+
+
+def test_pump_twenty_times_lower_outlasts_the_logic(harness, tmp_path):
+    # the logic reads locked while the error is still outside 1% of T, so the loop sets the figure
+    logic, settled, lock = measure.loop_lock(from_reset(harness, tmp_path, "--pump-scale", 0.05), 500e-12, 256)
+    assert settled > logic
+    assert lock == settled
+    assert lock > measure.loop_lock(from_reset(harness, tmp_path), 500e-12, 256)[2]
+
+
+# comparator trip offsets
+
+# trips at 0.28 and 0.42 V before the offsets
+@pytest.mark.parametrize("vctrl, options, expected", [
+    (0.41, (), (0, 0)),
+    (0.41, ("--range-hi-offset", -0.02), (0, 1)),
+    (0.43, ("--range-hi-offset", 0.02), (0, 0)),
+    (0.30, ("--range-lo-offset", 0.03), (1, 0)),
+    (0.27, ("--range-lo-offset", -0.02), (0, 0)),
+])
+def test_comparator_offsets_move_the_trips(harness, tmp_path, vctrl, options, expected):
+    path = tmp_path / "trace.csv"
+    done = run(harness, "--params", LINEAR, *options, "--open", 5, vctrl, "--cycles", 1, "--trace", path)
+    assert done.returncode == 0, done.stderr
+    row = measure.read_trace(path)
+    assert (row["range_lo"][0], row["range_hi"][0]) == expected
+
+
+def test_comparator_offsets_from_the_parameter_file(harness, tmp_path):
+    params = tmp_path / "params.txt"
+    params.write_text(LINEAR.read_text() + "comp_hi_offset -0.02\n")
+    path = tmp_path / "trace.csv"
+    assert run(harness, "--params", params, "--open", 5, 0.41, "--cycles", 1, "--trace", path).returncode == 0
+    assert measure.read_trace(path)["range_hi"][0] == 1
+
+
+@pytest.mark.parametrize("options", [("--range-lo-offset", 0.15), ("--range-hi-offset", "-20mV")])
+def test_comparator_offsets_that_cross_or_garble_fail(harness, options):
+    done = run(harness, "--params", LINEAR, *options, "--open", 5, 0.41)
+    assert done.returncode != 0
+
+
+# range step while locked
+
+@pytest.mark.parametrize("ppm, band, flag", [(10, 8, "range_hi"), (-10, 10, "range_lo")])
+def test_drift_steps_the_band_once(harness, tmp_path, ppm, band, flag):
+    path = tmp_path / "step.csv"
+    done = run(harness, "--params", TT, "--freq-ghz", 2.0, "--cycles", 1000, "--range-step", ppm, "--trace", path)
+    assert done.returncode == 0, done.stderr
+    printed = figures(done.stdout)
+    rows = measure.read_trace(path)
+    step = measure.range_step(rows, 500e-12, 256)
+    assert (printed["band_locked"], printed["band"], printed["locked"], printed["lost_lock"]) == (9, band, 1, 0)
+    assert printed["step_cycle"] == step["step"]
+    assert rows[flag][step["step"] - 1] == 1
+    assert printed["drift_at_step"] * ppm > 0
+    # the band steps with vctrl preset to the closing tap, so the line opens short of T
+    assert np.all(step["excursion"] < 0)
+    assert step["relock"] < 800
+
+
+def test_range_step_needs_a_drift(harness):
+    assert run(harness, "--params", TT, "--range-step", 0).returncode != 0
+
+
+# the model bench's range step and comparator offset figures, on the committed tt fit
+
+def tt_blocks(folder):
+    lines = [line.split() for line in TT.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    keys = {words[0]: words[1:] for words in lines if words[0] != "delay"}
+    temp = float(keys["temp"][0])
+    table = np.full((16, characterise.GRID.size), np.nan)
+    for words in lines:
+        if words[0] == "delay" and float(words[1]) == temp:
+            table[int(words[2])] = [float(word) for word in words[3:]]
+    corner = characterise.Corner("tt", float(keys["vdd"][0]), temp, folder / "h", folder / "n", folder, 1.0)
+    return characterise.Blocks(corner, tables={temp: table}, sense={"sense_offset": float(keys["sense_offset"][0])},
+                               thresholds={"comp_lo": float(keys["comp_lo"][0]), "comp_hi": float(keys["comp_hi"][0])})
+
+
+def printed_figures(text):
+    return {name.strip(): float(value) for name, value in
+            (line.split(" = ") for line in text.splitlines() if " = " in line)}
+
+
+def test_bench_range_step_figures_at_tt(harness, tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(characterise, "HARNESS", harness)
+    characterise.range_step_report(characterise.range_step_figures(TT, tmp_path))
+    printed = printed_figures(capsys.readouterr().out)
+    assert (printed["range_step_hi_band"], printed["range_step_lo_band"]) == (8, 10)
+    assert printed["range_step_excursion_ps"] == max(printed["range_step_hi_excursion_ps"],
+                                                     printed["range_step_lo_excursion_ps"])
+    assert printed["range_step_relock_cycles"] < 800
+
+
+def test_bench_comparator_offsets_at_tt(harness, tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(characterise, "HARNESS", harness)
+    characterise.comparator_offset_figures(tt_blocks(tmp_path), TT, tmp_path, 9)
+    printed = printed_figures(capsys.readouterr().out)
+    # range_hi 4 sigma low is 0.42 - 2.4 mV - 16.4 mV, and range_lo 4 sigma high 0.28 - 5.2 mV + 19.2 mV
+    assert printed["comp_offset_trip_hi_v"] == pytest.approx(0.4012, abs=1e-9)
+    assert printed["comp_offset_trip_lo_v"] == pytest.approx(0.2940, abs=1e-9)
+    # the fastest reference of band 9 locks above the shifted trip, and the logic steps to band 8
+    assert printed["comp_offset_margin_hi_mv"] < 0 < printed["comp_offset_margin_hi_nominal_mv"]
+    assert printed["comp_offset_margin_hi_nominal_mv"] - printed["comp_offset_margin_hi_mv"] == pytest.approx(
+        (0.417694 - 0.4012) * 1e3, abs=1e-3)
+    assert printed["comp_offset_locked"] == printed["comp_offset_references"] == 9
+    assert 0 < printed["comp_offset_stepped"] < 9
+    assert printed["comp_offset_steps_max"] == 1
+    assert printed["comp_offset_lock_cycles_max"] <= 800
