@@ -11,7 +11,7 @@ differential control leg, the explicit band 0 load, stacked starving devices and
 bench) against the specification alone, and C10 to C19 from a second such reading of the plan as
 built for the corners. V1 to V12 come from a reading of the plan changed for the release (the
 logic in the transistor loop, the flow and noise benches, the model's reference start), L1 to
-L6 from a reading of the logic's retry of a failed search, and B1 to B5 from a reading of the nbias filter, all against the specification alone. G1 to G13 come from a review of the release candidate, which read the netlists, decks, logic and model and ran the pump over seeds, a fresh draw of the mismatch seeds and loops at crossings. G1 to G4, G6 and G10 are fixed below, and the others stay on the pending list. M1 to M9 come from a reading of the plan changed for mismatch and the kit's gate against the specification alone, and D1 to D8 from a reading of the plan changed for the duty cycle and the line's range, also against the specification alone. Each line names the bench or run that covers the case now, or the
+L6 from a reading of the logic's retry of a failed search, and B1 to B5 from a reading of the nbias filter, all against the specification alone. G1 to G13 come from a review of the release candidate, which read the netlists, decks, logic and model and ran the pump over seeds, a fresh draw of the mismatch seeds and loops at crossings. G1 to G4, G6, G10 and G11 are fixed below, G9 is measured and stated as its fix asked, and the others stay on the pending list. M1 to M9 come from a reading of the plan changed for mismatch and the kit's gate against the specification alone, and D1 to D8 from a reading of the plan changed for the duty cycle and the line's range, also against the specification alone. Each line names the bench or run that covers the case now, or the
 pending row or key that will. A pending key is an entry of signoff/pending; ``horvek:spec:ROW`` is a specification row that is not met yet.
 
 .. list-table::
@@ -503,7 +503,7 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
      - The range comparators were never judged, no comparator offset was simulated, and the closing tap's 0.04 vdd margin over range_hi rested on a hand estimate. The pump bench measured preset settling against vctrl's own end value, so it could not fail.
      - serious
      - The comparator's input pair is 32 fins and its latch 8 (offset sigma about 5 mV at ss, 9.7 mV before). The divider bench's comp_works counts the comparator errors, read by the project row comparators_decide. The mismatch bench runs both comparators of every seed on the pump's ladder and prints their trip offsets, the closing tap's margin over range_hi's trip and the lock margin under it. The pump bench reads settling against the selected ladder tap itself, and the project row preset_settles holds it under the 6 ns interval (with the first 10k ladder and 8-fin switches put back it reads 6.02 ns at tt and fails). Over 20 seeds range_hi's offset sigma is 4.1 to 4.3 mV, and the closing tap stays at least 21.3 mV above range_hi's trip on every seed, 6.9 sigma or more of that margin's spread (doc/mismatch.md, runs x1 to x4).
-     - ``divider`` bench, row comparators_decide at tt, ss, ff and ss at 0 C; ``mismatch`` bench comparator figures; ``pump`` bench, row preset_settles. The lock margin at the worst reference stays open under ``comparator-lock-margin`` (M6).
+     - ``divider`` bench, row comparators_decide at tt, ss, ff and ss at 0 C; ``mismatch`` bench comparator figures; ``pump`` bench, row preset_settles. The lock margin at the worst reference is covered under M6.
    * - G7
      - SETTLE written while locked gates the lock detector, and restarts without a lock are never counted.
      - serious
@@ -517,8 +517,8 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
    * - G9
      - A range step while locked moves every phase by the opening error, and nothing measures or states it.
      - moderate
-     - Not changed yet.
-     - Pending key ``range-step-excursion``.
+     - The model bench locks at 2.0 GHz, drifts the line by 10 ppm a cycle either way until range_hi or range_lo steps the band, and prints each phase's largest move from its locked position and the cycles back to lock (the later of locked and the error within 1% of T). Phase 8 moves by 39 to 66 ps on a range_hi step and by 87 to 176 ps on a range_lo step, and lock comes back after 195 cycles at tt, ss and ff (Loop model, section "Range step while locked", model runs on commit dab7ff3). The datasheet states them beside track_enable. A step that keeps the delay is not built.
+     - ``model`` bench figures range_step_excursion_ps and range_step_relock_cycles at tt, ss and ff; tests/test_measure.py and tests/test_model.py on the measurement.
    * - G10
      - The pump's bias is a self-biased cascode loop with no start-up device, and no bench ramped the supply with the pump in it.
      - moderate
@@ -527,8 +527,8 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
    * - G11
      - The lock-time figure counts the sequencer, so a bandwidth five times lower would read the same.
      - minor
-     - Not changed yet.
-     - Pending key ``lock-time-loop``.
+     - lock_cycles is the later of the logic's locked and the cycle from which the error stays within 1% of T, judged over at least 256 cycles after it, and the bench prints both parts. The logic's count still sets it at every corner (443 cycles, 491 at 1.6 GHz at ff, the error settled by cycle 291 to 338). A fifth of the pump current moves the settled part from 294 to 342 at tt, and the loop sets the figure once the current is about a fourteenth (Loop model, section "Lock time").
+     - ``model`` bench figures lock_cycles, lock_cycles_logic and lock_cycles_settled at 1.6, 2.0 and 2.4 GHz; tests/test_model.py with a weaker pump on the committed tt fit.
    * - G12
      - The tuning plot reads the idle line's first edge, the loop deck drives its control inputs from zero-impedance sources, range_lo and range_hi are constrained on the wrong clock edge, and some notes are stale.
      - minor
@@ -567,8 +567,8 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
    * - M6
      - The search can lock a band at 0.58 vdd plus the sense offset over the delay gain, which leaves a few mV to range_hi's trip once the comparator offset is counted, and the model has no comparator offset.
      - moderate
-     - Not changed yet. With the 32-fin comparator the lock margin after the offsets is 7.8 to 11.5 mV at the seeds' set points, 2.6 to 3.3 sigma of its spread (doc/mismatch.md, runs x1 to x4).
-     - Pending key ``comparator-lock-margin``.
+     - The model takes trip offsets for both comparators. With range_hi's trip 4 sigma low and range_lo's 4 sigma high (mismatch runs x1 to x3) over nine references that the search keeps in the 2.0 GHz band, the fastest reference's lock point lies 5.5 to 14.0 mV above range_hi's trip. At the two or three fastest references the logic then steps the band down once and locks in the neighbour at 615 cycles, and every other reference locks in its own band at 443 (Loop model, section "Comparator offsets", model runs on commit dab7ff3). Without offsets the margin at the band's fastest reference is 7.7, 2.2 and 10.4 mV at tt, ss and ff.
+     - ``model`` bench, project row lock_time_comparator_offsets at tt, ss and ff.
    * - M7
      - CI was near its CPU budget before the new benches, and 40-gate stacks would have added about 300 devices.
      - serious

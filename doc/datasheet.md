@@ -77,6 +77,17 @@ Six 32-bit registers sit on the APB port. doc/registers.md gives every field, it
 | 0x10 | SAMPLES | 7:0 s2, range_hi, range_lo, late, early, s8, s5, s3 as last retimed |
 | 0x14 | ID | 0x4856_4B01 |
 
+### Range steps while locked
+
+With track_enable set (CTRL bit 3, on at reset) the loop follows temperature while locked. When vctrl reaches range_hi or range_lo, the logic steps the band by one, clears locked, presets vctrl to the closing tap in the new band and closes the loop again. The line is short of the period at the closing tap, so every phase jumps early and then settles back. Phase k moves by k/8 of phase 8's move. With track_enable at 0 the band is held and a range flag counts as a sample out of lock.
+
+| Step at 2.0 GHz | tt | ss | ff |
+|---|---|---|---|
+| range_hi, line slower: drift of the line at the step, largest move of phase 8, cycles back to lock | +13.6%, -65.5 ps, 195 | +6.0%, -39.4 ps, 195 | +9.2%, -53.8 ps, 195 |
+| range_lo, line faster: the same | -21.1%, -133.8 ps, 195 | -16.1%, -87.1 ps, 195 | -28.1%, -175.5 ps, 195 |
+
+These are model figures. From lock, the line's delay drifts by 10 ppm a reference cycle until the band steps, and the time back to lock is the later of locked and the error staying within 1% of the period (`signoff sim signoff/horvek.toml model --corner tt --at temp=25`, and likewise at ss with temp=105 and at ff with temp=0, on commit dab7ff3). "Loop model", section "Range step while locked", gives the method. The receivers must stop using the phases while locked is clear.
+
 ## Operation
 
 After reset the logic holds vctrl at 0.5 vdd for 8 logic cycles. It then searches the band by successive approximation with vctrl preset at the 0.58 vdd search tap, keeping the slowest band whose line still reads short, and closes the loop from the 0.64 vdd tap with the detector armed. Once the settle count has passed, locked is set after 8 samples in a row read in lock (window pair in lock, s2 s3 s5 = 0 0 1, no range flag). While locked, a range flag steps the band by one and closes the loop again. A reference faster than band 0 or slower than band 15 sets search_fail. With auto_relock (on at reset) a loss of lock restarts the sequence, so the loop comes up and follows temperature with no software. Before lock the phases still rise with their taps while the line is shorter than twice the period, but their high time follows the line instead of half the period, and from about 1.9 periods on phases 5 to 8 stop toggling, so the receivers must use the phases only while locked is set.
@@ -89,7 +100,7 @@ Note that the register port runs on clk_logic, which the macro divides from the 
 
 Every transistor figure is from the schematic: the kit's FinFET models with junction areas on every device, plain resistors and capacitors scaled by the corner, and 0.15 fF on every local net. Nothing is drawn, so no figure comes from an extracted layout. Model figures come from the C++ model fitted at that corner to the block benches of the same run, and the logic figures from the Verilated logic around the model. The corners are tt (0.7 V, 25 C), ss (0.665 V, 105 C) and ff (0.735 V, 0 C).
 
-Every figure in the table comes from the CI run of `make test` on a clean clone of commit b818702, whose benches are `signoff sim signoff/horvek.toml BENCH --corner C` run by `signoff run`. The transistor loop in CI drives the macro from the logic's flops as sources. With the RTL itself in the loop (`make loop-logic`, doc/loop_cosim.md) it locks at tt, ss and ff with the logic's own locked, and reads the same static error, power and ripple jitter within 0.5 ps and 0.1 uW (runs on the circuits before the nbias filter).
+Every figure in the table comes from the CI run of `make test` on a clean clone of commit b818702, except the model's lock rows, which come from `signoff sim signoff/horvek.toml model` at each corner on commit dab7ff3 (temp 25, 105 and 0 C at tt, ss and ff). The CI run's benches are `signoff sim signoff/horvek.toml BENCH --corner C` run by `signoff run`. The transistor loop in CI drives the macro from the logic's flops as sources. With the RTL itself in the loop (`make loop-logic`, doc/loop_cosim.md) it locks at tt, ss and ff with the logic's own locked, and reads the same static error, power and ripple jitter within 0.5 ps and 0.1 uW (runs on the circuits before the nbias filter).
 
 | Figure | Specification | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -124,7 +135,9 @@ Every figure in the table comes from the CI run of `make test` on a clean clone 
 | Closing tap over range_hi's trip, worst seed |  | 22.4 mV | 21.3 mV | 22.9 mV | schematic, mismatch |
 | Lock window after the sense offset, early and late (project rows) | at least 20 ps each | 30.3, 44.7 ps | 41.3, 61.6 ps | 23.4, 34.7 ps | schematic, sense |
 | **Model** |  |  |  |  |  |
-| Lock from reset at 2.0, 1.6, 2.4 GHz, 90 degree error, search included | at most 800 cycles | 443, 443, 443 | 443, 443, 443 | 443, 491, 443 | model, model |
+| Lock from reset at 2.0, 1.6, 2.4 GHz, 90 degree error, search included: the later of locked and the error within 1% of T | at most 800 cycles | 443, 443, 443 | 443, 443, 443 | 443, 491, 443 | model, model |
+| The error alone within 1% of T from reset, at 2.0, 1.6, 2.4 GHz |  | 296, 292, 296 | 301, 295, 298 | 291, 338, 294 | model, model |
+| Lock from reset with range_hi's trip 4 sigma low and range_lo's 4 sigma high, worst of 9 references across the 2.0 GHz band (project row) | at most 800 cycles | 615 (1 band step) | 615 (1 band step) | 615 (1 band step) | model, model |
 | Loop bandwidth at 2.0 GHz | 20 to 150 MHz | 79.2 MHz | 42.5 MHz | 126.0 MHz | model, model |
 | Loop bandwidth over 1.6 to 2.4 GHz | 20 to 150 MHz | 65.4 to 79.2 MHz | 37.5 to 44.7 MHz | 106.6 to 128.2 MHz | model, model |
 | Model against transistors, 25 ps step inside the loop | at most 20% | 14.11% | 6.53% | 16.44% | model and schematic, agreement |

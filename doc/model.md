@@ -74,7 +74,7 @@ The sense flops sample on every buf0s edge, at t_n. A TSPC sense flop reads a ri
 
 For a steady line this gives the decode of the architecture: s2 = 1 for D between 2 T and 4 T, s3 = 1 for 4 T / 3 to 8 T / 3, s5 = 1 for 0.8 T to 1.6 T, and s8 = 1 for T / 2 to T (and again for 1.5 T to 2 T). Every boundary moves by the offset (s8 still reads 1, short, for a line up to s longer than T). The window pair reads in lock for a tap 8 edge between s - w_early and s + w_late of buf0s. With the figures of model/params_tt.txt behind the results below (s = 5.3 ps, w_early = 41.0 ps, w_late = 37.9 ps, from the model bench's characterisation of the schematic at tt) that is -35.7 to +43.2 ps.
 
-The range comparators compare vctrl with comp_lo and comp_hi. They decide on the falling edge of clk_logic and hold the decision for the next rising edge.
+The range comparators compare vctrl with comp_lo and comp_hi. They decide on the falling edge of clk_logic and hold the decision for the next rising edge. The optional keys comp_lo_offset and comp_hi_offset (0 when left out) add an offset to each trip point, as a mismatch draw would, and the harness options `--range-lo-offset V` and `--range-hi-offset V` set them for one run. The trip of range_lo must stay below that of range_hi.
 
 ## Clocking and the logic
 
@@ -111,8 +111,9 @@ build/model/horvek_harness is built by `make -C model` (or `make build`), which 
 | `--query-vctrl BAND DELAY_S` | prints the vctrl at which the band's delay equals DELAY_S, and fails if the table does not reach it |
 | `--suite` | the rtl bench cases below |
 | `--bringup [--force BAND] [--polls N]` | the C bring-up routine of sw/ against the model and the logic, called four clk_logic cycles after rst_n rises; prints result, band, locked, search_fail, polls and cycles (see "Bring-up routine") |
+| `--range-step PPM` | from reset as above for 1500 cycles, then every delay read from the tables is scaled by 1 + PPM 10^-6 n on the n-th cycle after, until the band steps, and `--cycles` more (2000 if not given) with the drift going on; prints band_locked, step_cycle (the first cycle in the new band), drift_at_step, range_step_seen and lost_lock, then the summary of `--from-reset` without lock_cycle. It fails if the loop is not locked when the drift starts or the line drifts by half its delay without a step |
 
-With `--from-reset` or `--bringup`, `--reference-start R0` turns the reference option on with the reference at R0 times 0.5 vdd at edge 0, and `--reference-tau S` sets tau_ref (0.3 us if it is not given). With `--bringup`, `--step-ghz F --step-cycle N` moves the reference to F GHz from reference cycle N on.
+`--pump-scale F` multiplies the pump's charge (1 by default, -1 for a reversed pump). With `--from-reset` or `--bringup`, `--reference-start R0` turns the reference option on with the reference at R0 times 0.5 vdd at edge 0, and `--reference-tau S` sets tau_ref (0.3 us if it is not given). With `--bringup`, `--step-ghz F --step-cycle N` moves the reference to F GHz from reference cycle N on.
 
 The trace has one row a reference cycle: the controls in force, vctrl, D_n, e_n, the sense bits of edge n, the comparators on that cycle, and locked, search_done and search_fail. search_done is STATUS bit 1 as last read over the register port, which the harness polls whenever no other transfer is queued.
 
@@ -189,7 +190,51 @@ The tables at 0 C and 105 C only serve the rtl bench's temperature ramps, so the
 
 Adjacent bands are 14 to 27 ps apart at the search tap, so an error of 5 ps in the corner's table could move the band the search keeps. Two cheaper ramps were also tried on band 10 at tt against the ramp as it stands (maximum step 4.7 ps, eight samples). A 9.7 ps maximum step moved the table by 1.7 to 2.5 ps for 37% less CPU time, and six samples instead of eight moved it by up to 2.6 ps, so both were left out. On the two-device stacks, band 6 at tt was tried again against the same ramp. Seven samples moved its table by up to 4.2 ps at the ends of the grid, so the ramp keeps eight. A 5.9 ps step moved it by at most 0.29 ps for 15% less CPU time, and 6.9 ps by up to 0.76 ps for 26% less. In the agreement bench at tt the 5.9 ps step made the line at the search tap 0.35 ps longer, the run's period moved with it, and step_error_pct rose from 16.9% to 17.7%, so the step stays at 4.7 ps.
 
-The model bench then runs the harness: from reset with a 90 degree error at 1.6, 2.0 and 2.4 GHz for the lock time (horvek.measure.lock_cycles on the trace), and at 1.6, 1.8, 2.0, 2.2 and 2.4 GHz from a line 4 ps short in the band the search keeps there for the bandwidth. The bandwidth is the -3 dB frequency of the closed-loop transfer that horvek.measure forms from the error's step response by FFT, not the g formula. model/params_tt.txt is the tt file that the rtl bench uses. The model bench wrote it at tt while it still ran the other temperatures, and `fit` at tt makes it again.
+The model bench then runs the harness: from reset with a 90 degree error at 1.6, 2.0 and 2.4 GHz for the lock time (horvek.measure.loop_lock on the trace, see "Lock time, range steps and comparator offsets" below), and at 1.6, 1.8, 2.0, 2.2 and 2.4 GHz from a line 4 ps short in the band the search keeps there for the bandwidth. The bandwidth is the -3 dB frequency of the closed-loop transfer that horvek.measure forms from the error's step response by FFT, not the g formula. model/params_tt.txt is the tt file that the rtl bench uses. The model bench wrote it at tt while it still ran the other temperatures, and `fit` at tt makes it again.
+
+## Lock time, range steps and comparator offsets
+
+The figures in this section come from the model bench at each corner (`signoff sim signoff/horvek.toml model --corner tt --at temp=25`, `--corner ss --at temp=105` and `--corner ff --at temp=0`, on commit dab7ff3), so they are model runs on tables fitted to the schematic in the same run. Those runs took 417, 456 and 492 CPU s in all, of which the runs below take under 2 s.
+
+### Lock time
+
+lock_cycles is the later of two cycles, both counted from the start of reset: the first from which the logic's locked stays set (lock_cycles_logic), and the first from which the phase error stays within 1% of T to the end of the run (lock_cycles_settled). The run lasts 1500 cycles, and at least 256 of them must follow the later of the two. A run that ends sooner gets no lock figure, so its row reads as not met. The bench prints all three at 2.0 GHz, and with _1600 and _2400 in their names at 1.6 and 2.4 GHz.
+
+| Corner | lock_cycles at 2.0, 1.6, 2.4 GHz | lock_cycles_logic | lock_cycles_settled |
+|---|---|---|---|
+| tt | 443, 443, 443 | 443, 443, 443 | 296, 292, 296 |
+| ss | 443, 443, 443 | 443, 443, 443 | 301, 295, 298 |
+| ff | 443, 491, 443 | 443, 491, 443 | 291, 338, 294 |
+
+The logic's counts set the figure everywhere. The logic releases the preset at cycle 284, and the error is inside 1% of T about 10 cycles later, while the settle count and the 8 in-lock samples hold locked back to cycle 443. So the loop could be a good deal slower before lock_cycles moved. On the committed tt fit at 2.0 GHz (`--pump-scale`, tests/test_model.py) a fifth of the pump current makes the error take 58 cycles after the release instead of 10, and lock_cycles_settled goes from 294 to 342 while lock_cycles stays at 443. The loop's own settling passes the logic's count at about a fourteenth of the current (453 cycles at 0.07). At a twentieth, vctrl is still above range_hi when the settle count ends, the band steps down once, and the logic reads locked at 615 with the error settled only at 749, so lock_cycles reads 749.
+
+### Range step while locked
+
+With track_enable set, a range flag steps the band while the loop is locked. The logic clears locked and presets vctrl to the closing tap in the new band, which makes the line short of T, and then closes the loop again as it does after the search. Every phase jumps and settles again.
+
+The bench locks the model at 2.0 GHz from reset and then lets the line drift with `--range-step`. Every delay is scaled by 1 + r n on the n-th cycle of the drift, with r = +10 ppm (the line slowing, so vctrl climbs to range_hi and the band steps down) or -10 ppm (the line quickening, down to range_lo and a band up). After the step the drift goes on for 1000 cycles. The bench fits the corner's own temperature only and has no delay coefficient of its own, so the rate is an assumption. It is 2% of the line a microsecond at 2.0 GHz, far faster than a die heats, yet slow beside the loop, so the figures hardly depend on it. On the fit of the tt run below, 2 and 50 ppm a cycle move its excursions by under 1 ps. While the line drifts, the error stays within about 1 ps of its value at lock, as the pump's mismatch changes along the window. For scale, the committed tt fit (an older line) has band 9 at 0.58 vdd 4% slower at 0 C and 8% faster at 105 C than at 25 C, and lower in the window the line moves more with temperature.
+
+Phase k leaves k D_n / 8 after reference edge n, so its excursion is the largest value of k (D_n - D_lock) / 8 after the step, with D_lock the mean delay over the 8 cycles before locked fell (horvek.measure.range_step). Phase 8 moves the most and phase k moves by k / 8 of that. The relock time is counted from the first cycle in the new band, as lock_cycles is counted from reset.
+
+| Corner | Band at 2.0 GHz | range_hi step: drift, band, phase 8 excursion, relock | range_lo step: drift, band, phase 8 excursion, relock |
+|---|---|---|---|
+| tt | 7 | +13.6%, 6, -65.5 ps, 195 cycles | -21.1%, 8, -133.8 ps, 195 cycles |
+| ss | 6 | +6.0%, 5, -39.4 ps, 195 cycles | -16.1%, 7, -87.1 ps, 195 cycles |
+| ff | 10 | +9.2%, 9, -53.8 ps, 195 cycles | -28.1%, 11, -175.5 ps, 195 cycles |
+
+The bench prints these as range_step_hi_* and range_step_lo_*, the larger of the two as range_step_excursion_ps and range_step_relock_cycles, and every phase's move for the larger one (at ff: -21.9, -43.9, -65.8, -87.8, -109.7, -131.6, -153.6 and -175.5 ps for phases 1 to 8). The step to a slower band is the larger one, because the line has drifted faster by the time range_lo trips, and the closing tap of the next band is faster still. At ff it moves phase 8 by 35% of the period. The relock takes 195 cycles at every corner. That is the logic's CLOSE, ARM, settle count and 8 samples, and the error itself is back within 1% of T after 43 to 58 cycles. The phases are not usable from the step until locked is set again.
+
+### Comparator offsets
+
+range_hi's trip sits 0.02 vdd above the search tap. The search keeps a band whose line reads short at the search tap, and a line reads short up to the sense offset past T, so the lock point of the band's fastest reference lies above the search tap by up to the sense offset over the delay gain, a few mV under range_hi. The bench therefore runs from reset with range_hi's trip 4 sigma low and range_lo's 4 sigma high, at the tap plus the mean offset less or plus 4 sigma of the mismatch bench's runs x1 to x3 ("Mismatch bench", section "Whole macro mismatched, pump with matched cascode gates"). The references cover the band that the search keeps at 2.0 GHz. Its fastest and slowest references are found by bisection on the search's own decision (to about 0.01 ps), and 9 references are spread evenly between them. The lock margin is each trip less the lock vctrl without offsets, at the fastest reference for range_hi and the slowest for range_lo.
+
+| Corner | Trips, range_lo and range_hi | Band, references | range_hi margin at the fastest reference, without and with the offset | range_lo margin at the slowest | References stepped, steps | Lock, worst |
+|---|---|---|---|---|---|---|
+| tt | 0.2940, 0.4012 V | 7, 448.4 to 504.8 ps | 7.7, -8.7 mV | 70.7 mV | 2 of 9, 1 | 615 cycles |
+| ss | 0.2815, 0.3790 V | 6, 473.5 to 513.8 ps | 2.2, -14.0 mV | 64.2 mV | 3 of 9, 1 | 615 cycles |
+| ff | 0.3067, 0.4227 V | 10, 471.0 to 500.1 ps | 10.4, -5.5 mV | 100.8 mV | 3 of 9, 1 | 615 cycles |
+
+At each corner the fastest two or three references lock above range_hi's shifted trip. The logic then steps the band down once after the settle count, locks in the faster neighbour, whose lock point lies far below the trip, and reads lock_cycles 615. Every other reference locks in its own band at 443. So every case locks within the 800-cycle row, with a single step, and the project row lock_time_comparator_offsets holds the worst at every corner. Note that at ss the margin at the band's fastest reference is 2.2 mV before any offset, so a small offset is enough to step the band there. The range_lo side has 64 mV or more, because the search puts every lock point in the upper part of the window.
 
 ## Agreement with the transistors
 
