@@ -1088,7 +1088,8 @@ def model_figures(params: Path, folder: Path, frequencies=FREQUENCIES) -> dict:
 #
 # The bench fits the corner's own temperature only, so it has no delay coefficient, and the drift is
 # an assumption: 10 ppm of the line's delay a reference cycle, 2% a microsecond at 2.0 GHz. That is
-# far faster than a die heats, and still slow enough that the loop follows it within 0.1 ps.
+# far faster than a die heats and still slow beside the loop (2 and 50 ppm move the excursion at tt
+# by under 1 ps).
 RANGE_DRIFT = 10e-6
 RANGE_STEP_AFTER = 1000
 
@@ -1108,10 +1109,11 @@ def range_step_figures(params: Path, folder: Path, frequency: float = 2.0e9) -> 
             print(f"range step on range_{flag}: no figure, {error}")
             continue
         if step["band_after"] - step["band_before"] != direction or printed["lost_lock"] or \
-                int(printed["step_cycle"]) != step["step"]:
+                not printed["range_step_seen"] or int(printed["step_cycle"]) != step["step"]:
             raise SimulationError(f"range step on range_{flag}: band {step['band_before']} to {step['band_after']} "
-                                  f"at cycle {step['step']}, lost_lock {printed['lost_lock']:g}, where the harness "
-                                  f"stepped at cycle {printed['step_cycle']:g}")
+                                  f"at cycle {step['step']}, range_step_seen {printed['range_step_seen']:g}, "
+                                  f"lost_lock {printed['lost_lock']:g}, where the harness stepped at cycle "
+                                  f"{printed['step_cycle']:g}")
         results[flag] = {**step, "drift": printed["drift_at_step"]}
     return results
 
@@ -1226,11 +1228,18 @@ def comparator_offset_figures(blocks: Blocks, params: Path, folder: Path, band: 
             "comp_offset_trip_lo_v": trip_lo,
             "comp_offset_trip_hi_v": trip_hi,
             "comp_offset_fastest_ps": fastest * 1e12,
-            "comp_offset_slowest_ps": slowest * 1e12,
-            "comp_offset_margin_hi_nominal_mv": (blocks.thresholds["comp_hi"] - runs[0][0].vctrl) * 1e3,
-            "comp_offset_margin_hi_mv": (trip_hi - runs[0][0].vctrl) * 1e3,
-            "comp_offset_margin_lo_mv": (runs[-1][0].vctrl - trip_lo) * 1e3,
-            "comp_offset_references": len(runs),
+            "comp_offset_slowest_ps": slowest * 1e12})
+
+    # margins from the lock points without offsets, which must stay in the band
+    fast_run, slow_run = runs[0][0], runs[-1][0]
+    if all(run.lock is not None and run.steps == 0 and run.band == band for run in (fast_run, slow_run)):
+        report({"comp_offset_margin_hi_nominal_mv": (blocks.thresholds["comp_hi"] - fast_run.vctrl) * 1e3,
+                "comp_offset_margin_hi_mv": (trip_hi - fast_run.vctrl) * 1e3,
+                "comp_offset_margin_lo_mv": (slow_run.vctrl - trip_lo) * 1e3})
+    else:
+        print(f"comparator offsets: without offsets the band's end references do not both lock in band {band}, "
+              f"so no margin is read")
+    report({"comp_offset_references": len(runs),
             "comp_offset_locked": len(locked),
             "comp_offset_stepped": sum(shifted.steps > 0 for _, shifted in runs),
             "comp_offset_steps_max": max(shifted.steps for _, shifted in runs)})
