@@ -194,7 +194,7 @@ The model bench then runs the harness: from reset with a 90 degree error at 1.6,
 
 ## Lock time, range steps and comparator offsets
 
-The figures in this section come from the model bench at each corner (`signoff sim signoff/horvek.toml model --corner tt --at temp=25`, `--corner ss --at temp=105` and `--corner ff --at temp=0`, on commit dab7ff3), so they are model runs on tables fitted to the schematic in the same run. Those runs took 417, 456 and 492 CPU s in all, of which the runs below take under 2 s.
+The figures in this section come from the model bench at each corner (`signoff sim signoff/horvek.toml model --corner tt --at temp=25`, `--corner ss --at temp=105` and `--corner ff --at temp=0`, on commit dab7ff3), so they are model runs on tables fitted to the schematic in the same run. Those runs took 417, 456 and 492 CPU s in all, of which the runs below take under 2 s. The tt run made again on commit 9dd4354, whose bench only adds two checks, printed the same figures.
 
 ### Lock time
 
