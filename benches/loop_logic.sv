@@ -35,8 +35,8 @@ module horvek_loop_logic #(
 
   assign rst_n = (count >= 4'd2);
 
-  // The synchroniser inside horvek_ctrl releases on the fourth rise. CTRL must land before the
-  // twelfth rise, where the search starts and takes force_band.
+  // The synchroniser inside horvek_ctrl releases on the fourth rise. SETTLE goes first, then CTRL,
+  // which must land before the twelfth rise, where the search starts and takes force_band.
   always_comb begin
     psel    = 1'b0;
     penable = 1'b0;
@@ -47,14 +47,14 @@ module horvek_loop_logic #(
       4'd6, 4'd7: begin
         psel    = 1'b1;
         penable = (count == 4'd7);
-        paddr   = 8'h00;
-        pwdata  = CTRL_VALUE;
+        paddr   = 8'h0C;
+        pwdata  = 32'(SETTLE);
       end
       4'd8, 4'd9: begin
         psel    = 1'b1;
         penable = (count == 4'd9);
-        paddr   = 8'h0C;
-        pwdata  = 32'(SETTLE);
+        paddr   = 8'h00;
+        pwdata  = CTRL_VALUE;
       end
       default: ;
     endcase

@@ -21,8 +21,28 @@ constexpr long kRampCycles = 20000;
 constexpr double kErrorLimit = 8e-12;
 constexpr double kUnreachableMargin = 10e-12;
 constexpr double kResetHold = 2e-6;
-// the logic's wait before it retries a failed search (768 logic cycles), in reference cycles
-constexpr long kRetryCycles = 4 * 768;
+
+// the logic's counts, in logic cycles, as the register map gives them
+constexpr long kLogic = 4;  // reference cycles a logic cycle
+constexpr long kInit = 8;
+constexpr long kSearchLongest = 60;
+constexpr long kCloseArm = 9;
+constexpr long kWaitLimit = 512;
+constexpr long kRetry = 768;
+constexpr long kSteps = 4;
+constexpr long kRestarts = 4;
+constexpr long kHeld = 1024;
+constexpr long kLossSamples = 4;
+constexpr long kSettleReset = 32;
+constexpr long kRetryCycles = kLogic * kRetry;
+
+// one restart without lock and without band steps, and the bound from the start of a sequence to
+// search_fail or relock_fail when lock never comes (range steps and one retry included)
+long restart_cycles(long settle) { return kInit + kSearchLongest + kCloseArm + settle + kWaitLimit; }
+long failure_bound(long settle) {
+    long attempt = kInit + kSearchLongest + (kSteps + 1) * (kCloseArm + settle + kWaitLimit);
+    return (kRestarts + 1) * attempt + kRetry;
+}
 
 struct Outcome {
     bool pass;
@@ -85,9 +105,18 @@ public:
                 ever_locked = true;
                 if (lock_cycle < 0) lock_cycle = bench.loop.cycle;
             } else {
+                if (lock_cycle >= 0) ++lock_losses;
                 lock_cycle = -1;
             }
+            if (fail_cycle < 0 && (bench.search_fail || (bench.status() & kRelockFail))) fail_cycle = bench.loop.cycle;
+            const Controls& in = bench.loop.controls;
+            mid_rail = (in.preset && in.level == 1 && fail_cycle < 0) ? mid_rail + 1 : 0;
+            longest_mid_rail = std::max(longest_mid_rail, mid_rail);
             if (bench.loop.controls.arm && closed_band < 0) closed_band = bench.loop.controls.band;
+            if (bench.loop.controls.arm && !armed) ++closes;
+            if (!bench.loop.controls.preset && preset) release_cycle = bench.loop.cycle;
+            armed = bench.loop.controls.arm;
+            preset = bench.loop.controls.preset;
             if (bench.loop.controls.band != last_band) ++band_changes;
             last_band = bench.loop.controls.band;
             if (stop && stop()) return;
@@ -128,7 +157,22 @@ public:
     int closed_band = -1;
     int last_band = -1;
     int band_changes = 0;
+    int lock_losses = 0;
+    long fail_cycle = -1;
+    long mid_rail = 0;
+    long longest_mid_rail = 0;  // reference cycles held at mid-rail in a row, before a failure
+    int closes = 0;             // times the detector was armed
+    long release_cycle = -1;    // last release of the preset
+    bool armed = false;
+    bool preset = true;
 };
+
+// in lock as the logic decoded the bits of its last edge
+bool in_lock(const Bench& bench) {
+    const Sense& bits = bench.sampled;
+    return !bits.s2 && !bits.s3 && bits.s5 && !bits.early && !bits.late && !bench.sampled_range_lo &&
+           !bench.sampled_range_hi;
+}
 
 // Lock from reset
 
@@ -233,22 +277,37 @@ int run_suite(const Params& params) {
                              run.bench.loop.line_delay / run.bench.loop.period)});
     }
 
-    // 4. dead and reversed pump never read locked (R6). T sits halfway between two fast edges,
-    //    so a line left at the fast edge is well outside the lock window.
+    // 4. dead and reversed pump, and a forced band that can't reach T, never read locked (R6). Each
+    //    runs past the retry of a failed search and must end in search_fail by its own path: the
+    //    pumps by the range steps before lock, the forced band by its own check before the loop
+    //    closes. T sits halfway between two fast edges, so a line left at the fast edge is well
+    //    outside the lock window.
     {
         // Bands overlap widely, so the first band whose window holds 500 ps can be far faster than
         // the one the search keeps, and T would land outside 1.6 to 2.4 GHz.
         int band = std::clamp(search_band_for(fitted, 500e-12), 2, kBands - 2);
         double period = 0.5 * (fitted.delay(band, params.ladder[3]) + fitted.delay(band + 1, params.ladder[3]));
+        long bound = kLogic * failure_bound(kSettleReset);
+        auto ended = [&](const Run& run, bool steps) {
+            uint32_t seen = run.bench.status_seen();
+            bool stepped = seen & kRangeStepSeen;
+            bool pass = !run.ever_locked && !(seen & kLocked) && run.bench.search_fail && !(seen & kRelockFail) &&
+                        !(seen & kLostLock) && stepped == steps && run.longest_mid_rail >= kRetryCycles &&
+                        run.fail_cycle <= bound && run.bench.loop.controls.preset && run.bench.loop.controls.level == 1;
+            return std::pair{pass, format("search_fail %d at cycle %ld (bound %ld) after %ld cycles at mid-rail, "
+                                          "relock_fail %d, lost_lock %d, range_step_seen %d, ever locked %d, vctrl %.3f V",
+                                          run.bench.search_fail, run.fail_cycle, bound, run.longest_mid_rail,
+                                          (seen & kRelockFail) != 0, (seen & kLostLock) != 0, stepped,
+                                          run.ever_locked, run.bench.loop.vctrl)};
+        };
         for (auto [name, gain] : {Named{"dead", 0.0}, Named{"reversed", -1.0}}) {
             Run run(params, 1.0 / period);
             run.bench.loop.pump_gain = gain;
             run.reset_start();
-            run.advance(3 * kLockCycles);
-            bool pass = !run.ever_locked && !(run.bench.status_seen() & kLocked);
-            record(format("pump_%s", name),
-                   {pass, format("T %.1f ps, ever locked %d, vctrl %.3f V, error %.1f ps", period * 1e12,
-                                 run.ever_locked, run.bench.loop.vctrl, run.bench.loop.error * 1e12)});
+            run.advance(bound + kLockCycles);
+            auto [pass, detail] = ended(run, true);
+            record(format("pump_%s", name), {pass, format("T %.1f ps, closed on band %d, %s", period * 1e12,
+                                                          run.closed_band, detail.c_str())});
         }
 
         // a forced band too fast to reach T even at the slow edge
@@ -258,12 +317,13 @@ int run_suite(const Params& params) {
         Run run(params, 1.0 / period);
         run.reset_start();
         run.force(std::max(fast_band, 0));
-        run.advance(3 * kLockCycles);
-        bool pass = fast_band >= 0 && !run.ever_locked && !(run.bench.status_seen() & kLocked);
+        run.advance(bound + kLockCycles);
+        auto [pass, detail] = ended(run, false);
+        pass = pass && fast_band >= 0 && run.closed_band < 0 && !(run.bench.status_seen() & kSearchDone);
         record("forced_band_unreachable",
-               {pass, format("band %d, %.1f ps at the slow edge, at T %.1f ps, ever locked %d, search_fail %d",
+               {pass, format("band %d, %.1f ps at the slow edge, at T %.1f ps, closed on band %d, search_done %d, %s",
                              fast_band, fitted.delay(std::max(fast_band, 0), params.comp_lo) * 1e12, period * 1e12,
-                             run.ever_locked, run.bench.search_fail)});
+                             run.closed_band, (run.bench.status_seen() & kSearchDone) != 0, detail.c_str())});
     }
 
     // 5. narrow overlaps with T at a band boundary (R3), and a band just at T on the search tap (S1)
@@ -452,6 +512,132 @@ int run_suite(const Params& params) {
         outcome.pass = outcome.pass && loop.controls.band == expected && run.lock_cycle >= 0 &&
                        run.lock_cycle <= bound;
         record(format("reference_settle_%.1fghz", ghz), outcome);
+    }
+
+    // 10. a harmonic reached with the loop closed: locked on band 15 near its mid-window, the reference
+    //     steps up until the line is 2.2 T. The closed-loop checks must see s2 and lose lock, and
+    //     auto_relock must find a band for the new reference.
+    {
+        double window_middle = 0.5 * (params.comp_lo + params.comp_hi);
+        double period = fitted.delay(kBands - 1, window_middle);
+        Run run(params, 1.0 / period);
+        run.reset_start();
+        run.advance(kLockCycles);
+        bool locked_before = run.bench.locked;
+        int band_before = run.bench.loop.controls.band;
+        double ratio = 2.2;
+        run.bench.clear_status_seen();
+        run.bench.loop.period = run.bench.loop.line_delay / ratio;
+        run.advance(4 * kLockCycles);
+        uint32_t seen = run.bench.status_seen();
+        Outcome outcome = run.locked_well(format("band %d at T %.1f ps (locked %d), line %.1f T after the step to "
+                                                 "%.1f ps, harmonic_seen %d, lost_lock %d, relock_fail %d, ",
+                                                 band_before, period * 1e12, locked_before, ratio,
+                                                 run.bench.loop.period * 1e12, (seen & kHarmonicSeen) != 0,
+                                                 (seen & kLostLock) != 0, (seen & kRelockFail) != 0));
+        outcome.pass = outcome.pass && locked_before && band_before == kBands - 1 && (seen & kHarmonicSeen) &&
+                       (seen & kLostLock) && !(seen & kRelockFail);
+        record("harmonic_while_locked", outcome);
+    }
+
+    // 11. SETTLE raised while locked, then a reference step inside what would be the new settle
+    //     count. The running count is the copy taken at the last release, so locked must fall within
+    //     4 samples out of lock, by a loss of lock (tracking off) or a band step (tracking on), and the
+    //     next lock must wait the new count from its release.
+    for (bool tracking : {false, true}) {
+        constexpr long kSettleRaised = 4096;
+        Run run(params, 2.0e9);
+        run.reset_start();
+        run.advance(kLockCycles);
+        run.bench.write(kCtrl, kAutoRelock | (tracking ? kTrackEnable : 0));
+        run.bench.write(kSettle, kSettleRaised);
+        run.advance(kLogic * 100);
+        bool locked_before = run.bench.locked;
+        run.bench.clear_status_seen();
+        run.bench.loop.period = 1.0 / 2.2e9;
+        long step_cycle = run.bench.loop.cycle;
+
+        long bad = 0;
+        long bad_at_fall = -1;
+        long fall_cycle = -1;
+        run.advance(kLogic * (kSettleRaised + kWaitLimit) + 2 * kLockCycles, [&] {
+            if (fall_cycle < 0 && Bench::logic_edge(run.bench.loop.cycle)) {
+                bad = in_lock(run.bench) ? 0 : bad + 1;
+                if (!run.bench.locked) {
+                    fall_cycle = run.bench.loop.cycle;
+                    bad_at_fall = bad;
+                }
+            }
+            return false;
+        });
+        uint32_t seen = run.bench.status_seen();
+        bool lost = seen & kLostLock;
+        bool stepped = seen & kRangeStepSeen;
+        long relock_wait = run.lock_cycle >= 0 ? run.lock_cycle - run.release_cycle : -1;
+        Outcome outcome = run.locked_well(
+            format("locked %d before the step, locked fell %ld cycles after it with %ld samples out of lock in a row, "
+                   "lost_lock %d, range_step_seen %d, next lock %ld cycles after its release, ", locked_before,
+                   fall_cycle - step_cycle, bad_at_fall, lost, stepped, relock_wait));
+        outcome.pass = outcome.pass && locked_before && fall_cycle >= 0 && bad_at_fall >= 1 &&
+                       bad_at_fall <= kLossSamples && (tracking ? stepped : lost) &&
+                       relock_wait >= kLogic * kSettleRaised;
+        record(format("settle_raised_while_locked_%s", tracking ? "tracked" : "relock"), outcome);
+    }
+
+    // 12. early stuck at 1: the search passes and lock never comes. The fourth restart without lock
+    //     must stop in FAIL with relock_fail, within four restarts of the settle count in use, and
+    //     stay there. With a long settle count the bound grows with it.
+    for (long settle : {kSettleReset, 4096L}) {
+        Run run(params, 2.0e9);
+        run.bench.sense_fault = [](Sense& bits) { bits.early = true; };
+        run.reset_start();
+        if (settle != kSettleReset) {
+            run.advance(12);
+            run.bench.write(kSettle, static_cast<uint32_t>(settle));
+            run.bench.write(kCtrl, kSoftReset | kAutoRelock | kTrackEnable);
+        }
+        long start = run.bench.loop.cycle;
+        long bound = kLogic * (kRestarts * restart_cycles(settle) + 16);
+        run.advance(2 * bound);
+        uint32_t seen = run.bench.status_seen();
+        const Controls& in = run.bench.loop.controls;
+        bool relock_fail = run.bench.status() & kRelockFail;
+        Outcome outcome{relock_fail && run.fail_cycle >= 0 && run.fail_cycle - start <= bound && run.closes == kRestarts &&
+                            !run.ever_locked && !run.bench.search_fail && (seen & kSearchDone) && (seen & kLostLock) &&
+                            in.preset && in.level == 1 && !in.arm,
+                        format("SETTLE %ld, relock_fail %d at %ld cycles from the start (bound %ld), %d closes, "
+                               "search_done %d, lost_lock %d, search_fail %d, ever locked %d, preset %d level %d at "
+                               "the end", settle, relock_fail, run.fail_cycle < 0 ? -1 : run.fail_cycle - start, bound,
+                               run.closes,
+                               (seen & kSearchDone) != 0, (seen & kLostLock) != 0, run.bench.search_fail,
+                               run.ever_locked, in.preset, in.level)};
+        record(format("early_stuck_settle%ld", settle), outcome);
+    }
+
+    // 13. early intermittent: good for a while, then stuck. Locks that hold under 1024 logic cycles
+    //     leave the restart count alone, so the fourth restart still ends in relock_fail; locks that
+    //     hold longer clear it, and the loop keeps relocking.
+    for (auto [name, good] : {Named{"short", 2000}, Named{"long", 6000}}) {
+        constexpr long kBadCycles = 1000;
+        constexpr long kPeriods = 10;
+        long pattern = static_cast<long>(good) + kBadCycles;
+        Run run(params, 2.0e9);
+        run.bench.sense_fault = [&run, good, pattern](Sense& bits) {
+            if (run.bench.loop.cycle % pattern >= good) bits.early = true;
+        };
+        run.reset_start();
+        run.advance(kPeriods * pattern);
+        uint32_t seen = run.bench.status_seen();
+        bool relock_fail = seen & kRelockFail;
+        bool held = static_cast<long>(good) > kLogic * (kHeld + 150);
+        Outcome outcome{run.ever_locked && !run.bench.search_fail &&
+                            (held ? !relock_fail && run.lock_losses >= kRestarts + 1
+                                  : relock_fail && run.lock_losses >= 1 && run.lock_losses < kRestarts + 1),
+                        format("good for %.0f and stuck for %ld of every %ld cycles, %d losses of lock, relock_fail %d "
+                               "at cycle %ld, search_fail %d",
+                               good, kBadCycles, pattern, run.lock_losses, relock_fail, run.fail_cycle,
+                               run.bench.search_fail)};
+        record(format("early_intermittent_%s", name), outcome);
     }
 
     int failures = 0;

@@ -23,7 +23,7 @@ const char* kUsage =
     "usage: horvek_harness --params FILE [--freq-ghz F] [--cycles N] [--trace OUT.csv] [--temp C]\n"
     "                      [--reference-start FRACTION [--reference-tau S]] MODE\n"
     "  MODE: --from-reset | --open BAND VCTRL | --query-vctrl BAND DELAY_S | --suite\n"
-    "        | --bringup [--force BAND] [--polls N] [--step-ghz F --step-cycle N]\n";
+    "        | --bringup [--force BAND] [--polls N] [--settle N] [--stuck-early] [--step-ghz F --step-cycle N]\n";
 
 [[noreturn]] void usage(const std::string& what) {
     std::cerr << "horvek_harness: " << what << "\n" << kUsage;
@@ -68,7 +68,9 @@ int main(int argc, char** argv) {
     std::vector<const char*> operands;
     double reference_start = NAN, reference_tau = NAN;
     int forced = HORVEK_BAND_SEARCH;
-    long poll_limit = HORVEK_POLL_LIMIT;
+    long poll_limit = HORVEK_POLL_FROM_SETTLE;
+    long settle = -1;
+    bool stuck_early = false;
     ReferenceStep step;
     std::vector<std::string> bringup_flags;
 
@@ -111,6 +113,14 @@ int main(int argc, char** argv) {
             value(1);
             poll_limit = whole_number(flag, argv[++i]);
             if (poll_limit < 0) usage("--polls must not be negative");
+            bringup_flags.push_back(flag);
+        } else if (flag == "--settle") {
+            value(1);
+            settle = whole_number(flag, argv[++i]);
+            if (settle < 0 || settle > 0xFFFF) usage("--settle takes 0 to 65535");
+            bringup_flags.push_back(flag);
+        } else if (flag == "--stuck-early") {
+            stuck_early = true;
             bringup_flags.push_back(flag);
         } else if (flag == "--step-ghz") {
             value(1);
@@ -182,13 +192,21 @@ int main(int argc, char** argv) {
             // The reset synchroniser holds the registers for two clk_logic edges after rst_n rises
             // and a write in that time is lost, so the routine starts four clk_logic cycles later.
             bench.run(16);
+            if (stuck_early) bench.sense_fault = [](Sense& bits) { bits.early = true; };
+            if (settle >= 0) {
+                bench.write(kSettle, static_cast<uint32_t>(settle));
+                while (!bench.bus_idle()) bench.cycle();
+            }
             BringupRun run = run_bringup(bench, forced, static_cast<uint32_t>(poll_limit), step);
             std::printf("result = %d\n", run.result);
             std::printf("band = %d\n", bench.loop.controls.band);
             std::printf("locked = %d\n", bench.locked ? 1 : 0);
             std::printf("search_fail = %d\n", bench.search_fail ? 1 : 0);
+            std::printf("relock_fail = %d\n", (bench.status() & kRelockFail) ? 1 : 0);
             std::printf("polls = %u\n", run.polls);
             std::printf("cycles = %ld\n", run.cycles);
+            std::printf("vctrl = %.6f\n", bench.loop.vctrl);
+            std::printf("error_ps = %.4f\n", bench.loop.error * 1e12);
             return 0;
         }
 

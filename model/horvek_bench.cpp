@@ -80,15 +80,18 @@ void Bench::cycle() {
 // One clk_logic rise, half a reference period after this cycle's buf0s edge
 
 void Bench::logic_cycle() {
-    const Sense& sense = loop.sense;
-    logic_->s2 = sense.s2;
-    logic_->s3 = sense.s3;
-    logic_->s5 = sense.s5;
-    logic_->s8 = sense.s8;
-    logic_->early = sense.early;
-    logic_->late = sense.late;
-    logic_->range_lo = comparator_lo_;
-    logic_->range_hi = comparator_hi_;
+    sampled = loop.sense;
+    if (sense_fault) sense_fault(sampled);
+    sampled_range_lo = comparator_lo_;
+    sampled_range_hi = comparator_hi_;
+    logic_->s2 = sampled.s2;
+    logic_->s3 = sampled.s3;
+    logic_->s5 = sampled.s5;
+    logic_->s8 = sampled.s8;
+    logic_->early = sampled.early;
+    logic_->late = sampled.late;
+    logic_->range_lo = sampled_range_lo;
+    logic_->range_hi = sampled_range_hi;
 
     bus_drive();
     logic_->clk_logic = 0;

@@ -4,6 +4,7 @@
 #include <cstdint>
 #include <deque>
 #include <fstream>
+#include <functional>
 #include <memory>
 #include <string>
 
@@ -35,6 +36,7 @@ constexpr uint32_t kSearchFail = 1u << 2;
 constexpr uint32_t kLostLock = 1u << 3;
 constexpr uint32_t kHarmonicSeen = 1u << 4;
 constexpr uint32_t kRangeStepSeen = 1u << 5;
+constexpr uint32_t kRelockFail = 1u << 6;
 
 class Bench {
 public:
@@ -65,6 +67,14 @@ public:
     Loop loop;
     bool locked = false;
     bool search_fail = false;
+
+    // planted sense fault, applied to the bits the logic takes (a stuck or intermittent bit)
+    std::function<void(Sense&)> sense_fault;
+
+    // the bits the logic took on its last edge
+    Sense sampled;
+    bool sampled_range_lo = false;
+    bool sampled_range_hi = false;
 
 private:
     enum class Phase { idle, setup, access };

@@ -3,8 +3,9 @@
 // runs the band search (horvek_search) at the 0.58 vdd tap, closes the loop from the 0.64 vdd tap
 // with the detector armed, and hands the samples to the lock and range supervision
 // (horvek_lockdet), stepping the band on a range flag. With auto_relock a failed search is tried
-// once more after a wait at mid-rail. horvek_regs holds the registers, and
-// doc/registers.md gives the sequence with every count.
+// once more after a wait at mid-rail, and the fourth restart without a held lock stops in FAIL
+// with relock_fail. horvek_regs holds the registers, and doc/registers.md gives the sequence with
+// every count.
 //
 // The sense inputs s2 .. range_hi come from the macro's own retiming flops on clk_logic, so they
 // are not synchronised again here. band, preset, level and arm come straight from flops.
@@ -29,6 +30,8 @@ module horvek_ctrl (
   localparam int CLOSE_CYCLES = 8;    // preset at the fast edge before arming
   localparam int CLOSE_WAIT   = 4;    // then CLOSE_CYCLES - CLOSE_WAIT samples must read short
   localparam int MAX_STEPS    = 4;    // range steps allowed between two locks
+  localparam int MAX_RESTARTS = 4;    // restarts without a held lock; the last one stops in FAIL
+  localparam int HELD_CYCLES  = 1024; // locked this long clears the restart count
   // A search run while the control pair's filtered reference still settles reads every band too
   // fast, so with auto_relock the first failure waits this long at mid-rail and tries again.
   localparam int RETRY_CYCLES = 768;
@@ -73,6 +76,9 @@ module horvek_ctrl (
   logic [2:0] close_short_q;  // short samples in the judged part of CLOSE
   logic [9:0] retry_cnt_q;
   logic       retried_q;      // the one retry since the last lock is used
+  logic [1:0] restarts_q;     // restarts since lock last held for HELD_CYCLES
+  logic [9:0] held_q;         // cycles that locked has held, saturating
+  logic       relock_fail_q;
 
   // register block
   logic        soft_reset;
@@ -105,14 +111,16 @@ module horvek_ctrl (
 
   logic at_edge;       // the requested step would leave bands 0..15
   logic close_long;    // CLOSE ends with a line that does not read short
-  logic restart;       // back to INIT (auto_relock after a loss)
+  logic relock;        // a loss of lock that auto_relock would restart
+  logic restart;       // back to INIT
+  logic give_up;       // the restart that reaches MAX_RESTARTS: FAIL instead
   logic retry;         // a failure that auto_relock tries once more
   logic failed;        // the search failed, or a range step before lock left bands 0..15 or the step limit
 
   assign srch_start = (state_q == ST_INIT) && (cnt_q == 3'(INIT_CYCLES - 1)) && !soft_reset;
   assign at_edge    = ld_step_up ? (band_q == 4'd15) : (band_q == 4'd0);
   assign retry      = auto_relock && !retried_q;
-  assign failed     = !soft_reset && !restart &&
+  assign failed     = !soft_reset && !relock &&
                       ((state_q == ST_SEARCH && !srch_done && (srch_fail || !srch_busy)) ||
                        (state_q == ST_RUN && ld_step_req && !range_step_set && !lost_lock_set));
 
@@ -169,6 +177,7 @@ module horvek_ctrl (
     .locked         (ld_locked),
     .search_done    (search_done_q),
     .search_fail    (search_fail_q),
+    .relock_fail    (relock_fail_q),
     .lost_lock_set  (lost_lock_set),
     .harmonic_set   (harmonic_set),
     .range_step_set (range_step_set),
@@ -183,33 +192,38 @@ module horvek_ctrl (
   );
 
   // ---------------------------------------------------------------- events for STATUS
-  // harmonic_seen: s2 = 1 while the loop is closing, closed or locked.
-  assign harmonic_set = s2 && !soft_reset &&
+  // harmonic_seen: a line of 2 T or more while the loop is closing, closed or locked. A loop held
+  // at exactly 2 T puts tap 2's falling edge on the sense clock, where s2 can read 0, so tap 8 in
+  // the lock window with s3 long counts as well.
+  assign harmonic_set = (s2 || (s3 && !early && !late)) && !soft_reset &&
                         (state_q == ST_CLOSE || state_q == ST_ARM ||
                          state_q == ST_RUN   || state_q == ST_HOLD);
 
   always_comb begin
     lost_lock_set  = 1'b0;
     range_step_set = 1'b0;
-    restart        = 1'b0;
+    relock         = 1'b0;
     if (!soft_reset && close_long) begin
       lost_lock_set = 1'b1;
-      restart       = auto_relock;
+      relock        = auto_relock;
     end
     if (!soft_reset && state_q == ST_RUN) begin
       if (ld_step_req) begin
         if (at_edge) begin
           lost_lock_set = ld_locked;      // past band 0 or 15 while locked: loss of lock
-          restart       = ld_locked && auto_relock;
+          relock        = ld_locked && auto_relock;
         end else if (ld_locked || steps_q < 3'(MAX_STEPS)) begin
           range_step_set = 1'b1;
         end
       end else if (ld_lost || ld_timeout) begin
         lost_lock_set = 1'b1;
-        restart       = auto_relock;
+        relock        = auto_relock;
       end
     end
   end
+
+  assign give_up = relock && (restarts_q == 2'(MAX_RESTARTS - 1));
+  assign restart = relock && !give_up;
 
   // ---------------------------------------------------------------- sequencer
   always_ff @(posedge clk_logic or negedge rst_n_s) begin
@@ -226,6 +240,9 @@ module horvek_ctrl (
       close_short_q <= 3'd0;
       retry_cnt_q   <= 10'd0;
       retried_q     <= 1'b0;
+      restarts_q    <= 2'd0;
+      held_q        <= 10'd0;
+      relock_fail_q <= 1'b0;
     end else if (soft_reset || restart) begin
       state_q       <= ST_INIT;
       cnt_q         <= 3'd0;
@@ -238,9 +255,25 @@ module horvek_ctrl (
       steps_q       <= 3'd0;
       close_short_q <= 3'd0;
       retry_cnt_q   <= 10'd0;
-      if (soft_reset) retried_q <= 1'b0;
+      held_q        <= 10'd0;
+      if (soft_reset) begin
+        retried_q     <= 1'b0;
+        restarts_q    <= 2'd0;
+        relock_fail_q <= 1'b0;
+      end else begin
+        restarts_q    <= restarts_q + 2'd1;
+      end
     end else begin
       if (ld_locked) retried_q <= 1'b0;
+
+      // restart count
+      if (!ld_locked) begin
+        held_q <= 10'd0;
+      end else if (held_q == 10'(HELD_CYCLES - 1)) begin
+        restarts_q <= 2'd0;
+      end else begin
+        held_q <= held_q + 10'd1;
+      end
 
       case (state_q)
         ST_INIT: begin
@@ -336,6 +369,14 @@ module horvek_ctrl (
           arm_q    <= 1'b0;
         end
       endcase
+
+      if (give_up) begin
+        state_q       <= ST_FAIL;
+        relock_fail_q <= 1'b1;
+        preset_q      <= 1'b1;
+        level_q       <= LEVEL_MID;
+        arm_q         <= 1'b0;
+      end
 
       if (failed) begin
         preset_q <= 1'b1;

@@ -1,24 +1,14 @@
 `timescale 1ns / 1ps
-// horvek_lockdet: lock detector and range supervisor for a closed Horvek loop.
-//
-// active is high while horvek_ctrl runs the closed loop (preset released, PFD armed). Each
-// logic cycle is one sample. From the cycle active rises:
-//   settle    : the first `settle` cycles (register SETTLE) are not judged.
-//   acquire   : locked is set after LOCK_COUNT in-lock samples in a row. If lock is not reached
-//               within WAIT_LIMIT cycles after the settle count, `timeout` pulses.
-//   locked    : LOSS_COUNT samples in a row that are not in lock clear locked and pulse `lost`.
-//   range     : a range flag (range_lo or range_hi) on RANGE_COUNT samples in a row, after the
-//               settle count, pulses `step_req` (step_up = 1 for range_lo: the line is too fast
-//               at the slow edge, so the band goes up). While locked this happens only with
-//               track_enable; before lock it always does (finding S1). A step request takes
-//               priority over `lost` in the same cycle (the range flag is then the reason).
-// Any of step_req, lost and timeout clears the detector on that edge (horvek_ctrl leaves the
-// closed-loop state on the same edge), so locked falls together with the band change.
+// horvek_lockdet: lock detector and range supervisor for the closed loop. While active (state RUN)
+// each logic cycle is one sample: the first settle cycles are not judged, then 8 in-lock samples
+// in a row set locked, 4 bad ones clear it, a range flag on 2 samples asks for a band step, and
+// no lock within 512 cycles is a time-out. The settle count is a copy of SETTLE taken at each
+// release of the preset, so a write while the loop runs waits for the next release.
 module horvek_lockdet (
   input  logic        clk_logic,
   input  logic        rst_n,          // synchronised reset: asynchronous assert, synchronous release
   input  logic        active,         // loop closed and running (horvek_ctrl state RUN)
-  input  logic [15:0] settle,         // SETTLE register, logic cycles
+  input  logic [15:0] settle,         // SETTLE register, copied while not active
   input  logic        track_enable,   // CTRL.track_enable: range steps while locked
   input  logic        in_lock_s,      // ~s2 & ~s3 & s5 & ~early & ~late & ~range_lo & ~range_hi
   input  logic        range_lo,
@@ -34,7 +24,9 @@ module horvek_lockdet (
   localparam int LOSS_COUNT  = 4;     // bad samples in a row to lose lock
   localparam int RANGE_COUNT = 2;     // range-flag samples in a row to step the band
   localparam int WAIT_LIMIT  = 512;   // cycles after the settle count to reach lock
+  localparam logic [15:0] SETTLE_RESET = 16'd32;
 
+  logic [15:0] settle_copy_q;
   logic [15:0] settle_cnt_q;
   logic [3:0]  good_q;
   logic [2:0]  bad_q;
@@ -53,7 +45,7 @@ module horvek_lockdet (
   logic wait_fire;
   logic exit_evt;
 
-  assign settled    = (settle_cnt_q >= settle);
+  assign settled    = (settle_cnt_q >= settle_copy_q);
   assign rng_now    = range_lo | range_hi;
   assign rng_up_now = range_lo;       // range_lo wins if both were ever set (cannot happen on a real vctrl)
   assign rng_run    = rng_now && (rng_q != 2'd0) && (rng_up_q == rng_up_now);
@@ -69,6 +61,13 @@ module horvek_lockdet (
   assign timeout  = wait_fire && !rng_fire;
   assign exit_evt = rng_fire || bad_fire || wait_fire;
   assign locked   = locked_q;
+
+  // The copy follows SETTLE until the preset is released and then holds. A write on the release
+  // edge itself lands after the copy, so it waits for the next release.
+  always_ff @(posedge clk_logic or negedge rst_n) begin
+    if (!rst_n)                   settle_copy_q <= SETTLE_RESET;
+    else if (!active)             settle_copy_q <= settle;
+  end
 
   always_ff @(posedge clk_logic or negedge rst_n) begin
     if (!rst_n) begin

@@ -13,6 +13,7 @@
 //                2 force_band (reset 0), 3 track_enable (reset 1), 7:4 forced band (reset 0)
 //   0x04 STATUS  0 locked, 1 search_done, 2 search_fail (read-only, live)
 //                3 lost_lock, 4 harmonic_seen, 5 range_step_seen (sticky, write 1 to clear)
+//                6 relock_fail (read-only, live)
 //   0x08 BAND    3:0 band in use (read-only)
 //   0x0C SETTLE  15:0 settle count in logic cycles (reset 32)
 //   0x10 SAMPLES 6:0 range_hi, range_lo, late, early, s8, s5, s3; 7 s2 (read-only, live)
@@ -34,6 +35,7 @@ module horvek_regs (
   input  logic        locked,
   input  logic        search_done,
   input  logic        search_fail,
+  input  logic        relock_fail,
   input  logic        lost_lock_set,    // one-cycle event pulses
   input  logic        harmonic_set,
   input  logic        range_step_set,
@@ -69,7 +71,7 @@ module horvek_regs (
   logic       lost_lock_q;
   logic       harmonic_q;
   logic       range_step_q;
-  logic [5:0] status;
+  logic [6:0] status;
 
   assign word   = paddr[7:2];
   assign wr     = psel && penable && pwrite;
@@ -126,14 +128,14 @@ module horvek_regs (
     end
   end
 
-  assign status = {range_step_q, harmonic_q, lost_lock_q, search_fail, search_done, locked};
+  assign status = {relock_fail, range_step_q, harmonic_q, lost_lock_q, search_fail, search_done, locked};
 
   always_comb begin
     prdata = 32'd0;
     if (rd) begin
       case (word)
         A_CTRL:    prdata = {24'd0, forced_band_q, track_enable_q, force_band_q, auto_relock_q, 1'b0};
-        A_STATUS:  prdata = {26'd0, status};
+        A_STATUS:  prdata = {25'd0, status};
         A_BAND:    prdata = {28'd0, band};
         A_SETTLE:  prdata = {16'd0, settle_q};
         A_SAMPLES: prdata = {24'd0, samples};

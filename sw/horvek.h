@@ -32,6 +32,10 @@ extern "C" {
 #define HORVEK_STATUS_LOST_LOCK        (1u << 3)
 #define HORVEK_STATUS_HARMONIC_SEEN    (1u << 4)
 #define HORVEK_STATUS_RANGE_STEP_SEEN  (1u << 5)
+#define HORVEK_STATUS_RELOCK_FAIL      (1u << 6)
+
+/* SETTLE */
+#define HORVEK_SETTLE_MASK  0xFFFFu
 
 /* BAND */
 #define HORVEK_BAND_MASK  0xFu
@@ -41,16 +45,17 @@ extern "C" {
 #define HORVEK_ID_VALUE   0x48564B01u
 
 /* bring-up */
-#define HORVEK_BAND_SEARCH     (-1)
-#define HORVEK_POLL_INTERVAL   8u      /* clk_logic cycles between STATUS polls */
-#define HORVEK_POLL_LIMIT      1000u
-#define HORVEK_HOLD_CYCLES     64u     /* lock must hold this long after it is first seen */
+#define HORVEK_BAND_SEARCH       (-1)
+#define HORVEK_POLL_INTERVAL     8u           /* clk_logic cycles between STATUS polls */
+#define HORVEK_POLL_FROM_SETTLE  0xFFFFFFFFu  /* poll_limit: horvek_poll_limit() of SETTLE as read */
+#define HORVEK_HOLD_CYCLES       64u          /* lock must hold this long after it is first seen */
 
 /* bring-up failures */
 #define HORVEK_ERR_SEARCH_FAIL  (-1)
 #define HORVEK_ERR_LOST_LOCK    (-2)
 #define HORVEK_ERR_TIMEOUT      (-3)
 #define HORVEK_ERR_ARGUMENT     (-4)
+#define HORVEK_ERR_RELOCK_FAIL  (-5)
 
 /* Provided by the platform. Offsets are in bytes from the block's base, and a wait counts
    clk_logic cycles (the reference divided by 4). */
@@ -62,6 +67,10 @@ void horvek_wait_cycles(uint32_t cycles);
    Returns the band in use, or one of the HORVEK_ERR codes. polls (may be NULL) receives the
    number of STATUS polls made, never more than poll_limit. */
 int horvek_bringup(int band, uint32_t poll_limit, uint32_t *polls);
+
+/* Polls that cover the logic's bound from a restart to lock, search_fail or relock_fail for
+   this settle count, with an eighth more as margin. */
+uint32_t horvek_poll_limit(uint32_t settle);
 
 #ifdef __cplusplus
 }

@@ -3,9 +3,31 @@
 
 #include "horvek.h"
 
+/* the sequence's counts in clk_logic cycles, as the register map gives them */
+#define INIT_CYCLES      8u
+#define SEARCH_CYCLES    60u   /* SAR and its edge check */
+#define CLOSE_CYCLES     9u    /* CLOSE and ARM */
+#define WAIT_CYCLES      512u  /* wait for lock after the settle count */
+#define RETRY_CYCLES     768u
+#define STEPS            4u    /* band steps before lock; the next request fails the search */
+#define RESTARTS         4u    /* restarts without a held lock; the last stops in FAIL */
+
+uint32_t horvek_poll_limit(uint32_t settle)
+{
+    uint32_t attempt;
+    uint32_t bound;
+
+    settle &= HORVEK_SETTLE_MASK;
+    attempt = INIT_CYCLES + SEARCH_CYCLES + (STEPS + 1u) * (CLOSE_CYCLES + settle + WAIT_CYCLES);
+    bound = (RESTARTS + 1u) * attempt + RETRY_CYCLES;
+    bound += bound / 8u;
+    return (bound + HORVEK_POLL_INTERVAL - 1u) / HORVEK_POLL_INTERVAL;
+}
+
 int horvek_bringup(int band, uint32_t poll_limit, uint32_t *polls)
 {
     uint32_t ctrl = HORVEK_CTRL_AUTO_RELOCK | HORVEK_CTRL_TRACK_ENABLE;
+    uint32_t done = HORVEK_STATUS_LOCKED | HORVEK_STATUS_SEARCH_FAIL | HORVEK_STATUS_RELOCK_FAIL;
     uint32_t status = 0;
     uint32_t count = 0;
 
@@ -14,17 +36,21 @@ int horvek_bringup(int band, uint32_t poll_limit, uint32_t *polls)
     if (band < HORVEK_BAND_SEARCH || band > HORVEK_BAND_MAX)
         return HORVEK_ERR_ARGUMENT;
 
+    /* A longer settle count lengthens every close, so the limit follows SETTLE as it is now. */
+    if (poll_limit == HORVEK_POLL_FROM_SETTLE)
+        poll_limit = horvek_poll_limit(horvek_reg_read(HORVEK_SETTLE));
+
     /* restart */
     if (band != HORVEK_BAND_SEARCH)
         ctrl |= HORVEK_CTRL_FORCE_BAND | HORVEK_CTRL_BAND(band);
     horvek_reg_write(HORVEK_CTRL, ctrl | HORVEK_CTRL_SOFT_RESET);
 
-    /* poll for lock or a failed search */
+    /* poll for lock or a failure */
     while (count < poll_limit) {
         horvek_wait_cycles(HORVEK_POLL_INTERVAL);
         status = horvek_reg_read(HORVEK_STATUS);
         count++;
-        if (status & (HORVEK_STATUS_LOCKED | HORVEK_STATUS_SEARCH_FAIL))
+        if (status & done)
             break;
     }
     if (polls != NULL)
@@ -32,6 +58,8 @@ int horvek_bringup(int band, uint32_t poll_limit, uint32_t *polls)
 
     if (status & HORVEK_STATUS_SEARCH_FAIL)
         return HORVEK_ERR_SEARCH_FAIL;
+    if (status & HORVEK_STATUS_RELOCK_FAIL)
+        return HORVEK_ERR_RELOCK_FAIL;
     if (!(status & HORVEK_STATUS_LOCKED))
         return HORVEK_ERR_TIMEOUT;
 

@@ -9,10 +9,15 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "model" / "params_tt.txt"
 LINEAR = Path(__file__).parent / "cases" / "model_linear.txt"
-BRINGUP_KEYS = {"result", "band", "locked", "search_fail", "polls", "cycles"}
+BRINGUP_KEYS = {"result", "band", "locked", "search_fail", "relock_fail", "polls", "cycles", "vctrl", "error_ps"}
 
 # the routine starts 32 reference cycles after edge 0 (16 in reset, 16 for the reset synchroniser)
 CALL_CYCLE = 32
+
+# Poll limits by hand from the register map's bound, 5 (8 + 60 + 5 (9 + SETTLE + 512)) + 768 logic
+# cycles, an eighth more, over 8 cycles a poll: 14933 cycles and 2100 polls at SETTLE 32, 116533 and
+# 16388 at 4096.
+POLL_LIMITS = {32: 2100, 4096: 16388, 0: 1988}
 
 
 def header_constants():
@@ -82,10 +87,51 @@ def vctrl_at(harness, band, ghz):
 
 
 def test_header_has_the_codes():
-    assert CODES["HORVEK_ERR_SEARCH_FAIL"] < 0 and CODES["HORVEK_ERR_LOST_LOCK"] < 0
-    assert CODES["HORVEK_ERR_TIMEOUT"] < 0 and CODES["HORVEK_ERR_ARGUMENT"] < 0
-    assert len({CODES[name] for name in CODES if name.startswith("HORVEK_ERR_")}) == 4
-    assert CODES["HORVEK_POLL_LIMIT"] > 0
+    errors = [name for name in CODES if name.startswith("HORVEK_ERR_")]
+    assert len(errors) == 5 and len({CODES[name] for name in errors}) == 5
+    assert all(CODES[name] < 0 for name in errors)
+    assert CODES["HORVEK_ERR_RELOCK_FAIL"] < 0
+
+
+STUB = """
+#include <stdio.h>
+#include <stdlib.h>
+#include "horvek.h"
+uint32_t horvek_reg_read(uint32_t offset) { (void)offset; return 0; }
+void horvek_reg_write(uint32_t offset, uint32_t value) { (void)offset; (void)value; }
+void horvek_wait_cycles(uint32_t cycles) { (void)cycles; }
+int main(int argc, char **argv)
+{
+    for (int i = 1; i < argc; i++)
+        printf("%lu\\n", (unsigned long)horvek_poll_limit((uint32_t)strtoul(argv[i], NULL, 0)));
+    return 0;
+}
+"""
+
+
+@pytest.fixture(scope="session")
+def poll_limit(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("poll_limit")
+    (folder / "main.c").write_text(STUB)
+    program = folder / "poll_limit"
+    done = subprocess.run(["gcc", "-std=c99", "-Wall", "-Werror", "-I", str(ROOT / "sw"), "-o", str(program),
+                           str(folder / "main.c"), str(ROOT / "sw" / "horvek_bringup.c")], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+
+    def limit(*settles):
+        done = subprocess.run([str(program), *map(str, settles)], capture_output=True, text=True, check=True)
+        return [int(line) for line in done.stdout.split()]
+    return limit
+
+
+def test_poll_limit_known_answers(poll_limit):
+    assert poll_limit(*POLL_LIMITS) == list(POLL_LIMITS.values())
+
+
+def test_poll_limit_grows_with_settle_and_takes_its_sixteen_bits(poll_limit):
+    small, large, top, wrapped = poll_limit(100, 200, 0xFFFF, 0x10000 + 32)
+    assert small < large < top
+    assert wrapped == POLL_LIMITS[32]
 
 
 # normal bring-up
@@ -95,8 +141,8 @@ def test_search_returns_the_band_a_start_from_reset_keeps(harness, ghz):
     result = bringup(harness, ghz)
     expected = search_band(harness, ghz)
     assert result["result"] == expected == result["band"]
-    assert (result["locked"], result["search_fail"]) == (1, 0)
-    assert 0 < result["polls"] < CODES["HORVEK_POLL_LIMIT"]
+    assert (result["locked"], result["search_fail"], result["relock_fail"]) == (1, 0, 0)
+    assert 0 < result["polls"] < POLL_LIMITS[32]
 
 
 def test_bands_differ_over_the_range(harness):
@@ -130,8 +176,30 @@ def test_reference_outside_every_band_fails_the_search(harness, ghz):
     assert all(vctrl_at(harness, band, ghz) is None for band in range(16))
     result = bringup(harness, ghz)
     assert result["result"] == CODES["HORVEK_ERR_SEARCH_FAIL"]
-    assert (result["locked"], result["search_fail"]) == (0, 1)
-    assert 0 < result["polls"] < CODES["HORVEK_POLL_LIMIT"]
+    assert (result["locked"], result["search_fail"], result["relock_fail"]) == (0, 1, 0)
+    assert 0 < result["polls"] < POLL_LIMITS[32]
+
+
+@pytest.mark.parametrize("options", [[], ["--force", 9]])
+def test_stuck_early_bit_ends_in_relock_fail(harness, options):
+    # the search passes and the window never reads in lock, so the fourth restart stops in FAIL
+    result = bringup(harness, 2.0, "--stuck-early", *options)
+    assert result["result"] == CODES["HORVEK_ERR_RELOCK_FAIL"]
+    assert (result["locked"], result["search_fail"], result["relock_fail"]) == (0, 0, 1)
+    assert result["polls"] < POLL_LIMITS[32]
+
+
+def test_poll_limit_follows_settle(harness):
+    # A settle count of 4096 stretches the four restarts past 1000 polls, which a fixed limit of
+    # 1000 misses and the limit read from SETTLE covers.
+    result = bringup(harness, 2.0, "--stuck-early", "--settle", 4096)
+    assert result["result"] == CODES["HORVEK_ERR_RELOCK_FAIL"]
+    assert 1000 < result["polls"] < POLL_LIMITS[4096]
+    fixed = bringup(harness, 2.0, "--stuck-early", "--settle", 4096, "--polls", 1000)
+    assert fixed["result"] == CODES["HORVEK_ERR_TIMEOUT"] and fixed["polls"] == 1000
+    locked = bringup(harness, 2.0, "--settle", 4096)
+    assert locked["result"] == search_band(harness, 2.0)
+    assert 4 * 4096 < locked["cycles"] < 4 * (4096 + 1000)
 
 
 def test_poll_limit_is_exact(harness):
@@ -168,12 +236,17 @@ def test_bad_band_is_refused(harness, band):
 
 # the bias reference settling after power-up
 
-def test_early_release_keeps_a_slower_band(harness):
-    # a low reference makes the line fast, so the search keeps a slower band than a settled start
-    early = bringup(harness, 2.0, "--reference-start", 0)
-    settled = bringup(harness, 2.0, "--reference-start", 1)
-    assert settled["result"] == search_band(harness, 2.0)
-    assert early["result"] > settled["result"]
+@pytest.mark.parametrize("start", [0, 0.5])
+@pytest.mark.parametrize("ghz", [1.6, 2.0, 2.4])
+def test_early_release_locks_on_a_band_that_reaches_t(harness, ghz, start):
+    # A release before the 2 us hold must still end locked and held, on a band whose line is at T
+    # with vctrl inside the comparator window, though not always the band of a settled start.
+    result = bringup(harness, ghz, "--reference-start", start)
+    assert result["result"] == result["band"] >= 0
+    assert (result["locked"], result["search_fail"], result["relock_fail"]) == (1, 0, 0)
+    lowest, highest = window()
+    assert lowest < result["vctrl"] < highest
+    assert abs(result["error_ps"]) < 8
 
 
 def reset_trace(harness, tmp_path, *options):
