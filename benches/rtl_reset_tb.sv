@@ -1,18 +1,11 @@
 `timescale 1ns / 1ps
-// Reset test of horvek_ctrl (Icarus Verilog, iverilog -g2012).
-//
-// Holds rst_n low with every input driven to a known value, releases it, waits a few clk_logic
-// cycles, then checks every output of horvek_ctrl and reads every register through the APB
-// port. Prints exactly one line "unknown_outputs = N", where N is the number of outputs and
-// register reads holding any X or Z bit, plus every check that was expected but not made (so a
-// run that reads nothing cannot pass). Lines starting "rtl_reset_tb:" name each problem.
-//
-//   mkdir -p /tmp/logic
-//   iverilog -g2012 -o /tmp/logic/reset.vvp benches/rtl_reset_tb.sv rtl/*.sv && vvp /tmp/logic/reset.vvp
+// Reset test of horvek_ctrl in Icarus, against the register map's reset values given as plusargs
 module rtl_reset_tb;
 
-  localparam int N_OUTPUT_CHECKS = 8;   // band, preset, level, arm, prdata (idle), pready, locked, search_fail
-  localparam int N_REG_READS     = 7;   // CTRL, STATUS, BAND, SETTLE, SAMPLES, ID and one unmapped offset
+  // Outputs are checked in reset, after the release and after rst_n is asserted again between
+  // clock edges; every register is read after the release.
+  localparam int N_OUTPUT_CHECKS = 24;
+  localparam int N_REG_READS     = 7;
 
   logic        clk_logic = 1'b0;
   logic        rst_n     = 1'b0;
@@ -30,10 +23,14 @@ module rtl_reset_tb;
   logic        locked;
   logic        search_fail;
 
-  int unknown   = 0;   // outputs or reads with an X or Z bit
-  int checks    = 0;   // output checks made
-  int reads     = 0;   // register reads made
-  int mismatch  = 0;   // known values that differ from the documented reset value (reported only)
+  int unknown  = 0;   // outputs or reads with an X or Z bit
+  int mismatch = 0;   // known values that differ from the documented reset value
+  int checks   = 0;
+  int reads    = 0;
+  int missing  = 0;   // checks that could not be made
+
+  // documented reset values of the outputs (the control sequence's Reset row)
+  logic [31:0] reset_band, reset_preset, reset_level, reset_arm;
 
   horvek_ctrl dut (
     .clk_logic (clk_logic), .rst_n (rst_n),
@@ -46,18 +43,44 @@ module rtl_reset_tb;
 
   always #1 clk_logic = ~clk_logic;    // 500 MHz
 
-  task automatic check_out(input string name, input logic [31:0] value, input int width,
+  // A value the plusargs do not give counts as a mismatch, so a register dropped from the map fails.
+  task automatic documented(input string name, output logic [31:0] value, output logic found);
+    found = $value$plusargs({"reset_", name, "=%h"}, value);
+    if (!found) value = 32'hx;
+  endtask
+
+  task automatic load_output_values();
+    logic found;
+    documented("band", reset_band, found);
+    documented("preset", reset_preset, found);
+    documented("level", reset_level, found);
+    documented("arm", reset_arm, found);
+  endtask
+
+  task automatic check_out(input string when, input string name, input logic [31:0] value, input int width,
                            input logic [31:0] expected);
     logic [31:0] mask;
     mask = (width >= 32) ? 32'hFFFF_FFFF : ((32'd1 << width) - 32'd1);
     checks++;
     if ($isunknown(value & mask)) begin
       unknown++;
-      $display("rtl_reset_tb: %s holds X or Z (%b)", name, value & mask);
-    end else if ((value & mask) !== (expected & mask)) begin
+      $display("rtl_reset_tb: %s: %s holds X or Z (%b)", when, name, value & mask);
+    end else if ($isunknown(expected & mask) || (value & mask) !== (expected & mask)) begin
       mismatch++;
-      $display("rtl_reset_tb: %s = 0x%0h, documented reset value 0x%0h", name, value & mask, expected);
+      $display("rtl_reset_tb: %s: %s = 0x%0h, documented reset value 0x%0h", when, name, value & mask,
+               expected & mask);
     end
+  endtask
+
+  task automatic check_outputs(input string when);
+    check_out(when, "band",        {28'd0, band},        4,  reset_band);
+    check_out(when, "preset",      {31'd0, preset},      1,  reset_preset);
+    check_out(when, "level",       {30'd0, level},       2,  reset_level);
+    check_out(when, "arm",         {31'd0, arm},         1,  reset_arm);
+    check_out(when, "prdata",      prdata,               32, 32'h0);
+    check_out(when, "pready",      {31'd0, pready},      1,  32'h1);
+    check_out(when, "locked",      {31'd0, locked},      1,  32'h0);
+    check_out(when, "search_fail", {31'd0, search_fail}, 1,  32'h0);
   endtask
 
   // One APB read: setup phase, access phase, data taken at the end of the access phase.
@@ -74,16 +97,27 @@ module rtl_reset_tb;
     psel = 1'b0; penable = 1'b0; paddr = 8'h00;
   endtask
 
-  task automatic check_reg(input string name, input logic [7:0] addr, input logic [31:0] expected,
-                           input logic [31:0] mask);
+  // Unmapped offsets have no row of their own; the map says they read 0.
+  task automatic check_reg(input string name, input logic [7:0] addr, input logic mapped);
     logic [31:0] data;
+    logic [31:0] expected;
     logic        ready;
+    logic        found;
+    if (mapped) begin
+      documented(name, expected, found);
+    end else begin
+      expected = 32'h0;
+      found    = 1'b1;
+    end
     apb_read(addr, data, ready);
     reads++;
     if ($isunknown(data) || $isunknown(ready)) begin
       unknown++;
       $display("rtl_reset_tb: read of %s (0x%02h) holds X or Z: prdata %b pready %b", name, addr, data, ready);
-    end else if (((data & mask) !== (expected & mask)) || ready !== 1'b1) begin
+    end else if (!found) begin
+      mismatch++;
+      $display("rtl_reset_tb: %s (0x%02h) reads 0x%08h and has no documented reset value", name, addr, data);
+    end else if (data !== expected || ready !== 1'b1) begin
       mismatch++;
       $display("rtl_reset_tb: %s (0x%02h) reads 0x%08h (pready %b), documented reset value 0x%08h",
                name, addr, data, ready, expected);
@@ -91,52 +125,58 @@ module rtl_reset_tb;
   endtask
 
   initial begin
-    int missing;
-    // Reset held for 5 cycles with every input known, then released between clock edges.
+    load_output_values();
+
+    // in reset, every input known
     repeat (5) @(posedge clk_logic);
+    #0.5;
+    check_outputs("in reset");
+
+    // released between clock edges; the synchroniser releases after 2 cycles, INIT lasts 8 more
     @(negedge clk_logic);
     rst_n = 1'b1;
-    // A few cycles: the synchroniser releases after 2, the mid-rail hold lasts 8 more.
     repeat (4) @(posedge clk_logic);
     #0.1;
+    check_outputs("after release");
 
-    check_out("band",        {28'd0, band},   4,  32'h8);
-    check_out("preset",      {31'd0, preset}, 1,  32'h1);
-    check_out("level",       {30'd0, level},  2,  32'h1);
-    check_out("arm",         {31'd0, arm},    1,  32'h0);
-    check_out("prdata",      prdata,          32, 32'h0);
-    check_out("pready",      {31'd0, pready}, 1,  32'h1);
-    check_out("locked",      {31'd0, locked}, 1,  32'h0);
-    check_out("search_fail", {31'd0, search_fail}, 1, 32'h0);
+    // Every register. SAMPLES reads 0 with every sense input low.
+    check_reg("CTRL",     8'h00, 1'b1);
+    check_reg("STATUS",   8'h04, 1'b1);
+    check_reg("BAND",     8'h08, 1'b1);
+    check_reg("SETTLE",   8'h0C, 1'b1);
+    check_reg("SAMPLES",  8'h10, 1'b1);
+    check_reg("ID",       8'h14, 1'b1);
+    check_reg("unmapped", 8'h40, 1'b0);
 
-    // Every register. Reset values: CTRL auto_relock = 1, track_enable = 1 (0x0A); STATUS 0;
-    // BAND 8; SETTLE 32; SAMPLES 0 with all sense inputs low; ID 0x48564B01; unmapped 0.
-    check_reg("CTRL",     8'h00, 32'h0000_000A, 32'hFFFF_FFFF);
-    check_reg("STATUS",   8'h04, 32'h0000_0000, 32'hFFFF_FFFF);
-    check_reg("BAND",     8'h08, 32'h0000_0008, 32'hFFFF_FFFF);
-    check_reg("SETTLE",   8'h0C, 32'h0000_0020, 32'hFFFF_FFFF);
-    check_reg("SAMPLES",  8'h10, 32'h0000_0000, 32'hFFFF_FFFF);
-    check_reg("ID",       8'h14, 32'h4856_4B01, 32'hFFFF_FFFF);
-    check_reg("unmapped", 8'h40, 32'h0000_0000, 32'hFFFF_FFFF);
+    // Let the search move band and level off their reset values, then assert rst_n half a cycle
+    // before the next edge: the asynchronous reset must bring them back with no clock.
+    repeat (30) @(posedge clk_logic);
+    @(negedge clk_logic);
+    #0.3;
+    if (level === reset_level[1:0] && band === reset_band[3:0]) begin
+      missing++;
+      $display("rtl_reset_tb: the search never moved band or level, so the asynchronous reset is not tested");
+    end
+    rst_n = 1'b0;
+    #0.1;
+    check_outputs("asynchronous reset");
 
-    missing = (N_OUTPUT_CHECKS - checks) + (N_REG_READS - reads);
-    if (missing < 0) missing = 0;
-    if (checks == 0 || reads == 0 || missing != 0) begin
-      $display("rtl_reset_tb: FAIL: %0d output checks and %0d register reads made, %0d and %0d expected",
+    if (checks != N_OUTPUT_CHECKS || reads != N_REG_READS) begin
+      missing += N_OUTPUT_CHECKS + N_REG_READS;
+      $display("rtl_reset_tb: %0d output checks and %0d register reads made, %0d and %0d expected",
                checks, reads, N_OUTPUT_CHECKS, N_REG_READS);
     end
-    if (mismatch != 0) begin
-      $display("rtl_reset_tb: %0d known values differ from the documented reset values", mismatch);
-    end
     $display("unknown_outputs = %0d", unknown + missing);
+    $display("reset_mismatches = %0d", mismatch);
     $finish(0);
   end
 
-  // Watchdog: a hung run must not pass either.
+  // a hung run must not pass either
   initial begin
     #10000;
-    $display("rtl_reset_tb: FAIL: watchdog expired before the checks finished");
+    $display("rtl_reset_tb: watchdog expired before the checks finished");
     $display("unknown_outputs = %0d", N_OUTPUT_CHECKS + N_REG_READS);
+    $display("reset_mismatches = %0d", N_OUTPUT_CHECKS + N_REG_READS);
     $finish(0);
   end
 

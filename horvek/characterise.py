@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import argparse
+import hashlib
 import math
 import os
 import re
@@ -20,6 +21,7 @@ from horvek import loopbench, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 HARNESS = ROOT / "build" / "model" / "horvek_harness"
+CIRCUITS = ROOT / "circuits"
 PERIOD = 500e-12
 # ngspice runs at once, one thread each
 WORKERS = int(os.environ.get("HORVEK_WORKERS", "2"))
@@ -131,6 +133,7 @@ class LineRun:
     delay: np.ndarray
     extended: int = 0
     held: int = 0
+    swallowed: int = 0
 
     def vctrl(self, weight: float) -> np.ndarray:
         return weight * self.from_vbn + (1 - weight) * self.from_vbp
@@ -252,8 +255,9 @@ wrdata {name}.dat {" ".join(TAPS)} v(xline.vbn) v(xline.vbp)
 TAPS = [f"v(xline.tap{k})" for k in range(9)]
 
 
-def line_edges(t: np.ndarray, waves: dict, vdd: float) -> tuple[np.ndarray, np.ndarray]:
-    """Launch at tap 0 and passing times at taps 0 to 8 of the edges of a running line.
+def line_edges(t: np.ndarray, waves: dict, vdd: float) -> tuple[np.ndarray, np.ndarray, int]:
+    """Launch at tap 0 and passing times at taps 0 to 8 of the edges of a running line, and the
+    number of edges swallowed between two that went through.
 
     The line is read from tap 0 to tap 8, not from buf0 to phase8. Those come out of matched
     latches on the two taps, so the delay is the same, but a latch drops its edges on a line near
@@ -265,7 +269,9 @@ def line_edges(t: np.ndarray, waves: dict, vdd: float) -> tuple[np.ndarray, np.n
     passing = measure.follow_edges(edges, 0.6 * PERIOD)
     whole = np.all(np.isfinite(passing), axis=1)
     running = whole & np.r_[False, whole[:-1]]
-    return passing[running, 0], passing[running].T
+    through = np.flatnonzero(whole)
+    swallowed = int(np.count_nonzero(~whole[through[0]:through[-1]])) if through.size else 0
+    return passing[running, 0], passing[running].T, swallowed
 
 
 def line_run(corner: Corner, folder: Path, band: int, temp: float, samples: int, longest: float,
@@ -273,11 +279,13 @@ def line_run(corner: Corner, folder: Path, band: int, temp: float, samples: int,
     name = f"line_b{band}_{temp:g}C"
     simulate(folder, name, ramp_deck(corner, band, temp, samples, longest, name))
     t, waves = measure.read_ngspice_wrdata(folder / f"{name}.dat", [*TAPS, "v(xline.vbn)", "v(xline.vbp)"])
-    launch, passing = line_edges(t, waves, corner.vdd)
+    launch, passing, swallowed = line_edges(t, waves, corner.vdd)
     delay = passing[8] - launch
-    # A slow band loses its first two edges to the idle line. Where it is over 1.4 periods long
-    # it can lose pulses on the way too, and three delays then have to do.
-    needed = 3 if delay.size and delay.max() > 1.4 * PERIOD else samples - 2
+    # A slow band loses its first two edges to the idle line. Where it is over 1.4 periods long,
+    # or its low pulse closes up on the way (band 15 at tt and 0 C under about 0.4 vdd), it loses
+    # pulses in mid-line too, and three delays then have to do.
+    long_line = delay.size and delay.max() > 1.4 * PERIOD
+    needed = 3 if long_line or swallowed else samples - 2
     if delay.size < needed:
         raise SimulationError(f"{name}: {delay.size} delays measured, {needed} needed")
     count = delay.size
@@ -293,7 +301,7 @@ def line_run(corner: Corner, folder: Path, band: int, temp: float, samples: int,
                            for edge in range(count)])
         seen[key] = stages.mean(axis=1)
     held = int(np.count_nonzero(launch < ramp_start(longest)))
-    return LineRun(band, temp, seen["vbn"], seen["vbp"], delay, held=held)
+    return LineRun(band, temp, seen["vbn"], seen["vbp"], delay, held=held, swallowed=swallowed)
 
 
 def spline(x: np.ndarray, y: np.ndarray, at: np.ndarray) -> np.ndarray:
@@ -348,12 +356,13 @@ def fit_table(run: LineRun, weight: float) -> np.ndarray:
     """Delay of one ramp at the grid points.
 
     A slow band at a cold or slow corner can lose pulses at the bottom of the window, where its
-    line is over 1.4 periods long. Its table then continues the slope of its lowest 0.02 vdd
-    down to the grid's end, and the points so made are counted in run.extended.
+    line is over 1.4 periods long or its pulses were swallowed in mid-line. Its table then
+    continues the slope of its lowest 0.02 vdd down to the grid's end, and the points so made are
+    counted in run.extended.
     """
     vctrl = run.vctrl(weight)
     low, high = vctrl.min(), vctrl.max()
-    slow = run.delay[np.argmin(vctrl)] > 1.4 * PERIOD
+    slow = run.swallowed > 0 or run.delay[np.argmin(vctrl)] > 1.4 * PERIOD
     if (low > GRID[0] + 0.015 and not slow) or high < GRID[-1] - 0.015:
         raise SimulationError(f"band {run.band} at {run.temp:g} C: the ramp covers {low:.3f} to {high:.3f} vdd, "
                               f"not {GRID[0]} to {GRID[-1]}")
@@ -390,7 +399,7 @@ wrdata {name}.dat {" ".join(TAPS)}
 """
     simulate(folder, name, text)
     t, waves = measure.read_ngspice_wrdata(folder / f"{name}.dat", TAPS)
-    launch, passing = line_edges(t, waves, corner.vdd)
+    launch, passing, _ = line_edges(t, waves, corner.vdd)
     if launch.size < 3:
         raise SimulationError(f"{name}: {launch.size} whole edges, 3 needed")
     return float(np.mean(passing[8, 1:] - launch[1:]))
@@ -976,27 +985,42 @@ def characterise(corner: Corner, others: bool = True, search_only: bool = False)
 
 # parameter file
 
-def parameter_text(blocks: Blocks, origin: str) -> str:
+def circuits_hash(folder: Path = CIRCUITS) -> str:
+    """The fit's stamp: sha256 over every circuits/*.sp in name order, each file's name, a newline and its bytes."""
+    files = sorted(folder.glob("*.sp"))
+    if not files:
+        raise ValueError(f"no circuits in {folder}")
+    digest = hashlib.sha256()
+    for path in files:
+        digest.update(path.name.encode() + b"\n")
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+def parameter_text(blocks: Blocks, origin: str, stamp: str | None = None) -> str:
     corner = blocks.corner
     vdd = corner.vdd
 
     def numbers(values):
         return " ".join(f"{value:.6g}" for value in values)
 
-    lines = [f"# Generated by horvek/characterise.py ({origin}); do not edit",
-             f"corner {corner.name}",
-             f"vdd {vdd:g}",
-             f"temp {corner.temp:g}",
-             f"filter_c {blocks.filter_c:.6g}",
-             f"reset_pulse {blocks.reset:.6g}",
-             f"sense_offset {blocks.sense['sense_offset']:.6g}",
-             f"window_early {blocks.sense['window_early']:.6g}",
-             f"window_late {blocks.sense['window_late']:.6g}",
-             f"bias_tau {blocks.settle:.6g}",
-             f"comp_lo {blocks.thresholds['comp_lo']:.6g}",
-             f"comp_hi {blocks.thresholds['comp_hi']:.6g}",
-             f"ladder {numbers(blocks.pump['ladder'])}",
-             f"vgrid {numbers(GRID * vdd)}"]
+    lines = [f"# Generated by horvek/characterise.py ({origin}); do not edit"]
+    if stamp:
+        lines.append(f"# circuits sha256 {stamp} (circuits/*.sp in name order, each file's name, a newline and its "
+                     f"bytes)")
+    lines += [f"corner {corner.name}",
+              f"vdd {vdd:g}",
+              f"temp {corner.temp:g}",
+              f"filter_c {blocks.filter_c:.6g}",
+              f"reset_pulse {blocks.reset:.6g}",
+              f"sense_offset {blocks.sense['sense_offset']:.6g}",
+              f"window_early {blocks.sense['window_early']:.6g}",
+              f"window_late {blocks.sense['window_late']:.6g}",
+              f"bias_tau {blocks.settle:.6g}",
+              f"comp_lo {blocks.thresholds['comp_lo']:.6g}",
+              f"comp_hi {blocks.thresholds['comp_hi']:.6g}",
+              f"ladder {numbers(blocks.pump['ladder'])}",
+              f"vgrid {numbers(GRID * vdd)}"]
     if len(blocks.bands) < 16:
         lines.append(f"bands {' '.join(str(band) for band in blocks.bands)}")
     for temp in sorted(blocks.tables):
@@ -1295,10 +1319,12 @@ def main() -> None:
     (corner.folder / "model").mkdir(exist_ok=True)
     try:
         if args.bench == "fit":
+            # stamped with the circuits as they were when the fit began
+            stamp = circuits_hash()
             blocks = characterise(corner)
             origin = (f"at {corner.name}; make it again with 'python3 -m horvek.characterise fit --out {args.out}' "
                       f"in the environment of a signoff run at {corner.name}")
-            args.out.write_text(parameter_text(blocks, origin))
+            args.out.write_text(parameter_text(blocks, origin, stamp))
         elif args.bench == "model":
             # no figure of the bench reads the 0 C and 105 C tables, which only fit writes for the rtl bench
             model_bench(corner, others=False)

@@ -228,6 +228,14 @@ int band_near(const Loop& loop, double delay) {
     return best;
 }
 
+// A period the locked band can't reach but the next faster one can: halfway between the two bands'
+// fast edges, so range_hi must act. 0 where the locked band is band 0.
+double past_fast_edge(const Loop& loop) {
+    int band = loop.controls.band;
+    if (band == 0) return 0;
+    return 0.5 * (loop.delay(band, loop.params().comp_hi) + loop.delay(band - 1, loop.params().comp_hi));
+}
+
 }  // namespace
 
 int run_suite(const Params& params) {
@@ -460,16 +468,18 @@ int run_suite(const Params& params) {
         record("reset_during_search", outcome);
     }
 
-    // 8. reference steps while locked: 2.0 to 2.2 GHz followed by range steps with tracking on, and lost
-    //    and found again by auto_relock with tracking off; 1.6 to 2.0 GHz, too far for one band step,
-    //    must end in lock by either path
+    // 8. reference steps while locked: 2.0 to 2.2 GHz and 2.0 GHz to past the locked band's fast edge,
+    //    followed by range steps with tracking on, and lost and found again by auto_relock with tracking
+    //    off; 1.6 to 2.0 GHz, too far for one band step, must end in lock by either path. A to_ghz of 0
+    //    steps past the fast edge.
     struct Step {
         double from_ghz, to_ghz;
         bool tracking;
         int path;  // 1: range steps and no loss of lock, 2: a loss of lock, 0: either
     };
     for (auto [from_ghz, to_ghz, tracking, path] :
-         {Step{2.0, 2.2, true, 1}, Step{2.0, 2.2, false, 2}, Step{1.6, 2.0, true, 0}}) {
+         {Step{2.0, 2.2, true, 1}, Step{2.0, 2.2, false, 2}, Step{2.0, 0, true, 1}, Step{2.0, 0, false, 2},
+          Step{1.6, 2.0, true, 0}}) {
         Run run(params, from_ghz * 1e9);
         run.reset_start();
         run.advance(kLockCycles);
@@ -477,20 +487,22 @@ int run_suite(const Params& params) {
         run.advance(8);
         bool locked_before = run.bench.locked;
         int band_before = run.bench.loop.controls.band;
+        double period = to_ghz > 0 ? 1.0 / (to_ghz * 1e9) : past_fast_edge(run.bench.loop);
         run.bench.clear_status_seen();
         run.lock_cycle = -1;
-        run.bench.loop.period = 1.0 / (to_ghz * 1e9);
+        if (period > 0) run.bench.loop.period = period;
         run.advance(2 * kLockCycles);
         uint32_t seen = run.bench.status_seen();
         bool stepped = seen & kRangeStepSeen;
         bool lost = seen & kLostLock;
-        Outcome outcome = run.locked_well(format("band %d at %.1f GHz (locked %d), lost_lock %d, range steps %d, "
-                                                 "search_fail %d, ", band_before, from_ghz, locked_before, lost,
-                                                 stepped, run.bench.search_fail));
+        Outcome outcome = run.locked_well(format("band %d at %.1f GHz (locked %d), T %.1f ps after the step, "
+                                                 "lost_lock %d, range steps %d, search_fail %d, ", band_before,
+                                                 from_ghz, locked_before, period * 1e12, lost, stepped,
+                                                 run.bench.search_fail));
         bool path_taken = path == 1 ? stepped && !lost : (path == 2 ? lost : true);
-        outcome.pass = outcome.pass && locked_before && path_taken;
-        std::string name = format("step_%.1f_to_%.1fghz_%s", from_ghz, to_ghz, tracking ? "tracked" : "relock");
-        record(name, outcome);
+        outcome.pass = outcome.pass && locked_before && period > 0 && path_taken;
+        std::string to = to_ghz > 0 ? format("to_%.1fghz", to_ghz) : std::string("past_fast_edge");
+        record(format("step_%.1f_%s_%s", from_ghz, to.c_str(), tracking ? "tracked" : "relock"), outcome);
     }
 
     // 9. reset released at power-up, while the bias reference still charges from 0 V (the macro asks
@@ -541,10 +553,12 @@ int run_suite(const Params& params) {
     }
 
     // 11. SETTLE raised while locked, then a reference step inside what would be the new settle
-    //     count. The running count is the copy taken at the last release, so locked must fall within
-    //     4 samples out of lock, by a loss of lock (tracking off) or a band step (tracking on), and the
-    //     next lock must wait the new count from its release.
-    for (bool tracking : {false, true}) {
+    //     count, to 2.2 GHz or past the locked band's fast edge. The running count is the copy taken
+    //     at the last release, so locked must fall within 4 samples out of lock, by a loss of lock
+    //     (tracking off) or a band step (tracking on), and the next lock must wait the new count from
+    //     its release.
+    for (auto [past, tracking] : {std::pair{false, false}, std::pair{false, true}, std::pair{true, false},
+                                  std::pair{true, true}}) {
         constexpr long kSettleRaised = 4096;
         Run run(params, 2.0e9);
         run.reset_start();
@@ -553,8 +567,9 @@ int run_suite(const Params& params) {
         run.bench.write(kSettle, kSettleRaised);
         run.advance(kLogic * 100);
         bool locked_before = run.bench.locked;
+        double period = past ? past_fast_edge(run.bench.loop) : 1.0 / 2.2e9;
         run.bench.clear_status_seen();
-        run.bench.loop.period = 1.0 / 2.2e9;
+        if (period > 0) run.bench.loop.period = period;
         long step_cycle = run.bench.loop.cycle;
 
         long bad = 0;
@@ -575,13 +590,15 @@ int run_suite(const Params& params) {
         bool stepped = seen & kRangeStepSeen;
         long relock_wait = run.lock_cycle >= 0 ? run.lock_cycle - run.release_cycle : -1;
         Outcome outcome = run.locked_well(
-            format("locked %d before the step, locked fell %ld cycles after it with %ld samples out of lock in a row, "
-                   "lost_lock %d, range_step_seen %d, next lock %ld cycles after its release, ", locked_before,
-                   fall_cycle - step_cycle, bad_at_fall, lost, stepped, relock_wait));
-        outcome.pass = outcome.pass && locked_before && fall_cycle >= 0 && bad_at_fall >= 1 &&
+            format("locked %d before the step to T %.1f ps, locked fell %ld cycles after it with %ld samples out of "
+                   "lock in a row, lost_lock %d, range_step_seen %d, next lock %ld cycles after its release, ",
+                   locked_before, period * 1e12, fall_cycle < 0 ? -1 : fall_cycle - step_cycle, bad_at_fall, lost,
+                   stepped, relock_wait));
+        outcome.pass = outcome.pass && locked_before && period > 0 && fall_cycle >= 0 && bad_at_fall >= 1 &&
                        bad_at_fall <= kLossSamples && (tracking ? stepped : lost) &&
                        relock_wait >= kLogic * kSettleRaised;
-        record(format("settle_raised_while_locked_%s", tracking ? "tracked" : "relock"), outcome);
+        record(format("settle_raised_while_locked_%s%s", past ? "past_fast_edge_" : "", tracking ? "tracked" : "relock"),
+               outcome);
     }
 
     // 12. early stuck at 1: the search passes and lock never comes. The fourth restart without lock

@@ -180,9 +180,11 @@ def test_reference_outside_every_band_fails_the_search(harness, ghz):
     assert 0 < result["polls"] < POLL_LIMITS[32]
 
 
-@pytest.mark.parametrize("options", [[], ["--force", 9]])
-def test_stuck_early_bit_ends_in_relock_fail(harness, options):
-    # the search passes and the window never reads in lock, so the fourth restart stops in FAIL
+@pytest.mark.parametrize("forced", [False, True])
+def test_stuck_early_bit_ends_in_relock_fail(harness, forced):
+    # the search (or a forced band that reaches T) passes and the window never reads in lock, so the
+    # fourth restart stops in FAIL
+    options = ["--force", search_band(harness, 2.0) - 1] if forced else []
     result = bringup(harness, 2.0, "--stuck-early", *options)
     assert result["result"] == CODES["HORVEK_ERR_RELOCK_FAIL"]
     assert (result["locked"], result["search_fail"], result["relock_fail"]) == (0, 0, 1)

@@ -332,6 +332,51 @@ def test_ramp_length_takes_a_longer_measured_line_over_the_estimate():
     assert queue.estimate(14, 105.0) == pytest.approx(1250e-12 * 1.15 * 1.1, rel=1e-9)
 
 
+# pulses lost on a line ramp
+
+def tap_waves(lost):
+    """Nine taps 60 ps apart, eight pulses of 250 ps every 500 ps; pulse n never reaches the taps lost[n] and on."""
+    from horvek import characterise
+    t = np.arange(0, 5e-9, 1e-12)
+    waves = {}
+    for k, tap in enumerate(characterise.TAPS):
+        level = np.zeros(t.size)
+        for n in range(8):
+            if k < lost.get(n, 9):
+                start = 0.1e-9 + n * 500e-12 + k * 60e-12
+                level[(t >= start) & (t < start + 250e-12)] = 0.7
+        waves[tap] = level
+    return t, waves
+
+
+@pytest.mark.parametrize("lost, launches, swallowed", [
+    ({}, 7, 0),
+    ({0: 7, 1: 4}, 5, 0),        # the idle line's first two edges
+    ({4: 6}, 5, 1),              # one pulse swallowed in mid-line
+    ({3: 8, 4: 2, 5: 7}, 3, 3),
+])
+def test_line_edges_count_pulses_swallowed_between_whole_edges(lost, launches, swallowed):
+    from horvek import characterise
+    t, waves = tap_waves(lost)
+    launch, passing, count = characterise.line_edges(t, waves, 0.7)
+    assert (launch.size, count) == (launches, swallowed)
+    assert passing[8] - launch == pytest.approx(np.full(launches, 480e-12), abs=2e-12)
+
+
+def test_swallowed_pulses_let_the_table_continue_below_the_ramp():
+    from horvek import characterise
+    # band 15 at 0 C: the ramp's lowest edge sees 0.44 vdd at 665 ps, under 1.4 periods
+    vctrl = np.array([0.44, 0.52, 0.61, 0.70, 0.80])
+    delay = np.array([665.3, 590.0, 544.0, 535.7, 530.0]) * 1e-12
+    run = characterise.LineRun(15, 0.0, vctrl, vctrl, delay)
+    with pytest.raises(characterise.SimulationError, match="the ramp covers"):
+        characterise.fit_table(run, 0.5)
+    run = characterise.LineRun(15, 0.0, vctrl, vctrl, delay, swallowed=6)
+    table = characterise.fit_table(run, 0.5)
+    assert run.extended == int(np.count_nonzero(characterise.GRID < 0.44 - 0.015))
+    assert np.all(np.diff(table) < 0) and table[0] > 665.3e-12
+
+
 # the edges launched before the ramp's drive moves
 
 def held_run(held):
