@@ -507,13 +507,13 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
    * - G7
      - SETTLE written while locked gates the lock detector, and restarts without a lock are never counted.
      - serious
-     - Not changed yet.
-     - Pending key ``logic-cases``.
+     - The lock detector copies SETTLE at each release of the preset. Restarts without a lock held for 1024 cycles are counted, and the fourth stops in FAIL with relock_fail (STATUS bit 6), which the bring-up routine returns as its own code.
+     - ``rtl`` bench cases settle_raised_while_locked_relock and _tracked, early_stuck_settle32 and _settle4096, early_intermittent_short and _long; both groups fail on the logic before the change (failure notes on the SETTLE write and the restarts).
    * - G8
      - The rtl bench's negative cases pass on never-locked alone, the harmonic cases are refused before the loop closes, reset values are printed but not counted, a bring-up test asserts the slower band of an early release, and the tt fit is of an earlier line.
      - moderate
-     - Not changed yet.
-     - Pending keys ``logic-cases`` and ``model-fit-tt``.
+     - The negative cases run past the retry and require search_fail by their own path. A harmonic is reached with the loop closed, and harmonic_seen also marks a line held at exactly 2 T. The reset test counts reset values against the register map's tables, in reset, after the release and after an asynchronous reset. The early-release test checks lock on a band that reaches T with vctrl in the window. The tt fit is made again and stamped with a hash of the circuits, which the rtl bench checks. The logic does not wait out the reference itself, since the 2 us reset hold stands.
+     - ``rtl`` bench cases pump_dead, pump_reversed, forced_band_unreachable (each fails on a copy stuck in INIT, tests/test_rtlbench.py) and harmonic_while_locked; project row logic_reset_values; tests/test_bringup.py early-release cases; tests/test_rtlbench.py stamp cases.
    * - G9
      - A range step while locked moves every phase by the opening error, and nothing measures or states it.
      - moderate

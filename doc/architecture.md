@@ -80,16 +80,16 @@ rtl/ holds horvek_ctrl (top), horvek_search, horvek_lockdet and horvek_regs, all
 
 After reset the sequencer holds vctrl at mid-rail (level 0.5 vdd) for 8 logic cycles with the pump off. The search then runs a four-step SAR with vctrl preset at the search tap (level 3, 0.58 vdd). At each trial it waits 4 logic cycles and takes a majority of 8 samples, and keeps the slowest band that still reads short. T then lies inside that band, between its fastest delay and the next band's fastest delay, for any positive overlap. If the result is band 0 and band 0 reads long, the reference is too fast. If it is band 15, vctrl is preset to the slow edge (0.4 vdd) and band 15 must read long, else the reference is too slow. With auto_relock, the first such failure, or a range step past band 0 or 15 before lock, is not final: the logic holds vctrl at mid-rail with the pump off for 768 logic cycles (1.3 us at 2.4 GHz, 1.9 us at 1.6 GHz) and runs the whole sequence once more, because a search started while the control pair's filtered reference still settles reads every band too fast. A reset released 10 ns after the supply then starts the retried search 1.4 to 2.1 us after the supply, 3.5 or more time constants of that reference (0.3 to 0.4 us). During the wait STATUS reads neither search_done nor search_fail. A failure of the retried sequence, or any failure without auto_relock, sets search_fail and stops. A lock, a soft reset and rst_n clear the retry, so a later failure gets its own.
 
-The loop closes from the fast edge (the 0.64 vdd closing tap), where the line is short: arm is set, then preset is released with the pump on. After the settle count (32 logic cycles), locked is set once the window pair reads in-lock, s2 s3 s5 read 0 0 1 and neither range flag is set, for 8 samples in a row. Any of these failing for 4 logic cycles in a row clears locked and sets lost_lock.
+The loop closes from the fast edge (the 0.64 vdd closing tap), where the line is short: arm is set, then preset is released with the pump on. After the settle count (SETTLE as copied at that release, 32 logic cycles at reset), locked is set once the window pair reads in-lock, s2 s3 s5 read 0 0 1 and neither range flag is set, for 8 samples in a row. Any of these failing for 4 logic cycles in a row clears locked and sets lost_lock.
 
-While locked, range_lo (vctrl at the slow edge, the line too fast) steps the band up by one, and range_hi steps it down by one. Each step closes the loop again from the fast edge. A step past band 0 or 15 is a loss of lock. With auto_relock, a loss of lock starts the whole sequence again. A forced band skips the search but keeps every check.
+While locked, range_lo (vctrl at the slow edge, the line too fast) steps the band up by one, and range_hi steps it down by one. Each step closes the loop again from the fast edge. A step past band 0 or 15 is a loss of lock. With auto_relock, a loss of lock starts the whole sequence again, and the fourth restart without a lock held for 1024 logic cycles stops in FAIL with relock_fail. A forced band skips the search but keeps every check.
 
 | Offset | Register | Fields |
 |---|---|---|
 | 0x00 | CTRL | 0 soft_reset (self-clearing), 1 auto_relock, 2 force_band, 3 track_enable, 7:4 forced band |
-| 0x04 | STATUS | 0 locked, 1 search_done, 2 search_fail, 3 lost_lock (write 1 to clear), 4 harmonic_seen, 5 range_step_seen |
+| 0x04 | STATUS | 0 locked, 1 search_done, 2 search_fail, 3 lost_lock (write 1 to clear), 4 harmonic_seen, 5 range_step_seen, 6 relock_fail |
 | 0x08 | BAND | 3:0 band in use |
-| 0x0C | SETTLE | settle count in logic cycles |
+| 0x0C | SETTLE | settle count in logic cycles, copied at each release of the preset |
 | 0x10 | SAMPLES | 7:0 s2, range_hi, range_lo, late, early, s8, s5, s3 as last retimed |
 | 0x14 | ID | fixed identifier |
 
@@ -204,3 +204,5 @@ The trim on buf0s is 0.5 fF, scaled by cap_scale, and it holds the window's skew
 - Bound. One restart without lock takes at most INIT (8), the search with its edge check (60), CLOSE and ARM (9), the settle count and the wait for lock (512), that is 589 + SETTLE cycles of clk_logic. Four take 2356 + 4 SETTLE cycles, 2484 at the reset value of SETTLE (5.0 us at 2.0 GHz, 6.2 us at 1.6 GHz), and one search retry on the way adds 836. For SETTLE = 4096 the bound is near 19 000 cycles.
 - The bring-up routine returns its own code when relock_fail is set, beside the codes for search_fail and for a polling limit that runs out. It reads SETTLE back and sets its polling limit from it, 4 (589 + SETTLE) + 836 clk_logic cycles and a margin, instead of a fixed 10 000.
 - The reset hold of 2 us after the supply is up stays a requirement on the system (datasheet). A release that breaks it is covered by the retry of a failed search and by the range steps, and what the logic promises for it, for the release times the model's cases run, is that it locks and holds lock on a band that reaches T, with vctrl inside the window.
+
+As built, the lock detector's copy follows SETTLE while the loop is not running and holds from the release on, so a write on the release edge itself lands after the copy. Counting the steps for the bring-up's poll limit showed that the bound above leaves out the band steps before lock, which are not restarts but each add a CLOSE, an ARM and a RUN. The register map states the whole bound, 14 133 + 25 SETTLE cycles from a restart to search_fail or relock_fail when lock never comes (14 933 at the reset value), and the 2356 + 4 SETTLE above stays the figure for a stuck sense bit (failure note "Plan: the bound on restarts left out the band steps before lock"). The bring-up routine polls for that bound with an eighth more, 2100 polls at the reset value of SETTLE. The rtl case of a harmonic reached with the loop closed showed that the detector pulls such a line to exactly 2 T, where s2 reads 0, so harmonic_seen is also set by s3 = 1 with the window pair in lock (failure note "Logic: a loop held at twice the period did not set harmonic_seen"). The new cases, and the earlier ones that now run past the retry, fail on the logic before this change or on a copy stuck in INIT, as the failure notes of each record.

@@ -12,14 +12,15 @@ The bring-up routine is a small piece of C99 that starts the loop from software 
 
 ## Operation
 
-`int horvek_bringup(int band, uint32_t poll_limit, uint32_t *polls)` takes HORVEK_BAND_SEARCH (-1) to let the search pick the band, or a band from 0 to 15 to force it. It goes through these steps:
+`int horvek_bringup(int band, uint32_t poll_limit, uint32_t *polls)` takes HORVEK_BAND_SEARCH (-1) to let the search pick the band, or a band from 0 to 15 to force it. poll_limit is normally HORVEK_POLL_FROM_SETTLE, which lets the routine derive the limit from SETTLE (below). Any other value is taken as the limit itself. The routine goes through these steps:
 
-1. One CTRL write with auto_relock, track_enable and soft_reset set, plus force_band and the band field for a forced band. The soft reset restarts the whole sequence, so the routine can be called again at any time.
-2. A poll loop that waits HORVEK_POLL_INTERVAL (8) clk_logic cycles and then reads STATUS, until locked or search_fail is set or poll_limit polls have been made.
-3. Once locked, lost_lock is cleared, the routine waits HORVEK_HOLD_CYCLES (64) and reads STATUS again. The loop must still be locked with lost_lock clear.
-4. BAND is read and returned.
+1. With HORVEK_POLL_FROM_SETTLE, SETTLE is read and the limit set to `horvek_poll_limit(SETTLE)`.
+2. One CTRL write with auto_relock, track_enable and soft_reset set, plus force_band and the band field for a forced band. The soft reset restarts the whole sequence, so the routine can be called again at any time.
+3. A poll loop that waits HORVEK_POLL_INTERVAL (8) clk_logic cycles and then reads STATUS, until locked, search_fail or relock_fail is set or poll_limit polls have been made.
+4. Once locked, lost_lock is cleared, the routine waits HORVEK_HOLD_CYCLES (64) and reads STATUS again. The loop must still be locked with lost_lock clear.
+5. BAND is read and returned.
 
-auto_relock stays on during the poll loop, so a close that does not lock (the 512-cycle limit) or a lost lock restarts the search by itself and the routine just keeps polling. A failed search is tried once more by the logic itself after 768 clk_logic cycles at mid-rail (STATUS then reads neither search_done nor search_fail), so search_fail is final and is returned at once. A reference outside every band is reported after about 1 000 clk_logic cycles, well inside the default poll limit. The number of polls made is written to `*polls` when the pointer is not NULL.
+auto_relock stays on during the poll loop, so a close that does not lock (the 512-cycle limit) or a lost lock restarts the search by itself and the routine just keeps polling. The logic counts those restarts, and the fourth without a held lock stops it with relock_fail, which the routine returns at once. A failed search is tried once more by the logic itself after 768 clk_logic cycles at mid-rail (STATUS then reads neither search_done nor search_fail), so search_fail is final too. A reference outside every band is reported after about 900 clk_logic cycles, and a sense bit stuck out of lock after about 2 450. The number of polls made is written to `*polls` when the pointer is not NULL.
 
 ## Return codes
 
@@ -30,48 +31,55 @@ auto_relock stays on during the poll loop, so a close that does not lock (the 51
 | -2 | HORVEK_ERR_LOST_LOCK | the loop locked but was no longer locked, or had set lost_lock, after the hold |
 | -3 | HORVEK_ERR_TIMEOUT | poll_limit polls were made without lock or search_fail |
 | -4 | HORVEK_ERR_ARGUMENT | band is not -1 and not 0 to 15; nothing was written |
+| -5 | HORVEK_ERR_RELOCK_FAIL | STATUS.relock_fail: the search passed, but the loop restarted four times without holding lock (a sense bit stuck or intermittent, for example) |
 
 ## Poll bound
 
-The routine reads STATUS at most poll_limit times and then returns. Each poll is the 8-cycle wait plus one APB read of 2 clk_logic cycles, so in the model a poll takes 10 clk_logic cycles (40 reference cycles). HORVEK_POLL_LIMIT is 1000, which gives up after about 10 000 clk_logic cycles (20 us at 2.0 GHz). That leaves room for several full relocks, each of which is about 600 clk_logic cycles. A normal lock from the search takes 11 polls.
+The routine reads STATUS at most poll_limit times and then returns. Each poll is the 8-cycle wait plus one APB read of 2 clk_logic cycles, so in the model a poll takes 10 clk_logic cycles (40 reference cycles). A normal lock from the search takes 11 polls.
+
+`horvek_poll_limit(settle)` covers the logic's bound from a restart to search_fail or relock_fail ("Horvek registers and control sequence", section Bound), 14 133 + 25 SETTLE clk_logic cycles, with an eighth more as margin. It counts 8 cycles a poll, so the limit holds on a bus of any speed. At the reset value of SETTLE (32) that is 2100 polls, and for SETTLE = 4096 it is 16 388. The limit grows with SETTLE because every close waits the settle count before it is judged. A fixed limit of 1000 polls covers the four restarts of a stuck sense bit only up to SETTLE of about 1900 at 10 cycles a poll. With SETTLE = 4096 such a run times out after 1000 polls, where the logic reaches relock_fail after 1870.
 
 ## Calling it
 
 The routine must not be called within two clk_logic cycles of rst_n rising. The logic's reset synchroniser still holds the registers in reset then, and the CTRL write would be lost (the routine would still return a band, the one the search picks after reset, whatever band was forced). The harness calls it four clk_logic cycles after rst_n rises.
 
-The macro also needs rst_n held for 2 us after the supply is up, while the bias pair's 0.5 vdd reference settles. After an earlier release the search sees a fast line. At 2.0 GHz, with the reference released from 0 V, the routine returns band 11, and range tracking later moves the loop to band 9, the band a settled start keeps. At 1.6 GHz the search fails and the routine returns HORVEK_ERR_SEARCH_FAIL (see the failure note "Logic: a search during the bias reference's settling ends in search_fail at 1.6 GHz").
+The macro also needs rst_n held for 2 us after the supply is up, while the bias pair's 0.5 vdd reference settles. A release that breaks the hold is outside the operating conditions, but the logic still promises this for it: the routine returns a band on which the loop has locked and held lock, and that band reaches T with vctrl inside the comparator window. This is checked in the model for releases at the instant the supply is up (the reference at 0 V) and with the reference at half its value, at 1.6, 2.0 and 2.4 GHz. The band need not be the one a settled start keeps. The search sees a fast line, so it may keep a slower band, and range tracking moves the loop over as the reference settles. At 2.0 GHz with the reference from 0 V the routine returns band 9, where a settled start keeps band 7, and at 1.6 GHz band 14 against 12. A search that fails while the reference is low is tried once more by the logic (see the failure note "Logic: a search during the bias reference's settling ends in search_fail at 1.6 GHz").
 
 ## Running it on the model
 
 `make -C model` builds sw/*.c with gcc as C99 and links them into build/model/horvek_harness. The harness implements the platform functions on its bench, so each register access runs the model and the Verilated logic until its APB transfer has completed, and each wait runs four reference cycles a clk_logic cycle.
 
 ```
-build/model/horvek_harness --params model/params_tt.txt --freq-ghz 2.0 --bringup [--force BAND] [--polls N]
+build/model/horvek_harness --params model/params_tt.txt --freq-ghz 2.0 --bringup [--force BAND] [--polls N] [--settle N] [--stuck-early]
 ```
 
-It prints result (the return value), band (the band pins at the return), locked, search_fail, polls and cycles (reference cycles from the call to the return). `--step-ghz F --step-cycle N` moves the reference to F GHz from reference cycle N, and `--reference-start R0` starts the bias reference at R0 times 0.5 vdd (see "Loop model", section Line).
+It prints result (the return value), band (the band pins at the return), locked, search_fail, relock_fail, polls, cycles (reference cycles from the call to the return), and vctrl and error_ps at the return. Without `--polls` the routine derives its limit from SETTLE. `--settle N` writes SETTLE before the call, `--stuck-early` holds the early bit at 1 as the logic reads it, `--step-ghz F --step-cycle N` moves the reference to F GHz from reference cycle N, and `--reference-start R0` starts the bias reference at R0 times 0.5 vdd (see "Loop model", section Line).
 
 ## Results
 
-tests/test_bringup.py runs the routine against the model on model/params_tt.txt (tt fit of the schematic) and checks every band against the model's own `--from-reset` search at the same frequency. The figures below come from the same harness runs as the tests make them (model runs). The whole file ran in 1.7 s once the harness was built.
+tests/test_bringup.py runs the routine against the model on model/params_tt.txt (tt fit of the schematic) and checks every band against the model's own `--from-reset` search at the same frequency. The figures below come from the same harness runs as the tests make them (model runs on the fit and harness of commit 90caa39). The whole file runs in under 1 s once the harness is built.
 
 | Run | Reference | Options | Result | Polls | Cycles |
 |---|---|---|---|---|---|
-| search | 1.6 GHz | | 13 | 11 | 728 |
-| search | 2.0 GHz | | 9 | 11 | 728 |
-| search | 2.4 GHz | | 6 | 11 | 728 |
-| forced band | 2.0 GHz | `--force 8` | 8 | 9 | 648 |
-| forced band | 2.0 GHz | `--force 7` | 7 | 9 | 648 |
-| forced band out of reach | 1.6 GHz | `--force 0` | -1 | 84 | 3368 |
-| reference too fast | 4.0 GHz | | -1 | 91 | 3648 |
-| reference too slow | 1.0 GHz | | -1 | 91 | 3648 |
-| poll limit just enough | 2.0 GHz | `--polls 11` | 9 | 11 | 728 |
+| search | 1.6 GHz | | 12 | 11 | 736 |
+| search | 2.0 GHz | | 7 | 11 | 736 |
+| search | 2.4 GHz | | 6 | 11 | 736 |
+| forced band | 2.0 GHz | `--force 6` | 6 | 9 | 656 |
+| forced band | 2.0 GHz | `--force 5` | 5 | 9 | 656 |
+| forced band out of reach | 1.6 GHz | `--force 0` | -1 | 84 | 3376 |
+| reference too fast | 4.0 GHz | | -1 | 91 | 3656 |
+| reference too slow | 1.0 GHz | | -1 | 91 | 3656 |
+| early bit stuck at 1 | 2.0 GHz | `--stuck-early` | -5 | 244 | 9776 |
+| early bit stuck, forced band | 2.0 GHz | `--stuck-early --force 6` | -5 | 235 | 9416 |
+| early bit stuck, long settle count | 2.0 GHz | `--stuck-early --settle 4096` | -5 | 1870 | 74816 |
+| the same with a fixed limit | 2.0 GHz | `--stuck-early --settle 4096 --polls 1000` | -3 | 1000 | 40008 |
+| long settle count | 2.0 GHz | `--settle 4096` | 7 | 418 | 17016 |
+| poll limit just enough | 2.0 GHz | `--polls 11` | 7 | 11 | 728 |
 | poll limit one short | 2.0 GHz | `--polls 10` | -3 | 10 | 408 |
 | no polls | 2.0 GHz | `--polls 0` | -3 | 0 | 8 |
-| reference stepped in the hold | 1.6 GHz | `--step-ghz 2.0 --step-cycle 632` | -2 | 11 | 720 |
-| reference stepped after the return | 1.6 GHz | `--step-ghz 2.0 --step-cycle 768` | 13 | 11 | 728 |
 | bad band | 2.0 GHz | `--force 16` | -4 | 0 | 0 |
-| early release | 2.0 GHz | `--reference-start 0` | 11 | 11 | 728 |
-| settled reference | 2.0 GHz | `--reference-start 1` | 9 | 11 | 728 |
+| early release | 1.6, 2.0, 2.4 GHz | `--reference-start 0` | 14, 9, 7 | 11, 15, 22 | 736, 896, 1176 |
+| early release, reference at half | 1.6, 2.0, 2.4 GHz | `--reference-start 0.5` | 14, 9, 7 | 11, 15, 11 | 736, 896, 736 |
+| settled reference | 1.6, 2.0, 2.4 GHz | `--reference-start 1` | 12, 7, 6 | 11 | 736 |
 
-The three failures include the logic's own retry of the failed search (768 clk_logic cycles, 3072 reference cycles). Every band that a run returned was locked at the return. At 4.0 and 1.0 GHz no band reaches T anywhere on the model's vctrl table (`--query-vctrl` fails for all 16 bands). Note that 3.2 GHz is not outside every band at tt, where band 1 locks on it.
+The failures of the search include the logic's own retry (768 clk_logic cycles, 3072 reference cycles). Every band that a run returned was locked at the return. Each early release returned a band locked with vctrl between 0.374 and 0.409 V, inside the comparator window of 0.276 to 0.418 V, and an error of 1.5 ps at most. With an explicit limit the routine reads no SETTLE, so those runs are 8 reference cycles shorter. The case of a reference stepped during the hold (tests/test_bringup.py, test_lock_lost_during_the_hold) returns -2, and a step after the return leaves the band returned. At 4.0 and 1.0 GHz no band reaches T anywhere on the model's vctrl table (`--query-vctrl` fails for all 16 bands).

@@ -32,7 +32,7 @@ The line is eight current-starved stages between tap 0 and tap 8, with a matchin
 | Reference frequency | 1.6 | 2.0 | 2.4 | GHz | square wave, rail to rail, about 15 ps edges through 200 ohm in the benches |
 | Load on each phase | | 20 | | fF | |
 | Logic clock clk_logic | 400 | 500 | 600 | MHz | the reference divided by 4, made in the macro |
-| Reset hold after the supply is up | 2 | | | us | the control pair's filtered reference settles with a time constant of about 0.3 us |
+| Reset hold after the supply is up | 2 | | | us | the control pair's filtered reference settles with a time constant of about 0.3 us; see Operation for an earlier release |
 
 ## Ports
 
@@ -71,17 +71,19 @@ Six 32-bit registers sit on the APB port. doc/registers.md gives every field, it
 | Offset | Register | Fields |
 |---|---|---|
 | 0x00 | CTRL | 0 soft_reset (self-clearing), 1 auto_relock, 2 force_band, 3 track_enable, 7:4 forced band |
-| 0x04 | STATUS | 0 locked, 1 search_done, 2 search_fail, 3 lost_lock (write 1 to clear), 4 harmonic_seen, 5 range_step_seen |
+| 0x04 | STATUS | 0 locked, 1 search_done, 2 search_fail, 3 lost_lock, 4 harmonic_seen, 5 range_step_seen (3 to 5 write 1 to clear), 6 relock_fail |
 | 0x08 | BAND | 3:0 band in use |
-| 0x0C | SETTLE | settle count in logic cycles (32 at reset) |
+| 0x0C | SETTLE | settle count in logic cycles (32 at reset), taken at each release of the preset |
 | 0x10 | SAMPLES | 7:0 s2, range_hi, range_lo, late, early, s8, s5, s3 as last retimed |
 | 0x14 | ID | 0x4856_4B01 |
 
 ## Operation
 
-After reset the logic holds vctrl at 0.5 vdd for 8 logic cycles. It then searches the band by successive approximation with vctrl preset at the 0.58 vdd search tap, keeping the slowest band whose line still reads short, and closes the loop from the 0.64 vdd tap with the detector armed. Once the settle count has passed, locked is set after 8 samples in a row read in lock (window pair in lock, s2 s3 s5 = 0 0 1, no range flag). While locked, a range flag steps the band by one and closes the loop again. A reference faster than band 0 or slower than band 15 sets search_fail. With auto_relock (on at reset) a loss of lock restarts the sequence, so the loop comes up and follows temperature with no software. Before lock the phases still rise with their taps while the line is shorter than twice the period, but their high time follows the line instead of half the period, and from about 1.9 periods on phases 5 to 8 stop toggling, so the receivers must use the phases only while locked is set.
+After reset the logic holds vctrl at 0.5 vdd for 8 logic cycles. It then searches the band by successive approximation with vctrl preset at the 0.58 vdd search tap, keeping the slowest band whose line still reads short, and closes the loop from the 0.64 vdd tap with the detector armed. Once the settle count has passed, locked is set after 8 samples in a row read in lock (window pair in lock, s2 s3 s5 = 0 0 1, no range flag). While locked, a range flag steps the band by one and closes the loop again. A reference faster than band 0 or slower than band 15 sets search_fail. With auto_relock (on at reset) a loss of lock restarts the sequence, so the loop comes up and follows temperature with no software. The fourth restart without a lock held for 1024 logic cycles stops the logic with relock_fail (STATUS bit 6, no pin), so a sense bit stuck out of lock ends in a failure status instead of restarting for ever. Without lock, the logic reaches search_fail or relock_fail within 14 133 + 25 SETTLE logic cycles of a restart (29.9 us at 2.0 GHz at the reset value of SETTLE). Before lock the phases still rise with their taps while the line is shorter than twice the period, but their high time follows the line instead of half the period, and from about 1.9 periods on phases 5 to 8 stop toggling, so the receivers must use the phases only while locked is set.
 
-The C routine in sw/ (doc/bringup.md) does the same from software. `horvek_bringup(band, poll_limit, &polls)` writes CTRL once (soft reset, auto_relock and track_enable, and force_band with the band if one is given), polls STATUS every 8 logic cycles until locked or search_fail, checks that lock holds for 64 cycles and returns the band. It returns -1 when the search failed, -2 when lock was lost, -3 when the poll limit ran out and -4 for a bad argument. It must not be called within two logic cycles of rst_n rising, because the reset synchroniser still holds the registers then. In the model it returns band 13, 9 and 6 at 1.6, 2.0 and 2.4 GHz after 11 polls, and -1 after 91 polls for a reference at 1.0 or 4.0 GHz, outside every band (tests/test_bringup.py, model on the committed tt fit).
+The C routine in sw/ (doc/bringup.md) does the same from software. `horvek_bringup(band, HORVEK_POLL_FROM_SETTLE, &polls)` reads SETTLE and sets its poll limit from it, writes CTRL once (soft reset, auto_relock and track_enable, and force_band with the band if one is given), polls STATUS every 8 logic cycles until locked, search_fail or relock_fail, checks that lock holds for 64 cycles and returns the band. It returns -1 when the search failed, -2 when lock was lost, -3 when the poll limit ran out, -4 for a bad argument and -5 for relock_fail. It must not be called within two logic cycles of rst_n rising, because the reset synchroniser still holds the registers then. In the model it returns band 12, 7 and 6 at 1.6, 2.0 and 2.4 GHz after 11 polls, -1 after 91 polls for a reference at 1.0 or 4.0 GHz, outside every band, and -5 after 244 polls with the early bit stuck at 1 (tests/test_bringup.py, model on the tt fit of commit 90caa39).
+
+A reset released before the 2 us hold is outside the operating conditions. For such a release the logic still locks and holds lock on a band that reaches T, with vctrl inside the comparator window, though the band may differ from a settled start's until range tracking moves it. The model checks this for a release at the instant the supply is up and with the bias reference at half its value, at 1.6, 2.0 and 2.4 GHz: the routine returns bands 14, 9 and 7, where a settled start keeps 12, 7 and 6, with vctrl at 0.374 to 0.409 V inside the 0.276 to 0.418 V window (tests/test_bringup.py, model on the tt fit of commit 90caa39).
 
 Note that the register port runs on clk_logic, which the macro divides from the reference, so the registers can't be read while the reference is stopped.
 
@@ -89,7 +91,7 @@ Note that the register port runs on clk_logic, which the macro divides from the 
 
 Every transistor figure is from the schematic: the kit's FinFET models with junction areas on every device, plain resistors and capacitors scaled by the corner, and 0.15 fF on every local net. Nothing is drawn, so no figure comes from an extracted layout. Model figures come from the C++ model fitted at that corner to the block benches of the same run, and the logic figures from the Verilated logic around the model. The corners are tt (0.7 V, 25 C), ss (0.665 V, 105 C) and ff (0.735 V, 0 C).
 
-Every figure in the table comes from the CI run of `make test` on a clean clone of commit b818702, whose benches are `signoff sim signoff/horvek.toml BENCH --corner C` run by `signoff run`. The transistor loop in CI drives the macro from the logic's flops as sources. With the RTL itself in the loop (`make loop-logic`, doc/loop_cosim.md) it locks at tt, ss and ff with the logic's own locked, and reads the same static error, power and ripple jitter within 0.5 ps and 0.1 uW (runs on the circuits before the nbias filter).
+Every figure in the table comes from the CI run of `make test` on a clean clone of commit b818702, whose benches are `signoff sim signoff/horvek.toml BENCH --corner C` run by `signoff run`, except the logic rows. Those come from `signoff sim signoff/horvek.toml rtl` on commit 90caa39 and `signoff sim signoff/horvek.toml flow` on the logic of commit dde9ecd. The transistor loop in CI drives the macro from the logic's flops as sources. With the RTL itself in the loop (`make loop-logic`, doc/loop_cosim.md) it locks at tt, ss and ff with the logic's own locked, and reads the same static error, power and ripple jitter within 0.5 ps and 0.1 uW (runs on the circuits before the nbias filter).
 
 | Figure | Specification | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -130,11 +132,12 @@ Every figure in the table comes from the CI run of `make test` on a clean clone 
 | Model against transistors, 25 ps step inside the loop | at most 20% | 14.11% | 6.53% | 16.44% | model and schematic, agreement |
 | Random jitter, 1 MHz to 1 GHz (stretch, an estimate) | at most 1.0 ps rms | 1.54 ps | 1.20 ps | 1.51 ps | schematic, noise |
 | **Logic** |  |  |  |  |  |
-| Self-checking cases around the model, failures | at least 6, none failing | 29 cases, 0 failures |  |  | model and Verilated logic, rtl |
+| Self-checking cases around the model, failures | at least 6, none failing | 40 cases, 0 failures, 5 listed misses |  |  | model and Verilated logic, rtl |
 | Outputs unknown after reset in Icarus | none | 0 |  |  | RTL, rtl |
+| Reset values that differ from the register map (project row) | none | 0 |  |  | RTL, rtl |
 | Routing violations, unrouted nets | none | 0, 0 |  |  | routed logic, flow |
-| Setup and hold slack, slow corner | at least 0 | 36 ps, 37 ps |  |  | routed logic, flow |
-| Setup and hold slack, fast corner | at least 0 | 237 ps, 19 ps |  |  | routed logic, flow |
+| Setup and hold slack, slow corner | at least 0 | 55 ps, 48 ps |  |  | routed logic, flow |
+| Setup and hold slack, fast corner | at least 0 | 251 ps, 25 ps |  |  | routed logic, flow |
 
 ## Doubled wire load
 
@@ -154,7 +157,7 @@ The random jitter of phase8 from 1 MHz to 1 GHz is an estimate, because ngspice 
 
 ## Logic implementation
 
-The logic goes through the kit's stock OpenROAD flow scripts by flow/run.sh (doc/flow.md): clk_logic at 600 MHz, its rate with a 2.4 GHz reference, slow and fast corners timed one at a time with a 5% derate. The routed block has 1278 cells (without fill and tap cells) in 148 um2, no routing violation and no unrouted net. The worst setup slack is 36 ps at the slow corner and 237 ps at the fast one, and the worst hold slack 37 ps and 19 ps (routed layout of the logic, stock flow, CI run of commit b818702).
+The logic goes through the kit's stock OpenROAD flow scripts by flow/run.sh (doc/flow.md): clk_logic at 600 MHz, its rate with a 2.4 GHz reference, slow and fast corners timed one at a time with a 5% derate. The routed block has 1493 cells (without fill and tap cells) in 174 um2, no routing violation and no unrouted net. The worst setup slack is 55 ps at the slow corner and 251 ps at the fast one, and the worst hold slack 48 ps and 25 ps (routed layout of the logic, stock flow, `signoff sim signoff/horvek.toml flow` on the logic of commit dde9ecd). The restart count and the settle copy took the block from 1278 cells and 148 um2 (CI run of commit b818702).
 
 ![Routed logic](../plots/logic_routed.png)
 
@@ -175,5 +178,7 @@ The tuning curves come from the `tuning` bench at tt, the lock transient from th
 | Line range under mismatch at ff, 105 C, 0.665 V (project row line_reaches_1g6_mismatch_hot_low) | 2 of 20 seeds short of 1.6 GHz, 573.4 ps at the worst against 625 ps | the bias generator's summing fold spreads the stage current; a stacked fold met the row but slowed the line and raised the loop's gain at ff, so it was not kept |
 | Spacing spread at 4 sigma | 4.8 to 5.4 ps against 5 ps, while every seed meets 5 ps | the duty stage's edge detectors and latches add to every rising edge's mismatch |
 | Doubled-wire reruns of the loop at tt and ff and of the model and agreement benches | not run | listed in signoff/pending |
+| Five rtl cases on the tt fit of the present circuits, listed as known misses | 2.0 to 2.2 GHz steps need no band step; an early release at 2.0 GHz ends on band 8, not 7 | the refit's band 7 reaches 2.2 GHz inside the window; tracking stops once vctrl is inside it |
+| Band 15 at tt and 0 C below about 0.4 vdd at 2.0 GHz | pulses swallowed in mid-line | the low pulse closes up over the slow stages; no CI bench reads the line there |
 
 signoff/pending lists every item with its reason, and `make test` prints it.

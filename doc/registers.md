@@ -28,7 +28,7 @@ The register port is a 32-bit APB subset synchronous to clk_logic: psel, penable
 | Bits | Field | Access | Reset | Meaning |
 |---|---|---|---|---|
 | 0 | soft_reset | W, self-clearing | 0 | Writing 1 restarts the sequence from the top (the mid-rail hold, then the search) on the next clk_logic edge, and clears every STATUS bit. Reads 0. The other CTRL bits of the same write take effect first, so one write can set force_band and restart. CTRL and SETTLE keep their values. |
-| 1 | auto_relock | R/W | 1 | 1: a loss of lock (below) restarts the whole sequence (hold, search, close). 0: the logic stops in HOLD with lost_lock set. With auto_relock, a failed search (or a range step past band 0 or 15 before lock) is tried once more after 768 cycles at mid-rail, and only a second failure sets search_fail. A lock, a soft reset and rst_n re-arm that one retry. |
+| 1 | auto_relock | R/W | 1 | 1: a loss of lock (below) restarts the whole sequence (hold, search, close), and the fourth restart without a held lock stops in FAIL with relock_fail. 0: the logic stops in HOLD with lost_lock set. With auto_relock, a failed search (or a range step past band 0 or 15 before lock) is tried once more after 768 cycles at mid-rail, and only a second failure sets search_fail. A lock, a soft reset and rst_n re-arm that one retry. |
 | 2 | force_band | R/W | 0 | 1: the next sequence skips the search and uses forced_band, with both band checks (below) and every lock check kept. Taken when the search would start, so a change takes effect at the next soft reset or relock. |
 | 3 | track_enable | R/W | 1 | 1: while locked, a range flag steps the band by one and closes the loop again. 0: the band is held while locked, and a range flag counts as a sample out of lock. Steps before lock do not depend on this bit. |
 | 7:4 | forced_band | R/W | 0 | Band used when force_band = 1. |
@@ -43,12 +43,13 @@ auto_relock and track_enable are on at reset, as a user of clocking IP expects: 
 | 0 | locked | R | 0 | The loop is in lock: after the settle count, 8 samples in a row read in lock; cleared by 4 samples in a row out of lock, by a band step and by any restart. Same as the locked pin. |
 | 1 | search_done | R | 0 | The band has been decided (search passed its checks, or the forced band passed them). Cleared at every restart. |
 | 2 | search_fail | R | 0 | The reference is out of reach (below); the logic has stopped in FAIL. Same as the search_fail pin. Cleared only by soft reset or rst_n. |
-| 3 | lost_lock | R, W1C | 0 | Sticky: lock was lost, or the wait for lock ran out, or a band step past band 0 or 15 was needed while locked. |
-| 4 | harmonic_seen | R, W1C | 0 | Sticky: s2 read 1 while the loop was closing, closed or locked (a line of 2 T or more). |
+| 3 | lost_lock | R, W1C | 0 | Sticky: lock was lost, or the wait for lock ran out, or a CLOSE ended long, or a band step past band 0 or 15 was needed while locked. |
+| 4 | harmonic_seen | R, W1C | 0 | Sticky: a line of 2 T or more while the loop was closing, closed or locked. Set by s2 = 1, or by s3 = 1 with early = late = 0 (tap 8 in the lock window with the line long, which is a line of exactly 2 T, where s2 can read 0). |
 | 5 | range_step_seen | R, W1C | 0 | Sticky: the band has been stepped by a range flag at least once. |
-| 31:6 | - | - | 0 | Read 0. |
+| 6 | relock_fail | R | 0 | The fourth restart without a held lock (below) has stopped the logic in FAIL. It has no pin, so software reads STATUS to tell it from a slow relock. Cleared only by soft reset or rst_n. |
+| 31:7 | - | - | 0 | Read 0. |
 
-Writing 1 to bits 3, 4 or 5 clears them; writing 0 leaves them. An event in the same cycle as the clearing write wins, so no event is lost. Writes to bits 0 to 2 are ignored. A soft reset clears all six bits.
+Writing 1 to bits 3, 4 or 5 clears them; writing 0 leaves them. An event in the same cycle as the clearing write wins, so no event is lost. Writes to bits 0 to 2 and 6 are ignored. A soft reset clears all seven bits.
 
 ### BAND (0x08)
 
@@ -61,8 +62,10 @@ Writing 1 to bits 3, 4 or 5 clears them; writing 0 leaves them. An event in the 
 
 | Bits | Field | Access | Reset | Meaning |
 |---|---|---|---|---|
-| 15:0 | settle | R/W | 32 | clk_logic cycles after each release of the preset during which samples are not judged (no lock count, no range step). 0 judges from the first cycle. Read live, so a write takes effect at once. |
+| 15:0 | settle | R/W | 32 | clk_logic cycles after each release of the preset during which samples are not judged (no lock count, no range step). 0 judges from the first cycle. |
 | 31:16 | - | - | 0 | Read 0. |
+
+The lock detector takes its own copy of SETTLE at each release of the preset (the step from ARM to RUN) and counts against that copy until the next release. A write therefore takes effect at the next band step, relock or soft reset, and never while the loop runs. A write in the same cycle as the release is taken at the following release. The copy resets to 32 with the register. For example, SETTLE raised from 32 to 4096 while locked leaves the running lock checks alone, and a loss of lock 4 samples later is flagged at once. The relock after it then waits 4096 cycles before it is judged.
 
 ### SAMPLES (0x10)
 
@@ -99,7 +102,7 @@ The outputs band[3:0], preset, level[1:0] and arm come straight from flops. leve
 | ARM | 1 | result | 1 | 2 | 1 | PFD armed; it waits for the next tap 8 edge |
 | RUN | until an event | result | 0 | 2 | 1 | pump on; settle count, then lock and range checks |
 | HOLD | terminal | kept | 0 | 2 | 1 | stopped after a loss of lock with auto_relock = 0; the loop stays closed, locked stays 0 |
-| FAIL | terminal | failing band | 1 | 1 | 0 | stopped after search_fail; vctrl parked at mid-rail, pump off |
+| FAIL | terminal | failing band | 1 | 1 | 0 | stopped after search_fail or relock_fail; vctrl parked at mid-rail, pump off |
 | RETRY | 768 | failing band | 1 | 1 | 0 | first failure with auto_relock: vctrl at mid-rail, pump off, then INIT again |
 
 Search. Each trial loads a band, waits 4 cycles, takes 8 samples and reads short when at least 5 of the 8 read short (a 4 to 4 tie reads long). The SAR tries band 8, then sets or clears each lower bit: bit 3 is kept if band 8 reads short, and so on down to bit 0, so the result is the slowest band that still reads short at 0.58 vdd. Then:
@@ -112,7 +115,7 @@ A search without edge check takes 48 cycles; with one, 60. From rst_n rising, a 
 
 CLOSE. If any of the last 4 samples of CLOSE reads long, the line is still longer than T at the closing tap and the armed detector would pair tap 8 with the wrong reference edge. That is a loss of lock: lost_lock is set, and with auto_relock the sequence restarts with a full search. This happens after a large reference step, where one band step is not enough.
 
-RUN. The first SETTLE cycles are not judged. After them:
+RUN. The first SETTLE cycles (the copy taken at this release) are not judged. After them:
 
 - locked is set after 8 in-lock samples in a row. If it is not set within 512 cycles after the settle count, that counts as a loss of lock.
 - While locked, 4 samples in a row out of lock clear locked: a loss of lock.
@@ -120,10 +123,36 @@ RUN. The first SETTLE cycles are not judged. After them:
 - A step past band 15 or below band 0 while locked is a loss of lock. Before lock it is a search failure (the reference is beyond the last band), retried once as any failed search.
 - At most 4 steps are taken between two locks (the count restarts at each lock and at each search). A fifth step request before lock is reached is a search failure, so a band pair that can never lock cannot ping-pong forever.
 - A loss of lock sets lost_lock. With auto_relock = 1 the sequence restarts at INIT (search_done and locked cleared, sticky bits kept); with auto_relock = 0 it stops in HOLD.
-- harmonic_seen is set whenever s2 = 1 in CLOSE, ARM, RUN or HOLD. s2 = 1 is also out of lock, so a harmonic lock never sets locked.
+- harmonic_seen is set whenever s2 = 1, or s3 = 1 with early = late = 0, in CLOSE, ARM, RUN or HOLD. Both read out of lock, so a harmonic lock never sets locked.
 
-Nothing waits forever: every step of the sequence is a fixed count except RUN, which ends in lock, a step, or the 512-cycle limit, and the number of steps is bounded. With auto_relock = 1 a reference that never locks restarts the sequence about every 600 cycles, with lost_lock set.
+### Restarts without lock
+
+With auto_relock = 1 the logic counts the restarts that come without a held lock in between: a wait for lock that runs out, a CLOSE whose last samples read long, and a loss of lock (a band step past band 0 or 15 while locked included). The count clears once locked has held for 1024 cycles in a row, and at a soft reset and rst_n. A lock that comes and goes faster than that (an intermittent sense bit) leaves the count as it is. The fourth restart without a held lock does not restart. The logic stops in FAIL instead, with vctrl parked at mid-rail and the pump off, and sets relock_fail. Band steps before lock are not restarts, and a failed search keeps its own single retry, so the two failures name different causes:
+
+| Case | Ends in |
+|---|---|
+| Reference outside every band, forced band that can't reach T | search_fail, after the retry |
+| Pump that never pulls vctrl into the window (a range flag after every close) | search_fail, after the range steps and the retry |
+| Search passes but lock never comes (a sense bit stuck out of lock) | relock_fail, after four restarts |
+| Lock that comes and goes, never held for 1024 cycles | relock_fail, after four restarts |
+| Restarts without lock, then a search that fails twice | search_fail |
+
+With auto_relock = 0 nothing is counted. The first loss of lock or wait that runs out stops the sequence in HOLD with lost_lock set.
+
+### Bound
+
+Every step of the sequence is a fixed count except RUN, which ends in lock, a band step or the wait limit. The longest steps are:
+
+| Step | Cycles at most |
+|---|---|
+| INIT | 8 |
+| SEARCH with its edge check | 60 (24 for a forced band) |
+| CLOSE and ARM | 9 |
+| RUN without lock | SETTLE + 512 |
+| RETRY | 768 |
+
+A restart without band steps therefore takes at most 589 + SETTLE cycles, and four of them 2356 + 4 SETTLE (2484 at the reset value of SETTLE, 5.0 us at 2.0 GHz). Up to four band steps before lock add a CLOSE, an ARM and a RUN each, so one attempt from INIT takes at most 68 + 5 (521 + SETTLE) cycles. A sequence in which locked never sets makes at most five attempts (four that end in a restart and one failed search that is retried) and one retry wait. It reaches search_fail or relock_fail within 14 133 + 25 SETTLE cycles of its start (a soft reset, or the release of rst_n plus 2 cycles). That is 14 933 cycles at the reset value of SETTLE (29.9 us at 2.0 GHz, 37.3 us at 1.6 GHz) and 116 533 cycles for SETTLE = 4096.
 
 ## Bringing it up
 
-After rst_n the logic runs by itself: poll STATUS until locked (bit 0) or search_fail (bit 2), or, with auto_relock = 0, lost_lock (bit 3). A few hundred clk_logic cycles are enough for a normal lock; a polling limit of 10 000 cycles leaves room for band steps and relocks. To use a fixed band, write CTRL = forced_band << 4 | 0x0E | 0x1 (force_band, auto_relock, track_enable and soft_reset in one write). To lengthen the settle time, write SETTLE first and then soft reset. Read SAMPLES for the raw bits when the loop will not lock: in lock they read s2 s3 s5 = 0 0 1 with early, late, range_lo and range_hi all 0.
+After rst_n the logic runs by itself: poll STATUS until locked (bit 0), search_fail (bit 2) or relock_fail (bit 6), or, with auto_relock = 0, lost_lock (bit 3). A few hundred clk_logic cycles are enough for a normal lock. A polling limit must cover the bound above for the SETTLE in use, so read SETTLE back and derive the limit from it. To use a fixed band, write CTRL = forced_band << 4 | 0x0E | 0x1 (force_band, auto_relock, track_enable and soft_reset in one write). To lengthen the settle time, write SETTLE first and then soft reset. Read SAMPLES for the raw bits when the loop will not lock: in lock they read s2 s3 s5 = 0 0 1 with early, late, range_lo and range_hi all 0.
