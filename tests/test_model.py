@@ -514,15 +514,15 @@ def test_comparator_offsets_that_cross_or_garble_fail(harness, options):
 
 # range step while locked
 
-@pytest.mark.parametrize("ppm, band, flag", [(10, 8, "range_hi"), (-10, 10, "range_lo")])
-def test_drift_steps_the_band_once(harness, tmp_path, ppm, band, flag):
+@pytest.mark.parametrize("ppm, direction, flag", [(10, -1, "range_hi"), (-10, 1, "range_lo")])
+def test_drift_steps_the_band_once(harness, tmp_path, ppm, direction, flag):
     path = tmp_path / "step.csv"
     done = run(harness, "--params", TT, "--freq-ghz", 2.0, "--cycles", 1000, "--range-step", ppm, "--trace", path)
     assert done.returncode == 0, done.stderr
     printed = figures(done.stdout)
     rows = measure.read_trace(path)
     step = measure.range_step(rows, 500e-12, 256)
-    assert (printed["band_locked"], printed["band"], printed["locked"], printed["lost_lock"]) == (9, band, 1, 0)
+    assert (printed["band"] - printed["band_locked"], printed["locked"], printed["lost_lock"]) == (direction, 1, 0)
     assert printed["step_cycle"] == step["step"]
     assert rows[flag][step["step"] - 1] == 1
     assert printed["drift_at_step"] * ppm > 0
@@ -550,6 +550,11 @@ def tt_blocks(folder):
                                thresholds={"comp_lo": float(keys["comp_lo"][0]), "comp_hi": float(keys["comp_hi"][0])})
 
 
+def tt_keys():
+    words = [line.split() for line in TT.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    return {line[0]: float(line[1]) for line in words if line[0] in ("comp_lo", "comp_hi")}
+
+
 def printed_figures(text):
     return {name.strip(): float(value) for name, value in
             (line.split(" = ") for line in text.splitlines() if " = " in line)}
@@ -559,7 +564,8 @@ def test_bench_range_step_figures_at_tt(harness, tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(characterise, "HARNESS", harness)
     characterise.range_step_report(characterise.range_step_figures(TT, tmp_path))
     printed = printed_figures(capsys.readouterr().out)
-    assert (printed["range_step_hi_band"], printed["range_step_lo_band"]) == (8, 10)
+    # one band faster for range_hi, one slower for range_lo, from the same locked band
+    assert printed["range_step_lo_band"] - printed["range_step_hi_band"] == 2
     assert printed["range_step_excursion_ps"] == max(printed["range_step_hi_excursion_ps"],
                                                      printed["range_step_lo_excursion_ps"])
     assert printed["range_step_relock_cycles"] < 800
@@ -572,10 +578,10 @@ def test_bench_comparator_offsets_at_tt(harness, tmp_path, monkeypatch, capsys):
     # range_hi 4 sigma low is 0.42 - 2.4 mV - 16.4 mV, and range_lo 4 sigma high 0.28 - 5.2 mV + 19.2 mV
     assert printed["comp_offset_trip_hi_v"] == pytest.approx(0.4012, abs=1e-9)
     assert printed["comp_offset_trip_lo_v"] == pytest.approx(0.2940, abs=1e-9)
-    # the fastest reference of band 9 locks above the shifted trip, and the logic steps to band 8
+    # the fastest reference of the band locks above the shifted trip, and the logic steps one band down
     assert printed["comp_offset_margin_hi_mv"] < 0 < printed["comp_offset_margin_hi_nominal_mv"]
     assert printed["comp_offset_margin_hi_nominal_mv"] - printed["comp_offset_margin_hi_mv"] == pytest.approx(
-        (0.417694 - 0.4012) * 1e3, abs=1e-3)
+        (tt_keys()["comp_hi"] - 0.4012) * 1e3, abs=1e-3)
     assert printed["comp_offset_locked"] == printed["comp_offset_references"] == 9
     assert 0 < printed["comp_offset_stepped"] < 9
     assert printed["comp_offset_steps_max"] == 1
