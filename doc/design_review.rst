@@ -11,7 +11,7 @@ differential control leg, the explicit band 0 load, stacked starving devices and
 bench) against the specification alone, and C10 to C19 from a second such reading of the plan as
 built for the corners. V1 to V12 come from a reading of the plan changed for the release (the
 logic in the transistor loop, the flow and noise benches, the model's reference start), L1 to
-L6 from a reading of the logic's retry of a failed search, and B1 to B5 from a reading of the nbias filter, all against the specification alone. G1 to G13 come from a review of the release candidate, which read the netlists, decks, logic and model and ran the pump over seeds, a fresh draw of the mismatch seeds and loops at crossings. G1 to G4, G6, G10 and G11 are fixed below, G9 is measured and stated as its fix asked, and the others stay on the pending list. M1 to M9 come from a reading of the plan changed for mismatch and the kit's gate against the specification alone, D1 to D8 from a reading of the plan changed for the duty cycle and the line's range, K1 to K8 from a reading of the plan changed for the lock detector's settle count and a bound on restarts, and P1 to P12 from a reading of a plan to stack the bias generator's fold at its old copy ratio, which was then not built, all also against the specification alone. Each line names the bench or run that covers the case now, or the
+L6 from a reading of the logic's retry of a failed search, and B1 to B5 from a reading of the nbias filter, all against the specification alone. G1 to G13 come from a review of the release candidate, which read the netlists, decks, logic and model and ran the pump over seeds, a fresh draw of the mismatch seeds and loops at crossings. G1 to G4, G6, G10 and G11 are fixed below, G9 is measured and stated as its fix asked, and the others stay on the pending list. M1 to M9 come from a reading of the plan changed for mismatch and the kit's gate against the specification alone, D1 to D8 from a reading of the plan changed for the duty cycle and the line's range, K1 to K8 from a reading of the plan changed for the lock detector's settle count and a bound on restarts, P1 to P12 from a reading of a plan to stack the bias generator's fold at its old copy ratio, which was then not built, and K9 to K15 from a reading of the logic as built after K1 to K8 (a second harmonic condition and the restated bound), which was read after it was built, all also against the specification alone. Each line names the bench or run that covers the case now, or the
 pending row or key that will. A pending key is an entry of signoff/pending; ``horvek:spec:ROW`` is a specification row that is not met yet.
 
 .. list-table::
@@ -724,3 +724,38 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
      - minor
      - Not built (P3 to P5).
      - ``mismatch_range`` bench, project row line_reaches_1g6_mismatch_hot_low; document "Rows not met".
+   * - K9
+     - The second harmonic condition (s3 = 1 with the window pair in lock) assumes the loop settles at exactly 2 T. On transistors the latched phases stop near 1.9 T, so a loop pulled long dithers with tap 8 early by 50 ps or more, where neither s2 nor the new condition fires, and the wait runs out.
+     - serious
+     - harmonic_seen is set by s2 = 1, or by s3 = 1 on 8 samples in a row in RUN after the settle count, whatever early and late read, because s3 = 1 (a line over 1.33 T) never reads in a good lock.
+     - rtl bench harmonic case; ``harmonic`` bench's retimed bits near 2 T.
+   * - K10
+     - At 1.6 GHz, and at 2.0 GHz at ff, the line cannot reach 2 T, so a loop pulled long pins at its slow rail with s3 = 1 and tap 8 far early, and the range steps end in search_fail with no harmonic flag.
+     - moderate
+     - Covered by K9's condition.
+     - rtl bench harmonic case.
+   * - K11
+     - When the new condition is checked and what follows it were not stated; checked during the search, a 4 GHz reference at band 8 (about 2 T) would flag a plain search failure as a harmonic.
+     - moderate
+     - The condition is checked only in RUN after the settle count. It sets harmonic_seen and restarts at once, and the restart counts toward relock_fail.
+     - rtl bench cases of out-of-band references.
+   * - K12
+     - The model forms taps 0, 3, 5 and 8 only, so a finding that s2 reads 0 at 2 T could be the model's.
+     - moderate
+     - The model's s2 is read from its tap 2 edge as the macro's is (model notes). The condition of K9 does not rest on s2.
+     - model notes; rtl bench harmonic case.
+   * - K13
+     - The restated bound 14 133 + 25 SETTLE holds only if the count of band steps before lock restarts with each run, which the plan did not state, and from which point it counts.
+     - moderate
+     - The register map states the band-step rule and the starting point of the bound.
+     - registers, section "RUN".
+   * - K14
+     - The bring-up's poll limit counts polls, not cycles; 2100 back-to-back polls of two-cycle reads cover about 4200 cycles, under a third of the bound.
+     - moderate
+     - The bring-up routine waits a stated number of clk_logic cycles between polls and derives its poll count from the bound in cycles; the older formula is removed.
+     - bring-up tests, including SETTLE = 4096.
+   * - K15
+     - The stuck-bit figure leaves out the search retry, and a lock that comes and goes renews the retry and the band-step counts, which the bound does not cover.
+     - minor
+     - The register map states both.
+     - registers.
