@@ -101,8 +101,8 @@ def run_ngspice(deck: Path) -> str:
     return text
 
 
-def band_levels(band: int, vdd: float) -> str:
-    return "\n".join(f"vb{bit} band{bit} 0 {vdd * ((band >> bit) & 1):g}" for bit in range(4))
+def band_levels(band: int, vdd: float, prefix: str = "") -> str:
+    return "\n".join(f"vb{bit} {prefix}band{bit} 0 {vdd * ((band >> bit) & 1):g}" for bit in range(4))
 
 
 def head(header: Path, netlist: Path) -> str:
@@ -204,17 +204,17 @@ Rprobe_search_fail search_fail 0 1e9
 """
 
 
-def logic_block(vdd: float, compiled: Path) -> str:
-    """The logic, the drivers into the macro pins and the loads on what it reads."""
+def driver_block(vdd: float) -> str:
+    """The logic's output driver pair on every macro input, fed from the logic_* nets, and a flop input
+    on every macro output that the logic reads."""
     drivers = "\n".join(f"Xdrive_{name} logic_{name} {name} vlogic 0 horvek_bench_driver" for name in MACRO_INPUTS)
     loads = "\n".join(f"Cflop_{name} {name} 0 0.6f\nCw_{name} {name} 0 {{cwire}}" for name in LOGIC_INPUTS)
-    return f"""{logic_core(vdd, compiled)}
-* logic supply, kept off vdd so power_mw counts the macro alone
+    return f"""* logic supply, kept off vdd so power_mw counts the macro alone
 vlogic vlogic 0 {vdd}
 
 * every macro input seen through an inverter pair
 .subckt horvek_bench_driver in out vlogic vss
-* first stage small, the bridge's edge needs no gain
+* first stage small, its input edge needs no gain
 Np1 mid in vlogic vlogic pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
 Nn1 mid in vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
 * four fins, a logic flop's output stage, for the band switch gates along the line
@@ -230,19 +230,32 @@ Cw2 out vss {{cwire}}
 """
 
 
+def logic_block(vdd: float, compiled: Path) -> str:
+    """The logic, the drivers into the macro pins and the loads on what it reads."""
+    return f"""{logic_core(vdd, compiled)}
+{driver_block(vdd)}"""
+
+
 def first_settle_check() -> float:
     """Half a cycle after the first reference edge that follows the release."""
     return FIRST_EDGE + PERIOD / 2 + PERIOD * float(np.ceil((RELEASE_AT - FIRST_EDGE) / PERIOD))
 
 
-def macro_netlist(title, header, netlist, vdd, band, period, level, arm_at, release_at, ripple=False) -> str:
-    """The whole macro with the logic's flops as sources: band held, vctrl preset to a ladder tap, armed, then released."""
+def macro_netlist(title, header, netlist, vdd, band, period, level, arm_at, release_at, ripple=False,
+                  driven=False) -> str:
+    """The whole macro with the logic's flops as sources: band held, vctrl preset to a ladder tap, armed, then released.
+
+    With driven, the sources feed the logic's output driver pair on its own supply, as in the run with the logic.
+    """
+    prefix = "logic_" if driven else ""
     controls = f"""* the logic's flops
-{band_levels(band, vdd)}
-vl0 level0 0 {vdd * (level & 1):g}
-vl1 level1 0 {vdd * (level >> 1 & 1):g}
-varm arm 0 pwl(0 0 {arm_at:g} 0 {arm_at + 20e-12:g} {vdd})
-vpre preset 0 pwl(0 {vdd} {release_at:g} {vdd} {release_at + 20e-12:g} 0)"""
+{band_levels(band, vdd, prefix)}
+vl0 {prefix}level0 0 {vdd * (level & 1):g}
+vl1 {prefix}level1 0 {vdd * (level >> 1 & 1):g}
+varm {prefix}arm 0 pwl(0 0 {arm_at:g} 0 {arm_at + 20e-12:g} {vdd})
+vpre {prefix}preset 0 pwl(0 {vdd} {release_at:g} {vdd} {release_at + 20e-12:g} 0)"""
+    if driven:
+        controls += "\n\n" + driver_block(vdd)
     return macro_with(title, header, netlist, vdd, period, controls, ripple)
 
 
@@ -279,7 +292,8 @@ Xdut ref phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 clk_logic band0
 
 
 def loop_deck(folder, header, netlist, vdd, band, logic=None) -> Path:
-    """The closed-loop deck. With logic (a compiled loop_logic.vvp) horvek_ctrl drives the macro, else sources do."""
+    """The closed-loop deck. With logic (a compiled loop_logic.vvp) horvek_ctrl drives the macro, else sources do,
+    both through the logic's output driver pair."""
     deck = folder / "loop.sp"
     probes = " ".join(PROBES + (LOGIC_PROBES if logic else []))
     if logic:
@@ -310,7 +324,8 @@ def loop_deck(folder, header, netlist, vdd, band, logic=None) -> Path:
     else:
         ripple_start = "* no ripple in this run"
     if controls is None:
-        macro = macro_netlist(title, header, netlist, vdd, band, PERIOD, CLOSING_LEVEL, ARM_AT, RELEASE_AT, True)
+        macro = macro_netlist(title, header, netlist, vdd, band, PERIOD, CLOSING_LEVEL, ARM_AT, RELEASE_AT, True,
+                              driven=True)
     else:
         macro = macro_with(title, header, netlist, vdd, PERIOD, controls, True)
     deck.write_text(f"""{macro}
@@ -467,18 +482,29 @@ def logic_events(t, waves, vdd, probe_at):
     }
 
 
-def record_agrees(record_time, run_check, period, waited=False) -> bool:
-    """Whether the record settled at the phase8 edge that the run's settling check read, a cycle either way.
+def record_settled(fb_times, errors, decided_at: float, window_end: float, period: float, spread: float) -> str:
+    """Why the record does not bear out the run's settling decision, or "" when it does.
 
-    The run reads the edge about half a period before its check. When the run also waited for
-    the logic's lock, the record may settle any time before.
+    At its last settle check (decided_at, where the static window starts) the run read the last
+    phase8 edge before it. From that edge to the end of the static window the recorded error
+    must stay within spread peak to peak, so the static figure is the value the loop had settled at.
     """
-    if record_time is None:
-        return False
-    offset = record_time - (run_check - period / 2)
-    if waited:
-        return offset <= 1.5 * period
-    return abs(offset) <= 1.5 * period
+    times = np.asarray(fb_times, dtype=float)
+    values = np.asarray(errors, dtype=float)
+    if times.size == 0 or times.size != values.size:
+        return f"holds {times.size} phase8 edges against {values.size} errors"
+    read = np.flatnonzero((times > decided_at - 1.5 * period) & (times <= decided_at))
+    if read.size == 0:
+        return f"has no phase8 edge in the period before the check at {decided_at * 1e9:.3f} ns"
+    after = values[read[-1]:][times[read[-1]:] < window_end]
+    expected = int(round((window_end - decided_at) / period))
+    if after.size < expected - 1:
+        return f"has {after.size - 1} phase8 edges in the static window, {expected} expected"
+    moved = float(after.max() - after.min())
+    if moved >= spread:
+        return (f"moves {moved * 1e12:.2f} ps from the edge that the run read last to the end of the static window, "
+                f"{spread * 1e12:.2f} ps allowed")
+    return ""
 
 
 def ripple_jitter(fb_edges, ripple_from: float, lead: float | None = None) -> float:
@@ -579,19 +605,19 @@ def main():
         raise SystemExit("loopbench: no phase8 edge after the preset was released")
     opening = errors[after][0]
 
-    # The record must agree with the settling decision taken during the run. One cycle either
-    # way is allowed, because a step right at the threshold can read differently in the two.
-    # They are compared in time, because a line that stalls leaves cycles without a phase8 edge.
+    # The record must bear out the settling decision taken during the run: from the edge that
+    # the run read last the error holds still through the static window. The index of the first
+    # quiet cycle is not compared, because on a slow decay the change per cycle sits near the
+    # quiet tolerance for several cycles and the two reads of it differ.
     settled = bool(marks["settled_run"])
     settle_cycle = int(marks["settle_cycle_run"])
-    after_check = fb_times > marks["release_check_run"] - PERIOD
-    found = measure.settle_cycle(errors[after_check], SETTLE_STEP_PS * 1e-12, SETTLE_QUIET)
-    found_time = None if found is None else fb_times[after_check][found]
-    if settled and not record_agrees(found_time, marks["static_from_run"], PERIOD, waited=bool(logic)):
-        raise SystemExit(f"loopbench: the run settled at cycle {settle_cycle}, the record at edge {found}")
-
     static_from = marks["static_from_run"]
     static_to = static_from + STATIC_CYCLES * PERIOD
+    if settled:
+        problem = record_settled(fb_times, errors, static_from, static_to, PERIOD, SETTLED_PP_PS * 1e-12)
+        if problem:
+            raise SystemExit(f"loopbench: the run settled at cycle {settle_cycle}, but the record {problem}")
+
     window = (fb_times >= static_from) & (fb_times < static_to)
     if np.count_nonzero(window) < STATIC_CYCLES - 2:
         raise SystemExit(f"loopbench: {np.count_nonzero(window)} phase8 edges in the static window, "

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from horvek import loopbench
+from horvek import loopbench, measure
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -176,11 +176,29 @@ def test_loop_and_agreement_decks_share_the_macro(tmp_path, monkeypatch):
     loop = loopbench.loop_deck(tmp_path, corner.header, corner.netlist, VDD, 10).read_text()
     shared = [line for line in agreement.splitlines() if line.startswith(("Xdut", "+ preset", "Cl", "vb", "Rin"))]
     assert len(shared) == 15
+    # the loop deck's band sources feed the logic's drivers
     for line in shared:
-        assert line in loop
+        assert line in loop or line.replace(" band", " logic_band", 1) in loop
     logic = loopbench.loop_deck(tmp_path, corner.header, corner.netlist, VDD, 10, tmp_path / "logic.vvp").read_text()
     for line in shared:
         assert line in logic or line.startswith("vb")
+
+
+def test_source_deck_drives_every_macro_input_through_a_driver(tmp_path):
+    deck = loopbench.loop_deck(tmp_path, tmp_path / "h", tmp_path / "n", VDD, 10).read_text()
+    sources = source_lines(deck)
+    for name, source in [("band0", "vb0"), ("band3", "vb3"), ("level0", "vl0"), ("level1", "vl1"), ("arm", "varm"),
+                         ("preset", "vpre")]:
+        assert sources[source].split()[1] == f"logic_{name}"
+    for name in loopbench.MACRO_INPUTS:
+        assert f"Xdrive_{name} logic_{name} {name} vlogic 0 horvek_bench_driver" in deck
+        assert not any(line.split()[1] == name for line in sources.values())
+    for name in loopbench.LOGIC_INPUTS:
+        assert f"Cflop_{name} {name} 0 0.6f" in deck
+    # the drivers' supply is its own and carries no ripple, so power_mw reads the macro alone
+    assert sources["vlogic"] == "vlogic vlogic 0 0.7"
+    assert "sin(" in sources["vdd"]
+    assert "i(vdd)" in deck and "i(vlogic)" not in deck
 
 
 # the logic in the loop
@@ -333,19 +351,74 @@ def test_logic_alone_short_band_fails_at_the_slow_edge(tmp_path):
 
 # the record against the run's settling decision
 
-@pytest.mark.parametrize("shift, waited, agrees", [
-    (0.0, False, True), (1.0, False, True), (-1.0, False, True), (2.0, False, False), (-2.0, False, False),
-    (-6.0, True, True), (2.0, True, False)])
-def test_record_agrees_within_a_cycle(shift, waited, agrees):
-    period = 500e-12
-    check = 20e-9
-    record = check - period / 2 + shift * period
-    assert loopbench.record_agrees(record, check, period, waited) is agrees
+def decay_record(start_ps, ratio, cycles=60, period=500e-12, first=2.7e-9):
+    """phase8 edge times and a first-order decay of the error, one edge a period."""
+    times = first + period * np.arange(cycles)
+    return times, start_ps * 1e-12 * ratio ** np.arange(cycles)
 
 
-def test_record_that_never_settled_disagrees():
-    assert not loopbench.record_agrees(None, 20e-9, 500e-12)
-    assert not loopbench.record_agrees(None, 20e-9, 500e-12, waited=True)
+def decided_at(times, index, period=500e-12):
+    """The run's check half a period after the edge it read last."""
+    return times[index] + period / 2
+
+
+@pytest.mark.parametrize("start_ps", [-64.0, 40.0])
+def test_record_bears_out_a_settled_run(start_ps):
+    times, errors = decay_record(start_ps, 0.7)
+    check = decided_at(times, 20)
+    assert loopbench.record_settled(times, errors, check, check + 16 * 500e-12, 500e-12, 3e-12) == ""
+
+
+def test_record_bears_out_a_slow_decay_read_two_cycles_later():
+    # A decay of 0.88 a cycle whose change sits near the 0.25 ps tolerance: the record's first
+    # quiet edge comes two cycles before the run's decision, which the index check refused
+    times, errors = decay_record(-32.0, 0.88)
+    errors[1:] += np.where(np.arange(1, errors.size) % 2, 0.02e-12, -0.02e-12)
+    found = measure.settle_cycle(errors, loopbench.SETTLE_STEP_PS * 1e-12, loopbench.SETTLE_QUIET)
+    check = decided_at(times, found + 2)
+    assert abs(times[found] - (check - 250e-12)) > 1.5 * 500e-12
+    assert loopbench.record_settled(times, errors, check, check + 16 * 500e-12, 500e-12,
+                                    loopbench.SETTLED_PP_PS * 1e-12) == ""
+
+
+@pytest.mark.parametrize("start_ps", [-32.0, 32.0])
+def test_record_still_moving_after_the_decision_fails(start_ps):
+    # decided after five cycles of a 0.9 decay: about 14 ps more to go
+    times, errors = decay_record(start_ps, 0.9)
+    check = decided_at(times, 5)
+    problem = loopbench.record_settled(times, errors, check, check + 16 * 500e-12, 500e-12, 3e-12)
+    assert "moves 1" in problem
+
+
+@pytest.mark.parametrize("drift_ps, passes", [(2.8, True), (3.2, False), (-2.8, True), (-3.2, False)])
+def test_record_spread_known_answer(drift_ps, passes):
+    # a straight drift from the decision edge to the last edge of the window
+    times = 2.7e-9 + 500e-12 * np.arange(40)
+    errors = np.zeros(40)
+    errors[10:27] = np.linspace(0.0, drift_ps * 1e-12, 17)
+    errors[27:] = drift_ps * 1e-12
+    check = decided_at(times, 10)
+    problem = loopbench.record_settled(times, errors, check, check + 16 * 500e-12, 500e-12, 3e-12)
+    assert (problem == "") is passes
+    if not passes:
+        assert f"{abs(drift_ps):.2f} ps" in problem
+
+
+@pytest.mark.parametrize("change", ["empty", "no_edge_at_decision", "gap_in_window", "unequal"])
+def test_missing_record_fails(change):
+    times, errors = decay_record(-32.0, 0.7)
+    check = decided_at(times, 20)
+    if change == "empty":
+        times, errors = times[:0], errors[:0]
+    if change == "no_edge_at_decision":
+        keep = (times < times[19]) | (times > check)
+        times, errors = times[keep], errors[keep]
+    if change == "gap_in_window":
+        keep = (times < times[24]) | (times > times[27])
+        times, errors = times[keep], errors[keep]
+    if change == "unequal":
+        errors = errors[:-1]
+    assert loopbench.record_settled(times, errors, check, check + 16 * 500e-12, 500e-12, 3e-12) != ""
 
 
 # jitter under the supply ripple
