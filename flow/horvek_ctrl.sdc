@@ -14,13 +14,14 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # port groups
-set sense_inputs [get_ports {s2 s3 s5 s8 early late range_lo range_hi}]
+set sense_inputs [get_ports {s2 s3 s5 s8 early late}]
+set range_inputs [get_ports {range_lo range_hi}]
 set bus_inputs   [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set macro_outputs [get_ports {band[*] preset level[*] arm locked search_fail}]
 set bus_outputs  [get_ports {prdata[*] pready}]
 
 # drivers and loads
-set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [concat $sense_inputs $bus_inputs [get_ports rst_n]]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [concat $sense_inputs $range_inputs $bus_inputs [get_ports rst_n]]
 set_load 4 [concat $macro_outputs $bus_outputs]
 
 # sense bits
@@ -28,6 +29,13 @@ set_load 4 [concat $macro_outputs $bus_outputs]
 # clock-to-q and the route across the macro edge take at most 300 ps, and never less than 20 ps.
 set_input_delay -clock clk_logic -max 300 $sense_inputs
 set_input_delay -clock clk_logic -min 20 $sense_inputs
+
+# range flags
+# The range comparators evaluate while clk_logic is low and their output latches change 30 to
+# 65 ps after it falls, so these two are launched on the falling edge. We keep the sense bits'
+# 300 ps and 20 ps for the latch, its driver and the route.
+set_input_delay -clock clk_logic -clock_fall -max 300 $range_inputs
+set_input_delay -clock clk_logic -clock_fall -min 20 $range_inputs
 
 # APB inputs
 # The bus master decodes the address before psel rises, so we leave it 600 ps of the period.
