@@ -122,7 +122,7 @@ With `--logic` the loop bench runs the RTL itself. A small wrapper around horvek
 
 Outside CI, make targets run each block's shortest bench at ss and 0 C, at ff and 105 C at 0.665 V, and with the passives against the transistors (res_scale and cap_scale swapped), and rerun every bench with cwire doubled to report how each margin moves.
 
-The flow bench runs the kit's stock OpenROAD flow scripts on horvek_ctrl for asap7 by one short script: clk_logic at 600 MHz, its rate with a 2.4 GHz reference, the retimed inputs and the register port constrained as flops on clk_logic launch them, the outputs as the macro and the bus take them, slow and fast corners with a 5% derate. It prints routing violations, unrouted nets and the worst setup and hold slack at each corner of the routed block. The noise bench finds its own lock point, takes the device noise of a stage, the bias and the pump from .noise at the bias points of the locked cycle, the stages' impulse sensitivity from small charge kicks in one transient, and shapes both by the closed loop's transfer at the model's bandwidth. It prints rj_rms_ps from 1 MHz to 1 GHz, always named an estimate.
+The flow bench runs the kit's stock OpenROAD flow scripts on horvek_ctrl for asap7 by one short script: clk_logic at 600 MHz, its rate with a 2.4 GHz reference, the retimed inputs and the register port constrained as flops on clk_logic launch them, and the range flags on its falling edge, where the comparators' latches change, the outputs as the macro and the bus take them, slow and fast corners with a 5% derate. It prints routing violations, unrouted nets and the worst setup and hold slack at each corner of the routed block. The noise bench finds its own lock point, takes the device noise of a stage, the bias and the pump from .noise at the bias points of the locked cycle, the stages' impulse sensitivity from small charge kicks in one transient, and shapes both by the closed loop's transfer at the model's bandwidth. It prints rj_rms_ps from 1 MHz to 1 GHz, always named an estimate.
 
 The line_slow_end bench reads the line's slow end (band 15 at 0.4 vdd) for the project row at ff, 105 C and 0.665 V, which reads nothing else. The delay-line bench clocks each run at a period estimated from the bands below it, and the slow end's delay moves with that period by up to a few percent, so the slow-end bench runs the same chain: band 0's fast end, whose delay sets the first slow period, then the slow end of every band, each run line for line as in the delay-line bench. It reads exactly the delay-line bench's line_max_ps with 17 of its 38 runs, 642.289 ps at that crossing in 48.2 against 98.4 CPU s, and 998.427 ps at tt in 58.8 against 120.0 s (`signoff sim -j 1 signoff/horvek.toml BENCH` at the corner, schematic, commits 9e54a1c and 21c4f92 for the delay-line bench and the deck of commit 143711b for the slow end). The two benches must read the same figure to 0.001 ps.
 

@@ -28,11 +28,12 @@ The bench fails, with a message, when a flow step fails or when a report, a sect
 
 The SDC is in ps and fF, as the asap7 libraries are. clk_logic is constrained at 600 MHz (1667 ps), the reference at the top of its range (2.4 GHz) divided by 4. The uncertainty is 40 ps for setup and 10 ps for hold, for the divider's jitter and the skew between the macro's clock and the block's. Every cell and net has a 5% derate, early and late (set_timing_derate 0.95 and 1.05).
 
-Every input is driven by a BUFx2 and every output drives 4 fF. The input and output delays are counted from the clock edge at the block's clock pin, because we take the macro's retiming flops and the bus master to be clocked near the root of clk_logic.
+Every input is driven by a BUFx2 and every output drives 4 fF. The input and output delays are counted from the clock edge at the block's clock pin, because we take the macro's retiming flops, its comparators and the bus master to be clocked near the root of clk_logic.
 
 | Ports | Delay, max / min | Reason |
 |---|---|---|
-| s2 s3 s5 s8 early late range_lo range_hi (in) | 300 / 20 ps | clock-to-q of the macro's retiming flops and the route across the macro's edge |
+| s2 s3 s5 s8 early late (in) | 300 / 20 ps | clock-to-q of the macro's retiming flops and the route across the macro's edge |
+| range_lo range_hi (in) | 300 / 20 ps after the falling edge | the comparators evaluate while clk_logic is low and their latches change 30 to 65 ps after it falls, then the same route |
 | psel penable pwrite paddr pwdata (in) | 600 / 20 ps | the bus master decodes the address before psel rises |
 | band preset level arm locked search_fail (out) | 400 / 0 ps | wire and settling of the band switches and ladder taps before the next sample, and the arming flop |
 | prdata pready (out) | 600 / 20 ps | the master's read mux ahead of its own flops |
@@ -57,6 +58,8 @@ All figures below come from one run, `signoff sim signoff/horvek.toml flow` on a
 The cell count leaves out the 1464 fill and 128 tap cells. It holds 117 flops, 129 tie cells and 233 buffers that the resizer added, most of them for hold. The area is that of the standard cells, 49% of the core. The bench read 922 CPU seconds on a loaded machine, and 1311 in the first run at 2000 ps, where the detailed router alone took 922. Both are well over the 8 CPU minutes planned for this bench (failure note "Flow: detailed routing takes most of the CPU budget"). On commit 06658f9 the same bench read 387 CPU s with 2 threads and 382 CPU s with one, with the same slack (36 ps setup and 37 ps hold at the slow corner, 237 ps and 19 ps at the fast one), and a denser floorplan gave no saving (same note).
 
 The worst setup path at both corners runs from the bus address to prdata, which is combinational through the read mux. The first run, at 2000 ps, kept 335 ps of setup slack at the slow corner on that path. At 1667 ps the resizer sized it up and it keeps 44 ps.
+
+These figures were made with range_lo and range_hi on the rising edge. On the falling edge, where the comparators launch them (commit 8a1c154), both setup rows fail: the read mux takes the flags straight to prdata, which reads -290.7 ps at the slow corner and -198.4 ps at the fast one, while every other path meets (failure note "Flow: the range flags reach the register read half a cycle late").
 
 ## Picture
 
