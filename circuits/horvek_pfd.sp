@@ -50,7 +50,7 @@ Npsl3 z a vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pd
 Npsl4 qb q z vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 
 * output inverter
-* drives the pump switch (4 fins), the reset gate and its own feedback
+* drives the pump's NAND input (4 fins of gate), the reset gate and its own feedback
 Nnso q qb vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n
 * as the NMOS, the kit's PMOS is about as strong a fin
 Npso q qb vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n

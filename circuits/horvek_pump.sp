@@ -52,8 +52,8 @@ Nnref_src3 nref_s2 vbn vss vss nmos_lvt l=20n nfin=114 asej=1.047e-13 adej=1.047
 
 * Cascode gates. A shift of vcn or vcp moves the output source's drain voltage and with it the
 * charge that the source's nodes give up at every pulse, which the reference stacks do not see.
-* These stacks are therefore drawn at four times the gates and fins of the first design, the same
-* currents and voltages at a sixteenth of the threshold variance.
+* These stacks therefore have four times the gates and fins that the currents and voltages alone
+* need, for a sixteenth of the threshold variance.
 
 * nmos cascode gate
 * a quarter of the pmos reference current, twelve gates of 24 fins
@@ -155,8 +155,8 @@ Ndn_src2 dn_s1 vbn dn_s2 vss nmos_lvt l=20n nfin=114 asej=1.047e-13 adej=1.047e-
 Ndn_src3 dn_s2 vbn vss vss nmos_lvt l=20n nfin=114 asej=1.047e-13 adej=1.047e-13 psej=6224n pdej=6224n
 
 * Switch drive. The up path has one stage more than the down path. The last inverters are
-* sized so that equal up and down pulses give equal charge. The three-gate sources hold more
-* charge on their internal nodes than the single gates before, so the up driver is 3:2 now.
+* sized so that equal up and down pulses give equal charge, counting the charge on the
+* three-gate sources' inner nodes. With the up driver at 3:2 the drift is 0.05 mV a cycle at tt.
 * preset inverter, minimum
 Npre_p preset_b preset vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 * minimum
@@ -193,7 +193,7 @@ Ndn_drv_p dn_gate dn_nand vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.67
 Ndn_drv_n dn_gate dn_nand vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
 
 * Filter capacitor, stands for a metal finger capacitor. 340 fF keeps the loop under 150 MHz
-* at ff, where the delay gain at lock is about 1.7 times that at ss.
+* at ff, where the delay gain at lock is about 1.6 times that at ss.
 Cfilt vctrl vss {340f*cap_scale}
 
 * comparator reference ladder, 200k: 3.5 uA at tt

@@ -43,9 +43,9 @@ The same cell with its arming flop already set behaves as a plain detector, and 
 
 ## Testbench
 
-The pfd testbench (benches/pfd.sp) drives every input through its own inverter pair of kit devices from a 15 ps source edge, which gives ref and fb edges of 10 to 20 ps over the corners. In cases a to e each output is loaded with an inverter of 4 fins, as at a pump switch. Cases a, b and e run with fb 20 ps late, 20 ps early and 2 ps late. Case c closes the loop at D = 430 ps and case d at D = 360 ps, each with one armed instance (arm rises at 700 ps, before the first ref edge at 1000 ps) and one plain instance (arming flop set by an fb pulse at 200 ps and both outputs cleared by a ref pulse at 400 ps). Widths are taken at vdd/2. The armed widths are means over the first three cycles, and the unarmed widths are the first cycle after closing. A pairing figure is 1 when every cycle's up minus dn time is within 10 ps of D - T (armed) or of D (plain, first cycle), and the wrong-cycle counts give how many of the first three cycles paired the plain detector wrongly.
+The pfd testbench (benches/pfd.sp) drives every input through its own inverter pair of kit devices from a 15 ps source edge, which gives ref and fb edges of 10 to 20 ps over the corners. In cases a to e each output is loaded with an inverter of two fins a side, as the pump's NAND input that it drives. Cases a, b and e run with fb 20 ps late, 20 ps early and 2 ps late. Case c closes the loop at D = 430 ps and case d at D = 360 ps, each with one armed instance (arm rises at 700 ps, before the first ref edge at 1000 ps) and one plain instance (arming flop set by an fb pulse at 200 ps and both outputs cleared by a ref pulse at 400 ps). Widths are taken at vdd/2. The armed widths are means over the first three cycles, and the unarmed widths are the first cycle after closing. A pairing figure is 1 when every cycle's up minus dn time is within 10 ps of D - T (armed) or of D (plain, first cycle), and the wrong-cycle counts give how many of the first three cycles paired the plain detector wrongly.
 
-Case f drives real pumps, with their own beta-multiplier, from three more detectors at 0 ps, with fb 2 ps late and with fb 2 ps early. Each pump's vctrl is held at 0.5 vdd by a source, and the charge through that source over one cycle is the pump's net charge. Two more pumps, one with its up switch and one with its down switch held on, give the full currents. The charge for a 2 ps error, less the charge at 0 ps, over 2 ps of full current is up_gain_pct (fb late) and dn_gain_pct (fb early). A figure near 100% means the pump's current is at its full value when the pulses end, and a dead zone would read near 0. The net charge at 0 ps is the offset that the loop cancels with a phase error of that charge over the pump current (0.033 fC at tt, 0.7 ps).
+Case f drives real pumps, with their own beta-multiplier, from three more detectors at 0 ps, with fb 2 ps late and with fb 2 ps early. Each pump's vctrl is held at 0.5 vdd by a source, and the charge through that source over one cycle is the pump's net charge. Two more pumps, one with its up switch and one with its down switch held on, give the full currents. The charge for a 2 ps error, less the charge at 0 ps, over 2 ps of full current is up_gain_pct (fb late) and dn_gain_pct (fb early). A figure near 100% means the pump's current is at its full value when the pulses end, and a dead zone would read near 0. The net charge at 0 ps is the offset that the loop cancels with a phase error of that charge over the pump current (0.025 fC at tt in the CI run of commit 848f58b, 0.5 ps).
 
 Each column is `signoff sim signoff/horvek.toml pfd --corner X` on the schematic, working tree on commit 06658f9, with the crossings as `--at temp=0` at ss and `--at temp=105 --at vdd=0.665` at ff. In these runs the pumps' sink is drawn as a single 800 nm gate, because the beta-multiplier's diode in that tree is still one 800 nm device and an eight-gate sink would carry 2.6 times the design current. The run takes about 3 CPU-minutes a corner. The columns other than tt were run before the pump's start-up branch was added, and the tt run repeated with it gives the same figures (zero_charge_fc 0.034).
 
@@ -71,5 +71,7 @@ Each column is `signoff sim signoff/horvek.toml pfd --corner X` on the schematic
 | unarmed_wrong_cycles (c, of 3) | 1 | 1 | 1 | 1 | 1 |
 | short_right_pairing_armed (d) | 1 | 1 | 1 | 1 | 1 |
 | short_unarmed_wrong_cycles (d, of 3) | 3 | 1 | 3 | 3 | 3 |
+
+On the design as it is now, where the beta-multiplier's diode and the pumps' sink are both stacks of eight 20 nm gates, the CI run of commit 848f58b reads the same overlap at tt, ss and ff (34.2, 45.0 and 27.7 ps), up gains of 103.7, 104.6 and 104.9%, down gains of 101.0, 103.0 and 101.1%, and a net charge at 0 ps of 0.025, 0.054 and -0.002 fC.
 
 The reset overlap spreads from 27.7 ps (ff) to 45.0 ps (ss). A 2 ps error gives between 101% and 106% of 2 ps of full current through the real pump at every corner and crossing, so there is no dead zone, and the net up time at the detector's outputs is within 2% of 2 ps.

@@ -130,7 +130,7 @@ The pump bench's columns are `signoff sim signoff/horvek.toml pump --corner X` o
 | pulsing_uA | 82.7 | 83.4 | 97.0 |
 | preset_uA | 207.5 | 179.5 | 262.8 |
 
-The static current is about 38 uA above the first pump's at tt, nearly all of it the copy leg at the full pump current. On the tree as committed, where the eight-gate sink mirrors the 800 nm diode and carries 2.6 times the design current, the pump bench reads 124 to 145 uA, and the up stack loses headroom at ss (5.97% mismatch at 0.6 vdd), so the figures above hold only once the beta-multiplier's diode is an eight-gate stack too. preset_settle_ns reads 4.01, 5.17 and 3.03 ns there.
+The static current is about 38 uA above the first pump's at tt, nearly all of it the copy leg at the full pump current. The single 800 nm sink of these runs matched the beta-multiplier's single 800 nm diode of that tree. The diode and the sink are both stacks of eight 20 nm gates now, and the last table below holds for that design.
 
 The bias bench's figures are `signoff sim signoff/horvek.toml bias --corner X` (and `--at temp=0` at ss) on the schematic, working tree on commit 06658f9, with the same single 800 nm sink.
 
@@ -145,9 +145,9 @@ The bias bench's figures are `signoff sim signoff/horvek.toml bias --corner X` (
 | pump_started | 1 | 1 | 1 | 1 |
 | started | 1 | 1 | 1 | 1 |
 
-The same bench on the tree as committed, with the eight-gate sink on the 800 nm diode, reads pump_started = 1 at the same four points with settled currents of 99 to 145 uA. A corner takes 36 to 51 CPU seconds.
+A corner takes 36 to 51 CPU seconds.
 
-With the larger feeds and self-cascode stacks, on the tree as it stands (working tree on commit 6c83dd0, schematic), the pump bench and the detector bench read as follows. The pump bench took 109, 111 and 86 CPU seconds and the detector bench 213, 195 and 175.
+With the larger feeds and self-cascode stacks (working tree on commit 6c83dd0, schematic), the pump bench and the detector bench read as follows. The pump bench took 109, 111 and 86 CPU seconds and the detector bench 213, 195 and 175. The CI run of commit 848f58b, on the design as it is now, reads every figure of this table to its last digit, and the bias bench there reads settled currents of 50.59 and 51.09 uA at tt, 50.61 and 51.00 uA at ss and 60.39 and 61.20 uA at ff.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
