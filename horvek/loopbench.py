@@ -59,6 +59,20 @@ PROBES = ["v(ref)", "v(xdut.buf0)", "v(phase8)", "v(xdut.xline.tap8)", "v(xdut.v
 LOGIC_PROBES = ["v(band0)", "v(band1)", "v(band2)", "v(band3)", "v(locked)", "v(search_fail)"]
 LOCK_BITS = {"s2": 0, "s3": 0, "s5": 1, "early": 0, "late": 0, "range_lo": 0, "range_hi": 0}
 
+# The harmonic case (band 15 closed at 2.4 GHz from the closing tap) runs a fixed number of reference
+# cycles after the release, because the armed detector lengthens the line towards 2 T until the duty
+# stage's latches stop and no phase8 edge is left to settle on. The logic's bits are read over the
+# last HARMONIC_SAMPLES clk_logic cycles, and judged as horvek_lockdet judges them: LOCK_SAMPLES in
+# lock in a row set locked, LOSS_SAMPLES out of lock in a row clear it.
+HARMONIC_CYCLES = 80
+HARMONIC_SAMPLES = 8
+LOCK_SAMPLES = 8
+LOSS_SAMPLES = 4
+TAPS = [f"v(xdut.xline.tap{k})" for k in range(9)]
+HARMONIC_PROBES = ["v(xdut.buf0)", "v(xdut.buf0s)", "v(phase8)", *TAPS, "v(xdut.vctrl)", "v(clk_logic)", "v(s2)",
+                   "v(s3)", "v(s5)", "v(s8)", "v(early)", "v(late)", "v(range_lo)", "v(range_hi)", "v(preset)"]
+HARMONIC_BITS = ("s2", "s3", "s5", "s8", "early", "late", "range_lo", "range_hi")
+
 # the logic in the loop: horvek_ctrl in Icarus under d_cosim, clocked by the macro's clk_logic
 LOGIC_WRAPPER = ROOT / "benches" / "loop_logic.sv"
 # Four logic cycles keep range_hi from stepping the band while vctrl leaves the 0.64 vdd closing
@@ -439,14 +453,14 @@ def run_marks(text: str) -> dict:
     return marks
 
 
-def bits_at_lock(t, waves, vdd, start, stop):
-    """The retimed bits half a logic cycle after each clk_logic rise between start and stop."""
+def bits_at_lock(t, waves, vdd, start, stop, names=tuple(LOCK_BITS)):
+    """The retimed bits half a logic cycle (two reference periods) after each clk_logic rise between start and stop."""
     rises = measure.edge_times(t, waves["v(clk_logic)"], vdd, "rise")
-    picks = [edge + 1e-9 for edge in rises if start <= edge + 1e-9 <= stop]
+    picks = [edge + 2 * PERIOD for edge in rises if start <= edge + 2 * PERIOD <= stop]
     if len(picks) < 4:
         raise ValueError(f"clk_logic gave {len(picks)} samples in the static window, 4 needed")
     read = {}
-    for name in LOCK_BITS:
+    for name in names:
         levels = np.interp(picks, t, waves[f"v({name})"])
         if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
             raise ValueError(f"{name} sits between the rails at a sample: {levels}")
@@ -518,6 +532,108 @@ def ripple_jitter(fb_edges, ripple_from: float, lead: float | None = None) -> fl
     return measure.peak_to_peak(measure.time_interval_error(edges, PERIOD))
 
 
+def harmonic_deck(folder, header, netlist, vdd, band) -> Path:
+    """The macro at a forced band from the closing tap, armed and released, run for HARMONIC_CYCLES with no settling."""
+    deck = folder / "harmonic.sp"
+    probes = " ".join(HARMONIC_PROBES)
+    stop = first_settle_check() + HARMONIC_CYCLES * PERIOD
+    title = f"Horvek harmonic case, band {band} at {1e-9 / PERIOD:.3g} GHz, from the closing tap, armed"
+    macro = macro_netlist(title, header, netlist, vdd, band, PERIOD, CLOSING_LEVEL, ARM_AT, RELEASE_AT, driven=True)
+    deck.write_text(f"""{macro}
+.control
+set wr_vecnames
+set wr_singlescale
+save {probes}
+tran {STEP} {stop:g} 0 {STEP}
+wrdata harmonic.dat {probes}
+.endc
+.end
+""")
+    return deck
+
+
+def in_lock(bits) -> np.ndarray:
+    """The logic's in-lock decode of every sample: not s2, not s3, s5, and no window or range flag."""
+    return np.all([np.asarray(bits[name]) == value for name, value in LOCK_BITS.items()], axis=0)
+
+
+def logic_catches(lock_reads) -> bool:
+    """Whether horvek_lockdet ends these samples without lock, whether it held lock before them or not.
+
+    Unlocked, LOCK_SAMPLES in lock in a row set locked. Locked, LOSS_SAMPLES out of lock in a row clear it.
+    """
+    reads = np.asarray(lock_reads, dtype=bool)
+    if reads.size < LOCK_SAMPLES:
+        raise ValueError(f"{reads.size} samples, {LOCK_SAMPLES} needed")
+    for locked in (False, True):
+        good = bad = 0
+        for read in reads:
+            good = good + 1 if read else 0
+            bad = 0 if read else bad + 1
+            if not locked and good >= LOCK_SAMPLES:
+                locked, bad = True, 0
+            elif locked and bad >= LOSS_SAMPLES:
+                locked, good = False, 0
+        if locked:
+            return False
+    return True
+
+
+def line_periods(t, waves, vdd, period):
+    """Launch time and delay in periods, tap 0 to tap 8, of every edge that passed the whole line."""
+    edges = [measure.edge_times(t, waves[tap], vdd, "rise") for tap in TAPS]
+    # a stage takes well under half a period, and the next edge comes a period later
+    chain = measure.follow_edges(edges, 0.6 * period)
+    whole = np.all(np.isfinite(chain), axis=1)
+    if not np.any(whole):
+        raise ValueError("no edge passed from tap 0 to tap 8")
+    return chain[whole, 0], (chain[whole, 8] - chain[whole, 0]) / period
+
+
+def harmonic_window(rises, end: float) -> tuple[float, float]:
+    """The last HARMONIC_SAMPLES sample times of the logic's bits that the record holds, as a window."""
+    picks = np.asarray(rises, dtype=float) + 2 * PERIOD
+    picks = picks[picks <= end]
+    if picks.size < HARMONIC_SAMPLES:
+        raise ValueError(f"clk_logic gave {picks.size} samples, {HARMONIC_SAMPLES} needed")
+    return float(picks[-HARMONIC_SAMPLES]), float(picks[-1])
+
+
+def harmonic_run(folder, header, netlist, vdd, band) -> None:
+    """The harmonic case on transistors: how long the line grows and what the logic reads at the end."""
+    run_ngspice(harmonic_deck(folder, header, netlist, vdd, band))
+    t, waves = measure.read_ngspice_wrdata(folder / "harmonic.dat", HARMONIC_PROBES)
+    try:
+        start, stop = harmonic_window(measure.edge_times(t, waves["v(clk_logic)"], vdd, "rise"), t[-1])
+        bits = bits_at_lock(t, waves, vdd, start, stop, HARMONIC_BITS)
+        reads = in_lock(bits)
+        caught = logic_catches(reads)
+        launched, periods = line_periods(t, waves, vdd, PERIOD)
+    except (ValueError, KeyError) as error:
+        raise SystemExit(f"loopbench: harmonic case: {error}") from None
+
+    def edges_after(node):
+        found = measure.crossings(t, waves[node], vdd / 2, "rise", minimum=0)
+        return int(np.count_nonzero(found >= start))
+
+    usage = sum(getattr(resource.getrusage(who), part) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+                for part in ("ru_utime", "ru_stime"))
+    print(f"line_periods_max = {periods.max():.3f}")
+    print(f"line_periods_end = {periods[-1]:.3f}")
+    print(f"line_last_edge_ns = {launched[-1] * 1e9:.2f}")
+    print(f"vctrl_end_frac = {float(waves['v(xdut.vctrl)'][-1]) / vdd:.4f}")
+    for node, name in (("v(xdut.buf0)", "buf0"), ("v(phase8)", "phase8"), ("v(xdut.buf0s)", "buf0s"),
+                       ("v(xdut.xline.tap8)", "tap8")):
+        print(f"{name}_edges_end = {edges_after(node)}")
+    print(f"samples_end = {len(reads)}")
+    for name in HARMONIC_BITS:
+        print(f"{name}_end = {int(bits[name][-1])}")
+        print(f"{name}_ones_end = {int(np.sum(bits[name]))}")
+    print(f"in_lock_reads_end = {int(np.sum(reads))}")
+    print(f"caught = {int(caught)}")
+    print(f"cpu_s = {usage:.1f}")
+
+
 def forced_run(band: int, frequency: float) -> None:
     """A forced band at another reference frequency, without the ripple part (a make target, not a row)."""
     global PERIOD, RIPPLE
@@ -567,9 +683,13 @@ def main():
     parser.add_argument("--seed", type=int, default=os.environ.get("HORVEK_LOOP_SEED") or None,
                         help="threshold shifts of this mismatch seed on every device of the macro (or HORVEK_LOOP_SEED)")
     parser.add_argument("--no-ripple", action="store_true", help="stop after the static window, with no jitter figure")
+    parser.add_argument("--harmonic", action="store_true",
+                        help="with --band: run a fixed time after the release and print what the logic reads at the end")
     args = parser.parse_args()
     if args.freq_ghz is not None and args.band is None:
         parser.error("--freq-ghz needs --band; the search runs at 2.0 GHz only")
+    if args.harmonic and (args.band is None or args.logic or args.seed is not None):
+        parser.error("--harmonic needs --band and runs with neither --logic nor --seed")
     header, netlist, folder, vdd = environment()
     if args.no_ripple:
         lock_only()
@@ -581,6 +701,9 @@ def main():
         for trial, delay in trials:
             print(f"search_band{trial}_ps = {delay * 1e12:.2f}")
     print(f"band = {band}")
+    if args.harmonic:
+        harmonic_run(folder, header, netlist, vdd, band)
+        return
     logic = compile_logic(folder, band) if args.logic else None
 
     marks = run_marks(run_ngspice(with_seed(loop_deck(folder, header, netlist, vdd, band, logic), args.seed, netlist)))

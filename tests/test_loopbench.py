@@ -499,3 +499,92 @@ def test_lock_only_run_stops_after_the_static_window(tmp_path, monkeypatch):
     assert "alter @vdd[sin]" not in short
     stop = [line for line in short.splitlines() if line.startswith("let stop_at")]
     assert stop == ["let stop_at = ripple_from + 0 + 0.3e-9"]
+
+
+# the harmonic case
+
+def lock_bits(**changes):
+    """Eight samples of the decoded bits, in lock unless changed (a value or a list a sample)."""
+    bits = {name: np.full(8, value) for name, value in loopbench.LOCK_BITS.items()}
+    for name, value in changes.items():
+        bits[name] = np.asarray(value) if np.ndim(value) else np.full(8, value)
+    return bits
+
+
+@pytest.mark.parametrize("changes, expected", [
+    ({}, [True] * 8), ({"s3": 1}, [False] * 8), ({"s2": 1}, [False] * 8), ({"s5": 0}, [False] * 8),
+    ({"range_lo": 1}, [False] * 8), ({"late": [0, 0, 0, 1, 0, 0, 0, 0]}, [True] * 3 + [False] + [True] * 4)])
+def test_in_lock_decode(changes, expected):
+    assert list(loopbench.in_lock(lock_bits(**changes))) == expected
+
+
+# A locked loop keeps lock through fewer than four bad samples in a row, and an unlocked one needs
+# eight good samples in a row.
+@pytest.mark.parametrize("reads, caught", [
+    ([0] * 8, True), ([1] * 8, False), ([1] * 7 + [0], False), ([0] + [1] * 7 + [0] * 4, True),
+    ([1] * 8 + [0] * 4, True), ([0] * 4 + [1] * 8, False), ([0] * 5 + [1] * 3, True), ([1] * 4 + [0] * 4, True),
+    ([1, 0] * 6, False), ([1, 1, 1, 0, 0, 0] * 2, False), ([0] * 3 + [1] + [0] * 4, True)])
+def test_logic_catches_as_the_lock_detector(reads, caught):
+    assert loopbench.logic_catches(reads) is caught
+
+
+def test_logic_catches_needs_eight_samples():
+    with pytest.raises(ValueError):
+        loopbench.logic_catches([0] * 7)
+
+
+def tap_record(period, delay_periods, cycles=30, step=2e-12):
+    """Taps 0 to 8 of a running line, tap k trailing tap 0 by k/8 of the line's delay."""
+    t = np.arange(0, (cycles + 4) * period, step)
+    waves = {}
+    for k, tap in enumerate(loopbench.TAPS):
+        phase = (t - 0.2e-9 - k * delay_periods * period / 8) % period
+        waves[tap] = np.where((phase < period / 2) & (t >= 0.2e-9 + k * delay_periods * period / 8), VDD, 0.0)
+    return t, waves
+
+
+@pytest.mark.parametrize("delay_periods", [1.6, 1.9, 2.3, 0.8])
+def test_line_periods_known_answer(delay_periods):
+    period = 1 / 2.4e9
+    t, waves = tap_record(period, delay_periods)
+    launched, periods = loopbench.line_periods(t, waves, VDD, period)
+    assert periods == pytest.approx(np.full(periods.size, delay_periods), abs=0.01)
+    assert launched[0] == pytest.approx(0.2e-9, abs=5e-12)
+
+
+def test_line_periods_stalled_line_fails():
+    period = 1 / 2.4e9
+    t, waves = tap_record(period, 1.9)
+    waves["v(xdut.xline.tap5)"][:] = 0.0
+    with pytest.raises(ValueError):
+        loopbench.line_periods(t, waves, VDD, period)
+
+
+def test_line_periods_missing_tap_fails():
+    period = 1 / 2.4e9
+    t, waves = tap_record(period, 1.9)
+    del waves["v(xdut.xline.tap8)"]
+    with pytest.raises(KeyError):
+        loopbench.line_periods(t, waves, VDD, period)
+
+
+def test_harmonic_window_takes_the_last_samples(monkeypatch):
+    monkeypatch.setattr(loopbench, "PERIOD", 1 / 2.4e9)
+    rises = 1e-9 + np.arange(20) * 4 / 2.4e9
+    start, stop = loopbench.harmonic_window(rises, rises[-1] + 1e-10)
+    assert stop == pytest.approx(rises[-2] + 2 / 2.4e9)
+    assert start == pytest.approx(rises[-9] + 2 / 2.4e9)
+    with pytest.raises(ValueError):
+        loopbench.harmonic_window(rises[:8], rises[7] + 1e-10)
+
+
+def test_harmonic_deck_runs_a_fixed_time_through_the_drivers(tmp_path, monkeypatch):
+    monkeypatch.setattr(loopbench, "PERIOD", 1 / 2.4e9)
+    deck = loopbench.harmonic_deck(tmp_path, tmp_path / "h", tmp_path / "n", VDD, 15).read_text()
+    sources = source_lines(deck)
+    assert sources["vb3"] == "vb3 logic_band3 0 0.7" and sources["vl1"] == "vl1 logic_level1 0 0.7"
+    assert sources["vl0"] == "vl0 logic_level0 0 0"
+    assert "Xdrive_preset logic_preset preset vlogic 0 horvek_bench_driver" in deck
+    assert "while" not in deck and "wrdata harmonic.dat" in deck
+    stop = loopbench.first_settle_check() + loopbench.HARMONIC_CYCLES / 2.4e9
+    assert f"tran {loopbench.STEP} {stop:g} 0 {loopbench.STEP}" in deck
