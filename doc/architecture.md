@@ -111,14 +111,14 @@ signoff/horvek.toml is one configuration of kind models that includes the locked
 | mismatch_range | command, the mismatch bench's range mode, 20 seeds, 4 workers; run only for its rows at ff, 105 C, 0.665 V and at ss with fast passives at 0 C and 105 C | line_max_worst_ps and line_min_worst_ps with their means and sigmas | 2 to 3 min a case, three cases |
 | bias | deck | started, and the pump's output current, on 1 us and 100 us supply ramps | 1 min |
 | divider | deck | works: divider, sense and retiming at 1.6, 2.0, 2.4 GHz; comp_works with the comparator errors | 1 min |
-| loop | command: picks the band as the search would, then the whole transistor deck with the logic's flops as sources; with `--logic`, outside CI, the RTL in the loop (ngspice d_cosim, Icarus), forced to that band | locked, static_error_ps, power_mw, jitter_pp_ps | 15 min (about 2.5 times that with `--logic`) |
+| loop | command: picks the band as the search would, then the whole transistor deck with the logic's flops as sources, through the logic's output drivers; with `--logic`, outside CI, the RTL in the loop (ngspice d_cosim, Icarus), forced to that band | locked, static_error_ps, power_mw, jitter_pp_ps | 15 min (about 2.5 times that with `--logic`) |
 | model | command, every block in cell | lock_cycles, lock_cycles_1600, lock_cycles_2400, bandwidth_mhz, bandwidth_min_mhz, bandwidth_max_mhz | 6 min |
 | agreement | command, the model fitted in the bands that the search tries at 2.0 GHz, then a transistor run | step_error_pct | 12 min |
 | noise | command | rj_rms_ps (an estimate) | 4 min |
 | rtl | command, no corners | cases, failures, unknown_outputs | 2 min |
 | flow | command, no corners | drc_violations, unrouted_nets, setup and hold slack at slow and fast | 8 min |
 
-With `--logic` the loop bench runs the RTL itself. A small wrapper around horvek_ctrl releases reset, writes CTRL with force_band and the band that the transistor trials picked, and writes a short settle count, over the register port. The logic then holds mid-rail, checks the forced band at both window edges, presets the closing tap, arms the detector and releases the preset, clocked by the macro's own clk_logic and reading the macro's retimed bits. Its outputs reach the macro through bridges with their delays set explicitly and a driver inverter pair on a supply of its own, so the power row still counts only the macro, and locked then needs the logic's locked pin as well as a settled error. That sequence adds about 88 ns of the whole macro before the release, which costs about 2.5 times the CPU of the run with the flops as sources, so the CI bench runs the latter and the `--logic` run is a make target whose results are recorded. The loop deck starts at the chosen band from the fast edge, armed, as the logic closes it, and prints the opening phase error. It settles, measures static error and power over 16 cycles, then adds 10 mV pk-pk 50 MHz ripple and, after a 4 ns lead-in, measures the last phase's time-interval error over one ripple period. The phase error is phase8 against buf0 plus T, at half swing. The agreement run steps the loop inside, not at the reference: it starts the transistors from the model's lock voltage offset by 25 ps of delay, and compares the error's decay cycle by cycle with the model started the same way. CI runs signoff on 8 cores within 30 minutes.
+With `--logic` the loop bench runs the RTL itself. A small wrapper around horvek_ctrl releases reset, writes CTRL with force_band and the band that the transistor trials picked, and writes a short settle count, over the register port. The logic then holds mid-rail, checks the forced band at both window edges, presets the closing tap, arms the detector and releases the preset, clocked by the macro's own clk_logic and reading the macro's retimed bits. Its outputs reach the macro through bridges with their delays set explicitly and a driver inverter pair on a supply of its own, so the power row still counts only the macro. The run with the flops as sources drives the macro through the same pair on the same supply. With the logic, locked then needs the logic's locked pin as well as a settled error. That sequence adds about 88 ns of the whole macro before the release, which costs about 2.5 times the CPU of the run with the flops as sources, so the CI bench runs the latter and the `--logic` run is a make target whose results are recorded. The loop deck starts at the chosen band from the fast edge, armed, as the logic closes it, and prints the opening phase error. It settles, measures static error and power over 16 cycles, then adds 10 mV pk-pk 50 MHz ripple and, after a 4 ns lead-in, measures the last phase's time-interval error over one ripple period. The phase error is phase8 against buf0 plus T, at half swing. The agreement run steps the loop inside, not at the reference: it starts the transistors from the model's lock voltage offset by 25 ps of delay, and compares the error's decay cycle by cycle with the model started the same way. CI runs signoff on 8 cores within 30 minutes.
 
 Outside CI, make targets run each block's shortest bench at ss and 0 C, at ff and 105 C at 0.665 V, and with the passives against the transistors (res_scale and cap_scale swapped), and rerun every bench with cwire doubled to report how each margin moves.
 

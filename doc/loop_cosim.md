@@ -6,7 +6,7 @@ With `--logic` the loop bench runs the logic itself inside the transistor loop. 
 python3 -m horvek.loopbench --logic
 ```
 
-The default command, and the `harmonic` bench, still drive the macro from sources (the logic's flops as PWL sources) and are unchanged. The `--logic` run costs about 2.5 times the CPU of the default run (see CPU below), so it is not the command of the CI `loop` bench. It is the bench loop_logic of signoff/horvek.toml, which no row uses, so `signoff run` leaves it out; `make loop-logic CORNER=C` runs it.
+The default command and the `harmonic` bench drive the macro from sources (the logic's flops as PWL sources), through the same driver pair and with the same loads on the bits as below, so the macro sees the logic's output stage in every mode of the loop bench. The `--logic` run costs about 2.5 times the CPU of the default run (see CPU below), so it is not the command of the CI `loop` bench. It is the bench loop_logic of signoff/horvek.toml, which no row uses, so `signoff run` leaves it out; `make loop-logic CORNER=C` runs it.
 
 ## Wrapper
 
@@ -40,7 +40,23 @@ The bridges stand only at the logic's boundary. XSPICE gives every bridge and ga
 | driver on every macro input | two inverters (2 then 4 fins, lvt) on their own supply vlogic | a real source impedance and real edges into the band switch gates, preset and arm |
 | load on every bit the logic reads | 0.6 fF and the wire load | about an ASAP7 flop's D or clock pin |
 
-vlogic is a separate source at the corner's vdd without ripple, so power_mw still counts only the analog blocks, the divider and the buffers, as in the default run. We tried the kit's own cells first. The kit's standard-cell SPICE netlists (asap7sc7p5t_28_R.sp and the L and SL variants) write their devices as M instances, which the OSDI BSIM-CMG models do not accept in ngspice ("model type mismatch"), and they carry no junction areas, so the drivers are our own pair.
+We tried the kit's own cells first. The kit's standard-cell SPICE netlists (asap7sc7p5t_28_R.sp and the L and SL variants) write their devices as M instances, which the OSDI BSIM-CMG models do not accept in ngspice ("model type mismatch"), and they carry no junction areas, so the drivers are our own pair.
+
+The drivers and loads are the same in every mode of the loop bench. With sources the PWL sources drive the drivers' inputs (logic_band0 and so on) with 20 ps edges, where the bridges do here.
+
+vlogic is a separate source at the corner's vdd without ripple. power_mw reads the vdd source alone, so it counts the analog blocks, the divider and the buffers as it did when sources drove the pins. The drivers' own current and the charge they put on the macro's input pins come from vlogic and are not counted, because they belong to the logic, as the sources' charge did before. The 0.6 fF loads on the bits and clk_logic are charged by the macro's own output stages from vdd, and are counted.
+
+With the drivers in place of sources on the pins, the default run at tt (`signoff sim signoff/horvek.toml loop --corner tt --at cwire=1.5e-16`, schematic of commit 0143aed) moved very little against the CI run of commit 848f58b, whose sources drove the pins directly.
+
+| Figure at tt | Sources on the pins | Through the drivers |
+|---|---|---|
+| Band, checks to settle | 7, 26 | 7, 26 |
+| Opening error | -86.52 ps | -86.54 ps |
+| Static error | 0.280 ps | 0.282 ps |
+| Jitter with 10 mV pk-pk 50 MHz ripple | 3.024 ps pk-pk | 3.022 ps pk-pk |
+| Power (vdd source only) | 1.1360 mW | 1.1363 mW |
+
+The 0.3 uW of power is close to what the flop load on clk_logic costs (0.75 fF with its wire at 500 MHz, about 0.2 uW).
 
 ## Timeline
 
