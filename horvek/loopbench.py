@@ -60,12 +60,13 @@ LOGIC_PROBES = ["v(band0)", "v(band1)", "v(band2)", "v(band3)", "v(locked)", "v(
 LOCK_BITS = {"s2": 0, "s3": 0, "s5": 1, "early": 0, "late": 0, "range_lo": 0, "range_hi": 0}
 
 # The harmonic case (band 15 closed at 2.4 GHz from the closing tap) runs a fixed number of reference
-# cycles after the release, because the armed detector lengthens the line towards 2 T until the duty
-# stage's latches stop and no phase8 edge is left to settle on. The logic's bits are read over the
-# last HARMONIC_SAMPLES clk_logic cycles, and judged as horvek_lockdet judges them: LOCK_SAMPLES in
-# lock in a row set locked, LOSS_SAMPLES out of lock in a row clear it.
+# cycles after the release, because the armed detector lengthens the line past 2 T, where the duty
+# stage's latches stop and no phase8 edge is left to settle on. The logic's bits are read at every
+# clk_logic cycle after the release, each beside the line's delay behind it, and judged as
+# horvek_lockdet judges them: LOCK_SAMPLES in lock in a row set locked, LOSS_SAMPLES out of lock in
+# a row clear it. From about NEAR_2T on, the latches stop.
 HARMONIC_CYCLES = 80
-HARMONIC_SAMPLES = 8
+NEAR_2T = 1.9
 LOCK_SAMPLES = 8
 LOSS_SAMPLES = 4
 TAPS = [f"v(xdut.xline.tap{k})" for k in range(9)]
@@ -579,57 +580,83 @@ def logic_catches(lock_reads) -> bool:
     return True
 
 
-def line_periods(t, waves, vdd, period):
-    """Launch time and delay in periods, tap 0 to tap 8, of every edge that passed the whole line."""
+def line_delays(t, waves, vdd, period):
+    """Arrival at tap 8 and delay in periods, tap 0 to tap 8, of every edge that passed the whole line."""
     edges = [measure.edge_times(t, waves[tap], vdd, "rise") for tap in TAPS]
     # a stage takes well under half a period, and the next edge comes a period later
     chain = measure.follow_edges(edges, 0.6 * period)
     whole = np.all(np.isfinite(chain), axis=1)
     if not np.any(whole):
         raise ValueError("no edge passed from tap 0 to tap 8")
-    return chain[whole, 0], (chain[whole, 8] - chain[whole, 0]) / period
+    return chain[whole, 8], (chain[whole, 8] - chain[whole, 0]) / period
 
 
-def harmonic_window(rises, end: float) -> tuple[float, float]:
-    """The last HARMONIC_SAMPLES sample times of the logic's bits that the record holds, as a window."""
-    picks = np.asarray(rises, dtype=float) + 2 * PERIOD
-    picks = picks[picks <= end]
-    if picks.size < HARMONIC_SAMPLES:
-        raise ValueError(f"clk_logic gave {picks.size} samples, {HARMONIC_SAMPLES} needed")
-    return float(picks[-HARMONIC_SAMPLES]), float(picks[-1])
+def delay_at_samples(clock_rises, sense_edges, arrivals, periods) -> np.ndarray:
+    """The line's delay, in periods, behind the bits that each clk_logic rise retimes: that of the last
+    edge to reach tap 8 before the buf0s edge on which the sense flops took them (NaN before any)."""
+    sense = np.asarray(sense_edges, dtype=float)
+    arrivals = np.asarray(arrivals, dtype=float)
+    delays = np.full(len(clock_rises), np.nan)
+    for index, rise in enumerate(clock_rises):
+        taken = sense[sense < rise]
+        if taken.size == 0:
+            continue
+        passed = np.flatnonzero(arrivals <= taken[-1])
+        if passed.size:
+            delays[index] = periods[passed[-1]]
+    return delays
+
+
+def longest_gap(edges, start: float) -> float:
+    """Longest time between rising edges from start on, counting from start to the first."""
+    edges = np.asarray(edges, dtype=float)
+    edges = np.concatenate(([start], edges[edges > start]))
+    return float(np.diff(edges).max()) if edges.size > 1 else float("inf")
 
 
 def harmonic_run(folder, header, netlist, vdd, band) -> None:
-    """The harmonic case on transistors: how long the line grows and what the logic reads at the end."""
+    """The harmonic case on transistors: how long the line grows, and what the logic reads on its way."""
     run_ngspice(harmonic_deck(folder, header, netlist, vdd, band))
     t, waves = measure.read_ngspice_wrdata(folder / "harmonic.dat", HARMONIC_PROBES)
     try:
-        start, stop = harmonic_window(measure.edge_times(t, waves["v(clk_logic)"], vdd, "rise"), t[-1])
-        bits = bits_at_lock(t, waves, vdd, start, stop, HARMONIC_BITS)
+        releases = measure.crossings(t, waves["v(preset)"], vdd / 2, "fall", minimum=0)
+        if releases.size == 0:
+            raise ValueError("the preset was never released")
+        release = float(releases[0])
+        bits = bits_at_lock(t, waves, vdd, release, t[-1], HARMONIC_BITS)
+        rises = measure.edge_times(t, waves["v(clk_logic)"], vdd, "rise")
+        rises = rises[(rises + 2 * PERIOD >= release) & (rises + 2 * PERIOD <= t[-1])]
+        arrivals, periods = line_delays(t, waves, vdd, PERIOD)
+        delays = delay_at_samples(rises, measure.edge_times(t, waves["v(xdut.buf0s)"], vdd, "rise"), arrivals,
+                                  periods)
         reads = in_lock(bits)
         caught = logic_catches(reads)
-        launched, periods = line_periods(t, waves, vdd, PERIOD)
     except (ValueError, KeyError) as error:
         raise SystemExit(f"loopbench: harmonic case: {error}") from None
+    near = delays >= NEAR_2T
+    if not np.any(near):
+        raise SystemExit(f"loopbench: harmonic case: the line was under {NEAR_2T} T behind every sample of the "
+                         f"logic's bits (at most {np.nanmax(delays):.2f} T), so the run shows nothing near 2 T")
 
-    def edges_after(node):
-        found = measure.crossings(t, waves[node], vdd / 2, "rise", minimum=0)
-        return int(np.count_nonzero(found >= start))
-
+    for rise, delay, *levels in zip(rises, delays, *(bits[name] for name in HARMONIC_BITS)):
+        read = ", ".join(f"{name} {level}" for name, level in zip(HARMONIC_BITS, levels))
+        print(f"sample at {rise * 1e9:.2f} ns: line {delay:.2f} T, {read}")
     usage = sum(getattr(resource.getrusage(who), part) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
                 for part in ("ru_utime", "ru_stime"))
     print(f"line_periods_max = {periods.max():.3f}")
     print(f"line_periods_end = {periods[-1]:.3f}")
-    print(f"line_last_edge_ns = {launched[-1] * 1e9:.2f}")
     print(f"vctrl_end_frac = {float(waves['v(xdut.vctrl)'][-1]) / vdd:.4f}")
-    for node, name in (("v(xdut.buf0)", "buf0"), ("v(phase8)", "phase8"), ("v(xdut.buf0s)", "buf0s"),
-                       ("v(xdut.xline.tap8)", "tap8")):
-        print(f"{name}_edges_end = {edges_after(node)}")
-    print(f"samples_end = {len(reads)}")
+    for node, name in (("v(xdut.buf0)", "buf0"), ("v(phase8)", "phase8"), ("v(xdut.buf0s)", "buf0s")):
+        gap = longest_gap(measure.crossings(t, waves[node], vdd / 2, "rise", minimum=0), release)
+        print(f"{name}_gap_ns = {gap * 1e9:.2f}")
+    print(f"samples = {len(reads)}")
+    print(f"in_lock_reads = {int(np.sum(reads))}")
+    print(f"near_2t_samples = {int(np.sum(near))}")
+    print(f"near_2t_s2_reads = {int(np.sum(bits['s2'][near]))}")
+    print(f"near_2t_s3_reads = {int(np.sum(bits['s3'][near]))}")
+    print(f"near_2t_in_lock_reads = {int(np.sum(reads[near]))}")
     for name in HARMONIC_BITS:
         print(f"{name}_end = {int(bits[name][-1])}")
-        print(f"{name}_ones_end = {int(np.sum(bits[name]))}")
-    print(f"in_lock_reads_end = {int(np.sum(reads))}")
     print(f"caught = {int(caught)}")
     print(f"cpu_s = {usage:.1f}")
 

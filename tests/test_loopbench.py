@@ -544,38 +544,47 @@ def tap_record(period, delay_periods, cycles=30, step=2e-12):
 
 
 @pytest.mark.parametrize("delay_periods", [1.6, 1.9, 2.3, 0.8])
-def test_line_periods_known_answer(delay_periods):
+def test_line_delays_known_answer(delay_periods):
     period = 1 / 2.4e9
     t, waves = tap_record(period, delay_periods)
-    launched, periods = loopbench.line_periods(t, waves, VDD, period)
+    arrivals, periods = loopbench.line_delays(t, waves, VDD, period)
     assert periods == pytest.approx(np.full(periods.size, delay_periods), abs=0.01)
-    assert launched[0] == pytest.approx(0.2e-9, abs=5e-12)
+    assert arrivals[0] == pytest.approx(0.2e-9 + delay_periods * period, abs=5e-12)
 
 
-def test_line_periods_stalled_line_fails():
+def test_line_delays_stalled_line_fails():
     period = 1 / 2.4e9
     t, waves = tap_record(period, 1.9)
     waves["v(xdut.xline.tap5)"][:] = 0.0
     with pytest.raises(ValueError):
-        loopbench.line_periods(t, waves, VDD, period)
+        loopbench.line_delays(t, waves, VDD, period)
 
 
-def test_line_periods_missing_tap_fails():
+def test_line_delays_missing_tap_fails():
     period = 1 / 2.4e9
     t, waves = tap_record(period, 1.9)
     del waves["v(xdut.xline.tap8)"]
     with pytest.raises(KeyError):
-        loopbench.line_periods(t, waves, VDD, period)
+        loopbench.line_delays(t, waves, VDD, period)
 
 
-def test_harmonic_window_takes_the_last_samples(monkeypatch):
-    monkeypatch.setattr(loopbench, "PERIOD", 1 / 2.4e9)
-    rises = 1e-9 + np.arange(20) * 4 / 2.4e9
-    start, stop = loopbench.harmonic_window(rises, rises[-1] + 1e-10)
-    assert stop == pytest.approx(rises[-2] + 2 / 2.4e9)
-    assert start == pytest.approx(rises[-9] + 2 / 2.4e9)
-    with pytest.raises(ValueError):
-        loopbench.harmonic_window(rises[:8], rises[7] + 1e-10)
+def test_delay_at_samples_takes_the_last_edge_through_before_the_sense_edge():
+    # edges reach tap 8 at 1, 2, 3 and 4 ns with delays of 1.5, 2.0, 2.5 and 1.2 periods
+    arrivals = np.array([1e-9, 2e-9, 3e-9, 4e-9])
+    periods = np.array([1.5, 2.0, 2.5, 1.2])
+    sense = np.arange(0.1e-9, 6e-9, 0.4e-9)
+    rises = np.array([0.2e-9, 1.2e-9, 2.95e-9, 3.05e-9, 5.5e-9])
+    delays = loopbench.delay_at_samples(rises, sense, arrivals, periods)
+    # sense edges before each rise: 0.1, 0.9 (none through), 2.9, 2.9, 5.3 ns
+    assert np.isnan(delays[0]) and np.isnan(delays[1])
+    assert list(delays[2:]) == [2.0, 2.0, 1.2]
+
+
+def test_longest_gap_counts_from_the_start():
+    edges = np.array([0.5, 1.0, 1.5, 4.0, 4.5]) * 1e-9
+    assert loopbench.longest_gap(edges, 0.2e-9) == pytest.approx(2.5e-9)
+    assert loopbench.longest_gap(edges, 4.2e-9) == pytest.approx(0.3e-9)
+    assert loopbench.longest_gap(edges, 5e-9) == float("inf")
 
 
 def test_harmonic_deck_runs_a_fixed_time_through_the_drivers(tmp_path, monkeypatch):
