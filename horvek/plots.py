@@ -1,4 +1,4 @@
-"""Makes the committed plots in plots/ from the tuning, loop and agreement runs at tt."""
+"""Makes the committed plots in plots/ from the tuning, loop and agreement runs at tt (name some to make only those)."""
 
 from __future__ import annotations
 
@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "plots"
 BUILD = ROOT / "build" / "signoff"
 LEVELS = np.array([0.40, 0.45, 0.50, 0.55, 0.60])
+PLOTS = ("tuning", "lock", "agreement")
 
 
 def run_bench(name: str, needs: str, rerun: bool) -> Path:
@@ -41,6 +42,7 @@ def tuning_table(log: Path) -> np.ndarray:
 
 
 def plot_tuning(plt, table: np.ndarray) -> None:
+    """Delay against vctrl in every band, read on a running line as the delay-line bench reads its band ends."""
     figure, axes = plt.subplots(figsize=(5.2, 3.6), dpi=90)
     for band in range(16):
         axes.plot(LEVELS, table[band], marker=".", linewidth=1, color=plt.cm.viridis(band / 15))
@@ -50,7 +52,7 @@ def plot_tuning(plt, table: np.ndarray) -> None:
         axes.text(0.605, period, label, fontsize=7, va="center")
     axes.set_xlabel("vctrl / vdd")
     axes.set_ylabel("line delay, buf0 to phase8 (ps)")
-    axes.set_title("Tuning curves, every band, tt (schematic)", fontsize=9)
+    axes.set_title("Tuning curves, every band, running line, tt (schematic)", fontsize=9)
     axes.set_xlim(0.385, 0.64)
     figure.tight_layout()
     figure.savefig(OUT / "tuning_tt.png")
@@ -105,11 +107,19 @@ def main() -> None:
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    rerun = "--rerun" in sys.argv[1:]
+    words = sys.argv[1:]
+    rerun = "--rerun" in words
+    chosen = [word for word in words if word != "--rerun"] or list(PLOTS)
+    unknown = [word for word in chosen if word not in PLOTS]
+    if unknown:
+        sys.exit(f"plots: no plot {', '.join(unknown)}; choose from {', '.join(PLOTS)}")
     OUT.mkdir(exist_ok=True)
-    plot_tuning(plt, tuning_table(run_bench("tuning", "run.log", rerun) / "run.log"))
-    plot_lock(plt, run_bench("loop", "loop.dat", rerun))
-    plot_agreement(plt, run_bench("agreement", "agreement_errors.csv", rerun))
+    if "tuning" in chosen:
+        plot_tuning(plt, tuning_table(run_bench("tuning", "run.log", rerun) / "run.log"))
+    if "lock" in chosen:
+        plot_lock(plt, run_bench("loop", "loop.dat", rerun))
+    if "agreement" in chosen:
+        plot_agreement(plt, run_bench("agreement", "agreement_errors.csv", rerun))
 
 
 if __name__ == "__main__":
