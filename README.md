@@ -98,10 +98,13 @@ doc/wire_load.md). The line's slow end over the mismatch seeds at ff, 105 C and 
 ![Lock transient at tt](plots/lock_tt.png)
 ![Model against transistors at tt](plots/agreement_tt.png)
 
-The tuning curves come from the `tuning` bench at tt, the lock transient from the `loop` bench at
-tt and the agreement plot from the `agreement` bench at tt of the CI run of commit 4445157, before
-the bit 3 capacitor and the nbias filter changed (schematic, the last against the model). `make plots` makes them again with
-horvek/plots.py.
+The tuning curves come from the `tuning` bench at tt on a running line (`signoff sim
+signoff/horvek.toml tuning --corner tt --at temp=25`, schematic of commit cd5ade3), and their
+band ends read the delay-line bench's in the CI run of commit 848f58b, on the same circuits, within
+0.003 ps. The lock transient from the `loop` bench at
+tt and the agreement plot from the `agreement` bench at tt are of the CI run of commit 4445157, before
+the bit 3 capacitor and the nbias filter changed (schematic, the last against the model). `make plots`
+makes them again with horvek/plots.py, and `python3 -m horvek.plots tuning` makes one of them.
 
 doc/datasheet.md collects every figure with its source and run, the ports, the register map, the
 operating conditions and what is not met. Rows and items that are not met are listed, with their

@@ -164,7 +164,7 @@ The logic goes through the kit's stock OpenROAD flow scripts by flow/run.sh (doc
 ![Lock transient at tt](../plots/lock_tt.png)
 ![Model against transistors at tt](../plots/agreement_tt.png)
 
-The tuning curves come from the `tuning` bench at tt, the lock transient from the `loop` bench at tt and the agreement plot from the `agreement` bench at tt, all of the CI run of commit 4445157, before the bit 3 capacitor and the nbias filter changed (schematic, the last against the model). `make plots` makes them again with horvek/plots.py from a run's output.
+The tuning curves come from the `tuning` bench at tt on a running line (`signoff sim signoff/horvek.toml tuning --corner tt --at temp=25`, schematic of commit cd5ade3), and their band ends read the delay-line bench's in the CI run of commit 848f58b, on the same circuits, within 0.003 ps. The lock transient from the `loop` bench at tt and the agreement plot from the `agreement` bench at tt are of the CI run of commit 4445157, before the bit 3 capacitor and the nbias filter changed (schematic, the last against the model). `make plots` makes them again with horvek/plots.py from a run's output.
 
 ## Not met
 
