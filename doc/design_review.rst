@@ -11,7 +11,7 @@ differential control leg, the explicit band 0 load, stacked starving devices and
 bench) against the specification alone, and C10 to C19 from a second such reading of the plan as
 built for the corners. V1 to V12 come from a reading of the plan changed for the release (the
 logic in the transistor loop, the flow and noise benches, the model's reference start), L1 to
-L6 from a reading of the logic's retry of a failed search, and B1 to B5 from a reading of the nbias filter, all against the specification alone. G1 to G13 come from a review of the release candidate, which read the netlists, decks, logic and model and ran the pump over seeds, a fresh draw of the mismatch seeds and loops at crossings. G1 to G4, G6 and G10 are fixed below, and the others stay on the pending list. M1 to M9 come from a reading of the plan changed for mismatch and the kit's gate against the specification alone, and D1 to D8 from a reading of the plan changed for the duty cycle and the line's range, also against the specification alone. Each line names the bench or run that covers the case now, or the
+L6 from a reading of the logic's retry of a failed search, and B1 to B5 from a reading of the nbias filter, all against the specification alone. G1 to G13 come from a review of the release candidate, which read the netlists, decks, logic and model and ran the pump over seeds, a fresh draw of the mismatch seeds and loops at crossings. G1 to G4, G6, G10, G12 and G13 are fixed below, and the others stay on the pending list. M1 to M9 come from a reading of the plan changed for mismatch and the kit's gate against the specification alone, and D1 to D8 from a reading of the plan changed for the duty cycle and the line's range, also against the specification alone. Each line names the bench or run that covers the case now, or the
 pending row or key that will. A pending key is an entry of signoff/pending; ``horvek:spec:ROW`` is a specification row that is not met yet.
 
 .. list-table::
@@ -532,13 +532,13 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
    * - G12
      - The tuning plot reads the idle line's first edge, the loop deck drives its control inputs from zero-impedance sources, range_lo and range_hi are constrained on the wrong clock edge, and some notes are stale.
      - minor
-     - Not changed yet. The stale pump and detector notes were rewritten with the new pump and detector.
-     - Pending key ``bench-fidelity``.
+     - The tuning bench reads a running line with the delay-line bench's periods and repeats, and its band ends read that bench's within 0.003 ps at tt. The loop bench drives band, preset, level and arm through the logic's driver pair on the logic's own supply in every mode, which moved the tt figures by 0.002 ps and 0.3 uW. The SDC launches range_lo and range_hi on the falling edge, which shows that the SAMPLES read mux takes them to prdata half a cycle late (failure note on the range flags). The input buffer, pump and detector comments and notes were read against the circuits and mended.
+     - ``tuning`` and ``loop`` benches at tt; ``flow`` bench, whose setup rows stand as ``horvek:spec:setup_slow`` and ``horvek:spec:setup_fast`` until the logic reads the flags through a flop.
    * - G13
      - At ss with fast passives and cwire doubled the loop bench exits with no figure, because its settling cross-check compares the index of the first quiet cycle.
      - moderate
-     - Not changed yet.
-     - Pending key ``bench-fidelity``.
+     - The cross-check requires the recorded error to stay within 3 ps peak to peak from the run's last settle check through the static window, and still stops the bench on a missing record, missing edges or a moving error (failure note on the settling cross-check).
+     - ``loop`` bench at ss with fast passives and cwire doubled (locked, 4.54 ps static error); tests/test_loopbench.py.
    * - M1
      - The static error budget did not close at ss: a 52.7 ps overlap and the pump row's 5% nominal mismatch give 2.6 ps before any mismatch, and mean plus 4 sigma under 8 ps then needs dI/I sigma near 1%.
      - serious

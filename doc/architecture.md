@@ -120,6 +120,8 @@ signoff/horvek.toml is one configuration of kind models that includes the locked
 
 With `--logic` the loop bench runs the RTL itself. A small wrapper around horvek_ctrl releases reset, writes CTRL with force_band and the band that the transistor trials picked, and writes a short settle count, over the register port. The logic then holds mid-rail, checks the forced band at both window edges, presets the closing tap, arms the detector and releases the preset, clocked by the macro's own clk_logic and reading the macro's retimed bits. Its outputs reach the macro through bridges with their delays set explicitly and a driver inverter pair on a supply of its own, so the power row still counts only the macro. The run with the flops as sources drives the macro through the same pair on the same supply. With the logic, locked then needs the logic's locked pin as well as a settled error. That sequence adds about 88 ns of the whole macro before the release, which costs about 2.5 times the CPU of the run with the flops as sources, so the CI bench runs the latter and the `--logic` run is a make target whose results are recorded. The loop deck starts at the chosen band from the fast edge, armed, as the logic closes it, and prints the opening phase error. It settles, measures static error and power over 16 cycles, then adds 10 mV pk-pk 50 MHz ripple and, after a 4 ns lead-in, measures the last phase's time-interval error over one ripple period. The phase error is phase8 against buf0 plus T, at half swing. The agreement run steps the loop inside, not at the reference: it starts the transistors from the model's lock voltage offset by 25 ps of delay, and compares the error's decay cycle by cycle with the model started the same way. CI runs signoff on 8 cores within 30 minutes.
 
+The harmonic bench closes band 15 at 2.4 GHz from the closing tap, where the armed detector lengthens the line past 2 T, and reads what the logic would read. It runs a fixed 80 reference cycles after the release, because buf0 and phase8 stop there, and prints the eight retimed bits at every logic cycle beside the line's delay behind them, the in-lock decode and whether the lock detector would reject them. At tt the line reaches 2.10 and 2.36 T behind two samples, which read s2 = 1 and s3 = 1, then loses its edges, and ends at band 15's fast rail (1.21 T) with late and range_hi set. No sample reads in lock (failure note "Harmonic bench: the detector's inputs stop on a line near twice the period").
+
 Outside CI, make targets run each block's shortest bench at ss and 0 C, at ff and 105 C at 0.665 V, and with the passives against the transistors (res_scale and cap_scale swapped), and rerun every bench with cwire doubled to report how each margin moves.
 
 The flow bench runs the kit's stock OpenROAD flow scripts on horvek_ctrl for asap7 by one short script: clk_logic at 600 MHz, its rate with a 2.4 GHz reference, the retimed inputs and the register port constrained as flops on clk_logic launch them, and the range flags on its falling edge, where the comparators' latches change, the outputs as the macro and the bus take them, slow and fast corners with a 5% derate. It prints routing violations, unrouted nets and the worst setup and hold slack at each corner of the routed block. The noise bench finds its own lock point, takes the device noise of a stage, the bias and the pump from .noise at the bias points of the locked cycle, the stages' impulse sensitivity from small charge kicks in one transient, and shapes both by the closed loop's transfer at the model's bandwidth. It prints rj_rms_ps from 1 MHz to 1 GHz, always named an estimate.

@@ -175,5 +175,6 @@ The tuning curves come from the `tuning` bench at tt on a running line (`signoff
 | Line range under mismatch at ff, 105 C, 0.665 V (project row line_reaches_1g6_mismatch_hot_low) | 2 of 20 seeds short of 1.6 GHz, 573.4 ps at the worst against 625 ps | the bias generator's summing fold spreads the stage current; a stacked fold met the row but slowed the line and raised the loop's gain at ff, so it was not kept |
 | Spacing spread at 4 sigma | 4.8 to 5.4 ps against 5 ps, while every seed meets 5 ps | the duty stage's edge detectors and latches add to every rising edge's mismatch |
 | Doubled-wire reruns of the loop at tt and ff and of the model and agreement benches | not run | listed in signoff/pending |
+| Setup slack of the routed logic with range_lo and range_hi launched on the falling edge of clk_logic (commit 8a1c154) | -290.7 ps at the slow corner and -198.4 ps at the fast one, on range_lo to prdata[5]; every other path meets | the SAMPLES read mux takes the two flags straight to prdata half a cycle after the comparators launch them; the logic must read them through a flop |
 
 signoff/pending lists every item with its reason, and `make test` prints it.
