@@ -59,6 +59,21 @@ PROBES = ["v(ref)", "v(xdut.buf0)", "v(phase8)", "v(xdut.xline.tap8)", "v(xdut.v
 LOGIC_PROBES = ["v(band0)", "v(band1)", "v(band2)", "v(band3)", "v(locked)", "v(search_fail)"]
 LOCK_BITS = {"s2": 0, "s3": 0, "s5": 1, "early": 0, "late": 0, "range_lo": 0, "range_hi": 0}
 
+# The harmonic case (band 15 closed at 2.4 GHz from the closing tap) runs a fixed number of reference
+# cycles after the release, because the armed detector lengthens the line past 2 T, where the duty
+# stage's latches stop and no phase8 edge is left to settle on. The logic's bits are read at every
+# clk_logic cycle after the release, each beside the line's delay behind it, and judged as
+# horvek_lockdet judges them: LOCK_SAMPLES in lock in a row set locked, LOSS_SAMPLES out of lock in
+# a row clear it. From about NEAR_2T on, the latches stop.
+HARMONIC_CYCLES = 80
+NEAR_2T = 1.9
+LOCK_SAMPLES = 8
+LOSS_SAMPLES = 4
+TAPS = [f"v(xdut.xline.tap{k})" for k in range(9)]
+HARMONIC_PROBES = ["v(xdut.buf0)", "v(xdut.buf0s)", "v(phase8)", *TAPS, "v(xdut.vctrl)", "v(clk_logic)", "v(s2)",
+                   "v(s3)", "v(s5)", "v(s8)", "v(early)", "v(late)", "v(range_lo)", "v(range_hi)", "v(preset)"]
+HARMONIC_BITS = ("s2", "s3", "s5", "s8", "early", "late", "range_lo", "range_hi")
+
 # the logic in the loop: horvek_ctrl in Icarus under d_cosim, clocked by the macro's clk_logic
 LOGIC_WRAPPER = ROOT / "benches" / "loop_logic.sv"
 # Four logic cycles keep range_hi from stepping the band while vctrl leaves the 0.64 vdd closing
@@ -101,8 +116,8 @@ def run_ngspice(deck: Path) -> str:
     return text
 
 
-def band_levels(band: int, vdd: float) -> str:
-    return "\n".join(f"vb{bit} band{bit} 0 {vdd * ((band >> bit) & 1):g}" for bit in range(4))
+def band_levels(band: int, vdd: float, prefix: str = "") -> str:
+    return "\n".join(f"vb{bit} {prefix}band{bit} 0 {vdd * ((band >> bit) & 1):g}" for bit in range(4))
 
 
 def head(header: Path, netlist: Path) -> str:
@@ -204,17 +219,17 @@ Rprobe_search_fail search_fail 0 1e9
 """
 
 
-def logic_block(vdd: float, compiled: Path) -> str:
-    """The logic, the drivers into the macro pins and the loads on what it reads."""
+def driver_block(vdd: float) -> str:
+    """The logic's output driver pair on every macro input, fed from the logic_* nets, and a flop input
+    on every macro output that the logic reads."""
     drivers = "\n".join(f"Xdrive_{name} logic_{name} {name} vlogic 0 horvek_bench_driver" for name in MACRO_INPUTS)
     loads = "\n".join(f"Cflop_{name} {name} 0 0.6f\nCw_{name} {name} 0 {{cwire}}" for name in LOGIC_INPUTS)
-    return f"""{logic_core(vdd, compiled)}
-* logic supply, kept off vdd so power_mw counts the macro alone
+    return f"""* logic supply, kept off vdd so power_mw counts the macro alone
 vlogic vlogic 0 {vdd}
 
 * every macro input seen through an inverter pair
 .subckt horvek_bench_driver in out vlogic vss
-* first stage small, the bridge's edge needs no gain
+* first stage small, its input edge needs no gain
 Np1 mid in vlogic vlogic pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
 Nn1 mid in vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
 * four fins, a logic flop's output stage, for the band switch gates along the line
@@ -230,19 +245,32 @@ Cw2 out vss {{cwire}}
 """
 
 
+def logic_block(vdd: float, compiled: Path) -> str:
+    """The logic, the drivers into the macro pins and the loads on what it reads."""
+    return f"""{logic_core(vdd, compiled)}
+{driver_block(vdd)}"""
+
+
 def first_settle_check() -> float:
     """Half a cycle after the first reference edge that follows the release."""
     return FIRST_EDGE + PERIOD / 2 + PERIOD * float(np.ceil((RELEASE_AT - FIRST_EDGE) / PERIOD))
 
 
-def macro_netlist(title, header, netlist, vdd, band, period, level, arm_at, release_at, ripple=False) -> str:
-    """The whole macro with the logic's flops as sources: band held, vctrl preset to a ladder tap, armed, then released."""
+def macro_netlist(title, header, netlist, vdd, band, period, level, arm_at, release_at, ripple=False,
+                  driven=False) -> str:
+    """The whole macro with the logic's flops as sources: band held, vctrl preset to a ladder tap, armed, then released.
+
+    With driven, the sources feed the logic's output driver pair on its own supply, as in the run with the logic.
+    """
+    prefix = "logic_" if driven else ""
     controls = f"""* the logic's flops
-{band_levels(band, vdd)}
-vl0 level0 0 {vdd * (level & 1):g}
-vl1 level1 0 {vdd * (level >> 1 & 1):g}
-varm arm 0 pwl(0 0 {arm_at:g} 0 {arm_at + 20e-12:g} {vdd})
-vpre preset 0 pwl(0 {vdd} {release_at:g} {vdd} {release_at + 20e-12:g} 0)"""
+{band_levels(band, vdd, prefix)}
+vl0 {prefix}level0 0 {vdd * (level & 1):g}
+vl1 {prefix}level1 0 {vdd * (level >> 1 & 1):g}
+varm {prefix}arm 0 pwl(0 0 {arm_at:g} 0 {arm_at + 20e-12:g} {vdd})
+vpre {prefix}preset 0 pwl(0 {vdd} {release_at:g} {vdd} {release_at + 20e-12:g} 0)"""
+    if driven:
+        controls += "\n\n" + driver_block(vdd)
     return macro_with(title, header, netlist, vdd, period, controls, ripple)
 
 
@@ -279,7 +307,8 @@ Xdut ref phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 clk_logic band0
 
 
 def loop_deck(folder, header, netlist, vdd, band, logic=None) -> Path:
-    """The closed-loop deck. With logic (a compiled loop_logic.vvp) horvek_ctrl drives the macro, else sources do."""
+    """The closed-loop deck. With logic (a compiled loop_logic.vvp) horvek_ctrl drives the macro, else sources do,
+    both through the logic's output driver pair."""
     deck = folder / "loop.sp"
     probes = " ".join(PROBES + (LOGIC_PROBES if logic else []))
     if logic:
@@ -310,7 +339,8 @@ def loop_deck(folder, header, netlist, vdd, band, logic=None) -> Path:
     else:
         ripple_start = "* no ripple in this run"
     if controls is None:
-        macro = macro_netlist(title, header, netlist, vdd, band, PERIOD, CLOSING_LEVEL, ARM_AT, RELEASE_AT, True)
+        macro = macro_netlist(title, header, netlist, vdd, band, PERIOD, CLOSING_LEVEL, ARM_AT, RELEASE_AT, True,
+                              driven=True)
     else:
         macro = macro_with(title, header, netlist, vdd, PERIOD, controls, True)
     deck.write_text(f"""{macro}
@@ -424,14 +454,14 @@ def run_marks(text: str) -> dict:
     return marks
 
 
-def bits_at_lock(t, waves, vdd, start, stop):
-    """The retimed bits half a logic cycle after each clk_logic rise between start and stop."""
+def bits_at_lock(t, waves, vdd, start, stop, names=tuple(LOCK_BITS)):
+    """The retimed bits half a logic cycle (two reference periods) after each clk_logic rise between start and stop."""
     rises = measure.edge_times(t, waves["v(clk_logic)"], vdd, "rise")
-    picks = [edge + 1e-9 for edge in rises if start <= edge + 1e-9 <= stop]
+    picks = [edge + 2 * PERIOD for edge in rises if start <= edge + 2 * PERIOD <= stop]
     if len(picks) < 4:
         raise ValueError(f"clk_logic gave {len(picks)} samples in the static window, 4 needed")
     read = {}
-    for name in LOCK_BITS:
+    for name in names:
         levels = np.interp(picks, t, waves[f"v({name})"])
         if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
             raise ValueError(f"{name} sits between the rails at a sample: {levels}")
@@ -467,18 +497,29 @@ def logic_events(t, waves, vdd, probe_at):
     }
 
 
-def record_agrees(record_time, run_check, period, waited=False) -> bool:
-    """Whether the record settled at the phase8 edge that the run's settling check read, a cycle either way.
+def record_settled(fb_times, errors, decided_at: float, window_end: float, period: float, spread: float) -> str:
+    """Why the record does not bear out the run's settling decision, or "" when it does.
 
-    The run reads the edge about half a period before its check. When the run also waited for
-    the logic's lock, the record may settle any time before.
+    At its last settle check (decided_at, where the static window starts) the run read the last
+    phase8 edge before it. From that edge to the end of the static window the recorded error
+    must stay within spread peak to peak, so the static figure is the value the loop had settled at.
     """
-    if record_time is None:
-        return False
-    offset = record_time - (run_check - period / 2)
-    if waited:
-        return offset <= 1.5 * period
-    return abs(offset) <= 1.5 * period
+    times = np.asarray(fb_times, dtype=float)
+    values = np.asarray(errors, dtype=float)
+    if times.size == 0 or times.size != values.size:
+        return f"holds {times.size} phase8 edges against {values.size} errors"
+    read = np.flatnonzero((times > decided_at - 1.5 * period) & (times <= decided_at))
+    if read.size == 0:
+        return f"has no phase8 edge in the period before the check at {decided_at * 1e9:.3f} ns"
+    after = values[read[-1]:][times[read[-1]:] < window_end]
+    expected = int(round((window_end - decided_at) / period))
+    if after.size < expected - 1:
+        return f"has {after.size - 1} phase8 edges in the static window, {expected} expected"
+    moved = float(after.max() - after.min())
+    if moved >= spread:
+        return (f"moves {moved * 1e12:.2f} ps from the edge that the run read last to the end of the static window, "
+                f"{spread * 1e12:.2f} ps allowed")
+    return ""
 
 
 def ripple_jitter(fb_edges, ripple_from: float, lead: float | None = None) -> float:
@@ -490,6 +531,134 @@ def ripple_jitter(fb_edges, ripple_from: float, lead: float | None = None) -> fl
     if edges.size < expected - 1:
         raise ValueError(f"{edges.size} phase8 edges in the ripple window, {expected} expected")
     return measure.peak_to_peak(measure.time_interval_error(edges, PERIOD))
+
+
+def harmonic_deck(folder, header, netlist, vdd, band) -> Path:
+    """The macro at a forced band from the closing tap, armed and released, run for HARMONIC_CYCLES with no settling."""
+    deck = folder / "harmonic.sp"
+    probes = " ".join(HARMONIC_PROBES)
+    stop = first_settle_check() + HARMONIC_CYCLES * PERIOD
+    title = f"Horvek harmonic case, band {band} at {1e-9 / PERIOD:.3g} GHz, from the closing tap, armed"
+    macro = macro_netlist(title, header, netlist, vdd, band, PERIOD, CLOSING_LEVEL, ARM_AT, RELEASE_AT, driven=True)
+    deck.write_text(f"""{macro}
+.control
+set wr_vecnames
+set wr_singlescale
+save {probes}
+tran {STEP} {stop:g} 0 {STEP}
+wrdata harmonic.dat {probes}
+.endc
+.end
+""")
+    return deck
+
+
+def in_lock(bits) -> np.ndarray:
+    """The logic's in-lock decode of every sample: not s2, not s3, s5, and no window or range flag."""
+    return np.all([np.asarray(bits[name]) == value for name, value in LOCK_BITS.items()], axis=0)
+
+
+def logic_catches(lock_reads) -> bool:
+    """Whether horvek_lockdet ends these samples without lock, whether it held lock before them or not.
+
+    Unlocked, LOCK_SAMPLES in lock in a row set locked. Locked, LOSS_SAMPLES out of lock in a row clear it.
+    """
+    reads = np.asarray(lock_reads, dtype=bool)
+    if reads.size < LOCK_SAMPLES:
+        raise ValueError(f"{reads.size} samples, {LOCK_SAMPLES} needed")
+    for locked in (False, True):
+        good = bad = 0
+        for read in reads:
+            good = good + 1 if read else 0
+            bad = 0 if read else bad + 1
+            if not locked and good >= LOCK_SAMPLES:
+                locked, bad = True, 0
+            elif locked and bad >= LOSS_SAMPLES:
+                locked, good = False, 0
+        if locked:
+            return False
+    return True
+
+
+def line_delays(t, waves, vdd, period):
+    """Arrival at tap 8 and delay in periods, tap 0 to tap 8, of every edge that passed the whole line."""
+    edges = [measure.edge_times(t, waves[tap], vdd, "rise") for tap in TAPS]
+    # a stage takes well under half a period, and the next edge comes a period later
+    chain = measure.follow_edges(edges, 0.6 * period)
+    whole = np.all(np.isfinite(chain), axis=1)
+    if not np.any(whole):
+        raise ValueError("no edge passed from tap 0 to tap 8")
+    return chain[whole, 8], (chain[whole, 8] - chain[whole, 0]) / period
+
+
+def delay_at_samples(clock_rises, sense_edges, arrivals, periods) -> np.ndarray:
+    """The line's delay, in periods, behind the bits that each clk_logic rise retimes: that of the last
+    edge to reach tap 8 before the buf0s edge on which the sense flops took them (NaN before any)."""
+    sense = np.asarray(sense_edges, dtype=float)
+    arrivals = np.asarray(arrivals, dtype=float)
+    delays = np.full(len(clock_rises), np.nan)
+    for index, rise in enumerate(clock_rises):
+        taken = sense[sense < rise]
+        if taken.size == 0:
+            continue
+        passed = np.flatnonzero(arrivals <= taken[-1])
+        if passed.size:
+            delays[index] = periods[passed[-1]]
+    return delays
+
+
+def longest_gap(edges, start: float) -> float:
+    """Longest time between rising edges from start on, counting from start to the first."""
+    edges = np.asarray(edges, dtype=float)
+    edges = np.concatenate(([start], edges[edges > start]))
+    return float(np.diff(edges).max()) if edges.size > 1 else float("inf")
+
+
+def harmonic_run(folder, header, netlist, vdd, band) -> None:
+    """The harmonic case on transistors: how long the line grows, and what the logic reads on its way."""
+    run_ngspice(harmonic_deck(folder, header, netlist, vdd, band))
+    t, waves = measure.read_ngspice_wrdata(folder / "harmonic.dat", HARMONIC_PROBES)
+    try:
+        releases = measure.crossings(t, waves["v(preset)"], vdd / 2, "fall", minimum=0)
+        if releases.size == 0:
+            raise ValueError("the preset was never released")
+        release = float(releases[0])
+        bits = bits_at_lock(t, waves, vdd, release, t[-1], HARMONIC_BITS)
+        rises = measure.edge_times(t, waves["v(clk_logic)"], vdd, "rise")
+        rises = rises[(rises + 2 * PERIOD >= release) & (rises + 2 * PERIOD <= t[-1])]
+        arrivals, periods = line_delays(t, waves, vdd, PERIOD)
+        delays = delay_at_samples(rises, measure.edge_times(t, waves["v(xdut.buf0s)"], vdd, "rise"), arrivals,
+                                  periods)
+        reads = in_lock(bits)
+        caught = logic_catches(reads)
+    except (ValueError, KeyError) as error:
+        raise SystemExit(f"loopbench: harmonic case: {error}") from None
+    near = delays >= NEAR_2T
+    if not np.any(near):
+        raise SystemExit(f"loopbench: harmonic case: the line was under {NEAR_2T} T behind every sample of the "
+                         f"logic's bits (at most {np.nanmax(delays):.2f} T), so the run shows nothing near 2 T")
+
+    for rise, delay, *levels in zip(rises, delays, *(bits[name] for name in HARMONIC_BITS)):
+        read = ", ".join(f"{name} {level}" for name, level in zip(HARMONIC_BITS, levels))
+        print(f"sample at {rise * 1e9:.2f} ns: line {delay:.2f} T, {read}")
+    usage = sum(getattr(resource.getrusage(who), part) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+                for part in ("ru_utime", "ru_stime"))
+    print(f"line_periods_max = {periods.max():.3f}")
+    print(f"line_periods_end = {periods[-1]:.3f}")
+    print(f"vctrl_end_frac = {float(waves['v(xdut.vctrl)'][-1]) / vdd:.4f}")
+    for node, name in (("v(xdut.buf0)", "buf0"), ("v(phase8)", "phase8"), ("v(xdut.buf0s)", "buf0s")):
+        gap = longest_gap(measure.crossings(t, waves[node], vdd / 2, "rise", minimum=0), release)
+        print(f"{name}_gap_ns = {gap * 1e9:.2f}")
+    print(f"samples = {len(reads)}")
+    print(f"in_lock_reads = {int(np.sum(reads))}")
+    print(f"near_2t_samples = {int(np.sum(near))}")
+    print(f"near_2t_s2_reads = {int(np.sum(bits['s2'][near]))}")
+    print(f"near_2t_s3_reads = {int(np.sum(bits['s3'][near]))}")
+    print(f"near_2t_in_lock_reads = {int(np.sum(reads[near]))}")
+    for name in HARMONIC_BITS:
+        print(f"{name}_end = {int(bits[name][-1])}")
+    print(f"caught = {int(caught)}")
+    print(f"cpu_s = {usage:.1f}")
 
 
 def forced_run(band: int, frequency: float) -> None:
@@ -541,9 +710,13 @@ def main():
     parser.add_argument("--seed", type=int, default=os.environ.get("HORVEK_LOOP_SEED") or None,
                         help="threshold shifts of this mismatch seed on every device of the macro (or HORVEK_LOOP_SEED)")
     parser.add_argument("--no-ripple", action="store_true", help="stop after the static window, with no jitter figure")
+    parser.add_argument("--harmonic", action="store_true",
+                        help="with --band: run a fixed time after the release and print what the logic reads at the end")
     args = parser.parse_args()
     if args.freq_ghz is not None and args.band is None:
         parser.error("--freq-ghz needs --band; the search runs at 2.0 GHz only")
+    if args.harmonic and (args.band is None or args.logic or args.seed is not None):
+        parser.error("--harmonic needs --band and runs with neither --logic nor --seed")
     header, netlist, folder, vdd = environment()
     if args.no_ripple:
         lock_only()
@@ -555,6 +728,9 @@ def main():
         for trial, delay in trials:
             print(f"search_band{trial}_ps = {delay * 1e12:.2f}")
     print(f"band = {band}")
+    if args.harmonic:
+        harmonic_run(folder, header, netlist, vdd, band)
+        return
     logic = compile_logic(folder, band) if args.logic else None
 
     marks = run_marks(run_ngspice(with_seed(loop_deck(folder, header, netlist, vdd, band, logic), args.seed, netlist)))
@@ -579,19 +755,19 @@ def main():
         raise SystemExit("loopbench: no phase8 edge after the preset was released")
     opening = errors[after][0]
 
-    # The record must agree with the settling decision taken during the run. One cycle either
-    # way is allowed, because a step right at the threshold can read differently in the two.
-    # They are compared in time, because a line that stalls leaves cycles without a phase8 edge.
+    # The record must bear out the settling decision taken during the run: from the edge that
+    # the run read last the error holds still through the static window. The index of the first
+    # quiet cycle is not compared, because on a slow decay the change per cycle sits near the
+    # quiet tolerance for several cycles and the two reads of it differ.
     settled = bool(marks["settled_run"])
     settle_cycle = int(marks["settle_cycle_run"])
-    after_check = fb_times > marks["release_check_run"] - PERIOD
-    found = measure.settle_cycle(errors[after_check], SETTLE_STEP_PS * 1e-12, SETTLE_QUIET)
-    found_time = None if found is None else fb_times[after_check][found]
-    if settled and not record_agrees(found_time, marks["static_from_run"], PERIOD, waited=bool(logic)):
-        raise SystemExit(f"loopbench: the run settled at cycle {settle_cycle}, the record at edge {found}")
-
     static_from = marks["static_from_run"]
     static_to = static_from + STATIC_CYCLES * PERIOD
+    if settled:
+        problem = record_settled(fb_times, errors, static_from, static_to, PERIOD, SETTLED_PP_PS * 1e-12)
+        if problem:
+            raise SystemExit(f"loopbench: the run settled at cycle {settle_cycle}, but the record {problem}")
+
     window = (fb_times >= static_from) & (fb_times < static_to)
     if np.count_nonzero(window) < STATIC_CYCLES - 2:
         raise SystemExit(f"loopbench: {np.count_nonzero(window)} phase8 edges in the static window, "

@@ -180,7 +180,7 @@ The logic goes through the kit's stock OpenROAD flow scripts by flow/run.sh (doc
 ![Lock transient at tt](../plots/lock_tt.png)
 ![Model against transistors at tt](../plots/agreement_tt.png)
 
-The tuning curves come from the `tuning` bench at tt, the lock transient from the `loop` bench at tt and the agreement plot from the `agreement` bench at tt, all of the CI run of commit 4445157, before the bit 3 capacitor and the nbias filter changed (schematic, the last against the model). `make plots` makes them again with horvek/plots.py from a run's output.
+The tuning curves come from the `tuning` bench at tt on a running line (`signoff sim signoff/horvek.toml tuning --corner tt --at temp=25`, schematic of commit cd5ade3), and their band ends read the delay-line bench's in the CI run of commit 848f58b, on the same circuits, within 0.003 ps. The lock transient from the `loop` bench at tt and the agreement plot from the `agreement` bench at tt are of the CI run of commit 4445157, before the bit 3 capacitor and the nbias filter changed (schematic, the last against the model). `make plots` makes them again with horvek/plots.py from a run's output.
 
 ## Not met
 
@@ -193,5 +193,6 @@ The tuning curves come from the `tuning` bench at tt, the lock transient from th
 | Doubled-wire reruns of the loop at tt and ff and of the model and agreement benches | not run | listed in signoff/pending |
 | Five rtl cases on the tt fit of the present circuits, listed as known misses | 2.0 to 2.2 GHz steps need no band step; an early release at 2.0 GHz ends on band 8, not 7 | the refit's band 7 reaches 2.2 GHz inside the window; tracking stops once vctrl is inside it |
 | Band 15 at tt and 0 C below about 0.4 vdd at 2.0 GHz | pulses swallowed in mid-line | the low pulse closes up over the slow stages; no CI bench reads the line there |
+| Setup slack of the routed logic with range_lo and range_hi launched on the falling edge of clk_logic (commit 8a1c154) | -290.7 ps at the slow corner and -198.4 ps at the fast one, on range_lo to prdata[5]; every other path meets | the SAMPLES read mux takes the two flags straight to prdata half a cycle after the comparators launch them; the logic must read them through a flop |
 
 signoff/pending lists every item with its reason, and `make test` prints it.
