@@ -128,6 +128,13 @@ def test_fit_of_other_circuits_is_refused(tmp_path):
         rtlbench.check_fit(rtlbench.PARAMS, circuits)
 
 
+def test_a_mended_comment_keeps_the_stamp(tmp_path):
+    circuits = circuits_copy(tmp_path)
+    pump = circuits / "horvek_pump.sp"
+    pump.write_text("* a comment line\n" + pump.read_text() + "\n* another\n")
+    rtlbench.check_fit(rtlbench.PARAMS, circuits)
+
+
 def test_a_renamed_circuit_changes_the_stamp(tmp_path):
     circuits = circuits_copy(tmp_path)
     (circuits / "horvek_pump.sp").rename(circuits / "horvek_pump2.sp")
@@ -149,7 +156,8 @@ def test_fit_without_one_stamp_is_refused(tmp_path, stamps):
 
 def test_bench_refuses_a_stale_fit_before_building(monkeypatch, tmp_path, capsys):
     circuits = circuits_copy(tmp_path)
-    (circuits / "horvek_comp.sp").write_text((circuits / "horvek_comp.sp").read_text() + "* changed\n")
+    comparator = circuits / "horvek_comp.sp"
+    comparator.write_text(comparator.read_text().replace("nfin=", "nfin=1", 1))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setattr(rtlbench, "CIRCUITS", circuits)
     assert rtlbench.main() != 0

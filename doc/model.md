@@ -119,7 +119,7 @@ The trace has one row a reference cycle: the controls in force, vctrl, D_n, e_n,
 
 ## rtl bench cases
 
-The rtl bench (`python3 -m horvek.rtlbench`) first checks that the committed tt parameter file was fitted on the circuits beside it. The fit carries the sha256 of circuits/*.sp (in name order, each file's name, a newline and its bytes) on its second line, and the bench refuses a file whose hash differs, or that has none, with a message that says how to fit it again. It then builds the harness from source in its own folder, runs `--suite` on that file and the Icarus reset test, and prints cases, failures, known_misses, unknown_outputs and reset_mismatches. The bench keeps a list of known misses, cases that fail on the committed fit with a stated reason. Each is still run and printed with its reason, and is counted in known_misses instead of failures. A listed case that passes, or is not run, counts as a failure, so the list can't outlive its reason. The reset test checks the outputs in reset, after the release and after rst_n is asserted again between clock edges, and reads every register after the release. It takes the reset values from the register map's own tables (the Reset value column and the control sequence's Reset row), so reset_mismatches counts every value that differs from the documentation. Each case prints one line with its outcome and what it saw. A lock is judged locked now, with the band reaching T inside the comparator window and |e| under 8 ps. Where the search runs, the band it closes on must also be the slowest band that reads short at the search tap, which we work out with the model's own sense flops.
+The rtl bench (`python3 -m horvek.rtlbench`) first checks that the committed tt parameter file was fitted on the circuits beside it. The fit carries the sha256 of circuits/*.sp (in name order, each file's name and its netlist lines, comment and blank lines left out, so a mended comment keeps the fit) on its second line, and the bench refuses a file whose hash differs, or that has none, with a message that says how to fit it again. It then builds the harness from source in its own folder, runs `--suite` on that file and the Icarus reset test, and prints cases, failures, known_misses, unknown_outputs and reset_mismatches. The bench keeps a list of known misses, cases that fail on the committed fit with a stated reason. Each is still run and printed with its reason, and is counted in known_misses instead of failures. A listed case that passes, or is not run, counts as a failure, so the list can't outlive its reason. The reset test checks the outputs in reset, after the release and after rst_n is asserted again between clock edges, and reads every register after the release. It takes the reset values from the register map's own tables (the Reset value column and the control sequence's Reset row), so reset_mismatches counts every value that differs from the documentation. Each case prints one line with its outcome and what it saw. A lock is judged locked now, with the band reaching T inside the comparator window and |e| under 8 ps. Where the search runs, the band it closes on must also be the slowest band that reads short at the search tap, which we work out with the model's own sense flops.
 
 | Case | Set-up | Expected |
 |---|---|---|
