@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -214,3 +215,59 @@ def test_crossings_add_the_loop_only_where_named():
     assert [(job.corner, job.at) for job in loops] == [("ss", ("res_scale=0.8", "cap_scale=0.9"))]
     assert len(jobs) == len(sweeps.CROSSINGS) + 1
     assert not [job for job in sweeps.crossing_jobs(["delayline"], sweeps.CROSSINGS) if job.bench == "loop"]
+
+
+# adding a sweep to a generated table
+
+def _first_sweep():
+    config = sweeps.Config([WORKS], {"divider": {"deck": "benches/divider.sp"}})
+    results = [sweeps.Result(sweeps.Job("divider", corner, at, label), {"works": [value]})
+               for corner in ("tt", "ss")
+               for at, label, value in (((), "normal", "1"), ((sweeps.DOUBLED_WIRE,), "doubled", "1"))]
+    text, failed = sweeps.wire_report(results, config, "abc1234", "make wire2")
+    assert not failed
+    return text
+
+
+def test_a_later_sweep_keeps_the_rows_and_runs_it_finds():
+    kept = sweeps.read_wire_table(_first_sweep())
+    assert kept.commands == ["make wire2"] and len(kept.rows) == 2 and len(kept.runs) == 4
+    config = sweeps.Config([WORKS, BANDWIDTH], {"divider": {"deck": "benches/divider.sp"},
+                                                "model": {"command": "python3 -m horvek.characterise model"}})
+    results = [sweeps.Result(sweeps.Job("divider", "ss", (), "normal"), {"works": ["1"]}),
+               sweeps.Result(sweeps.Job("divider", "ss", (sweeps.DOUBLED_WIRE,), "doubled"), {"works": ["0"]}),
+               sweeps.Result(sweeps.Job("model", "tt", (), "normal"), {"bandwidth_mhz": ["80"]}),
+               sweeps.Result(sweeps.Job("model", "tt", (sweeps.DOUBLED_WIRE,), "doubled"), {"bandwidth_mhz": ["160"]})]
+
+    text, failed = sweeps.wire_report(results, config, "def5678", "python3 -m horvek.sweeps wire2 --add", kept)
+
+    lines = text.splitlines()
+    assert not failed
+    assert lines[0].count("`") == 4 and "`make wire2`, then `python3 -m horvek.sweeps wire2 --add`" in lines[0]
+    rows = [line for line in lines if line.startswith("| divider_range") or line.startswith("| loop_bandwidth")]
+    assert [sweeps._row_key(line)[2] for line in rows] == ["tt", "ss", "tt"]
+    assert "1 (r0)" in rows[0] and "1 (r1)" in rows[0]
+    assert "1 (r4)" in rows[1] and "0 (r5)" in rows[1] and "-100.0%" in rows[1]
+    assert "80 (r6)" in rows[2] and "160 (r7)" in rows[2] and "-6.7%" in rows[2]
+    runs = [line for line in lines if sweeps.RUN_LINE.match(line)]
+    assert [line.split("|")[1].strip() for line in runs] == [f"r{index}" for index in range(8)]
+    assert "abc1234" in runs[3] and "def5678" in runs[4]
+    assert sweeps.read_wire_table(text).commands[-1] == "python3 -m horvek.sweeps wire2 --add"
+
+
+def test_a_table_that_cant_be_read_is_refused():
+    text = _first_sweep()
+    with pytest.raises(sweeps.FigureError, match="not a table"):
+        sweeps.read_wire_table("# Doubled wire load\n")
+    with pytest.raises(sweeps.FigureError, match="no doubled-wire table"):
+        sweeps.read_wire_table(text.replace(sweeps.WIRE_HEAD, "| Row | Figure |"))
+    with pytest.raises(sweeps.FigureError, match="numbered"):
+        sweeps.read_wire_table(text.replace("| r2 |", "| r7 |"))
+    with pytest.raises(sweeps.FigureError, match="remake"):
+        sweeps.read_wire_table(text.replace("`make wire2`", "make wire2"))
+
+
+def test_the_committed_table_reads():
+    kept = sweeps.read_wire_table((Path(__file__).parents[1] / "doc" / "wire_load.md").read_text())
+    assert kept.commands and kept.rows
+    assert len(kept.runs) > max(int(run) for line in kept.rows for run in re.findall(r"\(r(\d+)\)", line))
