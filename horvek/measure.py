@@ -6,6 +6,7 @@ from pathlib import Path
 from typing import Iterable, Sequence
 
 import numpy as np
+from scipy import integrate, optimize, signal
 
 EDGES = ("rise", "fall", "both")
 
@@ -285,8 +286,7 @@ def power_mw(t, current, vdd: float, start: float, stop: float) -> float:
     """Mean power drawn from a supply between start and stop, in mW.
 
     current is the ngspice branch current of the supply source, which is negative
-    while the source delivers power. The average uses the trapezoidal rule with
-    the window ends interpolated. A supply that absorbs power on average raises,
+    while the source delivers power. A supply that absorbs power on average raises,
     because that is almost always a sign slip and would pass any power limit.
     """
     t, current = _samples(t, current)
@@ -295,15 +295,22 @@ def power_mw(t, current, vdd: float, start: float, stop: float) -> float:
     if not (t[0] <= start < stop <= t[-1]):
         raise ValueError(f"window {start:g} to {stop:g} s is empty or outside {t[0]:g} to {t[-1]:g} s")
 
-    inner = (t > start) & (t < stop)
-    x = np.concatenate(([start], t[inner], [stop]))
-    y = np.concatenate(([np.interp(start, t, current)], current[inner], [np.interp(stop, t, current)]))
-    mean = np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(x)) / (stop - start)
+    mean = window_integral(t, current, start, stop) / (stop - start)
 
     power = -vdd * mean * 1e3
     if power < 0:
         raise ValueError(f"the supply absorbs {-power:.4g} mW on average; check the sign of its current")
     return float(power)
+
+
+def window_integral(t, values, start: float, stop: float) -> float:
+    """Trapezoidal integral of a sampled record from start to stop, the window's ends interpolated."""
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(values, dtype=float)
+    inside = (t > start) & (t < stop)
+    x = np.concatenate(([start], t[inside], [stop]))
+    y = np.concatenate(([np.interp(start, t, values)], values[inside], [np.interp(stop, t, values)]))
+    return float(integrate.trapezoid(y, x))
 
 
 # ngspice files
@@ -475,20 +482,23 @@ def closed_loop_bandwidth(errors, reference: float, tail: int) -> float:
     response = settled_response(errors, tail)
     step = response / response[0]
     impulse = np.diff(np.r_[0.0, step])
-    points = 1 << 16
-    closed = np.abs(1 - np.fft.rfft(impulse, points))
-    frequency = np.fft.rfftfreq(points, 1 / reference)
+    level = 1 / np.sqrt(2)
+    frequency, transfer = signal.freqz(impulse, worN=(1 << 15) + 1, fs=reference, include_nyquist=True)
+    closed = np.abs(1 - transfer)
     if abs(closed[0] - 1) > 0.02:
         raise ValueError(f"the closed loop has a gain of {closed[0]:.3f} at low frequency, not 1")
-    below = np.flatnonzero(closed < 1 / np.sqrt(2))
+    below = np.flatnonzero(closed < level)
     if below.size == 0:
         return reference / 2
     k = below[0]
     if k == 0:
         raise ValueError("the closed loop starts below -3 dB")
-    level = 1 / np.sqrt(2)
-    return float(frequency[k - 1] + (closed[k - 1] - level) / (closed[k - 1] - closed[k])
-                 * (frequency[k] - frequency[k - 1]))
+
+    # the crossing itself, between the two grid points around it
+    def above(at):
+        return abs(1 - signal.freqz(impulse, worN=[at], fs=reference)[1][0]) - level
+
+    return float(optimize.brentq(above, frequency[k - 1], frequency[k]))
 
 
 def decay_ratios(errors, tail: int, floor: float = 0.1) -> np.ndarray:

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy import integrate
 
 from horvek import characterise, loopbench, measure
 from horvek.characterise import SimulationError
@@ -188,15 +189,21 @@ def log_interp(frequency, points, values) -> np.ndarray:
 
 
 def rms_in_band(frequency, psd, low: float, high: float) -> float:
-    """Square root of a one-sided PSD integrated from low to high."""
+    """Square root of a one-sided PSD integrated from low to high.
+
+    We integrate over log frequency, where a flicker part is flat and a white part is smooth, so
+    Simpson's rule holds both on the bench's grid of 100 points a decade.
+    """
     frequency = np.asarray(frequency, dtype=float)
     psd = np.asarray(psd, dtype=float)
     if frequency.size < 2 or frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
         raise ValueError(f"the spectrum does not span {low:g} to {high:g} Hz")
     if not np.all(np.isfinite(psd)) or np.any(psd < 0):
         raise ValueError("the spectrum holds a negative or non-finite value")
-    grid = np.geomspace(low, high, 4001)
-    return float(np.sqrt(np.trapezoid(np.interp(grid, frequency, psd), grid)))
+    inside = (frequency > low) & (frequency < high)
+    points = np.r_[low, frequency[inside], high]
+    values = np.interp(points, frequency, psd)
+    return float(np.sqrt(integrate.simpson(values * points, x=np.log(points))))
 
 
 def read_spectrum(path) -> tuple[np.ndarray, np.ndarray]:

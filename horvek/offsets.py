@@ -65,10 +65,7 @@ def pair_charge(t, buf0, phase8, current, vdd: float, period: float, pair: int =
     start, stop = reference - period / 2, reference + period / 2
     if start < t[0] or stop > t[-1]:
         raise ValueError(f"the record ends at {t[-1] * 1e12:.1f} ps, before the cycle of buf0's rise {pair + 1}")
-    inside = (t > start) & (t < stop)
-    times = np.concatenate([[start], t[inside], [stop]])
-    values = np.concatenate([[np.interp(start, t, current)], current[inside], [np.interp(stop, t, current)]])
-    charge = float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2))
+    charge = measure.window_integral(t, current, start, stop)
     return float(near[0] - reference), charge
 
 

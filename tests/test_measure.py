@@ -326,6 +326,14 @@ def test_power_from_supply_current():
     assert measure.power_mw(uneven, ramp, VDD, 0.123e-9, 0.777e-9) == pytest.approx(0.7 * 90e-6 * 1e3, rel=1e-12)
 
 
+def test_window_integral_of_a_ramp_and_a_step():
+    t = np.r_[np.linspace(0.0, 0.5e-9, 51), np.linspace(0.6e-9, 1e-9, 5)]
+    assert measure.window_integral(t, 2e-4 * t / 1e-9, 0.123e-9, 0.777e-9) == pytest.approx(
+        1e-4 * (0.777 ** 2 - 0.123 ** 2) * 1e-9, rel=1e-12)
+    assert measure.window_integral(t, -np.where(t >= 0.3e-9, 50e-6, 0.0), 0.0, 1e-9) == pytest.approx(
+        -50e-6 * 0.705e-9, rel=1e-12)
+
+
 @pytest.mark.parametrize("current, start, stop", [
     (100e-6, 0.0, 1e-9),
     (-100e-6, 0.5e-9, 0.2e-9),
@@ -430,7 +438,7 @@ def exact_bandwidth(gain, reference):
 def test_bandwidth_of_a_first_order_decay(gain):
     found = measure.closed_loop_bandwidth(decay(1 - gain), 2e9, 50)
 
-    assert found == pytest.approx(exact_bandwidth(gain, 2e9), rel=0.01)
+    assert found == pytest.approx(exact_bandwidth(gain, 2e9), rel=1e-6)
     # about 52 MHz for g = 0.15, against -ln(1 - g) Fref / 2 pi
     assert found == pytest.approx(-np.log(1 - gain) * 2e9 / (2 * np.pi), rel=0.02)
 

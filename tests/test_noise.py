@@ -204,6 +204,18 @@ def test_white_noise_through_a_first_order_high_pass_integrates_to_the_closed_fo
     assert rms == pytest.approx(np.sqrt(exact), rel=1e-3)
 
 
+def test_flicker_and_white_integrate_to_their_closed_forms():
+    coarse = np.geomspace(1e5, 1e10, 26)
+    assert noise.rms_in_band(coarse, 1e-20 / coarse, 1e6, 1e9) == pytest.approx(np.sqrt(1e-20 * np.log(1e3)), rel=1e-9)
+
+    grid = np.geomspace(1e6, 1e9, 301)
+    white = noise.rms_in_band(grid, np.full(grid.size, 1e-33), 1e6, 1e9)
+    assert white == pytest.approx(np.sqrt(1e-33 * (1e9 - 1e6)), rel=1e-6)
+    # a band inside the sweep, its ends between the points
+    assert noise.rms_in_band(grid, np.full(grid.size, 1e-33), 2.5e6, 7.5e8) == pytest.approx(
+        np.sqrt(1e-33 * (7.5e8 - 2.5e6)), rel=1e-6)
+
+
 @pytest.mark.parametrize("frequency, psd", [
     ([2e6, 1e9], [1e-33, 1e-33]),
     ([1e6, 5e8], [1e-33, 1e-33]),
