@@ -15,6 +15,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy import interpolate, optimize
 
 from horvek import loopbench, measure
 
@@ -298,19 +299,7 @@ def line_run(corner: Corner, folder: Path, band: int, temp: float, samples: int,
 
 def spline(x: np.ndarray, y: np.ndarray, at: np.ndarray) -> np.ndarray:
     """Natural cubic spline through the points, read at `at` (x ascending)."""
-    steps = np.diff(x)
-    size = x.size
-    matrix = np.zeros((size, size))
-    right = np.zeros(size)
-    matrix[0, 0] = matrix[-1, -1] = 1
-    for k in range(1, size - 1):
-        matrix[k, k - 1:k + 2] = steps[k - 1], 2 * (steps[k - 1] + steps[k]), steps[k]
-        right[k] = 3 * ((y[k + 1] - y[k]) / steps[k] - (y[k] - y[k - 1]) / steps[k - 1])
-    curve = np.linalg.solve(matrix, right)
-    k = np.clip(np.searchsorted(x, at) - 1, 0, size - 2)
-    offset = at - x[k]
-    slope = (y[k + 1] - y[k]) / steps[k] - steps[k] * (2 * curve[k] + curve[k + 1]) / 3
-    return y[k] + slope * offset + curve[k] * offset ** 2 + (curve[k + 1] - curve[k]) / (3 * steps[k]) * offset ** 3
+    return interpolate.CubicSpline(x, y, bc_type="natural")(at)
 
 
 def delay_at(run: LineRun, weight: float, at) -> np.ndarray:
@@ -401,17 +390,10 @@ def bias_weight(run: LineRun, fraction: float, target: float) -> float:
     def miss(weight):
         return float(delay_at(run, weight, fraction)) - target
 
-    low, high = 0.0, 1.0
-    if miss(low) * miss(high) > 0:
+    if miss(0.0) * miss(1.0) > 0:
         raise SimulationError(f"band {run.band} at {run.temp:g} C: no bias weight between 0 and 1 meets "
                               f"the held delay {target * 1e12:.2f} ps")
-    for _ in range(30):
-        middle = 0.5 * (low + high)
-        if miss(low) * miss(middle) <= 0:
-            high = middle
-        else:
-            low = middle
-    return 0.5 * (low + high)
+    return float(optimize.brentq(miss, 0.0, 1.0, xtol=1e-9))
 
 
 # pump, ladders and filter

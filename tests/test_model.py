@@ -356,6 +356,32 @@ def test_unmerged_held_edges_fail_as_rising():
         characterise.delay_at(held_run(0), 0.5, 0.4)
 
 
+def test_spline_is_natural():
+    from horvek import characterise
+    # through (0, 0), (1, 1), (2, 0) with no curvature at the ends: 1.5 x - 0.5 x^3 on the first span
+    x, y = np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0, 0.0])
+    assert characterise.spline(x, y, np.array([0.5, 1.5])) == pytest.approx([0.6875, 0.6875], abs=1e-12)
+    line = characterise.spline(x, 3 * x - 1, np.array([-0.5, 0.25, 2.5]))
+    assert line == pytest.approx([-2.5, -0.25, 6.5], abs=1e-12)
+
+
+def weighted_run():
+    from horvek import characterise
+    # vbn reads 0.02 vdd above the true static vctrl and vbp 0.02 below; delay 800 ps at 0.3, 4 ps per 0.01
+    true = np.arange(0.30, 0.701, 0.05)
+    return characterise.LineRun(3, 25.0, true + 0.02, true - 0.02, (800 - 400 * (true - 0.3)) * 1e-12)
+
+
+def test_bias_weight_finds_the_weight_that_meets_the_held_delay():
+    from horvek import characterise
+    run = weighted_run()
+    # the held delay is that of vctrl 0.51, so the weighted read of 0.50 must rise by 0.01: weight 0.25
+    assert characterise.bias_weight(run, 0.50, (800 - 400 * 0.21) * 1e-12) == pytest.approx(0.25, abs=1e-8)
+    assert characterise.bias_weight(run, 0.50, (800 - 400 * 0.19) * 1e-12) == pytest.approx(0.75, abs=1e-8)
+    with pytest.raises(characterise.SimulationError, match="no bias weight"):
+        characterise.bias_weight(run, 0.50, 600e-12)
+
+
 # length of the agreement run
 
 def decay(ratio, cycles=48):
