@@ -170,6 +170,7 @@ The deck benches print no CPU. Run alone at tt on commit 21c4f92 (`signoff sim -
 delayline and pfd benches take 2 min each and the others under 1 min, and the duty stage added
 about 60% to the delay-line bench. The whole run took 267 CPU minutes and 42 minutes of wall time
 on 8 cores, against 200 CPU minutes so that a 2-core machine finishes within CI's two hours, and
-is listed as open. The failure note "CI: the whole run over its CPU budget" splits the time of an
+is listed as open. The project row power_wire2 adds a loop_lock run at tt with doubled wire load,
+268 CPU s on commit e301ec3 (`signoff sim signoff/horvek.toml loop_lock --corner tt --at cwire=0.3e-15`). The failure note "CI: the whole run over its CPU budget" splits the time of an
 earlier run by bench, corner and fault, and lists the cuts made since and those still open. The loop bench with the RTL in the loop (`make loop-logic`) takes 2.5 to 2.9
 times the CPU of the CI loop bench, which is why CI does not run it.

@@ -138,7 +138,7 @@ Every figure in the table comes from the CI run of `make test` on a clean clone 
 
 ## Doubled wire load
 
-Since nothing is drawn, every bench with a row has been run again with the wire load doubled to 0.3 fF on every local net (doc/wire_load.md, `make wire2`, schematic). The line's slow end moves most: at ss the longest line falls from 984.7 to 664.1 ps, 6.3% over the 625 ps that 1.6 GHz needs, and at tt from 955.4 to 703.2 ps. The smallest band overlap at ss falls from 58.1% to 23.8%. The lock window grows by 7 to 14 ps a side, and spacing and duty move by under 0.2 ps and 0.4 points. The transistor loop at ss locks with the doubled load (project row lock_transistors_wire2). Those figures were taken on the stage before bit 3's capacitor grew by 0.65 fF, which lengthens the slow end by about 2%. The doubled-wire runs of the loop at tt and ff and of the model and agreement benches have not been made.
+Since nothing is drawn, every bench with a row has been run again with the wire load doubled to 0.3 fF on every local net (doc/wire_load.md, `make wire2`, schematic). The line's slow end moves most: at ss the longest line falls from 984.7 to 664.1 ps, 6.3% over the 625 ps that 1.6 GHz needs, and at tt from 955.4 to 703.2 ps. The smallest band overlap at ss falls from 58.1% to 23.8%. The lock window grows by 7 to 14 ps a side, and spacing and duty move by under 0.2 ps and 0.4 points. The transistor loop at ss locks with the doubled load (project row lock_transistors_wire2). Those figures were taken on the stage before bit 3's capacitor grew by 0.65 fF, which lengthens the slow end by about 2%. On the present design (normal load from the CI run of commit 848f58b, doubled load from `python3 -m horvek.sweeps wire2` on commit ccd13d0, schematic and model), the loop at tt and ff locks with the doubled load, with static errors of 0.175 and 0.458 ps and ripple jitter of 3.32 and 2.74 ps. Its power at tt rises from 1.136 to 1.2012 mW, 1.2 uW over the 1.2 mW row, so that case is the project row power_wire2 and is listed as missed. The model's loop bandwidth at 2.0 GHz moves from 79.2, 42.5 and 126.0 MHz to 75.1, 40.6 and 116.7 MHz at tt, ss and ff, every lock time stays at 443 cycles (491 at 1.6 GHz and ff), and the agreement with the transistors reads 14.3%, 6.5% and 15.8% against 20%.
 
 ## Crossings
 
@@ -174,6 +174,6 @@ The tuning curves come from the `tuning` bench at tt, the lock transient from th
 | Stretch row phase_spacing_3ps | 3.4 to 4.1 ps against 3 ps | the stages' threshold mismatch; spacing falls only as the square root of the stage's width and current |
 | Line range under mismatch at ff, 105 C, 0.665 V (project row line_reaches_1g6_mismatch_hot_low) | 2 of 20 seeds short of 1.6 GHz, 573.4 ps at the worst against 625 ps | the bias generator's summing fold spreads the stage current; a stacked fold met the row but slowed the line and raised the loop's gain at ff, so it was not kept |
 | Spacing spread at 4 sigma | 4.8 to 5.4 ps against 5 ps, while every seed meets 5 ps | the duty stage's edge detectors and latches add to every rising edge's mismatch |
-| Doubled-wire reruns of the loop at tt and ff and of the model and agreement benches | not run | listed in signoff/pending |
+| Power at tt with doubled wire load (project row power_wire2) | 1.2012 mW against 1.2 mW | the doubled wire load adds 65 uW of switching power to the 1.136 mW at the normal load |
 
 signoff/pending lists every item with its reason, and `make test` prints it.
