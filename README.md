@@ -130,7 +130,7 @@ ASAP7 kit under PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is
 rows stand in signoff/pending the verdict is SIGNOFF OPEN. The logic needs Verilator 5 and Icarus
 Verilog 12 or later (also through ngspice's d_cosim for `make loop-logic`), the model g++ with
 C++17 and the bring-up routine gcc. The flow needs Yosys, OpenROAD and the OpenROAD flow scripts
-in $FLOW_HOME, and KLayout. Python 3.11 with numpy and pytest runs the measurement code and its
+in $FLOW_HOME, and KLayout. Python 3.11 with numpy, scipy and pytest runs the measurement code and its
 tests, and matplotlib draws the plots. .ci/run installs exact versions of the packages it uses
 (Debian's make, gcc, g++, Verilator and Icarus, and the pip packages in .ci/requirements.txt).
 

@@ -30,7 +30,7 @@ Every spectrum is split into a white floor, its lowest value up to 1 GHz, and th
 
 For one stage and one edge, white noise of one-sided density S_w(τ) gives the variance σ² = ½ Σ ∫ Γ² S_w dτ, summed over both nodes. It is independent from edge to edge, so it spreads evenly up to half the reference frequency, as a density of 2σ²T. Flicker changes little within a cycle, so its amplitudes add over the transition before squaring, [∫ Γ √S_f dτ]². The charge the pump adds each cycle has the density τ_on² S_f + τ_on T S_w for the on time, and the same with T - τ_on for the off time.
 
-The loop is taken as first-order in discrete time, with the loop gain per cycle g = Icp Kdl / C from the pump's .op, the line runs and the filter capacitor as netlisted. A delay disturbance on the line sees the error response E = (z - 1)/(z - 1 + g). A charge q on the filter moves the line by Kdl q / C and then sees 1/(z - 1 + g), a low-pass. Stages 1 to 8 lie between the taps that the detector compares and are shaped by E. Stage 0 lies in front of both, so the loop never sees its noise and it reaches phase8 unshaped. The bias noise reaches the eight stages as the edge passes each of them, k/8 of a period after tap 0, which averages a fast wobble a little. The three spectra of phase8 are integrated from 1 MHz to 1 GHz, half the reference frequency.
+The loop is taken as first-order in discrete time, with the loop gain per cycle g = Icp Kdl / C from the pump's .op, the line runs and the filter capacitor as netlisted. A delay disturbance on the line sees the error response E = (z - 1)/(z - 1 + g). A charge q on the filter moves the line by Kdl q / C and then sees 1/(z - 1 + g), a low-pass. Stages 1 to 8 lie between the taps that the detector compares and are shaped by E. Stage 0 lies in front of both, so the loop never sees its noise and it reaches phase8 unshaped. The bias noise reaches the eight stages as the edge passes each of them, k/8 of a period after tap 0, which averages a fast wobble a little. The three spectra of phase8 are integrated from 1 MHz to 1 GHz, half the reference frequency, by Simpson's rule over log frequency, where a flicker spectrum is flat.
 
 ## Results
 
@@ -54,7 +54,7 @@ At ss the CI run of commit 12e12de read 104 ps, because one held bias point (the
 
 Two hand runs at tt repeat the bench with its band and set point fixed (schematic, the tt run's own header and cells). With kicks of 0.2 fC instead of 0.4 fC, rj_rms_ps reads 1.687 ps against 1.693 ps and the peak of Γ for mid 6.99 ps/fC against 7.12 ps/fC, so the kicks are small enough to be linear. With a 1.2 ps step in the kicked run, rj_rms_ps reads 1.692 ps, stage_white_fs 199.6 fs (199.7 fs) and kdl_isf_ps_per_mv 1.497 (1.498), at about twice the CPU time of that run.
 
-tests/test_noise.py checks the measurement code against known answers. Examples are a synthetic delay shift with a drifting baseline, white noise through a first-order high-pass integrated over the band, the loop's responses at DC and half the reference frequency, and the charge and timing of the kick pulses. A missing kick, a missing or garbled .noise output and a spectrum that does not cover the band all fail.
+tests/test_noise.py checks the measurement code against known answers. Examples are a synthetic delay shift with a drifting baseline, white noise through a first-order high-pass and a 1/f spectrum on a grid of five points a decade integrated over the band, the loop's responses at DC and half the reference frequency, and the charge and timing of the kick pulses. A missing kick, a missing or garbled .noise output and a spectrum that does not cover the band all fail.
 
 ## Assumptions
 
