@@ -133,7 +133,7 @@ ASAP7 kit under PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is
 rows stand in signoff/pending the verdict is SIGNOFF OPEN. The logic needs Verilator 5 and Icarus
 Verilog 12 or later (also through ngspice's d_cosim for `make loop-logic`), the model g++ with
 C++17 and the bring-up routine gcc. The flow needs Yosys, OpenROAD and the OpenROAD flow scripts
-in $FLOW_HOME, and KLayout. Python 3.11 with numpy and pytest runs the measurement code and its
+in $FLOW_HOME, and KLayout. Python 3.11 with numpy, scipy and pytest runs the measurement code and its
 tests, and matplotlib draws the plots. .ci/run installs exact versions of the packages it uses
 (Debian's make, gcc, g++, Verilator and Icarus, and the pip packages in .ci/requirements.txt).
 
@@ -173,6 +173,7 @@ The deck benches print no CPU. Run alone at tt on commit 21c4f92 (`signoff sim -
 delayline and pfd benches take 2 min each and the others under 1 min, and the duty stage added
 about 60% to the delay-line bench. The whole run took 267 CPU minutes and 42 minutes of wall time
 on 8 cores, against 200 CPU minutes so that a 2-core machine finishes within CI's two hours, and
-is listed as open. The failure note "CI: the whole run over its CPU budget" splits the time of an
+is listed as open. The project row power_wire2 adds a loop_lock run at tt with doubled wire load,
+268 CPU s on commit e301ec3 (`signoff sim signoff/horvek.toml loop_lock --corner tt --at cwire=0.3e-15`). The failure note "CI: the whole run over its CPU budget" splits the time of an
 earlier run by bench, corner and fault, and lists the cuts made since and those still open. The loop bench with the RTL in the loop (`make loop-logic`) takes 2.5 to 2.9
 times the CPU of the CI loop bench, which is why CI does not run it.
