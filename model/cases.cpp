@@ -34,6 +34,8 @@ constexpr long kRestarts = 4;
 constexpr long kHeld = 1024;
 constexpr long kLossSamples = 4;
 constexpr long kSettleReset = 32;
+constexpr long kHarmonicSamples = 8;
+constexpr double kLatchStop = 1.75;  // line over T past which the harness stops the pump
 constexpr long kRetryCycles = kLogic * kRetry;
 
 // one restart without lock and without band steps, and the bound from the start of a sequence to
@@ -234,6 +236,62 @@ double past_fast_edge(const Loop& loop) {
     int band = loop.controls.band;
     if (band == 0) return 0;
     return 0.5 * (loop.delay(band, loop.params().comp_hi) + loop.delay(band - 1, loop.params().comp_hi));
+}
+
+// The detector is armed from the next reference edge on
+bool arms_next(const Bench& bench) {
+    return bench.controls_pending() && bench.next_controls().arm && !bench.loop.controls.arm;
+}
+
+// A reference that steps to a shorter period as the detector is armed, so that the line the close
+// left is longer than T by more than the detector's reset pulse. Tap 8's first edge then comes after
+// the next reference edge, and the detector pairs every edge a period late and pulls the line long.
+struct PullLong {
+    double period = 0;
+    bool glitch = false;       // back to the run's own period once the line passes 1.4 of it
+    bool every_close = false;  // the same at every close, not only the first
+    double pump_stop = 0;      // pump held off while the line is over this many T; 0 never
+};
+
+// What the first close that was pulled long looked like when it ended
+struct Pulled {
+    long release = -1;
+    long end = -1;          // first cycle preset again
+    double ratio = 0;       // line over T
+    double vctrl = 0;
+    Sense bits;             // as the logic last took them
+};
+
+Pulled pull_long(Run& run, const PullLong& how, long cycles) {
+    Pulled seen;
+    int moves = 0;
+    double own = run.bench.loop.period;
+    run.advance(cycles, [&] {
+        Loop& loop = run.bench.loop;
+        if (arms_next(run.bench) && (how.every_close || moves == 0)) {
+            loop.shift_next_edge(how.period - loop.period);
+            loop.period = how.period;
+            ++moves;
+        }
+        if (how.glitch && loop.line_delay > 1.4 * own) loop.period = own;
+        if (how.pump_stop > 0) loop.pump_gain = loop.line_delay > how.pump_stop * loop.period ? 0 : 1;
+        if (!loop.controls.preset && seen.end < 0) {
+            if (seen.release < 0) seen.release = loop.cycle;
+            seen.ratio = loop.line_delay / loop.period;
+            seen.vctrl = loop.vctrl;
+            seen.bits = run.bench.sampled;
+        } else if (seen.release >= 0 && seen.end < 0) {
+            seen.end = loop.cycle;
+        }
+        return false;
+    });
+    return seen;
+}
+
+std::string describe(const Pulled& seen) {
+    return format("first close ran %ld cycles, line %.2f T, vctrl %.3f V, s2 %d s3 %d early %d late %d as it ended",
+                  seen.end < 0 ? -1 : seen.end - seen.release, seen.ratio, seen.vctrl, seen.bits.s2, seen.bits.s3,
+                  seen.bits.early, seen.bits.late);
 }
 
 }  // namespace
@@ -526,9 +584,11 @@ int run_suite(const Params& params) {
         record(format("reference_settle_%.1fghz", ghz), outcome);
     }
 
-    // 10. a harmonic reached with the loop closed: locked on band 15 near its mid-window, the reference
-    //     steps up until the line is 2.2 T. The closed-loop checks must see s2 and lose lock, and
-    //     auto_relock must find a band for the new reference.
+    // 10. a harmonic reached while locked: locked on band 15 near its mid-window, the reference steps
+    //     up until the line is 2.2 T, and the detector pulls it to 2 T within a few cycles. Locked
+    //     must fall within 4 samples out of lock, and auto_relock must find a band for the new
+    //     reference. The loss comes before s3 has read 8 samples, and s2 reads only until the line
+    //     reaches 2 T, so harmonic_seen is printed but not asked for.
     {
         double window_middle = 0.5 * (params.comp_lo + params.comp_hi);
         double period = fitted.delay(kBands - 1, window_middle);
@@ -540,15 +600,26 @@ int run_suite(const Params& params) {
         double ratio = 2.2;
         run.bench.clear_status_seen();
         run.bench.loop.period = run.bench.loop.line_delay / ratio;
-        run.advance(4 * kLockCycles);
+        long bad = 0;
+        long bad_at_fall = -1;
+        run.advance(4 * kLockCycles, [&] {
+            if (bad_at_fall < 0 && Bench::logic_edge(run.bench.loop.cycle)) {
+                bad = in_lock(run.bench) ? 0 : bad + 1;
+                if (!run.bench.locked) bad_at_fall = bad;
+            }
+            return false;
+        });
         uint32_t seen = run.bench.status_seen();
         Outcome outcome = run.locked_well(format("band %d at T %.1f ps (locked %d), line %.1f T after the step to "
-                                                 "%.1f ps, harmonic_seen %d, lost_lock %d, relock_fail %d, ",
+                                                 "%.1f ps, locked fell with %ld samples out of lock in a row, "
+                                                 "harmonic_seen %d, lost_lock %d, relock_fail %d, ",
                                                  band_before, period * 1e12, locked_before, ratio,
-                                                 run.bench.loop.period * 1e12, (seen & kHarmonicSeen) != 0,
-                                                 (seen & kLostLock) != 0, (seen & kRelockFail) != 0));
-        outcome.pass = outcome.pass && locked_before && band_before == kBands - 1 && (seen & kHarmonicSeen) &&
-                       (seen & kLostLock) && !(seen & kRelockFail);
+                                                 run.bench.loop.period * 1e12, bad_at_fall,
+                                                 (seen & kHarmonicSeen) != 0, (seen & kLostLock) != 0,
+                                                 (seen & kRelockFail) != 0));
+        outcome.pass = outcome.pass && locked_before && band_before == kBands - 1 && bad_at_fall >= 1 &&
+                       bad_at_fall <= kLossSamples && (seen & kLostLock) && !(seen & kRelockFail) &&
+                       run.bench.loop.controls.band != band_before;
         record("harmonic_while_locked", outcome);
     }
 
@@ -655,6 +726,131 @@ int run_suite(const Params& params) {
                                good, kBadCycles, pattern, run.lock_losses, relock_fail, run.fail_cycle,
                                run.bench.search_fail)};
         record(format("early_intermittent_%s", name), outcome);
+    }
+
+    // 14. a loop pulled long after it closes. The first close must end on the harmonic check, within
+    //     the settle count and a few samples of its release, with harmonic_seen and lost_lock, and
+    //     the restart must count toward relock_fail. A close ends at once on the check, so a close
+    //     that ran to the wait limit shows here.
+    {
+        long quick = kLogic * (kSettleReset + 2 * kHarmonicSamples);
+        auto ended_quickly = [&](const Pulled& seen) {
+            return seen.end >= 0 && seen.end - seen.release <= quick;
+        };
+
+        // Held short of 2 T at 2.4 GHz with tap 8 early. The reference steps from 1.6 GHz (band 12
+        // kept) as the detector is armed. The model's detector would pull the line to exactly 2 T,
+        // where the window pair reads in lock, but on transistors the duty stage's latches stop
+        // passing edges near 1.9 T and the pump stops with the line short of 2 T. The harness stops
+        // the pump once the line passes 1.75 T, and the bias lag carries it on to about 1.82 T,
+        // which leaves tap 8 some 75 ps early.
+        {
+            Run run(params, 1.6e9);
+            run.reset_start();
+            PullLong how;
+            how.period = 1 / 2.4e9;
+            how.pump_stop = kLatchStop;
+            Pulled seen = pull_long(run, how, 3 * kLockCycles + kLogic * kWaitLimit);
+            uint32_t seen_status = run.bench.status_seen();
+            int expected = expected_band(params, how.period, run.bench.loop.temperature);
+            Outcome outcome = run.locked_well(
+                format("%s, harmonic_seen %d, lost_lock %d, relock_fail %d, expected band %d, ", describe(seen).c_str(),
+                       (seen_status & kHarmonicSeen) != 0, (seen_status & kLostLock) != 0,
+                       (seen_status & kRelockFail) != 0, expected));
+            outcome.pass = outcome.pass && ended_quickly(seen) && seen.ratio > kLatchStop && seen.ratio < 2.0 &&
+                           seen.bits.s3 && seen.bits.early && !seen.bits.s2 && (seen_status & kHarmonicSeen) &&
+                           (seen_status & kLostLock) && !(seen_status & kRelockFail) &&
+                           run.bench.loop.controls.band == expected;
+            record("harmonic_short_of_2t_2.4ghz", outcome);
+        }
+
+        // Pinned at the slow rail at 1.6 GHz, where no band reaches 2 T. At 1.6 GHz no close leaves
+        // the line far enough over T to be paired late (band 15 at the closing tap is 31 ps over,
+        // inside the reset pulse), so the reference jumps to 2.0 GHz as the detector is armed and
+        // comes back once the line is pulled past 1.4 T. range_lo then reads with s3, where a band
+        // step would only lengthen the line.
+        auto slow_rail = [&](Run& run, bool every_close, bool relock, long cycles) {
+            run.reset_start();
+            if (!relock) {
+                run.advance(12);
+                run.bench.write(kCtrl, kTrackEnable);
+            }
+            PullLong how;
+            how.period = 1 / 2.0e9;
+            how.glitch = true;
+            how.every_close = every_close;
+            long start = run.bench.loop.cycle;
+            return std::pair{pull_long(run, how, cycles), start};
+        };
+        auto pinned = [&](const Run& run, const Pulled& seen) {
+            return seen.ratio > 4.0 / 3 && seen.ratio < 2.0 && seen.vctrl < run.bench.loop.trip_lo() && seen.bits.s3 &&
+                   seen.bits.early && !seen.bits.s2;
+        };
+        auto flags = [](const Run& run) {
+            uint32_t seen = run.bench.status_seen();
+            return format("harmonic_seen %d, lost_lock %d, range_step_seen %d, relock_fail %d, search_fail %d",
+                          (seen & kHarmonicSeen) != 0, (seen & kLostLock) != 0, (seen & kRangeStepSeen) != 0,
+                          (seen & kRelockFail) != 0, run.bench.search_fail);
+        };
+        {
+            Run run(params, 1.6e9);
+            auto [seen, start] = slow_rail(run, false, true, 3 * kLockCycles + kLogic * kWaitLimit + kRetryCycles);
+            uint32_t status = run.bench.status_seen();
+            int expected = expected_band(params, run.bench.loop.period, run.bench.loop.temperature);
+            Outcome outcome = run.locked_well(format("%s, %s, expected band %d, ", describe(seen).c_str(),
+                                                     flags(run).c_str(), expected));
+            outcome.pass = outcome.pass && ended_quickly(seen) && pinned(run, seen) && (status & kHarmonicSeen) &&
+                           (status & kLostLock) && !(status & kRangeStepSeen) && !(status & kRelockFail) &&
+                           run.bench.loop.controls.band == expected;
+            record("harmonic_slow_rail_1.6ghz", outcome);
+        }
+        {
+            long bound = kLogic * (kRestarts * (kInit + kSearchLongest + kCloseArm + kSettleReset + 2 * kHarmonicSamples) + 16);
+            Run run(params, 1.6e9);
+            auto [seen, start] = slow_rail(run, true, true, 2 * bound + kRetryCycles);
+            uint32_t status = run.bench.status_seen();
+            const Controls& in = run.bench.loop.controls;
+            bool relock_fail = run.bench.status() & kRelockFail;
+            Outcome outcome{relock_fail && run.fail_cycle >= 0 && run.fail_cycle - start <= bound &&
+                                run.closes == kRestarts && ended_quickly(seen) && pinned(run, seen) &&
+                                !run.ever_locked && !run.bench.search_fail && (status & kHarmonicSeen) &&
+                                !(status & kRangeStepSeen) && in.preset && in.level == 1 && !in.arm,
+                            format("%s, %s, relock_fail at %ld cycles from the start (bound %ld), %d closes, "
+                                   "ever locked %d", describe(seen).c_str(), flags(run).c_str(),
+                                   run.fail_cycle < 0 ? -1 : run.fail_cycle - start, bound, run.closes,
+                                   run.ever_locked)};
+            record("harmonic_slow_rail_every_close", outcome);
+        }
+        {
+            Run run(params, 1.6e9);
+            auto [seen, start] = slow_rail(run, false, false, 3 * kLockCycles + kLogic * kWaitLimit);
+            uint32_t status = run.bench.status_seen();
+            const Controls& in = run.bench.loop.controls;
+            Outcome outcome{pinned(run, seen) && seen.end < 0 && run.closes == 1 && !run.ever_locked &&
+                                !run.bench.search_fail && (status & kHarmonicSeen) && (status & kLostLock) &&
+                                !(status & kRelockFail) && !(status & kRangeStepSeen) && !in.preset && in.level == 2 &&
+                                in.arm,
+                            format("auto_relock 0, %s, %s, %d closes, preset %d level %d arm %d at the end",
+                                   describe(seen).c_str(), flags(run).c_str(), run.closes, in.preset, in.level,
+                                   in.arm)};
+            record("harmonic_slow_rail_hold", outcome);
+        }
+
+        // A 4 GHz reference puts band 8, the first trial, near 2 T at the search tap. The search
+        // fails on its own checks, and nothing read during it may count as a harmonic.
+        {
+            double period = 1 / 4.0e9;
+            double trial = fitted.delay(8, params.ladder[3]) / period;
+            Run run(params, 1 / period);
+            run.reset_start();
+            run.advance(2 * kLockCycles + kRetryCycles, [&] { return run.bench.search_fail; });
+            uint32_t status = run.bench.status_seen();
+            bool pass = run.bench.search_fail && !(status & kHarmonicSeen) && run.closes == 0 && !run.ever_locked &&
+                        trial > 1.9 && trial < 2.1;
+            record("reference_4ghz_search_at_2t",
+                   {pass, format("band 8 at the search tap %.2f T, %s, %d closes, ever locked %d", trial,
+                                 flags(run).c_str(), run.closes, run.ever_locked)});
+        }
     }
 
     int failures = 0;

@@ -62,6 +62,10 @@ public:
     uint32_t status_seen() const { return status_seen_; }
     void clear_status_seen() { status_seen_ = 0; }
 
+    // controls of the last logic edge, which reach the macro from the next reference edge
+    bool controls_pending() const { return next_pending_; }
+    const Controls& next_controls() const { return next_controls_; }
+
     void open_trace(const std::string& path);
 
     Loop loop;

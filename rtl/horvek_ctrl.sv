@@ -108,6 +108,7 @@ module horvek_ctrl (
   logic ld_timeout;
   logic ld_step_req;
   logic ld_step_up;
+  logic ld_harmonic;
 
   logic at_edge;       // the requested step would leave bands 0..15
   logic close_long;    // CLOSE ends with a line that does not read short
@@ -155,13 +156,16 @@ module horvek_ctrl (
     .settle       (settle),
     .track_enable (track_enable),
     .in_lock_s    (in_lock_s),
+    .s2           (s2),
+    .s3           (s3),
     .range_lo     (range_lo),
     .range_hi     (range_hi),
     .locked       (ld_locked),
     .lost         (ld_lost),
     .timeout      (ld_timeout),
     .step_req     (ld_step_req),
-    .step_up      (ld_step_up)
+    .step_up      (ld_step_up),
+    .harmonic     (ld_harmonic)
   );
 
   horvek_regs u_regs (
@@ -192,12 +196,11 @@ module horvek_ctrl (
   );
 
   // ---------------------------------------------------------------- events for STATUS
-  // harmonic_seen: a line of 2 T or more while the loop is closing, closed or locked. A loop held
-  // at exactly 2 T puts tap 2's falling edge on the sense clock, where s2 can read 0, so tap 8 in
-  // the lock window with s3 long counts as well.
-  assign harmonic_set = (s2 || (s3 && !early && !late)) && !soft_reset &&
-                        (state_q == ST_CLOSE || state_q == ST_ARM ||
-                         state_q == ST_RUN   || state_q == ST_HOLD);
+  // harmonic_seen: the loop runs on a line far too long, judged in RUN after the settle count only.
+  // On transistors a loop pulled long stops short of 2 T with tap 8 early, where s2 reads 0 and the
+  // window pair reads out of lock, so s3 on 8 samples in a row counts as well. s3 never reads in a
+  // good lock. The search is not judged, because a reference near 4 GHz puts a trial band at 2 T.
+  assign harmonic_set = ld_harmonic && !soft_reset;
 
   always_comb begin
     lost_lock_set  = 1'b0;
@@ -215,7 +218,7 @@ module horvek_ctrl (
         end else if (ld_locked || steps_q < 3'(MAX_STEPS)) begin
           range_step_set = 1'b1;
         end
-      end else if (ld_lost || ld_timeout) begin
+      end else if (ld_lost || ld_timeout || ld_harmonic) begin
         lost_lock_set = 1'b1;
         relock        = auto_relock;
       end
@@ -338,7 +341,7 @@ module horvek_ctrl (
               state_q <= ST_HOLD;               // restart (auto_relock) is taken above
             end
             // past the band range or too many steps before lock: a failure (below)
-          end else if (ld_lost || ld_timeout) begin
+          end else if (ld_lost || ld_timeout || ld_harmonic) begin
             state_q <= ST_HOLD;                 // restart (auto_relock) is taken above
           end else if (ld_locked) begin
             steps_q <= 3'd0;

@@ -1,9 +1,10 @@
 `timescale 1ns / 1ps
 // horvek_lockdet: lock detector and range supervisor for the closed loop. While active (state RUN)
 // each logic cycle is one sample: the first settle cycles are not judged, then 8 in-lock samples
-// in a row set locked, 4 bad ones clear it, a range flag on 2 samples asks for a band step, and
-// no lock within 512 cycles is a time-out. The settle count is a copy of SETTLE taken at each
-// release of the preset, so a write while the loop runs waits for the next release.
+// in a row set locked, 4 bad ones clear it, a range flag on 2 samples asks for a band step, no
+// lock within 512 cycles is a time-out, and s2, or s3 on 8 samples in a row, is a harmonic. The
+// settle count is a copy of SETTLE taken at each release of the preset, so a write while the loop
+// runs waits for the next release.
 module horvek_lockdet (
   input  logic        clk_logic,
   input  logic        rst_n,          // synchronised reset: asynchronous assert, synchronous release
@@ -11,19 +12,23 @@ module horvek_lockdet (
   input  logic [15:0] settle,         // SETTLE register, copied while not active
   input  logic        track_enable,   // CTRL.track_enable: range steps while locked
   input  logic        in_lock_s,      // ~s2 & ~s3 & s5 & ~early & ~late & ~range_lo & ~range_hi
+  input  logic        s2,             // line over 2 T
+  input  logic        s3,             // line over 1.33 T
   input  logic        range_lo,
   input  logic        range_hi,
   output logic        locked,
   output logic        lost,           // one-cycle pulse: lock lost (LOSS_COUNT bad samples)
   output logic        timeout,        // one-cycle pulse: no lock within WAIT_LIMIT after settle
   output logic        step_req,       // one-cycle pulse: step the band
-  output logic        step_up         // direction of step_req: 1 up (range_lo), 0 down (range_hi)
+  output logic        step_up,        // direction of step_req: 1 up (range_lo), 0 down (range_hi)
+  output logic        harmonic        // one-cycle pulse: the loop runs on a line far too long
 );
 
   localparam int LOCK_COUNT  = 8;     // in-lock samples in a row to set locked
   localparam int LOSS_COUNT  = 4;     // bad samples in a row to lose lock
   localparam int RANGE_COUNT = 2;     // range-flag samples in a row to step the band
   localparam int WAIT_LIMIT  = 512;   // cycles after the settle count to reach lock
+  localparam int LONG_COUNT  = 8;     // s3 samples in a row that make a harmonic
   localparam logic [15:0] SETTLE_RESET = 16'd32;
 
   logic [15:0] settle_copy_q;
@@ -33,6 +38,7 @@ module horvek_lockdet (
   logic [1:0]  rng_q;       // range-flag samples in a row (saturates at RANGE_COUNT - 1)
   logic        rng_up_q;    // direction of that run
   logic [9:0]  wait_q;
+  logic [2:0]  long_q;      // s3 samples in a row (saturates at LONG_COUNT - 1)
   logic        locked_q;
 
   logic settled;
@@ -43,10 +49,15 @@ module horvek_lockdet (
   logic good_fire;
   logic bad_fire;
   logic wait_fire;
+  logic harmonic_fire;
   logic exit_evt;
 
   assign settled    = (settle_cnt_q >= settle_copy_q);
-  assign rng_now    = range_lo | range_hi;
+
+  // A range flag read with s3 = 1 is not counted. The line is then a third or more over T, which a
+  // band step does not mend, and with the loop pulled long range_lo would step to a slower band and
+  // lengthen it further before the harmonic check could act.
+  assign rng_now    = (range_lo | range_hi) && !s3;
   assign rng_up_now = range_lo;       // range_lo wins if both were ever set (cannot happen on a real vctrl)
   assign rng_run    = rng_now && (rng_q != 2'd0) && (rng_up_q == rng_up_now);
   assign rng_fire   = active && settled && rng_run && (rng_q == 2'(RANGE_COUNT - 1))
@@ -54,12 +65,15 @@ module horvek_lockdet (
   assign good_fire  = active && settled && !locked_q && in_lock_s && (good_q == 4'(LOCK_COUNT - 1));
   assign bad_fire   = active && settled && locked_q && !in_lock_s && (bad_q == 3'(LOSS_COUNT - 1));
   assign wait_fire  = active && settled && !locked_q && !good_fire && (wait_q == 10'(WAIT_LIMIT - 1));
+  assign harmonic_fire = active && settled && (s2 || (s3 && long_q == 3'(LONG_COUNT - 1)));
 
-  assign step_req = rng_fire;
+  // harmonic first, then a band step, then a loss of lock or a time-out
+  assign harmonic = harmonic_fire;
+  assign step_req = rng_fire && !harmonic_fire;
   assign step_up  = rng_up_now;
-  assign lost     = bad_fire && !rng_fire;
-  assign timeout  = wait_fire && !rng_fire;
-  assign exit_evt = rng_fire || bad_fire || wait_fire;
+  assign lost     = bad_fire && !rng_fire && !harmonic_fire;
+  assign timeout  = wait_fire && !rng_fire && !harmonic_fire;
+  assign exit_evt = rng_fire || bad_fire || wait_fire || harmonic_fire;
   assign locked   = locked_q;
 
   // The copy follows SETTLE until the preset is released and then holds. A write on the release
@@ -77,6 +91,7 @@ module horvek_lockdet (
       rng_q        <= 2'd0;
       rng_up_q     <= 1'b0;
       wait_q       <= 10'd0;
+      long_q       <= 3'd0;
       locked_q     <= 1'b0;
     end else if (!active || exit_evt) begin
       settle_cnt_q <= 16'd0;
@@ -85,10 +100,14 @@ module horvek_lockdet (
       rng_q        <= 2'd0;
       rng_up_q     <= 1'b0;
       wait_q       <= 10'd0;
+      long_q       <= 3'd0;
       locked_q     <= 1'b0;
     end else if (!settled) begin
       settle_cnt_q <= settle_cnt_q + 16'd1;
     end else begin
+      if (!s3)                                long_q <= 3'd0;
+      else if (long_q != 3'(LONG_COUNT - 1))  long_q <= long_q + 3'd1;
+
       // Range-flag run (both before and during lock).
       if (!rng_now) begin
         rng_q <= 2'd0;
