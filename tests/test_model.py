@@ -98,6 +98,19 @@ def test_locked_line_reads_in_lock(harness, tmp_path):
     assert [last[bit] for bit in ("s2", "s3", "s5", "s8", "early", "late", "range_lo", "range_hi")] == [0, 0, 1, 1, 0, 0, 0, 0]
 
 
+@pytest.mark.parametrize("vctrl, expected", [(0.326, 0), (0.318, 1)])
+def test_s2_reads_tap_two_past_twice_the_period(harness, tmp_path, vctrl, expected):
+    # Band 15 of model_linear.txt held at 1024 or 1032 ps, pump off, T = 500 ps. Tap 2 falls D/4 + T/2
+    # after its launch, which is after the sense clock plus s = 7 ps only for D over 2 T + 4 s, 1028 ps.
+    path = tmp_path / "trace.csv"
+    done = run(harness, "--params", LINEAR, "--open", 15, vctrl, "--pump-scale", 0, "--cycles", 12, "--trace", path)
+    assert done.returncode == 0, done.stderr
+    with open(path) as handle:
+        last = list(csv.DictReader(handle))[-1]
+    assert float(last["delay_s"]) == pytest.approx(1000e-12 + (0.35 - vctrl) * 1e-9, abs=1e-15)
+    assert (int(last["s2"]), int(last["s3"])) == (expected, 1)
+
+
 def test_temperature_moves_the_table(harness):
     # band 5 is 40 ps faster at 105 C, so half of that at 65 C
     done = run(harness, "--params", LINEAR, "--temp", 65, "--query-vctrl", 5, 480e-12)

@@ -97,7 +97,7 @@ The register port is a 32-bit APB subset synchronous to clk_logic.
 
 ## Model and software
 
-model/ is a C++ phase-domain loop stepped once a reference cycle. Per cycle it takes the line delay from the fitted table D(band, vctrl), forms the edge times of taps 0, 3, 5 and 8 and of the window pair, pairs the PFD's edges as the armed detector does, adds the pump charge (I_up and I_dn as fitted against vctrl, over the error plus the reset pulse), and updates vctrl by that charge over C. The sampled bits come from those edge times, and the Verilated logic steps every fourth cycle with the retiming latency. A temperature ramp moves the delay table between the corner's own 0 C and hot fits. An optional start of the control pair's 0.5 vdd reference below its settled value, settling with its own time constant, shifts the vctrl that the line sees, for the case of a reset released before the reference has settled. The harness links the model, the logic and the C bring-up routine (sw/), which resets the loop, forces and releases a band, polls lock and returns the band or the failure. horvek/ is the Python package: block characterisation that fits the model, the measurements of spacing, duty cycle and lock time, the noise budget and the plots.
+model/ is a C++ phase-domain loop stepped once a reference cycle. Per cycle it takes the line delay from the fitted table D(band, vctrl), forms the edge times of taps 0, 2, 3, 5 and 8 and of the window pair, pairs the PFD's edges as the armed detector does, adds the pump charge (I_up and I_dn as fitted against vctrl, over the error plus the reset pulse), and updates vctrl by that charge over C. The sampled bits come from those edge times, and the Verilated logic steps every fourth cycle with the retiming latency. A temperature ramp moves the delay table between the corner's own 0 C and hot fits. An optional start of the control pair's 0.5 vdd reference below its settled value, settling with its own time constant, shifts the vctrl that the line sees, for the case of a reset released before the reference has settled. The harness links the model, the logic and the C bring-up routine (sw/), which resets the loop, forces and releases a band, polls lock and returns the band or the failure. horvek/ is the Python package: block characterisation that fits the model, the measurements of spacing, duty cycle and lock time, the noise budget and the plots.
 
 ## Verification
 

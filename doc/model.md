@@ -72,7 +72,9 @@ The sense flops sample on every buf0s edge, at t_n. A TSPC sense flop reads a ri
 | early | tap 8 at t_n + s - w_early (tap 8 delayed by the early window) |
 | late | the inverse of tap 8 at t_n + s + w_late (buf0s delayed by the late window) |
 
-For a steady line this gives the decode of the architecture: s2 = 1 for D between 2 T and 4 T, s3 = 1 for 4 T / 3 to 8 T / 3, s5 = 1 for 0.8 T to 1.6 T, and s8 = 1 for T / 2 to T (and again for 1.5 T to 2 T). Every boundary moves by the offset (s8 still reads 1, short, for a line up to s longer than T). The window pair reads in lock for a tap 8 edge between s - w_early and s + w_late of buf0s. With the figures of model/params_tt.txt behind the results below (s = 5.3 ps, w_early = 41.0 ps, w_late = 37.9 ps, from the model bench's characterisation of the schematic at tt) that is -35.7 to +43.2 ps.
+For a steady line this gives the decode of the architecture: s2 = 1 for D between 2 T and 4 T, s3 = 1 for 4 T / 3 to 8 T / 3, s5 = 1 for 0.8 T to 1.6 T, and s8 = 1 for T / 2 to T (and again for 1.5 T to 2 T). Every boundary moves by the offset (s8 still reads 1, short, for a line up to s longer than T). The window pair reads in lock for a tap 8 edge between s - w_early and s + w_late of buf0s. With the figures of model/params_tt.txt behind the results below (s = 6.4 ps, w_early = 36.7 ps, w_late = 37.9 ps, from the model bench's characterisation of the schematic at tt) that is -30.3 to +44.3 ps.
+
+Every bit comes from its own tap's edge, at k D / 8 after the launch, and the macro's flops sample the sense copies of those same taps (sense2 on tap 2 for s2). The model's s2 is therefore the tap 2 edge, as on the macro, and not a decode of the other bits. Near 2 T that matters: tap 2 falls D/4 + T/2 after its launch, so for a line of exactly 2 T it falls on the next sense clock and s2 reads 0, and s2 reads 1 only from 2 T + 4 s on (25.6 ps over 2 T on the tt fit). tests/test_model.py checks this edge on the linear tables, with s2 at 0 for a line 24 ps over 2 T and at 1 for one 32 ps over (s = 7 ps).
 
 The range comparators compare vctrl with comp_lo and comp_hi. They decide on the falling edge of clk_logic and hold the decision for the next rising edge. The optional keys comp_lo_offset and comp_hi_offset (0 when left out) add an offset to each trip point, as a mismatch draw would, and the harness options `--range-lo-offset V` and `--range-hi-offset V` set them for one run. The trip of range_lo must stay below that of range_hi.
 
