@@ -46,7 +46,7 @@ extern "C" {
 
 /* bring-up */
 #define HORVEK_BAND_SEARCH       (-1)
-#define HORVEK_POLL_INTERVAL     8u           /* clk_logic cycles between STATUS polls */
+#define HORVEK_POLL_INTERVAL     8u           /* clk_logic cycles waited before each STATUS read */
 #define HORVEK_POLL_FROM_SETTLE  0xFFFFFFFFu  /* poll_limit: horvek_poll_limit() of SETTLE as read */
 #define HORVEK_HOLD_CYCLES       64u          /* lock must hold this long after it is first seen */
 
@@ -68,8 +68,12 @@ void horvek_wait_cycles(uint32_t cycles);
    number of STATUS polls made, never more than poll_limit. */
 int horvek_bringup(int band, uint32_t poll_limit, uint32_t *polls);
 
-/* Polls that cover the logic's bound from a restart to lock, search_fail or relock_fail for
-   this settle count, with an eighth more as margin. */
+/* clk_logic cycles from a soft reset to search_fail or relock_fail when lock never comes, for
+   this settle count */
+uint32_t horvek_bound_cycles(uint32_t settle);
+
+/* Polls that cover horvek_bound_cycles() and an eighth more. A poll is counted as its wait of
+   HORVEK_POLL_INTERVAL cycles alone, so the limit holds on a bus of any speed. */
 uint32_t horvek_poll_limit(uint32_t settle);
 
 #ifdef __cplusplus

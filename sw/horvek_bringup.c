@@ -12,16 +12,22 @@
 #define STEPS            4u    /* band steps before lock; the next request fails the search */
 #define RESTARTS         4u    /* restarts without a held lock; the last stops in FAIL */
 
-uint32_t horvek_poll_limit(uint32_t settle)
+/* Five attempts, each a search and up to four band steps with their closes, and one retry wait */
+uint32_t horvek_bound_cycles(uint32_t settle)
 {
     uint32_t attempt;
-    uint32_t bound;
 
     settle &= HORVEK_SETTLE_MASK;
     attempt = INIT_CYCLES + SEARCH_CYCLES + (STEPS + 1u) * (CLOSE_CYCLES + settle + WAIT_CYCLES);
-    bound = (RESTARTS + 1u) * attempt + RETRY_CYCLES;
-    bound += bound / 8u;
-    return (bound + HORVEK_POLL_INTERVAL - 1u) / HORVEK_POLL_INTERVAL;
+    return (RESTARTS + 1u) * attempt + RETRY_CYCLES;
+}
+
+uint32_t horvek_poll_limit(uint32_t settle)
+{
+    uint32_t cycles = horvek_bound_cycles(settle);
+
+    cycles += cycles / 8u;
+    return (cycles + HORVEK_POLL_INTERVAL - 1u) / HORVEK_POLL_INTERVAL;
 }
 
 int horvek_bringup(int band, uint32_t poll_limit, uint32_t *polls)
@@ -45,7 +51,7 @@ int horvek_bringup(int band, uint32_t poll_limit, uint32_t *polls)
         ctrl |= HORVEK_CTRL_FORCE_BAND | HORVEK_CTRL_BAND(band);
     horvek_reg_write(HORVEK_CTRL, ctrl | HORVEK_CTRL_SOFT_RESET);
 
-    /* poll for lock or a failure */
+    /* poll for lock or a failure, waiting HORVEK_POLL_INTERVAL cycles before each read */
     while (count < poll_limit) {
         horvek_wait_cycles(HORVEK_POLL_INTERVAL);
         status = horvek_reg_read(HORVEK_STATUS);

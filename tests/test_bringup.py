@@ -14,9 +14,9 @@ BRINGUP_KEYS = {"result", "band", "locked", "search_fail", "relock_fail", "polls
 # the routine starts 32 reference cycles after edge 0 (16 in reset, 16 for the reset synchroniser)
 CALL_CYCLE = 32
 
-# Poll limits by hand from the register map's bound, 5 (8 + 60 + 5 (9 + SETTLE + 512)) + 768 logic
-# cycles, an eighth more, over 8 cycles a poll: 14933 cycles and 2100 polls at SETTLE 32, 116533 and
-# 16388 at 4096.
+# The register map's bound by hand, 5 (8 + 60 + 5 (9 + SETTLE + 512)) + 768 logic cycles, and the
+# poll limits from it, an eighth more over 8 cycles a poll.
+BOUNDS = {32: 14933, 4096: 116533, 0: 14133}
 POLL_LIMITS = {32: 2100, 4096: 16388, 0: 1988}
 
 
@@ -102,8 +102,10 @@ void horvek_reg_write(uint32_t offset, uint32_t value) { (void)offset; (void)val
 void horvek_wait_cycles(uint32_t cycles) { (void)cycles; }
 int main(int argc, char **argv)
 {
-    for (int i = 1; i < argc; i++)
-        printf("%lu\\n", (unsigned long)horvek_poll_limit((uint32_t)strtoul(argv[i], NULL, 0)));
+    for (int i = 1; i < argc; i++) {
+        uint32_t settle = (uint32_t)strtoul(argv[i], NULL, 0);
+        printf("%lu %lu\\n", (unsigned long)horvek_bound_cycles(settle), (unsigned long)horvek_poll_limit(settle));
+    }
     return 0;
 }
 """
@@ -120,18 +122,25 @@ def poll_limit(tmp_path_factory):
 
     def limit(*settles):
         done = subprocess.run([str(program), *map(str, settles)], capture_output=True, text=True, check=True)
-        return [int(line) for line in done.stdout.split()]
+        return [tuple(int(word) for word in line.split()) for line in done.stdout.splitlines()]
     return limit
 
 
-def test_poll_limit_known_answers(poll_limit):
-    assert poll_limit(*POLL_LIMITS) == list(POLL_LIMITS.values())
+def test_bound_and_poll_limit_known_answers(poll_limit):
+    assert poll_limit(*POLL_LIMITS) == [(BOUNDS[settle], POLL_LIMITS[settle]) for settle in POLL_LIMITS]
+
+
+def test_poll_limit_waits_out_the_bound_and_an_eighth(poll_limit):
+    # counted at the wait alone, the polls cover the bound and its margin, and no more than one poll over
+    for bound, polls in poll_limit(0, 32, 1000, 4096, 0xFFFF):
+        wait = polls * CODES["HORVEK_POLL_INTERVAL"]
+        assert bound * 9 / 8 - 1 <= wait < bound * 9 / 8 + CODES["HORVEK_POLL_INTERVAL"]
 
 
 def test_poll_limit_grows_with_settle_and_takes_its_sixteen_bits(poll_limit):
     small, large, top, wrapped = poll_limit(100, 200, 0xFFFF, 0x10000 + 32)
     assert small < large < top
-    assert wrapped == POLL_LIMITS[32]
+    assert wrapped == (BOUNDS[32], POLL_LIMITS[32])
 
 
 # normal bring-up
@@ -191,12 +200,23 @@ def test_stuck_early_bit_ends_in_relock_fail(harness, forced):
     assert result["polls"] < POLL_LIMITS[32]
 
 
+@pytest.mark.parametrize("settle", [32, 4096])
+def test_stuck_early_bit_ends_in_relock_fail_within_the_limit(harness, settle):
+    # Four restarts of at most 589 + SETTLE logic cycles each, then relock_fail. The routine waits
+    # its interval before every read, so its polls take at least that long in logic cycles, and the
+    # limit it reads from SETTLE is not reached.
+    result = bringup(harness, 2.0, "--stuck-early", "--settle", settle)
+    assert result["result"] == CODES["HORVEK_ERR_RELOCK_FAIL"]
+    assert (result["locked"], result["search_fail"], result["relock_fail"]) == (0, 0, 1)
+    logic_cycles = result["cycles"] / 4
+    assert result["polls"] * CODES["HORVEK_POLL_INTERVAL"] <= logic_cycles
+    assert 4 * (577 + settle) <= logic_cycles <= 4 * (589 + settle) + 32
+    assert result["polls"] < POLL_LIMITS[settle]
+
+
 def test_poll_limit_follows_settle(harness):
     # A settle count of 4096 stretches the four restarts past 1000 polls, which a fixed limit of
     # 1000 misses and the limit read from SETTLE covers.
-    result = bringup(harness, 2.0, "--stuck-early", "--settle", 4096)
-    assert result["result"] == CODES["HORVEK_ERR_RELOCK_FAIL"]
-    assert 1000 < result["polls"] < POLL_LIMITS[4096]
     fixed = bringup(harness, 2.0, "--stuck-early", "--settle", 4096, "--polls", 1000)
     assert fixed["result"] == CODES["HORVEK_ERR_TIMEOUT"] and fixed["polls"] == 1000
     locked = bringup(harness, 2.0, "--settle", 4096)
