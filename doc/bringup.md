@@ -16,7 +16,7 @@ The bring-up routine is a small piece of C99 that starts the loop from software 
 
 1. With HORVEK_POLL_FROM_SETTLE, SETTLE is read and the limit set to `horvek_poll_limit(SETTLE)`.
 2. One CTRL write with auto_relock, track_enable and soft_reset set, plus force_band and the band field for a forced band. The soft reset restarts the whole sequence, so the routine can be called again at any time.
-3. A poll loop that waits HORVEK_POLL_INTERVAL (8) clk_logic cycles and then reads STATUS, until locked, search_fail or relock_fail is set or poll_limit polls have been made.
+3. A poll loop that waits HORVEK_POLL_INTERVAL (8) clk_logic cycles through `horvek_wait_cycles` and then reads STATUS, until locked, search_fail or relock_fail is set or poll_limit polls have been made.
 4. Once locked, lost_lock is cleared, the routine waits HORVEK_HOLD_CYCLES (64) and reads STATUS again. The loop must still be locked with lost_lock clear.
 5. BAND is read and returned.
 
@@ -35,9 +35,15 @@ auto_relock stays on during the poll loop, so a close that does not lock (the 51
 
 ## Poll bound
 
-The routine reads STATUS at most poll_limit times and then returns. Each poll is the 8-cycle wait plus one APB read of 2 clk_logic cycles, so in the model a poll takes 10 clk_logic cycles (40 reference cycles). A normal lock from the search takes 11 polls.
+The routine waits HORVEK_POLL_INTERVAL (8) clk_logic cycles through the platform's `horvek_wait_cycles` before every STATUS read, and reads STATUS at most poll_limit times. The limit is worked out in clk_logic cycles. `horvek_bound_cycles(settle)` gives the logic's bound from a soft reset to search_fail or relock_fail when lock never comes ("Horvek registers and control sequence", section Bound), 14 133 + 25 SETTLE cycles, and `horvek_poll_limit(settle)` adds an eighth to it and divides by the 8-cycle wait, rounding up. A poll is counted as its wait alone, although the read adds at least the two cycles of an APB access, so the polls cover the bound on a bus of any speed.
 
-`horvek_poll_limit(settle)` covers the logic's bound from a restart to search_fail or relock_fail ("Horvek registers and control sequence", section Bound), 14 133 + 25 SETTLE clk_logic cycles, with an eighth more as margin. It counts 8 cycles a poll, so the limit holds on a bus of any speed. At the reset value of SETTLE (32) that is 2100 polls, and for SETTLE = 4096 it is 16 388. The limit grows with SETTLE because every close waits the settle count before it is judged. A fixed limit of 1000 polls covers the four restarts of a stuck sense bit only up to SETTLE of about 1900 at 10 cycles a poll. With SETTLE = 4096 such a run times out after 1000 polls, where the logic reaches relock_fail after 1870.
+| SETTLE | Bound in clk_logic cycles | Poll limit | Cycles the polls wait at least |
+|---|---|---|---|
+| 0 | 14 133 | 1988 | 15 904 |
+| 32 (reset value) | 14 933 | 2100 | 16 800 |
+| 4096 | 116 533 | 16 388 | 131 104 |
+
+In the model a poll takes 10 clk_logic cycles (40 reference cycles), and a normal lock from the search takes 11 polls. The limit grows with SETTLE because every close waits the settle count before it is judged. With the early bit stuck at 1 the logic stops in relock_fail after four restarts, 2444 clk_logic cycles after the call at SETTLE = 32 and 18 704 at 4096 (244 and 1870 polls), inside the stuck-bit figure of 2356 + 4 SETTLE and well inside the limit. A fixed limit of 1000 polls runs out first at SETTLE = 4096.
 
 ## Calling it
 
@@ -57,7 +63,7 @@ It prints result (the return value), band (the band pins at the return), locked,
 
 ## Results
 
-tests/test_bringup.py runs the routine against the model on model/params_tt.txt (tt fit of the schematic) and checks every band against the model's own `--from-reset` search at the same frequency. The figures below come from the same harness runs as the tests make them (model runs on the fit and harness of commit 90caa39). The whole file runs in under 1 s once the harness is built.
+tests/test_bringup.py runs the routine against the model on model/params_tt.txt (tt fit of the schematic) and checks every band against the model's own `--from-reset` search at the same frequency. It also checks the bound and the poll limit against the figures above, and runs the stuck early bit at SETTLE = 32 and 4096, where relock_fail must come within the limit and the polls must have waited their 8 cycles each. The figures below come from the same harness runs as the tests make them (model runs on the fit of commit 90caa39 and the logic, harness and routine of commit e4c6ebd). The whole file runs in under 1 s once the harness is built.
 
 | Run | Reference | Options | Result | Polls | Cycles |
 |---|---|---|---|---|---|

@@ -43,8 +43,8 @@ auto_relock and track_enable are on at reset, as a user of clocking IP expects: 
 | 0 | locked | R | 0 | The loop is in lock: after the settle count, 8 samples in a row read in lock; cleared by 4 samples in a row out of lock, by a band step and by any restart. Same as the locked pin. |
 | 1 | search_done | R | 0 | The band has been decided (search passed its checks, or the forced band passed them). Cleared at every restart. |
 | 2 | search_fail | R | 0 | The reference is out of reach (below); the logic has stopped in FAIL. Same as the search_fail pin. Cleared only by soft reset or rst_n. |
-| 3 | lost_lock | R, W1C | 0 | Sticky: lock was lost, or the wait for lock ran out, or a CLOSE ended long, or a band step past band 0 or 15 was needed while locked. |
-| 4 | harmonic_seen | R, W1C | 0 | Sticky: a line of 2 T or more while the loop was closing, closed or locked. Set by s2 = 1, or by s3 = 1 with early = late = 0 (tap 8 in the lock window with the line long, which is a line of exactly 2 T, where s2 can read 0). |
+| 3 | lost_lock | R, W1C | 0 | Sticky: lock was lost, or the wait for lock ran out, or a CLOSE ended long, or a harmonic was seen, or a band step past band 0 or 15 was needed while locked. |
+| 4 | harmonic_seen | R, W1C | 0 | Sticky: after the settle count the loop ran on a line far too long, s2 = 1 (over 2 T) on one sample or s3 = 1 (over 1.33 T) on 8 samples in a row, whatever early and late read. The logic then restarts, or stops in HOLD, as for a loss of lock (section RUN). |
 | 5 | range_step_seen | R, W1C | 0 | Sticky: the band has been stepped by a range flag at least once. |
 | 6 | relock_fail | R | 0 | The fourth restart without a held lock (below) has stopped the logic in FAIL. It has no pin, so software reads STATUS to tell it from a slow relock. Cleared only by soft reset or rst_n. |
 | 31:7 | - | - | 0 | Read 0. |
@@ -101,7 +101,7 @@ The outputs band[3:0], preset, level[1:0] and arm come straight from flops. leve
 | CLOSE | 8 | result | 1 | 2 | 0 | vctrl preset to the fast edge with the search band; the last 4 samples must read short |
 | ARM | 1 | result | 1 | 2 | 1 | PFD armed; it waits for the next tap 8 edge |
 | RUN | until an event | result | 0 | 2 | 1 | pump on; settle count, then lock and range checks |
-| HOLD | terminal | kept | 0 | 2 | 1 | stopped after a loss of lock with auto_relock = 0; the loop stays closed, locked stays 0 |
+| HOLD | terminal | kept | 0 | 2 | 1 | stopped after a loss of lock or a harmonic with auto_relock = 0; the loop stays closed, locked stays 0 |
 | FAIL | terminal | failing band | 1 | 1 | 0 | stopped after search_fail or relock_fail; vctrl parked at mid-rail, pump off |
 | RETRY | 768 | failing band | 1 | 1 | 0 | first failure with auto_relock: vctrl at mid-rail, pump off, then INIT again |
 
@@ -121,27 +121,31 @@ RUN. The first SETTLE cycles (the copy taken at this release) are not judged. Af
 - While locked, 4 samples in a row out of lock clear locked: a loss of lock.
 - A range flag on 2 samples in a row steps the band: range_lo (vctrl at the slow edge, line too fast) steps it up by one, range_hi down by one. While locked this needs track_enable; before lock (after the settle count) it always happens. Each step clears locked, sets range_step_seen and goes back to CLOSE, so the loop closes again from the fast edge, armed, and SETTLE runs again. A step takes priority over a loss of lock in the same cycle.
 - A step past band 15 or below band 0 while locked is a loss of lock. Before lock it is a search failure (the reference is beyond the last band), retried once as any failed search.
-- At most 4 steps are taken between two locks (the count restarts at each lock and at each search). A fifth step request before lock is reached is a search failure, so a band pair that can never lock cannot ping-pong forever.
+- At most 4 steps are taken between two locks. The count of steps before lock starts again at every search and at every lock, so each attempt (a search and the closes after it) can take four. A fifth step request before lock is a search failure, so a band pair that can never lock cannot ping-pong forever.
+- s2 = 1 on one sample, or s3 = 1 on 8 samples in a row, is a harmonic, whatever early and late read. It sets harmonic_seen and counts as a loss of lock at once, without waiting for the 512-cycle limit. Neither bit reads in a good lock (s3 = 1 is a line over 1.33 T), and a loop that was pulled long stops short of 2 T on the macro, with tap 8 early and s2 at 0 (failure note "Harmonic bench: the detector's inputs stop on a line near twice the period"), so the window pair can't be used to recognise it. A harmonic takes priority over a band step, a loss of lock and a time-out in the same cycle.
+- A range flag read with s3 = 1 does not count toward a band step. A line a third over T is not mended by one band, and a loop pulled long reads range_lo at its slow rail, where a step to a slower band would only lengthen the line.
 - A loss of lock sets lost_lock. With auto_relock = 1 the sequence restarts at INIT (search_done and locked cleared, sticky bits kept); with auto_relock = 0 it stops in HOLD.
-- harmonic_seen is set whenever s2 = 1, or s3 = 1 with early = late = 0, in CLOSE, ARM, RUN or HOLD. Both read out of lock, so a harmonic lock never sets locked.
+
+The harmonic check runs only here, after the settle count. The search is never judged for it, because a reference near 4 GHz puts a trial band at 2 T (band 8 at the search tap is 2.04 T at 4.0 GHz on the tt fit), and such a reference must end in search_fail with harmonic_seen clear. A locked loop that is pulled long loses lock on its fourth sample out of lock, before s3 has read 8, so it sets lost_lock alone unless s2 reads 1.
 
 ### Restarts without lock
 
-With auto_relock = 1 the logic counts the restarts that come without a held lock in between: a wait for lock that runs out, a CLOSE whose last samples read long, and a loss of lock (a band step past band 0 or 15 while locked included). The count clears once locked has held for 1024 cycles in a row, and at a soft reset and rst_n. A lock that comes and goes faster than that (an intermittent sense bit) leaves the count as it is. The fourth restart without a held lock does not restart. The logic stops in FAIL instead, with vctrl parked at mid-rail and the pump off, and sets relock_fail. Band steps before lock are not restarts, and a failed search keeps its own single retry, so the two failures name different causes:
+With auto_relock = 1 the logic counts the restarts that come without a held lock in between: a wait for lock that runs out, a CLOSE whose last samples read long, a harmonic, and a loss of lock (a band step past band 0 or 15 while locked included). The count clears once locked has held for 1024 cycles in a row, and at a soft reset and rst_n. A lock that comes and goes faster than that (an intermittent sense bit) leaves the count as it is. The fourth restart without a held lock does not restart. The logic stops in FAIL instead, with vctrl parked at mid-rail and the pump off, and sets relock_fail. Band steps before lock are not restarts, and a failed search keeps its own single retry, so the two failures name different causes:
 
 | Case | Ends in |
 |---|---|
 | Reference outside every band, forced band that can't reach T | search_fail, after the retry |
 | Pump that never pulls vctrl into the window (a range flag after every close) | search_fail, after the range steps and the retry |
 | Search passes but lock never comes (a sense bit stuck out of lock) | relock_fail, after four restarts |
+| Loop pulled long at every close (a harmonic each time) | relock_fail, after four restarts |
 | Lock that comes and goes, never held for 1024 cycles | relock_fail, after four restarts |
 | Restarts without lock, then a search that fails twice | search_fail |
 
-With auto_relock = 0 nothing is counted. The first loss of lock or wait that runs out stops the sequence in HOLD with lost_lock set.
+With auto_relock = 0 nothing is counted. The first loss of lock, harmonic or wait that runs out stops the sequence in HOLD with lost_lock set.
 
 ### Bound
 
-Every step of the sequence is a fixed count except RUN, which ends in lock, a band step or the wait limit. The longest steps are:
+Every step of the sequence is a fixed count except RUN, which ends in lock, a band step, a harmonic or the wait limit. The longest steps are:
 
 | Step | Cycles at most |
 |---|---|
@@ -151,8 +155,14 @@ Every step of the sequence is a fixed count except RUN, which ends in lock, a ba
 | RUN without lock | SETTLE + 512 |
 | RETRY | 768 |
 
-A restart without band steps therefore takes at most 589 + SETTLE cycles, and four of them 2356 + 4 SETTLE (2484 at the reset value of SETTLE, 5.0 us at 2.0 GHz). Up to four band steps before lock add a CLOSE, an ARM and a RUN each, so one attempt from INIT takes at most 68 + 5 (521 + SETTLE) cycles. A sequence in which locked never sets makes at most five attempts (four that end in a restart and one failed search that is retried) and one retry wait. It reaches search_fail or relock_fail within 14 133 + 25 SETTLE cycles of its start (a soft reset, or the release of rst_n plus 2 cycles). That is 14 933 cycles at the reset value of SETTLE (29.9 us at 2.0 GHz, 37.3 us at 1.6 GHz) and 116 533 cycles for SETTLE = 4096.
+The bound is counted from the first INIT cycle of a sequence to the clk_logic edge that sets search_fail or relock_fail. After a soft reset, INIT begins on the clk_logic edge after the one that ends the CTRL write, and after rst_n on the second clk_logic edge after rst_n rises.
+
+A restart without band steps takes at most 589 + SETTLE cycles. A sense bit stuck out of lock takes no band step, and every attempt runs out its wait, so it reaches relock_fail after four of them, within 2356 + 4 SETTLE cycles (2484 at the reset value of SETTLE, 5.0 us at 2.0 GHz). If one of those searches fails on the way, its retry adds the failed search and the wait at mid-rail, 68 + 768 = 836 cycles, which makes 3192 + 4 SETTLE.
+
+Band steps before lock are not restarts, and their count starts again at every search, so each attempt can take four. Each adds a CLOSE, an ARM and a RUN, and one attempt from INIT takes at most 68 + 5 (521 + SETTLE) cycles. A sequence in which locked never sets makes at most five attempts (four that end in a restart and one failed search that is retried) and one retry wait. It reaches search_fail or relock_fail within 14 133 + 25 SETTLE cycles: 14 933 at the reset value of SETTLE (29.9 us at 2.0 GHz, 37.3 us at 1.6 GHz) and 116 533 for SETTLE = 4096. A loss of lock after a held lock is itself the first restart, so from there the sequence stops at least one attempt sooner.
+
+The bound holds only while locked never sets. A lock, however short, renews the retry of a failed search and the count of band steps, and only the restart count carries over it. A part whose lock comes and goes still reaches relock_fail at its fourth restart without a held lock, but each restart can follow its own searches, retry and band steps, so the time to get there has no fixed bound. A band step taken while locked is not a restart at all, and a loop that locks, steps its band and locks again is never stopped by the logic (range_step_seen shows it).
 
 ## Bringing it up
 
-After rst_n the logic runs by itself: poll STATUS until locked (bit 0), search_fail (bit 2) or relock_fail (bit 6), or, with auto_relock = 0, lost_lock (bit 3). A few hundred clk_logic cycles are enough for a normal lock. A polling limit must cover the bound above for the SETTLE in use, so read SETTLE back and derive the limit from it. To use a fixed band, write CTRL = forced_band << 4 | 0x0E | 0x1 (force_band, auto_relock, track_enable and soft_reset in one write). To lengthen the settle time, write SETTLE first and then soft reset. Read SAMPLES for the raw bits when the loop will not lock: in lock they read s2 s3 s5 = 0 0 1 with early, late, range_lo and range_hi all 0.
+After rst_n the logic runs by itself: poll STATUS until locked (bit 0), search_fail (bit 2) or relock_fail (bit 6), or, with auto_relock = 0, lost_lock (bit 3). A few hundred clk_logic cycles are enough for a normal lock. A polling limit must cover the bound above for the SETTLE in use, in clk_logic cycles, so read SETTLE back, derive the bound from it and count the cycles that the polls wait, not the polls. To use a fixed band, write CTRL = forced_band << 4 | 0x0E | 0x1 (force_band, auto_relock, track_enable and soft_reset in one write). To lengthen the settle time, write SETTLE first and then soft reset. Read SAMPLES for the raw bits when the loop will not lock: in lock they read s2 s3 s5 = 0 0 1 with early, late, range_lo and range_hi all 0.
