@@ -1,5 +1,6 @@
-"""Parsing of the rtl bench, its reset test in Icarus and the stamp of the model fit it runs on."""
+"""Parsing of the rtl bench, its reset test and the bound on restarts in Icarus, and the stamp of the model fit it runs on."""
 
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -180,3 +181,39 @@ def test_sequencer_stuck_in_init_fails_the_negative_cases(tmp_path):
     outcome = {name: passed for name, passed, _ in cases}
     for name in ("pump_dead", "pump_reversed", "forced_band_unreachable"):
         assert outcome[name] is False, name
+
+
+# The register map's bound, run in Icarus on the worst path the logic allows: every attempt takes
+# its band steps on the last samples before the wait runs out, and one of them fails and is retried.
+
+@pytest.fixture(scope="module")
+def bound_bench(tmp_path_factory):
+    compiled = tmp_path_factory.mktemp("bound") / "rtl_bound_tb.vvp"
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(ROOT / "benches" / "rtl_bound_tb.sv"), *sources],
+                   check=True, capture_output=True)
+
+    def run(**plusargs):
+        done = subprocess.run(["vvp", "-n", str(compiled), *(f"+{name}={value}" for name, value in plusargs.items())],
+                              capture_output=True, text=True, check=True)
+        figures = dict(re.findall(r"(?m)^(attempts|relock_fail|search_fail|cycles) = (\d+)$", done.stdout))
+        assert figures.keys() == {"attempts", "relock_fail", "search_fail", "cycles"}, done.stdout
+        return {name: int(value) for name, value in figures.items()}
+    return run
+
+
+@pytest.mark.parametrize("settle", [0, 32, 4096])
+def test_longest_run_without_lock_meets_the_bound(bound_bench, settle):
+    figures = bound_bench(settle=settle, step_fail=1)
+    assert figures == {"attempts": 5, "relock_fail": 1, "search_fail": 0, "cycles": 14133 + 25 * settle}
+
+
+@pytest.mark.parametrize("settle, retry", [(32, 0), (4096, 0), (32, 2)])
+def test_stuck_bit_figure_with_and_without_a_retry(bound_bench, settle, retry):
+    figures = bound_bench(settle=settle, steps=0, search_fail=retry)
+    assert figures["relock_fail"] == 1 and figures["cycles"] == 2356 + 4 * settle + (836 if retry else 0)
+
+
+def test_a_second_failed_search_ends_in_search_fail(bound_bench):
+    figures = bound_bench(settle=32, step_fail=1, search_fail=3)
+    assert (figures["relock_fail"], figures["search_fail"], figures["attempts"]) == (0, 1, 3)
