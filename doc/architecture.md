@@ -205,7 +205,9 @@ The trim on buf0s is 0.5 fF, scaled by cap_scale, and it holds the window's skew
 - The bring-up routine returns its own code when relock_fail is set, beside the codes for search_fail and for a polling limit that runs out. It reads SETTLE back and sets its polling limit from it, 4 (589 + SETTLE) + 836 clk_logic cycles and a margin, instead of a fixed 10 000.
 - The reset hold of 2 us after the supply is up stays a requirement on the system (datasheet). A release that breaks it is covered by the retry of a failed search and by the range steps, and what the logic promises for it, for the release times the model's cases run, is that it locks and holds lock on a band that reaches T, with vctrl inside the window.
 
-As built, the lock detector's copy follows SETTLE while the loop is not running and holds from the release on, so a write on the release edge itself lands after the copy. Counting the steps for the bring-up's poll limit showed that the bound above leaves out the band steps before lock, which are not restarts but each add a CLOSE, an ARM and a RUN. The register map states the whole bound, 14 133 + 25 SETTLE cycles from a restart to search_fail or relock_fail when lock never comes (14 933 at the reset value), and the 2356 + 4 SETTLE above stays the figure for a stuck sense bit (failure note "Plan: the bound on restarts left out the band steps before lock"). The bring-up routine polls for that bound with an eighth more, 2100 polls at the reset value of SETTLE. The rtl case of a harmonic reached with the loop closed showed that the detector pulls such a line to exactly 2 T, where s2 reads 0, so harmonic_seen is also set by s3 = 1 with the window pair in lock (failure note "Logic: a loop held at twice the period did not set harmonic_seen"). The new cases, and the earlier ones that now run past the retry, fail on the logic before this change or on a copy stuck in INIT, as the failure notes of each record.
+As built, the lock detector's copy follows SETTLE while the loop is not running and holds from the release on, so a write on the release edge itself lands after the copy. Counting the steps for the bring-up's poll limit showed that the bound above leaves out the band steps before lock, which are not restarts but each add a CLOSE, an ARM and a RUN, and whose count starts again at every search and every lock. The register map states the whole bound, 14 133 + 25 SETTLE cycles from the first INIT cycle after a soft reset or rst_n to search_fail or relock_fail when lock never comes (14 933 at the reset value), and an Icarus run of the longest path reads exactly that. 2356 + 4 SETTLE stays the figure for a stuck sense bit, and one failed search on the way makes it 3192 + 4 SETTLE (failure note "Plan: the bound on restarts left out the band steps before lock"). A lock, however short, renews the search retry and the band-step count, so a lock that comes and goes is limited only by its restarts and has no fixed time bound. The bring-up routine does not use the formula above. It works out the whole bound in clk_logic cycles, adds an eighth and divides by the 8 cycles that it waits before every STATUS read, which gives 2100 polls at the reset value of SETTLE and 16 388 at 4096.
+
+The rtl case of a harmonic reached with the loop closed first showed that the model's detector pulls such a line to exactly 2 T, where s2 reads 0, and harmonic_seen was then also set by s3 = 1 with the window pair in lock (failure note "Logic: a loop held at twice the period did not set harmonic_seen"). A reading of that logic (design review K9 to K11) found that the macro's latched phases stop the detector near 1.9 T, so a loop pulled long stays short of 2 T with tap 8 early, and at 1.6 GHz it rails at its slow end, where neither condition reads. harmonic_seen is now set by s2 = 1, or by s3 = 1 on 8 samples in a row whatever early and late read, judged in RUN after the settle count only. It counts as a loss of lock at once, so with auto_relock the sequence restarts and the restart counts toward relock_fail, and with auto_relock = 0 the logic stops in HOLD. A range flag read with s3 = 1 no longer counts toward a band step, because a loop pinned at its slow rail reads range_lo and stepped its band before the check could act (failure notes "Logic: a loop pulled long short of twice the period ran out its wait without harmonic_seen" and "Logic: a loop pinned at its slow rail stepped its band before the harmonic check"). A locked loop pulled long loses lock on its fourth sample out of lock, before s3 has read 8, and sets lost_lock alone unless s2 reads 1. The cases of a loop pulled long fail on the logic before this change, and the case of a 4 GHz reference, whose first search trial sits at 2 T, fails on a copy that judges the search. The earlier new cases, and those that now run past the retry, fail on the logic before their change or on a copy stuck in INIT, as the failure notes of each record.
 
 ## The line's slow end over the seeds, a plan not built
 

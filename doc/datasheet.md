@@ -90,7 +90,7 @@ These are model figures. From lock, the line's delay drifts by 10 ppm a referenc
 
 ## Operation
 
-After reset the logic holds vctrl at 0.5 vdd for 8 logic cycles. It then searches the band by successive approximation with vctrl preset at the 0.58 vdd search tap, keeping the slowest band whose line still reads short, and closes the loop from the 0.64 vdd tap with the detector armed. Once the settle count has passed, locked is set after 8 samples in a row read in lock (window pair in lock, s2 s3 s5 = 0 0 1, no range flag). While locked, a range flag steps the band by one and closes the loop again. A reference faster than band 0 or slower than band 15 sets search_fail. With auto_relock (on at reset) a loss of lock restarts the sequence, so the loop comes up and follows temperature with no software. The fourth restart without a lock held for 1024 logic cycles stops the logic with relock_fail (STATUS bit 6, no pin), so a sense bit stuck out of lock ends in a failure status instead of restarting for ever. Without lock, the logic reaches search_fail or relock_fail within 14 133 + 25 SETTLE logic cycles of a restart (29.9 us at 2.0 GHz at the reset value of SETTLE). Before lock the phases still rise with their taps while the line is shorter than twice the period, but their high time follows the line instead of half the period, and from about 1.9 periods on phases 5 to 8 stop toggling, so the receivers must use the phases only while locked is set.
+After reset the logic holds vctrl at 0.5 vdd for 8 logic cycles. It then searches the band by successive approximation with vctrl preset at the 0.58 vdd search tap, keeping the slowest band whose line still reads short, and closes the loop from the 0.64 vdd tap with the detector armed. Once the settle count has passed, locked is set after 8 samples in a row read in lock (window pair in lock, s2 s3 s5 = 0 0 1, no range flag). While locked, a range flag steps the band by one and closes the loop again. A reference faster than band 0 or slower than band 15 sets search_fail. With auto_relock (on at reset) a loss of lock restarts the sequence, so the loop comes up and follows temperature with no software. The fourth restart without a lock held for 1024 logic cycles stops the logic with relock_fail (STATUS bit 6, no pin), so a sense bit stuck out of lock ends in a failure status instead of restarting for ever. A loop pulled onto a line far too long after it closes (s2 on one sample, or s3 on 8 in a row, once the settle count has passed) sets harmonic_seen and is restarted at once, as a loss of lock is. Without lock, the logic reaches search_fail or relock_fail within 14 133 + 25 SETTLE logic cycles of a soft reset or of leaving reset (29.9 us at 2.0 GHz at the reset value of SETTLE). Before lock the phases still rise with their taps while the line is shorter than twice the period, but their high time follows the line instead of half the period, and from about 1.9 periods on phases 5 to 8 stop toggling, so the receivers must use the phases only while locked is set.
 
 The C routine in sw/ (doc/bringup.md) does the same from software. `horvek_bringup(band, HORVEK_POLL_FROM_SETTLE, &polls)` reads SETTLE and sets its poll limit from it, writes CTRL once (soft reset, auto_relock and track_enable, and force_band with the band if one is given), polls STATUS every 8 logic cycles until locked, search_fail or relock_fail, checks that lock holds for 64 cycles and returns the band. It returns -1 when the search failed, -2 when lock was lost, -3 when the poll limit ran out, -4 for a bad argument and -5 for relock_fail. It must not be called within two logic cycles of rst_n rising, because the reset synchroniser still holds the registers then. In the model it returns band 12, 7 and 6 at 1.6, 2.0 and 2.4 GHz after 11 polls, -1 after 91 polls for a reference at 1.0 or 4.0 GHz, outside every band, and -5 after 244 polls with the early bit stuck at 1 (tests/test_bringup.py, model on the tt fit of commit 90caa39).
 

@@ -139,12 +139,19 @@ The rtl bench (`python3 -m horvek.rtlbench`) first checks that the committed tt 
 | step_2.0_past_fast_edge_tracked, step_2.0_past_fast_edge_relock | as above, with T stepped halfway between the locked band's fast edge and the next faster band's | as above |
 | step_1.6_to_2.0ghz_tracked | locked at 1.6 GHz, reference stepped to 2.0 GHz, CTRL at its reset value | locked again by either path |
 | reference_settle_1.6ghz, reference_settle_2.0ghz, reference_settle_2.4ghz | the bias reference starts at 0 V at edge 0 and settles with tau_ref = 0.3 us, and reset is released after 16 cycles as usual | locked in the band a settled search keeps, from a cycle no later than 2 us plus 800 cycles (4000, 4800 and 5600 cycles), and still locked 800 cycles after that |
-| harmonic_while_locked | locked on band 15 at T equal to its delay in the middle of the window, then T stepped to the line over 2.2 | harmonic_seen and lost_lock, then locked again on another band, no relock_fail |
+| harmonic_while_locked | locked on band 15 at T equal to its delay in the middle of the window, then T stepped to the line over 2.2 | locked falls within 4 samples out of lock, lost_lock, then locked again on another band, no relock_fail; harmonic_seen printed only |
 | settle_raised_while_locked_relock, _tracked, and the same with past_fast_edge_ | locked at 2.0 GHz, SETTLE written 4096, reference stepped to 2.2 GHz or past the locked band's fast edge 100 logic cycles later, tracking off or on | locked falls within 4 samples out of lock in a row, by lost_lock (tracking off) or a range step (on); the next lock comes at least 4096 logic cycles after its release |
 | early_stuck_settle32, early_stuck_settle4096 | early held at 1 as the logic reads it, from reset, at SETTLE 32 or 4096 | relock_fail within 4 (589 + SETTLE) logic cycles, exactly four closes, search_done and lost_lock seen, never locked, parked at mid-rail |
 | early_intermittent_short, early_intermittent_long | early held at 1 for 1000 of every 3000 or 7000 reference cycles | short: locks that never hold 1024 logic cycles, relock_fail; long: five or more losses of lock, no relock_fail |
+| harmonic_short_of_2t_2.4ghz | search at 1.6 GHz (band 12), reference stepped to 2.4 GHz as the detector is armed, so the line is pulled long; pump held off once the line passes 1.75 T | first close ends within SETTLE + 16 samples of its release, with the line between 1.75 and 2 T, s3 and early read and s2 not; harmonic_seen and lost_lock; locked again on the band a search at 2.4 GHz keeps, no relock_fail |
+| harmonic_slow_rail_1.6ghz | at 1.6 GHz, the reference jumps to 2.0 GHz as the detector is armed and comes back once the line passes 1.4 T, so the line rails at its slow end | first close ends within SETTLE + 16 samples, pinned below the range_lo trip with s3 and early; harmonic_seen and lost_lock, no band step; locked again on the band the search keeps |
+| harmonic_slow_rail_every_close | the same at every close | relock_fail after exactly four closes, within four restarts of SETTLE + 16 samples, no band step, never locked, parked at mid-rail |
+| harmonic_slow_rail_hold | the same with auto_relock = 0 | HOLD after one close with harmonic_seen and lost_lock, never locked |
+| reference_4ghz_search_at_2t | T = 250 ps, where the first search trial (band 8) is 2.04 T at the search tap | search_fail after the retry, harmonic_seen never set, the loop never closed |
 
 The overlap tables are derived from the fitted ones. Each band keeps its own curve and is shifted as a whole, band 0 in place, so that its slow edge (comp_lo) overlaps the next band's fast edge (comp_hi) by the given share of the narrower span, the measure of the delayline bench. Shifting keeps the delay gain of the fit. The temperature ramp is far faster than any real one (105 C in 10 us at 2.0 GHz), which only makes it harder for the logic to follow. On the fitted tables the line hardly moves with temperature near the fast edge, where the search puts the lock point, so the ramp may need no band step at all. The spread tables make the line 25% faster at 105 C than at 0 C at every band and vctrl, the move that the design review expected from a beta-multiplier with a plain resistor, so the logic must step the band to hold lock.
+
+The harmonic cases make the armed detector pair a period late. The reference moves as the detector is armed, to a period shorter than the closing line by more than the 35 ps reset pulse, and the detector then pulls the line towards 2 T. The model's detector gets there, but on the macro the duty stage's latches stop passing edges near 1.9 T, so the harness holds the pump off once the line passes 1.75 T, and the line stops near 1.82 T with tap 8 about 75 ps early. At 1.6 GHz no close leaves the line far enough over T, so the reference jumps to 2.0 GHz for the pull and comes back (failure note "rtl cases: pulling the model's loop long after a close").
 
 A case whose check fails stays in the list with FAIL and its detail. With the deliberate search decision slip applied to a copy of the tree, the search keeps the wrong end of the bands, so every case that must lock fails, and so does reference_too_fast. With the deliberate slip that keeps the sequencer in INIT (tests/faults/sequencer_stuck_init.patch, applied by tests/test_rtlbench.py to a copy), every case fails, the three negative ones included, which on the cases before this change had passed.
 

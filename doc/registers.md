@@ -159,7 +159,7 @@ The bound is counted from the first INIT cycle of a sequence to the clk_logic ed
 
 A restart without band steps takes at most 589 + SETTLE cycles. A sense bit stuck out of lock takes no band step, and every attempt runs out its wait, so it reaches relock_fail after four of them, within 2356 + 4 SETTLE cycles (2484 at the reset value of SETTLE, 5.0 us at 2.0 GHz). If one of those searches fails on the way, its retry adds the failed search and the wait at mid-rail, 68 + 768 = 836 cycles, which makes 3192 + 4 SETTLE.
 
-Band steps before lock are not restarts, and their count starts again at every search, so each attempt can take four. Each adds a CLOSE, an ARM and a RUN, and one attempt from INIT takes at most 68 + 5 (521 + SETTLE) cycles. A sequence in which locked never sets makes at most five attempts (four that end in a restart and one failed search that is retried) and one retry wait. It reaches search_fail or relock_fail within 14 133 + 25 SETTLE cycles: 14 933 at the reset value of SETTLE (29.9 us at 2.0 GHz, 37.3 us at 1.6 GHz) and 116 533 for SETTLE = 4096. A loss of lock after a held lock is itself the first restart, so from there the sequence stops at least one attempt sooner.
+Band steps before lock are not restarts, and their count starts again at every search, so each attempt can take four. Each adds a CLOSE, an ARM and a RUN, and one attempt from INIT takes at most 68 + 5 (521 + SETTLE) cycles. A sequence in which locked never sets makes at most five attempts (four that end in a restart and one failed search that is retried) and one retry wait. It reaches search_fail or relock_fail within 14 133 + 25 SETTLE cycles: 14 933 at the reset value of SETTLE (29.9 us at 2.0 GHz, 37.3 us at 1.6 GHz) and 116 533 for SETTLE = 4096. A loss of lock after a held lock is itself the first restart, so from there the sequence stops at least one attempt sooner. benches/rtl_bound_tb.sv drives the logic in Icarus down the longest of these paths, with every attempt's band steps taken on the last two samples before its wait runs out, and reads exactly 14 133, 14 933 and 116 533 cycles for SETTLE = 0, 32 and 4096. For the stuck bit it reads 2484 cycles at SETTLE = 32, 3320 with one failed search on the way, and 18 740 at 4096 (tests/test_rtlbench.py, logic of commit 08a266b).
 
 The bound holds only while locked never sets. A lock, however short, renews the retry of a failed search and the count of band steps, and only the restart count carries over it. A part whose lock comes and goes still reaches relock_fail at its fourth restart without a held lock, but each restart can follow its own searches, retry and band steps, so the time to get there has no fixed bound. A band step taken while locked is not a restart at all, and a loop that locks, steps its band and locks again is never stopped by the logic (range_step_seen shows it).
 

@@ -13,3 +13,5 @@ The armed detector kept pairing tap 8 with the reference edge two periods on and
 harmonic_seen is now also set by s3 = 1 with early = late = 0. The window pair reads in lock only with tap 8 rising within the window of the sense clock, which for a line under 2.67 T and over 1.33 T (s3 = 1) means exactly 2 T. The case now reads harmonic_seen 1 and lost_lock 1 and relocks on band 3, and the other cases are unchanged.
 
 On the tt fit of commit 90caa39 the case locks band 15 at 796.6 ps, steps to 362.2 ps and relocks on band 3, with harmonic_seen set, and it still fails on the logic of commit b8b9460.
+
+A reading of this logic later showed that the macro's line stops short of 2 T, where this condition never reads, and the condition was replaced by s3 = 1 on 8 samples in a row (failure note "Logic: a loop pulled long short of twice the period ran out its wait without harmonic_seen").
