@@ -728,34 +728,34 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
      - The second harmonic condition (s3 = 1 with the window pair in lock) assumes the loop settles at exactly 2 T. On transistors the latched phases stop near 1.9 T, so a loop pulled long dithers with tap 8 early by 50 ps or more, where neither s2 nor the new condition fires, and the wait runs out.
      - serious
      - harmonic_seen is set by s2 = 1, or by s3 = 1 on 8 samples in a row in RUN after the settle count, whatever early and late read, because s3 = 1 (a line over 1.33 T) never reads in a good lock.
-     - rtl bench harmonic case; ``harmonic`` bench's retimed bits near 2 T.
+     - rtl bench cases harmonic_short_of_2t_2.4ghz and harmonic_slow_rail_1.6ghz, which fail on the logic of commit d6c24ee and pass from commit 9532347 on (``signoff sim signoff/horvek.toml rtl``, commit 6e0cd92, 45 cases, 0 failures, 5 listed misses); the ``harmonic`` bench's retimed bits near 2 T stay under pending key ``harmonic-bench``.
    * - K10
      - At 1.6 GHz, and at 2.0 GHz at ff, the line cannot reach 2 T, so a loop pulled long pins at its slow rail with s3 = 1 and tap 8 far early, and the range steps end in search_fail with no harmonic flag.
      - moderate
      - Covered by K9's condition.
-     - rtl bench harmonic case.
+     - rtl bench cases harmonic_slow_rail_1.6ghz, harmonic_slow_rail_every_close and harmonic_slow_rail_hold (same run as K9). K9's condition alone did not cover it until a range flag read with s3 = 1 stopped counting toward a band step (failure note "Logic: a loop pinned at its slow rail stepped its band before the harmonic check").
    * - K11
      - When the new condition is checked and what follows it were not stated; checked during the search, a 4 GHz reference at band 8 (about 2 T) would flag a plain search failure as a harmonic.
      - moderate
      - The condition is checked only in RUN after the settle count. It sets harmonic_seen and restarts at once, and the restart counts toward relock_fail.
-     - rtl bench cases of out-of-band references.
+     - rtl bench cases reference_4ghz_search_at_2t (search_fail with harmonic_seen clear; it fails on a copy that judges the search), harmonic_slow_rail_every_close (relock_fail after four closes) and harmonic_slow_rail_hold (HOLD with auto_relock = 0), same run as K9.
    * - K12
      - The model forms taps 0, 3, 5 and 8 only, so a finding that s2 reads 0 at 2 T could be the model's.
      - moderate
      - The model's s2 is read from its tap 2 edge as the macro's is (model notes). The condition of K9 does not rest on s2.
-     - model notes; rtl bench harmonic case.
+     - model notes, section "Sense flops and comparators"; tests/test_model.py, the s2 edge 24 and 32 ps over 2 T; rtl bench cases of K9.
    * - K13
      - The restated bound 14 133 + 25 SETTLE holds only if the count of band steps before lock restarts with each run, which the plan did not state, and from which point it counts.
      - moderate
      - The register map states the band-step rule and the starting point of the bound.
-     - registers, section "RUN".
+     - registers, sections "RUN" and "Bound"; Icarus run of the longest path without lock in tests/test_rtlbench.py, exactly 14 133, 14 933 and 116 533 cycles at SETTLE = 0, 32 and 4096 (logic of commit 08a266b).
    * - K14
      - The bring-up's poll limit counts polls, not cycles; 2100 back-to-back polls of two-cycle reads cover about 4200 cycles, under a third of the bound.
      - moderate
      - The bring-up routine waits a stated number of clk_logic cycles between polls and derives its poll count from the bound in cycles; the older formula is removed.
-     - bring-up tests, including SETTLE = 4096.
+     - tests/test_bringup.py: the early bit stuck at SETTLE = 32 and 4096 ends in relock_fail after 244 and 1870 polls, within limits of 2100 and 16 388, with every poll's 8-cycle wait in the run's length; known answers of the bound and the poll limit (commit e4c6ebd).
    * - K15
      - The stuck-bit figure leaves out the search retry, and a lock that comes and goes renews the retry and the band-step counts, which the bound does not cover.
      - minor
      - The register map states both.
-     - registers.
+     - registers, section "Bound"; the stuck-bit figure with one failed search, 3320 cycles at SETTLE = 32, in the Icarus run of K13.

@@ -102,7 +102,7 @@ Note that the register port runs on clk_logic, which the macro divides from the 
 
 Every transistor figure is from the schematic: the kit's FinFET models with junction areas on every device, plain resistors and capacitors scaled by the corner, and 0.15 fF on every local net. Nothing is drawn, so no figure comes from an extracted layout. Model figures come from the C++ model fitted at that corner to the block benches of the same run, and the logic figures from the Verilated logic around the model. The corners are tt (0.7 V, 25 C), ss (0.665 V, 105 C) and ff (0.735 V, 0 C).
 
-Every figure in the table comes from the CI run of `make test` on a clean clone of commit b818702, whose benches are `signoff sim signoff/horvek.toml BENCH --corner C` run by `signoff run`, except the model's lock rows, which come from `signoff sim signoff/horvek.toml model` at each corner on commit dab7ff3 (temp 25, 105 and 0 C at tt, ss and ff), and the logic rows, which come from `signoff sim signoff/horvek.toml rtl` on commit 90caa39 and `signoff sim signoff/horvek.toml flow` on the logic of commit dde9ecd. The transistor loop in CI drives the macro from the logic's flops as sources. With the RTL itself in the loop (`make loop-logic`, doc/loop_cosim.md) it locks at tt, ss and ff with the logic's own locked, and reads the same static error, power and ripple jitter within 0.5 ps and 0.1 uW (runs on the circuits before the nbias filter).
+Every figure in the table comes from the CI run of `make test` on a clean clone of commit b818702, whose benches are `signoff sim signoff/horvek.toml BENCH --corner C` run by `signoff run`, except the model's lock rows, which come from `signoff sim signoff/horvek.toml model` at each corner on commit dab7ff3 (temp 25, 105 and 0 C at tt, ss and ff), and the logic rows, which come from `signoff sim signoff/horvek.toml rtl` and `signoff sim signoff/horvek.toml flow` on commit 6e0cd92. The transistor loop in CI drives the macro from the logic's flops as sources. With the RTL itself in the loop (`make loop-logic`, doc/loop_cosim.md) it locks at tt, ss and ff with the logic's own locked, and reads the same static error, power and ripple jitter within 0.5 ps and 0.1 uW (runs on the circuits before the nbias filter).
 
 | Figure | Specification | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -145,12 +145,12 @@ Every figure in the table comes from the CI run of `make test` on a clean clone 
 | Model against transistors, 25 ps step inside the loop | at most 20% | 14.11% | 6.53% | 16.44% | model and schematic, agreement |
 | Random jitter, 1 MHz to 1 GHz (stretch, an estimate) | at most 1.0 ps rms | 1.54 ps | 1.20 ps | 1.51 ps | schematic, noise |
 | **Logic** |  |  |  |  |  |
-| Self-checking cases around the model, failures | at least 6, none failing | 40 cases, 0 failures, 5 listed misses |  |  | model and Verilated logic, rtl |
+| Self-checking cases around the model, failures | at least 6, none failing | 45 cases, 0 failures, 5 listed misses |  |  | model and Verilated logic, rtl |
 | Outputs unknown after reset in Icarus | none | 0 |  |  | RTL, rtl |
 | Reset values that differ from the register map (project row) | none | 0 |  |  | RTL, rtl |
 | Routing violations, unrouted nets | none | 0, 0 |  |  | routed logic, flow |
-| Setup and hold slack, slow corner | at least 0 | 55 ps, 48 ps |  |  | routed logic, flow |
-| Setup and hold slack, fast corner | at least 0 | 251 ps, 25 ps |  |  | routed logic, flow |
+| Setup and hold slack, slow corner | at least 0 | 63 ps, 46 ps |  |  | routed logic, flow |
+| Setup and hold slack, fast corner | at least 0 | 253 ps, 22 ps |  |  | routed logic, flow |
 
 ## Doubled wire load
 
@@ -170,7 +170,7 @@ The random jitter of phase8 from 1 MHz to 1 GHz is an estimate, because ngspice 
 
 ## Logic implementation
 
-The logic goes through the kit's stock OpenROAD flow scripts by flow/run.sh (doc/flow.md): clk_logic at 600 MHz, its rate with a 2.4 GHz reference, slow and fast corners timed one at a time with a 5% derate. The routed block has 1493 cells (without fill and tap cells) in 174 um2, no routing violation and no unrouted net. The worst setup slack is 55 ps at the slow corner and 251 ps at the fast one, and the worst hold slack 48 ps and 25 ps (routed layout of the logic, stock flow, `signoff sim signoff/horvek.toml flow` on the logic of commit dde9ecd). The restart count and the settle copy took the block from 1278 cells and 148 um2 (CI run of commit b818702).
+The logic goes through the kit's stock OpenROAD flow scripts by flow/run.sh (doc/flow.md): clk_logic at 600 MHz, its rate with a 2.4 GHz reference, slow and fast corners timed one at a time with a 5% derate. The routed block has 1517 cells (without fill and tap cells) in 179 um2, no routing violation and no unrouted net. The worst setup slack is 63 ps at the slow corner and 253 ps at the fast one, and the worst hold slack 46 ps and 22 ps (routed layout of the logic, stock flow, `signoff sim signoff/horvek.toml flow` on commit 6e0cd92). The restart count and the settle copy took the block from 1278 cells and 148 um2 (CI run of commit b818702) to 1493 cells and 174 um2 (logic of commit dde9ecd), and the harmonic check's count of s3 samples to 1517 and 179 um2.
 
 ![Routed logic](../plots/logic_routed.png)
 

@@ -56,6 +56,8 @@ All figures below come from one run, `signoff sim signoff/horvek.toml flow` on a
 
 The cell count leaves out the 1464 fill and 128 tap cells. It holds 117 flops, 129 tie cells and 233 buffers that the resizer added, most of them for hold. The area is that of the standard cells, 49% of the core. The bench read 922 CPU seconds on a loaded machine, and 1311 in the first run at 2000 ps, where the detailed router alone took 922. Both are well over the 8 CPU minutes planned for this bench (failure note "Flow: detailed routing takes most of the CPU budget"). On commit 06658f9 the same bench read 387 CPU s with 2 threads and 382 CPU s with one, with the same slack (36 ps setup and 37 ps hold at the slow corner, 237 ps and 19 ps at the fast one), and a denser floorplan gave no saving (same note).
 
+On the logic with the harmonic check of s3 over 8 samples (`signoff sim signoff/horvek.toml flow`, commit 6e0cd92) the bench reads no routing violation and no unrouted net, setup and hold slack of 63 ps and 46 ps at the slow corner and 253 ps and 22 ps at the fast one, 1517 cells in 179 um2, and 337 CPU s.
+
 The worst setup path at both corners runs from the bus address to prdata, which is combinational through the read mux. The first run, at 2000 ps, kept 335 ps of setup slack at the slow corner on that path. At 1667 ps the resizer sized it up and it keeps 44 ps.
 
 ## Picture

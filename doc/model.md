@@ -157,11 +157,11 @@ A case whose check fails stays in the list with FAIL and its detail. With the de
 
 ## Results
 
-The figures below are from the rtl bench (`signoff sim signoff/horvek.toml rtl`, commit 90caa39) on model/params_tt.txt as fitted at tt on the schematic of commit dde9ecd. They are model runs around the Verilated logic.
+The figures below are from the rtl bench (`signoff sim signoff/horvek.toml rtl`, commit 6e0cd92) on model/params_tt.txt as fitted at tt on the schematic of commit dde9ecd. They are model runs around the Verilated logic.
 
 | Figure | Value |
 |---|---|
-| cases | 40 |
+| cases | 45 |
 | failures | 0 |
 | known_misses | 5 |
 | unknown_outputs, reset_mismatches (Icarus reset test) | 0, 0 |
@@ -171,7 +171,9 @@ The figures below are from the rtl bench (`signoff sim signoff/horvek.toml rtl`,
 | dead and reversed pump, forced band out of reach: search_fail at | cycle 5263, 5263, 3371, after 3104 cycles at mid-rail |
 | early bit stuck: relock_fail at, SETTLE 32 and 4096 | cycle 9760 (bound 10 000) and 74 796 (bound 75 024), four closes each |
 | SETTLE raised to 4096 while locked, step past the fast edge: locked fell after | 4 samples out of lock (lost_lock), 2 with tracking (a band step) |
-| CPU time, harness build included | 23 s |
+| loop pulled long at 2.4 GHz (line 1.82 T) and pinned at 1.6 GHz (1.47 T): first close ended after | 160 reference cycles each (SETTLE + 8 samples), relocked at cycle 863 on bands 6 and 12 |
+| loop pulled long at every close: relock_fail at | cycle 1696 from the release of reset, four closes |
+| CPU time, harness build included | 18 s |
 
 The five known misses are cases that the refit made fail, each listed in horvek/rtlbench.py with its reason. The steps from 2.0 to 2.2 GHz, with tracking on and off and after a SETTLE write, no longer need a band step, because band 7 reaches 454.5 ps at vctrl 0.404 V, inside the window. The cases that step past the locked band's fast edge carry those checks now. reference_settle_2.0ghz ends locked on band 8 at vctrl 0.413 V, about 5 mV under range_hi, where a settled search keeps band 7, so range tracking has no flag to act on. Band 8 reaches T inside the window, which is what the datasheet promises for an early release, and the case's demand for the settled band is stricter than that.
 
