@@ -728,10 +728,10 @@ int run_suite(const Params& params) {
         record(format("early_intermittent_%s", name), outcome);
     }
 
-    // 14. a loop pulled long after it closes. The first close must end on the harmonic check, within
-    //     the settle count and a few samples of its release, with harmonic_seen and lost_lock, and
-    //     the restart must count toward relock_fail. A close ends at once on the check, so a close
-    //     that ran to the wait limit shows here.
+    // 14. a loop pulled long after it closes. The first close must end on the harmonic check within
+    //     the settle count and a few samples of its release, not at the wait limit, with harmonic_seen
+    //     and lost_lock, and the restart must count toward relock_fail. A reference near 4 GHz must
+    //     fail its search without harmonic_seen.
     {
         long quick = kLogic * (kSettleReset + 2 * kHarmonicSamples);
         auto ended_quickly = [&](const Pulled& seen) {
@@ -805,7 +805,8 @@ int run_suite(const Params& params) {
             record("harmonic_slow_rail_1.6ghz", outcome);
         }
         {
-            long bound = kLogic * (kRestarts * (kInit + kSearchLongest + kCloseArm + kSettleReset + 2 * kHarmonicSamples) + 16);
+            long close = kInit + kSearchLongest + kCloseArm + kSettleReset + 2 * kHarmonicSamples;
+            long bound = kLogic * (kRestarts * close + 16);
             Run run(params, 1.6e9);
             auto [seen, start] = slow_rail(run, true, true, 2 * bound + kRetryCycles);
             uint32_t status = run.bench.status_seen();
@@ -844,6 +845,7 @@ int run_suite(const Params& params) {
             Run run(params, 1 / period);
             run.reset_start();
             run.advance(2 * kLockCycles + kRetryCycles, [&] { return run.bench.search_fail; });
+            run.advance(kLogic * 4);
             uint32_t status = run.bench.status_seen();
             bool pass = run.bench.search_fail && !(status & kHarmonicSeen) && run.closes == 0 && !run.ever_locked &&
                         trial > 1.9 && trial < 2.1;

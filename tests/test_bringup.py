@@ -104,7 +104,8 @@ int main(int argc, char **argv)
 {
     for (int i = 1; i < argc; i++) {
         uint32_t settle = (uint32_t)strtoul(argv[i], NULL, 0);
-        printf("%lu %lu\\n", (unsigned long)horvek_bound_cycles(settle), (unsigned long)horvek_poll_limit(settle));
+        printf("%lu %lu\\n", (unsigned long)horvek_bound_cycles(settle),
+               (unsigned long)horvek_poll_limit(settle));
     }
     return 0;
 }

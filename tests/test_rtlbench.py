@@ -1,4 +1,4 @@
-"""Parsing of the rtl bench, its reset test and the bound on restarts in Icarus, and the stamp of the model fit it runs on."""
+"""Parsing of the rtl bench, its reset test and bound on restarts in Icarus, and the stamp of its model fit."""
 
 import re
 import shutil
