@@ -192,7 +192,6 @@ The tuning curves come from the `tuning` bench at tt on a running line (`signoff
 | Spacing spread at 4 sigma | 4.8 to 5.4 ps against 5 ps, while every seed meets 5 ps | the duty stage's edge detectors and latches add to every rising edge's mismatch |
 | Five rtl cases on the tt fit of the present circuits, listed as known misses | 2.0 to 2.2 GHz steps need no band step; an early release at 2.0 GHz ends on band 8, not 7 | the refit's band 7 reaches 2.2 GHz inside the window; tracking stops once vctrl is inside it |
 | Band 15 at tt and 0 C below about 0.4 vdd at 2.0 GHz | pulses swallowed in mid-line | the low pulse closes up over the slow stages; no CI bench reads the line there |
-| Setup slack of the routed logic with range_lo and range_hi launched on the falling edge of clk_logic (commit 8a1c154) | -290.7 ps at the slow corner and -198.4 ps at the fast one, on range_lo to prdata[5]; every other path meets | the SAMPLES read mux takes the two flags straight to prdata half a cycle after the comparators launch them; the logic must read them through a flop |
 | Power at tt with doubled wire load (project row power_wire2) | 1.2012 mW against 1.2 mW | the doubled wire load adds 65 uW of switching power to the 1.136 mW at the normal load |
 
 signoff/pending lists every item with its reason, and `make test` prints it.

@@ -61,7 +61,7 @@ On the logic with the harmonic check of s3 over 8 samples (`signoff sim signoff/
 
 The worst setup path at both corners runs from the bus address to prdata, which is combinational through the read mux. The first run, at 2000 ps, kept 335 ps of setup slack at the slow corner on that path. At 1667 ps the resizer sized it up and it keeps 44 ps.
 
-These figures were made with range_lo and range_hi on the rising edge. On the falling edge, where the comparators launch them (commit 8a1c154), both setup rows fail: the read mux takes the flags straight to prdata, which reads -290.7 ps at the slow corner and -198.4 ps at the fast one, while every other path meets (failure note "Flow: the range flags reach the register read half a cycle late").
+These figures were made with range_lo and range_hi on the rising edge. On the falling edge, where the comparators launch them (commit 8a1c154), both setup rows failed: the read mux took the flags straight to prdata, which read -290.7 ps at the slow corner and -198.4 ps at the fast one (failure note "Flow: the range flags reach the register read half a cycle late"). SAMPLES now reads the two flags through a flop. With the falling-edge constraint and that flop (`signoff sim signoff/horvek.toml flow`, the tree of the commit that adds the flop, routed layout) the bench reads no routing violation and no unrouted net, setup and hold slack of 31.4 ps and 51.2 ps at the slow corner and 251.2 ps and 25.3 ps at the fast one, 1492 cells in 177 um2, and 351 CPU s.
 
 ## Picture
 

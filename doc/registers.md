@@ -81,7 +81,7 @@ The lock detector takes its own copy of SETTLE at each release of the preset (th
 | 7 | s2 | R | tap 2 sense bit (added after review finding S2; bits 6:0 are as the architecture's table) |
 | 31:8 | - | - | Read 0. |
 
-The bits are the macro's retiming flops as of the reading cycle (no extra register), so the reset value is whatever the macro presents. The decode, valid for a line delay D under 2.67 T: short = ~s2 & ~s3 & (~s5 | s8) (D under T); in lock = ~s2 & ~s3 & s5 & ~early & ~late & ~range_lo & ~range_hi.
+Bits 0 to 4 and 7 are the macro's retiming flops as of the reading cycle (no extra register). range_lo and range_hi come from the comparators, which latch while clk_logic is low, and SAMPLES reads them through one flop of the logic, so they are one cycle older than the other bits and read 0 until the first clk_logic edge after rst_n. The lock and range decisions take the flags directly. The reset value of the other bits is whatever the macro presents. The decode, valid for a line delay D under 2.67 T: short = ~s2 & ~s3 & (~s5 | s8) (D under T); in lock = ~s2 & ~s3 & s5 & ~early & ~late & ~range_lo & ~range_hi.
 
 ### ID (0x14)
 

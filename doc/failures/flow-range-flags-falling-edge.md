@@ -19,4 +19,4 @@ The SAMPLES register has no flop of its own: the read mux passes the eight macro
 
 ## Fix
 
-Not fixed here, because the fix is in the logic: the flags must reach the read mux from a flop on the rising edge of clk_logic, for example a copy of range_lo and range_hi taken on every rise and read by SAMPLES, which costs the register read one cycle of age and nothing else. The lock detector already reads the flags into its own flops, and those paths meet. The SDC stays on the falling edge, because that is where the macro launches the flags, and the rows setup_slow and setup_fast stand on the pending list with this note until the logic changes.
+SAMPLES now reads range_lo and range_hi from a copy taken on every rising edge of clk_logic (rtl/horvek_ctrl.sv), so the register read sees the flags one cycle older. The lock and range decisions still take the flags directly, as before, so no rtl case moves (`signoff sim signoff/horvek.toml rtl`: 45 cases, 0 failures, the same 5 known misses). The SDC stays on the falling edge, because that is where the macro launches the flags. A copy that fed the decisions as well would have delayed every range decision by a cycle, and the case of SETTLE raised while locked then read 5 out-of-lock samples before the loss of lock, against 4.
