@@ -211,6 +211,8 @@ As built, the lock detector's copy follows SETTLE while the loop is not running 
 
 The rtl case of a harmonic reached with the loop closed first showed that the model's detector pulls such a line to exactly 2 T, where s2 reads 0, and harmonic_seen was then also set by s3 = 1 with the window pair in lock (failure note "Logic: a loop held at twice the period did not set harmonic_seen"). A reading of that logic (design review K9 to K11) found that the macro's latched phases stop the detector near 1.9 T, so a loop pulled long stays short of 2 T with tap 8 early, and at 1.6 GHz it rails at its slow end, where neither condition reads. harmonic_seen is now set by s2 = 1, or by s3 = 1 on 8 samples in a row whatever early and late read, judged in RUN after the settle count only. It counts as a loss of lock at once, so with auto_relock the sequence restarts and the restart counts toward relock_fail, and with auto_relock = 0 the logic stops in HOLD. A range flag read with s3 = 1 no longer counts toward a band step, because a loop pinned at its slow rail reads range_lo and stepped its band before the check could act (failure notes "Logic: a loop pulled long short of twice the period ran out its wait without harmonic_seen" and "Logic: a loop pinned at its slow rail stepped its band before the harmonic check"). A locked loop pulled long loses lock on its fourth sample out of lock, before s3 has read 8, and sets lost_lock alone unless s2 reads 1. The cases of a loop pulled long fail on the logic before this change, and the case of a 4 GHz reference, whose first search trial sits at 2 T, fails on a copy that judges the search. The earlier new cases, and those that now run past the retry, fail on the logic before their change or on a copy stuck in INIT, as the failure notes of each record.
 
+SAMPLES reads range_lo and range_hi through a flop on the rising edge of clk_logic. The comparators latch while clk_logic is low, and the flow, constrained on that edge, showed that the read mux left the bus only half a cycle for prdata from them (failure note "Flow: the range flags reach the register read half a cycle late"). The lock and range decisions take the flags directly, as before.
+
 ## The line's slow end over the seeds, a plan not built
 
 A fold stacked six deep at its old copy ratio, with the control pair left single, was planned for the slow end over the seeds at ff, 105 C and 0.665 V and read against the specification (findings P1 to P12 in the design review table). It was not built. With the split of the slow end's variance over the bias generator's parts (fold 65%, beta-multiplier 4%, control pair 2%, stack diodes and half tails the rest), a fold divided by six leaves a sigma of about 32 ps, and the other parts alone leave 27.9 ps, so 625 ps would sit about 1.75 sigma under a mean of 681 ps. Four sigma needs a sigma of 14 ps at that mean, and even with the stack diodes and half tails matched perfectly the beta-multiplier, the pair and the fold's remainder leave about 19 ps. Raising the mean instead needs about 11% more slow end, which bit 3's load cannot give without closing the band 7 to 8 overlap at ss with fast passives (23.3% at 10.1 fF). A fold stacked 36 times in gate area would also put a pole on the path from vctrl to the stages that the model does not carry, near the loop's bandwidth at 2.4 GHz. The row therefore stays unmet at this release with its best figure (document "Rows not met").
