@@ -11,7 +11,7 @@ differential control leg, the explicit band 0 load, stacked starving devices and
 bench) against the specification alone, and C10 to C19 from a second such reading of the plan as
 built for the corners. V1 to V12 come from a reading of the plan changed for the release (the
 logic in the transistor loop, the flow and noise benches, the model's reference start), L1 to
-L6 from a reading of the logic's retry of a failed search, and B1 to B5 from a reading of the nbias filter, all against the specification alone. G1 to G13 come from a review of the release candidate, which read the netlists, decks, logic and model and ran the pump over seeds, a fresh draw of the mismatch seeds and loops at crossings. G1 to G4, G6, G10, G11, G12 and G13 are fixed below, G9 is measured and stated as its fix asked, and the others stay on the pending list. M1 to M9 come from a reading of the plan changed for mismatch and the kit's gate against the specification alone, D1 to D8 from a reading of the plan changed for the duty cycle and the line's range, K1 to K8 from a reading of the plan changed for the lock detector's settle count and a bound on restarts, P1 to P12 from a reading of a plan to stack the bias generator's fold at its old copy ratio, which was then not built, and K9 to K15 from a reading of the logic as built after K1 to K8 (a second harmonic condition and the restated bound), which was read after it was built, all also against the specification alone. Each line names the bench or run that covers the case now, or the
+L6 from a reading of the logic's retry of a failed search, and B1 to B5 from a reading of the nbias filter, all against the specification alone. G1 to G13 come from a review of the release candidate, which read the netlists, decks, logic and model and ran the pump over seeds, a fresh draw of the mismatch seeds and loops at crossings. G1 to G4, G6, G10, G11, G12 and G13 are fixed below, G9 is measured and stated as its fix asked, and the others stay on the pending list. M1 to M9 come from a reading of the plan changed for mismatch and the kit's gate against the specification alone, D1 to D8 from a reading of the plan changed for the duty cycle and the line's range, K1 to K8 from a reading of the plan changed for the lock detector's settle count and a bound on restarts, P1 to P12 from a reading of a plan to stack the bias generator's fold at its old copy ratio, which was then not built, K9 to K15 from a reading of the logic as built after K1 to K8 (a second harmonic condition and the restated bound), and K16 to K21 from a reading of the logic as built after K9 to K15 (the range rule under s3 and the flags' flop for SAMPLES), both read after they were built, all also against the specification alone. Each line names the bench or run that covers the case now, or the
 pending row or key that will. A pending key is an entry of signoff/pending; ``horvek:spec:ROW`` is a specification row that is not met yet.
 
 .. list-table::
@@ -759,3 +759,33 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
      - minor
      - The register map states both.
      - registers, section "Bound"; the stuck-bit figure with one failed search, 3320 cycles at SETTLE = 32, in the Icarus run of K13.
+   * - K16
+     - A loop pulled long whose slow rail lies under 1.33 T (a forced band one step too slow) reads s3 = 0, late and range_lo, so range_lo still steps the band up, away from lock; near 1.33 T a flickering s3 lets range_lo build up between its samples.
+     - moderate
+     - range_lo counts toward a step only while s3 = 0 and late = 0, because a legitimate range_lo comes with the line short (early); a sample that does not count clears the count.
+     - rtl case of a forced band one step too slow.
+   * - K17
+     - A 10% reference step while locked near a band's fast edge at 1.6 GHz may need more than one band step, so the new band could close long.
+     - moderate
+     - An rtl case of a 10% reference step at each end of the window after a drift to it, at 1.6 GHz, with the outcome it shows stated.
+     - rtl cases of a 10% step after a drift.
+   * - K18
+     - The rule also blocked range_hi with s3 = 1, which is a legitimate request after a large reference step (the line long at its fast rail), and turned it into a full relock.
+     - minor
+     - The s3 rule applies to range_lo only; range_hi counts while early = 0.
+     - rtl case of a 1.6 to 2.2 GHz step while locked.
+   * - K19
+     - Range steps before lock act after the settle count, and the closing tap reads range_hi by design, so a SETTLE under the time vctrl takes to leave the closing tap steps the band down at every close.
+     - moderate
+     - Range flags are judged no sooner than 16 cycles after the release, whatever SETTLE is; the register map says so.
+     - rtl case with SETTLE = 0.
+   * - K20
+     - How many samples of s2 make a harmonic, and whether the pump runs in HOLD with the check off, were not stated.
+     - minor
+     - The register map states both.
+     - registers.
+   * - K21
+     - SAMPLES showed the range flags one cycle older than the other six bits, so one read could mix two cycles, and bits 5 and 6 were no longer 'as last retimed'.
+     - minor
+     - SAMPLES reads all eight bits from one register taken on the rising edge of clk_logic, reset to 0; the register map says lock is judged by STATUS.locked, not by SAMPLES.
+     - Icarus reset test; flow bench setup rows.
