@@ -27,6 +27,10 @@ KNOWN_MISSES: dict[str, str] = {
     "step_2.0_to_2.2ghz_relock": _NO_STEP_NEEDED,
     "settle_raised_while_locked_relock": _NO_STEP_NEEDED,
     "settle_raised_while_locked_tracked": _NO_STEP_NEEDED,
+    "step_1.6_to_2.2ghz_range_hi_with_s3": ("on the tt fit band 12 reads 1.21 T at its fast rail at 2.2 GHz, under s3's "
+                                            "trip (4/3 T and 17 ps for the sense offset), and the pump takes vctrl there "
+                                            "before the first sample, so range_hi steps the band with s3 at 0 on the "
+                                            "older logic too; step_1.6ghz_to_rail_between_s3_and_early carries the rule"),
     "reference_settle_2.0ghz": ("the early search closes on band 10 and range tracking stops on band 8 at vctrl 0.413 V, "
                                 "about 5 mV under range_hi, where a settled search keeps band 7; band 8 reaches T inside "
                                 "the window, which is what the datasheet promises for an early release"),

@@ -248,7 +248,8 @@ bool arms_next(const Bench& bench) {
 // the next reference edge, and the detector pairs every edge a period late and pulls the line long.
 struct PullLong {
     double period = 0;
-    bool glitch = false;       // back to the run's own period once the line passes 1.4 of it
+    bool glitch = false;       // back to the run's own period once the line passes back_at of it
+    double back_at = 1.4;
     bool every_close = false;  // the same at every close, not only the first
     double pump_stop = 0;      // pump held off while the line is over this many T; 0 never
 };
@@ -273,7 +274,7 @@ Pulled pull_long(Run& run, const PullLong& how, long cycles) {
             loop.period = how.period;
             ++moves;
         }
-        if (how.glitch && loop.line_delay > 1.4 * own) loop.period = own;
+        if (how.glitch && loop.line_delay > how.back_at * own) loop.period = own;
         if (how.pump_stop > 0) loop.pump_gain = loop.line_delay > how.pump_stop * loop.period ? 0 : 1;
         if (!loop.controls.preset && seen.end < 0) {
             if (seen.release < 0) seen.release = loop.cycle;
@@ -344,27 +345,36 @@ int run_suite(const Params& params) {
     }
 
     // 4. dead and reversed pump, and a forced band that can't reach T, never read locked (R6). Each
-    //    runs past the retry of a failed search and must end in search_fail by its own path: the
-    //    pumps by the range steps before lock, the forced band by its own check before the loop
-    //    closes. T sits halfway between two fast edges, so a line left at the fast edge is well
-    //    outside the lock window.
+    //    must end in a failure by its own path. The pumps leave vctrl at or above the closing tap
+    //    with tap 8 early, where range_hi does not count, so every wait runs out and the fourth
+    //    restart stops in relock_fail. The forced band fails its own check before the loop closes
+    //    and ends in search_fail after the retry. T sits halfway between two fast edges, so a line
+    //    left at the fast edge is well outside the lock window.
     {
         // Bands overlap widely, so the first band whose window holds 500 ps can be far faster than
         // the one the search keeps, and T would land outside 1.6 to 2.4 GHz.
         int band = std::clamp(search_band_for(fitted, 500e-12), 2, kBands - 2);
         double period = 0.5 * (fitted.delay(band, params.ladder[3]) + fitted.delay(band + 1, params.ladder[3]));
         long bound = kLogic * failure_bound(kSettleReset);
-        auto ended = [&](const Run& run, bool steps) {
+        long stuck_bound = kResetCycles + kLogic * (kRestarts * restart_cycles(kSettleReset) + 16);
+        auto ended = [&](const Run& run, bool restarts) {
             uint32_t seen = run.bench.status_seen();
             bool stepped = seen & kRangeStepSeen;
-            bool pass = !run.ever_locked && !(seen & kLocked) && run.bench.search_fail && !(seen & kRelockFail) &&
-                        !(seen & kLostLock) && stepped == steps && run.longest_mid_rail >= kRetryCycles &&
-                        run.fail_cycle <= bound && run.bench.loop.controls.preset && run.bench.loop.controls.level == 1;
-            return std::pair{pass, format("search_fail %d at cycle %ld (bound %ld) after %ld cycles at mid-rail, "
-                                          "relock_fail %d, lost_lock %d, range_step_seen %d, ever locked %d, vctrl %.3f V",
-                                          run.bench.search_fail, run.fail_cycle, bound, run.longest_mid_rail,
-                                          (seen & kRelockFail) != 0, (seen & kLostLock) != 0, stepped,
-                                          run.ever_locked, run.bench.loop.vctrl)};
+            bool relock_fail = seen & kRelockFail;
+            bool lost = seen & kLostLock;
+            bool pass = !run.ever_locked && !(seen & kLocked) && !stepped && run.bench.loop.controls.preset &&
+                        run.bench.loop.controls.level == 1;
+            if (restarts)
+                pass = pass && relock_fail && !run.bench.search_fail && lost && run.closes == kRestarts &&
+                       run.fail_cycle >= 0 && run.fail_cycle <= stuck_bound;
+            else
+                pass = pass && run.bench.search_fail && !relock_fail && !lost &&
+                       run.longest_mid_rail >= kRetryCycles && run.fail_cycle <= bound;
+            return std::pair{pass, format("search_fail %d, relock_fail %d at cycle %ld (bound %ld) after %ld cycles at "
+                                          "mid-rail, %d closes, lost_lock %d, range_step_seen %d, ever locked %d, vctrl "
+                                          "%.3f V", run.bench.search_fail, relock_fail, run.fail_cycle,
+                                          restarts ? stuck_bound : bound, run.longest_mid_rail, run.closes, lost,
+                                          stepped, run.ever_locked, run.bench.loop.vctrl)};
         };
         for (auto [name, gain] : {Named{"dead", 0.0}, Named{"reversed", -1.0}}) {
             Run run(params, 1.0 / period);
@@ -853,6 +863,81 @@ int run_suite(const Params& params) {
                    {pass, format("band 8 at the search tap %.2f T, %s, %d closes, ever locked %d", trial,
                                  flags(run).c_str(), run.closes, run.ever_locked)});
         }
+    }
+
+    // 15. range flags that the line contradicts. A loop pulled long on a band whose slow rail is under
+    //     1.33 T pins there with s3 = 0, late and range_lo. range_lo must not step to a slower band,
+    //     so the close ends when its wait runs out and the restart closes the forced band again. A
+    //     band one step slower than the search keeps fails the forced band's check at the search tap,
+    //     so the forced band is one step faster, where T sits in the slow half of its window.
+    {
+        Run run(params, 2.0e9);
+        const Loop& loop = run.bench.loop;
+        int band = expected_band(params, loop.period, loop.temperature) - 1;
+        double rail = loop.delay(band, params.vgrid.front()) / loop.period;
+        run.reset_start();
+        run.force(band);
+        PullLong how;
+        how.period = 1 / 3.0e9;
+        how.glitch = true;
+        how.back_at = 1.1;
+        Pulled seen = pull_long(run, how, kLogic * (kSettleReset + kWaitLimit) + 3 * kLockCycles);
+        uint32_t status = run.bench.status_seen();
+        bool pinned = seen.ratio > 1 && seen.ratio < 4.0 / 3 && seen.vctrl < loop.trip_lo() && !seen.bits.s3 &&
+                      seen.bits.late;
+        bool waited = seen.end - seen.release >= kLogic * (kSettleReset + kWaitLimit);
+        Outcome outcome = run.locked_well(format("forced band %d, slow rail %.2f T, %s, harmonic_seen %d, lost_lock %d, "
+                                                 "range_step_seen %d, relock_fail %d, ", band, rail,
+                                                 describe(seen).c_str(), (status & kHarmonicSeen) != 0,
+                                                 (status & kLostLock) != 0, (status & kRangeStepSeen) != 0,
+                                                 (status & kRelockFail) != 0));
+        outcome.pass = outcome.pass && pinned && waited && !(status & kHarmonicSeen) && (status & kLostLock) &&
+                       !(status & kRangeStepSeen) && !(status & kRelockFail) && loop.controls.band == band;
+        record("pulled_long_under_4t3_forced_band", outcome);
+    }
+
+    // 16. a large reference step while locked, tracking on, from 1.6 GHz. vctrl reaches range_hi at
+    //     once, and that request must step the band down as the first thing the logic does, whatever
+    //     follows the close, even with s3 = 1. At 2.2 GHz band 12's fast rail reads 1.21 T, where s3
+    //     is 0. s3 reads from 4/3 T plus 8/3 of the sense offset, and from 3/2 T less the early window
+    //     tap 8 wraps round and reads early, where range_hi rightly does not count. The second case
+    //     takes the reference that puts the fast rail midway between the two, outside 1.6 to 2.4 GHz
+    //     on the tt fit, which no step inside the range reaches.
+    for (bool between : {false, true}) {
+        Run run(params, 1.6e9);
+        run.reset_start();
+        run.advance(kLockCycles);
+        bool locked_before = run.bench.locked;
+        int band_before = run.bench.loop.controls.band;
+        double rail = run.bench.loop.delay(band_before, params.vgrid.back());
+        double period = between ? (rail + 0.5 * (params.window_early - 8.0 / 3 * params.sense_offset)) * 12 / 17
+                                : 1 / 2.2e9;
+        run.bench.clear_status_seen();
+        run.lock_cycle = -1;
+        run.bench.loop.period = period;
+        Controls first;
+        Sense bits;
+        bool range_hi = false;
+        bool changed = false;
+        run.advance(3 * kLockCycles, [&] {
+            if (!changed && run.bench.controls_pending() && run.bench.next_controls().band != band_before) {
+                changed = true;
+                first = run.bench.next_controls();
+                bits = run.bench.sampled;
+                range_hi = run.bench.sampled_range_hi;
+            }
+            return false;
+        });
+        uint32_t status = run.bench.status_seen();
+        bool step = changed && first.band == band_before - 1 && first.preset && first.level == 2;
+        Outcome outcome = run.locked_well(
+            format("band %d at 1.6 GHz (locked %d), step to %.3f GHz, fast rail %.2f T, first band change to %d at "
+                   "level %d with s3 %d early %d late %d range_hi %d, range_step_seen %d, lost_lock %d, "
+                   "harmonic_seen %d, ", band_before, locked_before, 1e-9 / period, rail / period,
+                   changed ? first.band : -1, changed ? first.level : -1, bits.s3, bits.early, bits.late, range_hi,
+                   (status & kRangeStepSeen) != 0, (status & kLostLock) != 0, (status & kHarmonicSeen) != 0));
+        outcome.pass = outcome.pass && locked_before && step && bits.s3 && range_hi && (status & kRangeStepSeen);
+        record(between ? "step_1.6ghz_to_rail_between_s3_and_early" : "step_1.6_to_2.2ghz_range_hi_with_s3", outcome);
     }
 
     int failures = 0;

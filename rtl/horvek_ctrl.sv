@@ -174,6 +174,8 @@ module horvek_ctrl (
     .in_lock_s    (in_lock_s),
     .s2           (s2),
     .s3           (s3),
+    .early        (early),
+    .late         (late),
     .range_lo     (range_lo),
     .range_hi     (range_hi),
     .locked       (ld_locked),

@@ -14,6 +14,8 @@ module horvek_lockdet (
   input  logic        in_lock_s,      // ~s2 & ~s3 & s5 & ~early & ~late & ~range_lo & ~range_hi
   input  logic        s2,             // line over 2 T
   input  logic        s3,             // line over 1.33 T
+  input  logic        early,          // window pair: tap 8 early
+  input  logic        late,           // window pair: tap 8 late
   input  logic        range_lo,
   input  logic        range_hi,
   output logic        locked,
@@ -42,7 +44,9 @@ module horvek_lockdet (
   logic        locked_q;
 
   logic settled;
-  logic rng_now;            // a range flag this sample
+  logic lo_counts;          // range_lo that counts toward a step up
+  logic hi_counts;          // range_hi that counts toward a step down
+  logic rng_now;            // a range flag that counts this sample
   logic rng_up_now;
   logic rng_run;            // this sample continues the run (same direction)
   logic rng_fire;
@@ -54,11 +58,15 @@ module horvek_lockdet (
 
   assign settled    = (settle_cnt_q >= settle_copy_q);
 
-  // A range flag read with s3 = 1 is not counted. The line is then a third or more over T, which a
-  // band step does not mend, and with the loop pulled long range_lo would step to a slower band and
-  // lengthen it further before the harmonic check could act.
-  assign rng_now    = (range_lo | range_hi) && !s3;
-  assign rng_up_now = range_lo;       // range_lo wins if both were ever set (cannot happen on a real vctrl)
+  // A range flag counts only when the line agrees with it. range_lo asks for a slower band, so it
+  // must come with the line short or in the window: late, or s3 (over 1.33 T), means a loop pulled
+  // long at its slow rail, which a slower band only lengthens. range_hi asks for a faster band and
+  // must not come with tap 8 early, as it does at the closing tap. A line long at its fast rail
+  // after a large reference step may read s3, and that request still counts.
+  assign lo_counts  = range_lo && !s3 && !late;
+  assign hi_counts  = range_hi && !early;
+  assign rng_now    = lo_counts || hi_counts;
+  assign rng_up_now = lo_counts;
   assign rng_run    = rng_now && (rng_q != 2'd0) && (rng_up_q == rng_up_now);
   assign rng_fire   = active && settled && rng_run && (rng_q == 2'(RANGE_COUNT - 1))
                       && (!locked_q || track_enable);
