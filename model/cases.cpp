@@ -940,6 +940,39 @@ int run_suite(const Params& params) {
         record(between ? "step_1.6ghz_to_rail_between_s3_and_early" : "step_1.6_to_2.2ghz_range_hi_with_s3", outcome);
     }
 
+    // 17. SETTLE = 0. The closing tap sits above range_hi's trip, and vctrl takes some cycles to leave
+    //     it, so range flags are not judged for 16 cycles after the release whatever SETTLE is. The
+    //     loop must lock on the band the search keeps with no band step.
+    for (double ghz : {1.6, 2.0, 2.4}) {
+        Run run(params, ghz * 1e9);
+        run.reset_start();
+        run.advance(12);
+        run.bench.write(kSettle, 0);
+        run.bench.write(kCtrl, kSoftReset | kAutoRelock | kTrackEnable);
+        run.closed_band = -1;
+        run.closes = 0;
+        long start = run.bench.loop.cycle;
+        long high = 0;  // samples from the first release on that read range_hi, up to the first that does not
+        bool left = false;
+        run.advance(kLockCycles, [&] {
+            if (run.release_cycle >= 0 && !left && Bench::logic_edge(run.bench.loop.cycle)) {
+                if (run.bench.sampled_range_hi)
+                    ++high;
+                else
+                    left = true;
+            }
+            return false;
+        });
+        uint32_t status = run.bench.status_seen();
+        Outcome outcome = run.searched_well(format("SETTLE 0, range_hi read on the first %ld samples after the release, "
+                                                   "%d closes, range_step_seen %d, lost_lock %d, lock %ld cycles after "
+                                                   "the soft reset, ", high, run.closes,
+                                                   (status & kRangeStepSeen) != 0, (status & kLostLock) != 0,
+                                                   run.lock_cycle < 0 ? -1 : run.lock_cycle - start));
+        outcome.pass = outcome.pass && run.closes == 1 && !(status & kRangeStepSeen) && !(status & kLostLock);
+        record(format("settle0_lock_%.1fghz", ghz), outcome);
+    }
+
     int failures = 0;
     for (const Result& result : results) failures += result.outcome.pass ? 0 : 1;
     std::printf("cases = %zu\n", results.size());

@@ -2,9 +2,10 @@
 // horvek_lockdet: lock detector and range supervisor for the closed loop. While active (state RUN)
 // each logic cycle is one sample: the first settle cycles are not judged, then 8 in-lock samples
 // in a row set locked, 4 bad ones clear it, a range flag on 2 samples asks for a band step, no
-// lock within 512 cycles is a time-out, and s2, or s3 on 8 samples in a row, is a harmonic. The
-// settle count is a copy of SETTLE taken at each release of the preset, so a write while the loop
-// runs waits for the next release.
+// lock within 512 cycles is a time-out, and s2, or s3 on 8 samples in a row, is a harmonic. Range
+// flags wait at least 16 cycles from the release, whatever the settle count. The settle count is a
+// copy of SETTLE taken at each release of the preset, so a write while the loop runs waits for the
+// next release.
 module horvek_lockdet (
   input  logic        clk_logic,
   input  logic        rst_n,          // synchronised reset: asynchronous assert, synchronous release
@@ -31,6 +32,9 @@ module horvek_lockdet (
   localparam int RANGE_COUNT = 2;     // range-flag samples in a row to step the band
   localparam int WAIT_LIMIT  = 512;   // cycles after the settle count to reach lock
   localparam int LONG_COUNT  = 8;     // s3 samples in a row that make a harmonic
+  // The closing tap sits above range_hi's trip, so range flags wait for vctrl to leave it even when
+  // SETTLE is shorter.
+  localparam int RANGE_HOLD  = 16;
   localparam logic [15:0] SETTLE_RESET = 16'd32;
 
   logic [15:0] settle_copy_q;
@@ -44,6 +48,7 @@ module horvek_lockdet (
   logic        locked_q;
 
   logic settled;
+  logic range_open;         // range flags judged from here on
   logic lo_counts;          // range_lo that counts toward a step up
   logic hi_counts;          // range_hi that counts toward a step down
   logic rng_now;            // a range flag that counts this sample
@@ -57,6 +62,7 @@ module horvek_lockdet (
   logic exit_evt;
 
   assign settled    = (settle_cnt_q >= settle_copy_q);
+  assign range_open = settled && (settle_cnt_q >= 16'(RANGE_HOLD));
 
   // A range flag counts only when the line agrees with it. range_lo asks for a slower band, so it
   // must come with the line short or in the window: late, or s3 (over 1.33 T), means a loop pulled
@@ -68,7 +74,7 @@ module horvek_lockdet (
   assign rng_now    = lo_counts || hi_counts;
   assign rng_up_now = lo_counts;
   assign rng_run    = rng_now && (rng_q != 2'd0) && (rng_up_q == rng_up_now);
-  assign rng_fire   = active && settled && rng_run && (rng_q == 2'(RANGE_COUNT - 1))
+  assign rng_fire   = active && range_open && rng_run && (rng_q == 2'(RANGE_COUNT - 1))
                       && (!locked_q || track_enable);
   assign good_fire  = active && settled && !locked_q && in_lock_s && (good_q == 4'(LOCK_COUNT - 1));
   assign bad_fire   = active && settled && locked_q && !in_lock_s && (bad_q == 3'(LOSS_COUNT - 1));
@@ -110,14 +116,11 @@ module horvek_lockdet (
       wait_q       <= 10'd0;
       long_q       <= 3'd0;
       locked_q     <= 1'b0;
-    end else if (!settled) begin
-      settle_cnt_q <= settle_cnt_q + 16'd1;
     end else begin
-      if (!s3)                                long_q <= 3'd0;
-      else if (long_q != 3'(LONG_COUNT - 1))  long_q <= long_q + 3'd1;
+      if (!range_open) settle_cnt_q <= settle_cnt_q + 16'd1;
 
-      // Range-flag run (both before and during lock).
-      if (!rng_now) begin
+      // range-flag run, before and during lock
+      if (!range_open || !rng_now) begin
         rng_q <= 2'd0;
       end else if (rng_run) begin
         if (rng_q != 2'(RANGE_COUNT - 1)) rng_q <= rng_q + 2'd1;
@@ -126,22 +129,27 @@ module horvek_lockdet (
         rng_up_q <= rng_up_now;
       end
 
-      if (!locked_q) begin
-        wait_q <= wait_q + 10'd1;
-        bad_q  <= 3'd0;
-        if (good_fire) begin
-          locked_q <= 1'b1;
-          good_q   <= 4'd0;
-        end else if (in_lock_s) begin
-          good_q <= good_q + 4'd1;
+      if (settled) begin
+        if (!s3)                                long_q <= 3'd0;
+        else if (long_q != 3'(LONG_COUNT - 1))  long_q <= long_q + 3'd1;
+
+        if (!locked_q) begin
+          wait_q <= wait_q + 10'd1;
+          bad_q  <= 3'd0;
+          if (good_fire) begin
+            locked_q <= 1'b1;
+            good_q   <= 4'd0;
+          end else if (in_lock_s) begin
+            good_q <= good_q + 4'd1;
+          end else begin
+            good_q <= 4'd0;
+          end
         end else begin
           good_q <= 4'd0;
+          wait_q <= 10'd0;
+          if (in_lock_s) bad_q <= 3'd0;
+          else           bad_q <= bad_q + 3'd1;
         end
-      end else begin
-        good_q <= 4'd0;
-        wait_q <= 10'd0;
-        if (in_lock_s) bad_q <= 3'd0;
-        else           bad_q <= bad_q + 3'd1;
       end
     end
   end
