@@ -3,9 +3,9 @@
 module rtl_reset_tb;
 
   // Outputs are checked in reset, after the release and after rst_n is asserted again between
-  // clock edges; every register is read after the release.
+  // clock edges; SAMPLES is read in reset and every register after the release.
   localparam int N_OUTPUT_CHECKS = 24;
-  localparam int N_REG_READS     = 7;
+  localparam int N_REG_READS     = 8;
 
   logic        clk_logic = 1'b0;
   logic        rst_n     = 1'b0;
@@ -131,6 +131,11 @@ module rtl_reset_tb;
     repeat (5) @(posedge clk_logic);
     #0.5;
     check_outputs("in reset");
+
+    // SAMPLES holds its reset value while the sense inputs are all high
+    {s2, s3, s5, s8, early, late, range_lo, range_hi} = 8'hFF;
+    check_reg("SAMPLES",  8'h10, 1'b1);
+    {s2, s3, s5, s8, early, late, range_lo, range_hi} = 8'h00;
 
     // released between clock edges; the synchroniser releases after 2 cycles, INIT lasts 8 more
     @(negedge clk_logic);

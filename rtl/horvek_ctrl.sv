@@ -54,22 +54,6 @@ module horvek_ctrl (
   end
   assign rst_n_s = rst_sync_q[1];
 
-  // ---------------------------------------------------------------- range flags
-  // The range comparators latch while clk_logic is low, half a cycle before our edge. The lock
-  // and range decode takes them as they are, and SAMPLES reads them through one flop, because
-  // the read mux would otherwise leave the bus half a cycle for prdata.
-  logic range_lo_q, range_hi_q;
-
-  always_ff @(posedge clk_logic or negedge rst_n) begin
-    if (!rst_n) begin
-      range_lo_q <= 1'b0;
-      range_hi_q <= 1'b0;
-    end else begin
-      range_lo_q <= range_lo;
-      range_hi_q <= range_hi;
-    end
-  end
-
   // ---------------------------------------------------------------- sample decode
   logic short_s;     // line shorter than T
   logic in_lock_s;   // window pair in lock, coarse bits in range, no range flag, no harmonic
@@ -204,7 +188,7 @@ module horvek_ctrl (
     .harmonic_set   (harmonic_set),
     .range_step_set (range_step_set),
     .band           (band_q),
-    .samples        ({s2, range_hi_q, range_lo_q, late, early, s8, s5, s3}),
+    .samples        ({s2, range_hi, range_lo, late, early, s8, s5, s3}),
     .soft_reset     (soft_reset),
     .auto_relock    (auto_relock),
     .force_band     (force_band),

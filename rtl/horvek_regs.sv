@@ -16,7 +16,8 @@
 //                6 relock_fail (read-only, live)
 //   0x08 BAND    3:0 band in use (read-only)
 //   0x0C SETTLE  15:0 settle count in logic cycles (reset 32)
-//   0x10 SAMPLES 6:0 range_hi, range_lo, late, early, s8, s5, s3; 7 s2 (read-only, live)
+//   0x10 SAMPLES 6:0 range_hi, range_lo, late, early, s8, s5, s3; 7 s2 (read-only, taken on every
+//                clk_logic edge, reset 0)
 //   0x14 ID      32'h4856_4B01
 // A soft reset (CTRL bit 0 written 1) clears the sticky STATUS bits; CTRL and SETTLE keep
 // their values.
@@ -40,7 +41,7 @@ module horvek_regs (
   input  logic        harmonic_set,
   input  logic        range_step_set,
   input  logic [3:0]  band,
-  input  logic [7:0]  samples,          // {s2, range_hi, range_lo, late, early, s8, s5, s3}
+  input  logic [7:0]  samples,          // {s2, range_hi, range_lo, late, early, s8, s5, s3}, unregistered
   // control to the sequencer
   output logic        soft_reset,       // one-cycle pulse, the cycle after the write
   output logic        auto_relock,
@@ -72,6 +73,7 @@ module horvek_regs (
   logic       harmonic_q;
   logic       range_step_q;
   logic [6:0] status;
+  logic [7:0] samples_q;
 
   assign word   = paddr[7:2];
   assign wr     = psel && penable && pwrite;
@@ -107,6 +109,14 @@ module horvek_regs (
     end
   end
 
+  // The range comparators latch while clk_logic is low, so the flags reach us half a cycle late
+  // and would leave the bus half a cycle for prdata. SAMPLES therefore reads all eight bits from
+  // one copy taken on our edge, so that one read never mixes two cycles.
+  always_ff @(posedge clk_logic or negedge rst_n) begin
+    if (!rst_n) samples_q <= 8'd0;
+    else        samples_q <= samples;
+  end
+
   // Sticky STATUS bits: an event sets, a write of 1 clears (an event in the same cycle wins),
   // and a soft reset clears.
   always_ff @(posedge clk_logic or negedge rst_n) begin
@@ -138,7 +148,7 @@ module horvek_regs (
         A_STATUS:  prdata = {25'd0, status};
         A_BAND:    prdata = {28'd0, band};
         A_SETTLE:  prdata = {16'd0, settle_q};
-        A_SAMPLES: prdata = {24'd0, samples};
+        A_SAMPLES: prdata = {24'd0, samples_q};
         A_ID:      prdata = ID_VALUE;
         default:   prdata = 32'd0;
       endcase

@@ -8,7 +8,7 @@ The register port is a 32-bit APB subset synchronous to clk_logic: psel, penable
 
 - pready is tied high, so every access is two cycles: a setup phase (psel = 1, penable = 0) and an access phase (psel = 1, penable = 1) with no wait state.
 - A write takes effect on the rising clk_logic edge that ends the access phase. A register read in the next access already shows it.
-- prdata is combinational: it carries the addressed register whenever psel = 1 and pwrite = 0 (setup and access phase), and 0 otherwise. The master takes it at the end of the access phase as usual. Live bits (locked, SAMPLES) are as of that cycle.
+- prdata is combinational: it carries the addressed register whenever psel = 1 and pwrite = 0 (setup and access phase), and 0 otherwise. The master takes it at the end of the access phase as usual. STATUS is as of that cycle, and SAMPLES as of the cycle before.
 - paddr[1:0] are ignored (word registers); bits above each register's fields read 0 and ignore writes. Offsets other than the six below read 0 and ignore writes.
 - rst_n resets every register asynchronously; a two-flop synchroniser releases it on clk_logic, so the logic leaves reset on the second clk_logic edge after rst_n rises.
 
@@ -20,7 +20,7 @@ The register port is a 32-bit APB subset synchronous to clk_logic: psel, penable
 | 0x04 | STATUS | R, W1C | 0x0000_0000 | lock, search and event flags |
 | 0x08 | BAND | R | 0x0000_0008 | band in use |
 | 0x0C | SETTLE | R/W | 0x0000_0020 | settle count after each loop closure |
-| 0x10 | SAMPLES | R | live | sense bits as last retimed |
+| 0x10 | SAMPLES | R | 0x0000_0000 | sense bits, one clk_logic cycle old |
 | 0x14 | ID | R | 0x4856_4B01 | fixed identifier ("HVK", version 01) |
 
 ### CTRL (0x00)
