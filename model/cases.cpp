@@ -129,8 +129,8 @@ public:
     bool band_in_range() const {
         const Loop& loop = bench.loop;
         int band = loop.controls.band;
-        double fast = loop.delay(band, loop.params().comp_hi);
-        double slow = loop.delay(band, loop.params().comp_lo);
+        double fast = loop.delay(band, loop.params().comp_hi) * loop.delay_scale;
+        double slow = loop.delay(band, loop.params().comp_lo) * loop.delay_scale;
         return fast <= loop.period && loop.period <= slow;
     }
 
@@ -971,6 +971,60 @@ int run_suite(const Params& params) {
                                                    run.lock_cycle < 0 ? -1 : run.lock_cycle - start));
         outcome.pass = outcome.pass && run.closes == 1 && !(status & kRangeStepSeen) && !(status & kLostLock);
         record(format("settle0_lock_%.1fghz", ghz), outcome);
+    }
+
+    // 18. a 10% reference step while locked at 1.6 GHz, tracking on, after the line has drifted until
+    //     vctrl sits 2 mV inside one end of the window. The loop must end locked on a band that
+    //     reaches T, by whatever path: band steps, or a relock if a new band closes long.
+    for (bool fast_end : {true, false}) {
+        constexpr double kDriftRate = 5e-5;  // of the line's delay a reference cycle
+        constexpr double kInside = 0.002;
+        Run run(params, 1.6e9);
+        run.reset_start();
+        run.advance(kLockCycles);
+        bool locked_before = run.bench.locked;
+        int band_before = run.bench.loop.controls.band;
+        Loop& loop = run.bench.loop;
+        long drift = 0;
+        auto reached = [&] {
+            return fast_end ? loop.vctrl > loop.trip_hi() - kInside : loop.vctrl < loop.trip_lo() + kInside;
+        };
+        while (!reached() && drift < kRampCycles) {
+            ++drift;
+            loop.delay_scale = 1 + (fast_end ? kDriftRate : -kDriftRate) * static_cast<double>(drift);
+            run.advance(1);
+        }
+        run.advance(kLogic * 50);
+        double scale = loop.delay_scale;
+        bool held = run.bench.locked && loop.controls.band == band_before && reached();
+        uint32_t before = run.bench.status_seen();
+        run.bench.clear_status_seen();
+        run.lock_cycle = -1;
+        double vctrl_at_step = loop.vctrl;
+
+        loop.period = 1 / 1.76e9;
+        long step_cycle = loop.cycle;
+        int losses = run.lock_losses;
+        int steps = 0;
+        bool searched = false;
+        run.advance(4 * kLockCycles, [&] {
+            if (!run.bench.controls_pending()) return false;
+            const Controls& next = run.bench.next_controls();
+            if (next.band != loop.controls.band && next.level == 2 && loop.controls.level == 2) ++steps;
+            if (next.level == 3) searched = true;
+            return false;
+        });
+        uint32_t status = run.bench.status_seen();
+        Outcome outcome = run.locked_well(
+            format("band %d at 1.6 GHz (locked %d), line drifted to %.3f of its delay, vctrl %.3f V at the step to "
+                   "1.76 GHz (held %d, range_step_seen %d before it), %d band steps, lost_lock %d, searched again %d, "
+                   "search_fail %d, relock_fail %d, locked fell %d times, last lock from %ld cycles after the step, ",
+                   band_before, locked_before, scale, vctrl_at_step, held, (before & kRangeStepSeen) != 0, steps,
+                   (status & kLostLock) != 0, searched, run.bench.search_fail, (status & kRelockFail) != 0,
+                   run.lock_losses - losses, run.lock_cycle < 0 ? -1 : run.lock_cycle - step_cycle));
+        outcome.pass = outcome.pass && locked_before && held && !(before & kRangeStepSeen) &&
+                       !(status & kRelockFail);
+        record(format("step_10pct_at_%s_end_1.6ghz", fast_end ? "fast" : "slow"), outcome);
     }
 
     int failures = 0;
