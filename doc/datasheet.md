@@ -73,8 +73,8 @@ Six 32-bit registers sit on the APB port. doc/registers.md gives every field, it
 | 0x00 | CTRL | 0 soft_reset (self-clearing), 1 auto_relock, 2 force_band, 3 track_enable, 7:4 forced band |
 | 0x04 | STATUS | 0 locked, 1 search_done, 2 search_fail, 3 lost_lock, 4 harmonic_seen, 5 range_step_seen (3 to 5 write 1 to clear), 6 relock_fail |
 | 0x08 | BAND | 3:0 band in use |
-| 0x0C | SETTLE | settle count in logic cycles (32 at reset), taken at each release of the preset |
-| 0x10 | SAMPLES | 7:0 s2, range_hi, range_lo, late, early, s8, s5, s3 as last retimed |
+| 0x0C | SETTLE | settle count in logic cycles (32 at reset), taken at each release of the preset; range flags wait at least 16 cycles |
+| 0x10 | SAMPLES | 7:0 s2, range_hi, range_lo, late, early, s8, s5, s3, one register taken each clk_logic cycle (0 at reset); lock is STATUS.locked |
 | 0x14 | ID | 0x4856_4B01 |
 
 ### Range steps while locked
@@ -86,11 +86,11 @@ With track_enable set (CTRL bit 3, on at reset) the loop follows temperature whi
 | range_hi, line slower: drift of the line at the step, largest move of phase 8, cycles back to lock | +13.6%, -65.5 ps, 195 | +6.0%, -39.4 ps, 195 | +9.2%, -53.8 ps, 195 |
 | range_lo, line faster: the same | -21.1%, -133.8 ps, 195 | -16.1%, -87.1 ps, 195 | -28.1%, -175.5 ps, 195 |
 
-These are model figures. From lock, the line's delay drifts by 10 ppm a reference cycle until the band steps, and the time back to lock is the later of locked and the error staying within 1% of the period (`signoff sim signoff/horvek.toml model --corner tt --at temp=25`, and likewise at ss with temp=105 and at ff with temp=0, on commit dab7ff3). "Loop model", section "Range step while locked", gives the method. The receivers must stop using the phases while locked is clear.
+These are model figures. From lock, the line's delay drifts by 10 ppm a reference cycle until the band steps, and the time back to lock is the later of locked and the error staying within 1% of the period (`signoff sim signoff/horvek.toml model --corner tt --at temp=25`, and likewise at ss with temp=105 and at ff with temp=0, on commit dab7ff3). "Loop model", section "Range step while locked", gives the method. The rule that a range flag needs the window pair's agreement leaves these steps as they were: on the tt fit of commit 90caa39 the harness's drift runs at 2.0 GHz (`--range-step 10` and `--range-step -10`) step at the same cycle, at +13.6% and -21.1%, on the logic of commits daa142a and 810e3f1. The receivers must stop using the phases while locked is clear.
 
 ## Operation
 
-After reset the logic holds vctrl at 0.5 vdd for 8 logic cycles. It then searches the band by successive approximation with vctrl preset at the 0.58 vdd search tap, keeping the slowest band whose line still reads short, and closes the loop from the 0.64 vdd tap with the detector armed. Once the settle count has passed, locked is set after 8 samples in a row read in lock (window pair in lock, s2 s3 s5 = 0 0 1, no range flag). While locked, a range flag steps the band by one and closes the loop again. A reference faster than band 0 or slower than band 15 sets search_fail. With auto_relock (on at reset) a loss of lock restarts the sequence, so the loop comes up and follows temperature with no software. The fourth restart without a lock held for 1024 logic cycles stops the logic with relock_fail (STATUS bit 6, no pin), so a sense bit stuck out of lock ends in a failure status instead of restarting for ever. A loop pulled onto a line far too long after it closes (s2 on one sample, or s3 on 8 in a row, once the settle count has passed) sets harmonic_seen and is restarted at once, as a loss of lock is. Without lock, the logic reaches search_fail or relock_fail within 14 133 + 25 SETTLE logic cycles of a soft reset or of leaving reset (29.9 us at 2.0 GHz at the reset value of SETTLE). Before lock the phases still rise with their taps while the line is shorter than twice the period, but their high time follows the line instead of half the period, and from about 1.9 periods on phases 5 to 8 stop toggling, so the receivers must use the phases only while locked is set.
+After reset the logic holds vctrl at 0.5 vdd for 8 logic cycles. It then searches the band by successive approximation with vctrl preset at the 0.58 vdd search tap, keeping the slowest band whose line still reads short, and closes the loop from the 0.64 vdd tap with the detector armed. Once the settle count has passed, locked is set after 8 samples in a row read in lock (window pair in lock, s2 s3 s5 = 0 0 1, no range flag). While locked, a range flag steps the band by one and closes the loop again. A flag counts only when the window pair agrees with it (range_lo with neither late nor s3, range_hi without early), and never within 16 logic cycles of a close, whatever SETTLE is. A reference faster than band 0 or slower than band 15 sets search_fail. With auto_relock (on at reset) a loss of lock restarts the sequence, so the loop comes up and follows temperature with no software. The fourth restart without a lock held for 1024 logic cycles stops the logic with relock_fail (STATUS bit 6, no pin), so a sense bit stuck out of lock ends in a failure status instead of restarting for ever. A loop pulled onto a line far too long after it closes (s2 on one sample, or s3 on 8 in a row, once the settle count has passed) sets harmonic_seen and is restarted at once, as a loss of lock is. Without lock, the logic reaches search_fail or relock_fail within 14 133 + 25 SETTLE logic cycles of a soft reset or of leaving reset (29.9 us at 2.0 GHz at the reset value of SETTLE). Before lock the phases still rise with their taps while the line is shorter than twice the period, but their high time follows the line instead of half the period, and from about 1.9 periods on phases 5 to 8 stop toggling, so the receivers must use the phases only while locked is set.
 
 The C routine in sw/ (doc/bringup.md) does the same from software. `horvek_bringup(band, HORVEK_POLL_FROM_SETTLE, &polls)` reads SETTLE and sets its poll limit from it, writes CTRL once (soft reset, auto_relock and track_enable, and force_band with the band if one is given), polls STATUS every 8 logic cycles until locked, search_fail or relock_fail, checks that lock holds for 64 cycles and returns the band. It returns -1 when the search failed, -2 when lock was lost, -3 when the poll limit ran out, -4 for a bad argument and -5 for relock_fail. It must not be called within two logic cycles of rst_n rising, because the reset synchroniser still holds the registers then. In the model it returns band 12, 7 and 6 at 1.6, 2.0 and 2.4 GHz after 11 polls, -1 after 91 polls for a reference at 1.0 or 4.0 GHz, outside every band, and -5 after 244 polls with the early bit stuck at 1 (tests/test_bringup.py, model on the tt fit of commit 90caa39).
 
@@ -170,7 +170,7 @@ The random jitter of phase8 from 1 MHz to 1 GHz is an estimate, because ngspice 
 
 ## Logic implementation
 
-The logic goes through the kit's stock OpenROAD flow scripts by flow/run.sh (doc/flow.md): clk_logic at 600 MHz, its rate with a 2.4 GHz reference, slow and fast corners timed one at a time with a 5% derate. The routed block has 1517 cells (without fill and tap cells) in 179 um2, no routing violation and no unrouted net. The worst setup slack is 63 ps at the slow corner and 253 ps at the fast one, and the worst hold slack 46 ps and 22 ps (routed layout of the logic, stock flow, `signoff sim signoff/horvek.toml flow` on commit 6e0cd92). The restart count and the settle copy took the block from 1278 cells and 148 um2 (CI run of commit b818702) to 1493 cells and 174 um2 (logic of commit dde9ecd), and the harmonic check's count of s3 samples to 1517 and 179 um2.
+The logic goes through the kit's stock OpenROAD flow scripts by flow/run.sh (doc/flow.md): clk_logic at 600 MHz, its rate with a 2.4 GHz reference, slow and fast corners timed one at a time with a 5% derate. The routed block has 1550 cells (without fill and tap cells) in 182 um2, no routing violation and no unrouted net. The worst setup slack is 36 ps at the slow corner and 249 ps at the fast one, and the worst hold slack 42 ps and 22 ps (routed layout of the logic, stock flow, `signoff sim signoff/horvek.toml flow` on commit 810e3f1). The restart count and the settle copy took the block from 1278 cells and 148 um2 (CI run of commit b818702) to 1493 cells and 174 um2 (logic of commit dde9ecd), the harmonic check's count of s3 samples to 1517 and 179 um2, and the SAMPLES register with the range rule to 1550 and 182 um2.
 
 ![Routed logic](../plots/logic_routed.png)
 

@@ -63,6 +63,8 @@ The worst setup path at both corners runs from the bus address to prdata, which 
 
 These figures were made with range_lo and range_hi on the rising edge. On the falling edge, where the comparators launch them (commit 8a1c154), both setup rows failed: the read mux took the flags straight to prdata, which read -290.7 ps at the slow corner and -198.4 ps at the fast one (failure note "Flow: the range flags reach the register read half a cycle late"). SAMPLES now reads the two flags through a flop. With the falling-edge constraint and that flop (`signoff sim signoff/horvek.toml flow`, the tree of the commit that adds the flop, routed layout) the bench reads no routing violation and no unrouted net, setup and hold slack of 31.4 ps and 51.2 ps at the slow corner and 251.2 ps and 25.3 ps at the fast one, 1492 cells in 177 um2, and 351 CPU s.
 
+SAMPLES now takes all eight bits into one register, and the range flags count toward a band step only with the window pair's agreement and 16 cycles after the release (`signoff sim signoff/horvek.toml flow` on commit 810e3f1, routed layout of the logic, stock flow). The bench reads no routing violation and no unrouted net, setup and hold slack of 36.0 ps and 42.3 ps at the slow corner and 248.8 ps and 22.1 ps at the fast one, 1550 cells in 182 um2, and 354 CPU s. No path from a range flag reaches prdata any more. The worst setup path at the slow corner starts at range_lo on the falling edge and runs through the range decode into the arm flop, and at the fast corner it runs from paddr[7] to prdata[3]. The worst hold paths end at u_regs.range_step_q (slow corner, from pwdata[5]) and at u_regs.samples_q[0] (fast corner, from s3).
+
 ## Picture
 
 ![Routed horvek_ctrl](../plots/logic_routed.png)

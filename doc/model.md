@@ -128,8 +128,8 @@ The rtl bench (`python3 -m horvek.rtlbench`) first checks that the committed tt 
 | lock_1.6ghz, lock_2.0ghz, lock_2.4ghz | from reset | locked within 800 cycles, search kept the expected band |
 | reference_too_fast, reference_too_slow | T at 0.85 of band 0 at the fast edge, or 1.15 of band 15 at the slow edge | search_fail after the retry, never locked |
 | forced_band12_2.4ghz_harmonic, forced_band15_2.4ghz_harmonic | forced slow band at 2.4 GHz, where the line is well over T | never locked; rejected by the forced band's check or as a harmonic |
-| pump_dead, pump_reversed | pump gain 0 or -1, T halfway between two bands' fast edges, run to the bound without lock (14 933 logic cycles) | never locked; search_fail after at least 768 logic cycles at mid-rail, with range steps, without lost_lock or relock_fail, vctrl parked at mid-rail |
-| forced_band_unreachable | the slowest band that stays 10 ps under T at the slow edge, forced, same T, same length | as the pumps, but with no range step and the loop never armed |
+| pump_dead, pump_reversed | pump gain 0 or -1, T halfway between two bands' fast edges, run to the bound without lock (14 933 logic cycles) | never locked; relock_fail after exactly four closes, within four restarts of 589 + SETTLE logic cycles, with lost_lock, without a range step or search_fail, vctrl parked at mid-rail |
+| forced_band_unreachable | the slowest band that stays 10 ps under T at the slow edge, forced, same T, same length | never locked; search_fail after at least 768 logic cycles at mid-rail, without a range step, lost_lock or relock_fail, the loop never armed, vctrl parked at mid-rail |
 | overlap_10pct_*, overlap_20pct_* | tables with every adjacent overlap set to 10% or 20%, T 1 ps under one band's slow edge or 1 ps over the next band's fast edge | locked, search kept the expected band |
 | search_tap_short_*, search_tap_long_* | T 0.01 ps over or under a band's delay at the search tap | locked, search kept the expected band |
 | temperature_ramp_up, temperature_ramp_down | locked at 0 C, ramped to 105 C over 20000 cycles, then back | locked at the end, lost_lock never set |
@@ -148,10 +148,18 @@ The rtl bench (`python3 -m horvek.rtlbench`) first checks that the committed tt 
 | harmonic_slow_rail_every_close | the same at every close | relock_fail after exactly four closes, within four restarts of SETTLE + 16 samples, no band step, never locked, parked at mid-rail |
 | harmonic_slow_rail_hold | the same with auto_relock = 0 | HOLD after one close with harmonic_seen and lost_lock, never locked |
 | reference_4ghz_search_at_2t | T = 250 ps, where the first search trial (band 8) is 2.04 T at the search tap | search_fail after the retry, harmonic_seen never set, the loop never closed |
+| pulled_long_under_4t3_forced_band | at 2.0 GHz, band 6 forced, one band faster than the search keeps, whose slow rail is 1.24 T; the reference jumps to 3.0 GHz as the detector is armed and comes back once the line passes 1.1 T | the first close pinned between T and 4/3 T below the range_lo trip, with late and without s3, and ended by its wait (at least SETTLE + 512 cycles); lost_lock without harmonic_seen or a range step; locked again on band 6 |
+| step_1.6_to_2.2ghz_range_hi_with_s3, step_1.6ghz_to_rail_between_s3_and_early | locked at 1.6 GHz (band 12), tracking on, reference stepped to 2.2 GHz, or to the period that puts band 12's fast rail midway between s3's trip (4/3 T and 8/3 of the sense offset) and the line at which tap 8 wraps round to read early (3/2 T less the early window), 2.52 GHz on the tt fit | the first band change is a step down by one, taken on a sample that reads s3 and range_hi; range_step_seen; locked again by any path |
+| settle0_lock_1.6ghz, settle0_lock_2.0ghz, settle0_lock_2.4ghz | SETTLE written 0, then a soft reset | locked on the band the search keeps after a single close, no range step, no lost_lock |
+| step_10pct_at_fast_end_1.6ghz, step_10pct_at_slow_end_1.6ghz | locked at 1.6 GHz, tracking on; the line drifts by 5e-5 of its delay a reference cycle until vctrl is 2 mV inside range_hi's or range_lo's trip, holds for 50 logic cycles, and the reference steps to 1.76 GHz | still locked on the same band before the step; at the end locked on a band that reaches T (with the drift), no relock_fail; the path (band steps, lost_lock, a new search) is printed |
 
 The overlap tables are derived from the fitted ones. Each band keeps its own curve and is shifted as a whole, band 0 in place, so that its slow edge (comp_lo) overlaps the next band's fast edge (comp_hi) by the given share of the narrower span, the measure of the delayline bench. Shifting keeps the delay gain of the fit. The temperature ramp is far faster than any real one (105 C in 10 us at 2.0 GHz), which only makes it harder for the logic to follow. On the fitted tables the line hardly moves with temperature near the fast edge, where the search puts the lock point, so the ramp may need no band step at all. The spread tables make the line 25% faster at 105 C than at 0 C at every band and vctrl, the move that the design review expected from a beta-multiplier with a plain resistor, so the logic must step the band to hold lock.
 
 The harmonic cases make the armed detector pair a period late. The reference moves as the detector is armed, to a period shorter than the closing line by more than the 35 ps reset pulse, and the detector then pulls the line towards 2 T. The model's detector gets there, but on the macro the duty stage's latches stop passing edges near 1.9 T, so the harness holds the pump off once the line passes 1.75 T, and the line stops near 1.82 T with tap 8 about 75 ps early. At 1.6 GHz no close leaves the line far enough over T, so the reference jumps to 2.0 GHz for the pull and comes back (failure note "rtl cases: pulling the model's loop long after a close").
+
+The case of a loop pulled long under 4/3 T uses the same pull on a forced band. A band one step slower than the search keeps reads long at the search tap and fails the forced band's own check, so we force the band one step faster (band 6 at 2.0 GHz), where T sits in the slow half of the window and the slow rail is 1.24 T. Its line pins there with late set and s3 clear, which is the reading a real range_lo never has. The cases of range_hi with s3 need a line still over 4/3 T at its fast rail, which no locked band reaches after a step inside 1.6 to 2.4 GHz on the tt fit, so the 1.6 to 2.2 GHz step is a listed miss and the step to 2.52 GHz carries the rule (failure note "rtl cases: range_hi never reads with s3 after a step inside 1.6 to 2.4 GHz").
+
+The 10% steps at 1.6 GHz go up in frequency, because 1.6 GHz is the bottom of the range. After a drift to the fast end (vctrl 0.416 V, the line at 1.024 of its delay), the step to 1.76 GHz takes two band steps, 12 to 11 to 10, with no loss of lock and no new search. locked falls at the first step and is set again 377 reference cycles after the reference step, on band 10 at vctrl 0.415 V. After a drift to the slow end (vctrl 0.278 V, the line at 0.725 of its delay), the step only moves vctrl up the window, to 0.320 V, with no band step, and locked never falls. Neither case needs a relock, and neither new band closes long. The same holds on the logic before the range rule changed (commit daa142a).
 
 A case whose check fails stays in the list with FAIL and its detail. With the deliberate search decision slip applied to a copy of the tree, the search keeps the wrong end of the bands, so every case that must lock fails, and so does reference_too_fast. With the deliberate slip that keeps the sequencer in INIT (tests/faults/sequencer_stuck_init.patch, applied by tests/test_rtlbench.py to a copy), every case fails, the three negative ones included, which on the cases before this change had passed.
 

@@ -62,7 +62,7 @@ Writing 1 to bits 3, 4 or 5 clears them; writing 0 leaves them. An event in the 
 
 | Bits | Field | Access | Reset | Meaning |
 |---|---|---|---|---|
-| 15:0 | settle | R/W | 32 | clk_logic cycles after each release of the preset during which samples are not judged (no lock count, no range step). 0 judges from the first cycle. |
+| 15:0 | settle | R/W | 32 | clk_logic cycles after each release of the preset during which samples are not judged (no lock count, no harmonic check, no range step). 0 judges lock from the first cycle. Range flags wait at least 16 cycles whatever this value is (section RUN). |
 | 31:16 | - | - | 0 | Read 0. |
 
 The lock detector takes its own copy of SETTLE at each release of the preset (the step from ARM to RUN) and counts against that copy until the next release. A write therefore takes effect at the next band step, relock or soft reset, and never while the loop runs. A write in the same cycle as the release is taken at the following release. The copy resets to 32 with the register. For example, SETTLE raised from 32 to 4096 while locked leaves the running lock checks alone, and a loss of lock 4 samples later is flagged at once. The relock after it then waits 4096 cycles before it is judged.
@@ -81,7 +81,9 @@ The lock detector takes its own copy of SETTLE at each release of the preset (th
 | 7 | s2 | R | tap 2 sense bit (added after review finding S2; bits 6:0 are as the architecture's table) |
 | 31:8 | - | - | Read 0. |
 
-Bits 0 to 4 and 7 are the macro's retiming flops as of the reading cycle (no extra register). range_lo and range_hi come from the comparators, which latch while clk_logic is low, and SAMPLES reads them through one flop of the logic, so they are one cycle older than the other bits and read 0 until the first clk_logic edge after rst_n. The lock and range decisions take the flags directly. The reset value of the other bits is whatever the macro presents. The decode, valid for a line delay D under 2.67 T: short = ~s2 & ~s3 & (~s5 | s8) (D under T); in lock = ~s2 & ~s3 & s5 & ~early & ~late & ~range_lo & ~range_hi.
+SAMPLES is one 8-bit register of the logic. On every rising clk_logic edge it takes the eight bits that the logic itself sees on that edge: the macro's retiming flops (bits 0 to 4 and 7) and the range comparators, which latch while clk_logic is low (bits 5 and 6). A read therefore shows a single cycle, the one before the reading cycle, and never mixes two. The register resets to 0 with the rest of the logic, so SAMPLES reads 0 while rst_n is low and until the first clk_logic edge after the reset synchroniser releases. The lock, range and harmonic decisions take the bits directly, not from this register, so they run one cycle ahead of it.
+
+Judge lock by STATUS.locked (or the locked pin), never by SAMPLES. One read is one sample, where the lock detector asks for 8 in a row after the settle count, and a read of in-lock bits says nothing about the samples around it. SAMPLES is for looking at a loop that will not lock. The decode, valid for a line delay D under 2.67 T: short = ~s2 & ~s3 & (~s5 | s8) (D under T); in lock = ~s2 & ~s3 & s5 & ~early & ~late & ~range_lo & ~range_hi.
 
 ### ID (0x14)
 
@@ -119,14 +121,17 @@ RUN. The first SETTLE cycles (the copy taken at this release) are not judged. Af
 
 - locked is set after 8 in-lock samples in a row. If it is not set within 512 cycles after the settle count, that counts as a loss of lock.
 - While locked, 4 samples in a row out of lock clear locked: a loss of lock.
-- A range flag on 2 samples in a row steps the band: range_lo (vctrl at the slow edge, line too fast) steps it up by one, range_hi down by one. While locked this needs track_enable; before lock (after the settle count) it always happens. Each step clears locked, sets range_step_seen and goes back to CLOSE, so the loop closes again from the fast edge, armed, and SETTLE runs again. A step takes priority over a loss of lock in the same cycle.
+- A range flag on 2 samples in a row steps the band: range_lo (vctrl at the slow edge, line too fast) steps it up by one, range_hi down by one. A flag counts only while the window pair agrees with it: range_lo while s3 = 0 and late = 0, range_hi while early = 0. A sample on which no flag counts clears the run, so the 2 samples are always consecutive. Range flags are judged from the later of the settle count and 16 cycles after the release, even with SETTLE at 0. While locked a step needs track_enable; before lock it always happens. Each step clears locked, sets range_step_seen and goes back to CLOSE, so the loop closes again from the fast edge, armed, and SETTLE runs again. A step takes priority over a loss of lock in the same cycle.
 - A step past band 15 or below band 0 while locked is a loss of lock. Before lock it is a search failure (the reference is beyond the last band), retried once as any failed search.
 - At most 4 steps are taken between two locks. The count of steps before lock starts again at every search and at every lock, so each attempt (a search and the closes after it) can take four. A fifth step request before lock is a search failure, so a band pair that can never lock cannot ping-pong forever.
-- s2 = 1 on one sample, or s3 = 1 on 8 samples in a row, is a harmonic, whatever early and late read. It sets harmonic_seen and counts as a loss of lock at once, without waiting for the 512-cycle limit. Neither bit reads in a good lock (s3 = 1 is a line over 1.33 T), and a loop that was pulled long stops short of 2 T on the macro, with tap 8 early and s2 at 0 (failure note "Harmonic bench: the detector's inputs stop on a line near twice the period"), so the window pair can't be used to recognise it. A harmonic takes priority over a band step, a loss of lock and a time-out in the same cycle.
-- A range flag read with s3 = 1 does not count toward a band step. A line a third over T is not mended by one band, and a loop pulled long reads range_lo at its slow rail, where a step to a slower band would only lengthen the line.
+- s2 = 1 on a single sample, or s3 = 1 on 8 samples in a row, is a harmonic, whatever early and late read. It sets harmonic_seen and counts as a loss of lock at once, without waiting for the 512-cycle limit. Neither bit reads in a good lock (s3 = 1 is a line over 1.33 T), and a loop that was pulled long stops short of 2 T on the macro, with tap 8 early and s2 at 0 (failure note "Harmonic bench: the detector's inputs stop on a line near twice the period"), so the window pair can't be used to recognise it. A harmonic takes priority over a band step, a loss of lock and a time-out in the same cycle.
 - A loss of lock sets lost_lock. With auto_relock = 1 the sequence restarts at INIT (search_done and locked cleared, sticky bits kept); with auto_relock = 0 it stops in HOLD.
 
 The harmonic check runs only here, after the settle count. The search is never judged for it, because a reference near 4 GHz puts a trial band at 2 T (band 8 at the search tap is 2.04 T at 4.0 GHz on the tt fit), and such a reference must end in search_fail with harmonic_seen clear. A locked loop that is pulled long loses lock on its fourth sample out of lock, before s3 has read 8, so it sets lost_lock alone unless s2 reads 1.
+
+The range flags follow the control voltage, and the window pair tells us whether the line agrees. A real range_lo comes with vctrl gone to the slow edge to lengthen a line that is still short or in the window. A loop pulled long also rails at its slow end and reads range_lo, but with tap 8 late, and with s3 as well when its slow rail is over 1.33 T. A slower band would only lengthen that line, so the close ends by its wait (or by the harmonic check) and the restart closes again from the fast edge. For example, band 6 forced at 2.0 GHz and pulled long pins at 1.24 T with late set, and locks on band 6 after the restart. A real range_hi comes with the line long or in the window, and a reference step large enough to leave the line over 1.33 T at its fast rail reads s3 as well, which does not block it. The closing tap itself reads range_hi with the line short (tap 8 early), and vctrl takes a sample or two to leave it (2 samples at 2.4 GHz on the tt fit), so the flags wait 16 cycles from the release even when SETTLE is shorter. Note that from about 1.5 T less the early window (37 ps on the tt fit), tap 8 wraps round and reads early, so range_hi stops counting there and the loss of lock or the harmonic check ends the close instead.
+
+HOLD keeps the loop closed with the pump running (preset 0, arm 1, level 2), so vctrl goes on following the detector, but nothing is judged there. locked stays 0, no band step is taken, and the harmonic check does not act, so a loop that drifts onto a harmonic in HOLD sets no further flag. Only a soft reset or rst_n leaves HOLD.
 
 ### Restarts without lock
 
@@ -135,7 +140,8 @@ With auto_relock = 1 the logic counts the restarts that come without a held lock
 | Case | Ends in |
 |---|---|
 | Reference outside every band, forced band that can't reach T | search_fail, after the retry |
-| Pump that never pulls vctrl into the window (a range flag after every close) | search_fail, after the range steps and the retry |
+| Pump that never pulls vctrl into the window (dead, or reversed, with tap 8 early at the closing tap) | relock_fail, after four restarts |
+| Range steps before lock that run past band 0 or 15, or past four in one attempt | search_fail, after the retry |
 | Search passes but lock never comes (a sense bit stuck out of lock) | relock_fail, after four restarts |
 | Loop pulled long at every close (a harmonic each time) | relock_fail, after four restarts |
 | Lock that comes and goes, never held for 1024 cycles | relock_fail, after four restarts |
@@ -165,4 +171,4 @@ The bound holds only while locked never sets. A lock, however short, renews the 
 
 ## Bringing it up
 
-After rst_n the logic runs by itself: poll STATUS until locked (bit 0), search_fail (bit 2) or relock_fail (bit 6), or, with auto_relock = 0, lost_lock (bit 3). A few hundred clk_logic cycles are enough for a normal lock. A polling limit must cover the bound above for the SETTLE in use, in clk_logic cycles, so read SETTLE back, derive the bound from it and count the cycles that the polls wait, not the polls. To use a fixed band, write CTRL = forced_band << 4 | 0x0E | 0x1 (force_band, auto_relock, track_enable and soft_reset in one write). To lengthen the settle time, write SETTLE first and then soft reset. Read SAMPLES for the raw bits when the loop will not lock: in lock they read s2 s3 s5 = 0 0 1 with early, late, range_lo and range_hi all 0.
+After rst_n the logic runs by itself: poll STATUS until locked (bit 0), search_fail (bit 2) or relock_fail (bit 6), or, with auto_relock = 0, lost_lock (bit 3). A few hundred clk_logic cycles are enough for a normal lock. A polling limit must cover the bound above for the SETTLE in use, in clk_logic cycles, so read SETTLE back, derive the bound from it and count the cycles that the polls wait, not the polls. To use a fixed band, write CTRL = forced_band << 4 | 0x0E | 0x1 (force_band, auto_relock, track_enable and soft_reset in one write). To lengthen the settle time, write SETTLE first and then soft reset. Read SAMPLES for the raw bits when the loop will not lock: in lock they read s2 s3 s5 = 0 0 1 with early, late, range_lo and range_hi all 0. Lock itself is STATUS.locked, not a read of SAMPLES.
