@@ -763,29 +763,29 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
      - A loop pulled long whose slow rail lies under 1.33 T (a forced band one step too slow) reads s3 = 0, late and range_lo, so range_lo still steps the band up, away from lock; near 1.33 T a flickering s3 lets range_lo build up between its samples.
      - moderate
      - range_lo counts toward a step only while s3 = 0 and late = 0, because a legitimate range_lo comes with the line short (early); a sample that does not count clears the count.
-     - rtl case of a forced band one step too slow.
+     - rtl bench case pulled_long_under_4t3_forced_band. A band one step slower than the search keeps fails the forced band's own check at the search tap, so the nearest case forces band 6 at 2.0 GHz, one step faster, whose slow rail is 1.24 T; pulled long, it pins there with late and range_lo, ends its close by the wait and relocks on band 6. It fails on the logic of commit daa142a, where range_lo stepped to band 7 and the loop locked there at cycle 539 (now at cycle 2707, after the wait and one restart), and passes from commit 19ea0ff on (``signoff sim signoff/horvek.toml rtl``, commit 78f06dc, 53 cases, 0 failures, 6 listed misses, each older logic run by the same harness on a copy). The pump cases now end in relock_fail (failure note "Logic: a dead pump stopped stepping its band once range_hi needed the line's agreement").
    * - K17
      - A 10% reference step while locked near a band's fast edge at 1.6 GHz may need more than one band step, so the new band could close long.
      - moderate
      - An rtl case of a 10% reference step at each end of the window after a drift to it, at 1.6 GHz, with the outcome it shows stated.
-     - rtl cases of a 10% step after a drift.
+     - rtl bench cases step_10pct_at_fast_end_1.6ghz and step_10pct_at_slow_end_1.6ghz (to 1.76 GHz): after a drift to the fast end, two band steps (12 to 10) with no loss of lock and no new search, locked again 377 reference cycles after the step; after a drift to the slow end, no band step and lock held (model notes, section "rtl bench cases"; same run as K16). Neither closes long, on this logic and on that of commit daa142a.
    * - K18
      - The rule also blocked range_hi with s3 = 1, which is a legitimate request after a large reference step (the line long at its fast rail), and turned it into a full relock.
      - minor
      - The s3 rule applies to range_lo only; range_hi counts while early = 0.
-     - rtl case of a 1.6 to 2.2 GHz step while locked.
+     - rtl bench case step_1.6_to_2.2ghz_range_hi_with_s3, a listed miss: band 12's fast rail is 1.21 T at 2.2 GHz, so range_hi steps the band with s3 at 0, on the older logic too. step_1.6ghz_to_rail_between_s3_and_early steps to 2.52 GHz, where range_hi with s3 = 1 steps band 12 to 11; it fails on the logic of commit daa142a (a restart) and passes from commit 19ea0ff on (same run as K16; failure note "rtl cases: range_hi never reads with s3 after a step inside 1.6 to 2.4 GHz").
    * - K19
      - Range steps before lock act after the settle count, and the closing tap reads range_hi by design, so a SETTLE under the time vctrl takes to leave the closing tap steps the band down at every close.
      - moderate
      - Range flags are judged no sooner than 16 cycles after the release, whatever SETTLE is; the register map says so.
-     - rtl case with SETTLE = 0.
+     - rtl bench cases settle0_lock_1.6ghz, settle0_lock_2.0ghz and settle0_lock_2.4ghz. At 2.4 GHz range_hi reads on the first 2 samples after the release, and the case fails on the logic of commits daa142a and 19ea0ff (a step to band 5 at the close) and passes from commit 7968800 on (same run as K16); registers, section "RUN".
    * - K20
      - How many samples of s2 make a harmonic, and whether the pump runs in HOLD with the check off, were not stated.
      - minor
      - The register map states both.
-     - registers.
+     - registers, sections "STATUS" and "RUN": s2 on a single sample; in HOLD the pump runs, nothing is judged and the harmonic check does not act.
    * - K21
      - SAMPLES showed the range flags one cycle older than the other six bits, so one read could mix two cycles, and bits 5 and 6 were no longer 'as last retimed'.
      - minor
      - SAMPLES reads all eight bits from one register taken on the rising edge of clk_logic, reset to 0; the register map says lock is judged by STATUS.locked, not by SAMPLES.
-     - Icarus reset test; flow bench setup rows.
+     - Icarus reset test, which now reads SAMPLES in reset with every sense input high: reset_mismatches 1 (0x9F) on the logic of commits daa142a to 7968800, 0 from commit 072625c on (same run as K16); flow bench setup rows met with 36.0 ps at the slow corner and 248.8 ps at the fast one, hold 42.3 ps and 22.1 ps (``signoff sim signoff/horvek.toml flow``, commit 810e3f1); registers, section "SAMPLES".

@@ -211,7 +211,7 @@ As built, the lock detector's copy follows SETTLE while the loop is not running 
 
 The rtl case of a harmonic reached with the loop closed first showed that the model's detector pulls such a line to exactly 2 T, where s2 reads 0, and harmonic_seen was then also set by s3 = 1 with the window pair in lock (failure note "Logic: a loop held at twice the period did not set harmonic_seen"). A reading of that logic (design review K9 to K11) found that the macro's latched phases stop the detector near 1.9 T, so a loop pulled long stays short of 2 T with tap 8 early, and at 1.6 GHz it rails at its slow end, where neither condition reads. harmonic_seen is now set by s2 = 1, or by s3 = 1 on 8 samples in a row whatever early and late read, judged in RUN after the settle count only. It counts as a loss of lock at once, so with auto_relock the sequence restarts and the restart counts toward relock_fail, and with auto_relock = 0 the logic stops in HOLD. A range flag read with s3 = 1 no longer counts toward a band step, because a loop pinned at its slow rail reads range_lo and stepped its band before the check could act (failure notes "Logic: a loop pulled long short of twice the period ran out its wait without harmonic_seen" and "Logic: a loop pinned at its slow rail stepped its band before the harmonic check"). A locked loop pulled long loses lock on its fourth sample out of lock, before s3 has read 8, and sets lost_lock alone unless s2 reads 1. The cases of a loop pulled long fail on the logic before this change, and the case of a 4 GHz reference, whose first search trial sits at 2 T, fails on a copy that judges the search. The earlier new cases, and those that now run past the retry, fail on the logic before their change or on a copy stuck in INIT, as the failure notes of each record.
 
-SAMPLES reads all eight bits from one register of the logic, taken on the rising edge of clk_logic and reset to 0. The comparators latch while clk_logic is low, and the flow, constrained on that edge, showed that the read mux left the bus only half a cycle for prdata from them (failure note "Flow: the range flags reach the register read half a cycle late"). A first fix passed only the two flags through a flop, which made them a cycle older than the other six bits, so one read could mix two cycles (design review K21). A read now shows one whole cycle, the one before the read. The lock and range decisions take the bits directly, as before, and lock is judged by STATUS.locked, never by SAMPLES.
+SAMPLES reads all eight bits from one register of the logic, taken on the rising edge of clk_logic and reset to 0. The comparators latch while clk_logic is low, and the flow, constrained on that edge, showed that the read mux left the bus only half a cycle for prdata from them (failure note "Flow: the range flags reach the register read half a cycle late"). A first fix passed only the two flags through a flop, which made them a cycle older than the other six bits, so one read could mix two cycles (design review K21). A read now shows the bits of one edge, the last before the read, which are the bits behind the STATUS of that moment. The lock and range decisions take the bits directly, as before, and lock is judged by STATUS.locked, never by SAMPLES.
 
 A reading of that logic (design review K16 to K21) found that the rule on s3 blocked the wrong flags. A range flag now counts toward a band step only while the window pair agrees with it: range_lo while s3 and late read 0, range_hi while early reads 0, and a sample on which no flag counts clears the run. A loop pulled long onto a slow rail under 1.33 T reads range_lo with late, and no longer steps to a slower band. Its close ends when the wait runs out, and the restart closes the band again. Band 6 forced at 2.0 GHz shows the cost. On the older logic range_lo stepped it to band 7 after 136 reference cycles, and the loop locked there at cycle 539, while now it waits SETTLE + 512 cycles and locks on band 6 at cycle 2707, with one restart counted toward relock_fail. range_hi with s3 = 1 now steps the band, although on the tt fit no locked band still reads s3 at its fast rail after a step inside 1.6 to 2.4 GHz (the step to 2.52 GHz shows it), and a step that large then closes long and relocks anyway. A dead or reversed pump leaves tap 8 early at the closing tap, where range_hi no longer counts, so it ends in relock_fail after four restarts instead of search_fail after range steps (failure note "Logic: a dead pump stopped stepping its band once range_hi needed the line's agreement"). Range flags are judged no sooner than 16 cycles after the release of the preset, whatever SETTLE is, because the closing tap reads range_hi until vctrl has left it (2 samples at 2.4 GHz on the tt fit). With SETTLE = 0 the older logic stepped down at the first close at 2.4 GHz. Lock and the harmonic check still follow SETTLE alone. A 10% reference step at 1.6 GHz after a drift to the fast end of the window takes two band steps without a loss of lock, and after a drift to the slow end it takes none (model notes, section "rtl bench cases"). The register map states how the harmonic check counts s2 (one sample) and that HOLD keeps the pump running with nothing judged, so the check does not act there. The bound on a sequence without lock does not move, because the longest path takes its band steps on the last samples before each wait runs out.
 

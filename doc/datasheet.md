@@ -145,7 +145,7 @@ Every figure in the table comes from the CI run of `make test` on a clean clone 
 | Model against transistors, 25 ps step inside the loop | at most 20% | 14.11% | 6.53% | 16.44% | model and schematic, agreement |
 | Random jitter, 1 MHz to 1 GHz (stretch, an estimate) | at most 1.0 ps rms | 1.54 ps | 1.20 ps | 1.51 ps | schematic, noise |
 | **Logic** |  |  |  |  |  |
-| Self-checking cases around the model, failures | at least 6, none failing | 45 cases, 0 failures, 5 listed misses |  |  | model and Verilated logic, rtl |
+| Self-checking cases around the model, failures | at least 6, none failing | 53 cases, 0 failures, 6 listed misses |  |  | model and Verilated logic, rtl |
 | Outputs unknown after reset in Icarus | none | 0 |  |  | RTL, rtl |
 | Reset values that differ from the register map (project row) | none | 0 |  |  | RTL, rtl |
 | Routing violations, unrouted nets | none | 0, 0 |  |  | routed logic, flow |

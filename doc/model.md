@@ -121,7 +121,7 @@ The trace has one row a reference cycle: the controls in force, vctrl, D_n, e_n,
 
 ## rtl bench cases
 
-The rtl bench (`python3 -m horvek.rtlbench`) first checks that the committed tt parameter file was fitted on the circuits beside it. The fit carries the sha256 of circuits/*.sp (in name order, each file's name and its netlist lines, comment and blank lines left out, so a mended comment keeps the fit) on its second line, and the bench refuses a file whose hash differs, or that has none, with a message that says how to fit it again. It then builds the harness from source in its own folder, runs `--suite` on that file and the Icarus reset test, and prints cases, failures, known_misses, unknown_outputs and reset_mismatches. The bench keeps a list of known misses, cases that fail on the committed fit with a stated reason. Each is still run and printed with its reason, and is counted in known_misses instead of failures. A listed case that passes, or is not run, counts as a failure, so the list can't outlive its reason. The reset test checks the outputs in reset, after the release and after rst_n is asserted again between clock edges, and reads every register after the release. It takes the reset values from the register map's own tables (the Reset value column and the control sequence's Reset row), so reset_mismatches counts every value that differs from the documentation. Each case prints one line with its outcome and what it saw. A lock is judged locked now, with the band reaching T inside the comparator window and |e| under 8 ps. Where the search runs, the band it closes on must also be the slowest band that reads short at the search tap, which we work out with the model's own sense flops.
+The rtl bench (`python3 -m horvek.rtlbench`) first checks that the committed tt parameter file was fitted on the circuits beside it. The fit carries the sha256 of circuits/*.sp (in name order, each file's name and its netlist lines, comment and blank lines left out, so a mended comment keeps the fit) on its second line, and the bench refuses a file whose hash differs, or that has none, with a message that says how to fit it again. It then builds the harness from source in its own folder, runs `--suite` on that file and the Icarus reset test, and prints cases, failures, known_misses, unknown_outputs and reset_mismatches. The bench keeps a list of known misses, cases that fail on the committed fit with a stated reason. Each is still run and printed with its reason, and is counted in known_misses instead of failures. A listed case that passes, or is not run, counts as a failure, so the list can't outlive its reason. The reset test checks the outputs in reset, after the release and after rst_n is asserted again between clock edges, reads SAMPLES in reset with every sense input high, and reads every register after the release. It takes the reset values from the register map's own tables (the Reset value column and the control sequence's Reset row), so reset_mismatches counts every value that differs from the documentation. Each case prints one line with its outcome and what it saw. A lock is judged locked now, with the band reaching T inside the comparator window and |e| under 8 ps. Where the search runs, the band it closes on must also be the slowest band that reads short at the search tap, which we work out with the model's own sense flops.
 
 | Case | Set-up | Expected |
 |---|---|---|
@@ -165,25 +165,30 @@ A case whose check fails stays in the list with FAIL and its detail. With the de
 
 ## Results
 
-The figures below are from the rtl bench (`signoff sim signoff/horvek.toml rtl`, commit 6e0cd92) on model/params_tt.txt as fitted at tt on the schematic of commit dde9ecd. They are model runs around the Verilated logic.
+The figures below are from the rtl bench (`signoff sim signoff/horvek.toml rtl`, commit 78f06dc) on model/params_tt.txt as fitted at tt on the schematic of commit dde9ecd. They are model runs around the Verilated logic.
 
 | Figure | Value |
 |---|---|
-| cases | 45 |
+| cases | 53 |
 | failures | 0 |
-| known_misses | 5 |
+| known_misses | 6 |
 | unknown_outputs, reset_mismatches (Icarus reset test) | 0, 0 |
 | band kept at 1.6, 2.0 and 2.4 GHz | 12, 7, 6 |
 | locked from the start of reset at 1.6, 2.0 and 2.4 GHz | cycle 443, 443, 443 |
 | static phase error at lock, 1.6, 2.0 and 2.4 GHz | 0.66, 0.45, 0.67 ps |
-| dead and reversed pump, forced band out of reach: search_fail at | cycle 5263, 5263, 3371, after 3104 cycles at mid-rail |
+| dead and reversed pump: relock_fail at | cycle 9775 (bound 10 016), four closes, no range step |
+| forced band out of reach: search_fail at | cycle 3371, after 3104 cycles at mid-rail |
 | early bit stuck: relock_fail at, SETTLE 32 and 4096 | cycle 9760 (bound 10 000) and 74 796 (bound 75 024), four closes each |
 | SETTLE raised to 4096 while locked, step past the fast edge: locked fell after | 4 samples out of lock (lost_lock), 2 with tracking (a band step) |
 | loop pulled long at 2.4 GHz (line 1.82 T) and pinned at 1.6 GHz (1.47 T): first close ended after | 160 reference cycles each (SETTLE + 8 samples), relocked at cycle 863 on bands 6 and 12 |
 | loop pulled long at every close: relock_fail at | cycle 1696 from the release of reset, four closes |
-| CPU time, harness build included | 18 s |
+| band 6 forced at 2.0 GHz, pulled long to its slow rail (1.24 T, late, no s3): first close ended after | 2176 reference cycles (SETTLE + 512), no band step, relocked at cycle 2707 on band 6 |
+| step from 1.6 to 2.52 GHz: first band change | a step from band 12 to 11 on a sample with s3, range_hi and late; the new band closes long, relocked at cycle 1279 on band 4 |
+| SETTLE 0: range_hi read after the release at 1.6, 2.0 and 2.4 GHz | 1, 1 and 2 samples; one close each, locked 320, 320 and 324 cycles after the soft reset |
+| 10% step at 1.6 GHz after a drift to the fast end and to the slow end | two band steps (band 10, locked again 377 cycles after the step), and none (lock held) |
+| CPU time, harness build included | 21 s |
 
-The five known misses are cases that the refit made fail, each listed in horvek/rtlbench.py with its reason. The steps from 2.0 to 2.2 GHz, with tracking on and off and after a SETTLE write, no longer need a band step, because band 7 reaches 454.5 ps at vctrl 0.404 V, inside the window. The cases that step past the locked band's fast edge carry those checks now. reference_settle_2.0ghz ends locked on band 8 at vctrl 0.413 V, about 5 mV under range_hi, where a settled search keeps band 7, so range tracking has no flag to act on. Band 8 reaches T inside the window, which is what the datasheet promises for an early release, and the case's demand for the settled band is stricter than that.
+Five of the six known misses are cases that the refit made fail, each listed in horvek/rtlbench.py with its reason. The steps from 2.0 to 2.2 GHz, with tracking on and off and after a SETTLE write, no longer need a band step, because band 7 reaches 454.5 ps at vctrl 0.404 V, inside the window. The cases that step past the locked band's fast edge carry those checks now. reference_settle_2.0ghz ends locked on band 8 at vctrl 0.413 V, about 5 mV under range_hi, where a settled search keeps band 7, so range tracking has no flag to act on. Band 8 reaches T inside the window, which is what the datasheet promises for an early release, and the case's demand for the settled band is stricter than that. The sixth, step_1.6_to_2.2ghz_range_hi_with_s3, asks for a band step on range_hi read with s3, which no step inside 1.6 to 2.4 GHz produces on the tt fit (section "rtl bench cases" above).
 
 The case step_1.6_to_2.0ghz_tracked first failed and found a fault in the logic: after a large reference step one band step left the line longer than T at the closing tap. The logic now checks that the line reads short before it arms (see the failure note "Logic: a band step after a large reference step closed on the wrong edge").
 

@@ -8,7 +8,7 @@ The register port is a 32-bit APB subset synchronous to clk_logic: psel, penable
 
 - pready is tied high, so every access is two cycles: a setup phase (psel = 1, penable = 0) and an access phase (psel = 1, penable = 1) with no wait state.
 - A write takes effect on the rising clk_logic edge that ends the access phase. A register read in the next access already shows it.
-- prdata is combinational: it carries the addressed register whenever psel = 1 and pwrite = 0 (setup and access phase), and 0 otherwise. The master takes it at the end of the access phase as usual. STATUS is as of that cycle, and SAMPLES as of the cycle before.
+- prdata is combinational: it carries the addressed register whenever psel = 1 and pwrite = 0 (setup and access phase), and 0 otherwise. The master takes it at the end of the access phase as usual. STATUS and SAMPLES are as of the last clk_logic edge: SAMPLES holds the bits that the logic judged on that edge, and STATUS what it made of them.
 - paddr[1:0] are ignored (word registers); bits above each register's fields read 0 and ignore writes. Offsets other than the six below read 0 and ignore writes.
 - rst_n resets every register asynchronously; a two-flop synchroniser releases it on clk_logic, so the logic leaves reset on the second clk_logic edge after rst_n rises.
 
@@ -20,7 +20,7 @@ The register port is a 32-bit APB subset synchronous to clk_logic: psel, penable
 | 0x04 | STATUS | R, W1C | 0x0000_0000 | lock, search and event flags |
 | 0x08 | BAND | R | 0x0000_0008 | band in use |
 | 0x0C | SETTLE | R/W | 0x0000_0020 | settle count after each loop closure |
-| 0x10 | SAMPLES | R | 0x0000_0000 | sense bits, one clk_logic cycle old |
+| 0x10 | SAMPLES | R | 0x0000_0000 | sense bits of the last clk_logic edge |
 | 0x14 | ID | R | 0x4856_4B01 | fixed identifier ("HVK", version 01) |
 
 ### CTRL (0x00)
@@ -81,7 +81,7 @@ The lock detector takes its own copy of SETTLE at each release of the preset (th
 | 7 | s2 | R | tap 2 sense bit (added after review finding S2; bits 6:0 are as the architecture's table) |
 | 31:8 | - | - | Read 0. |
 
-SAMPLES is one 8-bit register of the logic. On every rising clk_logic edge it takes the eight bits that the logic itself sees on that edge: the macro's retiming flops (bits 0 to 4 and 7) and the range comparators, which latch while clk_logic is low (bits 5 and 6). A read therefore shows a single cycle, the one before the reading cycle, and never mixes two. The register resets to 0 with the rest of the logic, so SAMPLES reads 0 while rst_n is low and until the first clk_logic edge after the reset synchroniser releases. The lock, range and harmonic decisions take the bits directly, not from this register, so they run one cycle ahead of it.
+SAMPLES is one 8-bit register of the logic. On every rising clk_logic edge it takes the eight bits that the logic itself sees on that edge: the macro's retiming flops (bits 0 to 4 and 7) and the range comparators, which latch while clk_logic is low (bits 5 and 6). A read therefore shows the bits of one edge, the last before the read, and never mixes two. The macro's own outputs may have moved on since, because the retiming flops and the comparators change within the cycle. The register resets to 0 with the rest of the logic, so SAMPLES reads 0 while rst_n is low and until the first clk_logic edge after the reset synchroniser releases. The lock, range and harmonic decisions take the bits directly on the same edge, not from this register.
 
 Judge lock by STATUS.locked (or the locked pin), never by SAMPLES. One read is one sample, where the lock detector asks for 8 in a row after the settle count, and a read of in-lock bits says nothing about the samples around it. SAMPLES is for looking at a loop that will not lock. The decode, valid for a line delay D under 2.67 T: short = ~s2 & ~s3 & (~s5 | s8) (D under T); in lock = ~s2 & ~s3 & s5 & ~early & ~late & ~range_lo & ~range_hi.
 
