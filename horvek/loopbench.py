@@ -76,9 +76,9 @@ HARMONIC_BITS = ("s2", "s3", "s5", "s8", "early", "late", "range_lo", "range_hi"
 
 # the logic in the loop: horvek_ctrl in Icarus under d_cosim, clocked by the macro's clk_logic
 LOGIC_WRAPPER = ROOT / "benches" / "loop_logic.sv"
-# Four logic cycles keep range_hi from stepping the band while vctrl leaves the 0.64 vdd closing
-# tap. In this bench's default run at tt (band 8) range_hi read 1 on the first two samples after
-# the release, and two in a row after the settle count are a step.
+# A short settle count keeps the run short. The logic judges the range flags no sooner than 16
+# cycles after the release whatever SETTLE is, so range_hi, which reads 1 on the first two samples
+# after the release while vctrl leaves the 0.64 vdd closing tap, does not step the band.
 LOGIC_SETTLE = 4
 # the logic releases the preset about 45 clk_logic rises (180 reference cycles) after time 0
 RELEASE_POLL_FROM = 150
