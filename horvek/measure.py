@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import re
 from pathlib import Path
 from typing import Iterable, Sequence
 
@@ -375,6 +376,35 @@ def read_ngspice_wrdata(path, names) -> tuple[np.ndarray, dict[str, np.ndarray]]
         position = vectors.index(key)
         columns[name] = data[:, 2 * position + 1 if paired else position + 1].copy()
     return scale, columns
+
+
+
+NODE_LINE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$")
+
+
+def nodesets(path) -> list[str]:
+    """.nodeset lines for every node voltage in a file that ngspice's wrnodev wrote.
+
+    A run started from these converges in a few Newton iterations where gmin stepping from
+    scratch takes hundreds. Each value is given as written, so the start is the same on every
+    machine.
+    """
+    path = Path(path)
+    lines = path.read_text().splitlines()
+    found = []
+    for line in lines:
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = NODE_LINE.match(line.strip())
+        if not match or not _numeric(match.group(2)) or not np.isfinite(float(match.group(2))):
+            raise ValueError(f"{path}: not a node voltage: {line!r}")
+        found.append(f".nodeset v({match.group(1)})={match.group(2)}")
+    if not found:
+        raise ValueError(f"{path}: no node voltage")
+    nodes = [line.split("=")[0] for line in found]
+    if len(set(nodes)) != len(nodes):
+        raise ValueError(f"{path}: a node is given twice")
+    return found
 
 
 # model characterisation and comparison

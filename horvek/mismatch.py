@@ -635,6 +635,26 @@ set wr_singlescale
     return deck
 
 
+def with_start(folder: Path, header: Path, circuit: tuple[list[str], list[Device]], name: str,
+               params: str) -> tuple[list[str], list[Device]]:
+    """The circuit with a .nodeset on every node from its nominal operating point.
+
+    From scratch these circuits need gmin stepping, about 800 Newton iterations and a third of a
+    short run. Every run of the circuit, whatever its seed, band and vctrl, starts from the
+    nominal point instead and converges in about 20.
+    """
+    others, devices = circuit
+    folder.mkdir(parents=True, exist_ok=True)
+    flat = folder / f"{name}.inc"
+    flat.write_text("* no threshold shifts\n" + flat_netlist(others, devices, None))
+    deck = write_deck(folder, name, f"Horvek operating point for {name}", header, flat, params,
+                      f"op\nwrnodev {name}.ic")
+    run_ngspice(deck)
+    start = folder / f"{name}_nodeset.inc"
+    start.write_text("\n".join(measure.nodesets(folder / f"{name}.ic")) + "\n")
+    return others + [f'.include "{start}"'], devices
+
+
 @dataclass
 class Bench:
     folder: Path
@@ -1289,11 +1309,12 @@ def range_seeds(bench: Bench, others: list[str], devices: list[Device], estimate
 def range_main(args, header: Path, netlist: Path, folder: Path, vdd: float) -> None:
     try:
         limits = range_limits()
-        others, devices = line_circuit(netlist)
+        home = folder / "nominal"
+        band, vctrl = FAST_END
+        others, devices = with_start(home, header, line_circuit(netlist), "start_line",
+                                     f"vc={vctrl} {loopbench.band_params(band)} tref=400p")
 
         # nominal ends first, whose delays are every seed's first periods
-        home = folder / "nominal"
-        home.mkdir(parents=True, exist_ok=True)
         circuit = home / "nominal.inc"
         circuit.write_text("* no threshold shifts\n" + flat_netlist(others, devices, None))
         nominal = line_ends(Bench(home, header, vdd, args.step), circuit, "nominal", (400e-12, 700e-12))
@@ -1345,13 +1366,14 @@ def main():
         return
 
     try:
-        others, devices = line_circuit(netlist)
-        static = static_circuit(netlist)
-        comparators = comparator_circuit(netlist)
+        # every circuit's runs start from its nominal operating point
+        home = folder / "nominal"
+        search_start = f"vc={SEARCH_LEVEL} {loopbench.band_params(8)} tref={PERIOD:g}"
+        others, devices = with_start(home, header, line_circuit(netlist), "start_line", search_start)
+        static = with_start(home, header, static_circuit(netlist), "start_static", search_start)
+        comparators = with_start(home, header, comparator_circuit(netlist), "start_comparators", "vc=0")
 
         # band and nominal set point on the line without mismatch
-        home = folder / "nominal"
-        home.mkdir(parents=True, exist_ok=True)
         circuit = home / "nominal.inc"
         circuit.write_text("* no threshold shifts\n" + flat_netlist(others, devices, None))
         bench = Bench(home, header, vdd, args.step)

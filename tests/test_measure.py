@@ -501,3 +501,32 @@ def test_opening_lag_fails_without_edges():
         measure.opening_lag([], [249 * PS], 125 * PS)
     with pytest.raises(ValueError):
         measure.opening_lag([200 * PS], [np.nan], 125 * PS)
+
+
+# operating point starts
+
+def test_nodesets_known_answer():
+    lines = measure.nodesets(CASES / "nodev_line.txt")
+    assert len(lines) == 9
+    assert lines[0] == ".nodeset v(vdd)=0.7"
+    assert lines[1] == ".nodeset v(vctrl)=0.384892"
+    assert all(line.startswith(".nodeset v(") for line in lines)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("* Intermediate Transient Solution\n", "no node voltage"),
+    (".ic v(vdd) = 0.7\n.ic v(vdd) = 0.7\n", "given twice"),
+    (".ic v(vdd) = nan\n", "not a node voltage"),
+    (".ic v(vdd) = 0.7 volts\n", "not a node voltage"),
+    (".ic i(vdd) = 1e-3\n", "not a node voltage"),
+])
+def test_nodesets_refuse_garbled_files(tmp_path, text, words):
+    path = tmp_path / "nodev.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=words):
+        measure.nodesets(path)
+
+
+def test_nodesets_need_the_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        measure.nodesets(tmp_path / "missing.txt")
