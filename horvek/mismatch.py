@@ -78,6 +78,9 @@ COMPARATOR_READ = 0.8e-9
 # stopped on ref_lo while the latch fired. With the 32-fin input pair, 4 ps still stopped on
 # vctrl_lo once (seed 2 at ff), and 2 ps and 3 ps ran that deck through.
 COMPARATOR_STEP = 2e-12
+# No row reads the comparators' offsets (the divider bench's comparators_decide row judges the
+# comparators), so they run at these corners alone unless HORVEK_MISMATCH_COMPARATORS=1.
+COMPARATOR_CORNERS = ("tt",)
 
 OUTPUTS = ["buf0"] + [f"phase{k}" for k in range(1, PHASES + 1)]
 
@@ -985,9 +988,9 @@ def seed_circuit(bench: Bench, others: list[str], devices: list[Device], seed: i
     return circuit
 
 
-def finish_seed(bench: Bench, setting: Setting, label: str, static: Path, comparators: Path, slope: float,
+def finish_seed(bench: Bench, setting: Setting, label: str, static: Path, comparators: Path | None, slope: float,
                 gain: float | None) -> None:
-    """The static error and the comparators' trip points of a line that is set."""
+    """The static error and, without comparators None, the comparators' trip points of a line that is set."""
     def run(vctrl, number):
         return bench.static_run(static, f"{label}_static{number}", setting.band, vctrl)
 
@@ -1001,6 +1004,8 @@ def finish_seed(bench: Bench, setting: Setting, label: str, static: Path, compar
     except ValueError as error:
         raise ValueError(f"{label}: {error}") from None
     setting.static_cpu = cpu_seconds() - before
+    if comparators is None:
+        return
     before = cpu_seconds()
     setting.comparators = bench.comparator_run(comparators, f"{label}_comparators")
     setting.comparator_cpu = cpu_seconds() - before
@@ -1008,12 +1013,13 @@ def finish_seed(bench: Bench, setting: Setting, label: str, static: Path, compar
 
 def run_seeds(bench: Bench, others: list[str], devices: list[Device], nominal: dict[int, float], first: int,
               slope: float, offset: float, seeds: list[int], only: list[str] | None, static: tuple,
-              comparators: tuple, gain: float) -> dict[int, Setting]:
+              comparators: tuple | None, gain: float) -> dict[int, Setting]:
     """One worker: every seed of its share, one after the other in its own folder.
 
     offset is what the nominal line's check read beyond its short runs, added to every short
     run, because the line is still settling at the second edge. static and comparators are the
-    flattened fixtures of those runs, and gain the nominal line's charge per second of error.
+    flattened fixtures of those runs (comparators None leaves them out), and gain the nominal
+    line's charge per second of error.
     """
     bench.folder.mkdir(parents=True, exist_ok=True)
     settings = {}
@@ -1037,8 +1043,8 @@ def run_seeds(bench: Bench, others: list[str], devices: list[Device], nominal: d
         setting = set_line(check, (SEARCH_LEVEL, trials[band] + offset), (second[0], second[1] + offset), label)
         setting.band = band
         setting.trials = len(trials)
-        finish_seed(bench, setting, label, seed_circuit(bench, *static, seed, only, "_static"),
-                    seed_circuit(bench, *comparators, seed, only, "_comparators"),
+        trips = seed_circuit(bench, *comparators, seed, only, "_comparators") if comparators else None
+        finish_seed(bench, setting, label, seed_circuit(bench, *static, seed, only, "_static"), trips,
                     delay_slope((SEARCH_LEVEL, trials[band]), second), gain)
         settings[seed] = setting
     return settings
@@ -1100,6 +1106,13 @@ def figures(nominal: Setting, settings: dict[int, Setting], vdd: float) -> list[
     ] + spread_figures(settings) + static_figures(nominal, settings) + comparator_figures(nominal, settings, vdd)
 
 
+def comparators_wanted(corner: str, asked: str) -> bool:
+    """Whether the comparators run: at COMPARATOR_CORNERS, or wherever asked is "1"."""
+    if asked not in ("", "0", "1"):
+        raise ValueError(f"HORVEK_MISMATCH_COMPARATORS must be 0 or 1, not {asked!r}")
+    return asked == "1" or (asked == "" and corner in COMPARATOR_CORNERS)
+
+
 def spread_figures(settings: dict[int, Setting]) -> list[tuple[str, float]]:
     """Mean and sigma of the signed spacing error over every seed and interval, and of the duty cycle
     over every seed and phase, at the lock point and at the set point."""
@@ -1151,8 +1164,14 @@ def static_figures(nominal: Setting, settings: dict[int, Setting]) -> list[tuple
 
 
 def comparator_figures(nominal: Setting, settings: dict[int, Setting], vdd: float) -> list[tuple[str, float | int]]:
-    """Offsets of both comparators over the seeds, in mV, and the margins they leave."""
-    lines: list[tuple[str, float | int]] = []
+    """Offsets of both comparators over the seeds, in mV, and the margins they leave, or a
+    comparators_run of 0 when no seed ran them."""
+    ran = [bool(setting.comparators) for setting in [nominal, *settings.values()]]
+    if not any(ran):
+        return [("comparators_run", 0)]
+    if not all(ran):
+        raise ValueError("the comparators ran for some seeds and not for others")
+    lines: list[tuple[str, float | int]] = [("comparators_run", 1)]
     for side in ("lo", "hi"):
         mean, sigma, worst, seed = offsets.spread({seed: setting.comparators[f"offset_{side}"]
                                                    for seed, setting in settings.items()})
@@ -1183,6 +1202,8 @@ def seed_summary(setting: Setting, vdd: float) -> str:
     else:
         points = ", ".join(f"{error * 1e12:+.2f} ps {charge * 1e15:+.3f} fC" for error, charge in static.points)
         text = f"static error {static.error * 1e12:+.3f} ps ({points})"
+    if not trips:
+        return text
     return (f"{text}, "
             f"range_lo trip {trips['trip_lo'] * 1e3:.1f} mV offset {trips['offset_lo'] * 1e3:+.2f} mV, "
             f"range_hi trip {trips['trip_hi'] * 1e3:.1f} mV offset {trips['offset_hi'] * 1e3:+.2f} mV")
@@ -1371,7 +1392,9 @@ def main():
         search_start = f"vc={SEARCH_LEVEL} {loopbench.band_params(8)} tref={PERIOD:g}"
         others, devices = with_start(home, header, line_circuit(netlist), "start_line", search_start)
         static = with_start(home, header, static_circuit(netlist), "start_static", search_start)
-        comparators = with_start(home, header, comparator_circuit(netlist), "start_comparators", "vc=0")
+        comparators = None
+        if comparators_wanted(os.environ.get("SIGNOFF_CORNER", ""), os.environ.get("HORVEK_MISMATCH_COMPARATORS", "")):
+            comparators = with_start(home, header, comparator_circuit(netlist), "start_comparators", "vc=0")
 
         # band and nominal set point on the line without mismatch
         circuit = home / "nominal.inc"
@@ -1387,8 +1410,8 @@ def main():
                            first, second, "nominal")
         offset = nominal.first_line - PERIOD
         nominal.band = band
-        finish_seed(bench, nominal, "nominal", seed_circuit(bench, *static, None, kind="_static"),
-                    seed_circuit(bench, *comparators, None, kind="_comparators"), slope, None)
+        trips = seed_circuit(bench, *comparators, None, kind="_comparators") if comparators else None
+        finish_seed(bench, nominal, "nominal", seed_circuit(bench, *static, None, kind="_static"), trips, slope, None)
 
         # seeds, shared out among the workers in a fixed order
         count = min(args.workers, len(args.seeds))

@@ -349,6 +349,42 @@ def test_comparator_figures_known_answer(order):
     # seed 3: 287 mV against a trip of 281 mV
     assert table["lock_trip_margin_min_mv"] == pytest.approx(6.0) and table["lock_trip_margin_seed"] == 3
 
+    assert table["comparators_run"] == 1
+
+
+def test_figures_without_comparators_keep_every_row_figure():
+    settings = {1: seed_setting(3.0, 2), 2: seed_setting(-7.0, 5, static_ps=-4.0)}
+    for setting in [*settings.values()]:
+        setting.comparators = {}
+    nominal = seed_setting(0.0, 1)
+    nominal.comparators = {}
+    table = dict(mismatch.figures(nominal, settings, VDD))
+    assert table["comparators_run"] == 0
+    assert table["spacing_error_ps"] == pytest.approx(7.0)
+    assert table["static_error_ps"] == pytest.approx(4.0)
+    assert "duty_min_pct" in table and "duty_max_pct" in table
+    assert not any(name.startswith(("comp_", "closing_", "lock_")) for name in table)
+    assert "range_hi trip" not in mismatch.seed_summary(settings[1], VDD)
+
+
+def test_comparator_figures_refuse_seeds_without_trips():
+    settings = {1: seed_setting(0.0, 1), 2: seed_setting(0.0, 1)}
+    settings[2].comparators = {}
+    with pytest.raises(ValueError, match="some seeds"):
+        mismatch.comparator_figures(seed_setting(0.0, 1), settings, VDD)
+
+
+@pytest.mark.parametrize("corner, asked, expected", [
+    ("tt", "", True), ("ss", "", False), ("ff", "", False), ("ss", "1", True), ("tt", "0", False), ("ff", "1", True),
+])
+def test_comparators_run_at_tt_unless_asked(corner, asked, expected):
+    assert mismatch.comparators_wanted(corner, asked) is expected
+
+
+def test_comparator_switch_must_be_zero_or_one():
+    with pytest.raises(ValueError, match="0 or 1"):
+        mismatch.comparators_wanted("tt", "yes")
+
 
 # line setting and band search
 
