@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from horvek import loopbench, measure
+from horvek import loopbench, measure, mismatch
 
 ROOT = Path(__file__).resolve().parent.parent
 HARNESS = ROOT / "build" / "model" / "horvek_harness"
@@ -668,6 +668,28 @@ wrdata sense.dat v(buf0s) v(sense8) v(sense8_w) v(buf0s_w) v(xs8.sense)
 # ladder taps to their running level.
 COMPARE_STEPS = np.r_[0.0, 0.0, np.arange(-9.0, 3.1, 1.5)] * 1e-3
 COMPARE_WARMUP = 2
+LADDER_NODES = {"vdd", "vss", "ref_lo", "ref_hi"}
+
+
+def comparator_ladder(netlist: Path) -> str:
+    """horvek_pump's comparator ladder alone, as the subcircuit horvek_ladder ref_lo ref_hi vdd vss.
+
+    Nothing else in the pump touches ref_lo or ref_hi, and the pump's other 171 devices
+    took three quarters of the staircase run's CPU.
+    """
+    subckts, top = {}, []
+    mismatch.read_netlist(netlist, subckts, top)
+    pump = subckts.get("horvek_pump")
+    if pump is None:
+        raise SimulationError(f"{netlist}: no subcircuit horvek_pump")
+    ladder = [line for line in pump.lines if line.startswith("r") and set(line.split()[1:3]) <= LADDER_NODES]
+    reached = {node for line in ladder for node in line.split()[1:3]}
+    if reached != LADDER_NODES:
+        raise SimulationError(f"horvek_pump's ladder reaches {sorted(reached)}, not vdd, ref_hi, ref_lo and vss")
+    touched = [line for line in pump.lines if line not in ladder and {"ref_lo", "ref_hi"} & set(line.split()[1:])]
+    if touched:
+        raise SimulationError(f"horvek_pump has more on its ladder taps: {touched[0]}")
+    return "\n".join([".subckt horvek_ladder ref_lo ref_hi vdd vss", *ladder, ".ends horvek_ladder"])
 
 
 def comparators(corner: Corner, folder: Path) -> dict:
@@ -693,13 +715,8 @@ def comparators(corner: Corner, folder: Path) -> dict:
     text = f"""{head(corner, "Horvek range comparator thresholds")}
 .option rshunt=1e10
 vdd vdd 0 {vdd}
-Xbmr nbias vdd 0 horvek_bmr
-vpre preset 0 0
-vl0 level0 0 0
-vl1 level1 0 0
-vup up 0 0
-vdn dn 0 0
-Xpump up dn nbias preset level0 level1 vpump ref_lo ref_hi vdd 0 horvek_pump
+{comparator_ladder(corner.netlist)}
+Xladder ref_lo ref_hi vdd 0 horvek_ladder
 
 * clk_logic, falling half a cycle after each step
 vclk clk_src 0 pulse(0 {vdd} {0.5 * cycle + 0.25 * cycle:g} 15p 15p {cycle / 2 - 15e-12:g} {cycle:g})
@@ -713,7 +730,6 @@ Rhi hi_src vctrl_hi 1k
 Chi vctrl_hi 0 {{200f*cap_scale}}
 Xcomp_lo ref_lo vctrl_lo clk_logic range_lo vdd 0 horvek_comp
 Xcomp_hi vctrl_hi ref_hi clk_logic range_hi vdd 0 horvek_comp
-Cw_nbias nbias 0 {{cwire}}
 Cw_clk clk_logic 0 {{cwire}}
 Cw_lo range_lo 0 {{cwire}}
 Cw_hi range_hi 0 {{cwire}}

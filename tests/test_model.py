@@ -397,3 +397,27 @@ def test_ramp_waits_for_a_slow_line_to_settle():
     assert characterise.ramp_start(1.8 * period) == pytest.approx(100e-12 + 5 * period)
     # 3.6 periods of line: two transits are 7.2 periods, so the drive waits 8
     assert characterise.ramp_start(3.6 * period) == pytest.approx(100e-12 + 9 * period)
+
+
+# comparator staircase on the pump's ladder
+
+def test_comparator_ladder_takes_the_three_resistors_alone():
+    text = characterise.comparator_ladder(ROOT / "circuits" / "horvek_pump.sp")
+    lines = text.splitlines()
+    assert lines[0] == ".subckt horvek_ladder ref_lo ref_hi vdd vss" and lines[-1] == ".ends horvek_ladder"
+    assert lines[1:-1] == ["rref_top vdd ref_hi {80k*res_scale}", "rref_mid ref_hi ref_lo {40k*res_scale}",
+                           "rref_bot ref_lo vss {80k*res_scale}"]
+
+
+@pytest.mark.parametrize("change, words", [
+    (("Rref_bot ref_lo vss", "Rref_bot ref_lo nbot"), "reaches"),
+    (("Cfilt vctrl vss", "Cfilt ref_lo vss"), "more on its ladder taps"),
+    ((".subckt horvek_pump", ".subckt horvek_pump_old"), "no subcircuit horvek_pump"),
+])
+def test_comparator_ladder_refuses_a_changed_pump(tmp_path, change, words):
+    text = (ROOT / "circuits" / "horvek_pump.sp").read_text()
+    assert change[0] in text
+    path = tmp_path / "pump.sp"
+    path.write_text(text.replace(change[0], change[1]))
+    with pytest.raises(characterise.SimulationError, match=words):
+        characterise.comparator_ladder(path)
