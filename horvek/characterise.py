@@ -194,6 +194,46 @@ wrdata bias_step.dat v(vbn) v(vbp)
     return float(t[after[0]] - 1.001e-9)
 
 
+def line_circuit(corner: Corner, title: str, band: int, temp: float, vctrl: str, start: Path | None = None) -> str:
+    """The running line with the macro's detector loads, the head of every line deck at temp.
+
+    vctrl is the fixture's vc as written into the deck, and start names a file of .nodeset lines
+    for the operating point (see line_start).
+    """
+    nodeset = f'.include "{start}"' if start else "* the operating point from scratch"
+    return f"""{head(corner, title, temp)}
+.include "{ROOT}/benches/line_fixture.inc"
+.param tref={PERIOD:g} vc={vctrl} {loopbench.band_params(band)}
+.include "{ROOT}/circuits/horvek_dummies.sp"
+{nodeset}
+
+* detector loads on buf0 and phase8, as the macro has them
+{detector_loads()}
+"""
+
+
+def line_start(corner: Corner, folder: Path, temp: float) -> Path:
+    """.nodeset lines from the line decks' operating point at temp, band 8 with vctrl at RAMP_FROM.
+
+    From scratch that point takes gmin stepping, about 800 Newton iterations and a quarter of a
+    ramp's CPU. Every ramp and held run at temp starts from this one instead, whatever its band
+    and vctrl.
+    """
+    # ngspice writes the file under a lower-case name
+    name = f"start_{temp:g}c"
+    text = f"""{line_circuit(corner, f"Horvek line operating point at {temp:g} C", 8, temp, f"{RAMP_FROM:.4f}")}
+.control
+op
+wrnodev {name}.ic
+.endc
+.end
+"""
+    simulate(folder, name, text)
+    path = folder / f"{name}_nodeset.inc"
+    path.write_text("\n".join(measure.nodesets(folder / f"{name}.ic")) + "\n")
+    return path
+
+
 def ramp_start(longest: float) -> float:
     """When the drive starts to move: one period in, five where a slow band may lose its first edges.
 
@@ -209,7 +249,8 @@ def ramp_start(longest: float) -> float:
     return 100e-12 + PERIOD + wait * PERIOD
 
 
-def ramp_deck(corner: Corner, band: int, temp: float, samples: int, longest: float, name: str) -> str:
+def ramp_deck(corner: Corner, band: int, temp: float, samples: int, longest: float, name: str,
+              start: Path | None = None) -> str:
     """The running line at the reference period with vctrl driven up a ramp.
 
     The drive starts low enough that the first edges used, which see the ramp over their own
@@ -226,18 +267,11 @@ def ramp_deck(corner: Corner, band: int, temp: float, samples: int, longest: flo
     trail = RAMP_LAG / (ramp_end - first)
     drive = (RAMP_TO - trail * RAMP_FROM) / (1 - trail)
     slope = (drive - RAMP_FROM) / (ramp_end - first)
-    start = max(RAMP_FROM - 0.5 * slope * longest, RAMP_FLOOR)
+    low = max(RAMP_FROM - 0.5 * slope * longest, RAMP_FLOOR)
     # the last edge runs at the fast end, about 0.7 of the slowest delay
     stop = 100e-12 + late + (samples - 1) * PERIOD + 0.9 * longest + 200e-12
-    pwl = f"0 {start * vdd:g} {first:g} {start * vdd:g} {ramp_end:g} {drive * vdd:g} {stop + 1e-9:g} {drive * vdd:g}"
-    return f"""{head(corner, f"Horvek line ramp, band {band} at {temp:g} C", temp)}
-.include "{ROOT}/benches/line_fixture.inc"
-.param tref={PERIOD:g} vc={start:.4f} {loopbench.band_params(band)}
-.include "{ROOT}/circuits/horvek_dummies.sp"
-
-* detector loads on buf0 and phase8, as the macro has them
-{detector_loads()}
-
+    pwl = f"0 {low * vdd:g} {first:g} {low * vdd:g} {ramp_end:g} {drive * vdd:g} {stop + 1e-9:g} {drive * vdd:g}"
+    return f"""{line_circuit(corner, f"Horvek line ramp, band {band} at {temp:g} C", band, temp, f"{low:.4f}", start)}
 .control
 set wr_vecnames
 set wr_singlescale
@@ -269,9 +303,9 @@ def line_edges(t: np.ndarray, waves: dict, vdd: float) -> tuple[np.ndarray, np.n
 
 
 def line_run(corner: Corner, folder: Path, band: int, temp: float, samples: int, longest: float,
-             bias: tuple[np.ndarray, np.ndarray, np.ndarray]) -> LineRun:
+             bias: tuple[np.ndarray, np.ndarray, np.ndarray], start: Path | None = None) -> LineRun:
     name = f"line_b{band}_{temp:g}C"
-    simulate(folder, name, ramp_deck(corner, band, temp, samples, longest, name))
+    simulate(folder, name, ramp_deck(corner, band, temp, samples, longest, name, start))
     t, waves = measure.read_ngspice_wrdata(folder / f"{name}.dat", [*TAPS, "v(xline.vbn)", "v(xline.vbp)"])
     launch, passing = line_edges(t, waves, corner.vdd)
     delay = passing[8] - launch
@@ -367,19 +401,13 @@ def fit_table(run: LineRun, weight: float) -> np.ndarray:
     return table
 
 
-def static_delay(corner: Corner, folder: Path, band: int, temp: float, fraction: float, tail: float) -> float:
+def static_delay(corner: Corner, folder: Path, band: int, temp: float, fraction: float, tail: float,
+                 start: Path | None = None) -> float:
     """Delay of the running line with vctrl held, from its third edge on."""
     name = f"static_b{band}_{temp:g}C_{fraction:.3f}"
     edges = 4
     stop = 100e-12 + edges * PERIOD + tail
-    text = f"""{head(corner, f"Horvek line at a held vctrl, band {band} at {temp:g} C", temp)}
-.include "{ROOT}/benches/line_fixture.inc"
-.param tref={PERIOD:g} vc={fraction} {loopbench.band_params(band)}
-.include "{ROOT}/circuits/horvek_dummies.sp"
-
-* detector loads on buf0 and phase8, as the macro has them
-{detector_loads()}
-
+    text = f"""{line_circuit(corner, f"Horvek line at a held vctrl, band {band} at {temp:g} C", band, temp, f"{fraction}", start)}
 .control
 set wr_vecnames
 set wr_singlescale
@@ -892,14 +920,14 @@ def characterise(corner: Corner, others: bool = True, search_only: bool = False)
     blocks = Blocks(corner, filter_c=filter_capacitor(corner))
     temperatures = corner.temperatures(others and not search_only)
     queue = LineQueue(corner, temperatures)
-    bias = {}
+    bias, starts = {}, {}
     folders = [corner.folder / f"worker{index}" for index in range(2)]
     column = int(np.flatnonzero(np.isclose(GRID, SEARCH_TAP))[0])
 
     def line_job(folder, band, temp):
         samples = SAMPLES_OWN if temp == corner.temp else SAMPLES_OTHER
         estimate = queue.estimate(band, temp)
-        run = line_run(corner, folder, band, temp, samples, estimate, bias[temp])
+        run = line_run(corner, folder, band, temp, samples, estimate, bias[temp], starts[temp])
         queue.record(run, estimate, samples)
         blocks.runs[(band, temp)] = run
         return run
@@ -932,6 +960,7 @@ def characterise(corner: Corner, others: bool = True, search_only: bool = False)
 
     for temp in temperatures:
         bias[temp] = bias_map(corner, folders[1], temp)
+        starts[temp] = line_start(corner, folders[1], temp)
     if search_only:
         queue.cancel()
         work = [(search_jobs, folders[0]), (other_blocks, folders[1])]
@@ -958,7 +987,7 @@ def characterise(corner: Corner, others: bool = True, search_only: bool = False)
     def held(job, folder):
         temp, line, fraction = job
         run = blocks.runs[(line, temp)]
-        return static_delay(corner, folder, line, temp, fraction, 1.1 * float(run.delay.max()))
+        return static_delay(corner, folder, line, temp, fraction, 1.1 * float(run.delay.max()), starts[temp])
 
     with ThreadPoolExecutor(WORKERS) as pool:
         delays = list(pool.map(held, holds, [folders[index % len(folders)] for index in range(len(holds))]))

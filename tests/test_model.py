@@ -421,3 +421,13 @@ def test_comparator_ladder_refuses_a_changed_pump(tmp_path, change, words):
     path.write_text(text.replace(change[0], change[1]))
     with pytest.raises(characterise.SimulationError, match=words):
         characterise.comparator_ladder(path)
+
+
+def test_line_decks_start_from_the_given_operating_point(tmp_path):
+    corner = characterise.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.0)
+    plain = characterise.ramp_deck(corner, 7, 25.0, 8, 600e-12, "line_b7_25C")
+    started = characterise.ramp_deck(corner, 7, 25.0, 8, 600e-12, "line_b7_25C", tmp_path / "start.inc")
+    assert ".nodeset" not in plain and "start.inc" not in plain
+    assert f'.include "{tmp_path / "start.inc"}"' in started
+    assert [line for line in started.splitlines() if "start.inc" not in line] == \
+           [line for line in plain.splitlines() if "from scratch" not in line]
