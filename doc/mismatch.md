@@ -32,6 +32,8 @@ For example, seed 15 at tt read +0.826 fC at +0.07 ps and -0.131 fC at -26.05 ps
 
 Each seed's comparators run on the pump's always-on ladder. The bench takes the ladder's resistors between vdd, ref_hi, ref_lo and ground from the pump's netlist as they are, adds the two comparators (range_lo's with ref_lo on its plus input, range_hi's with ref_hi on its minus input) and a clk_logic of four reference periods. Each comparator's vctrl input has its own source, through 1k and 10 fF. One run makes nine decisions a comparator, a binary search 0.1 vdd either side of the comparator's nominal tap, one decision a clock cycle. The output is read 0.8 ns after clk_logic falls, and the source is moved while the input switches are open. The trip point lies midway between the highest input read on the low side and the lowest read on the high side, within 0.14 mV. The offset is the trip point less the tap's own level in the same run.
 
+No row reads the offsets (the divider bench's row comparators_decide judges the comparators), so the comparators run at tt alone. `HORVEK_MISMATCH_COMPARATORS=1` runs them at any corner, and the bench prints comparators_run = 0 where they did not run.
+
 The offsets are set against two margins. The closing tap (0.64 vdd) must stay above range_hi's trip point, so a dead pump leaves range_hi set and the loop never reads locked. Its margin is 0.64 vdd less the trip point. The lock margin is the distance from each seed's set vctrl to the nearer of 0.4 and 0.6 vdd, and the lock margin after offsets is the distance to the nearer trip point.
 
 ## Figures
