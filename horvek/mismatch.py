@@ -407,16 +407,25 @@ def fixture_circuit(netlist: Path, extra: str = "", fixture: Path | None = FIXTU
     return others, devices
 
 
-# The line fixture with the macro's detector and pump on buf0 and phase8, which carry nothing
-# else in the macro besides their receivers. vctrl stays on the fixture's source, whose current
-# is the pump's.
+# The line fixture with the macro's detector and pump on buf0 and phase8 and the detector's dummy
+# inputs on phase1 to phase7, as in horvek_dll. They take their supply from vdet, so that the
+# fixture's power stays that of the line. vctrl stays on the fixture's source, whose current is the
+# pump's.
 STATIC_EXTRA = """
+vdet vdet 0 {vdd}
 varm arm 0 pwl(0 0 50p 0 65p {vdd})
 vpre preset 0 0
 vl0 level0 0 0
 vl1 level1 0 0
-Xpfd buf0 phase8 arm up dn vdd 0 horvek_pfd
-Xpump up dn nbias preset level0 level1 vctrl ref_lo ref_hi vdd 0 horvek_pump
+Xpfd buf0 phase8 arm up dn vdet 0 horvek_pfd
+Xpump up dn nbias preset level0 level1 vctrl ref_lo ref_hi vdet 0 horvek_pump
+Xdummy1 phase1 vdet 0 horvek_pfd_load
+Xdummy2 phase2 vdet 0 horvek_pfd_load
+Xdummy3 phase3 vdet 0 horvek_pfd_load
+Xdummy4 phase4 vdet 0 horvek_pfd_load
+Xdummy5 phase5 vdet 0 horvek_pfd_load
+Xdummy6 phase6 vdet 0 horvek_pfd_load
+Xdummy7 phase7 vdet 0 horvek_pfd_load
 Cw_buf0 buf0 0 {cwire}
 Cw_up up 0 {cwire}
 Cw_dn dn 0 {cwire}
@@ -693,21 +702,26 @@ wrdata {name}.dat v(buf0) v(phase8)"""
         except ValueError as error:
             raise ValueError(f"{name}: two edges did not pass the line within {tstop * 1e9:g} ns ({error})") from None
 
-    def check_run(self, circuit: Path, name: str, band: int, vctrl: float) -> tuple[np.ndarray, float]:
-        """Edges of the measured cycle on a running line, and the supply's power over that cycle."""
+    def check_run(self, circuit: Path, name: str, band: int, vctrl: float) -> tuple[np.ndarray, float, tuple]:
+        """Edges of the measured cycle on a running line, the supply's power over that cycle, and
+        the (error, charge) of the static run's edge pair, from the static circuit with vctrl held."""
         tstop = 100e-12 + (self.check_cycle + 1.5) * PERIOD
         probes = " ".join(f"v({output})" for output in OUTPUTS)
         control = f"""tran {self.step:g} {tstop:g} 0 {self.step:g}
-wrdata {name}.dat {probes} i(vdd)"""
+wrdata {name}.dat {probes} i(vdd) i(vc)"""
         deck = write_deck(self.folder, name, f"Horvek line, band {band}, vctrl {vctrl:.4f} vdd, running",
                           self.header, circuit, f"vc={vctrl:.6f} {loopbench.band_params(band)} tref={PERIOD:g}", control)
         run_ngspice(deck)
-        names = [f"v({output})" for output in OUTPUTS] + ["i(vdd)"]
+        names = [f"v({output})" for output in OUTPUTS] + ["i(vdd)", "i(vc)"]
         t, waves = measure.read_ngspice_wrdata(self.folder / f"{name}.dat", names)
         edges = cycle_edges(t, {output: waves[f"v({output})"] for output in OUTPUTS}, self.vdd, PERIOD,
                             self.check_cycle)
         power = measure.power_mw(t, waves["i(vdd)"], self.vdd, edges[0, 0], edges[0, 0] + PERIOD)
-        return edges, power
+        try:
+            point = offsets.pair_charge(t, waves["v(buf0)"], waves["v(phase8)"], waves["i(vc)"], self.vdd, PERIOD)
+        except ValueError as error:
+            raise ValueError(f"{name}: {error}") from None
+        return edges, power, point
 
     def range_run(self, circuit: Path, name: str, band: int, vctrl: float, period: float) -> float | None:
         """Line delay at the second edge with the reference at the given period, or None if
@@ -989,9 +1003,15 @@ def seed_circuit(bench: Bench, others: list[str], devices: list[Device], seed: i
 
 
 def finish_seed(bench: Bench, setting: Setting, label: str, static: Path, comparators: Path | None, slope: float,
-                gain: float | None) -> None:
-    """The static error and, without comparators None, the comparators' trip points of a line that is set."""
+                gain: float | None, checked: dict | None = None) -> None:
+    """The static error and, without comparators None, the comparators' trip points of a line that is set.
+
+    checked holds the (error, charge) of each check run by its vctrl. The check that set the line
+    ran on the static circuit, so it stands for the first static run.
+    """
     def run(vctrl, number):
+        if number == 0 and checked and vctrl in checked:
+            return checked[vctrl]
         return bench.static_run(static, f"{label}_static{number}", setting.band, vctrl)
 
     before = cpu_seconds()
@@ -1036,16 +1056,19 @@ def run_seeds(bench: Bench, others: list[str], devices: list[Device], nominal: d
         scale = trials[first] / nominal[first]
         vctrl = near_point(trials[band], slope * scale)
         second = (vctrl, bench.short_run(circuit, f"{label}_near", band, vctrl))
+        detected = seed_circuit(bench, *static, seed, only, "_static")
+        checked = {}
 
         def check(vctrl, number):
-            return bench.check_run(circuit, f"{label}_check{number}", band, vctrl)
+            edges, power, checked[vctrl] = bench.check_run(detected, f"{label}_check{number}", band, vctrl)
+            return edges, power
 
         setting = set_line(check, (SEARCH_LEVEL, trials[band] + offset), (second[0], second[1] + offset), label)
         setting.band = band
         setting.trials = len(trials)
         trips = seed_circuit(bench, *comparators, seed, only, "_comparators") if comparators else None
-        finish_seed(bench, setting, label, seed_circuit(bench, *static, seed, only, "_static"), trips,
-                    delay_slope((SEARCH_LEVEL, trials[band]), second), gain)
+        finish_seed(bench, setting, label, detected, trips, delay_slope((SEARCH_LEVEL, trials[band]), second), gain,
+                    checked)
         settings[seed] = setting
     return settings
 
@@ -1406,12 +1429,18 @@ def main():
         slope = delay_slope(first, (MID_LEVEL, bench.short_run(circuit, "nominal_mid", band, MID_LEVEL)))
         near = near_point(trials[band], slope)
         second = (near, bench.short_run(circuit, "nominal_near", band, near))
-        nominal = set_line(lambda vctrl, number: bench.check_run(circuit, f"nominal_check{number}", band, vctrl),
-                           first, second, "nominal")
+        detected = seed_circuit(bench, *static, None, kind="_static")
+        checked = {}
+
+        def check(vctrl, number):
+            edges, power, checked[vctrl] = bench.check_run(detected, f"nominal_check{number}", band, vctrl)
+            return edges, power
+
+        nominal = set_line(check, first, second, "nominal")
         offset = nominal.first_line - PERIOD
         nominal.band = band
         trips = seed_circuit(bench, *comparators, None, kind="_comparators") if comparators else None
-        finish_seed(bench, nominal, "nominal", seed_circuit(bench, *static, None, kind="_static"), trips, slope, None)
+        finish_seed(bench, nominal, "nominal", detected, trips, slope, None, checked)
 
         # seeds, shared out among the workers in a fixed order
         count = min(args.workers, len(args.seeds))

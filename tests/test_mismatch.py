@@ -120,6 +120,15 @@ def test_fixtures_draw_as_the_macro_does(cells):
     names = {device.name for device in devices if device.nfin > 0}
     assert any(name.startswith("xpfd.") for name in names) and any(name.startswith("xpump.") for name in names)
     assert any(name.startswith("xline.xduty8.") for name in names)
+    assert {name.split(".")[0] for name in names if name.startswith("xdummy")} == {f"xdummy{k}" for k in range(1, 8)}
+
+
+def test_static_circuit_keeps_the_detector_off_the_line_supply(cells):
+    _, devices = mismatch.static_circuit(cells)
+    for device in devices:
+        if device.nfin > 0 and device.name.startswith(("xpfd.", "xpump.", "xdummy")):
+            assert " vdd " not in f" {device.line} "
+    assert any(device.name.startswith("xline.") and " vdd " in device.line for device in devices)
 
 
 def test_bench_loads_draw_no_shift(cells):
@@ -664,3 +673,33 @@ def test_lock_point_duty_refuses_garbled_input():
         mismatch.lock_point_duty(np.full(7, 50.0), 500e-12, 0.0)
     with pytest.raises(ValueError):
         mismatch.lock_point_duty(np.full(8, 50.0), float("nan"), 0.0)
+
+
+class ComposeBench:
+    """Stands in for a Bench: each static run reads a charge of 0.5 fC a ps past +1 ps of error."""
+
+    def __init__(self):
+        self.runs = []
+
+    def static_run(self, circuit, name, band, vctrl):
+        self.runs.append((name, vctrl))
+        error = (0.55 - vctrl) * 1e-9
+        return error, 0.5e-3 * (error - 1e-12)
+
+
+def test_finish_seed_takes_the_check_for_the_first_static_run():
+    bench = ComposeBench()
+    setting = seed_setting(0.0, 1, vctrl=0.55)
+    checked = {0.54: (5e-12, 1e-15), 0.55: (0.0, -0.5e-15)}
+    mismatch.finish_seed(bench, setting, "seed01", Path("static.inc"), None, -1e-9, 0.5e-3, checked)
+    assert [name for name, _ in bench.runs] == ["seed01_static1"]
+    assert setting.static.points[0] == (0.0, -0.5e-15)
+    assert setting.static.error == pytest.approx(1e-12, abs=1e-16)
+
+
+def test_finish_seed_runs_the_first_static_run_without_a_check():
+    bench = ComposeBench()
+    setting = seed_setting(0.0, 1, vctrl=0.55)
+    mismatch.finish_seed(bench, setting, "seed01", Path("static.inc"), None, -1e-9, 0.5e-3, {0.54: (5e-12, 1e-15)})
+    assert [name for name, _ in bench.runs] == ["seed01_static0", "seed01_static1"]
+    assert setting.static.error == pytest.approx(1e-12, abs=1e-16)

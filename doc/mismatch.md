@@ -10,7 +10,7 @@ The bench reads the cells that signoff hands it and expands every subcircuit of 
 
 The bench first works on the line without shifts. It runs the search as the logic does, a four-step binary search at the search tap (0.58 vdd) that keeps the slowest band whose line is shorter than 500 ps. Every trial is a short run of two reference edges, and it reads the second edge from buf0 to phase8, because the first edge through an idle line is about 37 ps slower (tt). One more short run at 0.5 vdd gives the slope, a short run near the predicted set point gives the second point, and the nominal line is set by interpolation and checked.
 
-The line fixture holds the supply, the beta-multiplier, the vctrl and band sources, the reference through 200 ohm, the line with its duty stage and the 20 fF receiver loads, and it starts every latch of the duty stage cleared (see the failure note "Duty stage: latches start at their metastable point"). Each seed then runs on one of four workers, each in its own folder under $SIGNOFF_DIR and with one ngspice thread. The threshold shifts of the beta-multiplier and the bias move every stage's current, so most seeds need another band (see the failure note "Mismatch bench: a seed's line out of reach of the nominal band"). A seed's first trial is the nominal band at the search tap. The nominal trials, scaled by that delay, predict the band, and the seed steps down until its trial reads short. The chosen band's trial and a short run near the predicted set point give two points, vctrl is interpolated between them, and a check run with the reference at 2.0 GHz (50% duty) for three cycles reads the line. If the line is off 500 ps by more than 1 ps, one more step is taken along the secant from the check to the nearest earlier point on the other side of 500 ps, and checked again. A seed that ends in band 15 must read long in band 15 at the slow edge (0.4 vdd), as the search requires.
+The line fixture holds the supply, the beta-multiplier, the vctrl and band sources, the reference through 200 ohm, the line with its duty stage and the 20 fF receiver loads, and it starts every latch of the duty stage cleared (see the failure note "Duty stage: latches start at their metastable point"). Each seed then runs on one of four workers, each in its own folder under $SIGNOFF_DIR and with one ngspice thread. The threshold shifts of the beta-multiplier and the bias move every stage's current, so most seeds need another band (see the failure note "Mismatch bench: a seed's line out of reach of the nominal band"). A seed's first trial is the nominal band at the search tap. The nominal trials, scaled by that delay, predict the band, and the seed steps down until its trial reads short. The chosen band's trial and a short run near the predicted set point give two points, vctrl is interpolated between them, and a check run with the reference at 2.0 GHz (50% duty) for three cycles reads the line. The check run carries the macro's detector and pump on buf0 and phase8 and the detector's dummy inputs on phase1 to phase7, as horvek_dll has them, so that it doubles as the first run of the static error below. If the line is off 500 ps by more than 1 ps, one more step is taken along the secant from the check to the nearest earlier point on the other side of 500 ps, and checked again. A seed that ends in band 15 must read long in band 15 at the slow edge (0.4 vdd), as the search requires.
 
 Once a seed's line is set, the same worker composes its static phase error and measures its comparators, as described below. A seed whose line is still off, a band 15 that reads short at the slow edge, a failed ngspice run or a missing edge stops the bench with an error and no figures.
 
@@ -20,11 +20,11 @@ The duty cycles are then moved to the seed's lock point. The check run holds the
 
 ## Static phase error over the seeds
 
-Twenty closed loops a corner would cost over 150 CPU-minutes, so the bench composes each seed's static error from short runs instead. It adds the macro's detector (armed 50 ps into the run) and pump to the seed's line fixture, on buf0 and phase8, with buf0's wire. In the macro buf0 and phase8 carry nothing else besides their receivers. vctrl stays on the fixture's source, which holds it and takes the pump's current. Every device carries the seed's shifts, so the run contains the reset overlap times the pump's dI/I, the detector's own path mismatch, the mismatch of the edge detectors, latches and buffers of tap 0 and tap 8 and the pump's charge injection, all driven by the seed's real tap edges.
+Twenty closed loops a corner would cost over 150 CPU-minutes, so the bench composes each seed's static error from short runs instead. It adds the macro's detector (armed 50 ps into the run) and pump to the seed's line fixture, on buf0 and phase8, with buf0's wire, and the detector's dummy inputs on phase1 to phase7. In the macro buf0 and phase8 carry nothing else besides their receivers. The detector, pump and dummies run from a supply of their own, so the fixture's power is still the line's. vctrl stays on the fixture's source, which holds it and takes the pump's current. Every device carries the seed's shifts, so the run contains the reset overlap times the pump's dI/I, the detector's own path mismatch, the mismatch of the edge detectors, latches and buffers of tap 0 and tap 8 and the pump's charge injection, all driven by the seed's real tap edges.
 
 A run reads one edge pair: phase8's rise that follows buf0's third rise, against buf0's fourth rise. The error of that pair is phase8 against buf0 plus T, with the sign of the loop bench's signed_error_ps. The charge is the source's current integrated over the period centred on buf0's fourth rise, positive when the pump charges vctrl. The detector only counts a buf0 edge after the first phase8 edge, so the third pair is the second that the detector compares.
 
-The first run holds vctrl at the seed's set point. The second run moves vctrl along the seed's own delay slope so that the error lands 2 ps past the zero predicted from the first run and two thirds of the nominal line's charge gain. The nominal gain is read across zero error, where both currents switch, and far from zero one side charges more slowly, so the lower gain aims past the zero more often. The error at zero charge is read on the straight line through the two runs. When the two runs lie on the same side of zero charge, a third run is aimed 2 ps past the zero of the first two, and the zero is read between the last two. The up and down currents charge at different rates on either side of zero error, so a zero read across that point is slightly off, and the third run avoids that. A pump whose charge falls as phase8 lags, or whose zero lies more than 40 ps beyond the last run, has stalled, and the seed gets no static error. The bench then prints the number of such seeds (static_stalled) and the first of them in place of static_error_ps and its spread, so the row static_error_mismatch reads no figure and fails, while the spacing, duty and comparator figures stand. The nominal line's pump must not stall, or the bench stops.
+The first run holds vctrl at the seed's set point, and is the check run that set the line. The second run moves vctrl along the seed's own delay slope so that the error lands 2 ps past the zero predicted from the first run and two thirds of the nominal line's charge gain. The nominal gain is read across zero error, where both currents switch, and far from zero one side charges more slowly, so the lower gain aims past the zero more often. The error at zero charge is read on the straight line through the two runs. When the two runs lie on the same side of zero charge, a third run is aimed 2 ps past the zero of the first two, and the zero is read between the last two. The up and down currents charge at different rates on either side of zero error, so a zero read across that point is slightly off, and the third run avoids that. A pump whose charge falls as phase8 lags, or whose zero lies more than 40 ps beyond the last run, has stalled, and the seed gets no static error. The bench then prints the number of such seeds (static_stalled) and the first of them in place of static_error_ps and its spread, so the row static_error_mismatch reads no figure and fails, while the spacing, duty and comparator figures stand. The nominal line's pump must not stall, or the bench stops.
 
 For example, seed 15 at tt read +0.826 fC at +0.07 ps and -0.131 fC at -26.05 ps, so its static error is -22.47 ps: phase8 settles 22.5 ps ahead of buf0 plus T. Seed 16, whose pump is weak, read -0.116 fC at -0.20 ps and -0.067 fC at +5.34 ps, and a third run read +0.006 fC at +15.65 ps, which gives +14.75 ps (run w1 below).
 
@@ -64,9 +64,9 @@ The offsets are set against two margins. The closing tap (0.64 vdd) must stay ab
 | lock_margin_min_mv, lock_margin_seed | smallest distance from a seed's set vctrl to 0.4 or 0.6 vdd |
 | lock_trip_margin_min_mv, lock_trip_margin_seed, lock_trip_margin_sigmas | the same to the seed's own trip points |
 | vctrl_min_frac, vctrl_max_frac, band_min, band_max | where the seeds' lines were set |
-| nominal_power_mw, power_max_mw | supply power of the line fixture over the measured cycle |
+| nominal_power_mw, power_max_mw | supply power of the line fixture (beta-multiplier, line and buffers, not the detector, pump or dummies) over the measured cycle |
 | extra_checks | how many seeds needed a second check |
-| static_cpu_s, comparator_cpu_s | CPU seconds of the static-error and comparator runs, the nominal ones included |
+| static_cpu_s, comparator_cpu_s | CPU seconds of the static-error runs after the check and of the comparator runs, the nominal ones included |
 | cpu_s | CPU seconds of the bench and all its ngspice runs |
 
 The bench also prints each seed's band, vctrl, line, intervals, duty cycles at the set and at the lock point, static error with its runs, and trip points. `--workers N` (or HORVEK_MISMATCH_WORKERS) sets the number of workers, which is 4 by default. `--only GLOB` keeps the shifts of the devices whose flat name matches and sets the others to zero, with the same draws as the full run.
