@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/horvek.toml
 
-.PHONY: all build loop test pytest signoff pending plots delayline bias divider sense pump pfd tuning harmonic model agreement noise mismatch mismatch-range static-check rtl flow plots-flow loop-logic behavioural clean crossings wire2
+.PHONY: all build loop test pytest signoff pending plots delayline line-gain bias divider sense pump pfd tuning harmonic model agreement noise mismatch mismatch-range static-check rtl flow plots-flow loop-logic behavioural clean crossings wire2
 
 all: build loop
 
@@ -34,6 +34,10 @@ pending:
 
 delayline bias divider sense pump pfd tuning harmonic mismatch:
 	signoff sim $(CONFIG) $@ --corner $(or $(CORNER),tt)
+
+# the delay-line bench with its delay gains, outside CI because no row reads them
+line-gain:
+	signoff sim $(CONFIG) line_gain --corner $(or $(CORNER),tt)
 
 # The line's ends over the mismatch seeds. signoff judges no row in this mode and exits 1, so the
 # bench's own count of missed seeds decides.

@@ -3,6 +3,10 @@
 .csparam res_run={res_scale}
 .csparam cap_run={cap_scale}
 
+* No row reads the delay gains, so CI runs this deck with gain_pass=0 and the ranges alone.
+.param gain_pass=1
+.csparam gain_run={gain_pass}
+
 * The reference divider's filter holds vref through a supply step of a few nanoseconds, as it
 * does through 50 MHz ripple. Its operating point is pinned at vdd/2 so the supply-step run
 * keeps the unstepped reference.
@@ -179,94 +183,96 @@ let q3 = floor(pick/8)
 let r0 = pick - 2*q1
 let r1 = q1 - 2*q2
 let r2 = q2 - 2*q3
-alterparam b0 = $&r0
-alterparam b1 = $&r1
-alterparam b2 = $&r2
-alterparam b3 = $&q3
-let near[0] = slow[pick]
-let near[6] = fast[pick]
+if gain_run gt 0.5
+  alterparam b0 = $&r0
+  alterparam b1 = $&r1
+  alterparam b2 = $&r2
+  alterparam b3 = $&q3
+  let near[0] = slow[pick]
+  let near[6] = fast[pick]
 
-* the last pass repeats 0.5 vdd with the supply 5 mV up and vctrl and vref held
-let j = 1
-while j lt 7
-  let stepped = 0
-  let vnow = vpoints[j]
-  let dvdd_now = 0
-  if j eq 6
-    let vnow = 0.5
-    let dvdd_now = 5e-3
-    let stepped = 1
-  end
-  let est = fast[pick] + (slow[pick] - fast[pick])*(0.6 - vnow)/0.2
-  alterparam vc = $&vnow
-  alterparam dvdd = $&dvdd_now
-  let tries = 0
-  let again = 1
-  while again gt 0
-    let tnow = est
-    let tstop = 200e-12 + (edge - 1)*tnow + 1.3*est
-    alterparam tref = $&tnow
-    reset
-    tran 4p $&tstop 0 4p
-    let dnow = -1
-    let npts = length(v(phase8))
-    let lasta = npts - 1
-    let lastb = npts - 2
-    let above = v(buf0) gt half
-    let before = above[0,$&lastb]
-    let after = above[1,$&lasta]
-    let rises_ref = floor(mean(after gt before)*lasta + 0.5)
-    let above = v(phase8) gt half
-    let before = above[0,$&lastb]
-    let after = above[1,$&lasta]
-    let rises_out = floor(mean(after gt before)*lasta + 0.5)
-    if (rises_ref ge edge) and (rises_out ge edge)
-      meas tran dline trig v(buf0) val=$&half rise=$&edge targ v(phase8) val=$&half rise=$&edge
-      let dnow = dline
+  * the last pass repeats 0.5 vdd with the supply 5 mV up and vctrl and vref held
+  let j = 1
+  while j lt 7
+    let stepped = 0
+    let vnow = vpoints[j]
+    let dvdd_now = 0
+    if j eq 6
+      let vnow = 0.5
+      let dvdd_now = 5e-3
+      let stepped = 1
     end
-    destroy all
-    let tries = tries + 1
-    let again = 0
-    if dnow lt 0
-      let est = 2*est
-      let again = 1
-    end
-    if tries ge 3
+    let est = fast[pick] + (slow[pick] - fast[pick])*(0.6 - vnow)/0.2
+    alterparam vc = $&vnow
+    alterparam dvdd = $&dvdd_now
+    let tries = 0
+    let again = 1
+    while again gt 0
+      let tnow = est
+      let tstop = 200e-12 + (edge - 1)*tnow + 1.3*est
+      alterparam tref = $&tnow
+      reset
+      tran 4p $&tstop 0 4p
+      let dnow = -1
+      let npts = length(v(phase8))
+      let lasta = npts - 1
+      let lastb = npts - 2
+      let above = v(buf0) gt half
+      let before = above[0,$&lastb]
+      let after = above[1,$&lasta]
+      let rises_ref = floor(mean(after gt before)*lasta + 0.5)
+      let above = v(phase8) gt half
+      let before = above[0,$&lastb]
+      let after = above[1,$&lasta]
+      let rises_out = floor(mean(after gt before)*lasta + 0.5)
+      if (rises_ref ge edge) and (rises_out ge edge)
+        meas tran dline trig v(buf0) val=$&half rise=$&edge targ v(phase8) val=$&half rise=$&edge
+        let dnow = dline
+      end
+      destroy all
+      let tries = tries + 1
       let again = 0
+      if dnow lt 0
+        let est = 2*est
+        let again = 1
+      end
+      if tries ge 3
+        let again = 0
+      end
     end
+    if dnow lt 0
+      echo "delayline: no edge came through the line at $&vnow vdd within three runs, so no figure is given"
+      quit
+    end
+    if stepped eq 1
+      let stepped_delay = dnow
+    else
+      let near[j] = dnow
+    end
+    let j = j + 1
   end
-  if dnow lt 0
-    echo "delayline: no edge came through the line at $&vnow vdd within three runs, so no figure is given"
-    quit
-  end
-  if stepped eq 1
-    let stepped_delay = dnow
-  else
-    let near[j] = dnow
-  end
-  let j = j + 1
-end
-alterparam dvdd = 0
+  alterparam dvdd = 0
 
-* delay gain over the window and at the 2.0 GHz lock point
-let dv = 0.02*vsup*1000
-let kdl_lo = 1e12*(near[0] - near[1])/dv
-let kdl_mid = 1e12*(near[2] - near[4])/dv
-let kdl_hi = 1e12*(near[5] - near[6])/dv
-let j = 0
-while j lt 6
-  let segment[j] = 1e12*(near[j] - near[j+1])/((vpoints[j+1] - vpoints[j])*vsup*1000)
-  let j = j + 1
-end
-let kdl_2g0 = segment[0]
-let j = 0
-while j lt 6
-  if near[j] ge 500e-12
-    let kdl_2g0 = segment[j]
+  * delay gain over the window and at the 2.0 GHz lock point
+  let dv = 0.02*vsup*1000
+  let kdl_lo = 1e12*(near[0] - near[1])/dv
+  let kdl_mid = 1e12*(near[2] - near[4])/dv
+  let kdl_hi = 1e12*(near[5] - near[6])/dv
+  let j = 0
+  while j lt 6
+    let segment[j] = 1e12*(near[j] - near[j+1])/((vpoints[j+1] - vpoints[j])*vsup*1000)
+    let j = j + 1
   end
-  let j = j + 1
+  let kdl_2g0 = segment[0]
+  let j = 0
+  while j lt 6
+    if near[j] ge 500e-12
+      let kdl_2g0 = segment[j]
+    end
+    let j = j + 1
+  end
+  let line_vdd = 1e12*(stepped_delay - near[3])/5
 end
-let line_vdd = 1e12*(stepped_delay - near[3])/5
 
 * figures
 let line_min_ps = 1e12*fast[0]
@@ -280,16 +286,18 @@ let slow_tref_ps = 1e12*slow_tref
 let near_ps = 1e12*near
 print fast_ps fast_tref_ps slow_ps slow_tref_ps
 print overlap
-print vpoints near_ps
 echo "line_min_ps = $&line_min_ps"
 echo "line_max_ps = $&line_max_ps"
 echo "overlap_min_pct = $&overlap_min_pct"
 echo "band_2g0 = $&band_2g0"
-echo "kdl_lo_ps_per_mv = $&kdl_lo"
-echo "kdl_mid_ps_per_mv = $&kdl_mid"
-echo "kdl_hi_ps_per_mv = $&kdl_hi"
-echo "kdl_2g0_ps_per_mv = $&kdl_2g0"
-echo "line_vdd_ps_per_mv = $&line_vdd"
+if gain_run gt 0.5
+  print vpoints near_ps
+  echo "kdl_lo_ps_per_mv = $&kdl_lo"
+  echo "kdl_mid_ps_per_mv = $&kdl_mid"
+  echo "kdl_hi_ps_per_mv = $&kdl_hi"
+  echo "kdl_2g0_ps_per_mv = $&kdl_2g0"
+  echo "line_vdd_ps_per_mv = $&line_vdd"
+end
 
 * passive spread that this run saw
 echo "res_scale_run = $&res_run"

@@ -50,11 +50,13 @@ def absolute_includes(circuit: str, folder: Path) -> str:
     return re.sub(r"(?im)^(\.inc(?:lude)?\s+)(\S+)\s*$", resolve, circuit)
 
 
-def compose(deck: Path, header: Path, netlist: Path, control: str | None = None, start: Path | None = None) -> str:
-    """The deck with the corner's header and cells, as signoff runs it, and optionally another
-    control section or a file of .nodeset lines."""
+def compose(deck: Path, header: Path, netlist: Path, control: str | None = None, start: Path | None = None,
+            params: list[str] = ()) -> str:
+    """The deck with the corner's header and cells, as signoff runs it, and optionally parameters
+    set after the deck's own, another control section or a file of .nodeset lines."""
     title, circuit, own = split_deck(deck.read_text())
     parts = [title, f'.include "{header}"', f'.include "{netlist}"', absolute_includes(circuit, deck.parent)]
+    parts += [f".param {param}" for param in params]
     if start is not None:
         parts.append(f'.include "{start}"')
     parts += [own if control is None else f".control\n{control}\n.endc", ".end", ""]
@@ -82,15 +84,20 @@ def run(deck_text: str, folder: Path, name: str) -> str:
 def main() -> None:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck", type=Path, help="the bench deck, relative to the project's root")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                        help="a parameter of the deck, set after the deck's own")
     args = parser.parse_args()
+    for param in args.param:
+        if not re.fullmatch(r"[A-Za-z_]\w*=\S+", param):
+            parser.error(f"--param takes NAME=VALUE, not {param!r}")
     header, netlist, folder, _ = loopbench.environment("deckrun")
     deck = args.deck if args.deck.is_absolute() else ROOT / args.deck
     try:
         # The deck's own default parameters set the point; every run of the deck starts there.
-        run(compose(deck, header, netlist, control=f"op\nwrnodev {START}.ic"), folder, START)
+        run(compose(deck, header, netlist, control=f"op\nwrnodev {START}.ic", params=args.param), folder, START)
         start = folder / f"{START}_nodeset.inc"
         start.write_text("\n".join(measure.nodesets(folder / f"{START}.ic")) + "\n")
-        text = run(compose(deck, header, netlist, start=start), folder, "run")
+        text = run(compose(deck, header, netlist, start=start, params=args.param), folder, "run")
     except (DeckError, ValueError) as error:
         sys.exit(f"deckrun: {error}")
     print(text)

@@ -81,3 +81,31 @@ def test_the_bench_decks_compose(tmp_path):
 ])
 def test_log_faults(log, found):
     assert deckrun.log_faults(log) == found
+
+
+def test_compose_sets_parameters_after_the_decks_own(tmp_path):
+    text = deckrun.compose(write(tmp_path), Path("/h"), Path("/n"), start=Path("/s"), params=["vc=0.5"])
+    lines = text.splitlines()
+    assert lines.index(".param vc=0.6") < lines.index(".param vc=0.5") < lines.index('.include "/s"')
+
+
+def test_ci_runs_the_delay_line_bench_without_its_gain_pass():
+    config = (ROOT / "signoff" / "horvek.toml").read_text()
+    assert 'command = "python3 -m horvek.deckrun benches/delayline.sp --param gain_pass=0"' in config
+    assert 'command = "python3 -m horvek.deckrun benches/delayline.sp"\n' in config
+    deck = (ROOT / "benches" / "delayline.sp").read_text().splitlines()
+    fenced, depth = set(), 0
+    for line in deck:
+        word = line.strip()
+        if word == "if gain_run gt 0.5":
+            depth = 1
+        elif depth and word.startswith(("if ", "while ")):
+            depth += 1
+        elif depth and word == "end":
+            depth -= 1
+        elif depth:
+            fenced.add(word)
+    for name in ("kdl_lo", "kdl_mid", "kdl_hi", "kdl_2g0", "line_vdd"):
+        assert any(line.startswith(f'echo "{name}') for line in fenced)
+    assert "tran 4p $&tstop 0 4p" in fenced
+    assert 'echo "overlap_min_pct = $&overlap_min_pct"' not in fenced
