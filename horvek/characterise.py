@@ -818,9 +818,9 @@ class LineQueue:
 
     GROWTH = 1.15
 
-    def __init__(self, corner: Corner, temperatures: list[float]):
+    def __init__(self, corner: Corner, temperatures: list[float], bands: int = 16):
         self.corner = corner
-        self.jobs = [(band, corner.temp) for band in range(16)]
+        self.jobs = [(band, corner.temp) for band in range(bands)]
         self.jobs += [(band, temp) for temp in temperatures if temp != corner.temp for band in TEMPERATURE_BANDS]
         self.lock = threading.Lock()
         self.longest: dict[tuple[int, float], float] = {}
@@ -911,15 +911,16 @@ def scaled_table(own: np.ndarray, measured: dict) -> np.ndarray:
     return table
 
 
-def characterise(corner: Corner, others: bool = True, search_only: bool = False) -> Blocks:
+def characterise(corner: Corner, others: bool = True, search_only: bool = False, bands: int = 16) -> Blocks:
     """Fits every block at the corner. Without others the delay tables are at the corner's own temperature only.
 
     With search_only the line is ramped only in the bands that the search tries at 2.0 GHz, in the
-    order it tries them, for a run of the model at 2.0 GHz alone.
+    order it tries them, for a run of the model at 2.0 GHz alone. Otherwise bands 0 to bands - 1
+    are ramped first, and with fewer than 16 a model that reads a slower band gets it ramped then.
     """
     blocks = Blocks(corner, filter_c=filter_capacitor(corner))
     temperatures = corner.temperatures(others and not search_only)
-    queue = LineQueue(corner, temperatures)
+    queue = LineQueue(corner, temperatures, bands)
     bias, starts = {}, {}
     folders = [corner.folder / f"worker{index}" for index in range(2)]
     column = int(np.flatnonzero(np.isclose(GRID, SEARCH_TAP))[0])
@@ -1007,14 +1008,14 @@ def characterise(corner: Corner, others: bool = True, search_only: bool = False)
     blocks.settle = bias_settling(corner, folders[0], bias[corner.temp], blocks.weights[corner.temp][0], point)
 
     def ramp_more(line):
-        """Ramps one band more at the corner's own temperature, for a model that reads a band the search skipped."""
+        """Ramps one band more at the corner's own temperature, for a model that reads a band with no table."""
         if line in blocks.bands:
             raise SimulationError(f"band {line} already has a table")
         run = line_job(folders[0], line, corner.temp)
         blocks.tables[corner.temp][line] = fit_table(run, blocks.weights[corner.temp][0])
         blocks.bands = sorted(blocks.bands + [line])
 
-    if search_only:
+    if search_only or bands < 16:
         blocks.ramp_more = ramp_more
     return blocks
 
@@ -1166,15 +1167,21 @@ def cpu_seconds() -> float:
                for part in ("ru_utime", "ru_stime"))
 
 
+# The model bench ramps bands 0 to 12 first. In the CI run of commit 848f58b no model read a slower
+# band at tt or ss (band_1600 was 12 and 9), and at ff the 1.6 GHz search reads bands 13 to 15,
+# which are then ramped one by one. The slow bands take the longest ramps.
+MODEL_BANDS = 13
+
+
 def model_bench(corner: Corner, others: bool = True, search_only: bool = False) -> tuple[Blocks, Path, dict]:
     """The model bench's fit and figures. With search_only the fit has the searched bands alone and the model runs at 2.0 GHz."""
-    blocks = characterise(corner, others, search_only)
+    blocks = characterise(corner, others, search_only, 16 if others or search_only else MODEL_BANDS)
     params = corner.folder / f"params_{corner.name}.txt"
     bench = "agreement" if search_only else "model"
     origin = (f"{bench} bench at {corner.name}; 'signoff sim signoff/horvek.toml {bench} --corner {corner.name}' "
               f"writes it into the run folder")
 
-    # A model that reads a band the search did not try gets that band ramped, and runs again
+    # A model that reads a band without a table gets that band ramped, and runs again
     while True:
         params.write_text(parameter_text(blocks, origin))
         try:
