@@ -22,3 +22,6 @@ export CORE_UTILIZATION   = 40
 export CORE_ASPECT_RATIO  = 1
 export CORE_MARGIN        = 2
 export PLACE_DENSITY      = 0.60
+
+# The stages' metric reports are not read, and each took CPU in every stage.
+export SKIP_REPORT_METRICS = 1
