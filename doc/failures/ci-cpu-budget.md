@@ -2,11 +2,95 @@
 
 ## What failed
 
+CI runs `make test` (the model build, pytest and `signoff run signoff/horvek.toml`). It must end within 30 minutes of wall time on 8 cores and use under 200 CPU-minutes in all, so that a machine with only 2 cores still finishes within CI's 120-minute limit. The CI run of commit 848f58b (`.ci/run` on a clean clone, 8 cores) took 38.5 minutes of wall time and 257.1 CPU-minutes of user time (1.6 of system time), after two earlier rounds of cuts (below).
+
+## Where the time goes
+
+The command benches print their own CPU (cpu_s). The deck benches print none, so each was run alone at tt on commit 83af5d7, whose circuits are those of 848f58b (`signoff sim -j 1 signoff/horvek.toml BENCH --corner tt --at temp=25`, user time of the whole command, with every corner parameter given to the delay-line bench so that it runs once, and the slow-end bench at ff, 105 C and 0.665 V). Those runs add up to 47 CPU-minutes for the decks of a CI run, against 50 by difference from the run's total, because the machine's load moves every figure by about 15%.
+
+| Bench | Runs in CI | CPU s of each run | CPU min |
+|---|---|---|---|
+| mismatch | tt, ss, ff, ss at 0 C | 1486, 1315, 1566, 1183 | 92.5 |
+| loop | tt, ss, ff | 568, 585, 551 | 28.4 |
+| delayline (deck) | tt, ss, ff, two crossings at ss, the band switch fault at tt | about 242 | about 24 |
+| model | tt, ss, ff | 471, 446, 459 | 22.9 |
+| agreement | tt, ss, ff | 426, 467, 386 | 21.3 |
+| mismatch_range | ff at 105 C and 0.665 V, ss with fast passives at 0 C and 105 C | 222, 283, 195 | 11.7 |
+| flow | once, and the constraint fault | 310, 281 | 9.9 |
+| noise | tt, ss, ff | 166, 156, 186 | 8.5 |
+| pfd (deck) | tt, ss, ff | about 142 | 7.1 |
+| model, pump mirror fault | tt | 376 | 6.3 |
+| divider (deck) | tt, ss, ff, ss at 0 C | about 77 | 5.1 |
+| loop_lock | ss with every wire load doubled | 292 | 4.9 |
+| sense (deck) | tt, ss, ff | about 72 | 3.6 |
+| pump (deck) | tt, ss, ff | about 58 | 2.9 |
+| bias (deck) | tt, ss, ff | about 37 | 1.9 |
+| line_slow_end (deck) | ff at 105 C and 0.665 V | about 85 | 1.4 |
+| rtl | once, and the search fault | about 23 | 0.8 |
+| model build, pytest | once | | about 1 |
+
+Inside the mismatch runs the static-error composition took 743, 662, 781 and 583 CPU s (static_cpu_s) and the comparator offsets 105, 107, 107 and 97 s (comparator_cpu_s). The line runs, band trials and checks took the rest. A short run of the line fixture spent about a third of its CPU on its operating point (see "Operating point: gmin stepping took a third of every short run"), and so did every run of the delay-line decks.
+
+The wall time splits into 0.9 minutes of build and pytest, 32.2 minutes of the specification's rows and 5.4 minutes of faults. signoff runs the rows' benches eight at a time in the order of the rows, the locked rows first, and the three mismatch runs that start first each run four workers. The path that set the end ran through the delay-line bench at tt (0 to 9.1 min), the model bench at tt (to 17.1), the noise bench at tt and ff (to 23.5), the range run at ff (to 25.7) and the mismatch run at ss and 0 C (to 32.2), and then the band switch fault's delay-line run (5.4 min). With 241 CPU-minutes in the rows, eight cores cannot finish them in under 30 minutes, so the wall time follows the CPU.
+
+## Cause
+
+Nearly all of the CPU goes into a few transistor benches that CI repeats at every corner: the mismatch bench four times with 20 seeds each, the loop four times, the model fit seven times and the delay-line bench six times. The short runs of the mismatch, delay-line and model benches also solved their operating point from scratch in every run.
+
+## Fix
+
+Every row is kept at every corner it has, and no limit is touched. Each cut was checked on its bench's row figures against the CI run of commit 848f58b, and the pairs with their tolerances are kept as a test case (tests/cases/cpu_cut_figures.txt). The CPU before and after comes from the old and the new version of a bench run side by side on the same machine (`signoff sim -j 1 signoff/horvek.toml BENCH --corner tt --at temp=25`, the mismatch_range and slow-end pairs one after the other), and the saving in CI is CI's own figure times that ratio.
+
+| Cut | Commit | Row figures before and after, schematic | CPU s before, after | Saving in CI |
+|---|---|---|---|---|
+| Mismatch bench: every run starts from its circuit's nominal operating point | a758ddc | within 0.0002 ps and 0.0001 points at tt | 231, 161 (seeds 1 and 2 at tt, by hand) | with the next two, 35.0 min |
+| Mismatch bench: comparator offsets at tt alone, since no row reads them | 18bc214 | none read | 97 to 107 at ss, ff and ss at 0 C, 0 | (above) |
+| Mismatch bench: the check run carries the detector, pump and dummy loads and doubles as the first static run | cda5a3a | tt: spacing 3.3763, 3.3655 ps; duty 49.4534 to 51.0089, 49.4404 to 50.9906%; static error 3.1920, 3.1982 ps | the three cuts at tt: 1298, 882 | (above) |
+| Range mode of the mismatch bench, by the first cut | a758ddc | ff, 105 C, 0.665 V: 574.1626 and 235.2495 ps both times | 261, 194 | 3.0 min |
+| Model fit: comparator staircase on the pump's ladder alone | def3199 | thresholds the same to 1e-7 V at tt, ss and ff | the staircase run: 78, 13 | with the next two, 12.0 min |
+| Model fit: line ramps and held runs start from the nominal operating point | 6c40f28 | a band 7 ramp moved by 0.0003 ps | a ramp: 15.7, 14.1 | (above) |
+| Model bench: bands 13 to 15 only when a model reads them | 2b3dd62 | tt the same; ff: bandwidth_max_mhz 128.162, 128.149 MHz | model at tt 427, 296; at ff 368, 282; agreement at tt 352, 292 | (above) |
+| Delay-line and slow-end benches start from the deck's operating point (horvek.deckrun) | 65a9c31 | tt: line_max 1054.09, 1054.10 ps; overlap 72.2045, 72.2048%; slow end at ff, 105 C, 0.665 V 673.995, 673.994 ps | slow end: 85, 59 | with the next one, 11.1 min |
+| Delay-line bench in CI without its gain pass, which no row reads (make line-gain runs it) | b3b27b0 | line_min, line_max and overlap the same | delayline at tt, both cuts: 242, 135 | (above) |
+| Flow without the stages' metric reports | 038deb8 | every figure the same | 342, 334 | 0.3 min |
+
+The mismatch bench's check run now holds the macro's detector and pump on buf0 and phase8 and the detector's dummy inputs on phase1 to phase7, as horvek_dll does. Its spacing and duty figures moved by up to 0.018 ps or points at tt for that reason, not for the solver, and the test case allows 0.05 for them. At ff the 1.6 GHz search still reads bands 13 to 15, which are ramped once the model asks for them, and band 15's table then starts its ramp from band 12's delay.
+
+## Estimate of the next run
+
+The benches cut were run at one corner each, as above. For the corners not run, the estimate takes each run's CPU in the CI run of commit 848f58b times the ratio of its bench's side-by-side pair, with the comparator runs taken out of the mismatch runs at ss, ff and ss at 0 C. The benches not cut keep their CI figures.
+
+| Bench | CPU min in the CI run of 848f58b | Estimate |
+|---|---|---|
+| mismatch | 92.5 | 57.5 |
+| mismatch_range | 11.7 | 8.7 |
+| model, with its fault | 29.2 | 20.8 |
+| agreement | 21.3 | 17.7 |
+| delay-line and slow-end decks | 25.6 | 14.5 |
+| flow, with its fault | 9.9 | 9.6 |
+| loop, loop_lock, noise, the other decks, rtl, build and pytest | 66.9 | 66.9 |
+| Whole run | 257.1 | about 196 |
+
+A model of signoff's scheduling, eight runs at a time in the order of the rows sharing eight cores, puts the CI run of 848f58b at 36.4 minutes against the 38.5 it took, and the next run at 28 minutes: about 23 for the rows, whose CPU over eight cores sets them, and 4 for the faults, of which the flow's rerun is the longest. With the model's own error that is 28 to 30 minutes. Putting the long project rows first (the mismatch run at ss and 0 C, loop_lock) moved nothing in the model, so the rows keep their order.
+
+Both limits are met by the estimate, but with 4 CPU-minutes and about a minute of wall time to spare. What is left, by size:
+
+- The loop bench (33 CPU-minutes with loop_lock) is at its definition's minimum after settling: 16 cycles for the four clk_logic samples of the lock bits, a 4 ns lead that stays 0.5 ns clear of the low readings, and one ripple period. Its band trials and the noise bench's, 28 short runs of the line fixture, still solve their operating point from scratch, about 1 CPU-minute in all (horvek/loopbench.py).
+- The detector bench runs two pumps with a switch held on for the full currents through its whole 2.8 ns at 1 ps, about a quarter of its devices, 1.7 CPU-minutes over three corners.
+- The sense bench's binary search solves nine operating points a corner, 0.4 CPU-minutes in all.
+- The comparator staircase keeps its 1 ps step. At 1.5 ps range_lo read one staircase step lower at ff, and the ladder alone saves more without moving a threshold.
+
+## Earlier rounds
+
+These sections are kept as they stood after the second round. Of its list of cuts not made, the mismatch bench's first static run and comparator offsets, the comparator staircase and the delay-line bench's gain pass are dealt with above.
+
+### The first runs
+
 A CI run of `make test` on a clean clone took 216 CPU minutes in all and 40.6 minutes of wall time on 8 cores. CI must stay under 200 CPU minutes, so that a machine with only 2 cores still finishes within CI's 120-minute limit, and new benches are still being added.
 
 The CI run of commit c670a91 (`make test` through .ci/run on a clean clone, 8 cores) then took 245 CPU minutes of user time and 37 minutes of wall time. The set-reset latches of the duty change add about 15% to every bench that holds the line, so about 70 CPU minutes have to go.
 
-## Where the time goes
+### Where the time goes
 
 The command benches print their own CPU (cpu_s). In the CI run of commit c670a91 they read as follows.
 
@@ -51,7 +135,7 @@ The critical path of the 37 minutes ran through the delay-line bench at tt (5.4 
 
 The fits at ss and ff stopped early in that run (see "Model bench: line ramp and comparator runs on the stacked bias and the larger comparator"). With them running through, and with the comparator staircase at a 1 ps step, which alone takes about 60 CPU s of a fit at every corner, the next CI run will carry about 20 CPU minutes more than the 245.
 
-## Cause
+### Cause
 
 Nearly all of the CPU goes into a few long transistor runs that CI repeats. The loop bench runs at tt, ss and ff and again at ss with doubled wire load, so its whole-macro run counts four times. The model fit runs nine times, at every corner in the model bench, again in the agreement bench and again in the planted pump mirror slip, which reruns the model bench at every corner. The flow runs twice, once for its own rows and once for the planted constraint slip.
 
@@ -64,7 +148,7 @@ Runs of one bench at one corner (`signoff sim signoff/horvek.toml BENCH --corner
 | model at tt | about 245 | the same block fit and the harness |
 | flow | 387 | detailed routing 190 s, global routing 45 s (33 s of it pin access), about 5 s of library reading in each of the other 18 steps |
 
-## Fix
+### Fix
 
 The loop bench reads its jitter window 6 ns after the ripple starts instead of 20 ns, which takes 14 ns off every loop run (about 160 CPU s at ss). At ss the 6 ns lead reads up to 4% high, because a little of the loop's answer to the ripple's onset is still in the window (see "Loop model", section "CPU time"). The agreement run is now as long as the model needs to settle, so it compares 32 cycles at tt and 24 at ff instead of 48, and ss keeps all 48.
 
@@ -72,7 +156,7 @@ Two other cuts were tried and not kept. KLU on the line ramps gave no saving tha
 
 These cuts take 56 ns of the whole macro off the four loop runs and 20 ns off the agreement runs, about 15 CPU minutes a CI run at 12 to 13 CPU s a nanosecond, the rate of these runs. The row on lock with every wire load doubled now reads the loop bench without its ripple part (`loop_lock`).
 
-### Second round
+#### Second round
 
 Every cut below keeps each row and its limit. A cut bench was run before and after at tt, and where noted at another corner, one run at a time on a lightly loaded machine, so its CPU is lower than in CI. The saving in CI is that CPU scaled by the bench's own ratio between CI and the quiet machine above.
 
@@ -88,7 +172,7 @@ Together these save about 25 CPU minutes of a CI run. The runs were `signoff sim
 
 The pump mirror fault's bandwidth and the band switch fault's overlap come from the CI run of commit c670a91, where they were read at tt as part of the three-corner reruns. With the copies at tt alone, the band switch fault no longer sets the end of the CI run, and the flow fault, at 5 minutes, does.
 
-### Cuts not made
+#### Cuts not made
 
 These are left open, in order of the time they would save.
 
