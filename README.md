@@ -122,6 +122,7 @@ reasons, in signoff/pending, which `make test` prints.
 | `make noise CORNER=ss` | the random-jitter estimate (doc/noise.md) |
 | `make loop-logic CORNER=ss` | the transistor loop with the RTL in it through d_cosim (doc/loop_cosim.md) |
 | `make mismatch-range CORNER=ss` | the line's shortest and longest delay over the mismatch seeds (doc/mismatch.md) |
+| `make line-gain CORNER=ss` | the whole delay-line bench with its delay gains, which CI leaves out |
 | `make plots-flow` | the picture of the routed logic |
 | `make behavioural` | the behavioural reference loop |
 
@@ -153,23 +154,38 @@ tests, and matplotlib draws the plots. .ci/run installs exact versions of the pa
 ## CPU time
 
 Each bench runs one ngspice thread a run; the model and agreement benches run two workers and
-the mismatch bench four. CPU times of one corner, as the benches print them (cpu_s) in the CI run
-of commit b818702, where every core was busy:
+the mismatch bench four. The benches cut for CPU time were run once each at one corner on a
+shared 8-core machine (`signoff sim -j 1 signoff/horvek.toml BENCH --corner C`, schematic,
+commits as given, cpu_s or the user time of the command), and the others keep their figures from
+the CI run of commit 848f58b. The machine's load moves each figure by about 15%, and the next CI
+run will replace them.
 
-| Bench | CPU a corner | Budget in the plan |
-|---|---|---|
-| mismatch (20 seeds; a second run at ss and 0 C) | 20.2 to 25.5 min | 20 min |
-| mismatch_range (20 seeds, range mode; three cases) | 4.5 to 6.4 min | 2 to 3 min |
-| loop (and loop_lock at ss with doubled wire, 5.6 min) | 9.1 to 9.7 min | 15 min |
-| agreement (fit, model, transistor run) | 6.5 to 7.5 min | 12 min |
-| model (fit and model) | 7.3 to 8.0 min | 6 min |
-| noise (operating point, kicks, .noise) | 2.3 to 2.9 min | 4 min |
-| flow (no corners) | 5.5 min | 8 min |
+| Bench | Runs in CI | CPU a run | Run |
+|---|---|---|---|
+| mismatch (20 seeds) | tt, ss, ff, ss at 0 C | 14.7 min at tt | tt, commit 038deb8 |
+| mismatch_range (20 seeds, range mode) | three crossings | 3.2 min at ff, 105 C, 0.665 V | 6c40f28 |
+| loop | tt, ss, ff | 9.2 to 9.8 min | CI, 848f58b |
+| loop_lock (ss, doubled wire) | once | 4.9 min | CI, 848f58b |
+| model (fit and model) | tt, ss, ff, the pump mirror fault at tt | 4.9 min at tt, 4.7 min at ff | 038deb8 |
+| agreement (fit, model, transistor run) | tt, ss, ff | 4.9 min at tt | 038deb8 |
+| noise | tt, ss, ff | 2.6 to 3.1 min | CI, 848f58b |
+| flow | once, and the constraint fault | 5.6 min | 038deb8 |
+| delayline (ranges alone) | tt, ss, ff, two crossings at ss, the band switch fault | 2.3 min at tt | 038deb8 |
+| line_slow_end | ff at 105 C and 0.665 V | 1.0 min | 65a9c31 |
+| pfd | tt, ss, ff | 2.4 min at tt | 83af5d7 |
+| divider | tt, ss, ff, ss at 0 C | 1.3 min at tt | 83af5d7 |
+| sense | tt, ss, ff | 1.2 min at tt | 83af5d7 |
+| pump | tt, ss, ff | 1.0 min at tt | 83af5d7 |
+| bias | tt, ss, ff | 0.6 min at tt | 83af5d7 |
+| rtl | once, and the search fault | 0.4 min | 83af5d7 |
 
-The deck benches print no CPU. Run alone at tt on commit 21c4f92 (`signoff sim -j 1`), the
-delayline and pfd benches take 2 min each and the others under 1 min, and the duty stage added
-about 60% to the delay-line bench. The whole run took 267 CPU minutes and 42 minutes of wall time
-on 8 cores, against 200 CPU minutes so that a 2-core machine finishes within CI's two hours, and
-is listed as open. The failure note "CI: the whole run over its CPU budget" splits the time of an
-earlier run by bench, corner and fault, and lists the cuts made since and those still open. The loop bench with the RTL in the loop (`make loop-logic`) takes 2.5 to 2.9
-times the CPU of the CI loop bench, which is why CI does not run it.
+The CI run of commit 848f58b took 257 CPU-minutes and 38.5 minutes of wall time on 8 cores,
+against 200 CPU-minutes, so that a 2-core machine finishes within CI's two hours, and 30 minutes.
+The failure note "CI: the whole run over its CPU budget" splits that run by bench, corner and
+fault, and gives the cuts since, their checks and an estimate of about 196 CPU-minutes and 28 to
+30 minutes for the next run. No row reads the mismatch bench's comparator offsets or the
+delay-line bench's gains, so CI runs the offsets at tt alone and the gains not at all.
+`HORVEK_MISMATCH_COMPARATORS=1 make mismatch CORNER=ss` and `make line-gain CORNER=ss` give them
+at any corner. The loop bench
+with the RTL in the loop (`make loop-logic`) takes 2.5 to 2.9 times the CPU of the CI loop bench,
+which is why CI does not run it.
