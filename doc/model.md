@@ -166,15 +166,15 @@ The characterisation (horvek/characterise.py) makes a parameter file for one cor
 
 | Parameter | Run |
 |---|---|
-| delay tables | the line fixture running at 2.0 GHz, vctrl ramped over 0.34 to 0.66 vdd, one delay a cycle, in every band at the corner's own temperature (16 runs, in the agreement bench only the bands the search tries), and for the parameter file of the rtl bench also in bands 0, 7 and 15 at 0 C and 105 C (6 runs) |
+| delay tables | the line fixture running at 2.0 GHz, vctrl ramped over 0.34 to 0.66 vdd, one delay a cycle, in bands 0 to 12 at the corner's own temperature and in a slower band once a model run reads it (13 to 16 runs; in the agreement bench only the bands the search tries, and in `fit` all 16), and for the parameter file of the rtl bench also in bands 0, 7 and 15 at 0 C and 105 C (6 runs) |
 | bias_tau | a 10 mV vctrl step into the bias generator, time for the line's bias to cover 63% of it |
 | iup, idn, ladder | the pump with its own switch drive held on, currents over the same grid, and each preset tap read back |
 | reset_pulse | the real detector driving the real pump, time both switches are driven on |
 | sense_offset, window_early, window_late | a data clock slightly slower than buf0s walks tap 8 past the s8 flop, and the window pair, at the macro's loads |
-| comp_lo, comp_hi | each comparator on a 200 fF copy of vctrl, stepped across its tap one step a logic cycle |
+| comp_lo, comp_hi | each comparator on a 200 fF copy of vctrl, stepped across its tap one step a logic cycle, on the pump's ladder alone |
 | filter_c | read from the netlist, with the corner's cap_scale |
 
-On a ramp the bias lines lag vctrl, so each delay is given the static vctrl that its edge saw, read back from vbn and vbp at each stage's transit (see the failure note "Model fit: delay against a ramped vctrl"). A natural cubic spline through the delays gives the table on the grid, and a second run with vctrl held at the search tap checks it (table_check_ps, under 0.1 ps at tt). Slow bands at 0 C can lose their first pulses low in the window at ss, and there the table is extended linearly and the bench prints how many points it extended (table_extended_points).
+On a ramp the bias lines lag vctrl, so each delay is given the static vctrl that its edge saw, read back from vbn and vbp at each stage's transit (see the failure note "Model fit: delay against a ramped vctrl"). Every ramp and held run at a temperature starts from one operating point of the line deck solved at that temperature, given as .nodeset lines (see the failure note "Operating point: gmin stepping took a third of every short run"). A natural cubic spline through the delays gives the table on the grid, and a second run with vctrl held at the search tap checks it (table_check_ps, under 0.1 ps at tt). Slow bands at 0 C can lose their first pulses low in the window at ss, and there the table is extended linearly and the bench prints how many points it extended (table_extended_points).
 
 The tables at 0 C and 105 C only serve the rtl bench's temperature ramps, so they are scaled from the corner's own table rather than run band by band. Bands 0, 7 and 15 are run at each of those temperatures, with the bias weight found in the one of them nearest the band the search keeps. In every band and at every grid point the ratio of the delay there to the delay at the corner's own temperature is interpolated linearly in band between the three, and the corner's table is multiplied by it. The ratio moves slowly (0.99 to 1.07 at 0 C and 0.86 to 1.04 at 105 C at tt), where the delay itself does not interpolate well in band, so every band is still run at the corner's own temperature. The checks below were made on the tables of model/params_tt.txt as the model bench wrote them at tt before this change, from all 48 runs (model fits of the schematic). No figure of the model or agreement bench reads these tables, so both benches fit the corner's own temperature only, and the other tables are made by `python3 -m horvek.characterise fit --out FILE` in the environment of a signoff run at the corner.
 
@@ -282,7 +282,7 @@ KLU on the line ramps was also tried, on the band 8 ramp at tt. Five interleaved
 
 ### Shorter fits and ripple lead
 
-The agreement bench compares one band, so its fit no longer ramps the line in all 16. It ramps the bands that the four-step search tries at 2.0 GHz, one after another on one worker, and reads each against T at the search tap on its provisional table, as the full fit picks its band. The other worker runs the pump, detector, comparator and sense runs meanwhile. The parameter file then lists the bands it holds (`bands 8 9 10 12` at tt), the harness stops with "no delay table for band N" on any other, and the model runs at 2.0 GHz alone. If the model asks for a band that the search skipped, such as a range step while it locks, the bench ramps that band and runs the model again. The model bench keeps the full fit.
+The agreement bench compares one band, so its fit no longer ramps the line in all 16. It ramps the bands that the four-step search tries at 2.0 GHz, one after another on one worker, and reads each against T at the search tap on its provisional table, as the full fit picks its band. The other worker runs the pump, detector, comparator and sense runs meanwhile. The parameter file then lists the bands it holds (`bands 8 9 10 12` at tt), the harness stops with "no delay table for band N" on any other, and the model runs at 2.0 GHz alone. If the model asks for a band that the search skipped, such as a range step while it locks, the bench ramps that band and runs the model again. The model bench kept the full fit until the third round below.
 
 Each ramp is the same deck as in the full fit except where it stops, because a ramp's length follows the slowest delay known when it starts, and the extra edges at the held top of the ramp do not move the table. The pairs at tt and ss (`signoff sim signoff/horvek.toml agreement --corner C`, schematic against the model) read as follows. At tt the full fit ran on commit 9e54a1c and the searched bands on that commit with the change of d447cf2, and at ss the searched bands on commit 4413f3b and the full fit on it with 9e54a1c's horvek/characterise.py. The circuits and benches are the same in all four.
 
@@ -307,3 +307,6 @@ The loop bench's jitter window now starts 4 ns after the ripple. We read the jit
 
 Every lead from 3.5 ns on reads the 6 ns figure at all three corners, and 4 ns keeps half a nanosecond clear of the low readings. The 4 ns lead must read within 1% of the 6 ns lead, which the test on those records checks. The run at tt with the 4 ns lead (commit 9e54a1c) read every figure as before (band 8, 26 settle cycles, 0.142 ps, 1.0924 mW, 3.438 ps) in 352.4 CPU s against 357.8 s. The 2 ns it saves are 4% of the macro run, within the spread that the machine's load gives CPU time.
 
+### Third round
+
+The comparator staircase now holds the pump's ladder, its three resistors between vdd, ref_hi, ref_lo and ground, in place of the whole pump and the beta-multiplier. Nothing else in the pump touches ref_lo or ref_hi, and the thresholds read the same to 1e-7 V at tt, ss and ff, while the run fell from 78 to 13 CPU s at tt. The line decks of a fit start from a shared operating point, which took 1.6 CPU s off a 15.7 s ramp and moved it by 0.0003 ps. The model bench ramps bands 0 to 12 first and a slower band only when a model run reads it. At tt and ss none does, and at ff the 1.6 GHz search reads bands 13 to 15, whose tables then start from band 12's delay and moved bandwidth_max_mhz by 0.013 MHz. With the three cuts the model bench took 296 CPU s at tt against 427 s and 282 s at ff against 368 s, and the agreement bench 292 s at tt against 352 s, each run beside the version before the cuts (`signoff sim -j 1 signoff/horvek.toml BENCH --corner C`, schematic, commit 038deb8 against 83af5d7). The figures of each pair are in the failure note "CI: the whole run over its CPU budget".
