@@ -56,6 +56,8 @@ Every row is kept at every corner it has, and no limit is touched. Each cut was 
 
 The mismatch bench's check run now holds the macro's detector and pump on buf0 and phase8 and the detector's dummy inputs on phase1 to phase7, as horvek_dll does. Its spacing and duty figures moved by up to 0.018 ps or points at tt for that reason, not for the solver, and the test case allows 0.05 for them. At ff the 1.6 GHz search still reads bands 13 to 15, which are ramped once the model asks for them, and band 15's table then starts its ramp from band 12's delay.
 
+The three faults on the cut benches were planted by hand in copies of commit 0029662 and rerun at their row's corner (`patch -p1` with the fault's patch, then `signoff sim -j 1 signoff/horvek.toml BENCH`). Each still fails its row with the figure of the CI run: band_overlap_tt at -88.9392%, loop_bandwidth_tt at 518.59 MHz and hold_slow at -0.016 ns.
+
 ## Estimate of the next run
 
 The benches cut were run at one corner each, as above. For the corners not run, the estimate takes each run's CPU in the CI run of commit 848f58b times the ratio of its bench's side-by-side pair, with the comparator runs taken out of the mismatch runs at ss, ff and ss at 0 C. The benches not cut keep their CI figures.
