@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 from scipy import interpolate, optimize
 
-from horvek import loopbench, measure
+from horvek import loopbench, measure, mismatch
 
 ROOT = Path(__file__).resolve().parent.parent
 HARNESS = ROOT / "build" / "model" / "horvek_harness"
@@ -198,6 +198,46 @@ wrdata bias_step.dat v(vbn) v(vbp)
     return float(t[after[0]] - 1.001e-9)
 
 
+def line_circuit(corner: Corner, title: str, band: int, temp: float, vctrl: str, start: Path | None = None) -> str:
+    """The running line with the macro's detector loads, the head of every line deck at temp.
+
+    vctrl is the fixture's vc as written into the deck, and start names a file of .nodeset lines
+    for the operating point (see line_start).
+    """
+    nodeset = f'.include "{start}"' if start else "* the operating point from scratch"
+    return f"""{head(corner, title, temp)}
+.include "{ROOT}/benches/line_fixture.inc"
+.param tref={PERIOD:g} vc={vctrl} {loopbench.band_params(band)}
+.include "{ROOT}/circuits/horvek_dummies.sp"
+{nodeset}
+
+* detector loads on buf0 and phase8, as the macro has them
+{detector_loads()}
+"""
+
+
+def line_start(corner: Corner, folder: Path, temp: float) -> Path:
+    """.nodeset lines from the line decks' operating point at temp, band 8 with vctrl at RAMP_FROM.
+
+    From scratch that point takes gmin stepping, about 800 Newton iterations and a quarter of a
+    ramp's CPU. Every ramp and held run at temp starts from this one instead, whatever its band
+    and vctrl.
+    """
+    # ngspice writes the file under a lower-case name
+    name = f"start_{temp:g}c"
+    text = f"""{line_circuit(corner, f"Horvek line operating point at {temp:g} C", 8, temp, f"{RAMP_FROM:.4f}")}
+.control
+op
+wrnodev {name}.ic
+.endc
+.end
+"""
+    simulate(folder, name, text)
+    path = folder / f"{name}_nodeset.inc"
+    path.write_text("\n".join(measure.nodesets(folder / f"{name}.ic")) + "\n")
+    return path
+
+
 def ramp_start(longest: float) -> float:
     """When the drive starts to move: one period in, five where a slow band may lose its first edges.
 
@@ -213,7 +253,8 @@ def ramp_start(longest: float) -> float:
     return 100e-12 + PERIOD + wait * PERIOD
 
 
-def ramp_deck(corner: Corner, band: int, temp: float, samples: int, longest: float, name: str) -> str:
+def ramp_deck(corner: Corner, band: int, temp: float, samples: int, longest: float, name: str,
+              start: Path | None = None) -> str:
     """The running line at the reference period with vctrl driven up a ramp.
 
     The drive starts low enough that the first edges used, which see the ramp over their own
@@ -230,18 +271,11 @@ def ramp_deck(corner: Corner, band: int, temp: float, samples: int, longest: flo
     trail = RAMP_LAG / (ramp_end - first)
     drive = (RAMP_TO - trail * RAMP_FROM) / (1 - trail)
     slope = (drive - RAMP_FROM) / (ramp_end - first)
-    start = max(RAMP_FROM - 0.5 * slope * longest, RAMP_FLOOR)
+    low = max(RAMP_FROM - 0.5 * slope * longest, RAMP_FLOOR)
     # the last edge runs at the fast end, about 0.7 of the slowest delay
     stop = 100e-12 + late + (samples - 1) * PERIOD + 0.9 * longest + 200e-12
-    pwl = f"0 {start * vdd:g} {first:g} {start * vdd:g} {ramp_end:g} {drive * vdd:g} {stop + 1e-9:g} {drive * vdd:g}"
-    return f"""{head(corner, f"Horvek line ramp, band {band} at {temp:g} C", temp)}
-.include "{ROOT}/benches/line_fixture.inc"
-.param tref={PERIOD:g} vc={start:.4f} {loopbench.band_params(band)}
-.include "{ROOT}/circuits/horvek_dummies.sp"
-
-* detector loads on buf0 and phase8, as the macro has them
-{detector_loads()}
-
+    pwl = f"0 {low * vdd:g} {first:g} {low * vdd:g} {ramp_end:g} {drive * vdd:g} {stop + 1e-9:g} {drive * vdd:g}"
+    return f"""{line_circuit(corner, f"Horvek line ramp, band {band} at {temp:g} C", band, temp, f"{low:.4f}", start)}
 .control
 set wr_vecnames
 set wr_singlescale
@@ -276,9 +310,9 @@ def line_edges(t: np.ndarray, waves: dict, vdd: float) -> tuple[np.ndarray, np.n
 
 
 def line_run(corner: Corner, folder: Path, band: int, temp: float, samples: int, longest: float,
-             bias: tuple[np.ndarray, np.ndarray, np.ndarray]) -> LineRun:
+             bias: tuple[np.ndarray, np.ndarray, np.ndarray], start: Path | None = None) -> LineRun:
     name = f"line_b{band}_{temp:g}C"
-    simulate(folder, name, ramp_deck(corner, band, temp, samples, longest, name))
+    simulate(folder, name, ramp_deck(corner, band, temp, samples, longest, name, start))
     t, waves = measure.read_ngspice_wrdata(folder / f"{name}.dat", [*TAPS, "v(xline.vbn)", "v(xline.vbp)"])
     launch, passing, swallowed = line_edges(t, waves, corner.vdd)
     delay = passing[8] - launch
@@ -365,19 +399,13 @@ def fit_table(run: LineRun, weight: float) -> np.ndarray:
     return table
 
 
-def static_delay(corner: Corner, folder: Path, band: int, temp: float, fraction: float, tail: float) -> float:
+def static_delay(corner: Corner, folder: Path, band: int, temp: float, fraction: float, tail: float,
+                 start: Path | None = None) -> float:
     """Delay of the running line with vctrl held, from its third edge on."""
     name = f"static_b{band}_{temp:g}C_{fraction:.3f}"
     edges = 4
     stop = 100e-12 + edges * PERIOD + tail
-    text = f"""{head(corner, f"Horvek line at a held vctrl, band {band} at {temp:g} C", temp)}
-.include "{ROOT}/benches/line_fixture.inc"
-.param tref={PERIOD:g} vc={fraction} {loopbench.band_params(band)}
-.include "{ROOT}/circuits/horvek_dummies.sp"
-
-* detector loads on buf0 and phase8, as the macro has them
-{detector_loads()}
-
+    text = f"""{line_circuit(corner, f"Horvek line at a held vctrl, band {band} at {temp:g} C", band, temp, f"{fraction}", start)}
 .control
 set wr_vecnames
 set wr_singlescale
@@ -659,6 +687,28 @@ wrdata sense.dat v(buf0s) v(sense8) v(sense8_w) v(buf0s_w) v(xs8.sense)
 # ladder taps to their running level.
 COMPARE_STEPS = np.r_[0.0, 0.0, np.arange(-9.0, 3.1, 1.5)] * 1e-3
 COMPARE_WARMUP = 2
+LADDER_NODES = {"vdd", "vss", "ref_lo", "ref_hi"}
+
+
+def comparator_ladder(netlist: Path) -> str:
+    """horvek_pump's comparator ladder alone, as the subcircuit horvek_ladder ref_lo ref_hi vdd vss.
+
+    Nothing else in the pump touches ref_lo or ref_hi, and the pump's other 171 devices
+    took three quarters of the staircase run's CPU.
+    """
+    subckts, top = {}, []
+    mismatch.read_netlist(netlist, subckts, top)
+    pump = subckts.get("horvek_pump")
+    if pump is None:
+        raise SimulationError(f"{netlist}: no subcircuit horvek_pump")
+    ladder = [line for line in pump.lines if line.startswith("r") and set(line.split()[1:3]) <= LADDER_NODES]
+    reached = {node for line in ladder for node in line.split()[1:3]}
+    if reached != LADDER_NODES:
+        raise SimulationError(f"horvek_pump's ladder reaches {sorted(reached)}, not vdd, ref_hi, ref_lo and vss")
+    touched = [line for line in pump.lines if line not in ladder and {"ref_lo", "ref_hi"} & set(line.split()[1:])]
+    if touched:
+        raise SimulationError(f"horvek_pump has more on its ladder taps: {touched[0]}")
+    return "\n".join([".subckt horvek_ladder ref_lo ref_hi vdd vss", *ladder, ".ends horvek_ladder"])
 
 
 def comparators(corner: Corner, folder: Path) -> dict:
@@ -684,13 +734,8 @@ def comparators(corner: Corner, folder: Path) -> dict:
     text = f"""{head(corner, "Horvek range comparator thresholds")}
 .option rshunt=1e10
 vdd vdd 0 {vdd}
-Xbmr nbias vdd 0 horvek_bmr
-vpre preset 0 0
-vl0 level0 0 0
-vl1 level1 0 0
-vup up 0 0
-vdn dn 0 0
-Xpump up dn nbias preset level0 level1 vpump ref_lo ref_hi vdd 0 horvek_pump
+{comparator_ladder(corner.netlist)}
+Xladder ref_lo ref_hi vdd 0 horvek_ladder
 
 * clk_logic, falling half a cycle after each step
 vclk clk_src 0 pulse(0 {vdd} {0.5 * cycle + 0.25 * cycle:g} 15p 15p {cycle / 2 - 15e-12:g} {cycle:g})
@@ -704,7 +749,6 @@ Rhi hi_src vctrl_hi 1k
 Chi vctrl_hi 0 {{200f*cap_scale}}
 Xcomp_lo ref_lo vctrl_lo clk_logic range_lo vdd 0 horvek_comp
 Xcomp_hi vctrl_hi ref_hi clk_logic range_hi vdd 0 horvek_comp
-Cw_nbias nbias 0 {{cwire}}
 Cw_clk clk_logic 0 {{cwire}}
 Cw_lo range_lo 0 {{cwire}}
 Cw_hi range_hi 0 {{cwire}}
@@ -765,9 +809,9 @@ class LineQueue:
 
     GROWTH = 1.15
 
-    def __init__(self, corner: Corner, temperatures: list[float]):
+    def __init__(self, corner: Corner, temperatures: list[float], bands: int = 16):
         self.corner = corner
-        self.jobs = [(band, corner.temp) for band in range(16)]
+        self.jobs = [(band, corner.temp) for band in range(bands)]
         self.jobs += [(band, temp) for temp in temperatures if temp != corner.temp for band in TEMPERATURE_BANDS]
         self.lock = threading.Lock()
         self.longest: dict[tuple[int, float], float] = {}
@@ -858,23 +902,24 @@ def scaled_table(own: np.ndarray, measured: dict) -> np.ndarray:
     return table
 
 
-def characterise(corner: Corner, others: bool = True, search_only: bool = False) -> Blocks:
+def characterise(corner: Corner, others: bool = True, search_only: bool = False, bands: int = 16) -> Blocks:
     """Fits every block at the corner. Without others the delay tables are at the corner's own temperature only.
 
     With search_only the line is ramped only in the bands that the search tries at 2.0 GHz, in the
-    order it tries them, for a run of the model at 2.0 GHz alone.
+    order it tries them, for a run of the model at 2.0 GHz alone. Otherwise bands 0 to bands - 1
+    are ramped first, and with fewer than 16 a model that reads a slower band gets it ramped then.
     """
     blocks = Blocks(corner, filter_c=filter_capacitor(corner))
     temperatures = corner.temperatures(others and not search_only)
-    queue = LineQueue(corner, temperatures)
-    bias = {}
+    queue = LineQueue(corner, temperatures, bands)
+    bias, starts = {}, {}
     folders = [corner.folder / f"worker{index}" for index in range(2)]
     column = int(np.flatnonzero(np.isclose(GRID, SEARCH_TAP))[0])
 
     def line_job(folder, band, temp):
         samples = SAMPLES_OWN if temp == corner.temp else SAMPLES_OTHER
         estimate = queue.estimate(band, temp)
-        run = line_run(corner, folder, band, temp, samples, estimate, bias[temp])
+        run = line_run(corner, folder, band, temp, samples, estimate, bias[temp], starts[temp])
         queue.record(run, estimate, samples)
         blocks.runs[(band, temp)] = run
         return run
@@ -907,6 +952,7 @@ def characterise(corner: Corner, others: bool = True, search_only: bool = False)
 
     for temp in temperatures:
         bias[temp] = bias_map(corner, folders[1], temp)
+        starts[temp] = line_start(corner, folders[1], temp)
     if search_only:
         queue.cancel()
         work = [(search_jobs, folders[0]), (other_blocks, folders[1])]
@@ -933,7 +979,7 @@ def characterise(corner: Corner, others: bool = True, search_only: bool = False)
     def held(job, folder):
         temp, line, fraction = job
         run = blocks.runs[(line, temp)]
-        return static_delay(corner, folder, line, temp, fraction, 1.1 * float(run.delay.max()))
+        return static_delay(corner, folder, line, temp, fraction, 1.1 * float(run.delay.max()), starts[temp])
 
     with ThreadPoolExecutor(WORKERS) as pool:
         delays = list(pool.map(held, holds, [folders[index % len(folders)] for index in range(len(holds))]))
@@ -953,14 +999,14 @@ def characterise(corner: Corner, others: bool = True, search_only: bool = False)
     blocks.settle = bias_settling(corner, folders[0], bias[corner.temp], blocks.weights[corner.temp][0], point)
 
     def ramp_more(line):
-        """Ramps one band more at the corner's own temperature, for a model that reads a band the search skipped."""
+        """Ramps one band more at the corner's own temperature, for a model that reads a band with no table."""
         if line in blocks.bands:
             raise SimulationError(f"band {line} already has a table")
         run = line_job(folders[0], line, corner.temp)
         blocks.tables[corner.temp][line] = fit_table(run, blocks.weights[corner.temp][0])
         blocks.bands = sorted(blocks.bands + [line])
 
-    if search_only:
+    if search_only or bands < 16:
         blocks.ramp_more = ramp_more
     return blocks
 
@@ -1308,15 +1354,21 @@ def cpu_seconds() -> float:
                for part in ("ru_utime", "ru_stime"))
 
 
+# The model bench ramps bands 0 to 12 first. In the CI run of commit 848f58b no model read a slower
+# band at tt or ss (band_1600 was 12 and 9), and at ff the 1.6 GHz search reads bands 13 to 15,
+# which are then ramped one by one. The slow bands take the longest ramps.
+MODEL_BANDS = 13
+
+
 def model_bench(corner: Corner, others: bool = True, search_only: bool = False) -> tuple[Blocks, Path, dict]:
     """The model bench's fit and figures. With search_only the fit has the searched bands alone and the model runs at 2.0 GHz."""
-    blocks = characterise(corner, others, search_only)
+    blocks = characterise(corner, others, search_only, 16 if others or search_only else MODEL_BANDS)
     params = corner.folder / f"params_{corner.name}.txt"
     bench = "agreement" if search_only else "model"
     origin = (f"{bench} bench at {corner.name}; 'signoff sim signoff/horvek.toml {bench} --corner {corner.name}' "
               f"writes it into the run folder")
 
-    # A model that reads a band the search did not try gets that band ramped, and runs again
+    # A model that reads a band without a table gets that band ramped, and runs again
     while True:
         params.write_text(parameter_text(blocks, origin))
         try:

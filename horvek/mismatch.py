@@ -78,6 +78,9 @@ COMPARATOR_READ = 0.8e-9
 # stopped on ref_lo while the latch fired. With the 32-fin input pair, 4 ps still stopped on
 # vctrl_lo once (seed 2 at ff), and 2 ps and 3 ps ran that deck through.
 COMPARATOR_STEP = 2e-12
+# No row reads the comparators' offsets (the divider bench's comparators_decide row judges the
+# comparators), so they run at these corners alone unless HORVEK_MISMATCH_COMPARATORS=1.
+COMPARATOR_CORNERS = ("tt",)
 
 OUTPUTS = ["buf0"] + [f"phase{k}" for k in range(1, PHASES + 1)]
 
@@ -404,16 +407,25 @@ def fixture_circuit(netlist: Path, extra: str = "", fixture: Path | None = FIXTU
     return others, devices
 
 
-# The line fixture with the macro's detector and pump on buf0 and phase8, which carry nothing
-# else in the macro besides their receivers. vctrl stays on the fixture's source, whose current
-# is the pump's.
+# The line fixture with the macro's detector and pump on buf0 and phase8 and the detector's dummy
+# inputs on phase1 to phase7, as in horvek_dll. They take their supply from vdet, so that the
+# fixture's power stays that of the line. vctrl stays on the fixture's source, whose current is the
+# pump's.
 STATIC_EXTRA = """
+vdet vdet 0 {vdd}
 varm arm 0 pwl(0 0 50p 0 65p {vdd})
 vpre preset 0 0
 vl0 level0 0 0
 vl1 level1 0 0
-Xpfd buf0 phase8 arm up dn vdd 0 horvek_pfd
-Xpump up dn nbias preset level0 level1 vctrl ref_lo ref_hi vdd 0 horvek_pump
+Xpfd buf0 phase8 arm up dn vdet 0 horvek_pfd
+Xpump up dn nbias preset level0 level1 vctrl ref_lo ref_hi vdet 0 horvek_pump
+Xdummy1 phase1 vdet 0 horvek_pfd_load
+Xdummy2 phase2 vdet 0 horvek_pfd_load
+Xdummy3 phase3 vdet 0 horvek_pfd_load
+Xdummy4 phase4 vdet 0 horvek_pfd_load
+Xdummy5 phase5 vdet 0 horvek_pfd_load
+Xdummy6 phase6 vdet 0 horvek_pfd_load
+Xdummy7 phase7 vdet 0 horvek_pfd_load
 Cw_buf0 buf0 0 {cwire}
 Cw_up up 0 {cwire}
 Cw_dn dn 0 {cwire}
@@ -635,6 +647,26 @@ set wr_singlescale
     return deck
 
 
+def with_start(folder: Path, header: Path, circuit: tuple[list[str], list[Device]], name: str,
+               params: str) -> tuple[list[str], list[Device]]:
+    """The circuit with a .nodeset on every node from its nominal operating point.
+
+    From scratch these circuits need gmin stepping, about 800 Newton iterations and a third of a
+    short run. Every run of the circuit, whatever its seed, band and vctrl, starts from the
+    nominal point instead and converges in about 20.
+    """
+    others, devices = circuit
+    folder.mkdir(parents=True, exist_ok=True)
+    flat = folder / f"{name}.inc"
+    flat.write_text("* no threshold shifts\n" + flat_netlist(others, devices, None))
+    deck = write_deck(folder, name, f"Horvek operating point for {name}", header, flat, params,
+                      f"op\nwrnodev {name}.ic")
+    run_ngspice(deck)
+    start = folder / f"{name}_nodeset.inc"
+    start.write_text("\n".join(measure.nodesets(folder / f"{name}.ic")) + "\n")
+    return others + [f'.include "{start}"'], devices
+
+
 @dataclass
 class Bench:
     folder: Path
@@ -670,21 +702,26 @@ wrdata {name}.dat v(buf0) v(phase8)"""
         except ValueError as error:
             raise ValueError(f"{name}: two edges did not pass the line within {tstop * 1e9:g} ns ({error})") from None
 
-    def check_run(self, circuit: Path, name: str, band: int, vctrl: float) -> tuple[np.ndarray, float]:
-        """Edges of the measured cycle on a running line, and the supply's power over that cycle."""
+    def check_run(self, circuit: Path, name: str, band: int, vctrl: float) -> tuple[np.ndarray, float, tuple]:
+        """Edges of the measured cycle on a running line, the supply's power over that cycle, and
+        the (error, charge) of the static run's edge pair, from the static circuit with vctrl held."""
         tstop = 100e-12 + (self.check_cycle + 1.5) * PERIOD
         probes = " ".join(f"v({output})" for output in OUTPUTS)
         control = f"""tran {self.step:g} {tstop:g} 0 {self.step:g}
-wrdata {name}.dat {probes} i(vdd)"""
+wrdata {name}.dat {probes} i(vdd) i(vc)"""
         deck = write_deck(self.folder, name, f"Horvek line, band {band}, vctrl {vctrl:.4f} vdd, running",
                           self.header, circuit, f"vc={vctrl:.6f} {loopbench.band_params(band)} tref={PERIOD:g}", control)
         run_ngspice(deck)
-        names = [f"v({output})" for output in OUTPUTS] + ["i(vdd)"]
+        names = [f"v({output})" for output in OUTPUTS] + ["i(vdd)", "i(vc)"]
         t, waves = measure.read_ngspice_wrdata(self.folder / f"{name}.dat", names)
         edges = cycle_edges(t, {output: waves[f"v({output})"] for output in OUTPUTS}, self.vdd, PERIOD,
                             self.check_cycle)
         power = measure.power_mw(t, waves["i(vdd)"], self.vdd, edges[0, 0], edges[0, 0] + PERIOD)
-        return edges, power
+        try:
+            point = offsets.pair_charge(t, waves["v(buf0)"], waves["v(phase8)"], waves["i(vc)"], self.vdd, PERIOD)
+        except ValueError as error:
+            raise ValueError(f"{name}: {error}") from None
+        return edges, power, point
 
     def range_run(self, circuit: Path, name: str, band: int, vctrl: float, period: float) -> float | None:
         """Line delay at the second edge with the reference at the given period, or None if
@@ -965,10 +1002,16 @@ def seed_circuit(bench: Bench, others: list[str], devices: list[Device], seed: i
     return circuit
 
 
-def finish_seed(bench: Bench, setting: Setting, label: str, static: Path, comparators: Path, slope: float,
-                gain: float | None) -> None:
-    """The static error and the comparators' trip points of a line that is set."""
+def finish_seed(bench: Bench, setting: Setting, label: str, static: Path, comparators: Path | None, slope: float,
+                gain: float | None, checked: dict | None = None) -> None:
+    """The static error and, without comparators None, the comparators' trip points of a line that is set.
+
+    checked holds the (error, charge) of each check run by its vctrl. The check that set the line
+    ran on the static circuit, so it stands for the first static run.
+    """
     def run(vctrl, number):
+        if number == 0 and checked and vctrl in checked:
+            return checked[vctrl]
         return bench.static_run(static, f"{label}_static{number}", setting.band, vctrl)
 
     before = cpu_seconds()
@@ -981,6 +1024,8 @@ def finish_seed(bench: Bench, setting: Setting, label: str, static: Path, compar
     except ValueError as error:
         raise ValueError(f"{label}: {error}") from None
     setting.static_cpu = cpu_seconds() - before
+    if comparators is None:
+        return
     before = cpu_seconds()
     setting.comparators = bench.comparator_run(comparators, f"{label}_comparators")
     setting.comparator_cpu = cpu_seconds() - before
@@ -988,12 +1033,13 @@ def finish_seed(bench: Bench, setting: Setting, label: str, static: Path, compar
 
 def run_seeds(bench: Bench, others: list[str], devices: list[Device], nominal: dict[int, float], first: int,
               slope: float, offset: float, seeds: list[int], only: list[str] | None, static: tuple,
-              comparators: tuple, gain: float) -> dict[int, Setting]:
+              comparators: tuple | None, gain: float) -> dict[int, Setting]:
     """One worker: every seed of its share, one after the other in its own folder.
 
     offset is what the nominal line's check read beyond its short runs, added to every short
     run, because the line is still settling at the second edge. static and comparators are the
-    flattened fixtures of those runs, and gain the nominal line's charge per second of error.
+    flattened fixtures of those runs (comparators None leaves them out), and gain the nominal
+    line's charge per second of error.
     """
     bench.folder.mkdir(parents=True, exist_ok=True)
     settings = {}
@@ -1010,16 +1056,19 @@ def run_seeds(bench: Bench, others: list[str], devices: list[Device], nominal: d
         scale = trials[first] / nominal[first]
         vctrl = near_point(trials[band], slope * scale)
         second = (vctrl, bench.short_run(circuit, f"{label}_near", band, vctrl))
+        detected = seed_circuit(bench, *static, seed, only, "_static")
+        checked = {}
 
         def check(vctrl, number):
-            return bench.check_run(circuit, f"{label}_check{number}", band, vctrl)
+            edges, power, checked[vctrl] = bench.check_run(detected, f"{label}_check{number}", band, vctrl)
+            return edges, power
 
         setting = set_line(check, (SEARCH_LEVEL, trials[band] + offset), (second[0], second[1] + offset), label)
         setting.band = band
         setting.trials = len(trials)
-        finish_seed(bench, setting, label, seed_circuit(bench, *static, seed, only, "_static"),
-                    seed_circuit(bench, *comparators, seed, only, "_comparators"),
-                    delay_slope((SEARCH_LEVEL, trials[band]), second), gain)
+        trips = seed_circuit(bench, *comparators, seed, only, "_comparators") if comparators else None
+        finish_seed(bench, setting, label, detected, trips, delay_slope((SEARCH_LEVEL, trials[band]), second), gain,
+                    checked)
         settings[seed] = setting
     return settings
 
@@ -1080,6 +1129,13 @@ def figures(nominal: Setting, settings: dict[int, Setting], vdd: float) -> list[
     ] + spread_figures(settings) + static_figures(nominal, settings) + comparator_figures(nominal, settings, vdd)
 
 
+def comparators_wanted(corner: str, asked: str) -> bool:
+    """Whether the comparators run: at COMPARATOR_CORNERS, or wherever asked is "1"."""
+    if asked not in ("", "0", "1"):
+        raise ValueError(f"HORVEK_MISMATCH_COMPARATORS must be 0 or 1, not {asked!r}")
+    return asked == "1" or (asked == "" and corner in COMPARATOR_CORNERS)
+
+
 def spread_figures(settings: dict[int, Setting]) -> list[tuple[str, float]]:
     """Mean and sigma of the signed spacing error over every seed and interval, and of the duty cycle
     over every seed and phase, at the lock point and at the set point."""
@@ -1131,8 +1187,14 @@ def static_figures(nominal: Setting, settings: dict[int, Setting]) -> list[tuple
 
 
 def comparator_figures(nominal: Setting, settings: dict[int, Setting], vdd: float) -> list[tuple[str, float | int]]:
-    """Offsets of both comparators over the seeds, in mV, and the margins they leave."""
-    lines: list[tuple[str, float | int]] = []
+    """Offsets of both comparators over the seeds, in mV, and the margins they leave, or a
+    comparators_run of 0 when no seed ran them."""
+    ran = [bool(setting.comparators) for setting in [nominal, *settings.values()]]
+    if not any(ran):
+        return [("comparators_run", 0)]
+    if not all(ran):
+        raise ValueError("the comparators ran for some seeds and not for others")
+    lines: list[tuple[str, float | int]] = [("comparators_run", 1)]
     for side in ("lo", "hi"):
         mean, sigma, worst, seed = offsets.spread({seed: setting.comparators[f"offset_{side}"]
                                                    for seed, setting in settings.items()})
@@ -1163,6 +1225,8 @@ def seed_summary(setting: Setting, vdd: float) -> str:
     else:
         points = ", ".join(f"{error * 1e12:+.2f} ps {charge * 1e15:+.3f} fC" for error, charge in static.points)
         text = f"static error {static.error * 1e12:+.3f} ps ({points})"
+    if not trips:
+        return text
     return (f"{text}, "
             f"range_lo trip {trips['trip_lo'] * 1e3:.1f} mV offset {trips['offset_lo'] * 1e3:+.2f} mV, "
             f"range_hi trip {trips['trip_hi'] * 1e3:.1f} mV offset {trips['offset_hi'] * 1e3:+.2f} mV")
@@ -1289,11 +1353,12 @@ def range_seeds(bench: Bench, others: list[str], devices: list[Device], estimate
 def range_main(args, header: Path, netlist: Path, folder: Path, vdd: float) -> None:
     try:
         limits = range_limits()
-        others, devices = line_circuit(netlist)
+        home = folder / "nominal"
+        band, vctrl = FAST_END
+        others, devices = with_start(home, header, line_circuit(netlist), "start_line",
+                                     f"vc={vctrl} {loopbench.band_params(band)} tref=400p")
 
         # nominal ends first, whose delays are every seed's first periods
-        home = folder / "nominal"
-        home.mkdir(parents=True, exist_ok=True)
         circuit = home / "nominal.inc"
         circuit.write_text("* no threshold shifts\n" + flat_netlist(others, devices, None))
         nominal = line_ends(Bench(home, header, vdd, args.step), circuit, "nominal", (400e-12, 700e-12))
@@ -1345,13 +1410,16 @@ def main():
         return
 
     try:
-        others, devices = line_circuit(netlist)
-        static = static_circuit(netlist)
-        comparators = comparator_circuit(netlist)
+        # every circuit's runs start from its nominal operating point
+        home = folder / "nominal"
+        search_start = f"vc={SEARCH_LEVEL} {loopbench.band_params(8)} tref={PERIOD:g}"
+        others, devices = with_start(home, header, line_circuit(netlist), "start_line", search_start)
+        static = with_start(home, header, static_circuit(netlist), "start_static", search_start)
+        comparators = None
+        if comparators_wanted(os.environ.get("SIGNOFF_CORNER", ""), os.environ.get("HORVEK_MISMATCH_COMPARATORS", "")):
+            comparators = with_start(home, header, comparator_circuit(netlist), "start_comparators", "vc=0")
 
         # band and nominal set point on the line without mismatch
-        home = folder / "nominal"
-        home.mkdir(parents=True, exist_ok=True)
         circuit = home / "nominal.inc"
         circuit.write_text("* no threshold shifts\n" + flat_netlist(others, devices, None))
         bench = Bench(home, header, vdd, args.step)
@@ -1361,12 +1429,18 @@ def main():
         slope = delay_slope(first, (MID_LEVEL, bench.short_run(circuit, "nominal_mid", band, MID_LEVEL)))
         near = near_point(trials[band], slope)
         second = (near, bench.short_run(circuit, "nominal_near", band, near))
-        nominal = set_line(lambda vctrl, number: bench.check_run(circuit, f"nominal_check{number}", band, vctrl),
-                           first, second, "nominal")
+        detected = seed_circuit(bench, *static, None, kind="_static")
+        checked = {}
+
+        def check(vctrl, number):
+            edges, power, checked[vctrl] = bench.check_run(detected, f"nominal_check{number}", band, vctrl)
+            return edges, power
+
+        nominal = set_line(check, first, second, "nominal")
         offset = nominal.first_line - PERIOD
         nominal.band = band
-        finish_seed(bench, nominal, "nominal", seed_circuit(bench, *static, None, kind="_static"),
-                    seed_circuit(bench, *comparators, None, kind="_comparators"), slope, None)
+        trips = seed_circuit(bench, *comparators, None, kind="_comparators") if comparators else None
+        finish_seed(bench, nominal, "nominal", detected, trips, slope, None, checked)
 
         # seeds, shared out among the workers in a fixed order
         count = min(args.workers, len(args.seeds))

@@ -625,3 +625,37 @@ def test_bench_comparator_offsets_at_tt(harness, tmp_path, monkeypatch, capsys):
     assert 0 < printed["comp_offset_stepped"] < 9
     assert printed["comp_offset_steps_max"] == 1
     assert printed["comp_offset_lock_cycles_max"] <= 800
+
+
+# comparator staircase on the pump's ladder
+
+def test_comparator_ladder_takes_the_three_resistors_alone():
+    text = characterise.comparator_ladder(ROOT / "circuits" / "horvek_pump.sp")
+    lines = text.splitlines()
+    assert lines[0] == ".subckt horvek_ladder ref_lo ref_hi vdd vss" and lines[-1] == ".ends horvek_ladder"
+    assert lines[1:-1] == ["rref_top vdd ref_hi {80k*res_scale}", "rref_mid ref_hi ref_lo {40k*res_scale}",
+                           "rref_bot ref_lo vss {80k*res_scale}"]
+
+
+@pytest.mark.parametrize("change, words", [
+    (("Rref_bot ref_lo vss", "Rref_bot ref_lo nbot"), "reaches"),
+    (("Cfilt vctrl vss", "Cfilt ref_lo vss"), "more on its ladder taps"),
+    ((".subckt horvek_pump", ".subckt horvek_pump_old"), "no subcircuit horvek_pump"),
+])
+def test_comparator_ladder_refuses_a_changed_pump(tmp_path, change, words):
+    text = (ROOT / "circuits" / "horvek_pump.sp").read_text()
+    assert change[0] in text
+    path = tmp_path / "pump.sp"
+    path.write_text(text.replace(change[0], change[1]))
+    with pytest.raises(characterise.SimulationError, match=words):
+        characterise.comparator_ladder(path)
+
+
+def test_line_decks_start_from_the_given_operating_point(tmp_path):
+    corner = characterise.Corner("tt", 0.7, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.0)
+    plain = characterise.ramp_deck(corner, 7, 25.0, 8, 600e-12, "line_b7_25C")
+    started = characterise.ramp_deck(corner, 7, 25.0, 8, 600e-12, "line_b7_25C", tmp_path / "start.inc")
+    assert ".nodeset" not in plain and "start.inc" not in plain
+    assert f'.include "{tmp_path / "start.inc"}"' in started
+    assert [line for line in started.splitlines() if "start.inc" not in line] == \
+           [line for line in plain.splitlines() if "from scratch" not in line]
