@@ -191,7 +191,7 @@ The tuning curves come from the `tuning` bench at tt on a running line (`signoff
 | Line range under mismatch at ff, 105 C, 0.665 V (project row line_reaches_1g6_mismatch_hot_low) | 2 of 20 seeds short of 1.6 GHz, 573.4 ps at the worst against 625 ps | the bias generator's summing fold spreads the stage current; a stacked fold met the row but slowed the line and raised the loop's gain at ff, so it was not kept |
 | Spacing spread at 4 sigma | 4.8 to 5.4 ps against 5 ps, while every seed meets 5 ps | the duty stage's edge detectors and latches add to every rising edge's mismatch |
 | Five rtl cases on the tt fit of the present circuits, listed as known misses | 2.0 to 2.2 GHz steps need no band step; an early release at 2.0 GHz ends on band 8, not 7 | the refit's band 7 reaches 2.2 GHz inside the window; tracking stops once vctrl is inside it |
-| Band 15 at tt and 0 C below about 0.4 vdd at 2.0 GHz | pulses swallowed in mid-line | the low pulse closes up over the slow stages; no CI bench reads the line there |
+| Band 15 forced at 2.4 GHz, at the search tap, at ss and 0 C, at ff with slow passives and with doubled wire load at ss | taps 6 to 8 or tap 8 stuck high (lines of 2.20, 2.29 and 1.82 T, held runs of commit 38e8bfc, schematic) | the low pulse closes up over the slow stages; the forced band's check still reads long and ends in search_fail, and the search and the locked loop never load such a line (failure note on the model fit of band 15 at 0 C) |
 | Setup slack of the routed logic with range_lo and range_hi launched on the falling edge of clk_logic (commit 8a1c154) | -290.7 ps at the slow corner and -198.4 ps at the fast one, on range_lo to prdata[5]; every other path meets | the SAMPLES read mux takes the two flags straight to prdata half a cycle after the comparators launch them; the logic must read them through a flop |
 | Power at tt with doubled wire load (project row power_wire2) | 1.2012 mW against 1.2 mW | the doubled wire load adds 65 uW of switching power to the 1.136 mW at the normal load |
 
