@@ -191,5 +191,5 @@ The project row power_wire2 adds a loop_lock run at tt with doubled wire load, 2
 delay-line bench's gains, so CI runs the offsets at tt alone and the gains not at all.
 `HORVEK_MISMATCH_COMPARATORS=1 make mismatch CORNER=ss` and `make line-gain CORNER=ss` give them
 at any corner. The loop bench
-with the RTL in the loop (`make loop-logic`) takes 2.5 to 2.9 times the CPU of the CI loop bench,
+with the RTL in the loop (`make loop-logic`) takes 2.4 to 3.0 times the CPU of the CI loop bench,
 which is why CI does not run it.

@@ -111,7 +111,7 @@ signoff/horvek.toml is one configuration of kind models that includes the locked
 | mismatch_range | command, the mismatch bench's range mode, 20 seeds, 4 workers; run only for its rows at ff, 105 C, 0.665 V and at ss with fast passives at 0 C and 105 C | line_max_worst_ps and line_min_worst_ps with their means and sigmas | 2 to 3 min a case, three cases |
 | bias | deck | started, and the pump's output current, on 1 us and 100 us supply ramps | 1 min |
 | divider | deck | works: divider, sense and retiming at 1.6, 2.0, 2.4 GHz; comp_works with the comparator errors | 1 min |
-| loop | command: picks the band as the search would, then the whole transistor deck with the logic's flops as sources, through the logic's output drivers; with `--logic`, outside CI, the RTL in the loop (ngspice d_cosim, Icarus), forced to that band | locked, static_error_ps, power_mw, jitter_pp_ps | 15 min (about 2.5 times that with `--logic`) |
+| loop | command: picks the band as the search would, then the whole transistor deck with the logic's flops as sources, through the logic's output drivers; with `--logic`, outside CI, the RTL in the loop (ngspice d_cosim, Icarus), forced to that band | locked, static_error_ps, power_mw, jitter_pp_ps | 15 min (2.4 to 3.0 times that with `--logic`) |
 | model | command, every block in cell | lock_cycles, lock_cycles_1600, lock_cycles_2400, bandwidth_mhz, bandwidth_min_mhz, bandwidth_max_mhz | 6 min |
 | agreement | command, the model fitted in the bands that the search tries at 2.0 GHz, then a transistor run | step_error_pct | 12 min |
 | noise | command | rj_rms_ps (an estimate) | 4 min |

@@ -6,7 +6,7 @@ With `--logic` the loop bench runs the logic itself inside the transistor loop. 
 python3 -m horvek.loopbench --logic
 ```
 
-The default command and the `harmonic` bench drive the macro from sources (the logic's flops as PWL sources), through the same driver pair and with the same loads on the bits as below, so the macro sees the logic's output stage in every mode of the loop bench. The `--logic` run costs about 2.5 times the CPU of the default run (see CPU below), so it is not the command of the CI `loop` bench. It is the bench loop_logic of signoff/horvek.toml, which no row uses, so `signoff run` leaves it out; `make loop-logic CORNER=C` runs it.
+The default command and the `harmonic` bench drive the macro from sources (the logic's flops as PWL sources), through the same driver pair and with the same loads on the bits as below, so the macro sees the logic's output stage in every mode of the loop bench. The `--logic` run costs 2.4 to 3.0 times the CPU of the default run (see CPU below), so it is not the command of the CI `loop` bench. It is the bench loop_logic of signoff/horvek.toml, which no row uses, so `signoff run` leaves it out; `make loop-logic CORNER=C` runs it.
 
 ## Wrapper
 
@@ -19,14 +19,16 @@ benches/loop_logic.sv (module horvek_loop_logic) holds horvek_ctrl and a small A
 | band0 to band3, preset, level0, level1, arm | out | the macro pins of the same name, through a driver |
 | locked, search_fail | out | probe nets only |
 
-The wrapper writes two registers after reset.
+The wrapper writes two registers after reset, SETTLE first and then CTRL, the order of the register map's bring-up, where SETTLE goes ahead of the CTRL write. Both land long before the release, and CTRL lands before rise 12, where the search takes force_band (see Timeline).
 
-| Register | Value | Effect |
-|---|---|---|
-| CTRL (0x00) | band << 4, force_band and track_enable set, auto_relock clear | the search is skipped, the band's two checks are kept, and a loss of lock stops in HOLD so that it is still visible at the end of the run |
-| SETTLE (0x0C) | 4 | four logic cycles are not judged after the release |
+| Register | Written on rise | Value | Effect |
+|---|---|---|---|
+| SETTLE (0x0C) | 8 | 4 | four samples after the release are not judged |
+| CTRL (0x00) | 10 | band << 4, force_band and track_enable set, auto_relock clear | the search is skipped, the band's two checks are kept, and a loss of lock stops in HOLD so that it is still visible at the end of the run |
 
-SETTLE is 4 because the closing tap (0.64 vdd) sits above the range_hi threshold, and two range_hi samples in a row after the settle count step the band down. In the default loop run at tt (band 8, the run named under Results) range_hi read 1 on the first two samples after the release and cleared on the third. With the logic in the loop it cleared on the second sample at tt and at ss, because the logic releases the preset just after a clk_logic rise, where the default run releases it 50 ps before one.
+The lock detector takes its own copy of SETTLE at each release of the preset, so the value written at rise 8 is the one it counts against from rise 45. SETTLE is 4 only to keep the run short. The closing tap (0.64 vdd) sits above the range_hi threshold, and range_hi reads 1 on the first sample after the release, but the logic judges range flags no sooner than 16 samples after the release whatever SETTLE is, and range_hi with early set (tap 8 early, as at the closing tap) never counts toward a step.
+
+With auto_relock clear the logic counts no restarts, so relock_fail can't be set in this bench. The wrapper reads no register at all. The bench reads the sense bits on the macro's own nets and takes locked and search_fail from the wrapper's pins, so STATUS and SAMPLES (the register that holds the bits of the last rising clk_logic edge) play no part.
 
 ## Bridges and drivers
 
@@ -34,7 +36,7 @@ The bridges stand only at the logic's boundary. XSPICE gives every bridge and ga
 
 | Element | Setting | Reason |
 |---|---|---|
-| adc_bridge on clk_logic and the eight bits | threshold vdd/2 (in_low = in_high), 1 ps delay | no unknown state on the clock edge. The bits change a flop delay after clk_logic, so the logic sees the old value at the edge |
+| adc_bridge on clk_logic and the eight bits | threshold vdd/2 (in_low = in_high), 1 ps delay | no unknown state on the clock edge. The retiming flops change their bits a clock-to-output delay after each clk_logic rise, and the range comparators theirs after the fall, so the logic takes every bit as it stood before its edge |
 | d_cosim | delay 20 ps | about a logic flop's clock-to-output |
 | dac_bridge on the outputs | 0 to vdd, 20 ps edges | |
 | driver on every macro input | two inverters (2 then 4 fins, lvt) on their own supply vlogic | a real source impedance and real edges into the band switch gates, preset and arm |
@@ -65,18 +67,21 @@ Counted in clk_logic rises from time 0 (one rise every 2 ns at 2.0 GHz).
 | Rise | What happens |
 |---|---|
 | 2 | the wrapper releases rst_n |
-| 4 | the synchroniser in horvek_ctrl releases and the mid-rail hold (level 1, 0.5 vdd) starts |
-| 8, 10 | CTRL, then SETTLE, are written |
+| 4 | the synchroniser in horvek_ctrl releases and the 8-cycle mid-rail hold (level 1, 0.5 vdd) starts |
+| 8, 10 | SETTLE, then CTRL, are written |
 | 12 | the forced band is loaded at the search tap (level 3, 0.58 vdd), where it must read short |
 | 24 | slow-edge check at level 0 (0.4 vdd), where the band must read long |
 | 36 | CLOSE, with vctrl preset to the closing tap (level 2, 0.64 vdd), and the last 4 samples must read short |
 | 44 | arm |
-| 45 | preset released, pump on |
-| 45 + 4 + 8 | earliest locked (settle count, then 8 in-lock samples) |
+| 45 | preset released, pump on, and the lock detector takes its copy of SETTLE |
+| 46 to 49 | the settle count, 4 samples that are not judged |
+| 50 | first judged sample, from which the lock count, the loss of lock and the harmonic check (s2, or s3 on 8 samples in a row) run |
+| 57 | earliest locked (8 in-lock samples, rises 50 to 57) |
+| 62 | the 17th sample after the release, the first on which a range flag counts, so the earliest band step is at rise 63 |
 
 A band that fails either check gives search_fail at rise 24 or 36 and never closes the loop. tests/test_loopbench.py runs the compiled logic alone under d_cosim with fixed bits and checks both failures at these rises, which also checks the port order of the vectors.
 
-The deck polls once a reference cycle from cycle 150 until the preset reads low at a reference edge, then runs the same settle checks as the default run. With the logic in the loop the run counts as settled only once the error has been quiet for 4 cycles and the logic's locked is high, so the static window always follows the logic's lock. The ripple then starts as in the default run.
+The deck polls once a reference cycle from cycle 150 until the preset reads low at a reference edge, then runs the same settle checks as the default run. With the logic in the loop the run counts as settled only once the error has been quiet for 4 cycles and the logic's locked is high, so the static window always follows the logic's lock. The ripple then starts as in the default run. The deck's own error reads are rounded to 0.1 ps in this run, because ngspice keeps a meas result to seven significant digits and the edges lie near 100 ns (0.01 ps in the default run, whose edges lie near 20 ns). This only moves the point where the deck calls the error quiet, which the logic's lock decides here anyway. Every printed figure comes from the recorded waves, which keep eleven digits.
 
 ## What the bench prints
 
@@ -84,29 +89,30 @@ Besides the default figures, the `--logic` run prints release_ns (preset release
 
 ## Results
 
-The tt and ss runs below are `signoff sim signoff/horvek.toml loop --corner C` on the working tree of 2026-12-21 (commit dd77d9b and the files of this bench) with `--logic` in the loop bench's command, schematic. They ran the deck that `--logic` writes, less the stall check of the failure note "Closed loop: a stalled line read as settled", which never acts on a running line, and their records read the same figures with the bench as it is now. At both corners the logic went through every step of the timeline at the rise given above: the forced band read short at the search tap and long at the slow edge, CLOSE read short, and locked rose 12 logic cycles after the release and stayed high. The logic closed the loop once and never stepped the band. A first run at ff stopped on a fault of the bench's release poll (failure note "Loop bench with the logic: the release read as a failed measure"). The ff column is the run of the fixed bench, `signoff sim signoff/horvek.toml loop --corner ff` with `--logic` on a copy of the tree of commit 6485f36, before the nbias filter (schematic), where the logic went through the same steps.
+The runs below are `make loop-logic CORNER=C`, that is `signoff sim signoff/horvek.toml loop_logic --corner C` running `python3 -m horvek.loopbench --logic`, each on its own clone of commit 68ad2cc, schematic. The three ran side by side on the shared 8-core machine. No row reads this bench, so signoff runs only the plain case at each corner, at the corner's own temperature (25, 105 and 0 C at tt, ss and ff) and wire load (0.15 fF). Beside each run stands the default loop bench of the CI run of commit 848f58b (`python3 -m horvek.loopbench`, schematic), whose sources drove the macro pins directly, without the driver pair. The circuits have changed only in their comments since that commit.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Band (search trials, then the logic's band pins) | 8 | 6 | 12 |
-| Opening error | -74.33 ps | -52.83 ps | -53.07 ps |
-| Preset released (release_ns) | 90.15 ns | 88.68 ns | 90.13 ns |
-| Lock after the release (lock_time_ns) | 24.00 ns | 23.99 ns | 24.00 ns |
-| Settle checks until quiet and locked | 48 | 48 | 48 |
-| Static error, 16 cycles | 0.063 ps | 0.657 ps | 0.501 ps |
-| Wander in the static window | 0.039 ps pk-pk | 0.140 ps pk-pk | 0.027 ps pk-pk |
-| Power (vdd source only) | 1.0444 mW | 0.9353 mW | 1.3437 mW |
-| Jitter with 10 mV pk-pk 50 MHz ripple | 5.718 ps pk-pk | 8.606 ps pk-pk | 4.728 ps pk-pk |
-| rtl_locked, rtl_search_fail | 1, 0 | 1, 0 | 1, 0 |
-| locked | 1 | 1 | 1 |
-| cpu_s | 3017.2 | 2896.2 | 3238.7 |
+| Figure | tt, logic | tt, CI | ss, logic | ss, CI | ff, logic | ff, CI |
+|---|---|---|---|---|---|---|
+| Band (search trials) | 7 | 7 | 6 | 6 | 10 | 10 |
+| rtl_band, rtl_locked, rtl_search_fail | 7, 1, 0 | not read | 6, 1, 0 | not read | 10, 1, 0 | not read |
+| Preset released (release_ns) | 90.13 ns | 2.05 ns (source) | 88.66 ns | 2.05 ns (source) | 90.12 ns | 2.05 ns (source) |
+| Lock after the release (lock_time_ns) | 24.00 ns | not read | 23.99 ns | not read | 24.00 ns | not read |
+| Opening error | -86.79 ps | -86.52 ps | -46.59 ps | -44.60 ps | -75.70 ps | -75.40 ps |
+| Settle checks | 48 | 26 | 48 | 31 | 48 | 18 |
+| Signed static error, 16 cycles | -0.213 ps | -0.280 ps | 0.481 ps | 0.138 ps | 0.508 ps | 0.455 ps |
+| Wander in the static window | 0.117 ps | 0.231 ps | 0.141 ps | 0.781 ps | 0.195 ps | 0.232 ps |
+| vctrl at the end of the window | 0.5262 vdd | 0.5265 vdd | 0.5413 vdd | 0.5414 vdd | 0.5543 vdd | 0.5545 vdd |
+| Power (vdd source only) | 1.1362 mW | 1.1360 mW | 1.0328 mW | 1.0327 mW | 1.4652 mW | 1.4656 mW |
+| Jitter with 10 mV pk-pk 50 MHz ripple | 3.028 ps | 3.024 ps | 6.363 ps | 6.577 ps | 2.687 ps | 2.794 ps |
+| locked | 1 | 1 | 1 | 1 | 1 | 1 |
+| cpu_s | 1468.6 | 567.5 | 1392.2 | 585.3 | 1664.4 | 551.2 |
 
-The default run at tt on the same tree (`signoff sim signoff/horvek.toml loop --corner tt`, schematic) read band 8, static error 0.104 ps, power 1.0443 mW and jitter 5.738 ps. Power and jitter agree within 0.02 ps and 0.1 uW. The static error is lower with the logic because the static window starts after the logic's lock, 24 cycles later than in the default run, when the loop has moved on from 0.52 ps to 0.04 ps of wander.
+At every corner the loop locks with the logic's own locked, and the logic went through every step of the timeline at the rise given above. Read from the recorded pins, the band pins changed after rise 12, vctrl moved to the slow edge after rise 24 and to the closing tap after rise 36, arm rose after rise 44, the preset fell after rise 45 and locked rose after rise 57, the earliest that SETTLE = 4 allows. range_hi read 1 on the first sample after the release alone, with early set, and early cleared by the second sample (ss) or the third (tt, ff). Every sample from then on read in lock, so the loop was in lock before the settle count ended and no range flag counted. The logic closed the loop once, never stepped the band and never set search_fail.
+
+At tt and ff the two benches agree closely. The static error differs by 0.07 ps and 0.05 ps, the jitter by 0.004 ps and 0.11 ps, and the power by 0.2 uW and 0.4 uW, about the 0.3 uW that the driver pair alone moved at tt (see Bridges and drivers). At ss the default run opened its static window at check 31, while the error was still creeping from -0.5 ps through zero at about 0.1 ps a cycle (wander 0.78 ps), and the run with the logic opened its window at check 48, on the error that had settled near +0.4 ps from check 42 on. That is why the static error reads 0.34 ps higher with the logic at ss. The ripple starts at the end of each window, so at ss the two jitter runs also start from different states of the loop, and they differ by 0.21 ps.
 
 ## CPU
 
-The default run at tt on the same tree and the same loaded machine took 1183.5 CPU s, and the `--logic` run 3017.2 CPU s, 2.55 times as much. At ss the `--logic` run took 2896.2 CPU s, against 19.0 to 19.6 CPU min for the default loop run at ss in the CI run of commit 4445157 (the CPU time table of the project overview), about 2.5 times. Wall time under load was about 65 minutes at tt.
+The three runs took 1392 to 1664 CPU s and 24 to 28 minutes of wall time each, side by side on the shared machine. That is 2.4 to 3.0 times the 551 to 585 CPU s of the default loop bench at the same corner in the CI run of commit 848f58b.
 
-At ff the `--logic` run took 3238.7 CPU s, against 1122.7 CPU s for the default loop run at ff in the CI run of commit 12e12de, 2.9 times as much.
-
-Both runs cost about 18 CPU s for each simulated nanosecond, and the `--logic` run simulates 163 ns against 63 ns. 88 ns of the difference come before the release. The two-flop reset synchroniser, the 8-cycle mid-rail hold, the forced band's two 12-cycle checks, the 8-cycle CLOSE and the arm cycle take 45 logic cycles of the whole transistor macro at the 2.5 ps step, where the default run releases the preset at 2.05 ns. The other 12 ns are the wait for the logic's lock (SETTLE = 4, then 8 samples) after the loop has settled. The register writes fit inside the mid-rail hold and cost nothing. None of these counts can be shortened without changing the logic, and ngspice cannot raise the maximum step part way through a transient run.
+The `--logic` run simulates about 146 ns against 44 to 50 ns, at 9.6 to 11.3 CPU s for each simulated nanosecond against 11.6 to 12.6 (both figures include the same four search trials). Of the 95 to 103 ns more, 87 to 88 ns come before the release. The two-flop reset synchroniser, the 8-cycle mid-rail hold, the forced band's two 12-cycle checks, the 8-cycle CLOSE and the arm cycle take 45 logic cycles of the whole transistor macro at the 2.5 ps step, where the default run releases the preset at 2.05 ns. The rest is the wait for the logic's lock (SETTLE = 4, then 8 samples), 48 checks after the release against 18 to 31 in the default run. The register writes fit inside the mid-rail hold and cost nothing. None of these counts can be shortened without changing the logic, and ngspice cannot raise the maximum step part way through a transient run.

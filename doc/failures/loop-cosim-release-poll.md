@@ -10,4 +10,4 @@ The deck sets preset_at to -1 before each `meas`, so that a failed measure is ca
 
 ## Fix
 
-Only a value below -0.5 V now counts as a failed measure, for preset_at and for the locked reading in the settle loop alike. The ff run has not been repeated with the fix.
+Only a value below -0.5 V now counts as a failed measure, for preset_at and for the locked reading in the settle loop alike. With the fix the runs at tt, ss and ff on commit 68ad2cc (`make loop-logic CORNER=C`, schematic) went through their release polls and locked.
