@@ -1,4 +1,5 @@
 Horvek divider, samplers and sense bits at 1.6, 2.0 and 2.4 GHz
+.include ../circuits/horvek_line.sp
 .include ../circuits/horvek_dll.sp
 
 .param fclk=2.0e9
@@ -37,9 +38,9 @@ Vtaps vtaps 0 {vdd}
 Vsense vsense 0 pwl(0 0 500p {vdd})
 
 * Taps 0, 3, 5 and 8 of a line of delay dline, from sources through 200 ohm with 15 ps edges,
-* each into its sense copy (horvek_phasebuf) and an edge detector as in the line. Tap k trails
-* tap 0 by k dline / 8. The copies' first inverters drive the edge detectors of taps 2, 4 and 7.
-* The line itself is left out: the loop bench reads these bits on the running line at lock.
+* each into its sense copy and an edge detector as in the line. Tap k trails tap 0 by k dline / 8.
+* The copies' first inverters drive the edge detectors of taps 2, 4 and 7. The line itself is
+* left out: the loop bench reads these bits on the running line at lock.
 Vtap0 tap0_src 0 pulse(0 {vdd} {tper} 15p 15p {tper/2-15p} {tper})
 Rtap0 tap0_src tap0 200
 Vtap3 tap3_src 0 pulse(0 {vdd} {tper+3*dline/8} 15p 15p {tper/2-15p} {tper})
@@ -49,8 +50,8 @@ Rtap5 tap5_src tap5 200
 Vtap8 tap8_src 0 pulse(0 {vdd} {tper+dline} 15p 15p {tper/2-15p} {tper})
 Rtap8 tap8_src tap8 200
 Xbuf0s tap0 buf0s mid0s vtaps 0 horvek_phasebuf
-Xbuf3 tap3 sense3 tap3_n vtaps 0 horvek_phasebuf
-Xbuf5 tap5 sense5 tap5_n vtaps 0 horvek_phasebuf
+Xbuf3 tap3 sense3 tap3_n vtaps 0 horvek_line_sense
+Xbuf5 tap5 sense5 tap5_n vtaps 0 horvek_line_sense
 Xbuf8 tap8 sense8 tap8_n vtaps 0 horvek_phasebuf
 
 * edge detectors, their latches never reset

@@ -42,11 +42,12 @@ Xb7 q7 phase7 mid7 vdd vss horvek_phasebuf
 Xb8 q8 phase8 mid8 vdd vss horvek_phasebuf
 
 * Copies of the taps at their own duty cycle for the sense flops, the lock window and the
-* divider. Their first inverters give the inverted taps to the edge detectors.
+* divider. Their first inverters give the inverted taps to the edge detectors. sense2, sense3
+* and sense5 each drive one sampler input, so their copies have a small second inverter.
 Xb0s tap0 buf0s mid0s vdd vss horvek_phasebuf
-Xb2s tap2 sense2 tap2_n vdd vss horvek_phasebuf
-Xb3s tap3 sense3 tap3_n vdd vss horvek_phasebuf
-Xb5s tap5 sense5 tap5_n vdd vss horvek_phasebuf
+Xb2s tap2 sense2 tap2_n vdd vss horvek_line_sense
+Xb3s tap3 sense3 tap3_n vdd vss horvek_line_sense
+Xb5s tap5 sense5 tap5_n vdd vss horvek_line_sense
 Xb8s tap8 sense8 tap8_n vdd vss horvek_phasebuf
 
 * buffer inputs on the other taps, which invert them for the edge detectors
@@ -85,8 +86,7 @@ Cw25 q7 vss {cwire}
 Cw26 q8 vss {cwire}
 
 * Every latch sits beside its own edge detector, so each reset wire runs four stages along the
-* line: about 8 um at 0.2 fF/um, ten local wires, an estimate. The spare drivers carry the
-* same load, so every pulse sees its drivers switch alike.
+* line: about 8 um at 0.2 fF/um, ten local wires, an estimate.
 Cr0 reset0 vss {10*cwire}
 Cr1 reset1 vss {10*cwire}
 Cr2 reset2 vss {10*cwire}
@@ -96,15 +96,18 @@ Cr5 reset5 vss {10*cwire}
 Cr6 reset6 vss {10*cwire}
 Cr7 reset7 vss {10*cwire}
 Cr8 reset8 vss {10*cwire}
-Cs0a spare0a vss {10*cwire}
-Cs0b spare0b vss {10*cwire}
-Cs1 spare1 vss {10*cwire}
-Cs2 spare2 vss {10*cwire}
-Cs3 spare3 vss {10*cwire}
-Cs5 spare5 vss {10*cwire}
-Cs6 spare6 vss {10*cwire}
-Cs7 spare7 vss {10*cwire}
-Cs8 spare8 vss {10*cwire}
+* Spare drivers' wires, four local wires each. A spare's load reaches its pulse only through the
+* driver's gate-drain charge, so buf0 and phase4 move by under 0.1 ps against the other phases
+* at tt, while ten wires, as on a reset wire, would cost 16 uW more with the wire load doubled.
+Cs0a spare0a vss {4*cwire}
+Cs0b spare0b vss {4*cwire}
+Cs1 spare1 vss {4*cwire}
+Cs2 spare2 vss {4*cwire}
+Cs3 spare3 vss {4*cwire}
+Cs5 spare5 vss {4*cwire}
+Cs6 spare6 vss {4*cwire}
+Cs7 spare7 vss {4*cwire}
+Cs8 spare8 vss {4*cwire}
 .ends horvek_line
 
 * the first inverter of a phase buffer, as a load
@@ -114,3 +117,22 @@ Np1 out in vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n
 * 6 fins, as the phase buffer's input nmos
 Nn1 out in vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
 .ends horvek_line_tapload
+
+* Sense copy for one flop input. The first inverter is the phase buffer's, and a change to that
+* pair must come here too. The second inverter is small, and gate loads take the place of the
+* rest of the phase buffer's 18-fin pair, so the tap and the edge detector see the same load.
+.subckt horvek_line_sense in out mid vdd vss
+* as the phase buffer's input
+Np1 mid in vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
+* 6 fins, as the phase buffer's input nmos
+Nn1 mid in vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
+* two fins, as the sampler's input devices
+Np2 out mid vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+* two fins
+Nn2 out mid vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+* gate load, source and drain on vdd: 16 fins, with Np2 the phase buffer's 18
+Ncp vdd mid vdd vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+* gate load on vss: 16 fins, with Nn2 the phase buffer's 18
+Ncn vss mid vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+Cw1 mid vss {cwire}
+.ends horvek_line_sense
