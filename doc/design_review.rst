@@ -592,7 +592,7 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
    * - D2
      - The reset pulses run four stages along the line, and tap 4's pulse to both ends, so their wire would delay phase4 and the reset edges by a few picoseconds that the schematic's local wire load does not show.
      - serious
-     - Each latch sits beside its set detector. Two reset drivers beside every detector carry the reset four stages back on wires of ten local wire loads each (an estimate of 8 um), tap 4's two drivers for buf0 and phase8 and spares elsewhere, so every pulse drives one set input and two drivers and every reset wire is alike.
+     - Each latch sits beside its set detector. Two reset drivers beside every detector carry the reset four stages back on wires of ten local wire loads each (an estimate of 8 um), tap 4's two drivers for buf0 and phase8 and spares elsewhere, so every pulse drives one set input and two drivers and every reset wire is alike. The spares' wires were later cut to four local wire loads for the power with doubled wire load. A spare's wire reaches its pulse only through the driver's gate-drain charge, and buf0 and phase4 move by at most 0.084 ps against the other phases at tt (failure note "Closed loop: power over 1.2 mW at tt with doubled wire load").
      - ``mismatch`` bench (spacing and duty), ``loop`` bench; the doubled-wire runs double the wire estimate.
    * - D3
      - Growing band 3 alone for the slow end closes the band 7 to band 8 overlap and moves band 8 toward its limit at 2.4 GHz.

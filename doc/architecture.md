@@ -52,7 +52,7 @@ The macro horvek_dll has the ports ref, phase1 to phase8, clk_logic, band0 to ba
 | Bias generator | horvek_bias | vctrl, nbias, vbn, vbp, vdd, vss | fixed leg from the beta-multiplier, nbias filtered at about 2 MHz inside the block; control leg a degenerated slvt pair (1 to 8 fins) on two half tails from the beta-multiplier, together about twice the fixed leg, against a 0.5 vdd reference filtered at 0.5 MHz; the sum folded through a PMOS diode into the two stack diodes; vbp decap to vdd, vbn to vss |
 | Delay stage | horvek_stage | in, out, band0..band3, vbn, vbp, vdd, vss | in its band, 500 ps over eight stages inside the window; starving devices as two-device stacks, 18-fin slvt switches; line range measured on a running line |
 | Duty stage | horvek_duty | tap, next_n, reset, reset_a, reset_b, q, vdd, vss | edge detector (NAND2 of tap k and inverted tap k+1) whose tap input loads the tap as a buffer input does, reset-dominant latch beside it, two reset drivers for the latch four taps back; nominal duty cycle within 0.3 points of 50% at every corner from 1.6 to 2.4 GHz; nine instances |
-| Phase buffer | horvek_phasebuf | in, out, mid, vdd, vss | two inverters into 20 fF plus one detector input, 24 ps from a latch output at tt; mid, the first inverter's output, is the inverted tap for an edge detector on the sense copies; fourteen instances (buf0, phase1 to phase8 on latches, buf0s and sense2, 3, 5, 8 on taps) |
+| Phase buffer | horvek_phasebuf | in, out, mid, vdd, vss | two inverters into 20 fF plus one detector input, 24 ps from a latch output at tt; mid, the first inverter's output, is the inverted tap for an edge detector on the sense copies; eleven instances (buf0, phase1 to phase8 on latches, buf0s and sense8 on taps), and sense2, 3 and 5 come from a smaller copy in the line's netlist (horvek_line_sense) with the same input pair |
 | PFD | horvek_pfd | ref, fb, arm, up, dn, vdd, vss | three-state, NAND reset, arming flop; reset pulse the shortest that leaves no dead zone at every corner and crossing (both pump switches fully on, net up time within 10% of a 2 ps error) |
 | Charge pump | horvek_pump | up, dn, nbias, preset, level0, level1, vctrl, vdd, vss | 50 uA, up and down within 5% over 0.4 to 0.6 vdd on nominal devices; reference stacks 1:1 with the output stacks or larger, so that overlap x dI/I over the seeds stays inside the static error budget; starts on the bias bench's supply ramps; 340 fF filter, ladder and preset switch |
 | Comparator | horvek_comp | inp, inn, clk, out, vdd, vss | clocked, resolves 5 mV, two instances on vctrl |
@@ -70,7 +70,7 @@ The macro horvek_dll has the ports ref, phase1 to phase8, clk_logic, band0 to ba
 | Matching | stacks and switches both counted; the stage width and current scaled together until the mismatch bench meets the rows (spacing sigma 1.40 ps at tt, CI run of commit 4445157, schematic) | spacing within 5 ps |
 | Duty cycle | set by the duty stage from rising tap edges; nominal within 0.3 points of 50% at tt, ss, ff and ss at 0 C and at 1.6 and 2.4 GHz; over 20 seeds at each seed's lock point, 47% and 53% at least 4 sigma from the mean (8.3 sigma or more, mismatch bench on the schematic of commit 027e7b0) | 50 plus or minus 3% |
 | Ripple jitter | open loop 0.71 to 0.77 ps/mV of the line at tt, ss, ff (delay-line bench, CI run of commit 4445157, schematic), closed loop under 10 ps at every corner and with doubled wire load | 12 ps |
-| Power | the line, its duty stage, buffers and bias about 1.06 mW at tt (line fixture of the mismatch bench, schematic), the rest of the macro about 0.11 mW: 1.174 mW in the loop bench at tt (schematic of commit 2be313f) | 1.2 mW |
+| Power | the line, its duty stage, buffers and bias about 1.01 mW at tt (line fixture of the mismatch bench, schematic), the rest of the macro about 0.11 mW: 1.121 mW in the loop bench at tt, and 1.178 mW with every local wire load doubled (schematic of commit 54555bf) | 1.2 mW |
 
 Loop bandwidth is f_bw = -ln(1 - g) Fref / 2 pi, about 52 MHz for g = 0.15. Because Kdl scales with T, the bandwidth is nearly the same at 1.6 and 2.4 GHz.
 
@@ -212,3 +212,12 @@ As built, the lock detector's copy follows SETTLE while the loop is not running 
 ## The line's slow end over the seeds, a plan not built
 
 A fold stacked six deep at its old copy ratio, with the control pair left single, was planned for the slow end over the seeds at ff, 105 C and 0.665 V and read against the specification (findings P1 to P12 in the design review table). It was not built. With the split of the slow end's variance over the bias generator's parts (fold 65%, beta-multiplier 4%, control pair 2%, stack diodes and half tails the rest), a fold divided by six leaves a sigma of about 32 ps, and the other parts alone leave 27.9 ps, so 625 ps would sit about 1.75 sigma under a mean of 681 ps. Four sigma needs a sigma of 14 ps at that mean, and even with the stack diodes and half tails matched perfectly the beta-multiplier, the pair and the fold's remainder leave about 19 ps. Raising the mean instead needs about 11% more slow end, which bit 3's load cannot give without closing the band 7 to 8 overlap at ss with fast passives (23.3% at 10.1 fF). A fold stacked 36 times in gate area would also put a pole on the path from vctrl to the stages that the model does not carry, near the loop's bandwidth at 2.4 GHz. The row therefore stays unmet at this release with its best figure (document "Rows not met").
+
+## Changes for the power with doubled wire load
+
+The loop at tt met the power row with 64 uW to spare at the normal wire load, but read 1.2014 mW with every local wire load doubled, the stand-in for layout. Split by block, the reset drivers take 26 of the 65 uW that the doubled load adds, half of it on the spare drivers' wires (failure note "Closed loop: power over 1.2 mW at tt with doubled wire load"). Two changes take 24 uW off the doubled figure.
+
+- The spare reset drivers' wires carry four local wire loads in place of ten. The spares are there so that every edge detector's pulse drives two drivers alike, and a spare's wire reaches the pulse only through the driver's gate-drain charge. At four loads, buf0, whose two drivers are spares, and phase4, whose two drivers carry reset wires, move by at most 0.084 ps against the other phases on the line fixture at tt (hand runs, schematic). Four is the lightest load that keeps this under 0.1 ps.
+- sense2, sense3 and sense5 each feed one sampler input, so they come from a smaller copy, horvek_line_sense, in the line's netlist. It keeps the phase buffer's 6-fin input pair and has a 2-fin second inverter. Two 16-fin gate loads on the first inverter's output give back the input load of the phase buffer's 18-fin pair, because without them that output swung faster and moved phases 2, 3 and 5 by up to 0.24 ps through the input pair's gate-drain charge. With them every interval stays within 0.012 ps. The copies take about 2.7 ps longer from their taps at tt, which moves the boundaries of s2, s3 and s5 by at most 11 ps at 2 T. buf0s and sense8 stay phase buffers, because the lock window is centred on their delays.
+
+As built, the loop bench at tt reads 1.1206 mW, a static error of 0.276 ps and ripple jitter of 3.012 ps, and loop_lock with the doubled load reads 1.1779 mW and 0.186 ps (`signoff sim signoff/horvek.toml loop --corner tt --at cwire=1.5e-16` and `signoff sim signoff/horvek.toml loop_lock --corner tt --at cwire=0.3e-15`, schematic of commit 54555bf). The mismatch bench's nominal line at tt reads a largest spacing error of 0.556 ps against 0.529 ps before and the same duty cycles, and the delay-line bench's ends and overlap at tt move by under 0.03%. The failure note gives these runs.

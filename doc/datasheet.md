@@ -154,7 +154,7 @@ Every figure in the table comes from the CI run of `make test` on a clean clone 
 
 ## Doubled wire load
 
-Since nothing is drawn, every bench with a row has been run again with the wire load doubled to 0.3 fF on every local net (doc/wire_load.md, `make wire2`, schematic). The line's slow end moves most: at ss the longest line falls from 984.7 to 664.1 ps, 6.3% over the 625 ps that 1.6 GHz needs, and at tt from 955.4 to 703.2 ps. The smallest band overlap at ss falls from 58.1% to 23.8%. The lock window grows by 7 to 14 ps a side, and spacing and duty move by under 0.2 ps and 0.4 points. The transistor loop at ss locks with the doubled load (project row lock_transistors_wire2). Those figures were taken on the stage before bit 3's capacitor grew by 0.65 fF, which lengthens the slow end by about 2%. On the present design (normal load from the CI run of commit 848f58b, doubled load from `python3 -m horvek.sweeps wire2` on commit ccd13d0, schematic and model), the loop at tt and ff locks with the doubled load, with static errors of 0.175 and 0.458 ps and ripple jitter of 3.32 and 2.74 ps. Its power at tt rises from 1.136 to 1.2012 mW, 1.2 uW over the 1.2 mW row, so that case is the project row power_wire2 and is listed as missed. The model's loop bandwidth at 2.0 GHz moves from 79.2, 42.5 and 126.0 MHz to 75.1, 40.6 and 116.7 MHz at tt, ss and ff, every lock time stays at 443 cycles (491 at 1.6 GHz and ff), and the agreement with the transistors reads 14.3%, 6.5% and 15.8% against 20%.
+Since nothing is drawn, every bench with a row has been run again with the wire load doubled to 0.3 fF on every local net (doc/wire_load.md, `make wire2`, schematic). The line's slow end moves most: at ss the longest line falls from 984.7 to 664.1 ps, 6.3% over the 625 ps that 1.6 GHz needs, and at tt from 955.4 to 703.2 ps. The smallest band overlap at ss falls from 58.1% to 23.8%. The lock window grows by 7 to 14 ps a side, and spacing and duty move by under 0.2 ps and 0.4 points. The transistor loop at ss locks with the doubled load (project row lock_transistors_wire2). Those figures were taken on the stage before bit 3's capacitor grew by 0.65 fF, which lengthens the slow end by about 2%. On the present design (normal load from the CI run of commit 848f58b, doubled load from `python3 -m horvek.sweeps wire2` on commit ccd13d0, schematic and model), the loop at tt and ff locks with the doubled load, with static errors of 0.175 and 0.458 ps and ripple jitter of 3.32 and 2.74 ps. Its power at tt rose from 1.136 to 1.2012 mW, 1.2 uW over the 1.2 mW row, so that case is kept as the project row power_wire2. With the spare reset drivers' wires cut to four local wires and smaller sense copies on taps 2, 3 and 5, the loop at tt reads 1.1779 mW with the doubled load and 1.1206 mW at the normal load (`signoff sim signoff/horvek.toml loop_lock --corner tt --at cwire=0.3e-15` and `signoff sim signoff/horvek.toml loop --corner tt --at cwire=1.5e-16`, schematic, commit 54555bf). The model's loop bandwidth at 2.0 GHz moves from 79.2, 42.5 and 126.0 MHz to 75.1, 40.6 and 116.7 MHz at tt, ss and ff, every lock time stays at 443 cycles (491 at 1.6 GHz and ff), and the agreement with the transistors reads 14.3%, 6.5% and 15.8% against 20%.
 
 ## Crossings
 
@@ -193,6 +193,5 @@ The tuning curves come from the `tuning` bench at tt on a running line (`signoff
 | Five rtl cases on the tt fit of the present circuits, listed as known misses | 2.0 to 2.2 GHz steps need no band step; an early release at 2.0 GHz ends on band 8, not 7 | the refit's band 7 reaches 2.2 GHz inside the window; tracking stops once vctrl is inside it |
 | Band 15 at tt and 0 C below about 0.4 vdd at 2.0 GHz | pulses swallowed in mid-line | the low pulse closes up over the slow stages; no CI bench reads the line there |
 | Setup slack of the routed logic with range_lo and range_hi launched on the falling edge of clk_logic (commit 8a1c154) | -290.7 ps at the slow corner and -198.4 ps at the fast one, on range_lo to prdata[5]; every other path meets | the SAMPLES read mux takes the two flags straight to prdata half a cycle after the comparators launch them; the logic must read them through a flop |
-| Power at tt with doubled wire load (project row power_wire2) | 1.2012 mW against 1.2 mW | the doubled wire load adds 65 uW of switching power to the 1.136 mW at the normal load |
 
 signoff/pending lists every item with its reason, and `make test` prints it.

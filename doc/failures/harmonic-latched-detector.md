@@ -24,3 +24,5 @@ On transistors the line does not stay near 2 T (`signoff sim signoff/horvek.toml
 | 10.14 to 33.47 ns (15 samples) | 1.25 to 1.21 T | 0 | 0 | 1 | 0 | 0 | 1 | 0 | 1 | 0 |
 
 Both samples behind a line near 2 T read s2 = 1 and s3 = 1, the harmonic decode, which sets harmonic_seen. The in-lock decode reads 0 on all 20 samples, so the lock detector can never set locked, and a loop that had locked would lose it. From 10 ns on the line sits at the fast rail of band 15 with late and range_hi set, and nothing moves after 15 ns (vctrl 0.936 to 0.944 vdd), so the samples after the logic's 32-cycle settle count read the same, and range_hi on two of them steps the band down and closes the loop again. The bench prints these as figures (near_2t_samples 2, near_2t_s2_reads 2, near_2t_in_lock_reads 0, in_lock_reads 0, caught 1, the bits at the last sample), and the pending list no longer carries the harmonic bench.
+
+On commit 54555bf, whose spare reset wires are lighter and whose sense copies of taps 2, 3 and 5 are smaller (failure note "Closed loop: power over 1.2 mW at tt with doubled wire load"), the same bench takes another path (`signoff sim signoff/horvek.toml harmonic --corner tt --at cwire=1.5e-16`, schematic). The pump takes vctrl to 0.32 vdd by 6 ns and the line to 2.32 T, and from about 7 ns the reference's pulses die between taps 3 and 4. With no edge on tap 4 buf0's latch is never reset, so neither detector input moves, and vctrl stays at 0.325 vdd to the end of the run. The same deck with the line of commit 85c73b0 repeats the path above (hand run, schematic). The 18 samples from 5.2 ns on lie behind a line of 2.02 and then 2.32 T, all read s2 = 1 and s3 = 1, and none reads in lock (near_2t_samples 18, near_2t_s2_reads 18, in_lock_reads 0, caught 1), so the harmonic decode sets harmonic_seen as before. Which path the loop takes into the stall turns on small differences in edge timing, and the logic's reading of it does not.
