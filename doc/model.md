@@ -165,7 +165,7 @@ A case whose check fails stays in the list with FAIL and its detail. With the de
 
 ## Results
 
-The figures below are from the rtl bench (`signoff sim signoff/horvek.toml rtl`, commit 78f06dc) on model/params_tt.txt as fitted at tt on the schematic of commit dde9ecd. They are model runs around the Verilated logic.
+The figures below are from the rtl bench (`signoff sim signoff/horvek.toml rtl`, commit 78f06dc) on model/params_tt.txt as fitted at tt on the schematic of commit dde9ecd. They are model runs around the Verilated logic. The fit was then made again on the circuits of the commit that lightened the spare reset wires and the sense copies (a33aaa6), which moved no table by more than 0.1%, and the rtl bench on it reads the same 53 cases, no failure and the same 6 listed misses (`signoff sim signoff/horvek.toml rtl`, the commit that carries the new fit).
 
 | Figure | Value |
 |---|---|
@@ -221,7 +221,7 @@ The tables at 0 C and 105 C only serve the rtl bench's temperature ramps, so the
 
 Adjacent bands are 14 to 27 ps apart at the search tap, so an error of 5 ps in the corner's table could move the band the search keeps. Two cheaper ramps were also tried on band 10 at tt against the ramp as it stands (maximum step 4.7 ps, eight samples). A 9.7 ps maximum step moved the table by 1.7 to 2.5 ps for 37% less CPU time, and six samples instead of eight moved it by up to 2.6 ps, so both were left out. On the two-device stacks, band 6 at tt was tried again against the same ramp. Seven samples moved its table by up to 4.2 ps at the ends of the grid, so the ramp keeps eight. A 5.9 ps step moved it by at most 0.29 ps for 15% less CPU time, and 6.9 ps by up to 0.76 ps for 26% less. In the agreement bench at tt the 5.9 ps step made the line at the search tap 0.35 ps longer, the run's period moved with it, and step_error_pct rose from 16.9% to 17.7%, so the step stays at 4.7 ps.
 
-The model bench then runs the harness: from reset with a 90 degree error at 1.6, 2.0 and 2.4 GHz for the lock time (horvek.measure.loop_lock on the trace, see "Lock time, range steps and comparator offsets" below), and at 1.6, 1.8, 2.0, 2.2 and 2.4 GHz from a line 4 ps short in the band the search keeps there for the bandwidth. The bandwidth is the -3 dB frequency of the closed-loop transfer that horvek.measure forms from the error's step response not the g formula. The transfer is that of the response's first difference (scipy.signal.freqz on a grid of 30.5 kHz at 2.0 GHz), and the crossing is found on the transfer itself between the two grid points around it (scipy.optimize.brentq). model/params_tt.txt is the tt file that the rtl bench uses, made by `fit` at tt on the schematic of commit dde9ecd and stamped with the sha256 of circuits/*.sp as the fit began. A ramp that swallows edges between two that went through (band 15 at 0 C at tt, under about 0.4 vdd) is taken as a line over 1.4 periods is, and its table continues below the ramp (failure note "Model fit: band 15 at 0 C swallowed its pulses at the slow end").
+The model bench then runs the harness: from reset with a 90 degree error at 1.6, 2.0 and 2.4 GHz for the lock time (horvek.measure.loop_lock on the trace, see "Lock time, range steps and comparator offsets" below), and at 1.6, 1.8, 2.0, 2.2 and 2.4 GHz from a line 4 ps short in the band the search keeps there for the bandwidth. The bandwidth is the -3 dB frequency of the closed-loop transfer that horvek.measure forms from the error's step response not the g formula. The transfer is that of the response's first difference (scipy.signal.freqz on a grid of 30.5 kHz at 2.0 GHz), and the crossing is found on the transfer itself between the two grid points around it (scipy.optimize.brentq). model/params_tt.txt is the tt file that the rtl bench uses, made by `fit` at tt on the schematic of commit a33aaa6 and stamped with the sha256 of circuits/*.sp as the fit began. A ramp that swallows edges between two that went through (band 15 at 0 C at tt, under about 0.4 vdd) is taken as a line over 1.4 periods is, and its table continues below the ramp (failure note "Model fit: band 15 at 0 C swallowed its pulses at the slow end").
 
 ## Lock time, range steps and comparator offsets
 
