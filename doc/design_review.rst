@@ -11,7 +11,7 @@ differential control leg, the explicit band 0 load, stacked starving devices and
 bench) against the specification alone, and C10 to C19 from a second such reading of the plan as
 built for the corners. V1 to V12 come from a reading of the plan changed for the release (the
 logic in the transistor loop, the flow and noise benches, the model's reference start), L1 to
-L6 from a reading of the logic's retry of a failed search, and B1 to B5 from a reading of the nbias filter, all against the specification alone. G1 to G13 come from a review of the release candidate, which read the netlists, decks, logic and model and ran the pump over seeds, a fresh draw of the mismatch seeds and loops at crossings. G1 to G4, G6, G10, G11, G12 and G13 are fixed below, G9 is measured and stated as its fix asked, and the others stay on the pending list. M1 to M9 come from a reading of the plan changed for mismatch and the kit's gate against the specification alone, D1 to D8 from a reading of the plan changed for the duty cycle and the line's range, K1 to K8 from a reading of the plan changed for the lock detector's settle count and a bound on restarts, P1 to P12 from a reading of a plan to stack the bias generator's fold at its old copy ratio, which was then not built, K9 to K15 from a reading of the logic as built after K1 to K8 (a second harmonic condition and the restated bound), and K16 to K21 from a reading of the logic as built after K9 to K15 (the range rule under s3 and the flags' flop for SAMPLES), both read after they were built, all also against the specification alone. Each line names the bench or run that covers the case now, or the
+L6 from a reading of the logic's retry of a failed search, and B1 to B5 from a reading of the nbias filter, all against the specification alone. G1 to G13 come from a review of the release candidate, which read the netlists, decks, logic and model and ran the pump over seeds, a fresh draw of the mismatch seeds and loops at crossings. G1 to G4, G6, G7, G8, G10, G11, G12 and G13 are fixed below, G9 is measured and stated as its fix asked, and G5 stays unmet (document "Rows not met"). M1 to M9 come from a reading of the plan changed for mismatch and the kit's gate against the specification alone, D1 to D8 from a reading of the plan changed for the duty cycle and the line's range, K1 to K8 from a reading of the plan changed for the lock detector's settle count and a bound on restarts, P1 to P12 from a reading of a plan to stack the bias generator's fold at its old copy ratio, which was then not built, K9 to K15 from a reading of the logic as built after K1 to K8 (a second harmonic condition and the restated bound), and K16 to K21 from a reading of the logic as built after K9 to K15 (the range rule under s3 and the flags' flop for SAMPLES), both read after they were built, all also against the specification alone. Each line names the bench or run that covers the case now, or the
 pending row or key that will. A pending key is an entry of signoff/pending; ``horvek:spec:ROW`` is a specification row that is not met yet.
 
 .. list-table::
@@ -508,11 +508,11 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
      - SETTLE written while locked gates the lock detector, and restarts without a lock are never counted.
      - serious
      - The lock detector copies SETTLE at each release of the preset. Restarts without a lock held for 1024 cycles are counted, and the fourth stops in FAIL with relock_fail (STATUS bit 6), which the bring-up routine returns as its own code.
-     - ``rtl`` bench cases settle_raised_while_locked_relock and _tracked, early_stuck_settle32 and _settle4096, early_intermittent_short and _long; both groups fail on the logic before the change (failure notes on the SETTLE write and the restarts).
+     - ``rtl`` bench cases settle_raised_while_locked_past_fast_edge_relock and _tracked, early_stuck_settle32 and _settle4096, early_intermittent_short and _long; both groups fail on the logic before the change (failure notes on the SETTLE write and the restarts). The first cases of SETTLE raised while locked (settle_raised_while_locked_relock and _tracked) step to 2.2 GHz, which band 7 of the present fit reaches inside the window, so they are listed misses of the rtl bench and the past_fast_edge cases carry their check.
    * - G8
      - The rtl bench's negative cases pass on never-locked alone, the harmonic cases are refused before the loop closes, reset values are printed but not counted, a bring-up test asserts the slower band of an early release, and the tt fit is of an earlier line.
      - moderate
-     - The negative cases run past the retry and require search_fail by their own path. A harmonic is reached with the loop closed, and harmonic_seen also marks a line held at exactly 2 T. The reset test counts reset values against the register map's tables, in reset, after the release and after an asynchronous reset. The early-release test checks lock on a band that reaches T with vctrl in the window. The tt fit is made again and stamped with a hash of the circuits, which the rtl bench checks. The logic does not wait out the reference itself, since the 2 us reset hold stands.
+     - The negative cases run past the retry and require their own path: the unreachable forced band ends in search_fail, and the dead and reversed pumps, whose closing tap leaves tap 8 early so that range_hi does not count (K16 to K18), end in relock_fail after four restarts. A harmonic is reached with the loop closed and caught by s2, or by s3 on 8 samples in RUN (K9 to K11). The reset test counts reset values against the register map's tables, in reset, after the release and after an asynchronous reset. The early-release test checks lock on a band that reaches T with vctrl in the window. The tt fit is made again and stamped with a hash of the circuits, which the rtl bench checks. The logic does not wait out the reference itself, since the 2 us reset hold stands.
      - ``rtl`` bench cases pump_dead, pump_reversed, forced_band_unreachable (each fails on a copy stuck in INIT, tests/test_rtlbench.py) and harmonic_while_locked; project row logic_reset_values; tests/test_bringup.py early-release cases; tests/test_rtlbench.py stamp cases.
    * - G9
      - A range step while locked moves every phase by the opening error, and nothing measures or states it.

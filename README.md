@@ -42,53 +42,59 @@ Every transistor figure is from the schematic (transistors of the kit with junct
 R and C scaled by the corner, 0.15 fF on every local net); nothing is drawn. Model figures are the
 C++ model fitted to that corner's block benches, and the logic figures are the Verilated logic
 around the model and the routed logic from the stock flow. Every figure below is from the CI run of
-`make test` on a clean clone of commit b818702. doc/datasheet.md gives the same table with the
+`make test` on a clean clone of commit ba8b9c0. doc/datasheet.md gives the same table with the
 ports, registers, operating conditions, margins and what is not met.
 
 | Figure | Specification | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
 | **Transistor loop** |  |  |  |  |  |
 | Loop reaches and holds lock from the closing tap | locks | yes | yes | yes | schematic, loop |
-| Band, opening error, cycles to settle |  | 7, -86.5 ps, 26 | 6, -44.6 ps, 31 | 10, -75.4 ps, 18 | schematic, loop |
+| Band, opening error, cycles to settle |  | 7, -86.6 ps, 26 | 6, -44.9 ps, 31 | 10, -75.5 ps, 18 | schematic, loop |
 | Static phase error, phase 8 against the buffered reference | at most 8 ps | 0.28 ps | 0.14 ps | 0.46 ps | schematic, loop |
-| Jitter with 10 mV pk-pk 50 MHz supply ripple | at most 12 ps pk-pk | 3.02 ps | 6.58 ps | 2.79 ps | schematic, loop |
-| Power, analog blocks, divider and buffers | at most 1.2 mW at tt | 1.136 mW | 1.033 mW | 1.466 mW | schematic, loop |
+| Jitter with 10 mV pk-pk 50 MHz supply ripple | at most 12 ps pk-pk | 3.01 ps | 6.57 ps | 2.77 ps | schematic, loop |
+| Power, analog blocks, divider and buffers | at most 1.2 mW at tt | 1.121 mW | 1.019 mW | 1.447 mW | schematic, loop |
 | Lock with every wire load doubled (project row) | locks |  | yes |  | schematic, loop_lock at cwire 0.3 fF |
+| Power with every wire load doubled (project row power_wire2) | at most 1.2 mW at tt | 1.1779 mW |  |  | schematic, loop_lock at cwire 0.3 fF |
 | **Static phase error over the mismatch seeds** |  |  |  |  |  |
-| Worst of 20 seeds (project row static_error_mismatch) | at most 8 ps | 3.19 ps | 3.84 ps | 2.15 ps | schematic, mismatch |
-| Mean and sigma over the seeds |  | -0.40, 1.27 ps | -0.60, 1.73 ps | 0.11, 1.00 ps | schematic, mismatch |
-| Mean's size plus 4 sigma | at most 8 ps (design aim) | 5.48 ps | 7.53 ps | 4.09 ps | schematic, mismatch |
+| Worst of 20 seeds (project row static_error_mismatch) | at most 8 ps | 3.12 ps | 3.82 ps | 2.32 ps | schematic, mismatch |
+| Mean and sigma over the seeds |  | -0.40, 1.24 ps | -0.60, 1.73 ps | 0.10, 1.04 ps | schematic, mismatch |
+| Mean's size plus 4 sigma | at most 8 ps (design aim) | 5.37 ps | 7.51 ps | 4.25 ps | schematic, mismatch |
 | Detector reset overlap (project row) | at most 50 ps | 34.2 ps | 45.0 ps | 27.7 ps | schematic, pfd |
 | Pump charge for a 2 ps error, up and down (project rows) | 90 to 110% | 103.7, 101.0% | 104.6, 103.0% | 104.9, 101.1% | schematic, pfd |
 | **Line and sense blocks** |  |  |  |  |  |
-| Shortest line (band 0, 0.6 vdd, running line) | at most 416.7 ps | 275.9 ps | 319.9 ps | 232.6 ps | schematic, delayline |
+| Shortest line (band 0, 0.6 vdd, running line) | at most 416.7 ps | 275.9 ps | 319.8 ps | 232.6 ps | schematic, delayline |
 | Longest line (band 15, 0.4 vdd, running line) | at least 625 ps | 1054.1 ps | 1099.5 ps | 891.5 ps | schematic, delayline |
-| Smallest overlap of adjacent bands | at least 10% | 72.2% | 53.4% | 76.9% | schematic, delayline |
-| Adjacent-phase spacing error over 20 seeds | within 5 ps (3 ps stretch) | 3.38 ps | 3.51 ps | 3.80 ps | schematic, mismatch |
-| Duty cycle of every phase over 20 seeds | 47 to 53% | 49.45 to 51.01% | 49.26 to 51.00% | 49.36 to 51.15% | schematic, mismatch |
-| Duty cycle mean and sigma over the seeds | 47 to 53% at 4 sigma (design aim) | 50.16, 0.32% | 49.95, 0.33% | 50.18, 0.33% | schematic, mismatch |
-| Duty cycle at ss and 0 C over 20 seeds (row duty_low_cold) | at least 47% |  | 49.43 to 51.11% |  | schematic, mismatch |
-| Spacing sigma over the seeds |  | 1.22 ps | 1.25 ps | 1.24 ps | schematic, mismatch |
-| Longest line over 20 seeds, ff, 105 C, 0.665 V (project row) | at least 625 ps |  |  | 574.2 ps (mean 681.1, sigma 47.1) | schematic, mismatch_range |
-| Longest line over 20 seeds, ss with fast passives, 105 C (project row) | at least 625 ps |  | 631.1 ps (mean 695.0, sigma 28.2) |  | schematic, mismatch_range |
+| Smallest overlap of adjacent bands | at least 10% | 72.2% | 53.5% | 76.9% | schematic, delayline |
+| Adjacent-phase spacing error over 20 seeds | within 5 ps (3 ps stretch) | 3.37 ps | 3.55 ps | 3.91 ps | schematic, mismatch |
+| Duty cycle of every phase over 20 seeds | 47 to 53% | 49.43 to 50.97% | 49.30 to 50.95% | 49.38 to 51.13% | schematic, mismatch |
+| Duty cycle mean and sigma over the seeds | 47 to 53% at 4 sigma (design aim) | 50.16, 0.32% | 49.95, 0.33% | 50.19, 0.34% | schematic, mismatch |
+| Duty cycle at ss and 0 C over 20 seeds (row duty_low_cold) | at least 47% |  | 49.41 to 51.10% |  | schematic, mismatch |
+| Spacing sigma over the seeds |  | 1.23 ps | 1.26 ps | 1.26 ps | schematic, mismatch |
+| Longest line over 20 seeds, ff, 105 C, 0.665 V (project row) | at least 625 ps |  |  | 574.1 ps (mean 681.0, sigma 47.1) | schematic, mismatch_range |
+| Longest line over 20 seeds, ss with fast passives, 105 C (project row) | at least 625 ps |  | 631.0 ps (mean 695.0, sigma 28.2) |  | schematic, mismatch_range |
 | Bias and pump start on 1 us and 100 us supply ramps | start | yes, yes | yes, yes | yes, yes | schematic, bias |
 | Preset settles to its ladder tap (project row) | within 6 ns | 4.10 ns | 5.16 ns | 2.70 ns | schematic, pump |
 | Divider, sense bits and retiming at 1.6, 2.0, 2.4 GHz | works | yes | yes | yes | schematic, divider |
 | Range comparators decide 5 mV either side of their taps (project row) | yes | yes | yes | yes | schematic, divider |
-| Closing tap over range_hi's trip, worst seed |  | 22.4 mV | 21.3 mV | 22.9 mV | schematic, mismatch |
+| Closing tap over range_hi's trip, worst seed |  | 22.4 mV | run at tt in CI | run at tt in CI | schematic, mismatch |
 | Lock window after the sense offset, early and late (project rows) | at least 20 ps each | 30.3, 44.7 ps | 41.3, 61.6 ps | 23.4, 34.7 ps | schematic, sense |
 | **Model** |  |  |  |  |  |
 | Lock from reset at 2.0, 1.6, 2.4 GHz, 90 degree error, search included | at most 800 cycles | 443, 443, 443 | 443, 443, 443 | 443, 491, 443 | model, model |
+| Lock of the loop alone at 2.0, 1.6, 2.4 GHz (error within 1% of T from then on) |  | 296, 292, 296 | 301, 295, 298 | 291, 338, 294 | model, model |
+| Lock with the range comparators 4 sigma off, worst of 9 references (project row) | at most 800 cycles | 615 | 615 | 615 | model, model |
+| Range step while locked: largest phase 8 move, cycles back to lock |  | 133.8 ps, 195 | 87.1 ps, 195 | 175.6 ps, 195 | model, model |
 | Loop bandwidth at 2.0 GHz | 20 to 150 MHz | 79.2 MHz | 42.5 MHz | 126.0 MHz | model, model |
-| Loop bandwidth over 1.6 to 2.4 GHz | 20 to 150 MHz | 65.4 to 79.2 MHz | 37.5 to 44.7 MHz | 106.6 to 128.2 MHz | model, model |
-| Model against transistors, 25 ps step inside the loop | at most 20% | 14.11% | 6.53% | 16.44% | model and schematic, agreement |
-| Random jitter, 1 MHz to 1 GHz (stretch, an estimate) | at most 1.0 ps rms | 1.54 ps | 1.20 ps | 1.51 ps | schematic, noise |
+| Loop bandwidth over 1.6 to 2.4 GHz | 20 to 150 MHz | 65.4 to 79.2 MHz | 37.5 to 44.7 MHz | 106.6 to 128.0 MHz | model, model |
+| Model against transistors, 25 ps step inside the loop | at most 20% | 14.38% | 6.88% | 16.74% | model and schematic, agreement |
+| Random jitter, 1 MHz to 1 GHz (stretch, an estimate) | at most 1.0 ps rms | 1.54 ps | 1.21 ps | 1.51 ps | schematic, noise |
 | **Logic** |  |  |  |  |  |
-| Self-checking cases around the model, failures | at least 6, none failing | 29 cases, 0 failures |  |  | model and Verilated logic, rtl |
+| Self-checking cases around the model, failures | at least 6, none failing | 53 cases, 0 failures |  |  | model and Verilated logic, rtl |
+| Listed misses (cases kept with their reason) |  | 6 |  |  | model and Verilated logic, rtl |
 | Outputs unknown after reset in Icarus | none | 0 |  |  | RTL, rtl |
+| Reset values that differ from the register map (project row) | none | 0 |  |  | RTL, rtl |
 | Routing violations, unrouted nets | none | 0, 0 |  |  | routed logic, flow |
-| Setup and hold slack, slow corner | at least 0 | 36 ps, 37 ps |  |  | routed logic, flow |
-| Setup and hold slack, fast corner | at least 0 | 237 ps, 19 ps |  |  | routed logic, flow |
+| Setup and hold slack, slow corner | at least 0 | 36 ps, 42 ps |  |  | routed logic, flow |
+| Setup and hold slack, fast corner | at least 0 | 249 ps, 22 ps |  |  | routed logic, flow |
 
 The crossings and doubled-wire cases that failed once are project rows in CI (doc/crossings.md,
 doc/wire_load.md). The line's slow end over the mismatch seeds at ff, 105 C and 0.665 V misses
@@ -157,39 +163,31 @@ tests, and matplotlib draws the plots. .ci/run installs exact versions of the pa
 ## CPU time
 
 Each bench runs one ngspice thread a run; the model and agreement benches run two workers and
-the mismatch bench four. The benches cut for CPU time were run once each at one corner on a
-shared 8-core machine (`signoff sim -j 1 signoff/horvek.toml BENCH --corner C`, schematic,
-commits as given, cpu_s or the user time of the command), and the others keep their figures from
-the CI run of commit 848f58b. The machine's load moves each figure by about 15%, and the next CI
-run will replace them.
+the mismatch bench four. CPU times of each run, as the benches print them (cpu_s) in the CI run
+of commit ba8b9c0 (`.ci/run` on a clean clone with an empty HOME, 8 cores, every core busy):
 
-| Bench | Runs in CI | CPU a run | Run |
-|---|---|---|---|
-| mismatch (20 seeds) | tt, ss, ff, ss at 0 C | 14.7 min at tt | tt, commit 038deb8 |
-| mismatch_range (20 seeds, range mode) | three crossings | 3.2 min at ff, 105 C, 0.665 V | 6c40f28 |
-| loop | tt, ss, ff | 9.2 to 9.8 min | CI, 848f58b |
-| loop_lock (ss, doubled wire) | once | 4.9 min | CI, 848f58b |
-| model (fit and model) | tt, ss, ff, the pump mirror fault at tt | 4.9 min at tt, 4.7 min at ff | 038deb8 |
-| agreement (fit, model, transistor run) | tt, ss, ff | 4.9 min at tt | 038deb8 |
-| noise | tt, ss, ff | 2.6 to 3.1 min | CI, 848f58b |
-| flow | once, and the constraint fault | 5.6 min | 038deb8 |
-| delayline (ranges alone) | tt, ss, ff, two crossings at ss, the band switch fault | 2.3 min at tt | 038deb8 |
-| line_slow_end | ff at 105 C and 0.665 V | 1.0 min | 65a9c31 |
-| pfd | tt, ss, ff | 2.4 min at tt | 83af5d7 |
-| divider | tt, ss, ff, ss at 0 C | 1.3 min at tt | 83af5d7 |
-| sense | tt, ss, ff | 1.2 min at tt | 83af5d7 |
-| pump | tt, ss, ff | 1.0 min at tt | 83af5d7 |
-| bias | tt, ss, ff | 0.6 min at tt | 83af5d7 |
-| rtl | once, and the search fault | 0.4 min | 83af5d7 |
+| Bench | Runs in CI | CPU a run |
+|---|---|---|
+| mismatch (20 seeds) | tt, ss, ff, ss at 0 C | 13.1 to 16.4 min |
+| mismatch_range (20 seeds, range mode) | three crossings | 2.7 to 3.5 min |
+| loop | tt, ss, ff | 9.5 to 10.2 min |
+| loop_lock (doubled wire) | ss, and tt for power_wire2 | 5.8 and 5.3 min |
+| model (fit and model) | tt, ss, ff, the pump mirror fault at tt | 5.2 to 6.2 min |
+| agreement (fit, model, transistor run) | tt, ss, ff | 5.4 to 6.7 min |
+| noise | tt, ss, ff | 2.4 to 3.4 min |
+| flow | once, and the constraint fault | 6.4 min |
 
-The CI run of commit 848f58b took 257 CPU-minutes and 38.5 minutes of wall time on 8 cores,
+Those runs add up to 159 CPU-minutes. The deck benches print no CPU. Run alone at tt
+(`signoff sim -j 1`, commits 038deb8 and 83af5d7), the delay-line bench's ranges take 2.3 min, the
+pfd bench 2.4 min, the divider, sense and pump benches 1.0 to 1.3 min, the bias bench 0.6 min and
+the rtl bench 0.4 min, and the rest of the run is the four faults' reruns, the builds and pytest.
+
+The whole CI run took 213 CPU-minutes of user time and 35.8 minutes of wall time on 8 cores,
 against 200 CPU-minutes, so that a 2-core machine finishes within CI's two hours, and 30 minutes.
-The failure note "CI: the whole run over its CPU budget" splits that run by bench, corner and
-fault, and gives the cuts since, their checks and an estimate of about 196 CPU-minutes and 28 to
-The project row power_wire2 adds a loop_lock run at tt with doubled wire load, 268 CPU s on commit e301ec3.
-30 minutes for the next run. No row reads the mismatch bench's comparator offsets or the
-delay-line bench's gains, so CI runs the offsets at tt alone and the gains not at all.
-`HORVEK_MISMATCH_COMPARATORS=1 make mismatch CORNER=ss` and `make line-gain CORNER=ss` give them
-at any corner. The loop bench
-with the RTL in the loop (`make loop-logic`) takes 2.4 to 3.0 times the CPU of the CI loop bench,
-which is why CI does not run it.
+That is listed as open. The failure note "CI: the whole run over its CPU budget" splits the run
+before the cuts by bench, corner and fault, and gives the cuts and their checks. No row reads the
+mismatch bench's comparator offsets or the delay-line bench's gains, so CI runs the offsets at tt
+alone and the gains not at all. `HORVEK_MISMATCH_COMPARATORS=1 make mismatch CORNER=ss` and
+`make line-gain CORNER=ss` give them at any corner. The loop bench with the RTL in the loop
+(`make loop-logic`) takes 2.4 to 3.0 times the CPU of the CI loop bench, which is why CI does not
+run it.

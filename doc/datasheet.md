@@ -104,55 +104,58 @@ Note that the register port runs on clk_logic, which the macro divides from the 
 
 Every transistor figure is from the schematic: the kit's FinFET models with junction areas on every device, plain resistors and capacitors scaled by the corner, and 0.15 fF on every local net. Nothing is drawn, so no figure comes from an extracted layout. Model figures come from the C++ model fitted at that corner to the block benches of the same run, and the logic figures from the Verilated logic around the model. The corners are tt (0.7 V, 25 C), ss (0.665 V, 105 C) and ff (0.735 V, 0 C).
 
-Every figure in the table comes from the CI run of `make test` on a clean clone of commit b818702, whose benches are `signoff sim signoff/horvek.toml BENCH --corner C` run by `signoff run`, except the model's lock rows, which come from `signoff sim signoff/horvek.toml model` at each corner on commit dab7ff3 (temp 25, 105 and 0 C at tt, ss and ff), and the logic rows, which come from `signoff sim signoff/horvek.toml rtl` and `signoff sim signoff/horvek.toml flow` on commit 6e0cd92. The transistor loop in CI drives the macro from the logic's flops as sources. With the RTL itself in the loop (`make loop-logic` on commit 68ad2cc, schematic) it locks at tt, ss and ff with the logic's own locked, and reads the static error, power and ripple jitter of the CI loop bench of commit 848f58b within 0.34 ps, 0.4 uW and 0.21 ps ("Loop bench with the logic in the loop", section Results).
+Every figure in the table comes from the CI run of `make test` on a clean clone of commit ba8b9c0, whose benches are `signoff sim signoff/horvek.toml BENCH --corner C` run by `signoff run`. The transistor loop in CI drives the macro from the logic's flops as sources, through the logic's driver pair. With the RTL itself in the loop (`make loop-logic` on commit 68ad2cc, schematic, before the lighter spare reset wires and sense copies) it locks at tt, ss and ff with the logic's own locked, and reads the static error, power and ripple jitter of the CI loop bench of commit 848f58b within 0.34 ps, 0.4 uW and 0.21 ps ("Loop bench with the logic in the loop", section Results).
 
 | Figure | Specification | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
 | **Transistor loop** |  |  |  |  |  |
 | Loop reaches and holds lock from the closing tap | locks | yes | yes | yes | schematic, loop |
-| Band, opening error, cycles to settle |  | 7, -86.5 ps, 26 | 6, -44.6 ps, 31 | 10, -75.4 ps, 18 | schematic, loop |
+| Band, opening error, cycles to settle |  | 7, -86.6 ps, 26 | 6, -44.9 ps, 31 | 10, -75.5 ps, 18 | schematic, loop |
 | Static phase error, phase 8 against the buffered reference | at most 8 ps | 0.28 ps | 0.14 ps | 0.46 ps | schematic, loop |
-| Jitter with 10 mV pk-pk 50 MHz supply ripple | at most 12 ps pk-pk | 3.02 ps | 6.58 ps | 2.79 ps | schematic, loop |
-| Power, analog blocks, divider and buffers | at most 1.2 mW at tt | 1.136 mW | 1.033 mW | 1.466 mW | schematic, loop |
+| Jitter with 10 mV pk-pk 50 MHz supply ripple | at most 12 ps pk-pk | 3.01 ps | 6.57 ps | 2.77 ps | schematic, loop |
+| Power, analog blocks, divider and buffers | at most 1.2 mW at tt | 1.121 mW | 1.019 mW | 1.447 mW | schematic, loop |
 | Lock with every wire load doubled (project row) | locks |  | yes |  | schematic, loop_lock at cwire 0.3 fF |
+| Power with every wire load doubled (project row power_wire2) | at most 1.2 mW at tt | 1.1779 mW |  |  | schematic, loop_lock at cwire 0.3 fF |
 | **Static phase error over the mismatch seeds** |  |  |  |  |  |
-| Worst of 20 seeds (project row static_error_mismatch) | at most 8 ps | 3.19 ps | 3.84 ps | 2.15 ps | schematic, mismatch |
-| Mean and sigma over the seeds |  | -0.40, 1.27 ps | -0.60, 1.73 ps | 0.11, 1.00 ps | schematic, mismatch |
-| Mean's size plus 4 sigma | at most 8 ps (design aim) | 5.48 ps | 7.53 ps | 4.09 ps | schematic, mismatch |
+| Worst of 20 seeds (project row static_error_mismatch) | at most 8 ps | 3.12 ps | 3.82 ps | 2.32 ps | schematic, mismatch |
+| Mean and sigma over the seeds |  | -0.40, 1.24 ps | -0.60, 1.73 ps | 0.10, 1.04 ps | schematic, mismatch |
+| Mean's size plus 4 sigma | at most 8 ps (design aim) | 5.37 ps | 7.51 ps | 4.25 ps | schematic, mismatch |
 | Detector reset overlap (project row) | at most 50 ps | 34.2 ps | 45.0 ps | 27.7 ps | schematic, pfd |
 | Pump charge for a 2 ps error, up and down (project rows) | 90 to 110% | 103.7, 101.0% | 104.6, 103.0% | 104.9, 101.1% | schematic, pfd |
 | **Line and sense blocks** |  |  |  |  |  |
-| Shortest line (band 0, 0.6 vdd, running line) | at most 416.7 ps | 275.9 ps | 319.9 ps | 232.6 ps | schematic, delayline |
+| Shortest line (band 0, 0.6 vdd, running line) | at most 416.7 ps | 275.9 ps | 319.8 ps | 232.6 ps | schematic, delayline |
 | Longest line (band 15, 0.4 vdd, running line) | at least 625 ps | 1054.1 ps | 1099.5 ps | 891.5 ps | schematic, delayline |
-| Smallest overlap of adjacent bands | at least 10% | 72.2% | 53.4% | 76.9% | schematic, delayline |
-| Adjacent-phase spacing error over 20 seeds | within 5 ps (3 ps stretch) | 3.38 ps | 3.51 ps | 3.80 ps | schematic, mismatch |
-| Duty cycle of every phase over 20 seeds | 47 to 53% | 49.45 to 51.01% | 49.26 to 51.00% | 49.36 to 51.15% | schematic, mismatch |
-| Duty cycle mean and sigma over the seeds | 47 to 53% at 4 sigma (design aim) | 50.16, 0.32% | 49.95, 0.33% | 50.18, 0.33% | schematic, mismatch |
-| Duty cycle at ss and 0 C over 20 seeds (row duty_low_cold) | at least 47% |  | 49.43 to 51.11% |  | schematic, mismatch |
-| Spacing sigma over the seeds |  | 1.22 ps | 1.25 ps | 1.24 ps | schematic, mismatch |
-| Longest line over 20 seeds, ff, 105 C, 0.665 V (project row) | at least 625 ps |  |  | 574.2 ps (mean 681.1, sigma 47.1) | schematic, mismatch_range |
-| Longest line over 20 seeds, ss with fast passives, 105 C (project row) | at least 625 ps |  | 631.1 ps (mean 695.0, sigma 28.2) |  | schematic, mismatch_range |
+| Smallest overlap of adjacent bands | at least 10% | 72.2% | 53.5% | 76.9% | schematic, delayline |
+| Adjacent-phase spacing error over 20 seeds | within 5 ps (3 ps stretch) | 3.37 ps | 3.55 ps | 3.91 ps | schematic, mismatch |
+| Duty cycle of every phase over 20 seeds | 47 to 53% | 49.43 to 50.97% | 49.30 to 50.95% | 49.38 to 51.13% | schematic, mismatch |
+| Duty cycle mean and sigma over the seeds | 47 to 53% at 4 sigma (design aim) | 50.16, 0.32% | 49.95, 0.33% | 50.19, 0.34% | schematic, mismatch |
+| Duty cycle at ss and 0 C over 20 seeds (row duty_low_cold) | at least 47% |  | 49.41 to 51.10% |  | schematic, mismatch |
+| Spacing sigma over the seeds |  | 1.23 ps | 1.26 ps | 1.26 ps | schematic, mismatch |
+| Longest line over 20 seeds, ff, 105 C, 0.665 V (project row) | at least 625 ps |  |  | 574.1 ps (mean 681.0, sigma 47.1) | schematic, mismatch_range |
+| Longest line over 20 seeds, ss with fast passives, 105 C (project row) | at least 625 ps |  | 631.0 ps (mean 695.0, sigma 28.2) |  | schematic, mismatch_range |
 | Bias and pump start on 1 us and 100 us supply ramps | start | yes, yes | yes, yes | yes, yes | schematic, bias |
 | Preset settles to its ladder tap (project row) | within 6 ns | 4.10 ns | 5.16 ns | 2.70 ns | schematic, pump |
 | Divider, sense bits and retiming at 1.6, 2.0, 2.4 GHz | works | yes | yes | yes | schematic, divider |
 | Range comparators decide 5 mV either side of their taps (project row) | yes | yes | yes | yes | schematic, divider |
-| Closing tap over range_hi's trip, worst seed |  | 22.4 mV | 21.3 mV | 22.9 mV | schematic, mismatch |
+| Closing tap over range_hi's trip, worst seed |  | 22.4 mV | run at tt in CI | run at tt in CI | schematic, mismatch |
 | Lock window after the sense offset, early and late (project rows) | at least 20 ps each | 30.3, 44.7 ps | 41.3, 61.6 ps | 23.4, 34.7 ps | schematic, sense |
 | **Model** |  |  |  |  |  |
-| Lock from reset at 2.0, 1.6, 2.4 GHz, 90 degree error, search included: the later of locked and the error within 1% of T | at most 800 cycles | 443, 443, 443 | 443, 443, 443 | 443, 491, 443 | model, model |
-| The error alone within 1% of T from reset, at 2.0, 1.6, 2.4 GHz |  | 296, 292, 296 | 301, 295, 298 | 291, 338, 294 | model, model |
-| Lock from reset with range_hi's trip 4 sigma low and range_lo's 4 sigma high, worst of 9 references across the 2.0 GHz band (project row) | at most 800 cycles | 615 (1 band step) | 615 (1 band step) | 615 (1 band step) | model, model |
+| Lock from reset at 2.0, 1.6, 2.4 GHz, 90 degree error, search included | at most 800 cycles | 443, 443, 443 | 443, 443, 443 | 443, 491, 443 | model, model |
+| Lock of the loop alone at 2.0, 1.6, 2.4 GHz (error within 1% of T from then on) |  | 296, 292, 296 | 301, 295, 298 | 291, 338, 294 | model, model |
+| Lock with the range comparators 4 sigma off, worst of 9 references (project row) | at most 800 cycles | 615 | 615 | 615 | model, model |
+| Range step while locked: largest phase 8 move, cycles back to lock |  | 133.8 ps, 195 | 87.1 ps, 195 | 175.6 ps, 195 | model, model |
 | Loop bandwidth at 2.0 GHz | 20 to 150 MHz | 79.2 MHz | 42.5 MHz | 126.0 MHz | model, model |
-| Loop bandwidth over 1.6 to 2.4 GHz | 20 to 150 MHz | 65.4 to 79.2 MHz | 37.5 to 44.7 MHz | 106.6 to 128.2 MHz | model, model |
-| Model against transistors, 25 ps step inside the loop | at most 20% | 14.11% | 6.53% | 16.44% | model and schematic, agreement |
-| Random jitter, 1 MHz to 1 GHz (stretch, an estimate) | at most 1.0 ps rms | 1.54 ps | 1.20 ps | 1.51 ps | schematic, noise |
+| Loop bandwidth over 1.6 to 2.4 GHz | 20 to 150 MHz | 65.4 to 79.2 MHz | 37.5 to 44.7 MHz | 106.6 to 128.0 MHz | model, model |
+| Model against transistors, 25 ps step inside the loop | at most 20% | 14.38% | 6.88% | 16.74% | model and schematic, agreement |
+| Random jitter, 1 MHz to 1 GHz (stretch, an estimate) | at most 1.0 ps rms | 1.54 ps | 1.21 ps | 1.51 ps | schematic, noise |
 | **Logic** |  |  |  |  |  |
-| Self-checking cases around the model, failures | at least 6, none failing | 53 cases, 0 failures, 6 listed misses |  |  | model and Verilated logic, rtl |
+| Self-checking cases around the model, failures | at least 6, none failing | 53 cases, 0 failures |  |  | model and Verilated logic, rtl |
+| Listed misses (cases kept with their reason) |  | 6 |  |  | model and Verilated logic, rtl |
 | Outputs unknown after reset in Icarus | none | 0 |  |  | RTL, rtl |
 | Reset values that differ from the register map (project row) | none | 0 |  |  | RTL, rtl |
 | Routing violations, unrouted nets | none | 0, 0 |  |  | routed logic, flow |
-| Setup and hold slack, slow corner | at least 0 | 63 ps, 46 ps |  |  | routed logic, flow |
-| Setup and hold slack, fast corner | at least 0 | 253 ps, 22 ps |  |  | routed logic, flow |
+| Setup and hold slack, slow corner | at least 0 | 36 ps, 42 ps |  |  | routed logic, flow |
+| Setup and hold slack, fast corner | at least 0 | 249 ps, 22 ps |  |  | routed logic, flow |
 
 ## Doubled wire load
 
@@ -188,10 +191,11 @@ The tuning curves come from the `tuning` bench at tt on a running line (`signoff
 
 | Item | Figure | Reason |
 |---|---|---|
-| Stretch row random_jitter | 1.19 to 1.46 ps against 1.0 ps (estimate) | the bias generator's own devices reach every stage through the bias lines |
-| Stretch row phase_spacing_3ps | 3.4 to 4.1 ps against 3 ps | the stages' threshold mismatch; spacing falls only as the square root of the stage's width and current |
-| Line range under mismatch at ff, 105 C, 0.665 V (project row line_reaches_1g6_mismatch_hot_low) | 2 of 20 seeds short of 1.6 GHz, 573.4 ps at the worst against 625 ps | the bias generator's summing fold spreads the stage current; a stacked fold met the row but slowed the line and raised the loop's gain at ff, so it was not kept |
-| Spacing spread at 4 sigma | 4.8 to 5.4 ps against 5 ps, while every seed meets 5 ps | the duty stage's edge detectors and latches add to every rising edge's mismatch |
-| Five rtl cases on the tt fit of the present circuits, listed as known misses | 2.0 to 2.2 GHz steps need no band step; an early release at 2.0 GHz ends on band 8, not 7 | the refit's band 7 reaches 2.2 GHz inside the window; tracking stops once vctrl is inside it |
+| Stretch row random_jitter | 1.21 to 1.54 ps against 1.0 ps (estimate) | the bias generator's own devices reach every stage through the bias lines |
+| Stretch row phase_spacing_3ps | 3.37 to 4.10 ps against 3 ps over tt, ss, ff and ss at 0 C | the stages' threshold mismatch; spacing falls only as the square root of the stage's width and current |
+| Line range under mismatch at ff, 105 C, 0.665 V (project row line_reaches_1g6_mismatch_hot_low) | 2 of 20 seeds short of 1.6 GHz, 574.1 ps at the worst against 625 ps (document "Rows not met") | the bias generator's summing fold spreads the stage current; a stacked fold met the row but slowed the line and raised the loop's gain at ff, so it was not kept |
+| Spacing spread at 4 sigma | sigma 1.23 to 1.36 ps over tt, ss, ff and ss at 0 C, so 4 sigma reaches 4.9 to 5.5 ps against 5 ps, while every seed meets 5 ps | the duty stage's edge detectors and latches add to every rising edge's mismatch |
+| Six rtl cases on the tt fit of the present circuits, listed as known misses | 2.0 to 2.2 GHz steps need no band step; an early release at 2.0 GHz ends on band 8, not 7; no step inside 1.6 to 2.4 GHz reads range_hi with s3 | the refit's band 7 reaches 2.2 GHz inside the window; tracking stops once vctrl is inside it; band 12's fast rail is 1.21 T after a 1.6 to 2.2 GHz step |
+| CI time | 35.8 min of wall time on 8 cores and 213 CPU-minutes (CI run of commit ba8b9c0) against 30 min and 200 CPU-minutes | the mismatch bench runs four corners of 20 seeds at 13 to 16 CPU-minutes each |
 
 signoff/pending lists every item with its reason, and `make test` prints it.

@@ -6,10 +6,10 @@ These rows stand unmet at this release. For each we give the best figure, the ru
 
 | Row | Limit | Figure as built | Best figure of a change |
 |---|---|---|---|
-| line_reaches_1g6_mismatch_hot_low | worst of 20 seeds at least 625 ps | 574.2 ps (mean 681.1 ps, sigma 47.1 ps, 625 ps at 1.19 sigma, 2 seeds short) | 667.0 ps, every seed met (fold stacked six deep, commit c90be08), not kept |
-| line_reaches_1g6_mismatch_fast_passives (met, under 4 sigma) | the same, ss with fast passives at 105 C and 0 C | 631.1 ps at 105 C (mean 695.0 ps, sigma 28.2 ps, 2.49 sigma) and 636.8 ps at 0 C (2.32 sigma) | |
+| line_reaches_1g6_mismatch_hot_low | worst of 20 seeds at least 625 ps | 574.1 ps (mean 681.0 ps, sigma 47.1 ps, 625 ps at 1.19 sigma, 2 seeds short) | 667.0 ps, every seed met (fold stacked six deep, commit c90be08), not kept |
+| line_reaches_1g6_mismatch_fast_passives (met, under 4 sigma) | the same, ss with fast passives at 105 C and 0 C | 631.0 ps at 105 C (mean 695.0 ps, sigma 28.2 ps, 2.5 sigma) and 2.3 sigma at 0 C | |
 
-The figures as built come from the `mismatch_range` bench in the CI run of commit 848f58b (schematic, 20 seeds, every device of the macro drawn).
+The figures as built come from the `mismatch_range` bench in the CI run of commit ba8b9c0 (schematic, 20 seeds, every device of the macro drawn); the CI run of commit 848f58b read the same within 0.1 ps.
 
 The nominal line reaches 675.7 ps there, 8% over 625 ps, and the seeds spread it with a sigma of 47 ps. Runs with one group of devices drawn at a time ("Delay line: slow end short of 1.6 GHz over the seeds on the stacked bias", section "Cause") put about 65% of the variance in the bias generator's summing fold, three single 20 nm devices that copy the summed current near threshold, 4% in the beta-multiplier, 2% in the control pair, and the rest in the stack diodes and half tails. Stage, buffer and load mismatch does not show.
 
@@ -31,7 +31,11 @@ What would meet the row is a bias generator whose copies are matched without mov
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| random_jitter | at most 1.0 ps rms | 1.20 to 1.54 ps over tt, ss and ff, an estimate | noise bench, CI run of commit 848f58b |
-| phase_spacing_3ps | at most 3 ps | 3.38 to 4.05 ps over tt, ss, ff and ss at 0 C | mismatch bench, CI run of commit 848f58b |
+| random_jitter | at most 1.0 ps rms | 1.21 to 1.54 ps over tt, ss and ff, an estimate | noise bench, CI run of commit ba8b9c0 |
+| phase_spacing_3ps | at most 3 ps | 3.37 to 4.10 ps over tt, ss, ff and ss at 0 C | mismatch bench, CI run of commit ba8b9c0 |
 
-The random jitter estimate is led by the bias generator's own summing diode, fixed leg and vbp fold (noise notes). By the usual scaling, thermal noise against the bias current falls as the square root of the current and flicker noise as the square root of the gate area, so halving the estimate would take about four times their current and area. No run was made of that. The spacing is set by the threshold spread of the stages, the edge detectors and the latches. The worst of 20 seeds sits 2.8 to 3.0 sigma from zero, so 3 ps needs a sigma near 1.0 ps, against 1.22 to 1.35 ps, which by the area law is about 1.6 to 1.8 times the gate area of every device in an edge's path, with the line's switched capacitance and power growing with it.
+The random jitter estimate is led by the bias generator's own summing diode, fixed leg and vbp fold (noise notes). By the usual scaling, thermal noise against the bias current falls as the square root of the current and flicker noise as the square root of the gate area, so halving the estimate would take about four times their current and area. No run was made of that. The spacing is set by the threshold spread of the stages, the edge detectors and the latches. The worst of 20 seeds sits 2.8 to 3.0 sigma from zero, so 3 ps needs a sigma near 1.0 ps, against 1.23 to 1.36 ps, which by the area law is about 1.6 to 1.8 times the gate area of every device in an edge's path, with the line's switched capacitance and power growing with it.
+
+## Spacing spread at 4 sigma
+
+Every seed meets the phase_spacing row (5 ps) at every corner, at 3.37 to 4.10 ps, but the spread's sigma is 1.23, 1.26, 1.26 and 1.36 ps at tt, ss, ff and ss at 0 C (CI run of commit ba8b9c0), so 4 sigma reaches 4.9 to 5.5 ps. The duty stage's edge detectors and latches add to every rising edge's mismatch. This is not yet a row shown out of reach: one resizing of the duty stage was being measured when this release was cut and is not in it, so it stays open with fewer than three recorded attempts.
