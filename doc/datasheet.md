@@ -104,7 +104,7 @@ Note that the register port runs on clk_logic, which the macro divides from the 
 
 Every transistor figure is from the schematic: the kit's FinFET models with junction areas on every device, plain resistors and capacitors scaled by the corner, and 0.15 fF on every local net. Nothing is drawn, so no figure comes from an extracted layout. Model figures come from the C++ model fitted at that corner to the block benches of the same run, and the logic figures from the Verilated logic around the model. The corners are tt (0.7 V, 25 C), ss (0.665 V, 105 C) and ff (0.735 V, 0 C).
 
-Every figure in the table comes from the CI run of `make test` on a clean clone of commit ba8b9c0, whose benches are `signoff sim signoff/horvek.toml BENCH --corner C` run by `signoff run`. The transistor loop in CI drives the macro from the logic's flops as sources, through the logic's driver pair. With the RTL itself in the loop (`make loop-logic` on commit 68ad2cc, schematic, before the lighter spare reset wires and sense copies) it locks at tt, ss and ff with the logic's own locked, and reads the static error, power and ripple jitter of the CI loop bench of commit 848f58b within 0.34 ps, 0.4 uW and 0.21 ps ("Loop bench with the logic in the loop", section Results).
+Every figure in the table comes from the CI run of `make test` on a clean clone of commit ba8b9c0, whose benches are `signoff sim signoff/horvek.toml BENCH --corner C` run by `signoff run`. The transistor loop in CI drives the macro from the logic's flops as sources, through the logic's driver pair. With the RTL itself in the loop (`make loop-logic` on commit ba8b9c0, schematic) it locks at tt, ss and ff with the logic's own locked, and reads the static error, power and ripple jitter of the CI loop bench of the same commit within 0.34 ps, 0.6 uW and 0.21 ps ("Loop bench with the logic in the loop", section Results).
 
 | Figure | Specification | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|

@@ -89,6 +89,22 @@ Besides the default figures, the `--logic` run prints release_ns (preset release
 
 ## Results
 
+On the released circuits and logic (`make loop-logic CORNER=C`, each on its own clone of commit ba8b9c0, schematic, the three side by side) the loop locks at every corner with the logic's own locked, and reads against the CI loop bench of the same commit, whose drivers take the logic's flops as sources:
+
+| Figure | tt, logic | tt, CI | ss, logic | ss, CI | ff, logic | ff, CI |
+|---|---|---|---|---|---|---|
+| band (the logic's, and the bench's) | 7 | 7 | 6 | 6 | 10 | 10 |
+| rtl_locked, rtl_search_fail | 1, 0 | | 1, 0 | | 1, 0 | |
+| lock_time_ns from the release | 24.00 | | 23.99 | | 24.00 | |
+| signed static error (ps) | -0.215 | -0.276 | 0.482 | 0.144 | 0.512 | 0.464 |
+| jitter (ps pk-pk) | 3.023 | 3.012 | 6.358 | 6.572 | 2.588 | 2.773 |
+| power (mW) | 1.1207 | 1.1206 | 1.0185 | 1.0186 | 1.4464 | 1.4470 |
+| cpu_s | 1633 | 611 | 1568 | 600 | 1779 | 570 |
+
+The ss gap in static error and jitter has the cause given below for the earlier runs: the CI run opens its static window while the error still creeps through zero, the run with the logic later, on the settled error. The runs below were made on commit 68ad2cc, before the spare reset wires and the sense copies were lightened, and read the same static error and jitter within 0.1 ps, while the power fell by 14 to 19 uW with that change.
+
+### Before the lighter spare reset wires
+
 The runs below are `make loop-logic CORNER=C`, that is `signoff sim signoff/horvek.toml loop_logic --corner C` running `python3 -m horvek.loopbench --logic`, each on its own clone of commit 68ad2cc, schematic. The three ran side by side on the shared 8-core machine. No row reads this bench, so signoff runs only the plain case at each corner, at the corner's own temperature (25, 105 and 0 C at tt, ss and ff) and wire load (0.15 fF). Beside each run stands the default loop bench of the CI run of commit 848f58b (`python3 -m horvek.loopbench`, schematic), whose sources drove the macro pins directly, without the driver pair. The circuits have changed only in their comments since that commit.
 
 | Figure | tt, logic | tt, CI | ss, logic | ss, CI | ff, logic | ff, CI |
