@@ -11,7 +11,7 @@ differential control leg, the explicit band 0 load, stacked starving devices and
 bench) against the specification alone, and C10 to C19 from a second such reading of the plan as
 built for the corners. V1 to V12 come from a reading of the plan changed for the release (the
 logic in the transistor loop, the flow and noise benches, the model's reference start), L1 to
-L6 from a reading of the logic's retry of a failed search, and B1 to B5 from a reading of the nbias filter, all against the specification alone. G1 to G13 come from a review of the release candidate, which read the netlists, decks, logic and model and ran the pump over seeds, a fresh draw of the mismatch seeds and loops at crossings. G1 to G4, G6, G7, G8, G10, G11, G12 and G13 are fixed below, G9 is measured and stated as its fix asked, and G5 stays unmet (document "Rows not met"). M1 to M9 come from a reading of the plan changed for mismatch and the kit's gate against the specification alone, D1 to D8 from a reading of the plan changed for the duty cycle and the line's range, K1 to K8 from a reading of the plan changed for the lock detector's settle count and a bound on restarts, P1 to P12 from a reading of a plan to stack the bias generator's fold at its old copy ratio, which was then not built, K9 to K15 from a reading of the logic as built after K1 to K8 (a second harmonic condition and the restated bound), and K16 to K21 from a reading of the logic as built after K9 to K15 (the range rule under s3 and the flags' flop for SAMPLES), both read after they were built, all also against the specification alone. Each line names the bench or run that covers the case now, or the
+L6 from a reading of the logic's retry of a failed search, and B1 to B5 from a reading of the nbias filter, all against the specification alone. G1 to G13 come from a review of the release candidate, which read the netlists, decks, logic and model and ran the pump over seeds, a fresh draw of the mismatch seeds and loops at crossings. G1 to G4, G6, G7, G8, G10, G11, G12 and G13 are fixed below, G9 is measured and stated as its fix asked, and G5 stays unmet (document "Rows not met"). M1 to M9 come from a reading of the plan changed for mismatch and the kit's gate against the specification alone, D1 to D8 from a reading of the plan changed for the duty cycle and the line's range, K1 to K8 from a reading of the plan changed for the lock detector's settle count and a bound on restarts, P1 to P12 from a reading of a plan to stack the bias generator's fold at its old copy ratio, which was then not built, K9 to K15 from a reading of the logic as built after K1 to K8 (a second harmonic condition and the restated bound), and K16 to K21 from a reading of the logic as built after K9 to K15 (the range rule under s3 and the flags' flop for SAMPLES), both read after they were built, all also against the specification alone. T1 comes from a reading of the datasheet's port table. Each line names the bench or run that covers the case now, or the
 pending row or key that will. A pending key is an entry of signoff/pending; ``horvek:spec:ROW`` is a specification row that is not met yet.
 
 .. list-table::
@@ -789,3 +789,8 @@ pending row or key that will. A pending key is an entry of signoff/pending; ``ho
      - minor
      - SAMPLES reads all eight bits from one register taken on the rising edge of clk_logic, reset to 0; the register map says lock is judged by STATUS.locked, not by SAMPLES.
      - Icarus reset test, which now reads SAMPLES in reset with every sense input high: reset_mismatches 1 (0x9F) on the logic of commits daa142a to 7968800, 0 from commit 072625c on (same run as K16); flow bench setup rows met with 36.0 ps at the slow corner and 248.8 ps at the fast one, hold 42.3 ps and 22.1 ps (``signoff sim signoff/horvek.toml flow``, commit 810e3f1); registers, section "SAMPLES".
+   * - T1
+     - The port table timed the phases from the ref pin; the loop aligns them with buf0, which trails ref.
+     - minor
+     - The table times them from buf0; ref-to-buf0 delay is not specified.
+     - Loop bench (phase8 against buf0 plus T).

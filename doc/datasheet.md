@@ -41,7 +41,7 @@ The analog macro is horvek_dll (circuits/horvek_dll.sp). Its digital inputs come
 | Port | Direction | Meaning |
 |---|---|---|
 | ref | in | reference clock |
-| phase1 .. phase8 | out | buffered phases; phase k trails the reference by k/8 of the period, phase8 by one period; valid only while locked is set |
+| phase1 .. phase8 | out | buffered phases; phase k trails buf0 by k/8 of the period, and phase8 by one period, where buf0 is the reference after the input buffer, dummy stage 0, edge detector, latch and phase buffer, which the detector compares; the delay from the ref pin to buf0 is not specified; valid only while locked is set |
 | clk_logic | out | reference divided by 4, clock of the logic |
 | band0 .. band3 | in | band code, 0 fastest, 15 slowest |
 | preset | in | 1: vctrl tied to the ladder tap that level selects, pump off |
